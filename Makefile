@@ -1,0 +1,50 @@
+# Irtad: the two set-up commands are `make run` and `make test` (README).
+# Sign-off targets: make drc lvs pex PDK=sky130A CELL=integrator
+PYTHON ?= python3.11
+VENV   := .venv
+IRTAD  := $(VENV)/bin/irtad
+PDK    ?= sky130A
+CELL   ?= integrator
+CORNERS ?= tt,ss,ff
+BUILD  ?= build
+
+.PHONY: run test venv gen layout drc lvs pex measure unmet clean
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.done
+
+# The main job on the built-in default: the integrator on SKY130 from generator to post-layout figures.
+run: venv
+	$(IRTAD) run --pdk $(PDK) --cell $(CELL) --corners $(CORNERS) --build $(BUILD)
+
+test: venv
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+gen: venv
+	$(IRTAD) gen --pdk $(PDK) --cell $(CELL) --build $(BUILD)
+
+layout: venv
+	$(IRTAD) layout --pdk $(PDK) --cell $(CELL) --build $(BUILD)
+
+drc: venv
+	$(IRTAD) drc --pdk $(PDK) --cell $(CELL) --build $(BUILD)
+
+lvs: venv
+	$(IRTAD) lvs --pdk $(PDK) --cell $(CELL) --build $(BUILD)
+
+pex: venv
+	$(IRTAD) pex --pdk $(PDK) --cell $(CELL) --build $(BUILD)
+
+measure: venv
+	$(IRTAD) measure --pdk $(PDK) --cell $(CELL) --corners $(CORNERS) --build $(BUILD)
+
+unmet: venv
+	$(IRTAD) unmet --build $(BUILD)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,91 @@
+"""The `irtad` command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kit import KitError, load_kit
+
+
+def _add_common(p: argparse.ArgumentParser, cell=True) -> None:
+    p.add_argument("--pdk", default="sky130A", help="kit name (a kit file under irtad/kits)")
+    if cell:
+        p.add_argument("--cell", default="integrator", help="cell name (a folder under irtad/cells)")
+    p.add_argument("--build", default="build", help="build folder (git-ignored)")
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="irtad", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, helptext in [
+        ("gen", "write the schematic netlist and the layout script of a cell"),
+        ("layout", "run the layout script (writes the cell's .mag and .gds in the build folder)"),
+        ("drc", "full DRC of the cell's layout; exit 1 on any error"),
+        ("lvs", "LVS of layout against schematic, with the pin-order check; exit 1 on a mismatch"),
+        ("pex", "flattened parasitic extraction with R and C; writes a netlist ngspice runs"),
+    ]:
+        p = sub.add_parser(name, help=helptext)
+        _add_common(p)
+    p = sub.add_parser("measure", help="run the benches at corners and print the figure table")
+    _add_common(p)
+    p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--view", default="extracted", choices=["extracted", "schematic"])
+    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure, unmet")
+    _add_common(p)
+    p.add_argument("--corners", default="tt,ss,ff")
+    p = sub.add_parser("unmet", help="print the one list of unmet figures")
+    p.add_argument("--build", default="build")
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
+    if args.cmd == "unmet":
+        from .unmet import main as unmet_main
+
+        return unmet_main(Path(args.build))
+    try:
+        kit = load_kit(args.pdk)
+    except KitError as e:
+        print(f"irtad: {e}", file=sys.stderr)
+        return 2
+    from . import flow
+    from .cells import CellError, get_cell
+
+    try:
+        cell = get_cell(args.cell)
+    except CellError as e:
+        print(f"irtad: {e}", file=sys.stderr)
+        return 2
+    build = Path(args.build)
+    try:
+        if args.cmd == "gen":
+            flow.gen(kit, cell, build)
+            return 0
+        if args.cmd == "layout":
+            flow.layout(kit, cell, build)
+            return 0
+        if args.cmd == "drc":
+            return 0 if flow.drc(kit, cell, build).passed else 1
+        if args.cmd == "lvs":
+            return 0 if flow.lvs(kit, cell, build).passed else 1
+        if args.cmd == "pex":
+            flow.pex(kit, cell, build)
+            return 0
+        if args.cmd == "measure":
+            corners = [c for c in args.corners.split(",") if c]
+            flow.measure(kit, cell, build, corners, view=args.view)
+            return 0
+        if args.cmd == "run":
+            corners = [c for c in args.corners.split(",") if c]
+            return flow.run_all(kit, cell, build, corners)
+    except flow.FlowError as e:
+        print(f"irtad {args.cmd}: {e}", file=sys.stderr)
+        return 1
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
