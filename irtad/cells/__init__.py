@@ -1,0 +1,49 @@
+"""Cells: one folder per cell holding its generator, its layout script and its benches.
+
+A cell package provides NAME, PINS, ROWS (the specification rows it carries), FIGURES (the table it prints),
+schematic(kit) -> SPICE text, layout_script(kit, spice, out_dir) -> layout script text, benches() -> [Bench],
+figures(raw) -> {quantity: value}, cross_checks(raw) -> {name: (ok, message)}.
+"""
+
+from __future__ import annotations
+
+import importlib
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import PACKAGE_DIR
+
+CELLS_DIR = PACKAGE_DIR / "cells"
+
+
+class CellError(ValueError):
+    pass
+
+
+def known_cells() -> list[str]:
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "__init__.py").is_file())
+
+
+def get_cell(name: str):
+    if name not in known_cells():
+        raise CellError(f"unknown cell '{name}'; known cells: {', '.join(known_cells())}")
+    return importlib.import_module(f"irtad.cells.{name}")
+
+
+@dataclass(frozen=True)
+class Bench:
+    """An ngspice control script with string.Template placeholders, and the result names it must print."""
+
+    name: str
+    template: Path
+    outputs: tuple[str, ...]
+    timeout_s: int = 600
+    extra: tuple[tuple[str, str], ...] = ()
+
+    def render(self, kit: dict, corner_lib: str, netlist: Path, vdd: float, temp: float) -> str:
+        text = Path(self.template).read_text()
+        values = {"corner_lib": corner_lib, "dut": f'.include "{netlist}"', "vdd": f"{vdd:g}",
+                  "vcm": f"{vdd / 2:g}", "temp": f"{temp:g}"}
+        values.update(dict(self.extra))
+        return string.Template(text).substitute(values)

@@ -1,0 +1,230 @@
+"""The flow of one cell: gen -> layout -> drc -> lvs -> pex -> measure.
+
+Every step writes under <build>/<kit>/<cell>/ and raises FlowError on anything it cannot finish or parse.
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import REPO_DIR
+from .check import UndecidedError, check_row, fmt, worst
+from .spec import load_spec, rows
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def cell_dir(build: Path, kit: dict, cell) -> Path:
+    return Path(build) / kit["kit"]["name"] / cell.NAME
+
+
+def paths(build: Path, kit: dict, cell) -> dict[str, Path]:
+    d = cell_dir(build, kit, cell)
+    return {
+        "dir": d,
+        "schematic": d / f"{cell.NAME}.spice",
+        "layout_script": d / f"{cell.NAME}_layout.tcl",
+        "layout_dir": d / "layout",
+        "reports": d / "reports",
+        "pex": d / f"{cell.NAME}_pex.spice",
+        "results": d / "results.json",
+        "table": d / "reports" / "figures.txt",
+    }
+
+
+def commit_id() -> str:
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO_DIR, capture_output=True,
+                             text=True, timeout=10)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO_DIR,
+                               capture_output=True, text=True, timeout=10)
+        if out.returncode != 0:
+            return "unknown"
+        return out.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+
+
+def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
+    """Write the schematic netlist and the layout script."""
+    p = paths(build, kit, cell)
+    p["dir"].mkdir(parents=True, exist_ok=True)
+    spice = cell.schematic(kit)
+    p["schematic"].write_text(spice)
+    p["layout_script"].write_text(cell.layout_script(kit, spice, p["layout_dir"]))
+    print(f"gen: wrote {p['schematic']} and {p['layout_script']}")
+    return p
+
+
+def layout(kit: dict, cell, build: Path) -> dict:
+    from .layout.magic import run_layout
+
+    p = gen(kit, cell, build)
+    p["layout_dir"].mkdir(parents=True, exist_ok=True)
+    try:
+        info = run_layout(p["layout_script"], p["layout_dir"])
+    except Exception as e:  # the layout runner raises on a missing sentinel or a Magic error
+        raise FlowError(f"layout script failed: {e}") from e
+    print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')}")
+    return info
+
+
+def drc(kit: dict, cell, build: Path):
+    from .signoff.drc import run_drc
+
+    layout(kit, cell, build)
+    p = paths(build, kit, cell)
+    p["reports"].mkdir(parents=True, exist_ok=True)
+    try:
+        res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"])
+    except Exception as e:
+        raise FlowError(f"DRC could not run: {e}") from e
+    print(f"drc: {res.errors} errors {dict(res.by_rule)} -> {'PASS' if res.passed else 'FAIL'} "
+          f"(report {p['reports'] / 'drc.txt'})")
+    return res
+
+
+def lvs(kit: dict, cell, build: Path):
+    from .signoff.lvs import run_lvs
+
+    layout(kit, cell, build)
+    p = paths(build, kit, cell)
+    p["reports"].mkdir(parents=True, exist_ok=True)
+    try:
+        res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"])
+    except Exception as e:
+        raise FlowError(f"LVS could not run: {e}") from e
+    print(f"lvs: {'PASS' if res.passed else 'FAIL'} {getattr(res, 'reason', '')}")
+    return res
+
+
+def pex(kit: dict, cell, build: Path) -> Path:
+    from .signoff.pex import run_pex
+
+    layout(kit, cell, build)
+    p = paths(build, kit, cell)
+    try:
+        res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"])
+    except Exception as e:
+        raise FlowError(f"extraction failed: {e}") from e
+    if not res.passed:
+        raise FlowError(f"extraction rejected: {res.reason}")
+    print(f"pex: wrote {p['pex']} ({res.n_r} R, {res.n_c} C, total C {res.total_c:.4g} F)")
+    return p["pex"]
+
+
+def _run_bench(kit, cell, bench, corner, netlist: Path, run_dir: Path) -> dict[str, float]:
+    from .corners import corner_conditions, corner_lib
+    from .kit import pdk_root
+    from .ngspice import run_deck
+
+    vdd, temp = corner_conditions(kit, corner)
+    deck = bench.render(kit=kit, corner_lib=corner_lib(kit, corner, pdk_root()), netlist=netlist,
+                        vdd=vdd, temp=temp)
+    return run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s)
+
+
+def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted") -> dict:
+    """Run every bench of the cell at each corner on the chosen view and write the results file."""
+    p = paths(build, kit, cell)
+    known = list(kit["corners"])
+    for c in corners:
+        if c not in known:
+            raise FlowError(f"unknown corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
+    if view == "extracted":
+        netlist = p["pex"]
+        if not netlist.is_file():
+            pex(kit, cell, build)
+    else:
+        netlist = p["schematic"]
+        if not netlist.is_file():
+            gen(kit, cell, build)
+    jobs = [(b, c) for c in corners for b in cell.benches()]
+    workers = max(1, min(len(jobs), (os.cpu_count() or 2)))
+    raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
+
+    def one(job):
+        b, c = job
+        run_dir = p["dir"] / "runs" / view / c / b.name
+        return b, c, _run_bench(kit, cell, b, c, netlist.resolve(), run_dir)
+
+    errors = []
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        for fut in [ex.submit(one, j) for j in jobs]:
+            try:
+                b, c, out = fut.result()
+                raw[c][b.name] = out
+            except Exception as e:  # a failed bench leaves its figures undecided
+                errors.append(str(e))
+    if errors:
+        raise FlowError("benches failed:\n  " + "\n  ".join(errors))
+    figures = {c: cell.figures(raw[c]) for c in corners}
+    cross = {c: cell.cross_checks(raw[c]) for c in corners}
+    results = {
+        "kit": kit["kit"]["name"],
+        "cell": cell.NAME,
+        "view": view,
+        "netlist": str(netlist),
+        "commit": commit_id(),
+        "command": f"irtad measure --pdk {kit['kit']['name']} --cell {cell.NAME} --corners {','.join(corners)}"
+                   f" --view {view}",
+        "corners": figures,
+        "cross_checks": cross,
+        "raw": raw,
+    }
+    p["results"].write_text(json.dumps(results, indent=1, sort_keys=True))
+    p["reports"].mkdir(parents=True, exist_ok=True)
+    table = figure_table(results, cell)
+    p["table"].write_text(table + "\n")
+    print(table)
+    bad = [f"{c}: {name}: {msg}" for c in corners for name, (ok, msg) in cross[c].items() if not ok]
+    if bad:
+        raise FlowError("independent checks disagree:\n  " + "\n  ".join(bad))
+    return results
+
+
+def figure_table(results: dict, cell) -> str:
+    corners = list(results["corners"])
+    lines = [f"{cell.NAME} on {results['kit']} ({results['view']} view), commit {results['commit']}",
+             f"run: {results['command']}"]
+    head = f"{'figure':<28}" + "".join(f"{c:>14}" for c in corners) + f"{'worst':>10}"
+    lines.append(head)
+    lines.append("-" * len(head))
+    spec_terms = {t.quantity: t for r in rows() for t in r.terms}
+    for q, unit, sense in cell.FIGURES:
+        vals = {c: results["corners"][c].get(q) for c in corners}
+        s = f"{q:<28}" + "".join(f"{fmt(vals[c], unit):>14}" for c in corners)
+        t = spec_terms.get(q)
+        if t is not None and all(v is not None for v in vals.values()):
+            wc, _ = worst(vals, t.sense)
+            s += f"{wc:>10}"
+        elif sense in (">=", "<=") and all(v is not None for v in vals.values()):
+            wc, _ = worst(vals, sense)
+            s += f"{wc:>10}"
+        lines.append(s)
+    spec = load_spec()
+    for rid in cell.ROWS:
+        r = next(r for r in rows(spec) if r.id == rid)
+        try:
+            lines.append(check_row(r, results["corners"], corners).summary())
+        except UndecidedError as e:
+            lines.append(f"row {rid}: undecided ({e})")
+    return "\n".join(lines)
+
+
+def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
+    """The main job. Returns 0 when every sign-off step ran and passed (rows are reported, not gated here)."""
+    d = drc(kit, cell, build)
+    lv = lvs(kit, cell, build)
+    pex(kit, cell, build)
+    measure(kit, cell, build, corners, view="extracted")
+    from .unmet import main as unmet_main
+
+    unmet_main(Path(build))
+    return 0 if (d.passed and lv.passed) else 1

@@ -1,0 +1,212 @@
+"""Full-deck DRC of a Magic cell, with a strict report and its parser.
+
+Run: `drc style <kit drc_style>; drc check; drc catchup`, then count the error boxes of
+`drc listall why` per rule (the rule id is the last parenthesised word of each message,
+e.g. `(capm.11)`). `drc list count total` undercounts, so it is not used. The cell is
+loaded with the top cell selected and expanded. Pass only at zero error boxes.
+
+Report format (one item per line, tab-separated, every line required):
+    irtad-drc-report 1
+    cell<TAB><cell>
+    style<TAB><style>
+    rule<TAB><rule id><TAB><count><TAB><message>      (zero or more)
+    total<TAB><sum of counts>
+    end irtad-drc-report
+"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import SignoffError
+from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
+
+REPORT_HEADER = "irtad-drc-report 1"
+REPORT_END = "end irtad-drc-report"
+_RULE_TAG = "IRTAD-DRC-RULE"
+_TOTAL_TAG = "IRTAD-DRC-TOTAL"
+_STYLE_TAG = "IRTAD-DRC-STYLE"
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    errors: int
+    by_rule: dict = field(default_factory=dict)  # rule id -> error box count
+    passed: bool = False
+    reason: str = ""
+    report_path: Path | None = None
+    messages: dict = field(default_factory=dict)  # rule id -> Magic's message
+
+
+def rule_id(message: str) -> str:
+    """The rule id of a Magic DRC message: its last parenthesised word, e.g. 'capm.11'."""
+    found = re.findall(r"\(([^()\s]+)\)", message)
+    if found:
+        return found[-1]
+    # A message without an id still counts as errors; key it by its own text.
+    return re.sub(r"\s+", "_", message.strip()) or "unnamed"
+
+
+def drc_script(mag_dir: Path, cell: str, style: str) -> str:
+    return load_cell_tcl(mag_dir, cell) + f"""
+drc style {tcl_word(style)}
+if {{[drc list style] ne {tcl_word(style)}}} {{ error "IRTAD: DRC style not set" }}
+puts "{_STYLE_TAG}\\t[drc list style]"
+drc check
+drc catchup
+set irtad_total 0
+foreach {{irtad_why irtad_boxes}} [drc listall why] {{
+  set irtad_n [llength $irtad_boxes]
+  incr irtad_total $irtad_n
+  puts "{_RULE_TAG}\\t$irtad_n\\t[string map {{"\\n" " " "\\t" " "}} $irtad_why]"
+}}
+puts "{_TOTAL_TAG}\\t$irtad_total"
+"""
+
+
+def parse_magic_drc_output(stdout: str) -> tuple[str, dict, dict, int]:
+    """Read the tagged lines of the DRC script's stdout -> (style, by_rule, messages, total)."""
+    style = None
+    by_rule: dict[str, int] = {}
+    messages: dict[str, str] = {}
+    total = None
+    for line in stdout.splitlines():
+        if line.startswith(_STYLE_TAG):
+            style = line.split("\t", 1)[1] if "\t" in line else None
+        elif line.startswith(_RULE_TAG):
+            parts = line.split("\t", 2)
+            if len(parts) != 3 or not parts[1].isdigit():
+                raise SignoffError(f"unparsed DRC line from magic: {line!r}")
+            n, msg = int(parts[1]), parts[2]
+            if n <= 0:
+                raise SignoffError(f"DRC rule listed with no boxes: {line!r}")
+            rid = rule_id(msg)
+            by_rule[rid] = by_rule.get(rid, 0) + n
+            messages.setdefault(rid, msg)
+        elif line.startswith(_TOTAL_TAG):
+            parts = line.split("\t")
+            if len(parts) != 2 or not parts[1].isdigit():
+                raise SignoffError(f"unparsed DRC total from magic: {line!r}")
+            total = int(parts[1])
+    if style is None:
+        raise SignoffError("magic DRC output lacks the style line")
+    if total is None:
+        raise SignoffError("magic DRC output lacks the total line")
+    if total != sum(by_rule.values()):
+        raise SignoffError(f"magic DRC total {total} differs from the sum of rule counts {sum(by_rule.values())}")
+    return style, by_rule, messages, total
+
+
+def format_drc_report(cell: str, style: str, by_rule: dict, messages: dict | None = None) -> str:
+    messages = messages or {}
+    lines = [REPORT_HEADER, f"cell\t{cell}", f"style\t{style}"]
+    for rid in sorted(by_rule):
+        msg = messages.get(rid, "").replace("\t", " ").replace("\n", " ")
+        lines.append(f"rule\t{rid}\t{int(by_rule[rid])}\t{msg}")
+    lines.append(f"total\t{sum(int(v) for v in by_rule.values())}")
+    lines.append(REPORT_END)
+    return "\n".join(lines) + "\n"
+
+
+def parse_drc_report(text: str) -> DrcResult:
+    """Parse a report written by format_drc_report; any deviation raises SignoffError."""
+    lines = text.splitlines()
+    if not lines or lines[0] != REPORT_HEADER:
+        raise SignoffError("DRC report: missing header line")
+    if lines[-1] != REPORT_END:
+        raise SignoffError("DRC report: missing end line (truncated?)")
+    body = lines[1:-1]
+    if len(body) < 3:
+        raise SignoffError("DRC report: too short")
+    cell = style = None
+    by_rule: dict[str, int] = {}
+    messages: dict[str, str] = {}
+    total = None
+    for i, line in enumerate(body):
+        parts = line.split("\t")
+        key = parts[0]
+        if i == 0:
+            if key != "cell" or len(parts) != 2 or not parts[1]:
+                raise SignoffError(f"DRC report: bad cell line {line!r}")
+            cell = parts[1]
+        elif i == 1:
+            if key != "style" or len(parts) != 2 or not parts[1]:
+                raise SignoffError(f"DRC report: bad style line {line!r}")
+            style = parts[1]
+        elif i == len(body) - 1:
+            if key != "total" or len(parts) != 2 or not re.fullmatch(r"\d+", parts[1]):
+                raise SignoffError(f"DRC report: bad total line {line!r}")
+            total = int(parts[1])
+        else:
+            if key != "rule" or len(parts) != 4 or not parts[1] or not re.fullmatch(r"[1-9]\d*", parts[2]):
+                raise SignoffError(f"DRC report: unparsed line {line!r}")
+            if parts[1] in by_rule:
+                raise SignoffError(f"DRC report: rule {parts[1]} listed twice")
+            by_rule[parts[1]] = int(parts[2])
+            messages[parts[1]] = parts[3]
+    errors = sum(by_rule.values())
+    if total != errors:
+        raise SignoffError(f"DRC report: total {total} differs from the sum of rule counts {errors}")
+    passed = errors == 0
+    reason = "0 DRC errors" if passed else f"{errors} DRC errors: " + ", ".join(
+        f"{k}={v}" for k, v in sorted(by_rule.items()))
+    return DrcResult(cell=cell, errors=errors, by_rule=by_rule, passed=passed, reason=reason,
+                     messages=messages)
+
+
+def run_drc(mag_dir, cell: str, report_path, *, kit: str = "sky130A",
+            run_dir=None, timeout: float = DEFAULT_TIMEOUT) -> DrcResult:
+    """Full DRC of <mag_dir>/<cell>.mag; writes report_path and returns the parsed result.
+
+    run_dir (default: <report_path>.d) holds the Magic script and its stdout/stderr.
+    """
+    k = load_kit(kit)
+    d = check_cell_dir(mag_dir, cell)
+    report_path = Path(report_path).resolve()
+    rd = Path(run_dir) if run_dir else report_path.with_name(report_path.name + ".d")
+    run = run_magic(drc_script(d, cell, k.drc_style), rd, timeout, kit=k)
+    style, by_rule, messages, _ = parse_magic_drc_output(run.stdout)
+    if style != k.drc_style:
+        raise SignoffError(f"DRC ran with style {style!r}, kit asks {k.drc_style!r}")
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(format_drc_report(cell, style, by_rule, messages))
+    # Read back what was written, so the result is exactly what the report says.
+    result = parse_drc_report(report_path.read_text())
+    result.report_path = report_path
+    return result
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m irtad.signoff.drc MAG_DIR CELL REPORT` or `--check REPORT`.
+
+    Exit 0 on zero DRC errors, 1 on errors, 2 when DRC could not run or be parsed.
+    """
+    ap = argparse.ArgumentParser(prog="irtad.signoff.drc")
+    ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
+    ap.add_argument("--kit", default="sky130A")
+    ap.add_argument("args", nargs="*", help="MAG_DIR CELL REPORT")
+    ns = ap.parse_args(argv)
+    try:
+        if ns.check:
+            p = Path(ns.check)
+            if not p.is_file():
+                raise SignoffError(f"DRC report {p} missing")
+            res = parse_drc_report(p.read_text())
+        else:
+            if len(ns.args) != 3:
+                ap.error("need MAG_DIR CELL REPORT")
+            res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit)
+    except SignoffError as exc:
+        print(f"DRC ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(f"DRC {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}")
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

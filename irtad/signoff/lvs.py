@@ -1,0 +1,349 @@
+"""LVS of a Magic cell against its schematic with netgen, plus the project's pin check.
+
+Steps: Magic `extract all; ext2spice lvs; ext2spice` writes the layout netlist; then
+`netgen -batch lvs "lay.spice cell" "ref.spice cell" <kit setup> out.txt -json`.
+netgen exits 0 whatever the result, so the verdict is read from its files:
+
+- term `netgen`: out.txt's final result must be `Circuits match uniquely.`;
+- term `property_errors`: out.txt must not say `Property errors were found.`;
+- terms `badnets`, `badelements`, `properties`: empty in every circuit entry of out.json
+  (netgen leaves the `properties` key out when there are none; `name`, `nets`, `badnets`,
+  `badelements` and `pins` are required in the top cell's entry);
+- term `pins`: the layout netlist's `.subckt <cell>` port names and order equal the
+  schematic's (netgen pairs top-level pins by name and does not flag a swapped order).
+
+LvsResult.failed lists every term that failed; passed only when it is empty.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import SignoffError
+from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
+
+MATCH_LINE = "Circuits match uniquely."
+PROPERTY_ERROR_LINE = "Property errors were found."
+NETGEN_DONE = "LVS Done."
+REQUIRED_TOP_KEYS = ("name", "nets", "badnets", "badelements", "pins")
+TERMS = ("netgen", "property_errors", "badnets", "badelements", "properties", "pins")
+
+
+@dataclass
+class NetgenVerdict:
+    final: str                 # text after 'Final result:'
+    property_errors: bool
+
+
+@dataclass
+class NetgenJson:
+    badnets: int
+    badelements: int
+    properties: int
+    top_found: bool
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    passed: bool
+    failed: list = field(default_factory=list)   # failed terms, from TERMS
+    reason: str = ""
+    final: str = ""
+    property_errors: bool = False
+    badnets: int = 0
+    badelements: int = 0
+    properties: int = 0
+    layout_ports: list = field(default_factory=list)
+    schematic_ports: list = field(default_factory=list)
+    layout_spice: Path | None = None
+    netgen_report: Path | None = None
+    netgen_json: Path | None = None
+
+
+# ---------------------------------------------------------------- SPICE .subckt lines
+def _logical_lines(text: str) -> list[str]:
+    """Join '+' continuation lines; drop comment lines and inline '$' / ';' comments."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        line = re.split(r"\s[$;]", " " + line, maxsplit=1)[0][1:]
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise SignoffError(f"continuation line with nothing to continue: {raw!r}")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt_ports(spice_text: str, cell: str) -> list[str]:
+    """Port names, in order, of `.subckt <cell>` (exactly one definition, with a `.ends`)."""
+    lines = _logical_lines(spice_text)
+    found = []
+    for i, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise SignoffError(f"bad .subckt line {line!r}")
+            if words[1] == cell:
+                ports = [w for w in words[2:] if "=" not in w]
+                params = [w for w in words[2:] if "=" in w]
+                if params and words[2:][len(ports):] != params:
+                    raise SignoffError(f"parameters mixed into the port list: {line!r}")
+                found.append((i, ports))
+    if not found:
+        raise SignoffError(f"no .subckt {cell} line")
+    if len(found) > 1:
+        raise SignoffError(f".subckt {cell} defined {len(found)} times")
+    i, ports = found[0]
+    for line in lines[i + 1:]:
+        w = line.split()[0].lower()
+        if w == ".ends":
+            break
+        if w == ".subckt":
+            raise SignoffError(f".subckt {cell} has no .ends before the next .subckt")
+    else:
+        raise SignoffError(f".subckt {cell} has no .ends")
+    if not ports:
+        raise SignoffError(f".subckt {cell} has no ports")
+    if len(set(ports)) != len(ports):
+        raise SignoffError(f".subckt {cell} repeats a port name: {ports}")
+    return ports
+
+
+def check_pins(layout_ports: list[str], schematic_ports: list[str]) -> tuple[bool, str]:
+    """Layout and schematic .subckt ports: same names in the same order."""
+    if layout_ports == schematic_ports:
+        return True, "ports match in name and order"
+    missing = [p for p in schematic_ports if p not in layout_ports]
+    extra = [p for p in layout_ports if p not in schematic_ports]
+    if missing or extra:
+        return False, f"port names differ: missing in layout {missing}, extra in layout {extra}"
+    diffs = [f"#{i}: layout {a} / schematic {b}"
+             for i, (a, b) in enumerate(zip(layout_ports, schematic_ports)) if a != b]
+    return False, "port order differs: " + "; ".join(diffs)
+
+
+# ---------------------------------------------------------------- netgen output
+def parse_netgen_report(text: str) -> NetgenVerdict:
+    """Read netgen's out.txt: the text after the last 'Final result:' and the property-error line."""
+    if "Final result:" not in text:
+        raise SignoffError("netgen report has no 'Final result:' (truncated or not run)")
+    tail = text.rsplit("Final result:", 1)[1]
+    words = [ln.strip() for ln in tail.splitlines() if ln.strip()]
+    if not words:
+        raise SignoffError("netgen report ends right after 'Final result:'")
+    final = words[0]
+    known = (MATCH_LINE, "Netlists do not match.", "Circuits match correctly.",
+             "Top level cell failed pin matching.", "Circuits match with symmetries.")
+    if final not in known and not final.startswith("Netlists do not match") \
+            and not final.startswith("Cells have no pins"):
+        raise SignoffError(f"netgen final result not understood: {final!r}")
+    if final == MATCH_LINE:
+        # After a match netgen prints either the property-error line or a lone '.'
+        if len(words) < 2 or words[1] not in (PROPERTY_ERROR_LINE, "."):
+            raise SignoffError("netgen report truncated after the final result")
+    return NetgenVerdict(final=final, property_errors=PROPERTY_ERROR_LINE in text)
+
+
+def _count(value, key: str) -> int:
+    if not isinstance(value, list):
+        raise SignoffError(f"netgen JSON: {key} is not a list")
+    if key == "properties":
+        # one item per device pair with differing properties: [[layout dev, props], [schematic dev, props]]
+        return len(value)
+    n = 0
+    for item in value:
+        # badnets / badelements / properties: one list per failing group, [layout side, schematic side]
+        if isinstance(item, list) and len(item) == 2 and all(isinstance(s, list) for s in item):
+            n += max(len(item[0]), len(item[1]), 1)
+        else:
+            n += 1
+    return n
+
+
+def parse_netgen_json(text: str, cell: str) -> NetgenJson:
+    """Strict read of netgen's -json output. Missing keys or a missing top entry raise."""
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise SignoffError(f"netgen JSON unreadable: {exc}") from exc
+    if not isinstance(data, list) or not data:
+        raise SignoffError("netgen JSON is not a non-empty list of circuit entries")
+    badnets = badelements = properties = 0
+    top = None
+    for entry in data:
+        if not isinstance(entry, dict):
+            raise SignoffError("netgen JSON entry is not an object")
+        if "name" in entry:
+            name = entry["name"]
+            if not (isinstance(name, list) and len(name) == 2):
+                raise SignoffError(f"netgen JSON: bad name {name!r}")
+            if name[0] == cell and name[1] == cell:
+                top = entry
+            for key in REQUIRED_TOP_KEYS:
+                if key not in entry:
+                    raise SignoffError(f"netgen JSON entry {name} lacks {key!r}")
+        elif "pins" not in entry:
+            raise SignoffError(f"netgen JSON entry without name or pins: {sorted(entry)}")
+        if "badnets" in entry:
+            badnets += _count(entry["badnets"], "badnets")
+        if "badelements" in entry:
+            badelements += _count(entry["badelements"], "badelements")
+        if "properties" in entry:
+            properties += _count(entry["properties"], "properties")
+    if top is None:
+        raise SignoffError(f"netgen JSON has no entry for {cell} against {cell}")
+    return NetgenJson(badnets=badnets, badelements=badelements, properties=properties, top_found=True)
+
+
+def judge(cell: str, verdict: NetgenVerdict, nj: NetgenJson,
+          layout_ports: list[str], schematic_ports: list[str]) -> LvsResult:
+    failed, why = [], []
+    if verdict.final != MATCH_LINE:
+        failed.append("netgen"); why.append(f"netgen: {verdict.final}")
+    if verdict.property_errors:
+        failed.append("property_errors"); why.append("netgen: property errors were found")
+    for term, n in (("badnets", nj.badnets), ("badelements", nj.badelements), ("properties", nj.properties)):
+        if n:
+            failed.append(term); why.append(f"{term}: {n}")
+    ok, msg = check_pins(layout_ports, schematic_ports)
+    if not ok:
+        failed.append("pins"); why.append(msg)
+    return LvsResult(cell=cell, passed=not failed, failed=failed,
+                     reason="; ".join(why) if why else "circuits match uniquely, no property errors, ports match",
+                     final=verdict.final, property_errors=verdict.property_errors,
+                     badnets=nj.badnets, badelements=nj.badelements, properties=nj.properties,
+                     layout_ports=list(layout_ports), schematic_ports=list(schematic_ports))
+
+
+def judge_files(cell: str, netgen_txt, netgen_json, layout_spice, schematic_spice) -> LvsResult:
+    """Judge stored netgen out.txt / out.json and the two netlists (no tools run)."""
+    texts = []
+    for p in (netgen_txt, netgen_json, layout_spice, schematic_spice):
+        p = Path(p)
+        if not p.is_file():
+            raise SignoffError(f"LVS input {p} missing")
+        texts.append(p.read_text(errors="replace"))
+    res = judge(cell, parse_netgen_report(texts[0]), parse_netgen_json(texts[1], cell),
+                subckt_ports(texts[2], cell), subckt_ports(texts[3], cell))
+    res.netgen_report, res.netgen_json, res.layout_spice = Path(netgen_txt), Path(netgen_json), Path(layout_spice)
+    return res
+
+
+# ---------------------------------------------------------------- tool runs
+def extract_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+    return load_cell_tcl(mag_dir, cell) + f"""
+extract path {tcl_word(ext_dir)}
+extract all
+ext2spice lvs
+ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)}
+"""
+
+
+def extract_layout_netlist(mag_dir, cell: str, run_dir, *, kit: str = "sky130A",
+                           timeout: float = DEFAULT_TIMEOUT) -> Path:
+    k = load_kit(kit)
+    d = check_cell_dir(mag_dir, cell)
+    rd = Path(run_dir).resolve()
+    ext_dir = rd / "ext"
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    out = rd / f"{cell}.lay.spice"
+    if out.exists():
+        out.unlink()
+    run_magic(extract_script(d, cell, ext_dir, out), rd / "magic", timeout, kit=k)
+    if not out.is_file() or out.stat().st_size == 0:
+        raise SignoffError(f"ext2spice wrote no netlist {out}")
+    return out
+
+
+def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = "sky130A",
+               timeout: float = DEFAULT_TIMEOUT) -> tuple[Path, Path]:
+    k = load_kit(kit)
+    exe = shutil.which("netgen")
+    if exe is None:
+        raise SignoffError("netgen not found on PATH")
+    if not k.netgen_setup.is_file():
+        raise SignoffError(f"netgen set-up {k.netgen_setup} missing")
+    rd = Path(run_dir).resolve()
+    rd.mkdir(parents=True, exist_ok=True)
+    lay = Path(layout_spice).resolve()
+    ref = Path(schematic_spice).resolve()
+    for p in (lay, ref):
+        if not p.is_file():
+            raise SignoffError(f"netlist {p} missing")
+    txt, js = rd / "out.txt", rd / "out.json"
+    for p in (txt, js):
+        if p.exists():
+            p.unlink()
+    log = rd / "netgen.log"
+    try:
+        with open(log, "w") as fo, open(os.devnull) as fi:
+            proc = subprocess.run([exe, "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}",
+                                   str(k.netgen_setup), txt.name, "-json"],
+                                  cwd=rd, stdin=fi, stdout=fo, stderr=subprocess.STDOUT, timeout=timeout,
+                                  env=dict(os.environ, PDK_ROOT=str(k.pdk_root)))
+    except subprocess.TimeoutExpired as exc:
+        raise SignoffError(f"netgen timed out after {timeout} s in {rd}") from exc
+    except OSError as exc:
+        raise SignoffError(f"netgen could not start: {exc}") from exc
+    if proc.returncode != 0:
+        raise SignoffError(f"netgen exited {proc.returncode}; see {log}")
+    if NETGEN_DONE not in log.read_text(errors="replace").splitlines():
+        raise SignoffError(f"netgen log {log} lacks {NETGEN_DONE!r} (crashed or cut short)")
+    for p in (txt, js):
+        if not p.is_file():
+            raise SignoffError(f"netgen wrote no {p}")
+    return txt, js
+
+
+def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, kit: str = "sky130A",
+            timeout: float = DEFAULT_TIMEOUT) -> LvsResult:
+    """Extract <mag_dir>/<cell>.mag, compare with schematic_spice; files go to report_dir."""
+    rd = Path(report_dir).resolve()
+    sch = Path(schematic_spice)
+    if not sch.is_file():
+        raise SignoffError(f"schematic netlist {sch} missing")
+    lay = extract_layout_netlist(mag_dir, cell, rd, kit=kit, timeout=timeout)
+    txt, js = run_netgen(lay, sch, cell, rd / "netgen", kit=kit, timeout=timeout)
+    res = judge_files(cell, txt, js, lay, sch)
+    (rd / "lvs_summary.txt").write_text(
+        f"irtad-lvs-summary 1\ncell\t{cell}\npassed\t{res.passed}\nfailed\t{','.join(res.failed) or '-'}\n"
+        f"reason\t{res.reason}\nend irtad-lvs-summary\n")
+    return res
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m irtad.signoff.lvs MAG_DIR CELL SCHEMATIC REPORT_DIR`.
+
+    Exit 0 on a clean match, 1 on a mismatch (failed terms printed), 2 when LVS could not
+    run or its output could not be parsed.
+    """
+    ap = argparse.ArgumentParser(prog="irtad.signoff.lvs")
+    ap.add_argument("mag_dir"); ap.add_argument("cell")
+    ap.add_argument("schematic"); ap.add_argument("report_dir")
+    ap.add_argument("--kit", default="sky130A")
+    ns = ap.parse_args(argv)
+    try:
+        res = run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit)
+    except SignoffError as exc:
+        print(f"LVS ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(f"LVS {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"
+          + (f" [failed: {', '.join(res.failed)}]" if res.failed else ""))
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

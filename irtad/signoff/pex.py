@@ -1,0 +1,357 @@
+"""Flattened parasitic extraction (R and C) of a Magic cell into a netlist ngspice runs.
+
+Magic steps (flatten first: on a hierarchical cell extresist leaves devices on the old
+nodes and marks C lines floating):
+    flatten <cell>_irtadflat; load <cell>_irtadflat; extract all
+    extresist tolerance 10; extresist all
+    ext2spice lvs; ext2spice cthresh 0; ext2spice rthresh 0; ext2spice extresist on
+    ext2spice -p <dir> -o <file>     (options go in their own commands: `ext2spice -p dir
+                                       <option>` would read the option word as a file name)
+The flattened cell's .subckt is renamed back to <cell>; the result must then:
+- define exactly one `.subckt <cell>` with a `.ends`, ports equal to the schematic's in
+  name and order;
+- hold only X (kit device subcircuit calls, W/L plain micrometre numbers), R and C lines;
+- load and run an operating point in ngspice with the kit's library (check_load).
+A summary (devices per model, number of R and C, total C, floating C lines) is written
+beside the netlist with an end line; parse_pex_netlist fails on anything else.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import SignoffError
+from .lvs import _logical_lines, check_pins, subckt_ports
+from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
+
+FLAT_SUFFIX = "_irtadflat"
+SUMMARY_HEADER = "irtad-pex-summary 1"
+SUMMARY_END = "end irtad-pex-summary"
+NG_SENTINEL = "IRTAD-NGSPICE-END"
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
+
+
+@dataclass
+class PexResult:
+    cell: str
+    passed: bool
+    reason: str = ""
+    out_spice: Path | None = None
+    ports: list = field(default_factory=list)
+    devices: dict = field(default_factory=dict)   # model -> count
+    n_r: int = 0
+    n_c: int = 0
+    total_c: float = 0.0          # farad, sum of all C lines
+    total_r: float = 0.0          # ohm, sum of all R lines (a size figure, not a path resistance)
+    floating_c: int = 0           # C lines Magic marked '**FLOATING'
+    load_checked: bool = False
+
+
+def spice_number(text: str) -> float:
+    m = _NUM.match(text.strip())
+    if not m:
+        raise SignoffError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SI.get((m.group(2) or "").lower(), 1.0)
+
+
+def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list[str] | None = None) -> PexResult:
+    """Strict parse of the extracted netlist. Raises SignoffError on anything unexpected."""
+    raw_lines = text.splitlines()
+    floating = sum(1 for ln in raw_lines if re.match(r"^C", ln) and "**FLOATING" in ln)
+    lines = _logical_lines(text)
+    ports = subckt_ports(text, cell)
+    models = set(device_models)
+    inside = False
+    done = False
+    devices: dict[str, int] = {}
+    n_r = n_c = 0
+    total_c = total_r = 0.0
+    names = set()
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside or done:
+                raise SignoffError(f"more than one .subckt in the extracted netlist: {line!r}")
+            if words[1] != cell:
+                raise SignoffError(f"extracted netlist defines .subckt {words[1]}, expected {cell}")
+            inside = True
+            continue
+        if head == ".ends":
+            if not inside:
+                raise SignoffError(".ends without .subckt")
+            inside, done = False, True
+            continue
+        if head == ".end":
+            continue
+        if not inside:
+            raise SignoffError(f"line outside .subckt {cell}: {line!r}")
+        name = words[0]
+        if name in names:
+            raise SignoffError(f"element {name} defined twice")
+        names.add(name)
+        letter = name[0].upper()
+        if letter == "X":
+            pos = [w for w in words[1:] if "=" not in w]
+            kv = [w for w in words[1:] if "=" in w]
+            if len(pos) < 3 or words[1:][len(pos):] != kv:
+                raise SignoffError(f"bad device line {line!r}")
+            model = pos[-1]
+            if model not in models:
+                raise SignoffError(f"device {name} calls {model}, not a kit device model")
+            params = {}
+            for w in kv:
+                k, v = w.split("=", 1)
+                params[k.lower()] = v
+            for k in ("w", "l"):
+                if k in params:
+                    v = params[k]
+                    if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", v):
+                        raise SignoffError(f"device {name}: {k}={v} is not a plain micrometre number")
+                    val = float(v)
+                    if not (0.01 <= val <= 1000.0):
+                        raise SignoffError(f"device {name}: {k}={v} is outside 0.01..1000 um (unit slip?)")
+            if "l" not in params:
+                raise SignoffError(f"device {name} has no l=")
+            devices[model] = devices.get(model, 0) + 1
+        elif letter in ("R", "C"):
+            if len(words) != 4:
+                raise SignoffError(f"bad {letter} line {line!r}")
+            val = spice_number(words[3])
+            if val < 0:
+                raise SignoffError(f"negative value on {line!r}")
+            if letter == "R":
+                n_r += 1
+                total_r += val
+            else:
+                n_c += 1
+                total_c += val
+        else:
+            raise SignoffError(f"unknown element letter in extracted netlist: {line!r}")
+    if inside or not done:
+        raise SignoffError(f".subckt {cell} has no .ends (truncated?)")
+    if not devices:
+        raise SignoffError("extracted netlist holds no devices")
+    res = PexResult(cell=cell, passed=True, ports=ports, devices=devices, n_r=n_r, n_c=n_c,
+                    total_c=total_c, total_r=total_r, floating_c=floating)
+    if schematic_ports is not None:
+        ok, msg = check_pins(ports, schematic_ports)
+        if not ok:
+            res.passed = False
+            res.reason = msg
+            return res
+    res.reason = f"{sum(devices.values())} devices, {n_r} R, {n_c} C, total C {total_c * 1e15:.3f} fF"
+    return res
+
+
+def format_summary(res: PexResult) -> str:
+    reason = res.reason.replace("\t", " ").replace("\n", " ")
+    lines = [SUMMARY_HEADER, f"cell\t{res.cell}", f"passed\t{res.passed}", f"reason\t{reason}",
+             f"ports\t{' '.join(res.ports)}"]
+    for m in sorted(res.devices):
+        lines.append(f"device\t{m}\t{res.devices[m]}")
+    lines += [f"n_r\t{res.n_r}", f"n_c\t{res.n_c}", f"total_c_farad\t{res.total_c:.6e}",
+              f"total_r_ohm\t{res.total_r:.6e}", f"floating_c\t{res.floating_c}",
+              f"load_checked\t{res.load_checked}", SUMMARY_END]
+    return "\n".join(lines) + "\n"
+
+
+def parse_summary(text: str) -> dict:
+    """Parse a summary written by format_summary; a missing or garbled line raises."""
+    lines = text.splitlines()
+    if not lines or lines[0] != SUMMARY_HEADER:
+        raise SignoffError("PEX summary: missing header")
+    if lines[-1] != SUMMARY_END:
+        raise SignoffError("PEX summary: missing end line (truncated?)")
+    out: dict = {"devices": {}}
+    for line in lines[1:-1]:
+        parts = line.split("\t")
+        key = parts[0]
+        try:
+            if key == "device" and len(parts) == 3:
+                out["devices"][parts[1]] = int(parts[2])
+            elif key in ("n_r", "n_c", "floating_c") and len(parts) == 2:
+                out[key] = int(parts[1])
+            elif key in ("total_c_farad", "total_r_ohm") and len(parts) == 2:
+                out[key] = float(parts[1])
+            elif key in ("cell", "ports") and len(parts) == 2:
+                out[key] = parts[1] if key == "cell" else parts[1].split()
+            elif key in ("load_checked", "passed") and len(parts) == 2 and parts[1] in ("True", "False"):
+                out[key] = parts[1] == "True"
+            elif key == "reason" and len(parts) == 2:
+                out[key] = parts[1]
+            else:
+                raise ValueError
+        except ValueError:
+            raise SignoffError(f"PEX summary: unparsed line {line!r}") from None
+    for key in ("cell", "passed", "reason", "ports", "n_r", "n_c", "total_c_farad", "total_r_ohm", "floating_c", "load_checked"):
+        if key not in out:
+            raise SignoffError(f"PEX summary: no {key} line")
+    if not out["devices"]:
+        raise SignoffError("PEX summary: no device lines")
+    return out
+
+
+def pex_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+    flat = cell + FLAT_SUFFIX
+    return load_cell_tcl(mag_dir, cell) + f"""
+flatten {tcl_word(flat)}
+load {tcl_word(flat)}
+select top cell
+extract path {tcl_word(ext_dir)}
+extract all
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)}
+"""
+
+
+def rename_flat_subckt(text: str, cell: str) -> str:
+    flat = cell + FLAT_SUFFIX
+    pat = re.compile(rf"^(\.subckt\s+){re.escape(flat)}(?=\s)", re.I | re.M)
+    new, n = pat.subn(rf"\g<1>{cell}", text)
+    if n != 1:
+        raise SignoffError(f"expected one .subckt {flat} in Magic's output, found {n}")
+    body = "\n".join(ln for ln in new.splitlines() if not ln.lstrip().startswith("*"))
+    if re.search(rf"(?<![\w]){re.escape(flat)}(?![\w])", body):
+        raise SignoffError(f"{flat} still named elsewhere in the extracted netlist")
+    return new
+
+
+def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: str = "sky130A",
+                       corner: str = "tt", timeout: float = 600.0) -> None:
+    """Prove ngspice loads the netlist with the kit's library: an operating point of the cell
+    with every port tied to ground through 1 MOhm (bench-only ideal elements). Raises on failure."""
+    import tomllib
+    k = load_kit(kit)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SignoffError("ngspice not found on PATH")
+    kit_data = tomllib.loads((Path(__file__).resolve().parent.parent / "kits" / f"{kit}.toml").read_text())
+    try:
+        lib = k.pdk_root / kit_data["models"]["library"]
+        spinit = k.pdk_root / kit_data["models"]["spiceinit"]
+    except KeyError as exc:
+        raise SignoffError(f"kit file lacks [models] {exc}") from exc
+    for p in (lib, spinit):
+        if not p.is_file():
+            raise SignoffError(f"kit model file {p} missing")
+    rd = Path(run_dir).resolve()
+    rd.mkdir(parents=True, exist_ok=True)
+    (rd / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")
+    nodes = " ".join(f"n_{i}" for i in range(len(ports)))
+    ties = "\n".join(f"Rtie{i} n_{i} 0 1meg" for i in range(len(ports)))
+    deck = rd / "load_check.cir"
+    deck.write_text(f"""* irtad: ngspice load check of the extracted {cell}
+.lib {lib} {corner}
+.include {Path(pex_spice).resolve()}
+.option rshunt=1e12
+Xdut {nodes} {cell}
+{ties}
+.control
+op
+echo "{NG_SENTINEL}"
+.endc
+.end
+""")
+    log = rd / "load_check.log"
+    try:
+        with open(log, "w") as fo, open(os.devnull) as fi:
+            proc = subprocess.run([exe, "-b", deck.name], cwd=rd, stdin=fi, stdout=fo,
+                                  stderr=subprocess.STDOUT, timeout=timeout,
+                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired as exc:
+        raise SignoffError(f"ngspice load check timed out after {timeout} s") from exc
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SignoffError(f"ngspice load check exited {proc.returncode}; see {log}")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b|unknown subckt|could not find|singular matrix|no such|not found|"
+                        r"simulation\(s\) aborted|unrecognized", ln, re.I)]
+    if bad:
+        raise SignoffError(f"ngspice load check printed: {bad[:3]} (see {log})")
+    if NG_SENTINEL not in text.splitlines():
+        raise SignoffError(f"ngspice load check did not reach its end line (see {log})")
+
+
+def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky130A",
+            run_dir=None, check_load: bool = True, timeout: float = DEFAULT_TIMEOUT) -> PexResult:
+    """Flattened R+C extraction of <mag_dir>/<cell>.mag into out_spice (`.subckt <cell>`).
+
+    schematic_spice gives the required port order. Writes <out_spice>.summary. run_dir
+    (default <out_spice>.d) holds Magic's script, logs and .ext files, and the ngspice check.
+    """
+    k = load_kit(kit)
+    d = check_cell_dir(mag_dir, cell)
+    sch = Path(schematic_spice)
+    if not sch.is_file():
+        raise SignoffError(f"schematic netlist {sch} missing")
+    sch_ports = subckt_ports(sch.read_text(errors="replace"), cell)
+    out = Path(out_spice).resolve()
+    rd = Path(run_dir).resolve() if run_dir else out.with_name(out.name + ".d")
+    ext_dir = rd / "ext"
+    ext_dir.mkdir(parents=True, exist_ok=True)
+    raw = rd / f"{cell}{FLAT_SUFFIX}.spice"
+    for p in (raw, out, out.with_name(out.name + ".summary"), out.with_name(out.name + ".rejected")):
+        if p.exists():
+            p.unlink()
+    run_magic(pex_script(d, cell, ext_dir, raw), rd / "magic", timeout, kit=k)
+    if not raw.is_file() or raw.stat().st_size == 0:
+        raise SignoffError(f"ext2spice wrote no netlist {raw}")
+    text = rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not res.passed:
+        # a netlist whose ports differ from the schematic's is kept aside, never at out_spice
+        rejected = out.with_name(out.name + ".rejected")
+        rejected.write_text(text)
+        res.out_spice = rejected
+        out.with_name(out.name + ".summary").write_text(format_summary(res))
+        return res
+    out.write_text(text)
+    res.out_spice = out
+    if res.passed and check_load:
+        ngspice_load_check(out, cell, res.ports, rd / "ngspice", kit=kit)
+        res.load_checked = True
+    summary = out.with_name(out.name + ".summary")
+    summary.write_text(format_summary(res))
+    return res
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m irtad.signoff.pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--no-load-check]`.
+
+    Exit 0 when the netlist is written and checked, 1 when its ports differ from the
+    schematic's, 2 when extraction or a check could not run or be parsed.
+    """
+    ap = argparse.ArgumentParser(prog="irtad.signoff.pex")
+    ap.add_argument("mag_dir"); ap.add_argument("cell")
+    ap.add_argument("schematic"); ap.add_argument("out_spice")
+    ap.add_argument("--kit", default="sky130A")
+    ap.add_argument("--no-load-check", action="store_true")
+    ns = ap.parse_args(argv)
+    try:
+        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic, kit=ns.kit,
+                      check_load=not ns.no_load_check)
+    except SignoffError as exc:
+        print(f"PEX ERROR: {exc}", file=sys.stderr)
+        return 2
+    print(f"PEX {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"
+          + ("" if res.load_checked else " (ngspice load check not run)"))
+    return 0 if res.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""DRC report parser and Magic-output reader (stored cases, no tools run)."""
+
+from pathlib import Path
+
+import pytest
+
+from irtad.signoff import SignoffError
+from irtad.signoff.drc import (format_drc_report, main, parse_drc_report, parse_magic_drc_output, rule_id)
+
+CASES = Path(__file__).parent / "cases" / "signoff" / "drc"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_clean_report_passes():
+    r = parse_drc_report(read("clean.rpt"))
+    assert r.passed and r.errors == 0 and r.by_rule == {} and r.cell == "tiny"
+
+
+def test_one_error_fails():
+    r = parse_drc_report(read("one_error.rpt"))
+    assert not r.passed and r.errors == 1 and r.by_rule == {"capm.11": 1}
+
+
+def test_capcut_report_counts_boxes_per_rule():
+    # Stored from a Magic run on the tiny layout with the MIM cap moved 1 um closer to metal3.
+    r = parse_drc_report(read("capcut.rpt"))
+    assert not r.passed
+    assert r.by_rule == {"capm.11": 10, "met3.3d": 3} and r.errors == 13
+
+
+@pytest.mark.parametrize("name", ["truncated.rpt", "no_header.rpt", "garbled_rule.rpt",
+                                  "garbled_extra_line.rpt", "total_mismatch.rpt", "empty.rpt"])
+def test_damaged_report_raises(name):
+    with pytest.raises(SignoffError):
+        parse_drc_report(read(name))
+
+
+def test_missing_report_exit_status(tmp_path):
+    assert main(["--check", str(tmp_path / "nothing.rpt")]) == 2
+
+
+@pytest.mark.parametrize("name,status", [("clean.rpt", 0), ("one_error.rpt", 1), ("truncated.rpt", 2)])
+def test_check_exit_status(name, status):
+    assert main(["--check", str(CASES / name)]) == status
+
+
+def test_format_then_parse_round_trip():
+    text = format_drc_report("c", "drc(full)", {"met1.6": 2, "capm.11": 1}, {"met1.6": "m (met1.6)"})
+    r = parse_drc_report(text)
+    assert r.by_rule == {"met1.6": 2, "capm.11": 1} and r.errors == 3 and not r.passed
+
+
+def test_rule_id_is_last_parenthesised_word():
+    assert rule_id("MiM cap spacing to unrelated metal3 < 1.34um (capm.11)") == "capm.11"
+    assert rule_id("Metal1 minimum area < 0.083um^2 (met1.6)") == "met1.6"
+
+
+MAGIC_OUT = ("junk line\nIRTAD-DRC-STYLE\tdrc(full)\n"
+             "IRTAD-DRC-RULE\t10\tMiM cap spacing to unrelated metal3 < 1.34um (capm.11)\n"
+             "IRTAD-DRC-RULE\t3\tMetal3 > 3um spacing to unrelated m3 < 0.4um (met3.3d)\n"
+             "IRTAD-DRC-TOTAL\t13\n")
+
+
+def test_magic_output_parse():
+    style, by_rule, _, total = parse_magic_drc_output(MAGIC_OUT)
+    assert style == "drc(full)" and total == 13 and by_rule == {"capm.11": 10, "met3.3d": 3}
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("IRTAD-DRC-TOTAL\t13\n", ""),                 # no total line
+    lambda t: t.replace("IRTAD-DRC-STYLE\tdrc(full)\n", ""),          # no style line
+    lambda t: t.replace("TOTAL\t13", "TOTAL\t12"),                    # total disagrees
+    lambda t: t.replace("RULE\t10\t", "RULE\tx\t"),                   # garbled count
+])
+def test_magic_output_damaged_raises(damage):
+    with pytest.raises(SignoffError):
+        parse_magic_drc_output(damage(MAGIC_OUT))

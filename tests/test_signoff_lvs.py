@@ -1,0 +1,124 @@
+"""netgen output parsers, the verdict and the project's pin check (stored cases, no tools run).
+
+The netgen out.txt/out.json cases were written by netgen 1.5 on the tiny test layout
+(tests/cases/signoff/tiny): match = schematic as drawn, prop = M1 W 4.0403 against the
+layout's 4, topo = the resistor moved to another net. The other files are edited copies.
+"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from irtad.signoff import SignoffError
+from irtad.signoff.lvs import (check_pins, judge, judge_files, parse_netgen_json,
+                               parse_netgen_report, subckt_ports)
+
+C = Path(__file__).parent / "cases" / "signoff"
+L = C / "lvs"
+SCH = C / "tiny" / "tiny.spice"
+
+
+def files(kind, lay="lay.spice", sch=SCH):
+    return ("tiny", L / kind / "out.txt", L / kind / "out.json", L / lay, sch)
+
+
+def test_clean_match_passes():
+    r = judge_files(*files("match"))
+    assert r.passed and r.failed == [] and r.final == "Circuits match uniquely."
+
+
+def test_property_error_fails():
+    r = judge_files(*files("prop"))
+    assert not r.passed
+    assert "property_errors" in r.failed and "properties" in r.failed and "netgen" not in r.failed
+    assert r.properties == 1
+
+
+def test_property_line_alone_fails():
+    # the text says 'Property errors were found.' while the JSON is clean: still a miss
+    v = parse_netgen_report((L / "property_line_only.txt").read_text())
+    nj = parse_netgen_json((L / "match" / "out.json").read_text(), "tiny")
+    ports = subckt_ports(SCH.read_text(), "tiny")
+    r = judge("tiny", v, nj, ports, ports)
+    assert not r.passed and r.failed == ["property_errors"]
+
+
+def test_topology_mismatch_fails():
+    r = judge_files(*files("topo"))
+    assert not r.passed and "netgen" in r.failed and "badnets" in r.failed
+
+
+@pytest.mark.parametrize("name,term", [("one_badnet.json", "badnets"), ("one_badelement.json", "badelements")])
+def test_one_bad_item_in_json_fails(name, term):
+    v = parse_netgen_report((L / "match" / "out.txt").read_text())
+    nj = parse_netgen_json((L / name).read_text(), "tiny")
+    ports = subckt_ports(SCH.read_text(), "tiny")
+    r = judge("tiny", v, nj, ports, ports)
+    assert not r.passed and r.failed == [term]
+
+
+@pytest.mark.parametrize("name", ["missing_badnets_key.json", "no_top_entry.json", "truncated.json"])
+def test_damaged_json_raises(name):
+    with pytest.raises(SignoffError):
+        parse_netgen_json((L / name).read_text(), "tiny")
+
+
+def test_json_wrong_cell_raises():
+    with pytest.raises(SignoffError):
+        parse_netgen_json((L / "match" / "out.json").read_text(), "nocell")
+
+
+@pytest.mark.parametrize("name", ["truncated_out.txt", "cut_after_final.txt", "garbled_final.txt"])
+def test_damaged_report_raises(name):
+    with pytest.raises(SignoffError):
+        parse_netgen_report((L / name).read_text())
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(SignoffError):
+        judge_files("tiny", tmp_path / "out.txt", L / "match" / "out.json", L / "lay.spice", SCH)
+    with pytest.raises(SignoffError):
+        judge_files("tiny", L / "match" / "out.txt", L / "match" / "out.json", L / "lay.spice", tmp_path / "x.spice")
+
+
+# ---- pin check: names and order of the .subckt line
+def test_pins_identical_order_pass():
+    ok, _ = check_pins(subckt_ports((L / "lay.spice").read_text(), "tiny"), subckt_ports(SCH.read_text(), "tiny"))
+    assert ok
+
+
+def test_pins_continuation_line_read():
+    assert subckt_ports((L / "lay_continued.spice").read_text(), "tiny") == \
+        ["d", "g", "s", "vss", "top", "bot", "ra", "rb"]
+
+
+def test_pins_two_swapped_fail_while_netgen_matches():
+    r = judge_files(*files("match", lay="lay_swap.spice"))
+    assert not r.passed and r.failed == ["pins"]
+
+
+def test_pins_swapped_in_schematic_fail():
+    r = judge_files(*files("match", sch=C / "tiny" / "tiny_swap.spice"))
+    assert not r.passed and r.failed == ["pins"]
+
+
+def test_pins_missing_port_fails():
+    ok, msg = check_pins(subckt_ports((L / "lay_missing.spice").read_text(), "tiny"),
+                         subckt_ports(SCH.read_text(), "tiny"))
+    assert not ok and "rb" in msg
+
+
+@pytest.mark.parametrize("a,b", [(["a", "b", "c"], ["a", "c", "b"]), (["a", "b"], ["b", "a"])])
+def test_pins_any_swap_fails(a, b):
+    assert not check_pins(a, b)[0] and not check_pins(b, a)[0]
+
+
+def test_subckt_without_ends_raises():
+    with pytest.raises(SignoffError):
+        subckt_ports((L / "lay_noends.spice").read_text(), "tiny")
+
+
+def test_subckt_absent_raises():
+    with pytest.raises(SignoffError):
+        subckt_ports((L / "lay.spice").read_text(), "nocell")

@@ -1,0 +1,81 @@
+"""Sign-off modules run with Magic, netgen and ngspice on the tiny test layout.
+
+Marked `signoff_tools` (about 20 s in all). The layout is drawn in a temporary folder by
+tests/cases/signoff/tiny/tiny_gen*.tcl. A missing tool makes these tests fail, not skip.
+"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from irtad.signoff import SignoffError
+from irtad.signoff.drc import run_drc
+from irtad.signoff.lvs import run_lvs
+from irtad.signoff.magic import run_magic
+from irtad.signoff.pex import run_pex
+
+pytestmark = pytest.mark.signoff_tools
+
+T = Path(__file__).parent / "cases" / "signoff" / "tiny"
+
+
+def _draw(folder: Path, script: str) -> Path:
+    folder.mkdir(parents=True)
+    # the generator creates the cell, so Magic's 'Creating new cell' is expected here
+    run_magic((T / script).read_text(), folder, 300, check_load=False)
+    assert (folder / "tiny.mag").is_file()
+    return folder
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    base = tmp_path_factory.mktemp("tiny")
+    return {"clean": _draw(base / "clean", "tiny_gen.tcl"),
+            "capcut": _draw(base / "capcut", "tiny_gen_capcut.tcl")}
+
+
+def test_tcl_error_has_no_sentinel(tmp_path):
+    with pytest.raises(SignoffError):
+        run_magic("puts before\nno_such_command_here\n", tmp_path, 120)
+
+
+def test_drc_clean(layouts, tmp_path):
+    r = run_drc(layouts["clean"], "tiny", tmp_path / "drc.rpt")
+    assert r.passed and r.errors == 0
+
+
+def test_drc_mim_spacing_cut(layouts, tmp_path):
+    r = run_drc(layouts["capcut"], "tiny", tmp_path / "drc.rpt")
+    assert not r.passed and r.by_rule.get("capm.11", 0) > 0
+
+
+def test_drc_missing_layout(tmp_path):
+    with pytest.raises(SignoffError):
+        run_drc(tmp_path, "tiny", tmp_path / "drc.rpt")
+
+
+@pytest.mark.parametrize("sch,passed,failed", [
+    ("tiny.spice", True, []),
+    ("tiny_w40402.spice", True, []),                       # 2|a-b|/(a+b) = 0.99999 %: inside
+    ("tiny_w40403.spice", False, ["property_errors", "properties"]),  # 1.00002 %: past
+    ("tiny_swap.spice", False, ["pins"]),
+])
+def test_lvs(layouts, tmp_path, sch, passed, failed):
+    r = run_lvs(layouts["clean"], "tiny", T / sch, tmp_path)
+    assert r.passed is passed and r.failed == failed
+
+
+def test_pex_loads_in_ngspice(layouts, tmp_path):
+    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny.spice")
+    assert r.passed and r.load_checked
+    assert r.n_r > 0 and r.n_c > 0 and r.total_c > 0
+    assert sum(r.devices.values()) == 3
+    text = (tmp_path / "tiny.pex.spice").read_text()
+    assert ".subckt tiny d g s vss top bot ra rb" in text
+
+
+def test_pex_port_order_miss(layouts, tmp_path):
+    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny_swap.spice", check_load=False)
+    assert not r.passed
+    assert not (tmp_path / "tiny.pex.spice").exists()
