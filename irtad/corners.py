@@ -1,0 +1,166 @@
+"""Corner model libraries composed from the kit file's [models] and [corners.*] tables.
+
+The specification's corners pair a FET corner with an R and a C corner (ss FETs with high R and C, ...).
+The kit's combined ngspice library only offers FET corners with nominal R and C (tt, ss, ff, sf, fs) and
+R/C corners with tt FETs (ll, hh, hl, lh). A corner here is therefore composed from the library's own
+sections, read from the library file itself:
+
+- the FET corner's section (`.lib <fet>`) gives the .param switches, the FET parameter file, the model
+  files and the legacy FET files (corners/<fet>.spice, corners/<fet>/specialized_cells.spice), in its order;
+- its continuous/parameters_res_*.spice and parameters_cap_*.spice includes are replaced by the corner's
+  R and C files;
+- its legacy rescap includes (rescap/res_*__cap_*.spice and the __lin file) are replaced by those of the
+  library section that uses the same R and C parameter files (tt for nom/nom, hh for high/high, ll for
+  low/low).
+
+Includes are written as absolute paths under PDK_ROOT. Nested relative includes inside the kit's files are
+resolved by ngspice relative to the including file, as for the library itself.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .kit import KitError, load_kit, pdk_root as _env_pdk_root
+
+_LIB_RE = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
+_ENDL_RE = re.compile(r"^\.endl\b", re.IGNORECASE)
+_INC_RE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+_RES_RE = re.compile(r"(^|/)parameters_res_(\w+)\.spice$")
+_CAP_RE = re.compile(r"(^|/)parameters_cap_(\w+)\.spice$")
+_RESCAP_RE = re.compile(r"(^|/)res_\w+__cap_\w+?(__lin)?\.spice$")
+
+
+class CornerError(ValueError):
+    """A corner the kit file does not define, or one the kit's library cannot compose."""
+
+
+def _kit(kit: dict | str) -> dict:
+    return load_kit(kit) if isinstance(kit, str) else kit
+
+
+def corner_def(kit: dict | str, name: str) -> dict:
+    kit = _kit(kit)
+    corners = kit.get("corners", {})
+    if name not in corners:
+        raise CornerError(f"kit {kit['kit']['name']} has no corner '{name}'; corners: {', '.join(corners)}")
+    c = corners[name]
+    for key in ("fet", "res", "cap", "vdd", "temp"):
+        if key not in c:
+            raise CornerError(f"corner {name} of kit {kit['kit']['name']} has no '{key}'")
+    return c
+
+
+def corner_conditions(kit: dict | str, name: str) -> tuple[float, float]:
+    """(supply in V, temperature in C) of the corner."""
+    c = corner_def(kit, name)
+    return float(c["vdd"]), float(c["temp"])
+
+
+def read_sections(library: Path) -> dict[str, list[str]]:
+    """The `.lib NAME ... .endl` sections of a library file: {NAME: [lines inside, stripped]}."""
+    sections: dict[str, list[str]] = {}
+    current: str | None = None
+    for raw in library.read_text().splitlines():
+        line = raw.strip()
+        m = _LIB_RE.match(line)
+        if m and current is None:
+            current = m.group(1)
+            if current in sections:
+                raise CornerError(f"{library}: section {current} defined twice")
+            sections[current] = []
+            continue
+        if _ENDL_RE.match(line):
+            if current is None:
+                raise CornerError(f"{library}: .endl outside a section")
+            current = None
+            continue
+        if current is not None and line:
+            sections[current].append(line)
+    if current is not None:
+        raise CornerError(f"{library}: section {current} has no .endl")
+    return sections
+
+
+def _includes(lines: list[str]) -> list[str]:
+    return [m.group(1) for m in (_INC_RE.match(l) for l in lines) if m]
+
+
+def _rescap_lines_for(sections: dict[str, list[str]], res: str, cap: str, library: Path) -> list[str]:
+    """The legacy rescap include lines of a library section whose R and C parameter files are res and cap."""
+    found: dict[str, list[str]] = {}
+    for sec, lines in sections.items():
+        inc = _includes(lines)
+        r = [m.group(2) for m in (_RES_RE.search(i) for i in inc) if m]
+        c = [m.group(2) for m in (_CAP_RE.search(i) for i in inc) if m]
+        rc = [l for l in lines if (m := _INC_RE.match(l)) and _RESCAP_RE.search(m.group(1))]
+        if r == [res] and c == [cap] and len(rc) == 2:
+            found.setdefault(tuple(rc), sec)
+    if len(found) != 1:
+        raise CornerError(f"{library}: no single set of legacy rescap files for res={res} cap={cap} "
+                          f"(sections giving one: {sorted(found.values())})")
+    return list(next(iter(found)))
+
+
+def corner_lib(kit: dict | str, corner_name: str, pdk_root: str | Path | None = None) -> str:
+    """The lines a deck includes for the corner's models (no .temp and no supply: see corner_conditions)."""
+    kit = _kit(kit)
+    c = corner_def(kit, corner_name)
+    root = Path(pdk_root) if pdk_root is not None else _env_pdk_root()
+    models = kit["models"]
+    library = root / models["library"]
+    if not library.is_file():
+        raise CornerError(f"model library not found: {library}")
+    libdir = library.parent
+    # The kit file names the library's folders too: they must be the ones the library includes from.
+    for key in ("continuous_dir", "corners_dir", "rescap_dir"):
+        if key in models and (root / models[key]).parent != libdir:
+            raise CornerError(f"kit [models].{key} = {models[key]} is not beside {models['library']}")
+    sections = read_sections(library)
+    fet, res, cap = c["fet"], c["res"], c["cap"]
+    if fet not in sections:
+        raise CornerError(f"{library}: no section '{fet}' for the FET corner of {corner_name}")
+    rescap = _rescap_lines_for(sections, res, cap, library)
+
+    out = [f"* irtad corner {corner_name} of kit {kit['kit']['name']}: fet={fet} res={res} cap={cap}",
+           f"* composed by irtad.corners from section '{fet}' of {library}"]
+    n_res = n_cap = n_rescap = 0
+    for line in sections[fet]:
+        m = _INC_RE.match(line)
+        if not m:
+            if line.startswith("*"):
+                continue
+            if not line.lower().startswith(".param"):
+                raise CornerError(f"{library} section {fet}: unexpected line {line!r}")
+            out.append(line)
+            continue
+        rel = m.group(1)
+        if _RES_RE.search(rel):
+            rel = _RES_RE.sub(rf"\1parameters_res_{res}.spice", rel)
+            n_res += 1
+        elif _CAP_RE.search(rel):
+            rel = _CAP_RE.sub(rf"\1parameters_cap_{cap}.spice", rel)
+            n_cap += 1
+        elif _RESCAP_RE.search(rel):
+            n_rescap += 1
+            if n_rescap == 1:
+                for rl in rescap:
+                    r_rel = _INC_RE.match(rl).group(1)
+                    out.append(f".include {_abs(libdir, r_rel)}")
+            continue
+        out.append(f".include {_abs(libdir, rel)}")
+    if (n_res, n_cap, n_rescap) != (1, 1, 2):
+        raise CornerError(f"{library} section {fet}: expected 1 R, 1 C and 2 rescap includes, "
+                          f"found {n_res}, {n_cap}, {n_rescap}")
+    return "\n".join(out) + "\n"
+
+
+def _abs(libdir: Path, rel: str) -> str:
+    p = Path(rel)
+    path = p if p.is_absolute() else libdir / p
+    if not path.is_file():
+        raise CornerError(f"included model file not found: {path}")
+    if any(ch.isspace() for ch in str(path)):
+        raise CornerError(f"model path with white space cannot be included: {path}")
+    return str(path)

@@ -1,0 +1,210 @@
+"""The project's own ngspice runner (hdl21's simulation API is not used: see the flow notes).
+
+A deck reports its results on stdout as lines `IRTAD <name> <value>` (from `echo` in a .control block)
+and ends with the line `IRTAD_END`. `run_deck` runs `ngspice -b deck.cir` in a fresh run folder with one
+thread, keeps stdout and stderr as files there, and returns the named values. Anything that is not a clean
+run raises NgspiceError: a non-zero exit, a time-out, a missing sentinel, a missing, repeated or garbled
+result line, a value that is not a finite number, or any ngspice message that means a broken run
+(see ERROR_PATTERNS). A warning that is not known to be harmless is also an error.
+
+The scan reads every output line except result lines and the echoed title (`Circuit: ...`), so a node,
+vector or `meas` name that is a bare error word (`error`, `failed`, ...) would trip it: don't use such names.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+from pathlib import Path
+
+from .kit import kit_path, load_kit
+
+SENTINEL = "IRTAD_END"
+PREFIX = "IRTAD"
+RUN_MARKER = ".irtad_run"   # a run folder written by run_deck; only such a folder is ever cleared
+
+# Messages that mean a broken run (matched case-insensitively on every output line except result lines).
+# Seen here on ngspice 45 with broken decks (scratch tests): an undefined echo variable prints
+# "Error: &x: no such variable."; `let` on a missing vector prints "Warning from checkvalid: vector x is
+# not available or has zero length." and exit code 0; a failed `meas` prints "meas ... failed!" with exit
+# code 0; a floating node prints "Warning: singular matrix" and still finishes through "Transient op";
+# an aborted transient prints "Timestep too small" and "tran simulation(s) aborted" after later echo
+# lines have run.
+ERROR_PATTERNS = (
+    r"\berror\b",
+    r"\bfatal\b",
+    r"expression err",
+    r"singular matrix",
+    r"timestep too small",
+    r"aborted",
+    r"no such vector",
+    r"no such variable",
+    r"could not find",
+    r"not found",
+    r"is not available",
+    r"zero length",
+    r"\bfailed\b",
+    r"undefined parameter",
+    r"unknown subckt",
+    r"unknown model",
+    r"unknown parameter",
+    r"unknown device",
+    r"cannot compute",
+    r"iteration limit",
+    r"no convergence",
+    r"not converge",
+    r"incomplete or empty netlist",
+    r"no simulations run",
+    r"\binvalid\b",
+    r"\bwarning\b",     # any warning not listed in HARMLESS_PATTERNS below
+)
+
+# Lines that match an error pattern but are known to be harmless (seen on clean sky130 runs here).
+# Kept empty until a real clean run shows one; every entry needs the run that showed it.
+HARMLESS_PATTERNS: tuple[str, ...] = ()
+
+_ERROR_RE = re.compile("|".join(f"(?:{p})" for p in ERROR_PATTERNS), re.IGNORECASE)
+_NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.\-]*$")
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run that did not give a clean, complete result."""
+
+
+def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[str, ...] = ()) -> dict[str, float]:
+    """Parse ngspice's output text (stdout, then stderr) into {name: value}; raise NgspiceError unless clean.
+
+    `allow` adds regular expressions of messages the caller accepts for this deck (matched case-insensitively);
+    by default nothing beyond HARMLESS_PATTERNS is accepted.
+    """
+    harmless = [re.compile(p, re.IGNORECASE) for p in (*HARMLESS_PATTERNS, *allow)]
+    results: dict[str, float] = {}
+    problems: list[str] = []
+    sentinel_seen = 0
+    after_sentinel: list[str] = []
+    for raw in text.splitlines():
+        # ngspice writes progress with carriage returns; each piece is a line of its own.
+        for line in raw.split("\r"):
+            stripped = line.strip()
+            if not stripped:
+                continue
+            tokens = stripped.split()
+            if tokens[0] == SENTINEL:
+                if len(tokens) != 1:
+                    problems.append(f"garbled sentinel line: {stripped!r}")
+                sentinel_seen += 1
+                continue
+            if tokens[0] == PREFIX:
+                if sentinel_seen:
+                    after_sentinel.append(stripped)
+                if len(tokens) != 3:
+                    problems.append(f"garbled result line (want 'IRTAD name value'): {stripped!r}")
+                    continue
+                name, value_text = tokens[1], tokens[2]
+                if not _NAME_RE.match(name):
+                    problems.append(f"bad result name in line {stripped!r}")
+                    continue
+                try:
+                    value = float(value_text)
+                except ValueError:
+                    problems.append(f"result {name}: value {value_text!r} is not a number")
+                    continue
+                if not math.isfinite(value):
+                    problems.append(f"result {name}: value {value_text!r} is not finite")
+                    continue
+                if name in results:
+                    problems.append(f"result {name} reported twice")
+                    continue
+                results[name] = value
+                continue
+            if tokens[0].startswith(PREFIX) and tokens[0] not in (PREFIX, SENTINEL):
+                problems.append(f"garbled result line: {stripped!r}")
+                continue
+            if stripped.startswith("Circuit: "):
+                continue    # ngspice echoes the deck's title line here; a title may say anything
+            if _ERROR_RE.search(stripped) and not any(h.search(stripped) for h in harmless):
+                problems.append(f"ngspice: {stripped}")
+    if sentinel_seen == 0:
+        problems.append(f"no {SENTINEL} sentinel: the deck did not run to its end")
+    elif sentinel_seen > 1:
+        problems.append(f"{SENTINEL} printed {sentinel_seen} times")
+    if after_sentinel:
+        problems.append(f"result lines after {SENTINEL}: {after_sentinel[:3]}")
+    missing = [n for n in required if n not in results]
+    if missing:
+        problems.append(f"required results missing: {', '.join(missing)}")
+    if problems:
+        raise NgspiceError("; ".join(problems[:20]) + (f" (+{len(problems) - 20} more)" if len(problems) > 20 else ""))
+    return results
+
+
+def spiceinit_text(kit: dict | str) -> str:
+    """The .spiceinit for a run: the kit's own init file plus one simulation thread."""
+    kit = load_kit(kit) if isinstance(kit, str) else kit
+    rel = kit["models"].get("spiceinit")
+    if not rel:
+        raise NgspiceError(f"kit {kit['kit']['name']} names no spiceinit file")
+    path = kit_path(rel)
+    if not path.is_file():
+        raise NgspiceError(f"kit spiceinit file not found: {path}")
+    text = path.read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+    return text + "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
+
+
+def _fresh_run_dir(run_dir: Path) -> None:
+    if run_dir.exists():
+        entries = list(run_dir.iterdir())
+        if entries:
+            if not (run_dir / RUN_MARKER).is_file():
+                raise NgspiceError(f"run folder {run_dir} is not empty and was not written by irtad.ngspice")
+            shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / RUN_MARKER).write_text("written by irtad.ngspice.run_deck; cleared on the next run here\n")
+
+
+def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s: float = 600,
+             allow: tuple[str, ...] = (), env: dict[str, str] | None = None) -> dict[str, float]:
+    """Run `deck` (full deck text) with `ngspice -b` in the fresh folder `run_dir`; return the IRTAD results.
+
+    The folder keeps deck.cir, .spiceinit, stdout.txt, stderr.txt and rc.txt. A time-out is a failure.
+    """
+    run_dir = Path(run_dir)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    if SENTINEL not in deck:
+        raise NgspiceError(f"the deck never prints {SENTINEL}")
+    _fresh_run_dir(run_dir)
+    (run_dir / "deck.cir").write_text(deck if deck.endswith("\n") else deck + "\n")
+    (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
+    run_env = dict(os.environ)
+    run_env["OMP_NUM_THREADS"] = "1"
+    run_env.setdefault("PDK_ROOT", str(kit_path("")))
+    if env:
+        run_env.update(env)
+    out_path, err_path = run_dir / "stdout.txt", run_dir / "stderr.txt"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        proc = subprocess.Popen([exe, "-b", "deck.cir"], cwd=run_dir, stdout=out, stderr=err,
+                                stdin=subprocess.DEVNULL, env=run_env, start_new_session=True)
+        try:
+            rc = proc.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)   # the session holds only this ngspice and its children
+            proc.wait()
+            (run_dir / "rc.txt").write_text("timeout\n")
+            raise NgspiceError(f"ngspice timed out after {timeout_s} s in {run_dir}")
+    (run_dir / "rc.txt").write_text(f"{rc}\n")
+    text = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
+    try:
+        results = parse_output(text, required, allow)
+    except NgspiceError as exc:
+        raise NgspiceError(f"{exc}; exit code {rc} [run folder {run_dir}]") from None
+    if rc != 0:
+        raise NgspiceError(f"ngspice exited with code {rc} [run folder {run_dir}]")
+    return results

@@ -1,0 +1,139 @@
+"""irtad.ngspice: result parsing on stored ngspice outputs, and real runs (clean, broken, timed out)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from irtad.corners import corner_lib
+from irtad.ngspice import NgspiceError, parse_output, run_deck
+
+CASES = Path(__file__).parent / "cases" / "ngspice"
+CLEAN_REQUIRED = ["r_ohm", "id_n", "c_f"]
+
+
+def case(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+def test_clean_output_parses():
+    res = parse_output(case("clean.txt"), CLEAN_REQUIRED)
+    assert res == {"r_ohm": 423857.0, "id_n": 0.000877965, "c_f": 9.13988e-13}
+
+
+@pytest.mark.parametrize("name, required, match", [
+    ("sentinel_missing.txt", CLEAN_REQUIRED, "IRTAD_END"),
+    ("value_nan.txt", CLEAN_REQUIRED, "not finite"),
+    ("value_inf.txt", CLEAN_REQUIRED, "not finite"),
+    ("garbled_no_value.txt", CLEAN_REQUIRED, "garbled"),
+    ("clean.txt", CLEAN_REQUIRED + ["gain"], "missing: gain"),
+    ("checkvalid_warning.txt", ["id1", "r"], "checkvalid"),
+    ("undefined_vector.txt", [], "no such variable"),
+    ("singular_matrix.txt", [], "singular matrix"),
+    ("timestep_too_small.txt", [], "Timestep too small"),
+    ("unknown_subckt.txt", [], "unknown subckt"),
+    ("lib_section_missing.txt", [], "not found"),
+])
+def test_bad_output_raises(name, required, match):
+    with pytest.raises(NgspiceError, match=match):
+        parse_output(case(name), required)
+
+
+def test_each_bad_case_is_bad_for_its_own_line():
+    """The edited cases differ from the clean one by one line: the clean text must pass with the same names."""
+    parse_output(case("clean.txt"), CLEAN_REQUIRED)
+    with pytest.raises(NgspiceError):
+        parse_output(case("clean.txt") + "\nError: something broke\n", CLEAN_REQUIRED)
+
+
+@pytest.mark.parametrize("extra", [
+    "IRTAD gain",                      # no value
+    "IRTAD gain 1.0 dB",               # extra token
+    "IRTAD gain 1.0,0.0",              # a complex value
+    "IRTADgain 1.0",                   # glued prefix
+    "IRTAD_END",                       # second sentinel
+    "IRTAD_END now",                   # garbled sentinel
+])
+def test_garbled_lines_raise(extra):
+    with pytest.raises(NgspiceError):
+        parse_output(case("clean.txt") + extra + "\n", CLEAN_REQUIRED)
+
+
+def test_result_after_sentinel_and_repeated_name_raise():
+    text = case("clean.txt")
+    with pytest.raises(NgspiceError, match="after IRTAD_END"):
+        parse_output(text + "IRTAD late 1.0\n", CLEAN_REQUIRED)
+    with pytest.raises(NgspiceError, match="twice"):
+        parse_output(text.replace("IRTAD_END", "IRTAD r_ohm 1.0\nIRTAD_END"), CLEAN_REQUIRED)
+
+
+def test_allow_accepts_only_the_named_message():
+    text = case("checkvalid_warning.txt")
+    assert parse_output(text, ["id1", "r"], allow=(r"vector bogus is not available",)) == {
+        "id1": -0.000118545, "r": 368559.0}
+    with pytest.raises(NgspiceError):
+        parse_output(text, ["id1", "r"], allow=(r"vector other is not available",))
+
+
+# ---- real runs ----
+
+def _deck(body: str) -> str:
+    return f"* irtad test deck\n{corner_lib('sky130A', 'tt')}.temp 27\n{body}\n.end\n"
+
+
+def test_run_clean_deck(tmp_path):
+    deck = _deck("""vr a 0 dc 1
+xr1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=50 m=1
+.control
+op
+let r = 1/(-i(vr))
+echo IRTAD r_ohm $&r
+echo IRTAD_END
+.endc""")
+    res = run_deck(deck, tmp_path / "run", "sky130A", ["r_ohm"], timeout_s=120)
+    assert 2e5 < res["r_ohm"] < 6e5
+    run = tmp_path / "run"
+    for f in ("deck.cir", ".spiceinit", "stdout.txt", "stderr.txt", "rc.txt"):
+        assert (run / f).is_file(), f
+    init = (run / ".spiceinit").read_text()
+    assert "set num_threads=1" in init and "ngbehavior=hsa" in init
+    # a second run in the same folder starts fresh
+    res2 = run_deck(deck, run, "sky130A", ["r_ohm"], timeout_s=120)
+    assert res2 == res
+
+
+def test_run_broken_decks_raise(tmp_path):
+    # non-zero exit: an include that does not exist
+    with pytest.raises(NgspiceError):
+        run_deck("* t\n.include /nonexistent/irtad.spice\n.control\nop\necho IRTAD_END\n.endc\n.end\n",
+                 tmp_path / "a", "sky130A", [], timeout_s=120)
+    # exit 0, sentinel printed, but a warning on a missing vector and an empty result
+    with pytest.raises(NgspiceError, match="no such variable|garbled"):
+        run_deck(_deck("vr a 0 1\nr1 a 0 1k\n.control\nop\necho IRTAD x $&nosuch\necho IRTAD_END\n.endc"),
+                 tmp_path / "b", "sky130A", ["x"], timeout_s=120)
+
+
+def test_run_timeout_raises(tmp_path):
+    deck = "* never ends\nv1 a 0 1\nr1 a 0 1k\n.control\nlet k = 0\nwhile k >= 0\nlet k = k + 1\nend\necho IRTAD_END\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="timed out"):
+        run_deck(deck, tmp_path / "t", "sky130A", [], timeout_s=3)
+    assert (tmp_path / "t" / "rc.txt").read_text().strip() == "timeout"
+
+
+def test_foreign_folder_is_not_cleared(tmp_path):
+    (tmp_path / "keep.txt").write_text("not ours")
+    with pytest.raises(NgspiceError, match="not empty"):
+        run_deck("* t\n.control\necho IRTAD_END\n.endc\n.end\n", tmp_path, "sky130A", [], timeout_s=60)
+    assert (tmp_path / "keep.txt").read_text() == "not ours"
+
+
+def test_deck_without_sentinel_is_refused(tmp_path):
+    with pytest.raises(NgspiceError, match="never prints"):
+        run_deck("* t\n.end\n", tmp_path / "x", "sky130A", [], timeout_s=60)
+
+
+def test_title_line_is_not_scanned():
+    text = case("clean.txt").replace("Circuit: * corner check ss", "Circuit: * error amplifier check, failed before")
+    assert "Circuit: * error amplifier" in text
+    assert parse_output(text, CLEAN_REQUIRED)["r_ohm"] == 423857.0
