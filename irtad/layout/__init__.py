@@ -1,0 +1,1 @@
+"""Layout generation for Irtad cells (Magic Tcl on SKY130)."""

@@ -1,0 +1,1204 @@
+"""Magic Tcl layout generator for flat SKY130 analog cells.
+
+``layout_tcl(subckt_text, cell, kit, out_dir, hints)`` turns one ``.subckt`` of our own
+netlists (device lines as subcircuit calls of the kit's models, sizes in plain um) into a
+Magic Tcl script that draws the whole cell: devices through Magic's own device generators
+(``magic::gencell sky130::<model>``), every tap, wire, via and labelled port drawn by the
+script itself.
+
+Conventions (see also the report of the layout helper):
+
+* FET ``w`` on a netlist line is the TOTAL width of one ``m`` unit (all ``nf`` fingers),
+  as in BSIM4 / the sky130 models.  The generator takes width per finger, so the script
+  asks for ``w/nf`` per finger and ``nf*m`` fingers in one device.  Magic extracts
+  ``nf*m`` devices of width ``w/nf``; netgen adds parallel widths (nf and m are ignored
+  properties in the kit's set-up), which gives ``w*m`` on both sides.
+  Fingers need ``l >= 0.26`` um when ``nf*m > 1`` (shorter gates make the generator
+  alternate gate contacts top/bottom, which this router does not handle).
+* MIM cap: pin c0 = top plate (capm/met4), c1 = bottom plate (met3); ``w`` along x,
+  ``l`` along y, each at most 30 um; ``m > 1`` draws m separate caps.
+* xhigh_po_0p35 resistor: ``l`` only.  A resistor longer than ``res_max_seg`` um
+  (hint, default 25) is drawn as n equal series segments in one generator cell
+  (``nx n``), joined by met1 jumpers; netgen's series merge adds their lengths.
+
+Floor plan (bottom to top): MIM cap row, routing channel, resistor row, routing channel,
+NMOS row(s) (pins up), channel(s), PMOS row(s) (pins down).  Every device terminal gets a
+via1 and a met2 stub at an x of its own, running into the channel next to its row; in a
+channel every net has a met3 track (left-edge packing: tracks of different nets share a
+line only where their spans are apart); a net present in several channels gets a met4
+trunk at an x of its own with via3 onto each of its tracks.  MIM cap terminals are met4
+risers running up to the net's lowest track.  Because stubs enter a channel from one side
+only, and the three routing layers have one direction each, wires of different nets never
+touch.  Matched pairs are placed mirror-symmetric about x = 0.
+
+Hints (all optional): ``pairs`` list of [left, right] device names to mirror about x = 0
+(default: same model and sizes, names differing in one character p/n, a/b, l/r, 1/2 or
+odd/even digits); ``power_nets`` (wide met3 tracks; default vdd/vss and common aliases);
+``res_max_seg`` (um, default 25); ``max_row_width`` (um, default 120; longer FET/resistor
+rows are split); ``cap_column`` (max MIM caps stacked in one column; default ceil(sqrt(m))).
+
+Limits: NMOS bulks and resistor substrates must all be one net (the p-substrate); PMOS rows
+are grouped by bulk net (one n-well per row); xhigh_po segments need l >= 0.51 um; FETs
+need w/nf >= 0.42 um and, with several fingers, l >= 0.26 um (single-finger devices with
+m > 1 and l < 0.26 are drawn as m separate devices).  A net with a single terminal on a
+multi-finger device (a floating gate) gives netgen property errors ("no connects" against
+"tied together"); real circuits have none.
+
+All coordinates are kept as integers on Magic's internal grid of 5 nm.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+U = 200  # grid units per micrometre (5 nm grid)
+
+SENTINEL = "IRTAD_LAYOUT_DONE"
+BBOX_TAG = "IRTAD_LAYOUT_BBOX"
+
+DEFAULT_POWER = ("vdd", "vss", "vdda", "vssa", "vccd", "vssd", "gnd", "avdd", "avss")
+
+
+def rnd(v: float) -> int:
+    """Round half away from zero (as Magic does when it snaps a move to the grid)."""
+    a = math.floor(abs(v) + 0.5 + 1e-9)
+    return int(a) if v >= 0 else -int(a)
+
+
+def g(um: float) -> int:
+    """Micrometres to grid units."""
+    return rnd(um * U)
+
+
+def fmt_um(v: int) -> str:
+    """Grid units to a micrometre string (exact: 3 decimals)."""
+    s = f"{v / U:.3f}"
+    if s == "-0.000":
+        s = "0.000"
+    return s
+
+
+def fmt_num(x: float) -> str:
+    s = f"{x:.4f}".rstrip("0").rstrip(".")
+    return s if s not in ("", "-0") else "0"
+
+
+# ----------------------------------------------------------------------------------------
+# Netlist parsing and flattening
+# ----------------------------------------------------------------------------------------
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+
+
+def parse_value(text: str) -> float:
+    """A SPICE number.  Sizes in our netlists are plain um numbers; a scale suffix is an error
+    for w and l (checked by the caller), but is parsed here."""
+    t = text.strip().strip("'\"{}").lower()
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", t)
+    if not m:
+        raise ValueError(f"cannot parse number {text!r}")
+    v = float(m.group(1))
+    if m.group(2):
+        v *= _SUFFIX[m.group(2)]
+    return v
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise ValueError("continuation line without a line before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    lines: list[str]
+
+
+def parse_subckts(text: str) -> dict[str, Subckt]:
+    """All .subckt blocks of a SPICE text (names lower-cased)."""
+    subs: dict[str, Subckt] = {}
+    cur: Subckt | None = None
+    for line in _logical_lines(text):
+        low = line.lower()
+        toks = low.split()
+        if toks[0] == ".subckt":
+            if cur is not None:
+                raise ValueError(f"nested .subckt in {cur.name}")
+            pins = [t for t in toks[2:] if "=" not in t]
+            cur = Subckt(toks[1], pins, [])
+        elif toks[0] == ".ends":
+            if cur is None:
+                raise ValueError(".ends without .subckt")
+            subs[cur.name] = cur
+            cur = None
+        elif cur is not None:
+            cur.lines.append(low)
+    if cur is not None:
+        raise ValueError(f".subckt {cur.name} has no .ends")
+    return subs
+
+
+def _split_instance(line: str) -> tuple[str, list[str], str, dict[str, str]]:
+    line = re.sub(r"\s*=\s*", "=", line)
+    toks = line.split()
+    name = toks[0]
+    params: dict[str, str] = {}
+    rest: list[str] = []
+    for t in toks[1:]:
+        if "=" in t:
+            k, v = t.split("=", 1)
+            params[k] = v
+        else:
+            rest.append(t)
+    if len(rest) < 2:
+        raise ValueError(f"instance line too short: {line!r}")
+    return name, rest[:-1], rest[-1], params
+
+
+@dataclass
+class Device:
+    name: str          # flattened instance name (sanitised, no dots)
+    kind: str          # nmos | pmos | mimcap | hres
+    model: str
+    nets: dict[str, str]
+    params: dict[str, float]
+    order: int = 0     # position in the flattened netlist
+
+
+def kit_models(kit: dict) -> dict[str, tuple[str, list[str]]]:
+    """model name -> (device kind key of the kit, pin names)."""
+    out = {}
+    for key, d in kit["devices"].items():
+        out[d["model"].lower()] = (key, [p.lower() for p in d["pins"]])
+    return out
+
+
+def flatten(text: str, cell: str, kit: dict) -> tuple[list[str], list[Device]]:
+    """Flatten ``cell`` of ``text``: X instances of subckts defined in the same text are
+    expanded (instance names joined with '_', internal nets prefixed); X calls of the kit's
+    models become Devices.  Returns (pins of cell, devices)."""
+    subs = parse_subckts(text)
+    cell = cell.lower()
+    if cell not in subs:
+        raise ValueError(f"subckt {cell} not found (have {sorted(subs)})")
+    models = kit_models(kit)
+    devices: list[Device] = []
+
+    def walk(sc: Subckt, prefix: str, netmap: dict[str, str], depth: int) -> None:
+        if depth > 20:
+            raise ValueError("subckt nesting too deep (recursion?)")
+        for line in sc.lines:
+            if line.startswith("."):
+                raise ValueError(f"unsupported control line in {sc.name}: {line!r}")
+            if line[0] != "x":
+                raise ValueError(f"only X subcircuit calls are supported: {line!r}")
+            name, nodes, target, params = _split_instance(line)
+
+            def mapnet(n: str) -> str:
+                if n in netmap:
+                    return netmap[n]
+                if n == "0":
+                    return "0"
+                return f"{prefix}{n}" if prefix else n
+
+            nets = [mapnet(n) for n in nodes]
+            full = (prefix + name).replace(".", "_").replace("/", "_")
+            if target in subs:
+                child = subs[target]
+                if len(child.pins) != len(nets):
+                    raise ValueError(f"{name}: {len(nets)} nodes for {len(child.pins)} pins of {target}")
+                walk(child, full + "_", dict(zip(child.pins, nets)), depth + 1)
+            elif target in models:
+                kind, pins = models[target]
+                if len(pins) != len(nets):
+                    raise ValueError(f"{name}: {len(nets)} nodes for {len(pins)} pins of {target}")
+                pv = {k: parse_value(v) for k, v in params.items()}
+                for k in ("w", "l"):
+                    if k in params and re.search(r"[a-z]\s*$", params[k].strip("'\"{} ")):
+                        raise ValueError(f"{name}: {k}={params[k]} has a unit suffix; use plain um")
+                devices.append(Device(full, kind, target, dict(zip(pins, nets)), pv, len(devices)))
+            else:
+                raise ValueError(f"{name}: unknown subckt/model {target}")
+
+    top = subs[cell]
+    walk(top, "", {p: p for p in top.pins}, 0)
+    return top.pins, devices
+
+
+# ----------------------------------------------------------------------------------------
+# Device cells (geometry model of the sky130 generators, validated against Magic 8.3.629)
+# ----------------------------------------------------------------------------------------
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+    side: str  # 'up' or 'down'
+
+
+@dataclass
+class Cell:
+    name: str
+    dev: Device
+    gen: str
+    gparams: list[tuple[str, str]]
+    fixed: tuple[int, int, int, int]            # generator FIXED_BBOX, local coords
+    ext: tuple[int, int, int, int]              # footprint used for spacing, local coords
+    insts: list[tuple[str, int]] = field(default_factory=list)  # extra generator copies: (name, y offset)
+    pins: list[Pin] = field(default_factory=list)
+    shapes: list[tuple[str, tuple[int, int, int, int], str]] = field(default_factory=list)   # (layer, rect, net)
+    vias: list[tuple[str, int, int, str]] = field(default_factory=list)    # (kind, x, y, net)
+    risers: list[tuple[str, int, int, int]] = field(default_factory=list)  # (net, x1, x2, y_start)
+    well: str | None = None                     # 'nwell' for PMOS
+    body: str | None = None
+    mirror: bool = False
+    X: int = 0
+    Y: int = 0
+
+    # local -> global
+    def gx(self, x: int) -> int:
+        return self.X + (-x if self.mirror else x)
+
+    def gy(self, y: int) -> int:
+        return self.Y + y
+
+    def grect(self, r: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
+        x1, x2 = sorted((self.gx(r[0]), self.gx(r[2])))
+        return (x1, self.gy(r[1]), x2, self.gy(r[3]))
+
+
+def fet_cell(dev: Device) -> Cell:
+    """nfet/pfet_01v8 with guard ring.  NMOS: gate contacts on top, pins leave upwards.
+    PMOS: gate contacts at the bottom, pins leave downwards."""
+    p = dev.params
+    if "w" not in p or "l" not in p:
+        raise ValueError(f"{dev.name}: FET needs w and l")
+    nf = int(round(p.get("nf", 1)))
+    m = int(round(p.get("m", 1)))
+    if nf < 1 or m < 1:
+        raise ValueError(f"{dev.name}: nf and m must be >= 1")
+    nft = nf * m
+    wf = round(p["w"] / nf, 2)   # per finger, on the 0.01 um grid
+    lum = round(p["l"], 2)
+    if wf < 0.42:
+        raise ValueError(f"{dev.name}: width per finger {wf} < 0.42 um")
+    if lum < 0.15:
+        raise ValueError(f"{dev.name}: l {lum} < 0.15 um")
+    if nft > 1 and lum < 0.26:
+        raise ValueError(f"{dev.name}: l={lum} < 0.26 um with {nft} fingers is not supported")
+    up = dev.kind == "nmos"
+    W, L = g(wf), g(lum)
+    hw = W // 2
+    pitch = L + 58                      # finger pitch l + 0.29
+    x0 = -((nft - 1) * pitch) // 2 - (L // 2 + 29)
+    xs = [x0 + k * pitch for k in range(nft + 1)]
+    gxh = (nft * L) // 2 + 29 * nft + 114
+    if up:
+        gtp = 55                         # gate_to_polycont 0.275
+        yc = -31                         # -(gtp + 0.035)/2
+        gyh = (W + 252) // 2
+        ygp = yc + hw + gtp
+    else:
+        gtp = 64                         # 0.32 for pfet
+        yc = 36                          # +0.1775 rounded away from zero
+        gyh = (W + 262) // 2             # (w + 1.305)/2 rounded away from zero
+        ygp = yc - hw - gtp
+    phw = (max(L - 32, 34) + 24) // 2    # gate pad met1 half width
+    side = "up" if up else "down"
+    gen = dev.model
+    gparams = [("w", fmt_num(wf)), ("l", fmt_num(lum)), ("nf", str(nft)), ("m", "1"),
+               ("guard", "1"), ("topc", "1" if up else "0"), ("botc", "0" if up else "1")]
+    fixed = (-gxh, -gyh, gxh, gyh)
+    ext = (-gxh - 80, -gyh - 60, gxh + 80, gyh + 60)
+    c = Cell(dev.name, dev, gen, gparams, fixed, ext)
+    nets = dev.nets
+    for k, x in enumerate(xs):
+        net = nets["d"] if k % 2 == 0 else nets["s"]
+        c.pins.append(Pin(net, x, yc, side))
+        c.vias.append(("via1", x, yc, net))
+    # gate bar on met1 joining all gate pads, out to the right ring column
+    fc0 = xs[0] + L // 2 + 29
+    c.shapes.append(("metal1", (fc0 - phw, ygp - 23, gxh + 26, ygp + 23), nets["g"]))
+    c.vias.append(("via1", gxh, ygp, nets["g"]))
+    c.pins.append(Pin(nets["g"], gxh, ygp, side))
+    # body: mcon on the left ring column (li), via1, stub
+    c.vias.append(("mcon", -gxh, yc, nets["b"]))
+    c.vias.append(("via1", -gxh, yc, nets["b"]))
+    c.pins.append(Pin(nets["b"], -gxh, yc, side))
+    c.body = nets["b"]
+    if not up:
+        c.well = "nwell"
+    return c
+
+
+RES_SEG_PITCH = 166   # 0.83 um between segment centres (0.35 + 0.48)
+
+
+def res_segments(lum: float, max_seg: float) -> tuple[int, float]:
+    n = max(1, math.ceil(lum / max_seg - 1e-9))
+    seg = round(lum / n, 2)
+    return n, seg
+
+
+def res_cell(dev: Device, max_seg: float) -> Cell:
+    p = dev.params
+    if "l" not in p:
+        raise ValueError(f"{dev.name}: resistor needs l")
+    if int(round(p.get("m", 1))) != 1:
+        raise ValueError(f"{dev.name}: m != 1 is expanded before res_cell")
+    n, seg = res_segments(p["l"], max_seg)
+    if "nseg" in p:
+        k = int(p["nseg"])
+        per = p["l"] / k
+        j = max(1, math.ceil(per / max_seg - 1e-9))
+        n, seg = k * j, round(per / j, 2)
+    if seg < 0.51:
+        # the drawn xhigh body is l - 0.16 um and must stay >= 0.35 um (poly.1a)
+        raise ValueError(f"{dev.name}: xhigh_po segment l={seg} < 0.51 um")
+    Ls = g(seg)
+    sx = [-(n - 1) * (RES_SEG_PITCH // 2) + i * RES_SEG_PITCH for i in range(n)]
+    gxh = (n - 1) * (RES_SEG_PITCH // 2) + 148
+    gyh = Ls // 2 + 529
+    # generator end pads (met1): x = sx +- 0.125, y = l/2 - 0.055 .. l/2 + 2.05 (and mirrored)
+    yv = Ls // 2 + 200           # via on the end pad, 1 um in
+    gparams = [("l", fmt_num(seg)), ("nx", str(n)), ("m", "1"), ("guard", "1")]
+    fixed = (-gxh, -gyh, gxh, gyh)
+    ext = (-gxh - 80, -gyh - 60, gxh + 80, gyh + 60)
+    c = Cell(dev.name, dev, dev.model, gparams, fixed, ext)
+    nets = dev.nets
+    # series jumpers: top joins (0,1),(2,3)...; bottom joins (1,2),(3,4)...
+    for i in range(n - 1):
+        x1, x2 = sx[i] - 25, sx[i + 1] + 25
+        if i % 2 == 0:
+            c.shapes.append(("metal1", (x1, Ls // 2 + 100, x2, Ls // 2 + 300), f"{dev.name}:n{i + 1}"))
+        else:
+            c.shapes.append(("metal1", (x1, -Ls // 2 - 300, x2, -Ls // 2 - 100), f"{dev.name}:n{i + 1}"))
+    # r0 at the bottom of segment 0
+    c.vias.append(("via1", sx[0], -yv, nets["r0"]))
+    c.pins.append(Pin(nets["r0"], sx[0], -yv, "down"))
+    last_top = (n - 1) % 2 == 0
+    if last_top:
+        c.vias.append(("via1", sx[-1], yv, nets["r1"]))
+        c.pins.append(Pin(nets["r1"], sx[-1], yv, "up"))
+    else:
+        c.vias.append(("via1", sx[-1], -yv, nets["r1"]))
+        c.pins.append(Pin(nets["r1"], sx[-1], -yv, "down"))
+    # substrate ring: mcon + via1 on the left ring column, stub up
+    c.vias.append(("mcon", -gxh, 0, nets["sub"]))
+    c.vias.append(("via1", -gxh, 0, nets["sub"]))
+    c.pins.append(Pin(nets["sub"], -gxh, 0, "up"))
+    c.body = nets["sub"]
+    return c
+
+
+CAP_C = -146   # capm centre x in the generator cell (-0.73 um)
+
+
+def cap_columns(m: int, max_col: int | None = None) -> list[int]:
+    """Split m parallel MIM caps into columns (heights), tallest first."""
+    if max_col is None:
+        max_col = max(1, math.ceil(math.sqrt(m) - 1e-9))
+    ncol = math.ceil(m / max_col)
+    base, extra = divmod(m, ncol)
+    return [base + (1 if i < extra else 0) for i in range(ncol)]
+
+
+def cap_cells(dev: Device, max_col: int | None = None) -> list[Cell]:
+    """MIM cap of m units as columns of single generator caps (nx=ny=1).  In a column the
+    caps sit l+1.6 um apart (the generator's own array pitch); their top plates and bottom
+    plate contact strips are joined by met4 straps exactly where the generator's ny array
+    would put them.  The column's top cap carries the two met4 risers (c0, c1)."""
+    p = dev.params
+    wum, lum = round(p["w"], 2), round(p["l"], 2)
+    if not (2.0 <= wum <= 30.0 and 2.0 <= lum <= 30.0):
+        raise ValueError(f"{dev.name}: MIM w, l must lie in [2, 30] um (got {wum} x {lum})")
+    m = int(round(p.get("m", 1)))
+    W, L = g(wum), g(lum)
+    C = CAP_C
+    dy = L + 320                      # plate pitch: l + 0.4 + 1.2
+    cells = []
+    for ci, k in enumerate(cap_columns(m, max_col)):
+        name = dev.name if m == 1 else f"{dev.name}_c{ci}"
+        top = (k - 1) * dy
+        fixed = (C - W // 2 - 40, -L // 2 - 40, C + W // 2 + 40, L // 2 + 40)
+        ext = (C - W // 2 - 40, -L // 2 - 40, C + W // 2 + 332, top + L // 2 + 40)
+        gparams = [("w", fmt_num(wum)), ("l", fmt_num(lum)), ("nx", "1"), ("ny", "1")]
+        c = Cell(name, dev, dev.model, gparams, fixed, ext)
+        c.insts = [(f"{name}_{j}", j * dy) for j in range(1, k)]
+        for j in range(k - 1):
+            yc = j * dy
+            # top plates (c0): 0.52 um met4 at the cap centre; c1 strips: at the contact strip
+            c.shapes.append(("metal4", (C - 52, yc, C + 52, yc + dy), dev.nets["c0"]))
+            c.shapes.append(("metal4", (C + W // 2 + 228, yc, C + W // 2 + 332, yc + dy), dev.nets["c1"]))
+        tx2 = C + W // 2 - 39
+        c.risers.append((dev.nets["c0"], tx2 - 200, tx2, top + L // 2 - 39 - 20))
+        c.risers.append((dev.nets["c1"], C + W // 2 + 232, C + W // 2 + 328, top + L // 2 + 28 - 20))
+        c.capm = (C - W // 2, -L // 2, C + W // 2, L // 2)  # type: ignore[attr-defined]
+        cells.append(c)
+    return cells
+
+
+def cap_cell(dev: Device) -> Cell:
+    """A single MIM cap (m must be 1)."""
+    cs = cap_cells(Device(dev.name, dev.kind, dev.model, dev.nets, {**dev.params, "m": 1}, dev.order))
+    return cs[0]
+
+
+# ----------------------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------------------
+
+_COMPL = {("p", "n"), ("n", "p"), ("1", "2"), ("2", "1"), ("a", "b"), ("b", "a"), ("l", "r"), ("r", "l")}
+
+
+def _size_key(d: Device) -> tuple:
+    return (d.kind, d.model, tuple(sorted((k, round(v, 4)) for k, v in d.params.items())))
+
+
+def _pair_names(na: str, nb: str) -> int:
+    """0: not a pair; 1: na is the left member; -1: nb is the left member.  Names must be
+    equal except at one position, holding complementary characters (p/n, a/b, l/r, 1/2)
+    or consecutive digits odd/even (3/4, 5/6, 7/8)."""
+    if len(na) != len(nb) or na == nb:
+        return 0
+    diff = [i for i in range(len(na)) if na[i] != nb[i]]
+    if len(diff) != 1:
+        return 0
+    i = diff[0]
+    a, b = na[i], nb[i]
+    if i + 1 < len(na) and na[i + 1].isdigit() and (a.isdigit() or b.isdigit()):
+        return 0      # part of a longer number (xm12 / xm22)
+    if i > 0 and na[i - 1].isdigit() and a.isdigit():
+        return 0
+    if (a, b) in _COMPL:
+        return 1 if (a, b) in {("p", "n"), ("1", "2"), ("a", "b"), ("l", "r")} else -1
+    if a.isdigit() and b.isdigit():
+        x, y = int(a), int(b)
+        if x % 2 == 1 and y == x + 1:
+            return 1
+        if y % 2 == 1 and x == y + 1:
+            return -1
+    return 0
+
+
+def find_pairs(devs: list[Device], hint_pairs: list[list[str]] | None = None) -> list[tuple[Device, Device]]:
+    """Matched pairs: from hints first, then same model and sizes with names that differ
+    in one character only (p/n, a/b, l/r, 1/2, or odd/even digits 3/4, 5/6, ...)."""
+    by = {d.name.lower(): d for d in devs}
+    used: set[str] = set()
+    pairs: list[tuple[Device, Device]] = []
+    for hp in hint_pairs or []:
+        a, b = hp[0].lower(), hp[1].lower()
+        if a in by and b in by and a not in used and b not in used:
+            pairs.append((by[a], by[b]))
+            used |= {a, b}
+    for i, a in enumerate(devs):
+        for b in devs[i + 1:]:
+            na, nb = a.name.lower(), b.name.lower()
+            if na in used or nb in used or _size_key(a) != _size_key(b):
+                continue
+            r = _pair_names(na, nb)
+            if r:
+                pairs.append((a, b) if r > 0 else (b, a))
+                used |= {na, nb}
+    return pairs
+
+
+def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
+    """Join chains of xhigh_po resistors whose inner nodes touch nothing else (not a pin,
+    exactly two resistor ends) into one device with params l (sum) and 'nseg' (count).
+    netgen merges series resistors on both sides, so LVS compares the summed length.
+    Only chains of equal segment lengths on one substrate net are joined."""
+    pinset = set(pins)
+    terms: dict[str, list[tuple[Device, str]]] = {}
+    for d in devs:
+        for p, n in d.nets.items():
+            terms.setdefault(n, []).append((d, p))
+    inner = set()
+    for n, ts in terms.items():
+        if n in pinset or len(ts) != 2:
+            continue
+        (d1, p1), (d2, p2) = ts
+        if d1 is d2 or d1.kind != "hres" or d2.kind != "hres" or p1 == "sub" or p2 == "sub":
+            continue
+        if d1.nets["sub"] != d2.nets["sub"] or abs(d1.params["l"] - d2.params["l"]) > 1e-9:
+            continue
+        if int(round(d1.params.get("m", 1))) != 1 or int(round(d2.params.get("m", 1))) != 1:
+            continue
+        inner.add(n)
+    if not inner:
+        return devs
+    # walk chains
+    done: set[int] = set()
+    out: list[Device] = []
+    for d in devs:
+        if id(d) in done:
+            continue
+        if d.kind != "hres" or not any(n in inner for k, n in d.nets.items() if k != "sub"):
+            out.append(d)
+            continue
+        # find one end of the chain
+        cur, came = d, None
+        while True:
+            nxt = None
+            for k in ("r0", "r1"):
+                n = cur.nets[k]
+                if n in inner:
+                    other = [t for t in terms[n] if t[0] is not cur][0][0]
+                    if other is not came:
+                        nxt = other
+                        break
+            if nxt is None:
+                break
+            came, cur = cur, nxt
+            if cur is d:
+                raise ValueError(f"resistor loop through {d.name}")
+        start = cur
+        # walk from this end to the other end
+        chain = [start]
+        outer = [start.nets[k] for k in ("r0", "r1") if start.nets[k] not in inner]
+        first_net = outer[0] if outer else start.nets["r0"]
+        n_here = first_net
+        cur = start
+        while True:
+            other_net = cur.nets["r1"] if cur.nets["r0"] == n_here else cur.nets["r0"]
+            if other_net in inner:
+                cur = [t for t in terms[other_net] if t[0] is not cur][0][0]
+                n_here = other_net
+                chain.append(cur)
+            else:
+                end_net = other_net
+                break
+        for c in chain:
+            done.add(id(c))
+        lseg = chain[0].params["l"]
+        nd = Device(chain[0].name, "hres", chain[0].model,
+                    {"r0": first_net, "r1": end_net, "sub": chain[0].nets["sub"]},
+                    {"l": lseg * len(chain), "m": 1, "nseg": len(chain)}, chain[0].order)
+        out.append(nd)
+    return out
+
+
+def arrange_row(cells: list[Cell], pairs: list[tuple[str, str]], gap: int = 0,
+                allow_mirror: bool = True) -> int:
+    """Order a row symmetrically and set X (centred on 0) and mirror.  Pairs go outwards
+    from the centre in netlist order, single cells in the middle; the right member of each
+    pair is mirrored.  Returns the row width."""
+    byname = {c.name: c for c in cells}
+    in_pair = set()
+    plist = []
+    for a, b in pairs:
+        if a in byname and b in byname:
+            plist.append((byname[a], byname[b]))
+            in_pair |= {a, b}
+    singles = [c for c in cells if c.name not in in_pair]
+    plist.sort(key=lambda ab: min(ab[0].dev.order, ab[1].dev.order))
+    singles.sort(key=lambda c: c.dev.order)
+    left = [a for a, _ in reversed(plist)]
+    right = [b for _, b in plist]
+    seq = left + singles + right
+    for c in seq:
+        c.mirror = allow_mirror and c in right
+    # widths from ext (mirror flips ext)
+    widths = []
+    for c in seq:
+        x1, _, x2, _ = c.ext
+        lo, hi = (-x2, -x1) if c.mirror else (x1, x2)
+        widths.append((lo, hi))
+    total = sum(hi - lo for lo, hi in widths) + gap * (len(seq) - 1)
+    x = -total // 2
+    for c, (lo, hi) in zip(seq, widths):
+        c.X = x - lo
+        x += (hi - lo) + gap
+    cells[:] = seq
+    return total
+
+
+# ----------------------------------------------------------------------------------------
+# Routing structures
+# ----------------------------------------------------------------------------------------
+
+TRACK_W = 80        # 0.40 um met3 track
+POWER_W = 160       # 0.80 um for power nets
+TRACK_SP = 80       # 0.40 um between track lines (met3 spacing 0.3)
+TRACK_END = 60      # track extends 0.30 um past its outermost via centre
+TRUNK_W = 80        # 0.40 um met4 trunk
+TRUNK_SP = 100      # 0.50 um between met4 verticals (min 0.3)
+STUB_W = 52         # 0.26 um met2 stubs
+
+
+@dataclass
+class Channel:
+    name: str
+    side: str                       # 'up': stubs come from the row below; 'down': from above
+    stubs: list[tuple[str, int, "Cell", int]] = field(default_factory=list)  # (net, x, cell, local y)
+    extra_x: dict[str, set[int]] = field(default_factory=dict)       # net -> trunk/riser xs
+    lines: list[list[tuple[str, int, int]]] = field(default_factory=list)  # per line: (net, x1, x2)
+    line_w: list[int] = field(default_factory=list)
+    line_y: list[int] = field(default_factory=list)
+    y0: int = 0
+    height: int = 0
+
+    def nets(self) -> set[str]:
+        return {s[0] for s in self.stubs} | set(self.extra_x)
+
+    def track_of(self, net: str) -> tuple[int, int, int, int] | None:
+        for i, line in enumerate(self.lines):
+            for n, x1, x2 in line:
+                if n == net:
+                    return (x1, x2, self.line_y[i], self.line_w[i])
+        return None
+
+
+def assign_tracks(ch: Channel, power: set[str]) -> None:
+    spans: dict[str, list[int]] = {}
+    for net, x, _, _ in ch.stubs:
+        spans.setdefault(net, []).append(x)
+    for net, xs in ch.extra_x.items():
+        spans.setdefault(net, []).extend(xs)
+    items = sorted(((min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in spans.items()),
+                   key=lambda t: (t[0], t[1], t[2]))
+    lines: list[list[tuple[str, int, int]]] = []
+    widths: list[int] = []
+    for x1, x2, net in items:
+        w = POWER_W if net in power else TRACK_W
+        for i, line in enumerate(lines):
+            if line[-1][2] + 2 * TRACK_SP <= x1:
+                line.append((net, x1, x2))
+                widths[i] = max(widths[i], w)
+                break
+        else:
+            lines.append([(net, x1, x2)])
+            widths.append(w)
+    ch.lines, ch.line_w = lines, widths
+    ch.height = sum(widths) + TRACK_SP * (len(widths) + 1) if widths else 2 * TRACK_SP
+
+
+def place_channel_y(ch: Channel, y0: int) -> None:
+    ch.y0 = y0
+    y = y0 + TRACK_SP
+    ch.line_y = []
+    for w in ch.line_w:
+        ch.line_y.append(y + w // 2)
+        y += w + TRACK_SP
+
+
+# ----------------------------------------------------------------------------------------
+# Top level
+# ----------------------------------------------------------------------------------------
+
+@dataclass
+class Layout:
+    cell: str
+    pins: list[str]
+    cells: list[Cell]
+    rows: list[tuple[str, str, list[Cell]]]      # (kind, side, cells)
+    channels: list[Channel]
+    trunks: dict[str, tuple[int, int, int]]       # net -> (x, y1, y2)
+    risers: list[tuple[str, int, int, int, int]]  # (net, x1, x2, y1, y2)
+    rects: list[tuple[str, tuple[int, int, int, int], str]]   # (layer, rect, net)
+    vias: list[tuple[str, int, int, str]]                   # (kind, x, y, net)
+    labels: list[tuple[str, int, tuple[int, int, int, int], str]]
+    bbox: tuple[int, int, int, int]
+
+
+def _expand_m(devs: list[Device]) -> list[Device]:
+    """Resistors with m > 1 become m devices (suffix _m<i>), and so do single-finger FETs
+    with l < 0.26 um; other FETs draw m*nf fingers in one device; MIM m becomes cap columns."""
+    out: list[Device] = []
+    for d in devs:
+        m = int(round(d.params.get("m", 1)))
+        short_fet = (d.kind in ("nmos", "pmos") and d.params.get("l", 1.0) < 0.26 - 1e-9
+                     and int(round(d.params.get("nf", 1))) == 1)
+        if (d.kind == "hres" or short_fet) and m > 1:
+            for i in range(m):
+                p = dict(d.params)
+                p["m"] = 1
+                out.append(Device(f"{d.name}_m{i}", d.kind, d.model, dict(d.nets), p, d.order))
+        else:
+            out.append(d)
+    for i, d in enumerate(out):
+        d.order = i
+    return out
+
+
+def _split_rows(cells: list[Cell], pairs: list[tuple[str, str]], max_w: int) -> list[list[Cell]]:
+    """Greedy split of a device list into rows no wider than max_w (pairs stay together)."""
+    pmap = {}
+    for a, b in pairs:
+        pmap[a] = b
+        pmap[b] = a
+    units: list[list[Cell]] = []
+    seen: set[str] = set()
+    byname = {c.name: c for c in cells}
+    for c in sorted(cells, key=lambda c: c.dev.order):
+        if c.name in seen:
+            continue
+        u = [c]
+        seen.add(c.name)
+        if c.name in pmap and pmap[c.name] in byname:
+            u.append(byname[pmap[c.name]])
+            seen.add(pmap[c.name])
+        units.append(u)
+    rows: list[list[Cell]] = [[]]
+    width = 0
+    for u in units:
+        uw = sum(c.ext[2] - c.ext[0] for c in u)
+        if rows[-1] and width + uw > max_w:
+            rows.append([])
+            width = 0
+        rows[-1].extend(u)
+        width += uw
+    return rows
+
+
+def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> Layout:
+    hints = dict(hints or {})
+    pins, devs = flatten(subckt_text, cell, kit)
+    devs = merge_series_res(devs, pins)
+    devs = _expand_m(devs)
+    power = {n.lower() for n in hints.get("power_nets", DEFAULT_POWER)}
+    max_seg = float(hints.get("res_max_seg", 25.0))
+    max_w = g(float(hints.get("max_row_width", 120.0)))
+    pairs_dev = find_pairs(devs, hints.get("pairs"))
+
+    cells: list[Cell] = []
+    cells_of: dict[str, list[str]] = {}
+    for d in devs:
+        if d.kind in ("nmos", "pmos"):
+            new = [fet_cell(d)]
+        elif d.kind == "hres":
+            new = [res_cell(d, max_seg)]
+        elif d.kind == "mimcap":
+            new = cap_cells(d, hints.get("cap_column"))
+        else:
+            raise ValueError(f"{d.name}: device kind {d.kind} not supported")
+        cells.extend(new)
+        cells_of[d.name] = [c.name for c in new]
+    pairs: list[tuple[str, str]] = []
+    for a, b in pairs_dev:
+        pairs.extend(zip(cells_of[a.name], cells_of[b.name]))
+
+    # substrate consistency: every p-tap (NMOS ring, resistor ring) is on one net
+    subnets = {c.body for c in cells if c.dev.kind in ("nmos", "hres")}
+    if len(subnets) > 1:
+        raise ValueError(f"NMOS bulks / resistor substrates on several nets {sorted(subnets)}: "
+                         "all p-taps share the substrate")
+
+    rows: list[tuple[str, str, list[Cell]]] = []
+    caps = [c for c in cells if c.dev.kind == "mimcap"]
+    ress = [c for c in cells if c.dev.kind == "hres"]
+    nmos = [c for c in cells if c.dev.kind == "nmos"]
+    pmos = [c for c in cells if c.dev.kind == "pmos"]
+    if caps:
+        rows.append(("mimcap", "none", caps))
+    for r in _split_rows(ress, pairs, max_w) if ress else []:
+        rows.append(("hres", "both", r))
+    for r in _split_rows(nmos, pairs, max_w) if nmos else []:
+        rows.append(("nmos", "up", r))
+    # PMOS rows grouped by body net (one merged n-well per row)
+    bodies = sorted({c.body for c in pmos})
+    for b in bodies:
+        grp = [c for c in pmos if c.body == b]
+        for r in _split_rows(grp, pairs, max_w):
+            rows.append(("pmos", "down", r))
+
+    for kind, side, rc in rows:
+        arrange_row(rc, pairs, gap=g(1.5) if kind == "mimcap" else 0, allow_mirror=kind != "mimcap")
+
+    # channels: for each row, one channel on each pin side
+    stack: list[tuple[str, object]] = []
+    channels: list[Channel] = []
+    for i, (kind, side, rc) in enumerate(rows):
+        if side in ("down", "both"):
+            ch = Channel(f"ch{len(channels)}", "down")
+            channels.append(ch)
+            stack.append(("chan", ch))
+            for c in rc:
+                for p in c.pins:
+                    if p.side == "down":
+                        ch.stubs.append((p.net, c.gx(p.x), c, p.y))
+        stack.append(("row", i))
+        if side in ("up", "both"):
+            ch = Channel(f"ch{len(channels)}", "up")
+            channels.append(ch)
+            stack.append(("chan", ch))
+            for c in rc:
+                for p in c.pins:
+                    if p.side == "up":
+                        ch.stubs.append((p.net, c.gx(p.x), c, p.y))
+    if not channels:
+        ch = Channel("ch0", "up")
+        channels.append(ch)
+        stack.append(("chan", ch))
+
+    # ---- met4 verticals: cap risers (fixed x) and trunks --------------------------------
+    occupied: list[tuple[int, int]] = []
+    riser_list: list[tuple[str, int, int, Cell]] = []
+    for c in caps:
+        for net, x1, x2, _ in c.risers:
+            gx1, gx2 = sorted((c.gx(x1), c.gx(x2)))
+            riser_list.append((net, gx1, gx2, c))
+            occupied.append((gx1, gx2))
+
+    chans_of: dict[str, list[int]] = {}
+    for ci, ch in enumerate(channels):
+        for net, _, _, _ in ch.stubs:
+            if ci not in chans_of.setdefault(net, []):
+                chans_of[net].append(ci)
+    riser_nets = {r[0] for r in riser_list}
+    # nets reached only by risers get a track in the lowest channel
+    for net in sorted(riser_nets):
+        if not chans_of.get(net):
+            chans_of[net] = [0]
+    # pin nets with nothing at all get a track in the last channel
+    for pn in pins:
+        if pn not in chans_of:
+            chans_of[pn] = [len(channels) - 1]
+    for net, cis in chans_of.items():
+        cis.sort()
+
+    def free_x(pref: int) -> int:
+        half = TRUNK_W // 2
+        for step in range(0, 4000):
+            for sgn in (1, -1):
+                x = pref + sgn * step * 10
+                lo, hi = x - half - TRUNK_SP, x + half + TRUNK_SP
+                if all(hi <= a or lo >= b for a, b in occupied):
+                    return x
+        raise RuntimeError("no free met4 column")
+
+    trunk_x: dict[str, int] = {}
+    for net in sorted(chans_of, key=lambda n: (min(chans_of[n]), n)):
+        rs = [r for r in riser_list if r[0] == net]
+        if rs:
+            trunk_x[net] = (rs[0][1] + rs[0][2]) // 2
+            for r in rs:
+                ch = channels[chans_of[net][0]]
+                ch.extra_x.setdefault(net, set()).add((r[1] + r[2]) // 2)
+            if len(chans_of[net]) > 1:
+                for ci in chans_of[net]:
+                    channels[ci].extra_x.setdefault(net, set()).add(trunk_x[net])
+            continue
+        if len(chans_of[net]) > 1:
+            xs = sorted(s[1] for ch in channels for s in ch.stubs if s[0] == net)
+            pref = xs[len(xs) // 2] if xs else 0
+            x = free_x(pref)
+            occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+            trunk_x[net] = x
+            for ci in chans_of[net]:
+                channels[ci].extra_x.setdefault(net, set()).add(x)
+        elif net not in {s[0] for ch in channels for s in ch.stubs}:
+            # a pin net without device terminals: a stand-alone track
+            channels[chans_of[net][0]].extra_x.setdefault(net, set()).add(0)
+
+    for ch in channels:
+        assign_tracks(ch, power)
+
+    # ---- vertical placement -----------------------------------------------------------
+    y = 0
+    row_bounds: dict[int, tuple[int, int]] = {}
+    prev = None
+    for typ, obj in stack:
+        if typ == "row":
+            i = obj  # type: ignore[assignment]
+            kind, side, rc = rows[i]
+            h = max(c.ext[3] - c.ext[1] for c in rc)
+            for c in rc:
+                if side == "up" or kind == "mimcap":
+                    c.Y = y + h - c.ext[3]
+                elif side == "down":
+                    c.Y = y - c.ext[1]
+                else:
+                    c.Y = y + (h - (c.ext[3] - c.ext[1])) // 2 - c.ext[1]
+            row_bounds[i] = (y, y + h)
+            y += h
+            if kind == "mimcap":
+                y += g(1.5)          # capm.11: unrelated met3 >= 1.34 um from the cap
+            prev = "row"
+        else:
+            ch = obj  # type: ignore[assignment]
+            if prev == "chan":
+                y += TRACK_SP
+            place_channel_y(ch, y)
+            y += ch.height
+            prev = "chan"
+
+    # ---- emit geometry ------------------------------------------------------------------
+    rects: list[tuple[str, tuple[int, int, int, int], str]] = []
+    vias: list[tuple[str, int, int, str]] = []
+    for c in cells:
+        for layer, r, net in c.shapes:
+            rects.append((layer, c.grect(r), net))
+        for kind, x, yy, net in c.vias:
+            vias.append((kind, c.gx(x), c.gy(yy), net))
+    # n-well band over each PMOS row
+    for kind, side, rc in rows:
+        if kind == "pmos":
+            x1 = min(c.grect(c.ext)[0] for c in rc) + 60
+            x2 = max(c.grect(c.ext)[2] for c in rc) - 60
+            y1 = min(c.gy(c.fixed[1]) for c in rc) - 53
+            y2 = max(c.gy(c.fixed[3]) for c in rc) + 53
+            rects.append(("nwell", (x1, y1, x2, y2), rc[0].body))
+    # stubs
+    for ch in channels:
+        for net, x, sc, ly in ch.stubs:
+            ypin = sc.gy(ly)
+            t = ch.track_of(net)
+            assert t is not None
+            ty = t[2]
+            if ch.side == "up":
+                rects.append(("metal2", (x - STUB_W // 2, ypin - 36, x + STUB_W // 2, ty + 38), net))
+            else:
+                rects.append(("metal2", (x - STUB_W // 2, ty - 38, x + STUB_W // 2, ypin + 36), net))
+            vias.append(("via2", x, ty, net))
+        for i, line in enumerate(ch.lines):
+            w = ch.line_w[i]
+            yy = ch.line_y[i]
+            for net, x1, x2 in line:
+                rects.append(("metal3", (x1, yy - w // 2, x2, yy + w // 2), net))
+    # trunks
+    trunks: dict[str, tuple[int, int, int]] = {}
+    for net, x in trunk_x.items():
+        ys = []
+        for ch in channels:
+            t = ch.track_of(net)
+            if t is not None:
+                ys.append(t[2])
+                vias.append(("via3", x, t[2], net))
+        if net in riser_nets:
+            continue  # drawn with the riser
+        if len(ys) > 1:
+            trunks[net] = (x, min(ys), max(ys))
+            rects.append(("metal4", (x - TRUNK_W // 2, min(ys) - 40, x + TRUNK_W // 2, max(ys) + 40), net))
+    risers: list[tuple[str, int, int, int, int]] = []
+    for net, x1, x2, c in riser_list:
+        xc = (x1 + x2) // 2
+        ys = [ch.track_of(net)[2] for ch in channels if ch.track_of(net) is not None]
+        # the first riser of a net also serves as its trunk
+        top = max(ys) if trunk_x.get(net) == xc else channels[chans_of[net][0]].track_of(net)[2]
+        ystart = c.gy([r for r in c.risers if r[0] == net and sorted((c.gx(r[1]), c.gx(r[2]))) == [x1, x2]][0][3])
+        risers.append((net, x1, x2, ystart, top + 40))
+        rects.append(("metal4", (x1, ystart, x2, top + 40), net))
+        if trunk_x.get(net) != xc:
+            vias.append(("via3", xc, channels[chans_of[net][0]].track_of(net)[2], net))
+
+    # labels / ports on each pin's first track
+    labels = []
+    for idx, pn in enumerate(pins, start=1):
+        t = None
+        for ch in channels:
+            t = ch.track_of(pn)
+            if t is not None:
+                break
+        if t is None:
+            raise ValueError(f"pin {pn} has no track")
+        x1, x2, yy, w = t
+        labels.append((pn, idx, (x1, yy - w // 2, x1 + min(80, x2 - x1), yy + w // 2), "metal3"))
+
+    # bbox from everything drawn (generator cells by their footprint)
+    xs1 = [r[1][0] for r in rects] + [c.grect(c.ext)[0] for c in cells]
+    ys1 = [r[1][1] for r in rects] + [c.grect(c.ext)[1] for c in cells]
+    xs2 = [r[1][2] for r in rects] + [c.grect(c.ext)[2] for c in cells]
+    ys2 = [r[1][3] for r in rects] + [c.grect(c.ext)[3] for c in cells]
+    bbox = (min(xs1), min(ys1), max(xs2), max(ys2))
+    return Layout(cell, pins, cells, rows, channels, trunks, risers, rects, vias, labels, bbox)
+
+
+# ----------------------------------------------------------------------------------------
+# Pure-Python check of the drawn routing (no Magic): different nets must keep the metal
+# spacing on every routing layer.  Generator-internal shapes are not modelled here; Magic's
+# DRC and netgen's LVS remain the sign-off.
+# ----------------------------------------------------------------------------------------
+
+VIA_PADS = {  # kind -> [(layer, half width, half height)]
+    "mcon": [("metal1", 23, 29)],
+    "via1": [("metal1", 26, 36), ("metal2", 26, 36)],
+    "via2": [("metal2", 28, 38), ("metal3", 38, 33)],
+    "via3": [("metal3", 42, 32), ("metal4", 33, 33)],
+}
+MIN_SPACE = {"metal1": 28, "metal2": 28, "metal3": 60, "metal4": 60}
+
+
+def routing_shapes(lay: Layout) -> list[tuple[str, tuple[int, int, int, int], str]]:
+    out = [r for r in lay.rects if r[0] in MIN_SPACE]
+    for kind, x, y, net in lay.vias:
+        for layer, hx, hy in VIA_PADS[kind]:
+            out.append((layer, (x - hx, y - hy, x + hx, y + hy), net))
+    return out
+
+
+def wire_conflicts(lay: Layout) -> list[tuple[str, str, str, tuple, tuple]]:
+    """Pairs of shapes of different nets closer than the layer's minimum spacing."""
+    bad = []
+    shapes = routing_shapes(lay)
+    for layer, sp in MIN_SPACE.items():
+        items = sorted((r for r in shapes if r[0] == layer), key=lambda t: t[1][0])
+        active: list[tuple[str, tuple[int, int, int, int], str]] = []
+        for it in items:
+            x1 = it[1][0]
+            active = [a for a in active if a[1][2] + sp > x1]
+            for a in active:
+                if a[2] == it[2]:
+                    continue
+                r1, r2 = a[1], it[1]
+                dx = max(r2[0] - r1[2], r1[0] - r2[2], 0)
+                dy = max(r2[1] - r1[3], r1[1] - r2[3], 0)
+                if dx < sp and dy < sp:
+                    bad.append((layer, a[2], it[2], r1, r2))
+            active.append(it)
+    return bad
+
+
+# ----------------------------------------------------------------------------------------
+# Tcl
+# ----------------------------------------------------------------------------------------
+
+_TCL_HEADER = r"""# Irtad layout script (generated by irtad.layout.magic; do not edit by hand)
+# cell: {cell}
+drc off
+foreach f [glob -nocomplain {cell}.mag {cell}.gds {cell}.ext] {{ file delete -force $f }}
+load {cell}
+box values 0 0 0 0
+proc irtad_r {{layer x1 y1 x2 y2}} {{
+    box values ${{x1}}um ${{y1}}um ${{x2}}um ${{y2}}um
+    paint $layer
+}}
+proc irtad_c {{x y hx hy}} {{
+    return [list [expr {{$x - $hx}}] [expr {{$y - $hy}}] [expr {{$x + $hx}}] [expr {{$y + $hy}}]]
+}}
+proc irtad_mcon {{x y}} {{
+    irtad_r mcon {{*}}[irtad_c $x $y 0.085 0.085]
+    irtad_r metal1 {{*}}[irtad_c $x $y 0.115 0.145]
+}}
+proc irtad_via1 {{x y}} {{
+    irtad_r via1 {{*}}[irtad_c $x $y 0.13 0.13]
+    irtad_r metal1 {{*}}[irtad_c $x $y 0.13 0.18]
+    irtad_r metal2 {{*}}[irtad_c $x $y 0.13 0.18]
+}}
+proc irtad_via2 {{x y}} {{
+    irtad_r via2 {{*}}[irtad_c $x $y 0.14 0.14]
+    irtad_r metal2 {{*}}[irtad_c $x $y 0.14 0.19]
+    irtad_r metal3 {{*}}[irtad_c $x $y 0.19 0.165]
+}}
+proc irtad_via3 {{x y}} {{
+    irtad_r via3 {{*}}[irtad_c $x $y 0.16 0.16]
+    irtad_r metal4 {{*}}[irtad_c $x $y 0.165 0.165]
+    irtad_r metal3 {{*}}[irtad_c $x $y 0.21 0.16]
+}}
+"""
+
+_TCL_FOOTER = r"""# save
+select top cell
+writeall force {cell}
+foreach c [cellname list allcells] {{
+    if {{[string match "sky130_fd_pr__*" $c]}} {{ catch {{writeall force $c}} }}
+}}
+load {cell}
+select top cell
+expand
+gds write {cell}.gds
+units microns
+set irtad_bb [box values]
+puts "{bbox_tag} [join $irtad_bb {{ }}]"
+puts "IRTAD_PLANNED_BBOX {bbox}"
+puts "{sentinel}"
+quit -noprompt
+"""
+
+
+def emit_tcl(lay: Layout) -> str:
+    out = [_TCL_HEADER.format(cell=lay.cell)]
+    out.append("# ---- devices (generator cell origin = guard-ring centre)")
+    for c in lay.cells:
+        llx = c.X + c.fixed[0]
+        lly = c.Y + c.fixed[1]
+        out.append(f"# {c.name}: {c.dev.model} {' '.join(f'{k}={fmt_num(v)}' for k, v in sorted(c.dev.params.items()))}"
+                   f" at ({fmt_um(c.X)}, {fmt_um(c.Y)}){' mirrored' if c.mirror else ''}")
+        params = " ".join(f"{k} {v}" for k, v in c.gparams)
+        for iname, dy in [(c.name, 0)] + c.insts:
+            out.append(f"box values {fmt_um(llx)}um {fmt_um(lly + dy)}um {fmt_um(llx)}um {fmt_um(lly + dy)}um")
+            out.append(f"magic::gencell sky130::{c.gen} {iname} {params}")
+    out.append("box values 0 0 0 0")
+    out.append("# ---- wires, wells and taps")
+    for layer, r, _net in lay.rects:
+        out.append(f"irtad_r {layer} {fmt_um(r[0])} {fmt_um(r[1])} {fmt_um(r[2])} {fmt_um(r[3])}")
+    out.append("# ---- vias")
+    for kind, x, y, _net in lay.vias:
+        out.append(f"irtad_{kind} {fmt_um(x)} {fmt_um(y)}")
+    out.append("# ---- ports (subckt pin order)")
+    for name, idx, r, layer in lay.labels:
+        out.append(f"box values {fmt_um(r[0])}um {fmt_um(r[1])}um {fmt_um(r[2])}um {fmt_um(r[3])}um")
+        out.append(f"label {name} c {layer}")
+        out.append(f"port make {idx}")
+    b = lay.bbox
+    bbox = " ".join(fmt_um(v) for v in b)
+    out.append(_TCL_FOOTER.format(cell=lay.cell, bbox_tag=BBOX_TAG, bbox=bbox, sentinel=SENTINEL))
+    return "\n".join(out) + "\n"
+
+
+def layout_tcl(subckt_text: str, cell: str, kit: dict, out_dir: str, hints: dict | None = None) -> str:
+    """Magic Tcl that draws ``cell`` (flattened from ``subckt_text``) and writes
+    <cell>.mag and <cell>.gds into the directory Magic runs in (``out_dir``).
+    Deterministic: the same input gives the same text."""
+    lay = plan(subckt_text, cell, kit, hints)
+    _ = out_dir  # the script writes into Magic's working directory; run_layout uses out_dir
+    return emit_tcl(lay)
+
+
+def magic_cmd(kit: dict | None = None) -> list[str]:
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    rc = "sky130A/libs.tech/magic/sky130A.magicrc"
+    if kit and "signoff" in kit and "magicrc" in kit["signoff"]:
+        rc = kit["signoff"]["magicrc"]
+    return ["magic", "-dnull", "-noconsole", "-rcfile", os.path.join(pdk, rc)]
+
+
+def run_layout(tcl_path: str, out_dir: str, timeout: float = 1800.0) -> dict:
+    """Run a layout script in out_dir with Magic in batch.  Raises RuntimeError when the
+    sentinel line is missing (Magic exits 0 even on Tcl errors)."""
+    os.makedirs(out_dir, exist_ok=True)
+    tcl_abs = os.path.abspath(tcl_path)
+    proc = subprocess.run(magic_cmd() + [tcl_abs], cwd=out_dir, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(out_dir, "magic_layout.log"), "w") as f:
+        f.write(log)
+    if SENTINEL not in proc.stdout:
+        tail = "\n".join(log.splitlines()[-30:])
+        raise RuntimeError(f"Magic layout script did not finish (no {SENTINEL}); log tail:\n{tail}")
+    bbox = None
+    cell = None
+    for line in proc.stdout.splitlines():
+        if line.startswith(BBOX_TAG + " "):
+            bbox = tuple(float(v) for v in line.split()[1:5])
+    with open(tcl_abs) as f:
+        m = re.search(r"^# cell: (\S+)$", f.read(), re.M)
+    if m:
+        cell = m.group(1)
+        for ext in ("mag", "gds"):
+            if not os.path.isfile(os.path.join(out_dir, f"{cell}.{ext}")):
+                raise RuntimeError(f"Magic layout script finished but wrote no {cell}.{ext} in {out_dir}")
+    if bbox is None:
+        raise RuntimeError(f"Magic layout log lacks the {BBOX_TAG} line")
+    return {"returncode": proc.returncode, "log": log, "bbox_um": bbox, "cell": cell,
+            "mag": os.path.join(out_dir, f"{cell}.mag") if cell else None,
+            "gds": os.path.join(out_dir, f"{cell}.gds") if cell else None}

@@ -1,0 +1,258 @@
+"""Layout generator irtad.layout.magic: pure functions (fast), plus one Magic+netgen run
+of the demo cell (marker signoff_tools)."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from irtad.layout import magic as M
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = tomllib.loads((ROOT / "irtad" / "kits" / "sky130A.toml").read_text())
+DEMO = (ROOT / "tests" / "cases" / "layout_demo.spice").read_text()
+DEMO_PINS = ["inp", "inn", "outp", "outn", "vbn", "vbp", "vdd", "vss"]
+
+
+def dev(name, kind, nets, **params):
+    model = KIT["devices"][kind]["model"]
+    return M.Device(name, kind, model, nets, params, 0)
+
+
+# ------------------------------------------------------------------ parsing
+
+def test_parse_value():
+    assert M.parse_value("2") == 2.0
+    assert M.parse_value("0.5") == 0.5
+    assert M.parse_value("1e3") == 1000.0
+    assert M.parse_value("10k") == 1.0e4
+    assert M.parse_value("2meg") == 2.0e6
+    assert M.parse_value("'3'") == 3.0
+    with pytest.raises(ValueError):
+        M.parse_value("abc")
+
+
+def test_parse_subckts_continuation_and_comments():
+    text = """* comment
+.subckt A p q
+XM1 p q p vss
++ sky130_fd_pr__nfet_01v8 w=1 l=0.5 ; trailing comment
+.ends
+"""
+    subs = M.parse_subckts(text)
+    assert subs["a"].pins == ["p", "q"]
+    assert subs["a"].lines == ["xm1 p q p vss sky130_fd_pr__nfet_01v8 w=1 l=0.5"]
+
+
+def test_parse_subckts_unterminated():
+    with pytest.raises(ValueError):
+        M.parse_subckts(".subckt a p\nXR1 p q vss sky130_fd_pr__res_xhigh_po_0p35 l=5\n")
+
+
+def test_flatten_prefixes_inner_nets_and_names():
+    text = """.subckt inner a b vss
+XR1 a mid vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+XR2 mid b vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+.ends
+.subckt top x y vss
+XU1 x y vss inner
+XC1 x y sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+.ends
+"""
+    pins, devs = M.flatten(text, "top", KIT)
+    assert pins == ["x", "y", "vss"]
+    names = [d.name for d in devs]
+    assert names == ["xu1_xr1", "xu1_xr2", "xc1"]
+    assert devs[0].nets == {"r0": "x", "r1": "xu1_mid", "sub": "vss"}
+    assert devs[1].nets == {"r0": "xu1_mid", "r1": "y", "sub": "vss"}
+    assert devs[2].kind == "mimcap" and devs[2].nets == {"c0": "x", "c1": "y"}
+
+
+def test_flatten_rejects_unit_suffix_and_unknown_model():
+    bad = ".subckt t a b\nXM1 a b a b sky130_fd_pr__nfet_01v8 w=2u l=0.5\n.ends\n"
+    with pytest.raises(ValueError, match="suffix"):
+        M.flatten(bad, "t", KIT)
+    unk = ".subckt t a b\nXM1 a b a b nokit_nfet w=2 l=0.5\n.ends\n"
+    with pytest.raises(ValueError, match="unknown"):
+        M.flatten(unk, "t", KIT)
+
+
+def test_flatten_missing_cell():
+    with pytest.raises(ValueError):
+        M.flatten(DEMO, "nocell", KIT)
+
+
+# ------------------------------------------------------------------ device cells
+
+def test_fet_cell_width_per_finger_and_pins():
+    d = dev("xm1", "nmos", {"d": "dn", "g": "gn", "s": "sn", "b": "vss"}, w=4.0, l=0.5, nf=2, m=2)
+    c = M.fet_cell(d)
+    p = dict(c.gparams)
+    # schematic w is the total width of one m unit: 4 um over 2 fingers -> 2 um per finger,
+    # and nf*m = 4 fingers drawn in one device
+    assert p["w"] == "2" and p["nf"] == "4" and p["m"] == "1"
+    strips = [q for q in c.pins if q.net in ("dn", "sn")]
+    assert len(strips) == 5
+    xs = [q.x for q in strips]
+    assert all(b - a == M.g(0.5 + 0.29) for a, b in zip(xs, xs[1:]))   # finger pitch l + 0.29
+    assert [q.net for q in strips] == ["dn", "sn", "dn", "sn", "dn"]
+    gx = c.fixed[2]
+    gate = [q for q in c.pins if q.net == "gn"]
+    body = [q for q in c.pins if q.net == "vss"]
+    assert gate[0].x == gx and body[0].x == -gx     # gate on the right ring column, body left
+    assert all(q.side == "up" for q in c.pins)
+
+
+def test_pfet_pins_leave_downwards():
+    d = dev("xp", "pmos", {"d": "o", "g": "g", "s": "vdd", "b": "vdd"}, w=2.0, l=0.5, nf=1, m=1)
+    c = M.fet_cell(d)
+    assert all(q.side == "down" for q in c.pins)
+    assert dict(c.gparams)["botc"] == "1" and dict(c.gparams)["topc"] == "0"
+    assert c.well == "nwell"
+
+
+def test_fet_short_gate_with_fingers_rejected():
+    d = dev("xm", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=2.0, l=0.15, nf=2)
+    with pytest.raises(ValueError):
+        M.fet_cell(d)
+
+
+def test_res_segments_and_chain_pins():
+    d = dev("xr", "hres", {"r0": "a", "r1": "b", "sub": "vss"}, l=60.0)
+    c = M.res_cell(d, 25.0)
+    assert dict(c.gparams) == {"l": "20", "nx": "3", "m": "1", "guard": "1"}
+    r0 = [q for q in c.pins if q.net == "a"][0]
+    r1 = [q for q in c.pins if q.net == "b"][0]
+    assert r0.side == "down" and r1.side == "up"      # 3 segments: ends on opposite sides
+    jumpers = [s for s in c.shapes if s[0] == "metal1"]
+    assert len(jumpers) == 2
+
+
+def test_cap_columns():
+    assert M.cap_columns(1) == [1]
+    assert M.cap_columns(4) == [2, 2]
+    assert M.cap_columns(5) == [3, 2]
+    assert M.cap_columns(5, 2) == [2, 2, 1]
+    assert sum(M.cap_columns(7)) == 7
+
+
+def test_cap_cells_pins_on_met4_risers():
+    d = dev("xc", "mimcap", {"c0": "top", "c1": "bot"}, w=10.0, l=10.0, m=5)
+    cells = M.cap_cells(d)
+    assert [1 + len(c.insts) for c in cells] == [3, 2]
+    for c in cells:
+        nets = [r[0] for r in c.risers]
+        assert nets == ["top", "bot"]
+        (_, a1, a2, _), (_, b1, b2, _) = c.risers
+        assert b1 - a2 >= M.g(0.3)                      # met4 spacing between the risers
+    with pytest.raises(ValueError):
+        M.cap_cells(dev("xc2", "mimcap", {"c0": "a", "c1": "b"}, w=40.0, l=10.0))
+
+
+# ------------------------------------------------------------------ pairs and chains
+
+def test_pair_names_rule():
+    assert M._pair_names("xm1", "xm2") == 1
+    assert M._pair_names("xm2", "xm1") == -1
+    assert M._pair_names("xm3", "xm4") == 1
+    assert M._pair_names("xm4", "xm5") == 0
+    assert M._pair_names("xrip", "xrin") == 1
+    assert M._pair_names("xm7b", "xm8b") == 1
+    assert M._pair_names("xm12", "xm22") == 0
+    assert M._pair_names("xm1", "xm1") == 0
+
+
+def test_find_pairs_needs_equal_sizes():
+    a = dev("xm1", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=2.0, l=0.5, nf=2)
+    b = dev("xm2", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=2.0, l=0.5, nf=2)
+    c = dev("xm3", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=2.0, l=0.5, nf=2)
+    d = dev("xm4", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=3.0, l=0.5, nf=2)
+    pairs = [(x.name, y.name) for x, y in M.find_pairs([a, b, c, d])]
+    assert pairs == [("xm1", "xm2")]
+    hinted = [(x.name, y.name) for x, y in M.find_pairs([a, b, c, d], [["xm3", "xm1"]])]
+    assert hinted[0] == ("xm3", "xm1")
+
+
+def test_merge_series_res_chain():
+    r = [dev(f"xr{i}", "hres", {"r0": f"n{i}", "r1": f"n{i + 1}", "sub": "vss"}, l=10.0, m=1)
+         for i in range(4)]
+    out = M.merge_series_res(r, ["n0", "n4", "vss"])
+    assert len(out) == 1
+    assert out[0].params["l"] == pytest.approx(40.0) and out[0].params["nseg"] == 4
+    assert {out[0].nets["r0"], out[0].nets["r1"]} == {"n0", "n4"}
+    # a tapped node (pin) stops the merge
+    out2 = M.merge_series_res(r, ["n0", "n2", "n4", "vss"])
+    assert len(out2) == 2
+
+
+# ------------------------------------------------------------------ whole plan and Tcl text
+
+def test_demo_plan_symmetric_pairs():
+    lay = M.plan(DEMO, "layout_demo", KIT)
+    byname = {c.name: c for c in lay.cells}
+    # diff pair, loads and resistors mirror-symmetric about x = 0
+    for a, b in [("xm1", "xm2"), ("xmlp", "xmln"), ("xr1", "xr2")]:
+        assert byname[a].X == -byname[b].X and byname[a].Y == byname[b].Y
+        assert byname[b].mirror and not byname[a].mirror
+    assert byname["xm3"].X == 0
+
+
+def test_demo_routing_has_no_spacing_conflicts():
+    lay = M.plan(DEMO, "layout_demo", KIT)
+    assert M.wire_conflicts(lay) == []
+
+
+def test_wire_conflicts_sees_a_planted_short():
+    lay = M.plan(DEMO, "layout_demo", KIT)
+    stubs = [r for r in lay.rects if r[0] == "metal2"]
+    layer, rect, net = stubs[0]
+    other = next(r for r in stubs if r[2] != net)
+    lay.rects.append(("metal2", (other[1][0] - 10, rect[1], other[1][2] + 10, rect[1] + 40), net))
+    assert M.wire_conflicts(lay)
+
+
+def test_layout_tcl_ports_in_pin_order_and_deterministic(tmp_path):
+    tcl = M.layout_tcl(DEMO, "layout_demo", KIT, str(tmp_path))
+    assert tcl == M.layout_tcl(DEMO, "layout_demo", KIT, str(tmp_path))
+    labels = re.findall(r"^label (\S+) c metal3\nport make (\d+)$", tcl, re.M)
+    assert [n for n, _ in labels] == DEMO_PINS
+    assert [int(i) for _, i in labels] == list(range(1, 9))
+    gen = re.findall(r"^magic::gencell sky130::(\S+) (\S+) ", tcl, re.M)
+    assert sorted(n for _, n in gen) == sorted(["xm1", "xm2", "xm3", "xmlp", "xmln", "xc1", "xr1", "xr2"])
+    lines = tcl.strip().splitlines()
+    assert lines[-1] == "quit -noprompt"
+    assert 'puts "IRTAD_LAYOUT_DONE"' in lines[-2]
+    assert "gds write layout_demo.gds" in tcl
+    assert "IRTAD_LAYOUT_BBOX" in tcl
+
+
+def test_run_layout_raises_without_sentinel(tmp_path):
+    tcl = tmp_path / "broken.tcl"
+    tcl.write_text("this_is_not_a_command\nquit -noprompt\n")
+    with pytest.raises(RuntimeError):
+        M.run_layout(str(tcl), str(tmp_path / "out"))
+
+
+# ------------------------------------------------------------------ Magic + netgen
+
+@pytest.mark.signoff_tools
+def test_demo_drc_and_lvs_clean(tmp_path):
+    from irtad.signoff.drc import run_drc
+    from irtad.signoff.lvs import run_lvs
+
+    out = tmp_path / "lay"
+    out.mkdir()
+    tcl = out / "layout_demo.tcl"
+    tcl.write_text(M.layout_tcl(DEMO, "layout_demo", KIT, str(out)))
+    res = M.run_layout(str(tcl), str(out))
+    assert (out / "layout_demo.mag").is_file() and (out / "layout_demo.gds").is_file()
+    assert res["bbox_um"] is not None
+    drc = run_drc(out, "layout_demo", tmp_path / "drc.txt")
+    assert drc.errors == 0, drc.reason
+    sch = tmp_path / "layout_demo.spice"
+    sch.write_text(DEMO)
+    lvs = run_lvs(out, "layout_demo", sch, tmp_path / "lvs")
+    assert lvs.passed, lvs.reason
+    assert not lvs.property_errors and lvs.badnets == 0 and lvs.badelements == 0 and lvs.properties == 0
+    assert lvs.layout_ports == DEMO_PINS
