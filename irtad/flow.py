@@ -57,7 +57,7 @@ def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
     p["dir"].mkdir(parents=True, exist_ok=True)
     spice = cell.schematic(kit)
     p["schematic"].write_text(spice)
-    p["layout_script"].write_text(cell.layout_script(kit, spice, p["layout_dir"]))
+    p["layout_script"].write_text(cell.layout_script(kit, p["layout_dir"]))
     print(f"gen: wrote {p['schematic']} and {p['layout_script']}")
     return p
 

@@ -1,7 +1,7 @@
 """Cells: one folder per cell holding its generator, its layout script and its benches.
 
 A cell package provides NAME, PINS, ROWS (the specification rows it carries), FIGURES (the table it prints),
-schematic(kit) -> SPICE text, layout_script(kit, spice, out_dir) -> layout script text, benches() -> [Bench],
+schematic(kit) -> SPICE text, layout_script(kit, out_dir) -> layout script text, benches() -> [Bench],
 figures(raw) -> {quantity: value}, cross_checks(raw) -> {name: (ok, message)}.
 """
 

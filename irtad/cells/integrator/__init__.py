@@ -1,0 +1,29 @@
+"""The active-RC integrator cell: generator (generator.py), layout script (layout.py), benches (benches/)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import Bench
+from . import generator, layout, measure
+
+NAME = "integrator"
+PINS = generator.PINS
+ROWS = ["1", "2"]
+FIGURES = measure.FIGURES
+BENCH_DIR = Path(__file__).resolve().parent / "benches"
+
+
+def schematic(kit: dict, params: generator.IntegratorParams | None = None) -> str:
+    return generator.schematic(kit, params)
+
+
+def layout_script(kit: dict, out_dir: Path) -> str:
+    """The layout script, drawn from the generator's netlist (not from the schematic file written beside it)."""
+    return layout.script(kit, generator.schematic(kit), out_dir)
+
+
+benches = measure.benches
+prepare = measure.prepare
+figures = measure.figures
+cross_checks = measure.cross_checks

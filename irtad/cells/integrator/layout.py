@@ -1,0 +1,26 @@
+"""Layout script of the integrator: Magic Tcl written by the project's drawing engine (irtad.layout.magic).
+
+Placement: MIM caps in the bottom row, resistors above them, then NMOS and PMOS rows; matched pairs (input pair,
+loads, second stage, Miller caps, input resistors, integrating caps) mirrored about the cell's vertical axis.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from ...layout.magic import layout_tcl
+
+# Matched pairs, left and right of the axis (flattened instance names of the schematic).
+PAIRS = [
+    ["xamp_xm1", "xamp_xm2"],
+    ["xamp_xm3", "xamp_xm4"],
+    ["xamp_xm5", "xamp_xm6"],
+    ["xamp_xm7b", "xamp_xm8b"],
+    ["xamp_xcca", "xamp_xccb"],
+    ["xrip", "xrin"],
+    ["xcfp", "xcfn"],
+]
+
+
+def script(kit: dict, spice: str, out_dir: Path) -> str:
+    return layout_tcl(spice, "integrator", kit, str(out_dir), hints={"pairs": PAIRS})
