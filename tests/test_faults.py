@@ -1,0 +1,97 @@
+"""Planted faults: each a patch under tests/faults/ applied to a copy of the project; the named check must catch it.
+
+The list is fixed (FAULTS below); every fault runs on every CI run. A patch that no longer applies fails its test.
+"""
+
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from copies import FAULTS_DIR, make_copy, run_irtad
+
+KIT, CELL = "sky130A", "integrator"
+pytestmark = pytest.mark.flow
+
+
+def _copy(tmp_path: Path, name: str | None) -> Path:
+    return make_copy(tmp_path / "copy", FAULTS_DIR / f"{name}.patch" if name else None)
+
+
+def _run(copy: Path, step: str, *extra: str):
+    p = run_irtad(copy, step, "--pdk", KIT, "--cell", CELL, "--build", str(copy / "build"), *extra)
+    return p, p.stdout + p.stderr
+
+
+def _schematic(copy: Path) -> str:
+    return (copy / "build" / KIT / CELL / f"{CELL}.spice").read_text()
+
+
+def test_every_patch_is_listed_and_says_it_is_a_deliberate_test_bug():
+    listed = {"mim_spacing_cut", "resistor_opened", "ports_swapped", "w_past_tolerance", "w_inside_tolerance",
+              "input_pair_w_quartered"}
+    found = {p.stem for p in FAULTS_DIR.glob("*.patch")}
+    assert found == listed
+    for p in FAULTS_DIR.glob("*.patch"):
+        first = p.read_text().splitlines()[0]
+        assert first.startswith("DELIBERATE TEST"), p.name
+
+
+def test_mim_spacing_cut_fails_drc(tmp_path):
+    copy = _copy(tmp_path, "mim_spacing_cut")
+    p, out = _run(copy, "drc")
+    assert p.returncode == 1, out
+    report = (copy / "build" / KIT / CELL / "reports" / "drc.txt").read_text()
+    assert re.search(r"capm\.", report), report
+
+
+def test_resistor_opened_fails_lvs(tmp_path):
+    copy = _copy(tmp_path, "resistor_opened")
+    p, out = _run(copy, "lvs")
+    assert p.returncode == 1, out
+    assert "lvs: FAIL" in out
+
+
+def test_ports_swapped_fails_lvs_alone(tmp_path):
+    copy = _copy(tmp_path, "ports_swapped")
+    p, out = _run(copy, "lvs")
+    assert p.returncode == 1, out
+    assert "lvs: FAIL" in out and "port order" in out
+    assert re.search(r"^\.subckt integrator inp inn sump sumn outn outp ", _schematic(copy), re.M)
+    p, out = _run(copy, "drc")
+    assert p.returncode == 0, out
+
+
+def test_w_just_past_tolerance_fails_lvs_alone(tmp_path):
+    copy = _copy(tmp_path, "w_past_tolerance")
+    p, out = _run(copy, "lvs")
+    assert p.returncode == 1, out
+    assert "w=5.0503 " in _schematic(copy)
+    assert "propert" in out.lower()
+    p, out = _run(copy, "drc")
+    assert p.returncode == 0, out
+
+
+def test_w_just_inside_tolerance_passes_lvs(tmp_path):
+    copy = _copy(tmp_path, "w_inside_tolerance")
+    p, out = _run(copy, "lvs")
+    assert "w=5.0502 " in _schematic(copy)
+    assert p.returncode == 0, out
+
+
+def test_input_pair_w_quartered_fails_rows_1_and_2(tmp_path):
+    copy = _copy(tmp_path, "input_pair_w_quartered")
+    p, out = _run(copy, "measure", "--corners", "tt,ss,ff")
+    results = json.loads((copy / "build" / KIT / CELL / "results.json").read_text())
+    assert results["view"] == "extracted"
+    from irtad.check import check_row
+    from irtad.spec import row
+
+    corners = ["tt", "ss", "ff"]
+    r1 = check_row(row("1"), results["corners"], corners)
+    r2 = check_row(row("2"), results["corners"], corners)
+    assert not r2.passed, r2.summary()
+    assert not r1.passed, r1.summary()
