@@ -227,6 +227,36 @@ def test_layout_tcl_ports_in_pin_order_and_deterministic(tmp_path):
     assert "IRTAD_LAYOUT_BBOX" in tcl
 
 
+def test_internal_nets_labelled_without_port():
+    tcl = M.layout_tcl(DEMO, "layout_demo", KIT, ".")
+    ports = re.findall(r"^label (\S+) c metal3\nport make \d+$", tcl, re.M)
+    assert ports == DEMO_PINS
+    body = tcl.split("# ---- labels of internal nets")[1]
+    plain = re.findall(r"^label (\S+) c (\S+)$", body, re.M)
+    assert plain == [("sum", "metal3"), ("tail", "metal3")]
+    assert "port make" not in body
+
+
+def test_merged_chain_inner_nodes_keep_schematic_names():
+    text = """.subckt rc a b vss
+XR0 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 m=1
+XR1 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 m=1
+XR2 n2 b vss sky130_fd_pr__res_xhigh_po_0p35 l=10 m=1
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+.ends
+"""
+    lay = M.plan(text, "rc", KIT)
+    inner = [lb for lb in lay.labels if lb[1] == 0]
+    assert sorted(lb[0] for lb in inner) == ["n1", "n2"]
+    assert all(lb[3] == "metal1" for lb in inner)      # on the series jumpers
+    # with segments split further, only jumpers at schematic nodes are named
+    lay2 = M.plan(text, "rc", KIT, {"res_max_seg": 6})
+    jumpers = [r[2] for r in lay2.rects if r[0] == "metal1"]     # 3 x 2 segments: 5 jumpers
+    assert len(jumpers) == 5
+    assert sorted(n for n in jumpers if ":" not in n) == ["n1", "n2"]
+    assert sorted(lb[0] for lb in lay2.labels if lb[1] == 0) == ["n1", "n2"]
+
+
 def test_run_layout_raises_without_sentinel(tmp_path):
     tcl = tmp_path / "broken.tcl"
     tcl.write_text("this_is_not_a_command\nquit -noprompt\n")
@@ -256,3 +286,6 @@ def test_demo_drc_and_lvs_clean(tmp_path):
     assert lvs.passed, lvs.reason
     assert not lvs.property_errors and lvs.badnets == 0 and lvs.badelements == 0 and lvs.properties == 0
     assert lvs.layout_ports == DEMO_PINS
+    # internal nets keep their schematic names in the extracted netlist
+    ext = "\n".join(f.read_text() for f in (tmp_path / "lvs").rglob("*.spice"))
+    assert re.search(r"\btail\b", ext) and re.search(r"\bsum\b", ext)

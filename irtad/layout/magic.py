@@ -30,6 +30,9 @@ trunk at an x of its own with via3 onto each of its tracks.  MIM cap terminals a
 risers running up to the net's lowest track.  Because stubs enter a channel from one side
 only, and the three routing layers have one direction each, wires of different nets never
 touch.  Matched pairs are placed mirror-symmetric about x = 0.
+Ports are labels with ``port make <pin index>``; every internal net with a plain name
+gets a label without a port (its first met3 track, or the met1 jumper of a merged series
+resistor chain), so extraction keeps the schematic net names.
 
 Hints (all optional): ``pairs`` list of [left, right] device names to mirror about x = 0
 (default: same model and sizes, names differing in one character p/n, a/b, l/r, 1/2 or
@@ -180,6 +183,7 @@ class Device:
     nets: dict[str, str]
     params: dict[str, float]
     order: int = 0     # position in the flattened netlist
+    inner: list[str] = field(default_factory=list)  # merged series resistor: inner nets, from r0 on
 
 
 def kit_models(kit: dict) -> dict[str, tuple[str, list[str]]]:
@@ -365,6 +369,7 @@ def res_cell(dev: Device, max_seg: float) -> Cell:
     if int(round(p.get("m", 1))) != 1:
         raise ValueError(f"{dev.name}: m != 1 is expanded before res_cell")
     n, seg = res_segments(p["l"], max_seg)
+    j = 0     # drawn segments per schematic resistor of a merged chain (0: not a chain)
     if "nseg" in p:
         k = int(p["nseg"])
         per = p["l"] / k
@@ -385,12 +390,17 @@ def res_cell(dev: Device, max_seg: float) -> Cell:
     c = Cell(dev.name, dev, dev.model, gparams, fixed, ext)
     nets = dev.nets
     # series jumpers: top joins (0,1),(2,3)...; bottom joins (1,2),(3,4)...
+    # A jumper that is an inner node of a merged schematic chain carries that node's name
+    # (it gets a label); other jumpers are layout-only nodes (name with ':', no label).
     for i in range(n - 1):
         x1, x2 = sx[i] - 25, sx[i + 1] + 25
+        jnet = f"{dev.name}:n{i + 1}"
+        if j and (i + 1) % j == 0 and (i + 1) // j - 1 < len(dev.inner):
+            jnet = dev.inner[(i + 1) // j - 1]
         if i % 2 == 0:
-            c.shapes.append(("metal1", (x1, Ls // 2 + 100, x2, Ls // 2 + 300), f"{dev.name}:n{i + 1}"))
+            c.shapes.append(("metal1", (x1, Ls // 2 + 100, x2, Ls // 2 + 300), jnet))
         else:
-            c.shapes.append(("metal1", (x1, -Ls // 2 - 300, x2, -Ls // 2 - 100), f"{dev.name}:n{i + 1}"))
+            c.shapes.append(("metal1", (x1, -Ls // 2 - 300, x2, -Ls // 2 - 100), jnet))
     # r0 at the bottom of segment 0
     c.vias.append(("via1", sx[0], -yv, nets["r0"]))
     c.pins.append(Pin(nets["r0"], sx[0], -yv, "down"))
@@ -578,12 +588,14 @@ def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
         first_net = outer[0] if outer else start.nets["r0"]
         n_here = first_net
         cur = start
+        inner_seq: list[str] = []
         while True:
             other_net = cur.nets["r1"] if cur.nets["r0"] == n_here else cur.nets["r0"]
             if other_net in inner:
                 cur = [t for t in terms[other_net] if t[0] is not cur][0][0]
                 n_here = other_net
                 chain.append(cur)
+                inner_seq.append(other_net)
             else:
                 end_net = other_net
                 break
@@ -592,7 +604,7 @@ def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
         lseg = chain[0].params["l"]
         nd = Device(chain[0].name, "hres", chain[0].model,
                     {"r0": first_net, "r1": end_net, "sub": chain[0].nets["sub"]},
-                    {"l": lseg * len(chain), "m": 1, "nseg": len(chain)}, chain[0].order)
+                    {"l": lseg * len(chain), "m": 1, "nseg": len(chain)}, chain[0].order, inner_seq)
         out.append(nd)
     return out
 
@@ -716,7 +728,7 @@ class Layout:
     risers: list[tuple[str, int, int, int, int]]  # (net, x1, x2, y1, y2)
     rects: list[tuple[str, tuple[int, int, int, int], str]]   # (layer, rect, net)
     vias: list[tuple[str, int, int, str]]                   # (kind, x, y, net)
-    labels: list[tuple[str, int, tuple[int, int, int, int], str]]
+    labels: list[tuple[str, int, tuple[int, int, int, int], str]]   # (name, port index or 0, rect, layer)
     bbox: tuple[int, int, int, int]
 
 
@@ -889,6 +901,20 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     trunk_x: dict[str, int] = {}
     for net in sorted(chans_of, key=lambda n: (min(chans_of[n]), n)):
         rs = [r for r in riser_list if r[0] == net]
+        if rs and len(chans_of[net]) > 1:
+            # A cap-riser net that spans several channels: its met4 trunk goes near the median of its
+            # transistor/resistor stubs (short met3 tracks), and the risers reach only the lowest channel.
+            for r in rs:
+                ch = channels[chans_of[net][0]]
+                ch.extra_x.setdefault(net, set()).add((r[1] + r[2]) // 2)
+            xs = sorted(s[1] for ch in channels[chans_of[net][0] + 1:] for s in ch.stubs if s[0] == net)
+            pref = xs[len(xs) // 2] if xs else 0
+            x = free_x(pref)
+            occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+            trunk_x[net] = x
+            for ci in chans_of[net]:
+                channels[ci].extra_x.setdefault(net, set()).add(x)
+            continue
         if rs:
             trunk_x[net] = (rs[0][1] + rs[0][2]) // 2
             for r in rs:
@@ -984,7 +1010,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
             if t is not None:
                 ys.append(t[2])
                 vias.append(("via3", x, t[2], net))
-        if net in riser_nets:
+        if net in riser_nets and any((r[1] + r[2]) // 2 == x for r in riser_list if r[0] == net):
             continue  # drawn with the riser
         if len(ys) > 1:
             trunks[net] = (x, min(ys), max(ys))
@@ -1013,6 +1039,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
             raise ValueError(f"pin {pn} has no track")
         x1, x2, yy, w = t
         labels.append((pn, idx, (x1, yy - w // 2, x1 + min(80, x2 - x1), yy + w // 2), "metal3"))
+    labels.extend(internal_labels(pins, channels, rects))
 
     # bbox from everything drawn (generator cells by their footprint)
     xs1 = [r[1][0] for r in rects] + [c.grect(c.ext)[0] for c in cells]
@@ -1021,6 +1048,44 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     ys2 = [r[1][3] for r in rects] + [c.grect(c.ext)[3] for c in cells]
     bbox = (min(xs1), min(ys1), max(xs2), max(ys2))
     return Layout(cell, pins, cells, rows, channels, trunks, risers, rects, vias, labels, bbox)
+
+
+_LABEL_NAME = re.compile(r"[a-z_][a-z0-9_]*")
+
+
+def internal_labels(pins: list[str], channels: list[Channel],
+                    rects: list[tuple[str, tuple[int, int, int, int], str]]
+                    ) -> list[tuple[str, int, tuple[int, int, int, int], str]]:
+    """One plain label (index 0: no port) per internal schematic net, so that Magic's
+    extraction keeps the schematic name: on the net's first met3 track, else on its first
+    met1 shape (inner nodes of merged resistor chains).  Layout-only nodes (names with ':')
+    and names that are not plain identifiers are left unlabelled."""
+    pinset = set(pins)
+    nets: list[str] = []
+    for ch in channels:
+        for line in ch.lines:
+            for net, _, _ in line:
+                if net not in nets:
+                    nets.append(net)
+    for layer, _, net in rects:
+        if layer == "metal1" and net not in nets:
+            nets.append(net)
+    out = []
+    for net in sorted(nets):
+        if net in pinset or not _LABEL_NAME.fullmatch(net):
+            continue
+        t = None
+        for ch in channels:
+            t = ch.track_of(net)
+            if t is not None:
+                break
+        if t is not None:
+            x1, x2, yy, w = t
+            out.append((net, 0, (x1, yy - w // 2, x1 + min(80, x2 - x1), yy + w // 2), "metal3"))
+            continue
+        r = next(r for layer, r, n in rects if layer == "metal1" and n == net)
+        out.append((net, 0, r, "metal1"))
+    return out
 
 
 # ----------------------------------------------------------------------------------------
@@ -1146,9 +1211,15 @@ def emit_tcl(lay: Layout) -> str:
         out.append(f"irtad_{kind} {fmt_um(x)} {fmt_um(y)}")
     out.append("# ---- ports (subckt pin order)")
     for name, idx, r, layer in lay.labels:
-        out.append(f"box values {fmt_um(r[0])}um {fmt_um(r[1])}um {fmt_um(r[2])}um {fmt_um(r[3])}um")
-        out.append(f"label {name} c {layer}")
-        out.append(f"port make {idx}")
+        if idx:
+            out.append(f"box values {fmt_um(r[0])}um {fmt_um(r[1])}um {fmt_um(r[2])}um {fmt_um(r[3])}um")
+            out.append(f"label {name} c {layer}")
+            out.append(f"port make {idx}")
+    out.append("# ---- labels of internal nets (schematic names; not ports)")
+    for name, idx, r, layer in lay.labels:
+        if not idx:
+            out.append(f"box values {fmt_um(r[0])}um {fmt_um(r[1])}um {fmt_um(r[2])}um {fmt_um(r[3])}um")
+            out.append(f"label {name} c {layer}")
     b = lay.bbox
     bbox = " ".join(fmt_um(v) for v in b)
     out.append(_TCL_FOOTER.format(cell=lay.cell, bbox_tag=BBOX_TAG, bbox=bbox, sentinel=SENTINEL))
