@@ -119,14 +119,13 @@ def pex(kit: dict, cell, build: Path) -> Path:
     return p["pex"]
 
 
-def _run_bench(kit, cell, bench, corner, netlist: Path, run_dir: Path) -> dict[str, float]:
+def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) -> dict[str, float]:
     from .corners import corner_conditions, corner_lib
     from .kit import pdk_root
     from .ngspice import run_deck
 
     vdd, temp = corner_conditions(kit, corner)
-    deck = bench.render(kit=kit, corner_lib=corner_lib(kit, corner, pdk_root()), netlist=netlist,
-                        vdd=vdd, temp=temp)
+    deck = bench.render(kit=kit, corner_lib=corner_lib(kit, corner, pdk_root()), duts=duts, vdd=vdd, temp=temp)
     return run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s)
 
 
@@ -145,6 +144,10 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         netlist = p["schematic"]
         if not netlist.is_file():
             gen(kit, cell, build)
+    try:
+        duts = cell.prepare(netlist.resolve(), p["dir"] / "runs" / view)
+    except Exception as e:
+        raise FlowError(f"bench netlists could not be prepared from {netlist}: {e}") from e
     jobs = [(b, c) for c in corners for b in cell.benches()]
     workers = max(1, min(len(jobs), (os.cpu_count() or 2)))
     raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
@@ -152,7 +155,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     def one(job):
         b, c = job
         run_dir = p["dir"] / "runs" / view / c / b.name
-        return b, c, _run_bench(kit, cell, b, c, netlist.resolve(), run_dir)
+        return b, c, _run_bench(kit, cell, b, c, duts, run_dir)
 
     errors = []
     with ThreadPoolExecutor(max_workers=workers) as ex:

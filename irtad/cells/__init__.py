@@ -40,10 +40,11 @@ class Bench:
     outputs: tuple[str, ...]
     timeout_s: int = 600
     extra: tuple[tuple[str, str], ...] = ()
+    variant: str = ""        # which netlist the bench includes, a key of the cell's prepare() result
 
-    def render(self, kit: dict, corner_lib: str, netlist: Path, vdd: float, temp: float) -> str:
+    def render(self, kit: dict, corner_lib: str, duts: dict[str, str], vdd: float, temp: float) -> str:
         text = Path(self.template).read_text()
-        values = {"corner_lib": corner_lib, "dut": f'.include "{netlist}"', "vdd": f"{vdd:g}",
+        values = {"corner_lib": corner_lib, "dut": duts[self.variant], "vdd": f"{vdd:g}",
                   "vcm": f"{vdd / 2:g}", "temp": f"{temp:g}"}
         values.update(dict(self.extra))
         return string.Template(text).substitute(values)

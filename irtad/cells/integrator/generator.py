@@ -58,33 +58,32 @@ class Mim:
 
 @dataclass(frozen=True)
 class AmpSizes:
-    bias_diode: Fet = Fet(2, 1, 1, 2)
-    tail: Fet = Fet(2, 1, 1, 5)
-    pair: Fet = Fet(5, 0.5, 1, 16)
+    bias_diode: Fet = Fet(2, 2, 1, 4)
+    tail: Fet = Fet(2, 2, 1, 12)
+    pair: Fet = Fet(5, 1, 1, 6)
     load_cm: Fet = Fet(2, 0.5, 1, 1)
-    load_fixed: Fet | None = Fet(2, 4, 1, 3)
-    vbp_n: Fet = Fet(2, 1, 1, 1)
+    load_fixed: Fet | None = Fet(2, 4, 1, 4)
+    vbp_n: Fet = Fet(2, 2, 1, 2)
     vbp_p: Fet = Fet(2, 4, 1, 2)
     cm1_sense: ResString = ResString(10, 13.59)
     cs_p: Fet = Fet(5, 0.5, 1, 4)
     sink_fixed: Fet | None = None
     sink_cmfb: Fet = Fet(2, 1, 1, 7)
     miller: Mim = Mim(12.5, 12.5, 1)
-    nulling: ResString = ResString(1, 1.7)
+    nulling: ResString = ResString(1, 1.4)
     out_sense: ResString = ResString(10, 13.59)
-    cmfb_tail: Fet = Fet(2, 1, 1, 2)
+    cmfb_tail: Fet = Fet(2, 2, 1, 4)
     cmfb_pair: Fet = Fet(4, 0.5, 1, 1)
     cmfb_load: Fet = Fet(4, 0.5, 1, 1)
     cmfb_mirror: Fet = Fet(4, 0.5, 1, 1)
     cmfb_diode: Fet = Fet(2, 1, 1, 1)
-
 
 @dataclass(frozen=True)
 class IntegratorParams:
     r: float = 100e3              # input resistor per side (ohm); set by synthesis later
     c: float = 7.5e-12            # integrating capacitor per side (F)
     amp: AmpSizes = field(default_factory=AmpSizes)
-    ibias: float = 10e-6          # bias current into pin ibias (A), for the benches
+    ibias: float = 5e-6           # bias current into pin ibias (A), for the benches
     c_units: int = 5              # the integrating cap is drawn as this many parallel MIM units
 
 

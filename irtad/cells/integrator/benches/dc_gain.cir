@@ -1,0 +1,68 @@
+* IRTAD bench dc_gain: the amplifier's open-loop differential gain inside the integrator, by AC ratio.
+* The integrator cell (R, C and amplifier inside) with the 400k loads; a DC servo across the
+* integrating caps (below) sets the DC operating point and is open at 1 Hz. A differential AC input (inp/inn in antiphase around vcm) drives
+* the summing nodes through R; the gain is measured directly at the cell pins:
+*   dc_gain = 20*log10(|v(outp)-v(outn)| / |v(sump)-v(sumn)|) at 1 Hz  (dB)
+* Also: a_1k_db = the same ratio at 1 kHz, f3db = the frequency where the ratio has fallen 3 dB (Hz).
+${corner_lib}
+${dut}
+* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
+* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+.option rshunt=1e12
+* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
+.temp ${temp}
+Vsup vdd 0 ${vdd}
+Ib vdd ibias DC ${ibias}
+Vcmr vcm 0 ${vcm}
+RLp outp lcm 400k
+RLn outn lcm 400k
+Vl lcm 0 ${vcm}
+Vinp inp 0 DC ${vcm} AC 0.5 0
+Vinn inn 0 DC ${vcm} AC 0.5 180
+* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
+* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
+Gs1 0 nsp outp sumn 1e-6
+Cs1 nsp 0 1
+Gs2 outp sumn nsp 0 1e-6
+Gs3 0 nsn outn sump 1e-6
+Cs3 nsn 0 1
+Gs4 outn sump nsn 0 1e-6
+X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
+.control
+* operating point first: every bench reports the output common and differential mode it ran at
+op
+let op_outcm = (v(outp) + v(outn))/2
+let op_outdm = v(outp) - v(outn)
+echo "IRTAD op_outcm $$&op_outcm"
+echo "IRTAD op_outdm $$&op_outdm"
+ac dec 20 1 1e8
+let a = mag((v(outp) - v(outn))/(v(sump) - v(sumn)))
+let adb = 20*log10(a)
+let a0 = adb[0]
+let f0 = real(frequency[0])
+let fr = real(frequency)
+let k = 0
+let f3 = 0
+let a1k = 0
+while k < length(adb) - 1
+  if f3 = 0
+    if adb[k+1] < a0 - 3
+      let t = (a0 - 3 - adb[k])/(adb[k+1] - adb[k])
+      let f3 = 10^(log10(fr[k]) + t*(log10(fr[k+1]) - log10(fr[k])))
+    end
+  end
+  if abs(fr[k]/1e3 - 1) < 1e-6
+    let a1k = adb[k]
+  end
+  let k = k + 1
+end
+echo "IRTAD dc_gain $$&a0"
+echo "IRTAD dc_gain_freq $$&f0"
+echo "IRTAD a_1k_db $$&a1k"
+if f3 > 0
+  echo "IRTAD f3db $$&f3"
+end
+echo "IRTAD_END"
+.endc
+.end

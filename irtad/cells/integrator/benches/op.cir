@@ -1,0 +1,88 @@
+* IRTAD bench op: operating point of the integrator cell (amp inside) with the 400k loads.
+* A DC servo across each integrating capacitor (see below) closes the DC loop.
+* Every cell pin has a 0-V ammeter. Results:
+*   idd (A)      current into the cell's vdd pin (does not include the bias current)
+*   ibias (A)    current into the ibias pin (the bench's ideal source, drawn from the supply)
+*   itot (A)     idd + ibias: the amplifier's whole supply current including its bias branch
+*   power (W)    vdd * itot
+*   idd_kcl (A)  the vdd-pin current computed by KCL from the other nine pins' ammeters (independent of the
+*                vdd ammeter); idd_err = idd_kcl - idd
+*   isup (A)     current delivered by the supply source (feeds both the vdd pin and the bias source): a
+*                second independent check, isup_err = isup - itot
+*   outcm, outdm, sumcm, sumdm (V)  output and summing-node common and differential voltages
+${corner_lib}
+${dut}
+* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
+* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+.option rshunt=1e12
+* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
+.temp ${temp}
+Vsup sup 0 ${vdd}
+VAvdd sup c_vdd 0
+Ib sup c_ibias DC ${ibias}
+VAvss c_vss 0 0
+Vcmr c_vcm 0 ${vcm}
+Vinp c_inp 0 ${vcm}
+Vinn c_inn 0 ${vcm}
+VAop c_outp outp 0
+VAon c_outn outn 0
+VAsp c_sump sump 0
+VAsn c_sumn sumn 0
+RLp outp lcm 400k
+RLn outn lcm 400k
+Vl lcm 0 ${vcm}
+* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
+* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
+Gs1 0 nsp outp sumn 1e-6
+Cs1 nsp 0 1
+Gs2 outp sumn nsp 0 1e-6
+Gs3 0 nsn outn sump 1e-6
+Cs3 nsn 0 1
+Gs4 outn sump nsn 0 1e-6
+X1 c_inp c_inn c_sump c_sumn c_outp c_outn c_vcm c_ibias c_vdd c_vss integrator
+.control
+* operating point first: every bench reports the output common and differential mode it ran at
+op
+let op_outcm = (v(outp) + v(outn))/2
+let op_outdm = v(outp) - v(outn)
+echo "IRTAD op_outcm $$&op_outcm"
+echo "IRTAD op_outdm $$&op_outdm"
+op
+let idd = i(VAvdd)
+let ib = ${ibias}
+let itot = idd + ib
+let pwr = ${vdd} * itot
+* currents into the cell at each other pin
+let iin_vss = -i(VAvss)
+let iin_vcm = -i(Vcmr)
+let iin_inp = -i(Vinp)
+let iin_inn = -i(Vinn)
+let iin_outp = -i(VAop)
+let iin_outn = -i(VAon)
+let iin_sump = -i(VAsp)
+let iin_sumn = -i(VAsn)
+let iin_ib = ib
+let idd_kcl = -(iin_vss + iin_vcm + iin_inp + iin_inn + iin_outp + iin_outn + iin_sump + iin_sumn + iin_ib)
+let idd_err = idd_kcl - idd
+let isup = -i(Vsup)
+let isup_err = isup - itot
+let outcm = (v(c_outp) + v(c_outn))/2
+let outdm = v(c_outp) - v(c_outn)
+let sumcm = (v(c_sump) + v(c_sumn))/2
+let sumdm = v(c_sump) - v(c_sumn)
+echo "IRTAD idd $$&idd"
+echo "IRTAD ibias $$&ib"
+echo "IRTAD itot $$&itot"
+echo "IRTAD power $$&pwr"
+echo "IRTAD idd_kcl $$&idd_kcl"
+echo "IRTAD idd_err $$&idd_err"
+echo "IRTAD isup $$&isup"
+echo "IRTAD isup_err $$&isup_err"
+echo "IRTAD outcm $$&outcm"
+echo "IRTAD outdm $$&outdm"
+echo "IRTAD sumcm $$&sumcm"
+echo "IRTAD sumdm $$&sumdm"
+echo "IRTAD_END"
+.endc
+.end
