@@ -38,8 +38,9 @@ def _lines(text: str) -> list[str]:
 
 
 def base_net(node: str) -> str:
-    """`sump.t6` -> `sump`: the net a node of an extracted netlist belongs to."""
-    return re.sub(r"\.t\d+$", "", node.lower())
+    """`sump.t6`, `sump.n0` -> `sump`: the net a node of an extracted netlist belongs to (terminal and
+    internal nodes of extresist)."""
+    return re.sub(r"\.[tn]\d+$", "", node.lower())
 
 
 def variant(text: str, top: str = "integrator") -> str:
