@@ -17,6 +17,7 @@ from .check import UndecidedError, check_row, fmt, load_results
 from .spec import load_spec, rows
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
+MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
 MET_PATH = REPO_DIR / "records" / "met.toml"
 
 # Cells whose figures are measured today, and the rows each one carries (rows 1 and 2: the amplifier
@@ -79,6 +80,13 @@ def once_met_missed(checks: list[CellCheck], met: list[dict]) -> list[str]:
     return missed
 
 
+def load_misses(path: Path = MISSES_PATH) -> list[dict]:
+    if not Path(path).is_file():
+        return []
+    with open(path, "rb") as f:
+        return tomllib.load(f).get("miss", [])
+
+
 def load_inventory(path: Path = INVENTORY_PATH) -> list[dict]:
     with open(path, "rb") as f:
         return tomllib.load(f)["items"]
@@ -108,6 +116,9 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
     lines.append("Stretch rows (measured and printed, gate nothing):")
     for r in (r for r in all_rows if r.kind == "stretch"):
         lines.append(f"  - row {r.id} ({r.title}): not measured, its blocks are not built")
+    lines.append("Listed misses (test cases that fail and stay in; they do not fail CI):")
+    for m in load_misses():
+        lines.append(f"  - {m['test']}: {' '.join(m['reason'].split())}")
     lines.append("Not yet built (requirements items):")
     for item in load_inventory():
         if not item["built"]:

@@ -82,16 +82,31 @@ def test_w_just_inside_tolerance_passes_lvs(tmp_path):
     assert p.returncode == 0, out
 
 
-def test_input_pair_w_quartered_fails_rows_1_and_2(tmp_path):
-    copy = _copy(tmp_path, "input_pair_w_quartered")
+@pytest.fixture(scope="module")
+def quartered(tmp_path_factory):
+    """Fault a: the copy's figures after extraction at the specification's corners."""
+    copy = _copy(tmp_path_factory.mktemp("quartered"), "input_pair_w_quartered")
     p, out = _run(copy, "measure", "--corners", "tt,ss,ff")
-    results = json.loads((copy / "build" / KIT / CELL / "results.json").read_text())
+    path = copy / "build" / KIT / CELL / "results.json"
+    assert path.is_file(), out
+    results = json.loads(path.read_text())
     assert results["view"] == "extracted"
+    assert re.search(r"^xamp_xm1 xamp_o1a sump xamp_tail vss sky130_fd_pr__nfet_01v8 w=1\.25 ", _schematic(copy), re.M)
+    return results
+
+
+def _row(results, rid):
     from irtad.check import check_row
     from irtad.spec import row
 
-    corners = ["tt", "ss", "ff"]
-    r1 = check_row(row("1"), results["corners"], corners)
-    r2 = check_row(row("2"), results["corners"], corners)
-    assert not r2.passed, r2.summary()
-    assert not r1.passed, r1.summary()
+    return check_row(row(rid), results["corners"], ["tt", "ss", "ff"])
+
+
+def test_input_pair_w_quartered_fails_row_2(quartered):
+    v = _row(quartered, "2")
+    assert not v.passed, v.summary()
+
+
+def test_input_pair_w_quartered_fails_row_1(quartered):
+    v = _row(quartered, "1")
+    assert not v.passed, v.summary()

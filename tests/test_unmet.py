@@ -60,6 +60,9 @@ def test_list_names_every_unbuilt_item_and_every_binding_row(tmp_path):
                 assert f"row {rid} (" in text and f". {topo} . {kit}" in text
     for rid in ("S1", "S2", "S3"):
         assert f"row {rid} (" in text
+    from irtad.unmet import load_misses
+    for m in load_misses():
+        assert m["test"] in text
 
 
 def test_inventory_items_marked_built_have_their_evidence():
