@@ -126,9 +126,14 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
     return lines, checks
 
 
+def count_entries(lines: list[str]) -> int:
+    """Entries of the list that stand unmet (a cell check that is met is printed but not counted)."""
+    return sum(1 for ln in lines if ln.startswith("  - ") and ": met: " not in ln)
+
+
 def main(build_dir: Path) -> int:
     lines, checks = unmet_lines(build_dir)
-    count = sum(1 for ln in lines if ln.startswith("  - ") and " met:" not in ln)
+    count = count_entries(lines)
     print(f"IRTAD UNMET LIST ({count} entries)")
     for ln in lines:
         print(ln)

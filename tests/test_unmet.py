@@ -79,3 +79,10 @@ def test_met_record_names_known_rows():
         met = tomllib.load(f).get("met", [])
     for m in met:
         assert m["kit"] == "sky130A" and m["cell"] == "integrator" and str(m["row"]) in ("1", "2")
+
+
+def test_count_leaves_out_met_cell_checks_only():
+    from irtad.unmet import count_entries
+    lines = ["Binding rows:", "  - row 1 . cifb . sky130A: not met", "Cell checks:",
+             "  - sky130A integrator: met: row 1: dc_gain worst 60 dB", "  - sky130A integrator: NOT MET: row 2: ..."]
+    assert count_entries(lines) == 2
