@@ -62,6 +62,8 @@ def _failed(raw):
     ("op", "idd_kcl", lambda v: 2 * v, "idd: supply pin vs sum of the other pins' currents"),
     ("op", "idd_kcl", lambda v: -v, "idd: supply pin vs sum of the other pins' currents"),
     ("cmfb_middlebrook", "cmfb_ugf_mb", lambda v: 2 * v, "cmfb_ugf: Middlebrook vs Tian"),
+    ("noise", "h_1k", lambda v: 2 * v, "vn_1k: .noise input referral vs output noise over the AC transfer"),
+    ("noise", "vout_1k", lambda v: v / 2, "vn_1k: .noise input referral vs output noise over the AC transfer"),
     ("noise", "op_outcm", lambda v: v + 0.5, "operating point of bench noise"),
     ("noise", "op_outdm", lambda v: 48.0, "operating point of bench noise"),
 ])

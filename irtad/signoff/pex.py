@@ -2,11 +2,27 @@
 
 Magic steps (flatten first: on a hierarchical cell extresist leaves devices on the old
 nodes and marks C lines floating):
-    flatten <cell>_irtadflat; load <cell>_irtadflat; extract all
-    extresist tolerance 10; extresist all
-    ext2spice lvs; ext2spice cthresh 0; ext2spice rthresh 0; ext2spice extresist on
-    ext2spice -p <dir> -o <file>     (options go in their own commands: `ext2spice -p dir
-                                       <option>` would read the option word as a file name)
+    run 1:  flatten <cell>_irtadflat; load <cell>_irtadflat; extract all
+            extresist tolerance 10; extresist all
+    run 2:  ext2spice lvs; ext2spice cthresh 0; ext2spice rthresh 0; ext2spice extresist on
+            ext2spice -p <dir> -o <file> <cell>_irtadflat
+            (options go in their own commands: `ext2spice -p dir <option>` would read the
+            option word as a file name)
+Between the two runs the .ext/.res.ext files are corrected for two double counts of
+Magic 8.3.629 with the sky130A deck (correct_ext; report in <run_dir>/cap_corrections.txt):
+- extresist adds every coupling capacitor of a net once more to that net's own total
+  (ResReadCapacitor, "coupling capacitors are added twice, moving the capacitance to the
+  substrate") and spreads that total over the net's rnodes as capacitance to ground, while
+  ext2spice still writes the coupling capacitors and the net's ground capacitance: each
+  resistively extracted net gets its whole coupling capacitance again to ground. The
+  rnode capacitances are rescaled (same area shares) to the net's ground capacitance from
+  the .ext, which then moves onto the rnodes (its lumped value is set to 0).
+- The MIM cap's own plate-to-plate field: Magic counts met4 (top-plate strap) over met3
+  (bottom plate) inside the device as a c0-c1 coupling capacitor (the capm plane sits out
+  of order in the deck, so capm does not shield), in parallel with the device model, whose
+  value is the calibrated terminal capacitance of the drawn device. The c0-c1 coupling of
+  the generator cell extracted alone with the same deck (per w, l) is taken off the
+  coupling between the device's two nets; coupling of the routing stays.
 The flattened cell's .subckt is renamed back to <cell>; the result must then:
 - define exactly one `.subckt <cell>` with a `.ends`, ports equal to the schematic's in
   name and order;
@@ -201,7 +217,9 @@ def parse_summary(text: str) -> dict:
 
 
 def pex_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+    """Run 1: flatten, extract, extresist (writes <flat>.ext and <flat>.res.ext in ext_dir)."""
     flat = cell + FLAT_SUFFIX
+    _ = out_spice
     return load_cell_tcl(mag_dir, cell) + f"""
 flatten {tcl_word(flat)}
 load {tcl_word(flat)}
@@ -210,12 +228,165 @@ extract path {tcl_word(ext_dir)}
 extract all
 extresist tolerance 10
 extresist all
+"""
+
+
+def ext2spice_script(cell: str, ext_dir: Path, out_spice: Path) -> str:
+    """Run 2: netlist the (corrected) .ext/.res.ext files of the flattened cell."""
+    flat = cell + FLAT_SUFFIX
+    return f"""
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)}
+ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
 """
+
+
+MIMREF_PREFIX = "irtad_mimref"
+
+
+def mim_ref_script(generator: str, sizes: list[tuple[str, str]], ref_dir: Path) -> str:
+    """One generator MIM cap per size, alone in its own cell, flattened and extracted with
+    the same deck (ref_dir/<MIMREF_PREFIX>_<i>_flat.ext).  sizes: (w, l) in um strings."""
+    out = ["drc off", f"extract path {tcl_word(ref_dir)}"]
+    for i, (w, l) in enumerate(sizes):
+        c = f"{MIMREF_PREFIX}_{i}"
+        out += [f"cellname create {c}", f"load {c}", "box values 0 0 0 0",
+                f"magic::gencell sky130::{generator} {c}_dev w {w} l {l} nx 1 ny 1",
+                "select top cell", f"flatten {c}_flat", f"load {c}_flat", "select top cell",
+                "extract all"]
+    return "\n".join(out) + "\n"
+
+
+_EXT_NODE = re.compile(r'^((?:node|substrate)\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
+_EXT_CAP = re.compile(r'^cap\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)\s*$')
+_RNODE = re.compile(r'^(rnode\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
+
+
+def ext_mim_devices(ext_text: str, model: str) -> list[tuple[str, str, str, str]]:
+    """(w, l, c0 net, c1 net) of every MIM device line of a .ext text (w, l as written)."""
+    out = []
+    for ln in ext_text.splitlines():
+        w = ln.split()
+        if len(w) < 3 or w[0] != "device" or w[2] != model:
+            continue
+        params = dict(t.split("=", 1) for t in w if "=" in t and not t.startswith('"'))
+        names = re.findall(r'"([^"]*)"', ln)
+        if "w" not in params or "l" not in params or len(names) != 3:
+            raise SignoffError(f"unexpected MIM device line in .ext: {ln!r}")
+        out.append((params["w"], params["l"], names[1], names[2]))
+    return out
+
+
+def ext_coupling(ext_text: str) -> dict[frozenset, float]:
+    caps: dict[frozenset, float] = {}
+    for ln in ext_text.splitlines():
+        m = _EXT_CAP.match(ln)
+        if m:
+            k = frozenset((m.group(1), m.group(2)))
+            caps[k] = caps.get(k, 0.0) + float(m.group(3))
+    return caps
+
+
+def mim_intrinsic_coupling(ref_ext_text: str, model: str) -> tuple[str, str, float]:
+    """(w, l, c0-c1 coupling in aF) of a reference .ext holding one MIM device alone."""
+    devs = ext_mim_devices(ref_ext_text, model)
+    if len(devs) != 1:
+        raise SignoffError(f"MIM reference extraction holds {len(devs)} devices, expected 1")
+    w, l, a, b = devs[0]
+    if a == b:
+        raise SignoffError("MIM reference device has both plates on one node")
+    return w, l, ext_coupling(ref_ext_text).get(frozenset((a, b)), 0.0)
+
+
+def correct_ext(ext_text: str, res_text: str, mim_model: str,
+                mim_ref: dict[tuple[str, str], float]) -> tuple[str, str, list[str]]:
+    """Undo the two double counts described in the module docstring.
+
+    Returns the corrected .ext and .res.ext texts and report lines.  Raises SignoffError
+    when the files do not show the known pattern (rnode capacitances of a net summing to
+    its coupling capacitance), so that a changed Magic is noticed, not corrected twice."""
+    ground: dict[str, float] = {}
+    for ln in ext_text.splitlines():
+        m = _EXT_NODE.match(ln)
+        if m:
+            ground[m.group(2)] = ground.get(m.group(2), 0.0) + float(m.group(3))
+    couple_sum: dict[str, float] = {}
+    for k, v in ext_coupling(ext_text).items():
+        for n in k:
+            couple_sum[n] = couple_sum.get(n, 0.0) + v
+    # rnode -> original net
+    rsum: dict[str, float] = {}
+    rpos: dict[str, float] = {}     # sum of the non-negative rnode values (the area shares)
+    rcount: dict[str, int] = {}
+    owner: dict[str, str] = {}
+    for ln in res_text.splitlines():
+        m = _RNODE.match(ln)
+        if not m:
+            continue
+        name = m.group(2)
+        base = name if name in ground else re.sub(r"\.[tn]\d+$", "", name)
+        if base not in ground:
+            raise SignoffError(f".res.ext rnode {name!r} belongs to no node of the .ext")
+        owner[name] = base
+        rsum[base] = rsum.get(base, 0.0) + float(m.group(3))
+        rpos[base] = rpos.get(base, 0.0) + max(float(m.group(3)), 0.0)
+        rcount[base] = rcount.get(base, 0) + 1
+    report = ["# extresist ground capacitance (aF): net, rnodes, rnode sum as written by Magic, "
+              "net coupling sum, net ground C from .ext (= rnode sum after correction)"]
+    scale: dict[str, float] = {}
+    for base in sorted(rsum):
+        s, k, gnd = rsum[base], couple_sum.get(base, 0.0), ground[base]
+        tol = 1e-4 * max(s, k) + 1e-3 * rcount[base] + 1e-3
+        if abs(s - k) > tol:
+            raise SignoffError(f"extresist capacitance of net {base}: rnodes sum {s:g} aF, coupling "
+                               f"sum {k:g} aF, ground {gnd:g} aF: not the pattern this flow corrects")
+        if rpos[base] > 0:
+            # Magic writes a few slightly negative rnode values (label points): they get 0
+            scale[base] = gnd / rpos[base]
+        report.append(f"{base}\t{rcount[base]}\t{s:.6g}\t{k:.6g}\t{gnd if base in scale else 0.0:.6g}")
+    new_res = []
+    for ln in res_text.splitlines():
+        m = _RNODE.match(ln)
+        if m and owner[m.group(2)] in scale:
+            v = max(float(m.group(3)), 0.0) * scale[owner[m.group(2)]]
+            ln = f"{m.group(1)}{v:.9g}{m.group(4)}"
+        new_res.append(ln)
+    # MIM device-internal plate coupling
+    remove: dict[frozenset, float] = {}
+    for w, l, a, b in ext_mim_devices(ext_text, mim_model):
+        if (w, l) not in mim_ref:
+            raise SignoffError(f"no MIM reference extraction for w={w} l={l}")
+        if a == b:
+            continue
+        k = frozenset((a, b))
+        remove[k] = remove.get(k, 0.0) + mim_ref[(w, l)]
+    report.append("# MIM device-internal c0-c1 coupling taken off (aF): net a, net b, coupling as "
+                  "extracted, taken off, left")
+    caps = ext_coupling(ext_text)
+    for k in sorted(remove, key=sorted):
+        have = caps.get(k, 0.0)
+        if remove[k] > have * (1 + 1e-6) + 1e-3:
+            raise SignoffError(f"MIM nets {sorted(k)}: coupling {have:g} aF is below the devices' own "
+                               f"{remove[k]:g} aF (layout differs from the generator cell?)")
+        report.append(f"{chr(9).join(sorted(k))}\t{have:.6g}\t{remove[k]:.6g}\t{max(have - remove[k], 0.0):.6g}")
+    new_ext = []
+    left = dict(remove)
+    for ln in ext_text.splitlines():
+        m = _EXT_NODE.match(ln)
+        if m and m.group(2) in scale:
+            ln = f"{m.group(1)}0{m.group(4)}"
+        m = _EXT_CAP.match(ln)
+        if m:
+            k = frozenset((m.group(1), m.group(2)))
+            if left.get(k, 0.0) > 0:
+                v = float(m.group(3))
+                take = min(v, left[k])
+                left[k] -= take
+                ln = f'cap "{m.group(1)}" "{m.group(2)}" {v - take:.9g}'
+        new_ext.append(ln)
+    return "\n".join(new_ext) + "\n", "\n".join(new_res) + "\n", report
 
 
 def rename_flat_subckt(text: str, cell: str) -> str:
@@ -307,7 +478,41 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     for p in (raw, out, out.with_name(out.name + ".summary"), out.with_name(out.name + ".rejected")):
         if p.exists():
             p.unlink()
+    flat = cell + FLAT_SUFFIX
+    for p in ext_dir.glob("*.ext"):
+        p.unlink()
     run_magic(pex_script(d, cell, ext_dir, raw), rd / "magic", timeout, kit=k)
+    ext_p, res_p = ext_dir / f"{flat}.ext", ext_dir / f"{flat}.res.ext"
+    for p in (ext_p, res_p):
+        if not p.is_file() or p.stat().st_size == 0:
+            raise SignoffError(f"Magic wrote no {p}")
+    ext_text, res_text = ext_p.read_text(errors="replace"), res_p.read_text(errors="replace")
+    mim_model = k.device_models.get("mimcap")
+    mim_ref: dict[tuple[str, str], float] = {}
+    if mim_model:
+        sizes = sorted({(w, l) for w, l, _, _ in ext_mim_devices(ext_text, mim_model)})
+        if sizes:
+            ref_dir = rd / "mimref"
+            ref_dir.mkdir(parents=True, exist_ok=True)
+            for p in ref_dir.glob("*.ext"):
+                p.unlink()
+            um = [(f"{int(w) / 200:.3f}", f"{int(l) / 200:.3f}") for w, l in sizes]
+            run_magic(mim_ref_script(mim_model, um, ref_dir), rd / "magic_mimref", timeout, kit=k)
+            for i, size in enumerate(sizes):
+                rp = ref_dir / f"{MIMREF_PREFIX}_{i}_flat.ext"
+                if not rp.is_file():
+                    raise SignoffError(f"MIM reference extraction wrote no {rp}")
+                w, l, c = mim_intrinsic_coupling(rp.read_text(errors="replace"), mim_model)
+                if (w, l) != size:
+                    raise SignoffError(f"MIM reference for w={size[0]} l={size[1]} came out as w={w} l={l}")
+                mim_ref[size] = c
+    new_ext, new_res, report = correct_ext(ext_text, res_text, mim_model or "", mim_ref)
+    (ext_dir / f"{flat}.ext.magic").write_text(ext_text)
+    (ext_dir / f"{flat}.res.ext.magic").write_text(res_text)
+    ext_p.write_text(new_ext)
+    res_p.write_text(new_res)
+    (rd / "cap_corrections.txt").write_text("\n".join(report) + "\n")
+    run_magic(ext2spice_script(cell, ext_dir, raw), rd / "magic_ext2spice", timeout, kit=k)
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
     text = rename_flat_subckt(raw.read_text(errors="replace"), cell)

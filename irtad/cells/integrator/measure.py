@@ -31,7 +31,7 @@ BENCHES = [
     ("cmfb_tian", ("cmfb_ugf", "cmfb_pm", "cmfb_t0_db"), True),
     ("cmfb_middlebrook", ("cmfb_ugf_mb", "cmfb_pm_mb"), True),
     ("cm_all_tian", ("cm_ugf", "cm_pm", "cm_pm_min", "cm_ncross"), True),
-    ("noise", ("vn_1k", "vn_1M", "vn_int_25k"), False),
+    ("noise", ("vn_1k", "vn_1M", "vn_int_25k", "vout_1k", "h_1k"), False),
 ]
 
 # Figures printed in the table: (quantity, unit, sense used to name the worst corner)
@@ -102,6 +102,7 @@ GAIN_DB_TOL = 1.0
 UGF_REL_TOL = 0.10
 PM_DEG_TOL = 5.0
 IDD_REL_TOL = 0.01
+NOISE_REL_TOL = 0.02
 OP_CM_TOL = 0.010   # V
 OP_DM_TOL = 0.020   # V
 
@@ -121,6 +122,10 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
     out["cmfb_ugf: Middlebrook vs Tian"] = (rel <= UGF_REL_TOL, f"{r['cmfb_ugf_mb']:.4g} vs {r['cmfb_ugf']:.4g} Hz")
     d = abs(r["cmfb_pm_mb"] - r["cmfb_pm"])
     out["cmfb_pm: Middlebrook vs Tian"] = (d <= PM_DEG_TOL, f"{r['cmfb_pm_mb']:.2f} vs {r['cmfb_pm']:.2f} deg")
+    vn_ac = r["vout_1k"] / r["h_1k"]
+    rel = abs(vn_ac / r["vn_1k"] - 1)
+    out["vn_1k: .noise input referral vs output noise over the AC transfer"] = (
+        rel <= NOISE_REL_TOL, f"{r['vn_1k']:.4g} vs {vn_ac:.4g} V/rtHz (rel {rel:.2e} <= {NOISE_REL_TOL})")
     # The operating point every bench ran at must be the op bench's (a far, non-physical solution is caught here).
     for name, figs in sorted(raw.items()):
         dcm = abs(figs["op_outcm"] - raw["op"]["outcm"])

@@ -42,21 +42,31 @@ let op_outcm = (v(outp) + v(outn))/2
 let op_outdm = v(outp) - v(outn)
 echo "IRTAD op_outcm $$&op_outcm"
 echo "IRTAD op_outdm $$&op_outdm"
+* For an independent referral of the 1 kHz figure: the transfer |v(outp)-v(outn)|/|Vd| from a separate AC
+* analysis (ngspice's inoise divides by the gain it computes inside .noise); the runner divides vout_1k by it.
+ac lin 1 1e3 1e3
+let h1k = mag(v(outp) - v(outn))
+echo "IRTAD h_1k $$&h1k"
 noise v(outp,outn) Vd dec 20 1 25e3
 setplot noise1
 let fr = real(frequency)
 let k = 0
 let n1k = 0
 let o1k = 0
+let f1k = 0
 while k < length(fr)
   if abs(fr[k]/1e3 - 1) < 1e-6
     let n1k = inoise_spectrum[k]
     let o1k = onoise_spectrum[k]
+    let f1k = 1
   end
   let k = k + 1
 end
-echo "IRTAD vn_1k $$&n1k"
-echo "IRTAD vout_1k $$&o1k"
+* a figure is printed only when its frequency point was found (a missing line fails the run, never a zero)
+if f1k = 1
+  echo "IRTAD vn_1k $$&n1k"
+  echo "IRTAD vout_1k $$&o1k"
+end
 setplot noise2
 let nint = inoise_total
 echo "IRTAD vn_int_25k $$&nint"
@@ -65,13 +75,17 @@ setplot noise3
 let fr = real(frequency)
 let k = 0
 let n1m = 0
+let f1m = 0
 while k < length(fr)
   if abs(fr[k]/1e6 - 1) < 1e-6
     let n1m = inoise_spectrum[k]
+    let f1m = 1
   end
   let k = k + 1
 end
-echo "IRTAD vn_1M $$&n1m"
+if f1m = 1
+  echo "IRTAD vn_1M $$&n1m"
+end
 echo "IRTAD_END"
 .endc
 .end
