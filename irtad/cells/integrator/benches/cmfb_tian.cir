@@ -27,14 +27,11 @@ Vinn inn 0 ${vcm}
 RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
-* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
-* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
-Gs1 0 nsp outp sumn 1e-6
-Cs1 nsp 0 1
-Gs2 outp sumn nsp 0 1e-6
-Gs3 0 nsn outn sump 1e-6
-Cs3 nsn 0 1
-Gs4 outn sump nsn 0 1e-6
+* DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
+* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+Lfb1 outp sumn 1e12
+Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 sump sumn outp outn scm scmg integrator_lg
 Vt scmg scm DC 0 AC 1
 It 0 scmg DC 0 AC 0

@@ -1,5 +1,5 @@
 * IRTAD bench dc_gain: the amplifier's open-loop differential gain inside the integrator, by AC ratio.
-* The integrator cell (R, C and amplifier inside) with the 400k loads; a DC servo across the
+* The integrator cell (R, C and amplifier inside) with the 400k loads; a DC feedback inductor across the
 * integrating caps (below) sets the DC operating point and is open at 1 Hz. A differential AC input (inp/inn in antiphase around vcm) drives
 * the summing nodes through R; the gain is measured directly at the cell pins:
 *   dc_gain = 20*log10(|v(outp)-v(outn)| / |v(sump)-v(sumn)|) at 1 Hz  (dB)
@@ -20,14 +20,11 @@ RLn outn lcm 400k
 Vl lcm 0 ${vcm}
 Vinp inp 0 DC ${vcm} AC 0.5 0
 Vinn inn 0 DC ${vcm} AC 0.5 180
-* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
-* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
-Gs1 0 nsp outp sumn 1e-6
-Cs1 nsp 0 1
-Gs2 outp sumn nsp 0 1e-6
-Gs3 0 nsn outn sump 1e-6
-Cs3 nsn 0 1
-Gs4 outn sump nsn 0 1e-6
+* DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
+* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+Lfb1 outp sumn 1e12
+Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
 .control
 * operating point first: every bench reports the output common and differential mode it ran at

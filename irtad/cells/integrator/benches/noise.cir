@@ -3,7 +3,7 @@
 * One noiseless AC source Vd drives inp/inn in antiphase around vcm through ideal VCVS (Ep, En: noiseless);
 * .noise computes the differential output noise v(outp,outn) and divides by the gain from Vd, i.e. by the
 * integrator's transfer H(f) = (outp-outn)/(inp-inn) (about 1/(s R C)). The 400k loads and the bench's DC
-* servo are ideal (R loads are noisy in ngspice: they are included, as the next stage's input would be).
+* DC feedback inductors are ideal (R loads are noisy in ngspice: they are included, as the next stage's input would be).
 *   vn_1k, vn_1M  (V/sqrt(Hz)): input-referred density at 1 kHz and 1 MHz
 *   vn_int_25k (V rms): input-referred noise integrated from 1 Hz to 25 kHz (ngspice inoise_total over a
 *              .noise sweep 1 Hz..25 kHz, 20 points/decade)
@@ -26,14 +26,11 @@ Vd vdn 0 DC 0 AC 1
 Ep inp vcm vdn 0 0.5
 En vcm3 inn vdn 0 0.5
 Vc3 vcm3 vcm 0
-* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
-* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
-Gs1 0 nsp outp sumn 1e-6
-Cs1 nsp 0 1
-Gs2 outp sumn nsp 0 1e-6
-Gs3 0 nsn outn sump 1e-6
-Cs3 nsn 0 1
-Gs4 outn sump nsn 0 1e-6
+* DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
+* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+Lfb1 outp sumn 1e12
+Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
 .control
 * operating point first: every bench reports the output common and differential mode it ran at

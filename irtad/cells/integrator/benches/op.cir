@@ -1,5 +1,5 @@
 * IRTAD bench op: operating point of the integrator cell (amp inside) with the 400k loads.
-* A DC servo across each integrating capacitor (see below) closes the DC loop.
+* A DC feedback inductor across each integrating capacitor (see below) closes the DC loop.
 * Every cell pin has a 0-V ammeter. Results:
 *   idd (A)      current into the cell's vdd pin (does not include the bias current)
 *   ibias (A)    current into the ibias pin (the bench's ideal source, drawn from the supply)
@@ -32,14 +32,11 @@ VAsn c_sumn sumn 0
 RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
-* DC servo across each integrating cap (ideal, noiseless; equivalent to a 1e12 H inductor: C/(g1*g2)):
-* it ties outp to sumn and outn to sump at DC only (6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF).
-Gs1 0 nsp outp sumn 1e-6
-Cs1 nsp 0 1
-Gs2 outp sumn nsp 0 1e-6
-Gs3 0 nsn outn sump 1e-6
-Cs3 nsn 0 1
-Gs4 outn sump nsn 0 1e-6
+* DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
+* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+Lfb1 outp sumn 1e12
+Lfb2 outn sump 1e12
 X1 c_inp c_inn c_sump c_sumn c_outp c_outn c_vcm c_ibias c_vdd c_vss integrator
 .control
 * operating point first: every bench reports the output common and differential mode it ran at
