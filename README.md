@@ -2,10 +2,12 @@
 
 One Python generator for two rival continuous-time delta-sigma readouts (CIFB and CIFF, third order, 1-bit,
 SCR feedback DAC, fs 6.4 MHz, 25 kHz band) for a temperature-sensor front end, on SKY130 (1.8 V, Magic and
-netgen) and SG13G2 (1.2 V, the kit's KLayout decks). The requirements are in `../shared/requirements/`
-(Irtad requirements); what is built so far and what is not is printed by `irtad unmet`.
+netgen) and SG13G2 (1.2 V, the kit's KLayout decks). The requirements are the Irtad requirements in
+`../shared/requirements/`; what is built so far and what is not is printed by `irtad unmet`.
 
 Today the project holds one cell, the active-RC integrator on SKY130, from generator to post-layout figures.
+Everything else the requirements ask for (the other cells, SG13G2, `synth`, `sim`, `study`, the modulators,
+Monte Carlo, the views) is not built yet and stands on the unmet list.
 
 ## Set-up: the two commands
 
@@ -15,26 +17,30 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 ```
 
 `make run` runs, for the integrator on sky130A: generator -> layout -> DRC -> LVS -> extraction -> benches at
-tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`,
-the figure table in `build/sky130A/integrator/reports/figures.txt`, the results in
-`build/sky130A/integrator/results.json`.
+tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`
+(`drc.txt`, `lvs/`, `figures.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
+the results in `build/sky130A/integrator/results.json` (each names its command and commit).
 
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH and the kits under
-`PDK_ROOT` (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, calls `make test` and prints the unmet list.
+`PDK_ROOT` (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
+`make test`, and prints the unmet list.
 
 ## Where things are
 
 | what | where |
 |---|---|
 | the integrator cell: amplifier and integrator generator (hdl21) | `irtad/cells/integrator/generator.py` |
-| its layout script generator (Magic Tcl) | `irtad/cells/integrator/layout.py`, drawing engine `irtad/layout/magic.py` |
-| its benches (ngspice control scripts) | `irtad/cells/integrator/benches/` |
+| its layout script (Magic Tcl, from the drawing engine) | `irtad/cells/integrator/layout.py`, engine `irtad/layout/magic.py` |
+| its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
+| the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
 | kit file (the only place a kit differs) | `irtad/kits/sky130A.toml` |
 | specification (the only place a limit lives) | `irtad/specification.toml` |
 | sign-off tools, one module each | `irtad/signoff/drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
-| ngspice runner, corner libraries | `irtad/ngspice.py`, `irtad/corners.py` |
-| the check and the unmet list | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml`, `records/met.toml` |
-| planted faults (patches applied to copies) | `tests/faults/` |
+| ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
+| the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
+| the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
+| rows once met (CI fails when one is missed) | `records/met.toml` |
+| planted faults (patches applied to copies) and listed misses | `tests/faults/`, `tests/misses.toml` |
 
 ## Commands
 
@@ -42,8 +48,64 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 irtad gen     --pdk sky130A --cell integrator      # schematic netlist + Magic Tcl layout script
 irtad layout  --pdk sky130A --cell integrator      # runs the layout script in Magic
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator
-irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff
+irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic]
 irtad unmet                                         # the one list of unmet figures
 ```
 
-An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2.
+An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
+and nothing is written. Each sign-off step exits non-zero on a miss and on any output it cannot parse.
+
+## The integrator
+
+Fully differential two-stage amplifier with Miller compensation (MIM caps and xhigh_po nulling resistors) and
+continuous-time CMFB (resistive sensing of the outputs, an nfet error amplifier acting on the second stage's
+current sinks; the first stage's common mode set by resistive sensing onto its pfet loads), inside an active-RC
+integrator: R = 100 kOhm and C = 7.5 pF per side (generator parameters until synthesis sets them), loaded in the
+benches by the next stage's 400 kOhm per side. Bias: a current into pin `ibias` (an ideal source in the benches;
+the bias generator comes with the modulator). Pins: `inp inn sump sumn outp outn vcm ibias vdd vss`.
+The generator's docstring lists every device and its role.
+
+Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extracted netlist):
+- DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the 400 kOhm
+  loads; checked against the DC transfer slope.
+- UGF and phase margin: the differential loop gain of the integrator loop by Middlebrook's double injection,
+  the loop broken at the input-pair gates; checked against Tian's probe at the same break.
+- Also measured: the CMFB loop and all common-mode loops at once (Tian and Middlebrook), supply current
+  (checked against the sum of the other pins' currents), output common mode, input-referred noise at 1 kHz and
+  1 MHz and integrated over 25 kHz (the 1 kHz figure checked against the output noise over a separate AC
+  transfer).
+
+`build/sky130A/integrator/reports/figures.txt` is the table of the last run; the closing notes of the issues
+give the figures of the runs that resolved them.
+
+### Extraction and two corrections
+
+The extraction (`irtad/signoff/pex.py`) is Magic's flattened R and C extraction with `extresist`. Two double
+counts of Magic 8.3.629 with the sky130A deck are taken out between extraction and netlisting, and each change
+is written to `cap_corrections.txt` beside the netlist: `extresist` adds each net's coupling capacitance again
+to ground, and the MIM device's own plate-to-plate field is counted once more as metal4-over-metal3 coupling in
+parallel with the device model. The module's docstring gives the evidence and the method.
+
+## hdl21: what is used and what is not
+
+- Used: hdl21's core to describe the cells (`h.Module`, ports, signals, instances), our own `h.ExternalModule`
+  per kit device built from the kit file's device table (`irtad/devices.py`), and hdl21's SPICE netlister,
+  whose text `irtad/netlist.py` rewrites into one line per statement and checks (pin order, kit parameter
+  names, plain micrometre sizes, no ideal elements).
+- Not used: hdl21's generic primitives with the PDK compile step and sky130-hdl21's device modules (they write
+  20 V devices for a generic `Mos`, `u`-suffixed sizes the kit's `.option scale` shrinks again, `mult=` that
+  only changes mismatch, expression parameters); ihp-hdl21 (SG13G2 is not built yet; its parameter classes
+  default to micrometre numbers where the models take metres); hdl21's simulation API (it cannot read
+  ngspice 45's raw files, returns empty `.meas` results, and has no Monte Carlo or corner sections of the kits).
+  Simulation runs through the project's own runner, `irtad/ngspice.py`.
+- Details, with what hdl21 writes and the traps found: `docs/hdl21.md`.
+
+## Tests and gates
+
+`make test` runs every test (`tests/`): unit tests of each function against stored cases, the sign-off parsers
+on clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow
+of every built cell (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair W
+quartered (rows 1 and 2), an integrator resistor opened in the layout (LVS), MIM spacing cut (DRC), one device's
+W just past and just inside netgen's tolerance (LVS alone), two ports swapped on the schematic's `.subckt` line
+(LVS alone, by the project's pin-order check). A test case that fails and stays in is listed in
+`tests/misses.toml`, runs as a strict expected failure, and is printed on the unmet list.
