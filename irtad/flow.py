@@ -75,10 +75,11 @@ def layout(kit: dict, cell, build: Path) -> dict:
     return info
 
 
-def drc(kit: dict, cell, build: Path):
+def drc(kit: dict, cell, build: Path, fresh: bool = True):
     from .signoff.drc import run_drc
 
-    layout(kit, cell, build)
+    if fresh:
+        layout(kit, cell, build)
     p = paths(build, kit, cell)
     p["reports"].mkdir(parents=True, exist_ok=True)
     try:
@@ -90,10 +91,11 @@ def drc(kit: dict, cell, build: Path):
     return res
 
 
-def lvs(kit: dict, cell, build: Path):
+def lvs(kit: dict, cell, build: Path, fresh: bool = True):
     from .signoff.lvs import run_lvs
 
-    layout(kit, cell, build)
+    if fresh:
+        layout(kit, cell, build)
     p = paths(build, kit, cell)
     p["reports"].mkdir(parents=True, exist_ok=True)
     try:
@@ -104,10 +106,11 @@ def lvs(kit: dict, cell, build: Path):
     return res
 
 
-def pex(kit: dict, cell, build: Path) -> Path:
+def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
     from .signoff.pex import run_pex
 
-    layout(kit, cell, build)
+    if fresh:
+        layout(kit, cell, build)
     p = paths(build, kit, cell)
     try:
         res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"])
@@ -223,9 +226,10 @@ def figure_table(results: dict, cell) -> str:
 
 def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
     """The main job. Returns 0 when every sign-off step ran and passed (rows are reported, not gated here)."""
-    d = drc(kit, cell, build)
-    lv = lvs(kit, cell, build)
-    pex(kit, cell, build)
+    layout(kit, cell, build)
+    d = drc(kit, cell, build, fresh=False)
+    lv = lvs(kit, cell, build, fresh=False)
+    pex(kit, cell, build, fresh=False)
     measure(kit, cell, build, corners, view="extracted")
     from .unmet import main as unmet_main
 

@@ -33,9 +33,10 @@ def flow_run(request):
     cell_name, kit_name = request.param
     kit, cell = load_kit(kit_name), get_cell(cell_name)
     out = {"kit": kit, "cell": cell}
-    out["drc"] = flow.drc(kit, cell, BUILD)
-    out["lvs"] = flow.lvs(kit, cell, BUILD)
-    out["pex"] = flow.pex(kit, cell, BUILD)
+    flow.layout(kit, cell, BUILD)
+    out["drc"] = flow.drc(kit, cell, BUILD, fresh=False)
+    out["lvs"] = flow.lvs(kit, cell, BUILD, fresh=False)
+    out["pex"] = flow.pex(kit, cell, BUILD, fresh=False)
     try:
         out["results"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]), view="extracted")
     except flow.FlowError as e:
