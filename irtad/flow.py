@@ -71,7 +71,12 @@ def layout(kit: dict, cell, build: Path) -> dict:
         info = run_layout(p["layout_script"], p["layout_dir"])
     except Exception as e:  # the layout runner raises on a missing sentinel or a Magic error
         raise FlowError(f"layout script failed: {e}") from e
-    print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')}")
+    x1, y1, x2, y2 = info["bbox_um"]
+    area_mm2 = (x2 - x1) * (y2 - y1) * 1e-6
+    (p["layout_dir"] / "layout_info.json").write_text(json.dumps({"bbox_um": [x1, y1, x2, y2],
+                                                                  "area_mm2": area_mm2}))
+    print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')} ({x2 - x1:.1f} x {y2 - y1:.1f} um, "
+          f"{area_mm2:.4f} mm2)")
     return info
 
 
@@ -183,6 +188,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         "corners": figures,
         "cross_checks": cross,
         "raw": raw,
+        "layout": _layout_info(p),
     }
     p["results"].write_text(json.dumps(results, indent=1, sort_keys=True))
     p["reports"].mkdir(parents=True, exist_ok=True)
@@ -193,6 +199,11 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     if bad:
         raise FlowError("independent checks disagree:\n  " + "\n  ".join(bad))
     return results
+
+
+def _layout_info(p: dict) -> dict | None:
+    f = p["layout_dir"] / "layout_info.json"
+    return json.loads(f.read_text()) if f.is_file() else None
 
 
 def figure_table(results: dict, cell) -> str:
@@ -214,6 +225,10 @@ def figure_table(results: dict, cell) -> str:
             wc, _ = worst(vals, sense)
             s += f"{wc:>10}"
         lines.append(s)
+    lay = results.get("layout")
+    if lay:
+        w, h = lay["bbox_um"][2] - lay["bbox_um"][0], lay["bbox_um"][3] - lay["bbox_um"][1]
+        lines.append(f"cell area: {w:.1f} x {h:.1f} um = {lay['area_mm2']:.4f} mm2 (layout bounding box)")
     spec = load_spec()
     for rid in cell.ROWS:
         r = next(r for r in rows(spec) if r.id == rid)
