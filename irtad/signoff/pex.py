@@ -23,6 +23,14 @@ Magic 8.3.629 with the sky130A deck (correct_ext; report in <run_dir>/cap_correc
   value is the calibrated terminal capacitance of the drawn device. The c0-c1 coupling of
   the generator cell extracted alone with the same deck (per w, l) is taken off the
   coupling between the device's two nets; coupling of the routing stays.
+Independent check (check_against_lumped, a gate of run_pex; report in
+<run_dir>/cap_check.txt and cap_net lines in the summary): the same flattened cell is
+extracted again in a Magic run of its own without extresist (`extract all; ext2spice lvs;
+ext2spice cthresh 0`, lumped C, so no artifact 1); for every net above 1 fF its ground C
+and its coupling to each other net in the corrected R+C netlist (sub-nodes net.tN/net.nN
+summed) must match the lumped netlist less the same MIM device-internal coupling, within
+max(0.05 fF, 0.5 %, 2e-4 x the lumped line the MIM removal came from); otherwise the
+netlist is rejected (passed False, kept as <out>.rejected).
 The flattened cell's .subckt is renamed back to <cell>; the result must then:
 - define exactly one `.subckt <cell>` with a `.ends`, ports equal to the schematic's in
   name and order;
@@ -69,6 +77,8 @@ class PexResult:
     total_r: float = 0.0          # ohm, sum of all R lines (a size figure, not a path resistance)
     floating_c: int = 0           # C lines Magic marked '**FLOATING'
     load_checked: bool = False
+    cap_check: str = "not_run"    # pass / fail / not_run: R+C netlist against a lumped-C extraction
+    cap_nets: dict = field(default_factory=dict)  # net -> CapCheck.net_summary (farad, ok)
 
 
 def spice_number(text: str) -> float:
@@ -176,7 +186,12 @@ def format_summary(res: PexResult) -> str:
         lines.append(f"device\t{m}\t{res.devices[m]}")
     lines += [f"n_r\t{res.n_r}", f"n_c\t{res.n_c}", f"total_c_farad\t{res.total_c:.6e}",
               f"total_r_ohm\t{res.total_r:.6e}", f"floating_c\t{res.floating_c}",
-              f"load_checked\t{res.load_checked}", SUMMARY_END]
+              f"load_checked\t{res.load_checked}", f"cap_check\t{res.cap_check}"]
+    # per compared net: ground C (R+C, lumped), coupling sum (R+C, lumped), worst |diff|, ok; fF
+    for n in sorted(res.cap_nets):
+        *vals, ok = res.cap_nets[n]
+        lines.append("cap_net\t" + "\t".join([n] + [f"{v * 1e15:.5f}" for v in vals] + [str(ok)]))
+    lines.append(SUMMARY_END)
     return "\n".join(lines) + "\n"
 
 
@@ -187,7 +202,7 @@ def parse_summary(text: str) -> dict:
         raise SignoffError("PEX summary: missing header")
     if lines[-1] != SUMMARY_END:
         raise SignoffError("PEX summary: missing end line (truncated?)")
-    out: dict = {"devices": {}}
+    out: dict = {"devices": {}, "cap_nets": {}}
     for line in lines[1:-1]:
         parts = line.split("\t")
         key = parts[0]
@@ -204,15 +219,22 @@ def parse_summary(text: str) -> dict:
                 out[key] = parts[1] == "True"
             elif key == "reason" and len(parts) == 2:
                 out[key] = parts[1]
+            elif key == "cap_check" and len(parts) == 2 and parts[1] in ("pass", "fail", "not_run"):
+                out[key] = parts[1]
+            elif key == "cap_net" and len(parts) == 8 and parts[7] in ("True", "False"):
+                out["cap_nets"][parts[1]] = tuple(float(v) * 1e-15 for v in parts[2:7]) + (parts[7] == "True",)
             else:
                 raise ValueError
         except ValueError:
             raise SignoffError(f"PEX summary: unparsed line {line!r}") from None
-    for key in ("cell", "passed", "reason", "ports", "n_r", "n_c", "total_c_farad", "total_r_ohm", "floating_c", "load_checked"):
+    for key in ("cell", "passed", "reason", "ports", "n_r", "n_c", "total_c_farad", "total_r_ohm", "floating_c",
+                "load_checked", "cap_check"):
         if key not in out:
             raise SignoffError(f"PEX summary: no {key} line")
     if not out["devices"]:
         raise SignoffError("PEX summary: no device lines")
+    if out["cap_check"] == "pass" and (not out["cap_nets"] or not all(v[-1] for v in out["cap_nets"].values())):
+        raise SignoffError("PEX summary: cap_check pass without agreeing cap_net lines")
     return out
 
 
@@ -262,6 +284,17 @@ def mim_ref_script(generator: str, sizes: list[tuple[str, str]], ref_dir: Path) 
 _EXT_NODE = re.compile(r'^((?:node|substrate)\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
 _EXT_CAP = re.compile(r'^cap\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)\s*$')
 _RNODE = re.compile(r'^(rnode\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
+NEG_TOL_AF = 1e-3     # aF: a .ext value below -NEG_TOL_AF is a negative capacitance (Magic prints -0)
+
+
+def _ext_float(word: str, line: str) -> float:
+    try:
+        v = float(word)
+    except ValueError:
+        raise SignoffError(f"garbled number {word!r} in extraction line {line!r}") from None
+    if v != v or v in (float("inf"), float("-inf")):
+        raise SignoffError(f"non-finite number {word!r} in extraction line {line!r}")
+    return v
 
 
 def ext_mim_devices(ext_text: str, model: str) -> list[tuple[str, str, str, str]]:
@@ -275,18 +308,34 @@ def ext_mim_devices(ext_text: str, model: str) -> list[tuple[str, str, str, str]
         names = re.findall(r'"([^"]*)"', ln)
         if "w" not in params or "l" not in params or len(names) != 3:
             raise SignoffError(f"unexpected MIM device line in .ext: {ln!r}")
+        if not (params["w"].isdigit() and params["l"].isdigit()):
+            raise SignoffError(f"MIM device w/l not integer internal units in .ext: {ln!r}")
         out.append((params["w"], params["l"], names[1], names[2]))
     return out
 
 
 def ext_coupling(ext_text: str) -> dict[frozenset, float]:
+    """Coupling capacitance (aF, as written) per unordered pair of nodes of a .ext text.
+    A `cap` line that does not read as `cap "a" "b" <number>` raises."""
     caps: dict[frozenset, float] = {}
     for ln in ext_text.splitlines():
+        if not ln.startswith("cap"):
+            continue
         m = _EXT_CAP.match(ln)
-        if m:
-            k = frozenset((m.group(1), m.group(2)))
-            caps[k] = caps.get(k, 0.0) + float(m.group(3))
+        if not m:
+            raise SignoffError(f"garbled cap line in .ext: {ln!r}")
+        k = frozenset((m.group(1), m.group(2)))
+        caps[k] = caps.get(k, 0.0) + _ext_float(m.group(3), ln)
     return caps
+
+
+def ext_substrate(ext_text: str) -> str:
+    """Name of the substrate node of a .ext text (exactly one `substrate` line)."""
+    names = [m.group(2) for m in map(_EXT_NODE.match, ext_text.splitlines())
+             if m and m.group(1).startswith("substrate")]
+    if len(names) != 1:
+        raise SignoffError(f".ext holds {len(names)} substrate lines, expected 1")
+    return names[0]
 
 
 def mim_intrinsic_coupling(ref_ext_text: str, model: str) -> tuple[str, str, float]:
@@ -300,6 +349,23 @@ def mim_intrinsic_coupling(ref_ext_text: str, model: str) -> tuple[str, str, flo
     return w, l, ext_coupling(ref_ext_text).get(frozenset((a, b)), 0.0)
 
 
+def mim_removal(ext_text: str, mim_model: str, mim_ref: dict[tuple[str, str], float]) -> dict[frozenset, float]:
+    """Device-internal c0-c1 coupling (aF) to take off per pair of nets: the sum over the MIM
+    devices between them of the reference value for their (w, l). A size without a reference
+    raises; a device with both plates on one net contributes nothing."""
+    remove: dict[frozenset, float] = {}
+    if not mim_model:
+        return remove
+    for w, l, a, b in ext_mim_devices(ext_text, mim_model):
+        if (w, l) not in mim_ref:
+            raise SignoffError(f"no MIM reference extraction for w={w} l={l}")
+        if a == b:
+            continue
+        k = frozenset((a, b))
+        remove[k] = remove.get(k, 0.0) + mim_ref[(w, l)]
+    return remove
+
+
 def correct_ext(ext_text: str, res_text: str, mim_model: str,
                 mim_ref: dict[tuple[str, str], float]) -> tuple[str, str, list[str]]:
     """Undo the two double counts described in the module docstring.
@@ -311,7 +377,13 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
     for ln in ext_text.splitlines():
         m = _EXT_NODE.match(ln)
         if m:
-            ground[m.group(2)] = ground.get(m.group(2), 0.0) + float(m.group(3))
+            ground[m.group(2)] = ground.get(m.group(2), 0.0) + _ext_float(m.group(3), ln)
+        elif ln.startswith(("node", "substrate")):
+            raise SignoffError(f"garbled node line in .ext: {ln!r}")
+    for name, gnd in ground.items():
+        # Magic writes -0 and rounding-sized negatives; a real negative total is not a capacitance
+        if gnd < -NEG_TOL_AF:
+            raise SignoffError(f"net {name}: negative ground capacitance {gnd:g} aF in the .ext")
     couple_sum: dict[str, float] = {}
     for k, v in ext_coupling(ext_text).items():
         for n in k:
@@ -324,8 +396,11 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
     for ln in res_text.splitlines():
         m = _RNODE.match(ln)
         if not m:
+            if ln.startswith("rnode"):
+                raise SignoffError(f"garbled rnode line in .res.ext: {ln!r}")
             continue
         name = m.group(2)
+        _ext_float(m.group(3), ln)
         base = name if name in ground else re.sub(r"\.[tn]\d+$", "", name)
         if base not in ground:
             raise SignoffError(f".res.ext rnode {name!r} belongs to no node of the .ext")
@@ -344,7 +419,7 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
                                f"sum {k:g} aF, ground {gnd:g} aF: not the pattern this flow corrects")
         if rpos[base] > 0:
             # Magic writes a few slightly negative rnode values (label points): they get 0
-            scale[base] = gnd / rpos[base]
+            scale[base] = max(gnd, 0.0) / rpos[base]
         report.append(f"{base}\t{rcount[base]}\t{s:.6g}\t{k:.6g}\t{gnd if base in scale else 0.0:.6g}")
     new_res = []
     for ln in res_text.splitlines():
@@ -354,14 +429,7 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
             ln = f"{m.group(1)}{v:.9g}{m.group(4)}"
         new_res.append(ln)
     # MIM device-internal plate coupling
-    remove: dict[frozenset, float] = {}
-    for w, l, a, b in ext_mim_devices(ext_text, mim_model):
-        if (w, l) not in mim_ref:
-            raise SignoffError(f"no MIM reference extraction for w={w} l={l}")
-        if a == b:
-            continue
-        k = frozenset((a, b))
-        remove[k] = remove.get(k, 0.0) + mim_ref[(w, l)]
+    remove = mim_removal(ext_text, mim_model, mim_ref)
     report.append("# MIM device-internal c0-c1 coupling taken off (aF): net a, net b, coupling as "
                   "extracted, taken off, left")
     caps = ext_coupling(ext_text)
@@ -387,6 +455,239 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
                 ln = f'cap "{m.group(1)}" "{m.group(2)}" {v - take:.9g}'
         new_ext.append(ln)
     return "\n".join(new_ext) + "\n", "\n".join(new_res) + "\n", report
+
+
+# ---------------------------------------------------------------------------------------
+# Independent check of the corrected R+C netlist against a lumped-C extraction
+#
+# The same flattened cell is extracted again in a Magic run of its own (fresh .ext, no
+# extresist, no correction; `ext2spice lvs; ext2spice cthresh 0`): it has neither the
+# extresist double count (artifact 1) nor any of this flow's edits.  For every net with more
+# than CAP_CHECK_MIN_F in either netlist, its capacitance to ground (the substrate node) and
+# its coupling to each other net must agree between the R+C netlist (sub-nodes net.tN /
+# net.nN summed onto net) and the lumped one after the same MIM device-internal coupling
+# (mim_removal of the lumped .ext) is taken off.  What legitimately differs between the two
+# is rounding: ext2spice prints each C value to 5 significant digits (at most 5e-5 of the
+# line), the correction writes %.9g.  Seen on the integrator: at most 3 aF (outn-sump, what
+# is left of a 330.6 fF MIM-pair line printed as 0.33061p), 0.2 aF on any ground C.
+# Tolerance: |a - b| <= max(CAP_CHECK_ABS_F, CAP_CHECK_REL * max(|a|, |b|),
+# CAP_CHECK_ROUND * lumped value before the MIM removal): the last term is 4x the rounding
+# bound of the line the MIM removal is taken from (66 aF on the 330.6 fF pair).  It must
+# stay well below the artifacts the check guards against: artifact 1 would add a net's
+# whole coupling to its ground C, on the integrator's compared nets at least 0.22 fF (inp,
+# inn), 4.4x the 0.05 fF floor (a 2 % / 0.5 fF tolerance would let it pass on inp, inn and
+# the resistor-chain nets); artifact 2 is 14.5..327 fF per MIM pair.
+CAP_CHECK_MIN_F = 1e-15
+CAP_CHECK_ABS_F = 0.05e-15
+CAP_CHECK_REL = 0.005
+CAP_CHECK_ROUND = 2e-4
+GROUND = "ground"
+_SUBNODE = re.compile(r"\.[tn]\d+$")
+
+
+def base_net(node: str) -> str:
+    """Net of an extresist sub-node (net.t3, net.n12 -> net); other names unchanged."""
+    return _SUBNODE.sub("", node)
+
+
+@dataclass
+class NetCaps:
+    ground: dict = field(default_factory=dict)     # net -> farad to the ground nodes
+    couple: dict = field(default_factory=dict)     # net -> {other net -> farad}
+    nodes: set = field(default_factory=set)        # every net named on a C, R or X line
+    self_c: float = 0.0                            # farad between sub-nodes of one net (ignored)
+
+    def total(self, net: str) -> float:
+        return self.ground.get(net, 0.0) + sum(self.couple.get(net, {}).values())
+
+
+def netlist_caps(text: str, ground_nodes) -> NetCaps:
+    """Ground and coupling capacitance per net of an extracted netlist (lumped or R+C).
+
+    Sub-nodes are summed onto their net (base_net). Raises on a garbled C or R line and on
+    an R line between two different nets (the sub-node naming would then be wrong)."""
+    gnd = set(ground_nodes)
+    out = NetCaps()
+    n_c = 0
+    for line in _logical_lines(text):
+        words = line.split()
+        letter = words[0][0].upper()
+        if words[0].startswith("."):
+            continue
+        if letter == "X":
+            pos = [w for w in words[1:] if "=" not in w]
+            out.nodes.update(base_net(w) for w in pos[:-1])   # the last positional word is the model
+            continue
+        if letter not in ("C", "R"):
+            raise SignoffError(f"unexpected line in extracted netlist: {line!r}")
+        if len(words) != 4:
+            raise SignoffError(f"bad {letter} line {line!r}")
+        a, b = base_net(words[1]), base_net(words[2])
+        out.nodes.update((a, b))
+        val = spice_number(words[3])
+        if letter == "R":
+            if a != b and not (a in gnd and b in gnd):
+                raise SignoffError(f"R line between two nets {a} and {b}: {line!r}")
+            continue
+        n_c += 1
+        if val < 0:
+            raise SignoffError(f"negative C line {line!r}")
+        if a == b or (a in gnd and b in gnd):
+            out.self_c += val
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in gnd:
+                continue
+            if y in gnd:
+                out.ground[x] = out.ground.get(x, 0.0) + val
+            else:
+                out.couple.setdefault(x, {})
+                out.couple[x][y] = out.couple[x].get(y, 0.0) + val
+    if n_c == 0:
+        raise SignoffError("extracted netlist holds no C line")
+    for n in gnd:
+        out.nodes.discard(n)
+    return out
+
+
+@dataclass
+class CapRow:
+    net: str
+    other: str          # GROUND or the other net
+    rc: float | None    # farad in the corrected R+C netlist (None: net absent there)
+    lumped: float | None  # farad in the lumped netlist after the MIM removal (None: absent)
+    tol: float
+
+    @property
+    def ok(self) -> bool:
+        return self.rc is not None and self.lumped is not None and abs(self.rc - self.lumped) <= self.tol
+
+
+@dataclass
+class CapCheck:
+    passed: bool
+    rows: list            # CapRow, nets in order, GROUND first then partners by size
+    failures: list        # text per failed row
+    nets: list            # compared nets
+    mim_removed: dict     # frozenset pair -> farad taken off the lumped coupling
+    self_c: tuple = (0.0, 0.0)   # farad between sub-nodes of one net (rc, lumped), not compared
+
+    def net_summary(self, net: str) -> tuple:
+        """(ground rc, ground lumped, coupling rc, coupling lumped, worst |diff|, ok), farad;
+        nan for the side a net is missing on (and for its worst difference)."""
+        nan = float("nan")
+        rows = [r for r in self.rows if r.net == net]
+        g = next(r for r in rows if r.other == GROUND)
+        if g.rc is None or g.lumped is None:
+            return (nan if g.rc is None else g.rc, nan if g.lumped is None else g.lumped, nan, nan, nan, False)
+        crc = sum(r.rc for r in rows if r.other != GROUND)
+        clu = sum(r.lumped for r in rows if r.other != GROUND)
+        worst = max(abs(r.rc - r.lumped) for r in rows)
+        return g.rc, g.lumped, crc, clu, worst, all(r.ok for r in rows)
+
+
+def cap_tolerance(a: float, b: float, abs_f: float = CAP_CHECK_ABS_F, rel: float = CAP_CHECK_REL,
+                  gross: float = 0.0) -> float:
+    """Allowed |a - b| (farad); gross: the lumped value before the MIM removal (0 if none)."""
+    return max(abs_f, rel * max(abs(a), abs(b)), CAP_CHECK_ROUND * abs(gross))
+
+
+def compare_caps(rc_text: str, lumped_text: str, ground_nodes, mim_removed_f: dict | None = None, *,
+                 min_total: float = CAP_CHECK_MIN_F, abs_f: float = CAP_CHECK_ABS_F,
+                 rel: float = CAP_CHECK_REL) -> CapCheck:
+    """Compare the corrected R+C netlist with the lumped one (module comment above).
+
+    mim_removed_f: farad per frozenset pair of nets, taken off the lumped coupling (a pair
+    absent from the lumped netlist, or left below -tolerance, raises).  A net above
+    min_total on one side that the other netlist does not name fails its rows."""
+    rc = netlist_caps(rc_text, ground_nodes)
+    lu = netlist_caps(lumped_text, ground_nodes)
+    removed = dict(mim_removed_f or {})
+    gross: dict[frozenset, float] = {}
+    for k, v in removed.items():
+        a, b = sorted(k)
+        have = lu.couple.get(a, {}).get(b)
+        if have is None:
+            raise SignoffError(f"MIM pair {a}-{b} has no coupling in the lumped netlist")
+        left = have - v
+        gross[k] = have
+        if left < -cap_tolerance(0.0, 0.0, abs_f, rel, have):
+            raise SignoffError(f"MIM pair {a}-{b}: lumped coupling {have * 1e15:.4g} fF is below the "
+                               f"devices' own {v * 1e15:.4g} fF")
+        lu.couple[a][b] = lu.couple[b][a] = max(left, 0.0)
+    nets = sorted(n for n in rc.nodes | lu.nodes if max(rc.total(n), lu.total(n)) > min_total)
+    rows: list[CapRow] = []
+    failures: list[str] = []
+    for n in nets:
+        in_rc, in_lu = n in rc.nodes, n in lu.nodes
+        others = set(rc.couple.get(n, {})) | set(lu.couple.get(n, {}))
+        pairs = [(GROUND, rc.ground.get(n, 0.0), lu.ground.get(n, 0.0))]
+        pairs += sorted(((o, rc.couple.get(n, {}).get(o, 0.0), lu.couple.get(n, {}).get(o, 0.0)) for o in others),
+                        key=lambda t: (-max(t[1], t[2]), t[0]))
+        for other, a, b in pairs:
+            tol = cap_tolerance(a, b, abs_f, rel, gross.get(frozenset((n, other)), 0.0))
+            row = CapRow(n, other, a if in_rc else None, b if in_lu else None, tol)
+            rows.append(row)
+            if row.ok:
+                continue
+            if not in_rc or not in_lu:
+                failures.append(f"net {n} is missing in the {'R+C' if not in_rc else 'lumped'} netlist")
+                break
+            failures.append(f"net {n} {'ground' if other == GROUND else 'to ' + other}: R+C "
+                            f"{a * 1e15:.4f} fF, lumped {b * 1e15:.4f} fF, differ by "
+                            f"{abs(a - b) * 1e15:.4f} fF > {row.tol * 1e15:.4f} fF")
+    return CapCheck(passed=not failures, rows=rows, failures=failures, nets=nets, mim_removed=removed,
+                    self_c=(rc.self_c, lu.self_c))
+
+
+def format_cap_check(chk: CapCheck) -> str:
+    """The full comparison as a text report (one line per net and capacitance)."""
+    out = [f"# irtad pex capacitance check: corrected R+C netlist against a lumped-C extraction "
+           f"of the same flattened cell; {'PASS' if chk.passed else 'FAIL'}",
+           f"# tolerance |rc - lumped| <= max({CAP_CHECK_ABS_F * 1e15:g} fF, {CAP_CHECK_REL * 100:g} % of "
+           f"the larger, {CAP_CHECK_ROUND:g} x the lumped coupling before a MIM removal); nets above "
+           f"{CAP_CHECK_MIN_F * 1e15:g} fF: {len(chk.nets)}",
+           f"# C between sub-nodes of one net (not compared): R+C {chk.self_c[0] * 1e15:.4f} fF, "
+           f"lumped {chk.self_c[1] * 1e15:.4f} fF"]
+    for k in sorted(chk.mim_removed, key=sorted):
+        out.append(f"# MIM device-internal coupling taken off the lumped {'-'.join(sorted(k))}: "
+                   f"{chk.mim_removed[k] * 1e15:.4f} fF")
+    out.append("# net\tother\trc_fF\tlumped_fF\tdiff_fF\ttol_fF\tok")
+    f = lambda v: "absent" if v is None else f"{v * 1e15:.5f}"
+    for r in chk.rows:
+        d = "-" if r.rc is None or r.lumped is None else f"{(r.rc - r.lumped) * 1e15:+.5f}"
+        out.append(f"{r.net}\t{r.other}\t{f(r.rc)}\t{f(r.lumped)}\t{d}\t{r.tol * 1e15:.5f}\t{r.ok}")
+    for msg in chk.failures:
+        out.append(f"FAIL {msg}")
+    out.append("end irtad pex capacitance check")
+    return "\n".join(out) + "\n"
+
+
+def check_against_lumped(rc_text: str, lumped_text: str, lumped_ext_text: str, rc_substrate: str,
+                         mim_model: str, mim_ref: dict[tuple[str, str], float]) -> CapCheck:
+    """The gate run_pex applies: compare_caps with ground = the substrate node of the lumped
+    .ext (it must be the R+C extraction's too) and the lumped coupling less the MIM
+    device-internal coupling of the lumped .ext's own MIM devices (mim_ref, aF)."""
+    sub = ext_substrate(lumped_ext_text)
+    if sub != rc_substrate:
+        raise SignoffError(f"substrate node differs: lumped extraction {sub!r}, R+C extraction {rc_substrate!r}")
+    removed = {k: v * 1e-18 for k, v in mim_removal(lumped_ext_text, mim_model, mim_ref).items()}
+    return compare_caps(rc_text, lumped_text, {sub}, removed)
+
+
+def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+    """Independent lumped-C extraction of the same flattened cell: no extresist, no correction."""
+    flat = cell + FLAT_SUFFIX
+    return load_cell_tcl(mag_dir, cell) + f"""
+flatten {tcl_word(flat)}
+load {tcl_word(flat)}
+select top cell
+extract path {tcl_word(ext_dir)}
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
+"""
 
 
 def rename_flat_subckt(text: str, cell: str) -> str:
@@ -487,6 +788,17 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
         if not p.is_file() or p.stat().st_size == 0:
             raise SignoffError(f"Magic wrote no {p}")
     ext_text, res_text = ext_p.read_text(errors="replace"), res_p.read_text(errors="replace")
+    # independent lumped-C extraction of the same flattened cell (capacitance check below)
+    lump_dir = rd / "lumped"
+    lump_dir.mkdir(parents=True, exist_ok=True)
+    for p in list(lump_dir.glob("*.ext")) + list(lump_dir.glob("*.spice")):
+        p.unlink()
+    lump_spice = lump_dir / f"{flat}_lumped.spice"
+    run_magic(lumped_script(d, cell, lump_dir, lump_spice), rd / "magic_lumped", timeout, kit=k)
+    lump_ext = lump_dir / f"{flat}.ext"
+    for p in (lump_ext, lump_spice):
+        if not p.is_file() or p.stat().st_size == 0:
+            raise SignoffError(f"lumped extraction wrote no {p}")
     mim_model = k.device_models.get("mimcap")
     mim_ref: dict[tuple[str, str], float] = {}
     if mim_model:
@@ -520,6 +832,24 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     out.parent.mkdir(parents=True, exist_ok=True)
     if not res.passed:
         # a netlist whose ports differ from the schematic's is kept aside, never at out_spice
+        rejected = out.with_name(out.name + ".rejected")
+        rejected.write_text(text)
+        res.out_spice = rejected
+        out.with_name(out.name + ".summary").write_text(format_summary(res))
+        return res
+    chk = check_against_lumped(text, lump_spice.read_text(errors="replace"), lump_ext.read_text(errors="replace"),
+                               ext_substrate(ext_text), mim_model or "", mim_ref)
+    (rd / "cap_check.txt").write_text(format_cap_check(chk))
+    res.cap_check = "pass" if chk.passed else "fail"
+    res.cap_nets = {n: chk.net_summary(n) for n in chk.nets}
+    if chk.passed:
+        worst = max((abs(r.rc - r.lumped) for r in chk.rows), default=0.0)
+        res.reason += (f"; C against a lumped extraction: {len(chk.nets)} nets agree "
+                       f"(worst {worst * 1e15:.3f} fF)")
+    else:
+        res.passed = False
+        res.reason = (f"C of the R+C netlist disagrees with a lumped extraction ({len(chk.failures)} values; "
+                      f"see {rd / 'cap_check.txt'}): " + "; ".join(chk.failures[:3]))
         rejected = out.with_name(out.name + ".rejected")
         rejected.write_text(text)
         res.out_spice = rejected

@@ -1,0 +1,5 @@
+* hand-written: a C line without its value
+.subckt gc a b vss
+C1 a vss 2f
+C2 a b
+.ends
