@@ -1,0 +1,67 @@
+# The integrator on SKY130: design notes
+
+The active-RC integrator is the central cell of both modulators. This page says how the cell is built, how it is
+measured, and what its figures depend on. The figure table of a run is in
+`build/sky130A/integrator/reports/figures.txt` (each table names its command and commit); the table below is
+copied from the run it names.
+
+## Circuit
+
+Pins: `inp inn sump sumn outp outn vcm ibias vdd vss`. Input resistors R (inp->sump, inn->sumn, one xhigh_po
+segment of l = 13.59 um: 100 kOhm at tt) and integrating capacitors C (sump--outn, sumn--outp, five parallel MIM
+units of 27.24 x 27.24 um: 7.5 pF at tt) around a fully differential two-stage amplifier:
+
+| devices | what they do | size (um) |
+|---|---|---|
+| XMB0 | diode that takes the bias current flowing into `ibias` (5 uA) | nfet 4 x (2/2) |
+| XM0 | first-stage tail, 3 x ibias | nfet 12 x (2/2) |
+| XM1, XM2 | input pair, weak inversion, large W*L for 1/f noise | nfet 6 x (5/1) |
+| XM3, XM4 | first-stage loads whose gates sit on the first stage's own common mode `cm1` (resistor strings XRCA/XRCB, 1 MOhm per side): sets the first-stage output CM to vdd - Vsg, matched to XM5/XM6 | pfet 2/0.35 |
+| XM3B, XM4B | long-L current sources carrying most of the load current (low 1/f noise), gate `vbp` from XMBN/XMBP | pfet 4 x (2/4) |
+| XM5, XM6 | second stage, pfet common source | pfet 5 x (5/0.35) |
+| XM7B, XM8B | second-stage current sinks driven by the output CMFB (`vcmfb`) | nfet 9 x (2/1) |
+| XCCA/XRZA, XCCB/XRZB | Miller compensation: MIM cap (top plate on the first-stage output) in series with an xhigh_po nulling resistor to the output | MIM 13 x 13 (345 fF), l = 1.2 (about 9 kOhm) |
+| XRSA, XRSB | output CM sense, 1 MOhm per side into `scm` | 10 x xhigh_po l = 13.59 each |
+| XMC1..XMC7 | CMFB error amplifier: pair XMC1 (`scm`) / XMC2 (`vcm`), tail XMC5, diode loads XMC3/XMC4, mirror XMC6 into the diode XMC7 whose gate is `vcmfb` | see the generator |
+
+Each MIM cap's bottom plate (met3, the larger parasitic to substrate) is on the low-impedance side: the
+amplifier output for the integrating caps, the nulling-resistor node for the Miller caps.
+
+## Layout
+
+Drawn by `irtad/layout/magic.py` from the schematic netlist: Magic's device generators for every device; rows
+of MIM caps, resistors, nfets and pfets; matched pairs mirrored about the vertical axis (input pair, loads,
+second stage, sinks, Miller caps, input resistors, integrating caps); each terminal on its own metal2 stub into a
+routing channel where every net has a metal3 track, metal4 trunks between channels; every internal net labelled,
+ports labelled in pin order. Not yet drawn: interdigitation or common centroid of the input pair, and shields on
+the summing nodes (the requirements' layout check of the shields is not built).
+
+## Benches and figures
+
+All benches (`irtad/cells/integrator/benches/`) run the cell with the next stage's 400 kOhm per side to an AC
+ground at the common mode, inputs at vcm = vdd/2, an ideal 5 uA into `ibias`, and a 1e12 H inductor across each
+integrating cap that closes the DC loop (a short at DC, open for every AC figure). Each prints the operating
+point it ran at, and the flow requires it to equal the op bench's.
+
+| figure | bench | independent check (must agree) |
+|---|---|---|
+| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB |
+| ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
+| cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break |
+| cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | - |
+| idd, power | operating point, supply pin | the sum of every other pin's current, within 1 % |
+| vn_1k, vn_1M, vn_int_25k | `.noise` referred to the differential input inp-inn (includes the two input resistors) | vn_1k: output noise over the transfer of a separate AC analysis, within 2 % |
+
+## Figures after extraction
+
+The amplifier was first sized on the schematic, then resized against the extracted layout: the extracted
+outputs carry about 120 fF (80 fF of it the integrating caps' bottom plates), the first-stage outputs about
+37 fF, the summing nodes about 31 fF. The chosen sizes put the loop's crossover where the loop gain still falls
+steeply, so that UGF depends less on the nulling zero and on the bias current: at ibias -20 % the ss UGF was
+39 MHz against 32 MHz for a 110 uW alternative that also met both rows at nominal bias; this design takes
+125 uW at tt, 5 uW above the 120 uW aim per amplifier.
+
+Known margins and risks: the CMFB loop's phase margin is the tightest (about 53 deg at ff); the UGF moves with
+the bias current (about ibias^1.8), so the bias generator's spread matters; the cross corners (ss FETs with low
+R, ff FETs with high R) are outside the specification's corners and were estimated on the schematic only
+(ss/low R: about 46 MHz); mismatch (Monte Carlo) was not run.
