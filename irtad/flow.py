@@ -153,7 +153,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         if not netlist.is_file():
             gen(kit, cell, build)
     try:
-        duts = cell.prepare(netlist.resolve(), p["dir"] / "runs" / view)
+        duts = cell.prepare(netlist.resolve(), (p["dir"] / "runs" / view).resolve())
     except Exception as e:
         raise FlowError(f"bench netlists could not be prepared from {netlist}: {e}") from e
     jobs = [(b, c) for c in corners for b in cell.benches()]
