@@ -22,7 +22,8 @@ def _copy(tmp_path: Path, name: str | None) -> Path:
 
 
 def _run(copy: Path, step: str, *extra: str):
-    p = run_irtad(copy, step, "--pdk", KIT, "--cell", CELL, "--build", str(copy / "build"), *extra)
+    # a build folder relative to the copy, as `make run` gives it (the flow must not depend on the working folder)
+    p = run_irtad(copy, step, "--pdk", KIT, "--cell", CELL, "--build", "build", *extra)
     return p, p.stdout + p.stderr
 
 
