@@ -124,9 +124,9 @@ def test_variant_of_schematic_moves_exactly_the_loop_terminals():
 def test_variant_of_extracted_netlist_takes_every_node_of_a_net():
     v = probe.variant(EXTRACTED_CASE)
     assert "'sump': 2, 'sumn': 1, 'outp': 1, 'outn': 1, 'scm': 1" in v.splitlines()[0]
-    assert re.search(r"^X3 xamp_o1a\.t20 sumpg ", v, re.M) and re.search(r"^X7 xamp_o1a\.t16 sumpg ", v, re.M)
+    assert re.search(r"^X3 xamp_o1a\.t2 sumpg ", v, re.M) and re.search(r"^X7 xamp_o1a\.t3 sumpg ", v, re.M)
     assert re.search(r"^R9 scm xamp_scm\.t1 ", v, re.M)          # first node of the sense net becomes the pin
-    assert re.search(r"^C1 sump\.t6 vss ", v, re.M)              # parasitics stay on their nodes
+    assert re.search(r"^C1 sump\.t1 vss ", v, re.M)              # parasitics stay on their nodes
 
 
 @pytest.mark.parametrize("drop,msg", [("xamp_scm", "CM sense net"), ("sumn", "sumn")])

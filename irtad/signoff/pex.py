@@ -281,6 +281,29 @@ def mim_ref_script(generator: str, sizes: list[tuple[str, str]], ref_dir: Path) 
     return "\n".join(out) + "\n"
 
 
+def mim_references(mim_model: str, sizes, ref_dir: Path, magic_dir: Path, timeout: float = DEFAULT_TIMEOUT,
+                   kit="sky130A") -> dict[tuple[str, str], float]:
+    """Extract the generator MIM cap alone per (w, l) (internal units as in the .ext, 200 per um)
+    in one Magic run (mim_ref_script); {(w, l): c0-c1 coupling in aF}. The .ext of sizes[i] is
+    ref_dir/<MIMREF_PREFIX>_<i>_flat.ext."""
+    ref_dir = Path(ref_dir).resolve()
+    ref_dir.mkdir(parents=True, exist_ok=True)
+    for p in ref_dir.glob("*.ext"):
+        p.unlink()
+    um = [(f"{int(w) / 200:.3f}", f"{int(l) / 200:.3f}") for w, l in sizes]
+    run_magic(mim_ref_script(mim_model, um, ref_dir), magic_dir, timeout, kit=kit)
+    mim_ref: dict[tuple[str, str], float] = {}
+    for i, size in enumerate(sizes):
+        rp = ref_dir / f"{MIMREF_PREFIX}_{i}_flat.ext"
+        if not rp.is_file():
+            raise SignoffError(f"MIM reference extraction wrote no {rp}")
+        w, l, c = mim_intrinsic_coupling(rp.read_text(errors="replace"), mim_model)
+        if (w, l) != size:
+            raise SignoffError(f"MIM reference for w={size[0]} l={size[1]} came out as w={w} l={l}")
+        mim_ref[size] = c
+    return mim_ref
+
+
 _EXT_NODE = re.compile(r'^((?:node|substrate)\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
 _EXT_CAP = re.compile(r'^cap\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)\s*$')
 _RNODE = re.compile(r'^(rnode\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
@@ -804,20 +827,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     if mim_model:
         sizes = sorted({(w, l) for w, l, _, _ in ext_mim_devices(ext_text, mim_model)})
         if sizes:
-            ref_dir = rd / "mimref"
-            ref_dir.mkdir(parents=True, exist_ok=True)
-            for p in ref_dir.glob("*.ext"):
-                p.unlink()
-            um = [(f"{int(w) / 200:.3f}", f"{int(l) / 200:.3f}") for w, l in sizes]
-            run_magic(mim_ref_script(mim_model, um, ref_dir), rd / "magic_mimref", timeout, kit=k)
-            for i, size in enumerate(sizes):
-                rp = ref_dir / f"{MIMREF_PREFIX}_{i}_flat.ext"
-                if not rp.is_file():
-                    raise SignoffError(f"MIM reference extraction wrote no {rp}")
-                w, l, c = mim_intrinsic_coupling(rp.read_text(errors="replace"), mim_model)
-                if (w, l) != size:
-                    raise SignoffError(f"MIM reference for w={size[0]} l={size[1]} came out as w={w} l={l}")
-                mim_ref[size] = c
+            mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k)
     new_ext, new_res, report = correct_ext(ext_text, res_text, mim_model or "", mim_ref)
     (ext_dir / f"{flat}.ext.magic").write_text(ext_text)
     (ext_dir / f"{flat}.res.ext.magic").write_text(res_text)
