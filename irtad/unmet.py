@@ -20,9 +20,13 @@ INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
 MET_PATH = REPO_DIR / "records" / "met.toml"
 
-# Cells whose figures are measured today, and the rows each one carries (rows 1 and 2: the amplifier
-# inside the integrator).
-CELL_ROWS = {"integrator": ["1", "2"]}
+
+
+def cell_rows() -> dict[str, list[str]]:
+    """Each cell and the specification rows it carries (the integrator: rows 1 and 2, its amplifier)."""
+    from .cells import get_cell, known_cells
+
+    return {name: list(get_cell(name).ROWS) for name in known_cells()}
 
 
 def results_path(build_dir: Path, kit: str, cell: str) -> Path:
@@ -44,7 +48,7 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
     corners = list(spec["corners"])
     out = []
     for kit in kits:
-        for cell, row_ids in CELL_ROWS.items():
+        for cell, row_ids in cell_rows().items():
             path = results_path(build_dir, kit, cell)
             for rid in row_ids:
                 row = next(r for r in rows(spec) if r.id == rid)

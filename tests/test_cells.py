@@ -12,10 +12,9 @@ import pytest
 
 from irtad import REPO_DIR, flow
 from irtad.cells import get_cell, known_cells
-from irtad.check import check_row
 from irtad.kit import load_kit
-from irtad.spec import load_spec, rows
-from irtad.unmet import load_met
+from irtad.spec import load_spec
+from irtad.unmet import cell_checks, load_met, once_met_missed
 
 # Cells and the kits each is built for.
 BUILT = {"integrator": ["sky130A"]}
@@ -62,13 +61,11 @@ def test_benches_ran_and_agree_with_independent_checks(flow_run):
 
 
 def test_rows_once_met_are_still_met(flow_run):
+    """The CI gate on records/met.toml, through the same functions `irtad unmet` uses."""
     assert "measure_error" not in flow_run, flow_run.get("measure_error")
-    kit, cell, res = flow_run["kit"]["kit"]["name"], flow_run["cell"], flow_run["results"]
-    spec = load_spec()
-    verdicts = {r.id: check_row(r, res["corners"], list(spec["corners"])) for r in rows(spec) if r.id in cell.ROWS}
-    for rid, v in verdicts.items():
-        print(v.summary())
-    for m in load_met():
-        if m["kit"] == kit and m["cell"] == cell.NAME:
-            v = verdicts[str(m["row"])]
-            assert v.passed, f"row {m['row']} was met once and is missed now: {v.summary()}"
+    kit = flow_run["kit"]["kit"]["name"]
+    checks = cell_checks(BUILD, [kit])
+    for c in checks:
+        print(f"{c.kit} {c.cell}: {c.text}")
+    missed = once_met_missed(checks, [m for m in load_met() if m["kit"] == kit])
+    assert not missed, missed
