@@ -157,7 +157,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     except Exception as e:
         raise FlowError(f"bench netlists could not be prepared from {netlist}: {e}") from e
     jobs = [(b, c) for c in corners for b in cell.benches()]
-    workers = max(1, min(len(jobs), (os.cpu_count() or 2)))
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
 
     def one(job):
