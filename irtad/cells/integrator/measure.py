@@ -31,6 +31,7 @@ BENCHES = [
     ("cmfb_tian", ("cmfb_ugf", "cmfb_pm", "cmfb_t0_db"), True),
     ("cmfb_middlebrook", ("cmfb_ugf_mb", "cmfb_pm_mb"), True),
     ("cm_all_tian", ("cm_ugf", "cm_pm", "cm_pm_min", "cm_ncross"), True),
+    ("cm_all_middlebrook", ("cm_ugf_mb", "cm_pm_mb"), True),
     ("noise", ("vn_1k", "vn_1M", "vn_int_25k", "vout_1k", "h_1k"), False),
 ]
 
@@ -135,6 +136,10 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
             ok = ok and abs(figs["op_outdm"]) <= OP_DM_TOL
             msg += f", output DM {figs['op_outdm']:.4g} V (<= {OP_DM_TOL})"
         out[f"operating point of bench {name}"] = (ok, msg)
+    rel = abs(r["cm_ugf_mb"] / r["cm_ugf"] - 1)
+    out["cm_all_ugf: Middlebrook vs Tian"] = (rel <= UGF_REL_TOL, f"{r['cm_ugf_mb']:.4g} vs {r['cm_ugf']:.4g} Hz")
+    d = abs(r["cm_pm_mb"] - r["cm_pm"])
+    out["cm_all_pm: Middlebrook vs Tian"] = (d <= PM_DEG_TOL, f"{r['cm_pm_mb']:.2f} vs {r['cm_pm']:.2f} deg")
     rel = abs(r["idd_kcl"] / r["idd"] - 1) if r["idd"] else float("inf")
     out["idd: supply pin vs sum of the other pins' currents"] = (
         rel <= IDD_REL_TOL, f"{r['idd']:.4g} A vs {r['idd_kcl']:.4g} A (rel {rel:.2e})")

@@ -48,7 +48,7 @@ point it ran at, and the flow requires it to equal the op bench's.
 | dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB |
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
 | cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break |
-| cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | - |
+| cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break |
 | idd, power | operating point, supply pin | the sum of every other pin's current, within 1 % |
 | vn_1k, vn_1M, vn_int_25k | `.noise` referred to the differential input inp-inn (includes the two input resistors) | vn_1k: output noise over the transfer of a separate AC analysis, within 2 % |
 
