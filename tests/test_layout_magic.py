@@ -186,6 +186,123 @@ def test_merge_series_res_chain():
     assert len(out2) == 2
 
 
+# ------------------------------------------------------------------ common centroid
+
+def _finger_xs(c):
+    """Global x of each gate finger of a FET cell (midway between neighbouring d/s strips)."""
+    strips = sorted(c.gx(q.x) for q in c.pins if q.net in (c.dev.nets["d"], c.dev.nets["s"])
+                    and q.x not in (c.fixed[0], c.fixed[2]))
+    return [(a + b) / 2 for a, b in zip(strips, strips[1:])]
+
+
+def _row_of(lay, name):
+    return next(rc for _, _, rc in lay.rows if any(c.name == name for c in rc))
+
+
+def test_centroid_halves_split_m_else_nf():
+    a = dev("xm1", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=5.0, l=1.0, nf=1, m=6)
+    h0, h1 = M.centroid_halves(a)
+    assert (h0.name, h1.name) == ("xm1_h0", "xm1_h1")
+    assert h0.params["m"] == 3 and h0.params["w"] == 5.0 and h0.nets == a.nets and h1.params == h0.params
+    b = dev("xm2", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=4.0, l=0.5, nf=4, m=1)
+    h0, _ = M.centroid_halves(b)
+    assert h0.params["nf"] == 2 and h0.params["w"] == 2.0 and h0.params["m"] == 1   # same width per finger
+    odd = dev("xm3", "nmos", {"d": "a", "g": "b", "s": "c", "b": "vss"}, w=5.0, l=1.0, nf=1, m=5)
+    with pytest.raises(ValueError, match="even"):
+        M.centroid_halves(odd)
+
+
+def test_common_centroid_abba_order_and_equal_centroids():
+    lay = M.plan(DEMO, "layout_demo", KIT, {"common_centroid": [["xm1", "xm2"]]})
+    byname = {c.name: c for c in lay.cells}
+    assert "xm1" not in byname and "xm2" not in byname
+    row = [c.name for c in _row_of(lay, "xm1_h0")]
+    i = row.index("xm1_h0")
+    assert row[i:i + 4] == ["xm1_h0", "xm2_h0", "xm2_h1", "xm1_h1"]           # A B B A, adjacent
+    a = _finger_xs(byname["xm1_h0"]) + _finger_xs(byname["xm1_h1"])
+    b = _finger_xs(byname["xm2_h0"]) + _finger_xs(byname["xm2_h1"])
+    assert len(a) == len(b) == 2                                               # nf=2 -> 1 finger per half
+    assert sum(a) / len(a) == sum(b) / len(b) == 0                             # common centroid on the axis
+    assert byname["xm1_h1"].mirror and byname["xm2_h1"].mirror
+    assert not byname["xm1_h0"].mirror and not byname["xm2_h0"].mirror
+    assert byname["xm1_h0"].X == -byname["xm1_h1"].X and byname["xm2_h0"].X == -byname["xm2_h1"].X
+    # the remaining pairs stay mirror-symmetric about x = 0
+    for p, q in [("xmlp", "xmln"), ("xr1", "xr2")]:
+        assert byname[p].X == -byname[q].X and byname[q].mirror
+    assert M.wire_conflicts(lay) == []
+    # cells of one row do not overlap
+    for _, _, rc in lay.rows:
+        spans = sorted(c.grect(c.ext)[::2] for c in rc)
+        assert all(s1[1] <= s2[0] for s1, s2 in zip(spans, spans[1:]))
+
+
+def test_common_centroid_integrator_input_pair():
+    """The integrator's input pair (6 fingers of w=5 l=1 each) as drawn from its own layout hints."""
+    from irtad.cells.integrator import layout as IL
+
+    text = """.subckt cc a b o1 o2 t g1 g2 bias vss
+XMB0 bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=4
+XM0 t bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=12
+XM1 o1 g1 t vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=6
+XM2 o2 g2 t vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=6
+XM7B o1 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=9
+XM8B o2 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=9
+XR1 a o1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 m=1
+.ends
+"""
+    assert ["xamp_xm1", "xamp_xm2"] in IL.CENTROID
+    lay = M.plan(text, "cc", KIT, {"common_centroid": [["xm1", "xm2"]], "pairs": [["xm7b", "xm8b"]]})
+    byname = {c.name: c for c in lay.cells}
+    row = [c.name for c in _row_of(lay, "xm1_h0")]
+    i = row.index("xm1_h0")
+    assert row[i:i + 4] == ["xm1_h0", "xm2_h0", "xm2_h1", "xm1_h1"]
+    a = _finger_xs(byname["xm1_h0"]) + _finger_xs(byname["xm1_h1"])
+    b = _finger_xs(byname["xm2_h0"]) + _finger_xs(byname["xm2_h1"])
+    assert len(a) == len(b) == 6
+    assert sum(a) / 6 == pytest.approx(sum(b) / 6, abs=1e-9) and sum(a) == 0
+    # singles of unequal widths beside the block: the pair further out stays symmetric (gap on one side)
+    assert byname["xm7b"].X == -byname["xm8b"].X and byname["xm8b"].mirror
+    assert M.wire_conflicts(lay) == []
+
+
+def test_common_centroid_groups_nest_in_one_row():
+    text = """.subckt nest o1 o2 o3 o4 g1 g2 t vss
+XM1 o1 g1 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2
+XM2 o2 g2 t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2
+XM5 o3 g1 t vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4
+XM6 o4 g2 t vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4
+XM0 t g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=1
+.ends
+"""
+    lay = M.plan(text, "nest", KIT, {"common_centroid": [["xm1", "xm2"], ["xm5", "xm6"]]})
+    row = [c.name for c in lay.rows[0][2]]
+    cc = [n for n in row if "_h" in n]
+    assert cc == ["xm5_h0", "xm6_h0", "xm1_h0", "xm2_h0", "xm2_h1", "xm1_h1", "xm6_h1", "xm5_h1"]
+    byname = {c.name: c for c in lay.cells}
+    for d in ("xm1", "xm2", "xm5", "xm6"):
+        xs = _finger_xs(byname[d + "_h0"]) + _finger_xs(byname[d + "_h1"])
+        assert sum(xs) == 0, d
+
+
+def test_common_centroid_hint_errors():
+    with pytest.raises(ValueError, match="no device"):
+        M.plan(DEMO, "layout_demo", KIT, {"common_centroid": [["xm1", "xm9"]]})
+    with pytest.raises(ValueError, match="differ"):
+        M.plan(DEMO, "layout_demo", KIT, {"common_centroid": [["xm1", "xm3"]]})
+    with pytest.raises(ValueError, match="not a FET"):
+        M.plan(DEMO, "layout_demo", KIT, {"common_centroid": [["xr1", "xr2"]]})
+    with pytest.raises(ValueError, match="two groups"):
+        M.plan(DEMO, "layout_demo", KIT, {"common_centroid": [["xm1", "xm2"], ["xm2", "xm1"]]})
+
+
+def test_without_centroid_hint_the_plan_is_unchanged():
+    """Rows without a common-centroid group are arranged exactly as before (singles in the middle)."""
+    lay = M.plan(DEMO, "layout_demo", KIT)
+    row = [c.name for c in _row_of(lay, "xm3")]
+    assert row == ["xm1", "xm3", "xm2"]
+    assert all(c.cc is None for c in lay.cells)
+
+
 # ------------------------------------------------------------------ whole plan and Tcl text
 
 def test_demo_plan_symmetric_pairs():
@@ -267,14 +384,17 @@ def test_run_layout_raises_without_sentinel(tmp_path):
 # ------------------------------------------------------------------ Magic + netgen
 
 @pytest.mark.signoff_tools
-def test_demo_drc_and_lvs_clean(tmp_path):
+@pytest.mark.parametrize("hints", [None, {"common_centroid": [["xm1", "xm2"]]}], ids=["mirrored", "centroid"])
+def test_demo_drc_and_lvs_clean(tmp_path, hints):
+    """Also with the input pair split in halves A B B A: netgen merges the halves back into the
+    schematic's devices (the schematic is unchanged)."""
     from irtad.signoff.drc import run_drc
     from irtad.signoff.lvs import run_lvs
 
     out = tmp_path / "lay"
     out.mkdir()
     tcl = out / "layout_demo.tcl"
-    tcl.write_text(M.layout_tcl(DEMO, "layout_demo", KIT, str(out)))
+    tcl.write_text(M.layout_tcl(DEMO, "layout_demo", KIT, str(out), hints))
     res = M.run_layout(str(tcl), str(out))
     assert (out / "layout_demo.mag").is_file() and (out / "layout_demo.gds").is_file()
     assert res["bbox_um"] is not None

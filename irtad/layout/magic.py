@@ -29,7 +29,8 @@ line only where their spans are apart); a net present in several channels gets a
 trunk at an x of its own with via3 onto each of its tracks.  MIM cap terminals are met4
 risers running up to the net's lowest track.  Because stubs enter a channel from one side
 only, and the three routing layers have one direction each, wires of different nets never
-touch.  Matched pairs are placed mirror-symmetric about x = 0.
+touch.  Matched pairs are placed mirror-symmetric about x = 0; common-centroid groups
+(hint) A B B A at the centre of their row.
 Ports are labels with ``port make <pin index>``; every internal net with a plain name
 gets a label without a port (its first met3 track, or the met1 jumper of a merged series
 resistor chain), so extraction keeps the schematic net names.
@@ -38,7 +39,11 @@ Hints (all optional): ``pairs`` list of [left, right] device names to mirror abo
 (default: same model and sizes, names differing in one character p/n, a/b, l/r, 1/2 or
 odd/even digits); ``power_nets`` (wide met3 tracks; default vdd/vss and common aliases);
 ``res_max_seg`` (um, default 25); ``max_row_width`` (um, default 120; longer FET/resistor
-rows are split); ``cap_column`` (max MIM caps stacked in one column; default ceil(sqrt(m))).
+rows are split); ``cap_column`` (max MIM caps stacked in one column; default ceil(sqrt(m)));
+``common_centroid`` list of [A, B] matched FETs (same model, sizes and bulk; even m or nf): each
+is drawn as two halves and the four are placed A B B A at the centre of their row, so that
+both devices have their finger centroid on x = 0 (several groups nest: A2 B2 A1 B1 B1 A1 B2 A2);
+a device of a group is left out of the ``pairs``.
 
 Limits: NMOS bulks and resistor substrates must all be one net (the p-substrate); PMOS rows
 are grouped by bulk net (one n-well per row); xhigh_po segments need l >= 0.51 um; FETs
@@ -274,6 +279,7 @@ class Cell:
     well: str | None = None                     # 'nwell' for PMOS
     body: str | None = None
     mirror: bool = False
+    cc: tuple[int, int] | None = None           # common-centroid group: (group index, slot 0..3 = A B B A)
     X: int = 0
     Y: int = 0
 
@@ -613,7 +619,14 @@ def arrange_row(cells: list[Cell], pairs: list[tuple[str, str]], gap: int = 0,
                 allow_mirror: bool = True) -> int:
     """Order a row symmetrically and set X (centred on 0) and mirror.  Pairs go outwards
     from the centre in netlist order, single cells in the middle; the right member of each
-    pair is mirrored.  Returns the row width."""
+    pair is mirrored.  Returns the row width.
+
+    A row holding common-centroid groups (cells with ``cc`` set, see ``centroid_halves``)
+    puts them at the centre, nested in group order: the first group reads A B | B A about
+    x = 0, the next A B ... B A around it, so every device of every group has its finger
+    centroid on x = 0.  The single cells then go left and right of that block, split to
+    balance their widths; the narrower side gets an empty gap so that the pairs further out
+    stay mirror-symmetric about x = 0.  Right-hand halves are mirrored."""
     byname = {c.name: c for c in cells}
     in_pair = set()
     plist = []
@@ -621,23 +634,60 @@ def arrange_row(cells: list[Cell], pairs: list[tuple[str, str]], gap: int = 0,
         if a in byname and b in byname:
             plist.append((byname[a], byname[b]))
             in_pair |= {a, b}
-    singles = [c for c in cells if c.name not in in_pair]
+    ccs = [c for c in cells if c.cc is not None and c.name not in in_pair]
+    singles = [c for c in cells if c.name not in in_pair and c.cc is None]
     plist.sort(key=lambda ab: min(ab[0].dev.order, ab[1].dev.order))
     singles.sort(key=lambda c: c.dev.order)
     left = [a for a, _ in reversed(plist)]
     right = [b for _, b in plist]
-    seq = left + singles + right
+    mirrored = {c.name for c in right}
+    pad_left = pad_right = 0
+    if ccs:
+        groups: dict[int, dict[int, Cell]] = {}
+        for c in ccs:
+            groups.setdefault(c.cc[0], {})[c.cc[1]] = c
+        cc_left: list[Cell] = []
+        cc_right: list[Cell] = []
+        for gi in sorted(groups):
+            gr = groups[gi]
+            if sorted(gr) != [0, 1, 2, 3]:
+                raise ValueError(f"common-centroid group {gi} is not complete in one row: "
+                                 f"{sorted(c.name for c in gr.values())}")
+            cc_left = [gr[0], gr[1]] + cc_left
+            cc_right = cc_right + [gr[2], gr[3]]
+        mirrored |= {c.name for c in cc_right}
+        sl: list[Cell] = []
+        sr: list[Cell] = []
+        wl = wr = 0
+        for c in singles:
+            w = c.ext[2] - c.ext[0] + gap
+            if wl <= wr:
+                sl.append(c)
+                wl += w
+            else:
+                sr.append(c)
+                wr += w
+        pad_left, pad_right = max(0, wr - wl), max(0, wl - wr)
+        mid = list(reversed(sl)) + cc_left + cc_right + sr
+    else:
+        mid = singles
+    seq = left + mid + right
     for c in seq:
-        c.mirror = allow_mirror and c in right
+        c.mirror = allow_mirror and c.name in mirrored
     # widths from ext (mirror flips ext)
     widths = []
     for c in seq:
         x1, _, x2, _ = c.ext
         lo, hi = (-x2, -x1) if c.mirror else (x1, x2)
         widths.append((lo, hi))
-    total = sum(hi - lo for lo, hi in widths) + gap * (len(seq) - 1)
+    # empty gaps that keep the pairs symmetric when the singles beside a centroid block differ in width
+    pads = [0] * (len(seq) + 1)
+    pads[len(left)] = pad_left
+    pads[len(left) + len(mid)] = pad_right
+    total = sum(hi - lo for lo, hi in widths) + gap * (len(seq) - 1) + sum(pads)
     x = -total // 2
-    for c, (lo, hi) in zip(seq, widths):
+    for c, (lo, hi), pd in zip(seq, widths, pads):
+        x += pd
         c.X = x - lo
         x += (hi - lo) + gap
     cells[:] = seq
@@ -752,6 +802,26 @@ def _expand_m(devs: list[Device]) -> list[Device]:
     return out
 
 
+def centroid_halves(dev: Device) -> tuple[Device, Device]:
+    """The two halves of a FET of a common-centroid group (names ``<name>_h0``, ``_h1``):
+    m/2 units each when m is even, else nf/2 fingers (w/2) of each of the m units.  Both
+    halves keep the device's nets, so netgen merges them (and their fingers) back into one
+    device of the schematic's total width."""
+    if dev.kind not in ("nmos", "pmos"):
+        raise ValueError(f"{dev.name}: common centroid is for FETs only")
+    p = dev.params
+    nf = int(round(p.get("nf", 1)))
+    m = int(round(p.get("m", 1)))
+    if m % 2 == 0:
+        hp = {**p, "m": m // 2}
+    elif nf % 2 == 0:
+        hp = {**p, "nf": nf // 2, "w": p["w"] / 2}
+    else:
+        raise ValueError(f"{dev.name}: common centroid needs an even m or nf (m={m}, nf={nf})")
+    return tuple(Device(f"{dev.name}_h{i}", dev.kind, dev.model, dict(dev.nets), dict(hp), dev.order)
+                 for i in range(2))  # type: ignore[return-value]
+
+
 def _split_rows(cells: list[Cell], pairs: list[tuple[str, str]], max_w: int) -> list[list[Cell]]:
     """Greedy split of a device list into rows no wider than max_w (pairs stay together)."""
     pmap = {}
@@ -766,7 +836,10 @@ def _split_rows(cells: list[Cell], pairs: list[tuple[str, str]], max_w: int) -> 
             continue
         u = [c]
         seen.add(c.name)
-        if c.name in pmap and pmap[c.name] in byname:
+        if c.cc is not None:
+            u = [x for x in cells if x.cc is not None and x.cc[0] == c.cc[0]]
+            seen.update(x.name for x in u)
+        elif c.name in pmap and pmap[c.name] in byname:
             u.append(byname[pmap[c.name]])
             seen.add(pmap[c.name])
         units.append(u)
@@ -790,12 +863,34 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     power = {n.lower() for n in hints.get("power_nets", DEFAULT_POWER)}
     max_seg = float(hints.get("res_max_seg", 25.0))
     max_w = g(float(hints.get("max_row_width", 120.0)))
-    pairs_dev = find_pairs(devs, hints.get("pairs"))
+    # common-centroid groups [A, B]: matched FETs split in halves, placed A B B A (arrange_row)
+    by_name = {d.name: d for d in devs}
+    cc_of: dict[str, tuple[int, int]] = {}     # device name -> (group, 0 for A / 1 for B)
+    for gi, grp in enumerate(hints.get("common_centroid") or []):
+        names = [n.lower() for n in grp]
+        if len(names) != 2:
+            raise ValueError(f"common_centroid group {grp}: give two device names [A, B]")
+        for n in names:
+            if n not in by_name:
+                raise ValueError(f"common_centroid: no device {n} (a FET drawn as one multi-finger device)")
+            if n in cc_of:
+                raise ValueError(f"common_centroid: {n} is in two groups")
+        da, db = by_name[names[0]], by_name[names[1]]
+        if da.kind not in ("nmos", "pmos"):
+            raise ValueError(f"common_centroid: {da.name} is not a FET")
+        if _size_key(da) != _size_key(db) or da.nets["b"] != db.nets["b"]:
+            raise ValueError(f"common_centroid: {da.name} and {db.name} differ in model, size or bulk")
+        cc_of[da.name], cc_of[db.name] = (gi, 0), (gi, 1)
+    pairs_dev = find_pairs([d for d in devs if d.name not in cc_of], hints.get("pairs"))
 
     cells: list[Cell] = []
     cells_of: dict[str, list[str]] = {}
     for d in devs:
-        if d.kind in ("nmos", "pmos"):
+        if d.name in cc_of:
+            gi, ab = cc_of[d.name]
+            new = [fet_cell(h) for h in centroid_halves(d)]
+            new[0].cc, new[1].cc = (gi, ab), (gi, 3 - ab)      # slots 0 1 | 2 3 read A B | B A
+        elif d.kind in ("nmos", "pmos"):
             new = [fet_cell(d)]
         elif d.kind == "hres":
             new = [res_cell(d, max_seg)]
@@ -909,6 +1004,14 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
                 ch.extra_x.setdefault(net, set()).add((r[1] + r[2]) // 2)
             xs = sorted(s[1] for ch in channels[chans_of[net][0] + 1:] for s in ch.stubs if s[0] == net)
             pref = xs[len(xs) // 2] if xs else 0
+            upper = [s for ch in channels[chans_of[net][0] + 1:] for s in ch.stubs if s[0] == net]
+            if xs and len(xs) % 2 == 0 and any(s[2].cc is not None for s in upper):
+                # a net on a common-centroid group (its stubs either side of x = 0): of the two middle
+                # stubs, the one nearer the net's points in its lowest channel (shorter met3 there)
+                low = channels[chans_of[net][0]]
+                lx = [s[1] for s in low.stubs if s[0] == net] + sorted(low.extra_x.get(net, ()))
+                mean = sum(lx) / len(lx) if lx else 0
+                pref = min(xs[len(xs) // 2 - 1:len(xs) // 2 + 1], key=lambda v: (abs(v - mean), v))
             x = free_x(pref)
             occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
             trunk_x[net] = x

@@ -1,7 +1,9 @@
 """Layout script of the integrator: Magic Tcl written by the project's drawing engine (irtad.layout.magic).
 
-Placement: MIM caps in the bottom row, resistors above them, then NMOS and PMOS rows; matched pairs (input pair,
-loads, second stage, Miller caps, input resistors, integrating caps) mirrored about the cell's vertical axis.
+Placement: MIM caps in the bottom row, resistors above them, then NMOS and PMOS rows; the input pair in common
+centroid (each device drawn as two halves of 3 fingers, placed A B B A at the centre of the NMOS row); the other
+matched pairs (loads, second stage, sinks, Miller caps, input resistors, integrating caps) mirrored about the
+cell's vertical axis.
 """
 
 from __future__ import annotations
@@ -10,9 +12,13 @@ from pathlib import Path
 
 from ...layout.magic import layout_tcl
 
+# Common-centroid groups [A, B]: each device split in two halves, placed A B B A about the axis.
+CENTROID = [
+    ["xamp_xm1", "xamp_xm2"],
+]
+
 # Matched pairs, left and right of the axis (flattened instance names of the schematic).
 PAIRS = [
-    ["xamp_xm1", "xamp_xm2"],
     ["xamp_xm3", "xamp_xm4"],
     ["xamp_xm5", "xamp_xm6"],
     ["xamp_xm7b", "xamp_xm8b"],
@@ -23,4 +29,4 @@ PAIRS = [
 
 
 def script(kit: dict, spice: str, out_dir: Path) -> str:
-    return layout_tcl(spice, "integrator", kit, str(out_dir), hints={"pairs": PAIRS})
+    return layout_tcl(spice, "integrator", kit, str(out_dir), hints={"pairs": PAIRS, "common_centroid": CENTROID})

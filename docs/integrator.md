@@ -30,11 +30,17 @@ amplifier output for the integrating caps, the nulling-resistor node for the Mil
 ## Layout
 
 Drawn by `irtad/layout/magic.py` from the schematic netlist: Magic's device generators for every device; rows
-of MIM caps, resistors, nfets and pfets; matched pairs mirrored about the vertical axis (input pair, loads,
-second stage, sinks, Miller caps, input resistors, integrating caps); each terminal on its own metal2 stub into a
-routing channel where every net has a metal3 track, metal4 trunks between channels; every internal net labelled,
-ports labelled in pin order. Not yet drawn: interdigitation or common centroid of the input pair, and shields on
-the summing nodes (the requirements' layout check of the shields is not built).
+of MIM caps, resistors, nfets and pfets; the input pair XM1/XM2 in common centroid (hint `common_centroid`:
+each device drawn as two halves of 3 fingers, placed XM1 XM2 | XM2 XM1 at the centre of the NMOS row, so both
+devices have their finger centroid on the cell's axis; netgen merges the halves, the schematic keeps m=6);
+the other matched pairs mirrored about the vertical axis (loads, second stage, sinks, Miller caps, input
+resistors, integrating caps); each terminal on its own metal2 stub into a routing channel where every net has a
+metal3 track, metal4 trunks between channels; every internal net labelled, ports labelled in pin order. The
+common centroid is one-dimensional (one NMOS row); a 2-D arrangement would need a second NMOS row with its own
+channel. The loads XM3B/XM4B (m=4) were tried with the same hint and left mirrored: it added about 7 fF on a
+first-stage output and cost about 1.5 deg of phase margin at every corner. The second stage (m=5) and the sinks
+(m=9) have an odd finger count and stay mirrored. Not yet drawn: shields on the summing nodes (the requirements' layout check
+of the shields is not built).
 
 ## Benches and figures
 
