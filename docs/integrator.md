@@ -61,33 +61,33 @@ point it ran at, and the flow requires it to equal the op bench's.
 ## Figures after extraction
 
 Run: `irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view extracted` in the flow test of the
-CI run of commit 3b30d3d on a fresh clone (`tests/test_cells.py`; no Monte Carlo, no seed involved), ibias 5 uA:
+CI run of commit baf630a on a fresh clone (`tests/test_cells.py`; no Monte Carlo, no seed involved), ibias 5 uA:
 
 ```
-integrator on sky130A (extracted view), commit 3b30d3d
+integrator on sky130A (extracted view), commit baf630a
 run: irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view extracted
 figure                                  tt            ss            ff     worst
 --------------------------------------------------------------------------------
-dc_gain                           65.15 dB      63.89 dB      65.33 dB        ss
-ugf                               75.1 MHz      57.3 MHz      83.9 MHz        ss
-pm                               74.16 deg     84.16 deg     63.61 deg        ff
-pm_min                           74.16 deg     84.16 deg     63.61 deg        ff
-ugf_tian                          74.9 MHz        57 MHz      83.6 MHz        ss
-pm_tian                          75.53 deg     85.45 deg     64.87 deg        ff
-dc_gain_slope                     65.15 dB      63.99 dB      65.36 dB        ss
-cmfb_ugf                           6.4 MHz      4.78 MHz      8.14 MHz        ss
-cmfb_pm                          60.95 deg     67.10 deg     53.39 deg        ff
-cm_all_ugf                         105 MHz        92 MHz       115 MHz        ss
-cm_all_pm                        84.58 deg     84.78 deg     86.96 deg        tt
-idd                                64.4 uA         71 uA       56.5 uA        ss
+dc_gain                           65.13 dB      63.88 dB      65.31 dB        ss
+ugf                               73.8 MHz      56.3 MHz      82.6 MHz        ss
+pm                               73.72 deg     83.60 deg     63.12 deg        ff
+pm_min                           73.72 deg     83.60 deg     63.12 deg        ff
+ugf_tian                          73.6 MHz      56.1 MHz      82.3 MHz        ss
+pm_tian                          75.04 deg     84.87 deg     64.35 deg        ff
+dc_gain_slope                     65.14 dB      63.97 dB      65.34 dB        ss
+cmfb_ugf                          6.56 MHz      4.89 MHz      8.33 MHz        ss
+cmfb_pm                          65.13 deg     70.77 deg     57.95 deg        ff
+cm_all_ugf                         102 MHz      88.9 MHz       111 MHz        ss
+cm_all_pm                        85.30 deg     85.36 deg     87.99 deg        tt
+idd                                64.3 uA       70.9 uA       56.4 uA        ss
 power                               125 uW        123 uW        122 uW        tt
 outcm                               892 mV        819 mV        968 mV
 vn_1k                          258 nV/rtHz   284 nV/rtHz   249 nV/rtHz        ss
-vn_1M                          121 nV/rtHz   193 nV/rtHz  78.6 nV/rtHz        ss
+vn_1M                          121 nV/rtHz   193 nV/rtHz  78.7 nV/rtHz        ss
 vn_int_25k                         24.9 uV       27.5 uV       23.9 uV        ss
-cell area: 153.7 x 140.8 um = 0.0216 mm2 (layout bounding box)
-row 1: dc_gain worst 63.89 dB at ss (limit >= 50.00 dB): met
-row 2: ugf worst 57.3 MHz at ss (limit >= 50 MHz): met; pm worst 63.61 deg at ff (limit >= 55.00 deg): met
+cell area: 153.7 x 142.4 um = 0.0219 mm2 (layout bounding box)
+row 1: dc_gain worst 63.88 dB at ss (limit >= 50.00 dB): met
+row 2: ugf worst 56.3 MHz at ss (limit >= 50 MHz): met; pm worst 63.12 deg at ff (limit >= 55.00 deg): met
 ```
 
 The amplifier was first sized on the schematic, then resized against the extracted layout: the extracted
