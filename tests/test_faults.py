@@ -32,8 +32,8 @@ def _schematic(copy: Path) -> str:
 
 
 def test_every_patch_is_listed_and_says_it_is_a_deliberate_test_bug():
-    listed = {"mim_spacing_cut", "resistor_opened", "ports_swapped", "w_past_tolerance", "w_inside_tolerance",
-              "input_pair_w_quartered"}
+    listed = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "w_past_tolerance",
+              "w_inside_tolerance", "input_pair_w_quartered"}
     found = {p.stem for p in FAULTS_DIR.glob("*.patch")}
     assert found == listed
     for p in FAULTS_DIR.glob("*.patch"):
@@ -54,6 +54,14 @@ def test_resistor_opened_fails_lvs(tmp_path):
     p, out = _run(copy, "lvs")
     assert p.returncode == 1, out
     assert "lvs: FAIL" in out
+
+
+def test_net_shorted_fails_lvs(tmp_path):
+    copy = _copy(tmp_path, "net_shorted")
+    p, out = _run(copy, "lvs")
+    assert p.returncode == 1, out
+    assert "lvs: FAIL" in out
+    assert "xamp_zp" not in (copy / "build" / KIT / CELL / f"{CELL}_layout.tcl").read_text()
 
 
 def test_ports_swapped_fails_lvs_alone(tmp_path):
