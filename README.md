@@ -107,5 +107,6 @@ on clean, failing, truncated and garbled inputs, one ngspice run per kit device 
 of every built cell (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair W
 quartered (rows 1 and 2), an integrator resistor opened in the layout (LVS), MIM spacing cut (DRC), one device's
 W just past and just inside netgen's tolerance (LVS alone), two ports swapped on the schematic's `.subckt` line
-(LVS alone, by the project's pin-order check), and a net shorted in the layout (the nulling resistor bridged: LVS). A test case that fails and stays in is listed in
-`tests/misses.toml`, runs as a strict expected failure, and is printed on the unmet list.
+(LVS alone, by the project's pin-order check), and a net shorted in the layout (the nulling resistor bridged:
+LVS). A test case that fails and stays in is listed in `tests/misses.toml`, runs as a strict expected failure,
+and is printed on the unmet list.
