@@ -92,12 +92,14 @@ row 2: ugf worst 56.3 MHz at ss (limit >= 50 MHz): met; pm worst 63.12 deg at ff
 
 The amplifier was first sized on the schematic, then resized against the extracted layout: the extracted
 outputs carry about 120 fF (80 fF of it the integrating caps' bottom plates), the first-stage outputs about
-37 fF, the summing nodes about 31 fF. The chosen sizes put the loop's crossover where the loop gain still falls
+37 fF, the summing nodes about 31 fF (before the common-centroid input pair; with it the summing nodes carry
+about 38 fF). The chosen sizes put the loop's crossover where the loop gain still falls
 steeply, so that UGF depends less on the nulling zero and on the bias current: at ibias -20 % the ss UGF was
-39 MHz against 32 MHz for a 110 uW alternative that also met both rows at nominal bias; this design takes
+39 MHz against 32 MHz for a 110 uW alternative (both on the layout before the common-centroid input pair) that also met both rows at nominal bias; this design takes
 125 uW at tt, 5 uW above the 120 uW aim per amplifier.
 
-Known margins and risks: the CMFB loop's phase margin is the tightest (about 53 deg at ff); the UGF moves with
+Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on
+the layout before the common-centroid input pair: it moves with the capacitance on its nodes); the UGF moves with
 the bias current (about ibias^1.8), so the bias generator's spread matters; the cross corners (ss FETs with low
 R, ff FETs with high R) are outside the specification's corners and were estimated on the schematic only
 (ss/low R: about 46 MHz); mismatch (Monte Carlo) was not run.
