@@ -80,13 +80,19 @@ def layout(kit: dict, cell, build: Path) -> dict:
     return info
 
 
-def drc(kit: dict, cell, build: Path, fresh: bool = True):
-    from .signoff.drc import run_drc
-
+def _signoff_paths(kit: dict, cell, build: Path, fresh: bool) -> dict[str, Path]:
+    """Paths of a sign-off step; with fresh, the layout is drawn again first."""
     if fresh:
         layout(kit, cell, build)
     p = paths(build, kit, cell)
     p["reports"].mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def drc(kit: dict, cell, build: Path, fresh: bool = True):
+    from .signoff.drc import run_drc
+
+    p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"])
     except Exception as e:
@@ -99,10 +105,7 @@ def drc(kit: dict, cell, build: Path, fresh: bool = True):
 def lvs(kit: dict, cell, build: Path, fresh: bool = True):
     from .signoff.lvs import run_lvs
 
-    if fresh:
-        layout(kit, cell, build)
-    p = paths(build, kit, cell)
-    p["reports"].mkdir(parents=True, exist_ok=True)
+    p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"])
     except Exception as e:
@@ -114,9 +117,7 @@ def lvs(kit: dict, cell, build: Path, fresh: bool = True):
 def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
     from .signoff.pex import run_pex
 
-    if fresh:
-        layout(kit, cell, build)
-    p = paths(build, kit, cell)
+    p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"])
     except Exception as e:

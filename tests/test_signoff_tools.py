@@ -20,10 +20,20 @@ pytestmark = pytest.mark.signoff_tools
 T = Path(__file__).parent / "cases" / "signoff" / "tiny"
 
 
-def _draw(folder: Path, script: str) -> Path:
+def capcut(text: str) -> str:
+    """tiny_gen.tcl with the MIM cap and its two metal4 port pads moved 1 um (200 internal units) towards the
+    unrelated metal3 shape: 0.5 um left where 1.5 um were, a spacing cut past rule capm.11."""
+    out = text.replace("box 20um 0 20um 0", "box 19um 0 19um 0")
+    out = out.replace("PORT top metal4 4586 440 4786 640", "PORT top metal4 4386 440 4586 640")
+    out = out.replace("PORT bot metal4 5286 440 5352 640", "PORT bot metal4 5086 440 5152 640")
+    assert out.count("19um") == 2 and "4386 440 4586 640" in out and "5086 440 5152 640" in out
+    return out
+
+
+def _draw(folder: Path, script_text: str) -> Path:
     folder.mkdir(parents=True)
     # the generator creates the cell, so Magic's 'Creating new cell' is expected here
-    run_magic((T / script).read_text(), folder, 300, check_load=False)
+    run_magic(script_text, folder, 300, check_load=False)
     assert (folder / "tiny.mag").is_file()
     return folder
 
@@ -31,8 +41,8 @@ def _draw(folder: Path, script: str) -> Path:
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     base = tmp_path_factory.mktemp("tiny")
-    return {"clean": _draw(base / "clean", "tiny_gen.tcl"),
-            "capcut": _draw(base / "capcut", "tiny_gen_capcut.tcl")}
+    text = (T / "tiny_gen.tcl").read_text()
+    return {"clean": _draw(base / "clean", text), "capcut": _draw(base / "capcut", capcut(text))}
 
 
 def test_tcl_error_has_no_sentinel(tmp_path):

@@ -934,24 +934,22 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     # channels: for each row, one channel on each pin side
     stack: list[tuple[str, object]] = []
     channels: list[Channel] = []
+
+    def add_channel(pin_side: str, rc: list[Cell]) -> None:
+        ch = Channel(f"ch{len(channels)}", pin_side)
+        channels.append(ch)
+        stack.append(("chan", ch))
+        for c in rc:
+            for p in c.pins:
+                if p.side == pin_side:
+                    ch.stubs.append((p.net, c.gx(p.x), c, p.y))
+
     for i, (kind, side, rc) in enumerate(rows):
         if side in ("down", "both"):
-            ch = Channel(f"ch{len(channels)}", "down")
-            channels.append(ch)
-            stack.append(("chan", ch))
-            for c in rc:
-                for p in c.pins:
-                    if p.side == "down":
-                        ch.stubs.append((p.net, c.gx(p.x), c, p.y))
+            add_channel("down", rc)
         stack.append(("row", i))
         if side in ("up", "both"):
-            ch = Channel(f"ch{len(channels)}", "up")
-            channels.append(ch)
-            stack.append(("chan", ch))
-            for c in rc:
-                for p in c.pins:
-                    if p.side == "up":
-                        ch.stubs.append((p.net, c.gx(p.x), c, p.y))
+            add_channel("up", rc)
     if not channels:
         ch = Channel("ch0", "up")
         channels.append(ch)

@@ -238,17 +238,21 @@ def parse_summary(text: str) -> dict:
     return out
 
 
-def pex_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
-    """Run 1: flatten, extract, extresist (writes <flat>.ext and <flat>.res.ext in ext_dir)."""
+def flat_extract_tcl(mag_dir: Path, cell: str, ext_dir: Path) -> str:
+    """Load the cell, flatten it into <cell>_irtadflat and extract that into ext_dir."""
     flat = cell + FLAT_SUFFIX
-    _ = out_spice
     return load_cell_tcl(mag_dir, cell) + f"""
 flatten {tcl_word(flat)}
 load {tcl_word(flat)}
 select top cell
 extract path {tcl_word(ext_dir)}
 extract all
-extresist tolerance 10
+"""
+
+
+def pex_script(mag_dir: Path, cell: str, ext_dir: Path) -> str:
+    """Run 1: flatten, extract, extresist (writes <flat>.ext and <flat>.res.ext in ext_dir)."""
+    return flat_extract_tcl(mag_dir, cell, ext_dir) + """extresist tolerance 10
 extresist all
 """
 
@@ -701,13 +705,7 @@ def check_against_lumped(rc_text: str, lumped_text: str, lumped_ext_text: str, r
 def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
     """Independent lumped-C extraction of the same flattened cell: no extresist, no correction."""
     flat = cell + FLAT_SUFFIX
-    return load_cell_tcl(mag_dir, cell) + f"""
-flatten {tcl_word(flat)}
-load {tcl_word(flat)}
-select top cell
-extract path {tcl_word(ext_dir)}
-extract all
-ext2spice lvs
+    return flat_extract_tcl(mag_dir, cell, ext_dir) + f"""ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
 """
@@ -805,7 +803,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     flat = cell + FLAT_SUFFIX
     for p in ext_dir.glob("*.ext"):
         p.unlink()
-    run_magic(pex_script(d, cell, ext_dir, raw), rd / "magic", timeout, kit=k)
+    run_magic(pex_script(d, cell, ext_dir), rd / "magic", timeout, kit=k)
     ext_p, res_p = ext_dir / f"{flat}.ext", ext_dir / f"{flat}.res.ext"
     for p in (ext_p, res_p):
         if not p.is_file() or p.stat().st_size == 0:
