@@ -1,17 +1,21 @@
 """The flow of one cell: gen -> layout -> drc -> lvs -> pex -> measure.
 
 Every step writes under <build>/<kit>/<cell>/ and raises FlowError on anything it cannot finish or parse.
+`measure` writes its results with their provenance: the commit, a hash of the package's sources, the sha256 of
+the netlist it measured, the raw bench outputs and the independent checks with their verdicts. `irtad unmet`
+recomputes and compares all of these before it prints a row as met.
 """
 
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import REPO_DIR
+from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, worst
 from .spec import load_spec, rows
 
@@ -35,7 +39,22 @@ def paths(build: Path, kit: dict, cell) -> dict[str, Path]:
         "pex": d / f"{cell.NAME}_pex.spice",
         "results": d / "results.json",
         "table": d / "reports" / "figures.txt",
+        "results_schematic": d / "results_schematic.json",
+        "table_schematic": d / "reports" / "figures_schematic.txt",
     }
+
+
+VIEWS = ("extracted", "schematic")
+
+
+def view_paths(p: dict[str, Path], view: str) -> tuple[Path, Path]:
+    """The results file and the figure table of a view: the extracted view's are results.json and figures.txt,
+    the schematic view's results_schematic.json and figures_schematic.txt, so that one never overwrites the other."""
+    if view == "extracted":
+        return p["results"], p["table"]
+    if view == "schematic":
+        return p["results_schematic"], p["table_schematic"]
+    raise FlowError(f"unknown view '{view}'; known views: {', '.join(VIEWS)}")
 
 
 def commit_id() -> str:
@@ -49,6 +68,37 @@ def commit_id() -> str:
         return out.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
     except (OSError, subprocess.SubprocessError):
         return "unknown"
+
+
+SOURCE_SUFFIXES = (".py", ".toml", ".cir", ".tcl", ".spice")
+
+
+def source_files(root: Path = PACKAGE_DIR) -> list[Path]:
+    """The package's source files (.py .toml .cir .tcl .spice), sorted by their path under `root`, no __pycache__."""
+    root = Path(root)
+    files = [f for f in root.rglob("*") if f.is_file() and f.suffix in SOURCE_SUFFIXES
+             and "__pycache__" not in f.relative_to(root).parts]
+    return sorted(files, key=lambda f: f.relative_to(root).as_posix())
+
+
+def sources_hash(root: Path = PACKAGE_DIR) -> str:
+    """sha256 over each source file's path under `root` and the sha256 of its content, in sorted order."""
+    files = source_files(root)
+    if not files:
+        raise FlowError(f"no source files under {root}")
+    h = hashlib.sha256()
+    for f in files:
+        h.update(f"{f.relative_to(root).as_posix()}\0{file_sha256(f)}\n".encode())
+    return h.hexdigest()
+
+
+def file_sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def provenance(step: str, kit: dict, cell, build: Path) -> str:
+    """One line naming the command of a step and the commit it ran on, written into the step's report."""
+    return f"irtad {step} --pdk {kit['kit']['name']} --cell {cell.NAME} --build {build}; commit {commit_id()}"
 
 
 def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
@@ -73,8 +123,13 @@ def layout(kit: dict, cell, build: Path) -> dict:
         raise FlowError(f"layout script failed: {e}") from e
     x1, y1, x2, y2 = info["bbox_um"]
     area_mm2 = (x2 - x1) * (y2 - y1) * 1e-6
-    (p["layout_dir"] / "layout_info.json").write_text(json.dumps({"bbox_um": [x1, y1, x2, y2],
-                                                                  "area_mm2": area_mm2}))
+    # bbox_um is Magic's bounding box of the written cell; planned_bbox_um the layout plan's, as run_layout gives
+    # it (null when it gives none). The area is taken from Magic's box.
+    planned = info.get("planned_bbox_um")
+    (p["layout_dir"] / "layout_info.json").write_text(json.dumps({
+        "bbox_um": [x1, y1, x2, y2],
+        "planned_bbox_um": list(planned) if planned is not None else None,
+        "area_mm2": area_mm2}))
     print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')} ({x2 - x1:.1f} x {y2 - y1:.1f} um, "
           f"{area_mm2:.4f} mm2)")
     return info
@@ -94,7 +149,8 @@ def drc(kit: dict, cell, build: Path, fresh: bool = True):
 
     p = _signoff_paths(kit, cell, build, fresh)
     try:
-        res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"])
+        res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"],
+                      provenance=provenance("drc", kit, cell, build))
     except Exception as e:
         raise FlowError(f"DRC could not run: {e}") from e
     print(f"drc: {res.errors} errors {dict(res.by_rule)} -> {'PASS' if res.passed else 'FAIL'} "
@@ -107,7 +163,8 @@ def lvs(kit: dict, cell, build: Path, fresh: bool = True):
 
     p = _signoff_paths(kit, cell, build, fresh)
     try:
-        res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"])
+        res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"],
+                      provenance=provenance("lvs", kit, cell, build))
     except Exception as e:
         raise FlowError(f"LVS could not run: {e}") from e
     print(f"lvs: {'PASS' if res.passed else 'FAIL'} {getattr(res, 'reason', '')}")
@@ -119,7 +176,8 @@ def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
 
     p = _signoff_paths(kit, cell, build, fresh)
     try:
-        res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"])
+        res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"],
+                      provenance=provenance("pex", kit, cell, build))
     except Exception as e:
         raise FlowError(f"extraction failed: {e}") from e
     if not res.passed:
@@ -139,12 +197,25 @@ def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) ->
 
 
 def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted") -> dict:
-    """Run every bench of the cell at each corner on the chosen view and write the results file."""
+    """Run every bench of the cell at each corner on the chosen view and write the results file of that view.
+
+    The extracted view's results go to results.json (the file `irtad unmet` judges), the schematic view's to
+    results_schematic.json. A results file of an earlier run of the view is removed first, so that a run that
+    fails leaves none behind. The file names the commit, the sources hash and the sha256 of the netlist measured
+    (taken before the benches run; the netlist must be unchanged after them), and holds the raw bench outputs,
+    the figures and each independent check with its verdict. When an independent check disagrees the file is
+    still written, for reading, and measure raises; `irtad unmet` refuses such a file.
+    """
     p = paths(build, kit, cell)
+    results_file, table_file = view_paths(p, view)
     known = list(kit["corners"])
     for c in corners:
         if c not in known:
             raise FlowError(f"unknown corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
+    if not corners:
+        raise FlowError("no corners to measure")
+    for f in (results_file, table_file):
+        f.unlink(missing_ok=True)
     if view == "extracted":
         netlist = p["pex"]
         if not netlist.is_file():
@@ -153,6 +224,8 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         netlist = p["schematic"]
         if not netlist.is_file():
             gen(kit, cell, build)
+    commit, sources = commit_id(), sources_hash()
+    netlist_sha = file_sha256(netlist)
     try:
         duts = cell.prepare(netlist.resolve(), (p["dir"] / "runs" / view).resolve())
     except Exception as e:
@@ -176,27 +249,32 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
                 errors.append(str(e))
     if errors:
         raise FlowError("benches failed:\n  " + "\n  ".join(errors))
+    if not netlist.is_file() or file_sha256(netlist) != netlist_sha:
+        raise FlowError(f"the netlist {netlist} changed while the benches ran")
     figures = {c: cell.figures(raw[c]) for c in corners}
     cross = {c: cell.cross_checks(raw[c]) for c in corners}
+    bad = [f"{c}: {name}: {msg}" for c in corners for name, (ok, msg) in cross[c].items() if ok is not True]
     results = {
         "kit": kit["kit"]["name"],
         "cell": cell.NAME,
         "view": view,
         "netlist": str(netlist),
-        "commit": commit_id(),
+        "netlist_sha256": netlist_sha,
+        "commit": commit,
+        "sources_sha256": sources,
         "command": f"irtad measure --pdk {kit['kit']['name']} --cell {cell.NAME} --corners {','.join(corners)}"
-                   f" --view {view}",
+                   f" --view {view} --build {build}",
         "corners": figures,
         "cross_checks": cross,
+        "cross_checks_passed": not bad,
         "raw": raw,
         "layout": _layout_info(p),
     }
-    p["results"].write_text(json.dumps(results, indent=1, sort_keys=True))
+    results_file.write_text(json.dumps(results, indent=1, sort_keys=True))
     p["reports"].mkdir(parents=True, exist_ok=True)
     table = figure_table(results, cell)
-    p["table"].write_text(table + "\n")
+    table_file.write_text(table + "\n")
     print(table)
-    bad = [f"{c}: {name}: {msg}" for c in corners for name, (ok, msg) in cross[c].items() if not ok]
     if bad:
         raise FlowError("independent checks disagree:\n  " + "\n  ".join(bad))
     return results
@@ -210,7 +288,9 @@ def _layout_info(p: dict) -> dict | None:
 def figure_table(results: dict, cell) -> str:
     corners = list(results["corners"])
     lines = [f"{cell.NAME} on {results['kit']} ({results['view']} view), commit {results['commit']}",
-             f"run: {results['command']}"]
+             f"run: {results['command']}",
+             f"sources sha256 {results['sources_sha256']}; netlist {results['netlist']} sha256 "
+             f"{results['netlist_sha256']}"]
     head = f"{'figure':<28}" + "".join(f"{c:>14}" for c in corners) + f"{'worst':>10}"
     lines.append(head)
     lines.append("-" * len(head))
@@ -230,6 +310,12 @@ def figure_table(results: dict, cell) -> str:
     if lay:
         w, h = lay["bbox_um"][2] - lay["bbox_um"][0], lay["bbox_um"][3] - lay["bbox_um"][1]
         lines.append(f"cell area: {w:.1f} x {h:.1f} um = {lay['area_mm2']:.4f} mm2 (layout bounding box)")
+    bad = [f"{c}: {name}" for c, checks in results["cross_checks"].items()
+           for name, (ok, _msg) in checks.items() if ok is not True]
+    if bad:
+        lines.append("independent checks that disagree (no row below is met while one stands): " + "; ".join(bad))
+    else:
+        lines.append(f"independent checks: all {sum(len(v) for v in results['cross_checks'].values())} agree")
     spec = load_spec()
     for rid in cell.ROWS:
         r = next(r for r in rows(spec) if r.id == rid)
@@ -241,7 +327,8 @@ def figure_table(results: dict, cell) -> str:
 
 
 def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
-    """The main job. Returns 0 when every sign-off step ran and passed (rows are reported, not gated here)."""
+    """The main job. Returns 1 when DRC or LVS fails, else the exit status of `irtad unmet` (0, or its codes for
+    a row once met and now missed and for a record it cannot read); a row never met is listed, not gated here."""
     layout(kit, cell, build)
     d = drc(kit, cell, build, fresh=False)
     lv = lvs(kit, cell, build, fresh=False)
@@ -249,5 +336,5 @@ def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
     measure(kit, cell, build, corners, view="extracted")
     from .unmet import main as unmet_main
 
-    unmet_main(Path(build))
-    return 0 if (d.passed and lv.passed) else 1
+    status = unmet_main(Path(build))
+    return status if (d.passed and lv.passed) else 1

@@ -1,0 +1,244 @@
+"""What `flow.measure` writes (per view, with provenance), the sources hash, what `flow.layout` writes, and the
+provenance line the sign-off steps are given.
+
+No simulator runs here: a small cell written for this test stands in for a real one, and the bench runner
+(`flow._run_bench`) is replaced by one that returns invented outputs.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from irtad import flow
+from irtad.kit import load_kit
+
+KIT = load_kit("sky130A")
+
+
+def _bench(name):
+    return SimpleNamespace(name=name)
+
+
+def fake_cell(agree=True):
+    """A cell carrying row 1, with two benches whose outputs give dc_gain; its check compares the two."""
+
+    def figures(raw):
+        return {"dc_gain": raw["a"]["g"]}
+
+    def cross_checks(raw):
+        d = abs(raw["a"]["g"] - raw["b"]["g2"])
+        ok = d <= 1.0 if agree else False
+        return {"dc_gain: a vs b": (ok, f"|diff| {d:.2f} dB")}
+
+    return SimpleNamespace(
+        NAME="integrator", ROWS=["1"], FIGURES=[("dc_gain", "dB", ">=")],
+        benches=lambda: [_bench("a"), _bench("b")],
+        prepare=lambda netlist, run_root: {"": f'.include "{netlist}"'},
+        figures=figures, cross_checks=cross_checks)
+
+
+GAIN = {"tt": 60.0, "ss": 58.0, "ff": 61.0}
+
+
+def fake_run_bench(kit, cell, bench, corner, duts, run_dir):
+    return {"g": GAIN[corner]} if bench.name == "a" else {"g2": GAIN[corner] + 0.5}
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "_run_bench", fake_run_bench)
+    d = tmp_path / "build" / "sky130A" / "integrator"
+    d.mkdir(parents=True)
+    (d / "integrator_pex.spice").write_text("* extracted stand-in, written for this test\n.end\n")
+    (d / "integrator.spice").write_text("* schematic stand-in, written for this test\n.end\n")
+    return tmp_path / "build"
+
+
+def _sha(p: Path) -> str:
+    return hashlib.sha256(p.read_bytes()).hexdigest()
+
+
+def test_each_view_writes_its_own_results_and_table(build):
+    d = build / "sky130A" / "integrator"
+    ext = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted")
+    first = (d / "results.json").read_text()
+    sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic")
+    assert (d / "results.json").read_text() == first
+    assert json.loads(first)["view"] == "extracted" and ext["view"] == "extracted"
+    stored = json.loads((d / "results_schematic.json").read_text())
+    assert stored["view"] == "schematic" and sch["view"] == "schematic"
+    assert stored["netlist"].endswith("integrator.spice") and json.loads(first)["netlist"].endswith("_pex.spice")
+    assert "(extracted view)" in (d / "reports" / "figures.txt").read_text()
+    assert "(schematic view)" in (d / "reports" / "figures_schematic.txt").read_text()
+
+
+def test_results_name_commit_sources_and_the_netlist_measured(build):
+    d = build / "sky130A" / "integrator"
+    res = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    stored = json.loads((d / "results.json").read_text())
+    assert stored["commit"] == flow.commit_id() and stored["commit"] != "unknown"
+    assert stored["sources_sha256"] == flow.sources_hash()
+    assert stored["netlist_sha256"] == _sha(d / "integrator_pex.spice")
+    assert stored["raw"]["ss"] == {"a": {"g": 58.0}, "b": {"g2": 58.5}}
+    assert stored["corners"] == {"tt": {"dc_gain": 60.0}, "ss": {"dc_gain": 58.0}, "ff": {"dc_gain": 61.0}}
+    assert stored["cross_checks"]["ss"] == {"dc_gain: a vs b": [True, "|diff| 0.50 dB"]}
+    assert stored["cross_checks_passed"] is True
+    assert res["netlist_sha256"] == stored["netlist_sha256"] and res["corners"] == stored["corners"]
+    table = (d / "reports" / "figures.txt").read_text()
+    assert stored["sources_sha256"] in table and stored["netlist_sha256"] in table
+    assert "independent checks: all 3 agree" in table
+
+
+def test_disagreeing_check_is_stored_failed_and_measure_raises(build):
+    d = build / "sky130A" / "integrator"
+    with pytest.raises(flow.FlowError, match="independent checks disagree"):
+        flow.measure(KIT, fake_cell(agree=False), build, ["tt", "ss", "ff"])
+    stored = json.loads((d / "results.json").read_text())
+    assert stored["cross_checks_passed"] is False
+    assert stored["cross_checks"]["tt"]["dc_gain: a vs b"][0] is False
+    assert "independent checks that disagree" in (d / "reports" / "figures.txt").read_text()
+
+
+def test_a_failed_run_leaves_no_results_of_an_earlier_run(build, monkeypatch):
+    d = build / "sky130A" / "integrator"
+    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    assert (d / "results.json").is_file()
+
+    def crash(kit, cell, bench, corner, duts, run_dir):
+        raise RuntimeError("bench crashed (written for this test)")
+
+    monkeypatch.setattr(flow, "_run_bench", crash)
+    with pytest.raises(flow.FlowError, match="benches failed"):
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    assert not (d / "results.json").exists() and not (d / "reports" / "figures.txt").exists()
+
+
+def test_a_netlist_changed_while_the_benches_ran_is_refused(build, monkeypatch):
+    d = build / "sky130A" / "integrator"
+
+    def changes_netlist(kit, cell, bench, corner, duts, run_dir):
+        with open(d / "integrator_pex.spice", "a") as f:
+            f.write("* changed during the run\n")
+        return fake_run_bench(kit, cell, bench, corner, duts, run_dir)
+
+    monkeypatch.setattr(flow, "_run_bench", changes_netlist)
+    with pytest.raises(flow.FlowError, match="changed while the benches ran"):
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    assert not (d / "results.json").exists()
+
+
+def test_unknown_view_is_refused(build):
+    with pytest.raises(flow.FlowError, match="unknown view"):
+        flow.measure(KIT, fake_cell(), build, ["tt"], view="layout")
+
+
+# --- the sources hash ----------------------------------------------------------------------------------------
+
+def _tree(root: Path) -> Path:
+    (root / "cells" / "x" / "benches").mkdir(parents=True)
+    (root / "a.py").write_text("A = 1\n")
+    (root / "spec.toml").write_text("x = 1\n")
+    (root / "cells" / "x" / "benches" / "b.cir").write_text("* b\n")
+    (root / "cells" / "x" / "l.tcl").write_text("# l\n")
+    (root / "cells" / "x" / "n.spice").write_text("* n\n")
+    return root
+
+
+def test_sources_hash_follows_every_source_file_and_nothing_else(tmp_path):
+    root = _tree(tmp_path / "pkg")
+    h0 = flow.sources_hash(root)
+    assert [f.relative_to(root).as_posix() for f in flow.source_files(root)] == [
+        "a.py", "cells/x/benches/b.cir", "cells/x/l.tcl", "cells/x/n.spice", "spec.toml"]
+    # not sources: caches, other suffixes
+    (root / "__pycache__").mkdir()
+    (root / "__pycache__" / "a.cpython-311.py").write_text("junk\n")
+    (root / "notes.txt").write_text("junk\n")
+    (root / "cells" / "x" / "l.mag").write_text("junk\n")
+    assert flow.sources_hash(root) == h0
+    # the same files written in another order hash alike
+    other = _tree(tmp_path / "other_order")
+    assert flow.sources_hash(other) == h0
+    # each kind of source changes it: content, a new file, a rename
+    for name in ("a.py", "spec.toml", "cells/x/benches/b.cir", "cells/x/l.tcl", "cells/x/n.spice"):
+        f = root / name
+        text = f.read_text()
+        f.write_text(text + "\n")
+        assert flow.sources_hash(root) != h0, name
+        f.write_text(text)
+        assert flow.sources_hash(root) == h0
+    (root / "c.py").write_text("")
+    assert flow.sources_hash(root) != h0
+    (root / "c.py").unlink()
+    (root / "a.py").rename(root / "a2.py")
+    assert flow.sources_hash(root) != h0
+
+
+def test_sources_hash_of_nothing_is_refused(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.sources_hash(tmp_path)
+
+
+def test_the_package_hash_covers_the_cells_benches_and_kit_files():
+    names = {f.relative_to(flow.PACKAGE_DIR).as_posix() for f in flow.source_files()}
+    assert {"flow.py", "specification.toml", "kits/sky130A.toml", "cells/integrator/measure.py",
+            "cells/integrator/benches/lg_tian.cir"} <= names
+    assert not any("__pycache__" in n for n in names)
+
+
+# --- layout info and the sign-off steps' provenance -----------------------------------------------------------
+
+def test_layout_info_holds_magics_and_the_plans_bounding_box(tmp_path, monkeypatch):
+    import irtad.layout.magic as magic
+    from irtad.cells import get_cell
+
+    monkeypatch.setattr(magic, "run_layout", lambda script, out_dir: {
+        "bbox_um": [0.0, 0.0, 150.0, 140.0], "planned_bbox_um": [0.0, 0.0, 150.0, 140.0]})
+    flow.layout(KIT, get_cell("integrator"), tmp_path)
+    info = json.loads((tmp_path / "sky130A" / "integrator" / "layout" / "layout_info.json").read_text())
+    assert info["bbox_um"] == [0.0, 0.0, 150.0, 140.0]
+    assert info["planned_bbox_um"] == [0.0, 0.0, 150.0, 140.0]
+    assert info["area_mm2"] == pytest.approx(150.0 * 140.0 * 1e-6, rel=1e-12)
+
+
+def test_signoff_steps_are_given_their_command_and_commit(tmp_path, monkeypatch):
+    import irtad.signoff.drc as drc
+    import irtad.signoff.lvs as lvs
+    import irtad.signoff.pex as pex
+
+    seen = {}
+
+    def catch(step, result):
+        def run(*args, **kw):
+            seen[step] = kw.get("provenance")
+            return result
+        return run
+
+    monkeypatch.setattr(drc, "run_drc", catch("drc", SimpleNamespace(errors=0, by_rule={}, passed=True)))
+    monkeypatch.setattr(lvs, "run_lvs", catch("lvs", SimpleNamespace(passed=True, reason="")))
+    monkeypatch.setattr(pex, "run_pex", catch("pex", SimpleNamespace(passed=True, reason="", n_r=1, n_c=1,
+                                                                     total_c=1e-15)))
+    cell = SimpleNamespace(NAME="integrator")
+    flow.drc(KIT, cell, tmp_path, fresh=False)
+    flow.lvs(KIT, cell, tmp_path, fresh=False)
+    flow.pex(KIT, cell, tmp_path, fresh=False)
+    commit = flow.commit_id()
+    for step in ("drc", "lvs", "pex"):
+        assert seen[step] == f"irtad {step} --pdk sky130A --cell integrator --build {tmp_path}; commit {commit}"
+
+
+@pytest.mark.parametrize("unmet_status,drc_ok,expect", [(0, True, 0), (3, True, 3), (4, True, 4), (0, False, 1)])
+def test_run_returns_unmet_status_when_signoff_passes(tmp_path, monkeypatch, unmet_status, drc_ok, expect):
+    import irtad.unmet as unmet
+
+    monkeypatch.setattr(flow, "layout", lambda *a, **k: None)
+    monkeypatch.setattr(flow, "drc", lambda *a, **k: SimpleNamespace(passed=drc_ok))
+    monkeypatch.setattr(flow, "lvs", lambda *a, **k: SimpleNamespace(passed=True))
+    monkeypatch.setattr(flow, "pex", lambda *a, **k: None)
+    monkeypatch.setattr(flow, "measure", lambda *a, **k: None)
+    monkeypatch.setattr(unmet, "main", lambda build: unmet_status)
+    assert flow.run_all(KIT, SimpleNamespace(NAME="integrator"), tmp_path, ["tt"]) == expect
