@@ -1,4 +1,10 @@
-"""The `irtad` command."""
+"""The `irtad` command.
+
+Exit status of `irtad unmet` (and of `irtad run`, which ends with it): 0 when no row once met is missed;
+3 when a row recorded in records/met.toml as once met is not met now (the whole list is printed first);
+4 when the met record, the specification, the inventory or the misses list cannot be read. Any command exits 2
+on a wrong argument or an unknown kit or cell, and the sign-off and measure steps exit 1 on a miss or an error.
+"""
 
 from __future__ import annotations
 
@@ -7,6 +13,7 @@ import sys
 from pathlib import Path
 
 from .kit import KitError, load_kit
+from .unmet import EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE
 
 
 def _add_common(p: argparse.ArgumentParser, cell=True) -> None:
@@ -17,7 +24,8 @@ def _add_common(p: argparse.ArgumentParser, cell=True) -> None:
 
 
 def parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="irtad", description=__doc__)
+    ap = argparse.ArgumentParser(prog="irtad", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, helptext in [
         ("gen", "write the schematic netlist and the layout script of a cell"),
@@ -32,10 +40,14 @@ def parser() -> argparse.ArgumentParser:
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
     p.add_argument("--view", default="extracted", choices=["extracted", "schematic"])
-    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure, unmet")
+    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure, unmet; exit 1 when DRC "
+                                   "or LVS fails, else the exit status of unmet")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
-    p = sub.add_parser("unmet", help="print the one list of unmet figures")
+    unmet_help = (f"print the one list of unmet figures; exit {EXIT_ONCE_MET_MISSED} when a row once met "
+                  f"(records/met.toml) is missed now, after printing the whole list; exit {EXIT_UNREADABLE} when "
+                  "the met record, the specification, the inventory or the misses list cannot be read; else 0")
+    p = sub.add_parser("unmet", help=unmet_help, description=unmet_help)
     p.add_argument("--build", default="build")
     return ap
 

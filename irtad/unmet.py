@@ -1,13 +1,23 @@
 """The one list of unmet figures.
 
-It holds: every binding row x topology x kit not yet met (with its best figure where one exists), every
-cell-level check of a binding row not met, every stretch row with its figure (stretch rows gate nothing),
-and every item of the requirements not yet built (irtad/inventory.toml).
-A row once met is recorded in records/met.toml; `once_met_missed` names those now missed, and CI fails on them.
+It holds: every binding row x topology x kit not yet met (with the last run's worst corner of a cell that
+carries the row), every cell-level check of a binding row, every stretch row (stretch rows gate nothing), the
+listed misses (tests/misses.toml), and every item of the requirements not yet built (irtad/inventory.toml).
+
+A cell's row is printed as met only from the extracted view's results file when that file is the current one:
+its commit and sources hash are the tree's now, the netlist it measured is in the build with the same sha256,
+the figures recomputed from its raw bench outputs equal the stored ones, and every independent check, stored and
+recomputed from the raw outputs, agrees. Anything else leaves the row undecided, and an undecided row is not met.
+
+A row once met is recorded in records/met.toml; `once_met_missed` names those now missed. `main` returns
+EXIT_ONCE_MET_MISSED when one is (after printing the whole list), and EXIT_UNREADABLE when the met record or
+another file the list is made from (the specification, the inventory, the misses list) cannot be read.
 """
 
 from __future__ import annotations
 
+import math
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +30,12 @@ INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
 MET_PATH = REPO_DIR / "records" / "met.toml"
 
+EXIT_ONCE_MET_MISSED = 3
+EXIT_UNREADABLE = 4
+
+
+class RecordError(ValueError):
+    """A record the list is made from (the met record, the misses list, the inventory) is missing or garbled."""
 
 
 def cell_rows() -> dict[str, list[str]]:
@@ -30,7 +46,13 @@ def cell_rows() -> dict[str, list[str]]:
 
 
 def results_path(build_dir: Path, kit: str, cell: str) -> Path:
+    """The extracted view's results file of a cell (the schematic view's is results_schematic.json, not judged)."""
     return Path(build_dir) / kit / cell / "results.json"
+
+
+def netlist_path(build_dir: Path, kit: str, cell: str) -> Path:
+    """The extracted netlist the extracted view's results were measured on."""
+    return Path(build_dir) / kit / cell / f"{cell}_pex.spice"
 
 
 @dataclass
@@ -40,38 +62,164 @@ class CellCheck:
     row: str
     met: bool
     text: str
+    decided: bool = True
+
+
+def _finite(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def current_results(build_dir: Path, kit: str, cell_name: str) -> dict:
+    """The extracted view's results of a cell when they are the current ones; UndecidedError naming why not."""
+    from .cells import get_cell
+    from .flow import FlowError, commit_id, file_sha256, sources_hash
+
+    path = results_path(build_dir, kit, cell_name)
+    res = load_results(path)
+    if res["view"] != "extracted":
+        raise UndecidedError(f"figures are of the {res['view']} view, not the extracted one")
+    if res["kit"] != kit or res["cell"] != cell_name:
+        raise UndecidedError(f"results file {path} is of {res['cell']} on {res['kit']}")
+    for key in ("commit", "sources_sha256", "netlist_sha256", "raw", "cross_checks"):
+        if key not in res:
+            raise UndecidedError(f"results file {path} has no '{key}'")
+    # provenance: the run must be of the tree as it is now and of the netlist in the build now
+    now = commit_id()
+    if now == "unknown":
+        raise UndecidedError("the current commit cannot be read (git), so the results cannot be shown current")
+    if res["commit"] != now:
+        raise UndecidedError(f"results are from commit {res['commit']}, the tree is at {now}: measure again")
+    try:
+        sources = sources_hash()
+    except (OSError, FlowError) as e:
+        raise UndecidedError(f"the sources hash cannot be computed: {e}") from e
+    if res["sources_sha256"] != sources:
+        raise UndecidedError("results were measured on other sources than the package's now (sources hash "
+                             f"{str(res['sources_sha256'])[:12]}, now {sources[:12]}): measure again")
+    netlist = netlist_path(build_dir, kit, cell_name)
+    if not netlist.is_file():
+        raise UndecidedError(f"the measured netlist {netlist} is missing")
+    if file_sha256(netlist) != res["netlist_sha256"]:
+        raise UndecidedError(f"the netlist {netlist} differs from the one measured (sha256): measure again")
+    # figures and independent checks, recomputed from the raw bench outputs with the cell's own functions
+    cell = get_cell(cell_name)
+    raw, figures, stored = res["raw"], res["corners"], res["cross_checks"]
+    if not (isinstance(raw, dict) and isinstance(figures, dict) and isinstance(stored, dict)):
+        raise UndecidedError(f"results file {path}: raw, corners or cross_checks is not a table")
+    if not (set(raw) == set(figures) == set(stored)):
+        raise UndecidedError(f"results file {path}: the corners of raw, figures and checks differ")
+    for c in sorted(raw):
+        if not isinstance(raw[c], dict) or not all(isinstance(b, dict) for b in raw[c].values()):
+            raise UndecidedError(f"corner {c}: the raw outputs are not a table of benches")
+        bad = [f"{b}.{k}={v!r}" for b, outs in raw[c].items() for k, v in outs.items() if not _finite(v)]
+        if bad:
+            raise UndecidedError(f"corner {c}: raw outputs that are not finite numbers: {', '.join(bad)}")
+        try:
+            again = cell.figures(raw[c])
+            checks = cell.cross_checks(raw[c])
+        except Exception as e:  # a raw table the cell's functions cannot read leaves the row undecided
+            raise UndecidedError(f"corner {c}: figures cannot be recomputed from the raw outputs: "
+                                 f"{type(e).__name__}: {e}") from e
+        if again != figures[c]:
+            diff = sorted(k for k in set(again) | set(figures[c]) if again.get(k) != figures[c].get(k))
+            raise UndecidedError(f"corner {c}: stored figures differ from those recomputed from the raw outputs "
+                                 f"({', '.join(diff)})")
+        if not isinstance(stored[c], dict) or set(stored[c]) != set(checks):
+            raise UndecidedError(f"corner {c}: the stored independent checks are not the cell's")
+        for name, verdict in stored[c].items():
+            if not (isinstance(verdict, list) and len(verdict) == 2 and verdict[0] is True):
+                raise UndecidedError(f"corner {c}: independent check '{name}' is stored as failed or unreadable: "
+                                     f"{verdict!r}")
+        failed = [f"{name}: {msg}" for name, (ok, msg) in checks.items() if ok is not True]
+        if failed:
+            raise UndecidedError(f"corner {c}: independent checks disagree: {'; '.join(failed)}")
+    return res
 
 
 def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> list[CellCheck]:
     """Hold each measured cell's rows against the specification at the specification's corners."""
     spec = spec or load_spec()
     corners = list(spec["corners"])
+    by_id = {r.id: r for r in rows(spec)}
     out = []
     for kit in kits:
         for cell, row_ids in cell_rows().items():
-            path = results_path(build_dir, kit, cell)
+            try:
+                res, why = current_results(build_dir, kit, cell), None
+            except UndecidedError as e:
+                res, why = None, str(e)
             for rid in row_ids:
-                row = next(r for r in rows(spec) if r.id == rid)
+                if res is None:
+                    out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({why})", decided=False))
+                    continue
                 try:
-                    res = load_results(path)
-                    if res.get("view") != "extracted":
-                        raise UndecidedError(f"figures are of the {res.get('view')} view, not the extracted one")
-                    verdict = check_row(row, res["corners"], corners)
+                    verdict = check_row(by_id[rid], res["corners"], corners)
                     out.append(CellCheck(kit, cell, rid, verdict.passed, verdict.summary()))
                 except UndecidedError as e:
-                    out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({e})"))
+                    out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({e})", decided=False))
     return out
 
 
-def load_met(path: Path = MET_PATH) -> list[dict]:
-    if not Path(path).is_file():
-        return []
-    with open(path, "rb") as f:
-        return tomllib.load(f).get("met", [])
+def _read_toml(path: Path, what: str) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise RecordError(f"{what} {path} is not readable TOML: {e}") from e
+
+
+def _entries(data: dict, table: str, keys: tuple[str, ...], path: Path, what: str) -> list[dict]:
+    """The entries of the one table `table`; any other top-level key, or an entry without exactly `keys`
+    (each a non-empty string), is refused."""
+    other = sorted(set(data) - {table})
+    if other:
+        raise RecordError(f"{what} {path}: unknown table or key {', '.join(other)} (only [[{table}]] entries)")
+    if table not in data:
+        raise RecordError(f"{what} {path} has no [[{table}]] entries")
+    entries = data[table]
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise RecordError(f"{what} {path}: '{table}' is not a list of tables")
+    for i, e in enumerate(entries):
+        if set(e) != set(keys):
+            raise RecordError(f"{what} {path}: entry {i + 1} has keys {sorted(e)}, not {sorted(keys)}")
+        for k in keys:
+            if not isinstance(e[k], str) or not e[k].strip():
+                raise RecordError(f"{what} {path}: entry {i + 1}: '{k}' is not a non-empty string")
+    return entries
+
+
+def load_met(path: Path | None = None, spec: dict | None = None) -> list[dict]:
+    """The rows once met: entries of kit, cell and row. A missing, empty or garbled record raises RecordError:
+    a renamed table, an unknown key, an entry lacking kit, cell or row, a kit not in the specification, a cell not
+    in the project, a row that cell does not carry, or an entry listed twice."""
+    path = Path(MET_PATH if path is None else path)
+    entries = _entries(_read_toml(path, "met record"), "met", ("kit", "cell", "row"), path, "met record")
+    if not entries:
+        raise RecordError(f"met record {path} holds no entry (an empty record holds no row once met)")
+    spec = spec or load_spec()
+    carried = cell_rows()
+    seen = set()
+    for i, e in enumerate(entries):
+        where = f"met record {path}: entry {i + 1} ({e['kit']} {e['cell']} row {e['row']})"
+        if e["kit"] not in spec["kits"]:
+            raise RecordError(f"{where}: kit '{e['kit']}' is not one of the specification's {spec['kits']}")
+        if e["cell"] not in carried:
+            raise RecordError(f"{where}: cell '{e['cell']}' is not a cell of the project {sorted(carried)}")
+        if e["row"] not in {r.id for r in rows(spec)}:
+            raise RecordError(f"{where}: row '{e['row']}' is not a row of the specification")
+        if e["row"] not in carried[e["cell"]]:
+            raise RecordError(f"{where}: the {e['cell']} cell carries rows {carried[e['cell']]}, not {e['row']}")
+        key = (e["kit"], e["cell"], e["row"])
+        if key in seen:
+            raise RecordError(f"{where}: listed twice")
+        seen.add(key)
+    return [dict(e) for e in entries]
 
 
 def once_met_missed(checks: list[CellCheck], met: list[dict]) -> list[str]:
-    """Rows recorded as met once that are not met now (missing figures count as missed)."""
+    """Rows recorded as met once that are not met now (missing or undecided figures count as missed)."""
     now = {(c.kit, c.cell, c.row): c for c in checks}
     missed = []
     for m in met:
@@ -84,35 +232,66 @@ def once_met_missed(checks: list[CellCheck], met: list[dict]) -> list[str]:
     return missed
 
 
-def load_misses(path: Path = MISSES_PATH) -> list[dict]:
-    if not Path(path).is_file():
-        return []
-    with open(path, "rb") as f:
-        return tomllib.load(f).get("miss", [])
+def load_misses(path: Path | None = None) -> list[dict]:
+    """The listed misses: entries of test (a node id under tests/), raises (the verdict error it must fail by)
+    and reason. The file must hold a `miss` array (`miss = []` when there is none); missing or garbled raises."""
+    path = Path(MISSES_PATH if path is None else path)
+    entries = _entries(_read_toml(path, "misses list"), "miss", ("test", "raises", "reason"), path, "misses list")
+    seen = set()
+    for i, e in enumerate(entries):
+        if not e["test"].startswith("tests/") or "::" not in e["test"]:
+            raise RecordError(f"misses list {path}: entry {i + 1}: '{e['test']}' is not a test node id under tests/")
+        if e["test"] in seen:
+            raise RecordError(f"misses list {path}: {e['test']} listed twice")
+        seen.add(e["test"])
+    return [dict(e) for e in entries]
 
 
-def load_inventory(path: Path = INVENTORY_PATH) -> list[dict]:
-    with open(path, "rb") as f:
-        return tomllib.load(f)["items"]
+def load_inventory(path: Path | None = None) -> list[dict]:
+    path = Path(INVENTORY_PATH if path is None else path)
+    data = _read_toml(path, "inventory")
+    items = data.get("items")
+    if not isinstance(items, list) or not items:
+        raise RecordError(f"inventory {path} has no [[items]]")
+    for i, item in enumerate(items):
+        for k in ("kind", "id", "text", "built"):
+            if k not in item:
+                raise RecordError(f"inventory {path}: item {i + 1} has no '{k}'")
+        if not isinstance(item["built"], bool):
+            raise RecordError(f"inventory {path}: item {item['id']}: 'built' is not true or false")
+    return items
+
+
+def _kits_checked() -> list[str]:
+    """Kits that have a kit file: a cell's rows are judged on each of them."""
+    from .kit import known_kits
+
+    return known_kits()
+
+
+def binding_line(r, topo: str, kit: str, checks: list[CellCheck]) -> str:
+    """One line of a binding row x topology x kit. No modulator is built yet, so each is not met; the figure of a
+    cell that carries the row on that kit is added: the last run's worst corner, or why there is none."""
+    figure = ""
+    for c in (c for c in checks if c.kit == kit and c.row == r.id):
+        if c.decided:
+            figure += f"; last run's worst corner, {c.cell} cell (extracted): {c.text}"
+        else:
+            figure += f"; {c.cell} cell: {c.text}"
+    return (f"  - row {r.id} ({r.title}) . {topo} . {kit}: not met, the {topo} modulator is not built on "
+            f"{kit}{figure}")
 
 
 def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], list[CellCheck]]:
     spec = spec or load_spec()
     all_rows = rows(spec)
-    checks = cell_checks(build_dir, ["sky130A"], spec)
+    checks = cell_checks(build_dir, _kits_checked(), spec)
     lines: list[str] = []
     lines.append("Binding rows not yet met (row . topology . kit):")
     for r in (r for r in all_rows if r.kind == "binding"):
         for topo in spec["topologies"]:
             for kit in spec["kits"]:
-                figure = ""
-                cell_figs = [c for c in checks if c.kit == kit and c.row == r.id]
-                if cell_figs:
-                    figure = "; best figure so far, from the " + ", ".join(
-                        f"{c.cell} cell: {c.text}" for c in cell_figs)
-                lines.append(
-                    f"  - row {r.id} ({r.title}) . {topo} . {kit}: not met, the {topo} modulator is not built on "
-                    f"{kit}{figure}")
+                lines.append(binding_line(r, topo, kit, checks))
     lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
@@ -136,17 +315,29 @@ def count_entries(lines: list[str]) -> int:
 
 
 def main(build_dir: Path) -> int:
-    lines, checks = unmet_lines(build_dir)
-    count = count_entries(lines)
-    print(f"IRTAD UNMET LIST ({count} entries)")
+    """Print the list; 0, or EXIT_ONCE_MET_MISSED when a row once met is missed now, or EXIT_UNREADABLE when the
+    met record or another file the list is made from cannot be read."""
+    try:
+        lines, checks = unmet_lines(build_dir)
+    except (RecordError, OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as e:
+        print(f"irtad unmet: the list cannot be made: {type(e).__name__}: {e}", file=sys.stderr)
+        return EXIT_UNREADABLE
+    print(f"IRTAD UNMET LIST ({count_entries(lines)} entries)")
     for ln in lines:
         print(ln)
-    missed = once_met_missed(checks, load_met())
+    try:
+        met = load_met()
+    except RecordError as e:
+        print(f"irtad unmet: the record of rows once met cannot be read: {e}", file=sys.stderr)
+        return EXIT_UNREADABLE
+    missed = once_met_missed(checks, met)
     if missed:
         print("Rows once met and now missed (these fail CI):")
         for m in missed:
             print(f"  - {m}")
+        return EXIT_ONCE_MET_MISSED
     return 0
 
 
-__all__ = ["unmet_lines", "once_met_missed", "cell_checks", "load_met", "fmt"]
+__all__ = ["unmet_lines", "once_met_missed", "cell_checks", "current_results", "load_met", "load_misses",
+           "RecordError", "EXIT_ONCE_MET_MISSED", "EXIT_UNREADABLE", "fmt"]

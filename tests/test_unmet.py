@@ -1,68 +1,257 @@
-"""The unmet list and the record of rows once met."""
+"""The unmet list, the record of rows once met, and the gate that prints a row as met only from current results.
 
+Results files here are written by `write_results` below from the stored raw bench outputs of an extracted run
+(tests/cases/integrator/raw_extracted.json, its tt outputs standing in for ff too), with the figures and the
+independent checks computed by the integrator's own functions and the provenance of the tree as it is now.
+The netlist beside them is a stand-in written for this test; only its sha256 is compared.
+"""
+
+from __future__ import annotations
+
+import copy
+import hashlib
 import json
-import tomllib
 
-from irtad import REPO_DIR
-from irtad.unmet import CellCheck, cell_checks, load_inventory, once_met_missed, unmet_lines
+import pytest
 
-GOOD = {"dc_gain": 60.0, "ugf": 70e6, "pm": 65.0}
+from irtad import REPO_DIR, cli, flow, unmet
+from irtad.cells.integrator import measure
+from irtad.spec import load_spec, rows
+from irtad.unmet import (EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE, CellCheck, RecordError, cell_checks, load_inventory,
+                         load_met, load_misses, once_met_missed, unmet_lines)
+
+KIT, CELL = "sky130A", "integrator"
+RAW_CASE = REPO_DIR / "tests" / "cases" / "integrator" / "raw_extracted.json"
 
 
-def write_results(build, view="extracted", **over):
-    corners = {c: dict(GOOD) for c in ("tt", "ss", "ff")}
-    for c, figs in over.items():
-        corners[c].update(figs)
-    d = build / "sky130A" / "integrator"
+def stored_raw() -> dict:
+    raw = json.loads(RAW_CASE.read_text())["raw"]
+    return {"tt": copy.deepcopy(raw["tt"]), "ss": copy.deepcopy(raw["ss"]), "ff": copy.deepcopy(raw["tt"])}
+
+
+def cell_dir(build):
+    return build / KIT / CELL
+
+
+def write_results(build, raw=None, **over) -> dict:
+    """A results file as `irtad measure` writes it, current in every respect unless `over` replaces an entry."""
+    raw = raw if raw is not None else stored_raw()
+    d = cell_dir(build)
     d.mkdir(parents=True, exist_ok=True)
-    (d / "results.json").write_text(json.dumps(
-        {"kit": "sky130A", "cell": "integrator", "view": view, "corners": corners}))
+    netlist = d / f"{CELL}_pex.spice"
+    netlist.write_text("* stand-in for the extracted netlist, written for this test\n.end\n")
+    cross = {c: measure.cross_checks(raw[c]) for c in raw}
+    res = {
+        "kit": KIT, "cell": CELL, "view": "extracted",
+        "netlist": str(netlist), "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
+        "commit": flow.commit_id(), "sources_sha256": flow.sources_hash(),
+        "command": "written for this test",
+        "corners": {c: measure.figures(raw[c]) for c in raw},
+        "cross_checks": cross,
+        "cross_checks_passed": all(ok for c in cross.values() for ok, _ in c.values()),
+        "raw": raw,
+    }
+    res.update(over)
+    (d / "results.json").write_text(json.dumps(res))
+    return res
+
+
+def rows_met(build):
+    return [(c.row, c.met) for c in cell_checks(build, [KIT])]
+
+
+def test_current_results_meet_rows_1_and_2(tmp_path):
+    write_results(tmp_path)
+    checks = cell_checks(tmp_path, [KIT])
+    assert [(c.row, c.met, c.decided) for c in checks] == [("1", True, True), ("2", True, True)]
 
 
 def test_met_rows_are_not_listed_and_missed_rows_are(tmp_path):
-    write_results(tmp_path)
-    checks = cell_checks(tmp_path, ["sky130A"])
-    assert [(c.row, c.met) for c in checks] == [("1", True), ("2", True)]
-    write_results(tmp_path, ss={"pm": 54.99})
-    checks = cell_checks(tmp_path, ["sky130A"])
-    assert [(c.row, c.met) for c in checks] == [("1", True), ("2", False)]
-    assert "ss" in checks[1].text
+    raw = stored_raw()
+    # PM just past 55 deg at ss by both probes, so that the independent check still agrees
+    raw["ss"]["lg_middlebrook"]["pm_mb"] = 54.99
+    raw["ss"]["lg_tian"]["pm"] = 54.99
+    write_results(tmp_path, raw)
+    checks = cell_checks(tmp_path, [KIT])
+    assert [(c.row, c.met, c.decided) for c in checks] == [("1", True, True), ("2", False, True)]
+    assert "pm worst 54.99 deg at ss" in checks[1].text
 
 
 def test_schematic_view_does_not_meet_a_row(tmp_path):
     write_results(tmp_path, view="schematic")
-    assert not any(c.met for c in cell_checks(tmp_path, ["sky130A"]))
+    assert rows_met(tmp_path) == [("1", False), ("2", False)]
 
 
 def test_missing_results_leave_rows_unmet(tmp_path):
-    checks = cell_checks(tmp_path, ["sky130A"])
-    assert checks and not any(c.met for c in checks)
-    assert all("undecided" in c.text for c in checks)
+    checks = cell_checks(tmp_path, [KIT])
+    assert [(c.row, c.met, c.decided) for c in checks] == [("1", False, False), ("2", False, False)]
+    assert all("undecided" in c.text and "missing" in c.text for c in checks)
+
+
+def _drop(key):
+    def change(res, d):
+        del res[key]
+    return change
+
+
+def _set(key, value):
+    def change(res, d):
+        res[key] = value
+    return change
+
+
+def _netlist_changed(res, d):
+    with open(d / f"{CELL}_pex.spice", "a") as f:
+        f.write("* one line more\n")
+
+
+def _netlist_missing(res, d):
+    (d / f"{CELL}_pex.spice").unlink()
+
+
+def _stored_check_failed(res, d):
+    name = sorted(res["cross_checks"]["ff"])[0]
+    res["cross_checks"]["ff"][name] = [False, "stored as failed"]
+
+
+def _check_missing(res, d):
+    del res["cross_checks"]["tt"][sorted(res["cross_checks"]["tt"])[0]]
+
+
+def _raw_disagrees_checks_forged(res, d):
+    # Middlebrook's UGF doubled at ss (row 2 still met by it); the stored checks forged as agreeing
+    res["raw"]["ss"]["lg_middlebrook"]["ugf_mb"] *= 2
+    res["corners"]["ss"] = measure.figures(res["raw"]["ss"])
+    res["cross_checks"]["ss"] = {k: [True, m] for k, (_, m) in measure.cross_checks(res["raw"]["ss"]).items()}
+
+
+def _figure_differs_from_raw(res, d):
+    res["corners"]["ss"]["dc_gain"] = res["corners"]["ss"]["dc_gain"] + 10.0
+
+
+def _raw_value_text(res, d):
+    res["raw"]["tt"]["dc_gain"]["dc_gain"] = str(res["raw"]["tt"]["dc_gain"]["dc_gain"])
+
+
+def _raw_value_nan(res, d):
+    res["raw"]["tt"]["noise"]["vn_1k"] = float("nan")
+
+
+def _raw_key_missing(res, d):
+    del res["raw"]["ff"]["lg_tian"]["ugf"]
+
+
+def _raw_bench_missing(res, d):
+    del res["raw"]["ss"]["op"]
+
+
+def _raw_corner_missing(res, d):
+    del res["raw"]["ff"]
+
+
+@pytest.mark.parametrize("change,why", [
+    (_set("commit", "0000000"), "commit 0000000"),
+    (_set("commit", "unknown"), "commit unknown"),
+    (_drop("commit"), "no 'commit'"),
+    (_set("sources_sha256", "0" * 64), "other sources"),
+    (_drop("sources_sha256"), "no 'sources_sha256'"),
+    (_netlist_changed, "differs from the one measured"),
+    (_netlist_missing, "is missing"),
+    (_drop("netlist_sha256"), "no 'netlist_sha256'"),
+    (_stored_check_failed, "stored as failed"),
+    (_check_missing, "not the cell's"),
+    (_drop("cross_checks"), "no 'cross_checks'"),
+    (_raw_disagrees_checks_forged, "independent checks disagree: ugf: Middlebrook vs Tian"),
+    (_figure_differs_from_raw, "differ from those recomputed"),
+    (_raw_value_text, "not finite numbers"),
+    (_raw_value_nan, "not finite numbers"),
+    (_raw_key_missing, "cannot be recomputed"),
+    (_raw_bench_missing, "cannot be recomputed"),
+    (_raw_corner_missing, "corners of raw, figures and checks differ"),
+    (_drop("raw"), "no 'raw'"),
+    (_set("kit", "nokit"), "on nokit"),
+], ids=lambda v: getattr(v, "__name__", None) if callable(v) else None)
+def test_results_not_current_or_not_agreeing_never_meet_a_row(tmp_path, change, why):
+    res = write_results(tmp_path)
+    change(res, cell_dir(tmp_path))
+    (cell_dir(tmp_path) / "results.json").write_text(json.dumps(res))
+    checks = cell_checks(tmp_path, [KIT])
+    assert [(c.row, c.met, c.decided) for c in checks] == [("1", False, False), ("2", False, False)]
+    assert all("undecided" in c.text and why in c.text for c in checks), [c.text for c in checks]
+    lines, _ = unmet_lines(tmp_path)
+    assert not any(": met: " in ln for ln in lines)
+
+
+def test_no_row_met_when_the_current_commit_cannot_be_read(tmp_path, monkeypatch):
+    write_results(tmp_path, commit="unknown")
+    monkeypatch.setattr(flow, "commit_id", lambda: "unknown")
+    checks = cell_checks(tmp_path, [KIT])
+    assert not any(c.met for c in checks)
+    assert all("cannot be read" in c.text for c in checks)
 
 
 def test_once_met_row_missed_is_named():
-    met = [{"kit": "sky130A", "cell": "integrator", "row": "2"}]
-    ok = [CellCheck("sky130A", "integrator", "2", True, "row 2: met")]
-    bad = [CellCheck("sky130A", "integrator", "2", False, "row 2: pm MISSED")]
+    met = [{"kit": KIT, "cell": CELL, "row": "2"}]
+    ok = [CellCheck(KIT, CELL, "2", True, "row 2: met")]
+    bad = [CellCheck(KIT, CELL, "2", False, "row 2: pm MISSED")]
     assert once_met_missed(ok, met) == []
-    assert len(once_met_missed(bad, met)) == 1
-    assert len(once_met_missed([], met)) == 1
+    assert once_met_missed(bad, met) == [f"{KIT} {CELL} row 2: recorded as met, now row 2: pm MISSED"]
+    assert once_met_missed([], met) == [f"{KIT} {CELL} row 2: recorded as met, not measured now"]
 
 
-def test_list_names_every_unbuilt_item_and_every_binding_row(tmp_path):
+# --- the list itself -----------------------------------------------------------------------------------------
+
+# The binding rows, topologies and kits as the requirements name them; the titles come from the specification.
+BINDING = ["1", "2", "3", "4", "5", "6"]
+TOPOLOGIES = ["cifb", "ciff"]
+KITS = ["sky130A", "ihp-sg13g2"]
+
+
+def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
+    res = write_results(tmp_path)
+    lines, checks = unmet_lines(tmp_path)
+    title = {r.id: r.title for r in rows(load_spec())}
+    # the integrator's figures of this results file, written out here from its stored figures
+    ss, tt, ff = (res["corners"][c] for c in ("ss", "tt", "ff"))
+    worst_gain = min(("tt", tt["dc_gain"]), ("ss", ss["dc_gain"]), ("ff", ff["dc_gain"]), key=lambda p: p[1])
+    assert worst_gain[0] == "ss"
+    fig = {
+        "1": f"; last run's worst corner, integrator cell (extracted): row 1: dc_gain worst "
+             f"{worst_gain[1]:.2f} dB at ss (limit >= 50.00 dB): met",
+        "2": "; last run's worst corner, integrator cell (extracted): row 2: ugf worst "
+             f"{min(tt['ugf'], ss['ugf'], ff['ugf']) / 1e6:.3g} MHz at ss (limit >= 50 MHz): met; pm worst "
+             f"{min(tt['pm'], ss['pm'], ff['pm']):.2f} deg at "
+             f"{min(('tt', tt['pm']), ('ss', ss['pm']), ('ff', ff['pm']), key=lambda p: p[1])[0]} "
+             "(limit >= 55.00 deg): met",
+    }
+    expected = []
+    for rid in BINDING:
+        for topo in TOPOLOGIES:
+            for kit in KITS:
+                expected.append(f"  - row {rid} ({title[rid]}) . {topo} . {kit}: not met, the {topo} modulator is "
+                                f"not built on {kit}" + (fig.get(rid, "") if kit == "sky130A" else ""))
+    start = lines.index("Binding rows not yet met (row . topology . kit):")
+    end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
+    assert lines[start + 1:end] == expected
+    assert len(expected) == 24
+
+
+def test_list_line_without_results_says_why_there_is_no_figure(tmp_path):
     lines, _ = unmet_lines(tmp_path)
-    text = "\n".join(lines)
+    line = next(ln for ln in lines if ln.startswith("  - row 1 (") and ". cifb . sky130A:" in ln)
+    assert line.endswith(f"; integrator cell: row 1: undecided (results file {cell_dir(tmp_path) / 'results.json'} "
+                         "is missing)")
+    assert "worst corner" not in line and "best" not in line
+
+
+def test_list_names_every_unbuilt_item_stretch_row_and_listed_miss(tmp_path):
+    lines, _ = unmet_lines(tmp_path)
     for item in load_inventory():
-        assert (item["text"] in text) == (not item["built"])
-    for rid in ("1", "2", "3", "4", "5", "6"):
-        for topo in ("cifb", "ciff"):
-            for kit in ("sky130A", "ihp-sg13g2"):
-                assert f"row {rid} (" in text and f". {topo} . {kit}" in text
+        assert (f"  - {item['kind']}: {item['text']}" in lines) == (not item["built"]), item["id"]
     for rid in ("S1", "S2", "S3"):
-        assert f"row {rid} (" in text
-    from irtad.unmet import load_misses
+        assert sum(1 for ln in lines if ln.startswith(f"  - row {rid} (")) == 1
     for m in load_misses():
-        assert m["test"] in text
+        assert f"  - {m['test']}: {' '.join(m['reason'].split())}" in lines
 
 
 def test_inventory_items_marked_built_have_their_evidence():
@@ -73,12 +262,19 @@ def test_inventory_items_marked_built_have_their_evidence():
                 assert (REPO_DIR / path).exists(), f"{item['id']}: {path} is missing"
 
 
-def test_met_record_names_known_rows():
-    path = REPO_DIR / "records" / "met.toml"
-    with open(path, "rb") as f:
-        met = tomllib.load(f).get("met", [])
-    for m in met:
-        assert m["kit"] == "sky130A" and m["cell"] == "integrator" and str(m["row"]) in ("1", "2")
+def test_inventory_holds_the_requirements_items_not_built():
+    items = {i["id"]: i for i in load_inventory()}
+    for rid in ("release-rule", "faults-each-modulator", "sg13g2-layout-writer", "density-fill",
+                "pin-order-across-kits", "ci-short-benches", "make-s2", "input-pair-w-quartered-row-1"):
+        assert rid in items and items[rid]["built"] is False, rid
+    assert "three recorded attempts" in items["release-rule"]["text"]
+    assert "60 minutes" in items["ci-short-benches"]["text"]
+    assert "16384" in items["make-s2"]["text"]
+    assert "SG13_dev" in items["sg13g2-layout-writer"]["text"]
+    # the planted input-pair fault is built for row 2 only: row 1 is a listed miss
+    assert items["input-pair-w-quartered-row-2"]["built"] is True
+    assert "row 1" not in items["input-pair-w-quartered-row-2"]["text"]
+    assert "tests/test_faults.py::test_input_pair_w_quartered_fails_row_1" in {m["test"] for m in load_misses()}
 
 
 def test_count_leaves_out_met_cell_checks_only():
@@ -86,3 +282,112 @@ def test_count_leaves_out_met_cell_checks_only():
     lines = ["Binding rows:", "  - row 1 . cifb . sky130A: not met", "Cell checks:",
              "  - sky130A integrator: met: row 1: dc_gain worst 60 dB", "  - sky130A integrator: NOT MET: row 2: ..."]
     assert count_entries(lines) == 2
+
+
+# --- the record of rows once met -----------------------------------------------------------------------------
+
+GOOD_MET = '[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "1"\n\n[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "2"\n'
+
+
+def test_the_project_met_record_loads():
+    met = load_met()
+    assert {(m["kit"], m["cell"], m["row"]) for m in met} == {(KIT, CELL, "1"), (KIT, CELL, "2")}
+
+
+def test_a_good_met_record_loads(tmp_path):
+    p = tmp_path / "met.toml"
+    p.write_text(GOOD_MET)
+    assert load_met(p) == [{"kit": KIT, "cell": CELL, "row": "1"}, {"kit": KIT, "cell": CELL, "row": "2"}]
+
+
+@pytest.mark.parametrize("text,why", [
+    (None, "is missing"),
+    ("", "no [[met]] entries"),
+    ("# nothing here\n", "no [[met]] entries"),
+    ("met = []\n", "holds no entry"),
+    (GOOD_MET.replace("[[met]]", "[[mett]]"), "unknown table or key mett"),
+    (GOOD_MET.replace("[[met]]", "[[rows_met]]", 1), "unknown table or key rows_met"),
+    (GOOD_MET + "\n[extra]\nx = 1\n", "unknown table or key extra"),
+    (GOOD_MET.replace('kit = "sky130A"\n', "", 1), "entry 1 has keys"),
+    (GOOD_MET.replace('cell = "integrator"\n', "", 1), "entry 1 has keys"),
+    (GOOD_MET.replace('row = "2"\n', ""), "entry 2 has keys"),
+    (GOOD_MET.replace('row = "2"', 'rows = "2"'), "entry 2 has keys"),
+    (GOOD_MET.replace('row = "2"', 'row = "2"\nnote = "x"'), "entry 2 has keys"),
+    (GOOD_MET.replace('row = "2"', "row = 2"), "not a non-empty string"),
+    (GOOD_MET.replace('row = "2"', 'row = ""'), "not a non-empty string"),
+    (GOOD_MET.replace('row = "2"', 'row = "7"'), "not a row of the specification"),
+    (GOOD_MET.replace('row = "2"', 'row = "3"'), "carries rows"),
+    (GOOD_MET.replace('kit = "sky130A"', 'kit = "nokit"', 1), "not one of the specification's"),
+    (GOOD_MET.replace('cell = "integrator"', 'cell = "comparator"', 1), "not a cell of the project"),
+    (GOOD_MET.replace('row = "2"', 'row = "1"'), "listed twice"),
+    (GOOD_MET.replace('row = "2"', 'row = "2'), "not readable TOML"),
+    ("met = 3\n", "not a list of tables"),
+])
+def test_missing_empty_or_garbled_met_record_is_refused(tmp_path, text, why):
+    p = tmp_path / "met.toml"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(RecordError, match=why.replace("[", r"\[").replace("]", r"\]")):
+        load_met(p)
+
+
+# --- exit status of `irtad unmet` ------------------------------------------------------------------------------
+
+def _unmet(capsys, build):
+    status = cli.main(["unmet", "--build", str(build)])
+    out = capsys.readouterr()
+    return status, out.out, out.err
+
+
+def test_unmet_exits_0_when_every_once_met_row_is_met(tmp_path, capsys):
+    write_results(tmp_path)
+    status, out, err = _unmet(capsys, tmp_path)
+    assert status == 0, out + err
+    assert "Rows once met and now missed" not in out
+
+
+def test_unmet_exits_once_met_missed_after_printing_the_whole_list(tmp_path, capsys):
+    raw = stored_raw()
+    raw["ss"]["dc_gain"]["dc_gain"] = 49.99       # row 1 just past at ss; the DC slope agrees within 1 dB
+    raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
+    write_results(tmp_path, raw)
+    status, out, err = _unmet(capsys, tmp_path)
+    assert status == EXIT_ONCE_MET_MISSED == 3
+    lines = out.splitlines()
+    assert lines[0].startswith("IRTAD UNMET LIST (")
+    assert "Not yet built (requirements items):" in lines
+    head = lines.index("Rows once met and now missed (these fail CI):")
+    assert head > lines.index("Not yet built (requirements items):")
+    assert lines[head + 1:] == [f"  - {KIT} {CELL} row 1: recorded as met, now row 1: dc_gain worst 49.99 dB at ss "
+                                "(limit >= 50.00 dB): MISSED"]
+
+
+def test_unmet_exits_once_met_missed_without_results(tmp_path, capsys):
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == EXIT_ONCE_MET_MISSED
+    assert f"  - {KIT} {CELL} row 2: recorded as met, now row 2: undecided" in out
+
+
+@pytest.mark.parametrize("what", ["MET_PATH", "MISSES_PATH", "INVENTORY_PATH"])
+@pytest.mark.parametrize("text", [None, "garbled = [\n", '[[other]]\nx = "1"\n'])
+def test_unmet_exits_unreadable_when_a_record_is_missing_or_garbled(tmp_path, capsys, monkeypatch, what, text):
+    write_results(tmp_path)
+    p = tmp_path / "record.toml"
+    if text is not None:
+        p.write_text(text)
+    monkeypatch.setattr(unmet, what, p)
+    status, out, err = _unmet(capsys, tmp_path)
+    assert status == EXIT_UNREADABLE == 4
+    assert str(p) in err
+    if what == "MET_PATH":   # the list is made without the met record, and printed first
+        assert out.startswith("IRTAD UNMET LIST (")
+
+
+def test_unmet_help_names_its_exit_codes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["unmet", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert f"exit {EXIT_ONCE_MET_MISSED} when a row once met" in text
+    assert f"exit {EXIT_UNREADABLE} when the met record" in text
+    assert f"\n{EXIT_ONCE_MET_MISSED} when a row recorded" in cli.__doc__
+    assert f"\n{EXIT_UNREADABLE} when the met record" in cli.__doc__
