@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from copies import FAULTS_DIR, make_copy, run_irtad
+from verdicts import FaultNotCaught
 
 KIT, CELL = "sky130A", "integrator"
 pytestmark = pytest.mark.flow
@@ -93,13 +94,16 @@ def test_w_just_inside_tolerance_passes_lvs(tmp_path):
 
 @pytest.fixture(scope="module")
 def quartered(tmp_path_factory):
-    """Fault a: the copy's figures after extraction at the specification's corners."""
+    """Fault a: the copy's figures after extraction at the specification's corners (measure must have run and
+    exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss)."""
     copy = _copy(tmp_path_factory.mktemp("quartered"), "input_pair_w_quartered")
     p, out = _run(copy, "measure", "--corners", "tt,ss,ff")
+    assert p.returncode == 0, out
     path = copy / "build" / KIT / CELL / "results.json"
     assert path.is_file(), out
     results = json.loads(path.read_text())
     assert results["view"] == "extracted"
+    assert results["cross_checks_passed"] is True, results["cross_checks"]
     assert re.search(r"^xamp_xm1 xamp_o1a sump xamp_tail vss sky130_fd_pr__nfet_01v8 w=1\.25 ", _schematic(copy), re.M)
     return results
 
@@ -113,9 +117,11 @@ def _row(results, rid):
 
 def test_input_pair_w_quartered_fails_row_2(quartered):
     v = _row(quartered, "2")
-    assert not v.passed, v.summary()
+    if v.passed:
+        raise FaultNotCaught(f"row 2 met with the input pair W quartered: {v.summary()}")
 
 
 def test_input_pair_w_quartered_fails_row_1(quartered):
     v = _row(quartered, "1")
-    assert not v.passed, v.summary()
+    if v.passed:
+        raise FaultNotCaught(f"row 1 met with the input pair W quartered: {v.summary()}")
