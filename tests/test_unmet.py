@@ -286,7 +286,8 @@ def test_count_leaves_out_met_cell_checks_only():
 
 # --- the record of rows once met -----------------------------------------------------------------------------
 
-GOOD_MET = '[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "1"\n\n[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "2"\n'
+GOOD_MET = ('[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "1"\n\n'
+            '[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "2"\n')
 
 
 def test_the_project_met_record_loads():
