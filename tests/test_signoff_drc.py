@@ -1,4 +1,8 @@
-"""DRC report parser and Magic-output reader (stored cases, no tools run)."""
+"""DRC report parser and Magic-output reader (stored cases, no tools run).
+
+The reports under tests/cases/signoff/drc/ are written for these tests, values invented, except the rule counts
+of capcut.rpt (a DRC run of the tiny layout gives them; tests/test_signoff_tools.py checks that).
+"""
 
 from pathlib import Path
 
@@ -17,6 +21,7 @@ def read(name):
 def test_clean_report_passes():
     r = parse_drc_report(read("clean.rpt"))
     assert r.passed and r.errors == 0 and r.by_rule == {} and r.cell == "tiny"
+    assert r.provenance == "written for this test, values invented"
 
 
 def test_one_error_fails():
@@ -25,7 +30,8 @@ def test_one_error_fails():
 
 
 def test_capcut_report_counts_boxes_per_rule():
-    # Stored from a Magic run on the tiny layout with the MIM cap moved 1 um closer to metal3.
+    # The rule counts of a DRC run of the tiny layout with the MIM cap moved 1 um towards metal3
+    # (tests/test_signoff_tools.py compares a fresh run with them).
     r = parse_drc_report(read("capcut.rpt"))
     assert not r.passed
     assert r.by_rule == {"capm.11": 10, "met3.3d": 3} and r.errors == 13
@@ -38,19 +44,37 @@ def test_damaged_report_raises(name):
         parse_drc_report(read(name))
 
 
+# a clean report in every other respect: without its provenance line it fails
+@pytest.mark.parametrize("name", ["no_provenance.rpt", "empty_provenance.rpt", "provenance_out_of_place.rpt",
+                                  "version_1.rpt"])
+def test_report_without_provenance_raises(name):
+    assert "total\t0" in read(name)
+    with pytest.raises(SignoffError, match="provenance|header"):
+        parse_drc_report(read(name))
+
+
 def test_missing_report_exit_status(tmp_path):
     assert main(["--check", str(tmp_path / "nothing.rpt")]) == 2
 
 
-@pytest.mark.parametrize("name,status", [("clean.rpt", 0), ("one_error.rpt", 1), ("truncated.rpt", 2)])
+@pytest.mark.parametrize("name,status", [("clean.rpt", 0), ("one_error.rpt", 1), ("truncated.rpt", 2),
+                                         ("no_provenance.rpt", 2)])
 def test_check_exit_status(name, status):
     assert main(["--check", str(CASES / name)]) == status
 
 
 def test_format_then_parse_round_trip():
-    text = format_drc_report("c", "drc(full)", {"met1.6": 2, "capm.11": 1}, {"met1.6": "m (met1.6)"})
+    text = format_drc_report("c", "drc(full)", {"met1.6": 2, "capm.11": 1}, {"met1.6": "m (met1.6)"},
+                             provenance="irtad drc --pdk sky130A ; commit abc1234")
     r = parse_drc_report(text)
     assert r.by_rule == {"met1.6": 2, "capm.11": 1} and r.errors == 3 and not r.passed
+    assert r.provenance == "irtad drc --pdk sky130A ; commit abc1234"
+
+
+@pytest.mark.parametrize("bad", ["", " ", "a\nb", "a\tb", None])
+def test_format_refuses_a_bad_provenance(bad):
+    with pytest.raises(SignoffError, match="provenance"):
+        format_drc_report("c", "drc(full)", {}, provenance=bad)
 
 
 def test_rule_id_is_last_parenthesised_word():

@@ -9,6 +9,8 @@ Each tool sits behind one small module:
 - pex.py:   flattened R+C extraction written as a netlist ngspice loads.
 
 Anything that cannot be run or parsed raises SignoffError (never a silent pass).
+run_drc and run_lvs take a required `provenance` (one line: the command and commit of the
+run) and write it in their reports.
 """
 
 from .errors import SignoffError

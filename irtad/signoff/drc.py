@@ -6,9 +6,10 @@ e.g. `(capm.11)`). `drc list count total` undercounts, so it is not used. The ce
 loaded with the top cell selected and expanded. Pass only at zero error boxes.
 
 Report format (one item per line, tab-separated, every line required):
-    irtad-drc-report 1
+    irtad-drc-report 2
     cell<TAB><cell>
     style<TAB><style>
+    provenance<TAB><the command and commit of the run, given by the caller>
     rule<TAB><rule id><TAB><count><TAB><message>      (zero or more)
     total<TAB><sum of counts>
     end irtad-drc-report
@@ -22,10 +23,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError
+from .errors import SignoffError, check_provenance, command_provenance
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
-REPORT_HEADER = "irtad-drc-report 1"
+REPORT_HEADER = "irtad-drc-report 2"
 REPORT_END = "end irtad-drc-report"
 _RULE_TAG = "IRTAD-DRC-RULE"
 _TOTAL_TAG = "IRTAD-DRC-TOTAL"
@@ -41,6 +42,7 @@ class DrcResult:
     reason: str = ""
     report_path: Path | None = None
     messages: dict = field(default_factory=dict)  # rule id -> Magic's message
+    provenance: str = ""                          # the run that wrote the report (command, commit)
 
 
 def rule_id(message: str) -> str:
@@ -102,9 +104,10 @@ def parse_magic_drc_output(stdout: str) -> tuple[str, dict, dict, int]:
     return style, by_rule, messages, total
 
 
-def format_drc_report(cell: str, style: str, by_rule: dict, messages: dict | None = None) -> str:
+def format_drc_report(cell: str, style: str, by_rule: dict, messages: dict | None = None, *,
+                      provenance: str) -> str:
     messages = messages or {}
-    lines = [REPORT_HEADER, f"cell\t{cell}", f"style\t{style}"]
+    lines = [REPORT_HEADER, f"cell\t{cell}", f"style\t{style}", f"provenance\t{check_provenance(provenance)}"]
     for rid in sorted(by_rule):
         msg = messages.get(rid, "").replace("\t", " ").replace("\n", " ")
         lines.append(f"rule\t{rid}\t{int(by_rule[rid])}\t{msg}")
@@ -121,9 +124,9 @@ def parse_drc_report(text: str) -> DrcResult:
     if lines[-1] != REPORT_END:
         raise SignoffError("DRC report: missing end line (truncated?)")
     body = lines[1:-1]
-    if len(body) < 3:
-        raise SignoffError("DRC report: too short")
-    cell = style = None
+    if len(body) < 4:
+        raise SignoffError("DRC report: too short (cell, style, provenance and total lines required)")
+    cell = style = provenance = None
     by_rule: dict[str, int] = {}
     messages: dict[str, str] = {}
     total = None
@@ -138,6 +141,10 @@ def parse_drc_report(text: str) -> DrcResult:
             if key != "style" or len(parts) != 2 or not parts[1]:
                 raise SignoffError(f"DRC report: bad style line {line!r}")
             style = parts[1]
+        elif i == 2:
+            if key != "provenance" or len(parts) != 2 or not parts[1].strip():
+                raise SignoffError(f"DRC report: bad or missing provenance line {line!r}")
+            provenance = parts[1]
         elif i == len(body) - 1:
             if key != "total" or len(parts) != 2 or not re.fullmatch(r"\d+", parts[1]):
                 raise SignoffError(f"DRC report: bad total line {line!r}")
@@ -156,25 +163,29 @@ def parse_drc_report(text: str) -> DrcResult:
     reason = "0 DRC errors" if passed else f"{errors} DRC errors: " + ", ".join(
         f"{k}={v}" for k, v in sorted(by_rule.items()))
     return DrcResult(cell=cell, errors=errors, by_rule=by_rule, passed=passed, reason=reason,
-                     messages=messages)
+                     messages=messages, provenance=provenance)
 
 
-def run_drc(mag_dir, cell: str, report_path, *, kit: str = "sky130A",
+def run_drc(mag_dir, cell: str, report_path, *, provenance: str, kit: str = "sky130A",
             run_dir=None, timeout: float = DEFAULT_TIMEOUT) -> DrcResult:
     """Full DRC of <mag_dir>/<cell>.mag; writes report_path and returns the parsed result.
 
+    provenance (one non-empty line: the command and commit of the run) is written in the report.
     run_dir (default: <report_path>.d) holds the Magic script and its stdout/stderr.
     """
+    provenance = check_provenance(provenance)
+    report_path = Path(report_path).resolve()
+    if report_path.exists():
+        report_path.unlink()      # a report from an earlier run never stands for this one
     k = load_kit(kit)
     d = check_cell_dir(mag_dir, cell)
-    report_path = Path(report_path).resolve()
     rd = Path(run_dir) if run_dir else report_path.with_name(report_path.name + ".d")
     run = run_magic(drc_script(d, cell, k.drc_style), rd, timeout, kit=k)
     style, by_rule, messages, _ = parse_magic_drc_output(run.stdout)
     if style != k.drc_style:
         raise SignoffError(f"DRC ran with style {style!r}, kit asks {k.drc_style!r}")
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(format_drc_report(cell, style, by_rule, messages))
+    report_path.write_text(format_drc_report(cell, style, by_rule, messages, provenance=provenance))
     # Read back what was written, so the result is exactly what the report says.
     result = parse_drc_report(report_path.read_text())
     result.report_path = report_path
@@ -190,6 +201,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
     ap.add_argument("--kit", default="sky130A")
     ap.add_argument("args", nargs="*", help="MAG_DIR CELL REPORT")
+    argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
     try:
         if ns.check:
@@ -200,7 +212,8 @@ def main(argv: list[str] | None = None) -> int:
         else:
             if len(ns.args) != 3:
                 ap.error("need MAG_DIR CELL REPORT")
-            res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit)
+            res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
+                          provenance=command_provenance("irtad.signoff.drc", argv))
     except SignoffError as exc:
         print(f"DRC ERROR: {exc}", file=sys.stderr)
         return 2

@@ -1,10 +1,33 @@
-"""Errors of the sign-off modules.
+"""Errors of the sign-off modules, and the provenance line every sign-off report carries.
 
 Every sign-off step raises SignoffError when it cannot decide: a missing tool, file or
 sentinel line, a truncated or garbled report, an unparsed line, a crash or a time-out.
 A check that cannot run is never a pass.
+
+A report (drc.txt, lvs_summary.txt) names the run that made it in one provenance line:
+the command and the commit, given by the caller (the flow, or a module's own command line).
 """
+
+from __future__ import annotations
+
+import shlex
 
 
 class SignoffError(Exception):
     """A sign-off step could not run or its output could not be read."""
+
+
+def check_provenance(provenance) -> str:
+    """The caller's provenance text, if it is one non-empty line (no tab, newline or carriage return)."""
+    if not isinstance(provenance, str) or not provenance.strip():
+        raise SignoffError(f"provenance must be a non-empty line of text, got {provenance!r}")
+    if any(c in provenance for c in "\t\n\r\f\v"):
+        raise SignoffError(f"provenance must be one line without tabs, got {provenance!r}")
+    return provenance.strip()
+
+
+def command_provenance(prog: str, argv: list[str]) -> str:
+    """Provenance of a module's own command line: `python -m <prog> <argv> ; commit <id>`."""
+    from ..flow import commit_id   # one definition of the commit id, the flow's
+
+    return check_provenance(f"python -m {prog} {shlex.join(argv)} ; commit {commit_id()}")

@@ -5,7 +5,8 @@ Steps: Magic `extract all; ext2spice lvs; ext2spice` writes the layout netlist; 
 netgen exits 0 whatever the result, so the verdict is read from its files:
 
 - term `netgen`: out.txt's final result must be `Circuits match uniquely.`;
-- term `property_errors`: out.txt must not say `Property errors were found.`;
+- term `property_errors`: out.txt must not say `Property errors were found.`, nor the other lines of
+  PROPERTY_ERROR_LINES;
 - terms `badnets`, `badelements`, `properties`: empty in every circuit entry of out.json
   (netgen leaves the `properties` key out when there are none; `name`, `nets`, `badnets`,
   `badelements` and `pins` are required in the top cell's entry);
@@ -13,6 +14,15 @@ netgen exits 0 whatever the result, so the verdict is read from its files:
   schematic's (netgen pairs top-level pins by name and does not flag a swapped order).
 
 LvsResult.failed lists every term that failed; passed only when it is empty.
+
+run_lvs writes lvs_summary.txt in the report folder:
+    irtad-lvs-summary 2
+    cell<TAB><cell>
+    provenance<TAB><the command and commit of the run, given by the caller>
+    passed<TAB>True|False
+    failed<TAB><failed terms, comma-separated, or ->
+    reason<TAB><reason>
+    end irtad-lvs-summary
 """
 
 from __future__ import annotations
@@ -27,11 +37,15 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError
+from .errors import SignoffError, check_provenance, command_provenance
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 MATCH_LINE = "Circuits match uniquely."
 PROPERTY_ERROR_LINE = "Property errors were found."
+# Any of these lines in out.txt means netgen found property errors. After a failed top-level pin matching netgen
+# prints the last one only (seen with netgen 1.5 on the integrator, a W past the tolerance on one input device).
+PROPERTY_ERROR_LINES = (PROPERTY_ERROR_LINE, "Netlists match uniquely with property errors.",
+                        "The following cells had property errors:")
 NETGEN_DONE = "LVS Done."
 REQUIRED_TOP_KEYS = ("name", "nets", "badnets", "badelements", "pins")
 TERMS = ("netgen", "property_errors", "badnets", "badelements", "properties", "pins")
@@ -154,7 +168,8 @@ def parse_netgen_report(text: str) -> NetgenVerdict:
         # After a match netgen prints either the property-error line or a lone '.'
         if len(words) < 2 or words[1] not in (PROPERTY_ERROR_LINE, "."):
             raise SignoffError("netgen report truncated after the final result")
-    return NetgenVerdict(final=final, property_errors=PROPERTY_ERROR_LINE in text)
+    lines = {ln.strip() for ln in text.splitlines()}
+    return NetgenVerdict(final=final, property_errors=any(p in lines for p in PROPERTY_ERROR_LINES))
 
 
 def _count(value, key: str) -> int:
@@ -308,19 +323,26 @@ def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = 
     return txt, js
 
 
-def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, kit: str = "sky130A",
+def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, provenance: str, kit: str = "sky130A",
             timeout: float = DEFAULT_TIMEOUT) -> LvsResult:
-    """Extract <mag_dir>/<cell>.mag, compare with schematic_spice; files go to report_dir."""
+    """Extract <mag_dir>/<cell>.mag, compare with schematic_spice; files go to report_dir.
+
+    provenance (one non-empty line: the command and commit of the run) is written in lvs_summary.txt.
+    """
+    provenance = check_provenance(provenance)
     rd = Path(report_dir).resolve()
+    summary = rd / "lvs_summary.txt"
+    if summary.exists():
+        summary.unlink()          # a summary from an earlier run never stands for this one
     sch = Path(schematic_spice)
     if not sch.is_file():
         raise SignoffError(f"schematic netlist {sch} missing")
     lay = extract_layout_netlist(mag_dir, cell, rd, kit=kit, timeout=timeout)
     txt, js = run_netgen(lay, sch, cell, rd / "netgen", kit=kit, timeout=timeout)
     res = judge_files(cell, txt, js, lay, sch)
-    (rd / "lvs_summary.txt").write_text(
-        f"irtad-lvs-summary 1\ncell\t{cell}\npassed\t{res.passed}\nfailed\t{','.join(res.failed) or '-'}\n"
-        f"reason\t{res.reason}\nend irtad-lvs-summary\n")
+    summary.write_text(
+        f"irtad-lvs-summary 2\ncell\t{cell}\nprovenance\t{provenance}\npassed\t{res.passed}\n"
+        f"failed\t{','.join(res.failed) or '-'}\nreason\t{res.reason}\nend irtad-lvs-summary\n")
     return res
 
 
@@ -334,9 +356,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("mag_dir"); ap.add_argument("cell")
     ap.add_argument("schematic"); ap.add_argument("report_dir")
     ap.add_argument("--kit", default="sky130A")
+    argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
     try:
-        res = run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit)
+        res = run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
+                      provenance=command_provenance("irtad.signoff.lvs", argv))
     except SignoffError as exc:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2
