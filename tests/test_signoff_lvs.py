@@ -1,11 +1,15 @@
 """netgen output parsers, the verdict and the project's pin check (stored cases, no tools run).
 
-The netgen out.txt/out.json cases were written by netgen 1.5 on the tiny test layout
-(tests/cases/signoff/tiny): match = schematic as drawn, prop = M1 W 4.0403 against the
-layout's 4, topo = the resistor moved to another net. The other files are edited copies.
+The netgen out.txt/out.json cases were written by netgen 1.5 comparing the netlist Magic extracted from the tiny
+test layout (tests/cases/signoff/tiny) with a schematic: match = tiny.spice as drawn, prop = M1 W 4.0403 against
+the layout's 4, topo = the resistor moved to another net. The other .txt/.json files are edited copies of those.
+The layout-side netlists lay*.spice are written for these tests, values invented: only their .subckt line is
+read. No extraction output is stored; tests/test_signoff_tools.py runs the parsers on a netlist extracted at
+test time.
 """
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -42,6 +46,13 @@ def test_property_line_alone_fails():
     ports = subckt_ports(SCH.read_text(), "tiny")
     r = judge("tiny", v, nj, ports, ports)
     assert not r.passed and r.failed == ["property_errors"]
+
+
+def test_property_errors_after_a_pin_matching_failure_fail():
+    """netgen prints no 'Property errors were found.' after a failed top-level pin matching, only the list of
+    cells with property errors: the property_errors term still fails."""
+    v = parse_netgen_report((L / "property_errors_after_pin_failure.txt").read_text())
+    assert v.final == "Top level cell failed pin matching." and v.property_errors
 
 
 def test_topology_mismatch_fails():
@@ -122,3 +133,24 @@ def test_subckt_without_ends_raises():
 def test_subckt_absent_raises():
     with pytest.raises(SignoffError):
         subckt_ports((L / "lay.spice").read_text(), "nocell")
+
+
+# ---- no extraction output among the stored cases
+EXTRACTION_HEADERS = ("* NGSPICE file created from", "* SPICE3 file created from")
+# a device line as Magic's ext2spice writes it: diffusion area/perimeter terms, or node names made from coordinates
+EXT2SPICE_DEVICE = re.compile(r"^[xmrcdXMRCD]\S*\s.*(\b(ad|as|pd|ps)=|\b[a-z0-9]+_n?\d+_n?\d+#)", re.M)
+
+
+def test_no_extraction_output_in_the_cases():
+    tests = Path(__file__).parent
+    for f in sorted(tests.rglob("*")):
+        if f.is_file() and "__pycache__" not in f.parts:
+            first = f.read_text(errors="replace").split("\n", 1)[0]
+            assert not first.startswith(EXTRACTION_HEADERS), f
+    for folder in ("lvs", "drc", "tiny"):
+        for f in sorted((C / folder).rglob("*")):
+            if f.is_file():
+                m = EXT2SPICE_DEVICE.search(f.read_text(errors="replace"))
+                assert m is None, f"{f}: {m.group(0)!r}"
+        for f in sorted((C / folder).rglob("*.spice")):
+            assert "written for this test, values invented" in f.read_text() or f.parent.name == "tiny", f

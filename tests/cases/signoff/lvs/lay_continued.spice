@@ -1,19 +1,8 @@
-* Layout netlist of the tiny test cell, written by hand in the form Magic's ext2spice lvs gives
-.subckt devR a_1# a_2# a_3#
-X0 a_2# a_1# a_3# sky130_fd_pr__res_xhigh_po_0p35 l=10
-.ends
-
-.subckt devM a_1# a_2# a_3# a_4#
-X0 a_3# a_2# a_1# a_4# sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
-.ends
-
-.subckt devC a_1# a_2#
-X0 a_2# a_1# sky130_fd_pr__cap_mim_m3_1 l=5 w=5
-.ends
-
+* Layout-side netlist of the tiny test cell for the parser tests, the port list continued on a '+' line: written for this test, values invented.
+* Only the .subckt line of tiny is read (port names and order); the device lines stand for the cell's three devices.
 .subckt tiny d g s vss
 + top bot ra rb
-XR1 rb ra vss devR
-XM1 s g d vss devM
-XC1 bot top devC
+XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XR1 ra rb vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 .ends
