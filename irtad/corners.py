@@ -1,6 +1,11 @@
-"""Corner model libraries composed from the kit file's [models] and [corners.*] tables.
+"""Corner conditions from the specification, and corner model libraries composed from the kit file.
 
-The specification's corners pair a FET corner with an R and a C corner (ss FETs with high R and C, ...).
+The specification's [corner_conditions] give each corner's FET, R and C corner, its supply (a factor of the
+kit's nominal supply, which the specification also holds) and its temperature; corner_conditions returns the
+supply and temperature a bench runs at. The kit file's [corners.*] tables say only how the kit realises each
+corner: the library section of its FET corner and the names of its R and C parameter files.
+
+The specification's corners pair a FET corner with an R and a C corner (slow FETs with high R and C, ...).
 The kit's combined ngspice library only offers FET corners with nominal R and C (tt, ss, ff, sf, fs) and
 R/C corners with tt FETs (ll, hh, hl, lh). A corner here is therefore composed from the library's own
 sections, read from the library file itself:
@@ -23,6 +28,8 @@ import re
 from pathlib import Path
 
 from .kit import KitError, load_kit, pdk_root as _env_pdk_root
+from .spec import SpecError, corner_names, load_spec, nominal_vdd
+from .spec import corner_conditions as spec_corner_conditions
 
 _LIB_RE = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
 _ENDL_RE = re.compile(r"^\.endl\b", re.IGNORECASE)
@@ -32,30 +39,59 @@ _CAP_RE = re.compile(r"(^|/)parameters_cap_(\w+)\.spice$")
 _RESCAP_RE = re.compile(r"(^|/)res_\w+__cap_\w+?(__lin)?\.spice$")
 
 
+KIT_CORNER_KEYS = ("fet", "res", "cap")
+
+
 class CornerError(ValueError):
-    """A corner the kit file does not define, or one the kit's library cannot compose."""
+    """A corner the specification or the kit file does not define, or one the kit's library cannot compose."""
 
 
 def _kit(kit: dict | str) -> dict:
     return load_kit(kit) if isinstance(kit, str) else kit
 
 
-def corner_def(kit: dict | str, name: str) -> dict:
+def corner_def(kit: dict | str, name: str, spec: dict | None = None) -> dict:
+    """How the kit realises the specification's corner `name`: {"fet": library section, "res": R file name,
+    "cap": C file name}. The corner must be one of the specification's; supply and temperature are not the
+    kit's (see corner_conditions)."""
     kit = _kit(kit)
+    kit_name = kit["kit"]["name"]
+    spec = spec if spec is not None else load_spec()
+    try:
+        names = corner_names(spec)
+    except SpecError as e:
+        raise CornerError(str(e)) from e
+    if name not in names:
+        raise CornerError(f"'{name}' is not a corner of the specification; corners: {', '.join(names)}")
     corners = kit.get("corners", {})
-    if name not in corners:
-        raise CornerError(f"kit {kit['kit']['name']} has no corner '{name}'; corners: {', '.join(corners)}")
+    if not isinstance(corners, dict) or name not in corners:
+        raise CornerError(f"kit {kit_name} has no corner '{name}'; corners: {', '.join(corners)}")
     c = corners[name]
-    for key in ("fet", "res", "cap", "vdd", "temp"):
-        if key not in c:
-            raise CornerError(f"corner {name} of kit {kit['kit']['name']} has no '{key}'")
-    return c
+    if not isinstance(c, dict):
+        raise CornerError(f"corner {name} of kit {kit_name} is not a table")
+    extra = set(c) - set(KIT_CORNER_KEYS)
+    if extra:
+        raise CornerError(f"corner {name} of kit {kit_name}: entries {sorted(extra)} do not belong in a kit file "
+                          "(supply and temperature are the specification's)")
+    for key in KIT_CORNER_KEYS:
+        if not isinstance(c.get(key), str) or not re.fullmatch(r"\w+", c[key]):
+            raise CornerError(f"corner {name} of kit {kit_name}: '{key}' must be a plain name, found {c.get(key)!r}")
+    return {key: c[key] for key in KIT_CORNER_KEYS}
 
 
-def corner_conditions(kit: dict | str, name: str) -> tuple[float, float]:
-    """(supply in V, temperature in C) of the corner."""
-    c = corner_def(kit, name)
-    return float(c["vdd"]), float(c["temp"])
+def corner_conditions(kit: dict | str, name: str, spec: dict | None = None) -> tuple[float, float]:
+    """(supply in V, temperature in C) of the corner: the specification's supply factor times the kit's
+    nominal supply (both from the specification), and the specification's temperature."""
+    kit = _kit(kit)
+    spec = spec if spec is not None else load_spec()
+    corner_def(kit, name, spec)
+    try:
+        cond = spec_corner_conditions(name, spec)
+        vdd = nominal_vdd(kit["kit"]["name"], spec) * cond.vdd_factor
+    except SpecError as e:
+        raise CornerError(f"corner {name}: {e}") from e
+    # rounded to 1 nV so that 1.8 * 0.9 is written 1.62, not 1.6200000000000001
+    return round(vdd, 9), cond.temp
 
 
 def read_sections(library: Path) -> dict[str, list[str]]:

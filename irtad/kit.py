@@ -1,4 +1,9 @@
-"""Kit files: one TOML file per process kit under irtad/kits/, the only place a kit differs."""
+"""Kit files: one TOML file per process kit under irtad/kits/, the only place a kit differs.
+
+A kit file holds no limit, supply or temperature (the specification holds the nominal supply of each kit and the
+conditions of each corner); its [corners.*] tables say only how the kit realises each corner of the
+specification, and load_kit refuses a corner that is not the specification's or that carries anything else.
+"""
 
 from __future__ import annotations
 
@@ -31,7 +36,25 @@ def load_kit(name: str) -> dict:
             raise KitError(f"kit file {path.name} has no [{section}] section")
     if kit["kit"].get("name") != name:
         raise KitError(f"kit file {path.name} names itself '{kit['kit'].get('name')}'")
+    _check_corners(kit, path.name)
     return kit
+
+
+def _check_corners(kit: dict, file_name: str) -> None:
+    """Each [corners.*] table of the kit is a corner of the specification, realised by names only."""
+    from .corners import CornerError, corner_def
+    from .spec import load_spec
+
+    spec = load_spec()
+    if kit["kit"]["name"] not in spec["kits"]:
+        raise KitError(f"kit file {file_name}: kit {kit['kit']['name']} is not a kit of the specification")
+    if not isinstance(kit["corners"], dict) or not kit["corners"]:
+        raise KitError(f"kit file {file_name}: [corners] holds no corner")
+    for corner in kit["corners"]:
+        try:
+            corner_def(kit, corner, spec)
+        except CornerError as e:
+            raise KitError(f"kit file {file_name}: {e}") from e
 
 
 def pdk_root() -> Path:

@@ -1,57 +1,203 @@
-"""irtad.corners: corner definitions against the specification, composed library text, and ngspice runs that
-show the FET, R and C corners took effect."""
+"""irtad.corners against the specification file: the supply and temperature each corner gives the benches, the
+kit's realisation of each corner (composed library text), and ngspice runs that show the FET, R and C corners
+the specification names took effect.
+
+The specification file is read here with tomllib directly (not through irtad.spec), and every expected value
+comes from it; nothing below types a corner's supply, temperature or FET/R/C corner. Each comparison has
+planted cases: one item of one corner moved just past its tolerance, on each side, must be the only one named;
+moved just inside, nothing is named.
+"""
 
 from __future__ import annotations
 
 import copy
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from irtad.cells import Bench, get_cell
 from irtad.corners import CornerError, corner_conditions, corner_def, corner_lib
 from irtad.kit import KitError, load_kit, pdk_root
 from irtad.ngspice import run_deck
-from irtad.spec import load_spec
+from irtad.spec import SPEC_PATH, load_spec
 
 CASES = Path(__file__).parent / "cases" / "corners"
-CORNERS = ("tt", "ss", "ff")
+SPEC_FILE = tomllib.loads(SPEC_PATH.read_text())
+CORNERS = tuple(SPEC_FILE["corners"])
+KIT = "sky130A"
 
-# The specification's corners (irtad requirements, issue 2), written here as the specification gives them:
-# tt = tt FETs, nominal R and C, 1.80 V, 27 C; ss = ss FETs, high R, high C, 1.62 V, 125 C;
-# ff = ff FETs, low R, low C, 1.98 V, -40 C.
-SPEC_CORNERS = {
-    "tt": {"fet": "tt", "res": "nom", "cap": "nom", "vdd": 1.80, "temp": 27.0},
-    "ss": {"fet": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 125.0},
-    "ff": {"fet": "ff", "res": "low", "cap": "low", "vdd": 1.98, "temp": -40.0},
-}
-# The combined library's legacy rescap file names for an R/C corner pair.
+# The code rounds a corner's supply to 1 nV; its supply and temperature must equal the file's to 1 uV and 1 uC.
+TOL = 1e-6
+# A bench writes supply and temperature with 6 significant digits (irtad.cells.Bench.render, "%g"), so a deck
+# holds them to a relative 5e-6 at best: the deck check allows a relative 1e-5.
+DECK_REL = 1e-5
+# The combined library's legacy rescap file names for the kit's R/C file names (a fact of the library).
 RESCAP_NAME = {"nom": "typical", "high": "high", "low": "low"}
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return load_kit("sky130A")
+    return load_kit(KIT)
 
 
-def test_specification_lists_these_corners():
+def file_conditions(spec_file: dict, kit_name: str) -> dict[str, tuple[float, float]]:
+    """{corner: (supply in V, temperature in C)} from the specification file's own entries."""
+    nominal = spec_file["nominal_vdd"][kit_name]
+    cc = spec_file["corner_conditions"]
+    return {c: (nominal * cc[c]["vdd_factor"], cc[c]["temp"]) for c in spec_file["corners"]}
+
+
+def condition_mismatches(got: dict[str, tuple[float, float]], want: dict[str, tuple[float, float]],
+                         abs_tol: float = 0.0, rel_tol: float = 0.0) -> list[tuple[str, str]]:
+    """(corner, "vdd" or "temp") of each condition in `got` that differs from `want` beyond the tolerance."""
+    if set(got) != set(want):
+        return [(c, "corner") for c in sorted(set(got) ^ set(want))]
+    out = []
+    for c in want:
+        for i, q in enumerate(("vdd", "temp")):
+            if abs(got[c][i] - want[c][i]) > abs_tol + rel_tol * abs(want[c][i]):
+                out.append((c, q))
+    return out
+
+
+def test_kit_realises_exactly_the_specifications_corners(kit):
+    assert set(kit["corners"]) == set(CORNERS)
     assert tuple(load_spec()["corners"]) == CORNERS
 
 
-@pytest.mark.parametrize("name", CORNERS)
-def test_corner_definition_matches_specification(kit, name):
-    c = corner_def(kit, name)
-    want = SPEC_CORNERS[name]
-    assert (c["fet"], c["res"], c["cap"]) == (want["fet"], want["res"], want["cap"])
-    vdd, temp = corner_conditions(kit, name)
-    assert vdd == pytest.approx(want["vdd"], abs=1e-9)
-    assert temp == pytest.approx(want["temp"], abs=1e-9)
+def test_corner_conditions_equal_the_specification_file(kit):
+    got = {c: corner_conditions(kit, c) for c in CORNERS}
+    assert condition_mismatches(got, file_conditions(SPEC_FILE, KIT), abs_tol=TOL) == []
+    # the same through the kit's name, as the flow may call it
+    assert {c: corner_conditions(KIT, c) for c in CORNERS} == got
+
+
+def _shifted(corner: str, quantity: str, delta: float) -> dict:
+    """A copy of the specification file with one corner's supply or temperature moved by delta (V or C)."""
+    spec = copy.deepcopy(SPEC_FILE)
+    if quantity == "vdd":
+        spec["corner_conditions"][corner]["vdd_factor"] += delta / spec["nominal_vdd"][KIT]
+    else:
+        spec["corner_conditions"][corner]["temp"] += delta
+    return spec
+
+
+CASES_PAST = [(c, q, s) for c in CORNERS for q in ("vdd", "temp") for s in (+1, -1)]
+
+
+@pytest.mark.parametrize("corner, quantity, sign", CASES_PAST)
+def test_a_corner_condition_moved_just_past_is_the_one_named(kit, corner, quantity, sign):
+    """The code given a specification whose one corner's supply (or temperature) is moved 2 uV (2 uC) differs
+    from the file in that item alone; moved 0.5 uV (0.5 uC), in nothing."""
+    want = file_conditions(SPEC_FILE, KIT)
+    past = _shifted(corner, quantity, sign * 2 * TOL)
+    got = {c: corner_conditions(kit, c, spec=past) for c in CORNERS}
+    assert condition_mismatches(got, want, abs_tol=TOL) == [(corner, quantity)]
+    inside = _shifted(corner, quantity, sign * 0.5 * TOL)
+    got = {c: corner_conditions(kit, c, spec=inside) for c in CORNERS}
+    assert condition_mismatches(got, want, abs_tol=TOL) == []
+
+
+def test_nominal_supply_moves_every_corner(kit):
+    spec = copy.deepcopy(SPEC_FILE)
+    spec["nominal_vdd"][KIT] += 2 * TOL
+    got = {c: corner_conditions(kit, c, spec=spec) for c in CORNERS}
+    assert condition_mismatches(got, file_conditions(SPEC_FILE, KIT), abs_tol=TOL) == [(c, "vdd") for c in CORNERS]
 
 
 def test_corner_conditions_are_not_swapped(kit):
-    # ss is the low-supply hot corner, ff the high-supply cold one.
+    # ss is the low-supply hot corner, ff the high-supply cold one (the specification's choice).
     assert corner_conditions(kit, "ss")[0] < corner_conditions(kit, "tt")[0] < corner_conditions(kit, "ff")[0]
     assert corner_conditions(kit, "ff")[1] < corner_conditions(kit, "tt")[1] < corner_conditions(kit, "ss")[1]
 
+
+@pytest.mark.parametrize("edit", [
+    lambda s: s["nominal_vdd"].pop(KIT),
+    lambda s: s["corner_conditions"]["ss"].pop("vdd_factor"),
+    lambda s: s["corner_conditions"]["ff"].update(temp="-40"),
+    lambda s: s["corner_conditions"].pop("tt"),
+    lambda s: s.pop("corner_conditions"),
+    lambda s: s.update(corners=["tt", "ss"]),
+], ids=["no nominal supply", "no supply factor", "temperature a string", "no tt conditions",
+        "no conditions table", "ff not a corner"])
+def test_garbled_or_missing_specification_entry_raises(kit, edit):
+    spec = copy.deepcopy(SPEC_FILE)
+    edit(spec)
+    with pytest.raises(CornerError):
+        for c in CORNERS:
+            corner_conditions(kit, c, spec=spec)
+
+
+def test_supply_or_temperature_in_the_kit_raises(kit):
+    for key, value in (("vdd", 1.62), ("temp", 125.0)):
+        bad = copy.deepcopy(kit)
+        bad["corners"]["ss"][key] = value
+        with pytest.raises(CornerError, match="do not belong"):
+            corner_conditions(bad, "ss")
+        with pytest.raises(CornerError, match="do not belong"):
+            corner_lib(bad, "ss")
+
+
+# ---- the conditions reach the benches unchanged ----
+
+def _deck_conditions(deck: str) -> tuple[float, float]:
+    temps = re.findall(r"^\.temp\s+(\S+)\s*$", deck, re.MULTILINE)
+    supplies = re.findall(r"^Vsup\s+\S+\s+0\s+(\S+)\s*$", deck, re.MULTILINE)
+    assert len(temps) == 1 and len(supplies) == 1, (temps, supplies)
+    return float(supplies[0]), float(temps[0])
+
+
+def _render_all(kit, spec=None) -> dict[str, dict[str, tuple[float, float]]]:
+    """{bench: {corner: (supply, temperature) written in the deck}} for every integrator bench."""
+    out: dict[str, dict[str, tuple[float, float]]] = {}
+    for b in get_cell("integrator").benches():
+        for c in CORNERS:
+            vdd, temp = corner_conditions(kit, c, spec=spec)
+            deck = b.render(kit=kit, corner_lib="* corner library\n", duts={b.variant: "* dut\n"}, vdd=vdd, temp=temp)
+            out.setdefault(b.name, {})[c] = _deck_conditions(deck)
+    return out
+
+
+def test_integrator_bench_decks_hold_the_specifications_conditions(kit):
+    want = file_conditions(SPEC_FILE, KIT)
+    decks = _render_all(kit)
+    assert len(decks) == len(get_cell("integrator").benches()) >= 1
+    for bench, got in decks.items():
+        assert condition_mismatches(got, want, rel_tol=DECK_REL) == [], bench
+
+
+@pytest.mark.parametrize("corner, quantity, sign", CASES_PAST)
+def test_bench_deck_check_names_the_one_corner_moved(kit, corner, quantity, sign):
+    want = file_conditions(SPEC_FILE, KIT)
+    v = want[corner][0 if quantity == "vdd" else 1]
+    past = _render_all(kit, spec=_shifted(corner, quantity, sign * 2 * DECK_REL * abs(v)))
+    inside = _render_all(kit, spec=_shifted(corner, quantity, sign * 0.5 * DECK_REL * abs(v)))
+    for bench in past:
+        assert condition_mismatches(past[bench], want, rel_tol=DECK_REL) == [(corner, quantity)], bench
+        assert condition_mismatches(inside[bench], want, rel_tol=DECK_REL) == [], bench
+
+
+@pytest.fixture(scope="module")
+def echoed(kit, tmp_path_factory):
+    """ngspice's own reading of each corner's supply and temperature, through Bench.render and run_deck."""
+    bench = Bench(name="conditions", template=CASES / "conditions.cir", outputs=("vdd", "temp"))
+    base = tmp_path_factory.mktemp("conditions")
+    out = {}
+    for c in CORNERS:
+        vdd, temp = corner_conditions(kit, c)
+        deck = bench.render(kit=kit, corner_lib="", duts={"": ""}, vdd=vdd, temp=temp)
+        res = run_deck(deck, base / c, kit, list(bench.outputs), timeout_s=60)
+        out[c] = (res["vdd"], res["temp"])
+    return out
+
+
+def test_ngspice_runs_at_the_specifications_conditions(echoed):
+    assert condition_mismatches(echoed, file_conditions(SPEC_FILE, KIT), rel_tol=DECK_REL) == []
+
+
+# ---- the kit's realisation: composed library text ----
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_corner_lib_matches_stored_reference(kit, name):
@@ -61,8 +207,9 @@ def test_corner_lib_matches_stored_reference(kit, name):
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_corner_lib_includes_the_corner_files(kit, name):
-    """Independent of the stored text: the FET, R, C and legacy rescap files named by the spec's corner."""
-    want = SPEC_CORNERS[name]
+    """The FET, R, C and legacy rescap files of the kit's realisation of the corner, one of each kind."""
+    want = corner_def(kit, name)
+    assert set(want) == {"fet", "res", "cap"} and want == kit["corners"][name]
     text = corner_lib(kit, name, pdk_root=pdk_root())
     incs = [l.split()[1] for l in text.splitlines() if l.startswith(".include")]
     names = [Path(i).name for i in incs]
@@ -82,18 +229,24 @@ def test_corner_lib_includes_the_corner_files(kit, name):
 
 
 def test_unknown_corner_and_kit_raise(kit):
-    with pytest.raises(CornerError):
+    with pytest.raises(CornerError, match="not a corner of the specification"):
         corner_lib(kit, "sf")
     with pytest.raises(KitError):
         corner_lib("nokit", "tt")
+    # a corner of the specification that the kit does not realise
+    spec = copy.deepcopy(SPEC_FILE)
+    spec["corners"].append("sf")
+    spec["corner_conditions"]["sf"] = dict(spec["corner_conditions"]["tt"])
+    with pytest.raises(CornerError, match="has no corner"):
+        corner_conditions(kit, "sf", spec=spec)
 
 
 def test_corner_without_library_rescap_set_raises(kit):
     # nominal R with high C: the library has no legacy rescap file pair for it, so it cannot be composed.
     bad = copy.deepcopy(kit)
-    bad["corners"]["odd"] = {"fet": "tt", "res": "nom", "cap": "high", "vdd": 1.8, "temp": 27.0}
+    bad["corners"]["tt"] = {"fet": "tt", "res": "nom", "cap": "high"}
     with pytest.raises(CornerError, match="rescap"):
-        corner_lib(bad, "odd")
+        corner_lib(bad, "tt")
 
 
 def test_missing_library_raises(kit, tmp_path):
@@ -101,7 +254,7 @@ def test_missing_library_raises(kit, tmp_path):
         corner_lib(kit, "tt", pdk_root=tmp_path)
 
 
-# ---- ngspice: the corners took effect ----
+# ---- ngspice: the corners the specification names took effect ----
 # One run per corner at the same temperature and supply, so that only the corner models differ:
 # an xhigh_po_0p35 resistor (l=50), a MIM cap (w=l=20), an nfet at fixed bias.
 PROBE = """
@@ -127,10 +280,30 @@ echo IRTAD_END
 .end
 """
 PROBE_NAMES = ["r_ohm", "id_n", "c_f"]
+# What a FET, R or C corner word means against the library's typical section (typical FETs, nominal R and C):
+# "typical"/"nominal" equal to 1e-5; "fast"/"high" at least 5 % more (FET current, R, C); "slow"/"low" at least
+# 5 % less. The three corners of the kit move by 11 to 15 % (runs of this test).
+SAME = 1e-5
+STEP = 0.05
+WORDS = {"typical": 0, "nominal": 0, "fast": +1, "high": +1, "slow": -1, "low": -1}
+MEASURED = (("fet", "id_n"), ("res", "r_ohm"), ("cap", "c_f"))
+
+
+def realisation_mismatches(probed: dict, typical: dict, conditions: dict) -> list[tuple[str, str]]:
+    """(corner, "fet"/"res"/"cap") of each measured item that does not show the specification's word."""
+    out = []
+    for corner, cond in conditions.items():
+        for key, q in MEASURED:
+            ratio = probed[corner][q] / typical[q]
+            sense = WORDS[cond[key]]
+            ok = (abs(ratio - 1) <= SAME if sense == 0 else ratio >= 1 + STEP if sense > 0 else ratio <= 1 - STEP)
+            if not ok:
+                out.append((corner, key))
+    return out
 
 
 def _probe(models: str, run_dir) -> dict[str, float]:
-    return run_deck(f"* corner probe\n{models}{PROBE}", run_dir, "sky130A", PROBE_NAMES, timeout_s=300)
+    return run_deck(f"* corner probe\n{models}{PROBE}", run_dir, KIT, PROBE_NAMES, timeout_s=300)
 
 
 @pytest.fixture(scope="module")
@@ -139,14 +312,68 @@ def probed(kit, tmp_path_factory):
     return {c: _probe(corner_lib(kit, c), base / c) for c in CORNERS}
 
 
+@pytest.fixture(scope="module")
+def sections(kit, tmp_path_factory):
+    """The library's own sections: tt (typical FETs, nominal R and C), ss and ff (FET corners with nominal R and
+    C), hh and ll (typical FETs with high and low R and C)."""
+    base = tmp_path_factory.mktemp("sections")
+    lib = pdk_root() / kit["models"]["library"]
+    return {sec: _probe(f".lib {lib} {sec}\n", base / sec) for sec in ("tt", "hh", "ss", "ll", "ff")}
+
+
+def test_composed_corners_show_the_specifications_fet_r_and_c_corners(probed, sections):
+    assert realisation_mismatches(probed, sections["tt"], SPEC_FILE["corner_conditions"]) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("key", ["fet", "res", "cap"])
+def test_specification_corner_changed_is_caught(probed, sections, corner, key):
+    """A specification whose one corner names another FET (R, C) corner than the kit realises: that item alone."""
+    words = ("typical", "slow", "fast") if key == "fet" else ("nominal", "high", "low")
+    mine = SPEC_FILE["corner_conditions"][corner][key]
+    assert mine in words
+    for other in words:
+        if other == mine:
+            continue
+        conditions = copy.deepcopy(SPEC_FILE["corner_conditions"])
+        conditions[corner][key] = other
+        assert realisation_mismatches(probed, sections["tt"], conditions) == [(corner, key)], other
+
+
+CASES_RATIO = [(c, k, s) for c in CORNERS for k in ("fet", "res", "cap") for s in (+1, -1)]
+
+
+@pytest.mark.parametrize("corner, key, side", CASES_RATIO)
+def test_realisation_check_just_past_and_just_inside(corner, key, side):
+    """Planted measurements, one item of one corner moved while the rest show their words. For "typical" or
+    "nominal" (equal to SAME): just past 1 + side*SAME fails, just inside passes. For a moving word (at least STEP
+    away from typical): side +1 puts the item just short of its STEP bound (fails) and just beyond it (passes);
+    side -1 puts it on the other side of typical by as much (the opposite word: fails)."""
+    conditions = SPEC_FILE["corner_conditions"]
+    typical = {"id_n": 1e-3, "r_ohm": 3e5, "c_f": 8e-13}
+    good = {c: {q: typical[q] * (1 + 1.5 * STEP * WORDS[conditions[c][k]]) for k, q in MEASURED} for c in CORNERS}
+    assert realisation_mismatches(good, typical, conditions) == []
+    q = dict(MEASURED)[key]
+    sense = WORDS[conditions[corner][key]]
+    d = 1e-6
+    if sense == 0:
+        cases = [(1 + side * SAME * (1 + d), [(corner, key)]), (1 + side * SAME * (1 - d), [])]
+    elif side > 0:
+        bound = 1 + sense * STEP
+        cases = [(bound - sense * d, [(corner, key)]), (bound + sense * d, [])]
+    else:
+        cases = [(1 - sense * (STEP + d), [(corner, key)]), (1 - sense * SAME, [(corner, key)])]
+    for ratio, want in cases:
+        planted = copy.deepcopy(good)
+        planted[corner][q] = typical[q] * ratio
+        assert realisation_mismatches(planted, typical, conditions) == want, (ratio, want)
+
+
 def test_r_and_c_corners_order(probed):
     r = {c: probed[c]["r_ohm"] for c in CORNERS}
     cap = {c: probed[c]["c_f"] for c in CORNERS}
     assert r["ss"] > r["tt"] > r["ff"], r
     assert cap["ss"] > cap["tt"] > cap["ff"], cap
-    # and by a corner's amount, not by noise: at least 5 % each way
-    assert r["ss"] > 1.05 * r["tt"] and r["ff"] < 0.95 * r["tt"], r
-    assert cap["ss"] > 1.05 * cap["tt"] and cap["ff"] < 0.95 * cap["tt"], cap
     # the MIM cap is near 2 fF/um^2 x 400 um^2 at tt
     assert 0.7e-12 < cap["tt"] < 0.95e-12
 
@@ -156,14 +383,12 @@ def test_fet_corner_order(probed):
     assert i["ff"] > i["tt"] > i["ss"], i
 
 
-def test_composed_corners_equal_library_sections(kit, probed, tmp_path):
+def test_composed_corners_equal_library_sections(kit, probed, sections):
     """Cross-check against the library's own sections: tt equals `.lib tt`; the ss corner's R and C equal
     `.lib hh` (tt FETs, high R/C) and its FET current `.lib ss` (nominal R/C); likewise ff with ll and ff."""
-    lib = pdk_root() / kit["models"]["library"]
-    ref = {sec: _probe(f".lib {lib} {sec}\n", tmp_path / sec) for sec in ("tt", "hh", "ss", "ll", "ff")}
     for k in PROBE_NAMES:
-        assert probed["tt"][k] == pytest.approx(ref["tt"][k], rel=1e-5), k
+        assert probed["tt"][k] == pytest.approx(sections["tt"][k], rel=1e-5), k
     for corner, rc_sec in (("ss", "hh"), ("ff", "ll")):
-        assert probed[corner]["r_ohm"] == pytest.approx(ref[rc_sec]["r_ohm"], rel=1e-5)
-        assert probed[corner]["c_f"] == pytest.approx(ref[rc_sec]["c_f"], rel=1e-5)
-        assert probed[corner]["id_n"] == pytest.approx(ref[corner]["id_n"], rel=1e-5)
+        assert probed[corner]["r_ohm"] == pytest.approx(sections[rc_sec]["r_ohm"], rel=1e-5)
+        assert probed[corner]["c_f"] == pytest.approx(sections[rc_sec]["c_f"], rel=1e-5)
+        assert probed[corner]["id_n"] == pytest.approx(sections[corner]["id_n"], rel=1e-5)

@@ -1,0 +1,13 @@
+# Corner cases for tests/test_corners.py
+
+- `tt.lib`, `ss.lib`, `ff.lib`: the text `irtad.corners.corner_lib` composes for each corner of sky130A, with the
+  kit root written `{PDK_ROOT}`; the test holds today's output equal to it, so it catches a change of the
+  composed text, not an error in it. Compared for this file against the combined library's own sections
+  (sky130A `libs.tech/combined/sky130.lib.spice`, read with a scratch script): each file is the section of its FET
+  corner (tt, ss, ff), its comments dropped and two comment lines of its own added, with the R and C parameter includes and the two legacy rescap includes
+  taken from the section that uses the same R and C files (tt, hh, ll). The other tests of the file check the
+  content independently: the included file names against the kit file, and ngspice runs of each composed corner
+  against the library's sections and against the specification's FET, R and C corners.
+- `conditions.cir`: written for this test, a bench template in the integrator benches' form (`${vdd}`,
+  `${temp}`) that echoes back the supply and the temperature ngspice runs at (`temper` through a B source), so
+  the test can hold each corner's conditions, as a bench receives them, against the specification file.
