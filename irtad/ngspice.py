@@ -33,7 +33,9 @@ RUN_MARKER = ".irtad_run"   # a run folder written by run_deck; only such a fold
 # not available or has zero length." and exit code 0; a failed `meas` prints "meas ... failed!" with exit
 # code 0; a floating node prints "Warning: singular matrix" and still finishes through "Transient op";
 # an aborted transient prints "Timestep too small" and "tran simulation(s) aborted" after later echo
-# lines have run.
+# lines have run; a model card with a parameter the model lacks prints "Warning: Model issue on line N :" and
+# "unrecognized parameter (foo) - ignored", exit code 0; a zero-ohm resistor prints "Warning: Value of
+# resistor r1 is too small, set to 1.000000e-12", exit code 0, which only the catch-all `warning` matches.
 ERROR_PATTERNS = (
     r"\berror\b",
     r"\bfatal\b",
@@ -60,6 +62,7 @@ ERROR_PATTERNS = (
     r"incomplete or empty netlist",
     r"no simulations run",
     r"\binvalid\b",
+    r"\bunrecognized\b",
     r"\bwarning\b",     # any warning not listed in HARMLESS_PATTERNS below
 )
 

@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
 
 from irtad.corners import corner_lib
-from irtad.ngspice import NgspiceError, parse_output, run_deck
+from irtad.ngspice import ERROR_PATTERNS, NgspiceError, parse_output, run_deck
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 CLEAN_REQUIRED = ["r_ohm", "id_n", "c_f"]
@@ -34,6 +35,8 @@ def test_clean_output_parses():
     ("timestep_too_small.txt", [], "Timestep too small"),
     ("unknown_subckt.txt", [], "unknown subckt"),
     ("lib_section_missing.txt", [], "not found"),
+    ("warning_resistor_too_small.txt", ["vb"], "resistor r1 is too small"),
+    ("model_parameter_unrecognized.txt", ["vb"], "unrecognized parameter"),
 ])
 def test_bad_output_raises(name, required, match):
     with pytest.raises(NgspiceError, match=match):
@@ -45,6 +48,31 @@ def test_each_bad_case_is_bad_for_its_own_line():
     parse_output(case("clean.txt"), CLEAN_REQUIRED)
     with pytest.raises(NgspiceError):
         parse_output(case("clean.txt") + "\nError: something broke\n", CLEAN_REQUIRED)
+
+
+def _matching_patterns(line: str) -> list[str]:
+    return [p for p in ERROR_PATTERNS if re.search(p, line, re.IGNORECASE)]
+
+
+def test_a_warning_no_other_pattern_matches_fails_parsing():
+    """The catch-all: a real warning line (a zero-ohm resistor, exit code 0, every result printed) that only
+    the `warning` pattern matches must fail parsing; without the line the same output parses."""
+    text = case("warning_resistor_too_small.txt")
+    flagged = [l for l in text.splitlines() if _matching_patterns(l) and not l.startswith("Circuit: ")]
+    assert flagged == ["Warning: Value of resistor r1 is too small, set to 1.000000e-12"]
+    assert _matching_patterns(flagged[0]) == [r"\bwarning\b"]
+    with pytest.raises(NgspiceError, match="too small"):
+        parse_output(text, ["vb"])
+    assert parse_output(text.replace(flagged[0] + "\n", ""), ["vb"]) == {"vb": 1.0}
+
+
+def test_unrecognized_model_parameter_fails_on_its_own_line():
+    """"unrecognized parameter ... ignored" fails parsing even where the deck accepts the warning before it."""
+    text = case("model_parameter_unrecognized.txt")
+    with pytest.raises(NgspiceError, match="unrecognized parameter"):
+        parse_output(text, ["vb"], allow=(r"Model issue on line",))
+    assert parse_output(text, ["vb"], allow=(r"Model issue on line", r"unrecognized parameter \(foo\)")) == {
+        "vb": 0.629441}
 
 
 @pytest.mark.parametrize("extra", [
@@ -112,6 +140,17 @@ def test_run_broken_decks_raise(tmp_path):
     with pytest.raises(NgspiceError, match="no such variable|garbled"):
         run_deck(_deck("vr a 0 1\nr1 a 0 1k\n.control\nop\necho IRTAD x $&nosuch\necho IRTAD_END\n.endc"),
                  tmp_path / "b", "sky130A", ["x"], timeout_s=120)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("warning_resistor_too_small", "resistor r1 is too small"),
+    ("model_parameter_unrecognized", "unrecognized parameter"),
+])
+def test_run_warning_decks_raise(tmp_path, name, match):
+    """The decks of the two warning cases, run: exit code 0 and the sentinel printed, yet the run fails."""
+    with pytest.raises(NgspiceError, match=match):
+        run_deck(case(f"{name}.cir"), tmp_path / "w", "sky130A", ["vb"], timeout_s=60)
+    assert (tmp_path / "w" / "rc.txt").read_text().strip() == "0"
 
 
 def test_run_timeout_raises(tmp_path):

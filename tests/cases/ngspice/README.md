@@ -1,10 +1,18 @@
 # ngspice output cases for tests/test_ngspice.py
 
-Each file is ngspice 45's stdout followed by its stderr, as `irtad.ngspice.parse_output` reads them.
+Each `.txt` file is ngspice 45's stdout followed by its stderr, as `irtad.ngspice.run_deck` joins them and
+`irtad.ngspice.parse_output` reads them.
 
-Real outputs of runs on this machine (scratch decks, sky130A models where named):
-- `clean.txt`: corner-check deck at the composed ss corner (R, C, nfet current); the one clean case.
-- `checkvalid_warning.txt`: a clean sky130 tt run whose control block also did `print bogus`; exit code 0,
+## Outputs of ngspice runs
+
+Output of ngspice 45 runs on this kind of machine, kept unchanged. For the first seven the decks were scratch
+decks that were not kept; what each deck did is read from its output:
+- `clean.txt`: the corner probe (an xhigh_po resistor, a MIM cap and an nfet, the deck `PROBE` of
+  tests/test_corners.py) at the composed ss corner of sky130A; the one clean case. The probe rerun through
+  `run_deck` on `irtad.corners.corner_lib("sky130A", "ss")` (branch h-spec, from commit c09fb4e) printed the
+  same output but for its title line (`* corner probe`) and one trailing empty line: r_ohm 423857,
+  id_n 0.000877965, c_f 9.13988E-13.
+- `checkvalid_warning.txt`: a sky130 tt run whose control block also did `print bogus`; exit code 0,
   every result printed, only the line `Warning from checkvalid: vector bogus is not available ...`.
 - `undefined_vector.txt`: echo of an undefined variable (empty result lines), `let` on a missing vector,
   a failed `meas`; exit code 0, sentinel printed.
@@ -13,7 +21,18 @@ Real outputs of runs on this machine (scratch decks, sky130A models where named)
 - `unknown_subckt.txt`: a call of an undefined subckt; no sentinel.
 - `lib_section_missing.txt`: `.lib` of a section the library does not have; no sentinel.
 
-Edited copies of `clean.txt` (one line changed each):
+Written for these tests, with their decks kept beside them (`<name>.cir`), and run once through
+`irtad.ngspice.run_deck` with the sky130A `.spiceinit` (ngspice 45, exit code 0 for both; the test
+`test_run_warning_decks_raise` runs the decks again):
+- `warning_resistor_too_small.txt`: a zero-ohm resistor. ngspice prints
+  `Warning: Value of resistor r1 is too small, set to 1.000000e-12` and every result; no error pattern but the
+  catch-all `warning` matches that line.
+- `model_parameter_unrecognized.txt`: a diode model card with a parameter the model does not have (`foo=2`).
+  ngspice prints `Warning: Model issue on line 4 :` and `unrecognized parameter (foo) - ignored`.
+
+## Edited copies of `clean.txt`
+
+Written for these tests, values invented: `clean.txt` with one line changed each.
 - `sentinel_missing.txt`: the `IRTAD_END` line removed.
 - `value_nan.txt`: `IRTAD id_n nan`.
 - `value_inf.txt`: `IRTAD c_f inf`.
