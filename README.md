@@ -19,7 +19,8 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 `make run` runs, for the integrator on sky130A: generator -> layout -> DRC -> LVS -> extraction -> benches at
 tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`
 (`drc.txt`, `lvs/`, `figures.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
-the results in `build/sky130A/integrator/results.json` (each names its command and commit).
+the results in `build/sky130A/integrator/results.json` (the results file and the figure table name their
+command and commit).
 
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH and the kits under
 `PDK_ROOT` (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
@@ -33,8 +34,8 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | its layout script (Magic Tcl, from the drawing engine) | `irtad/cells/integrator/layout.py`, engine `irtad/layout/magic.py` |
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
-| kit file (the only place a kit differs) | `irtad/kits/sky130A.toml` |
-| specification (the only place a limit lives) | `irtad/specification.toml` |
+| kit file (the only place a kit differs: models, how the kit realises each corner, devices, sign-off set-up) | `irtad/kits/sky130A.toml` |
+| specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
 | sign-off tools, one module each | `irtad/signoff/drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
 | the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
@@ -65,6 +66,12 @@ benches by the next stage's 400 kOhm per side. Bias: a current into pin `ibias` 
 the bias generator comes with the modulator). Pins: `inp inn sump sumn outp outn vcm ibias vdd vss`.
 The generator's docstring lists every device and its role.
 
+The corners are the specification's: tt = typical FETs, nominal R and C, the kit's nominal supply (1.8 V on
+SKY130), 27 C; ss = slow FETs, high R and C, supply -10 % (1.62 V), 125 C; ff = fast FETs, low R and C, supply
++10 % (1.98 V), -40 C. The requirements ask for typical and at least two extreme corners; these conditions are
+the project's choice for that. The kit file says only how SKY130 realises each (the combined library's FET
+section and its R and C parameter files, composed by `irtad/corners.py`).
+
 Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extracted netlist):
 - DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the 400 kOhm
   loads; checked against the DC transfer slope.
@@ -75,8 +82,8 @@ Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extract
   1 MHz and integrated over 25 kHz (the 1 kHz figure checked against the output noise over a separate AC
   transfer).
 
-`build/sky130A/integrator/reports/figures.txt` is the table of the last run; the closing notes of the issues
-give the figures of the runs that resolved them.
+`build/sky130A/integrator/reports/figures.txt` is the table of the last run, with its command and commit; the
+design notes (`docs/integrator.md`) copy a table from the run they name.
 
 ### Extraction and two corrections
 
@@ -102,11 +109,12 @@ parallel with the device model. The module's docstring gives the evidence and th
 
 ## Tests and gates
 
-`make test` runs every test (`tests/`): unit tests of each function against stored cases, the sign-off parsers
-on clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow
-of every built cell (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair W
-quartered (rows 1 and 2), an integrator resistor opened in the layout (LVS), MIM spacing cut (DRC), one device's
-W just past and just inside netgen's tolerance (LVS alone), two ports swapped on the schematic's `.subckt` line
-(LVS alone, by the project's pin-order check), and a net shorted in the layout (the nulling resistor bridged:
-LVS). A test case that fails and stays in is listed in `tests/misses.toml`, runs as a strict expected failure,
-and is printed on the unmet list.
+`make test` runs every test (`tests/`): unit tests of each function against stored cases, the specification file
+against the requirements' own values and the code's corners against the specification, the sign-off parsers on
+clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow of
+every built cell (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair W quartered
+(rows 1 and 2), an integrator resistor opened in the layout (LVS), MIM spacing cut (DRC), one device's W just
+past and just inside netgen's tolerance (LVS alone), two ports swapped on the schematic's `.subckt` line (LVS
+alone, by the project's pin-order check), and a net shorted in the layout (the nulling resistor bridged: LVS). A
+test case that fails and stays in is listed in `tests/misses.toml`, runs as a strict expected failure, and is
+printed on the unmet list.
