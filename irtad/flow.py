@@ -129,13 +129,52 @@ def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
 
 
 def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) -> dict[str, float]:
+    """Run one bench at one corner; return its results.
+
+    A bench with an op_check is judged on the operating point it printed: a railed point raises
+    RailedOperatingPoint naming the point and its values, also when the run failed for another reason after
+    printing it (a loop gain on a railed point has no unity crossing: the railed point is the cause, not the
+    missing figure).
+    """
+    from .cells import RailedOperatingPoint
     from .corners import corner_conditions, corner_lib
     from .kit import pdk_root
-    from .ngspice import run_deck
+    from .ngspice import NgspiceError, run_deck
 
     vdd, temp = corner_conditions(kit, corner)
     deck = bench.render(kit=kit, corner_lib=corner_lib(kit, corner, pdk_root()), duts=duts, vdd=vdd, temp=temp)
-    return run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s)
+
+    def railed_error(railed: str, failure: Exception | None) -> RailedOperatingPoint:
+        extra = f"; the run also failed: {failure}" if failure else ""
+        return RailedOperatingPoint(f"bench {bench.name} at {corner}: railed operating point: {railed}"
+                                    f" [run folder {run_dir}]{extra}")
+
+    try:
+        out = run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s)
+    except NgspiceError as e:
+        if bench.op_check is None:
+            raise
+        printed: dict[str, float] = {}
+        stdout = Path(run_dir) / "stdout.txt"
+        if stdout.is_file():
+            for line in stdout.read_text(errors="replace").splitlines():
+                tok = line.split()
+                if len(tok) == 3 and tok[0] == "IRTAD":
+                    try:
+                        printed[tok[1]] = float(tok[2])
+                    except ValueError:
+                        continue    # a garbled line: run_deck has failed on it already
+        try:
+            railed = bench.op_check(printed, vdd)
+        except KeyError:
+            railed = None           # the operating point was not printed: the run's own error stands
+        if railed:
+            raise railed_error(railed, e) from e
+        raise
+    railed = bench.op_check(out, vdd) if bench.op_check else None
+    if railed:
+        raise railed_error(railed, None)
+    return out
 
 
 def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted") -> dict:

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import importlib
 import string
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,9 +32,21 @@ def get_cell(name: str):
     return importlib.import_module(f"irtad.cells.{name}")
 
 
+class RailedOperatingPoint(RuntimeError):
+    """A bench whose operating point has an output at or past a supply rail (see Bench.op_check)."""
+
+
 @dataclass(frozen=True)
 class Bench:
-    """An ngspice control script with string.Template placeholders, and the result names it must print."""
+    """An ngspice control script with string.Template placeholders, and the result names it must print.
+
+    fragments: placeholders whose value is the text of a file (a control-script fragment shared by several
+    benches); the fragment's text is inserted as it is (it is not itself a template).
+    op_check: a function of the bench's results and the corner's supply (V) that returns a description of a
+    railed operating point, or None when the bench ran at a point inside the rails; the flow raises
+    RailedOperatingPoint with that description (also when the bench failed for another reason after printing
+    its operating point).
+    """
 
     name: str
     template: Path
@@ -41,10 +54,13 @@ class Bench:
     timeout_s: int = 600
     extra: tuple[tuple[str, str], ...] = ()
     variant: str = ""        # which netlist the bench includes, a key of the cell's prepare() result
+    fragments: tuple[tuple[str, Path], ...] = ()
+    op_check: Callable[[dict[str, float], float], str | None] | None = None
 
     def render(self, kit: dict, corner_lib: str, duts: dict[str, str], vdd: float, temp: float) -> str:
         text = Path(self.template).read_text()
         values = {"corner_lib": corner_lib, "dut": duts[self.variant], "vdd": f"{vdd:g}",
                   "vcm": f"{vdd / 2:g}", "temp": f"{temp:g}"}
         values.update(dict(self.extra))
+        values.update({key: Path(path).read_text() for key, path in self.fragments})
         return string.Template(text).substitute(values)

@@ -2,17 +2,39 @@
 
 Every bench runs on the netlist under test (schematic or extracted) at one corner, with the 400 kOhm loads of the
 next stage, and prints `IRTAD <name> <value>` lines ending with `IRTAD_END`. The loop-gain benches need the
-loop-probe variant (probe.py) made from the same netlist.
+loop-probe variant (probe.py) made from the same netlist, and share the reductions of a loop gain (unity
+crossings, margins, phase rise) through the control-script fragment benches/loop_reduction.cir.
 
 Reported figures (rows 1 and 2 of the specification use dc_gain, ugf, pm):
   dc_gain   amplifier open-loop differential gain at 1 Hz, AC ratio outp-outn over sump-sumn (dc_gain.cir)
   ugf, pm   differential loop gain of the integrator loop by Middlebrook's double injection (lg_middlebrook.cir)
-Each is compared with an independent second method (cross_checks): the DC transfer slope (dc_gain_slope.cir),
-Tian's probe (lg_tian.cir), the sum of the branch currents (op.cir).
+  pm_min    the least phase margin over every unity crossing of both differential loop gains (Middlebrook's
+            and Tian's)
+  idd, power, outcm  operating point (op.cir); vn_1k, vn_1M, vn_int_25k  input-referred noise (noise.cir)
+Each is compared with an independent second method in cross_checks(): the DC transfer slope (dc_gain_slope.cir),
+Tian's probe (lg_tian.cir), the sum of the other pins' currents and the supply source's power (op.cir), a
+power-up transient (powerup.cir), the output noise over a separately measured transfer (noise.cir), and the
+crossings recomputed here from the loop gains the benches write.
+
+The operating point. ngspice's operating point of this cell depends on where its search starts. The kit's
+xhigh_po model makes a segment's body resistance rbody*(1.1228 - 0.1228*sqrt(1 + (1.304*Efac*V)^2)) fall to
+zero near 168 V across a 13.59 um segment and go negative beyond, a fit used far outside its range; with it
+the model's equations have non-physical solutions. One was found by `irtad measure --pdk sky130A --cell
+integrator --corners tt --view schematic` at commit c09fb4e in lg_tian and lg_middlebrook, whose nodeset then
+covered outp, outn, sump and sumn only: outputs at -0.61 V and 2.68 V on a 1.8 V supply (output DM -3.29 V),
+the CM sense strings' segments at 91-93 V and one at 836 V, about 1.9 mA around the strings and through the
+output devices' forward-biased junctions. The circuit has no such state: power-up transients of the same
+schematic, and transients started with the outputs at the rails (0 V and 1.8 V, both signs, with the DC
+feedback of these benches or 1 MOhm), all settle at the balanced point (output CM 0.8924 V, DM below 1 uV at
+tt). Every bench now sets every loop node it has at its top level to the common mode; a bench whose operating
+point has an output near or past a rail raises RailedOperatingPoint naming it (railed(), through the flow).
 """
 
 from __future__ import annotations
 
+import cmath
+import functools
+import math
 from pathlib import Path
 
 from .. import Bench
@@ -20,19 +42,21 @@ from .generator import IntegratorParams
 from .probe import variant
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
+LOOP_REDUCTION = BENCH_DIR / "loop_reduction.cir"
 
-# (bench, required outputs, needs the loop-probe variant)
+# (bench, required outputs, the netlist it includes: "" the netlist under test, "lg" with its loop-probe variant)
 BENCHES = [
-    ("op", ("idd", "ibias", "itot", "power", "idd_kcl", "idd_err", "outcm", "sumcm"), False),
-    ("dc_gain", ("dc_gain", "f3db"), False),
-    ("dc_gain_slope", ("dc_gain_slope",), False),
-    ("lg_middlebrook", ("ugf_mb", "pm_mb", "t0_db_mb", "ncross_mb", "pm_min_mb"), True),
-    ("lg_tian", ("ugf", "pm", "t0_db", "ncross", "pm_min"), True),
-    ("cmfb_tian", ("cmfb_ugf", "cmfb_pm", "cmfb_t0_db"), True),
-    ("cmfb_middlebrook", ("cmfb_ugf_mb", "cmfb_pm_mb"), True),
-    ("cm_all_tian", ("cm_ugf", "cm_pm", "cm_pm_min", "cm_ncross"), True),
-    ("cm_all_middlebrook", ("cm_ugf_mb", "cm_pm_mb"), True),
-    ("noise", ("vn_1k", "vn_1M", "vn_int_25k", "vout_1k", "h_1k"), False),
+    ("op", ("idd", "ibias", "itot", "power", "idd_kcl", "idd_err", "vsup", "isup", "outcm", "sumcm"), ""),
+    ("dc_gain", ("dc_gain", "f3db"), ""),
+    ("dc_gain_slope", ("dc_gain_slope",), ""),
+    ("lg_middlebrook", ("ugf_mb", "pm_mb", "t0_db_mb", "ncross_mb", "pm_min_mb", "lp_n"), "lg"),
+    ("lg_tian", ("ugf", "pm", "t0_db", "ncross", "pm_min", "lp_n"), "lg"),
+    ("cmfb_tian", ("cmfb_ugf", "cmfb_pm", "cmfb_t0_db"), "lg"),
+    ("cmfb_middlebrook", ("cmfb_ugf_mb", "cmfb_pm_mb"), "lg"),
+    ("cm_all_tian", ("cm_ugf", "cm_pm", "cm_pm_min", "cm_ncross"), "lg"),
+    ("cm_all_middlebrook", ("cm_ugf_mb", "cm_pm_mb"), "lg"),
+    ("noise", ("vn_1k", "vn_1M", "vn_int_25k", "vout_1k", "h_1k", "vout_1M", "h_1M", "nz_n"), ""),
+    ("powerup", ("pu_vdd", "pu_isup"), ""),
 ]
 
 # Figures printed in the table: (quantity, unit, sense used to name the worst corner)
@@ -56,13 +80,41 @@ FIGURES = [
     ("vn_int_25k", "V", "<="),
 ]
 
+# A railed operating point: an output closer to a supply rail than this fraction of the supply, or past it.
+# The closed-loop benches sit at the balanced point (outputs near vdd/2); at 10 % of the supply from a rail
+# the output devices have left saturation.
+RAIL_FRACTION = 0.10
+# dc_gain_slope's operating point is open loop (vd = 0): its outputs may sit at a rail, but not past it.
+OPEN_LOOP_AT_OP = ("dc_gain_slope",)
+
+
+class MeasureError(ValueError):
+    """Bench results that the figures or their checks cannot be computed from."""
+
+
+def railed(values: dict[str, float], vdd: float, fraction: float = RAIL_FRACTION) -> str | None:
+    """A description of the railed operating point in values (op_outcm, op_outdm), or None when both outputs lie
+    within [fraction * vdd, (1 - fraction) * vdd]. A value that is not finite is left to the run's own check."""
+    cm, dm = values["op_outcm"], values["op_outdm"]
+    if not (math.isfinite(cm) and math.isfinite(dm)):
+        return None
+    outp, outn = cm + dm / 2, cm - dm / 2
+    lo, hi = fraction * vdd, (1 - fraction) * vdd
+    bad = [f"{name} {v:.4g} V" for name, v in (("outp", outp), ("outn", outn)) if not lo <= v <= hi]
+    if not bad:
+        return None
+    return (f"{', '.join(bad)} outside {lo:.4g} .. {hi:.4g} V (supply {vdd:g} V); output CM {cm:.4g} V, "
+            f"DM {dm:.4g} V")
+
 
 def benches(params: IntegratorParams | None = None) -> list[Bench]:
     prm = params or IntegratorParams()
     out = []
-    for name, outputs, needs_lg in BENCHES:
+    for name, outputs, netlist in BENCHES:
+        check = functools.partial(railed, fraction=0.0 if name in OPEN_LOOP_AT_OP else RAIL_FRACTION)
         out.append(Bench(name=name, template=BENCH_DIR / f"{name}.cir", outputs=("op_outcm", "op_outdm", *outputs),
-                         timeout_s=600, extra=(("ibias", f"{prm.ibias:g}"),), variant="lg" if needs_lg else ""))
+                         timeout_s=600, extra=(("ibias", f"{prm.ibias:g}"),), variant=netlist,
+                         fragments=(("loop_reduction", LOOP_REDUCTION),), op_check=check))
     return out
 
 
@@ -80,7 +132,7 @@ def figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
         "dc_gain": r["dc_gain"],
         "ugf": r["ugf_mb"],
         "pm": r["pm_mb"],
-        "pm_min": min(r["pm_min_mb"], r["pm_min"]),
+        "pm_min": min(raw["lg_middlebrook"]["pm_min_mb"], raw["lg_tian"]["pm_min"]),
         "ugf_tian": r["ugf"],
         "pm_tian": r["pm"],
         "dc_gain_slope": r["dc_gain_slope"],
@@ -97,50 +149,165 @@ def figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
     }
 
 
+# --- vectors a bench writes as numbered results -----------------------------------------------------------
+
+def _count(values: dict[str, float], name: str) -> int:
+    n = values[name]
+    if not (math.isfinite(n) and n == int(n) and n >= 2):
+        raise MeasureError(f"{name} = {n!r} is not a count of at least 2 points")
+    return int(n)
+
+
+def _series(values: dict[str, float], count: str, *prefixes: str) -> list[tuple[float, ...]]:
+    """[(prefix0_K, prefix1_K, ...) for K = 0 .. values[count] - 1]; a missing point is an error."""
+    n = _count(values, count)
+    missing = [f"{p}_{k}" for k in range(n) for p in prefixes if f"{p}_{k}" not in values]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {n} points missing, first {missing[:3]}")
+    return [tuple(values[f"{p}_{k}"] for p in prefixes) for k in range(n)]
+
+
+def loop_points(values: dict[str, float]) -> list[tuple[float, complex]]:
+    """The loop gain a bench wrote: [(f, T)] from lp_n, lp_f_K, lp_re_K, lp_im_K."""
+    return [(f, complex(re, im)) for f, re, im in _series(values, "lp_n", "lp_f", "lp_re", "lp_im")]
+
+
+def unity_crossings(points: list[tuple[float, complex]]) -> list[tuple[float, float, bool]]:
+    """(frequency, phase margin, falling) of every unity crossing of a loop gain given at points (f, T).
+
+    Computed here from the points, as the independent check of the benches' control-script reduction: the
+    phase is the principal angle unwrapped point to point (no step above 180 deg), log|T| and the phase are
+    interpolated linearly in log f, the margin is 180 + phase wrapped into [-180, 180).
+    """
+    if any(f <= 0 or t == 0 for f, t in points):
+        raise MeasureError("a loop-gain point with a frequency or |T| of zero")
+    phase: list[float] = []
+    for _, t in points:
+        a = math.degrees(cmath.phase(t))
+        if phase:
+            a += 360.0 * round((phase[-1] - a) / 360.0)
+        phase.append(a)
+    out = []
+    for k in range(len(points) - 1):
+        (f0, t0), (f1, t1) = points[k], points[k + 1]
+        above0, above1 = abs(t0) >= 1, abs(t1) >= 1
+        if above0 == above1:
+            continue
+        y0, y1 = math.log10(abs(t0)), math.log10(abs(t1))
+        a = y0 / (y0 - y1)
+        fx = 10 ** (math.log10(f0) + a * (math.log10(f1) - math.log10(f0)))
+        pm = 180.0 + phase[k] + a * (phase[k + 1] - phase[k])
+        out.append((fx, (pm + 180.0) % 360.0 - 180.0, above0))
+    return out
+
+
+def noise_spectrum(values: dict[str, float]) -> list[tuple[float, float, float]]:
+    """The noise bench's spectrum: [(f, output noise density, |H| from a separate AC analysis)]."""
+    return _series(values, "nz_n", "nz_f", "nz_on", "nz_h")
+
+
+def trapezoid_rms(spectrum: list[tuple[float, float, float]]) -> float:
+    """sqrt of the trapezoidal integral over f of (output noise / |H|)^2: the input-referred rms noise."""
+    total = 0.0
+    for (f0, on0, h0), (f1, on1, h1) in zip(spectrum, spectrum[1:]):
+        if not f1 > f0 or h0 <= 0 or h1 <= 0:
+            raise MeasureError(f"spectrum points out of order or with |H| <= 0 at {f0:g}, {f1:g} Hz")
+        total += (f1 - f0) * ((on0 / h0) ** 2 + (on1 / h1) ** 2) / 2
+    return math.sqrt(total)
+
+
 # Agreement required between a figure and its independent check: tight enough to catch a factor of 2
-# (6 dB, 100 %), a swapped sign, or the other corner's figure.
+# (6 dB, 100 %), a swapped sign, or the other corner's figure; each is wider than the agreement seen on this
+# design (the design notes) and tested just inside and just past on each side (tests/test_integrator_functions.py).
 GAIN_DB_TOL = 1.0
 UGF_REL_TOL = 0.10
 PM_DEG_TOL = 5.0
+PM_RECOMPUTE_DEG_TOL = 0.5   # the same points reduced twice: only the printed digits differ
 IDD_REL_TOL = 0.01
+POWER_REL_TOL = 0.01
 NOISE_REL_TOL = 0.02
+NOISE_BAND_HZ = 25e3         # the band of vn_int_25k: its sweep must end there
+NOISE_BAND_REL_TOL = 1e-4    # the spectrum's last frequency is printed to 6 digits
 OP_CM_TOL = 0.010   # V
 OP_DM_TOL = 0.020   # V
+OUTCM_TRAN_TOL = 0.001   # V
+
+
+def _rel(a: float, b: float) -> float:
+    return abs(a / b - 1) if b else math.inf
 
 
 def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
     r = {k: v for bench in raw.values() for k, v in bench.items()}
+    op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
     out = {}
     d = abs(r["dc_gain"] - r["dc_gain_slope"])
     out["dc_gain: AC ratio vs DC transfer slope"] = (
         d <= GAIN_DB_TOL, f"{r['dc_gain']:.2f} dB vs {r['dc_gain_slope']:.2f} dB (|diff| {d:.2f} <= {GAIN_DB_TOL})")
-    rel = abs(r["ugf_mb"] / r["ugf"] - 1)
+    rel = _rel(r["ugf_mb"], r["ugf"])
     out["ugf: Middlebrook vs Tian"] = (
         rel <= UGF_REL_TOL, f"{r['ugf_mb']:.4g} Hz vs {r['ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
     d = abs(r["pm_mb"] - r["pm"])
-    out["pm: Middlebrook vs Tian"] = (d <= PM_DEG_TOL, f"{r['pm_mb']:.2f} vs {r['pm']:.2f} deg (|diff| {d:.2f})")
-    rel = abs(r["cmfb_ugf_mb"] / r["cmfb_ugf"] - 1)
-    out["cmfb_ugf: Middlebrook vs Tian"] = (rel <= UGF_REL_TOL, f"{r['cmfb_ugf_mb']:.4g} vs {r['cmfb_ugf']:.4g} Hz")
+    out["pm: Middlebrook vs Tian"] = (
+        d <= PM_DEG_TOL, f"{r['pm_mb']:.2f} vs {r['pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
+    # pm_min: the least margin over every crossing of both loop gains, recomputed from the points they wrote
+    recomputed = [pm for b in ("lg_middlebrook", "lg_tian") for _, pm, _ in unity_crossings(loop_points(raw[b]))]
+    pm_min = figures(raw)["pm_min"]
+    if recomputed:
+        d = abs(pm_min - min(recomputed))
+        out["pm_min: bench reduction vs recomputed from the written loop gains"] = (
+            d <= PM_RECOMPUTE_DEG_TOL, f"{pm_min:.3f} vs {min(recomputed):.3f} deg over {len(recomputed)} crossings "
+            f"(|diff| {d:.3f} <= {PM_RECOMPUTE_DEG_TOL})")
+    else:
+        out["pm_min: bench reduction vs recomputed from the written loop gains"] = (
+            False, f"{pm_min:.3f} deg, but no unity crossing in the written loop gains")
+    rel = _rel(r["cmfb_ugf_mb"], r["cmfb_ugf"])
+    out["cmfb_ugf: Middlebrook vs Tian"] = (
+        rel <= UGF_REL_TOL, f"{r['cmfb_ugf_mb']:.4g} vs {r['cmfb_ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
     d = abs(r["cmfb_pm_mb"] - r["cmfb_pm"])
-    out["cmfb_pm: Middlebrook vs Tian"] = (d <= PM_DEG_TOL, f"{r['cmfb_pm_mb']:.2f} vs {r['cmfb_pm']:.2f} deg")
-    vn_ac = r["vout_1k"] / r["h_1k"]
-    rel = abs(vn_ac / r["vn_1k"] - 1)
-    out["vn_1k: .noise input referral vs output noise over the AC transfer"] = (
-        rel <= NOISE_REL_TOL, f"{r['vn_1k']:.4g} vs {vn_ac:.4g} V/rtHz (rel {rel:.2e} <= {NOISE_REL_TOL})")
+    out["cmfb_pm: Middlebrook vs Tian"] = (
+        d <= PM_DEG_TOL, f"{r['cmfb_pm_mb']:.2f} vs {r['cmfb_pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
+    rel = _rel(r["cm_ugf_mb"], r["cm_ugf"])
+    out["cm_all_ugf: Middlebrook vs Tian"] = (
+        rel <= UGF_REL_TOL, f"{r['cm_ugf_mb']:.4g} vs {r['cm_ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
+    d = abs(r["cm_pm_mb"] - r["cm_pm"])
+    out["cm_all_pm: Middlebrook vs Tian"] = (
+        d <= PM_DEG_TOL, f"{r['cm_pm_mb']:.2f} vs {r['cm_pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
+    # noise: the output noise over the transfer of separate AC analyses, at 1 kHz, 1 MHz and integrated
+    for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
+        vn_ac = nz[vout] / nz[h] if nz[h] else math.inf
+        rel = _rel(vn_ac, nz[fig])
+        out[f"{fig}: .noise input referral vs output noise over the AC transfer"] = (
+            rel <= NOISE_REL_TOL, f"{nz[fig]:.4g} vs {vn_ac:.4g} V/rtHz (rel {rel:.2e} <= {NOISE_REL_TOL})")
+    spectrum = noise_spectrum(nz)
+    vn_trap = trapezoid_rms(spectrum)
+    rel = _rel(vn_trap, nz["vn_int_25k"])
+    top = _rel(spectrum[-1][0], NOISE_BAND_HZ)
+    out["vn_int_25k: ngspice inoise_total vs trapezoid of output noise over the AC transfer"] = (
+        rel <= NOISE_REL_TOL and top <= NOISE_BAND_REL_TOL,
+        f"{nz['vn_int_25k']:.4g} vs {vn_trap:.4g} V (rel {rel:.2e} <= {NOISE_REL_TOL}) over {spectrum[0][0]:g} .. "
+        f"{spectrum[-1][0]:g} Hz (top within {NOISE_BAND_REL_TOL} of {NOISE_BAND_HZ:g} Hz)")
     # The operating point every bench ran at must be the op bench's (a far, non-physical solution is caught here).
     for name, figs in sorted(raw.items()):
-        dcm = abs(figs["op_outcm"] - raw["op"]["outcm"])
+        dcm = abs(figs["op_outcm"] - op["outcm"])
         ok = dcm <= OP_CM_TOL
-        msg = f"output CM {figs['op_outcm']:.4f} V vs op bench {raw['op']['outcm']:.4f} V"
-        if name != "dc_gain_slope":  # that bench drives the summing nodes open loop: its outputs may rail
+        msg = f"output CM {figs['op_outcm']:.4f} V vs op bench {op['outcm']:.4f} V (<= {OP_CM_TOL})"
+        if name not in OPEN_LOOP_AT_OP:
             ok = ok and abs(figs["op_outdm"]) <= OP_DM_TOL
             msg += f", output DM {figs['op_outdm']:.4g} V (<= {OP_DM_TOL})"
         out[f"operating point of bench {name}"] = (ok, msg)
-    rel = abs(r["cm_ugf_mb"] / r["cm_ugf"] - 1)
-    out["cm_all_ugf: Middlebrook vs Tian"] = (rel <= UGF_REL_TOL, f"{r['cm_ugf_mb']:.4g} vs {r['cm_ugf']:.4g} Hz")
-    d = abs(r["cm_pm_mb"] - r["cm_pm"])
-    out["cm_all_pm: Middlebrook vs Tian"] = (d <= PM_DEG_TOL, f"{r['cm_pm_mb']:.2f} vs {r['cm_pm']:.2f} deg")
-    rel = abs(r["idd_kcl"] / r["idd"] - 1) if r["idd"] else float("inf")
+    d = abs(pu["op_outcm"] - op["outcm"])
+    out["outcm: op bench vs settled power-up transient"] = (
+        d <= OUTCM_TRAN_TOL, f"{op['outcm']:.5f} V vs {pu['op_outcm']:.5f} V (|diff| {d:.2e} <= {OUTCM_TRAN_TOL})")
+    rel = _rel(op["idd_kcl"], op["idd"])
     out["idd: supply pin vs sum of the other pins' currents"] = (
-        rel <= IDD_REL_TOL, f"{r['idd']:.4g} A vs {r['idd_kcl']:.4g} A (rel {rel:.2e})")
+        rel <= IDD_REL_TOL, f"{op['idd']:.4g} A vs {op['idd_kcl']:.4g} A (rel {rel:.2e} <= {IDD_REL_TOL})")
+    p_src = op["vsup"] * op["isup"]
+    rel = _rel(p_src, op["power"])
+    out["power: vdd x (idd + ibias) vs supply voltage x supply-source current"] = (
+        rel <= POWER_REL_TOL, f"{op['power']:.4g} W vs {p_src:.4g} W (rel {rel:.2e} <= {POWER_REL_TOL})")
+    p_tran = pu["pu_vdd"] * pu["pu_isup"]
+    rel = _rel(p_tran, op["power"])
+    out["power: op bench vs settled power-up transient"] = (
+        rel <= POWER_REL_TOL, f"{op['power']:.4g} W vs {p_tran:.4g} W (rel {rel:.2e} <= {POWER_REL_TOL})")
     return out

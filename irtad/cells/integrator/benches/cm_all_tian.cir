@@ -1,4 +1,4 @@
-* IRTAD bench cm_all_tian -- needs integrator_lg (the loop-probe variant made by probe_variant.py)
+* IRTAD bench cm_all_tian -- needs integrator_lg (the loop-probe variant made by probe.py)
 * Common-mode loop gain with EVERY CM loop broken at one point: Tian's probe between the second-stage drains
 * (y = outpd/outnd: FET terminals only) and everything they drive (x = outp/outn: Miller branch, CM sense
 * resistors, integrating caps, 400k loads). With the loop broken there the circuit is a feed-forward chain,
@@ -7,18 +7,23 @@
 * (which sets the high crossing frequency). CM excitation (same phase both sides), CM halves (p plus n, over 2):
 *   run 1 (vt = 1, it = 0): A = v_x  B = i(Vt)        run 2 (vt = 0, it = 1 into x): C = v_x  D = i(Vt)
 *   T = -1/(1 - 1/(2*(B*C - A*D) + A + D))               (Tian et al., 2001; i(Vt) flows from x to y)
-*   ugf = first frequency where |T| falls through 1 (log interpolation), pm = 180 + phase(T) there;
-*   ncross = unity crossings in the sweep, pm_min = least phase margin over them; t0_db = |T| at the
-*   first frequency. AC sweep: 20 points/decade.
-* Results: cm_ugf (Hz), cm_pm (deg), cm_t0_db, cm_ncross, cm_pm_min, cm_ph_rise (deg). These are the CM
-* loop figures to hold against the limits (PM >= 45 deg).
+*   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
+*   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
+*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+* Results: cm_ugf (Hz), cm_pm (deg), cm_t0_db (|T| at 100 Hz), cm_ncross, cm_pm_min, cm_ph_rise (deg).
+* These are the all-CM-loops figures (cm_all_ugf, cm_all_pm in the table), reported and checked against
+* cm_all_middlebrook; no limit of the specification applies to them (its phase-margin limit, row 2, is on
+* the differential loop of lg_middlebrook).
 ${corner_lib}
 ${dut}
-* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
-* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
 .option rshunt=1e12
-* Start the operating point at the common mode (without it a far, non-physical solution was found once).
-.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
+* Start the operating point at the common mode on every node of the loops that this bench has at its top
+* level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
+* point"); the flow names a railed point as such.
+.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm} v(outpd)=${vcm} v(outnd)=${vcm} v(scm)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}
@@ -29,8 +34,9 @@ RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
+* (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 sump sumn outpd outnd scm scm integrator_lg
@@ -56,69 +62,17 @@ ac dec 20 1e2 3e9
 let tc = (v(outp) + v(outn))/2
 let td = (i(Vtp) + i(Vtn))/2
 let T = -1/(1 - 1/(2*(ac1.tb*tc - ac1.ta*td) + ac1.ta + td))
-* --- unity crossings of the complex loop gain T: ugf = first fall of |T| through 1, pm there;
-* --- ncross = number of unity crossings in the sweep, pm_min = least phase margin over all crossings;
-* --- margins are wrapped into (-180, 180]; ph_rise = largest rise of the unwrapped phase above its value at
-* --- the first frequency (a rise of more than ~90 deg means the loop opened at this break has right-half-plane
-* --- poles: then a Bode margin at this break is not a stability verdict, see cm_all_tian)
-let tmag = mag(T)
-let tph = 180/pi*cph(T)
-let fr = real(frequency)
-let npt = length(tmag)
-let k = 0
-let found = 0
-let ncross = 0
-let ugf = 0
-let pmv = 0
-let pmmin = 1000
-let dcg = 20*log10(tmag[0])
-let phrise = 0
-let k = 0
-while k < npt
-  if tph[k] - tph[0] > phrise
-    let phrise = tph[k] - tph[0]
-  end
-  let k = k + 1
+${loop_reduction}
+echo "IRTAD cm_t0_db $$&lr_t0db"
+if lr_found = 1
+  echo "IRTAD cm_ugf $$&lr_ugf"
+  echo "IRTAD cm_pm $$&lr_pm"
 end
-let k = 0
-while k < npt - 1
-  let c1 = tmag[k] - 1
-  let c2 = tmag[k+1] - 1
-  if c1*c2 <= 0
-    if c1 <> c2
-      let y0 = log10(tmag[k])
-      let y1 = log10(tmag[k+1])
-      let x0 = log10(fr[k])
-      let x1 = log10(fr[k+1])
-      let a = y0/(y0 - y1)
-      let fx = 10^(x0 + a*(x1 - x0))
-      let px = 180 + tph[k] + a*(tph[k+1] - tph[k])
-      let px = px - 360*floor((px + 180)/360)
-      let ncross = ncross + 1
-      if px < pmmin
-        let pmmin = px
-      end
-      if found = 0
-        if c1 >= 0
-          let ugf = fx
-          let pmv = px
-          let found = 1
-        end
-      end
-    end
-  end
-  let k = k + 1
+echo "IRTAD cm_ncross $$&lr_ncross"
+if lr_ncross > 0
+  echo "IRTAD cm_pm_min $$&lr_pmmin"
 end
-echo "IRTAD cm_t0_db $$&dcg"
-if found = 1
-  echo "IRTAD cm_ugf $$&ugf"
-  echo "IRTAD cm_pm $$&pmv"
-end
-echo "IRTAD cm_ncross $$&ncross"
-if ncross > 0
-  echo "IRTAD cm_pm_min $$&pmmin"
-end
-echo "IRTAD cm_ph_rise $$&phrise"
+echo "IRTAD cm_ph_rise $$&lr_phrise"
 echo "IRTAD_END"
 .endc
 .end

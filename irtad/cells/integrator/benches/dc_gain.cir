@@ -1,15 +1,18 @@
 * IRTAD bench dc_gain: the amplifier's open-loop differential gain inside the integrator, by AC ratio.
 * The integrator cell (R, C and amplifier inside) with the 400k loads; a DC feedback inductor across the
-* integrating caps (below) sets the DC operating point and is open at 1 Hz. A differential AC input (inp/inn in antiphase around vcm) drives
-* the summing nodes through R; the gain is measured directly at the cell pins:
+* integrating caps (below) sets the DC operating point and is open at 1 Hz. A differential AC input (inp/inn in
+* antiphase around vcm) drives the summing nodes through R; the gain is measured directly at the cell pins:
 *   dc_gain = 20*log10(|v(outp)-v(outn)| / |v(sump)-v(sumn)|) at 1 Hz  (dB)
 * Also: a_1k_db = the same ratio at 1 kHz, f3db = the frequency where the ratio has fallen 3 dB (Hz).
 ${corner_lib}
 ${dut}
-* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
-* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
 .option rshunt=1e12
-* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+* Start the operating point at the common mode on every node of the loops that this bench has at its top
+* level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
+* point"); the flow names a railed point as such.
 .nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}
@@ -21,8 +24,9 @@ Vl lcm 0 ${vcm}
 Vinp inp 0 DC ${vcm} AC 0.5 0
 Vinn inn 0 DC ${vcm} AC 0.5 180
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
+* (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator

@@ -5,12 +5,17 @@
 * the input that balances the outputs (outp = outn); a fine sweep (+-0.2 mV around it, 5 uV steps) gives
 * the slope d(outp-outn)/d(vd) by a central difference at the balance point.
 *   dc_gain_slope = 20*log10(slope)  (dB);  vos_in = the balancing input (V; the systematic input offset)
+* The operating point at vd = 0 is open loop: its outputs may sit at a rail (the flow requires them inside the
+* supply only).
 ${corner_lib}
 ${dut}
-* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
-* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
 .option rshunt=1e12
-* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+* Start the operating point at the common mode on every node of the loops that this bench has at its top
+* level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
+* point"); the flow names a railed point as such.
 .nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}

@@ -1,19 +1,39 @@
-* IRTAD bench noise: input-referred noise of the integrator (amplifier, R and everything in the cell),
-* referred to the integrator's differential input (inp - inn).
-* One noiseless AC source Vd drives inp/inn in antiphase around vcm through ideal VCVS (Ep, En: noiseless);
-* .noise computes the differential output noise v(outp,outn) and divides by the gain from Vd, i.e. by the
-* integrator's transfer H(f) = (outp-outn)/(inp-inn) (about 1/(s R C)). The 400k loads and the bench's DC
-* DC feedback inductors are ideal (R loads are noisy in ngspice: they are included, as the next stage's input would be).
+* IRTAD bench noise: input-referred noise of the integrator, referred to its differential input (inp - inn).
+* One AC source Vd drives inp/inn in antiphase around vcm through ideal VCVS (Ep, En); .noise computes the
+* differential output noise v(outp,outn) and divides it by the gain from Vd, i.e. by the integrator's transfer
+* H(f) = (outp-outn)/(inp-inn) (about 1/(s R C)).
+* What adds noise to the figures (ngspice .noise; the contributions ngspice lists for this bench were read
+* with `noise ... 1` on the schematic view at tt, commit c09fb4e):
+*   - every FET of the cell: channel thermal and flicker noise, and the noise of the model's gate, source,
+*     drain and body resistances;
+*   - the 400k loads RLp/RLn (plain resistors: thermal noise), as the next stage's input resistors would be;
+*   - every plain resistor of an extracted netlist (wiring);
+*   - of each xhigh_po resistor of the cell (input resistors, CM sense strings, cm1 strings, nulling
+*     resistors) only its two head resistors (a few hundred ohms each).
+* What adds none: the body of each xhigh_po resistor (the kit's model gives it a voltage-dependent value,
+* which ngspice makes a behavioural element, and those have no noise): the 100 kOhm input resistors add no
+* thermal noise to these figures (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the differential input,
+* computed); the ideal sources (Vd, Ep, En, Vc3, Vcmr, Vsup, Ib, Vl), the DC feedback inductors, the MIM
+* capacitors, and rshunt.
+* Results:
 *   vn_1k, vn_1M  (V/sqrt(Hz)): input-referred density at 1 kHz and 1 MHz
-*   vn_int_25k (V rms): input-referred noise integrated from 1 Hz to 25 kHz (ngspice inoise_total over a
-*              .noise sweep 1 Hz..25 kHz, 20 points/decade)
-*   vout_1k (V/sqrt(Hz)): differential output noise density at 1 kHz
+*   vn_int_25k (V rms): ngspice's inoise_total over a .noise sweep of 400 points/decade from 0.995 Hz to
+*              25 kHz
+*   vout_1k, vout_1M (V/sqrt(Hz)): differential output noise density at 1 kHz and 1 MHz
+*   h_1k, h_1M: |H| from separate AC analyses at 1 kHz and 1 MHz
+*   nz_n, then nz_f_K, nz_on_K, nz_h_K for K = 0 .. nz_n - 1: frequency, output noise density and |H| from a
+*              separate AC analysis at every point of a sweep of the same band at 20 points/decade
+* The flow refers the output noise over the separately measured |H| (measure.py) as its check of vn_1k and
+* vn_1M, and integrates that spectrum by the trapezoidal rule as its check of vn_int_25k.
 ${corner_lib}
 ${dut}
-* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
-* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
 .option rshunt=1e12
-* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+* Start the operating point at the common mode on every node of the loops that this bench has at its top
+* level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
+* point"); the flow names a railed point as such.
 .nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}
@@ -27,8 +47,9 @@ Ep inp vcm vdn 0 0.5
 En vcm3 inn vdn 0 0.5
 Vc3 vcm3 vcm 0
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
+* (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
@@ -39,23 +60,72 @@ let op_outcm = (v(outp) + v(outn))/2
 let op_outdm = v(outp) - v(outn)
 echo "IRTAD op_outcm $$&op_outcm"
 echo "IRTAD op_outdm $$&op_outdm"
-* For an independent referral of the 1 kHz figure: the transfer |v(outp)-v(outn)|/|Vd| from a separate AC
-* analysis (ngspice's inoise divides by the gain it computes inside .noise); the runner divides vout_1k by it.
+* the transfer |v(outp)-v(outn)|/|Vd| from separate AC analyses
 ac lin 1 1e3 1e3
 let h1k = mag(v(outp) - v(outn))
 echo "IRTAD h_1k $$&h1k"
-noise v(outp,outn) Vd dec 20 1 25e3
-setplot noise1
+ac lin 1 1e6 1e6
+let h1m = mag(v(outp) - v(outn))
+echo "IRTAD h_1M $$&h1m"
+ac dec 20 0.9952679263837423 25e3
+let hs = mag(v(outp) - v(outn))
+let hf = real(frequency)
+set nz_ac = $$curplot
+* the band: from 25e3/10^4.4 = 0.995 Hz, so that 25 kHz is a point of a 20- or 400-per-decade sweep (a sweep
+* from 1 Hz at 20 per decade ends at 22.4 kHz). ngspice integrates the input noise of each interval of the
+* sweep with the gain at the interval's upper end for both of its ends (the device noise routines of the
+* ngspice source, e.g. resnoise.c), which overstates it where the gain changes over the interval. This
+* integrator's gain falls as 1/f: at 20 points per decade inoise_total came out 4.1 % above the integral of
+* inoise_spectrum (25.19 against 24.19 uV), at 400 per decade 0.2 % above (schematic view at tt, commit
+* c09fb4e with this bench). vn_int_25k is taken at 400 per decade.
+noise v(outp,outn) Vd dec 400 0.9952679263837423 25e3
+* after .noise the current plot holds the integrated noise, the plot before it the spectrum
+let nint = inoise_total
+echo "IRTAD vn_int_25k $$&nint"
+noise v(outp,outn) Vd dec 20 0.9952679263837423 25e3
+setplot previous
+let fr = real(frequency)
+* the spectrum's points, each only where the AC analysis has the same frequency (else a missing line fails)
+let nz_hf = {$$nz_ac}.hf
+let nz_hs = {$$nz_ac}.hs
+let nz_on = onoise_spectrum
+let nz_n = length(fr)
+echo "IRTAD nz_n $$&nz_n"
+if length(nz_hf) = nz_n
+  let k = 0
+  while k < nz_n
+    if abs(nz_hf[k]/fr[k] - 1) < 1e-9
+      let x = fr[k]
+      echo "IRTAD nz_f_$$&k $$&x"
+      let x = nz_on[k]
+      echo "IRTAD nz_on_$$&k $$&x"
+      let x = nz_hs[k]
+      echo "IRTAD nz_h_$$&k $$&x"
+    end
+    let k = k + 1
+  end
+end
+* the densities at 1 kHz and 1 MHz: points of a sweep from 100 Hz at 20 per decade
+noise v(outp,outn) Vd dec 20 1e2 1e7
+setplot previous
 let fr = real(frequency)
 let k = 0
 let n1k = 0
 let o1k = 0
 let f1k = 0
+let n1m = 0
+let o1m = 0
+let f1m = 0
 while k < length(fr)
   if abs(fr[k]/1e3 - 1) < 1e-6
     let n1k = inoise_spectrum[k]
     let o1k = onoise_spectrum[k]
     let f1k = 1
+  end
+  if abs(fr[k]/1e6 - 1) < 1e-6
+    let n1m = inoise_spectrum[k]
+    let o1m = onoise_spectrum[k]
+    let f1m = 1
   end
   let k = k + 1
 end
@@ -64,24 +134,9 @@ if f1k = 1
   echo "IRTAD vn_1k $$&n1k"
   echo "IRTAD vout_1k $$&o1k"
 end
-setplot noise2
-let nint = inoise_total
-echo "IRTAD vn_int_25k $$&nint"
-noise v(outp,outn) Vd dec 20 1e5 1e7
-setplot noise3
-let fr = real(frequency)
-let k = 0
-let n1m = 0
-let f1m = 0
-while k < length(fr)
-  if abs(fr[k]/1e6 - 1) < 1e-6
-    let n1m = inoise_spectrum[k]
-    let f1m = 1
-  end
-  let k = k + 1
-end
 if f1m = 1
   echo "IRTAD vn_1M $$&n1m"
+  echo "IRTAD vout_1M $$&o1m"
 end
 echo "IRTAD_END"
 .endc

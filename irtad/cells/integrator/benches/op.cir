@@ -1,21 +1,24 @@
-* IRTAD bench op: operating point of the integrator cell (amp inside) with the 400k loads.
+* IRTAD bench op: operating point of the integrator cell (amplifier inside) with the 400k loads.
 * A DC feedback inductor across each integrating capacitor (see below) closes the DC loop.
 * Every cell pin has a 0-V ammeter. Results:
 *   idd (A)      current into the cell's vdd pin (does not include the bias current)
 *   ibias (A)    current into the ibias pin (the bench's ideal source, drawn from the supply)
 *   itot (A)     idd + ibias: the amplifier's whole supply current including its bias branch
-*   power (W)    vdd * itot
+*   power (W)    vdd * itot, with vdd the bench's supply value
 *   idd_kcl (A)  the vdd-pin current computed by KCL from the other nine pins' ammeters (independent of the
 *                vdd ammeter); idd_err = idd_kcl - idd
-*   isup (A)     current delivered by the supply source (feeds both the vdd pin and the bias source): a
-*                second independent check, isup_err = isup - itot
+*   vsup (V)     the supply node's voltage, and isup (A) the current the supply source delivers (it feeds both
+*                the vdd pin and the bias source): vsup * isup is the flow's check of power; isup_err = isup - itot
 *   outcm, outdm, sumcm, sumdm (V)  output and summing-node common and differential voltages
 ${corner_lib}
 ${dut}
-* 1e12 ohm from every node to ground: lets the operating point of extracted netlists (0.05 ohm wiring in
-* series with 100 kOhm resistor segments) converge at -40 C without 'singular matrix'; 1 pA/V, no effect on figures.
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
 .option rshunt=1e12
-* Start the operating point at the common mode (without it a far, non-physical solution was found once).
+* Start the operating point at the common mode on every node of the loops that this bench has at its top
+* level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
+* point"); the flow names a railed point as such.
 .nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm}
 .temp ${temp}
 Vsup sup 0 ${vdd}
@@ -33,8 +36,9 @@ RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback, unique) and 6e12 ohm at 1 Hz against 2e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo, whose unlimited authority let ngspice find a 41 V solution once.
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
+* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
+* (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 c_inp c_inn c_sump c_sumn c_outp c_outn c_vcm c_ibias c_vdd c_vss integrator
@@ -45,7 +49,6 @@ let op_outcm = (v(outp) + v(outn))/2
 let op_outdm = v(outp) - v(outn)
 echo "IRTAD op_outcm $$&op_outcm"
 echo "IRTAD op_outdm $$&op_outdm"
-op
 let idd = i(VAvdd)
 let ib = ${ibias}
 let itot = idd + ib
@@ -62,6 +65,7 @@ let iin_sumn = -i(VAsn)
 let iin_ib = ib
 let idd_kcl = -(iin_vss + iin_vcm + iin_inp + iin_inn + iin_outp + iin_outn + iin_sump + iin_sumn + iin_ib)
 let idd_err = idd_kcl - idd
+let vsup = v(sup)
 let isup = -i(Vsup)
 let isup_err = isup - itot
 let outcm = (v(c_outp) + v(c_outn))/2
@@ -74,6 +78,7 @@ echo "IRTAD itot $$&itot"
 echo "IRTAD power $$&pwr"
 echo "IRTAD idd_kcl $$&idd_kcl"
 echo "IRTAD idd_err $$&idd_err"
+echo "IRTAD vsup $$&vsup"
 echo "IRTAD isup $$&isup"
 echo "IRTAD isup_err $$&isup_err"
 echo "IRTAD outcm $$&outcm"

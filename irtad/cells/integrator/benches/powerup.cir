@@ -1,0 +1,51 @@
+* IRTAD bench powerup: the integrator powered up from 0 V in a transient, as an independent check of the
+* operating point (output CM) and of the supply power that the op bench finds as a DC operating point.
+* The supply, the bias current and the common mode (inputs, loads and vcm pin, all at vdd/2 through ideal
+* sources) ramp from 0 to their values in 2 us. The DC feedback across each integrating capacitor is a
+* 10 kOhm resistor here (a leaky integrator with its pole at 2.1 MHz): the other benches' 1e12 H inductor would
+* stay open for the whole transient. At the settled point that resistor carries the input resistor's current
+* and moves the summing nodes by 1/11 of the output's offset from vcm; against the op bench this moved the
+* output CM by 30 uV and the supply current by 0.04 % (1 MOhm instead: 0.35 mV and 0.4 %), schematic view at
+* ss, commit c09fb4e with this bench. The run lasts 50 us (the result at 20 us was the same to 6 digits);
+* results are taken at its last time point:
+*   op_outcm, op_outdm (V)  output common and differential mode where the transient settled
+*   pu_vdd (V), pu_isup (A) the supply voltage and the current the supply source delivers (vdd pin and bias
+*                           source): pu_vdd * pu_isup is the flow's second check of the op bench's power
+${corner_lib}
+${dut}
+* rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
+* operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+.option rshunt=1e12
+.temp ${temp}
+Vsup vdd 0 PWL(0 0 2u ${vdd})
+Ib vdd ibias PWL(0 0 2u ${ibias})
+Ecm vcm 0 vdd 0 0.5
+Vinp inp vcm 0
+Vinn inn vcm 0
+RLp outp lcm 400k
+RLn outn lcm 400k
+Vl lcm vcm 0
+Rfb1 outp sumn 10k
+Rfb2 outn sump 10k
+X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
+.control
+tran 20n 50u
+let pu_n = length(time)
+let pu_cm = (v(outp) + v(outn))/2
+let pu_dm = v(outp) - v(outn)
+let pu_vd = v(vdd)
+let pu_is = -i(Vsup)
+let op_outcm = pu_cm[pu_n - 1]
+let op_outdm = pu_dm[pu_n - 1]
+let pu_vdd = pu_vd[pu_n - 1]
+let pu_isup = pu_is[pu_n - 1]
+let pu_tend = time[pu_n - 1]
+echo "IRTAD op_outcm $$&op_outcm"
+echo "IRTAD op_outdm $$&op_outdm"
+echo "IRTAD pu_vdd $$&pu_vdd"
+echo "IRTAD pu_isup $$&pu_isup"
+echo "IRTAD pu_tend $$&pu_tend"
+echo "IRTAD_END"
+.endc
+.end
