@@ -1,9 +1,10 @@
 """Every cell on every kit it is built for, from generator to post-layout figures (one parametrised test).
 
 The flow runs once per (cell, kit) into the project's build/ folder (so that `irtad unmet` afterwards reads the
-figures). Sign-off must pass (DRC zero errors, LVS match with pins, extraction), every bench must run and every
-figure must agree with its independent check. The specification's rows are judged and printed; a row recorded in
-records/met.toml fails here when it is missed, any other unmet row stands on the unmet list.
+figures). Sign-off must pass (DRC zero errors, LVS match with pins, extraction), every bench must run on both the
+schematic and the extracted view and every figure must agree with its independent check. The specification's rows
+are judged on the extracted view and printed; a row recorded in records/met.toml fails here when it is missed, any
+other unmet row stands on the unmet list.
 """
 
 from __future__ import annotations
@@ -19,6 +20,7 @@ from irtad.unmet import cell_checks, load_met, once_met_missed
 # Cells and the kits each is built for.
 BUILT = {"integrator": ["sky130A"]}
 BUILD = REPO_DIR / "build"
+VIEWS = ["schematic", "extracted"]   # in this order: measure writes the results file of the last view run
 
 pytestmark = pytest.mark.flow
 
@@ -36,10 +38,12 @@ def flow_run(request):
     out["drc"] = flow.drc(kit, cell, BUILD, fresh=False)
     out["lvs"] = flow.lvs(kit, cell, BUILD, fresh=False)
     out["pex"] = flow.pex(kit, cell, BUILD, fresh=False)
-    try:
-        out["results"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]), view="extracted")
-    except flow.FlowError as e:
-        out["measure_error"] = str(e)
+    # the schematic view first: the extracted view's results file is the one `irtad unmet` reads afterwards
+    for view in VIEWS:
+        try:
+            out[f"results_{view}"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]), view=view)
+        except flow.FlowError as e:
+            out[f"measure_error_{view}"] = str(e)
     return out
 
 
@@ -51,18 +55,21 @@ def test_lvs_matches_with_pins(flow_run):
     assert flow_run["lvs"].passed, flow_run["lvs"].reason
 
 
-def test_benches_ran_and_agree_with_independent_checks(flow_run):
-    assert "measure_error" not in flow_run, flow_run.get("measure_error")
-    res = flow_run["results"]
-    assert res["view"] == "extracted"
+@pytest.mark.parametrize("view", VIEWS)
+def test_benches_ran_and_agree_with_independent_checks(flow_run, view):
+    assert f"measure_error_{view}" not in flow_run, flow_run.get(f"measure_error_{view}")
+    res = flow_run[f"results_{view}"]
+    assert res["view"] == view
+    assert list(res["cross_checks"]) == list(load_spec()["corners"])
     for corner, checks in res["cross_checks"].items():
+        assert checks
         for name, (ok, msg) in checks.items():
             assert ok, f"{corner}: {name}: {msg}"
 
 
 def test_rows_once_met_are_still_met(flow_run):
-    """The CI gate on records/met.toml, through the same functions `irtad unmet` uses."""
-    assert "measure_error" not in flow_run, flow_run.get("measure_error")
+    """The CI gate on records/met.toml, through the same functions `irtad unmet` uses (extracted view)."""
+    assert "measure_error_extracted" not in flow_run, flow_run.get("measure_error_extracted")
     kit = flow_run["kit"]["kit"]["name"]
     checks = cell_checks(BUILD, [kit])
     for c in checks:

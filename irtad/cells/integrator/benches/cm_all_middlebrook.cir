@@ -6,7 +6,7 @@
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cm_ugf_mb (Hz), cm_pm_mb (deg), cm_t0_db_mb (|T| at 100 Hz), cm_ncross_mb.
 ${corner_lib}
 ${dut}

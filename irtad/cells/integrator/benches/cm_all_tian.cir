@@ -9,7 +9,7 @@
 *   T = -1/(1 - 1/(2*(B*C - A*D) + A + D))               (Tian et al., 2001; i(Vt) flows from x to y)
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cm_ugf (Hz), cm_pm (deg), cm_t0_db (|T| at 100 Hz), cm_ncross, cm_pm_min, cm_ph_rise (deg).
 * These are the all-CM-loops figures (cm_all_ugf, cm_all_pm in the table), reported and checked against
 * cm_all_middlebrook; no limit of the specification applies to them (its phase-margin limit, row 2, is on

@@ -7,7 +7,7 @@
 *   T = (Tv*Ti - 1)/(Tv + Ti + 2)                          (Middlebrook, 1975)
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cmfb_ugf_mb (Hz), cmfb_pm_mb (deg), cmfb_t0_db_mb (|T| at 100 Hz).
 ${corner_lib}
 ${dut}

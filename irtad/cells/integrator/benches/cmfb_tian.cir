@@ -8,7 +8,7 @@
 *   T = -1/(1 - 1/(2*(B*C - A*D) + A + D))               (Tian et al., 2001; i(Vt) flows from x to y)
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cmfb_ugf (Hz), cmfb_pm (deg), cmfb_t0_db (|T| at 100 Hz), cmfb_ncross, cmfb_pm_min,
 * cmfb_ph_rise (deg). The all-CM-loops figure is cm_all_tian's (cm_pm); this bench gives the CMFB loop's own
 * crossover.

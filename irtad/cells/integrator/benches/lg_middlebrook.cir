@@ -16,7 +16,7 @@
 * reported pm.
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: t0_db_mb (|T| at 10 kHz), ugf_mb, pm_mb, ncross_mb, pm_min_mb, ph_rise_mb, ugf_mby, pm_mby, and
 * the points of the runs 1+2 loop gain (lp_n, lp_f_K, lp_re_K, lp_im_K).
 ${corner_lib}

@@ -6,7 +6,7 @@
 *   T = -1/(1 - 1/(2*(B*C - A*D) + A + D))               (Tian et al., 2001; i(Vt) flows from x to y)
 *   The reductions of T (ugf = first fall of |T| through 1, pm there, ncross, pm_min = least margin over all
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
-*   substituted at $${loop_reduction}; AC sweeps at 20 points per decade.
+*   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: ugf (Hz), pm (deg), t0_db (|T| at 10 kHz), ncross, pm_min, ph_rise (deg), and the loop gain's
 * points (lp_n, lp_f_K, lp_re_K, lp_im_K).
 ${corner_lib}

@@ -1,5 +1,5 @@
 * IRTAD control-script fragment loop_reduction (not a bench: the loop-gain benches substitute this text at
-* their ${loop_reduction} placeholder, once per loop gain they reduce; tests/test_loop_reduction.py runs it in
+* their placeholder loop_reduction, once per loop gain they reduce; tests/test_loop_reduction.py runs it in
 * ngspice on loop gains written for that test).
 * In: the complex loop gain T, a vector of the current AC plot. Out (every name starts with lr_):
 *   lr_t0db    20*log10|T| at the first frequency of the sweep (dB)
