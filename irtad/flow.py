@@ -290,8 +290,11 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         raise FlowError("benches failed:\n  " + "\n  ".join(errors))
     if not netlist.is_file() or file_sha256(netlist) != netlist_sha:
         raise FlowError(f"the netlist {netlist} changed while the benches ran")
-    figures = {c: cell.figures(raw[c]) for c in corners}
-    cross = {c: cell.cross_checks(raw[c]) for c in corners}
+    try:
+        figures = {c: cell.figures(raw[c]) for c in corners}
+        cross = {c: cell.cross_checks(raw[c]) for c in corners}
+    except Exception as e:  # a missing or garbled bench output: no figure and no results file
+        raise FlowError(f"figures or independent checks could not be computed: {type(e).__name__}: {e}") from e
     bad = [f"{c}: {name}: {msg}" for c in corners for name, (ok, msg) in cross[c].items() if ok is not True]
     results = {
         "kit": kit["kit"]["name"],

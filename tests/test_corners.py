@@ -30,9 +30,11 @@ KIT = "sky130A"
 
 # The code rounds a corner's supply to 1 nV; its supply and temperature must equal the file's to 1 uV and 1 uC.
 TOL = 1e-6
-# A bench writes supply and temperature with 6 significant digits (irtad.cells.Bench.render, "%g"), so a deck
-# holds them to a relative 5e-6 at best: the deck check allows a relative 1e-5.
-DECK_REL = 1e-5
+# A bench writes supply and temperature with 12 significant digits (irtad.cells.Bench.render, "%.12g"): the deck
+# check allows a relative 1e-9. ngspice echoes a value with 6 to 7 significant digits: its read-back is held to a
+# relative 1e-5.
+DECK_REL = 1e-9
+ECHO_REL = 1e-5
 # The combined library's legacy rescap file names for the kit's R/C file names (a fact of the library).
 RESCAP_NAME = {"nom": "typical", "high": "high", "low": "low"}
 
@@ -144,7 +146,9 @@ def test_supply_or_temperature_in_the_kit_raises(kit):
 
 def _deck_conditions(deck: str) -> tuple[float, float]:
     temps = re.findall(r"^\.temp\s+(\S+)\s*$", deck, re.MULTILINE)
-    supplies = re.findall(r"^Vsup\s+\S+\s+0\s+(\S+)\s*$", deck, re.MULTILINE)
+    # a DC supply `Vsup n 0 V`, or a power-up ramp `Vsup n 0 PWL(0 0 t V)` that settles at its last value
+    supplies = re.findall(r"^Vsup\s+\S+\s+0\s+(?:PWL\(0 0 \S+ (\S+)\)|(\S+))\s*$", deck, re.MULTILINE)
+    supplies = [a or b for a, b in supplies]
     assert len(temps) == 1 and len(supplies) == 1, (temps, supplies)
     return float(supplies[0]), float(temps[0])
 
@@ -194,7 +198,7 @@ def echoed(kit, tmp_path_factory):
 
 
 def test_ngspice_runs_at_the_specifications_conditions(echoed):
-    assert condition_mismatches(echoed, file_conditions(SPEC_FILE, KIT), rel_tol=DECK_REL) == []
+    assert condition_mismatches(echoed, file_conditions(SPEC_FILE, KIT), rel_tol=ECHO_REL) == []
 
 
 # ---- the kit's realisation: composed library text ----

@@ -132,6 +132,22 @@ def test_a_netlist_changed_while_the_benches_ran_is_refused(build, monkeypatch):
     assert not (d / "results.json").exists()
 
 
+def test_checks_that_cannot_be_computed_fail_measure_and_leave_no_results(build):
+    """A bench output the cell's figures or checks cannot read (here: a missing key) is a FlowError, never a
+    traceback past the flow and never a results file."""
+    d = build / "sky130A" / "integrator"
+    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    cell = fake_cell()
+
+    def cross_checks(raw):
+        raise ValueError("written spectrum point missing (written for this test)")
+
+    cell.cross_checks = cross_checks
+    with pytest.raises(flow.FlowError, match="could not be computed: ValueError"):
+        flow.measure(KIT, cell, build, ["tt", "ss", "ff"])
+    assert not (d / "results.json").exists() and not (d / "reports" / "figures.txt").exists()
+
+
 def test_unknown_view_is_refused(build):
     with pytest.raises(flow.FlowError, match="unknown view"):
         flow.measure(KIT, fake_cell(), build, ["tt"], view="layout")

@@ -59,8 +59,9 @@ class Bench:
 
     def render(self, kit: dict, corner_lib: str, duts: dict[str, str], vdd: float, temp: float) -> str:
         text = Path(self.template).read_text()
-        values = {"corner_lib": corner_lib, "dut": duts[self.variant], "vdd": f"{vdd:g}",
-                  "vcm": f"{vdd / 2:g}", "temp": f"{temp:g}"}
+        # 12 significant digits: the supply and temperature reach the deck as the specification gives them
+        values = {"corner_lib": corner_lib, "dut": duts[self.variant], "vdd": f"{vdd:.12g}",
+                  "vcm": f"{vdd / 2:.12g}", "temp": f"{temp:.12g}"}
         values.update(dict(self.extra))
         values.update({key: Path(path).read_text() for key, path in self.fragments})
         return string.Template(text).substitute(values)
