@@ -1,14 +1,20 @@
-"""Extracted-netlist parser, .ext capacitance correction and lumped check of irtad.signoff.pex.
+"""Extracted-netlist parser, .ext capacitance correction, lumped check, ngspice load check and
+provenance of irtad.signoff.pex.
 
 Every input that is Magic output (the tiny cell's .ext/.res.ext as Magic writes them, its R+C
 and lumped netlists, the MIM reference extractions) is made once per session by running Magic
-(fixture `tiny`: the cell drawn by cases/signoff/tiny/tiny_gen.tcl, then run_pex, then the
-27.24 um MIM unit through mim_references; about 4 s). Those tests are marked signoff_tools;
-a missing Magic fails them. Each variant is the generated text with one line edited here, and
-every expected value is computed here from the generated numbers. Cases written by hand:
-cases/signoff/pexcorr and cases/signoff/pex (READMEs there).
+(fixture `tiny`: the cell drawn by cases/signoff/tiny/tiny_gen.tcl, then run_pex with its
+ngspice load check, then the 27.24 um MIM unit through mim_references; 8.3 s on one core here). Those tests
+are marked signoff_tools; a missing Magic or ngspice fails them. Each variant is the generated
+text with one line edited here, and every expected value is computed here from the generated
+numbers. Cases written for the tests, values invented: cases/signoff/pexcorr and
+cases/signoff/pex (READMEs there), and the netlists of the tolerance terms built in this file.
+Where run_pex runs on the generated files with Magic replaced (fake_magic), the ngspice load
+check is replaced by a recorder only in tests of something else; the tests of the load check
+itself use the real ngspice and kit library, or a stand-in ngspice that prints given lines.
 """
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,16 +25,16 @@ from irtad.signoff import SignoffError
 from irtad.signoff.lvs import subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
 from irtad.signoff import pex as pexmod
-from irtad.signoff.pex import (GROUND, CAP_CHECK_ABS_F, CAP_CHECK_REL, NEG_TOL_AF, base_net, check_against_lumped,
-                               compare_caps, correct_ext, ext_coupling, ext_mim_devices, ext_substrate,
-                               format_cap_check, format_summary, mim_intrinsic_coupling, mim_references,
-                               mim_removal, netlist_caps, parse_pex_netlist, parse_summary, rename_flat_subckt,
-                               spice_number)
+from irtad.signoff.pex import (GROUND, CAP_CHECK_ABS_F, CAP_CHECK_MIN_F, CAP_CHECK_REL, CAP_CHECK_ROUND, NEG_TOL_AF,
+                               CapCheck, CapRow, base_net, cap_tolerance, check_against_lumped, compare_caps,
+                               correct_ext, ext_coupling, ext_mim_devices, ext_substrate, format_cap_check,
+                               format_summary, mim_intrinsic_coupling, mim_references, mim_removal, netlist_caps,
+                               parse_pex_netlist, parse_summary, rename_flat_subckt, spice_number)
 
 C = Path(__file__).parent / "cases" / "signoff"
 T = C / "tiny"
 P = C / "pex"
-K = C / "pexcorr"     # hand-written netlists of the capacitance check (README there)
+K = C / "pexcorr"     # netlists of the capacitance check written for the tests, values invented (README there)
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 NFET = "sky130_fd_pr__nfet_01v8"
 RES = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -36,6 +42,7 @@ SCH_PORTS = subckt_ports((T / "tiny.spice").read_text(), "tiny")
 MODELS = list(load_kit("sky130A").device_models.values())
 FLAT = "tiny" + pexmod.FLAT_SUFFIX
 BIG_MIM = ("5448", "5448")     # the integrator's 27.24 x 27.24 um unit, internal units as in the .ext
+PROV = "tests/test_signoff_pex.py session fixture tiny"
 tools = pytest.mark.signoff_tools
 
 
@@ -62,7 +69,7 @@ def tiny(tmp_path_factory) -> Tiny:
     # the generator creates the cell, so Magic's 'Creating new cell' is expected here
     run_magic((T / "tiny_gen.tcl").read_text(), lay, 300, check_load=False)
     rd = base / "run"
-    r = pexmod.run_pex(lay, "tiny", base / "tiny.pex.spice", T / "tiny.spice", run_dir=rd, check_load=False)
+    r = pexmod.run_pex(lay, "tiny", base / "tiny.pex.spice", T / "tiny.spice", run_dir=rd, provenance=PROV)
     assert r.passed, r.reason
     big = mim_references(MIM, [BIG_MIM], base / "mimref_big", base / "magic_mimref_big")
     rt = lambda p: Path(p).read_text()
@@ -272,8 +279,18 @@ def test_rename_without_flat_subckt_raises(tiny):
 @tools
 def test_summary_round_trip(tiny):
     r = parse(tiny.rc)
+    r.provenance, r.load_checked, r.cap_check = PROV, True, "pass"
+    r.cap_nets = {"bot": (1e-15, 1e-15, 2e-15, 2e-15, 0.0, True)}
     s = parse_summary(format_summary(r))
     assert s["n_r"] == r.n_r and s["n_c"] == r.n_c and s["ports"] == SCH_PORTS and s["passed"] is True
+    assert s["provenance"] == PROV
+
+
+@pytest.mark.parametrize("prov", ["", "   ", "two\nlines", "a\tb", None], ids=["empty", "blank", "newline", "tab", "none"])
+def test_summary_needs_one_line_of_provenance(prov):
+    r = pexmod.PexResult(cell="tiny", passed=False, provenance=prov, devices={NFET: 1})
+    with pytest.raises(SignoffError, match="provenance"):
+        format_summary(r)
 
 
 def test_stored_summary_parses():
@@ -286,11 +303,24 @@ def test_stored_summary_cap_lines():
     assert s["cap_nets"]["bot"][0] == pytest.approx(1.52548e-15) and s["cap_nets"]["bot"][-1] is True
 
 
-@pytest.mark.parametrize("name", ["summary_truncated.txt", "summary_garbled.txt", "summary_no_cap_check.txt",
-                                  "summary_cap_pass_bad_net.txt"])
-def test_damaged_summary_raises(name):
-    with pytest.raises(SignoffError):
+@pytest.mark.parametrize("name,match", [
+    ("summary_truncated.txt", "end line"),
+    ("summary_garbled.txt", "unparsed"),
+    ("summary_no_cap_check.txt", "no cap_check"),
+    ("summary_cap_pass_bad_net.txt", "without agreeing"),
+    ("summary_no_provenance.txt", "no provenance"),
+    ("summary_empty_provenance.txt", "empty provenance"),
+    ("summary_pass_no_load_check.txt", "load check"),
+    ("summary_line_twice.txt", "twice"),
+])
+def test_damaged_summary_raises(name, match):
+    with pytest.raises(SignoffError, match=match):
         parse_summary((P / name).read_text())
+
+
+def test_stored_summary_provenance():
+    assert parse_summary((P / "summary_good.txt").read_text())["provenance"] == \
+        "python -m irtad.signoff.pex lay tiny tiny.spice tiny.pex.spice"
 
 
 @pytest.mark.parametrize("text,value", [("2.61423f", 2.61423e-15), ("1meg", 1e6), ("0.5", 0.5), ("3p", 3e-12)])
@@ -331,21 +361,28 @@ def pattern_tolerance(s, k, n):
     return 1e-4 * max(s, k) + 1e-3 * n + 1e-3
 
 
-def res_off_pattern(t, net, past):
-    """.res.ext with the net's largest rnode changed so that its rnode sum lies 0.001 aF inside
-    (past False) or past (True) the tolerance above the net's coupling sum."""
+PATTERN_STEP = 1e-6     # aF off the edge: below each term (the 1e-3 aF ones and 1e-4 x the sum)
+
+
+def res_off_pattern(t, net, past, side=+1, res=None):
+    """.res.ext (t.res, or res) with the net's largest rnode changed so that its rnode sum lies
+    PATTERN_STEP inside (past False) or past (True) correct_ext's tolerance above (side +1) or
+    below (side -1) the net's coupling sum k.  Above, the edge is at d = 1e-4 (k + d) + c (the
+    larger of sum and coupling is the sum); below at d = 1e-4 k + c (the coupling)."""
+    res = t.res if res is None else res
     names = rnode_nets(t.res, t.ext)[net]
-    before = rnodes(t.res)
+    before = rnodes(res)
     s = sum(before[n] for n in names)
     k = sum(v for p, v in ext_caps(t.ext).items() if net in p)
     c = 1e-3 * len(names) + 1e-3
-    # d = 1e-4 (k + d) + c at the edge
-    d = (1e-4 * k + c) / (1 - 1e-4) + (1e-3 if past else -1e-3)
+    edge = (1e-4 * k + c) / (1 - 1e-4) if side > 0 else 1e-4 * k + c
+    d = edge + (PATTERN_STEP if past else -PATTERN_STEP)
     big = max(names, key=lambda n: before[n])
-    text = set_rnode(t.res, big, f"{before[big] + (k + d - s):.6f}")
+    text = set_rnode(res, big, f"{before[big] + (k + side * d - s):.9f}")
     s2 = sum(rnodes(text)[n] for n in names)
+    assert (s2 - k) * side > 0
     assert (abs(s2 - k) > pattern_tolerance(s2, k, len(names))) is past
-    assert abs(abs(s2 - k) - pattern_tolerance(s2, k, len(names))) < 1.1e-3
+    assert abs(abs(s2 - k) - pattern_tolerance(s2, k, len(names))) == pytest.approx(PATTERN_STEP, rel=0.01)
     return text
 
 
@@ -410,6 +447,17 @@ def test_mim_intrinsic_coupling(tiny):
 
 
 @tools
+@pytest.mark.parametrize("change", [lambda ln: None, lambda ln: set_word(ln, 3, "0"), lambda ln: set_word(ln, 3, "-2.5")],
+                         ids=["no_plate_coupling", "zero", "negative"])
+def test_mim_reference_without_plate_coupling_raises(tiny, change):
+    """The reference's one plate-to-plate cap line dropped, or written as 0 or below: an error, never a
+    removal of nothing."""
+    text = edit_line(tiny.mimref, lambda ln: ln.startswith("cap "), change)
+    with pytest.raises(SignoffError, match="plate coupling|no coupling between its plates"):
+        mim_intrinsic_coupling(text, MIM)
+
+
+@tools
 def test_mim_reference_with_two_devices_raises(tiny):
     text = edit_line(tiny.mimref, lambda ln: ln.startswith("device "), lambda ln: ln + "\n" + ln)
     with pytest.raises(SignoffError, match="2 devices"):
@@ -422,8 +470,8 @@ def test_mim_removal(tiny):
 
 
 @tools
-def test_correct_ext_by_hand(tiny):
-    """correct_ext's output recomputed by hand from the Magic numbers."""
+def test_correct_ext_recomputed(tiny):
+    """correct_ext's output recomputed in the test from the Magic numbers."""
     e, r, rep = correct_ext(tiny.ext, tiny.res, MIM, mim_ref(tiny))
     before, after = rnodes(tiny.res), rnodes(r)
     gnd0, gnd1 = ext_ground(tiny.ext), ext_ground(e)
@@ -491,17 +539,44 @@ def test_correct_ext_twice_raises(tiny):
 
 
 @tools
-def test_pattern_tolerance_just_inside(tiny):
-    e, r, _ = correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=False), MIM, mim_ref(tiny))
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_pattern_tolerance_just_inside(tiny, side):
+    e, r, _ = correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=False, side=side), MIM, mim_ref(tiny))
     after = rnodes(r)
     assert sum(after[n] for n in rnode_nets(tiny.res, tiny.ext)["bot"]) == \
            pytest.approx(ext_ground(tiny.ext)["bot"], rel=1e-8)
 
 
 @tools
-def test_pattern_tolerance_just_past_raises(tiny):
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+def test_pattern_tolerance_just_past_raises(tiny, side):
     with pytest.raises(SignoffError, match="bot"):
-        correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=True), MIM, mim_ref(tiny))
+        correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=True, side=side), MIM, mim_ref(tiny))
+
+
+@tools
+def test_pattern_tolerance_separates_sum_from_coupling(tiny):
+    """On bot the tolerance's 1e-4 x max(sum, coupling) term differs between the larger and the smaller of
+    the two by more than PATTERN_STEP, so the just-inside cases above fail if max becomes min."""
+    names = rnode_nets(tiny.res, tiny.ext)["bot"]
+    k = sum(v for p, v in ext_caps(tiny.ext).items() if "bot" in p)
+    d = 1e-4 * k + 1e-3 * len(names) + 1e-3
+    assert 1e-4 * d > 5 * PATTERN_STEP
+
+
+@tools
+@pytest.mark.parametrize("past_net,inside_net", [("bot", "s"), ("s", "bot")])
+@pytest.mark.parametrize("side", [+1, -1], ids=["past_above", "past_below"])
+def test_pattern_one_net_past_rest_inside(tiny, past_net, inside_net, side):
+    """One net just past (above or below) while another is just inside on the other side: the error names
+    the net past, and only it; with both just inside, the files are corrected."""
+    inside = res_off_pattern(tiny, inside_net, past=False, side=-side)
+    both = res_off_pattern(tiny, past_net, past=True, side=side, res=inside)
+    with pytest.raises(SignoffError, match=rf"net {past_net}:") as exc:
+        correct_ext(tiny.ext, both, MIM, mim_ref(tiny))
+    assert f"net {inside_net}:" not in str(exc.value)
+    ok = res_off_pattern(tiny, past_net, past=False, side=side, res=inside)
+    correct_ext(tiny.ext, ok, MIM, mim_ref(tiny))
 
 
 @tools
@@ -564,13 +639,15 @@ def couplings(text, net, ground="vss"):
     return out
 
 
-def rc_off(t, net, other, past):
-    """R+C netlist with one C line of net to other (GROUND: to vss) changed so that the pair lies
-    0.1 aF inside (past False) or past (True) the 0.05 fF floor of the tolerance off the lumped value."""
-    a, b = pair_c(t.rc, net, other), pair_c(t.lumped, net, other)
+def rc_off(t, net, other, past, side=+1, rc=None):
+    """R+C netlist (t.rc, or rc) with one C line of net to other (GROUND: to vss) changed so that the
+    pair lies 0.1 aF inside (past False) or past (True) the 0.05 fF floor of the tolerance above
+    (side +1) or below (side -1) the lumped value."""
+    rc = t.rc if rc is None else rc
+    a, b = pair_c(rc, net, other), pair_c(t.lumped, net, other)
     assert CAP_CHECK_REL * (b + 2 * CAP_CHECK_ABS_F) < CAP_CHECK_ABS_F      # the floor is the tolerance here
-    target = b + CAP_CHECK_ABS_F + (1e-19 if past else -1e-19)
-    text = nudge_c(t.rc, net, other, target - a)
+    target = b + side * (CAP_CHECK_ABS_F + (1e-19 if past else -1e-19))
+    text = nudge_c(rc, net, other, target - a)
     assert pair_c(text, net, other) == pytest.approx(target, rel=0, abs=1e-21)
     return text
 
@@ -617,6 +694,7 @@ def test_check_against_lumped_uses_lumped_ext(tiny):
 
 
 @tools
+@pytest.mark.parametrize("side", [+1, -1], ids=["rc_above", "rc_below"])
 @pytest.mark.parametrize("net,other,past,failing", [
     # floor 0.05 fF: bot ground off by 0.05 fF -/+ 0.1 aF
     ("bot", GROUND, False, []),
@@ -625,11 +703,24 @@ def test_check_against_lumped_uses_lumped_ext(tiny):
     ("d", "s", False, []),
     ("d", "s", True, [("d", "s"), ("s", "d")]),
 ])
-def test_tolerance_edges_tiny(tiny, net, other, past, failing):
-    chk = cmp(rc_off(tiny, net, other, past), tiny.lumped, mim_removed_f(tiny))
+def test_tolerance_edges_tiny(tiny, net, other, past, failing, side):
+    chk = cmp(rc_off(tiny, net, other, past, side), tiny.lumped, mim_removed_f(tiny))
     assert chk.passed is (not failing)
     assert [(r.net, r.other) for r in chk.rows if not r.ok] == failing
     assert len(chk.failures) == len(failing)
+
+
+@tools
+@pytest.mark.parametrize("side", [+1, -1], ids=["past_above", "past_below"])
+@pytest.mark.parametrize("past_pair,inside_pair", [(("bot", GROUND), ("d", "s")), (("d", "s"), ("bot", GROUND))],
+                         ids=["bot_past", "ds_past"])
+def test_tolerance_one_net_past_rest_inside_tiny(tiny, side, past_pair, inside_pair):
+    """One value just past while another is just inside on the other side: only the one past fails."""
+    text = rc_off(tiny, *inside_pair, past=False, side=-side)
+    text = rc_off(tiny, *past_pair, past=True, side=side, rc=text)
+    chk = cmp(text, tiny.lumped, mim_removed_f(tiny))
+    want = {past_pair} | ({past_pair[::-1]} if past_pair[1] != GROUND else set())
+    assert not chk.passed and {(r.net, r.other) for r in chk.rows if not r.ok} == want
 
 
 @pytest.mark.parametrize("rc,lumped,removed,failing", [
@@ -645,6 +736,97 @@ def test_tolerance_edges(rc, lumped, removed, failing):
     assert chk.passed is (not failing)
     assert [(r.net, r.other) for r in chk.rows if not r.ok] == failing
     assert len(chk.failures) == len(failing)
+
+
+# Each term of the tolerance on each side, on netlists written for this test (values invented): net f
+# (4 fF to ground; the 0.05 fF floor is its tolerance), net r (40 fF to ground; 0.5 % of the larger
+# value), and a MIM pair p-q whose lumped coupling of 330.61 fF loses 327.0205 fF to the MIM removal
+# (3.5895 fF left; 2e-4 x 330.61 fF = 0.066122 fF is its tolerance); p and q have 2 fF to ground each.
+TERM_PAIR = {"floor": ("f", GROUND), "rel": ("r", GROUND), "mim": ("p", "q")}
+TERM_LUMPED = {"floor": 4e-15, "rel": 40e-15, "mim": 330.61e-15}          # as written in the lumped netlist
+TERM_REMOVED = {frozenset(("p", "q")): 327.0205e-15}
+TERM_STEP = 1e-19                                                          # 0.1 aF off the edge
+
+
+def term_edge(term, side):
+    """R+C value at the tolerance edge above (side +1) or below (side -1) the lumped value (after the removal)."""
+    b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
+    if term == "floor":
+        return b + side * CAP_CHECK_ABS_F
+    if term == "rel":
+        # above: |a - b| = rel * a (a the larger); below: rel * b
+        return b / (1 - CAP_CHECK_REL) if side > 0 else b * (1 - CAP_CHECK_REL)
+    return b + side * CAP_CHECK_ROUND * TERM_LUMPED["mim"]
+
+
+def term_netlists(values):
+    """(R+C, lumped) netlist texts; values: term -> R+C value of its pair (others as lumped)."""
+    def text(vals):
+        lines = [".subckt terms f r p q vss"]
+        for i, ((n, o), v) in enumerate(vals.items()):
+            lines.append(f"C{i} {n} {'vss' if o == GROUND else o} {v * 1e15:.12g}f")
+        return "\n".join(lines + [".ends"]) + "\n"
+    lumped = {TERM_PAIR[t]: v for t, v in TERM_LUMPED.items()}
+    lumped.update({("p", GROUND): 2e-15, ("q", GROUND): 2e-15})
+    rc = dict(lumped)
+    rc.update({TERM_PAIR[t]: v for t, v in values.items()})
+    return text(rc), text(lumped)
+
+
+@pytest.mark.parametrize("term", ["floor", "rel", "mim"])
+def test_each_term_is_the_tolerance_of_its_pair(term):
+    """At each edge the term under test is the largest of the three (and so the tolerance), with room to
+    spare against the step; for the 0.5 % term the larger and the smaller value give tolerances more than
+    the step apart on either side, so the cases below fail if max(|a|, |b|) becomes min."""
+    gross = TERM_LUMPED["mim"] if term == "mim" else 0.0
+    b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
+    for side in (+1, -1):
+        a = term_edge(term, side)
+        want = {"floor": CAP_CHECK_ABS_F, "rel": CAP_CHECK_REL * max(a, b), "mim": CAP_CHECK_ROUND * gross}[term]
+        assert cap_tolerance(a, b, gross=gross) == pytest.approx(want, rel=1e-12)
+        assert abs(a - b) == pytest.approx(want, rel=1e-9)
+        others = [CAP_CHECK_ABS_F, CAP_CHECK_REL * max(a, b), CAP_CHECK_ROUND * gross]
+        others.remove(min(others, key=lambda v: abs(v - want)))
+        assert max(others) < want - 10 * TERM_STEP
+        if term == "rel":
+            assert CAP_CHECK_REL * abs(a - b) > 5 * TERM_STEP
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["rc_above", "rc_below"])
+@pytest.mark.parametrize("term", ["floor", "rel", "mim"])
+def test_tolerance_term_edges_one_fails(term, side, past):
+    """The pair of one term 0.1 aF inside / past its edge on one side, the pairs of the two other terms
+    0.1 aF inside their edges on the other side: only the planted pair fails (a coupling is seen from
+    both of its nets), and nothing fails when it is inside."""
+    values = {t: term_edge(t, -side) + side * TERM_STEP for t in TERM_PAIR if t != term}
+    values[term] = term_edge(term, side) + (side if past else -side) * TERM_STEP
+    rc, lumped = term_netlists(values)
+    chk = cmp(rc, lumped, TERM_REMOVED)
+    assert chk.nets == ["f", "p", "q", "r"]
+    n, o = TERM_PAIR[term]
+    want = ([] if not past else sorted([(n, o)] + ([(o, n)] if o != GROUND else [])))
+    assert sorted((r.net, r.other) for r in chk.rows if not r.ok) == want
+    assert chk.passed is (not past) and len(chk.failures) == len(want)
+
+
+def test_compare_nothing_above_min_raises():
+    """No net above 1 fF on either side: nothing is compared, which is no pass."""
+    text = ".subckt small a b vss\nC1 a vss 0.5f\nC2 a b 0.2f\nC3 b vss 0.3f\n.ends\n"
+    with pytest.raises(SignoffError, match="no net above"):
+        cmp(text, text)
+
+
+@pytest.mark.parametrize("rc_f,lumped_f", [(1.02e-15, 0.98e-15), (0.98e-15, 1.02e-15)],
+                         ids=["rc_larger", "lumped_larger"])
+def test_net_compared_when_either_side_above_min(rc_f, lumped_f):
+    """A net at 1.02 fF in one netlist and 0.98 fF in the other (either way round) is compared: the
+    larger of its two totals decides, and the 0.04 fF difference is inside the 0.05 fF floor."""
+    big = ".subckt t a b vss\nC0 b vss 5f\nC1 a vss {}f\n.ends\n"
+    chk = cmp(big.format(rc_f * 1e15), big.format(lumped_f * 1e15))
+    assert chk.nets == ["a", "b"] and chk.passed
+    assert [(r.net, r.other, r.ok) for r in chk.rows if r.net == "a"] == [("a", GROUND, True)]
+    assert CAP_CHECK_MIN_F == 1e-15
 
 
 @tools
@@ -704,7 +886,8 @@ def fake_magic(t: Tiny, rc_text: str):
         elif name == "magic_mimref":
             (base / "mimref" / f"{pexmod.MIMREF_PREFIX}_0_flat.ext").write_text(t.mimref)
         elif name == "magic_ext2spice":
-            text = rc_text.replace(".subckt tiny ", f".subckt {FLAT} ")
+            # as ext2spice writes it: without run_pex's provenance line, the flattened cell's name
+            text = without_provenance(rc_text).replace(".subckt tiny ", f".subckt {FLAT} ")
             (base / f"{FLAT}.spice").write_text(text)
         else:
             raise AssertionError(name)
@@ -720,7 +903,7 @@ def test_run_pex_applies_cap_check(tiny, tmp_path, monkeypatch, past):
     (mag / "tiny.mag").write_text("magic\ntech sky130A\n<< end >>\n")
     monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, rc_off(tiny, "bot", GROUND, True) if past else tiny.rc))
     out = tmp_path / "tiny.pex.spice"
-    r = pexmod.run_pex(mag, "tiny", out, T / "tiny.spice", check_load=False)
+    r = pexmod.run_pex(mag, "tiny", out, T / "tiny.spice", provenance=PROV)
     assert r.passed is passed
     s = parse_summary((tmp_path / "tiny.pex.spice.summary").read_text())
     assert s["cap_check"] == ("pass" if passed else "fail")
@@ -738,6 +921,7 @@ def test_run_pex_applies_cap_check(tiny, tmp_path, monkeypatch, past):
 def test_summary_with_missing_net_round_trip(tiny):
     chk = cmp(rename_net(tiny.rc, "s", "src"), tiny.lumped, mim_removed_f(tiny))
     r = parse(tiny.rc)
+    r.provenance = PROV
     r.passed, r.cap_check = False, "fail"
     r.cap_nets = {n: chk.net_summary(n) for n in chk.nets}
     s = parse_summary(format_summary(r))
@@ -746,3 +930,246 @@ def test_summary_with_missing_net_round_trip(tiny):
     assert s["cap_nets"]["src"][1] != s["cap_nets"]["src"][1]      # nan: src absent from the lumped one
     assert s["cap_nets"]["bot"][-1] is True
     assert "FAIL net s is missing in the R+C netlist" in format_cap_check(chk)
+
+
+# --------------------------------------------------------------------------------------
+# the worst difference of the capacitance check (CapCheck.worst, net_summary, run_pex's reason)
+
+@pytest.mark.parametrize("d_ground,d_couple,want_other", [
+    (0.03e-15, -0.01e-15, GROUND), (0.01e-15, -0.03e-15, "b"),
+    (-0.03e-15, 0.01e-15, GROUND), (-0.01e-15, 0.03e-15, "b"),
+])
+def test_worst_row_is_the_largest_difference(d_ground, d_couple, want_other):
+    """Rows written for this test (values invented): net a's ground and its coupling to b off by 0.03 and
+    0.01 fF, in both orders and both signs; the worst is 0.03 fF and names its row."""
+    rows = [CapRow("a", GROUND, 1e-15 + d_ground, 1e-15, 0.05e-15),
+            CapRow("a", "b", 2e-15 + d_couple, 2e-15, 0.05e-15),
+            CapRow("b", GROUND, 3e-15, 3e-15, 0.05e-15),
+            CapRow("b", "a", 2e-15 + d_couple, 2e-15, 0.05e-15)]
+    chk = CapCheck(passed=True, rows=rows, failures=[], nets=["a", "b"], mim_removed={})
+    worst, net, other = chk.worst()
+    assert worst == pytest.approx(0.03e-15, rel=1e-9) and (net, other) == ("a", want_other)
+    assert chk.net_summary("a")[4] == pytest.approx(0.03e-15, rel=1e-9)
+    assert chk.net_summary("b")[4] == pytest.approx(abs(d_couple), rel=1e-9)
+
+
+def test_worst_without_rows_raises():
+    chk = CapCheck(passed=True, rows=[CapRow("a", GROUND, None, 1e-15, 0.05e-15)], failures=[], nets=["a"],
+                   mim_removed={})
+    with pytest.raises(SignoffError, match="no row"):
+        chk.worst()
+
+
+def without_provenance(text):
+    """text without run_pex's provenance line (Magic's ext2spice does not write one)."""
+    lines = text.split("\n")
+    return "\n".join(lines[1:]) if lines[0].startswith(pexmod.PROVENANCE_TAG) else text
+
+
+def fake_pex_cell(tmp_path):
+    mag = tmp_path / "lay"
+    mag.mkdir()
+    (mag / "tiny.mag").write_text("magic\ntech sky130A\n<< end >>\n")
+    return mag
+
+
+class LoadCheckCalls:
+    """Stands in for ngspice_load_check: records each call and the netlist text it was given."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, pex_spice, cell, ports, run_dir, **kw):
+        self.calls.append((Path(pex_spice).read_text(), cell, list(ports), kw))
+
+
+@tools
+@pytest.mark.parametrize("d_bot,d_ds,worst_at", [(0.03e-15, -0.01e-15, "bot ground"), (0.01e-15, -0.03e-15, "d to s")],
+                         ids=["bot_worst", "ds_worst"])
+def test_run_pex_reports_the_worst_difference(tiny, tmp_path, monkeypatch, d_bot, d_ds, worst_at):
+    """bot's ground C and the d-s coupling of the R+C netlist moved by 0.03 and 0.01 fF (inside the 0.05 fF
+    floor), in both orders: the reason and the summary's per-net worst give 0.03 fF where it is."""
+    rc = nudge_c(nudge_c(tiny.rc, "bot", GROUND, d_bot), "d", "s", d_ds)
+    monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, rc))
+    monkeypatch.setattr(pexmod, "ngspice_load_check", LoadCheckCalls())
+    out = tmp_path / "tiny.pex.spice"
+    r = pexmod.run_pex(fake_pex_cell(tmp_path), "tiny", out, T / "tiny.spice", provenance=PROV)
+    assert r.passed and f"(worst 0.030 fF, {worst_at})" in r.reason
+    s = parse_summary((tmp_path / "tiny.pex.spice.summary").read_text())
+    assert s["cap_nets"]["bot"][4] == pytest.approx(abs(d_bot), abs=1e-20)
+    assert s["cap_nets"]["d"][4] == pytest.approx(abs(d_ds), abs=1e-20)
+    assert s["cap_nets"]["s"][4] == pytest.approx(abs(d_ds), abs=1e-20)
+
+
+# --------------------------------------------------------------------------------------
+# provenance of run_pex's netlist and summary
+
+@tools
+def test_run_pex_writes_provenance(tiny, tmp_path, monkeypatch):
+    monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, tiny.rc))
+    monkeypatch.setattr(pexmod, "ngspice_load_check", LoadCheckCalls())
+    out = tmp_path / "tiny.pex.spice"
+    prov = "irtad pex --pdk sky130A --cell tiny (commit 0123abc)"
+    pexmod.run_pex(fake_pex_cell(tmp_path), "tiny", out, T / "tiny.spice", provenance=prov)
+    assert out.read_text().split("\n")[0] == f"* irtad: {prov}"
+    assert without_provenance(out.read_text()) == without_provenance(tiny.rc)
+    assert parse_summary((tmp_path / "tiny.pex.spice.summary").read_text())["provenance"] == prov
+
+
+@pytest.mark.parametrize("prov", ["", "  ", "a\nb", "a\rb", 7], ids=["empty", "blank", "newline", "cr", "not_text"])
+def test_run_pex_refuses_bad_provenance(tmp_path, prov):
+    """Checked before anything runs (the layout folder here does not even exist)."""
+    with pytest.raises(SignoffError, match="provenance"):
+        pexmod.run_pex(tmp_path / "nolayout", "tiny", tmp_path / "x.spice", T / "tiny.spice", provenance=prov)
+
+
+def test_run_pex_needs_provenance(tmp_path):
+    with pytest.raises(TypeError, match="provenance"):
+        pexmod.run_pex(tmp_path / "nolayout", "tiny", tmp_path / "x.spice", T / "tiny.spice")
+
+
+def test_run_pex_has_no_load_check_switch():
+    import inspect
+    assert "check_load" not in inspect.signature(pexmod.run_pex).parameters
+    with pytest.raises(SystemExit):
+        pexmod.main(["lay", "tiny", "tiny.spice", "out.spice", "--no-load-check"])
+
+
+# --------------------------------------------------------------------------------------
+# the ngspice load check: it runs in run_pex, and fails on a removed or garbled input
+
+@tools
+def test_run_pex_calls_the_load_check(tiny, tmp_path, monkeypatch):
+    """Called once, on the netlist run_pex then writes, with the cell and the schematic's ports."""
+    calls = LoadCheckCalls()
+    monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, tiny.rc))
+    monkeypatch.setattr(pexmod, "ngspice_load_check", calls)
+    out = tmp_path / "tiny.pex.spice"
+    r = pexmod.run_pex(fake_pex_cell(tmp_path), "tiny", out, T / "tiny.spice", provenance=PROV)
+    assert r.passed and r.load_checked
+    assert [c[:3] for c in calls.calls] == [(out.read_text(), "tiny", SCH_PORTS)]
+    assert parse_summary((tmp_path / "tiny.pex.spice.summary").read_text())["load_checked"] is True
+
+
+def fake_ngspice(tmp_path, monkeypatch, lines, rc=0):
+    """An `ngspice` first on PATH that prints lines and exits with rc."""
+    bindir = tmp_path / "fakebin"
+    bindir.mkdir(exist_ok=True)
+    (tmp_path / "ngspice_out.txt").write_text("".join(ln + "\n" for ln in lines))
+    exe = bindir / "ngspice"
+    exe.write_text(f"#!/bin/sh\ncat '{tmp_path / 'ngspice_out.txt'}'\nexit {rc}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+
+
+@tools
+def test_run_pex_fails_when_the_load_check_fails(tiny, tmp_path, monkeypatch):
+    """ngspice that never reaches its end line: run_pex raises, writes no netlist at out_spice and no summary,
+    and keeps the netlist as .rejected."""
+    monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, tiny.rc))
+    fake_ngspice(tmp_path, monkeypatch, ["Circuit: * irtad: ngspice load check"])
+    out = tmp_path / "tiny.pex.spice"
+    with pytest.raises(SignoffError, match="end line"):
+        pexmod.run_pex(fake_pex_cell(tmp_path), "tiny", out, T / "tiny.spice", provenance=PROV)
+    assert not out.exists() and not (tmp_path / "tiny.pex.spice.summary").exists()
+    assert (tmp_path / "tiny.pex.spice.rejected").read_text() == tiny.rc
+
+
+def write_netlist(tmp_path, text, name="tiny.pex.spice"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def load_check(path, tmp_path):
+    pexmod.ngspice_load_check(path, "tiny", SCH_PORTS, tmp_path / "ng")
+
+
+@tools
+def test_load_check_passes_on_the_tiny_netlist(tiny, tmp_path):
+    """The twin of the cases below: the real ngspice and kit library on run_pex's netlist."""
+    load_check(write_netlist(tmp_path, tiny.rc), tmp_path)
+    assert pexmod.NG_SENTINEL in (tmp_path / "ng" / "load_check.log").read_text().splitlines()
+
+
+def test_load_check_missing_netlist_raises(tmp_path):
+    with pytest.raises(SignoffError, match="missing or empty"):
+        load_check(tmp_path / "absent.spice", tmp_path)
+
+
+def test_load_check_empty_netlist_raises(tmp_path):
+    with pytest.raises(SignoffError, match="missing or empty"):
+        load_check(write_netlist(tmp_path, ""), tmp_path)
+
+
+@tools
+@pytest.mark.parametrize("garble", [
+    # the nfet calls a model no kit has
+    lambda t: edit_line(t, nfet_line, lambda ln: ln.replace(NFET, NFET.replace("sky130", "nokit"))),
+    # .ends dropped
+    lambda t: edit_line(t, lambda ln: ln == ".ends", lambda ln: None),
+], ids=["unknown_model", "no_ends"])
+def test_load_check_garbled_netlist_raises(tiny, tmp_path, garble):
+    """Real ngspice on a one-line edit of run_pex's netlist (it exits 1 on both)."""
+    with pytest.raises(SignoffError, match="ngspice load check"):
+        load_check(write_netlist(tmp_path, garble(tiny.rc)), tmp_path)
+
+
+def kit_model_files():
+    """The [models] entries of the sky130A kit file (paths under PDK_ROOT)."""
+    import tomllib
+    return tomllib.loads((Path(pexmod.__file__).parent.parent / "kits" / "sky130A.toml").read_text())["models"]
+
+
+def _pdk_with(tmp_path, keep):
+    """A PDK_ROOT holding links to some of the kit's [models] files (keep: their keys)."""
+    real = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = kit_model_files()
+    root = tmp_path / "pdk"
+    for key in keep:
+        dst = root / models[key]
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.symlink_to(real / models[key])
+    root.mkdir(exist_ok=True)
+    return root
+
+
+@pytest.mark.parametrize("keep,missing", [(["spiceinit"], "library"), (["library"], "spiceinit")])
+def test_load_check_missing_kit_file_raises(tmp_path, monkeypatch, keep, missing):
+    monkeypatch.setenv("PDK_ROOT", str(_pdk_with(tmp_path, keep)))
+    with pytest.raises(SignoffError, match=re.escape(kit_model_files()[missing]) + " missing"):
+        load_check(write_netlist(tmp_path, ".subckt tiny a\n.ends\n"), tmp_path)
+
+
+@tools
+def test_load_check_with_linked_kit_files_passes(tiny, tmp_path, monkeypatch):
+    """The twin of the two cases above: both files linked, the netlist loads."""
+    monkeypatch.setenv("PDK_ROOT", str(_pdk_with(tmp_path, ["library", "spiceinit"])))
+    load_check(write_netlist(tmp_path, tiny.rc), tmp_path)
+
+
+def test_load_check_without_ngspice_raises(tmp_path, monkeypatch):
+    empty = tmp_path / "emptybin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(SignoffError, match="ngspice not found"):
+        load_check(write_netlist(tmp_path, ".subckt tiny a\n.ends\n"), tmp_path)
+
+
+@pytest.mark.parametrize("lines,rc,match", [
+    ([pexmod.NG_SENTINEL], 0, None),                                             # the twin: passes
+    (["Error: unknown subckt: xdut.x0", pexmod.NG_SENTINEL], 0, "printed"),      # an error line
+    (["Warning: singular matrix: check node xdut.a", pexmod.NG_SENTINEL], 0, "printed"),
+    (["No. of Data Rows : 1"], 0, "end line"),                                    # stops before the end line
+    ([pexmod.NG_SENTINEL + " (more)"], 0, "end line"),                            # end line not whole
+    ([pexmod.NG_SENTINEL], 1, "exited 1"),                                        # non-zero exit
+], ids=["clean", "error_line", "singular", "no_end_line", "end_line_garbled", "exit_1"])
+def test_load_check_judges_the_ngspice_run(tmp_path, monkeypatch, lines, rc, match):
+    """A stand-in ngspice (the kit files are the real ones): what it prints and how it exits decide."""
+    fake_ngspice(tmp_path, monkeypatch, lines, rc)
+    path = write_netlist(tmp_path, ".subckt tiny a\n.ends\n")
+    if match is None:
+        load_check(path, tmp_path)
+    else:
+        with pytest.raises(SignoffError, match=match):
+            load_check(path, tmp_path)

@@ -13,7 +13,6 @@ from irtad.signoff import SignoffError
 from irtad.signoff.drc import run_drc
 from irtad.signoff.lvs import run_lvs
 from irtad.signoff.magic import run_magic
-from irtad.signoff.pex import run_pex
 
 pytestmark = pytest.mark.signoff_tools
 
@@ -74,18 +73,3 @@ def test_drc_missing_layout(tmp_path):
 def test_lvs(layouts, tmp_path, sch, passed, failed):
     r = run_lvs(layouts["clean"], "tiny", T / sch, tmp_path)
     assert r.passed is passed and r.failed == failed
-
-
-def test_pex_loads_in_ngspice(layouts, tmp_path):
-    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny.spice")
-    assert r.passed and r.load_checked
-    assert r.n_r > 0 and r.n_c > 0 and r.total_c > 0
-    assert sum(r.devices.values()) == 3
-    text = (tmp_path / "tiny.pex.spice").read_text()
-    assert ".subckt tiny d g s vss top bot ra rb" in text
-
-
-def test_pex_port_order_miss(layouts, tmp_path):
-    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny_swap.spice", check_load=False)
-    assert not r.passed
-    assert not (tmp_path / "tiny.pex.spice").exists()

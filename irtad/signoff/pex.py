@@ -30,14 +30,18 @@ ext2spice cthresh 0`, lumped C, so no artifact 1); for every net above 1 fF its 
 and its coupling to each other net in the corrected R+C netlist (sub-nodes net.tN/net.nN
 summed) must match the lumped netlist less the same MIM device-internal coupling, within
 max(0.05 fF, 0.5 %, 2e-4 x the lumped line the MIM removal came from); otherwise the
-netlist is rejected (passed False, kept as <out>.rejected).
+netlist is rejected (passed False, kept as <out>.rejected). A comparison in which no net is
+above 1 fF decides nothing and raises.
 The flattened cell's .subckt is renamed back to <cell>; the result must then:
 - define exactly one `.subckt <cell>` with a `.ends`, ports equal to the schematic's in
   name and order;
 - hold only X (kit device subcircuit calls, W/L plain micrometre numbers), R and C lines;
-- load and run an operating point in ngspice with the kit's library (check_load).
-A summary (devices per model, number of R and C, total C, floating C lines) is written
-beside the netlist with an end line; parse_pex_netlist fails on anything else.
+- load and run an operating point in ngspice with the kit's library (ngspice_load_check;
+  always run: a netlist that fails it is kept as <out>.rejected and run_pex raises).
+The netlist's first line is `* irtad: <provenance>` (what made it: the caller's command and
+commit, one line). A summary (provenance, devices per model, number of R and C, total C,
+floating C lines, the capacitance check per net) is written beside the netlist with an end
+line; parse_summary fails on anything else.
 """
 
 from __future__ import annotations
@@ -45,6 +49,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -77,8 +82,23 @@ class PexResult:
     total_r: float = 0.0          # ohm, sum of all R lines (a size figure, not a path resistance)
     floating_c: int = 0           # C lines Magic marked '**FLOATING'
     load_checked: bool = False
+    provenance: str = ""          # one line: what made the netlist (command, commit)
     cap_check: str = "not_run"    # pass / fail / not_run: R+C netlist against a lumped-C extraction
     cap_nets: dict = field(default_factory=dict)  # net -> CapCheck.net_summary (farad, ok)
+
+
+PROVENANCE_TAG = "* irtad: "
+
+
+def check_provenance(provenance) -> str:
+    """The provenance line of an extraction (what made it: command, commit): a non-empty
+    string of one line without control characters (it goes on a netlist comment line and on
+    a tab-separated summary line). Raises SignoffError otherwise."""
+    if not isinstance(provenance, str) or not provenance.strip():
+        raise SignoffError(f"extraction provenance must be a non-empty line, got {provenance!r}")
+    if any(ord(ch) < 32 or ord(ch) == 127 for ch in provenance):
+        raise SignoffError(f"extraction provenance must be one line without control characters: {provenance!r}")
+    return provenance
 
 
 def spice_number(text: str) -> float:
@@ -180,8 +200,8 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
 
 def format_summary(res: PexResult) -> str:
     reason = res.reason.replace("\t", " ").replace("\n", " ")
-    lines = [SUMMARY_HEADER, f"cell\t{res.cell}", f"passed\t{res.passed}", f"reason\t{reason}",
-             f"ports\t{' '.join(res.ports)}"]
+    lines = [SUMMARY_HEADER, f"cell\t{res.cell}", f"provenance\t{check_provenance(res.provenance)}",
+             f"passed\t{res.passed}", f"reason\t{reason}", f"ports\t{' '.join(res.ports)}"]
     for m in sorted(res.devices):
         lines.append(f"device\t{m}\t{res.devices[m]}")
     lines += [f"n_r\t{res.n_r}", f"n_c\t{res.n_c}", f"total_c_farad\t{res.total_c:.6e}",
@@ -206,6 +226,9 @@ def parse_summary(text: str) -> dict:
     for line in lines[1:-1]:
         parts = line.split("\t")
         key = parts[0]
+        if key in out or (key == "device" and len(parts) > 1 and parts[1] in out["devices"]) or \
+                (key == "cap_net" and len(parts) > 1 and parts[1] in out["cap_nets"]):
+            raise SignoffError(f"PEX summary: line given twice: {line!r}")
         try:
             if key == "device" and len(parts) == 3:
                 out["devices"][parts[1]] = int(parts[2])
@@ -217,7 +240,7 @@ def parse_summary(text: str) -> dict:
                 out[key] = parts[1] if key == "cell" else parts[1].split()
             elif key in ("load_checked", "passed") and len(parts) == 2 and parts[1] in ("True", "False"):
                 out[key] = parts[1] == "True"
-            elif key == "reason" and len(parts) == 2:
+            elif key in ("reason", "provenance") and len(parts) == 2:
                 out[key] = parts[1]
             elif key == "cap_check" and len(parts) == 2 and parts[1] in ("pass", "fail", "not_run"):
                 out[key] = parts[1]
@@ -227,10 +250,14 @@ def parse_summary(text: str) -> dict:
                 raise ValueError
         except ValueError:
             raise SignoffError(f"PEX summary: unparsed line {line!r}") from None
-    for key in ("cell", "passed", "reason", "ports", "n_r", "n_c", "total_c_farad", "total_r_ohm", "floating_c",
-                "load_checked", "cap_check"):
+    for key in ("cell", "provenance", "passed", "reason", "ports", "n_r", "n_c", "total_c_farad", "total_r_ohm",
+                "floating_c", "load_checked", "cap_check"):
         if key not in out:
             raise SignoffError(f"PEX summary: no {key} line")
+    if not out["provenance"].strip():
+        raise SignoffError("PEX summary: empty provenance line")
+    if out["passed"] and not (out["load_checked"] and out["cap_check"] == "pass"):
+        raise SignoffError("PEX summary: passed without the ngspice load check and the capacitance check")
     if not out["devices"]:
         raise SignoffError("PEX summary: no device lines")
     if out["cap_check"] == "pass" and (not out["cap_nets"] or not all(v[-1] for v in out["cap_nets"].values())):
@@ -366,14 +393,24 @@ def ext_substrate(ext_text: str) -> str:
 
 
 def mim_intrinsic_coupling(ref_ext_text: str, model: str) -> tuple[str, str, float]:
-    """(w, l, c0-c1 coupling in aF) of a reference .ext holding one MIM device alone."""
+    """(w, l, c0-c1 coupling in aF) of a reference .ext holding one MIM device alone.
+
+    The generator cell's met4 strap over its met3 plate always gives a plate-to-plate
+    coupling line with this deck: a reference without one, or with a value not above 0,
+    is a failed reference extraction (raises), never a removal of zero."""
     devs = ext_mim_devices(ref_ext_text, model)
     if len(devs) != 1:
         raise SignoffError(f"MIM reference extraction holds {len(devs)} devices, expected 1")
     w, l, a, b = devs[0]
     if a == b:
         raise SignoffError("MIM reference device has both plates on one node")
-    return w, l, ext_coupling(ref_ext_text).get(frozenset((a, b)), 0.0)
+    caps = ext_coupling(ref_ext_text)
+    k = frozenset((a, b))
+    if k not in caps:
+        raise SignoffError(f"MIM reference extraction (w={w} l={l}) has no coupling between its plates {a} and {b}")
+    if not caps[k] > 0:
+        raise SignoffError(f"MIM reference extraction (w={w} l={l}): plate coupling {caps[k]:g} aF is not above 0")
+    return w, l, caps[k]
 
 
 def mim_removal(ext_text: str, mim_model: str, mim_ref: dict[tuple[str, str], float]) -> dict[frozenset, float]:
@@ -612,6 +649,15 @@ class CapCheck:
         worst = max(abs(r.rc - r.lumped) for r in rows)
         return g.rc, g.lumped, crc, clu, worst, all(r.ok for r in rows)
 
+    def worst(self) -> tuple[float, str, str]:
+        """(|rc - lumped| in farad, net, other) of the row that differs most, over the rows
+        present on both sides; raises when there is none."""
+        both = [r for r in self.rows if r.rc is not None and r.lumped is not None]
+        if not both:
+            raise SignoffError("capacitance check: no row present in both netlists")
+        r = max(both, key=lambda r: abs(r.rc - r.lumped))
+        return abs(r.rc - r.lumped), r.net, r.other
+
 
 def cap_tolerance(a: float, b: float, abs_f: float = CAP_CHECK_ABS_F, rel: float = CAP_CHECK_REL,
                   gross: float = 0.0) -> float:
@@ -643,6 +689,9 @@ def compare_caps(rc_text: str, lumped_text: str, ground_nodes, mim_removed_f: di
                                f"devices' own {v * 1e15:.4g} fF")
         lu.couple[a][b] = lu.couple[b][a] = max(left, 0.0)
     nets = sorted(n for n in rc.nodes | lu.nodes if max(rc.total(n), lu.total(n)) > min_total)
+    if not nets:
+        raise SignoffError(f"capacitance check: no net above {min_total * 1e15:g} fF in either netlist "
+                           f"(nothing compared)")
     rows: list[CapRow] = []
     failures: list[str] = []
     for n in nets:
@@ -726,8 +775,13 @@ def rename_flat_subckt(text: str, cell: str) -> str:
 def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: str = "sky130A",
                        corner: str = "tt", timeout: float = 600.0) -> None:
     """Prove ngspice loads the netlist with the kit's library: an operating point of the cell
-    with every port tied to ground through 1 MOhm (bench-only ideal elements). Raises on failure."""
+    with every port tied to ground through 1 MOhm (bench-only ideal elements). Raises on failure:
+    a missing netlist, kit library or spiceinit, no ngspice on PATH, a non-zero exit, an error
+    line in ngspice's output, or no end line."""
     import tomllib
+    net = Path(pex_spice)
+    if not net.is_file() or net.stat().st_size == 0:
+        raise SignoffError(f"ngspice load check: extracted netlist {net} missing or empty")
     k = load_kit(kit)
     exe = shutil.which("ngspice")
     if exe is None:
@@ -779,13 +833,16 @@ echo "{NG_SENTINEL}"
         raise SignoffError(f"ngspice load check did not reach its end line (see {log})")
 
 
-def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky130A",
-            run_dir=None, check_load: bool = True, timeout: float = DEFAULT_TIMEOUT) -> PexResult:
+def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, kit: str = "sky130A",
+            run_dir=None, timeout: float = DEFAULT_TIMEOUT) -> PexResult:
     """Flattened R+C extraction of <mag_dir>/<cell>.mag into out_spice (`.subckt <cell>`).
 
-    schematic_spice gives the required port order. Writes <out_spice>.summary. run_dir
-    (default <out_spice>.d) holds Magic's script, logs and .ext files, and the ngspice check.
+    schematic_spice gives the required port order. provenance (one line: the command and
+    commit that ran it) heads the netlist as `* irtad: <provenance>` and is a line of the
+    summary. Writes <out_spice>.summary. run_dir (default <out_spice>.d) holds Magic's
+    script, logs and .ext files, and the ngspice load check (always run).
     """
+    check_provenance(provenance)
     k = load_kit(kit)
     d = check_cell_dir(mag_dir, cell)
     sch = Path(schematic_spice)
@@ -797,7 +854,8 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     ext_dir = rd / "ext"
     ext_dir.mkdir(parents=True, exist_ok=True)
     raw = rd / f"{cell}{FLAT_SUFFIX}.spice"
-    for p in (raw, out, out.with_name(out.name + ".summary"), out.with_name(out.name + ".rejected")):
+    for p in (raw, out, out.with_name(out.name + ".summary"), out.with_name(out.name + ".rejected"),
+              out.with_name(out.name + ".unchecked")):
         if p.exists():
             p.unlink()
     flat = cell + FLAT_SUFFIX
@@ -835,8 +893,9 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     run_magic(ext2spice_script(cell, ext_dir, raw), rd / "magic_ext2spice", timeout, kit=k)
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
-    text = rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(raw.read_text(errors="replace"), cell)
     res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    res.provenance = provenance
     out.parent.mkdir(parents=True, exist_ok=True)
     if not res.passed:
         # a netlist whose ports differ from the schematic's is kept aside, never at out_spice
@@ -851,9 +910,9 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
     res.cap_check = "pass" if chk.passed else "fail"
     res.cap_nets = {n: chk.net_summary(n) for n in chk.nets}
     if chk.passed:
-        worst = max((abs(r.rc - r.lumped) for r in chk.rows), default=0.0)
+        worst, wnet, wother = chk.worst()
         res.reason += (f"; C against a lumped extraction: {len(chk.nets)} nets agree "
-                       f"(worst {worst * 1e15:.3f} fF)")
+                       f"(worst {worst * 1e15:.3f} fF, {wnet} {'ground' if wother == GROUND else 'to ' + wother})")
     else:
         res.passed = False
         res.reason = (f"C of the R+C netlist disagrees with a lumped extraction ({len(chk.failures)} values; "
@@ -863,36 +922,43 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, kit: str = "sky13
         res.out_spice = rejected
         out.with_name(out.name + ".summary").write_text(format_summary(res))
         return res
-    out.write_text(text)
+    # the load check runs on the netlist under a name of its own; only a netlist that passed
+    # it is moved to out_spice (one that fails is kept as <out>.rejected)
+    unchecked = out.with_name(out.name + ".unchecked")
+    unchecked.write_text(text)
+    try:
+        ngspice_load_check(unchecked, cell, res.ports, rd / "ngspice", kit=kit)
+    except SignoffError:
+        os.replace(unchecked, out.with_name(out.name + ".rejected"))
+        raise
+    os.replace(unchecked, out)
     res.out_spice = out
-    if res.passed and check_load:
-        ngspice_load_check(out, cell, res.ports, rd / "ngspice", kit=kit)
-        res.load_checked = True
+    res.load_checked = True
     summary = out.with_name(out.name + ".summary")
     summary.write_text(format_summary(res))
     return res
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--no-load-check]`.
+    """`python -m irtad.signoff.pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]`.
 
-    Exit 0 when the netlist is written and checked, 1 when its ports differ from the
-    schematic's, 2 when extraction or a check could not run or be parsed.
+    Exit 0 when the netlist is written and checked, 1 when its ports or its capacitance
+    check fail, 2 when extraction or a check could not run or be parsed (also a netlist
+    ngspice does not load). The provenance line is this command line.
     """
+    args = list(sys.argv[1:] if argv is None else argv)
     ap = argparse.ArgumentParser(prog="irtad.signoff.pex")
     ap.add_argument("mag_dir"); ap.add_argument("cell")
     ap.add_argument("schematic"); ap.add_argument("out_spice")
     ap.add_argument("--kit", default="sky130A")
-    ap.add_argument("--no-load-check", action="store_true")
-    ns = ap.parse_args(argv)
+    ns = ap.parse_args(args)
+    provenance = "python -m irtad.signoff.pex " + shlex.join(args)
     try:
-        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic, kit=ns.kit,
-                      check_load=not ns.no_load_check)
+        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic, provenance=provenance, kit=ns.kit)
     except SignoffError as exc:
         print(f"PEX ERROR: {exc}", file=sys.stderr)
         return 2
-    print(f"PEX {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"
-          + ("" if res.load_checked else " (ngspice load check not run)"))
+    print(f"PEX {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}")
     return 0 if res.passed else 1
 
 

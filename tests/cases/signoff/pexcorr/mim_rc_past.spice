@@ -1,4 +1,4 @@
-* hand-written: MIM pair after the 327.0205 fF removal (lumped left 3.5895 fF), R+C 3.6563f
+* written for this test, values invented: MIM pair after the 327.0205 fF removal (lumped left 3.5895 fF), R+C 3.6563f
 .subckt mimpair p q vss
 R1 p p.t0 1
 C1 p q 3.6563f

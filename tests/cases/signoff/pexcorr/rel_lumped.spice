@@ -1,4 +1,4 @@
-* hand-written: net a (20 fF to ground, 2 fF to b) lumped
+* written for this test, values invented: net a (20 fF to ground, 2 fF to b) lumped
 .subckt rel a b vss
 C1 a vss 20f
 C2 a b 2f
