@@ -1,6 +1,7 @@
 """Layout generator irtad.layout.magic: pure functions (fast), plus one Magic+netgen run
 of the demo cell (marker signoff_tools)."""
 
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -376,9 +377,170 @@ XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 
 def test_run_layout_raises_without_sentinel(tmp_path):
     tcl = tmp_path / "broken.tcl"
-    tcl.write_text("this_is_not_a_command\nquit -noprompt\n")
-    with pytest.raises(RuntimeError):
+    tcl.write_text("# cell: broken\nthis_is_not_a_command\nquit -noprompt\n")
+    with pytest.raises(RuntimeError, match="did not finish"):
         M.run_layout(str(tcl), str(tmp_path / "out"))
+
+
+# ------------------------------------------------------------------ run_layout with a stand-in for Magic
+#
+# A `magic` script first on PATH that prints the given lines, copies the given files into the folder it
+# runs in and exits with the given code: the demo cell's numbers (Magic's box -5.93 0 5.97 57.325), the
+# rest written for these tests.
+
+GOOD_BBOX = (-5.93, 0.0, 5.97, 57.325)
+SUB = "sky130_fd_pr__nfet_01v8_TEST01"
+MAG_HEAD = "magic\ntech sky130A\nmagscale 1 2\n"
+
+
+def fake_files():
+    return {"demo.mag": MAG_HEAD + f"use {SUB}  xm1\n<< end >>\n", f"{SUB}.mag": MAG_HEAD + "<< end >>\n",
+            "demo.gds": b"\x00\x06\x00\x02\x02\x58"}
+
+
+def bbox_lines(magic=GOOD_BBOX, planned=GOOD_BBOX):
+    return [f"{M.BBOX_TAG} " + " ".join(M.fmt_num(v) for v in magic),
+            f"{M.PLANNED_TAG} " + " ".join(f"{v:.3f}" for v in planned)]
+
+
+def run_fake(tmp_path, monkeypatch, lines=None, rc=0, files=None, script="# cell: demo\n", before=None):
+    """run_layout on `script` with the stand-in Magic; before: files already in the output folder."""
+    stage = tmp_path / "stage"
+    stage.mkdir()
+    for name, data in (fake_files() if files is None else files).items():
+        (stage / name).write_bytes(data if isinstance(data, bytes) else data.encode())
+    out_lines = bbox_lines() + [M.SENTINEL] if lines is None else lines
+    (tmp_path / "stdout.txt").write_text("".join(ln + "\n" for ln in out_lines))
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "magic"
+    exe.write_text(f"#!/bin/sh\ncat '{tmp_path / 'stdout.txt'}'\ncp -R '{stage}/.' .\nexit {rc}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    out = tmp_path / "out"
+    out.mkdir()
+    for name, text in (before or {}).items():
+        (out / name).write_text(text)
+    tcl = tmp_path / "demo.tcl"
+    tcl.write_text(script)
+    return M.run_layout(str(tcl), str(out))
+
+
+def test_run_layout_stand_in_passes(tmp_path, monkeypatch):
+    """The twin of the failing cases below: every line and file as Magic writes them."""
+    r = run_fake(tmp_path, monkeypatch)
+    assert r["bbox_um"] == GOOD_BBOX and r["planned_bbox_um"] == GOOD_BBOX and r["cell"] == "demo"
+    assert r["returncode"] == 0
+
+
+def test_run_layout_nonzero_exit_raises(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError, match="exited 1"):
+        run_fake(tmp_path, monkeypatch, rc=1)
+
+
+@pytest.mark.parametrize("script", ["drc off\n", "# cell:\n", "# cell: demo\n# cell: demo\n"],
+                         ids=["no_cell_line", "empty_cell_line", "two_cell_lines"])
+def test_run_layout_without_one_cell_line_raises(tmp_path, monkeypatch, script):
+    with pytest.raises(RuntimeError, match="# cell: NAME"):
+        run_fake(tmp_path, monkeypatch, script=script)
+
+
+def test_run_layout_write_error_in_log_raises(tmp_path, monkeypatch):
+    # Magic's own words when a cell cannot be written (seen with a folder in the way of a cell's .mag)
+    lines = ["Could not write file.  Cell not written."] + bbox_lines() + [M.SENTINEL]
+    with pytest.raises(RuntimeError, match="could not write"):
+        run_fake(tmp_path, monkeypatch, lines=lines)
+
+
+def test_run_layout_missing_subcell_raises(tmp_path, monkeypatch):
+    files = fake_files()
+    del files[f"{SUB}.mag"]
+    with pytest.raises(RuntimeError, match=SUB):
+        run_fake(tmp_path, monkeypatch, files=files)
+
+
+def test_run_layout_stale_subcell_removed(tmp_path, monkeypatch):
+    """A generator cell's .mag left from an earlier run does not stand in for one this run did not write."""
+    files = fake_files()
+    del files[f"{SUB}.mag"]
+    with pytest.raises(RuntimeError, match=SUB):
+        run_fake(tmp_path, monkeypatch, files=files, before={f"{SUB}.mag": MAG_HEAD + "<< end >>\n"})
+
+
+@pytest.mark.parametrize("name,data", [("demo.mag", None), ("demo.gds", None), ("demo.gds", b"not a gds"),
+                                       ("demo.mag", "tech sky130A\n")],
+                         ids=["no_mag", "no_gds", "garbled_gds", "garbled_mag"])
+def test_run_layout_missing_or_garbled_output_raises(tmp_path, monkeypatch, name, data):
+    files = fake_files()
+    if data is None:
+        del files[name]
+    else:
+        files[name] = data
+    with pytest.raises(RuntimeError, match="demo"):
+        run_fake(tmp_path, monkeypatch, files=files)
+
+
+def _shift(box, edge, units):
+    """box (um) with one edge moved outwards (units > 0) or inwards (units < 0) by grid units."""
+    i = ("left", "bottom", "right", "top").index(edge)
+    sign = -1 if i < 2 else 1
+    b = list(box)
+    b[i] = round(b[i] + sign * units / M.U, 3)
+    return tuple(b)
+
+
+EDGE_TOL = {"left": M.BBOX_TOL_X, "bottom": M.BBOX_TOL_Y, "right": M.BBOX_TOL_X, "top": M.BBOX_TOL_Y}
+
+
+def test_bbox_tolerances_are_the_stated_ones():
+    # 0.4 / 0.3 um footprint margin less the generators' 0.265 um well overhang
+    assert (M.BBOX_TOL_X, M.BBOX_TOL_Y) == (27, 7)
+
+
+@pytest.mark.parametrize("edge", ["left", "bottom", "right", "top"])
+@pytest.mark.parametrize("move,ok", [("tol", True), ("tol+1", False), ("out1", False)],
+                         ids=["inside_by_tol", "inside_by_tol_plus_1", "outside_by_1"])
+def test_run_layout_bbox_edge(tmp_path, monkeypatch, edge, move, ok):
+    """The planned box moved on one edge: Magic's edge inside it by the tolerance passes, by one grid unit
+    (5 nm) more fails; Magic's edge outside the planned one by one grid unit fails."""
+    units = {"tol": EDGE_TOL[edge], "tol+1": EDGE_TOL[edge] + 1, "out1": -1}[move]
+    planned = _shift(GOOD_BBOX, edge, units)
+    lines = bbox_lines(planned=planned) + [M.SENTINEL]
+    if ok:
+        r = run_fake(tmp_path, monkeypatch, lines=lines)
+        assert r["planned_bbox_um"] == planned and r["bbox_um"] == GOOD_BBOX
+    else:
+        with pytest.raises(RuntimeError, match=edge):
+            run_fake(tmp_path, monkeypatch, lines=lines)
+
+
+@pytest.mark.parametrize("magic,planned", [
+    (GOOD_BBOX, (-5.93, 0.0, 5.97 + 11.9, 57.325)),            # planned area twice Magic's
+    ((-5.93, 0.0, 5.97 + 11.9, 57.325), GOOD_BBOX),            # Magic's area twice the plan's
+    ((-5.93, 57.325, 5.97, 0.0), GOOD_BBOX),                   # Magic's bottom and top swapped
+    (GOOD_BBOX, (5.97, 0.0, -5.93, 57.325)),                   # planned left and right swapped
+    (GOOD_BBOX, (-5.97, 0.0, 5.93, 57.325)),                   # planned box mirrored about x = 0
+], ids=["planned_x2", "magic_x2", "magic_swapped", "planned_swapped", "planned_mirrored"])
+def test_run_layout_bbox_gross_errors_raise(tmp_path, monkeypatch, magic, planned):
+    with pytest.raises(RuntimeError):
+        run_fake(tmp_path, monkeypatch, lines=bbox_lines(magic, planned) + [M.SENTINEL])
+
+
+@pytest.mark.parametrize("drop,extra", [
+    (M.PLANNED_TAG, None),
+    (M.BBOX_TAG, None),
+    (M.PLANNED_TAG, f"{M.PLANNED_TAG} -5.930 0.000 5.970"),
+    (M.PLANNED_TAG, f"{M.PLANNED_TAG} -5.930 0.000 5.970 57.3x5"),
+    (M.PLANNED_TAG, f"{M.PLANNED_TAG} -5.930 0.000 5.970 57.3251"),
+    (M.BBOX_TAG, f"{M.BBOX_TAG} -5.93 0 5.97 nan"),
+    (None, f"{M.PLANNED_TAG} -5.930 0.000 5.970 57.325"),
+], ids=["no_planned", "no_magic", "planned_3_numbers", "planned_garbled", "planned_off_grid", "magic_nan",
+        "planned_twice"])
+def test_run_layout_bbox_lines_missing_or_garbled_raise(tmp_path, monkeypatch, drop, extra):
+    lines = [ln for ln in bbox_lines() if drop is None or not ln.startswith(drop + " ")]
+    lines += [extra] if extra else []
+    with pytest.raises(RuntimeError, match="BBOX"):
+        run_fake(tmp_path, monkeypatch, lines=lines + [M.SENTINEL])
 
 
 # ------------------------------------------------------------------ Magic + netgen
@@ -409,3 +571,59 @@ def test_demo_drc_and_lvs_clean(tmp_path, hints):
     # internal nets keep their schematic names in the extracted netlist
     ext = "\n".join(f.read_text() for f in (tmp_path / "lvs").rglob("*.spice"))
     assert re.search(r"\btail\b", ext) and re.search(r"\bsum\b", ext)
+
+
+def _drawn_extent(mag_text):
+    """Extent (grid units) of the paint of a .mag text (the checkpaint area is not paint)."""
+    box, layer = None, None
+    for ln in mag_text.splitlines():
+        if ln.startswith("<< "):
+            layer = ln.split()[1]
+        elif ln.startswith("rect ") and layer != "checkpaint":
+            r = [int(v) for v in ln.split()[1:5]]
+            box = r if box is None else [min(box[0], r[0]), min(box[1], r[1]), max(box[2], r[2]), max(box[3], r[3])]
+    return tuple(box)
+
+
+@pytest.mark.signoff_tools
+def test_demo_bbox_planned_against_magic(tmp_path):
+    """Magic run on the demo cell: both boxes returned; they differ only at the top (PMOS row), by the
+    0.035 um the plan keeps beyond the generators' well; every FET and resistor generator cell draws its
+    well GEN_OVERHANG beyond its FIXED_BBOX on all four sides."""
+    lay = M.plan(DEMO, "layout_demo", KIT)
+    tcl = tmp_path / "layout_demo.tcl"
+    tcl.write_text(M.emit_tcl(lay))
+    out = tmp_path / "lay"
+    res = M.run_layout(str(tcl), str(out))
+    assert res["planned_bbox_um"] == tuple(v / M.U for v in lay.bbox)
+    top = (lay.bbox[3] - M.BBOX_TOL_Y) / M.U
+    assert res["bbox_um"] == pytest.approx(res["planned_bbox_um"][:3] + (top,), abs=1e-9)
+    uses = dict((inst, c) for c, inst in re.findall(r"^use (\S+)\s+(\S+)", (out / "layout_demo.mag").read_text(), re.M))
+    kinds = set()
+    for c in lay.cells:
+        text = (out / f"{uses[c.name]}.mag").read_text()
+        fixed = tuple(int(v) for v in re.search(r"^string FIXED_BBOX (.+)$", text, re.M).group(1).split())
+        assert fixed == c.fixed, c.name
+        drawn = _drawn_extent(text)
+        kinds.add(c.dev.kind)
+        if c.dev.kind == "mimcap":
+            assert drawn == c.ext, c.name          # the MIM cap's footprint is what it draws
+        else:
+            o = M.GEN_OVERHANG
+            assert drawn == (fixed[0] - o, fixed[1] - o, fixed[2] + o, fixed[3] + o), c.name
+    assert kinds == {"nmos", "pmos", "hres", "mimcap"}
+
+
+@pytest.mark.signoff_tools
+def test_run_layout_write_error_raises(tmp_path):
+    """A folder in the way of one generator cell's .mag: Magic prints its write error and goes on to the
+    end; run_layout must fail. The cell's name is taken from a clean run first."""
+    tcl = tmp_path / "layout_demo.tcl"
+    tcl.write_text(M.layout_tcl(DEMO, "layout_demo", KIT, "."))
+    clean = tmp_path / "clean"
+    M.run_layout(str(tcl), str(clean))
+    sub = sorted(re.findall(r"^use (\S+)", (clean / "layout_demo.mag").read_text(), re.M))[0]
+    blocked = tmp_path / "blocked"
+    (blocked / f"{sub}.mag").mkdir(parents=True)
+    with pytest.raises(RuntimeError, match="write"):
+        M.run_layout(str(tcl), str(blocked))
