@@ -541,6 +541,11 @@ def test_correct_ext_twice_raises(tiny):
 @tools
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
 def test_pattern_tolerance_just_inside(tiny, side):
+    # on bot the 1e-4 x max(sum, coupling) term differs between the larger and the smaller of the two by
+    # more than PATTERN_STEP: this case fails if max becomes min
+    names = rnode_nets(tiny.res, tiny.ext)["bot"]
+    k = sum(v for p, v in ext_caps(tiny.ext).items() if "bot" in p)
+    assert 1e-4 * (1e-4 * k + 1e-3 * len(names) + 1e-3) > 5 * PATTERN_STEP
     e, r, _ = correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=False, side=side), MIM, mim_ref(tiny))
     after = rnodes(r)
     assert sum(after[n] for n in rnode_nets(tiny.res, tiny.ext)["bot"]) == \
@@ -552,16 +557,6 @@ def test_pattern_tolerance_just_inside(tiny, side):
 def test_pattern_tolerance_just_past_raises(tiny, side):
     with pytest.raises(SignoffError, match="bot"):
         correct_ext(tiny.ext, res_off_pattern(tiny, "bot", past=True, side=side), MIM, mim_ref(tiny))
-
-
-@tools
-def test_pattern_tolerance_separates_sum_from_coupling(tiny):
-    """On bot the tolerance's 1e-4 x max(sum, coupling) term differs between the larger and the smaller of
-    the two by more than PATTERN_STEP, so the just-inside cases above fail if max becomes min."""
-    names = rnode_nets(tiny.res, tiny.ext)["bot"]
-    k = sum(v for p, v in ext_caps(tiny.ext).items() if "bot" in p)
-    d = 1e-4 * k + 1e-3 * len(names) + 1e-3
-    assert 1e-4 * d > 5 * PATTERN_STEP
 
 
 @tools
@@ -759,6 +754,24 @@ def term_edge(term, side):
     return b + side * CAP_CHECK_ROUND * TERM_LUMPED["mim"]
 
 
+def check_term_premise(term):
+    """At each edge the term under test is the largest of the three (so the tolerance), with room to
+    spare against the step; for the 0.5 % term the larger and the smaller value give tolerances more
+    than the step apart on either side, so the cases fail if max(|a|, |b|) becomes min."""
+    gross = TERM_LUMPED["mim"] if term == "mim" else 0.0
+    b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
+    for side in (+1, -1):
+        a = term_edge(term, side)
+        want = {"floor": CAP_CHECK_ABS_F, "rel": CAP_CHECK_REL * max(a, b), "mim": CAP_CHECK_ROUND * gross}[term]
+        assert abs(a - b) == pytest.approx(want, rel=1e-9)
+        assert cap_tolerance(a, b, gross=gross) == pytest.approx(want, rel=1e-12)
+        others = [CAP_CHECK_ABS_F, CAP_CHECK_REL * max(a, b), CAP_CHECK_ROUND * gross]
+        others.remove(min(others, key=lambda v: abs(v - want)))
+        assert max(others) < want - 10 * TERM_STEP
+        if term == "rel":
+            assert CAP_CHECK_REL * abs(a - b) > 5 * TERM_STEP
+
+
 def term_netlists(values):
     """(R+C, lumped) netlist texts; values: term -> R+C value of its pair (others as lumped)."""
     def text(vals):
@@ -773,25 +786,6 @@ def term_netlists(values):
     return text(rc), text(lumped)
 
 
-@pytest.mark.parametrize("term", ["floor", "rel", "mim"])
-def test_each_term_is_the_tolerance_of_its_pair(term):
-    """At each edge the term under test is the largest of the three (and so the tolerance), with room to
-    spare against the step; for the 0.5 % term the larger and the smaller value give tolerances more than
-    the step apart on either side, so the cases below fail if max(|a|, |b|) becomes min."""
-    gross = TERM_LUMPED["mim"] if term == "mim" else 0.0
-    b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
-    for side in (+1, -1):
-        a = term_edge(term, side)
-        want = {"floor": CAP_CHECK_ABS_F, "rel": CAP_CHECK_REL * max(a, b), "mim": CAP_CHECK_ROUND * gross}[term]
-        assert cap_tolerance(a, b, gross=gross) == pytest.approx(want, rel=1e-12)
-        assert abs(a - b) == pytest.approx(want, rel=1e-9)
-        others = [CAP_CHECK_ABS_F, CAP_CHECK_REL * max(a, b), CAP_CHECK_ROUND * gross]
-        others.remove(min(others, key=lambda v: abs(v - want)))
-        assert max(others) < want - 10 * TERM_STEP
-        if term == "rel":
-            assert CAP_CHECK_REL * abs(a - b) > 5 * TERM_STEP
-
-
 @pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
 @pytest.mark.parametrize("side", [+1, -1], ids=["rc_above", "rc_below"])
 @pytest.mark.parametrize("term", ["floor", "rel", "mim"])
@@ -799,6 +793,7 @@ def test_tolerance_term_edges_one_fails(term, side, past):
     """The pair of one term 0.1 aF inside / past its edge on one side, the pairs of the two other terms
     0.1 aF inside their edges on the other side: only the planted pair fails (a coupling is seen from
     both of its nets), and nothing fails when it is inside."""
+    check_term_premise(term)
     values = {t: term_edge(t, -side) + side * TERM_STEP for t in TERM_PAIR if t != term}
     values[term] = term_edge(term, side) + (side if past else -side) * TERM_STEP
     rc, lumped = term_netlists(values)
