@@ -489,12 +489,11 @@ def _shift(box, edge, units):
     return tuple(b)
 
 
-EDGE_TOL = {"left": M.BBOX_TOL_X, "bottom": M.BBOX_TOL_Y, "right": M.BBOX_TOL_X, "top": M.BBOX_TOL_Y}
-
-
-def test_bbox_tolerances_are_the_stated_ones():
-    # 0.4 / 0.3 um footprint margin less the generators' 0.265 um well overhang
-    assert (M.BBOX_TOL_X, M.BBOX_TOL_Y) == (27, 7)
+# The tolerance as stated in irtad.layout.magic (not read from it, so that a changed constant fails the
+# edge cases): the 0.4 / 0.3 um footprint margin less the generators' 0.265 um well overhang, in 5 nm
+# grid units: 0.135 um left and right, 0.035 um bottom and top.
+TOL_X, TOL_Y = 27, 7
+EDGE_TOL = {"left": TOL_X, "bottom": TOL_Y, "right": TOL_X, "top": TOL_Y}
 
 
 @pytest.mark.parametrize("edge", ["left", "bottom", "right", "top"])
@@ -596,7 +595,7 @@ def test_demo_bbox_planned_against_magic(tmp_path):
     out = tmp_path / "lay"
     res = M.run_layout(str(tcl), str(out))
     assert res["planned_bbox_um"] == tuple(v / M.U for v in lay.bbox)
-    top = (lay.bbox[3] - M.BBOX_TOL_Y) / M.U
+    top = (lay.bbox[3] - 7) / M.U                     # 0.035 um below the plan's top
     assert res["bbox_um"] == pytest.approx(res["planned_bbox_um"][:3] + (top,), abs=1e-9)
     uses = dict((inst, c) for c, inst in re.findall(r"^use (\S+)\s+(\S+)", (out / "layout_demo.mag").read_text(), re.M))
     kinds = set()

@@ -25,7 +25,7 @@ from irtad.signoff import SignoffError
 from irtad.signoff.lvs import subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
 from irtad.signoff import pex as pexmod
-from irtad.signoff.pex import (GROUND, CAP_CHECK_ABS_F, CAP_CHECK_MIN_F, CAP_CHECK_REL, CAP_CHECK_ROUND, NEG_TOL_AF,
+from irtad.signoff.pex import (GROUND, CAP_CHECK_MIN_F, NEG_TOL_AF,
                                CapCheck, CapRow, base_net, cap_tolerance, check_against_lumped, compare_caps,
                                correct_ext, ext_coupling, ext_mim_devices, ext_substrate, format_cap_check,
                                format_summary, mim_intrinsic_coupling, mim_references, mim_removal, netlist_caps,
@@ -43,6 +43,10 @@ MODELS = list(load_kit("sky130A").device_models.values())
 FLAT = "tiny" + pexmod.FLAT_SUFFIX
 BIG_MIM = ("5448", "5448")     # the integrator's 27.24 x 27.24 um unit, internal units as in the .ext
 PROV = "tests/test_signoff_pex.py session fixture tiny"
+# The capacitance check's tolerance as the pex module's comment states it (not read from the module, so
+# that a changed constant fails the edge cases): max(0.05 fF, 0.5 % of the larger value, 2e-4 x the
+# lumped coupling before a MIM removal).
+FLOOR_F, REL, ROUND = 0.05e-15, 0.005, 2e-4
 tools = pytest.mark.signoff_tools
 
 
@@ -640,8 +644,8 @@ def rc_off(t, net, other, past, side=+1, rc=None):
     (side +1) or below (side -1) the lumped value."""
     rc = t.rc if rc is None else rc
     a, b = pair_c(rc, net, other), pair_c(t.lumped, net, other)
-    assert CAP_CHECK_REL * (b + 2 * CAP_CHECK_ABS_F) < CAP_CHECK_ABS_F      # the floor is the tolerance here
-    target = b + side * (CAP_CHECK_ABS_F + (1e-19 if past else -1e-19))
+    assert REL * (b + 2 * FLOOR_F) < FLOOR_F      # the floor is the tolerance here
+    target = b + side * (FLOOR_F + (1e-19 if past else -1e-19))
     text = nudge_c(rc, net, other, target - a)
     assert pair_c(text, net, other) == pytest.approx(target, rel=0, abs=1e-21)
     return text
@@ -747,11 +751,11 @@ def term_edge(term, side):
     """R+C value at the tolerance edge above (side +1) or below (side -1) the lumped value (after the removal)."""
     b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
     if term == "floor":
-        return b + side * CAP_CHECK_ABS_F
+        return b + side * FLOOR_F
     if term == "rel":
         # above: |a - b| = rel * a (a the larger); below: rel * b
-        return b / (1 - CAP_CHECK_REL) if side > 0 else b * (1 - CAP_CHECK_REL)
-    return b + side * CAP_CHECK_ROUND * TERM_LUMPED["mim"]
+        return b / (1 - REL) if side > 0 else b * (1 - REL)
+    return b + side * ROUND * TERM_LUMPED["mim"]
 
 
 def check_term_premise(term):
@@ -762,14 +766,14 @@ def check_term_premise(term):
     b = TERM_LUMPED[term] - (TERM_REMOVED[frozenset(("p", "q"))] if term == "mim" else 0.0)
     for side in (+1, -1):
         a = term_edge(term, side)
-        want = {"floor": CAP_CHECK_ABS_F, "rel": CAP_CHECK_REL * max(a, b), "mim": CAP_CHECK_ROUND * gross}[term]
+        want = {"floor": FLOOR_F, "rel": REL * max(a, b), "mim": ROUND * gross}[term]
         assert abs(a - b) == pytest.approx(want, rel=1e-9)
         assert cap_tolerance(a, b, gross=gross) == pytest.approx(want, rel=1e-12)
-        others = [CAP_CHECK_ABS_F, CAP_CHECK_REL * max(a, b), CAP_CHECK_ROUND * gross]
+        others = [FLOOR_F, REL * max(a, b), ROUND * gross]
         others.remove(min(others, key=lambda v: abs(v - want)))
         assert max(others) < want - 10 * TERM_STEP
         if term == "rel":
-            assert CAP_CHECK_REL * abs(a - b) > 5 * TERM_STEP
+            assert REL * abs(a - b) > 5 * TERM_STEP
 
 
 def term_netlists(values):
