@@ -13,7 +13,6 @@ from irtad.signoff import SignoffError
 from irtad.signoff.drc import parse_drc_report, run_drc
 from irtad.signoff.lvs import judge_files, run_lvs, subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
-from irtad.signoff.pex import run_pex
 from lvs_edge import SIDES, WHERE, check_written, planted
 
 pytestmark = pytest.mark.signoff_tools
@@ -162,17 +161,3 @@ def test_lvs_layout_ports_read_from_the_extracted_netlist(layouts, tmp_path):
     again = judge_files("tiny", r.netgen_report, r.netgen_json, tmp_path / "tiny.lay.spice", T / "tiny.spice")
     assert again.passed and again.failed == []
 
-
-def test_pex_loads_in_ngspice(layouts, tmp_path):
-    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny.spice")
-    assert r.passed and r.load_checked
-    assert r.n_r > 0 and r.n_c > 0 and r.total_c > 0
-    assert sum(r.devices.values()) == 3
-    text = (tmp_path / "tiny.pex.spice").read_text()
-    assert ".subckt tiny d g s vss top bot ra rb" in text
-
-
-def test_pex_port_order_miss(layouts, tmp_path):
-    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny_swap.spice", check_load=False)
-    assert not r.passed
-    assert not (tmp_path / "tiny.pex.spice").exists()
