@@ -123,12 +123,11 @@ def layout(kit: dict, cell, build: Path) -> dict:
         raise FlowError(f"layout script failed: {e}") from e
     x1, y1, x2, y2 = info["bbox_um"]
     area_mm2 = (x2 - x1) * (y2 - y1) * 1e-6
-    # bbox_um is Magic's bounding box of the written cell; planned_bbox_um the layout plan's, as run_layout gives
-    # it (null when it gives none). The area is taken from Magic's box.
-    planned = info.get("planned_bbox_um")
+    # bbox_um is Magic's bounding box of the written cell, planned_bbox_um the layout plan's; run_layout has held
+    # the two against each other edge by edge. The area is taken from Magic's box.
     (p["layout_dir"] / "layout_info.json").write_text(json.dumps({
         "bbox_um": [x1, y1, x2, y2],
-        "planned_bbox_um": list(planned) if planned is not None else None,
+        "planned_bbox_um": list(info["planned_bbox_um"]),
         "area_mm2": area_mm2}))
     print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')} ({x2 - x1:.1f} x {y2 - y1:.1f} um, "
           f"{area_mm2:.4f} mm2)")
