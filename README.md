@@ -19,12 +19,15 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 `make run` runs, for the integrator on sky130A: generator -> layout -> DRC -> LVS -> extraction -> benches at
 tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`
 (`drc.txt`, `lvs/`, `figures.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
-the results in `build/sky130A/integrator/results.json` (the results file and the figure table name their
-command and commit).
+the extracted view's results in `build/sky130A/integrator/results.json`, and the schematic view's
+(`irtad measure --view schematic`) in `results_schematic.json` with `reports/figures_schematic.txt`. Each results
+file names its command, its commit, a sha256 of the package's sources and the sha256 of the netlist measured, and
+holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
+(`lvs/lvs_summary.txt`) and the extracted netlist's first line name their command and commit.
 
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH and the kits under
 `PDK_ROOT` (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
-`make test`, and prints the unmet list.
+`make test`, prints the unmet list whatever the tests gave, and fails when either fails.
 
 ## Where things are
 
@@ -53,6 +56,12 @@ irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schemat
 irtad unmet                                         # the one list of unmet figures
 ```
 
+`irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
+(after printing the whole list), and 4 when the met record, the specification, the inventory or the misses list
+cannot be read. It prints a row as met only from the extracted view's `results.json` of the current commit and
+sources, whose netlist is in the build unchanged, whose figures recompute from its raw outputs, and whose
+independent checks all agree.
+
 An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
 and nothing is written. Each sign-off step exits non-zero on a miss and on any output it cannot parse.
 
@@ -78,9 +87,16 @@ Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extract
 - UGF and phase margin: the differential loop gain of the integrator loop by Middlebrook's double injection,
   the loop broken at the input-pair gates; checked against Tian's probe at the same break.
 - Also measured: the CMFB loop and all common-mode loops at once (Tian and Middlebrook), supply current
-  (checked against the sum of the other pins' currents), output common mode, input-referred noise at 1 kHz and
-  1 MHz and integrated over 25 kHz (the 1 kHz figure checked against the output noise over a separate AC
-  transfer).
+  (checked against the sum of the other pins' currents), power (checked against the supply source's current and
+  a power-up transient), output common mode (checked against the power-up transient's settled value), the least
+  phase margin over all unity crossings (recomputed in Python from the loop gains the benches write),
+  input-referred noise at 1 kHz and 1 MHz and integrated over 25 kHz (each checked against the output noise over
+  a separately measured transfer; the integral by a trapezoid in Python). Not in these noise figures: the thermal
+  noise of the xhigh_po resistor bodies, which ngspice leaves out (the kit models the body as a voltage-dependent
+  behavioural resistance); this stands on the unmet list.
+- Every bench prints the operating point it ran at; a bench whose outputs sit within 10 % of the supply from a
+  rail (or past it) fails as a railed operating point, naming the point.
+- The cell area is taken from Magic's bounding box, held edge by edge against the layout plan's.
 
 `build/sky130A/integrator/reports/figures.txt` is the table of the last run, with its command and commit; the
 design notes (`docs/integrator.md`) copy a table from the run they name.
@@ -112,9 +128,12 @@ parallel with the device model. The module's docstring gives the evidence and th
 `make test` runs every test (`tests/`): unit tests of each function against stored cases, the specification file
 against the requirements' own values and the code's corners against the specification, the sign-off parsers on
 clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow of
-every built cell (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair W quartered
-(rows 1 and 2), an integrator resistor opened in the layout (LVS), MIM spacing cut (DRC), one device's W just
-past and just inside netgen's tolerance (LVS alone), two ports swapped on the schematic's `.subckt` line (LVS
-alone, by the project's pin-order check), and a net shorted in the layout (the nulling resistor bridged: LVS). A
-test case that fails and stays in is listed in `tests/misses.toml`, runs as a strict expected failure, and is
+every built cell in both views (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair
+W quartered (row 2 fails; row 1 does not and is a listed miss), an integrator resistor opened in the layout
+(LVS), MIM spacing cut (DRC), a device's W or L just past netgen's tolerance on each side, for the input FET's W
+and L and the input resistor's L, each with its just-inside twin (LVS alone; the values are computed from the kit
+file's tolerance), two ports swapped on the schematic's `.subckt` line (LVS alone, by the project's pin-order
+check), and a net shorted in the layout (the nulling resistor bridged: LVS). A test case that fails and stays in
+is listed in `tests/misses.toml` with the verdict error it must fail by (`raises`, from `tests/verdicts.py`); it
+runs as a strict expected failure, a crash, a plain assert or a set-up error in it fails the run, and it is
 printed on the unmet list.
