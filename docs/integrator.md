@@ -2,8 +2,9 @@
 
 The active-RC integrator is the central cell of both modulators. This page says how the cell is built, how it is
 measured, and what its figures depend on. The figure table of a run is in
-`build/sky130A/integrator/reports/figures.txt` (each table names its command and commit); the table below is
-copied from the run it names.
+`build/sky130A/integrator/reports/figures.txt` (extracted view) and `figures_schematic.txt` (schematic view);
+each names its command, commit and the hashes of its sources and netlist. The tables below are copied from the
+run they name.
 
 ## Circuit
 
@@ -15,7 +16,7 @@ units of 27.24 x 27.24 um: 7.5 pF at tt) around a fully differential two-stage a
 |---|---|---|
 | XMB0 | diode that takes the bias current flowing into `ibias` (5 uA) | nfet 4 x (2/2) |
 | XM0 | first-stage tail, 3 x ibias | nfet 12 x (2/2) |
-| XM1, XM2 | input pair, weak inversion, large W*L for 1/f noise | nfet 6 x (5/1) |
+| XM1, XM2 | input pair in moderate inversion (gm/Id 21.6 /V at tt on the schematic, Vgs - Vth = -11 mV), large W*L for 1/f noise | nfet 6 x (5/1) |
 | XM3, XM4 | first-stage loads whose gates sit on the first stage's own common mode `cm1` (resistor strings XRCA/XRCB, 1 MOhm per side): sets the first-stage output CM to vdd - Vsg, matched to XM5/XM6 | pfet 2/0.35 |
 | XM3B, XM4B | long-L current sources carrying most of the load current (low 1/f noise), gate `vbp` from XMBN/XMBP | pfet 4 x (2/4) |
 | XM5, XM6 | second stage, pfet common source | pfet 5 x (5/0.35) |
@@ -46,8 +47,16 @@ of the shields is not built).
 
 All benches (`irtad/cells/integrator/benches/`) run the cell with the next stage's 400 kOhm per side to an AC
 ground at the common mode, inputs at vcm = vdd/2, an ideal 5 uA into `ibias`, and a 1e12 H inductor across each
-integrating cap that closes the DC loop (a short at DC, open for every AC figure). Each prints the operating
-point it ran at, and the flow requires it to equal the op bench's.
+integrating cap that closes the DC loop (a short at DC, open for every AC figure). Each sets every loop node it
+has at its top level to the common mode at the start of its operating point, prints the operating point it ran
+at, and the flow requires it to equal the op bench's; a bench whose output sits within 10 % of the supply from a
+rail, or past it, fails as a railed operating point and says so. Why the nodes are set: the kit's xhigh_po body
+resistance falls to zero near 168 V across a segment, so the model's equations have non-physical solutions, and
+ngspice found one on the schematic view at tt when only four nodes were set (outputs at -0.61 V and 2.68 V);
+power-up transients of the same schematic, also started with the outputs at the rails, all settle at the
+balanced point (`irtad/cells/integrator/measure.py` gives the runs). The loop-gain benches share one reduction of
+a loop gain (`benches/loop_reduction.cir`: UGF as the first fall of |T| through unity, the margin there, the least
+margin over all crossings, the phase rise), tested in ngspice on written loop gains in `tests/test_loop_reduction.py`.
 
 | figure | bench | independent check (must agree) |
 |---|---|---|
@@ -55,17 +64,41 @@ point it ran at, and the flow requires it to equal the op bench's.
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
 | cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break |
 | cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break |
-| idd, power | operating point, supply pin | the sum of every other pin's current, within 1 % |
-| vn_1k, vn_1M, vn_int_25k | `.noise` referred to the differential input inp-inn (includes the two input resistors) | vn_1k: output noise over the transfer of a separate AC analysis, within 2 % |
+| pm_min | the least margin over every unity crossing of both differential loop gains | recomputed in Python from the loop-gain points both benches write, within 0.5 deg |
+| idd | operating point, supply pin | the sum of every other pin's current, within 1 % |
+| power | supply times (vdd pin current + bias current) | the supply source's own current, within 1 %; the settled power-up transient, within 1 % |
+| outcm | operating point | the settled power-up transient (`powerup.cir`), within 1 mV |
+| vn_1k, vn_1M | `.noise` referred to the differential input inp-inn | the output noise over the transfer of a separate AC analysis at the same frequency, within 2 % |
+| vn_int_25k | ngspice's `inoise_total` over 0.995 Hz to 25 kHz at 400 points/decade | a trapezoid in Python of (output noise / separately measured transfer)^2 at 20 points/decade over the same band, within 2 % |
 
-## Figures after extraction
+What the noise figures hold, and what they leave out (the noise bench's header lists each element):
+- In: every FET's channel thermal and flicker noise and the noise of its model resistances; the two 400 kOhm
+  loads (as the next stage's input resistors would be); the wiring resistors of an extracted netlist; the two
+  head resistors of each xhigh_po resistor.
+- Out: the body of every xhigh_po resistor. The kit models the body as a voltage-dependent resistance, which
+  ngspice makes a behavioural element without noise, so the 100 kOhm input resistors add no thermal noise here
+  (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the differential input, computed). In a scratch run with the
+  bodies as linear resistors of the same value (schematic view, tt, not committed), vn_1k rose from 258.4 to
+  264.7 nV/rtHz, vn_1M from 119.8 to 132.5 nV/rtHz and vn_int_25k from 24.24 to 25.89 uV. The figures below are
+  not corrected for it; it stands on the unmet list as a check not built, and row 4's estimate must add it.
+- The band integral: ngspice integrates each interval of a `.noise` sweep's input noise with the gain at the
+  interval's upper end for both of its ends (read in `resnoise.c` of ngspice's public source; the other device
+  noise routines call the same `Nintegrate`), so `inoise_total` reads high where the gain changes across an
+  interval. With this integrator's 1/f gain it read 4.1 % above a trapezoid of the same spectrum at 20
+  points/decade and 0.2 % above at 400 points/decade, which the bench now uses. The earlier figure of 24.9 uV at tt came from 20 points/decade over a sweep that also stopped
+  at 22.4 kHz.
 
-Run: `irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view extracted` in the flow test of the
-CI run of commit baf630a on a fresh clone (`tests/test_cells.py`; no Monte Carlo, no seed involved), ibias 5 uA:
+## Figures after extraction, and on the schematic
+
+Run: the flow test `tests/test_cells.py` (`irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff
+--view schematic`, then `--view extracted`) in the CI run of commit 77bd38d on a fresh clone
+(`HOME=$(mktemp -d) CI=true bash .ci/run`, pinned to 2 cores; no Monte Carlo, no seed involved), ibias 5 uA. The
+build folder of that run is written `build` below.
 
 ```
-integrator on sky130A (extracted view), commit baf630a
-run: irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view extracted
+integrator on sky130A (extracted view), commit 77bd38d
+run: irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view extracted --build build
+sources sha256 6d4759ed2dfc92e7f5309f857e620cbe52bb1ae570bd8e028e2fc81b6c13c83d; netlist build/sky130A/integrator/integrator_pex.spice sha256 2ac61e44f8b4b446137ebf2998ad83ac31fd8157b776bd73190c3197c7fc355d
 figure                                  tt            ss            ff     worst
 --------------------------------------------------------------------------------
 dc_gain                           65.13 dB      63.88 dB      65.31 dB        ss
@@ -84,22 +117,56 @@ power                               125 uW        123 uW        122 uW        tt
 outcm                               892 mV        819 mV        968 mV
 vn_1k                          258 nV/rtHz   284 nV/rtHz   249 nV/rtHz        ss
 vn_1M                          121 nV/rtHz   193 nV/rtHz  78.7 nV/rtHz        ss
-vn_int_25k                         24.9 uV       27.5 uV       23.9 uV        ss
+vn_int_25k                         24.2 uV       26.8 uV       23.3 uV        ss
 cell area: 153.7 x 142.4 um = 0.0219 mm2 (layout bounding box)
+independent checks: all 78 agree
 row 1: dc_gain worst 63.88 dB at ss (limit >= 50.00 dB): met
 row 2: ugf worst 56.3 MHz at ss (limit >= 50 MHz): met; pm worst 63.12 deg at ff (limit >= 55.00 deg): met
 ```
+
+```
+integrator on sky130A (schematic view), commit 77bd38d
+run: irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff --view schematic --build build
+sources sha256 6d4759ed2dfc92e7f5309f857e620cbe52bb1ae570bd8e028e2fc81b6c13c83d; netlist build/sky130A/integrator/integrator.spice sha256 0f0a11aabb9193c7368044aef19d96e073dea1423f676c82792bff83fb27f5a9
+figure                                  tt            ss            ff     worst
+--------------------------------------------------------------------------------
+dc_gain                           65.15 dB      63.90 dB      65.33 dB        ss
+ugf                               90.5 MHz      63.7 MHz       103 MHz        ss
+pm                               95.11 deg    103.17 deg     83.86 deg        ff
+pm_min                           95.11 deg    103.17 deg     83.86 deg        ff
+ugf_tian                          88.8 MHz      62.6 MHz       101 MHz        ss
+pm_tian                          97.34 deg    104.80 deg     86.10 deg        ff
+dc_gain_slope                     65.16 dB      64.00 dB      65.36 dB        ss
+cmfb_ugf                          9.11 MHz      6.34 MHz      11.9 MHz        ss
+cmfb_pm                          84.46 deg     91.01 deg     75.88 deg        ff
+cm_all_ugf                         267 MHz       227 MHz       299 MHz        ss
+cm_all_pm                        79.36 deg     81.73 deg     79.55 deg        tt
+idd                                64.6 uA       71.3 uA       56.6 uA        ss
+power                               125 uW        124 uW        122 uW        tt
+outcm                               892 mV        819 mV        968 mV
+vn_1k                          258 nV/rtHz   284 nV/rtHz   249 nV/rtHz        ss
+vn_1M                          120 nV/rtHz   191 nV/rtHz  77.9 nV/rtHz        ss
+vn_int_25k                         24.2 uV       26.8 uV       23.3 uV        ss
+cell area: 153.7 x 142.4 um = 0.0219 mm2 (layout bounding box)
+independent checks: all 78 agree
+row 1: dc_gain worst 63.90 dB at ss (limit >= 50.00 dB): met
+row 2: ugf worst 63.7 MHz at ss (limit >= 50 MHz): met; pm worst 83.86 deg at ff (limit >= 55.00 deg): met
+```
+
+Against the schematic, the extracted layout costs 12 % (ss) to 20 % (ff) of the UGF and 19.6 (ss) to 21.4 deg
+(tt) of phase margin; the DC gain moves by 0.02 dB and the noise densities by at most 1 %.
 
 The amplifier was first sized on the schematic, then resized against the extracted layout: the extracted
 outputs carry about 120 fF (80 fF of it the integrating caps' bottom plates), the first-stage outputs about
 37 fF, the summing nodes about 31 fF (before the common-centroid input pair; with it the summing nodes carry
 about 38 fF). The chosen sizes put the loop's crossover where the loop gain still falls
 steeply, so that UGF depends less on the nulling zero and on the bias current: at ibias -20 % the ss UGF was
-39 MHz against 32 MHz for a 110 uW alternative (both on the layout before the common-centroid input pair) that also met both rows at nominal bias; this design takes
-125 uW at tt, 5 uW above the 120 uW aim per amplifier.
+39 MHz against 32 MHz for a 110 uW alternative (both on the layout before the common-centroid input pair, runs not
+recorded) that also met both rows at nominal bias; this design takes 125 uW at tt, 5 uW above the 120 uW aim per
+amplifier.
 
 Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on
 the layout before the common-centroid input pair: it moves with the capacitance on its nodes); the UGF moves with
 the bias current (about ibias^1.8), so the bias generator's spread matters; the cross corners (ss FETs with low
 R, ff FETs with high R) are outside the specification's corners and were estimated on the schematic only
-(ss/low R: about 46 MHz); mismatch (Monte Carlo) was not run.
+(ss/low R: about 46 MHz, run not recorded); mismatch (Monte Carlo) was not run.
