@@ -244,12 +244,16 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
     d = abs(r["dc_gain"] - r["dc_gain_slope"])
     out["dc_gain: AC ratio vs DC transfer slope"] = (
         d <= GAIN_DB_TOL, f"{r['dc_gain']:.2f} dB vs {r['dc_gain_slope']:.2f} dB (|diff| {d:.2f} <= {GAIN_DB_TOL})")
-    rel = _rel(r["ugf_mb"], r["ugf"])
-    out["ugf: Middlebrook vs Tian"] = (
-        rel <= UGF_REL_TOL, f"{r['ugf_mb']:.4g} Hz vs {r['ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
-    d = abs(r["pm_mb"] - r["pm"])
-    out["pm: Middlebrook vs Tian"] = (
-        d <= PM_DEG_TOL, f"{r['pm_mb']:.2f} vs {r['pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
+    # each loop's UGF and PM: Middlebrook's double injection against Tian's probe at the same break
+    for label, ugf_mb, ugf_t, pm_mb, pm_t in (("", "ugf_mb", "ugf", "pm_mb", "pm"),
+                                              ("cmfb_", "cmfb_ugf_mb", "cmfb_ugf", "cmfb_pm_mb", "cmfb_pm"),
+                                              ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm")):
+        rel = _rel(r[ugf_mb], r[ugf_t])
+        out[f"{label}ugf: Middlebrook vs Tian"] = (
+            rel <= UGF_REL_TOL, f"{r[ugf_mb]:.4g} Hz vs {r[ugf_t]:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
+        d = abs(r[pm_mb] - r[pm_t])
+        out[f"{label}pm: Middlebrook vs Tian"] = (
+            d <= PM_DEG_TOL, f"{r[pm_mb]:.2f} vs {r[pm_t]:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
     # pm_min: the least margin over every crossing of both loop gains, recomputed from the points they wrote
     recomputed = [pm for b in ("lg_middlebrook", "lg_tian") for _, pm, _ in unity_crossings(loop_points(raw[b]))]
     pm_min = figures(raw)["pm_min"]
@@ -261,18 +265,6 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
     else:
         out["pm_min: bench reduction vs recomputed from the written loop gains"] = (
             False, f"{pm_min:.3f} deg, but no unity crossing in the written loop gains")
-    rel = _rel(r["cmfb_ugf_mb"], r["cmfb_ugf"])
-    out["cmfb_ugf: Middlebrook vs Tian"] = (
-        rel <= UGF_REL_TOL, f"{r['cmfb_ugf_mb']:.4g} vs {r['cmfb_ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
-    d = abs(r["cmfb_pm_mb"] - r["cmfb_pm"])
-    out["cmfb_pm: Middlebrook vs Tian"] = (
-        d <= PM_DEG_TOL, f"{r['cmfb_pm_mb']:.2f} vs {r['cmfb_pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
-    rel = _rel(r["cm_ugf_mb"], r["cm_ugf"])
-    out["cm_all_ugf: Middlebrook vs Tian"] = (
-        rel <= UGF_REL_TOL, f"{r['cm_ugf_mb']:.4g} vs {r['cm_ugf']:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
-    d = abs(r["cm_pm_mb"] - r["cm_pm"])
-    out["cm_all_pm: Middlebrook vs Tian"] = (
-        d <= PM_DEG_TOL, f"{r['cm_pm_mb']:.2f} vs {r['cm_pm']:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
     # noise: the output noise over the transfer of separate AC analyses, at 1 kHz, 1 MHz and integrated
     for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
         vn_ac = nz[vout] / nz[h] if nz[h] else math.inf
