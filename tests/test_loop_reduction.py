@@ -3,7 +3,7 @@ this test, and the benches that use them.
 
 Each loop gain T here is built in the control script from x = log10(f) on an AC sweep of 10 points per decade:
 log10|T| and the phase are piecewise linear in x with their breaks on sweep points, so that the fragment's
-interpolation is exact and the expected values below are worked out by hand from the formulas.
+interpolation is exact and the expected values below are worked out from the formulas and written in the test.
 """
 
 from __future__ import annotations

@@ -1,5 +1,6 @@
 * A netlist in the form an extracted integrator takes (node names net.tN / net.nN, parasitic R and C lines),
-* written by hand for the loop-probe variant's tests with invented node numbers and round values.
+* written for the loop-probe variant's tests, values invented (node numbers, sizes, ad/pd/as/ps and R and C
+* values are round numbers, not tool output).
 .subckt integrator inp inn sump sumn outp outn vcm ibias vdd vss
 X3 xamp_o1a.t2 sump.t1 xamp_tail.t1 vss.t1 sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=0.75 ps=5 w=5 l=1
 X7 xamp_o1a.t3 sump.t2 xamp_tail.t2 vss.t2 sky130_fd_pr__nfet_01v8 ad=0.75 pd=5 as=0.75 ps=5 w=5 l=1
