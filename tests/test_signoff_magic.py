@@ -142,23 +142,15 @@ def test_missing_netlist_raises(tmp_path, monkeypatch, which):
         run_netgen(*nets, "tiny", tmp_path / "run")
 
 
-def test_netgen_without_done_line_raises(tmp_path, monkeypatch):
+@pytest.mark.parametrize("log,files,match", [(False, True, "lacks 'LVS Done.'"), (True, False, "netgen wrote no")],
+                         ids=["no_done_line", "no_report"])
+def test_netgen_stand_in_missing_an_output_raises(tmp_path, monkeypatch, log, files, match):
     from irtad.signoff.lvs import run_netgen
 
     lay, sch = _netlists(tmp_path)
-    _netgen_that_writes(tmp_path, log=False)
+    _netgen_that_writes(tmp_path, log=log, files=files)
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
-    with pytest.raises(SignoffError, match="lacks 'LVS Done.'"):
-        run_netgen(lay, sch, "tiny", tmp_path / "run")
-
-
-def test_netgen_writing_no_report_raises(tmp_path, monkeypatch):
-    from irtad.signoff.lvs import run_netgen
-
-    lay, sch = _netlists(tmp_path)
-    _netgen_that_writes(tmp_path, files=False)
-    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
-    with pytest.raises(SignoffError, match="netgen wrote no"):
+    with pytest.raises(SignoffError, match=match):
         run_netgen(lay, sch, "tiny", tmp_path / "run")
 
 

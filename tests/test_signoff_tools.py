@@ -13,6 +13,7 @@ from irtad.signoff import SignoffError
 from irtad.signoff.drc import parse_drc_report, run_drc
 from irtad.signoff.lvs import judge_files, run_lvs, subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
+from irtad.signoff.pex import parse_summary, run_pex
 from lvs_edge import SIDES, WHERE, check_written, planted
 
 pytestmark = pytest.mark.signoff_tools
@@ -161,3 +162,24 @@ def test_lvs_layout_ports_read_from_the_extracted_netlist(layouts, tmp_path):
     again = judge_files("tiny", r.netgen_report, r.netgen_json, tmp_path / "tiny.lay.spice", T / "tiny.spice")
     assert again.passed and again.failed == []
 
+
+# ---- extraction (run_pex) on the same layout: Magic's R+C extraction, the lumped check, ngspice's load check
+def test_pex_loads_in_ngspice(layouts, tmp_path):
+    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny.spice", provenance=PROV)
+    assert r.passed and r.load_checked
+    assert r.n_r > 0 and r.n_c > 0 and r.total_c > 0
+    assert sum(r.devices.values()) == 3
+    text = (tmp_path / "tiny.pex.spice").read_text()
+    assert text.splitlines()[0] == f"* irtad: {PROV}"
+    assert ".subckt tiny d g s vss top bot ra rb" in text
+    s = parse_summary((tmp_path / "tiny.pex.spice.summary").read_text())
+    assert s["passed"] and s["load_checked"] and s["cap_check"] == "pass" and s["provenance"] == PROV
+    log = (tmp_path / "tiny.pex.spice.d" / "ngspice" / "load_check.log").read_text()
+    assert "IRTAD-NGSPICE-END" in log.splitlines()
+
+
+def test_pex_port_order_miss(layouts, tmp_path):
+    r = run_pex(layouts["clean"], "tiny", tmp_path / "tiny.pex.spice", T / "tiny_swap.spice", provenance=PROV)
+    assert not r.passed
+    assert not (tmp_path / "tiny.pex.spice").exists()
+    assert (tmp_path / "tiny.pex.spice.rejected").is_file()

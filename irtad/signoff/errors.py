@@ -4,7 +4,7 @@ Every sign-off step raises SignoffError when it cannot decide: a missing tool, f
 sentinel line, a truncated or garbled report, an unparsed line, a crash or a time-out.
 A check that cannot run is never a pass.
 
-A report (drc.txt, lvs_summary.txt) names the run that made it in one provenance line:
+A report (drc.txt, lvs_summary.txt, the extracted netlist and its summary) names the run that made it in one provenance line:
 the command and the commit, given by the caller (the flow, or a module's own command line).
 """
 
@@ -18,11 +18,12 @@ class SignoffError(Exception):
 
 
 def check_provenance(provenance) -> str:
-    """The caller's provenance text, if it is one non-empty line (no tab, newline or carriage return)."""
+    """The caller's provenance text, if it is one non-empty line without control characters (no tab, newline or
+    carriage return: it goes on a tab-separated report line and on a netlist comment line), stripped."""
     if not isinstance(provenance, str) or not provenance.strip():
         raise SignoffError(f"provenance must be a non-empty line of text, got {provenance!r}")
-    if any(c in provenance for c in "\t\n\r\f\v"):
-        raise SignoffError(f"provenance must be one line without tabs, got {provenance!r}")
+    if any(ord(ch) < 32 or ord(ch) == 127 for ch in provenance):
+        raise SignoffError(f"provenance must be one line without tabs or other control characters, got {provenance!r}")
     return provenance.strip()
 
 

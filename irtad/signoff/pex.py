@@ -49,14 +49,13 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import shlex
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError
+from .errors import SignoffError, check_provenance, command_provenance
 from .lvs import _logical_lines, check_pins, subckt_ports
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
@@ -88,17 +87,6 @@ class PexResult:
 
 
 PROVENANCE_TAG = "* irtad: "
-
-
-def check_provenance(provenance) -> str:
-    """The provenance line of an extraction (what made it: command, commit): a non-empty
-    string of one line without control characters (it goes on a netlist comment line and on
-    a tab-separated summary line). Raises SignoffError otherwise."""
-    if not isinstance(provenance, str) or not provenance.strip():
-        raise SignoffError(f"extraction provenance must be a non-empty line, got {provenance!r}")
-    if any(ord(ch) < 32 or ord(ch) == 127 for ch in provenance):
-        raise SignoffError(f"extraction provenance must be one line without control characters: {provenance!r}")
-    return provenance
 
 
 def spice_number(text: str) -> float:
@@ -842,7 +830,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     summary. Writes <out_spice>.summary. run_dir (default <out_spice>.d) holds Magic's
     script, logs and .ext files, and the ngspice load check (always run).
     """
-    check_provenance(provenance)
+    provenance = check_provenance(provenance)
     k = load_kit(kit)
     d = check_cell_dir(mag_dir, cell)
     sch = Path(schematic_spice)
@@ -944,7 +932,7 @@ def main(argv: list[str] | None = None) -> int:
 
     Exit 0 when the netlist is written and checked, 1 when its ports or its capacitance
     check fail, 2 when extraction or a check could not run or be parsed (also a netlist
-    ngspice does not load). The provenance line is this command line.
+    ngspice does not load). The provenance line is this command line and the commit.
     """
     args = list(sys.argv[1:] if argv is None else argv)
     ap = argparse.ArgumentParser(prog="irtad.signoff.pex")
@@ -952,9 +940,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("schematic"); ap.add_argument("out_spice")
     ap.add_argument("--kit", default="sky130A")
     ns = ap.parse_args(args)
-    provenance = "python -m irtad.signoff.pex " + shlex.join(args)
     try:
-        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic, provenance=provenance, kit=ns.kit)
+        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic,
+                      provenance=command_provenance("irtad.signoff.pex", args), kit=ns.kit)
     except SignoffError as exc:
         print(f"PEX ERROR: {exc}", file=sys.stderr)
         return 2
