@@ -36,6 +36,13 @@ def parser() -> argparse.ArgumentParser:
     ]:
         p = sub.add_parser(name, help=helptext)
         _add_common(p)
+    p = sub.add_parser("synth", help="the loop filter of a topology, from the DT prototype to component values per "
+                                     "kit; writes tests/cases/synth/<topology>.toml")
+    p.add_argument("topology", help="cifb or ciff")
+    p.add_argument("--fs", default=None, help="sampling frequency in Hz (default: the specification's)")
+    p.add_argument("--bw", default=None, help="signal band in Hz (default: the specification's)")
+    p.add_argument("--pdk", default=None, help="one kit (default: every kit of the specification)")
+    p.add_argument("--out", default=None, help="folder of the coefficient file (default: tests/cases/synth)")
     p = sub.add_parser("measure", help="run the benches at corners and print the figure table")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
@@ -58,6 +65,10 @@ def main(argv: list[str] | None = None) -> int:
         from .unmet import main as unmet_main
 
         return unmet_main(Path(args.build))
+    if args.cmd == "synth":
+        from .synth.cli import main as synth_main
+
+        return synth_main(args)
     try:
         kit = load_kit(args.pdk)
     except KitError as e:

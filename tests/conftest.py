@@ -46,3 +46,13 @@ def pytest_collection_modifyitems(config, items):
         if nodeid in misses:
             err, reason = misses[nodeid]
             item.add_marker(pytest.mark.xfail(strict=True, raises=err, reason="listed miss: " + reason))
+
+
+@pytest.fixture(scope="session")
+def synth_topologies():
+    """One synthesis per topology (irtad.synth.design.synth_topology), shared by the synth tests (about 10 s each)."""
+    from irtad.synth import design
+    from irtad.synth.params import method, modulator
+
+    mod, meth = modulator(), method()
+    return {t: design.synth_topology(t, mod, meth) for t in ("cifb", "ciff")}
