@@ -45,10 +45,27 @@ def bench_dt(n: int) -> float:
     return n / dt
 
 
-# ---- CT SIMULATOR BENCHMARK: TO BE FILLED IN WITH THE EXACT CT LOOP SIMULATOR ----
+# ---- CT SIMULATOR BENCHMARK ----
+
 def bench_ct(n: int) -> float | None:
-    """Samples per second of the exact CT loop simulator over n samples (bench_input(n)); None: not built yet."""
-    return None
+    """Samples per second of the exact CT loop simulator (irtad.synth.ctsim) over n samples: the CIFB loop with the
+    SCR pulse, the bench_input tone at the same level (the simulator carries a sine exactly, so the small noise of
+    bench_input is not applied), one warm-up run (which also compiles the kernel) before the timed one."""
+    from irtad.synth import ctsim, mapping
+    from irtad.synth.loop import scr_pulse
+    from irtad.synth.params import modulator
+
+    mod = modulator()
+    loop = mapping.synthesize("cifb", scr_pulse(mod), mod.prototype_h)
+    s = dtproto.modulator_settings(n=n)
+    k = coherent_bin(s.tone_hz, s.fs, n)
+    omega = 2 * np.pi * k / n
+    ctsim.simulate(loop, 10 ** (-6 / 20), omega, n)
+    t0 = time.perf_counter()
+    run = ctsim.simulate(loop, 10 ** (-6 / 20), omega, n)
+    dt = time.perf_counter() - t0
+    assert run.periods == n
+    return n / dt
 # ---- END OF CT SIMULATOR BENCHMARK ----
 
 

@@ -47,16 +47,21 @@ def _tone(mod: Modulator, meth: Method) -> int:
 
 
 def dt_prototype_table(levels_re_dac: list[float], bin_: int, mod: Modulator, meth: Method):
-    """(level re the DAC level, SQNR) of the DT prototype simulated directly, at the peak tone."""
+    """(level re the DAC level, SQNR) of the DT prototype simulated directly (irtad.synth.dtproto) at the peak tone,
+    its powers pooled over the same start phases as the CT loop's table (irtad.synth.search.sqnr_vs_level)."""
     from .spectrum import inband_sndr
     n = meth.settle + meth.record
     t = np.arange(n)
     out = []
     for lv in levels_re_dac:
-        u = 10 ** (lv / 20) * np.sin(2 * math.pi * bin_ / meth.record * t)
-        bits = dtproto.simulate(u)
-        out.append((lv, inband_sndr(np.asarray(bits[meth.settle:], float), bin_,
-                                    search.band_bin(mod, meth)).sndr_db))
+        sig = noise = 0.0
+        for ph in search.phases(meth):
+            u = 10 ** (lv / 20) * np.sin(2 * math.pi * bin_ / meth.record * t + ph)
+            bits = dtproto.simulate(u)
+            s = inband_sndr(np.asarray(bits[meth.settle:], float), bin_, search.band_bin(mod, meth))
+            sig += s.signal_power
+            noise += s.noise_power
+        out.append((lv, 10 * math.log10(sig / noise)))
     return out
 
 

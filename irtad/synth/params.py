@@ -46,6 +46,7 @@ class Method:
     record: int
     tone_freqs: tuple[float, ...]
     peak_tone_freq: float
+    level_phases: int
     level_from_db: float
     level_step_db: float
     fs_margin_db: float
@@ -133,6 +134,7 @@ def method(spec: dict | None = None) -> Method:
         record=rec,
         tone_freqs=_nums(t, "tone_freqs", w),
         peak_tone_freq=_num(t, "peak_tone_freq", w, True),
+        level_phases=_int(t, "level_phases", w),
         level_from_db=_num(t, "level_from_db", w),
         level_step_db=_num(t, "level_step_db", w, True),
         fs_margin_db=_num(t, "fs_margin_db", w),

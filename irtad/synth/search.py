@@ -84,9 +84,30 @@ def input_range(loop: Loop, mod: Modulator, meth: Method) -> InputRange:
     return InputRange(levels, flags, largest, first_bad, round(largest - meth.fs_margin_db, 6))
 
 
+def phases(meth: Method) -> list[float]:
+    return [2 * math.pi * j / meth.level_phases + 0.3 for j in range(meth.level_phases)]
+
+
 def sqnr_vs_level(loop: Loop, levels_db, bin_: int, mod: Modulator, meth: Method) -> list[tuple[float, float | None]]:
-    """(level, SQNR or None when unstable) at each level, in the loop's own input units (dB re its u = 1)."""
-    return [(lv, run_tone(loop, 10 ** (lv / 20), bin_, mod, meth).sqnr_db) for lv in levels_db]
+    """(level, SQNR or None when unstable) at each level, in the loop's own input units (dB re its u = 1). At each
+    level the signal and noise powers of `level_phases` runs, one per start phase of the tone, are pooled: a single
+    run's SQNR moves by a dB or two with the last digits of its input (the loop is chaotic), the pooled one less."""
+    out = []
+    n = meth.settle + meth.record
+    for lv in levels_db:
+        sig = noise = 0.0
+        ok = True
+        for ph in phases(meth):
+            r = ctsim.simulate(loop, 10 ** (lv / 20), 2 * math.pi * bin_ / meth.record, n, phase=ph,
+                               bound=meth.stability_bound)
+            if not r.stable:
+                ok = False
+                break
+            s = inband_sndr(r.bits[meth.settle:].astype(float), bin_, band_bin(mod, meth))
+            sig += s.signal_power
+            noise += s.noise_power
+        out.append((lv, 10 * math.log10(sig / noise) if ok else None))
+    return out
 
 
 def peak_of(table: list[tuple[float, float | None]]) -> tuple[float, float]:
