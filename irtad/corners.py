@@ -5,8 +5,15 @@ kit's nominal supply, which the specification also holds) and its temperature; c
 supply and temperature a bench runs at. The kit file's [corners.*] tables say only how the kit realises each
 corner: the library section of its FET corner and the names of its R and C parameter files.
 
-The specification's corners pair a FET corner with an R and a C corner (slow FETs with high R and C, ...).
-The kit's combined ngspice library only offers FET corners with nominal R and C (tt, ss, ff, sf, fs) and
+How the corner's models are included depends on the kit file's [models] style.
+
+"sections" (ihp-sg13g2): the kit has one library file each for the FET, R and C corners ([models]
+fet_library, res_library, cap_library), and a corner names one section of each; the corner is one
+`.lib <file> <section>` line per library, the files written as absolute paths under PDK_ROOT. Each section must
+exist, and each file it includes must exist beside its library.
+
+"combined" (sky130A): the specification's corners pair a FET corner with an R and a C corner (slow FETs with
+high R and C, ...). The kit's combined ngspice library only offers FET corners with nominal R and C (tt, ss, ff, sf, fs) and
 R/C corners with tt FETs (ll, hh, hl, lh). A corner here is therefore composed from the library's own
 sections, read from the library file itself:
 
@@ -144,6 +151,42 @@ def corner_lib(kit: dict | str, corner_name: str, pdk_root: str | Path | None = 
     kit = _kit(kit)
     c = corner_def(kit, corner_name)
     root = Path(pdk_root) if pdk_root is not None else _env_pdk_root()
+    style = kit["models"].get("style")
+    if style == "combined":
+        return _combined_lib(kit, corner_name, c, root)
+    if style == "sections":
+        return _sections_lib(kit, corner_name, c, root)
+    raise CornerError(f"kit {kit['kit']['name']}: [models] style {style!r} is not one irtad.corners composes "
+                      "('combined' or 'sections')")
+
+
+# The kit file's [models] key of the library that holds each kind of corner section ("sections" style).
+SECTION_LIBRARIES = (("fet", "fet_library"), ("res", "res_library"), ("cap", "cap_library"))
+
+
+def _sections_lib(kit: dict, corner_name: str, c: dict, root: Path) -> str:
+    models = kit["models"]
+    out = [f"* irtad corner {corner_name} of kit {kit['kit']['name']}: "
+           + " ".join(f"{key}={c[key]}" for key, _ in SECTION_LIBRARIES),
+           "* one section of each of the kit's corner libraries"]
+    for key, lib_key in SECTION_LIBRARIES:
+        rel = models.get(lib_key)
+        if not isinstance(rel, str) or not rel:
+            raise CornerError(f"kit {kit['kit']['name']}: [models] has no {lib_key}")
+        library = root / rel
+        if not library.is_file():
+            raise CornerError(f"model library not found: {library}")
+        sections = read_sections(library)
+        section = c[key]
+        if section not in sections:
+            raise CornerError(f"{library}: no section '{section}' for the {key} corner of {corner_name}")
+        for inc in _includes(sections[section]):
+            _abs(library.parent, inc)     # raises when an included model file is missing
+        out.append(f".lib {_abs(library.parent, library.name)} {section}")
+    return "\n".join(out) + "\n"
+
+
+def _combined_lib(kit: dict, corner_name: str, c: dict, root: Path) -> str:
     models = kit["models"]
     library = root / models["library"]
     if not library.is_file():

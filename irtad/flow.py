@@ -1,6 +1,7 @@
 """The flow of one cell: gen -> layout -> drc -> lvs -> pex -> measure.
 
-Every step writes under <build>/<kit>/<cell>/ and raises FlowError on anything it cannot finish or parse.
+Every step writes under <build>/<kit>/<cell>/ and raises FlowError on anything it cannot finish or parse, and on
+a kit whose kit file does not list the step among its flow_steps (a kit without a cell flow yet).
 `measure` writes its results with their provenance: the commit, a hash of the package's sources, the sha256 of
 the netlist it measured, the raw bench outputs and the independent checks with their verdicts. `irtad unmet`
 recomputes and compares all of these before it prints a row as met.
@@ -22,6 +23,15 @@ from .spec import load_spec, rows
 
 class FlowError(RuntimeError):
     pass
+
+
+def require_step(kit: dict, step: str) -> None:
+    """Refuse a step the kit's cell flow does not have (its kit file's [kit] flow_steps)."""
+    from .kit import has_step
+
+    if not has_step(kit, step):
+        raise FlowError(f"kit {kit['kit']['name']} has no '{step}' step of the cell flow yet (its kit file's "
+                        f"flow_steps: {kit['kit']['flow_steps']})")
 
 
 def cell_dir(build: Path, kit: dict, cell) -> Path:
@@ -103,6 +113,7 @@ def provenance(step: str, kit: dict, cell, build: Path) -> str:
 
 def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
     """Write the schematic netlist and the layout script."""
+    require_step(kit, "gen")
     p = paths(build, kit, cell)
     p["dir"].mkdir(parents=True, exist_ok=True)
     spice = cell.schematic(kit)
@@ -115,6 +126,7 @@ def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
 def layout(kit: dict, cell, build: Path) -> dict:
     from .layout.magic import run_layout
 
+    require_step(kit, "layout")
     p = gen(kit, cell, build)
     p["layout_dir"].mkdir(parents=True, exist_ok=True)
     try:
@@ -146,6 +158,7 @@ def _signoff_paths(kit: dict, cell, build: Path, fresh: bool) -> dict[str, Path]
 def drc(kit: dict, cell, build: Path, fresh: bool = True):
     from .signoff.drc import run_drc
 
+    require_step(kit, "drc")
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"],
@@ -160,6 +173,7 @@ def drc(kit: dict, cell, build: Path, fresh: bool = True):
 def lvs(kit: dict, cell, build: Path, fresh: bool = True):
     from .signoff.lvs import run_lvs
 
+    require_step(kit, "lvs")
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"],
@@ -173,6 +187,7 @@ def lvs(kit: dict, cell, build: Path, fresh: bool = True):
 def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
     from .signoff.pex import run_pex
 
+    require_step(kit, "pex")
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"],
@@ -244,6 +259,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     the figures and each independent check with its verdict. When an independent check disagrees the file is
     still written, for reading, and measure raises; `irtad unmet` refuses such a file.
     """
+    require_step(kit, "measure")
     p = paths(build, kit, cell)
     results_file, table_file = view_paths(p, view)
     known = list(kit["corners"])
@@ -370,6 +386,8 @@ def figure_table(results: dict, cell) -> str:
 def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
     """The main job. Returns 1 when DRC or LVS fails, else the exit status of `irtad unmet` (0, or its codes for
     a row once met and now missed and for a record it cannot read); a row never met is listed, not gated here."""
+    for step in ("layout", "drc", "lvs", "pex", "measure"):
+        require_step(kit, step)
     layout(kit, cell, build)
     d = drc(kit, cell, build, fresh=False)
     lv = lvs(kit, cell, build, fresh=False)

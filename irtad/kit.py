@@ -3,6 +3,10 @@
 A kit file holds no limit, supply or temperature (the specification holds the nominal supply of each kit and the
 conditions of each corner); its [corners.*] tables say only how the kit realises each corner of the
 specification, and load_kit refuses a corner that is not the specification's or that carries anything else.
+
+Two keys say what a kit has, so that no caller assumes every kit has everything:
+- [kit] flow_steps: the steps of the cell flow (FLOW_STEPS) built for the kit; a kit may have none yet.
+- [models] style: how its corner models are included (MODEL_STYLES; see irtad.corners.corner_lib).
 """
 
 from __future__ import annotations
@@ -14,6 +18,13 @@ from pathlib import Path
 from . import PACKAGE_DIR
 
 KITS_DIR = PACKAGE_DIR / "kits"
+
+# The steps of the cell flow (irtad.flow), in their order.
+FLOW_STEPS = ("gen", "layout", "drc", "lvs", "pex", "measure")
+# "combined": one library whose FET-corner section irtad.corners composes with the R and C parameter files
+# (sky130A's combined library); "sections": one library file each for the FET, R and C corners, each corner a
+# `.lib <file> <section>` line (ihp-sg13g2's cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib).
+MODEL_STYLES = ("combined", "sections")
 
 
 class KitError(ValueError):
@@ -36,8 +47,23 @@ def load_kit(name: str) -> dict:
             raise KitError(f"kit file {path.name} has no [{section}] section")
     if kit["kit"].get("name") != name:
         raise KitError(f"kit file {path.name} names itself '{kit['kit'].get('name')}'")
+    steps = kit["kit"].get("flow_steps")
+    if (not isinstance(steps, list) or not all(isinstance(s, str) for s in steps)
+            or len(set(steps)) != len(steps) or set(steps) - set(FLOW_STEPS)):
+        raise KitError(f"kit file {path.name}: [kit] flow_steps must list distinct steps of {list(FLOW_STEPS)} "
+                       f"(an empty list for a kit without a cell flow), found {steps!r}")
+    style = kit["models"].get("style")
+    if style not in MODEL_STYLES:
+        raise KitError(f"kit file {path.name}: [models] style must be one of {list(MODEL_STYLES)}, found {style!r}")
     _check_corners(kit, path.name)
     return kit
+
+
+def has_step(kit: dict, step: str) -> bool:
+    """Whether the kit's cell flow has `step` (one of FLOW_STEPS)."""
+    if step not in FLOW_STEPS:
+        raise KitError(f"'{step}' is not a step of the cell flow {list(FLOW_STEPS)}")
+    return step in kit["kit"]["flow_steps"]
 
 
 def _check_corners(kit: dict, file_name: str) -> None:

@@ -160,6 +160,18 @@ def spiceinit_text(kit: dict | str) -> str:
     return text + "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
 
 
+def kit_environment(kit: dict | str) -> dict[str, str]:
+    """The environment variables the kit's models need in an ngspice run: the kit file's [models] env table
+    (ihp-sg13g2's .spiceinit loads its OSDI models from $PDK_ROOT/$PDK/...); empty when the kit has none."""
+    kit = load_kit(kit) if isinstance(kit, str) else kit
+    env = kit["models"].get("env", {})
+    if not isinstance(env, dict) or not all(isinstance(k, str) and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", k)
+                                            and isinstance(v, str) and v for k, v in env.items()):
+        raise NgspiceError(f"kit {kit['kit']['name']}: [models] env must map variable names to non-empty strings, "
+                           f"found {env!r}")
+    return dict(env)
+
+
 def _fresh_run_dir(run_dir: Path) -> None:
     if run_dir.exists():
         entries = list(run_dir.iterdir())
@@ -176,6 +188,8 @@ def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s
     """Run `deck` (full deck text) with `ngspice -b` in the fresh folder `run_dir`; return the IRTAD results.
 
     The folder keeps deck.cir, .spiceinit, stdout.txt, stderr.txt and rc.txt. A time-out is a failure.
+    ngspice runs with PDK_ROOT set (the caller's, else irtad.kit.pdk_root()), then the kit's own variables
+    (kit_environment), then `env`.
     """
     run_dir = Path(run_dir)
     exe = shutil.which("ngspice")
@@ -183,12 +197,15 @@ def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s
         raise NgspiceError("ngspice is not on PATH")
     if SENTINEL not in deck:
         raise NgspiceError(f"the deck never prints {SENTINEL}")
+    kit = load_kit(kit) if isinstance(kit, str) else kit
+    kit_env = kit_environment(kit)
     _fresh_run_dir(run_dir)
     (run_dir / "deck.cir").write_text(deck if deck.endswith("\n") else deck + "\n")
     (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
     run_env = dict(os.environ)
     run_env["OMP_NUM_THREADS"] = "1"
     run_env.setdefault("PDK_ROOT", str(kit_path("")))
+    run_env.update(kit_env)
     if env:
         run_env.update(env)
     out_path, err_path = run_dir / "stdout.txt", run_dir / "stderr.txt"

@@ -141,13 +141,21 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
     spec = spec or load_spec()
     corners = list(spec["corners"])
     by_id = {r.id: r for r in rows(spec)}
+    from .kit import has_step, load_kit
+
     out = []
     for kit in kits:
+        kit_data = load_kit(kit)
         for cell, row_ids in cell_rows().items():
-            try:
-                res, why = current_results(build_dir, kit, cell), None
-            except UndecidedError as e:
-                res, why = None, str(e)
+            if not has_step(kit_data, "measure"):
+                # a kit without a cell flow: each row of the cell is listed as undecided, saying why
+                res, why = None, (f"kit {kit} has no cell flow yet: its kit file's flow_steps are "
+                                  f"{kit_data['kit']['flow_steps']}")
+            else:
+                try:
+                    res, why = current_results(build_dir, kit, cell), None
+                except UndecidedError as e:
+                    res, why = None, str(e)
             for rid in row_ids:
                 if res is None:
                     out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({why})", decided=False))
@@ -263,7 +271,8 @@ def load_inventory(path: Path | None = None) -> list[dict]:
 
 
 def _kits_checked() -> list[str]:
-    """Kits that have a kit file: a cell's rows are judged on each of them."""
+    """Kits that have a kit file: a cell's rows are judged on each of them (on a kit without a cell flow, each is
+    listed as undecided for that reason: see cell_checks)."""
     from .kit import known_kits
 
     return known_kits()
