@@ -396,3 +396,78 @@ def test_composed_corners_equal_library_sections(kit, probed, sections):
         assert probed[corner]["r_ohm"] == pytest.approx(sections[rc_sec]["r_ohm"], rel=1e-5)
         assert probed[corner]["c_f"] == pytest.approx(sections[rc_sec]["c_f"], rel=1e-5)
         assert probed[corner]["id_n"] == pytest.approx(sections[corner]["id_n"], rel=1e-5)
+
+
+# ---- the "sections" style (ihp-sg13g2): one `.lib <file> <section>` line per corner library ----
+# ngspice runs of these corners (R, C and FET current against the specification's words, and R and C against
+# the model files' parameters) are in tests/test_synth_rc_corners.py.
+
+SG13G2 = "ihp-sg13g2"
+SECTION_KEYS = (("fet", "fet_library"), ("res", "res_library"), ("cap", "cap_library"))
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_sections_corner_lib_is_one_lib_line_per_library(name):
+    kit = load_kit(SG13G2)
+    assert kit["models"]["style"] == "sections"
+    text = corner_lib(kit, name)
+    libs = [l for l in text.splitlines() if not l.startswith("*")]
+    want = [f".lib {pdk_root() / kit['models'][lib_key]} {kit['corners'][name][key]}" for key, lib_key in SECTION_KEYS]
+    assert libs == want
+    assert all(l.startswith("*") for l in text.splitlines() if l not in want)
+    assert text.endswith("\n")
+
+
+def _sections_copy(tmp_path, drop: str | None = None) -> Path:
+    """A PDK_ROOT under tmp_path holding copies of SG13G2's model files, without `drop` (a file name)."""
+    import shutil
+
+    kit = load_kit(SG13G2)
+    src = pdk_root() / Path(kit["models"]["fet_library"]).parent
+    dst = tmp_path / "pdk" / Path(kit["models"]["fet_library"]).parent
+    shutil.copytree(src, dst)
+    if drop is not None:
+        (dst / drop).unlink()
+    return tmp_path / "pdk"
+
+
+def test_sections_copy_composes_like_the_kit(tmp_path):
+    root = _sections_copy(tmp_path)
+    for name in CORNERS:
+        assert corner_lib(SG13G2, name, pdk_root=root) == corner_lib(SG13G2, name).replace(str(pdk_root()), str(root))
+
+
+@pytest.mark.parametrize("drop, match", [
+    ("cornerMOSlv.lib", "model library not found"),
+    ("cornerCAP.lib", "model library not found"),
+    ("resistors_mod.lib", "included model file not found"),
+    ("sg13g2_moslv_mod.lib", "included model file not found"),
+])
+def test_sections_missing_file_raises(tmp_path, drop, match):
+    root = _sections_copy(tmp_path, drop)
+    with pytest.raises(CornerError, match=match):
+        for name in CORNERS:
+            corner_lib(SG13G2, name, pdk_root=root)
+
+
+@pytest.mark.parametrize("key, section", [("fet", "mos_xx"), ("res", "res_typ_x"), ("cap", "cap")])
+def test_sections_unknown_section_raises(key, section):
+    bad = copy.deepcopy(load_kit(SG13G2))
+    bad["corners"]["ss"][key] = section
+    with pytest.raises(CornerError, match=f"no section '{section}'"):
+        corner_lib(bad, "ss")
+    assert corner_lib(bad, "tt") == corner_lib(SG13G2, "tt")
+
+
+@pytest.mark.parametrize("kit_name", ["sky130A", SG13G2])
+def test_unknown_model_style_or_library_key_raises(kit_name):
+    bad = copy.deepcopy(load_kit(kit_name))
+    bad["models"]["style"] = "mixed"
+    with pytest.raises(CornerError, match="style"):
+        corner_lib(bad, "tt")
+    if kit_name == SG13G2:
+        for _, lib_key in SECTION_KEYS:
+            bad = copy.deepcopy(load_kit(kit_name))
+            del bad["models"][lib_key]
+            with pytest.raises(CornerError, match=lib_key):
+                corner_lib(bad, "tt")

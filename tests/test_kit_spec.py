@@ -8,14 +8,16 @@ tests/test_corners.py holds the code's corners against the specification file. R
 
 import copy
 import math
+import re
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from irtad import kit as kit_module
-from irtad.kit import KitError, known_kits, load_kit
+from irtad.kit import FLOW_STEPS, MODEL_STYLES, KitError, known_kits, load_kit, pdk_root
 from irtad.spec import SPEC_PATH, SpecError, load_spec, row, row_entry, rows, validate
 
 # Irtad requirements, "Binding rows" and "Stretch rows".
@@ -151,9 +153,10 @@ def test_delay_window_is_20_percent_of_ts():
     assert row("3").terms[0].limit < window
 
 
-def test_supply_is_the_specifications_not_the_kits():
+@pytest.mark.parametrize("kit_name", known_kits())
+def test_supply_is_the_specifications_not_the_kits(kit_name):
     """The nominal supply and each corner's supply and temperature live in the specification only."""
-    kit = load_kit("sky130A")
+    kit = load_kit(kit_name)
     assert "vdd_nominal" not in kit["kit"] and "vdd" not in kit["kit"]
     for name, c in kit["corners"].items():
         assert set(c) == {"fet", "res", "cap"}, name
@@ -267,11 +270,88 @@ def test_sky130_device_table():
     assert d["hres"]["pins"] == ["r0", "r1", "sub"]
 
 
-def _kit_copy(tmp_path, monkeypatch, edit) -> None:
-    text = (kit_module.KITS_DIR / "sky130A.toml").read_text()
-    new = edit(text)
-    assert new != text
-    (tmp_path / "sky130A.toml").write_text(new)
+def test_sg13g2_device_table():
+    # Irtad requirements, "What users type", irtad gen: "SG13G2 devices: sg13_lv_nmos, sg13_lv_pmos, cap_cmim and
+    # rhigh".
+    d = load_kit("ihp-sg13g2")["devices"]
+    assert d["nmos"]["model"] == "sg13_lv_nmos"
+    assert d["pmos"]["model"] == "sg13_lv_pmos"
+    assert d["mimcap"]["model"] == "cap_cmim"
+    assert d["hres"]["model"] == "rhigh"
+
+
+def _model_folder(kit: dict) -> Path:
+    m = kit["models"]
+    lib = m["library"] if m["style"] == "combined" else m["fet_library"]
+    return pdk_root() / Path(lib).parent
+
+
+def declared_pins(kit: dict, model: str) -> list[list[str]]:
+    """The pins of every `.subckt <model>` line in the kit's model folder (pins end at the first name=value)."""
+    found = []
+    for f in sorted(_model_folder(kit).rglob("*")):
+        if not f.is_file() or f.suffix not in (".spice", ".lib"):
+            continue
+        for line in f.read_text(errors="replace").splitlines():
+            tok = line.split()
+            if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == model:
+                pins = []
+                for t in tok[2:]:
+                    if "=" in t:
+                        break
+                    pins.append(t)
+                found.append(pins)
+    return found
+
+
+@pytest.mark.parametrize("kit_name", known_kits())
+def test_device_pins_are_the_model_subcircuits(kit_name):
+    """Each device's pins in the kit file are those its model subcircuit declares, in order, in every file of the
+    kit's model folder that defines it (read here from the .subckt lines)."""
+    kit = load_kit(kit_name)
+    assert set(kit["devices"]) == {"nmos", "pmos", "mimcap", "hres"}
+    for role, d in kit["devices"].items():
+        found = declared_pins(kit, d["model"])
+        assert found, f"{kit_name} {role}: no .subckt {d['model']} in {_model_folder(kit)}"
+        assert all(p == d["pins"] for p in found), (role, found, d["pins"])
+
+
+def test_pin_check_catches_two_pins_swapped():
+    kit = load_kit("ihp-sg13g2")
+    found = declared_pins(kit, "rhigh")
+    assert found and all(p == ["1", "2", "bn"] for p in found)
+    assert all(p != ["2", "1", "bn"] for p in found)
+
+
+@pytest.mark.parametrize("kit_name", known_kits())
+def test_kit_model_and_signoff_files_exist(kit_name):
+    """Every model file and sign-off deck the kit file names is a file under PDK_ROOT (SG13G2's KLayout decks are
+    named but not run by the project yet)."""
+    kit = load_kit(kit_name)
+    paths = [v for k, v in kit["models"].items() if k.endswith(("library", "spiceinit"))]
+    paths += [v for k, v in kit["signoff"].items() if isinstance(v, str) and k != "drc_style"]
+    assert paths
+    for rel in paths:
+        assert (pdk_root() / rel).is_file(), rel
+
+
+@pytest.mark.parametrize("kit_name", known_kits())
+def test_flow_steps_and_model_style_are_stated(kit_name):
+    kit = load_kit(kit_name)
+    assert set(kit["kit"]["flow_steps"]) <= set(FLOW_STEPS)
+    assert kit["models"]["style"] in MODEL_STYLES
+    # today: SKY130 has the whole cell flow, SG13G2 none of it
+    assert kit["kit"]["flow_steps"] == (list(FLOW_STEPS) if kit_name == "sky130A" else [])
+
+
+def _kit_copy(tmp_path, monkeypatch, edit, kit_name="sky130A") -> None:
+    for k in known_kits():
+        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
+        if k == kit_name:
+            new = edit(text)
+            assert new != text
+            text = new
+        (tmp_path / f"{k}.toml").write_text(text)
     monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
 
 
@@ -287,6 +367,66 @@ def test_kit_file_with_a_corner_it_should_not_hold_raises(tmp_path, monkeypatch,
     _kit_copy(tmp_path, monkeypatch, edit)
     with pytest.raises(KitError):
         load_kit("sky130A")
+
+
+@pytest.mark.parametrize("kit_name", known_kits())
+@pytest.mark.parametrize("edit", [
+    lambda t: re.sub(r"flow_steps = \[[^\]]*\]\n", "", t),
+    lambda t: re.sub(r"flow_steps = \[[^\]]*\]", 'flow_steps = ["gen", "fly"]', t),
+    lambda t: re.sub(r"flow_steps = \[[^\]]*\]", 'flow_steps = ["gen", "gen"]', t),
+    lambda t: re.sub(r"flow_steps = \[[^\]]*\]", 'flow_steps = "gen"', t),
+    lambda t: re.sub(r'style = "\w+"\n', "", t),
+    lambda t: re.sub(r'style = "\w+"', 'style = "mixed"', t),
+], ids=["no flow_steps", "unknown step", "step twice", "steps not a list", "no model style", "unknown model style"])
+def test_kit_file_without_its_steps_or_model_style_raises(tmp_path, monkeypatch, kit_name, edit):
+    _kit_copy(tmp_path, monkeypatch, edit, kit_name)
+    with pytest.raises(KitError):
+        load_kit(kit_name)
+
+
+@pytest.mark.parametrize("kit_name", known_kits())
+def test_kit_file_copies_load(tmp_path, monkeypatch, kit_name):
+    _kit_copy(tmp_path, monkeypatch, lambda t: t + "\n", kit_name)
+    assert load_kit(kit_name) == tomllib.loads((tmp_path / f"{kit_name}.toml").read_text())
+
+
+@pytest.mark.parametrize("step", FLOW_STEPS + ("run",))
+def test_flow_refuses_every_step_on_a_kit_without_a_cell_flow(tmp_path, step):
+    """SG13G2 has no cell flow: each step raises FlowError naming the step before it writes anything."""
+    from irtad import flow
+    from irtad.cells import get_cell
+
+    kit, cell, build = load_kit("ihp-sg13g2"), get_cell("integrator"), tmp_path / "b"
+    calls = {"gen": lambda: flow.gen(kit, cell, build), "layout": lambda: flow.layout(kit, cell, build),
+             "drc": lambda: flow.drc(kit, cell, build), "lvs": lambda: flow.lvs(kit, cell, build),
+             "pex": lambda: flow.pex(kit, cell, build), "measure": lambda: flow.measure(kit, cell, build, ["tt"]),
+             "run": lambda: flow.run_all(kit, cell, build, ["tt"])}
+    with pytest.raises(flow.FlowError, match="has no '(gen|layout)' step" if step in ("gen", "layout", "run")
+                       else f"has no '{step}' step"):
+        calls[step]()
+    assert not build.exists()
+
+
+def test_flow_step_check_passes_a_kit_that_has_the_step():
+    from irtad import flow
+
+    kit = load_kit("sky130A")
+    for step in FLOW_STEPS:
+        flow.require_step(kit, step)
+    with pytest.raises(KitError):
+        flow.require_step(kit, "fly")
+
+
+@pytest.mark.parametrize("cmd", ["gen", "layout", "drc", "lvs", "pex", "measure", "run"])
+def test_cli_step_on_a_kit_without_a_cell_flow_exit_1_one_line_and_writes_nothing(tmp_path, cmd):
+    build = tmp_path / "b"
+    p = subprocess.run([sys.executable, "-m", "irtad.cli", cmd, "--pdk", "ihp-sg13g2", "--cell", "integrator",
+                        "--build", str(build)], capture_output=True, text=True, cwd=tmp_path)
+    assert p.returncode == 1, p.stderr
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1 and "ihp-sg13g2" in lines[0] and "has no '" in lines[0] and "flow_steps" in lines[0]
+    assert p.stdout == ""
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_kit_not_in_the_specification_raises(monkeypatch):

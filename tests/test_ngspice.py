@@ -176,3 +176,21 @@ def test_title_line_is_not_scanned():
     text = case("clean.txt").replace("Circuit: * corner check ss", "Circuit: * error amplifier check, failed before")
     assert "Circuit: * error amplifier" in text
     assert parse_output(text, CLEAN_REQUIRED)["r_ohm"] == 423857.0
+
+
+def test_kit_environment_is_the_kit_files():
+    """The variables a kit's models need in a run come from its kit file's [models] env only."""
+    import copy
+
+    from irtad.kit import known_kits, load_kit
+    from irtad.ngspice import kit_environment
+
+    for k in known_kits():
+        assert kit_environment(k) == load_kit(k)["models"].get("env", {})
+    assert kit_environment("ihp-sg13g2") == {"PDK": "ihp-sg13g2"}
+    assert kit_environment("sky130A") == {}
+    for bad_env in ({"PDK": 1}, {"PDK": ""}, {"1PDK": "x"}, ["PDK"], {"P D K": "x"}):
+        kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+        kit["models"]["env"] = bad_env
+        with pytest.raises(NgspiceError):
+            kit_environment(kit)

@@ -224,12 +224,17 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
              f"{min(('tt', tt['pm']), ('ss', ss['pm']), ('ff', ff['pm']), key=lambda p: p[1])[0]} "
              "(limit >= 55.00 deg): met",
     }
+    # SG13G2 has no cell flow yet (its kit file's flow_steps are empty): the integrator's rows on it are
+    # undecided, saying so
+    no_flow = {rid: f"; integrator cell: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit "
+                    "file's flow_steps are [])" for rid in ("1", "2")}
     expected = []
     for rid in BINDING:
         for topo in TOPOLOGIES:
             for kit in KITS:
                 expected.append(f"  - row {rid} ({title[rid]}) . {topo} . {kit}: not met, the {topo} modulator is "
-                                f"not built on {kit}" + (fig.get(rid, "") if kit == "sky130A" else ""))
+                                f"not built on {kit}" + (fig.get(rid, "") if kit == "sky130A" else
+                                                         no_flow.get(rid, "")))
     start = lines.index("Binding rows not yet met (row . topology . kit):")
     end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
     assert lines[start + 1:end] == expected
@@ -265,12 +270,14 @@ def test_inventory_items_marked_built_have_their_evidence():
 def test_inventory_holds_the_requirements_items_not_built():
     items = {i["id"]: i for i in load_inventory()}
     for rid in ("release-rule", "faults-each-modulator", "sg13g2-layout-writer", "density-fill",
-                "pin-order-across-kits", "ci-short-benches", "make-s2", "input-pair-w-quartered-row-1"):
+                "pin-order-across-kits", "ci-short-benches", "make-s2", "input-pair-w-quartered-row-1",
+                "signoff-ihp", "integrator-ihp-sg13g2", "faults-ihp-sg13g2", "xhigh-po-temperature"):
         assert rid in items and items[rid]["built"] is False, rid
     assert "three recorded attempts" in items["release-rule"]["text"]
     assert "60 minutes" in items["ci-short-benches"]["text"]
     assert "16384" in items["make-s2"]["text"]
     assert "SG13_dev" in items["sg13g2-layout-writer"]["text"]
+    assert "PDK=ihp-sg13g2" in items["signoff-ihp"]["text"]
     # the planted input-pair fault is built for row 2 only: row 1 is a listed miss
     assert items["input-pair-w-quartered-row-2"]["built"] is True
     assert "row 1" not in items["input-pair-w-quartered-row-2"]["text"]
@@ -392,3 +399,33 @@ def test_unmet_help_names_its_exit_codes(capsys):
     assert f"exit {EXIT_UNREADABLE} when the met record" in text
     assert f"\n{EXIT_ONCE_MET_MISSED} when a row recorded" in cli.__doc__
     assert f"\n{EXIT_UNREADABLE} when the met record" in cli.__doc__
+
+
+# --- a kit without a cell flow --------------------------------------------------------------------------------
+
+def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_path, monkeypatch):
+    """SG13G2's kit file lists no flow step: each row of each cell on it is undecided for that reason (not
+    skipped, not judged). Its twin: the same kit file listing every step names the missing results instead."""
+    from irtad import kit as kit_module
+    from irtad.kit import FLOW_STEPS, known_kits
+
+    checks = cell_checks(tmp_path, ["ihp-sg13g2"])
+    assert [(c.kit, c.cell, c.row, c.met, c.decided) for c in checks] == [
+        ("ihp-sg13g2", CELL, "1", False, False), ("ihp-sg13g2", CELL, "2", False, False)]
+    assert all("kit ihp-sg13g2 has no cell flow yet" in c.text for c in checks), [c.text for c in checks]
+    lines, _ = unmet_lines(tmp_path)
+    assert sum(1 for ln in lines if ln.startswith("  - ihp-sg13g2 integrator: NOT MET: ")
+               and "no cell flow yet" in ln) == 2
+    kits = tmp_path / "kits"
+    kits.mkdir()
+    for k in known_kits():
+        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
+        if k == "ihp-sg13g2":
+            new = text.replace("flow_steps = []", f"flow_steps = {list(FLOW_STEPS)!r}".replace("'", '"'))
+            assert new != text
+            text = new
+        (kits / f"{k}.toml").write_text(text)
+    monkeypatch.setattr(kit_module, "KITS_DIR", kits)
+    checks = cell_checks(tmp_path, ["ihp-sg13g2"])
+    assert all(not c.decided and "results file" in c.text and "is missing" in c.text for c in checks), \
+        [c.text for c in checks]

@@ -15,5 +15,13 @@ class FaultNotCaught(VerdictError):
     """A planted fault passed the check that must catch it."""
 
 
+class CornerNotShown(VerdictError):
+    """A measured corner does not show the specification's word for it (high, low, nominal)."""
+
+
+class ChecksDisagree(VerdictError):
+    """A figure and its independent check (another bench or method) differ beyond the stated tolerance."""
+
+
 # The names tests/misses.toml may give as `raises`.
-VERDICTS = {cls.__name__: cls for cls in (FaultNotCaught,)}
+VERDICTS = {cls.__name__: cls for cls in (FaultNotCaught, CornerNotShown, ChecksDisagree)}
