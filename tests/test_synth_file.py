@@ -17,7 +17,7 @@ from irtad.spec import load_spec
 from irtad.synth import design, report
 from irtad.synth.cli import DEFAULT_OUT
 from irtad.synth.params import method
-from irtad.synth.rc_corners import densities, measure_rc
+from irtad.synth.rc_corners import densities, measure_rc, measure_rc_envelope
 
 METH = method()
 
@@ -28,7 +28,7 @@ def _tol(path: str) -> tuple[float, float]:
         return 0.0, 0.2
     if path.startswith("rc_window") and path.rsplit(".", 1)[-1] in ("lo", "hi", "lo_fail", "hi_fail"):
         return 0.0, 2 * METH.rc_resolution
-    if ".rc_corners." in path:
+    if ".rc_corners." in path or ".rc_envelope." in path and "sqnr" not in path:
         return 1e-6, 0.0
     if any(f".{k}." in path + "." for k in ("components", "areas", "noise", "corner_runs")) \
             or path.endswith("centring_factor") or path.endswith("centring_margin") or "peaks" in path:
@@ -65,8 +65,9 @@ def regenerated(synth_topologies, tmp_path_factory):
     kits = list(load_spec()["kits"])
     rc = {k: measure_rc(k) for k in kits}
     dens = {k: densities(k) for k in kits}
+    env = {k: measure_rc_envelope(k) for k in kits}
     for t in synth_topologies.values():
-        kd = [design.synth_kit(t, k, rc[k], dens[k]) for k in kits]
+        kd = [design.synth_kit(t, k, rc[k], dens[k], env[k]) for k in kits]
         report.write(t, kd, out)
     return out
 

@@ -51,10 +51,10 @@ def main(args) -> int:
         print(f"irtad synth: {e}", file=sys.stderr)
         return 2
     from . import design, report
-    from .rc_corners import densities, measure_rc
+    from .rc_corners import densities, measure_rc, measure_rc_envelope
     try:
         t = design.synth_topology(args.topology, mod, meth)
-        kd = [design.synth_kit(t, k, measure_rc(k), densities(k)) for k in kits]
+        kd = [design.synth_kit(t, k, measure_rc(k), densities(k), measure_rc_envelope(k)) for k in kits]
     except Exception as e:  # noqa: BLE001 - every failure of the synthesis is reported as such, exit 1
         print(f"irtad synth: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

@@ -149,6 +149,7 @@ class KitDesign:
     components: dict              # name -> value (per side)
     areas: dict                   # "mim_um2", "res_um2", "total_mm2"
     noise: dict                   # budget terms, V^2 in band, and the targets
+    envelope: dict = field(default_factory=dict)   # the other temperature pairing (reported, not centred on)
 
 
 def corner_loop(t: Topology, factor: float, rc_rel: float) -> Loop:
@@ -245,7 +246,7 @@ def noise_budget(t: Topology, factor: float, swing: float, v_dac: float, temp_c:
     }
 
 
-def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict) -> KitDesign:
+def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict, envelope: dict | None = None) -> KitDesign:
     """The kit part: RC corners (measured, irtad.synth.rc_corners), centring, components, areas, noise."""
     from ..kit import load_kit
     from ..spec import corner_conditions, nominal_vdd
@@ -277,5 +278,15 @@ def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict) -> KitDesign:
     temp_tt = corner_conditions("tt").temp
     budget = noise_budget(t, factor, swing, v_dac, temp_tt, runs["tt"][1])
     comp = components(t, kit_name, budget["r_in"], factor, swing, v_dac)
-    ar = areas(comp, dens["mim_f_per_um2"], dens["hres_ohm_per_sq"], dens["hres_width_um"])
-    return KitDesign(kit_name, swing, v_dac, rc, factor, margin, runs, comp, ar, budget)
+    ar = areas(comp, dens["mimcap"]["f_per_um2"], dens["hres"]["ohm_per_sq"], dens["hres"]["w_um"])
+    env = {}
+    for name, v in (envelope or {}).items():
+        rel = v["rc_rel"]
+        w = t.windows
+        x = factor * (1 + rel) - 1
+        p = search.rc_point(corner_loop(t, factor, rel), 0.0, t.mod, t.meth, None)
+        env[name] = {"r_rel": v["r_rel"], "c_rel": v["c_rel"], "rc_rel": rel, "centred_rc_rel": x, "temp_c": v["temp_c"], "stable": p.stable,
+                     "least_sqnr_db": p.sqnr_min_db if p.sqnr_min_db is not None else float("nan"),
+                     "inside_stable_window": w["stable"].lo <= x <= w["stable"].hi,
+                     "inside_sqnr80_window": w["sqnr80"].lo <= x <= w["sqnr80"].hi}
+    return KitDesign(kit_name, swing, v_dac, rc, factor, margin, runs, comp, ar, budget, env)

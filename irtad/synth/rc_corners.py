@@ -206,6 +206,37 @@ def measure_rc(kit_name: str, corners=None, run_dir=None) -> dict[str, dict]:
     return result
 
 
+def measure_rc_envelope(kit_name: str, run_dir=None) -> dict[str, dict]:
+    """The RC products at the other temperature pairing: the high-R/C corner's models (ss) at the low-R/C corner's
+    temperature (ff's), and the low-R/C corner's models at the high one's temperature. Both kits' high-resistance
+    poly falls with temperature, so these, not the specification's ss and ff, bound the RC product over process
+    and temperature (where ngspice applies the temperature coefficient: it does not for SKY130's xhigh_po body).
+    Returns {"ss_models_at_ff_temp": {...}, "ff_models_at_ss_temp": {...}} with the measure_rc keys, relative to
+    the typical corner."""
+    kit = _kit(kit_name)
+    try:
+        spec = load_spec()
+    except SpecError as e:
+        raise RCCornerError(str(e)) from e
+    typical = _typical_corner(spec)
+    out = {}
+    with _RunDir(run_dir) as base:
+        try:
+            _, t_tt = corner_conditions(kit, typical, spec)
+            _, t_ss = corner_conditions(kit, "ss", spec)
+            _, t_ff = corner_conditions(kit, "ff", spec)
+        except CornerError as e:
+            raise RCCornerError(f"kit {kit_name}: {e}") from e
+        r0 = _run(kit, typical, t_tt, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, base / kit_name / "env_tt")
+        for name, corner, temp in (("ss_models_at_ff_temp", "ss", t_ff), ("ff_models_at_ss_temp", "ff", t_ss)):
+            o = _run(kit, corner, temp, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, base / kit_name / name)
+            r_rel = o["r_probe"] / r0["r_probe"] - 1
+            c_rel = o["c_probe"] / r0["c_probe"] - 1
+            out[name] = {"r_ohm": o["r_probe"], "c_f": o["c_probe"], "r_rel": r_rel, "c_rel": c_rel,
+                         "rc_rel": (1 + r_rel) * (1 + c_rel) - 1, "temp_c": temp}
+    return out
+
+
 def rc_window(rc: dict[str, dict]) -> tuple[tuple[float, str], tuple[float, str]]:
     """((least rc_rel, its corner), (greatest rc_rel, its corner)) over the corners of a measure_rc result."""
     if not rc:

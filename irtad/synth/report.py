@@ -148,6 +148,8 @@ def file_data(t: Topology, kits: list[KitDesign]) -> dict:
                             for c, (s, q) in k.corner_runs.items()},
             "components": k.components, "areas": k.areas, "noise": k.noise,
         }
+        if k.envelope:
+            d["kit"][k.kit]["rc_envelope"] = k.envelope
     return d
 
 
@@ -206,6 +208,18 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
         L.append(f"    centring factor {k.factor:.4f}; least corner margin inside the SQNR window "
                  f"{k.margin * 100:+.1f} %; centred loop: " + ", ".join(
                      f"{c} {'stable' if s else 'UNSTABLE'} {_db(q)} dB" for c, (s, q) in k.corner_runs.items()))
+        same = all(abs(e["r_rel"] - k.rc[c]["r_rel"]) < 1e-6
+                   for c, e in zip(("ss", "ff"), (k.envelope.get("ss_models_at_ff_temp"),
+                                                  k.envelope.get("ff_models_at_ss_temp"))) if e)
+        if k.envelope and same:
+            L.append("    beside: the other temperature pairing gives the same resistance in ngspice: ngspice applies no "
+                     "temperature dependence to this kit's resistor as its models are written (the envelope below "
+                     "is therefore not the physical one)")
+        for name, e in k.envelope.items():
+            L.append(f"    beside, {name.replace('_', ' ')} ({e['temp_c']:g} C): RC {e['rc_rel'] * 100:+.1f} %, centred "
+                     f"{e['centred_rc_rel'] * 100:+.1f} %: {'stable' if e['stable'] else 'UNSTABLE'} "
+                     f"{_db(e['least_sqnr_db'] if e['stable'] else None)} dB, "
+                     f"{'inside' if e['inside_sqnr80_window'] else 'OUTSIDE'} the SQNR >= row 4 window")
         L.append("    components per side: " + ", ".join(
             f"{n} {_eng(v, 'ohm' if n.startswith('r') else 'F')}" for n, v in k.components.items()))
         a = k.areas
