@@ -102,7 +102,7 @@ def corners_outside(window_lo: float, window_hi: float, corners: dict[str, float
     lo, hi = min(window_lo, window_hi), max(window_lo, window_hi)
     if not (factor > 0 and math.isfinite(lo) and math.isfinite(hi)):
         raise SynthError("RC-corner check needs a positive factor and a finite window")
-    out = []
+    out: list[str] = []
     for name, rel in corners.items():
         x = factor * (1 + _finite(rel, f"RC corner {name}"))
         if not (1 + lo <= x <= 1 + hi):

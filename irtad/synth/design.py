@@ -13,7 +13,7 @@ import numpy as np
 
 from . import closedform, ctsim, dtproto, mapping, search
 from .loop import Loop, nrz_pulse, scr_pulse
-from .checks import swing_over
+from .checks import corners_outside, swing_over
 from .params import Method, Modulator, SynthError, method, modulator
 
 K_BOLTZMANN = 1.380649e-23
@@ -150,6 +150,7 @@ class KitDesign:
     areas: dict                   # "mim_um2", "res_um2", "total_mm2"
     noise: dict                   # budget terms, V^2 in band, and the targets
     envelope: dict = field(default_factory=dict)   # the other temperature pairing (reported, not centred on)
+    outside: dict = field(default_factory=dict)    # window name -> corners outside it after centring
 
 
 def corner_loop(t: Topology, factor: float, rc_rel: float) -> Loop:
@@ -268,6 +269,9 @@ def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict, envelope: dict |
     lo, hi = search.least_and_greatest(rc[c]["rc_rel"] for c in ("ss", "ff"))
     w80 = t.windows["sqnr80"]
     factor, margin = centring(lo, hi, w80.lo, w80.hi, need_margin=t.meth.rc_step)
+    corners = {c: rc[c]["rc_rel"] for c in ("ss", "ff")}
+    outside = {name: corners_outside(t.windows[name].lo, t.windows[name].hi, corners, factor)
+               for name in ("stable", "sqnr80")}
     runs = {}
     for c in ("tt", "ss", "ff"):
         rel = 0.0 if c == "tt" else rc[c]["rc_rel"]
@@ -285,8 +289,9 @@ def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict, envelope: dict |
         w = t.windows
         x = factor * (1 + rel) - 1
         p = search.rc_point(corner_loop(t, factor, rel), 0.0, t.mod, t.meth, None)
-        env[name] = {"r_rel": v["r_rel"], "c_rel": v["c_rel"], "rc_rel": rel, "centred_rc_rel": x, "temp_c": v["temp_c"], "stable": p.stable,
-                     "least_sqnr_db": p.sqnr_min_db if p.sqnr_min_db is not None else float("nan"),
+        env[name] = {"r_rel": v["r_rel"], "c_rel": v["c_rel"], "rc_rel": rel, "centred_rc_rel": x,
+                     "temp_c": v["temp_c"], "stable": p.stable,
+                     **({"least_sqnr_db": p.sqnr_min_db} if p.stable else {}),
                      "inside_stable_window": w["stable"].lo <= x <= w["stable"].hi,
                      "inside_sqnr80_window": w["sqnr80"].lo <= x <= w["sqnr80"].hi}
-    return KitDesign(kit_name, swing, v_dac, rc, factor, margin, runs, comp, ar, budget, env)
+    return KitDesign(kit_name, swing, v_dac, rc, factor, margin, runs, comp, ar, budget, env, outside)

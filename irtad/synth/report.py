@@ -42,10 +42,8 @@ def _fmt(v) -> str:
         return str(int(v))
     if isinstance(v, (float, np.floating)):
         v = float(v)
-        if math.isnan(v):
-            return "nan"
-        if math.isinf(v):
-            return "inf" if v > 0 else "-inf"
+        if not math.isfinite(v):
+            raise ValueError("the coefficient file holds finite numbers only")
         return repr(v)
     if isinstance(v, str):
         return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
@@ -144,7 +142,9 @@ def file_data(t: Topology, kits: list[KitDesign]) -> dict:
             "rc_corners": {c: {"r_rel": v["r_rel"], "c_rel": v["c_rel"], "rc_rel": v["rc_rel"]}
                            for c, v in k.rc.items()},
             "centring_factor": k.factor, "centring_margin": k.margin,
-            "corner_runs": {c: {"stable": s, "least_sqnr_db": q if q is not None else float("nan")}
+            "corners_outside_stable_window": k.outside["stable"],
+            "corners_outside_sqnr80_window": k.outside["sqnr80"],
+            "corner_runs": {c: {"stable": s, **({"least_sqnr_db": q} if s else {})}
                             for c, (s, q) in k.corner_runs.items()},
             "components": k.components, "areas": k.areas, "noise": k.noise,
         }
@@ -207,7 +207,7 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
                                                f"RC {v['rc_rel'] * 100:+.1f} %" for c, v in k.rc.items()))
         L.append(f"    centring factor {k.factor:.4f}; least corner margin inside the SQNR window "
                  f"{k.margin * 100:+.1f} %; centred loop: " + ", ".join(
-                     f"{c} {'stable' if s else 'UNSTABLE'} {_db(q)} dB" for c, (s, q) in k.corner_runs.items()))
+                     f"{c} {'stable, ' + _db(q) + ' dB' if s else 'UNSTABLE'}" for c, (s, q) in k.corner_runs.items()))
         same = all(abs(e["r_rel"] - k.rc[c]["r_rel"]) < 1e-6
                    for c, e in zip(("ss", "ff"), (k.envelope.get("ss_models_at_ff_temp"),
                                                   k.envelope.get("ff_models_at_ss_temp"))) if e)
@@ -217,8 +217,8 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
                      "is therefore not the physical one)")
         for name, e in k.envelope.items():
             L.append(f"    beside, {name.replace('_', ' ')} ({e['temp_c']:g} C): RC {e['rc_rel'] * 100:+.1f} %, centred "
-                     f"{e['centred_rc_rel'] * 100:+.1f} %: {'stable' if e['stable'] else 'UNSTABLE'} "
-                     f"{_db(e['least_sqnr_db'] if e['stable'] else None)} dB, "
+                     f"{e['centred_rc_rel'] * 100:+.1f} %: "
+                     f"{'stable, ' + _db(e.get('least_sqnr_db')) + ' dB' if e['stable'] else 'UNSTABLE'}, "
                      f"{'inside' if e['inside_sqnr80_window'] else 'OUTSIDE'} the SQNR >= row 4 window")
         L.append("    components per side: " + ", ".join(
             f"{n} {_eng(v, 'ohm' if n.startswith('r') else 'F')}" for n, v in k.components.items()))
