@@ -206,7 +206,10 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
         L.append("    RC corners: " + ", ".join(f"{c} R {v['r_rel'] * 100:+.1f} % C {v['c_rel'] * 100:+.1f} % "
                                                f"RC {v['rc_rel'] * 100:+.1f} %" for c, v in k.rc.items()))
         L.append(f"    centring factor {k.factor:.4f}; least corner margin inside the SQNR window "
-                 f"{k.margin * 100:+.1f} %; centred loop: " + ", ".join(
+                 f"{k.margin * 100:+.1f} %; corners outside the stable / SQNR window after centring: "
+                 f"{', '.join(k.outside['stable']) or 'none'} / {', '.join(k.outside['sqnr80']) or 'none'}"
+                 + ("" if not k.outside["sqnr80"] else " (NO factor puts both corners inside; this is the best)")
+                 + "; centred loop: " + ", ".join(
                      f"{c} {'stable, ' + _db(q) + ' dB' if s else 'UNSTABLE'}" for c, (s, q) in k.corner_runs.items()))
         same = all(abs(e["r_rel"] - k.rc[c]["r_rel"]) < 1e-6
                    for c, e in zip(("ss", "ff"), (k.envelope.get("ss_models_at_ff_temp"),
