@@ -211,12 +211,12 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
                  + ("" if not k.outside["sqnr80"] else " (NO factor puts both corners inside; this is the best)")
                  + "; centred loop: " + ", ".join(
                      f"{c} {'stable, ' + _db(q) + ' dB' if s else 'UNSTABLE'}" for c, (s, q) in k.corner_runs.items()))
-        same = all(abs(e["r_rel"] - k.rc[c]["r_rel"]) < 1e-6
+        same = all(abs(e["r_rel"] - k.rc[c]["r_rel"]) < 1e-3
                    for c, e in zip(("ss", "ff"), (k.envelope.get("ss_models_at_ff_temp"),
                                                   k.envelope.get("ff_models_at_ss_temp"))) if e)
         if k.envelope and same:
-            L.append("    beside: the other temperature pairing gives the same resistance in ngspice: ngspice applies no "
-                     "temperature dependence to this kit's resistor as its models are written (the envelope below "
+            L.append("    beside: the other temperature pairing gives the same resistance within 0.1 % in ngspice: ngspice "
+                     "applies next to no temperature dependence to this kit's resistor as its models are written (the envelope below "
                      "is therefore not the physical one)")
         for name, e in k.envelope.items():
             L.append(f"    beside, {name.replace('_', ' ')} ({e['temp_c']:g} C): RC {e['rc_rel'] * 100:+.1f} %, centred "
