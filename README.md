@@ -5,9 +5,11 @@ SCR feedback DAC, fs 6.4 MHz, 25 kHz band) for a temperature-sensor front end, o
 netgen) and SG13G2 (1.2 V, the kit's KLayout decks). The requirements are the Irtad requirements in
 `../shared/requirements/`; what is built so far and what is not is printed by `irtad unmet`.
 
-Today the project holds one cell, the active-RC integrator on SKY130, from generator to post-layout figures.
-Everything else the requirements ask for (the other cells, SG13G2, `synth`, `sim`, `study`, the modulators,
-Monte Carlo, the views) is not built yet and stands on the unmet list.
+Today the project holds `irtad synth` (both loop filters, from the DT prototype to component values on both
+kits) and one cell, the active-RC integrator on SKY130, from generator to post-layout figures. SG13G2 has a kit
+file (models, corners, devices, sizing) but no cell flow yet. Everything else the requirements ask for (the other
+cells, SG13G2's flow, `sim`, `study`, the modulators, Monte Carlo, the views) is not built yet and stands on the
+unmet list.
 
 ## Set-up: the two commands
 
@@ -37,7 +39,9 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | its layout script (Magic Tcl, from the drawing engine) | `irtad/cells/integrator/layout.py`, engine `irtad/layout/magic.py` |
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
-| kit file (the only place a kit differs: models, how the kit realises each corner, devices, sign-off set-up) | `irtad/kits/sky130A.toml` |
+| kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` (no flow steps yet) |
+| loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
+| the coefficient files synth writes, and the kits' measured RC corners | `tests/cases/synth/cifb.toml`, `ciff.toml`, `rc_corners.toml` |
 | specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
 | sign-off tools, one module each | `irtad/signoff/drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
@@ -54,6 +58,8 @@ irtad layout  --pdk sky130A --cell integrator      # runs the layout script in M
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic]
 irtad unmet                                         # the one list of unmet figures
+irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]
+python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
 ```
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
@@ -63,7 +69,76 @@ sources, whose netlist is in the build unchanged, whose figures recompute from i
 independent checks all agree.
 
 An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
-and nothing is written. Each sign-off step exits non-zero on a miss and on any output it cannot parse.
+and nothing is written; so are, for `irtad synth`, an unknown topology, an fs or bw that is not a positive number,
+and bw >= fs/2. A flow step on a kit that has no cell flow (SG13G2 today) exits 1 with one line, writing nothing. Each sign-off step exits non-zero on a miss and on any output it cannot parse.
+
+## Loop synthesis (`irtad synth`)
+
+`irtad synth cifb` and `irtad synth ciff` map the requirements' DT prototype H(z) = -0.5/(z-1) - 0.25/(z-1)^2 -
+0.05/(z-1)^3 to a third-order CT loop filter for each topology, with the SCR DAC pulse (tau 5 % Ts, window 50 % Ts
+opening 20 % Ts after the comparator samples) and, for `sim`'s comparison, an NRZ pulse; place full scale, scale
+the states, find the RC-spread windows, and per kit centre the RC product, size the components and split the noise
+budget. They print the tables and write `tests/cases/synth/<topology>.toml`, whose header states the normalisation
+of every quantity; a test regenerates both files and compares them with the committed ones.
+
+How each step is done and checked:
+- Mapping (`mapping.py`): the sampled pulse response from the matrix exponential of the loop augmented by the
+  pulse's own state; three coefficients match the prototype's quadratic response. Checked against the prototype's
+  impulse response and NTF coefficients to 1e-9 relative by the closed form (`closedform.py`: the pulse's moments
+  and the nilpotent loop filter; no matrix exponential), and in the tests also by ODE integration (DOP853).
+- CIFF's weighted sum is formed by feed-forward capacitors into the third integrator's virtual ground, as in Chen
+  2011, section 4.3.1: no summing amplifier (one amplifier's power saved), and the two feed-forward weights are
+  capacitor ratios. The third integrator's output is the comparator's input.
+- The exact CT simulator (`ctsim.py`, numba): per period, matrix exponentials between the sampling instant and the
+  DAC edges; a sine input is carried by two oscillator states. Checked against a separate DT model (`dtmodel.py`,
+  exact discretisation in closed form) over 65,536 samples in lock step (states equal to 1e-13 of their peaks, the
+  same decision at every sample), and free running (CIFB: the same 65,536 bits; CIFF: the same bits until, after
+  some 25,000 samples, a comparator input within the two models' accumulated rounding of zero decides otherwise).
+- Input range, full scale, the SQNR table, scaling and the RC windows (`search.py`); the criteria and settings are
+  in the specification's `[synth]` table and the module's docstring. The RC model (`loop.py`): resistor-into-
+  capacitor paths scale with the RC product, capacitor-ratio paths (the SCR charge, CIFF's feed-forward ratios)
+  do not, the SCR's tau scales inside its fixed window.
+- Kit RC corners (`rc_corners.py`): ngspice runs of the kit's high-resistance poly and MIM at each corner's models
+  and temperature. Component values and areas (`design.py`) are checked by ngspice circuits built from the file's
+  values alone (`tests/test_synth_components.py`).
+
+Figures (command `irtad synth cifb` and `irtad synth ciff` on the commit that closes this work, the same as the
+committed files; no random draw is involved):
+
+| | CIFB | CIFF |
+|---|---|---|
+| largest stable input (dB re the DAC level) | -6.25 | -5.75 |
+| full scale (1 Vpp,diff), 3 dB below it | -9.25 dB | -8.75 dB |
+| peak SQNR up to 0 dBFS (tone 5.2 kHz, 8 phases pooled) | 103.1 dB at 0 dBFS | 103.7 dB at 0 dBFS |
+| DT prototype at the same inputs | 103.6 dB | 104.0 dB |
+| RC window, stable | -7.8 % .. beyond +300 % | -5.9 % .. beyond +300 % |
+| RC window, SQNR >= 80 dB (row 4's limit) | -7.8 % .. +120.6 % | -5.9 % .. +114.4 % |
+| RC window, SQNR >= 90 dB (row S1's limit) | -7.8 % .. +56.2 % | -5.9 % .. +54.7 % |
+| SKY130: RC at ss / ff; centring factor | +29.4 % / -25.1 %; 1.448 | +29.4 % / -25.1 %; 1.442 |
+| SKY130: R_in, C1, C_DAC1; passives' area | 87.2 kohm, 15.3 pF, 2.09 pF; 0.032 mm2 | 90.1 kohm, 9.39 pF, 1.90 pF; 0.054 mm2 |
+| SKY130: first amplifier's noise target (0..25 kHz) | 8.98 uV rms | 9.52 uV rms |
+| SG13G2: RC at ss / ff; centring factor | +9.2 % / -21.4 %; 1.539 | +9.2 % / -21.4 %; 1.532 |
+| SG13G2: R_in, C1, C_DAC1; passives' area | 66.1 kohm, 34.2 pF, 4.40 pF; 0.079 mm2 | 68.8 kohm, 20.9 pF, 3.97 pF; 0.113 mm2 |
+| SG13G2: first amplifier's noise target (0..25 kHz) | 6.46 uV rms | 6.92 uV rms |
+
+What the figures say, and what stays open:
+- The loop goes unstable a few per cent below nominal RC, at every input level: under the physical model only the
+  resistive paths speed up, while the SCR's charge weights stay. Both kits' RC corners therefore need centring;
+  the factors above put each kit's ss and ff corners inside the SQNR >= 80 dB window (margins 14.9 to 31.2 %), at
+  the cost of the typical corner's SQNR (about 91 dB after centring).
+- The noise budget aims at 83 dB (25 uV rms in band at 0 dBFS). With the input resistors and the first SCR DAC
+  given a quarter of it, today's SKY130 integrator (24.2 uV rms from 1 Hz to 25 kHz at tt, extracted; CI run of
+  commit 48eb053) is about 2.5 times (8 dB) noisier than the first amplifier's target.
+- The specification pairs the high-RC corner with 125 C; both kits' resistors fall with temperature. On SG13G2 the
+  other pairing (ss models at -40 C, ff models at 125 C) gives RC +59.8 % / -46.3 %, which no centring factor fits
+  inside the SQNR window; this is printed beside the corners and stands on the unmet list. On SKY130 ngspice
+  applies next to no temperature dependence to the xhigh_po body (listed misses in `tests/test_synth_rc_corners.py`).
+- The SKY130 swing (0.8 V differential peak) is held with row 1's gain by today's integrator (see the integrator
+  section); the SG13G2 swing (0.5 V) waits for an SG13G2 amplifier.
+- Chen 2011's CIFB coefficients (section 3.3.3) are printed beside ours; they differ in state and input scaling,
+  and its Fig 3.1 (the other coefficients) is not in the copy, so the scaling-free products cannot be compared.
+- Speed (`python benchmarks/synth_speed.py` on one core of this machine): the CT simulator runs the SCR CIFB loop
+  at 2.5e7 samples/s over 65,536 samples (2.9e7 over 1,048,576), the plain-Python DT loop at 7.0e6 samples/s.
 
 ## The integrator
 
