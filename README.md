@@ -93,7 +93,7 @@ How each step is done and checked:
   DAC edges; a sine input is carried by two oscillator states. Checked against a separate DT model (`dtmodel.py`,
   exact discretisation in closed form) over 65,536 samples in lock step (states equal to 1e-13 of their peaks, the
   same decision at every sample), and free running (CIFB: the same 65,536 bits; CIFF: the same bits until, after
-  some 25,000 samples, a comparator input within the two models' accumulated rounding of zero decides otherwise).
+  25,525 samples at a constant input of a third of the DAC level, a comparator input within the two models' accumulated rounding of zero decides otherwise).
 - Input range, full scale, the SQNR table, scaling and the RC windows (`search.py`); the criteria and settings are
   in the specification's `[synth]` table and the module's docstring. The RC model (`loop.py`): resistor-into-
   capacitor paths scale with the RC product, capacitor-ratio paths (the SCR charge, CIFF's feed-forward ratios)
@@ -128,7 +128,7 @@ What the figures say, and what stays open:
   the cost of the typical corner's SQNR (about 91 dB after centring).
 - The noise budget aims at 83 dB (25 uV rms in band at 0 dBFS). With the input resistors and the first SCR DAC
   given a quarter of it, today's SKY130 integrator (24.2 uV rms from 1 Hz to 25 kHz at tt, extracted; CI run of
-  commit 48eb053) is about 2.5 times (8 dB) noisier than the first amplifier's target.
+  commit 48eb053) is 2.5 to 2.7 times (8 to 9 dB) noisier than the first amplifier's target.
 - The specification pairs the high-RC corner with 125 C; both kits' resistors fall with temperature. On SG13G2 the
   other pairing (ss models at -40 C, ff models at 125 C) gives RC +59.8 % / -46.3 %, which no centring factor fits
   inside the SQNR window; this is printed beside the corners and stands on the unmet list. On SKY130 ngspice
