@@ -4,7 +4,9 @@ The flow runs once per (cell, kit) into the project's build/ folder (so that `ir
 figures). Sign-off must pass (DRC zero errors, LVS match with pins, extraction), every bench must run on both the
 schematic and the extracted view and every figure must agree with its independent check. The specification's rows
 are judged on the extracted view and printed; a row recorded in records/met.toml fails here when it is missed, any
-other unmet row stands on the unmet list.
+other unmet row stands on the unmet list. A cell that carries row 1 must also hold row 1's gain with its outputs at
+the swing `irtad synth` scales to (the kit file's [synth] swing_diff_peak), on both views, through its swing
+benches (tests/test_synth_swing.py tests their functions and runs them on the schematic alone).
 """
 
 from __future__ import annotations
@@ -13,14 +15,17 @@ import pytest
 
 from irtad import REPO_DIR, flow
 from irtad.cells import get_cell, known_cells
+from irtad.cells.integrator import measure as integrator_measure
 from irtad.kit import load_kit
-from irtad.spec import load_spec
+from irtad.spec import load_spec, row
 from irtad.unmet import cell_checks, load_met, once_met_missed
 
 # Cells and the kits each is built for.
 BUILT = {"integrator": ["sky130A"]}
 BUILD = REPO_DIR / "build"
 VIEWS = ["schematic", "extracted"]   # in this order: measure writes the results file of the last view run
+# Cells whose amplifier is held at the stated swing, and the module holding their swing benches.
+SWING = {"integrator": integrator_measure}
 
 pytestmark = pytest.mark.flow
 
@@ -76,3 +81,29 @@ def test_rows_once_met_are_still_met(flow_run):
         print(f"{c.kit} {c.cell}: {c.text}")
     missed = once_met_missed(checks, [m for m in load_met() if m["kit"] == kit])
     assert not missed, missed
+
+
+@pytest.mark.parametrize("view", VIEWS)
+def test_gain_holds_row_1_at_the_stated_swing(flow_run, view):
+    """Row 1's gain with the outputs held at +-swing/2 per side, at every corner of the specification and both
+    signs, on the netlist of the view the flow measured; every independent check of the swing benches agrees."""
+    cell, kit = flow_run["cell"], flow_run["kit"]
+    if cell.NAME not in SWING:
+        assert "1" not in cell.ROWS, f"{cell.NAME} carries row 1 but has no swing benches"
+        return
+    m = SWING[cell.NAME]
+    p = flow.paths(BUILD, kit, cell)
+    netlist = p["pex"] if view == "extracted" else p["schematic"]
+    corners = list(load_spec()["corners"])
+    swing = m.stated_swing(kit)
+    raw = m.run_swing(kit, netlist, p["dir"] / "runs" / "swing" / view, corners, swing=swing)
+    gains = {}
+    for c in corners:
+        for name, (ok, msg) in m.swing_checks(raw[c], swing).items():
+            print(f"{view} {c}: {name}: {msg}")
+            assert ok, f"{view} {c}: {name}: {msg}"
+        f = m.swing_figures(raw[c])
+        gains[c] = {s: f[f"dc_gain_swing_{s}"] for s in m.SWING_SIGNS}
+    verdict = m.swing_verdict(row("1"), gains)
+    print(f"{cell.NAME} on {kit['kit']['name']} ({view} view) at a swing of {swing:g} V: {verdict.summary()}")
+    assert verdict.passed, verdict.summary()

@@ -28,6 +28,20 @@ schematic, and transients started with the outputs at the rails (0 V and 1.8 V, 
 feedback of these benches or 1 MOhm), all settle at the balanced point (output CM 0.8924 V, DM below 1 uV at
 tt). Every bench now sets every loop node it has at its top level to the common mode; a bench whose operating
 point has an output near or past a rail raises RailedOperatingPoint naming it (railed(), through the flow).
+
+The gain at the stated swing. `irtad synth` scales each integrator's output to a stated differential peak per
+kit (the kit file's [synth] swing_diff_peak, read by stated_swing()), which the amplifier must hold with row 1's
+gain. The benches in benches/swing/ are not in the measure table above (BENCHES, FIGURES): `irtad measure` does
+not run them and results files do not hold them. run_swing() runs them through the flow's bench runner on a
+netlist, at each corner and at both signs of the swing (outp above outn, and below); the tests run it
+(tests/test_synth_swing.py on the schematic, the flow test tests/test_cells.py on both views):
+  dc_gain_swing        dc_gain.cir's AC ratio with each DC feedback inductor in series with a DC source of half
+                       the swing, so that the outputs sit at +-swing/2 per side about their common mode
+  dc_gain_swing_slope  its independent check: dc_gain_slope.cir's DC transfer slope, taken where the open-loop
+                       output differential mode equals the swing instead of zero
+swing_figures() gives each sign's gain and the least of the two, swing_checks() holds the AC ratio against the
+slope and the output differential mode each bench reached against the swing it was given (a bench that did not
+reach it fails), and swing_verdict() holds row 1 over every corner and sign.
 """
 
 from __future__ import annotations
@@ -38,6 +52,8 @@ import math
 from pathlib import Path
 
 from .. import Bench
+from ...check import RowVerdict, check_row
+from ...spec import Row
 from .generator import IntegratorParams
 from .probe import variant
 
@@ -303,3 +319,153 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
     out["power: op bench vs settled power-up transient"] = (
         rel <= POWER_REL_TOL, f"{op['power']:.4g} W vs {p_tran:.4g} W (rel {rel:.2e} <= {POWER_REL_TOL})")
     return out
+
+
+# --- the gain at the stated swing (see the module's docstring) ----------------------------------------------
+
+SWING_DIR = BENCH_DIR / "swing"
+# The signs of the swing: outp - outn held at +swing and at -swing.
+SWING_SIGNS = {"pos": 1.0, "neg": -1.0}
+# (bench template in SWING_DIR, the results it must print besides the operating point, the fraction of the supply
+# its operating point must keep from a rail): the AC bench is closed loop, the slope bench open loop at its
+# operating point (as dc_gain_slope.cir).
+SWING_BENCHES = (
+    ("dc_gain_swing", ("target_outdm", "dc_gain_swing"), RAIL_FRACTION),
+    ("dc_gain_swing_slope", ("target_outdm", "dc_gain_swing_slope", "slope_outdm", "vin_swing"), 0.0),
+)
+# How far the output differential mode a bench reached may lie from the swing it was given (V). The AC bench is
+# short of it by the swing over the gain (0.5 mV at 64 dB); the slope bench's difference is centred within one
+# step of its fine sweep (5 uV, about 8 mV of output at 64 dB) of it. A bench at the balanced point (0 V) or at
+# the other sign is 0.8 V or 1.6 V off at the SKY130 swing.
+SWING_REACH_TOL = 0.020
+
+
+def stated_swing(kit: dict) -> float:
+    """The differential peak (V) each integrator output is scaled to at 0 dBFS: the kit file's [synth]
+    swing_diff_peak. A missing table or entry, or one that is not a positive finite number, is a MeasureError."""
+    name = kit.get("kit", {}).get("name", "?") if isinstance(kit, dict) else "?"
+    s = kit.get("synth") if isinstance(kit, dict) else None
+    if not isinstance(s, dict):
+        raise MeasureError(f"kit file {name} has no [synth] table (the stated swing)")
+    v = s.get("swing_diff_peak")
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+        raise MeasureError(f"kit file {name} [synth]: swing_diff_peak must be a positive number, found {v!r}")
+    return float(v)
+
+
+def swing_bench_name(template: str, sign: str) -> str:
+    return f"{template}_{sign}"
+
+
+def swing_benches(swing: float, params: IntegratorParams | None = None) -> list[Bench]:
+    """The swing benches at both signs of `swing` (V, differential peak): outputs at +-swing/2 per side."""
+    if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not math.isfinite(swing) or swing <= 0:
+        raise MeasureError(f"the swing must be a positive number of volts, found {swing!r}")
+    prm = params or IntegratorParams()
+    out = []
+    for sign, k in SWING_SIGNS.items():
+        half = k * swing / 2
+        for name, outputs, fraction in SWING_BENCHES:
+            out.append(Bench(name=swing_bench_name(name, sign), template=SWING_DIR / f"{name}.cir",
+                             outputs=("op_outcm", "op_outdm", *outputs), timeout_s=600,
+                             extra=(("ibias", f"{prm.ibias:g}"), ("half", f"{half:.12g}"),
+                                    ("target", f"{2 * half:.12g}")),
+                             op_check=functools.partial(railed, fraction=fraction)))
+    return out
+
+
+def run_swing(kit: dict, netlist: Path, run_root: Path, corners: list[str], swing: float | None = None,
+              params: IntegratorParams | None = None) -> dict[str, dict[str, dict[str, float]]]:
+    """Run the swing benches on `netlist` at each corner through the flow's bench runner; {corner: {bench: results}}.
+
+    The swing is the kit file's (stated_swing) unless given. Any bench that fails (ngspice error, missing or garbled
+    result, railed operating point) makes the whole run a MeasureError naming each failure: no figure is made.
+    """
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .. import get_cell
+    from ...flow import _run_bench
+
+    swing = stated_swing(kit) if swing is None else swing
+    if not corners:
+        raise MeasureError("no corners to run the swing benches at")
+    cell = get_cell("integrator")
+    netlist, run_root = Path(netlist).resolve(), Path(run_root).resolve()
+    if not netlist.is_file():
+        raise MeasureError(f"netlist {netlist} is missing")
+    duts = {"": f'.include "{netlist}"'}     # the swing benches include the netlist under test only
+    jobs = [(b, c) for c in corners for b in swing_benches(swing, params)]
+    raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
+    errors = []
+
+    def one(job):
+        b, c = job
+        return b, c, _run_bench(kit, cell, b, c, duts, run_root / c / b.name)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
+        for fut in [ex.submit(one, j) for j in jobs]:
+            try:
+                b, c, out = fut.result()
+                raw[c][b.name] = out
+            except Exception as e:  # a failed bench leaves the swing figures undecided
+                errors.append(f"{type(e).__name__}: {e}")
+    if errors:
+        raise MeasureError("swing benches failed:\n  " + "\n  ".join(errors))
+    return raw
+
+
+def _swing_value(raw: dict[str, dict[str, float]], bench: str, name: str) -> float:
+    if bench not in raw or not isinstance(raw[bench], dict):
+        raise MeasureError(f"no results of bench {bench}")
+    v = raw[bench].get(name)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise MeasureError(f"bench {bench}: {name} = {v!r} is not a finite number")
+    return float(v)
+
+
+def swing_figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
+    """One corner's gains at the swing (dB): each sign's, and dc_gain_swing, the least of the two."""
+    g = {s: _swing_value(raw, swing_bench_name("dc_gain_swing", s), "dc_gain_swing") for s in SWING_SIGNS}
+    return {"dc_gain_swing": min(g.values()), **{f"dc_gain_swing_{s}": v for s, v in g.items()}}
+
+
+def swing_checks(raw: dict[str, dict[str, float]], swing: float) -> dict[str, tuple[bool, str]]:
+    """One corner's independent checks of the swing benches, at each sign: each bench was given the stated swing
+    and reached it (its output differential mode within SWING_REACH_TOL), and the AC ratio agrees with the DC
+    transfer slope within GAIN_DB_TOL."""
+    out = {}
+    for sign, k in SWING_SIGNS.items():
+        want = k * swing
+        ac, dc = swing_bench_name("dc_gain_swing", sign), swing_bench_name("dc_gain_swing_slope", sign)
+        for bench, reached in ((ac, "op_outdm"), (dc, "slope_outdm")):
+            given = _swing_value(raw, bench, "target_outdm")
+            got = _swing_value(raw, bench, reached)
+            d = abs(got - want)
+            ok = abs(given - want) <= 1e-9 * abs(want) and d <= SWING_REACH_TOL
+            out[f"{bench}: output differential mode reached the stated swing"] = (
+                ok, f"given {given:.6g} V, reached {got:.6g} V ({reached}) against {want:.6g} V "
+                f"(|diff| {d:.4f} <= {SWING_REACH_TOL})")
+        g_ac, g_dc = _swing_value(raw, ac, "dc_gain_swing"), _swing_value(raw, dc, "dc_gain_swing_slope")
+        d = abs(g_ac - g_dc)
+        out[f"dc_gain_swing_{sign}: AC ratio vs DC transfer slope"] = (
+            d <= GAIN_DB_TOL, f"{g_ac:.2f} dB vs {g_dc:.2f} dB (|diff| {d:.2f} <= {GAIN_DB_TOL})")
+    return out
+
+
+def swing_verdict(row: Row, gains: dict[str, dict[str, float]]) -> RowVerdict:
+    """Row 1 held at the swing: every corner's gain at each sign ({corner: {sign: dB}}, signs SWING_SIGNS) is an
+    item "<corner> <sign>" of the row's check (irtad.check.check_row), so a single corner and sign below the limit
+    fails the row. The row must hold only the gain (its one term dc_gain); a missing or non-finite gain leaves it
+    undecided (UndecidedError)."""
+    from ...check import UndecidedError
+
+    if [t.quantity for t in row.terms] != ["dc_gain"]:
+        raise UndecidedError(f"row {row.id} holds {[t.quantity for t in row.terms]}, not the DC gain alone")
+    items: dict[str, dict[str, float]] = {}
+    for corner, by_sign in gains.items():
+        if not isinstance(by_sign, dict) or set(by_sign) != set(SWING_SIGNS):
+            raise UndecidedError(f"corner {corner}: gains at signs {by_sign!r}, want {sorted(SWING_SIGNS)}")
+        for sign in SWING_SIGNS:
+            items[f"{corner} {sign}"] = {"dc_gain": by_sign[sign]}
+    return check_row(row, items, list(items))
