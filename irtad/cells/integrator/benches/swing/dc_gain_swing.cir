@@ -16,11 +16,15 @@ ${dut}
 * Start the operating point on every node of the loops that this bench has at its top level: the point ngspice
 * finds on this cell depends on where its search starts (measure.py, "The operating point"). Here the search
 * starts at the point intended: the outputs at the common mode +- h, the summing nodes and the sources' inner
-* nodes fb1, fb2 (shorted to sumn, sump at DC) at the common mode. With fb1 and fb2 left out and the outputs
-* started at the common mode, ngspice found a railed state like the one measure.py describes on the extracted
-* netlist at ff with h = -0.4 V (outp 0.098 V, outn 3.23 V on a 1.98 V supply; a scratch run of this bench, not
-* recorded). The flow names a railed point as such, and measure.py fails a bench whose output differential mode
-* is not the one intended.
+* nodes fb1, fb2 (shorted to sumn, sump at DC) at the common mode. Started with the outputs at the common mode
+* instead (fb1, fb2 left out), ngspice found a railed state like the one measure.py describes at ff with
+* h = -0.4 V (outp 0.098 V, outn 3.23 V on a 1.98 V supply) on some extractions of the same layout and not on
+* others (Magic writes the parasitic capacitors in an order that differs from run to run): on 3 of 8 `irtad pex`
+* runs of commits 88faac1 and 7ea2bf2 (the same layout), in scratch runs of this bench, not recorded. On the one
+* of those 3 netlists that was kept it found the same state with fb1, fb2 also started at the common mode, and
+* the intended point with the start written here, and with the outputs at +- h and fb1, fb2 left out. The flow
+* names a railed point as such, and measure.py fails a bench whose output differential mode is not the one
+* intended.
 .nodeset v(outp)={${vcm}+(${half})} v(outn)={${vcm}-(${half})} v(sump)=${vcm} v(sumn)=${vcm}
 + v(fb1)=${vcm} v(fb2)=${vcm}
 .temp ${temp}

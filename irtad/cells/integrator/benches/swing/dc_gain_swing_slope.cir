@@ -62,7 +62,8 @@ if fz = 1
   let lo = xz - 0.0002
   let hi = xz + 0.0002
   dc Vd $$&lo $$&hi 0.000005
-  let vo2 = v(outp) - v(outn) - (${target})
+  let dm2 = v(outp) - v(outn)
+  let vo2 = dm2 - (${target})
   let vx2 = v(vdn)
   let k = 0
   let sl = 0
@@ -72,7 +73,7 @@ if fz = 1
     if fs = 0
       if vo2[k]*vo2[k+2] <= 0
         let sl = (vo2[k+2] - vo2[k])/(vx2[k+2] - vx2[k])
-        let dmc = vo2[k+1] + (${target})
+        let dmc = dm2[k+1]
         let fs = 1
       end
     end
