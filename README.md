@@ -132,7 +132,8 @@ What the figures say, and what stays open:
 - The specification pairs the high-RC corner with 125 C; both kits' resistors fall with temperature. On SG13G2 the
   other pairing (ss models at -40 C, ff models at 125 C) gives RC +59.8 % / -46.3 %, which no centring factor fits
   inside the SQNR window; this is printed beside the corners and stands on the unmet list. On SKY130 ngspice
-  applies next to no temperature dependence to the xhigh_po body (listed misses in `tests/test_synth_rc_corners.py`).
+  applies next to no temperature dependence to the xhigh_po body (listed misses in `tests/test_synth_rc_corners.py`);
+  from the model files the other pairing would give about +54 % / -40 %, which no factor fits either.
 - The SKY130 swing (0.8 V differential peak) is held with row 1's gain by today's integrator (see the integrator
   section); the SG13G2 swing (0.5 V) waits for an SG13G2 amplifier.
 - Chen 2011's CIFB coefficients (section 3.3.3) are printed beside ours; they differ in state and input scaling,
