@@ -134,8 +134,11 @@ What the figures say, and what stays open:
   inside the SQNR window; this is printed beside the corners and stands on the unmet list. On SKY130 ngspice
   applies next to no temperature dependence to the xhigh_po body (listed misses in `tests/test_synth_rc_corners.py`);
   from the model files the other pairing would give about +54 % / -40 %, which no factor fits either.
-- The SKY130 swing (0.8 V differential peak) is held with row 1's gain by today's integrator (see the integrator
-  section); the SG13G2 swing (0.5 V) waits for an SG13G2 amplifier.
+- The SKY130 swing (0.8 V differential peak) is held with row 1's gain by today's integrator: with its outputs
+  held at +-0.4 V per side (benches `irtad/cells/integrator/benches/swing/`), the least gain over tt, ss, ff and
+  both signs is 62.84 dB extracted (ss) and 62.87 dB on the schematic, against a DC-transfer slope within 0.03 dB
+  (flow test and `tests/test_synth_swing.py`, run on commit d76197e). The SG13G2 swing (0.5 V) waits for an SG13G2
+  amplifier.
 - Chen 2011's CIFB coefficients (section 3.3.3) are printed beside ours; they differ in state and input scaling,
   and its Fig 3.1 (the other coefficients) is not in the copy, so the scaling-free products cannot be compared.
 - Speed (`python benchmarks/synth_speed.py` on one core of this machine): the CT simulator runs the SCR CIFB loop
