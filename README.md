@@ -139,6 +139,11 @@ What the figures say, and what stays open:
   both signs is 62.84 dB extracted (ss) and 62.87 dB on the schematic, against a DC-transfer slope within 0.03 dB
   (flow test and `tests/test_synth_swing.py`, run on commit d76197e). The SG13G2 swing (0.5 V) waits for an SG13G2
   amplifier.
+- The noise budget's terms: the input resistors' term is checked against ngspice's `.noise` of the same resistor
+  (`tests/test_synth_kit.py`); the quantisation term comes from the simulator's SQNR at tt after centring; the SCR
+  DAC, amplifier-noise-gain and jitter terms are formulas (Chen 2011, section 4.3.2.1, eq. 4.3; the SCR window's
+  closing-edge charge for jitter) that no independent simulation checks yet: `sim` is to check jitter and thermal
+  noise in the loop.
 - Chen 2011's CIFB coefficients (section 3.3.3) are printed beside ours; they differ in state and input scaling,
   and its Fig 3.1 (the other coefficients) is not in the copy, so the scaling-free products cannot be compared.
 - Speed (`python benchmarks/synth_speed.py` on one core of this machine): the CT simulator runs the SCR CIFB loop
