@@ -31,7 +31,8 @@ def ci_copy(tmp_path: Path, make_status: int, unmet_status: int) -> tuple[Path, 
         f"#!/bin/sh\necho 'IRTAD UNMET LIST (stand-in)'\nexit {unmet_status}\n")
     for f in [*stubs.iterdir(), root / ".venv" / "bin" / "irtad"]:
         f.chmod(0o755)
-    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    for kit in KITS:
+        (tmp_path / "pdk" / kit).mkdir(parents=True)
     env = {"PATH": f"{stubs}:/usr/bin:/bin", "HOME": str(tmp_path / "home"), "PDK_ROOT": str(tmp_path / "pdk")}
     return root, env
 
@@ -60,3 +61,17 @@ def test_ci_prints_the_list_and_fails(tmp_path, make_status, unmet_status, says)
     assert p.returncode != 0, p.stdout + p.stderr
     assert "IRTAD UNMET LIST (stand-in)" in p.stdout, p.stdout + p.stderr
     assert says in p.stderr, p.stderr
+
+
+KITS = ("sky130A", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_ci_fails_naming_a_missing_kit(tmp_path, kit):
+    root, env = ci_copy(tmp_path, 0, 0)
+    (tmp_path / "pdk" / kit).rmdir()
+    p = subprocess.run(["bash", str(root / ".ci" / "run")], cwd=root, env=env, capture_output=True, text=True,
+                       timeout=60)
+    assert p.returncode == 1
+    assert f"kit {kit} not found" in p.stderr
+
