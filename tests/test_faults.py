@@ -59,7 +59,9 @@ TOLERANCE = {
     "res_l_short_past_tolerance": ("xrip", "l", "below", "past"),
     "res_l_short_inside_tolerance": ("xrip", "l", "below", "inside"),
 }
-BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered"} | {
+# synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth).
+BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
+        "synth_dac_sign_flipped"} | {
     n for n, c in TOLERANCE.items() if c[3] == "past"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
 
