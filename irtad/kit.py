@@ -90,3 +90,23 @@ def pdk_root() -> Path:
 def kit_path(rel: str) -> Path:
     """A path of the kit file, which is relative to PDK_ROOT."""
     return pdk_root() / rel
+
+
+def synth_settings(kit: dict) -> tuple[float, float]:
+    """(swing_diff_peak in V, dac_level_of_vdd) from the kit file's [synth] table: the differential peak each
+    integrator output is scaled to at 0 dBFS, and the SCR DAC's differential level as a fraction of the kit's
+    nominal supply. A missing table or entry, or one that is not a positive finite number, is a KitError."""
+    import math
+
+    name = kit.get("kit", {}).get("name", "?") if isinstance(kit, dict) else "?"
+    s = kit.get("synth") if isinstance(kit, dict) else None
+    if not isinstance(s, dict):
+        raise KitError(f"kit file {name} has no [synth] table (the stated swing and the DAC level)")
+    out = []
+    for key in ("swing_diff_peak", "dac_level_of_vdd"):
+        v = s.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise KitError(f"kit file {name} [synth]: {key} must be a positive number, found {v!r}")
+        out.append(float(v))
+    return out[0], out[1]
+

@@ -79,3 +79,25 @@ def test_input_resistor_noise_term_equals_ngspice(topo, kit, tmp_path):
     got = 2 * res["vn2"] ** 2
     # ngspice integrates from 1 Hz: the missing 0..1 Hz is 1/bw of the total
     assert math.isclose(n["input_resistors"] * (1 - 1 / bw), got, rel_tol=0.01), (n["input_resistors"], got)
+
+
+@pytest.mark.parametrize("key", ["swing_diff_peak", "dac_level_of_vdd"])
+@pytest.mark.parametrize("value", [None, 0.0, -1.0, float("nan"), "0.8", True])
+def test_garbled_synth_settings_raise(key, value):
+    from irtad.kit import KitError, load_kit, synth_settings
+
+    kit = load_kit("sky130A")
+    if value is None:
+        del kit["synth"][key]
+    else:
+        kit["synth"][key] = value
+    with pytest.raises(KitError, match=key):
+        synth_settings(kit)
+
+
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_synth_settings_are_the_kit_files(kit):
+    from irtad.kit import load_kit, synth_settings
+
+    k = load_kit(kit)
+    assert synth_settings(k) == (k["synth"]["swing_diff_peak"], k["synth"]["dac_level_of_vdd"])

@@ -249,17 +249,15 @@ def noise_budget(t: Topology, factor: float, swing: float, v_dac: float, temp_c:
 
 def synth_kit(t: Topology, kit_name: str, rc: dict, dens: dict, envelope: dict | None = None) -> KitDesign:
     """The kit part: RC corners (measured, irtad.synth.rc_corners), centring, components, areas, noise."""
-    from ..kit import load_kit
+    from ..kit import KitError, load_kit, synth_settings
     from ..spec import corner_conditions, nominal_vdd
 
     kit = load_kit(kit_name)
-    s = kit.get("synth")
-    if not isinstance(s, dict):
-        raise SynthError(f"kit file {kit_name} has no [synth] table (swing and DAC level)")
-    swing = float(s.get("swing_diff_peak", float("nan")))
-    v_dac = float(s.get("dac_level_of_vdd", float("nan"))) * nominal_vdd(kit_name)
-    if not (swing > 0 and v_dac > 0):
-        raise SynthError(f"kit file {kit_name} [synth]: swing_diff_peak and dac_level_of_vdd must be positive")
+    try:
+        swing, dac_of_vdd = synth_settings(kit)
+    except KitError as e:
+        raise SynthError(str(e)) from e
+    v_dac = dac_of_vdd * nominal_vdd(kit_name)
     over = swing_over(t.scaled_peaks * swing, swing)
     if over:
         raise SynthError(f"kit {kit_name}: integrator(s) {over} exceed the swing {swing:g} V at 0 dBFS")

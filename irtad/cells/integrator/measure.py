@@ -342,15 +342,14 @@ SWING_REACH_TOL = 0.020
 
 def stated_swing(kit: dict) -> float:
     """The differential peak (V) each integrator output is scaled to at 0 dBFS: the kit file's [synth]
-    swing_diff_peak. A missing table or entry, or one that is not a positive finite number, is a MeasureError."""
-    name = kit.get("kit", {}).get("name", "?") if isinstance(kit, dict) else "?"
-    s = kit.get("synth") if isinstance(kit, dict) else None
-    if not isinstance(s, dict):
-        raise MeasureError(f"kit file {name} has no [synth] table (the stated swing)")
-    v = s.get("swing_diff_peak")
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
-        raise MeasureError(f"kit file {name} [synth]: swing_diff_peak must be a positive number, found {v!r}")
-    return float(v)
+    swing_diff_peak (irtad.kit.synth_settings). A missing table or entry, or one that is not a positive finite
+    number, is a MeasureError."""
+    from ...kit import KitError, synth_settings
+
+    try:
+        return synth_settings(kit)[0]
+    except KitError as e:
+        raise MeasureError(str(e)) from e
 
 
 def swing_bench_name(template: str, sign: str) -> str:
