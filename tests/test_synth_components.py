@@ -1,4 +1,5 @@
-"""The component values of each coefficient file against a circuit simulation: an independent check of synth item 7.
+"""The component values of each coefficient file against a circuit simulation: an independent check of
+the component values `irtad synth` writes.
 
 For each topology and kit, ngspice runs the loop filter built from the file's component values alone, as a
 single-ended equivalent of the differential circuit (the differential state is one node; each integrator an

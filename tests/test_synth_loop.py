@@ -1,4 +1,4 @@
-"""The exact CT loop simulator, scaling, the input range and the RC windows (Irtad issue text: synth items 3-6).
+"""The exact CT loop simulator, scaling, the input range and the RC windows of `irtad synth`.
 
 One synthesis per topology (the session fixture synth_topologies in conftest.py) serves the module.
 """

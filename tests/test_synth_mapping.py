@@ -1,4 +1,4 @@
-"""The mapping, its exactness check and the coefficient file's gate (Irtad issue text: synth items 1, 2 and 9).
+"""The mapping of `irtad synth`, its exactness check and the coefficient file's gate.
 
 The synthesised loops are compared with the prototype by the closed form (irtad.synth.closedform) and, here, by a
 third method: numerical integration of the loop's ODE (scipy's DOP853 at rtol 1e-13), which shares no code with
