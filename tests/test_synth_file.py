@@ -3,7 +3,9 @@
 The synthesis is deterministic on one machine; the tolerances below cover what may differ on another host (the
 matrix exponentials' last digits, and through them a bit where the comparator's input is within rounding of zero):
 coefficients and responses 1e-9 relative, SQNR figures 0.2 dB, window edges two halving steps, measured RC corners
-1e-6 relative, component values, areas and noise terms (which follow from simulated peaks and SQNR) 1e-3 relative.
+1e-6 relative, component values, areas and noise terms (which follow from simulated peaks and SQNR) 1e-3 relative,
+and the length of the free run over which the simulator and the DT model give the same bits (it ends where the two
+models' rounding first decides a bit differently) half of itself.
 """
 
 from __future__ import annotations
@@ -26,6 +28,8 @@ def _tol(path: str) -> tuple[float, float]:
     """(relative, absolute) tolerance of a field by its path."""
     if "sqnr" in path:
         return 0.0, 0.2
+    if path.endswith("free_run_same_bits"):
+        return 0.5, 0.0
     if path.startswith("rc_window") and path.rsplit(".", 1)[-1] in ("lo", "hi", "lo_fail", "hi_fail"):
         return 0.0, 2 * METH.rc_resolution
     if ".rc_corners." in path or ".rc_envelope." in path and "sqnr" not in path:

@@ -11,12 +11,14 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import closedform, ctsim, dtproto, mapping, search
+from . import closedform, ctsim, dtmodel, dtproto, mapping, search
 from .loop import Loop, nrz_pulse, scr_pulse
 from .checks import corners_outside, swing_over
 from .params import Method, Modulator, SynthError, method, modulator
 
 K_BOLTZMANN = 1.380649e-23
+DT_CHECK_INPUT = 1 / 3          # constant input of the simulator's check against the DT model (DAC units)
+DT_CHECK_SAMPLES = 65536
 
 
 @dataclass
@@ -38,6 +40,7 @@ class Topology:
     scaled_peaks: np.ndarray      # the scaled loop's peaks at 0 dBFS, taken by a run of their own (swing units)
     same_bits: tuple              # (samples compared, samples that differ) scaled against unscaled
     windows: dict                 # "stable", "sqnr80", "sqnr90" -> search.Window
+    dt_check: object              # dtmodel.Agreement of the SCR loop at DT_CHECK_INPUT over DT_CHECK_SAMPLES
     rc_points: dict = field(repr=False, default_factory=dict)
 
 
@@ -113,8 +116,12 @@ def synth_topology(topology: str, mod: Modulator | None = None, meth: Method | N
         "sqnr80": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_80_db, meth),
         "sqnr90": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_90_db, meth),
     }
+    agree = dtmodel.compare(scr, DT_CHECK_INPUT, DT_CHECK_SAMPLES)
+    if agree.max_state_dev > 1e-12 or any(abs(y) > agree.y_bound for _, y in agree.differing):
+        raise SynthError(f"{topology}: the simulator and the DT model disagree: states by {agree.max_state_dev:.3g} "
+                         f"of their peaks, decisions at {len(agree.differing)} samples")
     return Topology(topology, mod, meth, loops, checks, ranges, loop_fs, table, peak, dt_table, dt_peak, peaks,
-                    scaled, scaled_peaks, same, windows, cache)
+                    scaled, scaled_peaks, same, windows, agree, cache)
 
 
 # ---- per kit ----

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import KitDesign, Topology
+from .design import DT_CHECK_INPUT, KitDesign, Topology
 
 # Chen 2011, section 3.3.3: the CIFB coefficients the source states in its text (its Fig 3.1 is not in the copy).
 CHEN_CIFB = {"k1": 0.667, "k2": 1.25, "k3": 2.3, "ksig": 0.0267}
@@ -127,6 +127,12 @@ def file_data(t: Topology, kits: list[KitDesign]) -> dict:
         "dense_points_per_segment": meth.dense_points,
         "same_bits_samples": t.same_bits[0], "differing_bits": t.same_bits[1],
     }
+    a = t.dt_check
+    d["simulator_check"] = {
+        "constant_input_dac_units": float(DT_CHECK_INPUT), "samples": a.n,
+        "lock_step_max_state_dev": a.max_state_dev, "lock_step_differing_decisions": len(a.differing),
+        "free_run_same_bits": a.free_run_same_bits,
+    }
     d["state_space"] = {
         "pulse": "scr", "delay": mod.delay, "width": mod.width, "tau": mod.tau,
         **{k: float(v) for k, v in t.scaled.coeffs.items()},
@@ -178,6 +184,10 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
         r = t.ranges[kind]
         L.append(f"  input range {kind}: largest stable {r.largest_stable_db:g} dB re the DAC level "
                  f"(first unstable {r.first_unstable_db}); full scale {r.full_scale_db:g} dB re the DAC level")
+    a = t.dt_check
+    L.append(f"  simulator against the DT model (constant input {DT_CHECK_INPUT:.4g} of the DAC level, {a.n} samples): "
+             f"lock step: states within {a.max_state_dev:.2g} of their peaks, decisions differ at "
+             f"{len(a.differing)} samples; free run: the same bits over the first {a.free_run_same_bits} samples")
     L.append(f"  peak SQNR {t.peak[1]:.1f} dB at {t.peak[0]:g} dBFS (levels up to 0 dBFS, tone "
              f"{t.meth.peak_tone_freq:g} Hz); DT prototype at the same inputs: {t.dt_peak[1]:.1f} dB")
     L.append("  level dBFS : " + " ".join(f"{lv:6.0f}" for lv, _ in t.level_table))

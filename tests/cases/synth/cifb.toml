@@ -98,6 +98,13 @@ dense_points_per_segment = 40
 same_bits_samples = 73728
 differing_bits = 0
 
+[simulator_check]
+constant_input_dac_units = 0.3333333333333333
+samples = 65536
+lock_step_max_state_dev = 1.194430101260167e-15
+lock_step_differing_decisions = 0
+free_run_same_bits = 65536
+
 [state_space]
 pulse = "scr"
 delay = 0.2
