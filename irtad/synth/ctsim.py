@@ -59,6 +59,16 @@ def segment_maps(loop: Loop, omega: float, pieces: int = 1):
     return P0, P1, P2, Ca, p.start
 
 
+@numba.njit(cache=False, nogil=True, inline="always")
+def _mv(P, src, dst, rows, cols):
+    """dst[:rows] = P[:rows, :cols] @ src[:cols], summed in column order."""
+    for r in range(rows):
+        s = 0.0
+        for c in range(cols):
+            s += P[r, c] * src[c]
+        dst[r] = s
+
+
 @numba.njit(cache=False, nogil=True)
 def _kernel(P0, P1, P2, C, p0, z0, n, bound, keep_states):
     """Run n periods; stop at the first sample where a loop state leaves +-bound.
@@ -83,22 +93,10 @@ def _kernel(P0, P1, P2, C, p0, z0, n, bound, keep_states):
             return bits[:i], i, False, peaks, states
         v = 1.0 if y >= 0.0 else -1.0
         bits[i] = 1 if v > 0.0 else -1
-        for r in range(5):
-            s = 0.0
-            for c in range(5):
-                s += P0[r, c] * z[c]
-            t[r] = s
+        _mv(P0, z, t, 5, 5)
         t[5] = v * p0
-        for r in range(5):
-            s = 0.0
-            for c in range(6):
-                s += P1[r, c] * t[c]
-            z[r] = s
-        for r in range(5):
-            s = 0.0
-            for c in range(5):
-                s += P2[r, c] * z[c]
-            t[r] = s
+        _mv(P1, t, z, 5, 6)
+        _mv(P2, z, t, 5, 5)
         for r in range(5):
             z[r] = t[r]
     return bits, n, True, peaks, states
@@ -123,20 +121,11 @@ def _dense_kernel(P0, P1, P2, C, p0, z0, n, pieces):
         for seg in range(3):
             for _ in range(pieces):
                 if seg == 1:
-                    for r in range(6):
-                        s = 0.0
-                        for c in range(6):
-                            s += P1[r, c] * t[c]
-                        u[r] = s
+                    _mv(P1, t, u, 6, 6)
                     for r in range(6):
                         t[r] = u[r]
                 else:
-                    P = P0 if seg == 0 else P2
-                    for r in range(5):
-                        s = 0.0
-                        for c in range(5):
-                            s += P[r, c] * t[c]
-                        u[r] = s
+                    _mv(P0 if seg == 0 else P2, t, u, 5, 5)
                     for r in range(5):
                         t[r] = u[r]
                 for j in range(3):

@@ -173,37 +173,47 @@ class _RunDir:
         return False
 
 
+def _spec_and_typical() -> tuple[dict, str]:
+    try:
+        spec = load_spec()
+    except SpecError as e:
+        raise RCCornerError(str(e)) from e
+    return spec, _typical_corner(spec)
+
+
+def _temp(kit: dict, corner: str, spec: dict) -> float:
+    try:
+        return corner_conditions(kit, corner, spec)[1]
+    except CornerError as e:
+        raise RCCornerError(f"kit {kit['kit']['name']}: {e}") from e
+
+
+def _probe(kit: dict, corner: str, temp: float, run_dir: Path) -> tuple[float, float]:
+    """(R, C) of the probe resistor and capacitor at the corner's models and the given temperature."""
+    out = _run(kit, corner, temp, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, run_dir)
+    return out["r_probe"], out["c_probe"]
+
+
+def _relative(r: float, c: float, r0: float, c0: float) -> dict:
+    r_rel, c_rel = r / r0 - 1, c / c0 - 1
+    return {"r_ohm": r, "c_f": c, "r_rel": r_rel, "c_rel": c_rel, "rc_rel": (1 + r_rel) * (1 + c_rel) - 1}
+
+
 def measure_rc(kit_name: str, corners=None, run_dir=None) -> dict[str, dict]:
     """Per corner of the specification (or of `corners`, which must hold the typical one): {"r_ohm", "c_f",
     "r_rel", "c_rel", "rc_rel"}, from one ngspice run per corner at its models and temperature, of a
     RES_L_UM-long resistor of the kit's hres device and a MIM_SIDE_UM square MIM capacitor."""
     kit = _kit(kit_name)
-    try:
-        spec = load_spec()
-    except SpecError as e:
-        raise RCCornerError(str(e)) from e
-    typical = _typical_corner(spec)
+    spec, typical = _spec_and_typical()
     names = list(spec["corners"]) if corners is None else list(corners)
     if typical not in names:
         raise RCCornerError(f"the corners {names} do not hold the typical corner {typical}, which the ratios need")
     if len(set(names)) != len(names):
         raise RCCornerError(f"corners named twice: {names}")
-    raw = {}
     with _RunDir(run_dir) as base:
-        for c in names:
-            try:
-                _, temp = corner_conditions(kit, c, spec)
-            except CornerError as e:
-                raise RCCornerError(f"kit {kit_name}: {e}") from e
-            out = _run(kit, c, temp, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, base / kit_name / c)
-            raw[c] = (out["r_probe"], out["c_probe"])
+        raw = {c: _probe(kit, c, _temp(kit, c, spec), base / kit_name / c) for c in names}
     r0, c0 = raw[typical]
-    result = {}
-    for c, (r, cap) in raw.items():
-        r_rel, c_rel = r / r0 - 1, cap / c0 - 1
-        result[c] = {"r_ohm": r, "c_f": cap, "r_rel": r_rel, "c_rel": c_rel,
-                     "rc_rel": (1 + r_rel) * (1 + c_rel) - 1}
-    return result
+    return {c: _relative(r, cap, r0, c0) for c, (r, cap) in raw.items()}
 
 
 def measure_rc_envelope(kit_name: str, run_dir=None) -> dict[str, dict]:
@@ -214,26 +224,14 @@ def measure_rc_envelope(kit_name: str, run_dir=None) -> dict[str, dict]:
     Returns {"ss_models_at_ff_temp": {...}, "ff_models_at_ss_temp": {...}} with the measure_rc keys, relative to
     the typical corner."""
     kit = _kit(kit_name)
-    try:
-        spec = load_spec()
-    except SpecError as e:
-        raise RCCornerError(str(e)) from e
-    typical = _typical_corner(spec)
+    spec, typical = _spec_and_typical()
     out = {}
     with _RunDir(run_dir) as base:
-        try:
-            _, t_tt = corner_conditions(kit, typical, spec)
-            _, t_ss = corner_conditions(kit, "ss", spec)
-            _, t_ff = corner_conditions(kit, "ff", spec)
-        except CornerError as e:
-            raise RCCornerError(f"kit {kit_name}: {e}") from e
-        r0 = _run(kit, typical, t_tt, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, base / kit_name / "env_tt")
-        for name, corner, temp in (("ss_models_at_ff_temp", "ss", t_ff), ("ff_models_at_ss_temp", "ff", t_ss)):
-            o = _run(kit, corner, temp, {"probe": RES_L_UM}, {"probe": MIM_SIDE_UM}, base / kit_name / name)
-            r_rel = o["r_probe"] / r0["r_probe"] - 1
-            c_rel = o["c_probe"] / r0["c_probe"] - 1
-            out[name] = {"r_ohm": o["r_probe"], "c_f": o["c_probe"], "r_rel": r_rel, "c_rel": c_rel,
-                         "rc_rel": (1 + r_rel) * (1 + c_rel) - 1, "temp_c": temp}
+        r0, c0 = _probe(kit, typical, _temp(kit, typical, spec), base / kit_name / "env_tt")
+        for name, corner, temp_of in (("ss_models_at_ff_temp", "ss", "ff"), ("ff_models_at_ss_temp", "ff", "ss")):
+            temp = _temp(kit, temp_of, spec)
+            r, c = _probe(kit, corner, temp, base / kit_name / name)
+            out[name] = {**_relative(r, c, r0, c0), "temp_c": temp}
     return out
 
 
