@@ -39,3 +39,19 @@ def run_irtad(copy: Path, *args: str, timeout: int = 1800) -> subprocess.Complet
     env["OMP_NUM_THREADS"] = "1"
     return subprocess.run([sys.executable, "-m", "irtad.cli", *args], cwd=copy, env=env, capture_output=True,
                           text=True, timeout=timeout)
+
+
+def kit_files_copy(tmp_path: Path, monkeypatch, edit, kit_name: str = "sky130A") -> None:
+    """Every kit file copied to tmp_path, `edit` (text -> text, which must change it) applied to kit_name's, and
+    irtad.kit pointed at the copies for the test (monkeypatch)."""
+    import irtad.kit as kit_module
+
+    for k in kit_module.known_kits():
+        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
+        if k == kit_name:
+            new = edit(text)
+            assert new != text
+            text = new
+        (tmp_path / f"{k}.toml").write_text(text)
+    monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
+

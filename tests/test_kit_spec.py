@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from irtad import kit as kit_module
+from copies import kit_files_copy
 from irtad.kit import FLOW_STEPS, MODEL_STYLES, KitError, known_kits, load_kit, pdk_root
 from irtad.spec import SPEC_PATH, SpecError, load_spec, row, row_entry, rows, validate
 
@@ -344,17 +344,6 @@ def test_flow_steps_and_model_style_are_stated(kit_name):
     assert kit["kit"]["flow_steps"] == (list(FLOW_STEPS) if kit_name == "sky130A" else [])
 
 
-def _kit_copy(tmp_path, monkeypatch, edit, kit_name="sky130A") -> None:
-    for k in known_kits():
-        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
-        if k == kit_name:
-            new = edit(text)
-            assert new != text
-            text = new
-        (tmp_path / f"{k}.toml").write_text(text)
-    monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
-
-
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace('cap = "high"\n', 'cap = "high"\nvdd = 1.62\n', 1),
     lambda t: t.replace('cap = "low"\n', 'cap = "low"\ntemp = -40.0\n', 1),
@@ -364,7 +353,7 @@ def _kit_copy(tmp_path, monkeypatch, edit, kit_name="sky130A") -> None:
 ], ids=["supply in a kit corner", "temperature in a kit corner", "kit corner not in the specification",
         "library section not a name", "R file name missing"])
 def test_kit_file_with_a_corner_it_should_not_hold_raises(tmp_path, monkeypatch, edit):
-    _kit_copy(tmp_path, monkeypatch, edit)
+    kit_files_copy(tmp_path, monkeypatch, edit)
     with pytest.raises(KitError):
         load_kit("sky130A")
 
@@ -379,14 +368,14 @@ def test_kit_file_with_a_corner_it_should_not_hold_raises(tmp_path, monkeypatch,
     lambda t: re.sub(r'style = "\w+"', 'style = "mixed"', t),
 ], ids=["no flow_steps", "unknown step", "step twice", "steps not a list", "no model style", "unknown model style"])
 def test_kit_file_without_its_steps_or_model_style_raises(tmp_path, monkeypatch, kit_name, edit):
-    _kit_copy(tmp_path, monkeypatch, edit, kit_name)
+    kit_files_copy(tmp_path, monkeypatch, edit, kit_name)
     with pytest.raises(KitError):
         load_kit(kit_name)
 
 
 @pytest.mark.parametrize("kit_name", known_kits())
 def test_kit_file_copies_load(tmp_path, monkeypatch, kit_name):
-    _kit_copy(tmp_path, monkeypatch, lambda t: t + "\n", kit_name)
+    kit_files_copy(tmp_path, monkeypatch, lambda t: t + "\n", kit_name)
     assert load_kit(kit_name) == tomllib.loads((tmp_path / f"{kit_name}.toml").read_text())
 
 
@@ -444,7 +433,7 @@ def test_kit_not_in_the_specification_raises(monkeypatch):
 
 
 def test_kit_file_copy_unchanged_loads(tmp_path, monkeypatch):
-    _kit_copy(tmp_path, monkeypatch, lambda t: t + "\n")
+    kit_files_copy(tmp_path, monkeypatch, lambda t: t + "\n")
     assert load_kit("sky130A")["corners"] == tomllib.loads(
         (tmp_path / "sky130A.toml").read_text())["corners"]
 

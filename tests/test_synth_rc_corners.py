@@ -35,7 +35,7 @@ from pathlib import Path
 
 import pytest
 
-from irtad import kit as kit_module
+from copies import kit_files_copy
 from irtad.corners import corner_conditions, corner_lib
 from irtad.kit import known_kits, load_kit, pdk_root
 from irtad.ngspice import run_deck
@@ -627,17 +627,6 @@ def test_pass_through_ngspice_measures(tmp_path, monkeypatch, rc, kit_name):
     assert again["tt"]["c_f"] == rc[kit_name]["tt"]["c_f"]
 
 
-def _kit_copy(tmp_path, monkeypatch, kit_name: str, edit) -> None:
-    for k in known_kits():
-        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
-        if k == kit_name:
-            new = edit(text)
-            assert new != text
-            text = new
-        (tmp_path / f"{k}.toml").write_text(text)
-    monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
-
-
 @pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("edit", [
     lambda t: re.sub(r"\[devices\.hres\]\n", "[devices.hres_gone]\n", t),
@@ -647,7 +636,7 @@ def _kit_copy(tmp_path, monkeypatch, kit_name: str, edit) -> None:
     else re.sub(r"env = \{[^}]*\}", "env = { PDK = 1 }", t),
 ], ids=["no hres device", "no MIM device", "no resistor width", "garbled model environment"])
 def test_kit_file_without_what_the_probe_needs_raises(tmp_path, monkeypatch, kit_name, edit):
-    _kit_copy(tmp_path, monkeypatch, kit_name, edit)
+    kit_files_copy(tmp_path, monkeypatch, edit, kit_name)
     with pytest.raises(RCCornerError):
         measure_rc(kit_name, corners=["tt"], run_dir=tmp_path / "runs")
 
@@ -656,7 +645,7 @@ def test_sg13g2_without_its_model_environment_raises(tmp_path, monkeypatch):
     """The kit file's [models] env (PDK) is what lets the kit's .spiceinit load the OSDI models: without it the
     run fails (ngspice prints 'PDK: no such variable' and cannot load the libraries), also with PDK set to another
     kit in the caller's environment."""
-    _kit_copy(tmp_path, monkeypatch, "ihp-sg13g2", lambda t: re.sub(r"env = \{[^}]*\}\n", "", t))
+    kit_files_copy(tmp_path, monkeypatch, lambda t: re.sub(r"env = \{[^}]*\}\n", "", t), "ihp-sg13g2")
     monkeypatch.delenv("PDK", raising=False)
     with pytest.raises(RCCornerError):
         measure_rc("ihp-sg13g2", corners=["tt"], run_dir=tmp_path / "runs")
