@@ -173,3 +173,34 @@ def test_swing_check_names_the_one_integrator_just_past(i):
 def test_swing_check_refuses_garbled_peaks(bad):
     with pytest.raises(SynthError):
         swing_over(bad, 0.8)
+
+
+# ---- the window search on a criterion written for the test ----
+
+@pytest.mark.parametrize("lo,hi", [(-0.0731, 1.2093), (-0.5, 0.02), (-0.012, 2.5)])
+def test_window_finds_each_edge_within_the_resolution(lo, hi):
+    w = search.window(lambda e: lo <= e <= hi, METH)
+    assert lo <= w.lo <= lo + METH.rc_resolution and hi - METH.rc_resolution <= w.hi <= hi
+    assert w.lo_fail < lo and w.hi_fail > hi and not (w.lo_open or w.hi_open)
+
+
+def test_window_edge_beyond_the_scan_is_open():
+    w = search.window(lambda e: e >= -0.2, METH)
+    assert w.hi == METH.rc_scan[1] and w.hi_open and w.hi_fail is None
+    assert not w.lo_open and -0.2 <= w.lo <= -0.2 + METH.rc_resolution
+
+
+def test_window_fails_when_nominal_fails():
+    with pytest.raises(SynthError):
+        search.window(lambda e: e > 0.1, METH)
+
+
+@pytest.mark.parametrize("table", [[(-2.0, 90.0), (-1.0, 95.0), (0.0, 93.0)], [(0.0, 93.0), (-1.0, 95.0), (-2.0, 90.0)]])
+def test_peak_of_takes_the_greatest_in_either_order(table):
+    assert search.peak_of(table) == (-1.0, 95.0)
+
+
+def test_peak_of_skips_unstable_levels_and_refuses_none_stable():
+    assert search.peak_of([(-1.0, None), (0.0, 80.0)]) == (0.0, 80.0)
+    with pytest.raises(SynthError):
+        search.peak_of([(-1.0, None)])
