@@ -8,7 +8,7 @@ CELL   ?= integrator
 CORNERS ?= tt,ss,ff
 BUILD  ?= build
 
-.PHONY: run test venv gen layout drc lvs pex measure unmet clean
+.PHONY: run test venv synth gen layout drc lvs pex measure unmet clean
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,11 @@ run: venv
 
 test: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+# Both loop filters: writes tests/cases/synth/cifb.toml and ciff.toml (the committed ones; a test compares them).
+synth: venv
+	$(IRTAD) synth cifb
+	$(IRTAD) synth ciff
 
 gen: venv
 	$(IRTAD) gen --pdk $(PDK) --cell $(CELL) --build $(BUILD)

@@ -58,7 +58,7 @@ irtad layout  --pdk sky130A --cell integrator      # runs the layout script in M
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic]
 irtad unmet                                         # the one list of unmet figures
-irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]
+irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]   # also: make synth
 python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
 ```
 
