@@ -123,7 +123,11 @@ committed files; no random draw is involved):
 
 What the figures say, and what stays open:
 - The loop goes unstable a few per cent below nominal RC, at every input level: under the physical model only the
-  resistive paths speed up, while the SCR's charge weights stay. Both kits' RC corners therefore need centring;
+  resistive paths speed up, while the SCR's charge weights stay. Linearised with a quantiser gain k, the CIFB loop
+  is stable only for k above 0.84 at nominal RC, 0.91 at the window's low edge (-7.8 %) and 0.99 at -15 % (the
+  third-order weight grows by 38 % there); a 1-bit quantiser's effective gain in this loop sits near 1 and below,
+  so the margin is used up (a scratch calculation of the roots of 1 - k H(z) from the closed-form responses, not a
+  test). Both kits' RC corners therefore need centring;
   the factors above put each kit's ss and ff corners inside the SQNR >= 80 dB window (margins 14.9 to 31.2 %), at
   the cost of the typical corner's SQNR (about 91 dB after centring).
 - The noise budget aims at 83 dB (25 uV rms in band at 0 dBFS). With the input resistors and the first SCR DAC
