@@ -1,5 +1,5 @@
-"""Extracted-netlist parser, .ext capacitance correction, lumped check, ngspice load check and
-provenance of irtad.signoff.pex.
+"""Extracted-netlist parser, canonical order, .ext capacitance correction, lumped check, ngspice load
+check and provenance of irtad.signoff.pex.
 
 Every input that is Magic output (the tiny cell's .ext/.res.ext as Magic writes them, its R+C
 and lumped netlists, the MIM reference extractions) is made once per session by running Magic
@@ -8,7 +8,8 @@ ngspice load check, then the 27.24 um MIM unit through mim_references; 8.3 s on 
 are marked signoff_tools; a missing Magic or ngspice fails them. Each variant is the generated
 text with one line edited here, and every expected value is computed here from the generated
 numbers. Cases written for the tests, values invented: cases/signoff/pexcorr and
-cases/signoff/pex (READMEs there), and the netlists of the tolerance terms built in this file.
+cases/signoff/pex (READMEs there), the netlists of the tolerance terms built in this file, and
+canonical_order's netlist (CANON_IN, CANON_OUT) in this file.
 Where run_pex runs on the generated files with Magic replaced (fake_magic), the ngspice load
 check is replaced by a recorder only in tests of something else; the tests of the load check
 itself use the real ngspice and kit library, or a stand-in ngspice that prints given lines.
@@ -278,6 +279,115 @@ def test_flat_name_renamed_back(tiny):
 def test_rename_without_flat_subckt_raises(tiny):
     with pytest.raises(SignoffError):
         rename_flat_subckt(tiny.rc, "tiny")
+
+
+# --------------------------------------------------------------------------------------
+# canonical_order: one text whatever order Magic writes the elements in
+
+def shuffled_elements(text, cell, seed):
+    """text with the element lines of .subckt cell in a random order (seed), renamed with other numbers, and the
+    two nodes of every other R and C line swapped: what another extraction of one layout may write."""
+    import random
+
+    rnd = random.Random(seed)
+    lines = text.split("\n")
+    start = next(i for i, ln in enumerate(lines) if ln.startswith(f".subckt {cell} "))
+    end = lines.index(".ends", start)
+    body = [ln for ln in lines[start + 1:end] if ln.strip()]
+    rnd.shuffle(body)
+    out = []
+    for i, ln in enumerate(body):
+        w = ln.split()
+        if w[0][0] in "RC" and i % 2:
+            w[1], w[2] = w[2], w[1]
+        w[0] = f"{w[0][0]}{1000 + 7 * i}"
+        out.append(" ".join(w))
+    return "\n".join(lines[:start + 1] + out + lines[end:])
+
+
+@tools
+def test_run_pex_netlist_is_in_canonical_order(tiny):
+    """run_pex wrote tiny.rc in canonical order: putting it in order again changes nothing."""
+    assert pexmod.canonical_order(tiny.rc, "tiny") == tiny.rc
+
+
+@tools
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_canonical_order_of_shuffled_elements(tiny, seed):
+    """The elements of the tiny netlist in another order, with other names and R/C nodes swapped: the same text."""
+    shuffled = shuffled_elements(tiny.rc, "tiny", seed)
+    assert shuffled != tiny.rc
+    assert pexmod.canonical_order(shuffled, "tiny") == tiny.rc
+
+
+# A netlist written for this test, values invented: two C lines on one pair of nodes (sorted by value, 2f before
+# 10f: by number, not by text), one written with its nodes the other way round, a device line continued on a '+'
+# line, an R line with a trailing word, and lines before and after the subcircuit.
+CANON_IN = """* irtad: test
+* header kept
+.subckt t a b vss
+C5 b a 10f
+X9 a b vss sky130_fd_pr__res_xhigh_po_0p35
++ l=1.2
+R3 b a.t1 2.5 extra
+C2 a b 2f
+X4 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+R7 a a.t1 1
+C0 a vss 0
+.ends
+* after
+"""
+CANON_OUT = """* irtad: test
+* header kept
+.subckt t a b vss
+X0 a b sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2
+R0 a a.t1 1
+R1 a.t1 b 2.5 extra
+C0 a b 2f
+C1 a b 10f
+C2 a vss 0
+.ends
+* after
+"""
+
+
+def test_canonical_order_written_case():
+    assert pexmod.canonical_order(CANON_IN, "t") == CANON_OUT
+    assert pexmod.canonical_order(CANON_OUT, "t") == CANON_OUT
+
+
+def test_canonical_order_keeps_the_subckt_continuation():
+    """A '+' line after the .subckt line continues its ports: it stays there, and is no element."""
+    more = lambda t: t.replace(".subckt t a b\n", ".subckt t a b\n+ vss\n")
+    text = more(CANON_IN.replace(".subckt t a b vss", ".subckt t a b"))
+    assert pexmod.canonical_order(text, "t") == more(CANON_OUT.replace(".subckt t a b vss", ".subckt t a b"))
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda t: t.replace("C0 a vss 0\n", "C0 a vss 0\n* a comment\n"), "not an X, R or C"),
+    (lambda t: t.replace("C0 a vss 0", "L0 a vss 1n"), "not an X, R or C"),
+    (lambda t: t.replace(".ends\n", ""), "no .ends"),
+    (lambda t: t + ".subckt t c d\n.ends\n", "2 lines"),
+    (lambda t: t.replace(".subckt t a b vss", ".subckt u a b vss"), "0 lines"),
+    (lambda t: t.replace("R7 a a.t1 1", "R7 a a.t1"), "bad R line"),
+    (lambda t: t.replace("C2 a b 2f", "C2 a b 2x"), "not a SPICE number"),
+], ids=["comment", "inductor", "no_ends", "two_subckts", "other_subckt", "r_without_value", "garbled_value"])
+def test_canonical_order_refuses_what_it_cannot_order(edit, match):
+    text = edit(CANON_IN)
+    assert text != CANON_IN
+    with pytest.raises(SignoffError, match=match):
+        pexmod.canonical_order(text, "t")
+
+
+@tools
+def test_run_pex_writes_canonical_order(tiny, tmp_path, monkeypatch):
+    """ext2spice's netlist in another order (fake Magic): run_pex writes the same netlist as from Magic's order."""
+    monkeypatch.setattr(pexmod, "run_magic", fake_magic(tiny, shuffled_elements(tiny.rc, "tiny", 4)))
+    monkeypatch.setattr(pexmod, "ngspice_load_check", LoadCheckCalls())
+    out = tmp_path / "tiny.pex.spice"
+    r = pexmod.run_pex(fake_pex_cell(tmp_path), "tiny", out, T / "tiny.spice", provenance=PROV)
+    assert r.passed and out.read_text() == tiny.rc
 
 
 @tools

@@ -32,7 +32,9 @@ summed) must match the lumped netlist less the same MIM device-internal coupling
 max(0.05 fF, 0.5 %, 2e-4 x the lumped line the MIM removal came from); otherwise the
 netlist is rejected (passed False, kept as <out>.rejected). A comparison in which no net is
 above 1 fF decides nothing and raises.
-The flattened cell's .subckt is renamed back to <cell>; the result must then:
+The flattened cell's .subckt is renamed back to <cell>, and its elements are put in canonical
+order (canonical_order: sorted by their own content and numbered again), so that two extractions
+of one layout give one netlist whatever order Magic wrote them in; the result must then:
 - define exactly one `.subckt <cell>` with a `.ends`, ports equal to the schematic's in
   name and order;
 - hold only X (kit device subcircuit calls, W/L plain micrometre numbers), R and C lines;
@@ -760,6 +762,79 @@ def rename_flat_subckt(text: str, cell: str) -> str:
     return new
 
 
+_ELEMENT_GROUPS = {"X": 0, "R": 1, "C": 2}
+
+
+def _element_key(line: str) -> tuple[tuple, str]:
+    """(sort key, the line without its name) of one X, R or C element line of an extracted netlist. An R or C
+    line's two nodes are written in sorted order (both elements are symmetric)."""
+    words = line.split()
+    letter = words[0][:1].upper()
+    if letter == "X":
+        pos = [w for w in words[1:] if "=" not in w]
+        if len(pos) < 2 or words[1:1 + len(pos)] != pos:
+            raise SignoffError(f"canonical order: bad device line {line!r}")
+        rest = words[1:]
+        return (0, pos[-1], tuple(pos[:-1]), tuple(words[1 + len(pos):])), " ".join(rest)
+    if len(words) < 4:
+        raise SignoffError(f"canonical order: bad {letter} line {line!r}")
+    a, b = sorted(words[1:3])
+    rest = [a, b, *words[3:]]
+    return (_ELEMENT_GROUPS[letter], a, b, spice_number(words[3]), tuple(words[3:])), " ".join(rest)
+
+
+def canonical_order(text: str, cell: str) -> str:
+    """The extracted netlist with the elements of `.subckt <cell>` in an order of their own content only.
+
+    Magic 8.3 writes the coupling capacitors of one layout in another order on each extraction, and ngspice
+    sums the elements' terms in the order it reads them: the same circuit in two orders differs in the last
+    bits of each run, enough to change where a transient ends on this kit's xhigh_po model (the integrator's
+    measure.py, "The operating point"). Here the elements are sorted: devices (X) by model, nodes and
+    parameters, then R and then C lines by their two nodes (each line's two nodes written in sorted order) and
+    value; each letter is numbered again from 0 in that order. Lines outside the subcircuit stay as they are
+    (so does the `.subckt` line with its own continuation lines); an element's '+' continuation lines are
+    joined to it. Two extractions of one layout then give one text apart from the values Magic itself writes
+    differently (extresist's rnode capacitances, in their sixth digit). A comment or an element other than X,
+    R or C inside the subcircuit, a second subcircuit or a missing `.ends` raises SignoffError; so does any
+    change of the elements themselves (checked: the same multiset of lines without their names)."""
+    lines = text.split("\n")
+    starts = [i for i, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", ln.strip(), re.I)]
+    if len(starts) != 1:
+        raise SignoffError(f"canonical order: {len(starts)} lines `.subckt {cell}`, expected 1")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if lines[i].strip().lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise SignoffError(f"canonical order: .subckt {cell} has no .ends")
+    end = ends[0]
+    while start + 1 < end and lines[start + 1].strip().startswith("+"):
+        start += 1      # the .subckt line's own continuation (more ports) stays with it
+    elements: list[str] = []
+    for raw in lines[start + 1:end]:
+        s = raw.strip()
+        if not s:
+            continue
+        if s.startswith("+"):
+            if not elements:
+                raise SignoffError(f"canonical order: continuation line with nothing to continue: {raw!r}")
+            elements[-1] += " " + s[1:].strip()
+            continue
+        if s.startswith("*") or s[0].upper() not in _ELEMENT_GROUPS:
+            raise SignoffError(f"canonical order: line {raw!r} in .subckt {cell} is not an X, R or C element")
+        elements.append(s)
+    keyed = sorted((_element_key(s) for s in elements), key=lambda t: t[0])
+    count: dict[str, int] = {}
+    body = []
+    for (group, *_), rest in keyed:
+        letter = "XRC"[group]
+        body.append(f"{letter}{count.get(letter, 0)} {rest}")
+        count[letter] = count.get(letter, 0) + 1
+    was = sorted((s[:1].upper(), _element_key(s)[1]) for s in elements)
+    now = sorted((s[:1], _element_key(s)[1]) for s in body)
+    if was != now:
+        raise SignoffError("canonical order changed the elements of the netlist")
+    return "\n".join(lines[:start + 1] + body + lines[end:])
+
+
 def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: str = "sky130A",
                        corner: str = "tt", timeout: float = 600.0) -> None:
     """Prove ngspice loads the netlist with the kit's library: an operating point of the cell
@@ -882,6 +957,9 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
     text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    # parsed as Magic wrote it (its errors name Magic's lines), then put in canonical order and parsed again
+    parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    text = canonical_order(text, cell)
     res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
     res.provenance = provenance
     out.parent.mkdir(parents=True, exist_ok=True)
