@@ -28,6 +28,17 @@ schematic, and transients started with the outputs at the rails (0 V and 1.8 V, 
 feedback of these benches or 1 MOhm), all settle at the balanced point (output CM 0.8924 V, DM below 1 uV at
 tt). Every bench now sets every loop node it has at its top level to the common mode; a bench whose operating
 point has an output near or past a rail raises RailedOperatingPoint naming it (railed(), through the flow).
+The power-up transient (powerup.cir) can land on such a solution too. On an extraction of the planted-fault copy
+'input pair W quartered' (commit 5ec51a6), with ngspice's default step limit (the 20 ns print step), one 16 ns
+step at 1.90 us, where the first stage turns on and its outputs swing apart, took the node between a Miller cap
+and its nulling resistor (1.2 um of xhigh_po, whose body resistance falls to zero near 26 V) from 0.71 V to
+-90 V; it then ran away (-375 kV at 50 us) with 1.9 mA flowing back into the supply, and the outputs ended at
+2.394 V and 1.791 V. Whether a run got there depended on the order of the netlist's elements, which Magic
+changes on each extraction: of 16 runs of `irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff
+--view extracted` on fresh extractions (8 of the product, 8 of that copy) one did, and of the power-up runs at
+tt, ss and ff on 48 orders of the C lines of one extraction each of the product and the copy, 5 of 288 did (the
+copy at tt). With steps of at most 1 ns none of the same 288 did, and every order gave the same point to the 6
+digits printed. The extraction now writes its elements in canonical order (irtad.signoff.pex.canonical_order).
 
 The gain at the stated swing. `irtad synth` scales each integrator's output to a stated differential peak per
 kit (the kit file's [synth] swing_diff_peak, read by stated_swing()), which the amplifier must hold with row 1's

@@ -6,8 +6,14 @@
 * stay open for the whole transient. At the settled point that resistor carries the input resistor's current
 * and moves the summing nodes by 1/11 of the output's offset from vcm; against the op bench this moved the
 * output CM by 30 uV and the supply current by 0.04 % (1 MOhm instead: 0.35 mV and 0.4 %), schematic view at
-* ss, commit c09fb4e with this bench. The run lasts 50 us (the result at 20 us was the same to 6 digits);
-* results are taken at its last time point:
+* ss, commit c09fb4e with this bench.
+* The time step is at most 1 ns (tran's fourth argument; without it ngspice allows up to the 20 ns print step).
+* Where the supply passes about 1.65 to 1.75 V the first stage turns fully on, and its outputs swing apart by up
+* to 0.9 V for about 170 ns (half-periods from 50 down to 10 ns; the input pair W quartered copy at tt). In steps
+* of up to 20 ns ngspice took one step there onto a non-physical solution of the xhigh_po model on some
+* extractions: a nulling resistor's node at -90 V, past the 26 V where its body resistance falls to zero, which
+* then ran away (measure.py, "The operating point"). The run lasts 10 us; its results equal those of a 50 us run
+* to the 6 digits printed at tt, ss and ff. Results are taken at its last time point:
 *   op_outcm, op_outdm (V)  output common and differential mode where the transient settled
 *   pu_vdd (V), pu_isup (A) the supply voltage and the current the supply source delivers (vdd pin and bias
 *                           source): pu_vdd * pu_isup is the flow's second check of the op bench's power
@@ -30,7 +36,7 @@ Rfb1 outp sumn 10k
 Rfb2 outn sump 10k
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator
 .control
-tran 20n 50u
+tran 20n 10u 0 1n
 let pu_n = length(time)
 let pu_cm = (v(outp) + v(outn))/2
 let pu_dm = v(outp) - v(outn)
