@@ -1,12 +1,12 @@
 """Two extractions of one layout give one netlist: run_pex writes the elements in canonical order
 (irtad.signoff.pex.canonical_order), whatever order Magic wrote them in.
 
-The integrator is generated and drawn once (irtad.flow.layout) into a temporary build folder, then extracted twice by run_pex (each
-a Magic run of its own). Magic 8.3 writes the coupling capacitors in another order on each run, and a few
-capacitances differ in their last printed digit (extresist's rnode values): the two netlists must be the same
-lines, element by element, apart from the provenance line and such values (the same element, the same nodes, a
-value within one unit of its last printed digit). How many lines Magic's own netlists (ext2spice's output in
-each run folder) have in other places, and how many values differ, is printed.
+The integrator is generated and drawn once (irtad.flow.layout) into a temporary build folder, then extracted
+twice by run_pex (each a Magic run of its own). Magic 8.3 writes the coupling capacitors in another order on
+each run, and a few capacitances differ in their last printed digit (extresist's rnode values): the two
+netlists must be the same lines, element by element, apart from the provenance line and such values (the same
+element, the same nodes, a value within one unit of its last printed digit). How many lines Magic's own
+netlists (ext2spice's output in each run folder) have in other places, and how many values differ, is printed.
 """
 
 from __future__ import annotations
