@@ -13,7 +13,8 @@
 * of up to 20 ns ngspice took one step there onto a non-physical solution of the xhigh_po model on some
 * extractions: a nulling resistor's node at -90 V, past the 26 V where its body resistance falls to zero, which
 * then ran away (measure.py, "The operating point"). The run lasts 10 us; its results equal those of a 50 us run
-* to the 6 digits printed at tt, ss and ff. Results are taken at its last time point:
+* to the 6 digits printed at tt, ss and ff (both with the 1 ns limit, on an extraction of that copy at commit
+* 5ec51a6). Results are taken at its last time point:
 *   op_outcm, op_outdm (V)  output common and differential mode where the transient settled
 *   pu_vdd (V), pu_isup (A) the supply voltage and the current the supply source delivers (vdd pin and bias
 *                           source): pu_vdd * pu_isup is the flow's second check of the op bench's power
