@@ -197,6 +197,14 @@ is written to `cap_corrections.txt` beside the netlist: `extresist` adds each ne
 to ground, and the MIM device's own plate-to-plate field is counted once more as metal4-over-metal3 coupling in
 parallel with the device model. The module's docstring gives the evidence and the method.
 
+Magic writes the coupling capacitors of one layout in another order on each extraction (and a few values differ
+in their last printed digit). The extracted netlist's elements are therefore written in a canonical order (sorted
+by their own content and numbered again), so that two extractions of one layout give one netlist
+(`tests/test_pex_repeat.py`). The order had mattered: with ngspice's default step limit, the power-up bench on the
+planted-fault copy 'input pair W quartered' landed on a non-physical solution of the xhigh_po model in one of 16
+fresh extractions (5 of 288 power-up runs over shuffled element orders); its time step is now at most 1 ns, with
+which none of the same 288 did (the integrator's `measure.py`, "The operating point").
+
 ## hdl21: what is used and what is not
 
 - Used: hdl21's core to describe the cells (`h.Module`, ports, signals, instances), our own `h.ExternalModule`
