@@ -39,13 +39,14 @@ changes on each extraction: of 16 runs of `irtad measure --pdk sky130A --cell in
 tt, ss and ff on 48 orders of the C lines of one extraction each of the product and the copy, 5 of 288 did (the
 copy at tt). With steps of at most 1 ns none of the same 288 did, and every order gave the same point to the 6
 digits printed. The extraction now writes its elements in canonical order (irtad.signoff.pex.canonical_order).
-The power-up also has other end points, states of the bench circuit rather than of the model: on the schematic
-of that copy (`irtad gen`, commit 5ec51a6) with its device lines in 80 random orders, powerup at tt ended railed
-in 7 orders even with the 1 ns limit (19 with 20 ns), both outputs at 0.0099 V (input pair cut off, summing
-nodes at 0.09 V) or at 1.66 to 1.76 V (at 1.763 V the CMFB's sinks were off), and at other points (output CM
-0.55 to 1.43 V) in at least 7 more; in the four runs looked into, every node stayed within the rails. The
-generator's own order ends at the balanced point; the railed check and the output-CM check against the op bench
-(OUTCM_TRAN_TOL) name such an end point.
+The power-up also has other end points, states of the bench circuit rather than of the model: on the schematics
+of the product and of that copy (`irtad gen`, the generator of commit 5ec51a6) with their device lines in 80 random
+orders, powerup at tt ended railed in the same 7 orders on both even with the 1 ns limit (on the copy, 19 with
+20 ns), both outputs at 0.0096 to 0.0099 V (input pair cut off, summing nodes at 0.09 V) or at 1.66 to 1.76 V
+(at 1.763 V the CMFB's sinks were off), and at other points (output CM 0.55 to 1.44 V) in at least 7 more; in
+the four runs looked into (the copy), every node stayed within the rails. The generator's own order ends at the
+balanced point; the railed check and the output-CM check against the op bench (OUTCM_TRAN_TOL) name such an end
+point.
 
 The gain at the stated swing. `irtad synth` scales each integrator's output to a stated differential peak per
 kit (the kit file's [synth] swing_diff_peak, read by stated_swing()), which the amplifier must hold with row 1's
