@@ -380,6 +380,17 @@ def test_canonical_order_refuses_what_it_cannot_order(edit, match):
         pexmod.canonical_order(text, "t")
 
 
+@pytest.mark.parametrize("garble", [lambda rest: rest.rsplit(" ", 1)[0], lambda rest: rest.replace("a.t1", "a")],
+                         ids=["word_dropped", "node_renamed"])
+def test_canonical_order_refuses_to_change_an_element(monkeypatch, garble):
+    """A sort key that wrote an element's line wrongly (its last word dropped, a node renamed: planted here on
+    the key function) is caught by canonical_order's own check of the lines' content."""
+    key = pexmod._element_key
+    monkeypatch.setattr(pexmod, "_element_key", lambda line: (key(line)[0], garble(key(line)[1])))
+    with pytest.raises(SignoffError, match="changed the elements"):
+        pexmod.canonical_order(CANON_IN, "t")
+
+
 @tools
 def test_run_pex_writes_canonical_order(tiny, tmp_path, monkeypatch):
     """ext2spice's netlist in another order (fake Magic): run_pex writes the same netlist as from Magic's order."""

@@ -783,6 +783,15 @@ def _element_key(line: str) -> tuple[tuple, str]:
     return (_ELEMENT_GROUPS[letter], a, b, spice_number(words[3]), tuple(words[3:])), " ".join(rest)
 
 
+def _content(line: str) -> tuple:
+    """What an element line says apart from its name: its letter, its words, an R or C line's two nodes as a set
+    (the check of canonical_order, written apart from its sort key)."""
+    words = line.split()
+    if words[0][:1].upper() in "RC":
+        return (words[0][:1].upper(), tuple(sorted(words[1:3])), tuple(words[3:]))
+    return (words[0][:1].upper(), tuple(words[1:]))
+
+
 def canonical_order(text: str, cell: str) -> str:
     """The extracted netlist with the elements of `.subckt <cell>` in an order of their own content only.
 
@@ -794,7 +803,7 @@ def canonical_order(text: str, cell: str) -> str:
     value; each letter is numbered again from 0 in that order. Lines outside the subcircuit stay as they are
     (so does the `.subckt` line with its own continuation lines); an element's '+' continuation lines are
     joined to it. Two extractions of one layout then give one text apart from the values Magic itself writes
-    differently (extresist's rnode capacitances, in their sixth digit). A comment or an element other than X,
+    differently (extresist's rnode capacitances, in their last digit). A comment or an element other than X,
     R or C inside the subcircuit, a second subcircuit or a missing `.ends` raises SignoffError; so does any
     change of the elements themselves (checked: the same multiset of lines without their names)."""
     lines = text.split("\n")
@@ -828,9 +837,7 @@ def canonical_order(text: str, cell: str) -> str:
         letter = "XRC"[group]
         body.append(f"{letter}{count.get(letter, 0)} {rest}")
         count[letter] = count.get(letter, 0) + 1
-    was = sorted((s[:1].upper(), _element_key(s)[1]) for s in elements)
-    now = sorted((s[:1], _element_key(s)[1]) for s in body)
-    if was != now:
+    if sorted(map(_content, elements)) != sorted(map(_content, body)):
         raise SignoffError("canonical order changed the elements of the netlist")
     return "\n".join(lines[:start + 1] + body + lines[end:])
 
