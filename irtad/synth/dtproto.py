@@ -166,18 +166,12 @@ class SweepSettings:
 
 def modulator_settings(spec: dict | None = None, *, tone_hz: float = 5e3, n: int = 65536,
                        settle: int = 8192) -> SweepSettings:
-    """fs and bw from the specification's [modulator]; tone, record and settle length as given."""
-    spec = spec if spec is not None else load_spec()
-    m = spec.get("modulator")
-    if not isinstance(m, dict):
-        raise SpecError("the specification has no [modulator] table")
-    vals = []
-    for key in ("fs", "bw"):
-        v = m.get(key)
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
-            raise SpecError(f"[modulator]: '{key}' must be a positive number, found {v!r}")
-        vals.append(float(v))
-    return SweepSettings(vals[0], vals[1], tone_hz, n, settle)
+    """fs and bw from the specification's [modulator] (irtad.synth.params.modulator, which checks them); tone,
+    record and settle length as given."""
+    from .params import modulator
+
+    m = modulator(spec if spec is not None else load_spec())
+    return SweepSettings(m.fs, m.bw, tone_hz, n, settle)
 
 
 def band_bin(s: SweepSettings) -> int:
