@@ -43,6 +43,10 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--bw", default=None, help="signal band in Hz (default: the specification's)")
     p.add_argument("--pdk", default=None, help="one kit (default: every kit of the specification)")
     p.add_argument("--out", default=None, help="folder of the coefficient file (default: tests/cases/synth)")
+    p = sub.add_parser("sim", help="the behavioural loop: SQNR against level, RC spread and jitter, Chen 2011 "
+                                   "beside, the provisional row-4 estimate; tables and plots under the build folder")
+    from .sim.cli import add_arguments as sim_arguments
+    sim_arguments(p)
     p = sub.add_parser("measure", help="run the benches at corners and print the figure table")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
@@ -59,7 +63,28 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
+# Options whose value may begin with '-' (a negative number or range, e.g. `--rc-spread -0.3:0.5`), which
+# argparse would take for an option: joined to their value before parsing.
+NEGATIVE_VALUE_OPTIONS = ("--rc-spread", "--levels", "--jitter")
+
+
+def _join_negative_values(argv: list[str]) -> list[str]:
+    out: list[str] = []
+    i = 0
+    while i < len(argv):
+        a = argv[i]
+        if a in NEGATIVE_VALUE_OPTIONS and i + 1 < len(argv) and argv[i + 1].startswith("-") \
+                and argv[i + 1][1:2] in tuple("0123456789."):
+            out.append(f"{a}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(a)
+            i += 1
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = _join_negative_values(list(sys.argv[1:] if argv is None else argv))
     args = parser().parse_args(argv)
     if args.cmd == "unmet":
         from .unmet import main as unmet_main
@@ -69,6 +94,10 @@ def main(argv: list[str] | None = None) -> int:
         from .synth.cli import main as synth_main
 
         return synth_main(args)
+    if args.cmd == "sim":
+        from .sim.cli import main as sim_main
+
+        return sim_main(args, " ".join(argv))
     try:
         kit = load_kit(args.pdk)
     except KitError as e:

@@ -26,8 +26,15 @@ What the jitter forms keep and what they leave out:
   The CIFF's one DAC also reaches the comparator's input through the feed-forward capacitor f1 = C_FF1/C3, but
   that is the same charge error as the first integrator's (the input reaches it the same way), so for the CIFF
   the first-integrator term is the whole.
-- left out: the moved sampling instant, and for SCR the moved opening edge's shift of the pulse in time (pulse
-  position); neither changes the charge of a period, their effect is shaped by the loop.
+- the SCR pulse's position (`scr_position_inband`): the opening edge moves the whole pulse, and with it the time
+  at which the first integrator's output steps by its charge; the second integrator, which integrates that output
+  continuously, takes c1 k1 d_open more or less charge. Referred to the input this is first-order shaped,
+  (k1/b)^2 sigma^2 pi^2/(3 OSR^3), Chen 2011 eq. 2.27's second term with N_J2 = (k1 c1 sigma)^2 (c1 cancels). For
+  the SCR pulse of this loop (exp(-width/tau) = 4.5e-5) it is larger than the width term by
+  tau^2 pi^2 exp(2 width/tau) / (6 OSR^2) (about 2.4e4 at tau 0.05, width 0.5, OSR 128): pulse position, not
+  width, sets the SCR's jitter noise in this model. `scr_jitter_total` is the sum of the two. For NRZ the same
+  effect is part of the charge term's own error (its pulses share their edges) and is not counted again.
+- left out: the moved sampling instant (its effect on the decision is shaped by the whole loop).
 
 Sources: Chen 2011, section 2.5.1 (eqs. 2.27, 2.28: CT jitter noise, rectangular DAC), section 2.5.2.4 (eq. 2.30,
 SCR DAC), section 3.3.3 (eqs. 3.17, 3.18, the CIFB's figure) and section 4.3.2.2 (the CIFF's figure).
@@ -53,8 +60,8 @@ pulse of unit charge, exp(-width/tau)/tau, where eq. 3.18 has exp(-width/tau), t
 opening height equals the NRZ pulse's (compare eqs. 2.28 and 2.30); and 4, the (Delta/2)^2 of eq. 2.28 with
 eq. 3.18's 1/2 for Delta/2 against this loop's DAC step Delta = 2 (levels +-1). If Chen's DAC levels are +-1/2
 (Delta = 1), an input of amplitude 1/2 there is one of amplitude 1 here, and the two SNRs at the same relative
-level differ by 2 / tau^2 (800, 29.03 dB at tau = 0.05). irtad.synth.design.noise_budget counts the closing edge
-only (half of this model's SCR jitter power).
+level differ by 2 / tau^2 (800, 29.03 dB at tau = 0.05). Eq. 3.18 counts pulse-width jitter only; the pulse-position
+term above is not in it.
 """
 
 from __future__ import annotations
@@ -159,6 +166,27 @@ def scr_jitter_inband(k1, b, sigma, tau, width, osr) -> float:
     width, tau = _window(width, tau)
     h = k1 * math.exp(-width / tau) / tau
     return 2.0 * h * h * sigma * sigma / (b * b * _osr(osr))
+
+
+def scr_position_inband(k1, b, sigma, osr) -> float:
+    """In-band power of the SCR pulse's position jitter, referred to the loop input u (units of u squared).
+
+    The opening edge's displacement d_open moves the pulse of charge k1 by d_open; the second integrator then takes
+    c1 k1 d_open less charge (more when early), a white error into the second integrator. Referred to the input
+    through the first integrator (|omega/(b c1)|^2 with omega = 2 pi f / fs) and integrated over the band:
+
+        (k1/b)^2 sigma^2 pi^2 / (3 OSR^3).
+    """
+    k1 = _real("k1", k1)
+    b = _nonzero("b", b)
+    sigma = _non_negative("sigma", sigma)
+    osr = _osr(osr)
+    return (k1 / b) ** 2 * sigma * sigma * math.pi ** 2 / (3.0 * osr ** 3)
+
+
+def scr_jitter_total(k1, b, sigma, tau, width, osr) -> float:
+    """The SCR's in-band jitter power in this model: the width term plus the position term."""
+    return scr_jitter_inband(k1, b, sigma, tau, width, osr) + scr_position_inband(k1, b, sigma, osr)
 
 
 def second_term_ratio(k1, k2, osr, c1=1.0) -> float:

@@ -27,12 +27,13 @@ def white(density: float, fs: float, n: int, rng: np.random.Generator) -> np.nda
 
 
 def shaped(density_of, fs: float, n: int, rng: np.random.Generator) -> np.ndarray:
-    """A sequence with one-sided density density_of(f) (units^2/Hz) at the bins of an n-point transform."""
+    """A sequence with one-sided density density_of(f) (units^2/Hz, f an array in Hz) at the bins of an n-point
+    transform."""
     x = rng.normal(0.0, 1.0, n)
     X = np.fft.rfft(x)
     f = np.arange(X.size) * fs / n
     s = np.empty(X.size)
-    s[1:] = [density_of(fk) for fk in f[1:]]
+    s[1:] = density_of(f[1:])
     s[0] = s[1]
     if not np.all(np.isfinite(s)) or np.any(s < 0):
         raise SimError("a noise density must be finite and >= 0 at every frequency")

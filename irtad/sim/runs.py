@@ -32,10 +32,19 @@ class Density:
     freqs: tuple
     values: tuple
 
-    def __call__(self, f: float) -> float:
-        lf = np.log(np.asarray(self.freqs))
-        lv = np.log(np.asarray(self.values))
-        return float(np.exp(np.interp(math.log(f), lf, lv)))
+    def __post_init__(self):
+        f = np.asarray(self.freqs, float)
+        v = np.asarray(self.values, float)
+        if f.ndim != 1 or f.shape != v.shape or f.size < 2 or not np.all(np.isfinite(f)) or not np.all(f > 0) \
+                or not np.all(np.diff(f) > 0) or not np.all(np.isfinite(v)) or not np.all(v > 0):
+            raise SimError("a noise density needs two or more rising positive frequencies, each with a positive "
+                           "finite value")
+
+    def __call__(self, f):
+        """The density at f (Hz; a number or an array)."""
+        lf = np.log(np.asarray(self.freqs, float))
+        lv = np.log(np.asarray(self.values, float))
+        return np.exp(np.interp(np.log(np.asarray(f, float)), lf, lv))
 
 
 @dataclass(frozen=True)

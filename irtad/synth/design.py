@@ -210,9 +210,9 @@ def noise_budget(t: Topology, factor: float, swing: float, v_dac: float, temp_c:
 
     - design aim: signal rms (full scale amplitude / sqrt 2) over 10^(aim/20);
     - quantisation: the signal over the centred loop's SQNR at 0 dBFS at tt;
-    - jitter: an edge jitter sigma (of Ts) moves only the window's closing edge's charge, by p(end) sigma =
-      exp(-width/tau)/tau sigma of the unit charge per cycle; white, 1/OSR of it in band, referred to the input by
-      the full-scale gain;
+    - jitter: irtad.sim.forms.scr_jitter_total for the unscaled SCR loop at `jitter_sigma` (every clock edge
+      displaced by its own Gaussian draw): the window's width term and the pulse's position term, the latter the
+      larger by far; in DAC units, referred to volts by the full-scale gain;
     - input resistors: 2 x 4kT R_in bw; first SCR DAC: 2 x 4kT R_in (R_in fs C_DAC1) bw;
     - first amplifier: its input-referred noise times the noise gain (1 + R_in fs C_DAC1), squared;
     - later stages: the second stage's resistor and an amplifier like the first, referred to the input through
@@ -226,8 +226,11 @@ def noise_budget(t: Topology, factor: float, swing: float, v_dac: float, temp_c:
     total = (sig_rms / 10 ** (meth.design_sndr_db / 20)) ** 2
     quant = sig_rms ** 2 / 10 ** (sqnr_tt_db / 10)
     a_fs = 10 ** (t.ranges["scr"].full_scale_db / 20)
-    p_end = math.exp(-mod.width / mod.tau) / mod.tau
-    jitter = (p_end * meth.jitter_sigma) ** 2 / mod.osr * (mod.fs_amplitude / a_fs) ** 2
+    from ..sim.forms import scr_jitter_total
+    lc = t.loops["scr"].coeffs
+    k1_dac = lc["k1"] if t.topology == "cifb" else lc["k"]
+    jitter = scr_jitter_total(k1_dac, lc["b"], meth.jitter_sigma, mod.tau, mod.width, mod.osr) \
+        * (mod.fs_amplitude / a_fs) ** 2
     c = t.scaled.coeffs
     k1 = c["k1"] if t.topology == "cifb" else c["k"]
     # gamma = R_in fs C_DAC1 = factor k1 vfs / (v_dac b): independent of R_in

@@ -206,14 +206,14 @@ total_mm2 = 0.031968067848683925
 [kit.sky130A.noise]
 total_aim = 6.264840420340893e-10
 quantisation = 8.761650316064151e-11
-jitter = 1.354878628206404e-12
+jitter = 1.3308828249801424e-11
 input_resistors = 7.227965477889524e-11
 scr_dac = 8.434135572962711e-11
-amplifier = 3.7866764027272303e-10
-later_stages = 2.224009463996241e-12
+amplifier = 3.667506013953199e-10
+later_stages = 2.1870987198043286e-12
 gamma = 1.1668754643008301
 r_in = 87209.62993054841
-amp_target_rms = 8.980388903780425e-06
+amp_target_rms = 8.837948474356514e-06
 signal_rms = 0.35355339059327373
 
 [kit.sky130A.rc_envelope.ss_models_at_ff_temp]
@@ -297,14 +297,14 @@ total_mm2 = 0.07864328896493351
 [kit."ihp-sg13g2".noise]
 total_aim = 6.264840420340893e-10
 quantisation = 1.2262617537842137e-10
-jitter = 1.354878628206404e-12
+jitter = 1.3308828249801424e-11
 input_resistors = 5.4759550231806935e-11
 scr_dac = 1.018614602767154e-10
-amplifier = 3.418223286165115e-10
-later_stages = 4.059648902427863e-12
+amplifier = 3.2992951053101455e-10
+later_stages = 3.998517366329765e-12
 gamma = 1.8601588187908353
 r_in = 66070.59933376388
-amp_target_rms = 6.464129746690157e-06
+amp_target_rms = 6.35068295608384e-06
 signal_rms = 0.35355339059327373
 
 [kit."ihp-sg13g2".rc_envelope.ss_models_at_ff_temp]

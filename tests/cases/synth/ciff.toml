@@ -204,14 +204,14 @@ total_mm2 = 0.054389904972097565
 [kit.sky130A.noise]
 total_aim = 6.264840420340893e-10
 quantisation = 6.905339912523259e-11
-jitter = 1.2075368484463199e-12
+jitter = 1.1861505663096415e-11
 input_resistors = 7.46926446916498e-11
 scr_dac = 8.192836581687253e-11
-amplifier = 3.9862828160328353e-10
-later_stages = 9.73813948604597e-13
+amplifier = 3.8798856381638146e-10
+later_stages = 9.59562920856646e-13
 gamma = 1.0968732752079355
 r_in = 90121.04335609947
-amp_target_rms = 9.521642449949885e-06
+amp_target_rms = 9.393712792381457e-06
 signal_rms = 0.35355339059327373
 
 [kit.sky130A.rc_envelope.ss_models_at_ff_temp]
@@ -293,14 +293,14 @@ total_mm2 = 0.11328754059757218
 [kit."ihp-sg13g2".noise]
 total_aim = 6.264840420340893e-10
 quantisation = 1.0486425062586023e-10
-jitter = 1.2075368484463199e-12
+jitter = 1.1861505663096415e-11
 input_resistors = 5.69828134211746e-11
 scr_dac = 9.963819708734772e-11
-amplifier = 3.6200496453758157e-10
-later_stages = 1.7862795136789271e-12
+amplifier = 3.513749559140331e-10
+later_stages = 1.7623193225772992e-12
 gamma = 1.7485657710667288
 r_in = 68753.09637357513
-amp_target_rms = 6.922311357955992e-06
+amp_target_rms = 6.819919812193923e-06
 signal_rms = 0.35355339059327373
 
 [kit."ihp-sg13g2".rc_envelope.ss_models_at_ff_temp]
