@@ -8,7 +8,7 @@ CELL   ?= integrator
 CORNERS ?= tt,ss,ff
 BUILD  ?= build
 
-.PHONY: run test venv synth gen layout drc lvs pex measure unmet clean
+.PHONY: run test venv synth sim gen layout drc lvs pex measure unmet clean
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,10 @@ test: venv
 synth: venv
 	$(IRTAD) synth cifb
 	$(IRTAD) synth ciff
+
+# The behavioural loop of both topologies: tables and plots under $(BUILD)/sim/, summaries to tests/cases/sim/.
+sim: venv
+	$(IRTAD) sim --model behav --pdk $(PDK) --build $(BUILD)
 
 gen: venv
 	$(IRTAD) gen --pdk $(PDK) --cell $(CELL) --build $(BUILD)

@@ -1,8 +1,9 @@
 """The one list of unmet figures.
 
 It holds: every binding row x topology x kit not yet met (with the last run's worst corner of a cell that
-carries the row), every cell-level check of a binding row, every stretch row (stretch rows gate nothing), the
-listed misses (tests/misses.toml), and every item of the requirements not yet built (irtad/inventory.toml).
+carries the row, and for row 4 the provisional estimate of `irtad sim`, shown as such), every cell-level check of
+a binding row, every stretch row with its figure where one is measured (stretch rows gate nothing), the listed
+misses (tests/misses.toml), and every item of the requirements not yet built (irtad/inventory.toml).
 
 A cell's row is printed as met only from the extracted view's results file when that file is the current one:
 its commit and sources hash are the tree's now, the netlist it measured is in the build with the same sha256,
@@ -11,7 +12,8 @@ recomputed from the raw outputs, agrees. Anything else leaves the row undecided,
 
 A row once met is recorded in records/met.toml; `once_met_missed` names those now missed. `main` returns
 EXIT_ONCE_MET_MISSED when one is (after printing the whole list), and EXIT_UNREADABLE when the met record or
-another file the list is made from (the specification, the inventory, the misses list) cannot be read.
+another file the list is made from (the specification, the inventory, the misses list, `irtad sim`'s summaries)
+cannot be read.
 """
 
 from __future__ import annotations
@@ -29,6 +31,7 @@ from .spec import load_spec, rows
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
 MET_PATH = REPO_DIR / "records" / "met.toml"
+SIM_DIR = REPO_DIR / "tests" / "cases" / "sim"     # `irtad sim`'s summaries, <topology>.toml
 
 EXIT_ONCE_MET_MISSED = 3
 EXIT_UNREADABLE = 4
@@ -270,6 +273,64 @@ def load_inventory(path: Path | None = None) -> list[dict]:
     return items
 
 
+def load_sim_summary(topo: str, directory: Path | None = None) -> dict:
+    """`irtad sim`'s summary of a topology (tests/cases/sim/<topology>.toml): the provisional row-4 estimate and
+    row S1's figures. A missing or garbled one is refused (RecordError)."""
+    path = Path(directory or SIM_DIR) / f"{topo}.toml"
+    d = _read_toml(path, "sim summary")
+    what = f"sim summary {path}"
+    try:
+        if d["topology"] != topo:
+            raise RecordError(f"{what} holds topology {d['topology']!r}, not {topo!r}")
+        est = d["estimate"]
+        if est["provisional"] is not True or not isinstance(est["kit"], str):
+            raise RecordError(f"{what}: [estimate] must be provisional and name its kit")
+        for c in ("tt", "ss", "ff"):
+            e = est[c]
+            if not isinstance(e["stable"], bool):
+                raise RecordError(f"{what}: [estimate.{c}] stable is not true or false")
+            if e["stable"] and not _finite(e.get("peak_sndr_db")):
+                raise RecordError(f"{what}: [estimate.{c}] has no finite peak_sndr_db")
+        for key in ("s1_design", "s1_kit"):
+            f = d["rc"][key]
+            if not isinstance(f["stable"], bool) or not (_finite(f["lo"]) and _finite(f["hi"])):
+                raise RecordError(f"{what}: [rc.{key}] is garbled")
+            if f["stable"] and not _finite(f.get("least_sqnr_db")):
+                raise RecordError(f"{what}: [rc.{key}] has no finite least_sqnr_db")
+        prov = d["provenance"]
+        if not isinstance(prov["commit"], str) or not isinstance(prov["command"], str):
+            raise RecordError(f"{what}: [provenance] is garbled")
+    except (KeyError, TypeError) as e:
+        raise RecordError(f"{what}: missing or garbled entry {e}") from e
+    return d
+
+
+def estimate_text(summary: dict, kit: str, limit: float) -> str:
+    """The provisional row-4 estimate of a topology on a kit, as the list shows it (never as row 4)."""
+    est = summary["estimate"]
+    if est["kit"] != kit:
+        return f"; no provisional estimate: `irtad sim` has amplifier figures on {est['kit']} only"
+    parts = []
+    for c in ("tt", "ss", "ff"):
+        e = est[c]
+        parts.append(f"{c} {e['peak_sndr_db']:.2f} dB" if e["stable"] else f"{c} unstable")
+    prov = summary["provenance"]
+    return (f"; provisional estimate of `irtad sim` (behavioural loop with synth's components and the integrator's "
+            f"measured amplifier, not an extracted modulator): peak SNDR {', '.join(parts)} (limit >= {limit:g} dB; "
+            f"commit {prov['commit']}, seed {prov['seed']})")
+
+
+def s1_text(summary: dict) -> str:
+    def one(f: dict, what: str) -> str:
+        span = f"{100 * f['lo']:+.0f} % .. {100 * f['hi']:+.0f} %"
+        if not f["stable"]:
+            return f"{what}: unstable at {', '.join(f'{100 * e:+.1f} %' for e in f['unstable_at'])} of {span}"
+        return f"{what}: least SQNR {f['least_sqnr_db']:.2f} dB over {span}"
+    rc = summary["rc"]
+    return (f"{summary['topology']}: {one(rc['s1_design'], 'the design loop')}; "
+            f"{one(rc['s1_kit'], rc['s1_kit']['kit'] + ' centred')}")
+
+
 def _kits_checked() -> list[str]:
     """Kits that have a kit file: a cell's rows are judged on each of them (on a kit without a cell flow, each is
     listed as undecided for that reason: see cell_checks)."""
@@ -278,10 +339,13 @@ def _kits_checked() -> list[str]:
     return known_kits()
 
 
-def binding_line(r, topo: str, kit: str, checks: list[CellCheck]) -> str:
+def binding_line(r, topo: str, kit: str, checks: list[CellCheck], sims: dict | None = None) -> str:
     """One line of a binding row x topology x kit. No modulator is built yet, so each is not met; the figure of a
-    cell that carries the row on that kit is added: the last run's worst corner, or why there is none."""
+    cell that carries the row on that kit is added: the last run's worst corner, or why there is none; for row 4
+    the provisional estimate of `irtad sim` (sims: topology -> its summary)."""
     figure = ""
+    if r.id == "4" and sims is not None:
+        figure += estimate_text(sims[topo], kit, r.terms[0].limit)
     for c in (c for c in checks if c.kit == kit and c.row == r.id):
         if c.decided:
             figure += f"; last run's worst corner, {c.cell} cell (extracted): {c.text}"
@@ -295,19 +359,24 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
     spec = spec or load_spec()
     all_rows = rows(spec)
     checks = cell_checks(build_dir, _kits_checked(), spec)
+    sims = {topo: load_sim_summary(topo) for topo in spec["topologies"]}
     lines: list[str] = []
     lines.append("Binding rows not yet met (row . topology . kit):")
     for r in (r for r in all_rows if r.kind == "binding"):
         for topo in spec["topologies"]:
             for kit in spec["kits"]:
-                lines.append(binding_line(r, topo, kit, checks))
+                lines.append(binding_line(r, topo, kit, checks, sims))
     lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
         lines.append(f"  - {c.kit} {c.cell}: {status}: {c.text}")
     lines.append("Stretch rows (measured and printed, gate nothing):")
     for r in (r for r in all_rows if r.kind == "stretch"):
-        lines.append(f"  - row {r.id} ({r.title}): not measured, its blocks are not built")
+        if r.id == "S1":
+            lines.append(f"  - row {r.id} ({r.title}): measured by `irtad sim` on the behavioural loop (no modulator "
+                         f"is built): " + "; ".join(s1_text(sims[t]) for t in spec["topologies"]))
+        else:
+            lines.append(f"  - row {r.id} ({r.title}): not measured, its blocks are not built")
     lines.append("Listed misses (test cases that fail and stay in; they do not fail CI):")
     for m in load_misses():
         lines.append(f"  - {m['test']}: {' '.join(m['reason'].split())}")

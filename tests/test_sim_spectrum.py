@@ -23,7 +23,7 @@ import math
 import numpy as np
 import pytest
 
-from irtad.synth.spectrum import ROUNDING_FLOOR, SpectrumError, inband_sndr
+from irtad.synth.spectrum import SpectrumError, inband_sndr
 
 N = 65536
 K = 51             # the signal bin
@@ -50,16 +50,19 @@ def db(x: float) -> float:
 def test_a_tone_off_the_signal_bin_is_not_signal(shift, in_signal):
     """A tone of amplitude A at signal_bin + shift, beside a small in-band tone of amplitude B at bin 20: the signal
     is in_signal * A^2/2 and the noise B^2/2 + (1 - in_signal) * A^2/2, to 1e-9 relative (deterministic record).
-    Moved by 3 bins, five sixths of it is noise; moved by 4, the signal bins hold rounding only."""
+    Moved by 3 bins, five sixths of it is noise; moved by 4, the signal bins hold rounding only and the estimator
+    refuses the record."""
     b_amp = 1e-3
-    r = inband_sndr(sine(A, K + shift, phase=0.2) + sine(b_amp, 20, phase=0.3), K, BAND)
+    rec = sine(A, K + shift, phase=0.2) + sine(b_amp, 20, phase=0.3)
     power = A * A / 2
-    assert r.noise_power == pytest.approx(b_amp ** 2 / 2 + (1 - in_signal) * power, rel=1e-9)
     if in_signal > 0:
+        r = inband_sndr(rec, K, BAND)
+        assert r.noise_power == pytest.approx(b_amp ** 2 / 2 + (1 - in_signal) * power, rel=1e-9)
         assert r.signal_power == pytest.approx(in_signal * power, rel=1e-9)
     else:
-        assert r.signal_power < ROUNDING_FLOOR * power        # rounding, about 1e-30
-        assert r.sndr_db < -200
+        # the signal bins hold rounding only (about 1e-30 of the power): no tone there, no SNDR
+        with pytest.raises(SpectrumError, match="no tone at bin"):
+            inband_sndr(rec, K, BAND)
 
 
 def test_moved_by_3_bins_the_snr_is_that_of_the_shares():

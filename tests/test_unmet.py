@@ -228,13 +228,22 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
     # undecided, saying so
     no_flow = {rid: f"; integrator cell: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit "
                     "file's flow_steps are [])" for rid in ("1", "2")}
+    # row 4: the provisional estimate of `irtad sim` (its committed summaries), written out here from their entries
+    def estimate(topo, kit):
+        s = unmet.load_sim_summary(topo)
+        if kit != s["estimate"]["kit"]:
+            return f"; no provisional estimate: `irtad sim` has amplifier figures on {s['estimate']['kit']} only"
+        peaks = ", ".join(f"{c} {s['estimate'][c]['peak_sndr_db']:.2f} dB" for c in ("tt", "ss", "ff"))
+        return ("; provisional estimate of `irtad sim` (behavioural loop with synth's components and the "
+                f"integrator's measured amplifier, not an extracted modulator): peak SNDR {peaks} (limit >= 80 dB; "
+                f"commit {s['provenance']['commit']}, seed {s['provenance']['seed']})")
     expected = []
     for rid in BINDING:
         for topo in TOPOLOGIES:
             for kit in KITS:
                 expected.append(f"  - row {rid} ({title[rid]}) . {topo} . {kit}: not met, the {topo} modulator is "
-                                f"not built on {kit}" + (fig.get(rid, "") if kit == "sky130A" else
-                                                         no_flow.get(rid, "")))
+                                f"not built on {kit}" + (estimate(topo, kit) if rid == "4" else "")
+                                + (fig.get(rid, "") if kit == "sky130A" else no_flow.get(rid, "")))
     start = lines.index("Binding rows not yet met (row . topology . kit):")
     end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
     assert lines[start + 1:end] == expected
@@ -429,3 +438,67 @@ def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
     assert all(not c.decided and "results file" in c.text and "is missing" in c.text for c in checks), \
         [c.text for c in checks]
+
+
+# --- `irtad sim`'s summaries: the provisional row-4 estimate and row S1's figures --------------------------------
+
+def _sim_dir(tmp_path, edit=None, topo="cifb"):
+    """A copy of the committed summaries in tmp_path, `edit` (text -> text, which must change it) applied to
+    topo's."""
+    d = tmp_path / "sim"
+    d.mkdir()
+    for t in TOPOLOGIES:
+        text = (unmet.SIM_DIR / f"{t}.toml").read_text()
+        if t == topo and edit is not None:
+            new = edit(text)
+            assert new != text
+            text = new
+        (d / f"{t}.toml").write_text(text)
+    return d
+
+
+def test_row_s1_line_shows_each_topologys_figures(tmp_path):
+    lines, _ = unmet_lines(tmp_path)
+    line = next(ln for ln in lines if ln.startswith("  - row S1 ("))
+    assert "measured by `irtad sim` on the behavioural loop" in line
+    for t in TOPOLOGIES:
+        s = unmet.load_sim_summary(t)
+        assert unmet.s1_text(s) in line
+        k = s["rc"]["s1_kit"]
+        assert (f"least SQNR {k['least_sqnr_db']:.2f} dB" if k["stable"] else "unstable at") in unmet.s1_text(s)
+
+
+def test_an_unstable_corner_of_the_estimate_is_shown_as_such(tmp_path, monkeypatch):
+    def edit(text):
+        head, _, tail = text.partition("[estimate.ss]")
+        return head + "[estimate.ss]" + tail.replace("stable = true", "stable = false", 1)
+    monkeypatch.setattr(unmet, "SIM_DIR", _sim_dir(tmp_path, edit))
+    lines, _ = unmet_lines(tmp_path / "nobuild")
+    line = next(ln for ln in lines if ln.startswith("  - row 4 (") and ". cifb . sky130A:" in ln)
+    assert "ss unstable" in line and "tt " in line and "ff " in line
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: "garbled = [\n", "not readable TOML"),
+    (lambda t: t.replace('topology = "cifb"', 'topology = "ciff"'), "holds topology"),
+    (lambda t: t.replace("provisional = true", "provisional = false"), "provisional"),
+    (lambda t: t.replace("[estimate.tt]", "[estimate.tx]"), "garbled entry"),
+    (lambda t: t.replace("peak_sndr_db = ", "peak_sndr_db_x = ", 1), "peak_sndr_db"),
+    (lambda t: t.replace("[rc.s1_kit]", "[rc.s1_other]"), "garbled entry"),
+])
+def test_a_garbled_sim_summary_is_refused(tmp_path, monkeypatch, capsys, edit, why):
+    monkeypatch.setattr(unmet, "SIM_DIR", _sim_dir(tmp_path, edit))
+    with pytest.raises(RecordError, match=why):
+        unmet.load_sim_summary("cifb")
+    status, _, err = _unmet(capsys, tmp_path / "nobuild")
+    assert status == EXIT_UNREADABLE
+    assert "sim summary" in err
+
+
+def test_a_missing_sim_summary_is_refused(tmp_path, monkeypatch, capsys):
+    d = _sim_dir(tmp_path)
+    (d / "ciff.toml").unlink()
+    monkeypatch.setattr(unmet, "SIM_DIR", d)
+    status, _, err = _unmet(capsys, tmp_path / "nobuild")
+    assert status == EXIT_UNREADABLE
+    assert "ciff.toml is missing" in err

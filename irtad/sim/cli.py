@@ -118,7 +118,7 @@ def main(args, argv_text: str | None = None) -> int:
     from ..flow import commit_id
     from . import report
     from .main import compute
-    command = "irtad sim " + (argv_text if argv_text is not None else " ".join(shlex.quote(a) for a in sys.argv[2:]))
+    command = "irtad " + (argv_text if argv_text is not None else " ".join(shlex.quote(a) for a in sys.argv[1:]))
     commit = commit_id()
     opt = Options((lo, hi), step, levels, jitter, seed, args.pdk)
     out_dir = Path(args.out) if args.out else DEFAULT_OUT

@@ -15,8 +15,8 @@ Inputs, per corner (tt, ss, ff of the specification):
 - clock jitter: the specification's [synth] jitter_sigma, by its closed form (irtad.sim.forms.scr_jitter_total),
   added to the simulated in-band noise: the kernel's jitter correction costs too much on the circuit-level loop for
   every run, and the form is held against the simulated jitter on the ideal loop (tests/test_sim_jitter.py).
-At each level of [sim] estimator_levels_dbfs, `estimator_phases` runs (start phases as synth's, seeds seed + ...)
-are pooled; the peak SNDR is the greatest over the levels, an unstable level has none. The split: at the peak
+At each level of [sim] estimator_levels_dbfs, `estimator_phases` runs (start phases as synth's, seeds set by the
+level, irtad.sim.sweeps.level_seed) are pooled; the peak SNDR is the greatest over the levels, an unstable level has none. The split: at the peak
 level, the same runs with one kind of noise at a time (none: quantisation and the amplifiers' finite gain and
 bandwidth; amplifiers; resistors; DAC), each term the in-band noise above the noiseless runs', as input-referred
 differential power (V^2).
@@ -34,6 +34,7 @@ from .behav import Amp, at_corner, circuit_system
 from .coeffs import Coeffs
 from .params import SimSettings
 from .runs import Density, Job, run_all
+from .sweeps import level_seed
 from ..spec import corner_conditions
 from ..synth import search
 from ..synth.params import Method, Modulator
@@ -114,8 +115,8 @@ def estimate_corner(cf: Coeffs, kit: str, corner: str, figs, mod: Modulator, met
     jit_v2 = forms.scr_jitter_total(k1, lc["b"], meth.jitter_sigma, mod.tau, mod.width, mod.osr) \
         * (vfs / cf.a_fs) ** 2
     jobs = []
-    for i, lv in enumerate(levels):
-        jobs += _jobs(circ, cfig, "all", vfs * 10 ** (lv / 20), bin_, meth, mod, temp, seed + 1000 * i, nph)
+    for lv in levels:
+        jobs += _jobs(circ, cfig, "all", vfs * 10 ** (lv / 20), bin_, meth, mod, temp, level_seed(seed, lv), nph)
     res = run_all(jobs, f"estimator {cf.topology} {corner}", progress)
     table = []
     for i, lv in enumerate(levels):
@@ -142,7 +143,7 @@ def estimate_corner(cf: Coeffs, kit: str, corner: str, figs, mod: Modulator, met
         sj = []
         kinds = ("none", "amplifiers", "resistors", "dac")
         for kind in kinds:
-            sj += _jobs(circ, cfig, kind, a_v, bin_, meth, mod, temp, seed + 1000 * i, nph)
+            sj += _jobs(circ, cfig, kind, a_v, bin_, meth, mod, temp, level_seed(seed, lv), nph)
         rs = run_all(sj, f"estimator split {cf.topology} {corner}", progress)
         v2 = {}
         for a, kind in enumerate(kinds):

@@ -153,8 +153,7 @@ def summary(r: dict, command: str, seed: int, commit: str) -> dict:
                    "peak_sqnr_db": lv["peak_sqnr_db"], "peak_level_dbfs": lv["peak_level_dbfs"],
                    "largest_stable_dbfs": lv["largest_stable_dbfs"], "jitter_sigma": lv["jitter_sigma"]},
         "rc": {"eps": [p.eps for p in rc["table"]],
-               **{f"sqnr_db_at_{x:g}_dbfs".replace("-", "m"): [p.sqnr[x] if p.sqnr[x] is not None else -1.0
-                                                               for p in rc["table"]] for x in rc["levels_dbfs"]},
+               "sqnr_db": {f"{x:g}": [_n(p.sqnr[x]) for p in rc["table"]] for x in rc["levels_dbfs"]},
                "windows": {k: {"lo": w.lo, "hi": w.hi, "hi_open": w.hi_open} for k, w in rc["windows"].items()},
                "s1_design": s1(rc["s1"]), "s1_kit": {"kit": rc["kit"], "factor": rc["factor"], **s1(rc["s1_kit"])}},
         "jitter": {"level_dbfs": j["level_dbfs"], "sigma": [p.sigma for p in j["table"]],
@@ -172,7 +171,8 @@ def summary(r: dict, command: str, seed: int, commit: str) -> dict:
 SUMMARY_HEADER = """\
 # Summary of `irtad sim --model behav` for the {topo} loop (irtad.sim.report), read by the unmet list and the tests.
 # Do not edit: `irtad sim` writes it; the run that made it: {command} (seed {seed}, commit {commit}).
-# Units: levels in dBFS (0 dBFS = 1 Vpp differential); eps a relative change of the RC product; sigma in Ts;
+# Units: levels in dBFS (0 dBFS = 1 Vpp differential; [rc.sqnr_db] is keyed by level); eps a relative change of
+# the RC product; sigma in Ts;
 # SQNR, SNDR and SNR in dB (-1.0 marks an unstable point); noise_v2 input-referred differential power in band, V^2.
 # The row-4 estimate is provisional: no modulator is extracted, so row 4 stays unmet.
 """

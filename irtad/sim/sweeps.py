@@ -12,8 +12,9 @@
   'resistive' moves the resistive paths only (the DAC's RC held); 'dac' moves the DAC's tau only. The last two
   are for the comparison with Chen 2011's curves, whose RC model the text does not state.
 - Jitter: SNR against the edge sigma (irtad.sim.jitter's model) for the SCR and NRZ loops at one level, each
-  sigma's `level_phases` runs with seeds seed + j, beside the closed forms of irtad.sim.forms added to the
-  jitter-free run's in-band noise.
+  sigma's `level_phases` runs with seeds set by the sigma (sigma_seed) plus the phase's index, beside the closed
+  forms of irtad.sim.forms added to the jitter-free run's in-band noise. Every seed is set by the level or sigma
+  it serves, so that a run repeats in any list.
 """
 
 from __future__ import annotations
@@ -59,6 +60,16 @@ def _job(loop: Loop, meth: Method, mod: Modulator, amp: float, bin_: int, phase:
                search.band_bin(mod, meth), sigma, seed)
 
 
+def level_seed(seed: int, level_dbfs: float) -> int:
+    """The seed of a level's runs: set by the level itself, so that a run repeats whatever list it is part of."""
+    return seed + 1000 * int(round((level_dbfs + 200.0) * 100))
+
+
+def sigma_seed(seed: int, sigma: float) -> int:
+    """The seed of a jitter sigma's runs, set by the sigma itself (to 1e-6 Ts)."""
+    return seed + 1000 * int(round(sigma * 1e6))
+
+
 def level_grid(frm: float, to: float, step: float) -> list[float]:
     n = int(math.floor((to - frm) / step + 1e-9))
     return [round(frm + i * step, 9) for i in range(n + 1)]
@@ -69,8 +80,8 @@ def level_table(loop_fs: Loop, levels: list[float], mod: Modulator, meth: Method
     """(dBFS, pooled SQNR or None when unstable) at each level, at the peak tone."""
     b = peak_bin(mod, meth)
     ph = phases(meth)
-    jobs = [_job(loop_fs, meth, mod, 10 ** (lv / 20), b, p, sigma, seed + 1000 * i + j)
-            for i, lv in enumerate(levels) for j, p in enumerate(ph)]
+    jobs = [_job(loop_fs, meth, mod, 10 ** (lv / 20), b, p, sigma, level_seed(seed, lv) + j)
+            for lv in levels for j, p in enumerate(ph)]
     res = run_all(jobs, label, progress)
     k = len(ph)
     return [(lv, pooled(res[i * k:(i + 1) * k])) for i, lv in enumerate(levels)]
@@ -188,8 +199,8 @@ def jitter_table(loops: dict, sigmas: list[float], level_dbfs: float, mod: Modul
     ph = phases(meth)
     amp = 10 ** (level_dbfs / 20)
     sig_all = [0.0] + list(sigmas)
-    jobs = [_job(loops[k], meth, mod, amp, b, p, s, seed + 1000 * i + j)
-            for k in ("scr", "nrz") for i, s in enumerate(sig_all) for j, p in enumerate(ph)]
+    jobs = [_job(loops[k], meth, mod, amp, b, p, s, sigma_seed(seed, s) + j)
+            for k in ("scr", "nrz") for s in sig_all for j, p in enumerate(ph)]
     res = run_all(jobs, "jitter", progress)
     n = len(ph)
     by = {}

@@ -15,7 +15,8 @@ Bins and powers (one-sided spectrum X = rfft(w * x), w the periodic Hann window 
   distortion; a coherent tone at band_bin + 2 or above adds nothing (one at band_bin + 1 adds 1/6 of its power
   through its lower Hann neighbour, one at band_bin 5/6).
 - a noise power at or below 1e-20 of the record's mean square (an SNDR of 200 dB or more) is rounding, not noise:
-  a coherent sine computed in double precision reads about 1e-29 there. Such a record has no SNDR.
+  a coherent sine computed in double precision reads about 1e-29 there. Such a record has no SNDR; nor has one
+  whose signal bins hold that little (no tone at the signal bin).
 
 A record or bin choice the estimator cannot judge raises SpectrumError; nothing is returned for it.
 """
@@ -120,6 +121,8 @@ def inband_sndr(bits, signal_bin: int, band_bin: int, *, window: str = "hann") -
     if not pn > ROUNDING_FLOOR * mean_square:
         raise SpectrumError(f"noise power in bins {DC_BINS}..{band_bin} is {pn:.3g}, zero or at rounding "
                             f"(at most {ROUNDING_FLOOR:g} of the record's mean square {mean_square:.3g}): no SNDR")
-    if not ps > 0:
-        raise SpectrumError(f"signal power in bins {lo}..{hi} is zero: no tone at bin {signal_bin}")
+    if not ps > ROUNDING_FLOOR * mean_square:
+        raise SpectrumError(f"signal power in bins {lo}..{hi} is {ps:.3g}, zero or at rounding (at most "
+                            f"{ROUNDING_FLOOR:g} of the record's mean square {mean_square:.3g}): no tone at bin "
+                            f"{signal_bin}")
     return SNDR(10.0 * math.log10(ps / pn), ps, pn, signal_bins, noise_bins, n)

@@ -6,10 +6,11 @@ netgen) and SG13G2 (1.2 V, the kit's KLayout decks). The requirements are the Ir
 `../shared/requirements/`; what is built so far and what is not is printed by `irtad unmet`.
 
 Today the project holds `irtad synth` (both loop filters, from the DT prototype to component values on both
-kits) and one cell, the active-RC integrator on SKY130, from generator to post-layout figures. SG13G2 has a kit
-file (models, corners, devices, sizing) but no cell flow yet. Everything else the requirements ask for (the other
-cells, SG13G2's flow, `sim`, `study`, the modulators, Monte Carlo, the views) is not built yet and stands on the
-unmet list.
+kits), `irtad sim --model behav` (the behavioural loop: SQNR against level, RC spread and jitter, the source's
+figures beside ours, and a provisional row-4 estimate) and one cell, the active-RC integrator on SKY130, from
+generator to post-layout figures. SG13G2 has a kit file (models, corners, devices, sizing) but no cell flow yet.
+Everything else the requirements ask for (the other cells, SG13G2's flow, `study`, the modulators, Monte Carlo,
+the views) is not built yet and stands on the unmet list.
 
 ## Set-up: the two commands
 
@@ -42,6 +43,8 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` (no flow steps yet) |
 | loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
 | the coefficient files synth writes, and the kits' measured RC corners | `tests/cases/synth/cifb.toml`, `ciff.toml`, `rc_corners.toml` |
+| the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
+| sim's summaries and the amplifier figures its estimator reads | `tests/cases/sim/cifb.toml`, `ciff.toml`, `integrator_sky130A.toml` |
 | specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
 | sign-off tools, one module each | `irtad/signoff/drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
@@ -60,6 +63,9 @@ irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schemat
 irtad unmet                                         # the one list of unmet figures
 irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]   # also: make synth
 python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
+irtad sim --model behav [--topology cifb|ciff] [--rc-spread -0.3:0.5] [--jitter SIGMA] [--levels -100:0:2]
+          [--seed 7] [--samples 65536]              # the behavioural loop (docs/sim.md); also: make sim
+python benchmarks/sim_speed.py                      # samples/s of the behavioural loop, with and without its non-idealities
 ```
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
@@ -116,10 +122,10 @@ committed files; no random draw is involved):
 | RC window, SQNR >= 90 dB (row S1's limit) | -7.8 % .. +56.2 % | -5.9 % .. +54.7 % |
 | SKY130: RC at ss / ff; centring factor | +29.4 % / -25.1 %; 1.448 | +29.4 % / -25.1 %; 1.442 |
 | SKY130: R_in, C1, C_DAC1; passives' area | 87.2 kohm, 15.3 pF, 2.09 pF; 0.032 mm2 | 90.1 kohm, 9.39 pF, 1.90 pF; 0.054 mm2 |
-| SKY130: first amplifier's noise target (0..25 kHz) | 8.98 uV rms | 9.52 uV rms |
+| SKY130: first amplifier's noise target (0..25 kHz) | 8.84 uV rms | 9.39 uV rms |
 | SG13G2: RC at ss / ff; centring factor | +9.2 % / -21.4 %; 1.539 | +9.2 % / -21.4 %; 1.532 |
 | SG13G2: R_in, C1, C_DAC1; passives' area | 66.1 kohm, 34.2 pF, 4.40 pF; 0.079 mm2 | 68.8 kohm, 20.9 pF, 3.97 pF; 0.113 mm2 |
-| SG13G2: first amplifier's noise target (0..25 kHz) | 6.46 uV rms | 6.92 uV rms |
+| SG13G2: first amplifier's noise target (0..25 kHz) | 6.35 uV rms | 6.82 uV rms |
 
 What the figures say, and what stays open:
 - The loop goes unstable a few per cent below nominal RC, at every input level: under the physical model only the
@@ -145,9 +151,11 @@ What the figures say, and what stays open:
   amplifier.
 - The noise budget's terms: the input resistors' term is checked against ngspice's `.noise` of the same resistor
   (`tests/test_synth_kit.py`); the quantisation term comes from the simulator's SQNR at tt after centring; the SCR
-  DAC, amplifier-noise-gain and jitter terms are formulas (Chen 2011, section 4.3.2.1, eq. 4.3; the SCR window's
-  closing-edge charge for jitter) that no independent simulation checks yet: `sim` is to check jitter and thermal
-  noise in the loop.
+  DAC and amplifier-noise-gain terms (Chen 2011, section 4.3.2.1, eq. 4.3) and the jitter term (the SCR window's
+  width and the pulse's position, `irtad.sim.forms`) are held against the behavioural loop of `irtad sim`
+  (`tests/test_sim_noise.py`, `tests/test_sim_jitter.py`, `tests/test_sim_summary.py`). The budget assumes a clock
+  of 0.002 Ts edge jitter (the specification's `[synth] jitter_sigma`): at 0.01 Ts the pulse-position term alone
+  would take half of the noise aim (`docs/sim.md`).
 - Chen 2011's CIFB coefficients (section 3.3.3) are printed beside ours; they differ in state and input scaling,
   and its Fig 3.1 (the other coefficients) is not in the copy, so the scaling-free products cannot be compared.
 - Speed (`python benchmarks/synth_speed.py` on one core of this machine): the CT simulator runs the SCR CIFB loop
