@@ -83,7 +83,7 @@ def run_job(job: Job) -> Result:
     n = job.settle + job.record
     sysm = job.system
     jit = None
-    if job.jitter_sigma > 0:
+    if job.jitter_sigma != 0:       # anything but 0 goes to segment_changes, which refuses a garbled sigma
         jit = jitter_mod.segment_changes(sysm.edges, job.jitter_sigma, n, job.seed)
     noise = None
     m = len(sysm.noise_idx)
@@ -106,6 +106,9 @@ def run_job(job: Job) -> Result:
     if job.dac_noise_var:
         if len(job.dac_noise_var) != k:
             raise SimError(f"the system has {k} DAC capacitors, the job gives {len(job.dac_noise_var)} variances")
+        for v in job.dac_noise_var:
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+                raise SimError(f"a DAC noise variance must be a finite number >= 0, found {v!r}")
         rng = np.random.default_rng(job.seed + 2000)
         dac = np.column_stack([rng.normal(0.0, math.sqrt(v), n) for v in job.dac_noise_var])
     r = kernel.run(sysm, job.amp, 2 * math.pi * job.bin_ / job.record, n, phase=job.phase, noise=noise,
