@@ -157,7 +157,7 @@ def test_long_tau_loop_is_the_same_prototype():
 
 def test_jitter_table_does_the_same_arithmetic(monkeypatch):
     """sweeps.jitter_table (CIFB, 4 phases, sigmas 1e-3 and 1e-2, one worker): its SNRs are the pooled SNRs of
-    run_job on the same jobs (seed + 1000 i + j), its forms the arithmetic above, and each within 2 dB of the
+    run_job on the same jobs (seeds sweeps.sigma_seed(seed, sigma) + j), its forms the arithmetic above, and each within 2 dB of the
     other."""
     monkeypatch.setattr(runs, "workers", lambda: 1)
     cf = coeffs.load(coeffs.default_path("cifb"), "cifb", MOD)
@@ -167,7 +167,7 @@ def test_jitter_table_does_the_same_arithmetic(monkeypatch):
     base, table = sweeps.jitter_table(lps, sigmas, 0.0, MOD, METH4, seed=seed)
     assert [pt.sigma for pt in table] == sigmas
     for kind, lp in lps.items():
-        own = {s: pooled_runs(lp, s, seed + 1000 * i) for i, s in enumerate([0.0] + sigmas)}
+        own = {s: pooled_runs(lp, s, sweeps.sigma_seed(seed, s)) for s in [0.0] + sigmas}
         assert base[kind] == pytest.approx(runs.pooled(own[0.0]), abs=1e-9)
         q = quantisation_u(own[0.0])
         for pt in table:

@@ -114,18 +114,17 @@ def test_system_refuses(kw, match):
 
 
 def test_window_just_inside_the_period_passes():
-    tiny(delay=0.5, width=0.5)
+    tiny(delay=0.5, width=0.5 - 1e-9)
+    tiny(delay=1e-9, width=0.5)
     tiny(delay=0.0, width=1.0, edges=1)
 
 
-def test_nrz_window_with_three_edges_cannot_take_jitter():
-    """A period with the NRZ window (delay 0, width 1) and three edges is built (without jitter the edge count does
-    not enter), but three-edge jitter moves the opening and closing, which that window does not have: SimError."""
-    s = tiny(delay=0.0, width=1.0, edges=3)
-    kernel.run(s, 0.0, 1.0, 8)
-    jit = jitter.segment_changes(3, 1e-3, 8, seed=1)
-    with pytest.raises(SimError, match="moves an edge the pulse does not have"):
-        kernel.run(s, 0.0, 1.0, 8, jitter=jit)
+@pytest.mark.parametrize("delay, width", [(0.0, 1.0), (0.0, 0.5), (0.5, 0.5)])
+def test_three_edges_need_a_window_inside_the_period(delay, width):
+    """Three edges (sampling, opening, closing) need the opening after the sampling instant and the closing before
+    the next: a window that shares an edge with the sampling instant is refused when built."""
+    with pytest.raises(SimError, match="three clock edges per period need a window"):
+        tiny(delay=delay, width=width, edges=3)
 
 
 @pytest.mark.parametrize("call, match", [

@@ -61,7 +61,7 @@ class Amp:
     def __post_init__(self):
         for k in ("a0", "w1", "w2"):
             v = getattr(self, k)
-            if not (isinstance(v, (int, float)) and np.isfinite(v) and v > 0):
+            if isinstance(v, bool) or not (isinstance(v, (int, float)) and np.isfinite(v) and v > 0):
                 raise SimError(f"amplifier {k} = {v!r} must be a positive finite number")
 
 

@@ -31,7 +31,7 @@ What the jitter forms keep and what they leave out:
   continuously, takes c1 k1 d_open more or less charge. Referred to the input this is first-order shaped,
   (k1/b)^2 sigma^2 pi^2/(3 OSR^3), Chen 2011 eq. 2.27's second term with N_J2 = (k1 c1 sigma)^2 (c1 cancels). For
   the SCR pulse of this loop (exp(-width/tau) = 4.5e-5) it is larger than the width term by
-  tau^2 pi^2 exp(2 width/tau) / (6 OSR^2) (about 2.4e4 at tau 0.05, width 0.5, OSR 128): pulse position, not
+  tau^2 pi^2 exp(2 width/tau) / (6 OSR^2) (about 122 at tau 0.05, width 0.5, OSR 128): pulse position, not
   width, sets the SCR's jitter noise in this model. `scr_jitter_total` is the sum of the two. For NRZ the same
   effect is part of the charge term's own error (its pulses share their edges) and is not counted again.
 - left out: the moved sampling instant (its effect on the decision is shaped by the whole loop).

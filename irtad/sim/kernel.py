@@ -69,6 +69,9 @@ class System:
             raise SimError(f"a period has 1 or 3 clock edges, not {self.edges}")
         if self.edges == 1 and not (self.delay == 0 and self.width == 1):
             raise SimError("one clock edge per period is the NRZ pulse's (delay 0, width 1)")
+        if self.edges == 3 and not (self.delay > 0 and self.delay + self.width < 1):
+            raise SimError("three clock edges per period need a window that opens after the sampling instant and "
+                           "closes before the next (delay > 0, delay + width < 1)")
         for name in ("pulse_idx", "noise_idx", "bound_idx"):
             idx = np.asarray(getattr(self, name), np.int64)
             if idx.size and (idx.min() < 0 or idx.max() >= n):

@@ -98,6 +98,8 @@ def run_job(job: Job) -> Result:
                 cols.append(np.zeros(n))
             elif isinstance(src, Density):
                 cols.append(noise_mod.shaped(src, fs, n, rng))
+            elif isinstance(src, bool) or not isinstance(src, (int, float)):
+                raise SimError(f"noise input {k}: {src!r} is neither a density (a number or a Density) nor None")
             else:
                 cols.append(noise_mod.white(float(src), fs, n, rng))
         noise = np.column_stack(cols)
