@@ -111,7 +111,9 @@ def main(args, argv_text: str | None = None) -> int:
             if args.pdk not in cf.kits:
                 raise SimError(f"the coefficient file {cf.path} has no part for kit {args.pdk}")
         from .ampfile import load_figures
-        figs = load_figures(Path(args.amp_figures) if args.amp_figures else amp_figures_path(args.pdk))
+        # every corner the row-4 estimator runs must be in the file, checked here before anything runs
+        figs = load_figures(Path(args.amp_figures) if args.amp_figures else amp_figures_path(args.pdk),
+                            coeffs.CORNERS)
     except SimError as e:
         print(f"irtad sim: {e}", file=sys.stderr)
         return 2

@@ -28,7 +28,7 @@ def load_file(path: Path) -> dict:
     try:
         with open(path, "rb") as f:
             d = tomllib.load(f)
-    except (OSError, tomllib.TOMLDecodeError) as e:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
         raise SynthError(f"coefficient file {path} cannot be read: {e}") from e
     topo = d.get("topology")
     if topo not in COEFFS:
