@@ -59,9 +59,10 @@ TOLERANCE = {
     "res_l_short_past_tolerance": ("xrip", "l", "below", "past"),
     "res_l_short_inside_tolerance": ("xrip", "l", "below", "inside"),
 }
-# synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth).
+# synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
+# sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability).
 BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
-        "synth_dac_sign_flipped"} | {
+        "synth_dac_sign_flipped", "sim_dac_polarity_swapped"} | {
     n for n, c in TOLERANCE.items() if c[3] == "past"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
 
