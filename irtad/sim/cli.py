@@ -93,11 +93,11 @@ def main(args, argv_text: str | None = None) -> int:
             raise SimError(f"--jitter must be a sigma from 0 to 0.03 Ts (found '{args.jitter}')")
         seed = sett.seed
         if args.seed is not None:
-            if not args.seed.isdigit():
+            if not (args.seed.isascii() and args.seed.isdigit()):
                 raise SimError(f"--seed must be an integer >= 0 (found '{args.seed}')")
             seed = int(args.seed)
         if args.samples is not None:
-            if not args.samples.isdigit():
+            if not (args.samples.isascii() and args.samples.isdigit()):
                 raise SimError(f"--samples must be a power of 2 (found '{args.samples}')")
             meth = sweeps.with_record(meth, int(args.samples))
             from ..synth import search
