@@ -84,6 +84,8 @@ BAD = [
     (["--model", "behav", "--seed", "seven"], "--seed must be an integer >= 0"),
     (["--model", "behav", "--seed", "-1"], "--seed must be an integer >= 0"),
     (["--model", "behav", "--seed", "1e3"], "--seed must be an integer >= 0"),
+    (["--model", "behav", "--seed", "\u00b2"], "--seed must be an integer >= 0"),     # a digit str.isdigit takes
+    (["--model", "behav", "--samples", "\u00b9\u2070\u2070"], "--samples must be a power of 2"),
     (["--model", "behav", "--samples", "50000"], "--samples must be a power of 2"),
     (["--model", "behav", "--samples", "65535"], "--samples must be a power of 2"),
     (["--model", "behav", "--samples", "lots"], "--samples must be a power of 2"),
@@ -216,3 +218,19 @@ def test_bad_input_through_the_installed_command_exits_2_with_one_line(tmp_path)
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and "--rc-spread must run from above -1 through 0" in lines[0], p.stderr
     assert p.stdout == "" and not (tmp_path / "build").exists()
+
+
+def test_the_speed_benchmark_runs_and_prints_each_loop(tmp_path):
+    """benchmarks/sim_speed.py on the shortest record `irtad sim` takes (nothing judged: it runs, and prints one line
+    per loop); a record it cannot use exits 2."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(REPO))
+    p = subprocess.run([sys.executable, str(REPO / "benchmarks" / "sim_speed.py"), "--samples", "32768"], cwd=tmp_path,
+                       env=env, capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.strip().splitlines()
+    assert [ln[:3] for ln in lines[1:]] == ["(a)", "(b)", "(c)", "(d)"], p.stdout
+    assert all("samples/s (whole run)" in ln for ln in lines[1:])
+    for n, why in (("5000", "power of 2"), ("16384", "test tone 1300 Hz")):
+        bad = subprocess.run([sys.executable, str(REPO / "benchmarks" / "sim_speed.py"), "--samples", n],
+                             cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+        assert bad.returncode == 2 and why in bad.stderr, bad.stderr

@@ -1,7 +1,7 @@
 """Planted fault on a copy: the DAC's polarity swapped in the behavioural loops
 (tests/faults/sim_dac_polarity_swapped.patch). On the copy the row-4 estimator must report the loop unstable or a
 peak SNDR below row 4's limit, so that its check (CornerEstimate.meets) fails, and the ideal loop of the sweeps must
-have no stable level; on the product the same reduced runs pass.
+be unstable at -6 dBFS (SCR and NRZ pulses); on the product the same reduced runs pass.
 
 The reduced estimate: tt, one level (0 dBFS), one start phase, no noise split, the specification's record and seed.
 The product passes it only without the measured amplifier's excess noise: the committed SKY130 integrator's
@@ -137,7 +137,7 @@ def test_dac_polarity_swapped_fails_the_row4_check(faulty, topo):
 
 
 @pytest.mark.parametrize("topo", ["cifb", "ciff"])
-def test_dac_polarity_swapped_leaves_the_ideal_loop_no_stable_level(faulty, topo):
+def test_dac_polarity_swapped_makes_the_ideal_loop_unstable(faulty, topo):
     assert faulty[topo]["ideal_sqnr_db"] == {"scr": None, "nrz": None}, faulty[topo]
 
 

@@ -15,7 +15,6 @@ for a max (or the first value taken for the extreme) fails:
 
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
 import pytest
@@ -282,6 +281,22 @@ def test_sim_windows_criteria_on_a_synthetic_rc_point(monkeypatch, shift):
         assert lo - 1e-12 <= w[name].lo <= lo + res, (name, w[name])
         assert hi - res <= w[name].hi <= hi + 1e-12, (name, w[name])
     assert METH.sqnr_80_db == 80.0 and METH.sqnr_90_db == 90.0
+
+
+def test_sim_windows_count_a_point_at_the_limit_and_not_one_just_below(monkeypatch):
+    """Least SQNR 95 dB for |eps| < 0.2, exactly 90 dB to 0.3, exactly 80 dB to 0.4, 79.999 dB to 0.45, unstable
+    beyond: a point at a limit is inside its window (>=), one just below is outside."""
+    def rc_point(loop_fs, eps, mod, meth, scale):
+        d = abs(eps)
+        if d >= 0.45:
+            return search.RCPoint(eps, False, None)
+        return search.RCPoint(eps, True, 95.0 if d < 0.2 else 90.0 if d < 0.3 else 80.0 if d < 0.4 else 79.999)
+
+    monkeypatch.setattr(search, "rc_point", rc_point)
+    w = sweeps.windows(None, MOD, METH)
+    res = METH.rc_resolution
+    for name, half in (("stable", 0.45), ("sqnr80", 0.4), ("sqnr90", 0.3)):
+        assert -half <= w[name].lo <= -half + res and half - res <= w[name].hi <= half, (name, w[name])
 
 
 # ---- the jitter table: each sigma's own figure ----------------------------------------------------------------------
