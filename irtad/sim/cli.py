@@ -93,11 +93,11 @@ def main(args, argv_text: str | None = None) -> int:
             raise SimError(f"--jitter must be a sigma from 0 to 0.03 Ts (found '{args.jitter}')")
         seed = sett.seed
         if args.seed is not None:
-            if not args.seed.isdigit():
+            if not (args.seed.isascii() and args.seed.isdigit()):
                 raise SimError(f"--seed must be an integer >= 0 (found '{args.seed}')")
             seed = int(args.seed)
         if args.samples is not None:
-            if not args.samples.isdigit():
+            if not (args.samples.isascii() and args.samples.isdigit()):
                 raise SimError(f"--samples must be a power of 2 (found '{args.samples}')")
             meth = sweeps.with_record(meth, int(args.samples))
             from ..synth import search
@@ -111,7 +111,9 @@ def main(args, argv_text: str | None = None) -> int:
             if args.pdk not in cf.kits:
                 raise SimError(f"the coefficient file {cf.path} has no part for kit {args.pdk}")
         from .ampfile import load_figures
-        figs = load_figures(Path(args.amp_figures) if args.amp_figures else amp_figures_path(args.pdk))
+        # every corner the row-4 estimator runs must be in the file, checked here before anything runs
+        figs = load_figures(Path(args.amp_figures) if args.amp_figures else amp_figures_path(args.pdk),
+                            coeffs.CORNERS)
     except SimError as e:
         print(f"irtad sim: {e}", file=sys.stderr)
         return 2
