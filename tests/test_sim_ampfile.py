@@ -5,7 +5,6 @@ density_at inside, above and below the table, and the two-pole fit against an in
 from __future__ import annotations
 
 import cmath
-import copy
 import json
 import math
 import tomllib

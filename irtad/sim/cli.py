@@ -80,15 +80,15 @@ def main(args, argv_text: str | None = None) -> int:
             load_kit(args.pdk)
         except KitError as e:
             raise SimError(str(e)) from e
-        spread = _floats(args.rc_spread, "rc-spread", (2, 3)) if args.rc_spread else sett.rc_spread
+        spread = _floats(args.rc_spread, "rc-spread", (2, 3)) if args.rc_spread is not None else sett.rc_spread
         lo, hi = spread[0], spread[1]
         step = spread[2] if len(spread) == 3 else sett.rc_step
         if not (-1 < lo < 0 < hi and step > 0):
             raise SimError(f"--rc-spread must run from above -1 through 0 with a positive step (found '{args.rc_spread}')")
-        levels = _floats(args.levels, "levels", (3,)) if args.levels else sett.levels_dbfs
+        levels = _floats(args.levels, "levels", (3,)) if args.levels is not None else sett.levels_dbfs
         if not (levels[0] < levels[1] and levels[2] > 0):
             raise SimError(f"--levels must be FROM < TO with a positive STEP (found '{args.levels}')")
-        jitter = _floats(args.jitter, "jitter", (1,))[0] if args.jitter else 0.0
+        jitter = _floats(args.jitter, "jitter", (1,))[0] if args.jitter is not None else 0.0
         if not 0 <= jitter <= 0.03:
             raise SimError(f"--jitter must be a sigma from 0 to 0.03 Ts (found '{args.jitter}')")
         seed = sett.seed
@@ -114,6 +114,8 @@ def main(args, argv_text: str | None = None) -> int:
         # every corner the row-4 estimator runs must be in the file, checked here before anything runs
         figs = load_figures(Path(args.amp_figures) if args.amp_figures else amp_figures_path(args.pdk),
                             coeffs.CORNERS)
+        if figs.kit != args.pdk:
+            raise SimError(f"the amplifier-figure file is of kit {figs.kit}, not of --pdk {args.pdk}")
     except SimError as e:
         print(f"irtad sim: {e}", file=sys.stderr)
         return 2

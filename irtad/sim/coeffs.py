@@ -92,7 +92,7 @@ def load(path: Path, topology: str, mod: Modulator) -> Coeffs:
                       ("scr_pulse_width", mod.width), ("full_scale_vpp_diff", mod.input_range_vpp_diff)):
         got = _num(m, key, f"{where} [modulator]")
         if got != want:
-            raise SimError(f"{where} [modulator]: {key} = {got:g}, the specification's is {want:g}: the file was "
+            raise SimError(f"{where} [modulator]: {key} = {got!r}, the specification's is {want!r}: the file was "
                            f"written under other settings; run `irtad synth {topology}`")
     try:
         loops = {k: loop_of(d, k) for k in ("scr", "nrz")}
@@ -104,7 +104,8 @@ def load(path: Path, topology: str, mod: Modulator) -> Coeffs:
     pk = sc.get("peaks_at_0dbfs_unscaled")
     if not (isinstance(pk, list) and len(pk) == 3):
         raise SimError(f"{where} [scaling]: peaks_at_0dbfs_unscaled must be three numbers (found {pk!r})")
-    peaks = np.array([_num({"p": x}, "p", f"{where} [scaling] peaks_at_0dbfs_unscaled", True) for x in pk])
+    peaks = np.array([_num({f"peaks_at_0dbfs_unscaled[{i}]": x}, f"peaks_at_0dbfs_unscaled[{i}]", f"{where} [scaling]",
+                           True) for i, x in enumerate(pk)])
     rw = _table(d, "rc_window", where)
     windows = {}
     for name in ("stable", "sqnr80", "sqnr90"):

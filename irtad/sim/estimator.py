@@ -95,7 +95,7 @@ def _jobs(circ, cfig, kind: str, amp_v: float, bin_: int, meth: Method, mod: Mod
             noise.append(res[name] if kind in ("resistors", "all") else None)
     dac = tuple(4 * kt / comp[f"c_dac{j + 1}"] for j in range(len(circ.dac_names))) \
         if kind in ("dac", "all") else ()
-    ph = search.phases(meth)[:n_phases]
+    ph = [2 * math.pi * j / n_phases + 0.3 for j in range(n_phases)]   # as synth's phases, n_phases of them
     return [Job(circ.system, amp_v, bin_, p, meth.settle, meth.record, search.band_bin(mod, meth), 0.0,
                 seed + 10 * j, tuple(noise), dac, mod.fs) for j, p in enumerate(ph)]
 

@@ -74,7 +74,8 @@ def compute(cf: Coeffs, figs, mod: Modulator, meth: Method, sett: SimSettings, o
                                  label=f"{topo} rc spread, {opt.kit} centred")
     s1_kit = sweeps.over_range(s1_kit_tab, *sett.s1_spread)
     out["rc"] = {"levels_dbfs": rcl, "table": rc, "windows": win, "file_windows": cf.windows,
-                 "s1": s1, "s1_kit": s1_kit, "s1_kit_table": s1_kit_tab, "kit": opt.kit, "factor": kp.factor}
+                 "s1": s1, "s1_kit": s1_kit, "s1_kit_table": s1_kit_tab, "kit": opt.kit, "factor": kp.factor,
+                 "s1_limit_db": sett.s1_limit_db}
     # 3. SCR against NRZ under jitter
     sig = sorted(set(sett.jitter_sigmas) | ({opt.jitter} if opt.jitter > 0 else set()))
     base, jt = sweeps.jitter_table({"scr": loop, "nrz": cf.loop_fs("nrz")}, sig, sett.jitter_level_dbfs, mod, meth,

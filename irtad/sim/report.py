@@ -52,12 +52,13 @@ def rc_text(r: dict) -> str:
                      f"the coefficient file: {_pct(fw['lo'])} .. {_pct(fw['hi'])} ({'same' if same else 'DIFFERENT'})")
     for key, what in (("s1", "the design's loop"), ("s1_kit", f"{rc['kit']} centred (factor {rc['factor']:.4f})")):
         s = rc[key]
+        lim = rc["s1_limit_db"]
         if s.unstable_at:
             fig = f"not met: unstable at eps {', '.join(_pct(e) for e in s.unstable_at)}"
         else:
-            fig = (f"{'met' if s.least_db >= 90.0 else 'not met'}: least SQNR {s.least_db:.2f} dB at eps "
+            fig = (f"{'met' if s.meets(lim) else 'not met'}: least SQNR {s.least_db:.2f} dB at eps "
                    f"{_pct(s.least_at[0])}, {s.least_at[1]:g} dBFS")
-        lines.append(f"Row S1 (stretch, SQNR >= 90 dB over {_pct(s.lo)} .. {_pct(s.hi)}), {what}: {fig} "
+        lines.append(f"Row S1 (stretch, SQNR >= {lim:g} dB over {_pct(s.lo)} .. {_pct(s.hi)}), {what}: {fig} "
                      f"({s.points} points)")
     return "\n".join(lines)
 
