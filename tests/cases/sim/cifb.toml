@@ -1,5 +1,5 @@
 # Summary of `irtad sim --model behav` for the cifb loop (irtad.sim.report), read by the unmet list and the tests.
-# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav --build /tmp/simfull2/build --out /tmp/simfull2/out (seed 7, commit df02f15-dirty).
+# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav (seed 7, commit 699dacf).
 # Units: levels in dBFS (0 dBFS = 1 Vpp differential; [rc.sqnr_db] is keyed by level); eps a relative change of
 # the RC product; sigma in Ts;
 # SQNR, SNDR and SNR in dB (-1.0 marks an unstable point); noise_v2 input-referred differential power in band, V^2.
@@ -8,9 +8,9 @@
 topology = "cifb"
 
 [provenance]
-command = "irtad sim --model behav --build /tmp/simfull2/build --out /tmp/simfull2/out"
+command = "irtad sim --model behav"
 seed = 7
-commit = "df02f15-dirty"
+commit = "699dacf"
 
 [levels]
 dbfs = [-100.0, -98.0, -96.0, -94.0, -92.0, -90.0, -88.0, -86.0, -84.0, -82.0, -80.0, -78.0, -76.0, -74.0, -72.0, -70.0, -68.0, -66.0, -64.0, -62.0, -60.0, -58.0, -56.0, -54.0, -52.0, -50.0, -48.0, -46.0, -44.0, -42.0, -40.0, -38.0, -36.0, -34.0, -32.0, -30.0, -28.0, -26.0, -24.0, -22.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0]
@@ -90,17 +90,17 @@ amp_a0 = 1805.157083971753
 amp_f1_hz = 42598.6226366172
 amp_f2_hz = 252111190.94079193
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [66.37170807068871, 68.14175406944048, 70.45338124891205, 72.32908727370332, 74.27443603022381, 75.33071212966757, 76.38515634805161, 77.13716492057759, 78.18835327873435]
-peak_sndr_db = 78.18835327873435
+sndr_db = [66.2170632741087, 68.32933247585365, 70.37235198954579, 72.14334111507934, 74.49237860711409, 75.1255945097159, 76.31592663099916, 77.36934518989108, 78.17544297133723]
+peak_sndr_db = 78.17544297133723
 peak_level_dbfs = 0.0
 
 [estimate.tt.noise_v2]
 quantisation_and_amplifier_gain = 4.7597816812090345e-11
-amplifier_noise = 1.6542961206092117e-09
-resistors = 7.374010762156e-11
-scr_dac = 8.560955308875078e-11
+amplifier_noise = 1.6941744102268087e-09
+resistors = 7.431527812917278e-11
+scr_dac = 8.339801337716894e-11
 jitter_form = 1.3308828249801424e-11
-all_simulated = 1.8837232953973706e-09
+all_simulated = 1.8893710085677014e-09
 
 [estimate.ss]
 stable = true
@@ -109,17 +109,17 @@ amp_a0 = 1562.8957133123977
 amp_f1_hz = 36265.93184339652
 amp_f2_hz = 499193064.2766652
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [64.04808447478746, 65.80798645935174, 68.1677439902328, 69.92249486017408, 72.03355621112163, 72.84177439488401, 73.95752172370838, 74.82750240335851, 75.86471075756879]
-peak_sndr_db = 75.86471075756879
+sndr_db = [63.84445789587974, 66.00735961480717, 68.00075093214342, 69.73938026767159, 72.19982434915764, 72.74767392227074, 73.92461995217006, 75.05787047500979, 75.81887465910685]
+peak_sndr_db = 75.81887465910685
 peak_level_dbfs = 0.0
 
 [estimate.ss.noise_v2]
-quantisation_and_amplifier_gain = 2.548044079023775e-10
-amplifier_noise = 2.66905943513327e-09
-resistors = 4.920631745455021e-11
-scr_dac = 1.1329484251014619e-10
+quantisation_and_amplifier_gain = 2.4895915486824165e-10
+amplifier_noise = 2.7621336122354986e-09
+resistors = 8.046793470159029e-11
+scr_dac = 1.3232014926235911e-10
 jitter_form = 1.3308828249801424e-11
-all_simulated = 3.225899924282772e-09
+all_simulated = 3.2602680691430246e-09
 
 [estimate.ff]
 stable = true
@@ -128,14 +128,14 @@ amp_a0 = 1843.698914546614
 amp_f1_hz = 50238.426440142546
 amp_f2_hz = 162703128.19970137
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [68.14545125290417, 69.9387398428147, 72.1791334105972, 74.00816757032533, 76.04310257220783, 77.09631417147874, 78.14582873502869, 78.93702170183616, 79.92281216385223]
-peak_sndr_db = 79.92281216385223
+sndr_db = [67.9591189495039, 70.09893255968618, 72.09592225176756, 73.80792466780466, 76.23741437974937, 76.86455859181507, 78.05854627944044, 79.1669077227881, 79.89240862635594]
+peak_sndr_db = 79.89240862635594
 peak_level_dbfs = 0.0
 
 [estimate.ff.noise_v2]
-quantisation_and_amplifier_gain = 7.838140279688924e-12
-amplifier_noise = 1.1475936703673602e-09
-resistors = 4.688109255280728e-11
-scr_dac = 4.230591840262294e-11
+quantisation_and_amplifier_gain = 7.993976719135136e-12
+amplifier_noise = 1.1681613335732223e-09
+resistors = 4.783745875528719e-11
+scr_dac = 4.2867860670492735e-11
 jitter_form = 1.3308828249801424e-11
-all_simulated = 1.2591062198889677e-09
+all_simulated = 1.268045234896404e-09

@@ -1,5 +1,5 @@
 # Summary of `irtad sim --model behav` for the ciff loop (irtad.sim.report), read by the unmet list and the tests.
-# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav --build /tmp/simfull2/build --out /tmp/simfull2/out (seed 7, commit df02f15-dirty).
+# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav (seed 7, commit 699dacf).
 # Units: levels in dBFS (0 dBFS = 1 Vpp differential; [rc.sqnr_db] is keyed by level); eps a relative change of
 # the RC product; sigma in Ts;
 # SQNR, SNDR and SNR in dB (-1.0 marks an unstable point); noise_v2 input-referred differential power in band, V^2.
@@ -8,9 +8,9 @@
 topology = "ciff"
 
 [provenance]
-command = "irtad sim --model behav --build /tmp/simfull2/build --out /tmp/simfull2/out"
+command = "irtad sim --model behav"
 seed = 7
-commit = "df02f15-dirty"
+commit = "699dacf"
 
 [levels]
 dbfs = [-100.0, -98.0, -96.0, -94.0, -92.0, -90.0, -88.0, -86.0, -84.0, -82.0, -80.0, -78.0, -76.0, -74.0, -72.0, -70.0, -68.0, -66.0, -64.0, -62.0, -60.0, -58.0, -56.0, -54.0, -52.0, -50.0, -48.0, -46.0, -44.0, -42.0, -40.0, -38.0, -36.0, -34.0, -32.0, -30.0, -28.0, -26.0, -24.0, -22.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0]
@@ -90,17 +90,17 @@ amp_a0 = 1805.157083971753
 amp_f1_hz = 42598.6226366172
 amp_f2_hz = 252111190.94079193
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [66.7083993430651, 68.5093241284912, 70.71261931184846, 72.54373546641207, 74.59829250835979, 75.62379380518938, 76.75398094495847, 77.4293335565564, 78.46446270570324]
-peak_sndr_db = 78.46446270570324
+sndr_db = [66.53720416852099, 68.659738845844, 70.63072680096586, 72.38237531280109, 74.79585138748722, 75.41166537088591, 76.6595675627059, 77.68036588501165, 78.45336500552403]
+peak_sndr_db = 78.45336500552403
 peak_level_dbfs = 0.0
 
 [estimate.tt.noise_v2]
-quantisation_and_amplifier_gain = 4.34918879248314e-11
-amplifier_noise = 1.5203738132946498e-09
-resistors = 6.615515699322597e-11
-scr_dac = 7.431856324519582e-11
+quantisation_and_amplifier_gain = 4.371585739858533e-11
+amplifier_noise = 1.5632449278800164e-09
+resistors = 6.90190341057762e-11
+scr_dac = 7.473807731567082e-11
 jitter_form = 1.1861505663096415e-11
-all_simulated = 1.7683177767211553e-09
+all_simulated = 1.7728725568977306e-09
 
 [estimate.ss]
 stable = true
@@ -109,17 +109,17 @@ amp_a0 = 1562.8957133123977
 amp_f1_hz = 36265.93184339652
 amp_f2_hz = 499193064.2766652
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [64.46044943811742, 66.18224032165163, 68.42199596772248, 70.14833668487543, 72.29438897421262, 73.30553236650873, 74.4271381414032, 75.11059713746985, 76.22123941144588]
-peak_sndr_db = 76.22123941144588
+sndr_db = [64.24283761818386, 66.334945391854, 68.33588621863369, 70.01318382489005, 72.47679877884954, 73.13655619578387, 74.33221656555658, 75.34667628729173, 76.19309012146095]
+peak_sndr_db = 76.19309012146095
 peak_level_dbfs = 0.0
 
 [estimate.ss.noise_v2]
-quantisation_and_amplifier_gain = 1.7265669780852666e-10
-amplifier_noise = 2.5088332604131932e-09
-resistors = 1.0943762459890142e-10
-scr_dac = 1.6223752921371717e-10
+quantisation_and_amplifier_gain = 1.735964217933757e-10
+amplifier_noise = 2.5569604498847634e-09
+resistors = 1.1906601234510415e-10
+scr_dac = 1.731762140838957e-10
 jitter_form = 1.1861505663096415e-11
-all_simulated = 2.9720509125142577e-09
+all_simulated = 2.9914542943564707e-09
 
 [estimate.ff]
 stable = true
@@ -128,14 +128,14 @@ amp_a0 = 1843.698914546614
 amp_f1_hz = 50238.426440142546
 amp_f2_hz = 162703128.19970137
 levels_dbfs = [-12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0]
-sndr_db = [68.39434954723674, 70.1622122501769, 72.4418888833972, 74.24778787070483, 76.28501014007401, 77.3174583025374, 78.3911442215694, 79.13536312471939, 80.16353661447836]
-peak_sndr_db = 80.16353661447836
+sndr_db = [68.22199954610925, 70.33172267095895, 72.35198433654419, 74.05988395948735, 76.4846154988301, 77.10662445658741, 78.31402315050346, 79.38214150838823, 80.136087482849]
+peak_sndr_db = 80.136087482849
 peak_level_dbfs = 0.0
 
 [estimate.ff.noise_v2]
-quantisation_and_amplifier_gain = 7.439122345846918e-12
-amplifier_noise = 1.079358169290014e-09
-resistors = 5.068123074149217e-11
-scr_dac = 3.8176330176666216e-11
+quantisation_and_amplifier_gain = 7.274519807385174e-12
+amplifier_noise = 1.1022010884178978e-09
+resistors = 5.2536696089434244e-11
+scr_dac = 4.057064269867205e-11
 jitter_form = 1.1861505663096415e-11
-all_simulated = 1.1919440728998982e-09
+all_simulated = 1.1995766962133862e-09

@@ -161,6 +161,29 @@ What the figures say, and what stays open:
 - Speed (`python benchmarks/synth_speed.py` on one core of this machine): the CT simulator runs the SCR CIFB loop
   at 2.5e7 samples/s over 65,536 samples (2.9e7 over 1,048,576), the plain-Python DT loop at 7.0e6 samples/s.
 
+## The behavioural loop (`irtad sim`)
+
+`irtad sim --model behav` runs both topologies' loops from their coefficient files: SQNR against level and against
+RC spread (with synth's windows recomputed and row S1 measured), SCR against NRZ under clock jitter, the source's
+figures beside ours, and a provisional row-4 estimate from a circuit-level loop fed with the SKY130 integrator's
+measured amplifier. The models, what they leave out, and the full figures are in `docs/sim.md`; the summaries are
+`tests/cases/sim/cifb.toml` and `ciff.toml`. Key figures (`irtad sim --model behav`, seed 7, commit 699dacf):
+
+| | CIFB | CIFF |
+|---|---|---|
+| peak SQNR (nominal RC) | 103.07 dB at 0 dBFS | 103.73 dB at 0 dBFS |
+| RC window, SQNR >= 80 / >= 90 dB | -7.8 % .. +120.6 % / .. +56.2 % | -5.9 % .. +114.4 % / .. +54.7 % |
+| row S1 (stretch): design loop / SKY130 centred | unstable below -7.8 % / least 77.59 dB | unstable below -5.9 % / least 81.93 dB |
+| SNR at 0.001 / 0.01 Ts edge jitter, SCR | 101.56 / 85.79 dB | 101.96 / 86.38 dB |
+| SNR at 0.001 / 0.01 Ts edge jitter, NRZ | 64.88 / 44.66 dB | 65.21 / 45.04 dB |
+| Chen 2011's RC curve reproduced | only with the DAC's RC alone spread | only with the DAC's RC alone spread |
+| provisional row-4 estimate, SKY130 tt / ss / ff | 78.18 / 75.82 / 79.89 dB | 78.45 / 76.19 / 80.14 dB |
+
+The estimate is not row 4 (no modulator is extracted) and is printed as such on the unmet list. It is set by the
+first amplifier's flicker noise: the amplifier needs about half its in-band noise voltage (docs/sim.md, item 5).
+The SCR's jitter noise is set by the pulse's position, not its width; synth's noise budget counts both and assumes a
+clock of 0.002 Ts edge jitter.
+
 ## The integrator
 
 Fully differential two-stage amplifier with Miller compensation (MIM caps and xhigh_po nulling resistors) and
