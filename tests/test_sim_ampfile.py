@@ -15,6 +15,7 @@ import pytest
 
 from irtad.sim import SimError
 from irtad.sim.ampfile import density_at, load_figures, pm_range, two_pole, write_figures
+from tomledit import deleter, setter
 
 CASES = Path(__file__).resolve().parent / "cases" / "sim"
 FIG = CASES / "integrator_sky130A.toml"
@@ -117,22 +118,8 @@ def test_committed_table_is_the_results_files_output_noise_over_its_transfer():
 
 # ---- garbled files --------------------------------------------------------------------------------------------
 
-def _set(path, value):
-    def f(d):
-        t = d
-        for k in path[:-1]:
-            t = t[k]
-        t[path[-1]] = value
-    return f
-
-
-def _del(path):
-    def f(d):
-        t = d
-        for k in path[:-1]:
-            t = t[k]
-        del t[path[-1]]
-    return f
+_set = setter
+_del = deleter
 
 
 def _swap_freqs(d):

@@ -19,6 +19,7 @@ from irtad.sim.ampfile import load_figures
 from irtad.sim.coeffs import load
 from irtad.sim.params import synth_settings
 from irtad.sim.runs import Density
+from tomledit import deleter, setter
 
 CASES = Path(__file__).resolve().parent / "cases"
 SYNTH = CASES / "synth"
@@ -77,23 +78,11 @@ def _one_line(e: pytest.ExceptionInfo) -> str:
 # ---- the coefficient file -----------------------------------------------------------------------------------------
 
 def _set(*path_and_value):
-    *path, value = path_and_value
-
-    def f(d):
-        t = d
-        for k in path[:-1]:
-            t = t[k]
-        t[path[-1]] = value
-    return f
+    return setter(path_and_value[:-1], path_and_value[-1])
 
 
 def _del(*path):
-    def f(d):
-        t = d
-        for k in path[:-1]:
-            t = t[k]
-        del t[path[-1]]
-    return f
+    return deleter(path)
 
 
 def _peaks(n):

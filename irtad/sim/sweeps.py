@@ -166,20 +166,8 @@ def eps_grid(lo: float, hi: float, step: float) -> list[float]:
 
 
 def windows(loop_fs: Loop, mod: Modulator, meth: Method) -> dict:
-    """synth's three windows, by synth's own search and criterion (module docstring)."""
-    cache: dict = {}
-
-    def point(eps):
-        key = round(eps, 9)
-        if key not in cache:
-            cache[key] = search.rc_point(loop_fs, eps, mod, meth, None)
-        return cache[key]
-
-    return {
-        "stable": search.window(lambda e: point(e).stable, meth),
-        "sqnr80": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_80_db, meth),
-        "sqnr90": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_90_db, meth),
-    }
+    """synth's three windows, by synth's own search and criterion (irtad.synth.search.rc_windows)."""
+    return search.rc_windows(loop_fs, mod, meth)[0]
 
 
 @dataclass(frozen=True)

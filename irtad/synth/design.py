@@ -103,19 +103,7 @@ def synth_topology(topology: str, mod: Modulator | None = None, meth: Method | N
     b_un = ctsim.simulate(loop_fs, 1.0, om, n).bits
     b_sc = ctsim.simulate(scaled, 1.0, om, n).bits
     same = (n, int(np.count_nonzero(b_un != b_sc)))
-    cache: dict = {}
-
-    def point(eps):
-        key = round(eps, 9)
-        if key not in cache:
-            cache[key] = search.rc_point(loop_fs, eps, mod, meth, None)
-        return cache[key]
-
-    windows = {
-        "stable": search.window(lambda e: point(e).stable, meth),
-        "sqnr80": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_80_db, meth),
-        "sqnr90": search.window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_90_db, meth),
-    }
+    windows, cache = search.rc_windows(loop_fs, mod, meth)
     agree = dtmodel.compare(scr, DT_CHECK_INPUT, DT_CHECK_SAMPLES)
     if agree.max_state_dev > 1e-12 or any(abs(y) > agree.y_bound for _, y in agree.differing):
         raise SynthError(f"{topology}: the simulator and the DT model disagree: states by {agree.max_state_dev:.3g} "

@@ -192,7 +192,7 @@ def tables(t: Topology, kits: list[KitDesign]) -> str:
              f"{t.meth.peak_tone_freq:g} Hz); DT prototype at the same inputs: {t.dt_peak[1]:.1f} dB")
     L.append("  level dBFS : " + " ".join(f"{lv:6.0f}" for lv, _ in t.level_table))
     L.append("  SQNR dB    : " + " ".join(f"{_db(s):>6}" for _, s in t.level_table))
-    L.append(f"  integrator peaks at 0 dBFS (unscaled, DAC units): " + ", ".join(f"{p:.4f}" for p in t.peaks)
+    L.append("  integrator peaks at 0 dBFS (unscaled, DAC units): " + ", ".join(f"{p:.4f}" for p in t.peaks)
              + f"; scaled and unscaled bits differ in {t.same_bits[1]} of {t.same_bits[0]} samples")
     co = ", ".join(f"{k} {v:.6g}" for k, v in t.scaled.coeffs.items())
     L.append(f"  scaled loop (states in swing units, input in full-scale units): {co}")

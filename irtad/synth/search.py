@@ -200,6 +200,26 @@ def window(passes, meth: Method) -> Window:
     return Window(lo, hi, lo_open, hi_open, lo_bad, hi_bad)
 
 
+def rc_windows(loop_fs: Loop, mod: Modulator, meth: Method) -> tuple[dict, dict]:
+    """The three RC windows of the full-scale loop ("stable"; SQNR at least row 4's limit, "sqnr80"; at least row
+    S1's, "sqnr90"), each by `window` on `rc_point`'s criterion, and the points run (eps rounded to 1e-9 -> RCPoint),
+    each run once for all three."""
+    cache: dict = {}
+
+    def point(eps):
+        key = round(eps, 9)
+        if key not in cache:
+            cache[key] = rc_point(loop_fs, eps, mod, meth, None)
+        return cache[key]
+
+    windows = {
+        "stable": window(lambda e: point(e).stable, meth),
+        "sqnr80": window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_80_db, meth),
+        "sqnr90": window(lambda e: point(e).stable and point(e).sqnr_min_db >= meth.sqnr_90_db, meth),
+    }
+    return windows, cache
+
+
 def least_and_greatest(values):
     """(least, greatest) of the values: the window's edges are taken with it."""
     vals = list(values)
