@@ -15,7 +15,7 @@ import pytest
 
 from irtad.sim import SimError
 from irtad.sim.ampfile import density_at, load_figures, pm_range, two_pole, write_figures
-from tomledit import deleter, setter
+from tomledit import deleter, setter, toml_text
 
 CASES = Path(__file__).resolve().parent / "cases" / "sim"
 FIG = CASES / "integrator_sky130A.toml"
@@ -23,36 +23,9 @@ RESULTS = CASES / "integrator_results_sky130A.json"
 CORNERS = ("tt", "ss", "ff")
 
 
-# ---- a small TOML writer for the garbled copies -------------------------------------------------------------
+# ---- writing the garbled copies (tests/tomledit.py) ---------------------------------------------------------
 
-def _v(x) -> str:
-    if isinstance(x, bool):
-        return "true" if x else "false"
-    if isinstance(x, str):
-        return json.dumps(x)
-    if isinstance(x, float):
-        if math.isnan(x):
-            return "nan"
-        if math.isinf(x):
-            return "inf" if x > 0 else "-inf"
-        return repr(x)
-    if isinstance(x, int):
-        return str(x)
-    if isinstance(x, list):
-        return "[" + ", ".join(_v(y) for y in x) + "]"
-    raise TypeError(type(x))
-
-
-def emit(doc: dict, prefix: str = "") -> str:
-    out = []
-    scalars = {k: v for k, v in doc.items() if not isinstance(v, dict)}
-    if prefix and scalars:
-        out.append(f"[{prefix}]")
-    out += [f"{k} = {_v(v)}" for k, v in scalars.items()]
-    for k, v in doc.items():
-        if isinstance(v, dict):
-            out.append(emit(v, f"{prefix}.{k}" if prefix else k))
-    return "\n".join(out) + "\n"
+emit = toml_text
 
 
 def committed() -> dict:

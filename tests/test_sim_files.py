@@ -6,9 +6,6 @@ field; each garbled copy is checked to load before it is garbled, and the cases 
 from __future__ import annotations
 
 import copy
-import json
-import math
-import re
 import tomllib
 from pathlib import Path
 
@@ -19,7 +16,7 @@ from irtad.sim.ampfile import load_figures
 from irtad.sim.coeffs import load
 from irtad.sim.params import synth_settings
 from irtad.sim.runs import Density
-from tomledit import deleter, setter
+from tomledit import deleter, setter, toml_text
 
 CASES = Path(__file__).resolve().parent / "cases"
 SYNTH = CASES / "synth"
@@ -27,41 +24,7 @@ FIG = CASES / "sim" / "integrator_sky130A.toml"
 MOD, _METH = synth_settings()
 
 
-# ---- a small TOML writer for the edited copies ------------------------------------------------------------------
-
-def _key(k: str) -> str:
-    return k if re.fullmatch(r"[A-Za-z0-9_-]+", k) else json.dumps(k)
-
-
-def _val(x) -> str:
-    if isinstance(x, bool):
-        return "true" if x else "false"
-    if isinstance(x, str):
-        return json.dumps(x)
-    if isinstance(x, int):
-        return str(x)
-    if isinstance(x, float):
-        if math.isnan(x):
-            return "nan"
-        if math.isinf(x):
-            return "inf" if x > 0 else "-inf"
-        return repr(x)
-    if isinstance(x, list):
-        return "[" + ", ".join(_val(y) for y in x) + "]"
-    raise TypeError(type(x))
-
-
-def toml_text(doc: dict, prefix: tuple = ()) -> str:
-    out = []
-    scalars = {k: v for k, v in doc.items() if not isinstance(v, dict)}
-    if prefix and scalars:
-        out.append("[" + ".".join(_key(p) for p in prefix) + "]")
-    out += [f"{_key(k)} = {_val(v)}" for k, v in scalars.items()]
-    for k, v in doc.items():
-        if isinstance(v, dict):
-            out.append(toml_text(v, prefix + (k,)))
-    return "\n".join(out) + "\n"
-
+# ---- writing the edited copies (tests/tomledit.py) ----------------------------------------------------------------
 
 def _write(tmp_path: Path, doc: dict, name: str) -> Path:
     p = tmp_path / name

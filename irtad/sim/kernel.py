@@ -32,6 +32,7 @@ import numpy as np  # noqa: E402
 import scipy.linalg as sl  # noqa: E402
 
 from . import SimError  # noqa: E402
+from ..synth.ctsim import _mv  # noqa: E402  (the same matrix-vector product, summed in column order)
 
 TAYLOR_REL = 1e-17      # a Taylor term below this share of the sum ends the series
 TAYLOR_MAX_TERMS = 60   # more terms than this in a sub-step is a failure (never reached with |G D| <= 1/2)
@@ -91,16 +92,6 @@ class System:
 
 
 @numba.njit(cache=False, nogil=True)
-def _matvec(P, z, out):
-    n = z.shape[0]
-    for r in range(n):
-        s = 0.0
-        for c in range(n):
-            s += P[r, c] * z[c]
-        out[r] = s
-
-
-@numba.njit(cache=False, nogil=True)
 def _expm_vec(G, d, gnorm, z, tmp, term, acc):
     """z <- expm(G d) z by a Taylor series in sub-steps (module docstring). Returns False when a sub-step's
     series does not end within TAYLOR_MAX_TERMS terms."""
@@ -117,7 +108,7 @@ def _expm_vec(G, d, gnorm, z, tmp, term, acc):
             acc[r] = z[r]
         done = False
         for k in range(1, TAYLOR_MAX_TERMS + 1):
-            _matvec(G, term, tmp)
+            _mv(G, term, tmp, n, n)
             tmax = 0.0
             amax = 0.0
             for r in range(n):
@@ -173,7 +164,7 @@ def _run(P0, P1, P2, G_out, G_in, g_out_norm, g_in_norm, C, pulse_idx, pulse_q0,
         for k in range(noise_idx.shape[0]):
             z[noise_idx[k]] = noise[i, k]
         if not skip0:
-            _matvec(P0, z, t)
+            _mv(P0, z, t, N, N)
             for r in range(N):
                 z[r] = t[r]
         if use_jit:
@@ -181,14 +172,14 @@ def _run(P0, P1, P2, G_out, G_in, g_out_norm, g_in_norm, C, pulse_idx, pulse_q0,
                 return bits[:i], i, 2, peaks, states, ys
         for j in range(pulse_idx.shape[0]):
             z[pulse_idx[j]] = v * pulse_q0[j] + dac_noise[i, j]
-        _matvec(P1, z, t)
+        _mv(P1, z, t, N, N)
         for r in range(N):
             z[r] = t[r]
         if use_jit:
             if not _expm_vec(G_in, jit[i, 1], g_in_norm, z, tmp, term, acc):
                 return bits[:i], i, 2, peaks, states, ys
         if not skip2:
-            _matvec(P2, z, t)
+            _mv(P2, z, t, N, N)
             for r in range(N):
                 z[r] = t[r]
         if use_jit:
