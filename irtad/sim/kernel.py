@@ -129,6 +129,20 @@ def _expm_vec(G, d, gnorm, z, tmp, term, acc):
 
 
 @numba.njit(cache=False, nogil=True)
+def _segment(P, skip, G, gnorm, use_jit, d, z, t, tmp, term, acc):
+    """One segment: z <- P z (its nominal map, unless the segment has no duration), then under jitter
+    z <- expm(G d) z. False when the jitter correction's series does not end."""
+    N = z.shape[0]
+    if not skip:
+        _mv(P, z, t, N, N)
+        for r in range(N):
+            z[r] = t[r]
+    if use_jit:
+        return _expm_vec(G, d, gnorm, z, tmp, term, acc)
+    return True
+
+
+@numba.njit(cache=False, nogil=True)
 def _run(P0, P1, P2, G_out, G_in, g_out_norm, g_in_norm, C, pulse_idx, pulse_q0, noise_idx, noise, dac_noise,
          jit, use_jit, bound_idx, bound, z0, n, skip0, skip2, keep_states):
     z = z0.copy()
@@ -163,28 +177,15 @@ def _run(P0, P1, P2, G_out, G_in, g_out_norm, g_in_norm, C, pulse_idx, pulse_q0,
         bits[i] = 1 if v > 0.0 else -1
         for k in range(noise_idx.shape[0]):
             z[noise_idx[k]] = noise[i, k]
-        if not skip0:
-            _mv(P0, z, t, N, N)
-            for r in range(N):
-                z[r] = t[r]
-        if use_jit:
-            if not _expm_vec(G_out, jit[i, 0], g_out_norm, z, tmp, term, acc):
-                return bits[:i], i, 2, peaks, states, ys
+        ji = i if use_jit else 0      # without jitter, jit is one row of zeros (numba does not check bounds)
+        if not _segment(P0, skip0, G_out, g_out_norm, use_jit, jit[ji, 0], z, t, tmp, term, acc):
+            return bits[:i], i, 2, peaks, states, ys
         for j in range(pulse_idx.shape[0]):
             z[pulse_idx[j]] = v * pulse_q0[j] + dac_noise[i, j]
-        _mv(P1, z, t, N, N)
-        for r in range(N):
-            z[r] = t[r]
-        if use_jit:
-            if not _expm_vec(G_in, jit[i, 1], g_in_norm, z, tmp, term, acc):
-                return bits[:i], i, 2, peaks, states, ys
-        if not skip2:
-            _mv(P2, z, t, N, N)
-            for r in range(N):
-                z[r] = t[r]
-        if use_jit:
-            if not _expm_vec(G_out, jit[i, 2], g_out_norm, z, tmp, term, acc):
-                return bits[:i], i, 2, peaks, states, ys
+        if not _segment(P1, False, G_in, g_in_norm, use_jit, jit[ji, 1], z, t, tmp, term, acc):
+            return bits[:i], i, 2, peaks, states, ys
+        if not _segment(P2, skip2, G_out, g_out_norm, use_jit, jit[ji, 2], z, t, tmp, term, acc):
+            return bits[:i], i, 2, peaks, states, ys
     return bits, n, 1, peaks, states, ys
 
 
