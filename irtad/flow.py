@@ -25,6 +25,30 @@ class FlowError(RuntimeError):
     pass
 
 
+# The tools behind the steps, as a kit file names them ([kit] layout_tool, [signoff] drc_tool, lvs_tool,
+# pex_tool): each is one small module with the same entry point, so the flow reads the same for every kit.
+LAYOUT_WRITERS = {"magic": "irtad.layout.magic", "klayout": "irtad.layout.klayout"}
+LAYOUT_SCRIPT_SUFFIX = {"magic": ".tcl", "klayout": ".py"}
+SIGNOFF_TOOLS = {
+    "drc_tool": {"magic": "irtad.signoff.magic_drc", "klayout": "irtad.signoff.klayout_drc"},
+    "lvs_tool": {"netgen": "irtad.signoff.netgen_lvs", "klayout": "irtad.signoff.klayout_lvs"},
+    "pex_tool": {"magic": "irtad.signoff.magic_pex"},
+}
+
+
+def tool_module(kit: dict, key: str):
+    """The module of the tool the kit file names for `key` (layout_tool in [kit], the others in [signoff])."""
+    import importlib
+
+    if key == "layout_tool":
+        name, table = kit["kit"].get(key), LAYOUT_WRITERS
+    else:
+        name, table = kit["signoff"].get(key), SIGNOFF_TOOLS[key]
+    if name not in table:
+        raise FlowError(f"kit {kit['kit']['name']}: {key} {name!r} is not one of {sorted(table)}")
+    return importlib.import_module(table[name])
+
+
 def require_step(kit: dict, step: str) -> None:
     """Refuse a step the kit's cell flow does not have (its kit file's [kit] flow_steps)."""
     from .kit import has_step
@@ -43,7 +67,7 @@ def paths(build: Path, kit: dict, cell) -> dict[str, Path]:
     return {
         "dir": d,
         "schematic": d / f"{cell.NAME}.spice",
-        "layout_script": d / f"{cell.NAME}_layout.tcl",
+        "layout_script": d / f"{cell.NAME}_layout{LAYOUT_SCRIPT_SUFFIX[kit['kit']['layout_tool']]}",
         "layout_dir": d / "layout",
         "reports": d / "reports",
         "pex": d / f"{cell.NAME}_pex.spice",
@@ -124,9 +148,8 @@ def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
 
 
 def layout(kit: dict, cell, build: Path) -> dict:
-    from .layout.magic import run_layout
-
     require_step(kit, "layout")
+    run_layout = tool_module(kit, "layout_tool").run_layout
     p = gen(kit, cell, build)
     p["layout_dir"].mkdir(parents=True, exist_ok=True)
     try:
@@ -156,9 +179,8 @@ def _signoff_paths(kit: dict, cell, build: Path, fresh: bool) -> dict[str, Path]
 
 
 def drc(kit: dict, cell, build: Path, fresh: bool = True):
-    from .signoff.drc import run_drc
-
     require_step(kit, "drc")
+    run_drc = tool_module(kit, "drc_tool").run_drc
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_drc(p["layout_dir"], cell.NAME, p["reports"] / "drc.txt", kit=kit["kit"]["name"],
@@ -171,9 +193,8 @@ def drc(kit: dict, cell, build: Path, fresh: bool = True):
 
 
 def lvs(kit: dict, cell, build: Path, fresh: bool = True):
-    from .signoff.lvs import run_lvs
-
     require_step(kit, "lvs")
+    run_lvs = tool_module(kit, "lvs_tool").run_lvs
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_lvs(p["layout_dir"], cell.NAME, p["schematic"], p["reports"] / "lvs", kit=kit["kit"]["name"],
@@ -185,9 +206,8 @@ def lvs(kit: dict, cell, build: Path, fresh: bool = True):
 
 
 def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
-    from .signoff.pex import run_pex
-
     require_step(kit, "pex")
+    run_pex = tool_module(kit, "pex_tool").run_pex
     p = _signoff_paths(kit, cell, build, fresh)
     try:
         res = run_pex(p["layout_dir"], cell.NAME, p["pex"], p["schematic"], kit=kit["kit"]["name"],

@@ -7,7 +7,7 @@ and says "NOT A BUG" there instead.
 The LVS tolerance cases (TOLERANCE) change the schematic netlist only. They share one layout, drawn once from an
 unpatched copy and checked by DRC once (the `drawn` fixture); each patched copy writes its own schematic and layout
 script (`irtad gen`), its layout script must equal the drawn one, and its own sign-off code runs LVS of its
-schematic against the drawn layout (`python -m irtad.signoff.lvs`).
+schematic against the drawn layout (`python -m irtad.signoff.netgen_lvs`).
 """
 
 from __future__ import annotations
@@ -135,7 +135,7 @@ def drawn(tmp_path_factory):
     p, out = _run(copy, "layout")
     assert p.returncode == 0, out
     d = copy / "build" / KIT / CELL
-    p = _run_module(copy, "irtad.signoff.drc", str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
+    p = _run_module(copy, "irtad.signoff.magic_drc", str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
     assert p.returncode == 0, p.stdout + p.stderr
     assert "DRC PASS integrator: 0 DRC errors" in p.stdout
     return copy
@@ -166,7 +166,7 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
     # the patch header's numbers are those of the value written today
     assert f"{par}={b}" in " ".join(_header(FAULTS_DIR / f"{name}.patch").split()), (name, b)
 
-    p = _run_module(copy, "irtad.signoff.lvs", str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
+    p = _run_module(copy, "irtad.signoff.netgen_lvs", str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
                     str(d / "reports" / "lvs"))
     out = p.stdout + p.stderr
     if where == "past":

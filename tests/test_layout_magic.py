@@ -549,8 +549,8 @@ def test_run_layout_bbox_lines_missing_or_garbled_raise(tmp_path, monkeypatch, d
 def test_demo_drc_and_lvs_clean(tmp_path, hints):
     """Also with the input pair split in halves A B B A: netgen merges the halves back into the
     schematic's devices (the schematic is unchanged)."""
-    from irtad.signoff.drc import run_drc
-    from irtad.signoff.lvs import run_lvs
+    from irtad.signoff.magic_drc import run_drc
+    from irtad.signoff.netgen_lvs import run_lvs
 
     out = tmp_path / "lay"
     out.mkdir()

@@ -1,5 +1,5 @@
 """Two extractions of one layout give one netlist: run_pex writes the elements in canonical order
-(irtad.signoff.pex.canonical_order), whatever order Magic wrote them in.
+(irtad.signoff.magic_pex.canonical_order), whatever order Magic wrote them in.
 
 The integrator is generated and drawn once (irtad.flow.layout) into a temporary build folder, then extracted
 twice by run_pex (each a Magic run of its own). Magic 8.3 writes the coupling capacitors in another order on
@@ -19,7 +19,7 @@ import pytest
 from irtad import flow
 from irtad.cells import get_cell
 from irtad.kit import load_kit
-from irtad.signoff.pex import FLAT_SUFFIX, run_pex, spice_number
+from irtad.signoff.magic_pex import FLAT_SUFFIX, run_pex, spice_number
 
 _VALUE = re.compile(r"^([-+]?\d*\.?\d*)(?:[eE]([-+]?\d+))?(meg|[fpnumkgt])?$", re.I)
 

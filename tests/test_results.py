@@ -222,9 +222,9 @@ def test_layout_info_holds_magics_and_the_plans_bounding_box(tmp_path, monkeypat
 
 
 def test_signoff_steps_are_given_their_command_and_commit(tmp_path, monkeypatch):
-    import irtad.signoff.drc as drc
-    import irtad.signoff.lvs as lvs
-    import irtad.signoff.pex as pex
+    import irtad.signoff.magic_drc as drc
+    import irtad.signoff.netgen_lvs as lvs
+    import irtad.signoff.magic_pex as pex
 
     seen = {}
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from irtad.signoff import SignoffError
-from irtad.signoff.drc import (format_drc_report, main, parse_drc_report, parse_magic_drc_output, rule_id)
+from irtad.signoff.magic_drc import (format_drc_report, main, parse_drc_report, parse_magic_drc_output, rule_id)
 
 CASES = Path(__file__).parent / "cases" / "signoff" / "drc"
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from irtad.signoff import SignoffError
-from irtad.signoff.lvs import (check_pins, judge, judge_files, parse_netgen_json,
+from irtad.signoff.netgen_lvs import (check_pins, judge, judge_files, parse_netgen_json,
                                parse_netgen_report, subckt_ports)
 
 C = Path(__file__).parent / "cases" / "signoff"

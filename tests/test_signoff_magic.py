@@ -102,7 +102,7 @@ def test_magic_load_error_raises(tmp_path, monkeypatch):
 
 
 def test_missing_netgen_raises(tmp_path, monkeypatch):
-    from irtad.signoff.lvs import run_netgen
+    from irtad.signoff.netgen_lvs import run_netgen
 
     lay, sch = _netlists(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
@@ -120,7 +120,7 @@ def _netgen_that_writes(tmp_path: Path, log: bool = True, files: bool = True) ->
 
 
 def test_missing_netgen_setup_raises(tmp_path, monkeypatch):
-    from irtad.signoff.lvs import run_netgen
+    from irtad.signoff.netgen_lvs import run_netgen
 
     lay, sch = _netlists(tmp_path)
     _netgen_that_writes(tmp_path)
@@ -132,7 +132,7 @@ def test_missing_netgen_setup_raises(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("which", [0, 1])
 def test_missing_netlist_raises(tmp_path, monkeypatch, which):
-    from irtad.signoff.lvs import run_netgen
+    from irtad.signoff.netgen_lvs import run_netgen
 
     nets = list(_netlists(tmp_path))
     nets[which].unlink()
@@ -145,7 +145,7 @@ def test_missing_netlist_raises(tmp_path, monkeypatch, which):
 @pytest.mark.parametrize("log,files,match", [(False, True, "lacks 'LVS Done.'"), (True, False, "netgen wrote no")],
                          ids=["no_done_line", "no_report"])
 def test_netgen_stand_in_missing_an_output_raises(tmp_path, monkeypatch, log, files, match):
-    from irtad.signoff.lvs import run_netgen
+    from irtad.signoff.netgen_lvs import run_netgen
 
     lay, sch = _netlists(tmp_path)
     _netgen_that_writes(tmp_path, log=log, files=files)
@@ -156,7 +156,7 @@ def test_netgen_stand_in_missing_an_output_raises(tmp_path, monkeypatch, log, fi
 
 def test_netgen_stand_in_passes_the_guards(tmp_path, monkeypatch):
     """The stand-in that writes everything gets through run_netgen: the tests above fail on their branch only."""
-    from irtad.signoff.lvs import run_netgen
+    from irtad.signoff.netgen_lvs import run_netgen
 
     lay, sch = _netlists(tmp_path)
     _netgen_that_writes(tmp_path)
@@ -166,7 +166,7 @@ def test_netgen_stand_in_passes_the_guards(tmp_path, monkeypatch):
 
 
 def test_extraction_writing_no_netlist_raises(tmp_path, monkeypatch):
-    from irtad.signoff.lvs import extract_layout_netlist
+    from irtad.signoff.netgen_lvs import extract_layout_netlist
 
     (tmp_path / "lay").mkdir()
     (tmp_path / "lay" / "tiny.mag").write_text("magic\n")
@@ -177,7 +177,7 @@ def test_extraction_writing_no_netlist_raises(tmp_path, monkeypatch):
 
 
 def test_lvs_missing_schematic_raises_and_leaves_no_earlier_summary(tmp_path):
-    from irtad.signoff.lvs import run_lvs
+    from irtad.signoff.netgen_lvs import run_lvs
 
     (tmp_path / "lay").mkdir()
     (tmp_path / "lay" / "tiny.mag").write_text("magic\n")
@@ -189,7 +189,7 @@ def test_lvs_missing_schematic_raises_and_leaves_no_earlier_summary(tmp_path):
 
 
 def test_lvs_requires_provenance(tmp_path):
-    from irtad.signoff.lvs import run_lvs
+    from irtad.signoff.netgen_lvs import run_lvs
 
     with pytest.raises(TypeError, match="provenance"):
         run_lvs(tmp_path, "tiny", tmp_path / "x.spice", tmp_path / "rep")
@@ -198,7 +198,7 @@ def test_lvs_requires_provenance(tmp_path):
 
 
 def test_drc_requires_provenance(tmp_path):
-    from irtad.signoff.drc import run_drc
+    from irtad.signoff.magic_drc import run_drc
 
     with pytest.raises(TypeError, match="provenance"):
         run_drc(tmp_path, "tiny", tmp_path / "drc.txt")

@@ -1,5 +1,5 @@
 """Extracted-netlist parser, canonical order, .ext capacitance correction, lumped check, ngspice load
-check and provenance of irtad.signoff.pex.
+check and provenance of irtad.signoff.magic_pex.
 
 Every input that is Magic output (the tiny cell's .ext/.res.ext as Magic writes them, its R+C
 and lumped netlists, the MIM reference extractions) is made once per session by running Magic
@@ -23,10 +23,10 @@ from pathlib import Path
 import pytest
 
 from irtad.signoff import SignoffError
-from irtad.signoff.lvs import subckt_ports
+from irtad.signoff.netgen_lvs import subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
-from irtad.signoff import pex as pexmod
-from irtad.signoff.pex import (GROUND, CAP_CHECK_MIN_F, NEG_TOL_AF,
+from irtad.signoff import magic_pex as pexmod
+from irtad.signoff.magic_pex import (GROUND, CAP_CHECK_MIN_F, NEG_TOL_AF,
                                CapCheck, CapRow, base_net, cap_tolerance, check_against_lumped, compare_caps,
                                correct_ext, ext_coupling, ext_mim_devices, ext_substrate, format_cap_check,
                                format_summary, mim_intrinsic_coupling, mim_references, mim_removal, netlist_caps,
@@ -445,7 +445,7 @@ def test_damaged_summary_raises(name, match):
 
 def test_stored_summary_provenance():
     assert parse_summary((P / "summary_good.txt").read_text())["provenance"] == \
-        "python -m irtad.signoff.pex lay tiny tiny.spice tiny.pex.spice"
+        "python -m irtad.signoff.magic_pex lay tiny tiny.spice tiny.pex.spice"
 
 
 @pytest.mark.parametrize("text,value", [("2.61423f", 2.61423e-15), ("1meg", 1e6), ("0.5", 0.5), ("3p", 3e-12)])

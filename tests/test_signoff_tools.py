@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 from irtad.signoff import SignoffError
-from irtad.signoff.drc import parse_drc_report, run_drc
-from irtad.signoff.lvs import judge_files, run_lvs, subckt_ports
+from irtad.signoff.magic_drc import parse_drc_report, run_drc
+from irtad.signoff.netgen_lvs import judge_files, run_lvs, subckt_ports
 from irtad.signoff.magic import load_kit, run_magic
-from irtad.signoff.pex import parse_summary, run_pex
+from irtad.signoff.magic_pex import parse_summary, run_pex
 from lvs_edge import SIDES, WHERE, check_written, planted
 
 pytestmark = pytest.mark.signoff_tools
@@ -92,7 +92,7 @@ def test_drc_and_lvs_refuse_a_bad_provenance(layouts, tmp_path, bad):
 
 
 def test_drc_and_lvs_command_lines_write_their_provenance(layouts, tmp_path):
-    from irtad.signoff import drc, lvs
+    from irtad.signoff import magic_drc as drc, netgen_lvs as lvs
 
     args = [str(layouts["clean"]), "tiny", str(tmp_path / "drc.rpt")]
     assert drc.main(args) == 0

@@ -38,7 +38,7 @@ changes on each extraction: of 16 runs of `irtad measure --pdk sky130A --cell in
 --view extracted` on fresh extractions (8 of the product, 8 of that copy) one did, and of the power-up runs at
 tt, ss and ff on 48 orders of the C lines of one extraction each of the product and the copy, 5 of 288 did (the
 copy at tt). With steps of at most 1 ns none of the same 288 did, and every order gave the same point to the 6
-digits printed. The extraction now writes its elements in canonical order (irtad.signoff.pex.canonical_order).
+digits printed. The extraction now writes its elements in canonical order (irtad.signoff.magic_pex.canonical_order).
 The power-up also has other end points, states of the bench circuit rather than of the model: on the schematics
 of the product and of that copy (`irtad gen`, the generator of commit 5ec51a6) with their device lines in 80 random
 orders, powerup at tt ended railed in the same 7 orders on both even with the 1 ns limit (on the copy, 19 with

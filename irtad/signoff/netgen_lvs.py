@@ -347,12 +347,12 @@ def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, provenance: str,
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.lvs MAG_DIR CELL SCHEMATIC REPORT_DIR`.
+    """`python -m irtad.signoff.netgen_lvs MAG_DIR CELL SCHEMATIC REPORT_DIR`.
 
     Exit 0 on a clean match, 1 on a mismatch (failed terms printed), 2 when LVS could not
     run or its output could not be parsed.
     """
-    ap = argparse.ArgumentParser(prog="irtad.signoff.lvs")
+    ap = argparse.ArgumentParser(prog="irtad.signoff.netgen_lvs")
     ap.add_argument("mag_dir"); ap.add_argument("cell")
     ap.add_argument("schematic"); ap.add_argument("report_dir")
     ap.add_argument("--kit", default="sky130A")
@@ -360,7 +360,7 @@ def main(argv: list[str] | None = None) -> int:
     ns = ap.parse_args(argv)
     try:
         res = run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
-                      provenance=command_provenance("irtad.signoff.lvs", argv))
+                      provenance=command_provenance("irtad.signoff.netgen_lvs", argv))
     except SignoffError as exc:
         print(f"LVS ERROR: {exc}", file=sys.stderr)
         return 2

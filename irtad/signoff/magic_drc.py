@@ -193,11 +193,11 @@ def run_drc(mag_dir, cell: str, report_path, *, provenance: str, kit: str = "sky
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.drc MAG_DIR CELL REPORT` or `--check REPORT`.
+    """`python -m irtad.signoff.magic_drc MAG_DIR CELL REPORT` or `--check REPORT`.
 
     Exit 0 on zero DRC errors, 1 on errors, 2 when DRC could not run or be parsed.
     """
-    ap = argparse.ArgumentParser(prog="irtad.signoff.drc")
+    ap = argparse.ArgumentParser(prog="irtad.signoff.magic_drc")
     ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
     ap.add_argument("--kit", default="sky130A")
     ap.add_argument("args", nargs="*", help="MAG_DIR CELL REPORT")
@@ -213,7 +213,7 @@ def main(argv: list[str] | None = None) -> int:
             if len(ns.args) != 3:
                 ap.error("need MAG_DIR CELL REPORT")
             res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
-                          provenance=command_provenance("irtad.signoff.drc", argv))
+                          provenance=command_provenance("irtad.signoff.magic_drc", argv))
     except SignoffError as exc:
         print(f"DRC ERROR: {exc}", file=sys.stderr)
         return 2

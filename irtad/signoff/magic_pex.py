@@ -58,7 +58,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance
-from .lvs import _logical_lines, check_pins, subckt_ports
+from .netgen_lvs import _logical_lines, check_pins, subckt_ports
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 FLAT_SUFFIX = "_irtadflat"
@@ -1013,21 +1013,21 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]`.
+    """`python -m irtad.signoff.magic_pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]`.
 
     Exit 0 when the netlist is written and checked, 1 when its ports or its capacitance
     check fail, 2 when extraction or a check could not run or be parsed (also a netlist
     ngspice does not load). The provenance line is this command line and the commit.
     """
     args = list(sys.argv[1:] if argv is None else argv)
-    ap = argparse.ArgumentParser(prog="irtad.signoff.pex")
+    ap = argparse.ArgumentParser(prog="irtad.signoff.magic_pex")
     ap.add_argument("mag_dir"); ap.add_argument("cell")
     ap.add_argument("schematic"); ap.add_argument("out_spice")
     ap.add_argument("--kit", default="sky130A")
     ns = ap.parse_args(args)
     try:
         res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic,
-                      provenance=command_provenance("irtad.signoff.pex", args), kit=ns.kit)
+                      provenance=command_provenance("irtad.signoff.magic_pex", args), kit=ns.kit)
     except SignoffError as exc:
         print(f"PEX ERROR: {exc}", file=sys.stderr)
         return 2

@@ -46,7 +46,7 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
 | sim's summaries and the amplifier figures its estimator reads | `tests/cases/sim/cifb.toml`, `ciff.toml`, `integrator_sky130A.toml` |
 | specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
-| sign-off tools, one module each | `irtad/signoff/drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
+| sign-off tools, one module each | `irtad/signoff/magic_drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
 | the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
 | the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
@@ -222,7 +222,7 @@ design notes (`docs/integrator.md`) copy a table from the run they name.
 
 ### Extraction and two corrections
 
-The extraction (`irtad/signoff/pex.py`) is Magic's flattened R and C extraction with `extresist`. Two double
+The extraction (`irtad/signoff/magic_pex.py`) is Magic's flattened R and C extraction with `extresist`. Two double
 counts of Magic 8.3.629 with the sky130A deck are taken out between extraction and netlisting, and each change
 is written to `cap_corrections.txt` beside the netlist: `extresist` adds each net's coupling capacitance again
 to ground, and the MIM device's own plate-to-plate field is counted once more as metal4-over-metal3 coupling in

@@ -9,7 +9,7 @@ is missing, they fail; they do not skip. The fixture:
 1. draws the tiny cell with `tests/cases/signoff/tiny/tiny_gen.tcl`. The cell has one nfet W 4 L 0.15,
    one 5 x 5 um MIM cap (w 1000 l 1000 internal units), one xhigh_po resistor between ra and rb,
    an unrelated metal3 shape and eight ports;
-2. runs `irtad.signoff.pex.run_pex` on it (with its ngspice load check). It then keeps what that run wrote:
+2. runs `irtad.signoff.magic_pex.run_pex` on it (with its ngspice load check). It then keeps what that run wrote:
    - `ext/tiny_irtadflat.ext.magic` and `.res.ext.magic`: the .ext and .res.ext as Magic wrote
      them, before correct_ext;
    - `lumped/tiny_irtadflat.ext` and `tiny_irtadflat_lumped.spice`: the lumped-C run;
