@@ -325,11 +325,12 @@ def test_pin_check_catches_two_pins_swapped():
 
 @pytest.mark.parametrize("kit_name", known_kits())
 def test_kit_model_and_signoff_files_exist(kit_name):
-    """Every model file and sign-off deck the kit file names is a file under PDK_ROOT (SG13G2's KLayout decks are
-    named but not run by the project yet)."""
+    """Every model file and sign-off deck the kit file names is a file under PDK_ROOT (the [signoff] *_tool entries
+    name a tool of irtad.flow, not a file: tests/test_flow_tools.py holds them)."""
     kit = load_kit(kit_name)
     paths = [v for k, v in kit["models"].items() if k.endswith(("library", "spiceinit"))]
-    paths += [v for k, v in kit["signoff"].items() if isinstance(v, str) and k != "drc_style"]
+    paths += [v for k, v in kit["signoff"].items()
+              if isinstance(v, str) and k != "drc_style" and not k.endswith("_tool")]
     assert paths
     for rel in paths:
         assert (pdk_root() / rel).is_file(), rel

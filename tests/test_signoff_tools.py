@@ -97,12 +97,12 @@ def test_drc_and_lvs_command_lines_write_their_provenance(layouts, tmp_path):
     args = [str(layouts["clean"]), "tiny", str(tmp_path / "drc.rpt")]
     assert drc.main(args) == 0
     line = next(x for x in (tmp_path / "drc.rpt").read_text().splitlines() if x.startswith("provenance\t"))
-    assert re.fullmatch(r"provenance\tpython -m irtad\.signoff\.drc " + re.escape(" ".join(args))
+    assert re.fullmatch(r"provenance\tpython -m irtad\.signoff\.magic_drc " + re.escape(" ".join(args))
                         + r" ; commit \S+", line), line
     args = [str(layouts["clean"]), "tiny", str(T / "tiny.spice"), str(tmp_path / "lvs")]
     assert lvs.main(args) == 0
     text = (tmp_path / "lvs" / "lvs_summary.txt").read_text()
-    assert re.search(r"^provenance\tpython -m irtad\.signoff\.lvs " + re.escape(" ".join(args))
+    assert re.search(r"^provenance\tpython -m irtad\.signoff\.netgen_lvs " + re.escape(" ".join(args))
                      + r" ; commit \S+$", text, re.M), text
 
 
