@@ -29,6 +29,7 @@ class FlowError(RuntimeError):
 # pex_tool): each is one small module with the same entry point, so the flow reads the same for every kit.
 LAYOUT_WRITERS = {"magic": "irtad.layout.magic", "klayout": "irtad.layout.klayout"}
 LAYOUT_SCRIPT_SUFFIX = {"magic": ".tcl", "klayout": ".py"}
+LAYOUT_OUTPUT_SUFFIX = {"magic": ".mag", "klayout": ".gds"}   # the cell file each writer leaves in the layout folder
 SIGNOFF_TOOLS = {
     "drc_tool": {"magic": "irtad.signoff.magic_drc", "klayout": "irtad.signoff.klayout_drc"},
     "lvs_tool": {"netgen": "irtad.signoff.netgen_lvs", "klayout": "irtad.signoff.klayout_lvs"},
@@ -158,13 +159,15 @@ def layout(kit: dict, cell, build: Path) -> dict:
         raise FlowError(f"layout script failed: {e}") from e
     x1, y1, x2, y2 = info["bbox_um"]
     area_mm2 = (x2 - x1) * (y2 - y1) * 1e-6
-    # bbox_um is Magic's bounding box of the written cell, planned_bbox_um the layout plan's; run_layout has held
-    # the two against each other edge by edge. The area is taken from Magic's box.
+    # bbox_um is the drawing tool's bounding box of the written cell (Magic's, or the GDS's read back by KLayout),
+    # planned_bbox_um the layout plan's; run_layout has held the two against each other edge by edge. The area is
+    # taken from the tool's box.
     (p["layout_dir"] / "layout_info.json").write_text(json.dumps({
         "bbox_um": [x1, y1, x2, y2],
         "planned_bbox_um": list(info["planned_bbox_um"]),
         "area_mm2": area_mm2}))
-    print(f"layout: wrote {p['layout_dir'] / (cell.NAME + '.mag')} ({x2 - x1:.1f} x {y2 - y1:.1f} um, "
+    written = p["layout_dir"] / f"{cell.NAME}{LAYOUT_OUTPUT_SUFFIX[kit['kit']['layout_tool']]}"
+    print(f"layout: wrote {written} ({x2 - x1:.1f} x {y2 - y1:.1f} um, "
           f"{area_mm2:.4f} mm2)")
     return info
 
