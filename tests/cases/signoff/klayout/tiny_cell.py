@@ -4,6 +4,7 @@
 # and a p-tap drawn from layers (the kit's ptap1 PCell extracts as a device). Pins: a shape on the pin purpose (x/2)
 # and a text on the text purpose (x/25): Metal1 for d, g, s, sub, ra, rb; the cmim's plates carry theirs on Metal5
 # (cm, bottom plate) and TopMetal1 (cp, top plate).
+# The declared pin order is stored in the GDS (see the end of this script).
 # Variants: clean (default); damaged: adds a Metal1 rectangle 0.10 um from the p-tap's Metal1 (M1.b: 0.18 um) and
 # a second cmim 0.50 um from the first (MIM.b: 0.60 um, an extra rule); ropen: a 0.50 um gap cut in the Metal1
 # strap between the rhigh's upper end and its pin rb (the resistor opened).
@@ -87,5 +88,9 @@ if variant == "damaged":
     rect("m1", -1300, 600, -1000, 900)                     # 0.10 um above the p-tap's Metal1 (M1.b)
     place("cmim", {"w": "5u", "l": "5u", "m": "1", "Calculate": "C"}, 11500, 0)   # MIM 0.50 um apart (MIM.b)
 
+# The cell's declared pins, in the order of its .subckt line (irtad.signoff.klayout_run.PIN_META_KEY), kept in
+# the GDS as persisted meta info; `-rd pins=...` (space-separated) declares another order.
+pins = globals().get("pins") or "d g s sub ra rb cp cm"
+top.add_meta_info(pya.LayoutMetaInfo("irtad_pins", pins, "declared pin order", True))
 ly.write(out)
 print(f"tiny_cell: wrote {out} (variant {variant})")
