@@ -44,7 +44,7 @@ DECK_OPTIONS = ("--mp=1", "--no_density")
 DENSITY_NOTE = "not run (--no_density): density is checked on a finished tile only"
 # Categories only the extra deck (sg13g2_maximal.drc) declares: their presence shows that it ran.
 EXTRA_RULE_CATEGORIES = ("MIM.b", "MIM.e")
-_VIOLATED = re.compile(r"Violated rules are : (\{.*\})\s*$", re.M)
+_VIOLATED = "Violated rules are :"
 
 
 @dataclass
@@ -151,7 +151,7 @@ def parse_lyrdb(text: str, cell: str) -> tuple[dict, dict, int]:
 
 def runner_violations(log_text: str) -> set[str] | None:
     """The rule names of the runner's 'Violated rules are : {...}' line, or None when it has none."""
-    found = _VIOLATED.findall(log_text)
+    found = [ln.split(_VIOLATED, 1)[1].strip() for ln in log_text.splitlines() if _VIOLATED in ln]
     if not found:
         return None
     if len(found) > 1:
