@@ -39,15 +39,15 @@ def read(name: str) -> str:
 
 # ---------------------------------------------------------------- DRC report database and report
 def test_lyrdb_clean_one_and_several():
-    assert parse_lyrdb(read("drc_clean.lyrdb"), "tiny")[0] == {}
-    by_rule, messages, ncat = parse_lyrdb(read("drc_one.lyrdb"), "tiny")
+    assert parse_lyrdb(read("drc_clean_lyrdb.xml"), "tiny")[0] == {}
+    by_rule, messages, ncat = parse_lyrdb(read("drc_one_lyrdb.xml"), "tiny")
     assert by_rule == {"M1.b": 1} and "0.18" in messages["M1.b"] and ncat == 4
-    by_rule, _, _ = parse_lyrdb(read("drc_mim.lyrdb"), "tiny")
+    by_rule, _, _ = parse_lyrdb(read("drc_mim_lyrdb.xml"), "tiny")
     assert by_rule == {"M1.b": 1, "TM1.b": 1, "MIM.b": 1, "MIM.e": 2}
 
 
-@pytest.mark.parametrize("name", ["drc_garbled.lyrdb", "drc_truncated.lyrdb", "drc_missing_category.lyrdb",
-                                  "drc_empty.lyrdb", "drc_no_extra.lyrdb"])
+@pytest.mark.parametrize("name", ["drc_garbled_lyrdb.xml", "drc_truncated_lyrdb.xml", "drc_missing_category_lyrdb.xml",
+                                  "drc_empty_lyrdb.xml", "drc_no_extra_lyrdb.xml"])
 def test_lyrdb_refused(name):
     with pytest.raises(SignoffError):
         parse_lyrdb(read(name), "tiny")
@@ -55,14 +55,14 @@ def test_lyrdb_refused(name):
 
 def test_lyrdb_other_top_cell_or_bad_multiplicity_refused():
     with pytest.raises(SignoffError):
-        parse_lyrdb(read("drc_one.lyrdb"), "other")
+        parse_lyrdb(read("drc_one_lyrdb.xml"), "other")
     for bad in ("0", "", "x"):
         with pytest.raises(SignoffError):
-            parse_lyrdb(read("drc_one.lyrdb").replace("<multiplicity>1<", f"<multiplicity>{bad}<"), "tiny")
+            parse_lyrdb(read("drc_one_lyrdb.xml").replace("<multiplicity>1<", f"<multiplicity>{bad}<"), "tiny")
 
 
 def test_lyrdb_multiplicity_counts():
-    by_rule, _, _ = parse_lyrdb(read("drc_one.lyrdb").replace("<multiplicity>1<", "<multiplicity>3<"), "tiny")
+    by_rule, _, _ = parse_lyrdb(read("drc_one_lyrdb.xml").replace("<multiplicity>1<", "<multiplicity>3<"), "tiny")
     assert by_rule == {"M1.b": 3}
 
 
@@ -73,23 +73,23 @@ def _judge_folder(tmp_path, db_text, rc, out):
 
 def test_exit_status_is_not_the_verdict(tmp_path):
     named = "x | ERROR   | Violated rules are : {'M1.b'}\n"
-    assert _judge_folder(tmp_path, read("drc_one.lyrdb"), 1, named)[0] == {"M1.b": 1}
+    assert _judge_folder(tmp_path, read("drc_one_lyrdb.xml"), 1, named)[0] == {"M1.b": 1}
     # exit 0 with items: still counted (a failing report), never a pass
-    assert _judge_folder(tmp_path, read("drc_one.lyrdb"), 0, named)[0] == {"M1.b": 1}
+    assert _judge_folder(tmp_path, read("drc_one_lyrdb.xml"), 0, named)[0] == {"M1.b": 1}
     # nonzero exit and no item: cannot decide
     with pytest.raises(SignoffError):
-        _judge_folder(tmp_path, read("drc_clean.lyrdb"), 1, "")
+        _judge_folder(tmp_path, read("drc_clean_lyrdb.xml"), 1, "")
     with pytest.raises(SignoffError):
-        _judge_folder(tmp_path, read("drc_clean.lyrdb"), 2, "")
+        _judge_folder(tmp_path, read("drc_clean_lyrdb.xml"), 2, "")
     # the runner's list of violated rules must be the database's
     with pytest.raises(SignoffError):
-        _judge_folder(tmp_path, read("drc_one.lyrdb"), 1, "x | ERROR   | Violated rules are : {'M2.a'}\n")
+        _judge_folder(tmp_path, read("drc_one_lyrdb.xml"), 1, "x | ERROR   | Violated rules are : {'M2.a'}\n")
     with pytest.raises(SignoffError):
-        _judge_folder(tmp_path, read("drc_one.lyrdb"), 1, "")
+        _judge_folder(tmp_path, read("drc_one_lyrdb.xml"), 1, "")
     # a second database (the extra deck not merged, a stale file) is refused
-    (tmp_path / "tiny_tiny_main.lyrdb").write_text(read("drc_clean.lyrdb"))
+    (tmp_path / "tiny_tiny_main.lyrdb").write_text(read("drc_clean_lyrdb.xml"))
     with pytest.raises(SignoffError):
-        _judge_folder(tmp_path, read("drc_clean.lyrdb"), 0, "")
+        _judge_folder(tmp_path, read("drc_clean_lyrdb.xml"), 0, "")
 
 
 def test_runner_violations_line():
@@ -131,11 +131,11 @@ def test_deck_options_are_the_full_set():
 
 # ---------------------------------------------------------------- LVS log and .lvsdb
 def test_log_verdicts():
-    assert parse_log(read("lvs_match.log")) is True
-    assert parse_log(read("lvs_mismatch.log")) is False
+    assert parse_log(read("lvs_match_log.txt")) is True
+    assert parse_log(read("lvs_mismatch_log.txt")) is False
 
 
-@pytest.mark.parametrize("name", ["lvs_appended.log", "lvs_cut.log", "lvs_not_strict.log", "lvs_simplify.log"])
+@pytest.mark.parametrize("name", ["lvs_appended_log.txt", "lvs_cut_log.txt", "lvs_not_strict_log.txt", "lvs_simplify_log.txt"])
 def test_log_refused(name):
     with pytest.raises(SignoffError):
         parse_log(read(name))
@@ -144,23 +144,23 @@ def test_log_refused(name):
 def test_log_empty_or_without_verdict_refused():
     with pytest.raises(SignoffError):
         parse_log("")
-    no_verdict = "\n".join(ln for ln in read("lvs_match.log").splitlines() if "Congratulations" not in ln)
+    no_verdict = "\n".join(ln for ln in read("lvs_match_log.txt").splitlines() if "Congratulations" not in ln)
     with pytest.raises(SignoffError):
         parse_log(no_verdict)
 
 
 def test_lvsdb_cases():
-    m = parse_lvsdb(read("lvsdb_match.lvsdb"), "tiny")
+    m = parse_lvsdb(read("lvsdb_match.txt"), "tiny")
     assert not m.unmatched and not m.port_mismatches and not m.errors and m.property_mismatches == 0
-    mm = parse_lvsdb(read("lvsdb_mismatch.lvsdb"), "tiny")
+    mm = parse_lvsdb(read("lvsdb_mismatch.txt"), "tiny")
     assert mm.unmatched and mm.errors and ("circuit", "tiny", "TINY", "nomatch") in mm.unmatched
-    p = parse_lvsdb(read("lvsdb_port.lvsdb"), "tiny")
+    p = parse_lvsdb(read("lvsdb_port.txt"), "tiny")
     assert len(p.port_mismatches) == 2 and not p.unmatched
-    q = parse_lvsdb(read("lvsdb_property.lvsdb"), "tiny")
+    q = parse_lvsdb(read("lvsdb_property.txt"), "tiny")
     assert q.property_mismatches == 1
 
 
-@pytest.mark.parametrize("name", ["lvsdb_truncated.lvsdb", "lvsdb_no_xref.lvsdb"])
+@pytest.mark.parametrize("name", ["lvsdb_truncated.txt", "lvsdb_no_xref.txt"])
 def test_lvsdb_refused(name):
     with pytest.raises(SignoffError):
         parse_lvsdb(read(name), "tiny")
@@ -168,25 +168,25 @@ def test_lvsdb_refused(name):
 
 def test_lvsdb_other_cell_or_unknown_status_refused():
     with pytest.raises(SignoffError):
-        parse_lvsdb(read("lvsdb_match.lvsdb"), "other")
+        parse_lvsdb(read("lvsdb_match.txt"), "other")
     with pytest.raises(SignoffError):
-        parse_lvsdb(read("lvsdb_match.lvsdb").replace("D(2 2 1)", "D(2 2 Q)"), "tiny")
+        parse_lvsdb(read("lvsdb_match.txt").replace("D(2 2 1)", "D(2 2 Q)"), "tiny")
     with pytest.raises(SignoffError):
-        parse_lvsdb(read("lvsdb_match.lvsdb").replace("#%lvsdb-klayout", "#%l2n-klayout"), "tiny")
+        parse_lvsdb(read("lvsdb_match.txt").replace("#%lvsdb-klayout", "#%l2n-klayout"), "tiny")
 
 
 def test_judge_terms():
-    ok = parse_lvsdb(read("lvsdb_match.lvsdb"), "tiny")
+    ok = parse_lvsdb(read("lvsdb_match.txt"), "tiny")
     r = judge("tiny", True, ok, PINS, PINS)
     assert r.passed and r.failed == []
-    r = judge("tiny", False, parse_lvsdb(read("lvsdb_mismatch.lvsdb"), "tiny"), PINS, PINS)
+    r = judge("tiny", False, parse_lvsdb(read("lvsdb_mismatch.txt"), "tiny"), PINS, PINS)
     assert r.failed == ["klayout", "xref", "lvsdb_errors"]
-    r = judge("tiny", False, parse_lvsdb(read("lvsdb_port.lvsdb"), "tiny"), PINS, PINS)
+    r = judge("tiny", False, parse_lvsdb(read("lvsdb_port.txt"), "tiny"), PINS, PINS)
     assert r.failed == ["klayout", "port_mismatch"]
     # the log's match line against a database with a port mismatch: never a pass
-    r = judge("tiny", True, parse_lvsdb(read("lvsdb_port.lvsdb"), "tiny"), PINS, PINS)
+    r = judge("tiny", True, parse_lvsdb(read("lvsdb_port.txt"), "tiny"), PINS, PINS)
     assert not r.passed and r.failed[:2] == ["klayout", "port_mismatch"]
-    r = judge("tiny", True, parse_lvsdb(read("lvsdb_property.lvsdb"), "tiny"), PINS, PINS)
+    r = judge("tiny", True, parse_lvsdb(read("lvsdb_property.txt"), "tiny"), PINS, PINS)
     assert not r.passed and "properties" in r.failed
     swapped = ["g", "d"] + PINS[2:]
     r = judge("tiny", True, ok, PINS, swapped)
@@ -195,7 +195,7 @@ def test_judge_terms():
 
 def test_judge_files_missing_log(tmp_path):
     with pytest.raises(SignoffError):
-        klayout_lvs.judge_files("tiny", tmp_path / "tiny.log", K / "lvsdb_match.lvsdb", PINS, K / "tiny.spice")
+        klayout_lvs.judge_files("tiny", tmp_path / "tiny.log", K / "lvsdb_match.txt", PINS, K / "tiny.spice")
 
 
 # ---------------------------------------------------------------- CDL
