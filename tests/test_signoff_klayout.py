@@ -8,13 +8,11 @@ missing tool makes the real runs fail, not skip.
 
 from __future__ import annotations
 
-import math
 import os
 import subprocess
 import sys
 import tomllib
 from decimal import Decimal
-from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -25,6 +23,7 @@ from irtad.signoff.klayout_cdl import spice_number, to_cdl
 from irtad.signoff.klayout_drc import format_drc_report, parse_drc_report, parse_lyrdb, runner_violations
 from irtad.signoff.klayout_lvs import judge, parse_log, parse_lvsdb
 from irtad.signoff.klayout_run import load_kit
+from lvs_edge import check_written, planted
 
 K = Path(__file__).parent / "cases" / "signoff" / "klayout"
 REPO = Path(__file__).resolve().parent.parent
@@ -252,23 +251,15 @@ def _tolerance() -> float:
     return float(t)
 
 
-def edge_value(a: str, t: float, side: str, where: str, digits: int = 8) -> str:
-    """A value `digits` significant digits long on the named side of a (um), past or inside KLayout's tolerance:
-    flagged when 2|a-b|/(a+b) > t; past by more than KLayout's float slack (1e-10 of the value) so that the slack
-    cannot hide it; inside at the last such value before the edge."""
-    fa, ft = Fraction(a), Fraction(str(t))
-    e = fa * (2 + ft) / (2 - ft) if side == "above" else fa * (2 - ft) / (2 + ft)
-    step = Fraction(1, 10 ** (digits - 1 - math.floor(math.log10(float(e)))))
-    slack = 2 * fa * Fraction(1, 10 ** 10)
-    if side == "above":
-        n = math.floor((e + slack) / step) + 1 if where == "past" else math.floor(e / step)
-    else:
-        n = math.ceil((e - slack) / step) - 1 if where == "past" else math.ceil(e / step)
-    b = n * step
-    rel = 2 * abs(fa - b) / (fa + b)
-    assert (rel > ft) if where == "past" else (0 < rel <= ft), (a, b, side, where)
-    decimals = max(0, digits - 1 - math.floor(math.log10(float(e))))
-    return f"{float(b):.{decimals}f}"
+def _slack() -> float:
+    return float(tomllib.loads((REPO / "irtad" / "kits" / f"{KIT}.toml").read_text())["signoff"]["lvs_tolerance_slack"])
+
+
+def edge_value(a: str, t: float, side: str, where: str) -> str:
+    """8 significant digits on the named side of a (um), past (beyond KLayout's slack) or just inside t."""
+    b = planted(float(a), t, side, where, digits=8, slack=_slack())
+    check_written(a, b, t, side, where, slack=_slack())
+    return b
 
 
 def test_edge_values_measured():
