@@ -298,7 +298,7 @@ def _draw(folder: Path, variant: str, pins: str | None = None) -> Path:
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     base = tmp_path_factory.mktemp("tinyk")
-    return {v: _draw(base / v, v) for v in ("clean", "damaged", "ropen")}
+    return {v: _draw(base / v, v) for v in ("clean", "damaged", "ropen", "pair")}
 
 
 def _schematic(tmp_path: Path, edit=None) -> Path:
@@ -396,6 +396,18 @@ def test_lvs_past_tolerance_fails(layouts, tmp_path, case):
     }[case]
     r = _lvs(layouts["clean"], _schematic(tmp_path, (old, fmt.format(edge_value(a, t, side, "past")))), tmp_path)
     assert not r.passed and "klayout" in r.failed and "pins" not in r.failed, r.reason
+
+
+@pytest.mark.signoff_tools
+def test_lvs_compares_units(layouts, tmp_path):
+    """Two drawn nmos units in parallel: the schematic's m=2 (two CDL unit lines) matches; m=1 does not (no
+    device is merged on either side, so a missing or wrong unit cannot hide in a merged one)."""
+    r = _lvs(layouts["pair"], _schematic(tmp_path, ("ng=1 m=1", "ng=1 m=2")), tmp_path)
+    assert r.passed, r.reason
+    assert [ln for ln in r.cdl.read_text().splitlines() if ln.startswith("M")] == [
+        "Mxm1_u0 d g s sub sg13_lv_nmos W=1u L=0.5u", "Mxm1_u1 d g s sub sg13_lv_nmos W=1u L=0.5u"]
+    r = _lvs(layouts["pair"], K / "tiny.spice", tmp_path)
+    assert not r.passed and "properties" in r.failed, r.reason
 
 
 @pytest.mark.signoff_tools

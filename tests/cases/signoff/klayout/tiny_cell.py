@@ -7,14 +7,16 @@
 # The declared pin order is stored in the GDS (see the end of this script).
 # Variants: clean (default); damaged: adds a Metal1 rectangle 0.10 um from the p-tap's Metal1 (M1.b: 0.18 um) and
 # a second cmim 0.50 um from the first (MIM.b: 0.60 um, an extra rule); ropen: a 0.50 um gap cut in the Metal1
-# strap between the rhigh's upper end and its pin rb (the resistor opened).
+# strap between the rhigh's upper end and its pin rb (the resistor opened); pair: a second nmos unit 3 um above
+# the first, in parallel (its source, drain and gate joined to the first's by Metal1 straps and the gate poly),
+# as the layout draws each unit of a device with m = 2.
 import pya
 
 out = globals().get("out")
 if not out:
     raise RuntimeError("tiny_cell.py: pass -rd out=<file.gds>")
 variant = globals().get("variant", "clean")
-if variant not in ("clean", "damaged", "ropen"):
+if variant not in ("clean", "damaged", "ropen", "pair"):
     raise RuntimeError(f"tiny_cell.py: unknown variant {variant!r}")
 
 ly = pya.Layout()
@@ -63,6 +65,12 @@ rect("gatpoly", 340, 1180, 840, 1600)
 rect("cont", 510, 1340, 670, 1500)
 rect("m1", 440, 1270, 740, 1570)
 pin("m1", "g", 440, 1270, 740, 1570)
+
+if variant == "pair":
+    place("nmos", {"w": "1u", "l": "0.5u", "ng": "1", "m": "1"}, 0, 3000)
+    rect("m1", s_box.left, s_box.top, s_box.right, s_box.top + 2000)     # source strap
+    rect("m1", d_box.left, d_box.top, d_box.right, d_box.top + 2000)     # drain strap
+    rect("gatpoly", 340, 1600, 840, 2820)                                # gate to gate
 
 # p-tap from layers: the substrate (nmos bulk, rhigh body) pin sub
 rect("activ", -1400, 100, -900, 600)
