@@ -276,13 +276,9 @@ def judge(cell: str, matched: bool, db: LvsDb, layout_pins: list[str], schematic
     ok, msg = check_pins(layout_pins, schematic_ports)
     if not ok:
         failed.append("pins"); why.append(msg)
-    if matched and not db.unmatched and not db.port_mismatches and not db.errors and not db.property_mismatches:
-        pass
-    elif matched:
-        # the log says match while its database holds unmatched entries: the two disagree
-        why.append("the log's match line contradicts its database")
-        if "klayout" not in failed:
-            failed.insert(0, "klayout")
+    if matched and (db.unmatched or db.port_mismatches or db.errors or db.property_mismatches):
+        # the log says match while its database holds a mismatch: the two disagree, and that is no pass
+        failed.insert(0, "klayout"); why.insert(0, "KLayout: the log's match line contradicts its database")
     return LvsResult(cell=cell, passed=not failed, failed=failed,
                      reason="; ".join(why) if why else "netlists match, no port or parameter mismatch, ports match",
                      matched=matched, port_mismatches=list(db.port_mismatches),
