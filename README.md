@@ -46,7 +46,7 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
 | sim's summaries and the amplifier figures its estimator reads | `tests/cases/sim/cifb.toml`, `ciff.toml`, `integrator_sky130A.toml` |
 | specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
-| sign-off tools, one module each (the kit file's [signoff] names the tool of each step) | `irtad/signoff/magic_drc.py`, `netgen_lvs.py`, `magic_pex.py` (Magic, netgen; runner `magic.py`); `klayout_drc.py`, `klayout_lvs.py` (the kit's KLayout decks; runner `klayout_run.py`, reference CDL `klayout_cdl.py`) |
+| sign-off tools, one module each | `irtad/signoff/magic_drc.py`, `lvs.py`, `pex.py` (Magic, netgen) |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
 | the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
 | the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
