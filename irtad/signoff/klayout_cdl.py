@@ -10,7 +10,9 @@ CDL letters: `M d g s b <model> W= L=`, `R a b <body> rhigh w= l=`, `C <top> <bo
 Each device with m > 1 is written as m unit lines (<name>_u0 ... <name>_u<m-1>), each with the unit's sizes: the
 layout draws each unit as its own PCell, and the LVS run compares units (klayout_lvs: no simplification, so
 nothing is merged on either side). The reader would otherwise fold m into W for a MOS (W x m) and compare one
-wide device with m drawn ones. ng > 1 is refused: how the deck extracts a multi-finger PCell was not measured.
+wide device with m drawn ones. ng > 1 is refused: a net-only run of the deck on an nmos PCell with w=2u ng=2 gave
+two devices of W=1u each (w/ng), their gates on two nets the PCell leaves unjoined; no layout writer draws
+fingers and no test matches them, so their CDL form (ng lines of w/ng each) is not written.
 Sizes are converted exactly (decimal arithmetic) and written in micrometres with the `u` suffix; the .subckt
 port order is kept as the netlist gives it.
 """
