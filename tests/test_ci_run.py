@@ -23,7 +23,7 @@ def ci_copy(tmp_path: Path, make_status: int, unmet_status: int) -> tuple[Path, 
     shutil.copy(REPO_DIR / ".ci" / "run", root / ".ci" / "run")
     stubs = tmp_path / "bin"
     stubs.mkdir()
-    for tool in ("magic", "netgen", "ngspice", "klayout", "python3.11", "git"):
+    for tool in ("magic", "netgen", "ngspice", "klayout", "python3.11", "git", "kpython"):
         (stubs / tool).write_text("#!/bin/sh\nexit 0\n")
     (stubs / "make").write_text(f"#!/bin/sh\necho \"make $*\"\nexit {make_status}\n")
     (root / ".venv" / "bin").mkdir(parents=True)
@@ -33,7 +33,8 @@ def ci_copy(tmp_path: Path, make_status: int, unmet_status: int) -> tuple[Path, 
         f.chmod(0o755)
     for kit in KITS:
         (tmp_path / "pdk" / kit).mkdir(parents=True)
-    env = {"PATH": f"{stubs}:/usr/bin:/bin", "HOME": str(tmp_path / "home"), "PDK_ROOT": str(tmp_path / "pdk")}
+    env = {"PATH": f"{stubs}:/usr/bin:/bin", "HOME": str(tmp_path / "home"), "PDK_ROOT": str(tmp_path / "pdk"),
+           "PYTHON_EXE": str(stubs / "kpython")}     # a stand-in for the Python with the klayout module
     return root, env
 
 
@@ -75,3 +76,14 @@ def test_ci_fails_naming_a_missing_kit(tmp_path, kit):
     assert p.returncode == 1
     assert f"kit {kit} not found" in p.stderr
 
+
+
+@pytest.mark.parametrize("status", [1, 127])
+def test_ci_fails_without_a_python_that_has_the_klayout_module(tmp_path, status):
+    """PYTHON_EXE names a Python whose `import klayout.db` fails: CI stops before any test, naming it."""
+    root, env = ci_copy(tmp_path, 0, 0)
+    Path(env["PYTHON_EXE"]).write_text(f"#!/bin/sh\nexit {status}\n")
+    p = subprocess.run(["bash", str(root / ".ci" / "run")], cwd=root, env=env, capture_output=True, text=True,
+                       timeout=60)
+    assert p.returncode == 1
+    assert "no Python with the klayout module" in p.stderr and "make test" not in p.stdout
