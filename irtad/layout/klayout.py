@@ -22,7 +22,7 @@ Devices and conventions:
   else are drawn side by side, joined by Metal1 jumpers between their end pads (top, bottom, top, ...);
   each segment stays one device.  m > 1 gives m separate resistors.
 * ``cap_cmim``: one PCell per m unit (w, l); the units of a device stand in columns (at most
-  ``cap_column`` per column, default ceil(sqrt(m))), one Metal5 (bottom plate, MINUS) and one TopMetal1
+  ``cap_column`` per column; by default the height giving the smallest bounding box), one Metal5 (bottom plate, MINUS) and one TopMetal1
   (top plate, PLUS) over each column.  Above a column's top unit a TopMetal1 tab goes down through
   TopVia1 and Via4 to a Metal4 riser (PLUS) and a Via4 on the Metal5 margin to another riser (MINUS).
 * Taps: each FET or resistor row has a tap strip drawn from layers (Activ, Cont, Metal1; pSD for the
@@ -42,7 +42,7 @@ pin order.  Internal nets carry no text (KLayout's LVS makes labelled top-level 
 
 Hints (all optional): ``pairs``, ``common_centroid`` (as irtad.layout.magic; the halves of a
 common-centroid device are m/2 units each, so m must be even), ``power_nets``, ``max_row_width`` (um,
-default 120), ``cap_column``.
+default 120), ``cap_column`` (default: the column height that gives the smallest bounding box).
 
 All coordinates are integers in nanometres (the GDS database unit); every drawn coordinate is on the
 kit's 5 nm grid.
@@ -502,7 +502,27 @@ class Layout:
 
 
 def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> Layout:
+    """The whole drawing of `cell`.  Without a ``cap_column`` hint, every column height from 1 to the
+    largest MIM m is planned and the one with the smallest bounding-box area kept (the lowest on a tie):
+    the MIM units dominate the area, and the best split depends on how wide the device rows are."""
     hints = dict(hints or {})
+    if hints.get("cap_column") is None:
+        unit = kit.get("kit", {}).get("netlist_length_unit", "m")
+        _, devs = flatten(subckt_text, cell, kit, length_unit=unit)
+        ms = [_units(d) for d in devs if d.kind == "mimcap"]
+        if ms:
+            best = None
+            for k in range(1, max(ms) + 1):
+                lay = _plan(subckt_text, cell, kit, {**hints, "cap_column": k})
+                b = lay.bbox
+                area = (b[2] - b[0]) * (b[3] - b[1])
+                if best is None or area < best[0]:
+                    best = (area, lay)
+            return best[1]  # type: ignore[index]
+    return _plan(subckt_text, cell, kit, hints)
+
+
+def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
     unit = kit.get("kit", {}).get("netlist_length_unit", "m")
     pins, devs = flatten(subckt_text, cell, kit, length_unit=unit)
     if not devs:
