@@ -345,7 +345,6 @@ def res_chains(devs: list[Device], pins: list[str]) -> list[Device]:
                 flat.append(Device(f"{d.name}_m{i}", d.kind, d.model, dict(d.nets), {**d.params, "m": 1}, d.order))
         else:
             flat.append(d)
-    ress = [d for d in flat if d.kind == "hres"]
     terms: dict[str, list[tuple[Device, str]]] = {}
     for d in flat:
         for k, n in d.nets.items():
@@ -406,11 +405,13 @@ def res_chains(devs: list[Device], pins: list[str]) -> list[Device]:
                 break
         for s in chain:
             done.add(id(s))
+        if chain[-1].order < chain[0].order:          # name and draw the chain from its end first in the netlist
+            chain, inner_seq, first, other_net = chain[::-1], inner_seq[::-1], other_net, first
+            start = chain[0]
         cd = Device(start.name, "hres", start.model, {"1": first, "2": other_net, "bn": start.nets["bn"]},
                     {**start.params, "nseg": len(chain)}, start.order, inner_seq)
         cd.segments = chain  # type: ignore[attr-defined]
         out.append(cd)
-    _ = ress
     for i, d in enumerate(out):
         d.order = i
     return out
