@@ -329,3 +329,13 @@ def test_tiny_cell_through_klayout(tmp_path):
     assert r["bbox_um"] == r["planned_bbox_um"]
     assert (tmp_path / "layout" / "tiny.gds").stat().st_size > 1000
     assert K.gds_bbox(r["gds"], "tiny") == r["bbox_um"]
+
+
+def test_internal_nets_named_without_pins():
+    """Internal nets with a track carry a text of their name (no pin shape); chain inner nodes and pins none."""
+    text = K.layout_py(INTEG, "integrator", KIT, "out", integ_hints())
+    named = re.findall(r"^label\('(\w+)', 'metal3_text', ", text, re.M)
+    assert named == sorted(named) and "xamp_scm" in named and "xamp_tail" in named
+    assert not any(n.startswith("xamp_rca_") for n in named)
+    assert not set(named) & {"inp", "inn", "sump", "sumn", "outp", "outn", "vcm", "ibias", "vdd", "vss"}
+    assert len(re.findall(r"^pin\(", text, re.M)) == 10

@@ -38,7 +38,7 @@ a Metal3 track (left-edge packing); a net in several channels gets a Metal4 trun
 its tracks; MIM terminals are Metal4 risers up to the net's track in the channel above the caps.  Matched
 pairs are mirrored about x = 0, common-centroid groups placed A B B A at the centre of their row
 (irtad.layout.plan).  Ports: a Metal3 pin shape (30/2) and text (30/25) on the pin net's first track, in
-pin order.  Internal nets carry no text (KLayout's LVS makes labelled top-level nets into pins).
+pin order.  Internal nets with a track carry a text of their schematic name (no pin shape; see net_texts).
 
 Hints (all optional): ``pairs``, ``common_centroid`` (as irtad.layout.magic; the halves of a
 common-centroid device are m/2 units each, so m must be even), ``power_nets``, ``max_row_width`` (um,
@@ -71,7 +71,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
+    "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25), "metal1_text": (8, 25),
 }
 MIM_COLUMN_GAP = 1720  # TopMetal1 to TopMetal1 between neighbouring columns (TM1.b 1.64; MIM to MIM 1.80 um)
 # taps
@@ -159,6 +159,7 @@ class Layout:
     rects: list[tuple[str, tuple[int, int, int, int], str]]
     vias: list[tuple[str, int, int, str]]
     labels: list[tuple[str, int, tuple[int, int, int, int]]]      # (pin name, index from 1, rect on Metal3)
+    texts: list[tuple[str, str, int, int]]                         # internal net names: (name, text layer, x, y)
     insts: list[tuple[str, dict, int, int, str]]                   # (pcell, params, x, y, orientation)
     bbox: tuple[int, int, int, int]
 
@@ -489,10 +490,32 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
             raise ValueError(f"pin {pn} has no track")
         x1, x2, yy, w = t
         labels.append((pn, idx, (x1, yy - w // 2, x1 + min(300, x2 - x1), yy + w // 2)))
+    texts = net_texts(pins, channels, rects)
 
     boxes = [r for _, r, _ in rects] + body_boxes + [_via_box(k, x, yy) for k, x, yy, _ in vias]
     bbox = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return Layout(cell, pins, cells, rows, channels, rects, vias, labels, insts, bbox)
+    return Layout(cell, pins, cells, rows, channels, rects, vias, labels, texts, insts, bbox)
+
+
+_NET_NAME = re.compile(r"[a-z_][a-z0-9_]*")
+
+
+def net_texts(pins: list[str], channels: list[Channel],
+              rects: list[tuple[str, tuple[int, int, int, int], str]]) -> list[tuple[str, str, int, int]]:
+    """A text (no pin shape) naming each internal net of the schematic, so that an extraction of the GDS
+    (Magic's, for the parasitics) keeps the schematic's net names: on the net's first Metal3 track.  The inner
+    nodes of resistor chains (on Metal1 jumpers, no track) get none: with a name, the kit's LVS no longer merges
+    the chain's segments in series on the layout side while it still does on the schematic side (seen with its
+    default options; with --no_series_res --no_parallel_res --no_simplify both sides keep the segments).
+    Names that are not plain identifiers get none either."""
+    pinset = set(pins)
+    out = []
+    nets = sorted({n for _, _, n in rects if n not in pinset and _NET_NAME.fullmatch(n)})
+    for net in nets:
+        t = next((ch.track_of(net) for ch in channels if ch.track_of(net) is not None), None)
+        if t is not None:
+            out.append((net, "metal3_text", t[0] + 150, t[2]))
+    return out
 
 
 def _shift(r: tuple[int, int, int, int], dx: int, dy: int) -> tuple[int, int, int, int]:
@@ -565,6 +588,10 @@ def via(kind, x, y):
         r(layer, x - hx, y - hy, x + hx, y + hy)
 
 
+def label(name, layer, x, y):
+    top.shapes(_li[layer]).insert(pya.Text(name, pya.Trans(x, y)))
+
+
 def pin(name, x1, y1, x2, y2):
     r("metal3_pin", x1, y1, x2, y2)
     top.shapes(_li["metal3_text"]).insert(pya.Text(name, pya.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
@@ -609,6 +636,9 @@ def emit_py(lay: Layout) -> str:
     out.append("# ---- pins (subckt pin order): Metal3 pin shape and text")
     for name, idx, rr in lay.labels:
         out.append(f"pin({name!r}, {rr[0]}, {rr[1]}, {rr[2]}, {rr[3]})  # pin {idx}")
+    out.append("# ---- internal net names (text only, no pin shape)")
+    for name, layer, x, y in lay.texts:
+        out.append(f"label({name!r}, {layer!r}, {x}, {y})")
     planned = " ".join(fmt_um(v) for v in lay.bbox)
     out.append(_FOOTER.format(bbox_tag=BBOX_TAG, planned_tag=PLANNED_TAG, planned=planned, sentinel=SENTINEL))
     return "\n".join(out)
