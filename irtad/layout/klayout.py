@@ -71,7 +71,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25), "metal1_text": (8, 25),
+    "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
 }
 MIM_COLUMN_GAP = 1720  # TopMetal1 to TopMetal1 between neighbouring columns (TM1.b 1.64; MIM to MIM 1.80 um)
 # taps
