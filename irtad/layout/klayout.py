@@ -22,8 +22,8 @@ Devices and conventions:
   else are drawn side by side, joined by Metal1 jumpers between their end pads (top, bottom, top, ...);
   each segment stays one device.  m > 1 gives m separate resistors.
 * ``cap_cmim``: one PCell per m unit (w, l); the units of a device stand in columns (at most
-  ``cap_column`` per column; by default the height giving the smallest bounding box), one Metal5 (bottom plate, MINUS) and one TopMetal1
-  (top plate, PLUS) over each column.  Above a column's top unit a TopMetal1 tab goes down through
+  ``cap_column`` per column; by default the height giving the smallest bounding box), one Metal5
+  (bottom plate, MINUS) and one TopMetal1 (top plate, PLUS) over each column.  Above a column's top unit a TopMetal1 tab goes down through
   TopVia1 and Via4 to a Metal4 riser (PLUS) and a Via4 on the Metal5 margin to another riser (MINUS).
 * Taps: each FET or resistor row has a tap strip drawn from layers (Activ, Cont, Metal1; pSD for the
   p-tap of NMOS and resistor rows, the row's NWell over the n-tap of a PMOS row) on the side away from
@@ -39,6 +39,16 @@ its tracks; MIM terminals are Metal4 risers up to the net's track in the channel
 pairs are mirrored about x = 0, common-centroid groups placed A B B A at the centre of their row
 (irtad.layout.plan).  Ports: a Metal3 pin shape (30/2) and text (30/25) on the pin net's first track, in
 pin order.  Internal nets with a track carry a text of their schematic name (no pin shape; see net_texts).
+
+The device cells are built in irtad.layout.klayout_cells (their geometry and the DRC rule behind each
+spacing are written there); rows, channels, trunks, the script and its run are here.
+
+What was run on this writer's output (by hand, KLayout 0.30.8, the kit's decks under $PYTHON_EXE): the
+kit's run_drc.py (--no_density, extra rules on) reported 0 items for tests/cases/layout_klayout/tiny.spice
+and integrator_sg13g2.spice; run_lvs.py (--run_mode=deep, a fresh folder each run, a reference with one
+line per m unit and per resistor segment) printed 'Congratulations! Netlists match.' for both, with the
+deck's default options (series and parallel merging, simplification) and with --no_series_res
+--no_parallel_res --no_simplify (per-unit comparison), with no Port mismatch in the .lvsdb.
 
 Hints (all optional): ``pairs``, ``common_centroid`` (as irtad.layout.magic; the halves of a
 common-centroid device are m/2 units each, so m must be even), ``power_nets``, ``max_row_width`` (um,
