@@ -37,7 +37,7 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | what | where |
 |---|---|
 | the integrator cell: amplifier and integrator generator (hdl21) | `irtad/cells/integrator/generator.py` |
-| its layout script (Magic Tcl, from the drawing engine) | `irtad/cells/integrator/layout.py`, engine `irtad/layout/magic.py` |
+| its layout script (Magic Tcl on SKY130; a KLayout Python script placing the kit's PCells on SG13G2) | `irtad/cells/integrator/layout.py`; writers `irtad/layout/magic.py`, `irtad/layout/klayout.py` (devices `klayout_cells.py`), their shared planning `irtad/layout/plan.py` |
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
 | kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` (no flow steps yet) |
