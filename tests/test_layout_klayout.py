@@ -339,3 +339,8 @@ def test_internal_nets_named_without_pins():
     assert not any(n.startswith("xamp_rca_") for n in named)
     assert not set(named) & {"inp", "inn", "sump", "sumn", "outp", "outn", "vcm", "ibias", "vdd", "vss"}
     assert len(re.findall(r"^pin\(", text, re.M)) == 10
+
+
+def test_substrate_nets_must_agree():
+    with pytest.raises(ValueError, match="substrate"):
+        K.plan(TINY.replace("xr3 b out vss rhigh", "xr3 b out a rhigh"), "tiny", KIT)
