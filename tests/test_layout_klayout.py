@@ -42,11 +42,16 @@ def test_off_grid_and_unsupported_sizes_refused():
         K.plan(TINY.replace("w=1u l=0.5u ng=1 m=2\nxm2", "w=1.002u l=0.5u ng=1 m=2\nxm2"), "tiny", KIT)
     with pytest.raises(ValueError, match="ng=2"):
         K.plan(TINY.replace("l=0.35u ng=1", "l=0.35u ng=2"), "tiny", KIT)
+    odd = TINY.replace("xm2 vdd b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2",
+                       "xm2 out b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3")
+    odd = odd.replace("xm1 out a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2",
+                      "xm1 out a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3")
     with pytest.raises(ValueError, match="even m"):
-        K.plan(TINY.replace("xm2 vdd b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2",
-                            "xm2 out b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3").replace(
-            "xm1 out a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2", "xm1 out a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3"),
-            "tiny", KIT, {"common_centroid": [["xm1", "xm2"]]})
+        K.plan(odd, "tiny", KIT, {"common_centroid": [["xm1", "xm2"]]})
+    # FET width: 0.3 um (one contact across the Activ) is drawn, 0.295 um refused
+    K.plan(TINY.replace("w=2u l=0.35u", "w=0.3u l=0.35u"), "tiny", KIT)
+    with pytest.raises(ValueError, match="< 0.3 um"):
+        K.plan(TINY.replace("w=2u l=0.35u", "w=0.295u l=0.35u"), "tiny", KIT)
 
 
 def test_resistor_chains_keep_segments():
@@ -206,7 +211,8 @@ def make_gds(cells: dict[str, list[tuple[int, int, int, int]]], dbu_m: float = 1
     out = gds_record(0x00, 0x02, struct.pack(">h", 600)) + gds_record(0x01, 0x02, bytes(24))
     out += gds_record(0x02, 0x06, b"LIB\0") + gds_record(0x03, 0x05, gds_real(dbu_m * 1e6) + gds_real(dbu_m))
     for name, boxes in cells.items():
-        out += gds_record(0x05, 0x02, bytes(24)) + gds_record(0x06, 0x06, name.encode() + (b"\0" if len(name) % 2 else b""))
+        sname = name.encode() + (b"\0" if len(name) % 2 else b"")
+        out += gds_record(0x05, 0x02, bytes(24)) + gds_record(0x06, 0x06, sname)
         for x1, y1, x2, y2 in boxes:
             xy = struct.pack(">10i", x1, y1, x2, y1, x2, y2, x1, y2, x1, y1)
             out += gds_record(0x08, 0x00) + gds_record(0x0D, 0x02, struct.pack(">h", 8))

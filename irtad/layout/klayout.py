@@ -17,14 +17,15 @@ Devices and conventions:
   instance (w, l, ng=1), so the layout shows m devices of width w, as the LVS reference expanded per
   unit does.  A device's units stand side by side in one cell.  Per unit the script draws a gate contact
   (poly pad, Cont, Metal1 bar out to the right of the drain) and via1 pads on the source and drain
-  strips; NMOS pins leave upwards, PMOS cells are drawn flipped (pins down).  Needs w >= 0.5 um.
+  strips; NMOS pins leave upwards, PMOS cells are drawn flipped (pins down).  Needs w >= 0.3 um.
 * ``rhigh``: one PCell per segment (w, l).  Chains of equal segments whose inner nodes touch nothing
   else are drawn side by side, joined by Metal1 jumpers between their end pads (top, bottom, top, ...);
   each segment stays one device.  m > 1 gives m separate resistors.
 * ``cap_cmim``: one PCell per m unit (w, l); the units of a device stand in columns (at most
   ``cap_column`` per column; by default the height giving the smallest bounding box), one Metal5
-  (bottom plate, MINUS) and one TopMetal1 (top plate, PLUS) over each column.  Above a column's top unit a TopMetal1 tab goes down through
-  TopVia1 and Via4 to a Metal4 riser (PLUS) and a Via4 on the Metal5 margin to another riser (MINUS).
+  (bottom plate, MINUS) and one TopMetal1 (top plate, PLUS) over each column.  Above a column's top
+  unit a TopMetal1 tab goes down through TopVia1 and Via4 to a Metal4 riser (PLUS), and a Via4 on the
+  Metal5 margin to another riser (MINUS).
 * Taps: each FET or resistor row has a tap strip drawn from layers (Activ, Cont, Metal1; pSD for the
   p-tap of NMOS and resistor rows, the row's NWell over the n-tap of a PMOS row) on the side away from
   its pins, joined to the row's bulk net by a Metal2 stub at the row's left end.  The kit's ptap1/ntap1
@@ -586,7 +587,8 @@ def pcell(name, params):
 
 
 def inst(name, params, x, y, orient):
-    top.insert(pya.CellInstArray(pcell(name, params).cell_index(), pya.Trans(ORIENT[orient][0], ORIENT[orient][1], x, y)))
+    rot, mirror = ORIENT[orient]
+    top.insert(pya.CellInstArray(pcell(name, params).cell_index(), pya.Trans(rot, mirror, x, y)))
 
 
 def r(layer, x1, y1, x2, y2):

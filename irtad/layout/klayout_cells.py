@@ -20,6 +20,7 @@ CONT = 160           # Cont side (Cnt.a)
 # FET unit geometry (local coordinates of the PCell with ng=1: Activ from (0, 0) to (l + 680, w), source
 # contacts centred at x = 150, drain contacts at x = l + 530, gate poly from x = 340 to 340 + l reaching
 # 180 nm past the Activ; read off the PCells' shapes in KLayout 0.30.8)
+FET_W_MIN = 300      # one whole contact across the Activ (2 x Cnt.c 0.07 + Cnt.a 0.16 um)
 FET_S_X = 150
 FET_D_DX = 530       # drain strip centre - l
 FET_G_DX = 980       # gate via x - l (drain + 450: Metal2 stubs 0.25 um apart)
@@ -136,8 +137,8 @@ def fet_cell(dev: Device, units: int | None = None) -> KCell:
     if abs(ng - 1) > 1e-9:
         raise ValueError(f"{dev.name}: ng={ng}; the writer draws ng=1 units (use m)")
     W, L = nm(p["w"]), nm(p["l"])
-    if W < 500:
-        raise ValueError(f"{dev.name}: w={p['w']} um < 0.5 um")
+    if W < FET_W_MIN:
+        raise ValueError(f"{dev.name}: w={p['w']} um < {FET_W_MIN / 1000} um")
     if L < 130:
         raise ValueError(f"{dev.name}: l={p['l']} um < 0.13 um")
     n = _units(dev) if units is None else units
