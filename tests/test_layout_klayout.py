@@ -335,6 +335,51 @@ def test_tiny_cell_through_klayout(tmp_path):
     assert r["bbox_um"] == r["planned_bbox_um"]
     assert (tmp_path / "layout" / "tiny.gds").stat().st_size > 1000
     assert K.gds_bbox(r["gds"], "tiny") == r["bbox_um"]
+    # the declared pin order, read back the way the LVS pin-order check reads it
+    from irtad.layout.plan import flatten
+    from irtad.signoff.klayout_run import declared_pins
+
+    pins, _ = flatten(TINY, "tiny", KIT, length_unit=KIT["kit"]["netlist_length_unit"])
+    assert declared_pins(Path(r["gds"]), "tiny") == pins
+
+
+def test_gds_reader_reads_past_klayouts_meta_info_structure_only(tmp_path):
+    """A second structure other than KLayout's meta-info one, or two of those, is refused."""
+    import struct
+
+    def rec(rt, dt, body=b""):
+        return struct.pack(">HBB", 4 + len(body), rt, dt) + body
+
+    def name(n):
+        b = n.encode()
+        return b + b"\0" * (len(b) % 2)
+
+    real = lambda v: bytes([0x3E, 0x41, 0x89, 0x37, 0x4B, 0xC6, 0xA7, 0xF0]) if v == 1e-3 else bytes(
+        [0x39, 0x44, 0xB8, 0x2F, 0xA0, 0x9B, 0x5A, 0x54])
+    box = rec(0x08, 0) + rec(0x0D, 2, b"\0\1") + rec(0x0E, 2, b"\0\0") + rec(
+        0x10, 3, struct.pack(">10i", 0, 0, 2000, 0, 2000, 1000, 0, 1000, 0, 0)) + rec(0x11, 0)
+    sref = rec(0x0A, 0) + rec(0x12, 6, name("x")) + rec(0x10, 3, struct.pack(">2i", 0, 0)) + rec(0x11, 0)
+
+    def lib(structs):
+        out = rec(0x00, 2, b"\x02\x58") + rec(0x01, 2, b"\0" * 24) + rec(0x02, 6, name("LIB")) + rec(
+            0x03, 5, real(1e-3) + real(1e-9))
+        for n, body in structs:
+            out += rec(0x05, 2, b"\0" * 24) + rec(0x06, 6, name(n)) + body + rec(0x07, 0)
+        return out + rec(0x04, 0)
+
+    ctx = "$$$CONTEXT_INFO$$$"
+    cases = {"plain": ([("top", box)], True), "with_meta": ([("top", box), (ctx, sref)], True),
+             "meta_first": ([(ctx, sref), ("top", box)], True),
+             "two_meta": ([("top", box), (ctx, sref), (ctx, sref)], False),
+             "other_cell": ([("top", box), ("x", box)], False), "sref_in_top": ([("top", box + sref)], False)}
+    for case, (structs, ok) in cases.items():
+        f = tmp_path / f"{case}.gds"
+        f.write_bytes(lib(structs))
+        if ok:
+            assert K.gds_bbox(str(f), "top") == (0.0, 0.0, 2.0, 1.0), case
+        else:
+            with pytest.raises(RuntimeError):
+                K.gds_bbox(str(f), "top")
 
 
 def test_internal_nets_named_without_pins():

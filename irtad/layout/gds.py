@@ -6,10 +6,16 @@ from __future__ import annotations
 import struct
 
 
+# The structure in which KLayout stores a layout's persisted meta info (the writer's declared pin order): it holds
+# references carrying properties, no shapes of the cell; it is read past, never measured.
+CONTEXT_INFO = "$$$CONTEXT_INFO$$$"
+
+
 def gds_bbox(path: str, cell: str) -> tuple[float, float, float, float]:
     """Bounding box (um) of the boundaries and boxes of a flat GDSII file holding exactly one structure,
-    `cell`, with a database unit of 1 nm.  Raises RuntimeError on anything else (a reference to another
-    cell, a path, a truncated or garbled record stream)."""
+    `cell` (besides KLayout's meta-info structure CONTEXT_INFO, whose contents are skipped), with a database
+    unit of 1 nm.  Raises RuntimeError on anything else (a reference to another cell in `cell`, a path, a
+    truncated or garbled record stream)."""
     try:
         data = open(path, "rb").read()
     except OSError as e:
@@ -17,6 +23,7 @@ def gds_bbox(path: str, cell: str) -> tuple[float, float, float, float]:
     pos, names, xs, ys = 0, [], [], []
     elem = None
     units_ok = ended = False
+    in_context = False
     while pos < len(data):
         if pos + 4 > len(data):
             raise RuntimeError(f"{path}: truncated record header at byte {pos}")
@@ -33,6 +40,11 @@ def gds_bbox(path: str, cell: str) -> tuple[float, float, float, float]:
                 raise RuntimeError(f"{path}: database unit {mu} m, expected 1e-9")
         elif rt == 0x06:                                  # STRNAME
             names.append(body.rstrip(b"\0").decode("ascii", "replace"))
+            in_context = names[-1] == CONTEXT_INFO
+        elif rt == 0x07:                                  # ENDSTR
+            in_context = False
+        elif in_context:                                  # KLayout's meta-info structure: read past
+            pass
         elif rt in (0x08, 0x2D):                          # BOUNDARY, BOX
             elem = rt
         elif rt == 0x0C:                                  # TEXT
@@ -53,8 +65,8 @@ def gds_bbox(path: str, cell: str) -> tuple[float, float, float, float]:
         raise RuntimeError(f"{path}: no ENDLIB record (truncated)")
     if not units_ok:
         raise RuntimeError(f"{path}: no UNITS record")
-    if names != [cell]:
-        raise RuntimeError(f"{path}: structures {names}, expected exactly [{cell!r}]")
+    if [n for n in names if n != CONTEXT_INFO] != [cell] or names.count(CONTEXT_INFO) > 1:
+        raise RuntimeError(f"{path}: structures {names}, expected exactly [{cell!r}] (and KLayout's {CONTEXT_INFO})")
     if not xs:
         raise RuntimeError(f"{path}: no shapes")
     return (min(xs) / 1000, min(ys) / 1000, max(xs) / 1000, max(ys) / 1000)

@@ -562,6 +562,7 @@ import sys
 import pya
 
 CELL = "{cell}"
+PINS = "{pins}"   # the cell's pins in the schematic's order, stored in the GDS (the LVS pin-order check reads them)
 GDS = CELL + ".gds"
 if os.path.exists(GDS):
     os.remove(GDS)
@@ -616,6 +617,8 @@ top.flatten(-1, True)
 text_li = ly.find_layer(63, 0)
 if text_li is not None:
     top.shapes(text_li).clear()
+# the declared pin order, as persisted meta info of the top cell (irtad.signoff.klayout_run.PIN_META_KEY)
+top.add_meta_info(pya.LayoutMetaInfo("irtad_pins", PINS, "declared pin order", True))
 ly.write(GDS)
 back = pya.Layout()
 back.read(GDS)
@@ -631,7 +634,7 @@ sys.stdout.flush()
 
 
 def emit_py(lay: Layout) -> str:
-    out = [_HEADER.format(cell=lay.cell, layers=LAYERS, via_stack=VIA_STACK)]
+    out = [_HEADER.format(cell=lay.cell, layers=LAYERS, via_stack=VIA_STACK, pins=" ".join(lay.pins))]
     out.append("# ---- devices: SG13_dev PCells (one instance per unit / segment)")
     for c in lay.cells:
         out.append(f"# {c.name}: {c.dev.model} "
