@@ -41,14 +41,22 @@ class SignoffKit:
     name: str
     pdk_root: Path
     magicrc: Path
-    drc_style: str
-    netgen_setup: Path
-    lvs_tolerance: float
+    drc_style: str | None        # None only when the caller did not require it (load_kit's require)
+    netgen_setup: Path | None
+    lvs_tolerance: float | None
     device_models: dict  # device key -> model subcircuit name
 
 
-def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None) -> SignoffKit:
-    """Read the kit file's [signoff] section; raise SignoffError on anything missing."""
+# The [signoff] keys each Magic/netgen step needs: DRC and LVS need all four; the extraction needs only the
+# magicrc (a kit whose DRC and LVS are KLayout's, such as ihp-sg13g2, has no DRC style or netgen set-up).
+SIGNOFF_KEYS = ("magicrc", "drc_style", "netgen_setup", "lvs_tolerance")
+PEX_KEYS = ("magicrc",)
+
+
+def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None,
+             require: tuple[str, ...] = SIGNOFF_KEYS) -> SignoffKit:
+    """Read the kit file's [signoff] section; raise SignoffError on anything missing. require: the keys the
+    caller needs (all four by default); one that is not required and absent is None in the result."""
     path = KITS_DIR / f"{kit}.toml"
     if not path.is_file():
         raise SignoffError(f"no kit file for kit {kit!r} (looked for {path})")
@@ -59,7 +67,7 @@ def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None) ->
     so = data.get("signoff")
     if not isinstance(so, dict):
         raise SignoffError(f"kit file {path} has no [signoff] section")
-    for key in ("magicrc", "drc_style", "netgen_setup", "lvs_tolerance"):
+    for key in require:
         if key not in so:
             raise SignoffError(f"kit file {path} [signoff] lacks {key!r}")
     devices = data.get("devices")
@@ -75,9 +83,9 @@ def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None) ->
         name=kit,
         pdk_root=root,
         magicrc=root / so["magicrc"],
-        drc_style=str(so["drc_style"]),
-        netgen_setup=root / so["netgen_setup"],
-        lvs_tolerance=float(so["lvs_tolerance"]),
+        drc_style=str(so["drc_style"]) if "drc_style" in so else None,
+        netgen_setup=root / so["netgen_setup"] if "netgen_setup" in so else None,
+        lvs_tolerance=float(so["lvs_tolerance"]) if "lvs_tolerance" in so else None,
         device_models=models,
     )
 
@@ -117,6 +125,45 @@ load {c}
 if {{[file normalize [cellname list filepath {c}]] ne [file normalize [file join {d} {c}]]}} {{
   error "IRTAD: cell {cell} was not read from {mag_dir}"
 }}
+select top cell
+expand
+set irtad_bb [box values]
+if {{[lindex $irtad_bb 2] <= [lindex $irtad_bb 0] || [lindex $irtad_bb 3] <= [lindex $irtad_bb 1]}} {{
+  error "IRTAD: cell {cell} is empty"
+}}
+"""
+
+
+GDS_HEADER = bytes((0, 6, 0, 2))   # a GDSII stream opens with its HEADER record: length 6, type 0x00, data 0x02
+
+
+def check_gds_dir(layout_dir: str | os.PathLike, cell: str) -> Path:
+    """The KLayout writer's folder must hold <cell>.gds, a GDSII stream (it opens with the HEADER record)."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell or ""):
+        raise SignoffError(f"bad cell name {cell!r}")
+    d = Path(layout_dir).resolve()
+    gds = d / f"{cell}.gds"
+    if not gds.is_file():
+        raise SignoffError(f"layout {gds} missing")
+    with open(gds, "rb") as f:
+        head = f.read(4)
+    if head != GDS_HEADER:
+        raise SignoffError(f"{gds} does not open with a GDSII HEADER record (not a GDS file?)")
+    return d
+
+
+def load_gds_tcl(layout_dir: Path, cell: str) -> str:
+    """Tcl that reads <layout_dir>/<cell>.gds and loads <cell> with the top cell selected and expanded.
+
+    It fails (Tcl error, hence no sentinel) if the file holds no cell of that name or the cell is empty."""
+    g = tcl_word(Path(layout_dir) / f"{cell}.gds")
+    c = tcl_word(cell)
+    return f"""
+gds read {g}
+if {{[lsearch -exact [cellname list allcells] {c}] < 0}} {{
+  error "IRTAD: {cell}.gds holds no cell {cell}"
+}}
+load {c}
 select top cell
 expand
 set irtad_bb [box values]

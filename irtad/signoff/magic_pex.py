@@ -59,7 +59,9 @@ from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance
 from .netgen_lvs import _logical_lines, check_pins, subckt_ports
-from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
+from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, check_cell_dir, check_gds_dir, load_cell_tcl, load_gds_tcl, load_kit,
+                    run_magic, tcl_word)
+from .magic_pex_kits import GDS_REF_LINE, GDS_REF_PREFIX, gds_mim_ref_script, order_ports, pex_kit
 
 FLAT_SUFFIX = "_irtadflat"
 SUMMARY_HEADER = "irtad-pex-summary 1"
@@ -86,6 +88,7 @@ class PexResult:
     provenance: str = ""          # one line: what made the netlist (command, commit)
     cap_check: str = "not_run"    # pass / fail / not_run: R+C netlist against a lumped-C extraction
     cap_nets: dict = field(default_factory=dict)  # net -> CapCheck.net_summary (farad, ok)
+    corrections: dict = field(default_factory=dict)  # CORRECTIONS name -> (nets or pairs corrected, farad taken off)
 
 
 PROVENANCE_TAG = "* irtad: "
@@ -98,8 +101,35 @@ def spice_number(text: str) -> float:
     return float(m.group(1)) * _SI.get((m.group(2) or "").lower(), 1.0)
 
 
-def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list[str] | None = None) -> PexResult:
-    """Strict parse of the extracted netlist. Raises SignoffError on anything unexpected."""
+# Device sizes (w=, l=) on an extracted X line, per the kit file's [kit] netlist_length_unit: plain micrometre
+# numbers ("um", sky130A) within 0.01..1000 um, or SI lengths ("m", ihp-sg13g2: 0.5u, 1e-6) within 10 nm..1 mm.
+_PLAIN = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SIZE_RANGE = {"um": (0.01, 1000.0), "m": (1e-8, 1e-3)}
+
+
+def device_size(name: str, key: str, value: str, length_unit: str = "um") -> float:
+    """The value of a w= or l= parameter in the kit's unit; raises on a unit slip or a garbled number."""
+    if length_unit == "um":
+        if not _PLAIN.fullmatch(value):
+            raise SignoffError(f"device {name}: {key}={value} is not a plain micrometre number")
+        val = float(value)
+    elif length_unit == "m":
+        try:
+            val = spice_number(value)
+        except SignoffError:
+            raise SignoffError(f"device {name}: {key}={value} is not a SPICE length") from None
+    else:
+        raise SignoffError(f"unknown length unit {length_unit!r}")
+    lo, hi = SIZE_RANGE[length_unit]
+    if not (lo <= val <= hi):
+        raise SignoffError(f"device {name}: {key}={value} is outside {lo:g}..{hi:g} {length_unit} (unit slip?)")
+    return val
+
+
+def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list[str] | None = None,
+                      length_unit: str = "um") -> PexResult:
+    """Strict parse of the extracted netlist. Raises SignoffError on anything unexpected. length_unit: the kit
+    file's netlist_length_unit, the unit of the devices' w= and l= (device_size)."""
     raw_lines = text.splitlines()
     floating = sum(1 for ln in raw_lines if re.match(r"^C", ln) and "**FLOATING" in ln)
     lines = _logical_lines(text)
@@ -149,12 +179,7 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
                 params[k.lower()] = v
             for k in ("w", "l"):
                 if k in params:
-                    v = params[k]
-                    if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", v):
-                        raise SignoffError(f"device {name}: {k}={v} is not a plain micrometre number")
-                    val = float(v)
-                    if not (0.01 <= val <= 1000.0):
-                        raise SignoffError(f"device {name}: {k}={v} is outside 0.01..1000 um (unit slip?)")
+                    device_size(name, k, params[k], length_unit)
             if "l" not in params:
                 raise SignoffError(f"device {name} has no l=")
             devices[model] = devices.get(model, 0) + 1
@@ -188,6 +213,38 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
     return res
 
 
+# The corrections correct_ext applies, as logged on the summary's `correction` lines: name, then the number of
+# nets (pairs of nets) corrected and the capacitance taken off in fF. Both are written by run_pex on every kit,
+# with 0 when a correction found nothing to take off; a summary written before these lines existed has none.
+CORRECTIONS = ("extresist_coupling_to_ground", "mim_device_plate_coupling")
+
+
+def correction_totals(report: list[str]) -> dict[str, tuple[int, float]]:
+    """{correction name: (nets or net pairs, farad taken off)} from correct_ext's report lines: per net, the rnode
+    capacitance extresist wrote (its coupling once more) is what the first correction takes off; per MIM pair,
+    the device-internal coupling taken off. A line of neither form raises."""
+    out = {n: [0, 0.0] for n in CORRECTIONS}
+    section = None
+    for ln in report:
+        if ln.startswith("# extresist"):
+            section = CORRECTIONS[0]
+            continue
+        if ln.startswith("# MIM"):
+            section = CORRECTIONS[1]
+            continue
+        parts = ln.split("\t")
+        if section is None or len(parts) != 5:
+            raise SignoffError(f"correction report: unexpected line {ln!r}")
+        try:
+            taken = float(parts[2]) if section == CORRECTIONS[0] else float(parts[3])
+        except ValueError:
+            raise SignoffError(f"correction report: garbled line {ln!r}") from None
+        if taken > 0:
+            out[section][0] += 1
+            out[section][1] += taken * 1e-18
+    return {k: (v[0], v[1]) for k, v in out.items()}
+
+
 def format_summary(res: PexResult) -> str:
     reason = res.reason.replace("\t", " ").replace("\n", " ")
     lines = [SUMMARY_HEADER, f"cell\t{res.cell}", f"provenance\t{check_provenance(res.provenance)}",
@@ -201,6 +258,10 @@ def format_summary(res: PexResult) -> str:
     for n in sorted(res.cap_nets):
         *vals, ok = res.cap_nets[n]
         lines.append("cap_net\t" + "\t".join([n] + [f"{v * 1e15:.5f}" for v in vals] + [str(ok)]))
+    for n in CORRECTIONS:
+        if n in res.corrections:
+            count, farad = res.corrections[n]
+            lines.append(f"correction\t{n}\t{count}\t{farad * 1e15:.5f}")
     lines.append(SUMMARY_END)
     return "\n".join(lines) + "\n"
 
@@ -212,12 +273,13 @@ def parse_summary(text: str) -> dict:
         raise SignoffError("PEX summary: missing header")
     if lines[-1] != SUMMARY_END:
         raise SignoffError("PEX summary: missing end line (truncated?)")
-    out: dict = {"devices": {}, "cap_nets": {}}
+    out: dict = {"devices": {}, "cap_nets": {}, "corrections": {}}
     for line in lines[1:-1]:
         parts = line.split("\t")
         key = parts[0]
         if key in out or (key == "device" and len(parts) > 1 and parts[1] in out["devices"]) or \
-                (key == "cap_net" and len(parts) > 1 and parts[1] in out["cap_nets"]):
+                (key == "cap_net" and len(parts) > 1 and parts[1] in out["cap_nets"]) or \
+                (key == "correction" and len(parts) > 1 and parts[1] in out["corrections"]):
             raise SignoffError(f"PEX summary: line given twice: {line!r}")
         try:
             if key == "device" and len(parts) == 3:
@@ -236,6 +298,11 @@ def parse_summary(text: str) -> dict:
                 out[key] = parts[1]
             elif key == "cap_net" and len(parts) == 8 and parts[7] in ("True", "False"):
                 out["cap_nets"][parts[1]] = tuple(float(v) * 1e-15 for v in parts[2:7]) + (parts[7] == "True",)
+            elif key == "correction" and len(parts) == 4 and parts[1] in CORRECTIONS:
+                count, farad = int(parts[2]), float(parts[3]) * 1e-15
+                if count < 0 or not farad >= 0:
+                    raise ValueError
+                out["corrections"][parts[1]] = (count, farad)
             else:
                 raise ValueError
         except ValueError:
@@ -255,10 +322,12 @@ def parse_summary(text: str) -> dict:
     return out
 
 
-def flat_extract_tcl(mag_dir: Path, cell: str, ext_dir: Path) -> str:
-    """Load the cell, flatten it into <cell>_irtadflat and extract that into ext_dir."""
+def flat_extract_tcl(mag_dir: Path, cell: str, ext_dir: Path, layout: str = "mag") -> str:
+    """Load the cell (from <cell>.mag, or <cell>.gds with layout "gds"), flatten it into <cell>_irtadflat and
+    extract that into ext_dir."""
     flat = cell + FLAT_SUFFIX
-    return load_cell_tcl(mag_dir, cell) + f"""
+    load = load_gds_tcl(mag_dir, cell) if layout == "gds" else load_cell_tcl(mag_dir, cell)
+    return load + f"""
 flatten {tcl_word(flat)}
 load {tcl_word(flat)}
 select top cell
@@ -267,9 +336,9 @@ extract all
 """
 
 
-def pex_script(mag_dir: Path, cell: str, ext_dir: Path) -> str:
+def pex_script(mag_dir: Path, cell: str, ext_dir: Path, layout: str = "mag") -> str:
     """Run 1: flatten, extract, extresist (writes <flat>.ext and <flat>.res.ext in ext_dir)."""
-    return flat_extract_tcl(mag_dir, cell, ext_dir) + """extresist tolerance 10
+    return flat_extract_tcl(mag_dir, cell, ext_dir, layout) + """extresist tolerance 10
 extresist all
 """
 
@@ -323,6 +392,41 @@ def mim_references(mim_model: str, sizes, ref_dir: Path, magic_dir: Path, timeou
             raise SignoffError(f"MIM reference for w={size[0]} l={size[1]} came out as w={w} l={l}")
         mim_ref[size] = c
     return mim_ref
+
+
+def gds_mim_references(mim_model: str, sizes, layout_dir: Path, cell: str, ref_dir: Path, magic_dir: Path,
+                       timeout: float = DEFAULT_TIMEOUT, kit="sky130A") -> dict[tuple[str, str], float]:
+    """The device-internal plate coupling of each MIM size (w, l as written in the .ext) from the layout's own
+    leaf cells (magic_pex_kits.gds_mim_ref_script): every leaf cell of <cell>.gds whose extraction holds exactly
+    one device, a `mim_model` one, is a reference for its size. Two references of one size must agree (within
+    1e-6 relative); a size of `sizes` with no reference raises (so does a reference without plate coupling)."""
+    ref_dir = Path(ref_dir).resolve()
+    ref_dir.mkdir(parents=True, exist_ok=True)
+    for p in ref_dir.glob("*.ext"):
+        p.unlink()
+    run = run_magic(gds_mim_ref_script(Path(layout_dir), cell, ref_dir), magic_dir, timeout, kit=kit)
+    found: dict[tuple[str, str], tuple[float, str]] = {}
+    for line in run.stdout.splitlines():
+        m = GDS_REF_LINE.match(line)
+        if not m:
+            continue
+        rp = ref_dir / f"{GDS_REF_PREFIX}_{m.group(1)}.ext"
+        if not rp.is_file():
+            raise SignoffError(f"MIM reference extraction of leaf cell {m.group(2)} wrote no {rp}")
+        text = rp.read_text(errors="replace")
+        devices = [ln for ln in text.splitlines() if ln.startswith("device ")]
+        if len(devices) != 1 or len(ext_mim_devices(text, mim_model)) != 1:
+            continue
+        w, l, c = mim_intrinsic_coupling(text, mim_model)
+        if (w, l) in found and abs(found[(w, l)][0] - c) > 1e-6 * max(c, found[(w, l)][0]):
+            raise SignoffError(f"MIM leaf cells {found[(w, l)][1]} and {m.group(2)} (w={w} l={l}) give plate "
+                               f"couplings {found[(w, l)][0]:g} and {c:g} aF")
+        found[(w, l)] = (c, m.group(2))
+    missing = [s for s in sizes if s not in found]
+    if missing:
+        raise SignoffError(f"no leaf cell of {cell}.gds is a lone {mim_model} of size {missing[0]} (w, l in the "
+                           f".ext's units): no MIM reference")
+    return {s: found[s][0] for s in sizes}
 
 
 _EXT_NODE = re.compile(r'^((?:node|substrate)\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
@@ -741,10 +845,10 @@ def check_against_lumped(rc_text: str, lumped_text: str, lumped_ext_text: str, r
     return compare_caps(rc_text, lumped_text, {sub}, removed)
 
 
-def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path, layout: str = "mag") -> str:
     """Independent lumped-C extraction of the same flattened cell: no extresist, no correction."""
     flat = cell + FLAT_SUFFIX
-    return flat_extract_tcl(mag_dir, cell, ext_dir) + f"""ext2spice lvs
+    return flat_extract_tcl(mag_dir, cell, ext_dir, layout) + f"""ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
 """
@@ -847,22 +951,45 @@ def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: 
     """Prove ngspice loads the netlist with the kit's library: an operating point of the cell
     with every port tied to ground through 1 MOhm (bench-only ideal elements). Raises on failure:
     a missing netlist, kit library or spiceinit, no ngspice on PATH, a non-zero exit, an error
-    line in ngspice's output, or no end line."""
+    line in ngspice's output, or no end line.
+
+    The models: a kit whose [models] style is "combined" (sky130A) has one library, whose `corner` section is
+    included; a "sections" kit (ihp-sg13g2) includes one section of each of its FET, R and C libraries for the
+    corner (irtad.corners.corner_lib) and runs with its [models] env (PDK) set."""
     import tomllib
     net = Path(pex_spice)
     if not net.is_file() or net.stat().st_size == 0:
         raise SignoffError(f"ngspice load check: extracted netlist {net} missing or empty")
-    k = load_kit(kit)
+    k = load_kit(kit, require=PEX_KEYS)
     exe = shutil.which("ngspice")
     if exe is None:
         raise SignoffError("ngspice not found on PATH")
     kit_data = tomllib.loads((Path(__file__).resolve().parent.parent / "kits" / f"{kit}.toml").read_text())
-    try:
-        lib = k.pdk_root / kit_data["models"]["library"]
-        spinit = k.pdk_root / kit_data["models"]["spiceinit"]
-    except KeyError as exc:
-        raise SignoffError(f"kit file lacks [models] {exc}") from exc
-    for p in (lib, spinit):
+    run_env = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit_data.get("models", {}).get("style") == "sections":
+        from ..corners import CornerError, corner_lib
+        from ..kit import KitError
+        from ..ngspice import NgspiceError, kit_environment
+        try:
+            lib_lines = corner_lib(kit, corner, pdk_root=k.pdk_root).rstrip("\n")
+            run_env.update(kit_environment(kit))
+        except (CornerError, KitError, NgspiceError) as exc:
+            raise SignoffError(f"ngspice load check: kit {kit} models: {exc}") from exc
+        run_env["PDK_ROOT"] = str(k.pdk_root)
+        try:
+            spinit = k.pdk_root / kit_data["models"]["spiceinit"]
+        except KeyError as exc:
+            raise SignoffError(f"kit file lacks [models] {exc}") from exc
+        model_files = (spinit,)
+    else:
+        try:
+            lib = k.pdk_root / kit_data["models"]["library"]
+            spinit = k.pdk_root / kit_data["models"]["spiceinit"]
+        except KeyError as exc:
+            raise SignoffError(f"kit file lacks [models] {exc}") from exc
+        lib_lines = f".lib {lib} {corner}"
+        model_files = (lib, spinit)
+    for p in model_files:
         if not p.is_file():
             raise SignoffError(f"kit model file {p} missing")
     rd = Path(run_dir).resolve()
@@ -872,7 +999,7 @@ def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: 
     ties = "\n".join(f"Rtie{i} n_{i} 0 1meg" for i in range(len(ports)))
     deck = rd / "load_check.cir"
     deck.write_text(f"""* irtad: ngspice load check of the extracted {cell}
-.lib {lib} {corner}
+{lib_lines}
 .include {Path(pex_spice).resolve()}
 .option rshunt=1e12
 Xdut {nodes} {cell}
@@ -887,8 +1014,7 @@ echo "{NG_SENTINEL}"
     try:
         with open(log, "w") as fo, open(os.devnull) as fi:
             proc = subprocess.run([exe, "-b", deck.name], cwd=rd, stdin=fi, stdout=fo,
-                                  stderr=subprocess.STDOUT, timeout=timeout,
-                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                  stderr=subprocess.STDOUT, timeout=timeout, env=run_env)
     except subprocess.TimeoutExpired as exc:
         raise SignoffError(f"ngspice load check timed out after {timeout} s") from exc
     text = log.read_text(errors="replace")
@@ -905,16 +1031,18 @@ echo "{NG_SENTINEL}"
 
 def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, kit: str = "sky130A",
             run_dir=None, timeout: float = DEFAULT_TIMEOUT) -> PexResult:
-    """Flattened R+C extraction of <mag_dir>/<cell>.mag into out_spice (`.subckt <cell>`).
+    """Flattened R+C extraction of <mag_dir>/<cell>.mag (or <cell>.gds on a kit whose layout writer is KLayout's:
+    irtad.signoff.magic_pex_kits) into out_spice (`.subckt <cell>`).
 
-    schematic_spice gives the required port order. provenance (one line: the command and
+    schematic_spice gives the required port order (on a GDS layout the ports are put in it by name). provenance (one line: the command and
     commit that ran it) heads the netlist as `* irtad: <provenance>` and is a line of the
     summary. Writes <out_spice>.summary. run_dir (default <out_spice>.d) holds Magic's
     script, logs and .ext files, and the ngspice load check (always run).
     """
     provenance = check_provenance(provenance)
-    k = load_kit(kit)
-    d = check_cell_dir(mag_dir, cell)
+    k = load_kit(kit, require=PEX_KEYS)
+    pk = pex_kit(kit)
+    d = check_gds_dir(mag_dir, cell) if pk.layout == "gds" else check_cell_dir(mag_dir, cell)
     sch = Path(schematic_spice)
     if not sch.is_file():
         raise SignoffError(f"schematic netlist {sch} missing")
@@ -931,7 +1059,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     flat = cell + FLAT_SUFFIX
     for p in ext_dir.glob("*.ext"):
         p.unlink()
-    run_magic(pex_script(d, cell, ext_dir), rd / "magic", timeout, kit=k)
+    run_magic(pex_script(d, cell, ext_dir, pk.layout), rd / "magic", timeout, kit=k)
     ext_p, res_p = ext_dir / f"{flat}.ext", ext_dir / f"{flat}.res.ext"
     for p in (ext_p, res_p):
         if not p.is_file() or p.stat().st_size == 0:
@@ -943,7 +1071,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     for p in list(lump_dir.glob("*.ext")) + list(lump_dir.glob("*.spice")):
         p.unlink()
     lump_spice = lump_dir / f"{flat}_lumped.spice"
-    run_magic(lumped_script(d, cell, lump_dir, lump_spice), rd / "magic_lumped", timeout, kit=k)
+    run_magic(lumped_script(d, cell, lump_dir, lump_spice, pk.layout), rd / "magic_lumped", timeout, kit=k)
     lump_ext = lump_dir / f"{flat}.ext"
     for p in (lump_ext, lump_spice):
         if not p.is_file() or p.stat().st_size == 0:
@@ -952,7 +1080,9 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     mim_ref: dict[tuple[str, str], float] = {}
     if mim_model:
         sizes = sorted({(w, l) for w, l, _, _ in ext_mim_devices(ext_text, mim_model)})
-        if sizes:
+        if sizes and pk.layout == "gds":
+            mim_ref = gds_mim_references(mim_model, sizes, d, cell, rd / "mimref", rd / "magic_mimref", timeout, k)
+        elif sizes:
             mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k)
     new_ext, new_res, report = correct_ext(ext_text, res_text, mim_model or "", mim_ref)
     (ext_dir / f"{flat}.ext.magic").write_text(ext_text)
@@ -960,15 +1090,19 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     ext_p.write_text(new_ext)
     res_p.write_text(new_res)
     (rd / "cap_corrections.txt").write_text("\n".join(report) + "\n")
+    corrections = correction_totals(report)
     run_magic(ext2spice_script(cell, ext_dir, raw), rd / "magic_ext2spice", timeout, kit=k)
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
     text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    if pk.layout == "gds":
+        text = order_ports(text, cell, sch_ports)      # a GDS carries no port order (magic_pex_kits)
     # parsed as Magic wrote it (its errors name Magic's lines), then put in canonical order and parsed again
-    parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    parse_pex_netlist(text, cell, k.device_models.values(), sch_ports, pk.length_unit)
     text = canonical_order(text, cell)
-    res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports, pk.length_unit)
     res.provenance = provenance
+    res.corrections = corrections
     out.parent.mkdir(parents=True, exist_ok=True)
     if not res.passed:
         # a netlist whose ports differ from the schematic's is kept aside, never at out_spice
