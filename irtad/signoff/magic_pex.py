@@ -59,9 +59,9 @@ from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance
 from .netgen_lvs import _logical_lines, check_pins, subckt_ports
-from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, check_cell_dir, check_gds_dir, load_cell_tcl, load_gds_tcl, load_kit,
-                    run_magic, tcl_word)
-from .magic_pex_kits import GDS_REF_LINE, GDS_REF_PREFIX, gds_mim_ref_script, order_ports, pex_kit
+from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, SignoffKit, check_cell_dir, check_gds_dir, load_cell_tcl,
+                    load_gds_tcl, load_kit, run_magic, tcl_word)
+from .magic_pex_kits import PexKit, draw_mim_references, gds_mim_ref_script, order_ports, pex_kit
 
 FLAT_SUFFIX = "_irtadflat"
 SUMMARY_HEADER = "irtad-pex-summary 1"
@@ -213,10 +213,11 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
     return res
 
 
-# The corrections correct_ext applies, as logged on the summary's `correction` lines: name, then the number of
-# nets (pairs of nets) corrected and the capacitance taken off in fF. Both are written by run_pex on every kit,
-# with 0 when a correction found nothing to take off; a summary written before these lines existed has none.
-CORRECTIONS = ("extresist_coupling_to_ground", "mim_device_plate_coupling")
+# The corrections run_pex applies, as logged on the summary's `correction` lines: name, then the number of
+# nets (pairs of nets, capacitors) corrected and the capacitance taken off (put back) in fF: correct_ext's two
+# and restore_killed_coupling's. All are written by run_pex on every kit, with 0 when a correction found nothing
+# to do; a summary written before these lines existed has none.
+CORRECTIONS = ("extresist_coupling_to_ground", "mim_device_plate_coupling", "extresist_killed_net_coupling")
 
 
 def correction_totals(report: list[str]) -> dict[str, tuple[int, float]]:
@@ -372,16 +373,22 @@ def mim_ref_script(generator: str, sizes: list[tuple[str, str]], ref_dir: Path) 
 
 
 def mim_references(mim_model: str, sizes, ref_dir: Path, magic_dir: Path, timeout: float = DEFAULT_TIMEOUT,
-                   kit="sky130A") -> dict[tuple[str, str], float]:
-    """Extract the generator MIM cap alone per (w, l) (internal units as in the .ext, 200 per um)
-    in one Magic run (mim_ref_script); {(w, l): c0-c1 coupling in aF}. The .ext of sizes[i] is
-    ref_dir/<MIMREF_PREFIX>_<i>_flat.ext."""
+                   kit="sky130A", pk: PexKit | None = None) -> dict[tuple[str, str], float]:
+    """Extract the MIM device cell alone per (w, l) (internal units as in the .ext, 200 per um)
+    in one Magic run; {(w, l): c0-c1 coupling in aF}. The .ext of sizes[i] is
+    ref_dir/<MIMREF_PREFIX>_<i>_flat.ext. The cell: Magic's generator (mim_ref_script), or on a kit whose
+    layout is a GDS (pk.layout "gds") the kit's PCell drawn by KLayout (magic_pex_kits.draw_mim_references)."""
     ref_dir = Path(ref_dir).resolve()
     ref_dir.mkdir(parents=True, exist_ok=True)
     for p in ref_dir.glob("*.ext"):
         p.unlink()
     um = [(f"{int(w) / 200:.3f}", f"{int(l) / 200:.3f}") for w, l in sizes]
-    run_magic(mim_ref_script(mim_model, um, ref_dir), magic_dir, timeout, kit=kit)
+    if pk is not None and pk.layout == "gds":
+        k = kit if isinstance(kit, SignoffKit) else load_kit(kit, require=PEX_KEYS)
+        gds = draw_mim_references(pk, k.pdk_root, um, ref_dir, MIMREF_PREFIX, timeout)
+        run_magic(gds_mim_ref_script(gds, len(um), MIMREF_PREFIX, ref_dir), magic_dir, timeout, kit=kit)
+    else:
+        run_magic(mim_ref_script(mim_model, um, ref_dir), magic_dir, timeout, kit=kit)
     mim_ref: dict[tuple[str, str], float] = {}
     for i, size in enumerate(sizes):
         rp = ref_dir / f"{MIMREF_PREFIX}_{i}_flat.ext"
@@ -392,41 +399,6 @@ def mim_references(mim_model: str, sizes, ref_dir: Path, magic_dir: Path, timeou
             raise SignoffError(f"MIM reference for w={size[0]} l={size[1]} came out as w={w} l={l}")
         mim_ref[size] = c
     return mim_ref
-
-
-def gds_mim_references(mim_model: str, sizes, layout_dir: Path, cell: str, ref_dir: Path, magic_dir: Path,
-                       timeout: float = DEFAULT_TIMEOUT, kit="sky130A") -> dict[tuple[str, str], float]:
-    """The device-internal plate coupling of each MIM size (w, l as written in the .ext) from the layout's own
-    leaf cells (magic_pex_kits.gds_mim_ref_script): every leaf cell of <cell>.gds whose extraction holds exactly
-    one device, a `mim_model` one, is a reference for its size. Two references of one size must agree (within
-    1e-6 relative); a size of `sizes` with no reference raises (so does a reference without plate coupling)."""
-    ref_dir = Path(ref_dir).resolve()
-    ref_dir.mkdir(parents=True, exist_ok=True)
-    for p in ref_dir.glob("*.ext"):
-        p.unlink()
-    run = run_magic(gds_mim_ref_script(Path(layout_dir), cell, ref_dir), magic_dir, timeout, kit=kit)
-    found: dict[tuple[str, str], tuple[float, str]] = {}
-    for line in run.stdout.splitlines():
-        m = GDS_REF_LINE.match(line)
-        if not m:
-            continue
-        rp = ref_dir / f"{GDS_REF_PREFIX}_{m.group(1)}.ext"
-        if not rp.is_file():
-            raise SignoffError(f"MIM reference extraction of leaf cell {m.group(2)} wrote no {rp}")
-        text = rp.read_text(errors="replace")
-        devices = [ln for ln in text.splitlines() if ln.startswith("device ")]
-        if len(devices) != 1 or len(ext_mim_devices(text, mim_model)) != 1:
-            continue
-        w, l, c = mim_intrinsic_coupling(text, mim_model)
-        if (w, l) in found and abs(found[(w, l)][0] - c) > 1e-6 * max(c, found[(w, l)][0]):
-            raise SignoffError(f"MIM leaf cells {found[(w, l)][1]} and {m.group(2)} (w={w} l={l}) give plate "
-                               f"couplings {found[(w, l)][0]:g} and {c:g} aF")
-        found[(w, l)] = (c, m.group(2))
-    missing = [s for s in sizes if s not in found]
-    if missing:
-        raise SignoffError(f"no leaf cell of {cell}.gds is a lone {mim_model} of size {missing[0]} (w, l in the "
-                           f".ext's units): no MIM reference")
-    return {s: found[s][0] for s in sizes}
 
 
 _EXT_NODE = re.compile(r'^((?:node|substrate)\s+"([^"]+)"\s+\S+\s+)(\S+)(\s.*)$')
@@ -560,6 +532,8 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
         name = m.group(2)
         _ext_float(m.group(3), ln)
         base = name if name in ground else re.sub(r"\.[tn]\d+$", "", name)
+        if base not in ground and base + "#" in ground:
+            base += "#"     # an unlabelled net: Magic's .ext names it a_<x>_<y>#, extresist's rnodes a_<x>_<y>.tN
         if base not in ground:
             raise SignoffError(f".res.ext rnode {name!r} belongs to no node of the .ext")
         owner[name] = base
@@ -644,8 +618,9 @@ _SUBNODE = re.compile(r"\.[tn]\d+$")
 
 
 def base_net(node: str) -> str:
-    """Net of an extresist sub-node (net.t3, net.n12 -> net); other names unchanged."""
-    return _SUBNODE.sub("", node)
+    """Net of an extresist sub-node (net.t3, net.n12 -> net); other names unchanged, but for the '#' that ends
+    the name of an unlabelled net (a_1_2# -> a_1_2, the name its sub-nodes a_1_2.tN carry)."""
+    return _SUBNODE.sub("", node).removesuffix("#")
 
 
 @dataclass
@@ -841,8 +816,11 @@ def check_against_lumped(rc_text: str, lumped_text: str, lumped_ext_text: str, r
     sub = ext_substrate(lumped_ext_text)
     if sub != rc_substrate:
         raise SignoffError(f"substrate node differs: lumped extraction {sub!r}, R+C extraction {rc_substrate!r}")
-    removed = {k: v * 1e-18 for k, v in mim_removal(lumped_ext_text, mim_model, mim_ref).items()}
-    return compare_caps(rc_text, lumped_text, {sub}, removed)
+    removed: dict[frozenset, float] = {}
+    for k, v in mim_removal(lumped_ext_text, mim_model, mim_ref).items():
+        key = frozenset(base_net(n) for n in k)      # the netlists' names of the .ext's nets
+        removed[key] = removed.get(key, 0.0) + v * 1e-18
+    return compare_caps(rc_text, lumped_text, {base_net(sub)}, removed)
 
 
 def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path, layout: str = "mag") -> str:
@@ -852,6 +830,63 @@ def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path, layo
 ext2spice cthresh 0
 ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
 """
+
+
+_KILLNODE = re.compile(r'^killnode\s+"([^"]+)"\s*$')
+
+
+def restore_killed_coupling(netlist: str, ext_text: str, res_text: str) -> tuple[str, int, float]:
+    """Put back the coupling capacitors ext2spice drops for nets extresist killed.
+
+    extresist replaces an unlabelled net (.ext name a_<x>_<y>#) by rnodes a_<x>_<y>.tN/.nN and writes
+    `killnode "a_<x>_<y>#"`; a labelled net keeps an rnode of its own name (at its label), to which ext2spice
+    attaches the net's coupling capacitors. A killed net has no such rnode, and Magic 8.3.629's ext2spice writes
+    none of its coupling capacitors (seen on SG13G2 GDS layouts, whose internal nets carry no label: the
+    capacitance check against the lumped extraction then fails by the whole coupling of each such net). Here each
+    .ext `cap` line (as corrected) of a killed net is written again as a C line at that net's rnode of largest
+    capacitance (the same lumped attachment Magic makes at a label), before the subcircuit's `.ends`.
+    Returns (netlist, capacitors added, farad added). A killed net without rnodes, or a C line that names a
+    killed net (Magic no longer dropping them: not the pattern this corrects), raises."""
+    killed = {m.group(1) for m in map(_KILLNODE.match, res_text.splitlines()) if m}
+    if not killed:
+        return netlist, 0, 0.0
+    best: dict[str, tuple[float, str]] = {}
+    for ln in res_text.splitlines():
+        m = _RNODE.match(ln)
+        if not m:
+            continue
+        name = m.group(2)
+        base = re.sub(r"\.[tn]\d+$", "", name)
+        net = base if base in killed else base + "#" if base + "#" in killed else None
+        if net is None:
+            continue
+        cand = (_ext_float(m.group(3), ln), name)
+        if net not in best or (cand[0], cand[1]) > best[net]:
+            best[net] = cand
+    bare = [n for n in killed if n not in best]
+    if bare:
+        raise SignoffError(f"extresist killed net {bare[0]} but wrote no rnode for it")
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if words[0][:1].upper() == "C" and (set(words[1:3]) & killed):
+            raise SignoffError(f"ext2spice wrote a capacitor of a killed net ({line!r}): not the pattern "
+                               f"restore_killed_coupling corrects")
+    added = []
+    total = 0.0
+    for k, v in sorted(ext_coupling(ext_text).items(), key=lambda kv: sorted(kv[0])):
+        if not (k & killed) or v <= 0:
+            continue
+        a, b = sorted(k) if len(k) == 2 else (next(iter(k)),) * 2
+        na, nb = best[a][1] if a in killed else a, best[b][1] if b in killed else b
+        added.append(f"C_irtad{len(added)} {na} {nb} {v * 1e-3:.9g}f")
+        total += v * 1e-18
+    if not added:
+        return netlist, 0, 0.0
+    lines = netlist.split("\n")
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().split()[:1] == [".ends"]]
+    if len(ends) != 1:
+        raise SignoffError(f"restoring killed nets' coupling: {len(ends)} .ends lines in Magic's netlist")
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]), len(added), total
 
 
 def rename_flat_subckt(text: str, cell: str) -> str:
@@ -1080,10 +1115,8 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     mim_ref: dict[tuple[str, str], float] = {}
     if mim_model:
         sizes = sorted({(w, l) for w, l, _, _ in ext_mim_devices(ext_text, mim_model)})
-        if sizes and pk.layout == "gds":
-            mim_ref = gds_mim_references(mim_model, sizes, d, cell, rd / "mimref", rd / "magic_mimref", timeout, k)
-        elif sizes:
-            mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k)
+        if sizes:
+            mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k, pk)
     new_ext, new_res, report = correct_ext(ext_text, res_text, mim_model or "", mim_ref)
     (ext_dir / f"{flat}.ext.magic").write_text(ext_text)
     (ext_dir / f"{flat}.res.ext.magic").write_text(res_text)
@@ -1094,7 +1127,9 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     run_magic(ext2spice_script(cell, ext_dir, raw), rd / "magic_ext2spice", timeout, kit=k)
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
-    text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    magic_text, n_restored, c_restored = restore_killed_coupling(raw.read_text(errors="replace"), new_ext, new_res)
+    corrections["extresist_killed_net_coupling"] = (n_restored, c_restored)
+    text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(magic_text, cell)
     if pk.layout == "gds":
         text = order_ports(text, cell, sch_ports)      # a GDS carries no port order (magic_pex_kits)
     # parsed as Magic wrote it (its errors name Magic's lines), then put in canonical order and parsed again

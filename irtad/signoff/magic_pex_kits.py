@@ -5,14 +5,15 @@ The kit file's [kit] layout_tool says which layout writer drew the cell, and so 
 | layout_tool | layout file      | Magic reads it with       | port order of the netlist            | MIM reference cell            |
 |-------------|------------------|---------------------------|--------------------------------------|-------------------------------|
 | magic       | <cell>.mag       | `load` (path search)      | the writer's `port make` order       | the kit's Magic generator     |
-| klayout     | <cell>.gds       | `gds read`, then `load`   | put in the schematic's order by name | the layout's own MIM leaf cells|
+| klayout     | <cell>.gds       | `gds read`, then `load`   | put in the schematic's order by name | the kit's PCell, by KLayout   |
 
 Reasons: a GDS file carries text labels but no port order, so the .subckt line Magic writes lists the ports in
 an order of its own; the names are the schematic's (a missing or extra name still fails the port check), and
 only their order is set from the schematic. The MIM device-internal plate coupling is measured on the device
 cell exactly as drawn: on SKY130 the layout script draws the MIM with Magic's own generator, so a generator
-cell of the same w, l is that cell; on SG13G2 the device is the kit's SG13_dev `cmim` PCell, which Magic has no
-generator for, but the GDS holds each PCell variant as a leaf cell, which is extracted alone (gds_mim_ref_script).
+cell of the same w, l is that cell; on SG13G2 the device is the kit's SG13_dev `cmim` PCell (the writer's GDS is
+flat), so KLayout draws that PCell alone at each w, l (draw_mim_references) and Magic extracts it
+(gds_mim_ref_script).
 
 The kit file's [kit] netlist_length_unit says how device sizes are written: "um" (sky130A: plain micrometre
 numbers under the library's `.option scale`) or "m" (ihp-sg13g2: SI, w=1u). Magic's ext2spice writes each
@@ -70,34 +71,78 @@ def pex_kit(kit: str) -> PexKit:
     return PexKit(name=kit, layout=LAYOUT_INPUTS[tool], length_unit=unit, models_style=style, data=data)
 
 
-GDS_REF_PREFIX = "irtad_mimref_gds"
-GDS_REF_LINE = re.compile(r"^IRTAD-MIMREF (\d+) (.+)$")
+KLAYOUT_SENTINEL = "IRTAD-KLAYOUT-END"
 
 
-def gds_mim_ref_script(layout_dir: Path, cell: str, ref_dir: Path) -> str:
-    """Read <cell>.gds and extract every leaf cell of it (no child cells, not empty, not <cell> itself) alone,
-    flattened into <GDS_REF_PREFIX>_<i>, into ref_dir; print `IRTAD-MIMREF <i> <cell name>` for each. The caller
-    keeps those holding exactly one MIM device and nothing else (magic_pex.gds_mim_references)."""
-    g = tcl_word(Path(layout_dir) / f"{cell}.gds")
-    return f"""
-gds read {g}
-extract path {tcl_word(ref_dir)}
-set irtad_i 0
-foreach irtad_c [cellname list allcells] {{
-  if {{$irtad_c eq {tcl_word(cell)} || [string match {{$$$*}} $irtad_c] || [string match {{(*}} $irtad_c]}} continue
-  if {{[llength [cellname list children $irtad_c]] > 0}} continue
-  load $irtad_c
-  select top cell
-  set irtad_bb [box values]
-  if {{[lindex $irtad_bb 2] <= [lindex $irtad_bb 0] || [lindex $irtad_bb 3] <= [lindex $irtad_bb 1]}} continue
-  flatten {GDS_REF_PREFIX}_$irtad_i
-  load {GDS_REF_PREFIX}_$irtad_i
-  select top cell
-  extract all
-  puts "IRTAD-MIMREF $irtad_i $irtad_c"
-  incr irtad_i
-}}
+def klayout_mim_ref_script(pcell: str, library: str, technology: str, sizes_um: list[tuple[str, str]],
+                           out_gds: Path, prefix: str) -> str:
+    """KLayout Python that draws the kit's MIM PCell once per (w, l) (um strings), each alone in a top cell
+    <prefix>_<i>, writes them to out_gds and prints KLAYOUT_SENTINEL as its last act."""
+    return f"""# irtad: MIM reference cells for the extraction (irtad.signoff.magic_pex_kits)
+import klayout.db as db
+ly = db.Layout()
+ly.technology_name = {technology!r}
+ly.dbu = 0.001
+for i, (w, l) in enumerate({[(w, l) for w, l in sizes_um]!r}):
+    top = ly.create_cell({prefix!r} + "_" + str(i))
+    dev = ly.create_cell({pcell!r}, {library!r}, {{"w": w + "u", "l": l + "u"}})
+    if dev is None:
+        raise RuntimeError("no PCell {pcell} in library {library} (KLAYOUT_PATH?)")
+    top.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+ly.write({str(out_gds)!r})
+print({KLAYOUT_SENTINEL!r})
 """
+
+
+def draw_mim_references(pk: PexKit, pdk_root: Path, sizes_um: list[tuple[str, str]], ref_dir: Path, prefix: str,
+                        timeout: float = 600.0) -> Path:
+    """Run KLayout in batch to draw the MIM reference cells (klayout_mim_ref_script) into ref_dir/mimref.gds,
+    with the kit file's [signoff] pex_pcell_path (KLAYOUT_PATH, under PDK_ROOT), pex_pcell_technology and
+    pex_pcell_library and its [devices.mimcap] pcell. Raises when any is missing, KLayout is not on PATH, times
+    out, exits non-zero, or does not print its end line or write the file."""
+    import os
+    import shutil
+    import subprocess
+
+    so, dev = pk.data.get("signoff", {}), pk.data.get("devices", {}).get("mimcap", {})
+    try:
+        path, tech, lib, pcell = (so["pex_pcell_path"], so["pex_pcell_technology"], so["pex_pcell_library"],
+                                  dev["pcell"])
+    except KeyError as exc:
+        raise SignoffError(f"kit {pk.name}: the kit file names no {exc} for the MIM reference cells") from None
+    exe = shutil.which("klayout")
+    if exe is None:
+        raise SignoffError("klayout not found on PATH (it draws the MIM reference cells)")
+    ref_dir.mkdir(parents=True, exist_ok=True)
+    out = ref_dir / "mimref.gds"
+    if out.exists():
+        out.unlink()
+    script = ref_dir / "mimref_klayout.py"
+    script.write_text(klayout_mim_ref_script(pcell, lib, tech, sizes_um, out, prefix))
+    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root) / path))
+    log = ref_dir / "mimref_klayout.log"
+    try:
+        with open(log, "w") as fo:
+            proc = subprocess.run([exe, "-zz", "-r", str(script)], cwd=ref_dir, stdin=subprocess.DEVNULL,
+                                  stdout=fo, stderr=subprocess.STDOUT, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as exc:
+        raise SignoffError(f"klayout timed out after {timeout} s drawing the MIM references") from exc
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0 or KLAYOUT_SENTINEL not in text.splitlines() or not out.is_file():
+        raise SignoffError(f"klayout did not draw the MIM references (exit {proc.returncode}; see {log})")
+    return out
+
+
+def gds_mim_ref_script(gds: Path, n: int, prefix: str, ref_dir: Path) -> str:
+    """Magic Tcl: read the reference GDS and extract each <prefix>_<i>, flattened into <prefix>_<i>_flat, into
+    ref_dir (the file names of magic_pex.mim_ref_script's cells, so one parser reads both)."""
+    out = [f"gds read {tcl_word(gds)}", f"extract path {tcl_word(ref_dir)}"]
+    for i in range(n):
+        c = f"{prefix}_{i}"
+        out += [f"if {{[lsearch -exact [cellname list allcells] {c}] < 0}} {{ error \"IRTAD: no {c} in {gds.name}\" }}",
+                f"load {c}", "select top cell", "expand", f"flatten {c}_flat", f"load {c}_flat", "select top cell",
+                "extract all"]
+    return "\n".join(out) + "\n"
 
 
 def order_ports(text: str, cell: str, schematic_ports: list[str]) -> str:
