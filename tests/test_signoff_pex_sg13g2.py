@@ -43,7 +43,8 @@ import pytest
 
 from irtad.signoff.errors import SignoffError
 from irtad.signoff.magic_pex import (CORRECTIONS, FLAT_SUFFIX, PexResult, correction_totals, device_size,
-                                     format_summary, netlist_caps, parse_pex_netlist, parse_summary, run_pex)
+                                     format_summary, netlist_caps, parse_pex_netlist, parse_summary,
+                                     restore_killed_coupling, run_pex)
 from irtad.signoff.magic_pex_kits import order_ports, pex_kit
 
 CASES = Path(__file__).parent / "cases" / "pex_sg13g2"
@@ -233,16 +234,43 @@ echo "IRTAD_END"
 
 
 @tools
-def test_rhigh_device_and_body(extracted):
+def test_rhigh_devices_and_bodies(extracted):
     res, text, rd = extracted["pexr"]
     dev = [ln.split() for ln in text.splitlines() if ln.startswith("X")]
-    assert len(dev) == 1
-    nodes, model, params = [x.split(".")[0] for x in dev[0][1:4]], dev[0][4], sorted(dev[0][5:])
-    assert model == "rhigh" and params == ["l=5u", "w=0.5u"]
-    assert sorted(nodes[:2]) == ["r1", "r2"] and nodes[2] == "vss"     # 1 2 bn: the body on the substrate
-    # the resistor body is a node of its own that only capacitors touch (Magic marks it floating)
+    assert len(dev) == 2 and res.devices == {"rhigh": 2}
+    ends = []
+    for w in dev:
+        nodes, model, params = [x.split(".")[0] for x in w[1:4]], w[4], sorted(w[5:])
+        assert model == "rhigh" and params == ["l=5u", "w=0.5u"]
+        assert nodes[2] == "vss"                     # 1 2 bn: the body on the substrate node (the tap's vss)
+        ends.append(sorted(nodes[:2]))
+    mid = next(n for n in ends[0] if n in ends[1])   # the unlabelled middle net joins the two
+    assert mid.startswith("a_") and sorted(ends, key=str) == sorted([sorted(["r1", mid]), sorted([mid, "r2"])], key=str)
+    # each resistor body is a node of its own that only capacitors touch (Magic marks it floating)
     floating = [ln.split() for ln in text.splitlines() if ln.startswith("C") and "**FLOATING" in ln]
-    assert res.floating_c == 1 and floating[0][1].startswith("a_") and floating[0][2] == "vss"
+    assert res.floating_c == 2 and all(f[1].startswith("a_") and f[2] == "vss" for f in floating)
+
+
+@tools
+def test_killed_net_coupling_put_back(extracted):
+    """extresist kills the unlabelled middle net of pexr (a_<x>_<y>#) and ext2spice then writes none of its
+    coupling capacitors; run_pex puts them back (restore_killed_coupling), and the R+C netlist's coupling of that
+    net equals the lumped extraction's."""
+    res, text, rd = extracted["pexr"]
+    res_ext = (rd / "ext" / f"pexr{FLAT_SUFFIX}.res.ext").read_text()
+    killed = re.findall(r'^killnode "([^"]+)"', res_ext, re.M)
+    assert len(killed) == 1 and killed[0].endswith("#")
+    mid = killed[0][:-1]
+    magic_raw = (rd / f"pexr{FLAT_SUFFIX}.spice").read_text()     # ext2spice's own output
+    assert not [ln for ln in magic_raw.splitlines() if ln.startswith("C") and mid in ln and "vss" not in ln]
+    lumped = caps((rd / "lumped" / f"pexr{FLAT_SUFFIX}_lumped.spice").read_text())
+    n = caps(text)
+    assert lumped.couple[mid] and set(n.couple[mid]) == set(lumped.couple[mid])
+    for other, c in lumped.couple[mid].items():
+        assert n.couple[mid][other] == pytest.approx(c, rel=1e-4)
+    s = parse_summary((rd.parent / "pexr_pex.spice.summary").read_text())
+    count, farad = s["corrections"]["extresist_killed_net_coupling"]
+    assert count == len(lumped.couple[mid]) and farad == pytest.approx(sum(lumped.couple[mid].values()), rel=1e-4)
 
 
 @tools
@@ -403,14 +431,16 @@ def test_correction_totals():
 
 def _summary(**kw):
     r = PexResult(cell="c", passed=False, reason="r", ports=["a"], devices={"rhigh": 1}, provenance="p",
-                  corrections={"extresist_coupling_to_ground": (3, 1.5e-15), "mim_device_plate_coupling": (0, 0.0)})
+                  corrections={"extresist_coupling_to_ground": (3, 1.5e-15), "mim_device_plate_coupling": (0, 0.0),
+                               "extresist_killed_net_coupling": (2, 0.25e-15)})
     return format_summary(r)
 
 
 def test_summary_correction_lines_round_trip():
     s = parse_summary(_summary())
     assert s["corrections"] == {"extresist_coupling_to_ground": (3, pytest.approx(1.5e-15)),
-                                "mim_device_plate_coupling": (0, 0.0)}
+                                "mim_device_plate_coupling": (0, 0.0),
+                                "extresist_killed_net_coupling": (2, pytest.approx(0.25e-15))}
     assert set(s["corrections"]) == set(CORRECTIONS)
 
 
@@ -427,3 +457,39 @@ def test_summary_garbled_correction_line_raises(garble):
     assert text != _summary()
     with pytest.raises(SignoffError):
         parse_summary(text)
+
+
+KILLED_EXT = """node "a_1_2#" 0 0 1 2 m1
+node "b" 0 5 0 0 m1
+cap "a_1_2#" "b" 40
+cap "b" "c" 7
+"""
+KILLED_RES = """killnode "a_1_2#"
+rnode "a_1_2.t0" 0 3 1 2 0
+rnode "a_1_2.t1" 0 9 5 2 0
+resist "a_1_2.t0" "a_1_2.t1" 10
+"""
+KILLED_NET = """.subckt c_flat b c
+X0 a_1_2.t0 b rhigh l=5u w=0.5u
+R0 a_1_2.t0 a_1_2.t1 10
+C0 b c 0.007f
+.ends
+"""
+
+
+def test_restore_killed_coupling():
+    text, n, farad = restore_killed_coupling(KILLED_NET, KILLED_EXT, KILLED_RES)
+    assert n == 1 and farad == pytest.approx(40e-18)
+    assert "C_irtad0 a_1_2.t1 b 0.04f" in text.splitlines()      # at the rnode of largest C
+    assert text.split("\n")[-3:] == ["C_irtad0 a_1_2.t1 b 0.04f", ".ends", ""]
+    assert restore_killed_coupling(KILLED_NET, KILLED_EXT, "") == (KILLED_NET, 0, 0.0)
+
+
+@pytest.mark.parametrize("net,res,match", [
+    (KILLED_NET.replace("C0 b c", "C0 a_1_2# c"), KILLED_RES, "not the pattern"),
+    (KILLED_NET, 'killnode "a_1_2#"\n', "no rnode"),
+    (KILLED_NET.replace(".ends\n", ""), KILLED_RES, ".ends"),
+], ids=["magic-wrote-it", "no-rnode", "no-ends"])
+def test_restore_killed_coupling_refuses(net, res, match):
+    with pytest.raises(SignoffError, match=match):
+        restore_killed_coupling(net, KILLED_EXT, res)

@@ -95,13 +95,21 @@ pin(c, "bot", -0.5, -0.5, 0.0, 0.0, metal="Metal5")
 ptap(c, "vss", 40.0, 0.0)
 write(c)
 
-# rhigh: one resistor (w 0.5 um, l 5 um), ends r1 (bottom contact, with a 5 x 5 um Metal1 plate so that the net
-# holds more than the capacitance check's 1 fF) and r2 (top), and a tap (vss).
+# rhigh: two resistors (w 0.5 um, l 5 um) in series: R1 from r1 (bottom contact, with a 5 x 5 um Metal1 plate so
+# that the net holds more than the capacitance check's 1 fF) to an unlabelled middle net (a Metal1 strap up, across
+# and down, passing 1.6 um above r2's contact), R2 from the middle net to r2 (R2's top contact); a tap (vss).
+# The middle net has no label: Magic names it a_<x>_<y># and extresist replaces it by rnodes.
 c = ly.create_cell("pexr")
 place(c, "rhigh", {"w": "0.5u", "l": "5u"}, 0, 0)
+place(c, "rhigh", {"w": "0.5u", "l": "5u"}, 10, 0)
 box(c, "Metal1", -5.0, -5.41, 0.48, -0.15)
 pin(c, "r1", 0.02, -0.41, 0.48, -0.15)
-pin(c, "r2", 0.02, 5.15, 0.48, 5.41)
+box(c, "Metal1", 0.02, 5.15, 0.48, 7.5)
+box(c, "Metal1", 0.02, 7.0, 12.5, 7.5)
+box(c, "Metal1", 12.0, -1.0, 12.5, 7.5)
+box(c, "Metal1", 10.02, -1.0, 12.5, -0.6)
+box(c, "Metal1", 10.02, -1.0, 10.48, -0.15)
+pin(c, "r2", 10.02, 5.15, 10.48, 5.41)
 ptap(c, "vss", 30.0, 0.0)
 write(c)
 
