@@ -97,19 +97,19 @@ print({KLAYOUT_SENTINEL!r})
 def draw_mim_references(pk: PexKit, pdk_root: Path, sizes_um: list[tuple[str, str]], ref_dir: Path, prefix: str,
                         timeout: float = 600.0) -> Path:
     """Run KLayout in batch to draw the MIM reference cells (klayout_mim_ref_script) into ref_dir/mimref.gds,
-    with the kit file's [signoff] pex_pcell_path (KLAYOUT_PATH, under PDK_ROOT), pex_pcell_technology and
-    pex_pcell_library and its [devices.mimcap] pcell. Raises when any is missing, KLayout is not on PATH, times
+    with the kit file's [signoff.pex_pcells] klayout_path (KLAYOUT_PATH, under PDK_ROOT), technology and library
+    and its [devices.mimcap] pcell. Raises when any is missing, KLayout is not on PATH, times
     out, exits non-zero, or does not print its end line or write the file."""
     import os
     import shutil
     import subprocess
 
-    so, dev = pk.data.get("signoff", {}), pk.data.get("devices", {}).get("mimcap", {})
+    so, dev = pk.data.get("signoff", {}).get("pex_pcells", {}), pk.data.get("devices", {}).get("mimcap", {})
     try:
-        path, tech, lib, pcell = (so["pex_pcell_path"], so["pex_pcell_technology"], so["pex_pcell_library"],
-                                  dev["pcell"])
-    except KeyError as exc:
-        raise SignoffError(f"kit {pk.name}: the kit file names no {exc} for the MIM reference cells") from None
+        path, tech, lib, pcell = so["klayout_path"], so["technology"], so["library"], dev["pcell"]
+    except (KeyError, TypeError) as exc:
+        raise SignoffError(f"kit {pk.name}: the kit file's [signoff.pex_pcells] and [devices.mimcap] name no "
+                           f"{exc} for the MIM reference cells") from None
     exe = shutil.which("klayout")
     if exe is None:
         raise SignoffError("klayout not found on PATH (it draws the MIM reference cells)")
