@@ -45,7 +45,7 @@ from irtad.signoff.errors import SignoffError
 from irtad.signoff.magic_pex import (CORRECTIONS, FLAT_SUFFIX, PexResult, correction_totals, device_size,
                                      format_summary, netlist_caps, parse_pex_netlist, parse_summary,
                                      restore_killed_coupling, run_pex)
-from irtad.signoff.magic_pex_kits import order_ports, pex_kit
+from irtad.signoff.magic_pex_kits import compare_units, device_units, order_ports, pex_kit
 
 CASES = Path(__file__).parent / "cases" / "pex_sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -360,6 +360,27 @@ def test_ports_not_the_schematics_fail(layouts, tmp_path, edit):
     assert parse_summary((tmp_path / "out" / "pexr_pex.spice.summary").read_text())["passed"] is False
 
 
+@tools
+@pytest.mark.parametrize("edit,ok", [
+    (lambda t: t.replace("XR2 mid r2 vss rhigh w=0.5u l=5u", "XR2 mid r2 vss rhigh w=0.5u l=5.004u"), True),
+    (lambda t: t.replace("XR2 mid r2 vss rhigh w=0.5u l=5u", "XR2 mid r2 vss rhigh w=0.5u l=5.006u"), False),
+    (lambda t: t.replace("XR2 mid r2 vss rhigh w=0.5u l=5u m=1", "XR2 mid r2 vss rhigh w=0.5u l=5u m=2"), False),
+    (lambda t: t.replace("XR2 mid r2 vss rhigh w=0.5u l=5u m=1\n", ""), False),
+], ids=["l-just-inside", "l-just-past", "m-2", "one-missing"])
+def test_devices_against_the_schematic(layouts, tmp_path, edit, ok):
+    """The extracted devices must be the schematic's, unit by unit (w and l within 1e-3 relative): a schematic
+    whose second resistor is 0.08 % longer passes, 0.12 % longer, doubled or missing fails (netlist rejected)."""
+    sch = tmp_path / "pexr.spice"
+    text = (CASES / "pexr.spice").read_text()
+    sch.write_text(edit(text))
+    assert sch.read_text() != text
+    res = _run(layouts, "pexr", tmp_path, sch)
+    assert res.passed is ok, res.reason
+    assert (tmp_path / "out" / "pexr_pex.spice").exists() is ok
+    if not ok:
+        assert "devices differ" in res.reason and (tmp_path / "out" / "pexr_pex.spice.rejected").exists()
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # no tools: the per-kit table, port order, SI sizes, the correction log
 
@@ -493,3 +514,39 @@ def test_restore_killed_coupling():
 def test_restore_killed_coupling_refuses(net, res, match):
     with pytest.raises(SignoffError, match=match):
         restore_killed_coupling(net, KILLED_EXT, res)
+
+
+UNITS_SCH = """.subckt c a b g vss
+XM1 a g b vss sg13_lv_nmos w=2u l=0.5u ng=2 m=3
+XR1 a b vss rhigh w=0.5u l=5u
+.ends
+"""
+UNITS_EXT = """.subckt c a b g vss
+""" + "".join(f"X{i} a.t{i} g b vss sg13_lv_nmos ad=1p as=1p w=1u l=0.5u\n" for i in range(6)) + """X9 a b vss rhigh l=5u w=0.5u
+R0 a a.t0 1
+.ends
+"""
+MODELS = ("sg13_lv_nmos", "rhigh", "cap_cmim")
+
+
+def test_device_units():
+    sch = device_units(UNITS_SCH, "c", MODELS, "m")
+    assert sch == {"sg13_lv_nmos": [pytest.approx((1e-6, 0.5e-6))] * 6, "rhigh": [pytest.approx((0.5e-6, 5e-6))]}
+    assert compare_units(sch, device_units(UNITS_EXT, "c", MODELS, "m")) == []
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("ng=2 m=3", "ng=2 m=2"),
+    lambda t: t.replace("ng=2 m=3", "ng=1 m=3"),
+    lambda t: t.replace("l=5u", "l=5.01u"),
+    lambda t: t.replace("XR1", "XC1").replace("rhigh w=0.5u l=5u", "cap_cmim w=5u l=5u"),
+], ids=["m", "fingers", "l", "model"])
+def test_device_units_differ(edit):
+    sch = device_units(edit(UNITS_SCH), "c", MODELS, "m")
+    assert compare_units(sch, device_units(UNITS_EXT, "c", MODELS, "m"))
+
+
+@pytest.mark.parametrize("bad", ["m=x", "ng=0", "l=5"])
+def test_device_units_garbled_raises(bad):
+    with pytest.raises(SignoffError):
+        device_units(UNITS_SCH.replace("m=3", bad) if bad != "l=5" else UNITS_SCH.replace("l=5u", bad), "c", MODELS, "m")

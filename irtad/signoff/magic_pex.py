@@ -61,7 +61,8 @@ from .errors import SignoffError, check_provenance, command_provenance
 from .netgen_lvs import _logical_lines, check_pins, subckt_ports
 from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, SignoffKit, check_cell_dir, check_gds_dir, load_cell_tcl,
                     load_gds_tcl, load_kit, run_magic, tcl_word)
-from .magic_pex_kits import PexKit, draw_mim_references, gds_mim_ref_script, order_ports, pex_kit
+from .magic_pex_kits import (PexKit, compare_units, device_units, draw_mim_references, gds_mim_ref_script, order_ports,
+                              pex_kit)
 
 FLAT_SUFFIX = "_irtadflat"
 SUMMARY_HEADER = "irtad-pex-summary 1"
@@ -1138,6 +1139,14 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports, pk.length_unit)
     res.provenance = provenance
     res.corrections = corrections
+    if res.passed and pk.layout == "gds":
+        # Magic's reading of the GDS is checked by no LVS run (magic_pex_kits): its devices against the schematic's
+        models = k.device_models.values()
+        diff = compare_units(device_units(sch.read_text(errors="replace"), cell, models, pk.length_unit),
+                             device_units(text, cell, models, pk.length_unit))
+        if diff:
+            res.passed = False
+            res.reason = "devices differ from the schematic's: " + "; ".join(diff[:3])
     out.parent.mkdir(parents=True, exist_ok=True)
     if not res.passed:
         # a netlist whose ports differ from the schematic's is kept aside, never at out_spice

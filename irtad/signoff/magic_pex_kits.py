@@ -20,6 +20,12 @@ numbers under the library's `.option scale`) or "m" (ihp-sg13g2: SI, w=1u). Magi
 kit's own convention with the kit's magicrc (`ext2spice scale off` in ihp-sg13g2.magicrc); parse_pex_netlist
 checks the sizes in that unit.
 
+On a GDS layout the extraction also compares the devices with the schematic's (device_units, compare_units): on
+sky130A netgen's LVS compares Magic's own extraction of the .mag, so a device Magic reads wrongly fails LVS;
+on ihp-sg13g2 LVS is KLayout's, and Magic's reading of the GDS is checked by nobody else. Per model, the
+schematic's units (m x ng each, of width w/ng: the SG13G2 models and PCells take the total width) must be the
+extracted devices (one per finger, m= and ng= as written), with equal w and l within 1e-3 relative.
+
 The ngspice load check includes the kit's models by the kit file's [models] style: "combined" (one library, the
 tt section) or "sections" (irtad.corners.corner_lib of the tt corner, the kit's .spiceinit and [models] env).
 """
@@ -161,3 +167,67 @@ def order_ports(text: str, cell: str, schematic_ports: list[str]) -> str:
     if len(set(ports)) != len(ports) or sorted(ports) != sorted(schematic_ports):
         return text
     return "\n".join(lines[:start] + [" ".join(words[:2] + list(schematic_ports))] + lines[end + 1:])
+
+
+UNIT_REL = 1e-3
+
+
+def device_units(text: str, cell: str, models, length_unit: str, finger_keys=("ng", "nf")) -> dict[str, list]:
+    """{model: sorted [(w, l), ...]} of the device units of `.subckt <cell>` in a netlist (schematic or
+    extracted): each X line calling one of `models` counts m x fingers units of width w / fingers (w None when the
+    line has none). Sizes are read in the kit's unit (magic_pex.device_size); a line that does not parse raises."""
+    from .magic_pex import device_size        # the parser of the extraction module (no import cycle at load)
+    from .netgen_lvs import _logical_lines
+
+    models = set(models)
+    out: dict[str, list] = {}
+    inside = False
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] != "x":
+            continue
+        pos = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        if not pos or pos[-1] not in models:
+            continue
+        model = pos[-1]
+        try:
+            m = int(float(params.get("m", "1")))
+            fingers = next((int(float(params[k])) for k in finger_keys if k in params), 1)
+        except ValueError:
+            raise SignoffError(f"device {words[0]}: m or fingers not a number in {line!r}") from None
+        if m < 1 or fingers < 1:
+            raise SignoffError(f"device {words[0]}: m or fingers below 1 in {line!r}")
+        w = device_size(words[0], "w", params["w"], length_unit) / fingers if "w" in params else None
+        if "l" not in params:
+            raise SignoffError(f"device {words[0]} has no l= in {line!r}")
+        l_ = device_size(words[0], "l", params["l"], length_unit)
+        out.setdefault(model, []).extend([(w, l_)] * (m * fingers))
+    for v in out.values():
+        v.sort(key=lambda t: (t[0] or 0.0, t[1]))
+    return out
+
+
+def compare_units(schematic: dict[str, list], extracted: dict[str, list], rel: float = UNIT_REL) -> list[str]:
+    """What differs between two device_units results (empty when they agree): a model on one side only, another
+    number of units, or a unit whose w or l differs by more than rel (units paired in sorted order)."""
+    out = []
+    for model in sorted(set(schematic) | set(extracted)):
+        a, b = schematic.get(model, []), extracted.get(model, [])
+        if len(a) != len(b):
+            out.append(f"{model}: {len(a)} units in the schematic, {len(b)} extracted")
+            continue
+        for (wa, la), (wb, lb) in zip(a, b):
+            bad_w = (wa is None) != (wb is None) or (wa is not None and abs(wa - wb) > rel * max(wa, wb))
+            if bad_w or abs(la - lb) > rel * max(la, lb):
+                out.append(f"{model}: a unit w={wa:g} l={la:g} in the schematic against w={wb:g} l={lb:g} extracted"
+                           if wa is not None and wb is not None else f"{model}: a unit's w differs ({wa} / {wb})")
+                break
+    return out
