@@ -1,4 +1,25 @@
-"""Flattened parasitic extraction (R and C) of a Magic cell into a netlist ngspice runs.
+"""Flattened parasitic extraction (R and C) of a Magic cell, or of a GDS layout, into a netlist ngspice runs.
+
+What differs per kit (the layout file Magic reads, the port order, device size units, the MIM reference cell,
+the model includes of the load check, the device check) is in irtad.signoff.magic_pex_kits, read from the kit
+file. The corrections below were found on sky130A; on ihp-sg13g2 (magicrc ihp-sg13g2.magicrc, Magic reading the
+KLayout writer's GDS) small test layouts (tests/test_signoff_pex_sg13g2.py, closed forms from the deck's
+extract file) show:
+- the extresist double count occurs the same way (two Metal1 wires 50 x 1 um at 1 um: Magic's rnode capacitance
+  of a wire is its 1.512 fF coupling, which would raise its 4.579 fF ground C by 33 %): corrected as below;
+- MIM (cap_cmim, the SG13_dev cmim PCell): no Metal5/TopMetal1 area coupling over the device (the deck's cap1
+  plane lies between them and shields: 100 um2 would add 4.27 fF at 10 x 10 um); the plates couple only at the
+  edge (TopMetal1's 0.04 um overhang and its fringe onto the Metal5 rim: 0.823 fF at 10 x 10 um, 0.54 % of the
+  model's 151.6 fF), which is the device cell's own coupling and is taken off as below, with the PCell drawn
+  alone by KLayout as the reference cell; the device is extracted once (cap_cmim w l, PLUS = top plate), an
+  ngspice AC run of the netlist gives the model's capacitance plus the top plate's ground C;
+- rhigh: extracted w and l as drawn, body (bn) on the substrate node; the resistor body is a floating node of
+  its own (0.66 fF to the substrate at w 0.5 l 5 um) that acts on nothing, while the model keeps its own body
+  capacitance (0.58 fF at its default postsim=0; postsim=1 would drop 0.38 fF of it, expecting an extractor to
+  add what Magic leaves floating): no correction; the load check and the benches need `.option rshunt`;
+- internal nets of a GDS carry no label: extresist replaces such a net (a_<x>_<y>#) by rnodes and kills it, and
+  ext2spice then drops all its coupling capacitors (48 nets, 460 capacitors, 222 fF on a test integrator GDS of
+  the KLayout writer); restore_killed_coupling puts them back (none on sky130A, whose layout labels its nets).
 
 Magic steps (flatten first: on a hierarchical cell extresist leaves devices on the old
 nodes and marks C lines floating):
@@ -1191,7 +1212,8 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.magic_pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]`.
+    """`python -m irtad.signoff.magic_pex LAYOUT_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]` (LAYOUT_DIR holds
+    <CELL>.mag, or <CELL>.gds on a kit whose layout writer is KLayout's).
 
     Exit 0 when the netlist is written and checked, 1 when its ports or its capacitance
     check fail, 2 when extraction or a check could not run or be parsed (also a netlist

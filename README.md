@@ -220,7 +220,7 @@ Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extract
 `build/sky130A/integrator/reports/figures.txt` is the table of the last run, with its command and commit; the
 design notes (`docs/integrator.md`) copy a table from the run they name.
 
-### Extraction and two corrections
+### Extraction and its corrections
 
 The extraction (`irtad/signoff/magic_pex.py`) is Magic's flattened R and C extraction with `extresist`. Two double
 counts of Magic 8.3.629 with the sky130A deck are taken out between extraction and netlisting, and each change
@@ -235,6 +235,20 @@ by their own content and numbered again), so that two extractions of one layout 
 planted-fault copy 'input pair W quartered' landed on a non-physical solution of the xhigh_po model in one of 16
 fresh extractions (5 of 288 power-up runs over shuffled element orders); its time step is now at most 1 ns, with
 which none of the same 288 did (the integrator's `measure.py`, "The operating point").
+
+On SG13G2 the same module extracts the KLayout writer's GDS with the kit's magicrc (what differs per kit, read
+from the kit file: `irtad/signoff/magic_pex_kits.py`). Small test layouts drawn at test time from the kit's
+PCells (`tests/cases/pex_sg13g2/make_layouts.py`, `tests/test_signoff_pex_sg13g2.py`, closed forms from the
+deck's extract file) show which corrections this deck needs: the `extresist` double count, yes (a 50 um Metal1
+wire's 4.58 fF ground C would gain its 1.51 fF coupling); MIM, no area coupling (the deck's MIM plane shields
+TopMetal1 from Metal5), only the device cell's edge coupling (0.82 fF at 10 x 10 um, 0.54 % of the model), taken
+off as on SKY130 with the kit's `cmim` PCell drawn alone by KLayout as the reference; rhigh, none (w and l as
+drawn, body on the substrate node; its body capacitance stays in the model at the default `postsim=0`, while
+Magic's floating body node acts on nothing). One more, for unlabelled nets: `ext2spice` drops every coupling
+capacitor of a net that `extresist` killed, and they are put back. On GDS layouts the ports are put in the
+schematic's order by name, and the extracted devices are held against the schematic's unit by unit (Magic's
+reading of the GDS is checked by no LVS run). The summary beside the netlist logs each correction (`correction`
+lines: nets or capacitors, fF).
 
 ## hdl21: what is used and what is not
 
