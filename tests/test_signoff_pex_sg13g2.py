@@ -43,9 +43,9 @@ import pytest
 
 from irtad.signoff.errors import SignoffError
 from irtad.signoff.magic_pex import (CORRECTIONS, FLAT_SUFFIX, PexResult, correction_totals, device_size,
-                                     format_summary, netlist_caps, parse_pex_netlist, parse_summary,
-                                     restore_killed_coupling, run_pex)
-from irtad.signoff.magic_pex_kits import compare_units, device_units, order_ports, pex_kit
+                                     format_summary, netlist_caps, ngspice_load_check, parse_pex_netlist,
+                                     parse_summary, restore_killed_coupling, run_pex)
+from irtad.signoff.magic_pex_kits import PexKit, compare_units, device_units, draw_mim_references, order_ports, pex_kit
 
 CASES = Path(__file__).parent / "cases" / "pex_sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -381,6 +381,45 @@ def test_devices_against_the_schematic(layouts, tmp_path, edit, ok):
         assert "devices differ" in res.reason and (tmp_path / "out" / "pexr_pex.spice.rejected").exists()
 
 
+def _kit_with(edit) -> PexKit:
+    import copy
+    pk = pex_kit(KIT)
+    data = copy.deepcopy(pk.data)
+    edit(data)
+    return PexKit(pk.name, pk.layout, pk.length_unit, pk.models_style, data)
+
+
+@tools
+def test_mim_reference_drawn_by_klayout(tmp_path):
+    gds = draw_mim_references(pex_kit(KIT), PDK_ROOT, [("10.000", "10.000")], tmp_path, "irtad_mimref")
+    assert gds.is_file() and gds.read_bytes()[:4] == bytes((0, 6, 0, 2))
+
+
+@pytest.mark.parametrize("edit", [lambda d: d["signoff"].pop("pex_pcells"),
+                                  lambda d: d["signoff"]["pex_pcells"].pop("library"),
+                                  lambda d: d["devices"]["mimcap"].pop("pcell")], ids=["table", "library", "pcell"])
+def test_mim_reference_without_kit_settings_raises(tmp_path, edit):
+    with pytest.raises(SignoffError, match="MIM reference"):
+        draw_mim_references(_kit_with(edit), PDK_ROOT, [("10.000", "10.000")], tmp_path, "irtad_mimref")
+
+
+@tools
+def test_mim_reference_unknown_pcell_raises(tmp_path):
+    pk = _kit_with(lambda d: d["devices"]["mimcap"].update(pcell="nocell"))
+    with pytest.raises(SignoffError, match="did not draw"):
+        draw_mim_references(pk, PDK_ROOT, [("10.000", "10.000")], tmp_path, "irtad_mimref")
+
+
+@tools
+def test_load_check_refuses_a_netlist_ngspice_cannot_run(tmp_path):
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt c a b vss\nX0 a b vss rhigh_nosuch w=0.5u l=5u\nC0 a vss 1f\n.ends\n")
+    with pytest.raises(SignoffError, match="ngspice load check"):
+        ngspice_load_check(net, "c", ["a", "b", "vss"], tmp_path / "ng", kit=KIT)
+    net.write_text(".subckt c a b vss\nX0 a b vss rhigh w=0.5u l=5u\nC0 a vss 1f\n.ends\n")
+    ngspice_load_check(net, "c", ["a", "b", "vss"], tmp_path / "ng2", kit=KIT)
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # no tools: the per-kit table, port order, SI sizes, the correction log
 
@@ -402,12 +441,12 @@ def test_order_ports():
         order_ports("R0 a b 1\n", "c", ["a"])
 
 
-@pytest.mark.parametrize("value,ok", [("1u", True), ("0.5u", True), ("1e-6", True), ("10n", True),
-                                      ("9n", False), ("1", False), ("2m", False), ("1x", False), ("u", False)])
+@pytest.mark.parametrize("value,ok", [("1u", True), ("0.5u", True), ("1e-6", True), ("10n", True), ("1m", True),
+                                      ("9n", False), ("1", False), ("1.01m", False), ("1x", False), ("u", False)])
 def test_device_size_in_metres(value, ok):
     if ok:
         assert device_size("X0", "w", value, "m") == pytest.approx(float(value.replace("u", "e-6")
-                                                                          .replace("n", "e-9")))
+                                                                          .replace("n", "e-9").replace("m", "e-3")))
     else:
         with pytest.raises(SignoffError):
             device_size("X0", "w", value, "m")
