@@ -2,10 +2,10 @@
 
 The kit file's [kit] layout_tool says which layout writer drew the cell, and so what the extraction reads:
 
-| layout_tool | layout file      | Magic reads it with       | port order of the netlist            | MIM reference cell            |
-|-------------|------------------|---------------------------|--------------------------------------|-------------------------------|
-| magic       | <cell>.mag       | `load` (path search)      | the writer's `port make` order       | the kit's Magic generator     |
-| klayout     | <cell>.gds       | `gds read`, then `load`   | put in the schematic's order by name | the kit's PCell, by KLayout   |
+| layout_tool | file       | Magic reads it with     | netlist port order            | MIM reference cell     | devices checked |
+|-------------|------------|-------------------------|-------------------------------|------------------------|-----------------|
+| magic       | <cell>.mag | `load` (path search)    | the writer's `port make`      | Magic's generator      | by netgen's LVS |
+| klayout     | <cell>.gds | `gds read`, then `load` | the schematic's, by name      | the PCell, by KLayout  | here            |
 
 Reasons: a GDS file carries text labels but no port order, so the .subckt line Magic writes lists the ports in
 an order of its own; the names are the schematic's (a missing or extra name still fails the port check), and
