@@ -1,4 +1,25 @@
-"""Flattened parasitic extraction (R and C) of a Magic cell into a netlist ngspice runs.
+"""Flattened parasitic extraction (R and C) of a Magic cell, or of a GDS layout, into a netlist ngspice runs.
+
+What differs per kit (the layout file Magic reads, the port order, device size units, the MIM reference cell,
+the model includes of the load check, the device check) is in irtad.signoff.magic_pex_kits, read from the kit
+file. The corrections below were found on sky130A; on ihp-sg13g2 (magicrc ihp-sg13g2.magicrc, Magic reading the
+KLayout writer's GDS) small test layouts (tests/test_signoff_pex_sg13g2.py, closed forms from the deck's
+extract file) show:
+- the extresist double count occurs the same way (two Metal1 wires 50 x 1 um at 1 um: Magic's rnode capacitance
+  of a wire is its 1.512 fF coupling, which would raise its 4.579 fF ground C by 33 %): corrected as below;
+- MIM (cap_cmim, the SG13_dev cmim PCell): no Metal5/TopMetal1 area coupling over the device (the deck's cap1
+  plane lies between them and shields: 100 um2 would add 4.27 fF at 10 x 10 um); the plates couple only at the
+  edge (TopMetal1's 0.04 um overhang and its fringe onto the Metal5 rim: 0.823 fF at 10 x 10 um, 0.54 % of the
+  model's 151.6 fF), which is the device cell's own coupling and is taken off as below, with the PCell drawn
+  alone by KLayout as the reference cell; the device is extracted once (cap_cmim w l, PLUS = top plate), an
+  ngspice AC run of the netlist gives the model's capacitance plus the top plate's ground C;
+- rhigh: extracted w and l as drawn, body (bn) on the substrate node; the resistor body is a floating node of
+  its own (0.66 fF to the substrate at w 0.5 l 5 um) that acts on nothing, while the model keeps its own body
+  capacitance (0.58 fF at its default postsim=0; postsim=1 would drop 0.38 fF of it, expecting an extractor to
+  add what Magic leaves floating): no correction; the load check and the benches need `.option rshunt`;
+- internal nets of a GDS carry no label: extresist replaces such a net (a_<x>_<y>#) by rnodes and kills it, and
+  ext2spice then drops all its coupling capacitors (48 nets, 460 capacitors, 222 fF on a test integrator GDS of
+  the KLayout writer); restore_killed_coupling puts them back (none on sky130A, whose layout labels its nets).
 
 Magic steps (flatten first: on a hierarchical cell extresist leaves devices on the old
 nodes and marks C lines floating):
@@ -59,7 +80,10 @@ from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance
 from .netgen_lvs import _logical_lines, check_pins, subckt_ports
-from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
+from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, SignoffKit, check_cell_dir, check_gds_dir, load_cell_tcl,
+                    load_gds_tcl, load_kit, run_magic, tcl_word)
+from .magic_pex_kits import (PexKit, compare_units, device_units, draw_mim_references, gds_mim_ref_script, order_ports,
+                              pex_kit)
 
 FLAT_SUFFIX = "_irtadflat"
 SUMMARY_HEADER = "irtad-pex-summary 1"
@@ -86,6 +110,7 @@ class PexResult:
     provenance: str = ""          # one line: what made the netlist (command, commit)
     cap_check: str = "not_run"    # pass / fail / not_run: R+C netlist against a lumped-C extraction
     cap_nets: dict = field(default_factory=dict)  # net -> CapCheck.net_summary (farad, ok)
+    corrections: dict = field(default_factory=dict)  # CORRECTIONS name -> (nets or pairs corrected, farad taken off)
 
 
 PROVENANCE_TAG = "* irtad: "
@@ -98,8 +123,35 @@ def spice_number(text: str) -> float:
     return float(m.group(1)) * _SI.get((m.group(2) or "").lower(), 1.0)
 
 
-def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list[str] | None = None) -> PexResult:
-    """Strict parse of the extracted netlist. Raises SignoffError on anything unexpected."""
+# Device sizes (w=, l=) on an extracted X line, per the kit file's [kit] netlist_length_unit: plain micrometre
+# numbers ("um", sky130A) within 0.01..1000 um, or SI lengths ("m", ihp-sg13g2: 0.5u, 1e-6) within 10 nm..1 mm.
+_PLAIN = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SIZE_RANGE = {"um": (0.01, 1000.0), "m": (1e-8, 1e-3)}
+
+
+def device_size(name: str, key: str, value: str, length_unit: str = "um") -> float:
+    """The value of a w= or l= parameter in the kit's unit; raises on a unit slip or a garbled number."""
+    if length_unit == "um":
+        if not _PLAIN.fullmatch(value):
+            raise SignoffError(f"device {name}: {key}={value} is not a plain micrometre number")
+        val = float(value)
+    elif length_unit == "m":
+        try:
+            val = spice_number(value)
+        except SignoffError:
+            raise SignoffError(f"device {name}: {key}={value} is not a SPICE length") from None
+    else:
+        raise SignoffError(f"unknown length unit {length_unit!r}")
+    lo, hi = SIZE_RANGE[length_unit]
+    if not (lo <= val <= hi):
+        raise SignoffError(f"device {name}: {key}={value} is outside {lo:g}..{hi:g} {length_unit} (unit slip?)")
+    return val
+
+
+def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list[str] | None = None,
+                      length_unit: str = "um") -> PexResult:
+    """Strict parse of the extracted netlist. Raises SignoffError on anything unexpected. length_unit: the kit
+    file's netlist_length_unit, the unit of the devices' w= and l= (device_size)."""
     raw_lines = text.splitlines()
     floating = sum(1 for ln in raw_lines if re.match(r"^C", ln) and "**FLOATING" in ln)
     lines = _logical_lines(text)
@@ -149,12 +201,7 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
                 params[k.lower()] = v
             for k in ("w", "l"):
                 if k in params:
-                    v = params[k]
-                    if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", v):
-                        raise SignoffError(f"device {name}: {k}={v} is not a plain micrometre number")
-                    val = float(v)
-                    if not (0.01 <= val <= 1000.0):
-                        raise SignoffError(f"device {name}: {k}={v} is outside 0.01..1000 um (unit slip?)")
+                    device_size(name, k, params[k], length_unit)
             if "l" not in params:
                 raise SignoffError(f"device {name} has no l=")
             devices[model] = devices.get(model, 0) + 1
@@ -188,6 +235,39 @@ def parse_pex_netlist(text: str, cell: str, device_models, schematic_ports: list
     return res
 
 
+# The corrections run_pex applies, as logged on the summary's `correction` lines: name, then the number of
+# nets (pairs of nets, capacitors) corrected and the capacitance taken off (put back) in fF: correct_ext's two
+# and restore_killed_coupling's. All are written by run_pex on every kit, with 0 when a correction found nothing
+# to do; a summary written before these lines existed has none.
+CORRECTIONS = ("extresist_coupling_to_ground", "mim_device_plate_coupling", "extresist_killed_net_coupling")
+
+
+def correction_totals(report: list[str]) -> dict[str, tuple[int, float]]:
+    """{correction name: (nets or net pairs, farad taken off)} from correct_ext's report lines: per net, the rnode
+    capacitance extresist wrote (its coupling once more) is what the first correction takes off; per MIM pair,
+    the device-internal coupling taken off. A line of neither form raises."""
+    out = {n: [0, 0.0] for n in CORRECTIONS}
+    section = None
+    for ln in report:
+        if ln.startswith("# extresist"):
+            section = CORRECTIONS[0]
+            continue
+        if ln.startswith("# MIM"):
+            section = CORRECTIONS[1]
+            continue
+        parts = ln.split("\t")
+        if section is None or len(parts) != 5:
+            raise SignoffError(f"correction report: unexpected line {ln!r}")
+        try:
+            taken = float(parts[2]) if section == CORRECTIONS[0] else float(parts[3])
+        except ValueError:
+            raise SignoffError(f"correction report: garbled line {ln!r}") from None
+        if taken > 0:
+            out[section][0] += 1
+            out[section][1] += taken * 1e-18
+    return {k: (v[0], v[1]) for k, v in out.items()}
+
+
 def format_summary(res: PexResult) -> str:
     reason = res.reason.replace("\t", " ").replace("\n", " ")
     lines = [SUMMARY_HEADER, f"cell\t{res.cell}", f"provenance\t{check_provenance(res.provenance)}",
@@ -201,6 +281,10 @@ def format_summary(res: PexResult) -> str:
     for n in sorted(res.cap_nets):
         *vals, ok = res.cap_nets[n]
         lines.append("cap_net\t" + "\t".join([n] + [f"{v * 1e15:.5f}" for v in vals] + [str(ok)]))
+    for n in CORRECTIONS:
+        if n in res.corrections:
+            count, farad = res.corrections[n]
+            lines.append(f"correction\t{n}\t{count}\t{farad * 1e15:.5f}")
     lines.append(SUMMARY_END)
     return "\n".join(lines) + "\n"
 
@@ -212,12 +296,13 @@ def parse_summary(text: str) -> dict:
         raise SignoffError("PEX summary: missing header")
     if lines[-1] != SUMMARY_END:
         raise SignoffError("PEX summary: missing end line (truncated?)")
-    out: dict = {"devices": {}, "cap_nets": {}}
+    out: dict = {"devices": {}, "cap_nets": {}, "corrections": {}}
     for line in lines[1:-1]:
         parts = line.split("\t")
         key = parts[0]
         if key in out or (key == "device" and len(parts) > 1 and parts[1] in out["devices"]) or \
-                (key == "cap_net" and len(parts) > 1 and parts[1] in out["cap_nets"]):
+                (key == "cap_net" and len(parts) > 1 and parts[1] in out["cap_nets"]) or \
+                (key == "correction" and len(parts) > 1 and parts[1] in out["corrections"]):
             raise SignoffError(f"PEX summary: line given twice: {line!r}")
         try:
             if key == "device" and len(parts) == 3:
@@ -236,6 +321,11 @@ def parse_summary(text: str) -> dict:
                 out[key] = parts[1]
             elif key == "cap_net" and len(parts) == 8 and parts[7] in ("True", "False"):
                 out["cap_nets"][parts[1]] = tuple(float(v) * 1e-15 for v in parts[2:7]) + (parts[7] == "True",)
+            elif key == "correction" and len(parts) == 4 and parts[1] in CORRECTIONS:
+                count, farad = int(parts[2]), float(parts[3]) * 1e-15
+                if count < 0 or not farad >= 0:
+                    raise ValueError
+                out["corrections"][parts[1]] = (count, farad)
             else:
                 raise ValueError
         except ValueError:
@@ -255,10 +345,12 @@ def parse_summary(text: str) -> dict:
     return out
 
 
-def flat_extract_tcl(mag_dir: Path, cell: str, ext_dir: Path) -> str:
-    """Load the cell, flatten it into <cell>_irtadflat and extract that into ext_dir."""
+def flat_extract_tcl(mag_dir: Path, cell: str, ext_dir: Path, layout: str = "mag") -> str:
+    """Load the cell (from <cell>.mag, or <cell>.gds with layout "gds"), flatten it into <cell>_irtadflat and
+    extract that into ext_dir."""
     flat = cell + FLAT_SUFFIX
-    return load_cell_tcl(mag_dir, cell) + f"""
+    load = load_gds_tcl(mag_dir, cell) if layout == "gds" else load_cell_tcl(mag_dir, cell)
+    return load + f"""
 flatten {tcl_word(flat)}
 load {tcl_word(flat)}
 select top cell
@@ -267,9 +359,9 @@ extract all
 """
 
 
-def pex_script(mag_dir: Path, cell: str, ext_dir: Path) -> str:
+def pex_script(mag_dir: Path, cell: str, ext_dir: Path, layout: str = "mag") -> str:
     """Run 1: flatten, extract, extresist (writes <flat>.ext and <flat>.res.ext in ext_dir)."""
-    return flat_extract_tcl(mag_dir, cell, ext_dir) + """extresist tolerance 10
+    return flat_extract_tcl(mag_dir, cell, ext_dir, layout) + """extresist tolerance 10
 extresist all
 """
 
@@ -303,16 +395,22 @@ def mim_ref_script(generator: str, sizes: list[tuple[str, str]], ref_dir: Path) 
 
 
 def mim_references(mim_model: str, sizes, ref_dir: Path, magic_dir: Path, timeout: float = DEFAULT_TIMEOUT,
-                   kit="sky130A") -> dict[tuple[str, str], float]:
-    """Extract the generator MIM cap alone per (w, l) (internal units as in the .ext, 200 per um)
-    in one Magic run (mim_ref_script); {(w, l): c0-c1 coupling in aF}. The .ext of sizes[i] is
-    ref_dir/<MIMREF_PREFIX>_<i>_flat.ext."""
+                   kit="sky130A", pk: PexKit | None = None) -> dict[tuple[str, str], float]:
+    """Extract the MIM device cell alone per (w, l) (internal units as in the .ext, 200 per um)
+    in one Magic run; {(w, l): c0-c1 coupling in aF}. The .ext of sizes[i] is
+    ref_dir/<MIMREF_PREFIX>_<i>_flat.ext. The cell: Magic's generator (mim_ref_script), or on a kit whose
+    layout is a GDS (pk.layout "gds") the kit's PCell drawn by KLayout (magic_pex_kits.draw_mim_references)."""
     ref_dir = Path(ref_dir).resolve()
     ref_dir.mkdir(parents=True, exist_ok=True)
     for p in ref_dir.glob("*.ext"):
         p.unlink()
     um = [(f"{int(w) / 200:.3f}", f"{int(l) / 200:.3f}") for w, l in sizes]
-    run_magic(mim_ref_script(mim_model, um, ref_dir), magic_dir, timeout, kit=kit)
+    if pk is not None and pk.layout == "gds":
+        k = kit if isinstance(kit, SignoffKit) else load_kit(kit, require=PEX_KEYS)
+        gds = draw_mim_references(pk, k.pdk_root, um, ref_dir, MIMREF_PREFIX, timeout)
+        run_magic(gds_mim_ref_script(gds, len(um), MIMREF_PREFIX, ref_dir), magic_dir, timeout, kit=kit)
+    else:
+        run_magic(mim_ref_script(mim_model, um, ref_dir), magic_dir, timeout, kit=kit)
     mim_ref: dict[tuple[str, str], float] = {}
     for i, size in enumerate(sizes):
         rp = ref_dir / f"{MIMREF_PREFIX}_{i}_flat.ext"
@@ -456,6 +554,8 @@ def correct_ext(ext_text: str, res_text: str, mim_model: str,
         name = m.group(2)
         _ext_float(m.group(3), ln)
         base = name if name in ground else re.sub(r"\.[tn]\d+$", "", name)
+        if base not in ground and base + "#" in ground:
+            base += "#"     # an unlabelled net: Magic's .ext names it a_<x>_<y>#, extresist's rnodes a_<x>_<y>.tN
         if base not in ground:
             raise SignoffError(f".res.ext rnode {name!r} belongs to no node of the .ext")
         owner[name] = base
@@ -540,8 +640,9 @@ _SUBNODE = re.compile(r"\.[tn]\d+$")
 
 
 def base_net(node: str) -> str:
-    """Net of an extresist sub-node (net.t3, net.n12 -> net); other names unchanged."""
-    return _SUBNODE.sub("", node)
+    """Net of an extresist sub-node (net.t3, net.n12 -> net); other names unchanged, but for the '#' that ends
+    the name of an unlabelled net (a_1_2# -> a_1_2, the name its sub-nodes a_1_2.tN carry)."""
+    return _SUBNODE.sub("", node).removesuffix("#")
 
 
 @dataclass
@@ -737,17 +838,77 @@ def check_against_lumped(rc_text: str, lumped_text: str, lumped_ext_text: str, r
     sub = ext_substrate(lumped_ext_text)
     if sub != rc_substrate:
         raise SignoffError(f"substrate node differs: lumped extraction {sub!r}, R+C extraction {rc_substrate!r}")
-    removed = {k: v * 1e-18 for k, v in mim_removal(lumped_ext_text, mim_model, mim_ref).items()}
-    return compare_caps(rc_text, lumped_text, {sub}, removed)
+    removed: dict[frozenset, float] = {}
+    for k, v in mim_removal(lumped_ext_text, mim_model, mim_ref).items():
+        key = frozenset(base_net(n) for n in k)      # the netlists' names of the .ext's nets
+        removed[key] = removed.get(key, 0.0) + v * 1e-18
+    return compare_caps(rc_text, lumped_text, {base_net(sub)}, removed)
 
 
-def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
+def lumped_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path, layout: str = "mag") -> str:
     """Independent lumped-C extraction of the same flattened cell: no extresist, no correction."""
     flat = cell + FLAT_SUFFIX
-    return flat_extract_tcl(mag_dir, cell, ext_dir) + f"""ext2spice lvs
+    return flat_extract_tcl(mag_dir, cell, ext_dir, layout) + f"""ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p {tcl_word(ext_dir)} -o {tcl_word(out_spice)} {tcl_word(flat)}
 """
+
+
+_KILLNODE = re.compile(r'^killnode\s+"([^"]+)"\s*$')
+
+
+def restore_killed_coupling(netlist: str, ext_text: str, res_text: str) -> tuple[str, int, float]:
+    """Put back the coupling capacitors ext2spice drops for nets extresist killed.
+
+    extresist replaces an unlabelled net (.ext name a_<x>_<y>#) by rnodes a_<x>_<y>.tN/.nN and writes
+    `killnode "a_<x>_<y>#"`; a labelled net keeps an rnode of its own name (at its label), to which ext2spice
+    attaches the net's coupling capacitors. A killed net has no such rnode, and Magic 8.3.629's ext2spice writes
+    none of its coupling capacitors (seen on SG13G2 GDS layouts, whose internal nets carry no label: the
+    capacitance check against the lumped extraction then fails by the whole coupling of each such net). Here each
+    .ext `cap` line (as corrected) of a killed net is written again as a C line at that net's rnode of largest
+    capacitance (the same lumped attachment Magic makes at a label), before the subcircuit's `.ends`.
+    Returns (netlist, capacitors added, farad added). A killed net without rnodes, or a C line that names a
+    killed net (Magic no longer dropping them: not the pattern this corrects), raises."""
+    killed = {m.group(1) for m in map(_KILLNODE.match, res_text.splitlines()) if m}
+    if not killed:
+        return netlist, 0, 0.0
+    best: dict[str, tuple[float, str]] = {}
+    for ln in res_text.splitlines():
+        m = _RNODE.match(ln)
+        if not m:
+            continue
+        name = m.group(2)
+        base = re.sub(r"\.[tn]\d+$", "", name)
+        net = base if base in killed else base + "#" if base + "#" in killed else None
+        if net is None:
+            continue
+        cand = (_ext_float(m.group(3), ln), name)
+        if net not in best or (cand[0], cand[1]) > best[net]:
+            best[net] = cand
+    bare = [n for n in killed if n not in best]
+    if bare:
+        raise SignoffError(f"extresist killed net {bare[0]} but wrote no rnode for it")
+    for line in _logical_lines(netlist):
+        words = line.split()
+        if words[0][:1].upper() == "C" and (set(words[1:3]) & killed):
+            raise SignoffError(f"ext2spice wrote a capacitor of a killed net ({line!r}): not the pattern "
+                               f"restore_killed_coupling corrects")
+    added = []
+    total = 0.0
+    for k, v in sorted(ext_coupling(ext_text).items(), key=lambda kv: sorted(kv[0])):
+        if not (k & killed) or v <= 0:
+            continue
+        a, b = sorted(k) if len(k) == 2 else (next(iter(k)),) * 2
+        na, nb = best[a][1] if a in killed else a, best[b][1] if b in killed else b
+        added.append(f"C_irtad{len(added)} {na} {nb} {v * 1e-3:.9g}f")
+        total += v * 1e-18
+    if not added:
+        return netlist, 0, 0.0
+    lines = netlist.split("\n")
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().split()[:1] == [".ends"]]
+    if len(ends) != 1:
+        raise SignoffError(f"restoring killed nets' coupling: {len(ends)} .ends lines in Magic's netlist")
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]), len(added), total
 
 
 def rename_flat_subckt(text: str, cell: str) -> str:
@@ -847,22 +1008,45 @@ def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: 
     """Prove ngspice loads the netlist with the kit's library: an operating point of the cell
     with every port tied to ground through 1 MOhm (bench-only ideal elements). Raises on failure:
     a missing netlist, kit library or spiceinit, no ngspice on PATH, a non-zero exit, an error
-    line in ngspice's output, or no end line."""
+    line in ngspice's output, or no end line.
+
+    The models: a kit whose [models] style is "combined" (sky130A) has one library, whose `corner` section is
+    included; a "sections" kit (ihp-sg13g2) includes one section of each of its FET, R and C libraries for the
+    corner (irtad.corners.corner_lib) and runs with its [models] env (PDK) set."""
     import tomllib
     net = Path(pex_spice)
     if not net.is_file() or net.stat().st_size == 0:
         raise SignoffError(f"ngspice load check: extracted netlist {net} missing or empty")
-    k = load_kit(kit)
+    k = load_kit(kit, require=PEX_KEYS)
     exe = shutil.which("ngspice")
     if exe is None:
         raise SignoffError("ngspice not found on PATH")
     kit_data = tomllib.loads((Path(__file__).resolve().parent.parent / "kits" / f"{kit}.toml").read_text())
-    try:
-        lib = k.pdk_root / kit_data["models"]["library"]
-        spinit = k.pdk_root / kit_data["models"]["spiceinit"]
-    except KeyError as exc:
-        raise SignoffError(f"kit file lacks [models] {exc}") from exc
-    for p in (lib, spinit):
+    run_env = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit_data.get("models", {}).get("style") == "sections":
+        from ..corners import CornerError, corner_lib
+        from ..kit import KitError
+        from ..ngspice import NgspiceError, kit_environment
+        try:
+            lib_lines = corner_lib(kit, corner, pdk_root=k.pdk_root).rstrip("\n")
+            run_env.update(kit_environment(kit))
+        except (CornerError, KitError, NgspiceError) as exc:
+            raise SignoffError(f"ngspice load check: kit {kit} models: {exc}") from exc
+        run_env["PDK_ROOT"] = str(k.pdk_root)
+        try:
+            spinit = k.pdk_root / kit_data["models"]["spiceinit"]
+        except KeyError as exc:
+            raise SignoffError(f"kit file lacks [models] {exc}") from exc
+        model_files = (spinit,)
+    else:
+        try:
+            lib = k.pdk_root / kit_data["models"]["library"]
+            spinit = k.pdk_root / kit_data["models"]["spiceinit"]
+        except KeyError as exc:
+            raise SignoffError(f"kit file lacks [models] {exc}") from exc
+        lib_lines = f".lib {lib} {corner}"
+        model_files = (lib, spinit)
+    for p in model_files:
         if not p.is_file():
             raise SignoffError(f"kit model file {p} missing")
     rd = Path(run_dir).resolve()
@@ -872,7 +1056,7 @@ def ngspice_load_check(pex_spice, cell: str, ports: list[str], run_dir, *, kit: 
     ties = "\n".join(f"Rtie{i} n_{i} 0 1meg" for i in range(len(ports)))
     deck = rd / "load_check.cir"
     deck.write_text(f"""* irtad: ngspice load check of the extracted {cell}
-.lib {lib} {corner}
+{lib_lines}
 .include {Path(pex_spice).resolve()}
 .option rshunt=1e12
 Xdut {nodes} {cell}
@@ -887,8 +1071,7 @@ echo "{NG_SENTINEL}"
     try:
         with open(log, "w") as fo, open(os.devnull) as fi:
             proc = subprocess.run([exe, "-b", deck.name], cwd=rd, stdin=fi, stdout=fo,
-                                  stderr=subprocess.STDOUT, timeout=timeout,
-                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                  stderr=subprocess.STDOUT, timeout=timeout, env=run_env)
     except subprocess.TimeoutExpired as exc:
         raise SignoffError(f"ngspice load check timed out after {timeout} s") from exc
     text = log.read_text(errors="replace")
@@ -905,16 +1088,18 @@ echo "{NG_SENTINEL}"
 
 def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, kit: str = "sky130A",
             run_dir=None, timeout: float = DEFAULT_TIMEOUT) -> PexResult:
-    """Flattened R+C extraction of <mag_dir>/<cell>.mag into out_spice (`.subckt <cell>`).
+    """Flattened R+C extraction of <mag_dir>/<cell>.mag (or <cell>.gds on a kit whose layout writer is KLayout's:
+    irtad.signoff.magic_pex_kits) into out_spice (`.subckt <cell>`).
 
-    schematic_spice gives the required port order. provenance (one line: the command and
+    schematic_spice gives the required port order (on a GDS layout the ports are put in it by name). provenance (one line: the command and
     commit that ran it) heads the netlist as `* irtad: <provenance>` and is a line of the
     summary. Writes <out_spice>.summary. run_dir (default <out_spice>.d) holds Magic's
     script, logs and .ext files, and the ngspice load check (always run).
     """
     provenance = check_provenance(provenance)
-    k = load_kit(kit)
-    d = check_cell_dir(mag_dir, cell)
+    k = load_kit(kit, require=PEX_KEYS)
+    pk = pex_kit(kit)
+    d = check_gds_dir(mag_dir, cell) if pk.layout == "gds" else check_cell_dir(mag_dir, cell)
     sch = Path(schematic_spice)
     if not sch.is_file():
         raise SignoffError(f"schematic netlist {sch} missing")
@@ -931,7 +1116,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     flat = cell + FLAT_SUFFIX
     for p in ext_dir.glob("*.ext"):
         p.unlink()
-    run_magic(pex_script(d, cell, ext_dir), rd / "magic", timeout, kit=k)
+    run_magic(pex_script(d, cell, ext_dir, pk.layout), rd / "magic", timeout, kit=k)
     ext_p, res_p = ext_dir / f"{flat}.ext", ext_dir / f"{flat}.res.ext"
     for p in (ext_p, res_p):
         if not p.is_file() or p.stat().st_size == 0:
@@ -943,7 +1128,7 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     for p in list(lump_dir.glob("*.ext")) + list(lump_dir.glob("*.spice")):
         p.unlink()
     lump_spice = lump_dir / f"{flat}_lumped.spice"
-    run_magic(lumped_script(d, cell, lump_dir, lump_spice), rd / "magic_lumped", timeout, kit=k)
+    run_magic(lumped_script(d, cell, lump_dir, lump_spice, pk.layout), rd / "magic_lumped", timeout, kit=k)
     lump_ext = lump_dir / f"{flat}.ext"
     for p in (lump_ext, lump_spice):
         if not p.is_file() or p.stat().st_size == 0:
@@ -953,22 +1138,36 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
     if mim_model:
         sizes = sorted({(w, l) for w, l, _, _ in ext_mim_devices(ext_text, mim_model)})
         if sizes:
-            mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k)
+            mim_ref = mim_references(mim_model, sizes, rd / "mimref", rd / "magic_mimref", timeout, k, pk)
     new_ext, new_res, report = correct_ext(ext_text, res_text, mim_model or "", mim_ref)
     (ext_dir / f"{flat}.ext.magic").write_text(ext_text)
     (ext_dir / f"{flat}.res.ext.magic").write_text(res_text)
     ext_p.write_text(new_ext)
     res_p.write_text(new_res)
     (rd / "cap_corrections.txt").write_text("\n".join(report) + "\n")
+    corrections = correction_totals(report)
     run_magic(ext2spice_script(cell, ext_dir, raw), rd / "magic_ext2spice", timeout, kit=k)
     if not raw.is_file() or raw.stat().st_size == 0:
         raise SignoffError(f"ext2spice wrote no netlist {raw}")
-    text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(raw.read_text(errors="replace"), cell)
+    magic_text, n_restored, c_restored = restore_killed_coupling(raw.read_text(errors="replace"), new_ext, new_res)
+    corrections["extresist_killed_net_coupling"] = (n_restored, c_restored)
+    text = PROVENANCE_TAG + provenance + "\n" + rename_flat_subckt(magic_text, cell)
+    if pk.layout == "gds":
+        text = order_ports(text, cell, sch_ports)      # a GDS carries no port order (magic_pex_kits)
     # parsed as Magic wrote it (its errors name Magic's lines), then put in canonical order and parsed again
-    parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    parse_pex_netlist(text, cell, k.device_models.values(), sch_ports, pk.length_unit)
     text = canonical_order(text, cell)
-    res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports)
+    res = parse_pex_netlist(text, cell, k.device_models.values(), sch_ports, pk.length_unit)
     res.provenance = provenance
+    res.corrections = corrections
+    if res.passed and pk.layout == "gds":
+        # Magic's reading of the GDS is checked by no LVS run (magic_pex_kits): its devices against the schematic's
+        models = k.device_models.values()
+        diff = compare_units(device_units(sch.read_text(errors="replace"), cell, models, pk.length_unit),
+                             device_units(text, cell, models, pk.length_unit))
+        if diff:
+            res.passed = False
+            res.reason = "devices differ from the schematic's: " + "; ".join(diff[:3])
     out.parent.mkdir(parents=True, exist_ok=True)
     if not res.passed:
         # a netlist whose ports differ from the schematic's is kept aside, never at out_spice
@@ -1013,7 +1212,8 @@ def run_pex(mag_dir, cell: str, out_spice, schematic_spice, *, provenance: str, 
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m irtad.signoff.magic_pex MAG_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]`.
+    """`python -m irtad.signoff.magic_pex LAYOUT_DIR CELL SCHEMATIC OUT_SPICE [--kit KIT]` (LAYOUT_DIR holds
+    <CELL>.mag, or <CELL>.gds on a kit whose layout writer is KLayout's).
 
     Exit 0 when the netlist is written and checked, 1 when its ports or its capacitance
     check fail, 2 when extraction or a check could not run or be parsed (also a netlist
