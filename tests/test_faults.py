@@ -1,13 +1,16 @@
 """Planted faults: each a patch under tests/faults/ applied to a copy of the project; the named check must catch it.
 
-The list is fixed (BUGS and NOT_BUGS below); every patch runs on every CI run. A patch that no longer applies fails
-its test. A patch that plants a bug says "DELIBERATE TEST BUG" on its first line; a just-inside twin is not a bug
-and says "NOT A BUG" there instead.
+The list is fixed (BUGS and NOT_BUGS below) and every fault of the cell flow runs on every kit the cell is built
+for (KITS), on every CI run. A fault's patch is tests/faults/<name>.<kit>.patch where the change has to be written
+for one kit (the LVS tolerance cases: the two kits' netlists write sizes differently and their LVS tools compare
+them to different tolerances), else tests/faults/<name>.patch, one patch for every kit. A patch that no longer
+applies fails its test. A patch that plants a bug says "DELIBERATE TEST BUG" on its first line; a just-inside twin
+is not a bug and says "NOT A BUG" there instead.
 
-The LVS tolerance cases (TOLERANCE) change the schematic netlist only. They share one layout, drawn once from an
-unpatched copy and checked by DRC once (the `drawn` fixture); each patched copy writes its own schematic and layout
-script (`irtad gen`), its layout script must equal the drawn one, and its own sign-off code runs LVS of its
-schematic against the drawn layout (`python -m irtad.signoff.netgen_lvs`).
+The LVS tolerance cases (TOLERANCE) change the schematic netlist only. They share one layout per kit, drawn once
+from an unpatched copy and checked by DRC once (the `drawn` fixture); each patched copy writes its own schematic
+and layout script (`irtad gen`), its layout script must equal the drawn one, and its own sign-off code runs LVS of
+its schematic against the drawn layout (`python -m <the kit's LVS module>`).
 """
 
 from __future__ import annotations
@@ -26,25 +29,15 @@ from copies import FAULTS_DIR, make_copy, run_irtad
 from lvs_edge import check_written
 from verdicts import FaultNotCaught
 
-KIT, CELL = "sky130A", "integrator"
+from irtad.flow import SIGNOFF_TOOLS
+from irtad.kit import load_kit
+
+CELL = "integrator"
+# The kits the cell flow is built for; every fault of the list runs on each.
+KITS = ("sky130A", "ihp-sg13g2")
 pytestmark = pytest.mark.flow
 
-
-def _copy(tmp_path: Path, name: str | None) -> Path:
-    return make_copy(tmp_path / "copy", FAULTS_DIR / f"{name}.patch" if name else None)
-
-
-def _run(copy: Path, step: str, *extra: str):
-    # a build folder relative to the copy, as `make run` gives it (the flow must not depend on the working folder)
-    p = run_irtad(copy, step, "--pdk", KIT, "--cell", CELL, "--build", "build", *extra)
-    return p, p.stdout + p.stderr
-
-
-def _schematic(copy: Path) -> str:
-    return (copy / "build" / KIT / CELL / f"{CELL}.spice").read_text()
-
-
-# LVS tolerance cases: patch -> (device, property, side of the layout's value, past or inside the tolerance)
+# LVS tolerance cases: name -> (device, property, side of the layout's value, past or inside the tolerance)
 TOLERANCE = {
     "w_past_tolerance": ("xamp_xm1", "w", "above", "past"),
     "w_inside_tolerance": ("xamp_xm1", "w", "above", "inside"),
@@ -59,12 +52,58 @@ TOLERANCE = {
     "res_l_short_past_tolerance": ("xrip", "l", "below", "past"),
     "res_l_short_inside_tolerance": ("xrip", "l", "below", "inside"),
 }
-# synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
-# sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability).
-BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
-        "synth_dac_sign_flipped", "sim_dac_polarity_swapped"} | {
+# The faults of the cell flow, each run on every kit of KITS.
+FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered"} | {
     n for n, c in TOLERANCE.items() if c[3] == "past"}
+# synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
+# sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability):
+# they change no cell, and have one patch each.
+BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
+# The rule each kit's DRC must name on the MIM spacing cut (the kits' decks: SKY130 capm.11, MIM cap spacing to
+# unrelated metal3; SG13G2 MIM.b and MIM.e, spacing between MIM devices and to unrelated metal, extra rules).
+MIM_RULE = {"sky130A": r"capm\.11", "ihp-sg13g2": r"MIM\.[be]"}
+# The terms of the LVS verdict a just-past tolerance case must fail on, per kit: netgen's property errors (and, as
+# netgen resolves the symmetric input pair by property value, its top-level pin matching on xamp_xm1); KLayout's
+# own verdict and the .lvsdb's device cross-reference. No case may fail on the pin-order check ("pins").
+PAST_TERMS = {
+    "sky130A": lambda dev: ("netgen, property_errors, properties" if dev == "xamp_xm1"
+                            else "property_errors, properties"),
+    "ihp-sg13g2": lambda dev: None,     # checked below: klayout and xref among the terms, never pins
+}
+
+
+def patch_path(name: str, kit: str) -> Path:
+    """The patch of fault `name` on `kit`: the kit's own if there is one, else the one for every kit."""
+    own = FAULTS_DIR / f"{name}.{kit}.patch"
+    return own if own.is_file() else FAULTS_DIR / f"{name}.patch"
+
+
+def _copy(tmp_path: Path, name: str | None, kit: str) -> Path:
+    return make_copy(tmp_path / "copy", patch_path(name, kit) if name else None)
+
+
+def _run(copy: Path, kit: str, step: str, *extra: str):
+    # a build folder relative to the copy, as `make run` gives it (the flow must not depend on the working folder)
+    p = run_irtad(copy, step, "--pdk", kit, "--cell", CELL, "--build", "build", *extra)
+    return p, p.stdout + p.stderr
+
+
+def _dir(copy: Path, kit: str) -> Path:
+    return copy / "build" / kit / CELL
+
+
+def _schematic(copy: Path, kit: str) -> str:
+    return (_dir(copy, kit) / f"{CELL}.spice").read_text()
+
+
+def _module(kit: str, key: str) -> str:
+    """The module of the kit's tool for a sign-off step (drc_tool, lvs_tool), as `python -m` takes it."""
+    return SIGNOFF_TOOLS[key][load_kit(kit)["signoff"][key]]
+
+
+def _layout_script(copy: Path, kit: str) -> Path:
+    return next(_dir(copy, kit).glob(f"{CELL}_layout.*"))
 
 
 def _header(path: Path) -> str:
@@ -73,51 +112,76 @@ def _header(path: Path) -> str:
     return text.split("\ndiff --git ", 1)[0]
 
 
+def _all_patches() -> set[Path]:
+    out = set()
+    for name in BUGS | NOT_BUGS:
+        kits = KITS if name in FLOW_BUGS | NOT_BUGS else (None,)
+        for kit in kits:
+            out.add(patch_path(name, kit) if kit else FAULTS_DIR / f"{name}.patch")
+    return out
+
+
 def test_every_patch_is_listed_and_says_whether_it_is_a_deliberate_test_bug():
-    found = {p.stem for p in FAULTS_DIR.glob("*.patch")}
-    assert found == BUGS | NOT_BUGS and not BUGS & NOT_BUGS
-    for name in BUGS:
-        head = _header(FAULTS_DIR / f"{name}.patch")
-        assert "DELIBERATE TEST BUG" in head.splitlines()[0], name
-        assert "NOT A BUG" not in head, name
-    for name in NOT_BUGS:
-        head = _header(FAULTS_DIR / f"{name}.patch")
-        first = head.splitlines()[0]
-        assert "DELIBERATE TEST BUG" not in head and "NOT A BUG" in first, name
-        twin = name.replace("_inside_", "_past_")
-        assert twin in BUGS and f"twin of {twin}" in " ".join(head.split()), name
+    found = set(FAULTS_DIR.glob("*.patch"))
+    assert found == _all_patches() and not BUGS & NOT_BUGS
+    for path in found:
+        name = path.name.split(".")[0]
+        assert path.is_file(), path
+        head = _header(path)
+        if name in BUGS:
+            assert "DELIBERATE TEST BUG" in head.splitlines()[0], path.name
+            assert "NOT A BUG" not in head, path.name
+        else:
+            first = head.splitlines()[0]
+            assert "DELIBERATE TEST BUG" not in head and "NOT A BUG" in first, path.name
+            twin = name.replace("_inside_", "_past_")
+            assert twin in BUGS and f"twin of {twin}" in " ".join(head.split()), path.name
 
 
-def test_mim_spacing_cut_fails_drc(tmp_path):
-    copy = _copy(tmp_path, "mim_spacing_cut")
-    p, out = _run(copy, "drc")
+@pytest.mark.parametrize("name", sorted(FLOW_BUGS | NOT_BUGS))
+def test_every_fault_of_the_flow_has_a_patch_for_every_kit(name):
+    for kit in KITS:
+        path = patch_path(name, kit)
+        assert path.is_file(), (name, kit)
+        # a kit's own patch names its kit in the header; a shared one names none or both
+        if path.name.endswith(f".{kit}.patch"):
+            assert kit in _header(path), path.name
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_mim_spacing_cut_fails_drc(tmp_path, kit):
+    copy = _copy(tmp_path, "mim_spacing_cut", kit)
+    p, out = _run(copy, kit, "drc")
     assert p.returncode == 1, out
-    report = (copy / "build" / KIT / CELL / "reports" / "drc.txt").read_text()
-    assert re.search(r"^rule\tcapm\.11\t[1-9]", report, re.M), report
+    report = (_dir(copy, kit) / "reports" / "drc.txt").read_text()
+    assert re.search(rf"^rule\t{MIM_RULE[kit]}\t[1-9]", report, re.M), report
 
 
-def test_resistor_opened_fails_lvs(tmp_path):
-    copy = _copy(tmp_path, "resistor_opened")
-    p, out = _run(copy, "lvs")
+@pytest.mark.parametrize("kit", KITS)
+def test_resistor_opened_fails_lvs(tmp_path, kit):
+    copy = _copy(tmp_path, "resistor_opened", kit)
+    p, out = _run(copy, kit, "lvs")
     assert p.returncode == 1, out
     assert "lvs: FAIL" in out
 
 
-def test_net_shorted_fails_lvs(tmp_path):
-    copy = _copy(tmp_path, "net_shorted")
-    p, out = _run(copy, "lvs")
+@pytest.mark.parametrize("kit", KITS)
+def test_net_shorted_fails_lvs(tmp_path, kit):
+    copy = _copy(tmp_path, "net_shorted", kit)
+    p, out = _run(copy, kit, "lvs")
     assert p.returncode == 1, out
     assert "lvs: FAIL" in out
-    assert "xamp_zp" not in (copy / "build" / KIT / CELL / f"{CELL}_layout.tcl").read_text()
+    assert "xamp_zp" not in _layout_script(copy, kit).read_text()
 
 
-def test_ports_swapped_fails_lvs_alone(tmp_path):
-    copy = _copy(tmp_path, "ports_swapped")
-    p, out = _run(copy, "lvs")
+@pytest.mark.parametrize("kit", KITS)
+def test_ports_swapped_fails_lvs_alone(tmp_path, kit):
+    copy = _copy(tmp_path, "ports_swapped", kit)
+    p, out = _run(copy, kit, "lvs")
     assert p.returncode == 1, out
     assert "lvs: FAIL" in out and "port order" in out
-    assert re.search(r"^\.subckt integrator inp inn sump sumn outn outp ", _schematic(copy), re.M)
-    p, out = _run(copy, "drc")
+    assert re.search(r"^\.subckt integrator inp inn sump sumn outn outp ", _schematic(copy, kit), re.M)
+    p, out = _run(copy, kit, "drc")
     assert p.returncode == 0, out
 
 
@@ -128,71 +192,95 @@ def _run_module(copy: Path, module: str, *args: str) -> subprocess.CompletedProc
                           timeout=1800)
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    """An unpatched copy with the integrator drawn once and its DRC run once (exit 0 required)."""
-    copy = make_copy(tmp_path_factory.mktemp("drawn") / "copy")
-    p, out = _run(copy, "layout")
+@pytest.fixture(scope="module", params=KITS)
+def drawn(request, tmp_path_factory):
+    """An unpatched copy with the integrator drawn once on the kit and its DRC run once (exit 0 required)."""
+    kit = request.param
+    copy = make_copy(tmp_path_factory.mktemp(f"drawn-{kit}") / "copy")
+    p, out = _run(copy, kit, "layout")
     assert p.returncode == 0, out
-    d = copy / "build" / KIT / CELL
-    p = _run_module(copy, "irtad.signoff.magic_drc", str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
+    d = _dir(copy, kit)
+    p = _run_module(copy, _module(kit, "drc_tool"), str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
     assert p.returncode == 0, p.stdout + p.stderr
     assert "DRC PASS integrator: 0 DRC errors" in p.stdout
-    return copy
+    return kit, copy
+
+
+def _number(value: str, kit: str) -> str:
+    """A size as written on a device line, without the kit's unit suffix (SG13G2 writes micrometres as `5u`)."""
+    unit = load_kit(kit)["kit"]["netlist_length_unit"]
+    if unit == "m":
+        assert value.endswith("u"), value
+        return value[:-1]
+    return value
 
 
 @pytest.mark.parametrize("name", sorted(TOLERANCE))
 def test_lvs_tolerance_edge(drawn, tmp_path, name):
     """Past the tolerance LVS alone fails (on the property check); just inside it passes. DRC: the layout is the
     drawn one (same layout script), whose DRC passed in the fixture."""
+    kit, drawn_copy = drawn
     dev, par, side, where = TOLERANCE[name]
-    copy = _copy(tmp_path, name)
-    p, out = _run(copy, "gen")
+    copy = _copy(tmp_path, name, kit)
+    p, out = _run(copy, kit, "gen")
     assert p.returncode == 0, out
-    d, d0 = copy / "build" / KIT / CELL, drawn / "build" / KIT / CELL
-    assert (d / f"{CELL}_layout.tcl").read_text() == (d0 / f"{CELL}_layout.tcl").read_text()
+    d, d0 = _dir(copy, kit), _dir(drawn_copy, kit)
+    assert _layout_script(copy, kit).read_text() == _layout_script(drawn_copy, kit).read_text()
 
     # the schematic differs from the unpatched one in this one property of this one device, just past / inside
-    new, old = _schematic(copy).splitlines(), _schematic(drawn).splitlines()
+    new, old = _schematic(copy, kit).splitlines(), _schematic(drawn_copy, kit).splitlines()
     assert len(new) == len(old)
     changed = [(a, b) for a, b in zip(old, new) if a != b]
     assert len(changed) == 1 and changed[0][0].split()[0] == dev, changed
     wa, wb = changed[0][0].split(), changed[0][1].split()
     diff = [(x, y) for x, y in zip(wa, wb) if x != y]
     assert len(wa) == len(wb) and len(diff) == 1 and diff[0][0].startswith(f"{par}="), diff
-    a, b = diff[0][0].split("=")[1], diff[0][1].split("=")[1]
-    t = tomllib.loads((copy / "irtad" / "kits" / f"{KIT}.toml").read_text())["signoff"]["lvs_tolerance"]
-    check_written(a, b, t, side, where)
+    a, b = (_number(v.split("=")[1], kit) for v in diff[0])
+    signoff = tomllib.loads((copy / "irtad" / "kits" / f"{kit}.toml").read_text())["signoff"]
+    check_written(a, b, signoff["lvs_tolerance"], side, where, slack=signoff.get("lvs_tolerance_slack", 0))
     # the patch header's numbers are those of the value written today
-    assert f"{par}={b}" in " ".join(_header(FAULTS_DIR / f"{name}.patch").split()), (name, b)
+    assert f"{par}={diff[0][1].split('=')[1]}" in " ".join(_header(patch_path(name, kit)).split()), (name, b)
 
-    p = _run_module(copy, "irtad.signoff.netgen_lvs", str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
+    p = _run_module(copy, _module(kit, "lvs_tool"), str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
                     str(d / "reports" / "lvs"))
     out = p.stdout + p.stderr
     if where == "past":
-        # netgen resolves the symmetric input pair by property value, so a property error on xamp_xm1 also
-        # fails its top-level pin matching (term netgen); no net, device or port is unmatched
-        failed = "netgen, property_errors, properties" if dev == "xamp_xm1" else "property_errors, properties"
         assert p.returncode == 1, out
-        assert "LVS FAIL integrator" in out and f"[failed: {failed}]" in out, out
+        assert "LVS FAIL integrator" in out, out
+        failed = re.search(r"\[failed: ([^\]]*)\]", out)
+        assert failed, out
+        terms = [t.strip() for t in failed.group(1).split(",")]
+        want = PAST_TERMS[kit](dev)
+        if want is not None:
+            assert failed.group(1) == want, out
+        else:
+            assert "klayout" in terms and "xref" in terms and "pins" not in terms, out
     else:
         assert p.returncode == 0, out
         assert "LVS PASS integrator" in out, out
 
 
-@pytest.fixture(scope="module")
-def quartered(tmp_path_factory):
+@pytest.fixture(scope="module", params=KITS)
+def quartered(request, tmp_path_factory):
     """Fault a: the copy's figures after extraction at the specification's corners (measure must have run and
     exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss)."""
-    copy = _copy(tmp_path_factory.mktemp("quartered"), "input_pair_w_quartered")
-    p, out = _run(copy, "measure", "--corners", "tt,ss,ff")
+    kit = request.param
+    copy = _copy(tmp_path_factory.mktemp(f"quartered-{kit}"), "input_pair_w_quartered", kit)
+    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff")
     assert p.returncode == 0, out
-    path = copy / "build" / KIT / CELL / "results.json"
+    path = _dir(copy, kit) / "results.json"
     assert path.is_file(), out
     results = json.loads(path.read_text())
     assert results["view"] == "extracted"
     assert results["cross_checks_passed"] is True, results["cross_checks"]
-    assert re.search(r"^xamp_xm1 xamp_o1a sump xamp_tail vss sky130_fd_pr__nfet_01v8 w=1\.25 ", _schematic(copy), re.M)
+    # the pair's W on the copy is a quarter of the product's
+    product = load_kit(kit)
+    from irtad.cells.integrator import generator
+
+    text = generator.schematic(product)
+    w0 = re.search(r"^xamp_xm1 .* w=([0-9.]+)u? ", text, re.M)
+    w1 = re.search(r"^xamp_xm1 .* w=([0-9.]+)u? ", _schematic(copy, kit), re.M)
+    assert w0 and w1 and float(w1.group(1)) == pytest.approx(float(w0.group(1)) / 4, rel=1e-9), (w0, w1)
     return results
 
 

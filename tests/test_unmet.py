@@ -290,7 +290,7 @@ def test_inventory_holds_the_requirements_items_not_built():
     # the planted input-pair fault is built for row 2 only: row 1 is a listed miss
     assert items["input-pair-w-quartered-row-2"]["built"] is True
     assert "row 1" not in items["input-pair-w-quartered-row-2"]["text"]
-    assert "tests/test_faults.py::test_input_pair_w_quartered_fails_row_1" in {m["test"] for m in load_misses()}
+    assert "tests/test_faults.py::test_input_pair_w_quartered_fails_row_1[sky130A]" in {m["test"] for m in load_misses()}
 
 
 def test_count_leaves_out_met_cell_checks_only():
