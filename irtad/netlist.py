@@ -17,8 +17,9 @@ lower case and unquotes plain numbers. Then the text is checked (NetlistError on
   order of the same pins; an error if the pin sets differ);
 - every instance calls a subckt defined in the text or a kit device model;
 - a kit device call has the model's pin count and exactly the kit's parameter names (so `mult=` or a
-  misspelt name, which ngspice ignores silently on a subckt call, is caught), each a plain number with no
-  unit suffix, counts as positive integers;
+  misspelt name, which ngspice ignores silently on a subckt call, is caught), counts as plain positive integers,
+  and lengths in the kit's convention (irtad.devices): on a "um" kit a plain number with no unit suffix, on
+  an "m" kit a micrometre number with the `u` suffix and nothing else (`5u`, not `5e-6`, `5U`, `5um` or `5`);
 - no other element than subckt calls (no ideal R, C, L, sources) inside a cell netlist.
 """
 
@@ -30,9 +31,11 @@ import re
 
 import hdl21 as h
 
-from .devices import COUNT_PARAMS, KitDevices, for_kit
+from .devices import COUNT_PARAMS, LENGTH_PARAMS, KitDevices, for_kit
 
 _NUM_RE = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+# A length on an "m" kit: micrometres, plain decimal, `u` suffix (as irtad.devices writes it).
+_UM_SUFFIX_RE = re.compile(r"^(\d+(\.\d+)?)u$")
 
 
 class NetlistError(ValueError):
@@ -107,7 +110,7 @@ def _unquote(tok: str) -> str:
     if "=" not in tok:
         return tok
     k, v = tok.split("=", 1)
-    if len(v) >= 2 and v[0] == v[-1] == "'" and _NUM_RE.match(v[1:-1]):
+    if len(v) >= 2 and v[0] == v[-1] == "'" and (_NUM_RE.match(v[1:-1]) or _UM_SUFFIX_RE.match(v[1:-1])):
         v = v[1:-1]
     return f"{k}={v}"
 
@@ -209,10 +212,18 @@ def to_spice(module, kit: dict | str = "sky130A", name: str | None = None,
                 problems.append(f"{toks[0]}: {sub} parameters {names}, the kit's are {list(dev.params)}")
             for p in params:
                 k, v = p.split("=", 1)
-                if not _NUM_RE.match(v):
+                if k in LENGTH_PARAMS and devs.length_unit == "m":
+                    mu = _UM_SUFFIX_RE.match(v)
+                    if not mu:
+                        problems.append(f"{toks[0]}: {k}={v} is not a micrometre number with the u suffix "
+                                        f"(kit {devs.kit_name} takes metres: e.g. {k}=5u)")
+                        continue
+                    x = float(mu.group(1))
+                elif not _NUM_RE.match(v):
                     problems.append(f"{toks[0]}: {k}={v} is not a plain number (no unit suffix, no expression)")
                     continue
-                x = float(v)
+                else:
+                    x = float(v)
                 if not math.isfinite(x) or x <= 0:
                     problems.append(f"{toks[0]}: {k}={v} must be positive")
                 if k in COUNT_PARAMS and x != int(x):
@@ -237,7 +248,8 @@ def to_spice(module, kit: dict | str = "sky130A", name: str | None = None,
         top_name = name
 
     out = [f"* {top_name}: netlisted by hdl21 {h.__version__} (vlsirtools SpiceNetlister), normalised by irtad.netlist",
-           f"* kit {devs.kit_name}: sizes in {devs.length_unit}"]
+           f"* kit {devs.kit_name}: sizes in {devs.length_unit}"
+           + (" (micrometre numbers with the u suffix)" if devs.length_unit == "m" else "")]
     current_name = None
     for line in lines:
         if line.startswith(".subckt"):
@@ -249,3 +261,72 @@ def to_spice(module, kit: dict | str = "sky130A", name: str | None = None,
             out[-1] = f".ends {current_name}"
             out.append("")
     return "\n".join(out).rstrip("\n") + "\n"
+
+
+# --- flattening (the cells' schematic is one flat .subckt) --------------------------------------------------
+
+def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
+    """{name: (pins, statement lines)} of every `.subckt` block (names and lines lower-cased)."""
+    subs: dict[str, tuple[list[str], list[str]]] = {}
+    current = None
+    for st in _join_lines(text):
+        low = st.lower()
+        toks = low.split()
+        if toks[0] == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt in {current}")
+            current = toks[1]
+            subs[current] = ([t for t in toks[2:] if "=" not in t], [])
+        elif toks[0] == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            subs[current][1].append(low)
+        else:
+            raise NetlistError(f"statement outside any subckt: {st}")
+    if current is not None:
+        raise NetlistError(f".subckt {current} has no .ends")
+    return subs
+
+
+def flatten(text: str, cell: str, kit: dict | str) -> tuple[list[str], list[tuple[str, str, list[str], list[str]]]]:
+    """Flatten `cell` of `text` (to_spice's output): calls of subckts defined in the text are expanded (instance
+    names joined with '_', internal nets prefixed with the instance path), calls of the kit's device models are
+    kept. Returns (pins of cell, [(instance name, model, nets in the model's pin order, ["k=v", ...] as written)])."""
+    devs = for_kit(kit)
+    models = {m.lower(): d for m, d in devs.by_model().items()}
+    subs = _subckts(text)
+    cell = cell.lower()
+    if cell not in subs:
+        raise NetlistError(f"subckt {cell} not found (have {sorted(subs)})")
+    out: list[tuple[str, str, list[str], list[str]]] = []
+
+    def walk(name: str, prefix: str, netmap: dict[str, str], depth: int) -> None:
+        if depth > 20:
+            raise NetlistError("subckt nesting too deep")
+        for line in subs[name][1]:
+            toks = line.split()
+            if not toks[0].startswith("x"):
+                raise NetlistError(f"only subckt calls can be flattened: {line}")
+            nodes = [t for t in toks[1:] if "=" not in t]
+            params = [t for t in toks[1:] if "=" in t]
+            if len(nodes) < 2:
+                raise NetlistError(f"instance line too short: {line}")
+            target, nets = nodes[-1], [netmap.get(n, "0" if n == "0" else f"{prefix}{n}") for n in nodes[:-1]]
+            full = (prefix + toks[0]).replace(".", "_").replace("/", "_")
+            if target in subs:
+                pins = subs[target][0]
+                if len(pins) != len(nets):
+                    raise NetlistError(f"{toks[0]}: {len(nets)} nodes for {len(pins)} pins of {target}")
+                walk(target, full + "_", dict(zip(pins, nets)), depth + 1)
+            elif target in models:
+                if len(models[target].pins) != len(nets):
+                    raise NetlistError(f"{toks[0]}: {len(nets)} nodes for {len(models[target].pins)} pins of {target}")
+                out.append((full, target, nets, params))
+            else:
+                raise NetlistError(f"{toks[0]}: calls {target}, which is neither defined here nor a kit device")
+
+    pins = subs[cell][0]
+    walk(cell, "", {p: p for p in pins}, 0)
+    return pins, out

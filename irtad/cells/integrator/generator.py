@@ -24,11 +24,12 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import hdl21 as h
 
 from ...devices import for_kit
-from ...netlist import to_spice
+from ...netlist import flatten, to_spice
 
 AMP_PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
 PINS = ["inp", "inn", "sump", "sumn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
@@ -77,6 +78,18 @@ class AmpSizes:
     cmfb_load: Fet = Fet(4, 0.5, 1, 1)
     cmfb_mirror: Fet = Fet(4, 0.5, 1, 1)
     cmfb_diode: Fet = Fet(2, 1, 1, 1)
+    # Topology options (None: not drawn; SKY130 draws none of them). See the per-kit sections above.
+    # Telescopic first stage: nfet cascodes XM1C/XM2C between the input pair and the loads, gates at vcas; vcas
+    # is the nfet diode XMCD standing on the pair's own tail node (vcas = tail + Vgs), fed by the pfet XMCP at vbp,
+    # so the pair's drain-source voltage is Vgs(XMCD) - Vgs(XM1C) at every corner and input common mode.
+    pair_cascode: Fet | None = None
+    cas_diode: Fet | None = None
+    cas_src: Fet | None = None
+    # Cascoded output sinks: nfet cascodes XM7C/XM8C between each output and its CMFB sink, gates at vcn; vcn is
+    # the nfet diode XMVN fed by the pfet XMVP at vbp.
+    sink_cascode: Fet | None = None
+    vcn_diode: Fet | None = None
+    vcn_src: Fet | None = None
 
 @dataclass(frozen=True)
 class IntegratorParams:
@@ -85,6 +98,71 @@ class IntegratorParams:
     amp: AmpSizes = field(default_factory=AmpSizes)
     ibias: float = 5e-6           # bias current into pin ibias (A), for the benches
     c_units: int = 5              # the integrating cap is drawn as this many parallel MIM units
+
+
+# --- per-kit parameters ------------------------------------------------------------------------------------
+
+# SG13G2 amplifier (see the module docstring's SG13G2 section for the reasons).
+SG13G2_AMP = AmpSizes(
+    bias_diode=Fet(2, 2, 1, 2),
+    tail=Fet(2, 2, 1, 7),
+    pair=Fet(5, 1, 1, 4),
+    load_cm=Fet(3, 0.5, 1, 1),
+    load_fixed=Fet(2, 2, 1, 2),
+    vbp_n=Fet(2, 2, 1, 2),
+    vbp_p=Fet(2, 2, 1, 2),
+    cm1_sense=ResString(8, 38.5),
+    cs_p=Fet(5, 0.5, 1, 8),
+    sink_fixed=None,
+    sink_cmfb=Fet(2, 2, 1, 16),
+    miller=Mim(12.9, 12.9, 1),
+    nulling=ResString(1, 1.45),
+    out_sense=ResString(8, 38.5),
+    cmfb_tail=Fet(2, 2, 1, 2),
+    cmfb_pair=Fet(4, 1, 1, 1),
+    cmfb_load=Fet(2, 1, 1, 1),
+    cmfb_mirror=Fet(2, 1, 1, 1),
+    cmfb_diode=Fet(2, 2, 1, 1),
+    pair_cascode=Fet(5, 0.5, 1, 2),
+    cas_diode=Fet(1, 4, 1, 1),
+    cas_src=Fet(2, 2, 1, 1),
+)
+
+# The coefficient file `irtad synth cifb` writes; its [kit."ihp-sg13g2".components] give R and C (see _synth_rc).
+SYNTH_FILE = Path(__file__).resolve().parents[3] / "tests" / "cases" / "synth" / "cifb.toml"
+
+
+def _synth_rc(kit_name: str, path: Path = SYNTH_FILE) -> tuple[float, float]:
+    """The first integrator's input resistor and integrating capacitor per side (ohm, F) for the kit, from synth's
+    CIFB coefficient file, read through irtad.synth.checks.load_file (which never imports cells or flow)."""
+    from ...synth.checks import load_file
+
+    d = load_file(path)
+    comp = d.get("kit", {}).get(kit_name, {}).get("components")
+    if not isinstance(comp, dict):
+        raise ValueError(f"{path}: no [kit.\"{kit_name}\".components]")
+    out = []
+    for key in ("r_in", "c1"):
+        v = comp.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise ValueError(f"{path} [kit.\"{kit_name}\".components]: {key} = {v!r} is not a positive number")
+        out.append(float(v))
+    return out[0], out[1]
+
+
+def params_for(kit: dict) -> IntegratorParams:
+    """The integrator's parameters on the kit (one generator; what differs per kit is chosen here by kit name)."""
+    name = kit["kit"]["name"]
+    if name == "sky130A":
+        # R, C and sizes of the SKY130 cell as built before synth (100 kOhm, 7.5 pF): its schematic stays the
+        # one the planted faults and records were made on.
+        return IntegratorParams()
+    if name == "ihp-sg13g2":
+        r, c = _synth_rc(name)
+        # six square MIM units per side: 34.2 pF needs at least five units of the 75 um maximum; six give
+        # 61.6 um sides
+        return IntegratorParams(r=r, c=c, amp=SG13G2_AMP, ibias=5e-6, c_units=6)
+    raise ValueError(f"the integrator has no parameters for kit {name}")
 
 
 def res_length(kit: dict, ohms: float) -> float:
@@ -106,7 +184,33 @@ def mim_side(kit: dict, farad: float, units: int) -> float:
 
 
 def _fet(dev, kind: str, f: Fet):
-    return getattr(dev, kind)(w=f.w, l=f.l, nf=f.nf, m=f.m)
+    inst = getattr(dev, kind)(w=f.w, l=f.l, nf=f.nf, m=f.m)
+    d_, g_, s_, b_ = dev.pins(kind)
+
+    def connect(d, g, s, b):
+        return inst(**{d_: d, g_: g, s_: s, b_: b})
+    return connect
+
+
+def _res(dev, l: float):
+    """One high-resistance poly segment of length l (um), connected as (end, end, body) whatever the kit's pin
+    names (sky130 r0 r1 sub, SG13G2 1 2 bn)."""
+    inst = dev.hres(l=l)
+    pins = dev.pins("hres")
+
+    def connect(a, b, sub):
+        return inst(**dict(zip(pins, (a, b, sub))))
+    return connect
+
+
+def _mim(dev, w: float, l: float, m: int):
+    """MIM cap units connected as (top plate, bottom plate): sky130 c0 c1, SG13G2 PLUS MINUS."""
+    inst = dev.mimcap(w=w, l=l, m=m)
+    pins = dev.pins("mimcap")
+
+    def connect(top, bottom):
+        return inst(**dict(zip(pins, (top, bottom))))
+    return connect
 
 
 def _string(mod, dev, prefix: str, a, b, sub, rs: ResString) -> None:
@@ -114,7 +218,7 @@ def _string(mod, dev, prefix: str, a, b, sub, rs: ResString) -> None:
     nodes = [a] + [mod.add(h.Signal(name=f"{prefix.lower()}_{i}")) for i in range(1, rs.n)] + [b]
     for i in range(rs.n):
         name = f"{prefix}{i}" if rs.n > 1 else prefix
-        mod.add(dev.hres(l=rs.l)(r0=nodes[i], r1=nodes[i + 1], sub=sub), name=name)
+        mod.add(_res(dev, rs.l)(nodes[i], nodes[i + 1], sub), name=name)
 
 
 def amplifier(kit: dict, s: AmpSizes) -> h.Module:
@@ -128,19 +232,33 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
     def add(name, inst):
         m.add(inst, name=name)
 
+    def new(name):
+        return m.add(h.Signal(name=name))
+
+    # the input pair's drains: the first-stage outputs, or the cascodes' sources in a telescopic first stage
+    d1a, d1b = (sig["o1a"], sig["o1b"]) if s.pair_cascode is None else (new("d1a"), new("d1b"))
     # bias
     add("MB0", _fet(dev, "nmos", s.bias_diode)(d=ibias, g=ibias, s=vss, b=vss))
     # first stage
     add("M0", _fet(dev, "nmos", s.tail)(d=sig["tail"], g=ibias, s=vss, b=vss))
-    add("M1", _fet(dev, "nmos", s.pair)(d=sig["o1a"], g=inp, s=sig["tail"], b=vss))
-    add("M2", _fet(dev, "nmos", s.pair)(d=sig["o1b"], g=inn, s=sig["tail"], b=vss))
+    add("M1", _fet(dev, "nmos", s.pair)(d=d1a, g=inp, s=sig["tail"], b=vss))
+    add("M2", _fet(dev, "nmos", s.pair)(d=d1b, g=inn, s=sig["tail"], b=vss))
     add("M3", _fet(dev, "pmos", s.load_cm)(d=sig["o1a"], g=sig["cm1"], s=vdd, b=vdd))
     add("M4", _fet(dev, "pmos", s.load_cm)(d=sig["o1b"], g=sig["cm1"], s=vdd, b=vdd))
     if s.load_fixed is not None:
         add("M3B", _fet(dev, "pmos", s.load_fixed)(d=sig["o1a"], g=sig["vbp"], s=vdd, b=vdd))
         add("M4B", _fet(dev, "pmos", s.load_fixed)(d=sig["o1b"], g=sig["vbp"], s=vdd, b=vdd))
+    if s.load_fixed is not None or s.cas_src is not None or s.vcn_src is not None:
         add("MBN", _fet(dev, "nmos", s.vbp_n)(d=sig["vbp"], g=ibias, s=vss, b=vss))
         add("MBP", _fet(dev, "pmos", s.vbp_p)(d=sig["vbp"], g=sig["vbp"], s=vdd, b=vdd))
+    if s.pair_cascode is not None:
+        if s.cas_diode is None or s.cas_src is None:
+            raise ValueError("a cascoded input pair needs cas_diode and cas_src (its gate bias)")
+        vcas = new("vcas")
+        add("M1C", _fet(dev, "nmos", s.pair_cascode)(d=sig["o1a"], g=vcas, s=d1a, b=vss))
+        add("M2C", _fet(dev, "nmos", s.pair_cascode)(d=sig["o1b"], g=vcas, s=d1b, b=vss))
+        add("MCD", _fet(dev, "nmos", s.cas_diode)(d=vcas, g=vcas, s=sig["tail"], b=vss))
+        add("MCP", _fet(dev, "pmos", s.cas_src)(d=vcas, g=sig["vbp"], s=vdd, b=vdd))
     _string(m, dev, "RCA", sig["o1a"], sig["cm1"], vss, s.cm1_sense)
     _string(m, dev, "RCB", sig["o1b"], sig["cm1"], vss, s.cm1_sense)
     # second stage
@@ -149,12 +267,23 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
     if s.sink_fixed is not None:
         add("M7A", _fet(dev, "nmos", s.sink_fixed)(d=outp, g=ibias, s=vss, b=vss))
         add("M8A", _fet(dev, "nmos", s.sink_fixed)(d=outn, g=ibias, s=vss, b=vss))
-    add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=outp, g=sig["vcmfb"], s=vss, b=vss))
-    add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=outn, g=sig["vcmfb"], s=vss, b=vss))
-    # Miller compensation: top plate c0 on the first-stage output, bottom plate c1 on the nulling resistor
-    add("CCA", dev.mimcap(w=s.miller.w, l=s.miller.l, m=s.miller.m)(c0=sig["o1a"], c1=sig["zp"]))
+    if s.sink_cascode is None:
+        add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=outp, g=sig["vcmfb"], s=vss, b=vss))
+        add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=outn, g=sig["vcmfb"], s=vss, b=vss))
+    else:
+        if s.vcn_diode is None or s.vcn_src is None:
+            raise ValueError("cascoded sinks need vcn_diode and vcn_src (their gate bias)")
+        vcn, s7, s8 = new("vcn"), new("s7"), new("s8")
+        add("M7C", _fet(dev, "nmos", s.sink_cascode)(d=outp, g=vcn, s=s7, b=vss))
+        add("M8C", _fet(dev, "nmos", s.sink_cascode)(d=outn, g=vcn, s=s8, b=vss))
+        add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=s7, g=sig["vcmfb"], s=vss, b=vss))
+        add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=s8, g=sig["vcmfb"], s=vss, b=vss))
+        add("MVN", _fet(dev, "nmos", s.vcn_diode)(d=vcn, g=vcn, s=vss, b=vss))
+        add("MVP", _fet(dev, "pmos", s.vcn_src)(d=vcn, g=sig["vbp"], s=vdd, b=vdd))
+    # Miller compensation: top plate on the first-stage output, bottom plate on the nulling resistor
+    add("CCA", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(sig["o1a"], sig["zp"]))
     _string(m, dev, "RZA", sig["zp"], outp, vss, s.nulling)
-    add("CCB", dev.mimcap(w=s.miller.w, l=s.miller.l, m=s.miller.m)(c0=sig["o1b"], c1=sig["zn"]))
+    add("CCB", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(sig["o1b"], sig["zn"]))
     _string(m, dev, "RZB", sig["zn"], outn, vss, s.nulling)
     # output CMFB
     _string(m, dev, "RSA", outp, sig["scm"], vss, s.out_sense)
@@ -177,30 +306,33 @@ def integrator(kit: dict, prm: IntegratorParams) -> h.Module:
     m.add(amp(inp=p["sump"], inn=p["sumn"], outp=p["outp"], outn=p["outn"], vcm=p["vcm"], ibias=p["ibias"],
               vdd=p["vdd"], vss=p["vss"]), name="AMP")
     rl = res_length(kit, prm.r)
-    m.add(dev.hres(l=rl)(r0=p["inp"], r1=p["sump"], sub=p["vss"]), name="RIP")
-    m.add(dev.hres(l=rl)(r0=p["inn"], r1=p["sumn"], sub=p["vss"]), name="RIN")
+    m.add(_res(dev, rl)(p["inp"], p["sump"], p["vss"]), name="RIP")
+    m.add(_res(dev, rl)(p["inn"], p["sumn"], p["vss"]), name="RIN")
     side = mim_side(kit, prm.c, prm.c_units)
-    # top plate c0 on the summing node, bottom plate c1 on the amplifier output
-    m.add(dev.mimcap(w=side, l=side, m=prm.c_units)(c0=p["sump"], c1=p["outn"]), name="CFP")
-    m.add(dev.mimcap(w=side, l=side, m=prm.c_units)(c0=p["sumn"], c1=p["outp"]), name="CFN")
+    # top plate on the summing node, bottom plate on the amplifier output
+    m.add(_mim(dev, side, side, prm.c_units)(p["sump"], p["outn"]), name="CFP")
+    m.add(_mim(dev, side, side, prm.c_units)(p["sumn"], p["outp"]), name="CFN")
     return m
 
 
 def hierarchical_spice(kit: dict, prm: IntegratorParams | None = None) -> str:
-    prm = prm or IntegratorParams()
+    prm = prm or params_for(kit)
     return to_spice(integrator(kit, prm), kit, pins=PINS)
 
 
 def flat_spice(text: str, cell: str, kit: dict) -> str:
-    """One `.subckt` holding every device of `cell` (instances of subckts in `text` expanded)."""
-    from ...layout.magic import flatten
-
+    """One `.subckt` holding every device of `cell` (instances of subckts in `text` expanded by
+    irtad.netlist.flatten), each device's parameters as to_spice wrote and checked them: plain micrometre numbers
+    on sky130 (written through _num), `u`-suffixed micrometres on SG13G2 (kept as written)."""
     pins, devices = flatten(text, cell, kit)
+    plain = kit["kit"]["netlist_length_unit"] == "um"
     lines = [f".subckt {cell} {' '.join(pins)}"]
-    for d in devices:
-        nets = " ".join(d.nets[p] for p in kit_pins(kit, d.model))
-        params = " ".join(f"{k}={_num(v)}" for k, v in d.params.items())
-        lines.append(f"{d.name} {nets} {d.model} {params}")
+    for name, model, nets, params in devices:
+        vals = []
+        for kv in params:
+            k, v = kv.split("=", 1)
+            vals.append(f"{k}={_num(float(v))}" if plain else kv)
+        lines.append(f"{name} {' '.join(nets)} {model} {' '.join(vals)}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -220,11 +352,12 @@ def _num(v: float) -> str:
 
 def schematic(kit: dict, prm: IntegratorParams | None = None) -> str:
     """The cell's schematic netlist: one flat `.subckt integrator` with pins PINS, written from hdl21."""
-    prm = prm or IntegratorParams()
+    prm = prm or params_for(kit)
     head = (f"* integrator, kit {kit['kit']['name']}: R = {prm.r:g} ohm, C = {prm.c:g} F per side; "
             f"written by irtad gen from hdl21 modules (flattened)\n")
     return head + flat_spice(hierarchical_spice(kit, prm), "integrator", kit)
 
 
 __all__ = ["PINS", "AMP_PINS", "Fet", "ResString", "Mim", "AmpSizes", "IntegratorParams", "amplifier",
-           "integrator", "schematic", "hierarchical_spice", "res_length", "mim_side", "replace"]
+           "integrator", "schematic", "hierarchical_spice", "res_length", "mim_side", "replace", "params_for",
+           "SG13G2_AMP"]
