@@ -145,9 +145,27 @@ def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[
     return results
 
 
-def spiceinit_text(kit: dict | str) -> str:
-    """The .spiceinit for a run: the kit's own init file plus one simulation thread."""
+# An option word of the kit file's [models] ngspice_options: a plain ngspice option name, optionally `=value`.
+_OPTION_RE = re.compile(r"^[a-z][a-z0-9_]*(=[A-Za-z0-9_.+\-]+)?$")
+
+
+def kit_options(kit: dict | str) -> list[str]:
+    """The kit file's [models] ngspice_options (empty when it has none): ngspice options every run on the kit
+    sets, written into the run's .spiceinit as `option <word>`. A value that is not a list of plain option words
+    is an NgspiceError."""
     kit = load_kit(kit) if isinstance(kit, str) else kit
+    opts = kit["models"].get("ngspice_options", [])
+    if not isinstance(opts, list) or not all(isinstance(o, str) and _OPTION_RE.match(o) for o in opts):
+        raise NgspiceError(f"kit {kit['kit']['name']}: [models] ngspice_options must be a list of plain option "
+                           f"words such as 'noopiter', found {opts!r}")
+    return list(opts)
+
+
+def spiceinit_text(kit: dict | str) -> str:
+    """The .spiceinit for a run: the kit's own init file, the kit file's ngspice options, one simulation
+    thread."""
+    kit = load_kit(kit) if isinstance(kit, str) else kit
+    options = kit_options(kit)
     rel = kit["models"].get("spiceinit")
     if not rel:
         raise NgspiceError(f"kit {kit['kit']['name']} names no spiceinit file")
@@ -157,6 +175,8 @@ def spiceinit_text(kit: dict | str) -> str:
     text = path.read_text()
     if not text.endswith("\n"):
         text += "\n"
+    for o in options:
+        text += f"* added by irtad.ngspice from the kit file's [models] ngspice_options\noption {o}\n"
     return text + "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
 
 

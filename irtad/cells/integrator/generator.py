@@ -85,11 +85,16 @@ class AmpSizes:
     pair_cascode: Fet | None = None
     cas_diode: Fet | None = None
     cas_src: Fet | None = None
-    # Cascoded output sinks: nfet cascodes XM7C/XM8C between each output and its CMFB sink, gates at vcn; vcn is
-    # the nfet diode XMVN fed by the pfet XMVP at vbp.
-    sink_cascode: Fet | None = None
-    vcn_diode: Fet | None = None
-    vcn_src: Fet | None = None
+    # Cascoded tail: nfet cascode XM0C between the tail node and XM0, gate at vtc, the nfet diode XMTD fed by the
+    # pfet XMTP at vbp.
+    tail_cascode: Fet | None = None
+    vtc_diode: Fet | None = None
+    vtc_src: Fet | None = None
+    # MIM caps XCBA/XCBB across the first-stage CM sense strings (first-stage output to cm1): cm1 follows the
+    # first-stage outputs' common mode above the strings' own RC corner.
+    cm1_bypass: Mim | None = None
+    # MIM caps XCSA/XCSB across the output CM sense strings (output to scm), likewise for the output CMFB's sense.
+    out_bypass: Mim | None = None
 
 @dataclass(frozen=True)
 class IntegratorParams:
@@ -104,28 +109,33 @@ class IntegratorParams:
 
 # SG13G2 amplifier (see the module docstring's SG13G2 section for the reasons).
 SG13G2_AMP = AmpSizes(
-    bias_diode=Fet(2, 2, 1, 2),
-    tail=Fet(2, 2, 1, 7),
-    pair=Fet(5, 1, 1, 4),
-    load_cm=Fet(3, 0.5, 1, 1),
-    load_fixed=Fet(2, 2, 1, 2),
-    vbp_n=Fet(2, 2, 1, 2),
+    bias_diode=Fet(2, 4, 1, 2),
+    tail=Fet(2, 4, 1, 11),
+    pair=Fet(5, 1, 1, 6),
+    load_cm=Fet(5, 0.5, 1, 2),
+    load_fixed=Fet(2, 2, 1, 1),
+    vbp_n=Fet(2, 4, 1, 2),
     vbp_p=Fet(2, 2, 1, 2),
-    cm1_sense=ResString(8, 38.5),
+    cm1_sense=ResString(4, 38.5),
     cs_p=Fet(5, 0.5, 1, 8),
     sink_fixed=None,
-    sink_cmfb=Fet(2, 2, 1, 16),
-    miller=Mim(12.9, 12.9, 1),
-    nulling=ResString(1, 1.45),
-    out_sense=ResString(8, 38.5),
-    cmfb_tail=Fet(2, 2, 1, 2),
-    cmfb_pair=Fet(4, 1, 1, 1),
+    sink_cmfb=Fet(2, 2, 1, 14),
+    miller=Mim(16.28, 16.28, 1),
+    nulling=ResString(1, 1.29),
+    out_sense=ResString(4, 38.5),
+    cmfb_tail=Fet(4, 2, 1, 1),
+    cmfb_pair=Fet(2, 2, 1, 1),
     cmfb_load=Fet(2, 1, 1, 1),
     cmfb_mirror=Fet(2, 1, 1, 1),
-    cmfb_diode=Fet(2, 2, 1, 1),
-    pair_cascode=Fet(5, 0.5, 1, 2),
-    cas_diode=Fet(1, 4, 1, 1),
+    cmfb_diode=Fet(2, 2, 1, 2),
+    pair_cascode=Fet(5, 0.5, 1, 3),
+    cas_diode=Fet(2, 4, 1, 1),
     cas_src=Fet(2, 2, 1, 1),
+    tail_cascode=Fet(5, 1, 1, 5),
+    vtc_diode=Fet(1, 8, 1, 1),
+    vtc_src=Fet(2, 2, 1, 1),
+    cm1_bypass=Mim(5.72, 5.72, 1),
+    out_bypass=Mim(5.72, 5.72, 1),
 )
 
 # The coefficient file `irtad synth cifb` writes; its [kit."ihp-sg13g2".components] give R and C (see _synth_rc).
@@ -237,10 +247,12 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
 
     # the input pair's drains: the first-stage outputs, or the cascodes' sources in a telescopic first stage
     d1a, d1b = (sig["o1a"], sig["o1b"]) if s.pair_cascode is None else (new("d1a"), new("d1b"))
+    # the tail device's drain: the tail node, or the tail cascode's source
+    t0 = sig["tail"] if s.tail_cascode is None else new("t0")
     # bias
     add("MB0", _fet(dev, "nmos", s.bias_diode)(d=ibias, g=ibias, s=vss, b=vss))
     # first stage
-    add("M0", _fet(dev, "nmos", s.tail)(d=sig["tail"], g=ibias, s=vss, b=vss))
+    add("M0", _fet(dev, "nmos", s.tail)(d=t0, g=ibias, s=vss, b=vss))
     add("M1", _fet(dev, "nmos", s.pair)(d=d1a, g=inp, s=sig["tail"], b=vss))
     add("M2", _fet(dev, "nmos", s.pair)(d=d1b, g=inn, s=sig["tail"], b=vss))
     add("M3", _fet(dev, "pmos", s.load_cm)(d=sig["o1a"], g=sig["cm1"], s=vdd, b=vdd))
@@ -248,7 +260,14 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
     if s.load_fixed is not None:
         add("M3B", _fet(dev, "pmos", s.load_fixed)(d=sig["o1a"], g=sig["vbp"], s=vdd, b=vdd))
         add("M4B", _fet(dev, "pmos", s.load_fixed)(d=sig["o1b"], g=sig["vbp"], s=vdd, b=vdd))
-    if s.load_fixed is not None or s.cas_src is not None or s.vcn_src is not None:
+    if s.tail_cascode is not None:
+        if s.vtc_diode is None or s.vtc_src is None:
+            raise ValueError("a cascoded tail needs vtc_diode and vtc_src (its gate bias)")
+        vtc = new("vtc")
+        add("M0C", _fet(dev, "nmos", s.tail_cascode)(d=sig["tail"], g=vtc, s=t0, b=vss))
+        add("MTD", _fet(dev, "nmos", s.vtc_diode)(d=vtc, g=vtc, s=vss, b=vss))
+        add("MTP", _fet(dev, "pmos", s.vtc_src)(d=vtc, g=sig["vbp"], s=vdd, b=vdd))
+    if any(x is not None for x in (s.load_fixed, s.cas_src, s.vtc_src)):
         add("MBN", _fet(dev, "nmos", s.vbp_n)(d=sig["vbp"], g=ibias, s=vss, b=vss))
         add("MBP", _fet(dev, "pmos", s.vbp_p)(d=sig["vbp"], g=sig["vbp"], s=vdd, b=vdd))
     if s.pair_cascode is not None:
@@ -261,25 +280,17 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
         add("MCP", _fet(dev, "pmos", s.cas_src)(d=vcas, g=sig["vbp"], s=vdd, b=vdd))
     _string(m, dev, "RCA", sig["o1a"], sig["cm1"], vss, s.cm1_sense)
     _string(m, dev, "RCB", sig["o1b"], sig["cm1"], vss, s.cm1_sense)
+    if s.cm1_bypass is not None:
+        add("CBA", _mim(dev, s.cm1_bypass.w, s.cm1_bypass.l, s.cm1_bypass.m)(sig["o1a"], sig["cm1"]))
+        add("CBB", _mim(dev, s.cm1_bypass.w, s.cm1_bypass.l, s.cm1_bypass.m)(sig["o1b"], sig["cm1"]))
     # second stage
     add("M5", _fet(dev, "pmos", s.cs_p)(d=outp, g=sig["o1a"], s=vdd, b=vdd))
     add("M6", _fet(dev, "pmos", s.cs_p)(d=outn, g=sig["o1b"], s=vdd, b=vdd))
     if s.sink_fixed is not None:
         add("M7A", _fet(dev, "nmos", s.sink_fixed)(d=outp, g=ibias, s=vss, b=vss))
         add("M8A", _fet(dev, "nmos", s.sink_fixed)(d=outn, g=ibias, s=vss, b=vss))
-    if s.sink_cascode is None:
-        add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=outp, g=sig["vcmfb"], s=vss, b=vss))
-        add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=outn, g=sig["vcmfb"], s=vss, b=vss))
-    else:
-        if s.vcn_diode is None or s.vcn_src is None:
-            raise ValueError("cascoded sinks need vcn_diode and vcn_src (their gate bias)")
-        vcn, s7, s8 = new("vcn"), new("s7"), new("s8")
-        add("M7C", _fet(dev, "nmos", s.sink_cascode)(d=outp, g=vcn, s=s7, b=vss))
-        add("M8C", _fet(dev, "nmos", s.sink_cascode)(d=outn, g=vcn, s=s8, b=vss))
-        add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=s7, g=sig["vcmfb"], s=vss, b=vss))
-        add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=s8, g=sig["vcmfb"], s=vss, b=vss))
-        add("MVN", _fet(dev, "nmos", s.vcn_diode)(d=vcn, g=vcn, s=vss, b=vss))
-        add("MVP", _fet(dev, "pmos", s.vcn_src)(d=vcn, g=sig["vbp"], s=vdd, b=vdd))
+    add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=outp, g=sig["vcmfb"], s=vss, b=vss))
+    add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=outn, g=sig["vcmfb"], s=vss, b=vss))
     # Miller compensation: top plate on the first-stage output, bottom plate on the nulling resistor
     add("CCA", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(sig["o1a"], sig["zp"]))
     _string(m, dev, "RZA", sig["zp"], outp, vss, s.nulling)
@@ -288,6 +299,9 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
     # output CMFB
     _string(m, dev, "RSA", outp, sig["scm"], vss, s.out_sense)
     _string(m, dev, "RSB", outn, sig["scm"], vss, s.out_sense)
+    if s.out_bypass is not None:
+        add("CSA", _mim(dev, s.out_bypass.w, s.out_bypass.l, s.out_bypass.m)(outp, sig["scm"]))
+        add("CSB", _mim(dev, s.out_bypass.w, s.out_bypass.l, s.out_bypass.m)(outn, sig["scm"]))
     add("MC5", _fet(dev, "nmos", s.cmfb_tail)(d=sig["ctail"], g=ibias, s=vss, b=vss))
     add("MC1", _fet(dev, "nmos", s.cmfb_pair)(d=sig["ca"], g=sig["scm"], s=sig["ctail"], b=vss))
     add("MC2", _fet(dev, "nmos", s.cmfb_pair)(d=sig["cb"], g=vcm, s=sig["ctail"], b=vss))
