@@ -66,9 +66,19 @@ ERROR_PATTERNS = (
     r"\bwarning\b",     # any warning not listed in HARMLESS_PATTERNS below
 )
 
-# Lines that match an error pattern but are known to be harmless (seen on clean sky130 runs here).
-# Kept empty until a real clean run shows one; every entry needs the run that showed it.
-HARMLESS_PATTERNS: tuple[str, ...] = ()
+# Lines that match an error pattern but are known to be harmless. Every entry needs the run that showed it.
+# - The r3_cmc resistor model of ihp-sg13g2 (rhigh) prints "OSDI(debug) <instance>: WARNING: V(i2,c) voltage is
+#   greater than specified by vmax" when an iterate of the operating-point search passes through a node voltage
+#   outside the model's range. Seen on scratch SG13G2 schematics of the integrator (2026-12-18) in the op, dc_gain,
+#   loop-gain and swing-slope benches at tt and ff, each time before the bench's first result line; the same decks
+#   run with the search started otherwise (`option noopiter`, `option gminsteps=0`, `option srcsteps=40` in the
+#   run's .spiceinit) printed none or printed it in other decks, and every variant reached the same operating point
+#   to the 6 digits printed (e.g. output CM 0.658988 V, idd 120.973 uA at ff). Where the search ends is checked
+#   apart from this message: each bench prints its operating point, which the flow holds against the op bench and
+#   the power-up transient and against the rails (irtad.cells.integrator.measure).
+HARMLESS_PATTERNS: tuple[str, ...] = (
+    r"^OSDI\(debug\) \S+: WARNING: V\(\w+,\w+\) voltage is greater than specified by vmax$",
+)
 
 _ERROR_RE = re.compile("|".join(f"(?:{p})" for p in ERROR_PATTERNS), re.IGNORECASE)
 _NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.\-]*$")
@@ -145,27 +155,9 @@ def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[
     return results
 
 
-# An option word of the kit file's [models] ngspice_options: a plain ngspice option name, optionally `=value`.
-_OPTION_RE = re.compile(r"^[a-z][a-z0-9_]*(=[A-Za-z0-9_.+\-]+)?$")
-
-
-def kit_options(kit: dict | str) -> list[str]:
-    """The kit file's [models] ngspice_options (empty when it has none): ngspice options every run on the kit
-    sets, written into the run's .spiceinit as `option <word>`. A value that is not a list of plain option words
-    is an NgspiceError."""
-    kit = load_kit(kit) if isinstance(kit, str) else kit
-    opts = kit["models"].get("ngspice_options", [])
-    if not isinstance(opts, list) or not all(isinstance(o, str) and _OPTION_RE.match(o) for o in opts):
-        raise NgspiceError(f"kit {kit['kit']['name']}: [models] ngspice_options must be a list of plain option "
-                           f"words such as 'noopiter', found {opts!r}")
-    return list(opts)
-
-
 def spiceinit_text(kit: dict | str) -> str:
-    """The .spiceinit for a run: the kit's own init file, the kit file's ngspice options, one simulation
-    thread."""
+    """The .spiceinit for a run: the kit's own init file plus one simulation thread."""
     kit = load_kit(kit) if isinstance(kit, str) else kit
-    options = kit_options(kit)
     rel = kit["models"].get("spiceinit")
     if not rel:
         raise NgspiceError(f"kit {kit['kit']['name']} names no spiceinit file")
@@ -175,8 +167,6 @@ def spiceinit_text(kit: dict | str) -> str:
     text = path.read_text()
     if not text.endswith("\n"):
         text += "\n"
-    for o in options:
-        text += f"* added by irtad.ngspice from the kit file's [models] ngspice_options\noption {o}\n"
     return text + "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
 
 

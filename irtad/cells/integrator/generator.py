@@ -111,15 +111,15 @@ class IntegratorParams:
 SG13G2_AMP = AmpSizes(
     bias_diode=Fet(2, 4, 1, 2),
     tail=Fet(2, 4, 1, 11),
-    pair=Fet(5, 1, 1, 6),
-    load_cm=Fet(5, 0.5, 1, 2),
+    pair=Fet(5, 0.5, 1, 6),
+    load_cm=Fet(3.5, 0.35, 1, 2),
     load_fixed=Fet(2, 2, 1, 1),
-    vbp_n=Fet(2, 4, 1, 2),
-    vbp_p=Fet(2, 2, 1, 2),
-    cm1_sense=ResString(4, 38.5),
-    cs_p=Fet(5, 0.5, 1, 8),
+    vbp_n=Fet(2, 4, 1, 1),
+    vbp_p=Fet(2, 2, 1, 1),
+    cm1_sense=ResString(8, 38.5),
+    cs_p=Fet(3.5, 0.35, 1, 6),
     sink_fixed=None,
-    sink_cmfb=Fet(2, 2, 1, 14),
+    sink_cmfb=Fet(2, 2, 1, 11),
     miller=Mim(16.28, 16.28, 1),
     nulling=ResString(1, 1.29),
     out_sense=ResString(4, 38.5),
@@ -135,7 +135,7 @@ SG13G2_AMP = AmpSizes(
     vtc_diode=Fet(1, 8, 1, 1),
     vtc_src=Fet(2, 2, 1, 1),
     cm1_bypass=Mim(5.72, 5.72, 1),
-    out_bypass=Mim(5.72, 5.72, 1),
+    out_bypass=Mim(4.03, 4.03, 1),
 )
 
 # The coefficient file `irtad synth cifb` writes; its [kit."ihp-sg13g2".components] give R and C (see _synth_rc).
