@@ -279,3 +279,138 @@ echo IRTAD_END
     assert res["r50p"] / res["r50"] == pytest.approx(0.5, rel=0.02)
     # about 2 kOhm/sq x 50/0.35 plus heads at tt
     assert 2.5e5 < res["r50"] < 5e5
+
+
+# ---- ihp-sg13g2: models that take metres (netlist_length_unit "m"): sizes written as micrometres with `u` ----
+
+@pytest.fixture(scope="module")
+def sg():
+    return for_kit("ihp-sg13g2")
+
+
+def sg_one_of_each(sg):
+    @h.module
+    class sg_one_of_each:
+        vss = h.Inout()
+        out = h.Output()
+        inp = h.Input()
+        vdd = h.Inout()
+        mid = h.Signal()
+        mn = sg.nmos(w=2, l=0.13, nf=2, m=2)(d=out, g=inp, s=vss, b=vss)
+        mp = sg.pmos(w=4.5, l=0.35)(d=out, g=inp, s=vdd, b=vdd)
+        c1 = sg.mimcap(w=30, l=30)(**dict(zip(sg.pins("mimcap"), (out, mid))))
+        r1 = sg.hres(l=20)(**dict(zip(sg.pins("hres"), (mid, inp, vss))))
+        r2 = sg.hres(l=0.1 + 0.2, w=1)(**dict(zip(sg.pins("hres"), (mid, vdd, vss))))
+
+    return sg_one_of_each
+
+
+def test_sg13g2_netlist_lines(sg):
+    text = to_spice(sg_one_of_each(sg), "ihp-sg13g2")
+    lines = [l for l in text.splitlines() if l and not l.startswith("*")]
+    assert lines[0] == ".subckt sg_one_of_each vss out inp vdd"
+    assert "xmn out inp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=2" in lines
+    assert "xmp out inp vdd vdd sg13_lv_pmos w=4.5u l=0.35u ng=1 m=1" in lines
+    assert "xc1 out mid cap_cmim w=30u l=30u m=1" in lines
+    # rhigh takes w: the kit file's [sizing.hres] w unless given; float noise (0.1 + 0.2) is not written
+    assert "xr1 mid inp vss rhigh w=0.5u l=20u m=1" in lines
+    assert "xr2 mid vdd vss rhigh w=1u l=0.3u m=1" in lines
+    assert "* kit ihp-sg13g2: sizes in m (micrometre numbers with the u suffix)" in text
+    assert "'" not in text and "e-" not in text.lower()
+
+
+@pytest.mark.parametrize("call", [
+    lambda d: d.nmos(w="2u", l=0.13),          # a size is given as a micrometre number, not as text
+    lambda d: d.nmos(w=2, l=0.13, m=0),
+    lambda d: d.pmos(w=2, l=float("inf")),
+    lambda d: d.hres(l=20, m=2),
+    lambda d: d.hres(l=-1),
+])
+def test_sg13g2_bad_sizes_raise(sg, call):
+    with pytest.raises(DeviceError):
+        call(sg)
+
+
+def test_sky130_hres_refuses_a_width(dev):
+    # the sky130 resistor model has its width in its name and takes l only
+    with pytest.raises(DeviceError, match="not \\['w'\\]"):
+        dev.hres(l=50, w=0.35)
+
+
+@pytest.mark.parametrize("bad", ["2", "2e-6", "2U", "2um", "2.u", "0.5uu"])
+def test_sg13g2_netlist_check_refuses_a_length_without_the_u_convention(bad):
+    # a look-alike module with the kit model's name, so that hdl21 writes the garbled size
+    @h.paramclass
+    class P:
+        w = h.Param(dtype=h.Scalar, desc="w")
+        l = h.Param(dtype=h.Scalar, desc="l")
+        ng = h.Param(dtype=int, desc="ng", default=1)
+        m = h.Param(dtype=int, desc="m", default=1)
+
+    fake = h.ExternalModule(name="sg13_lv_nmos", domain="sg13_lv_nmos",
+                            port_list=[h.Inout(name=p) for p in "dgsb"], paramtype=P)
+
+    @h.module
+    class badcell:
+        a, vss = h.Ports(2)
+        m = fake(P(w=h.Literal(bad), l=h.Literal("0.13u")))(d=a, g=a, s=vss, b=vss)
+
+    with pytest.raises(NetlistError, match="u suffix"):
+        to_spice(badcell, "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda k: k["kit"].__setitem__("netlist_length_unit", "mm"), "netlist_length_unit"),
+    (lambda k: k["kit"].pop("netlist_length_unit"), "netlist_length_unit"),
+    (lambda k: k["sizing"]["hres"].__setitem__("w", "0.5u"), "sizing.hres"),
+    (lambda k: k["sizing"]["hres"].__setitem__("w", -0.5), "sizing.hres"),
+])
+def test_kit_with_a_garbled_unit_or_width_is_refused(edit, match):
+    import copy
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["kit"]["name"] = "garbled-sg13g2"       # for_kit caches by name
+    edit(kit)
+    with pytest.raises(KitError, match=match):
+        for_kit(kit)
+
+
+def test_sg13g2_sizes_take_effect_in_ngspice(sg, tmp_path):
+    @h.module
+    class sgdevs:
+        d1, d2, dw, g, a20, a40, vss = h.Ports(7)
+        m1 = sg.nmos(w=2, l=0.5, m=1)(d=d1, g=g, s=vss, b=vss)
+        m2 = sg.nmos(w=2, l=0.5, m=2)(d=d2, g=g, s=vss, b=vss)
+        mw = sg.nmos(w=4, l=0.5, m=1)(d=dw, g=g, s=vss, b=vss)
+        r20 = sg.hres(l=20)(**dict(zip(sg.pins("hres"), (a20, vss, vss))))
+        r40 = sg.hres(l=40)(**dict(zip(sg.pins("hres"), (a40, vss, vss))))
+    bench = """x1 d1 d2 dw g a20 a40 0 sgdevs
+vd1 d1 0 0.6
+vd2 d2 0 0.6
+vdw dw 0 0.6
+vg g 0 0.6
+v20 a20 0 0.5
+v40 a40 0 0.5
+.control
+op
+let i1 = abs(i(vd1))
+let i2 = abs(i(vd2))
+let iw = abs(i(vdw))
+let r20 = 0.5/abs(i(v20))
+let r40 = 0.5/abs(i(v40))
+echo IRTAD i1 $&i1
+echo IRTAD i2 $&i2
+echo IRTAD iw $&iw
+echo IRTAD r20 $&r20
+echo IRTAD r40 $&r40
+echo IRTAD_END
+.endc"""
+    deck = (f"* device check sgdevs\n{corner_lib('ihp-sg13g2', 'tt')}.temp 27\n"
+            f"{to_spice(sgdevs, 'ihp-sg13g2')}\n{bench}\n.end\n")
+    res = run_deck(deck, tmp_path / "sg", "ihp-sg13g2", ["i1", "i2", "iw", "r20", "r40"], timeout_s=300)
+    assert 1e-6 < res["i1"] < 1e-3
+    assert res["i2"] / res["i1"] == pytest.approx(2.0, rel=0.02)
+    assert 1.6 < res["iw"] / res["i1"] < 2.4                      # w was taken in micrometres, not metres
+    kit = load_kit("ihp-sg13g2")["sizing"]["hres"]
+    for l, r in ((20, res["r20"]), (40, res["r40"])):
+        assert r == pytest.approx(kit["r_ends"] + kit["ohm_per_um"] * l, rel=0.02)

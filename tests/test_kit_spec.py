@@ -329,7 +329,9 @@ def test_kit_model_and_signoff_files_exist(kit_name):
     named but not run by the project yet)."""
     kit = load_kit(kit_name)
     paths = [v for k, v in kit["models"].items() if k.endswith(("library", "spiceinit"))]
-    paths += [v for k, v in kit["signoff"].items() if isinstance(v, str) and k != "drc_style"]
+    # the *_tool entries name the tool of a sign-off step (irtad.flow.tool_module), not a file
+    paths += [v for k, v in kit["signoff"].items()
+              if isinstance(v, str) and k != "drc_style" and not k.endswith("_tool")]
     assert paths
     for rel in paths:
         assert (pdk_root() / rel).is_file(), rel
@@ -340,8 +342,8 @@ def test_flow_steps_and_model_style_are_stated(kit_name):
     kit = load_kit(kit_name)
     assert set(kit["kit"]["flow_steps"]) <= set(FLOW_STEPS)
     assert kit["models"]["style"] in MODEL_STYLES
-    # today: SKY130 has the whole cell flow, SG13G2 none of it
-    assert kit["kit"]["flow_steps"] == (list(FLOW_STEPS) if kit_name == "sky130A" else [])
+    # today: SKY130 has the whole cell flow, SG13G2 the schematic and its benches (gen, measure)
+    assert kit["kit"]["flow_steps"] == (list(FLOW_STEPS) if kit_name == "sky130A" else ["gen", "measure"])
 
 
 @pytest.mark.parametrize("edit", [
@@ -379,9 +381,13 @@ def test_kit_file_copies_load(tmp_path, monkeypatch, kit_name):
     assert load_kit(kit_name) == tomllib.loads((tmp_path / f"{kit_name}.toml").read_text())
 
 
-@pytest.mark.parametrize("step", FLOW_STEPS + ("run",))
+# The steps SG13G2's kit file does not list (its flow has gen and measure only), and `run`, which needs them all.
+SG13G2_MISSING = tuple(s for s in FLOW_STEPS if s not in load_kit("ihp-sg13g2")["kit"]["flow_steps"])
+
+
+@pytest.mark.parametrize("step", SG13G2_MISSING + ("run",))
 def test_flow_refuses_every_step_on_a_kit_without_a_cell_flow(tmp_path, step):
-    """SG13G2 has no cell flow: each step raises FlowError naming the step before it writes anything."""
+    """Each step SG13G2's kit file does not list raises FlowError naming the step before it writes anything."""
     from irtad import flow
     from irtad.cells import get_cell
 
@@ -406,7 +412,7 @@ def test_flow_step_check_passes_a_kit_that_has_the_step():
         flow.require_step(kit, "fly")
 
 
-@pytest.mark.parametrize("cmd", ["gen", "layout", "drc", "lvs", "pex", "measure", "run"])
+@pytest.mark.parametrize("cmd", SG13G2_MISSING + ("run",))
 def test_cli_step_on_a_kit_without_a_cell_flow_exit_1_one_line_and_writes_nothing(tmp_path, cmd):
     build = tmp_path / "b"
     p = subprocess.run([sys.executable, "-m", "irtad.cli", cmd, "--pdk", "ihp-sg13g2", "--cell", "integrator",

@@ -194,3 +194,18 @@ def test_kit_environment_is_the_kit_files():
         kit["models"]["env"] = bad_env
         with pytest.raises(NgspiceError):
             kit_environment(kit)
+
+
+VMAX = "OSDI(debug) n.x1.xamp_xrcb3.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax"
+
+
+def test_rhigh_vmax_message_of_the_operating_point_search_is_harmless():
+    """The r3_cmc model's vmax message (printed while the operating-point search iterates; see HARMLESS_PATTERNS)
+    passes; any other OSDI warning, or the same message garbled, still fails parsing."""
+    clean = case("clean.txt")
+    assert parse_output(VMAX + "\n" + clean, CLEAN_REQUIRED) == parse_output(clean, CLEAN_REQUIRED)
+    for other in (VMAX.replace("vmax", "vmin"), VMAX.replace("WARNING", "WARNING: bias"),
+                  "OSDI(debug) n.x1.xm1: WARNING: model parameter out of range",
+                  VMAX + " (convergence failed)"):
+        with pytest.raises(NgspiceError):
+            parse_output(other + "\n" + clean, CLEAN_REQUIRED)
