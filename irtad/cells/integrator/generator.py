@@ -93,6 +93,9 @@ class AmpSizes:
     # MIM caps XCBA/XCBB across the first-stage CM sense strings (first-stage output to cm1): cm1 follows the
     # first-stage outputs' common mode above the strings' own RC corner.
     cm1_bypass: Mim | None = None
+    # An nfet in triode (XMZA/XMZB, gate at vdd) in series with the nulling string: its resistance falls from ss
+    # to ff, with the second stage's transconductance rising.
+    nulling_fet: Fet | None = None
     # MIM caps XCSA/XCSB across the output CM sense strings (output to scm), likewise for the output CMFB's sense.
     out_bypass: Mim | None = None
 
@@ -117,11 +120,12 @@ SG13G2_AMP = AmpSizes(
     vbp_n=Fet(2, 4, 1, 1),
     vbp_p=Fet(2, 2, 1, 1),
     cm1_sense=ResString(8, 38.5),
-    cs_p=Fet(3.5, 0.35, 1, 6),
+    cs_p=Fet(3.5, 0.35, 1, 7),
     sink_fixed=None,
-    sink_cmfb=Fet(2, 2, 1, 11),
-    miller=Mim(16.28, 16.28, 1),
-    nulling=ResString(1, 1.29),
+    sink_cmfb=Fet(2, 2, 1, 13),
+    miller=Mim(18.2, 18.2, 1),
+    nulling=ResString(1, 0.98),
+    nulling_fet=Fet(5, 0.5, 1, 1),
     out_sense=ResString(4, 38.5),
     cmfb_tail=Fet(4, 2, 1, 1),
     cmfb_pair=Fet(2, 2, 1, 1),
@@ -292,10 +296,13 @@ def amplifier(kit: dict, s: AmpSizes) -> h.Module:
     add("M7B", _fet(dev, "nmos", s.sink_cmfb)(d=outp, g=sig["vcmfb"], s=vss, b=vss))
     add("M8B", _fet(dev, "nmos", s.sink_cmfb)(d=outn, g=sig["vcmfb"], s=vss, b=vss))
     # Miller compensation: top plate on the first-stage output, bottom plate on the nulling resistor
-    add("CCA", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(sig["o1a"], sig["zp"]))
-    _string(m, dev, "RZA", sig["zp"], outp, vss, s.nulling)
-    add("CCB", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(sig["o1b"], sig["zn"]))
-    _string(m, dev, "RZB", sig["zn"], outn, vss, s.nulling)
+    for side, o1, z, out in (("A", sig["o1a"], sig["zp"], outp), ("B", sig["o1b"], sig["zn"], outn)):
+        add(f"CC{side}", _mim(dev, s.miller.w, s.miller.l, s.miller.m)(o1, z))
+        if s.nulling_fet is not None:
+            zq = new(f"zq{side.lower()}")
+            add(f"MZ{side}", _fet(dev, "nmos", s.nulling_fet)(d=z, g=vdd, s=zq, b=vss))
+            z = zq
+        _string(m, dev, f"RZ{side}", z, out, vss, s.nulling)
     # output CMFB
     _string(m, dev, "RSA", outp, sig["scm"], vss, s.out_sense)
     _string(m, dev, "RSB", outn, sig["scm"], vss, s.out_sense)
