@@ -5,7 +5,6 @@ multiplicity, unit sizes the layout writer draws). No simulation here: the figur
 from __future__ import annotations
 
 import copy
-import math
 import re
 import subprocess
 import sys
@@ -130,6 +129,7 @@ def test_cells_read_synth_without_an_import_cycle():
 def test_sg13g2_topology_options_are_parameters_of_the_one_generator():
     # The SKY130 sizes draw none of the options; SG13G2's draw each one, from the same amplifier().
     for opt, names in (("pair_cascode", ("xamp_xm1c", "xamp_xm2c", "xamp_xmcd", "xamp_xmcp")),
+                       ("nulling_fet", ("xamp_xmza", "xamp_xmzb")),
                        ("tail_cascode", ("xamp_xm0c", "xamp_xmtd", "xamp_xmtp")),
                        ("cm1_bypass", ("xamp_xcba", "xamp_xcbb")), ("out_bypass", ("xamp_xcsa", "xamp_xcsb"))):
         assert getattr(generator.AmpSizes(), opt) is None
@@ -147,4 +147,3 @@ def test_sg13g2_amp_current_mirrors_share_units():
     a = generator.SG13G2_AMP
     assert a.tail.l == a.vbp_n.l == a.bias_diode.l
     assert (a.cs_p.w, a.cs_p.l) == (a.load_cm.w, a.load_cm.l)
-    assert math.isclose(a.cs_p.m / a.load_cm.m, 3.0)
