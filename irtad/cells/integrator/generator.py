@@ -1,4 +1,4 @@
-"""Generator of the active-RC integrator and its amplifier, as hdl21 modules.
+"""Generator of the active-RC integrator and its amplifier, as hdl21 modules: one generator for both kits.
 
 Amplifier (`amp`): fully differential, two stages, Miller compensation with nulling resistors.
   bias      XMB0 diode-connected nfet takes the bias current that flows into pin ibias
@@ -11,13 +11,74 @@ Amplifier (`amp`): fully differential, two stages, Miller compensation with null
   CMFB      the outputs' common mode is sensed by resistor strings XRSA/XRSB (node scm) and compared with pin
             vcm by the nfet pair XMC1/XMC2 (tail XMC5, diode loads XMC3/XMC4); XMC6 mirrors into the diode XMC7,
             whose gate voltage vcmfb drives XM7B/XM8B: continuous-time, no switches.
+  options   (AmpSizes fields, None = not drawn; the SKY130 sizes draw none): nfet cascodes XM1C/XM2C on the pair
+            (gate vcas from the diode XMCD on the tail node, fed by XMCP), a cascoded tail XM0C (gate vtc from
+            XMTD, fed by XMTP), MIM bypass caps across the CM sense strings (XCBA/XCBB on cm1, XCSA/XCSB on scm),
+            an nfet in triode XMZA/XMZB (gate at vdd) in series with each nulling resistor.
 Integrator (`integrator`): input resistors XRIP (inp->sump) and XRIN (inn->sumn), integrating caps XCFP
   (sump--outn) and XCFN (sumn--outp); the amplifier's inputs are sump (non-inverting) and sumn.
-  Each MIM cap's bottom plate (pin c1, met3, the larger parasitic to substrate) is on the low-impedance side:
-  the amplifier output for the integrating caps, the nulling-resistor node for the Miller caps.
+  Each MIM cap's bottom plate (the larger parasitic to substrate: met3 on SKY130, Metal5 on SG13G2) is on the
+  low-impedance side: the amplifier output for the integrating caps, the nulling-resistor node for the Miller caps.
 
-Sizes are in micrometres. The schematic netlist is written by hdl21 (irtad.netlist.to_spice) and flattened to one
-`.subckt integrator` whose pin order is PINS.
+Sizes are in micrometres on both kits (irtad.devices writes them in each kit's convention). The schematic netlist
+is written by hdl21 (irtad.netlist.to_spice) and flattened to one `.subckt integrator` whose pin order is PINS,
+the same on both kits. What differs per kit is chosen by params_for() from the kit's name.
+
+SKY130 (params_for: IntegratorParams()). R = 100 kOhm and C = 7.5 pF per side, the values the cell was built
+with before `irtad synth` (synth's SKY130 values are 87.2 kOhm and 15.3 pF for CIFB): the SKY130 schematic stays
+byte for byte the one its planted faults, records and design notes (docs/integrator.md) were made on
+(tests/test_integrator_kits.py holds it against tests/cases/integrator/schematic_sky130A.spice).
+
+SG13G2 (params_for: SG13G2_AMP, R and C from synth). Supply 1.2 V (1.08 V at ss, 125 C; 1.32 V at ff, -40 C),
+input and output common mode vcm = vdd/2.
+- R and C: synth's CIFB values for this kit (tests/cases/synth/cifb.toml, [kit."ihp-sg13g2".components] r_in and
+  c1, read by _synth_rc through irtad.synth.checks.load_file): 66.1 kOhm (one rhigh segment, l = 20.31 um) and
+  34.2 pF (six square MIM units of 61.61 um). CIFB rather than CIFF (68.8 kOhm, 20.9 pF) because its first
+  integrator has the larger capacitor, hence the larger bottom-plate parasitic on the amplifier outputs (Metal5 to
+  substrate, 7.136 aF/um2 in the kit's Magic extraction file: about 160 fF per side plus fringe), the harder case
+  for row 2; the amplifier was not run with CIFF's values.
+- Devices, as measured here in ngspice (scratch runs at W = 5 um, Vds = 0.4 V, 1 to 16 uA): sg13_lv_nmos turns on
+  at Vgs 0.18 to 0.35 V in weak inversion but has an early voltage of only 0.9 to 5 V (gm/gds 18 to 46 even at
+  L = 10 um); sg13_lv_pmos needs |Vgs| 0.34 to 0.6 V and has an early voltage of 5 to 24 V. Every high-impedance
+  node therefore has only pfets or cascoded nfets on it where the gain is made.
+- Input pair: nfets. A pfet pair at vcm = 0.54 V (ss) would sit with its sources near 1.0 V under a 1.08 V supply,
+  with no room for a tail; the nfet pair's sources sit at 0.31 to 0.35 V. Short (L = 0.5 um) for little gate
+  capacitance: through the 34 pF integrating cap the pair's gates load the outputs at the loop's crossover.
+- Telescopic first stage (pair_cascode): the pair's own gds would limit the stage to its gm/gds of about 20 to 30.
+  The cascode gates (vcas) stand one diode (XMCD) above the pair's own tail node, so the pair keeps its
+  drain-source voltage when the input common mode moves. Operating point (op bench on these sizes): pair Vds
+  0.10 / 0.13 / 0.09 V and cascode Vds 0.34 / 0.22 / 0.45 V at tt / ss / ff (first-stage outputs at 0.74 / 0.63 /
+  0.88 V, one pfet Vsg below vdd).
+- Cascoded tail (tail_cascode): through the benches' DC feedback (and at AC through the integrating caps) the
+  summing-node common mode moves the tail node; a plain nfet tail (L = 4 um) then changes the first stage's current
+  enough that this loop (tail -> first-stage CM -> second stage -> output CM -> summing nodes) had a gain above
+  one: with the CMFB loop broken at its sense node, its loop gain had a right-half-plane pole (phase rising by
+  about 200 deg at flat gain; cmfb_pm -13 to -35 deg on scratch sizings). Tail Vds (XM0 / XM0C) 0.22 / 0.08 V at
+  tt, 0.24 / 0.04 V at ss, 0.19 / 0.16 V at ff: at ss the cascode is barely saturated and helps only in part
+  (cmfb_pm and cm_all_pm at ss in docs/integrator.md show the loops there). A lower vtc (XMTD W/L 1/4) gave
+  0.19 / 0.09 V at ss but, the nfet tail's current falling with its Vds, 6 % less first-stage current and a lower
+  ss crossover (69 against 79 MHz).
+- Loads: XM3 (gates at cm1, 1 MOhm strings of eight 38.5 um rhigh segments per side) carries about 9 uA and the
+  fixed XM3B 2.6 uA; the second stage XM5 mirrors XM3 (same unit, 3.5 x XM3's units). With XM3 carrying all of the
+  load current, the first-stage CM loop (o1 -> strings -> cm1 -> XM3) rang (the all-CM loop gain crossed unity
+  several times); with XM3B carrying most, the second stage's current became the difference of two mirrored
+  currents and moved by 30 % from tt to ss. The bypass caps XCBA/XCBB (50 fF) across the cm1 strings take the
+  strings' RC pole out of that loop.
+- Second stage: pfet common source at L = 0.35 um (small gate on the first-stage output), about 33 uA per side at
+  every corner; CMFB-driven nfet sinks only. Fixed sinks (sink_fixed) were tried: the benches then found a second
+  stable state at ff, outputs at 0.19 V with the input pair cut off (summing nodes tied to the outputs at DC).
+- Compensation: Miller MIM 0.5 pF per side in series with 3.5 kOhm of rhigh and the nfet XMZA/XMZB (W/L = 4/0.5,
+  gate at vdd, in triode). The loop's crossover moves with the pair's gm (weak inversion: gm/Id ~ 1/T) and the
+  MIM corner, 2.2 to 2.8 times from ss to ff with a poly nulling resistor alone; the nfet's resistance falls from
+  ss to ff (higher vdd - vcm, mobility at -40 C), moving the nulling zero the other way (1.7 times with it).
+- CMFB: error pair W/L = 4/1 (output CM within 11 mV of vcm at tt, ss, ff), bypass caps XCSA/XCSB (25 fF) across
+  the output sense strings (4 x 38.5 um, 500 kOhm per side) for the CMFB loop's phase margin.
+- Margin for extraction: with 200 fF added on each output, 30 fF on the first-stage outputs and summing nodes,
+  20 fF on cm1 and scm and 10 fF on the nulling nodes (a scratch estimate of the layout's parasitics, not an
+  extraction), the loop gave 92 / 69 / 113 MHz and 73 / 81 / 65 deg at tt / ss / ff (lg_middlebrook).
+- Power: 111 uA from vdd plus the 5 uA bias (139 uW at tt). Figures: docs/integrator.md, section SG13G2.
+Each unit has ng = 1 and W <= 5 um (m for multiplicity), the MIM units are square (<= 75 um), the rhigh segments
+are w = 0.5 um and l <= 38.5 um, so that the layout writer draws each unit as one PCell.
 """
 
 from __future__ import annotations
