@@ -13,7 +13,8 @@ ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
 * operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
-* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded). The flow facts note the same
+* need for the rhigh body nodes of SG13G2 extractions.
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
@@ -29,9 +30,9 @@ RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
-* (commit 7d289a7; the run itself was not recorded).
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm
+* for SG13G2's 34.2 pF (open for every AC figure). It replaced an ideal VCCS servo with which ngspice had found
+* a non-physical operating point (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 sump sumn outp outn scm scmg integrator_lg

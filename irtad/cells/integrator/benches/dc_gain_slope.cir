@@ -11,7 +11,8 @@ ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
 * operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
-* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded). The flow facts note the same
+* need for the rhigh body nodes of SG13G2 extractions.
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating

@@ -1,6 +1,7 @@
 * IRTAD bench lg_middlebrook -- needs integrator_lg (the loop-probe variant made by probe.py)
-* Differential-mode loop gain of the integrator loop (amplifier inside the integrator: R=100k and C=7.5p per
-* side inside the cell, 400k loads to an AC-grounded node at vcm), by Middlebrook's double injection at the
+* Differential-mode loop gain of the integrator loop (amplifier inside the integrator: R and C per side inside
+* the cell as the kit's generator parameters give them, 100k and 7.5p on SKY130, 66.1k and 34.2p on SG13G2;
+* 400k loads to an AC-grounded node at vcm), by Middlebrook's double injection at the
 * amplifier input: the loop is broken between the summing node (y = sump/sumn: R, C and DAC side) and the
 * input-pair gates (x = sumpg/sumng). Both sides are excited in antiphase; quantities are DM (p minus n).
 * Three AC runs:
@@ -23,7 +24,8 @@ ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
 * operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
-* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded). The flow facts note the same
+* need for the rhigh body nodes of SG13G2 extractions.
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
@@ -39,9 +41,9 @@ RLp outp lcm 400k
 RLn outn lcm 400k
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
-* (commit 7d289a7; the run itself was not recorded).
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm
+* for SG13G2's 34.2 pF (open for every AC figure). It replaced an ideal VCCS servo with which ngspice had found
+* a non-physical operating point (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 sumpg sumng outp outn scm scm integrator_lg

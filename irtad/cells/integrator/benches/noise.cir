@@ -8,13 +8,15 @@
 *     drain and body resistances;
 *   - the 400k loads RLp/RLn (plain resistors: thermal noise), as the next stage's input resistors would be;
 *   - every plain resistor of an extracted netlist (wiring);
-*   - of each xhigh_po resistor of the cell (input resistors, CM sense strings, cm1 strings, nulling
-*     resistors) only its two head resistors (a few hundred ohms each).
-* What adds none: the body of each xhigh_po resistor (the kit's model gives it a voltage-dependent value,
-* which ngspice makes a behavioural element, and those have no noise): the 100 kOhm input resistors add no
-* thermal noise to these figures (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the differential input,
-* computed); the ideal sources (Vd, Ep, En, Vc3, Vcmr, Vsup, Ib, Vl), the DC feedback inductors, the MIM
-* capacitors, and rshunt.
+*   - SKY130: of each xhigh_po resistor of the cell (input resistors, CM sense strings, cm1 strings, nulling
+*     resistors) only its two head resistors (a few hundred ohms each);
+*   - SG13G2: every rhigh resistor, body included (the r3_cmc model: a scratch .noise run of one 20 um
+*     segment, 2026-12-18, gave sqrt(4kT R) at 27 C, 32.8 nV/rtHz).
+* What adds none: on SKY130 the body of each xhigh_po resistor (the kit's model gives it a voltage-dependent
+* value, which ngspice makes a behavioural element, and those have no noise): the 100 kOhm input resistors add
+* no thermal noise to these figures (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the differential input,
+* computed); on both kits the ideal sources (Vd, Ep, En, Vc3, Vcmr, Vsup, Ib, Vl), the DC feedback inductors,
+* the MIM capacitors, and rshunt.
 * Results:
 *   vn_1k, vn_1M  (V/sqrt(Hz)): input-referred density at 1 kHz and 1 MHz
 *   vn_int_25k (V rms): ngspice's inoise_total over a .noise sweep of 400 points/decade from 0.995 Hz to
@@ -29,7 +31,8 @@ ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
 * operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
-* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded). The flow facts note the same
+* need for the rhigh body nodes of SG13G2 extractions.
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
@@ -47,9 +50,9 @@ Ep inp vcm vdn 0 0.5
 En vcm3 inn vdn 0 0.5
 Vc3 vcm3 vcm 0
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
-* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for 7.5 pF (open for every AC
-* figure). It replaced an ideal VCCS servo with which ngspice had found a non-physical operating point
-* (commit 7d289a7; the run itself was not recorded).
+* amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm
+* for SG13G2's 34.2 pF (open for every AC figure). It replaced an ideal VCCS servo with which ngspice had found
+* a non-physical operating point (commit 7d289a7; the run itself was not recorded).
 Lfb1 outp sumn 1e12
 Lfb2 outn sump 1e12
 X1 inp inn sump sumn outp outn vcm ibias vdd 0 integrator

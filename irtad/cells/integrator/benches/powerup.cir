@@ -2,16 +2,16 @@
 * operating point (output CM) and of the supply power that the op bench finds as a DC operating point.
 * The supply, the bias current and the common mode (inputs, loads and vcm pin, all at vdd/2 through ideal
 * sources) ramp from 0 to their values in 2 us. The DC feedback across each integrating capacitor is a
-* 10 kOhm resistor here (a leaky integrator with its pole at 2.1 MHz): the other benches' 1e12 H inductor would
-* stay open for the whole transient. At the settled point that resistor carries the input resistor's current
-* and moves the summing nodes by 1/11 of the output's offset from vcm; against the op bench this moved the
-* output CM by 30 uV and the supply current by 0.04 % (1 MOhm instead: 0.35 mV and 0.4 %), schematic view at
-* ss, commit c09fb4e with this bench.
+* 10 kOhm resistor here (a leaky integrator with its pole at 2.1 MHz with SKY130's 7.5 pF, 465 kHz with
+* SG13G2's 34.2 pF): the other benches' 1e12 H inductor would stay open for the whole transient. At the settled
+* point that resistor carries the input resistor's current and moves the summing nodes by 1/11 of the output's
+* offset from vcm; against the op bench this moved the output CM by 30 uV and the supply current by 0.04 % (1 MOhm
+* instead: 0.35 mV and 0.4 %), SKY130 schematic view at ss, commit c09fb4e with this bench.
 * The time step is at most 1 ns (tran's fourth argument; without it ngspice allows up to the 20 ns print step).
-* Where the supply passes about 1.65 to 1.75 V the first stage turns fully on, and its outputs swing apart by up
-* to 0.9 V for about 170 ns (half-periods from 50 down to 10 ns; the input pair W quartered copy at tt). In steps
-* of up to 20 ns ngspice took one step there onto a non-physical solution of the xhigh_po model on some
-* extractions: a nulling resistor's node at -90 V, past the 26 V where its body resistance falls to zero, which
+* On SKY130: where the supply passes about 1.65 to 1.75 V the first stage turns fully on, and its outputs swing
+* apart by up to 0.9 V for about 170 ns (half-periods from 50 down to 10 ns; the input pair W quartered copy at
+* tt). In steps of up to 20 ns ngspice took one step there onto a non-physical solution of the xhigh_po model on
+* some extractions: a nulling resistor's node at -90 V, past the 26 V where its body resistance falls to zero, which
 * then ran away (measure.py, "The operating point"). The run lasts 10 us; its results equal those of a 50 us run
 * to the 6 digits printed at tt, ss and ff (both with the 1 ns limit, on an extraction of that copy at commit
 * 5ec51a6). Results are taken at its last time point:
@@ -22,7 +22,8 @@ ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
 * operating point of extracted netlists at -40 C stopped on 'singular matrix' (0.05 ohm wiring in series with
-* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded).
+* 100 kOhm resistor segments; commit 5bdd204, the run itself was not recorded). The flow facts note the same
+* need for the rhigh body nodes of SG13G2 extractions.
 .option rshunt=1e12
 .temp ${temp}
 Vsup vdd 0 PWL(0 0 2u ${vdd})
