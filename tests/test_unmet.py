@@ -224,10 +224,16 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
              f"{min(('tt', tt['pm']), ('ss', ss['pm']), ('ff', ff['pm']), key=lambda p: p[1])[0]} "
              "(limit >= 55.00 deg): met",
     }
-    # SG13G2 has no cell flow yet (its kit file's flow_steps are empty): the integrator's rows on it are
-    # undecided, saying so
-    no_flow = {rid: f"; integrator cell: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit "
-                    "file's flow_steps are [])" for rid in ("1", "2")}
+    # SG13G2: the integrator's rows on it are undecided, saying why: its kit file's flow_steps have no measure step
+    # (no cell flow), or they have one and its results file is missing
+    from irtad.kit import load_kit
+
+    sg_steps = load_kit("ihp-sg13g2")["kit"]["flow_steps"]
+    sg_results = tmp_path / "ihp-sg13g2" / "integrator" / "results.json"
+    no_flow = {rid: (f"; integrator cell: row {rid}: undecided (results file {sg_results} is missing)"
+                     if "measure" in sg_steps else
+                     f"; integrator cell: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit "
+                     f"file's flow_steps are {sg_steps})") for rid in ("1", "2")}
     # row 4: the provisional estimate of `irtad sim` (its committed summaries), written out here from their entries
     def estimate(topo, kit):
         s = unmet.load_sim_summary(topo)
@@ -412,12 +418,32 @@ def test_unmet_help_names_its_exit_codes(capsys):
 
 # --- a kit without a cell flow --------------------------------------------------------------------------------
 
-def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_path, monkeypatch):
-    """SG13G2's kit file lists no flow step: each row of each cell on it is undecided for that reason (not
-    skipped, not judged). Its twin: the same kit file listing every step names the missing results instead."""
-    from irtad import kit as kit_module
-    from irtad.kit import FLOW_STEPS, known_kits
+def _sg13g2_flow_steps(tmp_path, monkeypatch, steps) -> None:
+    """Copies of the kit files in tmp_path/kits with SG13G2's flow_steps set to `steps`, irtad.kit pointed at them."""
+    import re
 
+    from irtad import kit as kit_module
+    from irtad.kit import known_kits
+
+    kits = tmp_path / "kits"
+    kits.mkdir(exist_ok=True)
+    for k in known_kits():
+        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
+        if k == "ihp-sg13g2":
+            new = re.sub(r"(?m)^flow_steps = \[.*\]$", f"flow_steps = {list(steps)!r}".replace("'", '"'), text)
+            assert new.count("flow_steps = ") == 1
+            text = new
+        (kits / f"{k}.toml").write_text(text)
+    monkeypatch.setattr(kit_module, "KITS_DIR", kits)
+
+
+def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_path, monkeypatch):
+    """A kit file listing no flow step (SG13G2's, set so here): each row of each cell on it is undecided for that
+    reason (not skipped, not judged). Its twin: the same kit file listing every step names the missing results
+    instead."""
+    from irtad.kit import FLOW_STEPS
+
+    _sg13g2_flow_steps(tmp_path, monkeypatch, [])
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
     assert [(c.kit, c.cell, c.row, c.met, c.decided) for c in checks] == [
         ("ihp-sg13g2", CELL, "1", False, False), ("ihp-sg13g2", CELL, "2", False, False)]
@@ -425,16 +451,7 @@ def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_
     lines, _ = unmet_lines(tmp_path)
     assert sum(1 for ln in lines if ln.startswith("  - ihp-sg13g2 integrator: NOT MET: ")
                and "no cell flow yet" in ln) == 2
-    kits = tmp_path / "kits"
-    kits.mkdir()
-    for k in known_kits():
-        text = (kit_module.KITS_DIR / f"{k}.toml").read_text()
-        if k == "ihp-sg13g2":
-            new = text.replace("flow_steps = []", f"flow_steps = {list(FLOW_STEPS)!r}".replace("'", '"'))
-            assert new != text
-            text = new
-        (kits / f"{k}.toml").write_text(text)
-    monkeypatch.setattr(kit_module, "KITS_DIR", kits)
+    _sg13g2_flow_steps(tmp_path, monkeypatch, FLOW_STEPS)
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
     assert all(not c.decided and "results file" in c.text and "is missing" in c.text for c in checks), \
         [c.text for c in checks]

@@ -13,10 +13,10 @@
 *   - SG13G2: every rhigh resistor, body included (the r3_cmc model: a scratch .noise run of one 20 um
 *     segment, 2026-12-18, gave sqrt(4kT R) at 27 C, 32.8 nV/rtHz).
 * What adds none: on SKY130 the body of each xhigh_po resistor (the kit's model gives it a voltage-dependent
-* value, which ngspice makes a behavioural element, and those have no noise): the 100 kOhm input resistors add
-* no thermal noise to these figures (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the differential input,
-* computed); on both kits the ideal sources (Vd, Ep, En, Vc3, Vcmr, Vsup, Ib, Vl), the DC feedback inductors,
-* the MIM capacitors, and rshunt.
+* value, which ngspice makes a behavioural element, and those have no noise): the 100 kOhm
+* input resistors add no thermal noise to these figures (sqrt(4kT x 200 kOhm) = 58 nV/rtHz at 27 C across the
+* differential input, computed); on both kits the ideal sources (Vd, Ep, En, Vc3, Vcmr, Vsup, Ib, Vl), the DC
+* feedback inductors, the MIM capacitors, and rshunt.
 * Results:
 *   vn_1k, vn_1M  (V/sqrt(Hz)): input-referred density at 1 kHz and 1 MHz
 *   vn_int_25k (V rms): ngspice's inoise_total over a .noise sweep of 400 points/decade from 0.995 Hz to
