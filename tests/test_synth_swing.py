@@ -2,8 +2,8 @@
 
 `irtad synth` scales each integrator's output to a stated differential peak per kit (the kit file's [synth]
 swing_diff_peak). Here the integrator's amplifier is measured with its outputs held at +-swing/2 per side about
-their common mode, at both signs, at every corner of the specification, on the schematic view (the flow test,
-tests/test_cells.py, holds the same on the extracted view): the gain at the swing must meet row 1's limit, read
+their common mode, at both signs, at every corner of the specification, on each kit's schematic view (the flow
+test, tests/test_cells.py, holds the same on SKY130's extracted view): the gain at the swing must meet row 1's limit, read
 from the specification, at every corner and sign (irtad.cells.integrator.measure: run_swing, swing_figures,
 swing_checks, swing_verdict).
 
@@ -104,13 +104,16 @@ def test_every_file_of_the_swing_folder_is_a_swing_bench_and_names_files_that_ex
 
 # --- the schematic view at every corner --------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def schematic_run(tmp_path_factory):
-    """The swing benches on the schematic netlist at the specification's corners (12 ngspice runs, about 6 s)."""
-    d = tmp_path_factory.mktemp("swing_schematic")
+@pytest.fixture(scope="module", params=["sky130A", "ihp-sg13g2"])
+def schematic_run(request, tmp_path_factory):
+    """The swing benches on each kit's schematic netlist at the specification's corners, at the kit file's swing
+    (12 ngspice runs per kit, about 6 s on SKY130 and 3 s on SG13G2)."""
+    kit = load_kit(request.param)
+    d = tmp_path_factory.mktemp(f"swing_schematic_{request.param}")
     netlist = d / "integrator.spice"
-    netlist.write_text(get_cell("integrator").schematic(KIT))
-    return {"netlist": netlist, "dir": d, "raw": measure.run_swing(KIT, netlist, d / "runs", CORNERS)}
+    netlist.write_text(get_cell("integrator").schematic(kit))
+    return {"kit": kit, "swing": measure.stated_swing(kit), "netlist": netlist, "dir": d,
+            "raw": measure.run_swing(kit, netlist, d / "runs", CORNERS)}
 
 
 def test_gain_holds_row_1_at_the_stated_swing_on_the_schematic(schematic_run):
@@ -118,7 +121,7 @@ def test_gain_holds_row_1_at_the_stated_swing_on_the_schematic(schematic_run):
     assert sorted(raw) == sorted(CORNERS)
     gains = {}
     for c in CORNERS:
-        checks = measure.swing_checks(raw[c], SWING)
+        checks = measure.swing_checks(raw[c], schematic_run["swing"])
         for name, (ok, msg) in checks.items():
             print(f"{c}: {name}: {msg}")
             assert ok, f"{c}: {name}: {msg}"
@@ -142,8 +145,9 @@ def test_swing_bench_at_zero_swing_gives_dc_gain_benchs_figure(schematic_run):
                  extra=(("ibias", f"{measure.IntegratorParams().ibias:g}"), ("half", "0"), ("target", "0")),
                  op_check=measure.railed)
     for c in CORNERS:
-        a = flow._run_bench(KIT, cell, dc_gain, c, duts, schematic_run["dir"] / "zero" / c / "dc_gain")
-        b = flow._run_bench(KIT, cell, zero, c, duts, schematic_run["dir"] / "zero" / c / "zero")
+        kit = schematic_run["kit"]
+        a = flow._run_bench(kit, cell, dc_gain, c, duts, schematic_run["dir"] / "zero" / c / "dc_gain")
+        b = flow._run_bench(kit, cell, zero, c, duts, schematic_run["dir"] / "zero" / c / "zero")
         assert abs(b[AC] - a["dc_gain"]) <= 0.01, (c, a["dc_gain"], b[AC])
 
 
