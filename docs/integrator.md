@@ -1,4 +1,4 @@
-# The integrator on SKY130: design notes
+# The integrator on SKY130 and SG13G2: design notes
 
 The active-RC integrator is the central cell of both modulators. This page says how the cell is built, how it is
 measured, and what its figures depend on. The figure table of a run is in
@@ -170,3 +170,105 @@ the layout before the common-centroid input pair: it moves with the capacitance 
 the bias current (about ibias^1.8), so the bias generator's spread matters; the cross corners (ss FETs with low
 R, ff FETs with high R) are outside the specification's corners and were estimated on the schematic only
 (ss/low R: about 46 MHz, run not recorded); mismatch (Monte Carlo) was not run.
+
+## SG13G2
+
+The same generator (`irtad/cells/integrator/generator.py`) draws the cell on SG13G2 at 1.2 V with the kit's
+sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim; what differs per kit is chosen by `params_for()` from the kit's
+name, and the reasons for each SG13G2 choice (with the scratch runs behind them) are in the module's docstring,
+section SG13G2. The pins are the same, in the same order (`tests/test_integrator_kits.py` compares the two
+kits' `.subckt` lines). Device lines are written in the kit's convention, sizes in micrometres with the `u`
+suffix, one finger per unit and `m` for multiplicity, e.g.
+`xamp_xm1 xamp_d1a sump xamp_tail vss sg13_lv_nmos w=5u l=0.5u ng=1 m=6` and `xrip inp sump vss rhigh w=0.5u
+l=20.31u m=1`.
+
+R and C per side are synth's CIFB values for SG13G2 (`tests/cases/synth/cifb.toml`, read by the generator):
+66.1 kOhm (one rhigh segment, l = 20.31 um) and 34.2 pF (six MIM units of 61.61 x 61.61 um). The amplifier keeps
+SKY130's two-stage structure (nfet input pair, pfet loads on the first stage's own common mode, pfet common source,
+CMFB into nfet sinks, Miller caps with nulling resistors) and adds, as parameters of the same generator:
+
+| devices | what they do | size (um) |
+|---|---|---|
+| XMB0 | diode taking the 5 uA bias current | nmos 2 x (2/4) |
+| XM0, XM0C | first-stage tail (about 26 uA) and its cascode; gate vtc from the diode XMTD (1/8) fed by XMTP | 11 x (2/4); 5 x (5/1) |
+| XM1, XM2 | input pair, weak inversion, short for little gate capacitance | nmos 6 x (5/0.5) |
+| XM1C, XM2C | cascodes on the pair (telescopic first stage); gate vcas from the diode XMCD (2/4) standing on the tail node, fed by XMCP | nmos 3 x (5/0.5) |
+| XM3, XM4 / XM3B, XM4B | loads: gates on cm1 (about 9 uA) / fixed at vbp (about 2.6 uA) | pmos 2 x (3.5/0.35) / 1 x (2/2) |
+| XRCA, XRCB, XCBA, XCBB | first-stage CM sense, 1 MOhm per side, with 50 fF MIM bypass caps | 8 x rhigh 38.5; MIM 5.72 |
+| XM5, XM6 | second stage, pfet common source, about 33 uA per side | pmos 7 x (3.5/0.35) |
+| XM7B, XM8B | sinks driven by the CMFB (no fixed sinks) | nmos 13 x (2/2) |
+| XCCA/XMZA/XRZA (and B) | Miller cap 0.5 pF in series with an nfet in triode (gate at vdd) and 3.5 kOhm of rhigh | MIM 18.2; nmos 4/0.5; rhigh 0.98 |
+| XRSA, XRSB, XCSA, XCSB | output CM sense, 500 kOhm per side, with 25 fF bypass caps | 4 x rhigh 38.5; MIM 4.03 |
+| XMC1..XMC7 | CMFB error amplifier as on SKY130, error pair 4/1 | see the generator |
+
+### Figures on the schematic
+
+Run: `taskset -c 0,1 env PYTHONPATH=$PWD python -m irtad.cli measure --pdk ihp-sg13g2 --cell integrator --corners
+tt,ss,ff --view schematic --build build` on commit 26e84f2 (branch h-amp; the schematic written first by
+`generator.schematic`, since `irtad gen` on this kit also writes a layout script, which has no SG13G2 writer yet),
+ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with res_wcs, cap_wcs; ff
+1.32 V -40 C with res_bcs, cap_bcs). Every figure below is from that run; all 78 independent checks agree.
+
+```
+integrator on ihp-sg13g2 (schematic view), commit 26e84f2
+run: irtad measure --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff --view schematic --build build
+sources sha256 040933f98d7582b4dd7253bca7c55482e2e5a250f6e350f297bde60e00fa3919; netlist build/ihp-sg13g2/integrator/integrator.spice sha256 6b02b2b86969ef5ceecef7e7a7c3cf50b4c0061dd299dae96e752bd3e7a063c1
+figure                                  tt            ss            ff     worst
+--------------------------------------------------------------------------------
+dc_gain                           63.00 dB      59.66 dB      65.10 dB        ss
+ugf                                108 MHz      78.6 MHz       135 MHz        ss
+pm                               92.19 deg     99.55 deg     83.97 deg        ff
+pm_min                           92.19 deg     99.55 deg     83.97 deg        ff
+ugf_tian                           108 MHz      78.6 MHz       135 MHz        ss
+pm_tian                          92.38 deg     99.78 deg     84.12 deg        ff
+dc_gain_slope                     63.00 dB      59.73 dB      65.08 dB        ss
+cmfb_ugf                          8.42 MHz      6.77 MHz      10.6 MHz        ss
+cmfb_pm                          70.09 deg     63.77 deg     66.77 deg        ss
+cm_all_ugf                         137 MHz      85.6 MHz       191 MHz        ss
+cm_all_pm                       112.53 deg    122.20 deg    108.06 deg        ff
+idd                                 111 uA        111 uA        110 uA        ss
+power                               139 uW        125 uW        152 uW        ff
+outcm                               600 mV        551 mV        651 mV
+vn_1k                          376 nV/rtHz   492 nV/rtHz   294 nV/rtHz        ss
+vn_1M                          254 nV/rtHz   365 nV/rtHz   158 nV/rtHz        ss
+vn_int_25k                         38.5 uV       50.3 uV       30.1 uV        ss
+independent checks: all 78 agree
+row 1: dc_gain worst 59.66 dB at ss (limit >= 50.00 dB): met
+row 2: ugf worst 78.6 MHz at ss (limit >= 50 MHz): met; pm worst 83.97 deg at ff (limit >= 55.00 deg): met
+```
+
+| | tt | ss | ff |
+|---|---|---|---|
+| dc_gain (dB) | 63.00 | 59.66 | 65.10 |
+| ugf (MHz, Middlebrook) | 108 | 78.6 | 135 |
+| pm / pm_min (deg) | 92.19 / 92.19 | 99.55 / 99.55 | 83.97 / 83.97 |
+| idd (uA, vdd pin; plus 5 uA into ibias) | 111 | 111 | 110 |
+| power (uW, supply x (idd + ibias)) | 139 | 125 | 152 |
+| gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.16 / 62.16 | 58.28 / 58.28 | 64.43 / 64.43 |
+
+The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same netlist and commit at each corner
+(`tests/test_synth_swing.py` runs the same on both kits' schematics); every swing check agreed (each bench reached
++-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
+58.28 dB at ss.
+
+What else was run on this design (scratch runs on commit 26e84f2's sizes, not part of the flow):
+- Power-up: the power-up bench on the schematic with its device lines in 12 random orders (seeds 0 to 11) at tt,
+  ss and ff: all 36 runs settled at the balanced point (output CM 0.6002 / 0.5514 / 0.6510 V, DM below 4e-11 V).
+- Expected layout parasitics: with 200 fF added on each output (the integrating caps' Metal5 bottom plates, about
+  160 fF from the kit's Magic extraction file plus fringe), 30 fF on the first-stage outputs and the summing nodes,
+  20 fF on cm1 and scm and 10 fF on the Miller nodes: ugf 92 / 69 / 113 MHz, pm 73 / 81 / 65 deg, cmfb_pm
+  65 / 58 / 62 deg at tt / ss / ff. This is an estimate, not an extraction; the extracted view is not run.
+- The bias current: at ibias 4 uA (-20 %) the ss ugf fell to 51 MHz (48 MHz with the parasitics above); at 6 uA
+  it rose to 143 MHz and the power to 167 uW at tt (ss ugf 51 / 79 / 143 MHz at 4 / 5 / 6 uA: about ibias^2 below
+  the nominal current, steeper above). The bias generator's spread matters, as on SKY130.
+- The planted fault 'input pair W quartered' (`tests/faults/input_pair_w_quartered.patch`, its context now the
+  generator's new M1/M2 lines) on SG13G2's schematic: ugf 62 / 38 / 82 MHz at tt / ss / ff (row 2 missed at ss),
+  dc_gain 60.2 / 57.7 / 61.8 dB (row 1 still met, as on SKY130).
+
+Not done here, and known risks: the layout, DRC, LVS and extraction (other helpers' work); the noise is high
+against synth's SG13G2 target for the first amplifier (vn_int_25k 38.5 uV at tt against 6.35 uV; the short input
+pair and first-stage loads carry 1/f noise, and the rhigh bodies add thermal noise on this kit); the tail cascode
+is barely saturated at ss (Vds 43 mV; the generator's docstring); mismatch (Monte Carlo) and the cross corners were
+not run; the ugf depends on the output common mode through the nulling nfet (in scratch runs of an earlier
+sizing, nulling nfet 5/0.5 and other sink sizes, with the parasitics above: ss ugf 62 to 84 MHz as the output CM
+moved over 0.555 to 0.622 V), which the CMFB holds within 11 mV of vcm here.
