@@ -204,15 +204,15 @@ CMFB into nfet sinks, Miller caps with nulling resistors) and adds, as parameter
 ### Figures on the schematic
 
 Run: `taskset -c 0,1 env PYTHONPATH=$PWD python -m irtad.cli measure --pdk ihp-sg13g2 --cell integrator --corners
-tt,ss,ff --view schematic --build build` on commit 26e84f2 (branch h-amp; the schematic written first by
+tt,ss,ff --view schematic --build build` on commit 65b7396 (branch h-amp; the schematic written first by
 `generator.schematic`, since `irtad gen` on this kit also writes a layout script, which has no SG13G2 writer yet),
 ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with res_wcs, cap_wcs; ff
 1.32 V -40 C with res_bcs, cap_bcs). Every figure below is from that run; all 78 independent checks agree.
 
 ```
-integrator on ihp-sg13g2 (schematic view), commit 26e84f2
+integrator on ihp-sg13g2 (schematic view), commit 65b7396
 run: irtad measure --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff --view schematic --build build
-sources sha256 040933f98d7582b4dd7253bca7c55482e2e5a250f6e350f297bde60e00fa3919; netlist build/ihp-sg13g2/integrator/integrator.spice sha256 6b02b2b86969ef5ceecef7e7a7c3cf50b4c0061dd299dae96e752bd3e7a063c1
+sources sha256 c13bb892ff796c2cd5f96a3740fccfe8e1bd1d16c98b6d15eda75fa5929b4136; netlist build/ihp-sg13g2/integrator/integrator.spice sha256 6b02b2b86969ef5ceecef7e7a7c3cf50b4c0061dd299dae96e752bd3e7a063c1
 figure                                  tt            ss            ff     worst
 --------------------------------------------------------------------------------
 dc_gain                           63.00 dB      59.66 dB      65.10 dB        ss
@@ -247,11 +247,13 @@ row 2: ugf worst 78.6 MHz at ss (limit >= 50 MHz): met; pm worst 83.97 deg at ff
 | gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.16 / 62.16 | 58.28 / 58.28 | 64.43 / 64.43 |
 
 The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same netlist and commit at each corner
-(`tests/test_synth_swing.py` runs the same on both kits' schematics); every swing check agreed (each bench reached
+(`tests/test_synth_swing.py` runs the same on both kits' schematics; the same gains on commit 26e84f2); every
+swing check agreed (each bench reached
 +-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
 58.28 dB at ss.
 
-What else was run on this design (scratch runs on commit 26e84f2's sizes, not part of the flow):
+What else was run on this design (scratch runs on the same sizes, netlist sha256 6b02b2b8..., not part of the
+flow):
 - Power-up: the power-up bench on the schematic with its device lines in 12 random orders (seeds 0 to 11) at tt,
   ss and ff: all 36 runs settled at the balanced point (output CM 0.6002 / 0.5514 / 0.6510 V, DM below 4e-11 V).
 - Expected layout parasitics: with 200 fF added on each output (the integrating caps' Metal5 bottom plates, about
