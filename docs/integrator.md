@@ -247,7 +247,7 @@ row 2: ugf worst 78.6 MHz at ss (limit >= 50 MHz): met; pm worst 83.97 deg at ff
 | gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.16 / 62.16 | 58.28 / 58.28 | 64.43 / 64.43 |
 
 The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same netlist and commit at each corner
-(`tests/test_synth_swing.py` runs the same on both kits' schematics; the same gains on commit 26e84f2); every
+(`tests/test_synth_swing.py` runs the same on both kits' schematics); every
 swing check agreed (each bench reached
 +-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
 58.28 dB at ss.
