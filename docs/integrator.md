@@ -247,9 +247,8 @@ row 2: ugf worst 78.6 MHz at ss (limit >= 50 MHz): met; pm worst 83.97 deg at ff
 | gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.16 / 62.16 | 58.28 / 58.28 | 64.43 / 64.43 |
 
 The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same netlist and commit at each corner
-(`tests/test_synth_swing.py` runs the same on both kits' schematics); every
-swing check agreed (each bench reached
-+-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
+(`tests/test_synth_swing.py` runs the same on both kits' schematics); every swing check agreed (each bench
+reached +-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
 58.28 dB at ss.
 
 What else was run on this design (scratch runs on the same sizes, netlist sha256 6b02b2b8..., not part of the
