@@ -7,7 +7,9 @@ tests/test_corners.py holds the code's corners against the specification file. R
 """
 
 import copy
+import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -341,8 +343,8 @@ def test_flow_steps_and_model_style_are_stated(kit_name):
     kit = load_kit(kit_name)
     assert set(kit["kit"]["flow_steps"]) <= set(FLOW_STEPS)
     assert kit["models"]["style"] in MODEL_STYLES
-    # today: SKY130 has the whole cell flow, SG13G2 none of it
-    assert kit["kit"]["flow_steps"] == (list(FLOW_STEPS) if kit_name == "sky130A" else [])
+    # today: both kits have the whole cell flow
+    assert kit["kit"]["flow_steps"] == list(FLOW_STEPS)
 
 
 @pytest.mark.parametrize("edit", [
@@ -380,19 +382,31 @@ def test_kit_file_copies_load(tmp_path, monkeypatch, kit_name):
     assert load_kit(kit_name) == tomllib.loads((tmp_path / f"{kit_name}.toml").read_text())
 
 
-@pytest.mark.parametrize("step", FLOW_STEPS + ("run",))
-def test_flow_refuses_every_step_on_a_kit_without_a_cell_flow(tmp_path, step):
-    """SG13G2 has no cell flow: each step raises FlowError naming the step before it writes anything."""
+# A kit with part of the cell flow: a copy of SG13G2's kit file listing the schematic and its benches only (as it
+# did before its layout writer and sign-off modules were built). The steps it does not list, and `run`, which needs
+# them all, must be refused before anything is written.
+PARTIAL_STEPS = ["gen", "measure"]
+PARTIAL_MISSING = tuple(s for s in FLOW_STEPS if s not in PARTIAL_STEPS)
+
+
+def _partial(text: str) -> str:
+    return re.sub(r"flow_steps = \[[^\]]*\]", f"flow_steps = {json.dumps(PARTIAL_STEPS)}", text)
+
+
+@pytest.mark.parametrize("step", PARTIAL_MISSING + ("run",))
+def test_flow_refuses_every_step_a_kit_does_not_list(tmp_path, monkeypatch, step):
+    """Each step the kit file does not list raises FlowError naming the step before it writes anything."""
     from irtad import flow
     from irtad.cells import get_cell
 
+    (tmp_path / "kits").mkdir()
+    kit_files_copy(tmp_path / "kits", monkeypatch, _partial, "ihp-sg13g2")
     kit, cell, build = load_kit("ihp-sg13g2"), get_cell("integrator"), tmp_path / "b"
-    calls = {"gen": lambda: flow.gen(kit, cell, build), "layout": lambda: flow.layout(kit, cell, build),
-             "drc": lambda: flow.drc(kit, cell, build), "lvs": lambda: flow.lvs(kit, cell, build),
-             "pex": lambda: flow.pex(kit, cell, build), "measure": lambda: flow.measure(kit, cell, build, ["tt"]),
+    assert kit["kit"]["flow_steps"] == PARTIAL_STEPS
+    calls = {"layout": lambda: flow.layout(kit, cell, build), "drc": lambda: flow.drc(kit, cell, build),
+             "lvs": lambda: flow.lvs(kit, cell, build), "pex": lambda: flow.pex(kit, cell, build),
              "run": lambda: flow.run_all(kit, cell, build, ["tt"])}
-    with pytest.raises(flow.FlowError, match="has no '(gen|layout)' step" if step in ("gen", "layout", "run")
-                       else f"has no '{step}' step"):
+    with pytest.raises(flow.FlowError, match="has no 'layout' step" if step == "run" else f"has no '{step}' step"):
         calls[step]()
     assert not build.exists()
 
@@ -407,11 +421,23 @@ def test_flow_step_check_passes_a_kit_that_has_the_step():
         flow.require_step(kit, "fly")
 
 
-@pytest.mark.parametrize("cmd", ["gen", "layout", "drc", "lvs", "pex", "measure", "run"])
-def test_cli_step_on_a_kit_without_a_cell_flow_exit_1_one_line_and_writes_nothing(tmp_path, cmd):
+@pytest.fixture(scope="module")
+def partial_copy(tmp_path_factory):
+    """A copy of the project whose SG13G2 kit file lists PARTIAL_STEPS only."""
+    from copies import make_copy
+
+    copy = make_copy(tmp_path_factory.mktemp("partial") / "copy")
+    f = copy / "irtad" / "kits" / "ihp-sg13g2.toml"
+    f.write_text(_partial(f.read_text()))
+    return copy
+
+
+@pytest.mark.parametrize("cmd", PARTIAL_MISSING + ("run",))
+def test_cli_step_a_kit_does_not_list_exit_1_one_line_and_writes_nothing(partial_copy, tmp_path, cmd):
     build = tmp_path / "b"
+    env = dict(os.environ, PYTHONPATH=str(partial_copy))
     p = subprocess.run([sys.executable, "-m", "irtad.cli", cmd, "--pdk", "ihp-sg13g2", "--cell", "integrator",
-                        "--build", str(build)], capture_output=True, text=True, cwd=tmp_path)
+                        "--build", str(build)], capture_output=True, text=True, cwd=tmp_path, env=env)
     assert p.returncode == 1, p.stderr
     lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
     assert len(lines) == 1 and "ihp-sg13g2" in lines[0] and "has no '" in lines[0] and "flow_steps" in lines[0]
