@@ -80,6 +80,35 @@ HARMLESS_PATTERNS: tuple[str, ...] = (
     r"^OSDI\(debug\) \S+: WARNING: V\(\w+,\w+\) voltage is greater than specified by vmax$",
 )
 
+# ngspice's operating-point search falls back from one method to the next: dynamic gmin stepping, true gmin stepping,
+# then source stepping, each announced on stderr ("Note: Starting ...", "Warning: ... failed", "Note: ... completed").
+# A gmin-stepping failure is harmless only when the same search then ends with "Source stepping completed" (before
+# the next search starts with dynamic gmin stepping): the point was found, by the later method. A search whose
+# source stepping fails too, or that never reports completion, keeps the warning as an error. Seen on the extracted
+# SG13G2 integrator (`irtad run --pdk ihp-sg13g2 --cell integrator`, 2026-12-18) in dc_gain at tt and in the loop-gain
+# benches at ff, each ending at the balanced point (output CM 0.6005 V, DM -13 uV at tt), which the flow holds
+# against the op bench, the power-up transient and the rails (irtad.cells.integrator.measure).
+GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$", re.IGNORECASE)
+SEARCH_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
+SOURCE_DONE = re.compile(r"^Note: Source stepping completed$", re.IGNORECASE)
+
+
+def recovered_gmin_failures(lines: list[str]) -> set[int]:
+    """Indices of gmin-stepping failures in `lines` (stripped) after which the same operating-point search ended
+    with source stepping completed (see GMIN_FAILED)."""
+    out = set()
+    for i, line in enumerate(lines):
+        if not GMIN_FAILED.match(line):
+            continue
+        for later in lines[i + 1:]:
+            if SEARCH_START.match(later):
+                break
+            if SOURCE_DONE.match(later):
+                out.add(i)
+                break
+    return out
+
+
 _ERROR_RE = re.compile("|".join(f"(?:{p})" for p in ERROR_PATTERNS), re.IGNORECASE)
 _NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.\-]*$")
 
@@ -99,48 +128,49 @@ def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[
     problems: list[str] = []
     sentinel_seen = 0
     after_sentinel: list[str] = []
-    for raw in text.splitlines():
-        # ngspice writes progress with carriage returns; each piece is a line of its own.
-        for line in raw.split("\r"):
-            stripped = line.strip()
-            if not stripped:
+    # ngspice writes progress with carriage returns; each piece is a line of its own.
+    lines = [piece.strip() for raw in text.splitlines() for piece in raw.split("\r")]
+    lines = [ln for ln in lines if ln]
+    recovered = recovered_gmin_failures(lines)
+    for index, stripped in enumerate(lines):
+        tokens = stripped.split()
+        if tokens[0] == SENTINEL:
+            if len(tokens) != 1:
+                problems.append(f"garbled sentinel line: {stripped!r}")
+            sentinel_seen += 1
+            continue
+        if tokens[0] == PREFIX:
+            if sentinel_seen:
+                after_sentinel.append(stripped)
+            if len(tokens) != 3:
+                problems.append(f"garbled result line (want 'IRTAD name value'): {stripped!r}")
                 continue
-            tokens = stripped.split()
-            if tokens[0] == SENTINEL:
-                if len(tokens) != 1:
-                    problems.append(f"garbled sentinel line: {stripped!r}")
-                sentinel_seen += 1
+            name, value_text = tokens[1], tokens[2]
+            if not _NAME_RE.match(name):
+                problems.append(f"bad result name in line {stripped!r}")
                 continue
-            if tokens[0] == PREFIX:
-                if sentinel_seen:
-                    after_sentinel.append(stripped)
-                if len(tokens) != 3:
-                    problems.append(f"garbled result line (want 'IRTAD name value'): {stripped!r}")
-                    continue
-                name, value_text = tokens[1], tokens[2]
-                if not _NAME_RE.match(name):
-                    problems.append(f"bad result name in line {stripped!r}")
-                    continue
-                try:
-                    value = float(value_text)
-                except ValueError:
-                    problems.append(f"result {name}: value {value_text!r} is not a number")
-                    continue
-                if not math.isfinite(value):
-                    problems.append(f"result {name}: value {value_text!r} is not finite")
-                    continue
-                if name in results:
-                    problems.append(f"result {name} reported twice")
-                    continue
-                results[name] = value
+            try:
+                value = float(value_text)
+            except ValueError:
+                problems.append(f"result {name}: value {value_text!r} is not a number")
                 continue
-            if tokens[0].startswith(PREFIX) and tokens[0] not in (PREFIX, SENTINEL):
-                problems.append(f"garbled result line: {stripped!r}")
+            if not math.isfinite(value):
+                problems.append(f"result {name}: value {value_text!r} is not finite")
                 continue
-            if stripped.startswith("Circuit: "):
-                continue    # ngspice echoes the deck's title line here; a title may say anything
-            if _ERROR_RE.search(stripped) and not any(h.search(stripped) for h in harmless):
-                problems.append(f"ngspice: {stripped}")
+            if name in results:
+                problems.append(f"result {name} reported twice")
+                continue
+            results[name] = value
+            continue
+        if tokens[0].startswith(PREFIX) and tokens[0] not in (PREFIX, SENTINEL):
+            problems.append(f"garbled result line: {stripped!r}")
+            continue
+        if stripped.startswith("Circuit: "):
+            continue    # ngspice echoes the deck's title line here; a title may say anything
+        if index in recovered:
+            continue    # a gmin-stepping failure after which source stepping found the point (GMIN_FAILED)
+        if _ERROR_RE.search(stripped) and not any(h.search(stripped) for h in harmless):
+            problems.append(f"ngspice: {stripped}")
     if sentinel_seen == 0:
         problems.append(f"no {SENTINEL} sentinel: the deck did not run to its end")
     elif sentinel_seen > 1:

@@ -209,3 +209,35 @@ def test_rhigh_vmax_message_of_the_operating_point_search_is_harmless():
                   VMAX + " (convergence failed)"):
         with pytest.raises(NgspiceError):
             parse_output(other + "\n" + clean, CLEAN_REQUIRED)
+
+
+# --- a gmin-stepping failure that source stepping recovers (irtad.ngspice.GMIN_FAILED) ----------------------
+
+GMIN_REQUIRED = ["op_outcm", "op_outdm", "dc_gain", "f3db"]
+
+
+def test_gmin_failures_recovered_by_source_stepping_parse():
+    res = parse_output(case("gmin_recovered.txt"), GMIN_REQUIRED)
+    assert res["dc_gain"] == 63.1049 and res["op_outcm"] == 0.600535
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("Note: Source stepping completed\n", ""),
+    lambda t: t.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n"),
+    # the completion belongs to the next search: it does not recover this one
+    lambda t: t.replace("Note: Source stepping completed\n",
+                        "Note: Starting dynamic gmin stepping\nNote: Source stepping completed\n"),
+], ids=["no completion", "source stepping failed", "completion of the next search"])
+def test_gmin_failures_without_their_recovery_fail(edit):
+    text = case("gmin_recovered.txt")
+    assert text.count("Note: Source stepping completed\n") == 1
+    bad = edit(text)
+    assert bad != text
+    with pytest.raises(NgspiceError, match="gmin stepping failed"):
+        parse_output(bad, GMIN_REQUIRED)
+
+
+def test_singular_matrix_is_not_recovered():
+    """The singular-matrix case's gmin failures are followed by a failed source stepping: they stay errors."""
+    with pytest.raises(NgspiceError, match="gmin stepping failed"):
+        parse_output(case("singular_matrix.txt"), [])

@@ -37,3 +37,9 @@ Written for these tests, values invented: `clean.txt` with one line changed each
 - `value_nan.txt`: `IRTAD id_n nan`.
 - `value_inf.txt`: `IRTAD c_f inf`.
 - `garbled_no_value.txt`: `IRTAD id_n` with no value.
+- `gmin_recovered.txt`: the dc_gain bench at tt on the extracted SG13G2 integrator (`irtad run --pdk ihp-sg13g2
+  --cell integrator`, 2026-12-18, on the commit that merged the SG13G2 cell), stdout then stderr as kept in its run
+  folder: the rhigh model's vmax messages while the operating point is searched, then on stderr dynamic and true
+  gmin stepping failed and source stepping completed; every result printed (dc_gain 63.1049 dB, op_outcm
+  0.600535 V). The test of the recovered gmin-stepping rule (irtad.ngspice.GMIN_FAILED) removes the completion
+  line, or moves it past the next search's start, and the text must then fail.
