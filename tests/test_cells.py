@@ -21,7 +21,7 @@ from irtad.spec import load_spec, row
 from irtad.unmet import cell_checks, load_met, once_met_missed
 
 # Cells and the kits each is built for.
-BUILT = {"integrator": ["sky130A"]}
+BUILT = {"integrator": ["sky130A", "ihp-sg13g2"]}
 BUILD = REPO_DIR / "build"
 VIEWS = ["schematic", "extracted"]   # in this order: measure writes the results file of the last view run
 # Cells whose amplifier is held at the stated swing, and the module holding their swing benches.
