@@ -82,20 +82,21 @@ HARMLESS_PATTERNS: tuple[str, ...] = (
 
 # ngspice's operating-point search falls back from one method to the next: dynamic gmin stepping, true gmin stepping,
 # then source stepping, each announced on stderr ("Note: Starting ...", "Warning: ... failed", "Note: ... completed").
-# A gmin-stepping failure is harmless only when the same search then ends with "Source stepping completed" (before
-# the next search starts with dynamic gmin stepping): the point was found, by the later method. A search whose
+# A gmin-stepping failure is harmless only when the same search then ends with a later method completed ("True gmin
+# stepping completed" after a failed dynamic gmin stepping, or "Source stepping completed"), before the next search
+# starts with dynamic gmin stepping: the point was found, by the later method. A search whose
 # source stepping fails too, or that never reports completion, keeps the warning as an error. Seen on the extracted
 # SG13G2 integrator (`irtad run --pdk ihp-sg13g2 --cell integrator`, 2026-12-18) in dc_gain at tt and in the loop-gain
-# benches at ff, each ending at the balanced point (output CM 0.6005 V, DM -13 uV at tt), which the flow holds
+# benches at ff (there also recovered by true gmin stepping), each ending at the balanced point (output CM 0.6005 V, DM -13 uV at tt), which the flow holds
 # against the op bench, the power-up transient and the rails (irtad.cells.integrator.measure).
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$", re.IGNORECASE)
 SEARCH_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
-SOURCE_DONE = re.compile(r"^Note: Source stepping completed$", re.IGNORECASE)
+LATER_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$", re.IGNORECASE)
 
 
 def recovered_gmin_failures(lines: list[str]) -> set[int]:
     """Indices of gmin-stepping failures in `lines` (stripped) after which the same operating-point search ended
-    with source stepping completed (see GMIN_FAILED)."""
+    with a later method completed (see GMIN_FAILED)."""
     out = set()
     for i, line in enumerate(lines):
         if not GMIN_FAILED.match(line):
@@ -103,7 +104,7 @@ def recovered_gmin_failures(lines: list[str]) -> set[int]:
         for later in lines[i + 1:]:
             if SEARCH_START.match(later):
                 break
-            if SOURCE_DONE.match(later):
+            if LATER_DONE.match(later):
                 out.add(i)
                 break
     return out

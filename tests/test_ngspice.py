@@ -221,6 +221,16 @@ def test_gmin_failures_recovered_by_source_stepping_parse():
     assert res["dc_gain"] == 63.1049 and res["op_outcm"] == 0.600535
 
 
+def test_dynamic_gmin_failure_recovered_by_true_gmin_stepping_parses():
+    """The search order seen on the extracted SG13G2 loop-gain benches at ff: dynamic gmin stepping failed, true
+    gmin stepping completed."""
+    text = case("gmin_recovered.txt").replace(
+        "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n",
+        "Note: True gmin stepping completed\n")
+    assert "Source stepping" not in text and "Warning: Dynamic gmin stepping failed" in text
+    assert parse_output(text, GMIN_REQUIRED)["dc_gain"] == 63.1049
+
+
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace("Note: Source stepping completed\n", ""),
     lambda t: t.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n"),
