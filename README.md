@@ -7,10 +7,11 @@ netgen) and SG13G2 (1.2 V, the kit's KLayout decks). The requirements are the Ir
 
 Today the project holds `irtad synth` (both loop filters, from the DT prototype to component values on both
 kits), `irtad sim --model behav` (the behavioural loop: SQNR against level, RC spread and jitter, the source's
-figures beside ours, and a provisional row-4 estimate) and one cell, the active-RC integrator on SKY130, from
-generator to post-layout figures. SG13G2 has a kit file (models, corners, devices, sizing) but no cell flow yet.
-Everything else the requirements ask for (the other cells, SG13G2's flow, `study`, the modulators, Monte Carlo,
-the views) is not built yet and stands on the unmet list.
+figures beside ours, and a provisional row-4 estimate) and one cell, the active-RC integrator, on both kits from
+one generator through layout, DRC, LVS and extraction to post-layout figures: on SKY130 with Magic and netgen, on
+SG13G2 with a KLayout Python layout script of the kit's PCells, the kit's KLayout DRC and LVS decks and Magic's
+extraction of the GDS. Everything else the requirements ask for (the other cells, `study`, the modulators, Monte
+Carlo, the views) is not built yet and stands on the unmet list.
 
 ## Set-up: the two commands
 
@@ -19,7 +20,7 @@ make run     # from a fresh clone: creates .venv, then the main job on the built
 make test    # creates .venv if needed, runs the whole test suite as CI does
 ```
 
-`make run` runs, for the integrator on sky130A: generator -> layout -> DRC -> LVS -> extraction -> benches at
+`make run` runs, for the integrator on sky130A (`make run PDK=ihp-sg13g2` on SG13G2): generator -> layout -> DRC -> LVS -> extraction -> benches at
 tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`
 (`drc.txt`, `lvs/`, `figures.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
 the extracted view's results in `build/sky130A/integrator/results.json`, and the schematic view's
@@ -28,8 +29,9 @@ file names its command, its commit, a sha256 of the package's sources and the sh
 holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
 (`lvs/lvs_summary.txt`) and the extracted netlist's first line name their command and commit.
 
-Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH and the kits under
-`PDK_ROOT` (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
+Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH, a Python with KLayout's `klayout`
+module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set) and the kits under `PDK_ROOT`
+(default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
 `make test`, prints the unmet list whatever the tests gave, and fails when either fails.
 
 ## Where things are
@@ -40,7 +42,7 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 | its layout script (Magic Tcl on SKY130; a KLayout Python script placing the kit's PCells on SG13G2) | `irtad/cells/integrator/layout.py`; writers `irtad/layout/magic.py`, `irtad/layout/klayout.py` (devices `klayout_cells.py`), their shared planning `irtad/layout/plan.py` |
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
-| kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` (no flow steps yet) |
+| kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
 | loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
 | the coefficient files synth writes, and the kits' measured RC corners | `tests/cases/synth/cifb.toml`, `ciff.toml`, `rc_corners.toml` |
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
@@ -56,10 +58,11 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 ## Commands
 
 ```
-irtad gen     --pdk sky130A --cell integrator      # schematic netlist + Magic Tcl layout script
-irtad layout  --pdk sky130A --cell integrator      # runs the layout script in Magic
-irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator
+irtad gen     --pdk sky130A --cell integrator      # schematic netlist + layout script (Magic Tcl; on ihp-sg13g2 KLayout Python)
+irtad layout  --pdk sky130A --cell integrator      # runs the layout script (Magic; on ihp-sg13g2 `klayout -zz -r`)
+irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator (or PDK=ihp-sg13g2)
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic]
+irtad run     --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff   # the whole flow on SG13G2
 irtad unmet                                         # the one list of unmet figures
 irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]   # also: make synth
 python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
@@ -76,7 +79,7 @@ independent checks all agree.
 
 An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
 and nothing is written; so are, for `irtad synth`, an unknown topology, an fs or bw that is not a positive number,
-and bw >= fs/2. A flow step on a kit that has no cell flow (SG13G2 today) exits 1 with one line, writing nothing. Each sign-off step exits non-zero on a miss and on any output it cannot parse.
+and bw >= fs/2. A flow step that a kit file does not list among its flow_steps exits 1 with one line, writing nothing (both kits list every step today; tests/test_kit_spec.py holds the refusal on a copy of a kit file with fewer). Each sign-off step exits non-zero on a miss and on any output it cannot parse.
 
 ## Loop synthesis (`irtad synth`)
 
