@@ -1,8 +1,9 @@
 """The unmet list, the record of rows once met, and the gate that prints a row as met only from current results.
 
 Results files here are written by `write_results` below from the stored raw bench outputs of an extracted run
-(tests/cases/integrator/raw_extracted.json, its tt outputs standing in for ff too), with the figures and the
-independent checks computed by the integrator's own functions and the provenance of the tree as it is now.
+(tests/cases/integrator/raw_extracted.json on SKY130, its tt outputs standing in for ff too;
+raw_extracted_ihp-sg13g2.json on SG13G2, every corner its own), with the figures and the independent checks computed
+by the integrator's own functions and the provenance of the tree as it is now.
 The netlist beside them is a stand-in written for this test; only its sha256 is compared.
 """
 
@@ -22,27 +23,36 @@ from irtad.unmet import (EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE, CellCheck, Recor
 
 KIT, CELL = "sky130A", "integrator"
 RAW_CASE = REPO_DIR / "tests" / "cases" / "integrator" / "raw_extracted.json"
+RAW_CASES = {KIT: RAW_CASE, "ihp-sg13g2": REPO_DIR / "tests" / "cases" / "integrator" / "raw_extracted_ihp-sg13g2.json"}
 
 
-def stored_raw() -> dict:
-    raw = json.loads(RAW_CASE.read_text())["raw"]
-    return {"tt": copy.deepcopy(raw["tt"]), "ss": copy.deepcopy(raw["ss"]), "ff": copy.deepcopy(raw["tt"])}
+def stored_raw(kit: str = KIT) -> dict:
+    raw = json.loads(RAW_CASES[kit].read_text())["raw"]
+    if kit == KIT:
+        return {"tt": copy.deepcopy(raw["tt"]), "ss": copy.deepcopy(raw["ss"]), "ff": copy.deepcopy(raw["tt"])}
+    return {c: copy.deepcopy(raw[c]) for c in ("tt", "ss", "ff")}
 
 
-def cell_dir(build):
-    return build / KIT / CELL
+def cell_dir(build, kit: str = KIT):
+    return build / kit / CELL
 
 
-def write_results(build, raw=None, **over) -> dict:
+def write_all(build) -> None:
+    """Current results files on every kit whose rows the met record holds."""
+    for kit in RAW_CASES:
+        write_results(build, kit=kit)
+
+
+def write_results(build, raw=None, kit: str = KIT, **over) -> dict:
     """A results file as `irtad measure` writes it, current in every respect unless `over` replaces an entry."""
-    raw = raw if raw is not None else stored_raw()
-    d = cell_dir(build)
+    raw = raw if raw is not None else stored_raw(kit)
+    d = cell_dir(build, kit)
     d.mkdir(parents=True, exist_ok=True)
     netlist = d / f"{CELL}_pex.spice"
     netlist.write_text("* stand-in for the extracted netlist, written for this test\n.end\n")
     cross = {c: measure.cross_checks(raw[c]) for c in raw}
     res = {
-        "kit": KIT, "cell": CELL, "view": "extracted",
+        "kit": kit, "cell": CELL, "view": "extracted",
         "netlist": str(netlist), "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
         "commit": flow.commit_id(), "sources_sha256": flow.sources_hash(),
         "command": "written for this test",
@@ -284,10 +294,13 @@ def test_inventory_items_marked_built_have_their_evidence():
 
 def test_inventory_holds_the_requirements_items_not_built():
     items = {i["id"]: i for i in load_inventory()}
-    for rid in ("release-rule", "faults-each-modulator", "sg13g2-layout-writer", "density-fill",
+    for rid in ("release-rule", "faults-each-modulator", "density-fill",
                 "pin-order-across-kits", "ci-short-benches", "make-s2", "input-pair-w-quartered-row-1",
-                "signoff-ihp", "integrator-ihp-sg13g2", "faults-ihp-sg13g2", "xhigh-po-temperature"):
+                "xhigh-po-temperature", "antenna-ihp-sg13g2"):
         assert rid in items and items[rid]["built"] is False, rid
+    # the SG13G2 integrator's whole flow and its planted faults (issue 8)
+    for rid in ("sg13g2-layout-writer", "signoff-ihp", "integrator-ihp-sg13g2", "faults-ihp-sg13g2"):
+        assert rid in items and items[rid]["built"] is True, rid
     assert "three recorded attempts" in items["release-rule"]["text"]
     assert "60 minutes" in items["ci-short-benches"]["text"]
     assert "16384" in items["make-s2"]["text"]
@@ -296,7 +309,8 @@ def test_inventory_holds_the_requirements_items_not_built():
     # the planted input-pair fault is built for row 2 only: row 1 is a listed miss
     assert items["input-pair-w-quartered-row-2"]["built"] is True
     assert "row 1" not in items["input-pair-w-quartered-row-2"]["text"]
-    assert "tests/test_faults.py::test_input_pair_w_quartered_fails_row_1[sky130A]" in {m["test"] for m in load_misses()}
+    for kit in ("sky130A", "ihp-sg13g2"):
+        assert f"tests/test_faults.py::test_input_pair_w_quartered_fails_row_1[{kit}]" in {m["test"] for m in load_misses()}
 
 
 def test_count_leaves_out_met_cell_checks_only():
@@ -314,7 +328,7 @@ GOOD_MET = ('[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "1"\n\n'
 
 def test_the_project_met_record_loads():
     met = load_met()
-    assert {(m["kit"], m["cell"], m["row"]) for m in met} == {(KIT, CELL, "1"), (KIT, CELL, "2")}
+    assert {(m["kit"], m["cell"], m["row"]) for m in met} == {(k, CELL, r) for k in RAW_CASES for r in ("1", "2")}
 
 
 def test_a_good_met_record_loads(tmp_path):
@@ -363,7 +377,7 @@ def _unmet(capsys, build):
 
 
 def test_unmet_exits_0_when_every_once_met_row_is_met(tmp_path, capsys):
-    write_results(tmp_path)
+    write_all(tmp_path)
     status, out, err = _unmet(capsys, tmp_path)
     assert status == 0, out + err
     assert "Rows once met and now missed" not in out
@@ -373,6 +387,7 @@ def test_unmet_exits_once_met_missed_after_printing_the_whole_list(tmp_path, cap
     raw = stored_raw()
     raw["ss"]["dc_gain"]["dc_gain"] = 49.99       # row 1 just past at ss; the DC slope agrees within 1 dB
     raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
+    write_all(tmp_path)
     write_results(tmp_path, raw)
     status, out, err = _unmet(capsys, tmp_path)
     assert status == EXIT_ONCE_MET_MISSED == 3
