@@ -51,6 +51,8 @@ TOLERANCE = {
     "res_l_long_inside_tolerance": ("xrip", "l", "above", "inside"),
     "res_l_short_past_tolerance": ("xrip", "l", "below", "past"),
     "res_l_short_inside_tolerance": ("xrip", "l", "below", "inside"),
+    "cap_w_past_tolerance": ("xcfp", "w", "above", "past"),
+    "cap_w_inside_tolerance": ("xcfp", "w", "above", "inside"),
 }
 # The faults of the cell flow, each run on every kit of KITS.
 FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered"} | {
