@@ -6,7 +6,8 @@ The kit file's [signoff] drc_tool, lvs_tool and pex_tool name the tool of each s
 - magic_drc.py:   Magic's full-deck DRC of a .mag cell, a strict report and its parser (sky130A).
 - netgen_lvs.py:  Magic extraction + netgen LVS, judged strictly, plus the project's own check of the .subckt
                   port names and order (sky130A).
-- magic_pex.py:   flattened R+C extraction written as a netlist ngspice loads.
+- magic_pex.py:   flattened R+C extraction written as a netlist ngspice loads: a .mag cell (sky130A) or the
+                  layout writer's <cell>.gds (ihp-sg13g2); what differs per kit is in magic_pex_kits.py.
 - klayout_run.py: run the kit's KLayout decks under $PYTHON_EXE in a fresh folder; a GDS cell's declared pins.
 - klayout_drc.py: the kit's run_drc.py (full rule set, extra rules on, no density) on <cell>.gds, counted
                   per rule from its report database (ihp-sg13g2).
