@@ -82,28 +82,38 @@ HARMLESS_PATTERNS: tuple[str, ...] = (
 
 # ngspice's operating-point search falls back from one method to the next: dynamic gmin stepping, true gmin stepping,
 # then source stepping, each announced on stderr ("Note: Starting ...", "Warning: ... failed", "Note: ... completed").
-# A gmin-stepping failure is harmless only when the same search then ends with "Source stepping completed" (before
-# the next search starts with dynamic gmin stepping): the point was found, by the later method. A search whose
-# source stepping fails too, or that never reports completion, keeps the warning as an error. Seen on the extracted
-# SG13G2 integrator (`irtad run --pdk ihp-sg13g2 --cell integrator`, 2026-12-18) in dc_gain at tt and in the loop-gain
+# A gmin-stepping failure is harmless only when the same search then ends with a later method completed (before the
+# next search starts with dynamic gmin stepping): "True gmin stepping completed" after a dynamic gmin failure, or
+# "Source stepping completed" after either; the point was found, by the later method. A search whose later methods
+# fail too, or that never reports completion, keeps the warning as an error. Seen on the extracted SG13G2
+# integrator (`irtad run --pdk ihp-sg13g2 --cell integrator`, 2026-12-18) in dc_gain at tt and in the loop-gain
 # benches at ff, each ending at the balanced point (output CM 0.6005 V, DM -13 uV at tt), which the flow holds
-# against the op bench, the power-up transient and the rails (irtad.cells.integrator.measure).
+# against the op bench, the power-up transient and the rails (irtad.cells.integrator.measure); and, recovered by
+# true gmin stepping, in the swing bench dc_gain_swing (outp above outn) at ff on the extraction of branch h-amp2
+# (output CM 0.6518 V, DM 0.4997 V against the 0.5 V asked). A search that falls through to ngspice's transient
+# operating point stays an error: on one extraction of that branch the op bench at ff ended there with the summing
+# nodes' CM 10 mV from the outputs' CM, which the 1e12 H DC feedback shorts at a true operating point.
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$", re.IGNORECASE)
 SEARCH_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
-SOURCE_DONE = re.compile(r"^Note: Source stepping completed$", re.IGNORECASE)
+METHOD_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$", re.IGNORECASE)
+# the order of the methods in one search: a failure is recovered only by a later method's completion
+METHOD_RANK = {"dynamic gmin": 0, "true gmin": 1, "source": 2}
 
 
 def recovered_gmin_failures(lines: list[str]) -> set[int]:
     """Indices of gmin-stepping failures in `lines` (stripped) after which the same operating-point search ended
-    with source stepping completed (see GMIN_FAILED)."""
+    with a later method completed (see GMIN_FAILED)."""
     out = set()
     for i, line in enumerate(lines):
-        if not GMIN_FAILED.match(line):
+        failed = GMIN_FAILED.match(line)
+        if not failed:
             continue
+        rank = METHOD_RANK[f"{failed.group(1).lower()} gmin"]
         for later in lines[i + 1:]:
             if SEARCH_START.match(later):
                 break
-            if SOURCE_DONE.match(later):
+            done = METHOD_DONE.match(later)
+            if done and METHOD_RANK[done.group(1).lower()] > rank:
                 out.add(i)
                 break
     return out
@@ -168,7 +178,7 @@ def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[
         if stripped.startswith("Circuit: "):
             continue    # ngspice echoes the deck's title line here; a title may say anything
         if index in recovered:
-            continue    # a gmin-stepping failure after which source stepping found the point (GMIN_FAILED)
+            continue    # a gmin-stepping failure after which a later method found the point (GMIN_FAILED)
         if _ERROR_RE.search(stripped) and not any(h.search(stripped) for h in harmless):
             problems.append(f"ngspice: {stripped}")
     if sentinel_seen == 0:

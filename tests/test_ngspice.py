@@ -237,6 +237,32 @@ def test_gmin_failures_without_their_recovery_fail(edit):
         parse_output(bad, GMIN_REQUIRED)
 
 
+SWING_REQUIRED = ["op_outcm", "op_outdm", "target_outdm", "dc_gain_swing"]
+TRUE_DONE = "Note: True gmin stepping completed\n"
+
+
+def test_dynamic_gmin_failures_recovered_by_true_gmin_stepping_parse():
+    res = parse_output(case("gmin_true_recovered.txt"), SWING_REQUIRED)
+    assert res["dc_gain_swing"] == 64.9024 and res["op_outdm"] == 0.499723
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace(TRUE_DONE, ""),
+    lambda t: t.replace(TRUE_DONE, "Warning: True gmin stepping failed\n"),
+    # a true gmin failure is not recovered by a true gmin completion: only source stepping comes later
+    lambda t: t.replace("Warning: Dynamic gmin stepping failed\n", "Warning: True gmin stepping failed\n"),
+    # the completion belongs to the next search: it does not recover this one
+    lambda t: t.replace(TRUE_DONE, "Note: Starting dynamic gmin stepping\n" + TRUE_DONE),
+], ids=["no completion", "true gmin failed", "true gmin failure, true gmin completion", "completion of the next search"])
+def test_dynamic_gmin_failures_without_their_recovery_fail(edit):
+    text = case("gmin_true_recovered.txt")
+    assert text.count(TRUE_DONE) == 2
+    bad = edit(text)
+    assert bad != text
+    with pytest.raises(NgspiceError, match="gmin stepping failed"):
+        parse_output(bad, SWING_REQUIRED)
+
+
 def test_singular_matrix_is_not_recovered():
     """The singular-matrix case's gmin failures are followed by a failed source stepping: they stay errors."""
     with pytest.raises(NgspiceError, match="gmin stepping failed"):

@@ -43,3 +43,10 @@ Written for these tests, values invented: `clean.txt` with one line changed each
   gmin stepping failed and source stepping completed; every result printed (dc_gain 63.1049 dB, op_outcm
   0.600535 V). The test of the recovered gmin-stepping rule (irtad.ngspice.GMIN_FAILED) removes the completion
   line, or moves it past the next search's start, and the text must then fail.
+- `gmin_true_recovered.txt`: the swing bench dc_gain_swing (outp above outn) at ff on the extracted SG13G2
+  integrator (branch h-amp2, commit 9c1e6b9: `irtad run --pdk ihp-sg13g2 --cell integrator` then
+  `irtad.cells.integrator.measure.run_swing` on its extraction, 2026-12-18), stdout then stderr as kept in its run
+  folder: in each of two operating-point searches dynamic gmin stepping failed and true gmin stepping completed;
+  every result printed (dc_gain_swing 64.9024 dB, op_outdm 0.499723 V). The test of the recovered rule removes a
+  completion line, turns it into a failure, turns the dynamic failure into a true gmin failure (which only source
+  stepping can recover), or moves the completion past the next search's start, and the text must then fail.
