@@ -59,24 +59,40 @@ input and output common mode vcm = vdd/2.
   0.19 / 0.09 V at ss but, the nfet tail's current falling with its Vds, 6 % less first-stage current and a lower
   ss crossover (69 against 79 MHz).
 - Loads: XM3 (gates at cm1, 1 MOhm strings of eight 38.5 um rhigh segments per side) carries about 9 uA and the
-  fixed XM3B 2.6 uA; the second stage XM5 mirrors XM3 (same unit, 3.5 x XM3's units). With XM3 carrying all of the
-  load current, the first-stage CM loop (o1 -> strings -> cm1 -> XM3) rang (the all-CM loop gain crossed unity
-  several times); with XM3B carrying most, the second stage's current became the difference of two mirrored
-  currents and moved by 30 % from tt to ss. The bypass caps XCBA/XCBB (50 fF) across the cm1 strings take the
-  strings' RC pole out of that loop.
+  fixed XM3B 2.6 uA; the second stage XM5 mirrors XM3 (the same 4/0.35 unit, 7 units against XM3's 2). With XM3
+  carrying all of the load current, the first-stage CM loop (o1 -> strings -> cm1 -> XM3) rang (the all-CM loop
+  gain crossed unity several times); with XM3B carrying most, the second stage's current became the difference of
+  two mirrored currents and moved by 30 % from tt to ss. The bypass caps XCBA/XCBB (50 fF) across the cm1 strings
+  take the strings' RC pole out of that loop.
 - Second stage: pfet common source at L = 0.35 um (small gate on the first-stage output), about 33 uA per side at
   every corner; CMFB-driven nfet sinks only. Fixed sinks (sink_fixed) were tried: the benches then found a second
   stable state at ff, outputs at 0.19 V with the input pair cut off (summing nodes tied to the outputs at DC).
-- Compensation: Miller MIM 0.5 pF per side in series with 3.5 kOhm of rhigh and the nfet XMZA/XMZB (W/L = 4/0.5,
-  gate at vdd, in triode). The loop's crossover moves with the pair's gm (weak inversion: gm/Id ~ 1/T) and the
-  MIM corner, 2.2 to 2.8 times from ss to ff with a poly nulling resistor alone; the nfet's resistance falls from
-  ss to ff (higher vdd - vcm, mobility at -40 C), moving the nulling zero the other way (1.7 times with it).
-- CMFB: error pair W/L = 4/1 (output CM within 11 mV of vcm at tt, ss, ff), bypass caps XCSA/XCSB (25 fF) across
+- Compensation: Miller MIM 0.66 pF per side (21 um square) in series with 3.8 kOhm of rhigh (l = 1.08 um) and the
+  nfet XMZA/XMZB (W/L = 4/0.5, gate at vdd, in triode). The loop's crossover moves with the pair's gm (weak
+  inversion: gm/Id ~ 1/T) and the MIM corner, 2.2 to 2.8 times from ss to ff with a poly nulling resistor alone;
+  the nfet's resistance falls from ss to ff (higher vdd - vcm, mobility at -40 C), moving the nulling zero the
+  other way (1.7 times with it).
+- CMFB: error pair W/L = 4/1 (output CM within 12 mV of vcm at tt, ss, ff), bypass caps XCSA/XCSB (25 fF) across
   the output sense strings (4 x 38.5 um, 500 kOhm per side) for the CMFB loop's phase margin.
-- Margin for extraction: with 200 fF added on each output, 30 fF on the first-stage outputs and summing nodes,
-  20 fF on cm1 and scm and 10 fF on the nulling nodes (a scratch estimate of the layout's parasitics, not an
-  extraction), the loop gave 92 / 69 / 113 MHz and 73 / 81 / 65 deg at tt / ss / ff (lg_middlebrook).
-- Power: 111 uA from vdd plus the 5 uA bias (139 uW at tt). Figures: docs/integrator.md, section SG13G2.
+- Sized against the extraction (the layout of irtad.layout.klayout, Magic's R and C). On commit 49413d4 (Miller MIM
+  18.2 um, 0.5 pF; rhigh 0.98 um, 3.5 kOhm; XM3 2 x 3.5/0.35, XM5 7 x 3.5/0.35) the extracted view gave pm
+  64.7 / 72.7 / 57.1 deg at tt / ss / ff against 92.2 / 99.6 / 84.0 on the schematic. Scratch runs of
+  lg_middlebrook at ff on copies of that extraction with parts of its parasitics taken out: every parasitic C
+  removed 84.2 deg, every wiring R shorted 57.0 (the R costs nothing); the C on the outputs removed 72.6 (their C
+  to ground alone 67.0), on the first-stage outputs 60.3, on the summing nodes 60.5, on the Miller and nulling
+  nodes 58.6. Each output carries about 205 fF to ground, 162 fF of it the six integrating MIM units' Metal5
+  bottom plates (7.136 aF/um2 in the kit's Magic extraction file). Turning the integrating caps over does not
+  help: with the outputs' C to ground moved to the summing nodes pm was 57.8 deg at ff, as at the crossover the
+  34 pF cap is a short and the output sees the summing node's C through it. The loop gain's phase at ff fell from
+  -105 deg at 59 MHz to -152 deg at 187 MHz (-87 and -103 deg with no parasitic C): the poles above the crossover
+  (the second stage's output pole first) come down to about twice the crossover. The resize: a larger Miller cap
+  (lower crossover; the CMFB loop's margin rose with it), a wider XM5 at the same current (the loads widened in
+  step, mirror ratio 3.5 kept) and a longer nulling resistor (zero lower, crossover at ss taken back up). The
+  crossover moves steeply with the nulling resistance (rhigh 1.5 um: 142 MHz and 47 deg at ff) and with the
+  output CM through the nulling nfet: a second stage mirrored 4 x instead of 3.5 x (sinks not scaled) moved the
+  output CM by 20 to 30 mV and the ss crossover from 67 to 80 MHz. Figures of both views: docs/integrator.md,
+  section SG13G2.
+- Power: 110 uA from vdd plus the 5 uA bias (138 uW at tt, extracted view).
 Each unit has ng = 1 and W <= 5 um (m for multiplicity), the MIM units are square (<= 75 um), the rhigh segments
 are w = 0.5 um and l <= 38.5 um, so that the layout writer draws each unit as one PCell.
 """

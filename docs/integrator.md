@@ -193,83 +193,160 @@ CMFB into nfet sinks, Miller caps with nulling resistors) and adds, as parameter
 | XM0, XM0C | first-stage tail (about 26 uA) and its cascode; gate vtc from the diode XMTD (1/8) fed by XMTP | 11 x (2/4); 5 x (5/1) |
 | XM1, XM2 | input pair, weak inversion, short for little gate capacitance | nmos 6 x (5/0.5) |
 | XM1C, XM2C | cascodes on the pair (telescopic first stage); gate vcas from the diode XMCD (2/4) standing on the tail node, fed by XMCP | nmos 3 x (5/0.5) |
-| XM3, XM4 / XM3B, XM4B | loads: gates on cm1 (about 9 uA) / fixed at vbp (about 2.6 uA) | pmos 2 x (3.5/0.35) / 1 x (2/2) |
+| XM3, XM4 / XM3B, XM4B | loads: gates on cm1 (about 9 uA) / fixed at vbp (about 2.6 uA) | pmos 2 x (4/0.35) / 1 x (2/2) |
 | XRCA, XRCB, XCBA, XCBB | first-stage CM sense, 1 MOhm per side, with 50 fF MIM bypass caps | 8 x rhigh 38.5; MIM 5.72 |
-| XM5, XM6 | second stage, pfet common source, about 33 uA per side | pmos 7 x (3.5/0.35) |
+| XM5, XM6 | second stage, pfet common source, about 33 uA per side (mirrors XM3: same unit) | pmos 7 x (4/0.35) |
 | XM7B, XM8B | sinks driven by the CMFB (no fixed sinks) | nmos 13 x (2/2) |
-| XCCA/XMZA/XRZA (and B) | Miller cap 0.5 pF in series with an nfet in triode (gate at vdd) and 3.5 kOhm of rhigh | MIM 18.2; nmos 4/0.5; rhigh 0.98 |
+| XCCA/XMZA/XRZA (and B) | Miller cap 0.66 pF in series with an nfet in triode (gate at vdd) and 3.8 kOhm of rhigh | MIM 21; nmos 4/0.5; rhigh 1.08 |
 | XRSA, XRSB, XCSA, XCSB | output CM sense, 500 kOhm per side, with 25 fF bypass caps | 4 x rhigh 38.5; MIM 4.03 |
 | XMC1..XMC7 | CMFB error amplifier as on SKY130, error pair 4/1 | see the generator |
 
-### Figures on the schematic
+Against commit 49413d4 the Miller caps (18.2 um, 0.5 pF), the nulling rhigh (0.98 um, 3.5 kOhm), the loads XM3/XM4 (3.5
+um units) and the second stage XM5/XM6 (7 x 3.5 um) changed, after the extracted view showed the phase margin at ff 2.1
+deg above row 2's limit (next section). xamp_xm1's W and L and xrip's L are unchanged.
 
-Run: `taskset -c 0,1 env PYTHONPATH=$PWD python -m irtad.cli measure --pdk ihp-sg13g2 --cell integrator --corners
-tt,ss,ff --view schematic --build build` on commit 65b7396 (branch h-amp; the schematic written first by
-`generator.schematic`, since `irtad gen` on this kit also writes a layout script, which has no SG13G2 writer yet),
-ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with res_wcs, cap_wcs; ff
-1.32 V -40 C with res_bcs, cap_bcs). Every figure below is from that run; all 78 independent checks agree.
+### Figures after extraction
+
+Run: `taskset -c 0,1,2,3 env PYTHONPATH=$PWD python -m irtad.cli run --pdk ihp-sg13g2 --cell integrator --corners
+tt,ss,ff --build build` on commit 9c1e6b9 (branch h-amp2): layout by irtad.layout.klayout, the kit's KLayout DRC (0
+items) and LVS (netlists match, no port or parameter mismatch), Magic's extraction (2286 R, 1219 C), then the benches
+on the extracted netlist; ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with
+res_wcs, cap_wcs; ff 1.32 V -40 C with res_bcs, cap_bcs). All 78 independent checks agree. (`irtad run` ended with exit
+status 3 in that build folder only because it held no SKY130 results.)
 
 ```
-integrator on ihp-sg13g2 (schematic view), commit 65b7396
-run: irtad measure --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff --view schematic --build build
-sources sha256 c13bb892ff796c2cd5f96a3740fccfe8e1bd1d16c98b6d15eda75fa5929b4136; netlist build/ihp-sg13g2/integrator/integrator.spice sha256 6b02b2b86969ef5ceecef7e7a7c3cf50b4c0061dd299dae96e752bd3e7a063c1
+integrator on ihp-sg13g2 (extracted view), commit 9c1e6b9
+run: irtad measure --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff --view extracted --build build
+sources sha256 15eff684bbf7dec2c78c687bbd4c6636d3a0268c933c8b2157a3ab2a6a68f1f8; netlist build/ihp-sg13g2/integrator/integrator_pex.spice sha256 2e5cb9c2eb6167eb20a02d134924bbd3d3af030ceb39cadd7f199e81e784e234
 figure                                  tt            ss            ff     worst
 --------------------------------------------------------------------------------
-dc_gain                           63.00 dB      59.66 dB      65.10 dB        ss
-ugf                                108 MHz      78.6 MHz       135 MHz        ss
-pm                               92.19 deg     99.55 deg     83.97 deg        ff
-pm_min                           92.19 deg     99.55 deg     83.97 deg        ff
-ugf_tian                           108 MHz      78.6 MHz       135 MHz        ss
-pm_tian                          92.38 deg     99.78 deg     84.12 deg        ff
-dc_gain_slope                     63.00 dB      59.73 dB      65.08 dB        ss
-cmfb_ugf                          8.42 MHz      6.77 MHz      10.6 MHz        ss
-cmfb_pm                          70.09 deg     63.77 deg     66.77 deg        ss
-cm_all_ugf                         137 MHz      85.6 MHz       191 MHz        ss
-cm_all_pm                       112.53 deg    122.20 deg    108.06 deg        ff
-idd                                 111 uA        111 uA        110 uA        ss
-power                               139 uW        125 uW        152 uW        ff
-outcm                               600 mV        551 mV        651 mV
-vn_1k                          376 nV/rtHz   492 nV/rtHz   294 nV/rtHz        ss
-vn_1M                          254 nV/rtHz   365 nV/rtHz   158 nV/rtHz        ss
-vn_int_25k                         38.5 uV       50.3 uV       30.1 uV        ss
+dc_gain                           63.45 dB      60.06 dB      65.59 dB        ss
+ugf                               88.8 MHz      66.4 MHz       107 MHz        ss
+pm                               74.58 deg     82.68 deg     68.24 deg        ff
+pm_min                           74.58 deg     82.68 deg     68.24 deg        ff
+ugf_tian                            89 MHz      66.5 MHz       107 MHz        ss
+pm_tian                          74.63 deg     82.75 deg     68.28 deg        ff
+dc_gain_slope                     63.45 dB      60.13 dB      65.56 dB        ss
+cmfb_ugf                          5.42 MHz      4.46 MHz      6.77 MHz        ss
+cmfb_pm                          62.28 deg     55.05 deg     59.75 deg        ss
+cm_all_ugf                          58 MHz      38.9 MHz      76.7 MHz        ss
+cm_all_pm                       113.33 deg    122.86 deg    109.74 deg        ff
+idd                                 110 uA        111 uA        109 uA        ss
+power                               138 uW        125 uW        151 uW        ff
+outcm                               601 mV        552 mV        652 mV
+vn_1k                          368 nV/rtHz   479 nV/rtHz   288 nV/rtHz        ss
+vn_1M                          255 nV/rtHz   366 nV/rtHz   160 nV/rtHz        ss
+vn_int_25k                         37.6 uV         49 uV       29.5 uV        ss
+cell area: 325.3 x 285.9 um = 0.0930 mm2 (layout bounding box)
 independent checks: all 78 agree
-row 1: dc_gain worst 59.66 dB at ss (limit >= 50.00 dB): met
-row 2: ugf worst 78.6 MHz at ss (limit >= 50 MHz): met; pm worst 83.97 deg at ff (limit >= 55.00 deg): met
 ```
 
 | | tt | ss | ff |
 |---|---|---|---|
-| dc_gain (dB) | 63.00 | 59.66 | 65.10 |
-| ugf (MHz, Middlebrook) | 108 | 78.6 | 135 |
-| pm / pm_min (deg) | 92.19 / 92.19 | 99.55 / 99.55 | 83.97 / 83.97 |
-| idd (uA, vdd pin; plus 5 uA into ibias) | 111 | 111 | 110 |
-| power (uW, supply x (idd + ibias)) | 139 | 125 | 152 |
-| gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.16 / 62.16 | 58.28 / 58.28 | 64.43 / 64.43 |
+| dc_gain (dB) | 63.45 | 60.06 | 65.59 |
+| ugf (MHz, Middlebrook) | 88.8 | 66.4 | 107 |
+| pm (deg) | 74.58 | 82.68 | 68.24 |
+| cmfb_pm (deg) | 62.28 | 55.05 | 59.75 |
+| power (uW) | 138 | 125 | 151 |
+| gain at the synth swing, 0.5 V diff peak, outp above / below outn (dB) | 62.60 / 62.58 | 58.69 / 58.67 | 64.90 / 64.89 |
+| on commit 49413d4: ugf (MHz) / pm (deg) / cmfb_pm (deg) | 88.2 / 64.7 / 56.8 | 66.6 / 72.7 / 46.7 | 108 / 57.1 / 54.9 |
 
-The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same netlist and commit at each corner
-(`tests/test_synth_swing.py` runs the same on both kits' schematics); every swing check agreed (each bench
-reached +-0.5 V within 6 mV, AC ratio against DC slope within 0.36 dB), and row 1 holds at every corner and sign, least
-58.28 dB at ss.
+The swing gains are from `irtad.cells.integrator.measure.run_swing` on the same extracted netlist (commit 1df02c5,
+whose only change to 9c1e6b9 is the ngspice runner's rule below): all 18 swing checks agree (each bench reached +-0.5 V
+within 7.7 mV, AC ratio against DC slope within 0.10 dB); row 1 holds at every corner and sign, least 58.67 dB at ss.
+On 9c1e6b9 itself the runner refused the bench dc_gain_swing (outp above outn) at ff: in its operating-point search
+dynamic gmin stepping failed and true gmin stepping completed, which the runner then took as an error (it accepted only
+source stepping as a recovery; `irtad.ngspice`, GMIN_FAILED, now accepts a later method's completion in the same
+search; its case is `tests/cases/ngspice/gmin_true_recovered.txt`).
 
-What else was run on this design (scratch runs on the same sizes, netlist sha256 6b02b2b8..., not part of the
-flow):
-- Power-up: the power-up bench on the schematic with its device lines in 12 random orders (seeds 0 to 11) at tt,
-  ss and ff: all 36 runs settled at the balanced point (output CM 0.6002 / 0.5514 / 0.6510 V, DM below 4e-11 V).
-- Expected layout parasitics: with 200 fF added on each output (the integrating caps' Metal5 bottom plates, about
-  160 fF from the kit's Magic extraction file plus fringe), 30 fF on the first-stage outputs and the summing nodes,
-  20 fF on cm1 and scm and 10 fF on the Miller nodes: ugf 92 / 69 / 113 MHz, pm 73 / 81 / 65 deg, cmfb_pm
-  65 / 58 / 62 deg at tt / ss / ff. This is an estimate, not an extraction; the extracted view is not run.
-- The bias current: at ibias 4 uA (-20 %) the ss ugf fell to 51 MHz (48 MHz with the parasitics above); at 6 uA
-  it rose to 143 MHz and the power to 167 uW at tt (ss ugf 51 / 79 / 143 MHz at 4 / 5 / 6 uA: about ibias^2 below
-  the nominal current, steeper above). The bias generator's spread matters, as on SKY130.
-- The planted fault 'input pair W quartered' (`tests/faults/input_pair_w_quartered.patch`, its context now the
-  generator's new M1/M2 lines) on SG13G2's schematic: ugf 62 / 38 / 82 MHz at tt / ss / ff (row 2 missed at ss),
-  dc_gain 60.2 / 57.7 / 61.8 dB (row 1 still met, as on SKY130).
+Cell area 325.3 x 285.9 um = 0.0930 mm2 (0.0912 mm2 on 49413d4; the wider second stage).
 
-Not done here, and known risks: the layout, DRC, LVS and extraction (other helpers' work); the noise is high
-against synth's SG13G2 target for the first amplifier (vn_int_25k 38.5 uV at tt against 6.35 uV; the short input
-pair and first-stage loads carry 1/f noise, and the rhigh bodies add thermal noise on this kit); the tail cascode
-is barely saturated at ss (Vds 43 mV; the generator's docstring); mismatch (Monte Carlo) and the cross corners were
-not run; the ugf depends on the output common mode through the nulling nfet (in scratch runs of an earlier
-sizing, nulling nfet 5/0.5 and other sink sizes, with the parasitics above: ss ugf 62 to 84 MHz as the output CM
-moved over 0.555 to 0.622 V), which the CMFB holds within 11 mV of vcm here.
+Power-up (scratch runs of the powerup bench, not part of the flow): on the extracted netlist with its element lines in
+8 random orders (seeds 0 to 7) at tt, ss and ff, all 24 runs settled at the balanced point (output CM 0.6008 / 0.5520 /
+0.6515 V, DM -26 to -9 uV); on the schematic in 12 orders (seeds 0 to 11), all 36 runs (0.6005 / 0.5518 / 0.6512 V, DM
+below 3e-11 V).
+
+Operating point. On the first layout of this sizing (nulling rhigh 1.1 um and the second stage as 8 x 3.5 um,
+uncommitted on 49413d4; its loop figures were within 3 MHz and 1.1 deg of those above) the op bench's search at ff on
+the extraction failed by every method and ended in ngspice's transient operating point, which the runner refuses; that
+point was not a DC solution (summing nodes' CM 0.6620 V against the outputs' 0.6518 V, which the bench's 1e12 H DC
+feedback shorts). The same deck found the point directly with `.option gminsteps=0` or without its nodeset (output CM
+0.6523 V, power 151.8 uW). The nulling rhigh was set to 1.08 um (commit b9211ae, second stage still 8 x 3.5 um: the
+whole flow passed, ugf 89.4 / 67.1 / 108 MHz, pm 74.33 / 82.32 / 68.06 deg), then the second stage to 7 x 4 um, the
+loads' unit (9c1e6b9, above); both extractions converged in every bench of the flow. The operating-point search on
+SG13G2 extractions stays fragile (see the runner's note in `irtad/ngspice.py`).
+
+### Where the extraction's phase margin went (commit 49413d4)
+
+Scratch runs of lg_middlebrook (and cmfb_tian) on copies of the extraction of 49413d4
+(`build/ihp-sg13g2/integrator/integrator_pex.spice` of that commit), with parts of its parasitics taken out:
+
+| copy of the extraction | pm tt (deg) | pm ff (deg) | ugf ff (MHz) |
+|---|---|---|---|
+| as extracted | 64.7 | 57.1 | 108 |
+| every parasitic C removed | 92.0 | 84.2 | 151 |
+| every wiring R shorted | 65.0 | 57.0 | 104 |
+| C on outp/outn removed (ground and coupling) | 80.2 | 72.6 | 140 |
+| C from outp/outn to vss and vdd removed | 74.6 | 67.0 | 130 |
+| C on the first-stage outputs removed | 68.0 | 60.3 | 116 |
+| C on the summing nodes removed | 68.1 | 60.5 | 114 |
+| C on the Miller and nulling nodes removed | 66.5 | 58.6 | 107 |
+| outputs' C to ground moved to the summing nodes (the integrating caps turned over) | | 57.8 | 109 |
+| outputs' C halved | | 63.4 | 123 |
+
+The capacitance costs it all, the wiring resistance nothing. Each output carries about 205 fF to ground, 162 fF of it
+the integrating caps' Metal5 bottom plates; the first-stage outputs about 8 fF to ground and 30 to 40 fF of coupling,
+the summing nodes 33 to 36 fF to ground. Turning the integrating caps over (bottom plate on the summing node) would not
+help: at the crossover the 34 pF cap is a short, and the output sees the summing node's capacitance through it. The
+loop gain's phase at ff fell from -105 deg at 59 MHz to -152 deg at 187 MHz, against -87 and -103 deg with no parasitic
+C. The compensation was therefore resized on copies of the same extraction (device lines edited) before the layout was
+redrawn: Miller MIM 20 um alone gave ss 60.9 MHz and ff 65.7 deg (cmfb_pm at ss 52.5 deg); a wider second stage at the
+same current (8 x 3.5 um against loads of 4 um) with Miller 21 um gave ss 61.4 MHz, ff 70.3 deg; a longer nulling rhigh
+(1.1 um) took the ss crossover back to 68.6 MHz (ff 68.0 deg). The crossover is steep in the nulling resistance (rhigh
+1.5 um: ff 142 MHz, 46.9 deg).
+
+### Figures on the schematic
+
+Run: `taskset -c 0,1,2,3 env PYTHONPATH=$PWD python -m irtad.cli measure --pdk ihp-sg13g2 --cell integrator --corners
+tt,ss,ff --view schematic --build build` on commit 9c1e6b9 (branch h-amp2), same bias and corners. All 78 independent
+checks agree.
+
+```
+integrator on ihp-sg13g2 (schematic view), commit 9c1e6b9
+run: irtad measure --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff --view schematic --build build
+sources sha256 15eff684bbf7dec2c78c687bbd4c6636d3a0268c933c8b2157a3ab2a6a68f1f8; netlist build/ihp-sg13g2/integrator/integrator.spice sha256 d022787aecb82c750eed438271ad25a9dd8d5762bca4bd8bccdde87805fafa5d
+figure                                  tt            ss            ff     worst
+--------------------------------------------------------------------------------
+dc_gain                           63.33 dB      60.01 dB      65.41 dB        ss
+ugf                                105 MHz      74.5 MHz       128 MHz        ss
+pm                              103.61 deg    110.37 deg     96.80 deg        ff
+pm_min                          103.61 deg    110.37 deg     96.80 deg        ff
+ugf_tian                           105 MHz      74.4 MHz       127 MHz        ss
+pm_tian                         103.80 deg    110.60 deg     96.94 deg        ff
+dc_gain_slope                     63.33 dB      60.08 dB      65.39 dB        ss
+cmfb_ugf                           6.9 MHz       5.5 MHz      8.82 MHz        ss
+cmfb_pm                          75.97 deg     71.62 deg     72.34 deg        ss
+cm_all_ugf                         140 MHz      90.5 MHz       193 MHz        ss
+cm_all_pm                       106.38 deg    114.63 deg    102.71 deg        ff
+idd                                 111 uA        111 uA        110 uA        ss
+power                               139 uW        126 uW        152 uW        ff
+outcm                               600 mV        552 mV        651 mV
+vn_1k                          367 nV/rtHz   479 nV/rtHz   288 nV/rtHz        ss
+vn_1M                          252 nV/rtHz   362 nV/rtHz   157 nV/rtHz        ss
+vn_int_25k                         37.6 uV         49 uV       29.5 uV        ss
+cell area: 325.3 x 285.9 um = 0.0930 mm2 (layout bounding box)
+independent checks: all 78 agree
+row 1: dc_gain worst 60.01 dB at ss (limit >= 50.00 dB): met
+row 2: ugf worst 74.5 MHz at ss (limit >= 50 MHz): met; pm worst 96.80 deg at ff (limit >= 55.00 deg): met
+```
+
+Against the schematic, the extraction costs 11 % (ss) to 16 % (ff) of the UGF and 27.7 to 29.0 deg of phase margin (the
+schematic's loop gain crosses unity with its phase above -90 deg). The swing gains on the
+schematic (run_swing, same commit): 62.49 / 58.68 / 64.73 dB at tt / ss / ff at both signs, all 18 checks agree.
+
+Not done here, and known risks: the noise is high against synth's SG13G2 target for the first amplifier (vn_int_25k
+37.6 uV at tt against 6.35 uV; the short input pair and first-stage loads carry 1/f noise, and the rhigh bodies add
+thermal noise on this kit); the tail cascode is barely saturated at ss (the generator's docstring); mismatch (Monte
+Carlo), the cross corners, the bias current's spread and the planted fault 'input pair W quartered' were not run on
+this sizing; the ugf depends on the output common mode through the nulling nfet (above: a 20 to 30 mV shift moved the
+ss crossover from 67 to 80 MHz), which the CMFB holds within 12 mV of vcm here.
