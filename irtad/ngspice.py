@@ -91,7 +91,9 @@ HARMLESS_PATTERNS: tuple[str, ...] = (
 # against the op bench, the power-up transient and the rails (irtad.cells.integrator.measure).
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$", re.IGNORECASE)
 SEARCH_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
-LATER_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$", re.IGNORECASE)
+# what recovers each failure: a later method of the same search (true gmin stepping comes after dynamic only)
+LATER_DONE = {"dynamic": re.compile(r"^Note: (True gmin|Source) stepping completed$", re.IGNORECASE),
+              "true": re.compile(r"^Note: Source stepping completed$", re.IGNORECASE)}
 
 
 def recovered_gmin_failures(lines: list[str]) -> set[int]:
@@ -99,12 +101,14 @@ def recovered_gmin_failures(lines: list[str]) -> set[int]:
     with a later method completed (see GMIN_FAILED)."""
     out = set()
     for i, line in enumerate(lines):
-        if not GMIN_FAILED.match(line):
+        failed = GMIN_FAILED.match(line)
+        if not failed:
             continue
+        done = LATER_DONE[failed.group(1).lower()]
         for later in lines[i + 1:]:
             if SEARCH_START.match(later):
                 break
-            if LATER_DONE.match(later):
+            if done.match(later):
                 out.add(i)
                 break
     return out
