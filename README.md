@@ -223,6 +223,22 @@ Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extract
 `build/sky130A/integrator/reports/figures.txt` is the table of the last run, with its command and commit; the
 design notes (`docs/integrator.md`) copy a table from the run they name.
 
+### The integrator on SG13G2
+
+The same generator at 1.2 V (what differs per kit is chosen in `generator.params_for()`, with its reasons in the
+generator's docstring): R and C per side from synth's CIFB file for SG13G2 (66.1 kOhm, 34.2 pF), a telescopic first
+stage (cascoded nfet pair and tail) with pfet loads on its own common mode, a pfet common-source second stage,
+Miller caps in series with an nfet in triode and an rhigh nulling resistor, and the same CMFB. The layout is a
+KLayout Python script (`irtad/layout/klayout.py`) that places one SG13_dev PCell per unit and draws taps, wiring,
+vias and pins itself (pins on Metal3 with their text, the pin order stored in the GDS for the LVS pin-order check);
+the input pair is in common centroid as on SKY130. Sign-off: the kit's `run_drc.py` (full rule set, extra rules
+on, `--no_density`: density only on a finished tile; counted per rule from the report database), the kit's
+`run_lvs.py` in a fresh folder (`--run_mode=deep --no_simplify --no_series_res --no_parallel_res`, so that each
+unit is compared as drawn, with the reference CDL written from the generator's netlist, one line per unit),
+Magic's extraction of the GDS (below). Figures after extraction, design notes and the runs behind them:
+`docs/integrator.md`, section SG13G2. Antenna rules are not part of the sign-off run (the kit's `run_drc.py`
+checks them only with `--antenna`); they stand on the unmet list.
+
 ### Extraction and its corrections
 
 The extraction (`irtad/signoff/magic_pex.py`) is Magic's flattened R and C extraction with `extresist`. Two double
