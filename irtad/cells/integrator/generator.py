@@ -106,7 +106,7 @@ from pathlib import Path
 import hdl21 as h
 
 from ...devices import for_kit
-from ...netlist import flatten, to_spice
+from ...netlist import to_spice
 
 AMP_PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
 PINS = ["inp", "inn", "sump", "sumn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
@@ -419,18 +419,20 @@ def hierarchical_spice(kit: dict, prm: IntegratorParams | None = None) -> str:
 
 
 def flat_spice(text: str, cell: str, kit: dict) -> str:
-    """One `.subckt` holding every device of `cell` (instances of subckts in `text` expanded by
-    irtad.netlist.flatten), each device's parameters as to_spice wrote and checked them: plain micrometre numbers
-    on sky130 (written through _num), `u`-suffixed micrometres on SG13G2 (kept as written)."""
-    pins, devices = flatten(text, cell, kit)
-    plain = kit["kit"]["netlist_length_unit"] == "um"
+    """One `.subckt` holding every device of `cell` (instances of subckts in `text` expanded by the layout
+    writers' own flattening, irtad.layout.plan.flatten, so that the schematic and the layout read one netlist the
+    same way), each size written in the kit's convention: plain micrometre numbers on sky130, `u`-suffixed
+    micrometres on SG13G2 (its models take metres)."""
+    from ...layout.plan import flatten
+
+    unit = kit["kit"]["netlist_length_unit"]
+    pins, devices = flatten(text, cell, kit, length_unit=unit)
+    suffix = "u" if unit == "m" else ""
     lines = [f".subckt {cell} {' '.join(pins)}"]
-    for name, model, nets, params in devices:
-        vals = []
-        for kv in params:
-            k, v = kv.split("=", 1)
-            vals.append(f"{k}={_num(float(v))}" if plain else kv)
-        lines.append(f"{name} {' '.join(nets)} {model} {' '.join(vals)}")
+    for d in devices:
+        nets = " ".join(d.nets[p] for p in kit_pins(kit, d.model))
+        vals = " ".join(f"{k}={_num(v)}{suffix if k in ('w', 'l') else ''}" for k, v in d.params.items())
+        lines.append(f"{d.name} {nets} {d.model} {vals}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
