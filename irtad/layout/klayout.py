@@ -65,12 +65,13 @@ import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .gds import gds_bbox
 from .klayout_cells import (GRID, MIM_TM1, PCELL_EXTENT, TV1, KCell, Pin, _units, cap_cells,  # noqa: F401
-                            cap_columns, centroid_halves, fet_cell, fmt_um, nm, pcell_value, res_cell, res_chains)
-from .plan import arrange_row, find_pairs, flatten, split_rows
+                            centroid_halves, fet_cell, fmt_um, nm, pcell_value, res_cell, res_chains)
+from .plan import (Channel, Columns, TrackRules, assign_tracks, cap_columns, device_rows,  # noqa: F401
+                   first_track, flatten, plan_cells, stack_up, track_rects)
 
 SENTINEL = "IRTAD_LAYOUT_DONE"
 BBOX_TAG = "IRTAD_LAYOUT_BBOX"          # bounding box of the cell read back from the written GDS (um)
@@ -95,66 +96,11 @@ TRACK_W = 300        # Metal3 track
 POWER_W = 600
 TRACK_SP = 300
 TRACK_END = 250      # track beyond its outermost via centre
+TRACKS = TrackRules(TRACK_W, POWER_W, TRACK_SP, TRACK_END)
 TRUNK_W = 300        # Metal4 trunk / riser
 TRUNK_SP = 300
 CAP_CHANNEL_GAP = 500  # cap row top to the channel above
 ROW_SP = 0
-
-# ----------------------------------------------------------------------------------------------------------
-# Channels
-# ----------------------------------------------------------------------------------------------------------
-
-@dataclass
-class Channel:
-    name: str
-    side: str                                   # 'up': stubs from the row below; 'down': from the row above
-    stubs: list[tuple[str, int, int, str]] = field(default_factory=list)   # (net, x, y of the via, layer)
-    extra_x: dict[str, set[int]] = field(default_factory=dict)            # net -> trunk / riser x
-    lines: list[list[tuple[str, int, int]]] = field(default_factory=list)
-    line_w: list[int] = field(default_factory=list)
-    line_y: list[int] = field(default_factory=list)
-    height: int = 0
-
-    def track_of(self, net: str) -> tuple[int, int, int, int] | None:
-        for i, line in enumerate(self.lines):
-            for n, x1, x2 in line:
-                if n == net:
-                    return (x1, x2, self.line_y[i], self.line_w[i])
-        return None
-
-
-def assign_tracks(ch: Channel, power: set[str]) -> None:
-    """Left-edge packing of the channel's nets onto Metal3 lines."""
-    spans: dict[str, list[int]] = {}
-    for net, x, _, _ in ch.stubs:
-        spans.setdefault(net, []).append(x)
-    for net, xs in ch.extra_x.items():
-        spans.setdefault(net, []).extend(xs)
-    items = sorted(((min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in spans.items()),
-                   key=lambda t: (t[0], t[1], t[2]))
-    lines: list[list[tuple[str, int, int]]] = []
-    widths: list[int] = []
-    for x1, x2, net in items:
-        w = POWER_W if net in power else TRACK_W
-        for i, line in enumerate(lines):
-            if line[-1][2] + 2 * TRACK_SP <= x1:
-                line.append((net, x1, x2))
-                widths[i] = max(widths[i], w)
-                break
-        else:
-            lines.append([(net, x1, x2)])
-            widths.append(w)
-    ch.lines, ch.line_w = lines, widths
-    ch.height = sum(widths) + TRACK_SP * (len(widths) + 1) if widths else 2 * TRACK_SP
-
-
-def place_channel(ch: Channel, y0: int) -> None:
-    y = y0 + TRACK_SP
-    ch.line_y = []
-    for w in ch.line_w:
-        ch.line_y.append(y + w // 2)
-        y += w + TRACK_SP
-
 
 # ----------------------------------------------------------------------------------------------------------
 # Plan
@@ -205,67 +151,23 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
     power = {n.lower() for n in hints.get("power_nets", DEFAULT_POWER)}
     max_w = nm(float(hints.get("max_row_width", 120.0)))
 
-    by_name = {d.name: d for d in devs}
-    cc_of: dict[str, tuple[int, int]] = {}
-    for gi, grp in enumerate(hints.get("common_centroid") or []):
-        names = [n.lower() for n in grp]
-        if len(names) != 2:
-            raise ValueError(f"common_centroid group {grp}: give two device names [A, B]")
-        for n in names:
-            if n not in by_name:
-                raise ValueError(f"common_centroid: no device {n}")
-            if n in cc_of:
-                raise ValueError(f"common_centroid: {n} is in two groups")
-        da, db = by_name[names[0]], by_name[names[1]]
-        if da.kind not in ("nmos", "pmos"):
-            raise ValueError(f"common_centroid: {da.name} is not a FET")
-        if (da.model, da.params) != (db.model, db.params) or da.nets["b"] != db.nets["b"]:
-            raise ValueError(f"common_centroid: {da.name} and {db.name} differ in model, size or bulk")
-        cc_of[da.name], cc_of[db.name] = (gi, 0), (gi, 1)
-    pairs_dev = find_pairs([d for d in devs if d.name not in cc_of], hints.get("pairs"))
 
-    cells: list[KCell] = []
-    cells_of: dict[str, list[str]] = {}
-    for d in devs:
-        if d.name in cc_of:
-            gi, ab = cc_of[d.name]
-            new = [fet_cell(h) for h in centroid_halves(d)]
-            new[0].cc, new[1].cc = (gi, ab), (gi, 3 - ab)
-        elif d.kind in ("nmos", "pmos"):
-            new = [fet_cell(d)]
-        elif d.kind == "hres":
-            new = [res_cell(d, d.segments)]  # type: ignore[attr-defined]
-        elif d.kind == "mimcap":
-            new = cap_cells(d, hints.get("cap_column"))
-        else:
-            raise ValueError(f"{d.name}: device kind {d.kind} not supported")
-        cells.extend(new)
-        cells_of[d.name] = [c.name for c in new]
-    pairs: list[tuple[str, str]] = []
-    for a, b in pairs_dev:
-        pairs.extend(zip(cells_of[a.name], cells_of[b.name]))
+    def make(d) -> list[KCell]:
+        if d.kind in ("nmos", "pmos"):
+            return [fet_cell(d)]
+        if d.kind == "hres":
+            return [res_cell(d, d.segments)]  # type: ignore[attr-defined]
+        if d.kind == "mimcap":
+            return cap_cells(d, hints.get("cap_column"))
+        raise ValueError(f"{d.name}: device kind {d.kind} not supported")
+
+    cells, pairs = plan_cells(devs, hints, make, centroid_halves, same=lambda d: (d.model, d.params))
 
     subnets = {c.body for c in cells if c.dev.kind in ("nmos", "hres")}
     if len(subnets) > 1:
         raise ValueError(f"NMOS bulks / rhigh bodies on several nets {sorted(subnets)}: all share the substrate")
 
-    rows: list[tuple[str, str, list[KCell]]] = []
-    caps = [c for c in cells if c.dev.kind == "mimcap"]
-    ress = [c for c in cells if c.dev.kind == "hres"]
-    nmos = [c for c in cells if c.dev.kind == "nmos"]
-    pmos = [c for c in cells if c.dev.kind == "pmos"]
-    if caps:
-        rows.append(("mimcap", "none", caps))
-    for r in split_rows(ress, pairs, max_w) if ress else []:
-        rows.append(("hres", "both", r))
-    for r in split_rows(nmos, pairs, max_w) if nmos else []:
-        rows.append(("nmos", "up", r))
-    for b in sorted({c.body for c in pmos}):
-        for r in split_rows([c for c in pmos if c.body == b], pairs, max_w):
-            rows.append(("pmos", "down", r))
-
-    for kind, side, rc in rows:
-        arrange_row(rc, pairs, gap=MIM_COLUMN_GAP if kind == "mimcap" else ROW_SP, allow_mirror=kind != "mimcap")
+    rows = device_rows(cells, pairs, max_w, cap_gap=MIM_COLUMN_GAP, gap=ROW_SP)
 
     # ---- channels and the stack (bottom to top) ----
     stack: list[tuple[str, object]] = []
@@ -320,7 +222,7 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
         cis.sort()
 
     # ---- Metal4: cap risers (fixed x) and trunks ----
-    occupied: list[tuple[int, int]] = []
+    columns = Columns(TRUNK_W, TRUNK_SP, GRID * 2, 100000, "Metal4")
     riser_x: list[tuple[str, int]] = []
     for i, (kind, side, rc) in enumerate(rows):
         if kind != "mimcap":
@@ -329,18 +231,8 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
             for p in c.pins:
                 x = c.gx(p.x)
                 riser_x.append((p.net, x))
-                occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+                columns.taken.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
                 row_chan[(i, "up")].extra_x.setdefault(p.net, set()).add(x)
-
-    def free_x(pref: int) -> int:
-        half = TRUNK_W // 2
-        for step in range(0, 100000):
-            for sgn in (1, -1):
-                x = pref + sgn * step * GRID * 2
-                lo, hi = x - half - TRUNK_SP, x + half + TRUNK_SP
-                if all(hi <= a or lo >= b for a, b in occupied):
-                    return x
-        raise RuntimeError("no free Metal4 column")
 
     # x of every stub, by net (for the trunks' preferred x)
     stub_xs: dict[str, list[int]] = {}
@@ -354,8 +246,7 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
     for net in sorted(chans_of, key=lambda n: (chans_of[n][0], n)):
         if len(chans_of[net]) > 1:
             xs = sorted(stub_xs.get(net, [0]))
-            x = free_x(xs[len(xs) // 2])
-            occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+            x = columns.take(xs[len(xs) // 2])
             trunk_x[net] = x
             for ci in chans_of[net]:
                 channels[ci].extra_x.setdefault(net, set()).add(x)
@@ -373,44 +264,33 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
         net, x, ts = tap_stub[i]
         row_chan[(i, ts)].stubs.append((net, x, 0, "tap"))
     for ch in channels:
-        assign_tracks(ch, power)
+        assign_tracks(ch, power, TRACKS)
 
     # ---- vertical placement ----
-    y = 0
-    prev = None
     row_span: dict[int, tuple[int, int]] = {}
-    for typ, obj in stack:
-        if typ == "row":
-            i = obj  # type: ignore[assignment]
-            kind, side, rc = rows[i]
-            tz_below = TAPZ if kind in ("nmos", "hres") else 0
-            tz_above = TAPZ if kind == "pmos" else 0
-            lo = min(c.yext()[0] for c in rc)
-            hi = max(c.yext()[1] for c in rc)
-            base = y + tz_below
-            for c in rc:
-                ylo, yhi = c.yext()
-                if kind == "nmos":
-                    off = base - ylo                 # far (outer) edges in line: bottoms
-                elif kind == "pmos":
-                    off = base + (hi - lo) - yhi     # tops
-                elif kind == "mimcap":
-                    off = base + (hi - lo) - yhi     # tab tops in line
-                else:
-                    off = base + ((hi - lo) - (yhi - ylo)) // (2 * GRID) * GRID - ylo
-                c.Y = off
-            row_span[i] = (y, base + (hi - lo) + tz_above)
-            y = row_span[i][1]
-            if kind == "mimcap":
-                y += CAP_CHANNEL_GAP
-            prev = "row"
-        else:
-            ch = obj  # type: ignore[assignment]
-            if prev == "chan":
-                y += TRACK_SP
-            place_channel(ch, y)
-            y += ch.height
-            prev = "chan"
+
+    def place_row(i: int, y: int) -> int:
+        kind, side, rc = rows[i]
+        tz_below = TAPZ if kind in ("nmos", "hres") else 0
+        tz_above = TAPZ if kind == "pmos" else 0
+        lo = min(c.yext()[0] for c in rc)
+        hi = max(c.yext()[1] for c in rc)
+        base = y + tz_below
+        for c in rc:
+            ylo, yhi = c.yext()
+            if kind == "nmos":
+                off = base - ylo                 # far (outer) edges in line: bottoms
+            elif kind == "pmos":
+                off = base + (hi - lo) - yhi     # tops
+            elif kind == "mimcap":
+                off = base + (hi - lo) - yhi     # tab tops in line
+            else:
+                off = base + ((hi - lo) - (yhi - ylo)) // (2 * GRID) * GRID - ylo
+            c.Y = off
+        row_span[i] = (y, base + (hi - lo) + tz_above)
+        return row_span[i][1] + (CAP_CHANNEL_GAP if kind == "mimcap" else 0)
+
+    stack_up(stack, place_row, TRACK_SP)
 
     # ---- geometry ----
     rects: list[tuple[str, tuple[int, int, int, int], str]] = []
@@ -483,11 +363,7 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
         net, sx, ts = tap_stub[i]
         stub(net, sx, tap_y[i], row_chan[(i, ts)])
     for ch in channels:
-        for li, line in enumerate(ch.lines):
-            w = ch.line_w[li]
-            yy = ch.line_y[li]
-            for net, x1, x2 in line:
-                rects.append(("metal3", (x1, yy - w // 2, x2, yy + w // 2), net))
+        rects.extend(track_rects(ch, "metal3"))
     for net, x in trunk_x.items():
         ys = [ch.track_of(net)[2] for ch in channels if ch.track_of(net) is not None]
         for yy in ys:
@@ -496,7 +372,7 @@ def _plan(subckt_text: str, cell: str, kit: dict, hints: dict) -> Layout:
 
     labels = []
     for idx, pn in enumerate(pins, start=1):
-        t = next((ch.track_of(pn) for ch in channels if ch.track_of(pn) is not None), None)
+        t = first_track(channels, pn)
         if t is None:
             raise ValueError(f"pin {pn} has no track")
         x1, x2, yy, w = t
@@ -523,7 +399,7 @@ def net_texts(pins: list[str], channels: list[Channel],
     out = []
     nets = sorted({n for _, _, n in rects if n not in pinset and _NET_NAME.fullmatch(n)})
     for net in nets:
-        t = next((ch.track_of(net) for ch in channels if ch.track_of(net) is not None), None)
+        t = first_track(channels, net)
         if t is not None:
             out.append((net, "metal3_text", t[0] + 150, t[2]))
     return out

@@ -7,10 +7,9 @@ KLayout 0.30.8 with the kit's SG13_dev library, and the DRC rule each spacing se
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
-from .plan import Device
+from .plan import Device, cap_columns, terminals, walk_chain
 
 GRID = 5                                # nm, the kit's manufacturing grid (DRC rule 'grid' 0.005 um)
 VIA = 190            # Via1..Via4 side (V1.a, Vn.a 0.19 um)
@@ -213,15 +212,6 @@ def _even(ext: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
     return (x1, y1, x2 + (x2 - x1) % (2 * GRID), y2 + (y2 - y1) % (2 * GRID))
 
 
-def cap_columns(m: int, max_col: int | None = None) -> list[int]:
-    """Split m MIM units into columns (heights), tallest first."""
-    if max_col is None:
-        max_col = max(1, math.ceil(math.sqrt(m) - 1e-9))
-    ncol = math.ceil(m / max_col)
-    base, extra = divmod(m, ncol)
-    return [base + (1 if i < extra else 0) for i in range(ncol)]
-
-
 def cap_cells(dev: Device, max_col: int | None = None) -> list[KCell]:
     p = dev.params
     W, L = nm(p["w"]), nm(p["l"])
@@ -274,10 +264,7 @@ def res_chains(devs: list[Device], pins: list[str]) -> list[Device]:
                 flat.append(Device(f"{d.name}_m{i}", d.kind, d.model, dict(d.nets), {**d.params, "m": 1}, d.order))
         else:
             flat.append(d)
-    terms: dict[str, list[tuple[Device, str]]] = {}
-    for d in flat:
-        for k, n in d.nets.items():
-            terms.setdefault(n, []).append((d, k))
+    terms = terminals(flat)
     pinset = set(pins)
 
     def key(d: Device) -> tuple:
@@ -299,39 +286,8 @@ def res_chains(devs: list[Device], pins: list[str]) -> list[Device]:
             continue
         if id(d) in done:
             continue
-        # walk to one end of the chain
-        cur, came = d, None
-        while True:
-            nxt = None
-            for k in ("1", "2"):
-                n = cur.nets[k]
-                if n in inner:
-                    other = [t[0] for t in terms[n] if t[0] is not cur][0]
-                    if other is not came:
-                        nxt = other
-                        break
-            if nxt is None:
-                break
-            came, cur = cur, nxt
-            if cur is d:
-                raise ValueError(f"resistor loop through {d.name}")
-        # the end net: the one of '1', '2' not inner (a lone resistor: '1')
-        start = cur
-        ends = [start.nets[k] for k in ("1", "2") if start.nets[k] not in inner]
-        here = ends[0] if ends else start.nets["1"]
-        if start.nets["1"] not in inner and start.nets["2"] not in inner:
-            here = start.nets["1"]
-        chain, inner_seq, cur = [start], [], start
-        first = here
-        while True:
-            other_net = cur.nets["2"] if cur.nets["1"] == here else cur.nets["1"]
-            if other_net in inner:
-                nxt = [t[0] for t in terms[other_net] if t[0] is not cur][0]
-                inner_seq.append(other_net)
-                chain.append(nxt)
-                cur, here = nxt, other_net
-            else:
-                break
+        chain, inner_seq, first, other_net = walk_chain(d, inner, terms, ("1", "2"))
+        start = chain[0]
         for s in chain:
             done.add(id(s))
         if chain[-1].order < chain[0].order:          # name and draw the chain from its end first in the netlist

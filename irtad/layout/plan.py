@@ -10,8 +10,10 @@ the caller's grid; ``arrange_row`` and ``split_rows`` work on any cell object wi
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
+from typing import Callable
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
            "p": 1e-12, "f": 1e-15}
@@ -342,3 +344,257 @@ def split_rows(cells: list[Cell], pairs: list[tuple[str, str]], max_w: int) -> l
         rows[-1].extend(u)
         width += uw
     return rows
+
+
+def cap_columns(m: int, max_col: int | None = None) -> list[int]:
+    """Split m parallel MIM units into columns (heights), tallest first; max_col units at most per
+    column (default: the ceiling of the square root of m)."""
+    if max_col is None:
+        max_col = max(1, math.ceil(math.sqrt(m) - 1e-9))
+    ncol = math.ceil(m / max_col)
+    base, extra = divmod(m, ncol)
+    return [base + (1 if i < extra else 0) for i in range(ncol)]
+
+
+# ----------------------------------------------------------------------------------------
+# Resistor chains: inner nodes touch exactly two resistor ends and nothing else
+# ----------------------------------------------------------------------------------------
+
+def terminals(devs: list[Device]) -> dict[str, list[tuple[Device, str]]]:
+    """Net -> the (device, port) ends on it, in device order."""
+    terms: dict[str, list[tuple[Device, str]]] = {}
+    for d in devs:
+        for k, n in d.nets.items():
+            terms.setdefault(n, []).append((d, k))
+    return terms
+
+
+def walk_chain(d: Device, inner: set[str], terms: dict[str, list[tuple[Device, str]]],
+               ends: tuple[str, str]) -> tuple[list[Device], list[str], str, str]:
+    """The resistor chain through d (its two end ports named ``ends``; nets in ``inner`` join two
+    segments): (segments from one end, inner nets in that order, first end net, last end net).
+    The walk starts from the end reached first through the first port; a lone resistor reads
+    from its first port.  Raises ValueError on a loop of resistors."""
+    a, b = ends
+    cur, came = d, None
+    while True:
+        nxt = None
+        for k in ends:
+            n = cur.nets[k]
+            if n in inner:
+                other = [t[0] for t in terms[n] if t[0] is not cur][0]
+                if other is not came:
+                    nxt = other
+                    break
+        if nxt is None:
+            break
+        came, cur = cur, nxt
+        if cur is d:
+            raise ValueError(f"resistor loop through {d.name}")
+    outer = [cur.nets[k] for k in ends if cur.nets[k] not in inner]
+    first = here = outer[0] if outer else cur.nets[a]
+    chain, inner_seq = [cur], []
+    while True:
+        other_net = cur.nets[b] if cur.nets[a] == here else cur.nets[a]
+        if other_net not in inner:
+            return chain, inner_seq, first, other_net
+        cur = [t[0] for t in terms[other_net] if t[0] is not cur][0]
+        here = other_net
+        chain.append(cur)
+        inner_seq.append(other_net)
+
+
+# ----------------------------------------------------------------------------------------
+# Cells and rows from the devices
+# ----------------------------------------------------------------------------------------
+
+def plan_cells(devs: list[Device], hints: dict, make: Callable[[Device], list],
+               halves: Callable[[Device], tuple[Device, Device]], same: Callable[[Device], object] = _size_key,
+               missing: str = "") -> tuple[list, list[tuple[str, str]]]:
+    """The cells of the devices and the matched pairs of cell names.  ``make`` draws a device as its
+    cells.  Each common-centroid hint group [A, B] (two FETs equal in ``same`` and bulk) is drawn as
+    the two halves of each device (``halves``) in slots A B | B A (``cc``: group, 0 1 for A's halves'
+    left / right order ...); the other devices pair by ``find_pairs`` with the hint pairs.  ``missing``
+    is added to the error naming a group device that is not there."""
+    by_name = {d.name: d for d in devs}
+    cc_of: dict[str, tuple[int, int]] = {}     # device name -> (group, 0 for A / 1 for B)
+    for gi, grp in enumerate(hints.get("common_centroid") or []):
+        names = [n.lower() for n in grp]
+        if len(names) != 2:
+            raise ValueError(f"common_centroid group {grp}: give two device names [A, B]")
+        for n in names:
+            if n not in by_name:
+                raise ValueError(f"common_centroid: no device {n}{missing}")
+            if n in cc_of:
+                raise ValueError(f"common_centroid: {n} is in two groups")
+        da, db = by_name[names[0]], by_name[names[1]]
+        if da.kind not in ("nmos", "pmos"):
+            raise ValueError(f"common_centroid: {da.name} is not a FET")
+        if same(da) != same(db) or da.nets["b"] != db.nets["b"]:
+            raise ValueError(f"common_centroid: {da.name} and {db.name} differ in model, size or bulk")
+        cc_of[da.name], cc_of[db.name] = (gi, 0), (gi, 1)
+    pairs_dev = find_pairs([d for d in devs if d.name not in cc_of], hints.get("pairs"))
+
+    cells: list = []
+    cells_of: dict[str, list[str]] = {}
+    for d in devs:
+        if d.name in cc_of:
+            gi, ab = cc_of[d.name]
+            new = [c for h in halves(d) for c in make(h)]
+            new[0].cc, new[1].cc = (gi, ab), (gi, 3 - ab)      # slots 0 1 | 2 3 read A B | B A
+        else:
+            new = make(d)
+        cells.extend(new)
+        cells_of[d.name] = [c.name for c in new]
+    pairs: list[tuple[str, str]] = []
+    for a, b in pairs_dev:
+        pairs.extend(zip(cells_of[a.name], cells_of[b.name]))
+    return cells, pairs
+
+
+def device_rows(cells: list[Cell], pairs: list[tuple[str, str]], max_w: int, cap_gap: int,
+                gap: int = 0) -> list[tuple[str, str, list[Cell]]]:
+    """The rows, bottom to top, as (kind, pin side, cells): the MIM caps in one row (no pins on a
+    channel side), the resistor rows (pins both sides), the NMOS rows (up), the PMOS rows grouped by
+    body net, one well a row (down); each no wider than max_w (split_rows) and arranged by arrange_row:
+    MIM columns cap_gap apart and never mirrored, the other cells gap apart."""
+    rows: list[tuple[str, str, list[Cell]]] = []
+    caps = [c for c in cells if c.dev.kind == "mimcap"]
+    ress = [c for c in cells if c.dev.kind == "hres"]
+    nmos = [c for c in cells if c.dev.kind == "nmos"]
+    pmos = [c for c in cells if c.dev.kind == "pmos"]
+    if caps:
+        rows.append(("mimcap", "none", caps))
+    for r in split_rows(ress, pairs, max_w) if ress else []:
+        rows.append(("hres", "both", r))
+    for r in split_rows(nmos, pairs, max_w) if nmos else []:
+        rows.append(("nmos", "up", r))
+    for b in sorted({c.body for c in pmos}):
+        for r in split_rows([c for c in pmos if c.body == b], pairs, max_w):
+            rows.append(("pmos", "down", r))
+    for kind, side, rc in rows:
+        arrange_row(rc, pairs, gap=cap_gap if kind == "mimcap" else gap, allow_mirror=kind != "mimcap")
+    return rows
+
+
+# ----------------------------------------------------------------------------------------
+# Channels: horizontal tracks between the rows, vertical columns across them
+# ----------------------------------------------------------------------------------------
+
+@dataclass
+class Channel:
+    name: str
+    side: str                                   # 'up': stubs come from the row below; 'down': from above
+    stubs: list[tuple] = field(default_factory=list)                # (net, x, ...): the writer's stub
+    extra_x: dict[str, set[int]] = field(default_factory=dict)      # net -> trunk / riser xs
+    lines: list[list[tuple[str, int, int]]] = field(default_factory=list)  # per line: (net, x1, x2)
+    line_w: list[int] = field(default_factory=list)
+    line_y: list[int] = field(default_factory=list)
+    y0: int = 0
+    height: int = 0
+
+    def nets(self) -> set[str]:
+        return {s[0] for s in self.stubs} | set(self.extra_x)
+
+    def track_of(self, net: str) -> tuple[int, int, int, int] | None:
+        """(x1, x2, y centre, width) of the net's track in this channel, or None."""
+        for i, line in enumerate(self.lines):
+            for n, x1, x2 in line:
+                if n == net:
+                    return (x1, x2, self.line_y[i], self.line_w[i])
+        return None
+
+
+@dataclass(frozen=True)
+class TrackRules:
+    width: int          # a signal track
+    power_width: int    # a power net's track
+    space: int          # between track lines, and from a channel's tracks to its edges
+    end: int            # a track beyond its outermost via centre
+
+
+def assign_tracks(ch: Channel, power: set[str], rules: TrackRules) -> None:
+    """Left-edge packing of the channel's nets (their stubs' and extra xs, widened by rules.end)
+    onto lines of tracks; a line is as wide as its widest track; sets lines, line_w and height."""
+    spans: dict[str, list[int]] = {}
+    for net, x, *_ in ch.stubs:
+        spans.setdefault(net, []).append(x)
+    for net, xs in ch.extra_x.items():
+        spans.setdefault(net, []).extend(xs)
+    items = sorted(((min(xs) - rules.end, max(xs) + rules.end, net) for net, xs in spans.items()),
+                   key=lambda t: (t[0], t[1], t[2]))
+    lines: list[list[tuple[str, int, int]]] = []
+    widths: list[int] = []
+    for x1, x2, net in items:
+        w = rules.power_width if net in power else rules.width
+        for i, line in enumerate(lines):
+            if line[-1][2] + 2 * rules.space <= x1:
+                line.append((net, x1, x2))
+                widths[i] = max(widths[i], w)
+                break
+        else:
+            lines.append([(net, x1, x2)])
+            widths.append(w)
+    ch.lines, ch.line_w = lines, widths
+    ch.height = sum(widths) + rules.space * (len(widths) + 1) if widths else 2 * rules.space
+
+
+def place_channel(ch: Channel, y0: int, space: int) -> None:
+    """Put the channel's bottom at y0: its lines' centres, space apart and from y0."""
+    ch.y0 = y0
+    y = y0 + space
+    ch.line_y = []
+    for w in ch.line_w:
+        ch.line_y.append(y + w // 2)
+        y += w + space
+
+
+def stack_up(stack: list[tuple[str, object]], place_row: Callable[[int, int], int], space: int) -> None:
+    """Place rows and channels from y = 0 upwards in stack order: place_row(row index, y) places a row
+    and returns its top; two channels in a row stand space apart."""
+    y = 0
+    prev = None
+    for typ, obj in stack:
+        if typ == "row":
+            y = place_row(obj, y)  # type: ignore[arg-type]
+        else:
+            if prev == "chan":
+                y += space
+            place_channel(obj, y, space)  # type: ignore[arg-type]
+            y += obj.height  # type: ignore[attr-defined]
+        prev = typ
+
+
+def first_track(channels: list[Channel], net: str) -> tuple[int, int, int, int] | None:
+    """The net's track in the lowest channel that has one."""
+    return next((ch.track_of(net) for ch in channels if ch.track_of(net) is not None), None)
+
+
+def track_rects(ch: Channel, layer: str) -> list[tuple[str, tuple[int, int, int, int], str]]:
+    """The channel's tracks as (layer, rect, net)."""
+    return [(layer, (x1, ch.line_y[i] - ch.line_w[i] // 2, x2, ch.line_y[i] + ch.line_w[i] // 2), net)
+            for i, line in enumerate(ch.lines) for net, x1, x2 in line]
+
+
+@dataclass
+class Columns:
+    """The x ranges of vertical wires taken so far; ``take`` finds a free column nearest a preferred x
+    (tried at pref, pref + step, pref - step, ...: ``tries`` steps each way), at least ``space`` from
+    every taken range, and takes it."""
+    width: int
+    space: int
+    step: int
+    tries: int
+    what: str
+    taken: list[tuple[int, int]] = field(default_factory=list)
+
+    def take(self, pref: int) -> int:
+        half = self.width // 2
+        for k in range(0, self.tries):
+            for sgn in (1, -1):
+                x = pref + sgn * k * self.step
+                lo, hi = x - half - self.space, x + half + self.space
+                if all(hi <= a or lo >= b for a, b in self.taken):
+                    self.taken.append((x - half, x + half))
+                    return x
+        raise RuntimeError(f"no free {self.what} column")
