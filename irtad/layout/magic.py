@@ -63,9 +63,10 @@ import re
 import subprocess
 from dataclasses import dataclass, field
 
-from .plan import (Device, Subckt, _COMPL, _SUFFIX, _logical_lines, _pair_names, _size_key,  # noqa: F401
-                   _split_instance, arrange_row, find_pairs, flatten, kit_models, parse_subckts, parse_value)
-from .plan import split_rows as _split_rows
+from .plan import (Channel, Columns, Device, Subckt, TrackRules, _COMPL, _SUFFIX, _logical_lines,  # noqa: F401
+                   _pair_names, _size_key, _split_instance, arrange_row, assign_tracks, cap_columns, device_rows,
+                   find_pairs, first_track, flatten, kit_models, parse_subckts, parse_value, plan_cells, stack_up,
+                   terminals, track_rects, walk_chain)
 
 U = 200  # grid units per micrometre (5 nm grid)
 
@@ -299,15 +300,6 @@ def res_cell(dev: Device, max_seg: float) -> Cell:
 CAP_C = -146   # capm centre x in the generator cell (-0.73 um)
 
 
-def cap_columns(m: int, max_col: int | None = None) -> list[int]:
-    """Split m parallel MIM caps into columns (heights), tallest first."""
-    if max_col is None:
-        max_col = max(1, math.ceil(math.sqrt(m) - 1e-9))
-    ncol = math.ceil(m / max_col)
-    base, extra = divmod(m, ncol)
-    return [base + (1 if i < extra else 0) for i in range(ncol)]
-
-
 def cap_cells(dev: Device, max_col: int | None = None) -> list[Cell]:
     """MIM cap of m units as columns of single generator caps (nx=ny=1).  In a column the
     caps sit l+1.6 um apart (the generator's own array pitch); their top plates and bottom
@@ -359,10 +351,7 @@ def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
     netgen merges series resistors on both sides, so LVS compares the summed length.
     Only chains of equal segment lengths on one substrate net are joined."""
     pinset = set(pins)
-    terms: dict[str, list[tuple[Device, str]]] = {}
-    for d in devs:
-        for p, n in d.nets.items():
-            terms.setdefault(n, []).append((d, p))
+    terms = terminals(devs)
     inner = set()
     for n, ts in terms.items():
         if n in pinset or len(ts) != 2:
@@ -386,40 +375,7 @@ def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
         if d.kind != "hres" or not any(n in inner for k, n in d.nets.items() if k != "sub"):
             out.append(d)
             continue
-        # find one end of the chain
-        cur, came = d, None
-        while True:
-            nxt = None
-            for k in ("r0", "r1"):
-                n = cur.nets[k]
-                if n in inner:
-                    other = [t for t in terms[n] if t[0] is not cur][0][0]
-                    if other is not came:
-                        nxt = other
-                        break
-            if nxt is None:
-                break
-            came, cur = cur, nxt
-            if cur is d:
-                raise ValueError(f"resistor loop through {d.name}")
-        start = cur
-        # walk from this end to the other end
-        chain = [start]
-        outer = [start.nets[k] for k in ("r0", "r1") if start.nets[k] not in inner]
-        first_net = outer[0] if outer else start.nets["r0"]
-        n_here = first_net
-        cur = start
-        inner_seq: list[str] = []
-        while True:
-            other_net = cur.nets["r1"] if cur.nets["r0"] == n_here else cur.nets["r0"]
-            if other_net in inner:
-                cur = [t for t in terms[other_net] if t[0] is not cur][0][0]
-                n_here = other_net
-                chain.append(cur)
-                inner_seq.append(other_net)
-            else:
-                end_net = other_net
-                break
+        chain, inner_seq, first_net, end_net = walk_chain(d, inner, terms, ("r0", "r1"))
         for c in chain:
             done.add(id(c))
         lseg = chain[0].params["l"]
@@ -438,65 +394,11 @@ TRACK_W = 80        # 0.40 um met3 track
 POWER_W = 160       # 0.80 um for power nets
 TRACK_SP = 80       # 0.40 um between track lines (met3 spacing 0.3)
 TRACK_END = 60      # track extends 0.30 um past its outermost via centre
+TRACKS = TrackRules(TRACK_W, POWER_W, TRACK_SP, TRACK_END)
 TRUNK_W = 80        # 0.40 um met4 trunk
 TRUNK_SP = 100      # 0.50 um between met4 verticals (min 0.3)
 STUB_W = 52         # 0.26 um met2 stubs
-
-
-@dataclass
-class Channel:
-    name: str
-    side: str                       # 'up': stubs come from the row below; 'down': from above
-    stubs: list[tuple[str, int, "Cell", int]] = field(default_factory=list)  # (net, x, cell, local y)
-    extra_x: dict[str, set[int]] = field(default_factory=dict)       # net -> trunk/riser xs
-    lines: list[list[tuple[str, int, int]]] = field(default_factory=list)  # per line: (net, x1, x2)
-    line_w: list[int] = field(default_factory=list)
-    line_y: list[int] = field(default_factory=list)
-    y0: int = 0
-    height: int = 0
-
-    def nets(self) -> set[str]:
-        return {s[0] for s in self.stubs} | set(self.extra_x)
-
-    def track_of(self, net: str) -> tuple[int, int, int, int] | None:
-        for i, line in enumerate(self.lines):
-            for n, x1, x2 in line:
-                if n == net:
-                    return (x1, x2, self.line_y[i], self.line_w[i])
-        return None
-
-
-def assign_tracks(ch: Channel, power: set[str]) -> None:
-    spans: dict[str, list[int]] = {}
-    for net, x, _, _ in ch.stubs:
-        spans.setdefault(net, []).append(x)
-    for net, xs in ch.extra_x.items():
-        spans.setdefault(net, []).extend(xs)
-    items = sorted(((min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in spans.items()),
-                   key=lambda t: (t[0], t[1], t[2]))
-    lines: list[list[tuple[str, int, int]]] = []
-    widths: list[int] = []
-    for x1, x2, net in items:
-        w = POWER_W if net in power else TRACK_W
-        for i, line in enumerate(lines):
-            if line[-1][2] + 2 * TRACK_SP <= x1:
-                line.append((net, x1, x2))
-                widths[i] = max(widths[i], w)
-                break
-        else:
-            lines.append([(net, x1, x2)])
-            widths.append(w)
-    ch.lines, ch.line_w = lines, widths
-    ch.height = sum(widths) + TRACK_SP * (len(widths) + 1) if widths else 2 * TRACK_SP
-
-
-def place_channel_y(ch: Channel, y0: int) -> None:
-    ch.y0 = y0
-    y = y0 + TRACK_SP
-    ch.line_y = []
-    for w in ch.line_w:
-        ch.line_y.append(y + w // 2)
-        y += w + TRACK_SP
+# Channel (stubs: (net, x, cell, local y)), track packing and placement: irtad.layout.plan
 
 
 # ----------------------------------------------------------------------------------------
@@ -566,46 +468,19 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     power = {n.lower() for n in hints.get("power_nets", DEFAULT_POWER)}
     max_seg = float(hints.get("res_max_seg", 25.0))
     max_w = g(float(hints.get("max_row_width", 120.0)))
-    # common-centroid groups [A, B]: matched FETs split in halves, placed A B B A (arrange_row)
-    by_name = {d.name: d for d in devs}
-    cc_of: dict[str, tuple[int, int]] = {}     # device name -> (group, 0 for A / 1 for B)
-    for gi, grp in enumerate(hints.get("common_centroid") or []):
-        names = [n.lower() for n in grp]
-        if len(names) != 2:
-            raise ValueError(f"common_centroid group {grp}: give two device names [A, B]")
-        for n in names:
-            if n not in by_name:
-                raise ValueError(f"common_centroid: no device {n} (a FET drawn as one multi-finger device)")
-            if n in cc_of:
-                raise ValueError(f"common_centroid: {n} is in two groups")
-        da, db = by_name[names[0]], by_name[names[1]]
-        if da.kind not in ("nmos", "pmos"):
-            raise ValueError(f"common_centroid: {da.name} is not a FET")
-        if _size_key(da) != _size_key(db) or da.nets["b"] != db.nets["b"]:
-            raise ValueError(f"common_centroid: {da.name} and {db.name} differ in model, size or bulk")
-        cc_of[da.name], cc_of[db.name] = (gi, 0), (gi, 1)
-    pairs_dev = find_pairs([d for d in devs if d.name not in cc_of], hints.get("pairs"))
 
-    cells: list[Cell] = []
-    cells_of: dict[str, list[str]] = {}
-    for d in devs:
-        if d.name in cc_of:
-            gi, ab = cc_of[d.name]
-            new = [fet_cell(h) for h in centroid_halves(d)]
-            new[0].cc, new[1].cc = (gi, ab), (gi, 3 - ab)      # slots 0 1 | 2 3 read A B | B A
-        elif d.kind in ("nmos", "pmos"):
-            new = [fet_cell(d)]
-        elif d.kind == "hres":
-            new = [res_cell(d, max_seg)]
-        elif d.kind == "mimcap":
-            new = cap_cells(d, hints.get("cap_column"))
-        else:
-            raise ValueError(f"{d.name}: device kind {d.kind} not supported")
-        cells.extend(new)
-        cells_of[d.name] = [c.name for c in new]
-    pairs: list[tuple[str, str]] = []
-    for a, b in pairs_dev:
-        pairs.extend(zip(cells_of[a.name], cells_of[b.name]))
+    def make(d: Device) -> list[Cell]:
+        if d.kind in ("nmos", "pmos"):
+            return [fet_cell(d)]
+        if d.kind == "hres":
+            return [res_cell(d, max_seg)]
+        if d.kind == "mimcap":
+            return cap_cells(d, hints.get("cap_column"))
+        raise ValueError(f"{d.name}: device kind {d.kind} not supported")
+
+    # common-centroid groups [A, B]: matched FETs split in halves, placed A B B A (arrange_row)
+    cells, pairs = plan_cells(devs, hints, make, centroid_halves,
+                              missing=" (a FET drawn as one multi-finger device)")
 
     # substrate consistency: every p-tap (NMOS ring, resistor ring) is on one net
     subnets = {c.body for c in cells if c.dev.kind in ("nmos", "hres")}
@@ -613,26 +488,8 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
         raise ValueError(f"NMOS bulks / resistor substrates on several nets {sorted(subnets)}: "
                          "all p-taps share the substrate")
 
-    rows: list[tuple[str, str, list[Cell]]] = []
-    caps = [c for c in cells if c.dev.kind == "mimcap"]
-    ress = [c for c in cells if c.dev.kind == "hres"]
-    nmos = [c for c in cells if c.dev.kind == "nmos"]
-    pmos = [c for c in cells if c.dev.kind == "pmos"]
-    if caps:
-        rows.append(("mimcap", "none", caps))
-    for r in _split_rows(ress, pairs, max_w) if ress else []:
-        rows.append(("hres", "both", r))
-    for r in _split_rows(nmos, pairs, max_w) if nmos else []:
-        rows.append(("nmos", "up", r))
-    # PMOS rows grouped by body net (one merged n-well per row)
-    bodies = sorted({c.body for c in pmos})
-    for b in bodies:
-        grp = [c for c in pmos if c.body == b]
-        for r in _split_rows(grp, pairs, max_w):
-            rows.append(("pmos", "down", r))
-
-    for kind, side, rc in rows:
-        arrange_row(rc, pairs, gap=g(1.5) if kind == "mimcap" else 0, allow_mirror=kind != "mimcap")
+    rows = device_rows(cells, pairs, max_w, cap_gap=g(1.5))
+    caps = next((rc for kind, _, rc in rows if kind == "mimcap"), [])      # in row order
 
     # channels: for each row, one channel on each pin side
     stack: list[tuple[str, object]] = []
@@ -659,13 +516,13 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
         stack.append(("chan", ch))
 
     # ---- met4 verticals: cap risers (fixed x) and trunks --------------------------------
-    occupied: list[tuple[int, int]] = []
+    columns = Columns(TRUNK_W, TRUNK_SP, 10, 4000, "met4")
     riser_list: list[tuple[str, int, int, Cell]] = []
     for c in caps:
         for net, x1, x2, _ in c.risers:
             gx1, gx2 = sorted((c.gx(x1), c.gx(x2)))
             riser_list.append((net, gx1, gx2, c))
-            occupied.append((gx1, gx2))
+            columns.taken.append((gx1, gx2))
 
     chans_of: dict[str, list[int]] = {}
     for ci, ch in enumerate(channels):
@@ -683,16 +540,6 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
             chans_of[pn] = [len(channels) - 1]
     for net, cis in chans_of.items():
         cis.sort()
-
-    def free_x(pref: int) -> int:
-        half = TRUNK_W // 2
-        for step in range(0, 4000):
-            for sgn in (1, -1):
-                x = pref + sgn * step * 10
-                lo, hi = x - half - TRUNK_SP, x + half + TRUNK_SP
-                if all(hi <= a or lo >= b for a, b in occupied):
-                    return x
-        raise RuntimeError("no free met4 column")
 
     trunk_x: dict[str, int] = {}
     for net in sorted(chans_of, key=lambda n: (min(chans_of[n]), n)):
@@ -713,8 +560,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
                 lx = [s[1] for s in low.stubs if s[0] == net] + sorted(low.extra_x.get(net, ()))
                 mean = sum(lx) / len(lx) if lx else 0
                 pref = min(xs[len(xs) // 2 - 1:len(xs) // 2 + 1], key=lambda v: (abs(v - mean), v))
-            x = free_x(pref)
-            occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+            x = columns.take(pref)
             trunk_x[net] = x
             for ci in chans_of[net]:
                 channels[ci].extra_x.setdefault(net, set()).add(x)
@@ -731,8 +577,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
         if len(chans_of[net]) > 1:
             xs = sorted(s[1] for ch in channels for s in ch.stubs if s[0] == net)
             pref = xs[len(xs) // 2] if xs else 0
-            x = free_x(pref)
-            occupied.append((x - TRUNK_W // 2, x + TRUNK_W // 2))
+            x = columns.take(pref)
             trunk_x[net] = x
             for ci in chans_of[net]:
                 channels[ci].extra_x.setdefault(net, set()).add(x)
@@ -741,36 +586,23 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
             channels[chans_of[net][0]].extra_x.setdefault(net, set()).add(0)
 
     for ch in channels:
-        assign_tracks(ch, power)
+        assign_tracks(ch, power, TRACKS)
 
     # ---- vertical placement -----------------------------------------------------------
-    y = 0
-    row_bounds: dict[int, tuple[int, int]] = {}
-    prev = None
-    for typ, obj in stack:
-        if typ == "row":
-            i = obj  # type: ignore[assignment]
-            kind, side, rc = rows[i]
-            h = max(c.ext[3] - c.ext[1] for c in rc)
-            for c in rc:
-                if side == "up" or kind == "mimcap":
-                    c.Y = y + h - c.ext[3]
-                elif side == "down":
-                    c.Y = y - c.ext[1]
-                else:
-                    c.Y = y + (h - (c.ext[3] - c.ext[1])) // 2 - c.ext[1]
-            row_bounds[i] = (y, y + h)
-            y += h
-            if kind == "mimcap":
-                y += g(1.5)          # capm.11: unrelated met3 >= 1.34 um from the cap
-            prev = "row"
-        else:
-            ch = obj  # type: ignore[assignment]
-            if prev == "chan":
-                y += TRACK_SP
-            place_channel_y(ch, y)
-            y += ch.height
-            prev = "chan"
+    def place_row(i: int, y: int) -> int:
+        kind, side, rc = rows[i]
+        h = max(c.ext[3] - c.ext[1] for c in rc)
+        for c in rc:
+            if side == "up" or kind == "mimcap":
+                c.Y = y + h - c.ext[3]
+            elif side == "down":
+                c.Y = y - c.ext[1]
+            else:
+                c.Y = y + (h - (c.ext[3] - c.ext[1])) // 2 - c.ext[1]
+        # capm.11: unrelated met3 >= 1.34 um from the cap
+        return y + h + (g(1.5) if kind == "mimcap" else 0)
+
+    stack_up(stack, place_row, TRACK_SP)
 
     # ---- emit geometry ------------------------------------------------------------------
     rects: list[tuple[str, tuple[int, int, int, int], str]] = []
@@ -800,11 +632,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
             else:
                 rects.append(("metal2", (x - STUB_W // 2, ty - 38, x + STUB_W // 2, ypin + 36), net))
             vias.append(("via2", x, ty, net))
-        for i, line in enumerate(ch.lines):
-            w = ch.line_w[i]
-            yy = ch.line_y[i]
-            for net, x1, x2 in line:
-                rects.append(("metal3", (x1, yy - w // 2, x2, yy + w // 2), net))
+        rects.extend(track_rects(ch, "metal3"))
     # trunks
     trunks: dict[str, tuple[int, int, int]] = {}
     for net, x in trunk_x.items():
@@ -834,11 +662,7 @@ def plan(subckt_text: str, cell: str, kit: dict, hints: dict | None = None) -> L
     # labels / ports on each pin's first track
     labels = []
     for idx, pn in enumerate(pins, start=1):
-        t = None
-        for ch in channels:
-            t = ch.track_of(pn)
-            if t is not None:
-                break
+        t = first_track(channels, pn)
         if t is None:
             raise ValueError(f"pin {pn} has no track")
         x1, x2, yy, w = t
@@ -878,11 +702,7 @@ def internal_labels(pins: list[str], channels: list[Channel],
     for net in sorted(nets):
         if net in pinset or not _LABEL_NAME.fullmatch(net):
             continue
-        t = None
-        for ch in channels:
-            t = ch.track_of(net)
-            if t is not None:
-                break
+        t = first_track(channels, net)
         if t is not None:
             x1, x2, yy, w = t
             out.append((net, 0, (x1, yy - w // 2, x1 + min(80, x2 - x1), yy + w // 2), "metal3"))
