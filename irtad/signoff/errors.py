@@ -11,6 +11,8 @@ the command and the commit, given by the caller (the flow, or a module's own com
 from __future__ import annotations
 
 import shlex
+import sys
+from typing import Callable
 
 
 class SignoffError(Exception):
@@ -32,3 +34,19 @@ def command_provenance(prog: str, argv: list[str]) -> str:
     from ..flow import commit_id   # one definition of the commit id, the flow's
 
     return check_provenance(f"python -m {prog} {shlex.join(argv)} ; commit {commit_id()}")
+
+
+def exit_status(what: str, check: Callable[[], object]) -> int:
+    """A module's command line ends here: run `check` (it returns a result with cell, passed, reason and,
+    for LVS, the failed terms), print `<what> PASS|FAIL <cell>: <reason>` (and ` [failed: <terms>]` when terms
+    failed) and return 0 on a pass, 1 on a fail; on a SignoffError print `<what> ERROR: <message>` to stderr
+    and return 2."""
+    try:
+        res = check()
+    except SignoffError as exc:
+        print(f"{what} ERROR: {exc}", file=sys.stderr)
+        return 2
+    failed = getattr(res, "failed", None)
+    print(f"{what} {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"  # type: ignore[attr-defined]
+          + (f" [failed: {', '.join(failed)}]" if failed else ""))
+    return 0 if res.passed else 1  # type: ignore[attr-defined]

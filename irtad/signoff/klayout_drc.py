@@ -35,7 +35,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance
+from .errors import SignoffError, check_provenance, command_provenance, exit_status
 from .klayout_run import DEFAULT_TIMEOUT, check_gds, check_tools, fresh_dir, load_kit, run_deck
 
 REPORT_HEADER = "irtad-klayout-drc-report 1"
@@ -278,22 +278,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("args", nargs="*", help="LAYOUT_DIR CELL REPORT")
     argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
-    try:
+
+    def check() -> DrcResult:
         if ns.check:
             p = Path(ns.check)
             if not p.is_file():
                 raise SignoffError(f"DRC report {p} missing")
-            res = parse_drc_report(p.read_text())
-        else:
-            if len(ns.args) != 3:
-                ap.error("need LAYOUT_DIR CELL REPORT")
-            res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
-                          provenance=command_provenance("irtad.signoff.klayout_drc", argv))
-    except SignoffError as exc:
-        print(f"DRC ERROR: {exc}", file=sys.stderr)
-        return 2
-    print(f"DRC {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}")
-    return 0 if res.passed else 1
+            return parse_drc_report(p.read_text())
+        if len(ns.args) != 3:
+            ap.error("need LAYOUT_DIR CELL REPORT")
+        return run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
+                       provenance=command_provenance("irtad.signoff.klayout_drc", argv))
+
+    return exit_status("DRC", check)
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance
+from .errors import SignoffError, check_provenance, command_provenance, exit_status
 from .klayout_cdl import to_cdl
 from .klayout_run import (DEFAULT_TIMEOUT, check_gds, check_tools, declared_pins, fresh_dir, load_kit,
                           run_deck)
@@ -343,15 +343,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kit", default="ihp-sg13g2")
     argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
-    try:
-        res = run_lvs(ns.layout_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
-                      provenance=command_provenance("irtad.signoff.klayout_lvs", argv))
-    except SignoffError as exc:
-        print(f"LVS ERROR: {exc}", file=sys.stderr)
-        return 2
-    print(f"LVS {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"
-          + (f" [failed: {', '.join(res.failed)}]" if res.failed else ""))
-    return 0 if res.passed else 1
+    return exit_status("LVS", lambda: run_lvs(ns.layout_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
+                                              provenance=command_provenance("irtad.signoff.klayout_lvs", argv)))
 
 
 if __name__ == "__main__":

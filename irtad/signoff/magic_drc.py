@@ -23,7 +23,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance
+from .errors import SignoffError, check_provenance, command_provenance, exit_status
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 REPORT_HEADER = "irtad-drc-report 2"
@@ -203,22 +203,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("args", nargs="*", help="MAG_DIR CELL REPORT")
     argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
-    try:
+
+    def check() -> DrcResult:
         if ns.check:
             p = Path(ns.check)
             if not p.is_file():
                 raise SignoffError(f"DRC report {p} missing")
-            res = parse_drc_report(p.read_text())
-        else:
-            if len(ns.args) != 3:
-                ap.error("need MAG_DIR CELL REPORT")
-            res = run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
-                          provenance=command_provenance("irtad.signoff.magic_drc", argv))
-    except SignoffError as exc:
-        print(f"DRC ERROR: {exc}", file=sys.stderr)
-        return 2
-    print(f"DRC {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}")
-    return 0 if res.passed else 1
+            return parse_drc_report(p.read_text())
+        if len(ns.args) != 3:
+            ap.error("need MAG_DIR CELL REPORT")
+        return run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
+                       provenance=command_provenance("irtad.signoff.magic_drc", argv))
+
+    return exit_status("DRC", check)
 
 
 if __name__ == "__main__":

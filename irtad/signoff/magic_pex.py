@@ -78,7 +78,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance
+from .errors import SignoffError, check_provenance, command_provenance, exit_status
 from .netgen_lvs import _logical_lines, check_pins, subckt_ports
 from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, SignoffKit, check_cell_dir, check_gds_dir, load_cell_tcl,
                     load_gds_tcl, load_kit, run_magic, tcl_word)
@@ -1225,14 +1225,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("schematic"); ap.add_argument("out_spice")
     ap.add_argument("--kit", default="sky130A")
     ns = ap.parse_args(args)
-    try:
-        res = run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic,
-                      provenance=command_provenance("irtad.signoff.magic_pex", args), kit=ns.kit)
-    except SignoffError as exc:
-        print(f"PEX ERROR: {exc}", file=sys.stderr)
-        return 2
-    print(f"PEX {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}")
-    return 0 if res.passed else 1
+    return exit_status("PEX", lambda: run_pex(ns.mag_dir, ns.cell, ns.out_spice, ns.schematic,
+                                              provenance=command_provenance("irtad.signoff.magic_pex", args),
+                                              kit=ns.kit))
 
 
 if __name__ == "__main__":

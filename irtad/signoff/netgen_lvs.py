@@ -37,7 +37,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance
+from .errors import SignoffError, check_provenance, command_provenance, exit_status
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 MATCH_LINE = "Circuits match uniquely."
@@ -358,15 +358,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kit", default="sky130A")
     argv = sys.argv[1:] if argv is None else list(argv)
     ns = ap.parse_args(argv)
-    try:
-        res = run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
-                      provenance=command_provenance("irtad.signoff.netgen_lvs", argv))
-    except SignoffError as exc:
-        print(f"LVS ERROR: {exc}", file=sys.stderr)
-        return 2
-    print(f"LVS {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"
-          + (f" [failed: {', '.join(res.failed)}]" if res.failed else ""))
-    return 0 if res.passed else 1
+    return exit_status("LVS", lambda: run_lvs(ns.mag_dir, ns.cell, ns.schematic, ns.report_dir, kit=ns.kit,
+                                              provenance=command_provenance("irtad.signoff.netgen_lvs", argv)))
 
 
 if __name__ == "__main__":
