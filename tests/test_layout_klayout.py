@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from irtad.layout import klayout as K
-from irtad.layout.plan import flatten
+from irtad.layout.plan import flatten, spacing_conflicts
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout_klayout"
@@ -127,21 +127,7 @@ def _routing_conflicts(lay) -> list:
         for layer, hx, hy in K.VIA_STACK[kind]:
             if layer in space:
                 shapes.append((layer, (x - hx, y - hy, x + hx, y + hy), net))
-    bad = []
-    for layer, sp in space.items():
-        items = sorted((s for s in shapes if s[0] == layer), key=lambda s: s[1][0])
-        active: list = []
-        for it in items:
-            active = [a for a in active if a[1][2] + sp > it[1][0]]
-            for a in active:
-                if a[2] != it[2]:
-                    r1, r2 = a[1], it[1]
-                    dx = max(r2[0] - r1[2], r1[0] - r2[2], 0)
-                    dy = max(r2[1] - r1[3], r1[1] - r2[3], 0)
-                    if dx < sp and dy < sp:
-                        bad.append((layer, a[2], it[2], r1, r2))
-            active.append(it)
-    return bad
+    return spacing_conflicts(shapes, space)
 
 
 def test_integrator_routing_keeps_nets_apart():

@@ -71,7 +71,7 @@ from .gds import gds_bbox
 from .klayout_cells import (GRID, MIM_TM1, PCELL_EXTENT, TV1, KCell, Pin, _units, cap_cells,  # noqa: F401
                             centroid_halves, fet_cell, fmt_um, nm, pcell_value, res_cell, res_chains)
 from .plan import (Channel, Columns, TrackRules, assign_tracks, cap_columns, device_rows,  # noqa: F401
-                   first_track, flatten, plan_cells, stack_up, track_rects)
+                   first_track, flatten, plan_cells, script_cell, stack_up, track_rects)
 
 SENTINEL = "IRTAD_LAYOUT_DONE"
 BBOX_TAG = "IRTAD_LAYOUT_BBOX"          # bounding box of the cell read back from the written GDS (um)
@@ -587,11 +587,7 @@ def run_layout(script_path: str, out_dir: str, timeout: float = 1800.0) -> dict:
     first), garbled, not flat or not the one cell; the bounding-box lines are missing or garbled; or the
     box read back by KLayout, the box read from the GDS here and the plan's box are not all equal.
     Returns bbox_um (from the GDS) and planned_bbox_um."""
-    with open(script_path) as f:
-        cells = re.findall(r"^# cell: (\S+)$", f.read(), re.M)
-    if len(cells) != 1 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cells[0]):
-        raise RuntimeError(f"layout script {script_path} must hold one '# cell: NAME' line, found {cells}")
-    cell = cells[0]
+    cell = script_cell(script_path)
     os.makedirs(out_dir, exist_ok=True)
     gds = os.path.join(out_dir, f"{cell}.gds")
     if os.path.isfile(gds):

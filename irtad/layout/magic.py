@@ -65,8 +65,8 @@ from dataclasses import dataclass, field
 
 from .plan import (Channel, Columns, Device, Subckt, TrackRules, _COMPL, _SUFFIX, _logical_lines,  # noqa: F401
                    _pair_names, _size_key, _split_instance, arrange_row, assign_tracks, cap_columns, device_rows,
-                   find_pairs, first_track, flatten, kit_models, parse_subckts, parse_value, plan_cells, stack_up,
-                   terminals, track_rects, walk_chain)
+                   find_pairs, first_track, flatten, kit_models, parse_subckts, parse_value, plan_cells, script_cell,
+                   spacing_conflicts, stack_up, terminals, track_rects, walk_chain)
 
 U = 200  # grid units per micrometre (5 nm grid)
 
@@ -737,24 +737,7 @@ def routing_shapes(lay: Layout) -> list[tuple[str, tuple[int, int, int, int], st
 
 def wire_conflicts(lay: Layout) -> list[tuple[str, str, str, tuple, tuple]]:
     """Pairs of shapes of different nets closer than the layer's minimum spacing."""
-    bad = []
-    shapes = routing_shapes(lay)
-    for layer, sp in MIN_SPACE.items():
-        items = sorted((r for r in shapes if r[0] == layer), key=lambda t: t[1][0])
-        active: list[tuple[str, tuple[int, int, int, int], str]] = []
-        for it in items:
-            x1 = it[1][0]
-            active = [a for a in active if a[1][2] + sp > x1]
-            for a in active:
-                if a[2] == it[2]:
-                    continue
-                r1, r2 = a[1], it[1]
-                dx = max(r2[0] - r1[2], r1[0] - r2[2], 0)
-                dy = max(r2[1] - r1[3], r1[1] - r2[3], 0)
-                if dx < sp and dy < sp:
-                    bad.append((layer, a[2], it[2], r1, r2))
-            active.append(it)
-    return bad
+    return spacing_conflicts(routing_shapes(lay), MIN_SPACE)
 
 
 # ----------------------------------------------------------------------------------------
@@ -916,11 +899,7 @@ def run_layout(tcl_path: str, out_dir: str, timeout: float = 1800.0) -> dict:
     uses is missing or not a Magic/GDS file (stale ones are removed before the run); the
     bounding-box lines are missing or garbled, or Magic's box differs from the planned one
     beyond check_bbox's band. Returns bbox_um (Magic's) and planned_bbox_um (the plan's)."""
-    with open(tcl_path) as f:
-        cells = re.findall(r"^# cell: (\S+)$", f.read(), re.M)
-    if len(cells) != 1 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cells[0]):
-        raise RuntimeError(f"layout script {tcl_path} must hold one '# cell: NAME' line, found {cells}")
-    cell = cells[0]
+    cell = script_cell(tcl_path)
     os.makedirs(out_dir, exist_ok=True)
     for name in os.listdir(out_dir):
         if name in (f"{cell}.mag", f"{cell}.gds", f"{cell}.ext") or \

@@ -598,3 +598,40 @@ class Columns:
                     self.taken.append((x - half, x + half))
                     return x
         raise RuntimeError(f"no free {self.what} column")
+
+
+def spacing_conflicts(shapes: list[tuple[str, tuple[int, int, int, int], str]],
+                      space: dict[str, int]) -> list[tuple[str, str, str, tuple, tuple]]:
+    """Pairs of shapes (layer, rect, net) of different nets on a layer of ``space`` that stand closer
+    than its minimum space (or overlap): (layer, net, net, rect, rect), by a sweep along x."""
+    bad = []
+    for layer, sp in space.items():
+        items = sorted((r for r in shapes if r[0] == layer), key=lambda t: t[1][0])
+        active: list[tuple[str, tuple[int, int, int, int], str]] = []
+        for it in items:
+            x1 = it[1][0]
+            active = [a for a in active if a[1][2] + sp > x1]
+            for a in active:
+                if a[2] == it[2]:
+                    continue
+                r1, r2 = a[1], it[1]
+                dx = max(r2[0] - r1[2], r1[0] - r2[2], 0)
+                dy = max(r2[1] - r1[3], r1[1] - r2[3], 0)
+                if dx < sp and dy < sp:
+                    bad.append((layer, a[2], it[2], r1, r2))
+            active.append(it)
+    return bad
+
+
+# ----------------------------------------------------------------------------------------
+# The layout scripts
+# ----------------------------------------------------------------------------------------
+
+def script_cell(path: str) -> str:
+    """The cell of a layout script: its one ``# cell: NAME`` line (NAME a plain identifier), else
+    RuntimeError."""
+    with open(path) as f:
+        cells = re.findall(r"^# cell: (\S+)$", f.read(), re.M)
+    if len(cells) != 1 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cells[0]):
+        raise RuntimeError(f"layout script {path} must hold one '# cell: NAME' line, found {cells}")
+    return cells[0]
