@@ -53,10 +53,9 @@ SIGNOFF_KEYS = ("magicrc", "drc_style", "netgen_setup", "lvs_tolerance")
 PEX_KEYS = ("magicrc",)
 
 
-def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None,
-             require: tuple[str, ...] = SIGNOFF_KEYS) -> SignoffKit:
-    """Read the kit file's [signoff] section; raise SignoffError on anything missing. require: the keys the
-    caller needs (all four by default); one that is not required and absent is None in the result."""
+def read_kit_file(kit: str) -> tuple[Path, dict]:
+    """The path and contents of the kit file irtad/kits/<kit>.toml; SignoffError when it is missing or
+    unreadable."""
     path = KITS_DIR / f"{kit}.toml"
     if not path.is_file():
         raise SignoffError(f"no kit file for kit {kit!r} (looked for {path})")
@@ -64,6 +63,14 @@ def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None,
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise SignoffError(f"kit file {path} unreadable: {exc}") from exc
+    return path, data
+
+
+def load_kit(kit: str = "sky130A", pdk_root: str | os.PathLike | None = None,
+             require: tuple[str, ...] = SIGNOFF_KEYS) -> SignoffKit:
+    """Read the kit file's [signoff] section; raise SignoffError on anything missing. require: the keys the
+    caller needs (all four by default); one that is not required and absent is None in the result."""
+    path, data = read_kit_file(kit)
     so = data.get("signoff")
     if not isinstance(so, dict):
         raise SignoffError(f"kit file {path} has no [signoff] section")

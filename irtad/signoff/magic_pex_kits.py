@@ -33,12 +33,11 @@ tt section) or "sections" (irtad.corners.corner_lib of the tt corner, the kit's 
 from __future__ import annotations
 
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SignoffError
-from .magic import KITS_DIR, tcl_word
+from .magic import read_kit_file, tcl_word
 
 # [kit] layout_tool -> the layout file the extraction reads (see the table above)
 LAYOUT_INPUTS = {"magic": "mag", "klayout": "gds"}
@@ -56,13 +55,7 @@ class PexKit:
 
 def pex_kit(kit: str) -> PexKit:
     """The extraction's per-kit choices from the kit file; raise SignoffError on a missing or unknown value."""
-    path = KITS_DIR / f"{kit}.toml"
-    if not path.is_file():
-        raise SignoffError(f"no kit file for kit {kit!r} (looked for {path})")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise SignoffError(f"kit file {path} unreadable: {exc}") from exc
+    path, data = read_kit_file(kit)
     k = data.get("kit", {})
     tool = k.get("layout_tool")
     if tool not in LAYOUT_INPUTS:
