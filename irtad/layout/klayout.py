@@ -42,7 +42,9 @@ pairs are mirrored about x = 0, common-centroid groups placed A B B A at the cen
 pin order.  Internal nets with a track carry a text of their schematic name (no pin shape; see net_texts).
 
 The device cells are built in irtad.layout.klayout_cells (their geometry and the DRC rule behind each
-spacing are written there); rows, channels, trunks, the script and its run are here.
+spacing are written there); the planning both writers share (rows, cells of common-centroid halves, channels
+and their track packing, the Metal4 column search) is irtad.layout.plan's, with this kit's widths and spacings;
+the floor plan's trunks and taps, the script and its run are here.
 
 What was run on this writer's output (by hand, KLayout 0.30.8, the kit's decks under $PYTHON_EXE): the
 kit's run_drc.py (--no_density, extra rules on) reported 0 items for tests/cases/layout_klayout/tiny.spice

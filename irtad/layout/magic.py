@@ -121,7 +121,8 @@ def fmt_num(x: float) -> str:
     return s if s not in ("", "-0") else "0"
 
 
-# Netlist parsing and flattening, pair finding and row arrangement: irtad.layout.plan (imported above).
+# Netlist parsing and flattening, pair finding, rows, cells of common-centroid halves, cap columns, resistor
+# chains' walk, channels (track packing, placement) and the spacing sweep: irtad.layout.plan (imported above).
 
 # ----------------------------------------------------------------------------------------
 # Device cells (geometry model of the sky130 generators, validated against Magic 8.3.629)
@@ -342,7 +343,7 @@ def cap_cell(dev: Device) -> Cell:
 
 
 # ----------------------------------------------------------------------------------------
-# Placement (pairs and rows: irtad.layout.plan)
+# Resistor chains (their walk: irtad.layout.plan)
 # ----------------------------------------------------------------------------------------
 
 def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:

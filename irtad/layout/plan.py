@@ -6,6 +6,14 @@ at its centre) and the split of a long device list into rows.  Coordinates are i
 the caller's grid; ``arrange_row`` and ``split_rows`` work on any cell object with ``name``,
 ``dev`` (a Device), ``ext`` (footprint x1, y1, x2, y2 in local coordinates), ``cc``
 (common-centroid slot or None), ``mirror`` and ``X``.
+
+Also the steps both writers take alike, with what differs per kit as arguments: the cells of
+the devices with common-centroid halves (``plan_cells``, the writer's cell maker passed in),
+the rows (``device_rows``), MIM column heights (``cap_columns``), the walk along a resistor
+chain (``walk_chain``), the routing channels (``Channel``; left-edge track packing
+``assign_tracks`` with the writer's ``TrackRules``; ``stack_up`` of rows and channels), the
+search for a free vertical column (``Columns``), the spacing sweep over routing shapes
+(``spacing_conflicts``) and the ``# cell:`` line of a layout script (``script_cell``).
 """
 
 from __future__ import annotations
