@@ -420,10 +420,10 @@ def plan_cells(devs: list[Device], hints: dict, make: Callable[[Device], list],
                halves: Callable[[Device], tuple[Device, Device]], same: Callable[[Device], object] = _size_key,
                missing: str = "") -> tuple[list, list[tuple[str, str]]]:
     """The cells of the devices and the matched pairs of cell names.  ``make`` draws a device as its
-    cells.  Each common-centroid hint group [A, B] (two FETs equal in ``same`` and bulk) is drawn as
-    the two halves of each device (``halves``) in slots A B | B A (``cc``: group, 0 1 for A's halves'
-    left / right order ...); the other devices pair by ``find_pairs`` with the hint pairs.  ``missing``
-    is added to the error naming a group device that is not there."""
+    cells.  In each common-centroid hint group [A, B] (two FETs equal in ``same`` and bulk) each device
+    is drawn as its two halves (``halves``), their ``cc`` set to (group, slot) so that arrange_row reads
+    slots 0 1 | 2 3 as A B | B A; the other devices pair by ``find_pairs`` with the hint pairs.
+    ``missing`` is added to the error naming a group device that is not there."""
     by_name = {d.name: d for d in devs}
     cc_of: dict[str, tuple[int, int]] = {}     # device name -> (group, 0 for A / 1 for B)
     for gi, grp in enumerate(hints.get("common_centroid") or []):
