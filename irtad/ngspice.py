@@ -190,9 +190,24 @@ def parse_output(text: str, required: list[str] | tuple[str, ...], allow: tuple[
     return results
 
 
+# A simulator option a kit file may set for its runs ([models] ngspice_options): a name and a plain number.
+_OPTION_RE = re.compile(r"[a-z][a-z0-9_]*=[0-9]+(\.[0-9]+)?(e[+-]?[0-9]+)?")
+
+
+def kit_options(kit: dict) -> list[str]:
+    """The kit file's [models] ngspice_options (a list of `name=number`; none when absent)."""
+    opts = kit["models"].get("ngspice_options", [])
+    if not isinstance(opts, list) or not all(isinstance(o, str) and _OPTION_RE.fullmatch(o) for o in opts):
+        raise NgspiceError(f"kit {kit['kit']['name']}: [models] ngspice_options must be a list of 'name=number' "
+                           f"strings, found {opts!r}")
+    return opts
+
+
 def spiceinit_text(kit: dict | str) -> str:
-    """The .spiceinit for a run: the kit's own init file plus one simulation thread."""
+    """The .spiceinit for a run: the kit's own init file, one simulation thread, and the kit file's simulator
+    options ([models] ngspice_options), if any."""
     kit = load_kit(kit) if isinstance(kit, str) else kit
+    opts = kit_options(kit)
     rel = kit["models"].get("spiceinit")
     if not rel:
         raise NgspiceError(f"kit {kit['kit']['name']} names no spiceinit file")
@@ -202,7 +217,11 @@ def spiceinit_text(kit: dict | str) -> str:
     text = path.read_text()
     if not text.endswith("\n"):
         text += "\n"
-    return text + "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
+    text += "* added by irtad.ngspice: one thread per run\nset num_threads=1\n"
+    if opts:
+        text += "* added by irtad.ngspice: the kit file's [models] ngspice_options\n" + "".join(
+            f"option {o}\n" for o in opts)
+    return text
 
 
 def kit_environment(kit: dict | str) -> dict[str, str]:

@@ -267,3 +267,29 @@ def test_singular_matrix_is_not_recovered():
     """The singular-matrix case's gmin failures are followed by a failed source stepping: they stay errors."""
     with pytest.raises(NgspiceError, match="gmin stepping failed"):
         parse_output(case("singular_matrix.txt"), [])
+
+
+# --- a kit's simulator options ([models] ngspice_options) -------------------------------------------------------
+
+def test_kit_options_reach_the_spiceinit():
+    from irtad.kit import load_kit
+    from irtad.ngspice import kit_options, spiceinit_text
+
+    sg = load_kit("ihp-sg13g2")
+    assert kit_options(sg) == ["itl1=500"]
+    assert spiceinit_text(sg).endswith("option itl1=500\n")
+    sky = load_kit("sky130A")
+    assert kit_options(sky) == [] and "\noption " not in spiceinit_text(sky)
+
+
+@pytest.mark.parametrize("bad", ["itl1=500", ["itl1"], ["itl1=5oo"], ["ITL1=500"], ["itl1=500; shell rm"], [3], [""]])
+def test_garbled_kit_options_are_refused(bad):
+    import copy
+
+    from irtad.kit import load_kit
+    from irtad.ngspice import spiceinit_text
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["models"]["ngspice_options"] = bad
+    with pytest.raises(NgspiceError, match="ngspice_options"):
+        spiceinit_text(kit)
