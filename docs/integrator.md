@@ -273,8 +273,13 @@ point was not a DC solution (summing nodes' CM 0.6620 V against the outputs' 0.6
 feedback shorts). The same deck found the point directly with `.option gminsteps=0` or without its nodeset (output CM
 0.6523 V, power 151.8 uW). The nulling rhigh was set to 1.08 um (commit b9211ae, second stage still 8 x 3.5 um: the
 whole flow passed, ugf 89.4 / 67.1 / 108 MHz, pm 74.33 / 82.32 / 68.06 deg), then the second stage to 7 x 4 um, the
-loads' unit (9c1e6b9, above); both extractions converged in every bench of the flow. The operating-point search on
-SG13G2 extractions stays fragile (see the runner's note in `irtad/ngspice.py`).
+loads' unit (9c1e6b9, above); both extractions converged in every bench of the flow. The search stayed fragile: on
+the planted-fault copy 'input pair W quartered' of this sizing (CI run of commit a81608e) the dc_gain bench at tt
+failed by every method. That deck converged directly with Newton's iteration limit (ngspice's itl1, default 100)
+raised to 200, 300 or 500, all to one point (output CM 0.598125 V, dc_gain 60.6406 dB), and with `noopiter` or without
+the nodeset to the same point; with `gminsteps=0` it ended elsewhere (output CM 0.5827 V). Every SG13G2 run now has
+itl1 = 500 (the kit file's [models] ngspice_options, with this reason); the flow test and the quartered-pair fixture
+then passed on commit 574fa50 with the figures above unchanged.
 
 ### Where the extraction's phase margin went (commit 49413d4)
 
