@@ -50,3 +50,30 @@ def exit_status(what: str, check: Callable[[], object]) -> int:
     print(f"{what} {'PASS' if res.passed else 'FAIL'} {res.cell}: {res.reason}"  # type: ignore[attr-defined]
           + (f" [failed: {', '.join(failed)}]" if failed else ""))
     return 0 if res.passed else 1  # type: ignore[attr-defined]
+
+
+def drc_main(argv: list[str] | None, *, prog: str, kit: str, layout_arg: str,
+             run: Callable[..., object], parse: Callable[[str], object]) -> int:
+    """The command line of a DRC module (`python -m <prog> LAYOUT CELL REPORT` or `--check REPORT`): `run` is the
+    module's run_drc, `parse` its report parser; exit statuses as exit_status gives them."""
+    import argparse
+    from pathlib import Path
+
+    ap = argparse.ArgumentParser(prog=prog)
+    ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
+    ap.add_argument("--kit", default=kit)
+    ap.add_argument("args", nargs="*", help=f"{layout_arg} CELL REPORT")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    ns = ap.parse_args(argv)
+
+    def check():
+        if ns.check:
+            p = Path(ns.check)
+            if not p.is_file():
+                raise SignoffError(f"DRC report {p} missing")
+            return parse(p.read_text())
+        if len(ns.args) != 3:
+            ap.error(f"need {layout_arg} CELL REPORT")
+        return run(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit, provenance=command_provenance(prog, argv))
+
+    return exit_status("DRC", check)

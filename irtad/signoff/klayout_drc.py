@@ -27,7 +27,6 @@ Report format (one item per line, tab-separated, every line required):
 
 from __future__ import annotations
 
-import argparse
 import ast
 import re
 import sys
@@ -35,7 +34,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance, exit_status
+from .errors import SignoffError, check_provenance, drc_main
 from .klayout_run import DEFAULT_TIMEOUT, check_gds, check_tools, fresh_dir, load_kit, run_deck
 
 REPORT_HEADER = "irtad-klayout-drc-report 1"
@@ -272,25 +271,7 @@ def main(argv: list[str] | None = None) -> int:
 
     Exit 0 on zero DRC errors, 1 on errors, 2 when DRC could not run or be parsed.
     """
-    ap = argparse.ArgumentParser(prog="irtad.signoff.klayout_drc")
-    ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
-    ap.add_argument("--kit", default="ihp-sg13g2")
-    ap.add_argument("args", nargs="*", help="LAYOUT_DIR CELL REPORT")
-    argv = sys.argv[1:] if argv is None else list(argv)
-    ns = ap.parse_args(argv)
-
-    def check() -> DrcResult:
-        if ns.check:
-            p = Path(ns.check)
-            if not p.is_file():
-                raise SignoffError(f"DRC report {p} missing")
-            return parse_drc_report(p.read_text())
-        if len(ns.args) != 3:
-            ap.error("need LAYOUT_DIR CELL REPORT")
-        return run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
-                       provenance=command_provenance("irtad.signoff.klayout_drc", argv))
-
-    return exit_status("DRC", check)
+    return drc_main(argv, prog="irtad.signoff.klayout_drc", kit="ihp-sg13g2", layout_arg="LAYOUT_DIR", run=run_drc, parse=parse_drc_report)
 
 
 if __name__ == "__main__":

@@ -17,13 +17,12 @@ Report format (one item per line, tab-separated, every line required):
 
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SignoffError, check_provenance, command_provenance, exit_status
+from .errors import SignoffError, check_provenance, drc_main
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 REPORT_HEADER = "irtad-drc-report 2"
@@ -197,25 +196,7 @@ def main(argv: list[str] | None = None) -> int:
 
     Exit 0 on zero DRC errors, 1 on errors, 2 when DRC could not run or be parsed.
     """
-    ap = argparse.ArgumentParser(prog="irtad.signoff.magic_drc")
-    ap.add_argument("--check", metavar="REPORT", help="only parse an existing report")
-    ap.add_argument("--kit", default="sky130A")
-    ap.add_argument("args", nargs="*", help="MAG_DIR CELL REPORT")
-    argv = sys.argv[1:] if argv is None else list(argv)
-    ns = ap.parse_args(argv)
-
-    def check() -> DrcResult:
-        if ns.check:
-            p = Path(ns.check)
-            if not p.is_file():
-                raise SignoffError(f"DRC report {p} missing")
-            return parse_drc_report(p.read_text())
-        if len(ns.args) != 3:
-            ap.error("need MAG_DIR CELL REPORT")
-        return run_drc(ns.args[0], ns.args[1], ns.args[2], kit=ns.kit,
-                       provenance=command_provenance("irtad.signoff.magic_drc", argv))
-
-    return exit_status("DRC", check)
+    return drc_main(argv, prog="irtad.signoff.magic_drc", kit="sky130A", layout_arg="MAG_DIR", run=run_drc, parse=parse_drc_report)
 
 
 if __name__ == "__main__":
