@@ -47,12 +47,16 @@ def parser() -> argparse.ArgumentParser:
                                    "beside, the provisional row-4 estimate; tables and plots under the build folder")
     from .sim.cli import add_arguments as sim_arguments
     sim_arguments(p)
-    p = sub.add_parser("measure", help="run the benches at corners and print the figure table")
+    p = sub.add_parser("measure", help="run the benches at corners with a topology's load on the cell's outputs "
+                                       "and print the figure table; one results file per view and topology")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
     p.add_argument("--view", default="extracted", choices=["extracted", "schematic"])
-    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure, unmet; exit 1 when DRC "
-                                   "or LVS fails, else the exit status of unmet")
+    p.add_argument("--topology", default=None,
+                   help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
+                        "topology of the specification in turn)")
+    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load), "
+                                   "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
     unmet_help = (f"print the one list of unmet figures; exit {EXIT_ONCE_MET_MISSED} when a row once met "
@@ -112,6 +116,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"irtad: {e}", file=sys.stderr)
         return 2
     build = Path(args.build)
+    if getattr(args, "topology", None) is not None and args.topology not in flow.spec_topologies():
+        print(f"irtad: unknown topology '{args.topology}'; the specification's: {', '.join(flow.spec_topologies())}",
+              file=sys.stderr)
+        return 2
     try:
         if args.cmd == "gen":
             flow.gen(kit, cell, build)
@@ -128,7 +136,8 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.cmd == "measure":
             corners = [c for c in args.corners.split(",") if c]
-            flow.measure(kit, cell, build, corners, view=args.view)
+            topologies = None if args.topology is None else [args.topology]
+            flow.measure_topologies(kit, cell, build, corners, view=args.view, topologies=topologies)
             return 0
         if args.cmd == "run":
             corners = [c for c in args.corners.split(",") if c]

@@ -2,9 +2,11 @@
 
 Every step writes under <build>/<kit>/<cell>/ and raises FlowError on anything it cannot finish or parse, and on
 a kit whose kit file does not list the step among its flow_steps (a kit without a cell flow yet).
-`measure` writes its results with their provenance: the commit, a hash of the package's sources, the sha256 of
-the netlist it measured, the raw bench outputs and the independent checks with their verdicts. `irtad unmet`
-recomputes and compares all of these before it prints a row as met.
+`measure` runs the benches with one topology's load on the cell's outputs (the cell's loads(): for the integrator,
+what the topology's loop filter hangs on the first integrator's outputs) and writes one results file per view and
+topology, with its provenance: the commit, a hash of the package's sources, the sha256 of the netlist it measured,
+the load, the raw bench outputs and the independent checks with their verdicts. `irtad unmet` recomputes and
+compares all of these before it prints a row as met for that topology.
 """
 
 from __future__ import annotations
@@ -72,24 +74,26 @@ def paths(build: Path, kit: dict, cell) -> dict[str, Path]:
         "layout_dir": d / "layout",
         "reports": d / "reports",
         "pex": d / f"{cell.NAME}_pex.spice",
-        "results": d / "results.json",
-        "table": d / "reports" / "figures.txt",
-        "results_schematic": d / "results_schematic.json",
-        "table_schematic": d / "reports" / "figures_schematic.txt",
     }
 
 
 VIEWS = ("extracted", "schematic")
 
 
-def view_paths(p: dict[str, Path], view: str) -> tuple[Path, Path]:
-    """The results file and the figure table of a view: the extracted view's are results.json and figures.txt,
-    the schematic view's results_schematic.json and figures_schematic.txt, so that one never overwrites the other."""
-    if view == "extracted":
-        return p["results"], p["table"]
-    if view == "schematic":
-        return p["results_schematic"], p["table_schematic"]
-    raise FlowError(f"unknown view '{view}'; known views: {', '.join(VIEWS)}")
+def view_paths(p: dict[str, Path], view: str, topology: str) -> tuple[Path, Path]:
+    """The results file and the figure table of a view at a topology's load: the extracted view's are
+    results_<topology>.json and reports/figures_<topology>.txt, the schematic view's results_schematic_<topology>.json
+    and reports/figures_schematic_<topology>.txt, so that none overwrites another."""
+    if view not in VIEWS:
+        raise FlowError(f"unknown view '{view}'; known views: {', '.join(VIEWS)}")
+    if not isinstance(topology, str) or not topology.isidentifier():
+        raise FlowError(f"topology {topology!r} is not a name")
+    stem = "" if view == "extracted" else "schematic_"
+    return p["dir"] / f"results_{stem}{topology}.json", p["reports"] / f"figures_{stem}{topology}.txt"
+
+
+def spec_topologies() -> list[str]:
+    return list(load_spec()["topologies"])
 
 
 def commit_id() -> str:
@@ -272,19 +276,59 @@ def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) ->
     return out
 
 
-def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted") -> dict:
-    """Run every bench of the cell at each corner on the chosen view and write the results file of that view.
+def run_benches(kit: dict, cell, benches, corners: list[str], duts: dict[str, str],
+                run_root: Path) -> dict[str, dict[str, dict[str, float]]]:
+    """Run `benches` at each corner (one ngspice run per bench and corner, as many at once as there are cores);
+    {corner: {bench: results}}. Any bench that fails makes the whole run a FlowError naming each failure."""
+    jobs = [(b, c) for c in corners for b in benches]
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+    raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
 
-    The extracted view's results go to results.json (the file `irtad unmet` judges), the schematic view's to
-    results_schematic.json. A results file of an earlier run of the view is removed first, so that a run that
-    fails leaves none behind. The file names the commit, the sources hash and the sha256 of the netlist measured
-    (taken before the benches run; the netlist must be unchanged after them), and holds the raw bench outputs,
-    the figures and each independent check with its verdict. When an independent check disagrees the file is
-    still written, for reading, and measure raises; `irtad unmet` refuses such a file.
+    def one(job):
+        b, c = job
+        return b, c, _run_bench(kit, cell, b, c, duts, Path(run_root) / c / b.name)
+
+    errors = []
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        for fut in [ex.submit(one, j) for j in jobs]:
+            try:
+                b, c, out = fut.result()
+                raw[c][b.name] = out
+            except Exception as e:  # a failed bench leaves its figures undecided
+                errors.append(str(e))
+    if errors:
+        raise FlowError("benches failed:\n  " + "\n  ".join(errors))
+    return raw
+
+
+def topology_load(kit: dict, cell, topology: str):
+    """The cell's load for the topology on the kit; FlowError when the topology is not the specification's or the
+    load cannot be read."""
+    known = spec_topologies()
+    if topology not in known:
+        raise FlowError(f"unknown topology '{topology}'; the specification's: {', '.join(known)}")
+    try:
+        return cell.loads(kit, [topology])[topology]
+    except Exception as e:  # a missing or garbled coefficient file: no load, no figure
+        raise FlowError(f"the {topology} load of {cell.NAME} on {kit['kit']['name']} cannot be read: {e}") from e
+
+
+def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted", *, topology: str) -> dict:
+    """Run every bench of the cell at each corner on the chosen view, with the topology's load on the cell's
+    outputs, and write the results file of that view and topology.
+
+    The extracted view's results go to results_<topology>.json (the file `irtad unmet` judges for that topology),
+    the schematic view's to results_schematic_<topology>.json. A results file of an earlier run of the view and
+    topology is removed first, so that a run that fails leaves none behind. The file names the commit, the sources
+    hash, the sha256 of the netlist measured (taken before the benches run; the netlist must be unchanged after
+    them) and the load, and holds the raw bench outputs, the figures and each independent check with its verdict.
+    When an independent check disagrees the file is still written, for reading, and measure raises; `irtad unmet`
+    refuses such a file.
     """
     require_step(kit, "measure")
     p = paths(build, kit, cell)
-    results_file, table_file = view_paths(p, view)
+    results_file, table_file = view_paths(p, view, topology)
+    load = topology_load(kit, cell, topology)
     known = list(kit["corners"])
     for c in corners:
         if c not in known:
@@ -303,29 +347,12 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
             gen(kit, cell, build)
     commit, sources = commit_id(), sources_hash()
     netlist_sha = file_sha256(netlist)
+    run_root = (p["dir"] / "runs" / view / topology).resolve()
     try:
-        duts = cell.prepare(netlist.resolve(), (p["dir"] / "runs" / view).resolve())
+        duts = cell.prepare(netlist.resolve(), run_root)
     except Exception as e:
         raise FlowError(f"bench netlists could not be prepared from {netlist}: {e}") from e
-    jobs = [(b, c) for c in corners for b in cell.benches()]
-    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
-    raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
-
-    def one(job):
-        b, c = job
-        run_dir = p["dir"] / "runs" / view / c / b.name
-        return b, c, _run_bench(kit, cell, b, c, duts, run_dir)
-
-    errors = []
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        for fut in [ex.submit(one, j) for j in jobs]:
-            try:
-                b, c, out = fut.result()
-                raw[c][b.name] = out
-            except Exception as e:  # a failed bench leaves its figures undecided
-                errors.append(str(e))
-    if errors:
-        raise FlowError("benches failed:\n  " + "\n  ".join(errors))
+    raw = run_benches(kit, cell, cell.benches(load), corners, duts, run_root)
     if not netlist.is_file() or file_sha256(netlist) != netlist_sha:
         raise FlowError(f"the netlist {netlist} changed while the benches ran")
     try:
@@ -342,8 +369,10 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         "netlist_sha256": netlist_sha,
         "commit": commit,
         "sources_sha256": sources,
+        "topology": topology,
+        "load": load.as_dict(),
         "command": f"irtad measure --pdk {kit['kit']['name']} --cell {cell.NAME} --corners {','.join(corners)}"
-                   f" --view {view} --build {build}",
+                   f" --view {view} --topology {topology} --build {build}",
         "corners": figures,
         "cross_checks": cross,
         "cross_checks_passed": not bad,
@@ -360,6 +389,21 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     return results
 
 
+def measure_topologies(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted",
+                       topologies: list[str] | None = None) -> dict[str, dict]:
+    """measure() at each topology's load (default: every topology of the specification), each into its own results
+    file; every topology is run even when one fails, then a FlowError names each failure."""
+    out, errors = {}, []
+    for topology in (spec_topologies() if topologies is None else topologies):
+        try:
+            out[topology] = measure(kit, cell, build, corners, view, topology=topology)
+        except FlowError as e:
+            errors.append(f"{topology}: {e}")
+    if errors:
+        raise FlowError("\n".join(errors))
+    return out
+
+
 def _layout_info(p: dict) -> dict | None:
     f = p["layout_dir"] / "layout_info.json"
     return json.loads(f.read_text()) if f.is_file() else None
@@ -367,8 +411,12 @@ def _layout_info(p: dict) -> dict | None:
 
 def figure_table(results: dict, cell) -> str:
     corners = list(results["corners"])
-    lines = [f"{cell.NAME} on {results['kit']} ({results['view']} view), commit {results['commit']}",
+    load = results["load"]
+    cap = f" in parallel with {load['c_f'] * 1e12:.4g} pF" if load["c_f"] else ""
+    lines = [f"{cell.NAME} on {results['kit']} ({results['view']} view, {results['topology']} load), "
+             f"commit {results['commit']}",
              f"run: {results['command']}",
+             f"load per side to an AC ground at vcm: {load['r_ohm'] / 1e3:.4g} kOhm{cap} ({load['source']})",
              f"sources sha256 {results['sources_sha256']}; netlist {results['netlist']} sha256 "
              f"{results['netlist_sha256']}"]
     head = f"{'figure':<28}" + "".join(f"{c:>14}" for c in corners) + f"{'worst':>10}"
@@ -415,7 +463,7 @@ def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
     d = drc(kit, cell, build, fresh=False)
     lv = lvs(kit, cell, build, fresh=False)
     pex(kit, cell, build, fresh=False)
-    measure(kit, cell, build, corners, view="extracted")
+    measure_topologies(kit, cell, build, corners, view="extracted")
     from .unmet import main as unmet_main
 
     status = unmet_main(Path(build))

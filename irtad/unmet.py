@@ -1,16 +1,20 @@
 """The one list of unmet figures.
 
 It holds: every binding row x topology x kit not yet met (with the last run's worst corner of a cell that
-carries the row, and for row 4 the provisional estimate of `irtad sim`, shown as such), every cell-level check of
-a binding row, every stretch row with its figure where one is measured (stretch rows gate nothing), the listed
-misses (tests/misses.toml), and every item of the requirements not yet built (irtad/inventory.toml).
+carries the row, measured with that topology's load, and for row 4 the provisional estimate of `irtad sim`, shown
+as such), every cell-level check of a binding row per kit and topology, every stretch row with its figure where one
+is measured (stretch rows gate nothing), the listed misses (tests/misses.toml), and every item of the requirements
+not yet built (irtad/inventory.toml).
 
-A cell's row is printed as met only from the extracted view's results file when that file is the current one:
-its commit and sources hash are the tree's now, the netlist it measured is in the build with the same sha256,
-the figures recomputed from its raw bench outputs equal the stored ones, and every independent check, stored and
-recomputed from the raw outputs, agrees. Anything else leaves the row undecided, and an undecided row is not met.
+A cell's row is printed as met for a topology only from the extracted view's results file of that topology's load
+(results_<topology>.json) when that file is the current one: its commit and sources hash are the tree's now, the
+load it was measured with is the topology's load now (read again from synth's coefficient file), the netlist it
+measured is in the build with the same sha256, the figures recomputed from its raw bench outputs equal the stored
+ones, and every independent check, stored and recomputed from the raw outputs, agrees. Anything else leaves the
+row undecided, and an undecided row is not met.
 
-A row once met is recorded in records/met.toml; `once_met_missed` names those now missed. `main` returns
+A row once met is recorded in records/met.toml per kit, topology, cell and row; `once_met_missed` names those now
+missed. `main` returns
 EXIT_ONCE_MET_MISSED when one is (after printing the whole list), and EXIT_UNREADABLE when the met record or
 another file the list is made from (the specification, the inventory, the misses list, `irtad sim`'s summaries)
 cannot be read.
@@ -48,9 +52,10 @@ def cell_rows() -> dict[str, list[str]]:
     return {name: list(get_cell(name).ROWS) for name in known_cells()}
 
 
-def results_path(build_dir: Path, kit: str, cell: str) -> Path:
-    """The extracted view's results file of a cell (the schematic view's is results_schematic.json, not judged)."""
-    return Path(build_dir) / kit / cell / "results.json"
+def results_path(build_dir: Path, kit: str, cell: str, topology: str) -> Path:
+    """The extracted view's results file of a cell at a topology's load (the schematic view's,
+    results_schematic_<topology>.json, is not judged)."""
+    return Path(build_dir) / kit / cell / f"results_{topology}.json"
 
 
 def netlist_path(build_dir: Path, kit: str, cell: str) -> Path:
@@ -61,31 +66,45 @@ def netlist_path(build_dir: Path, kit: str, cell: str) -> Path:
 @dataclass
 class CellCheck:
     kit: str
+    topology: str
     cell: str
     row: str
     met: bool
     text: str
     decided: bool = True
+    load: str = ""          # the load the figures were taken with, as the list prints it
 
 
 def _finite(v) -> bool:
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
-def current_results(build_dir: Path, kit: str, cell_name: str) -> dict:
-    """The extracted view's results of a cell when they are the current ones; UndecidedError naming why not."""
+def current_results(build_dir: Path, kit: str, cell_name: str, topology: str) -> dict:
+    """The extracted view's results of a cell at the topology's load when they are the current ones;
+    UndecidedError naming why not."""
     from .cells import get_cell
-    from .flow import FlowError, commit_id, file_sha256, sources_hash
+    from .flow import FlowError, commit_id, file_sha256, sources_hash, topology_load
+    from .kit import load_kit
 
-    path = results_path(build_dir, kit, cell_name)
+    path = results_path(build_dir, kit, cell_name, topology)
     res = load_results(path)
     if res["view"] != "extracted":
         raise UndecidedError(f"figures are of the {res['view']} view, not the extracted one")
     if res["kit"] != kit or res["cell"] != cell_name:
         raise UndecidedError(f"results file {path} is of {res['cell']} on {res['kit']}")
-    for key in ("commit", "sources_sha256", "netlist_sha256", "raw", "cross_checks"):
+    for key in ("commit", "sources_sha256", "netlist_sha256", "raw", "cross_checks", "topology", "load"):
         if key not in res:
             raise UndecidedError(f"results file {path} has no '{key}'")
+    if res["topology"] != topology:
+        raise UndecidedError(f"results file {path} is of the {res['topology']!r} load, not the {topology} one")
+    cell = get_cell(cell_name)
+    try:
+        load = topology_load(load_kit(kit), cell, topology).as_dict()
+    except FlowError as e:
+        raise UndecidedError(str(e)) from e
+    if res["load"] != load:
+        raise UndecidedError(f"results file {path} was measured with the load {res['load']!r}; the {topology} load "
+                             f"is now {load!r}: measure again")
     # provenance: the run must be of the tree as it is now and of the netlist in the build now
     now = commit_id()
     if now == "unknown":
@@ -105,7 +124,6 @@ def current_results(build_dir: Path, kit: str, cell_name: str) -> dict:
     if file_sha256(netlist) != res["netlist_sha256"]:
         raise UndecidedError(f"the netlist {netlist} differs from the one measured (sha256): measure again")
     # figures and independent checks, recomputed from the raw bench outputs with the cell's own functions
-    cell = get_cell(cell_name)
     raw, figures, stored = res["raw"], res["corners"], res["cross_checks"]
     if not (isinstance(raw, dict) and isinstance(figures, dict) and isinstance(stored, dict)):
         raise UndecidedError(f"results file {path}: raw, corners or cross_checks is not a table")
@@ -139,8 +157,20 @@ def current_results(build_dir: Path, kit: str, cell_name: str) -> dict:
     return res
 
 
+def _load_text(kit_data: dict, cell_name: str, topology: str) -> str:
+    """The topology's load as the list prints it, or why it cannot be read."""
+    from .cells import get_cell
+    from .flow import FlowError, topology_load
+
+    try:
+        return topology_load(kit_data, get_cell(cell_name), topology).text()
+    except FlowError as e:
+        return f"{topology} load unreadable ({e})"
+
+
 def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> list[CellCheck]:
-    """Hold each measured cell's rows against the specification at the specification's corners."""
+    """Hold each measured cell's rows against the specification at the specification's corners, for each
+    topology from the results measured with that topology's load."""
     spec = spec or load_spec()
     corners = list(spec["corners"])
     by_id = {r.id: r for r in rows(spec)}
@@ -149,25 +179,29 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
     out = []
     for kit in kits:
         kit_data = load_kit(kit)
-        for cell, row_ids in cell_rows().items():
-            if not has_step(kit_data, "measure"):
-                # a kit without a cell flow: each row of the cell is listed as undecided, saying why
-                res, why = None, (f"kit {kit} has no cell flow yet: its kit file's flow_steps are "
-                                  f"{kit_data['kit']['flow_steps']}")
-            else:
-                try:
-                    res, why = current_results(build_dir, kit, cell), None
-                except UndecidedError as e:
-                    res, why = None, str(e)
-            for rid in row_ids:
-                if res is None:
-                    out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({why})", decided=False))
-                    continue
-                try:
-                    verdict = check_row(by_id[rid], res["corners"], corners)
-                    out.append(CellCheck(kit, cell, rid, verdict.passed, verdict.summary()))
-                except UndecidedError as e:
-                    out.append(CellCheck(kit, cell, rid, False, f"row {rid}: undecided ({e})", decided=False))
+        for topo in spec["topologies"]:
+            for cell, row_ids in cell_rows().items():
+                load = _load_text(kit_data, cell, topo)
+                if not has_step(kit_data, "measure"):
+                    # a kit without a cell flow: each row of the cell is listed as undecided, saying why
+                    res, why = None, (f"kit {kit} has no cell flow yet: its kit file's flow_steps are "
+                                      f"{kit_data['kit']['flow_steps']}")
+                else:
+                    try:
+                        res, why = current_results(build_dir, kit, cell, topo), None
+                    except UndecidedError as e:
+                        res, why = None, str(e)
+                for rid in row_ids:
+                    if res is None:
+                        out.append(CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({why})",
+                                             decided=False, load=load))
+                        continue
+                    try:
+                        verdict = check_row(by_id[rid], res["corners"], corners)
+                        out.append(CellCheck(kit, topo, cell, rid, verdict.passed, verdict.summary(), load=load))
+                    except UndecidedError as e:
+                        out.append(CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({e})",
+                                             decided=False, load=load))
     return out
 
 
@@ -202,27 +236,31 @@ def _entries(data: dict, table: str, keys: tuple[str, ...], path: Path, what: st
 
 
 def load_met(path: Path | None = None, spec: dict | None = None) -> list[dict]:
-    """The rows once met: entries of kit, cell and row. A missing, empty or garbled record raises RecordError:
-    a renamed table, an unknown key, an entry lacking kit, cell or row, a kit not in the specification, a cell not
-    in the project, a row that cell does not carry, or an entry listed twice."""
+    """The rows once met: entries of kit, topology, cell and row. A missing, empty or garbled record raises
+    RecordError: a renamed table, an unknown key, an entry lacking kit, topology, cell or row, a kit or topology not
+    in the specification, a cell not in the project, a row that cell does not carry, or an entry listed twice."""
     path = Path(MET_PATH if path is None else path)
-    entries = _entries(_read_toml(path, "met record"), "met", ("kit", "cell", "row"), path, "met record")
+    entries = _entries(_read_toml(path, "met record"), "met", ("kit", "topology", "cell", "row"), path,
+                       "met record")
     if not entries:
         raise RecordError(f"met record {path} holds no entry (an empty record holds no row once met)")
     spec = spec or load_spec()
     carried = cell_rows()
     seen = set()
     for i, e in enumerate(entries):
-        where = f"met record {path}: entry {i + 1} ({e['kit']} {e['cell']} row {e['row']})"
+        where = f"met record {path}: entry {i + 1} ({e['kit']} {e['topology']} {e['cell']} row {e['row']})"
         if e["kit"] not in spec["kits"]:
             raise RecordError(f"{where}: kit '{e['kit']}' is not one of the specification's {spec['kits']}")
+        if e["topology"] not in spec["topologies"]:
+            raise RecordError(f"{where}: topology '{e['topology']}' is not one of the specification's "
+                              f"{spec['topologies']}")
         if e["cell"] not in carried:
             raise RecordError(f"{where}: cell '{e['cell']}' is not a cell of the project {sorted(carried)}")
         if e["row"] not in {r.id for r in rows(spec)}:
             raise RecordError(f"{where}: row '{e['row']}' is not a row of the specification")
         if e["row"] not in carried[e["cell"]]:
             raise RecordError(f"{where}: the {e['cell']} cell carries rows {carried[e['cell']]}, not {e['row']}")
-        key = (e["kit"], e["cell"], e["row"])
+        key = (e["kit"], e["topology"], e["cell"], e["row"])
         if key in seen:
             raise RecordError(f"{where}: listed twice")
         seen.add(key)
@@ -231,15 +269,16 @@ def load_met(path: Path | None = None, spec: dict | None = None) -> list[dict]:
 
 def once_met_missed(checks: list[CellCheck], met: list[dict]) -> list[str]:
     """Rows recorded as met once that are not met now (missing or undecided figures count as missed)."""
-    now = {(c.kit, c.cell, c.row): c for c in checks}
+    now = {(c.kit, c.topology, c.cell, c.row): c for c in checks}
     missed = []
     for m in met:
-        key = (m["kit"], m["cell"], str(m["row"]))
+        key = (m["kit"], m["topology"], m["cell"], str(m["row"]))
         c = now.get(key)
+        where = f"{key[0]} {key[2]} at the {key[1]} load, row {key[3]}"
         if c is None:
-            missed.append(f"{key[0]} {key[1]} row {key[2]}: recorded as met, not measured now")
+            missed.append(f"{where}: recorded as met, not measured now")
         elif not c.met:
-            missed.append(f"{key[0]} {key[1]} row {key[2]}: recorded as met, now {c.text}")
+            missed.append(f"{where}: recorded as met, now {c.text}")
     return missed
 
 
@@ -346,11 +385,11 @@ def binding_line(r, topo: str, kit: str, checks: list[CellCheck], sims: dict | N
     figure = ""
     if r.id == "4" and sims is not None:
         figure += estimate_text(sims[topo], kit, r.terms[0].limit)
-    for c in (c for c in checks if c.kit == kit and c.row == r.id):
+    for c in (c for c in checks if c.kit == kit and c.topology == topo and c.row == r.id):
         if c.decided:
-            figure += f"; last run's worst corner, {c.cell} cell (extracted): {c.text}"
+            figure += f"; last run's worst corner, {c.cell} cell (extracted, {c.load}): {c.text}"
         else:
-            figure += f"; {c.cell} cell: {c.text}"
+            figure += f"; {c.cell} cell ({c.load}): {c.text}"
     return (f"  - row {r.id} ({r.title}) . {topo} . {kit}: not met, the {topo} modulator is not built on "
             f"{kit}{figure}")
 
@@ -366,10 +405,11 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
         for topo in spec["topologies"]:
             for kit in spec["kits"]:
                 lines.append(binding_line(r, topo, kit, checks, sims))
-    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "):")
+    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + ", each "
+                 "topology's load on the cell's outputs):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
-        lines.append(f"  - {c.kit} {c.cell}: {status}: {c.text}")
+        lines.append(f"  - {c.kit} {c.cell}, {c.load}: {status}: {c.text}")
     lines.append("Stretch rows (measured and printed, gate nothing):")
     for r in (r for r in all_rows if r.kind == "stretch"):
         if r.id == "S1":

@@ -11,6 +11,7 @@ import pytest
 from irtad import flow
 from irtad.cells import Bench, RailedOperatingPoint, get_cell
 from irtad.cells.integrator import measure
+from irtad.cells.integrator.load import topology_load
 from irtad.kit import load_kit
 from irtad.ngspice import NgspiceError
 
@@ -97,4 +98,4 @@ def test_bench_that_never_printed_its_operating_point_keeps_its_own_error(tmp_pa
 
 
 def test_integrator_benches_all_carry_the_check():
-    assert all(b.op_check is not None for b in CELL.benches())
+    assert all(b.op_check is not None for b in CELL.benches(topology_load("sky130A", "cifb")))

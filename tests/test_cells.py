@@ -2,14 +2,21 @@
 
 The flow runs once per (cell, kit) into the project's build/ folder (so that `irtad unmet` afterwards reads the
 figures). Sign-off must pass (DRC zero errors, LVS match with pins, extraction), every bench must run on both the
-schematic and the extracted view and every figure must agree with its independent check. The specification's rows
-are judged on the extracted view and printed; a row recorded in records/met.toml fails here when it is missed, any
-other unmet row stands on the unmet list. A cell that carries row 1 must also hold row 1's gain with its outputs at
-the swing `irtad synth` scales to (the kit file's [synth] swing_diff_peak), on both views, through its swing
-benches (tests/test_synth_swing.py tests their functions and runs them on the schematic alone).
+schematic and the extracted view with each topology's load on the cell's outputs, and every figure must agree with
+its independent check. The specification's rows are judged per topology on the extracted view and printed; a row
+recorded in records/met.toml fails here when it is missed, any other unmet row stands on the unmet list. A cell that
+carries row 1 must also hold row 1's gain with its outputs at the swing `irtad synth` scales to (the kit file's
+[synth] swing_diff_peak), on both views and with each topology's load, through its swing benches
+(tests/test_synth_swing.py tests their functions and runs them on the schematic alone).
+
+The case c-row2-load (tests/fixtures/c-row2-load/loads.toml: each topology's load on each kit, the row-2 verdict
+expected with it and an independent probe's figures) is held against the flow's own runs: its loads must be the
+project's, and the project's benches at each load must give its verdict and agree with its figures.
 """
 
 from __future__ import annotations
+
+import tomllib
 
 import pytest
 
@@ -17,13 +24,19 @@ from irtad import REPO_DIR, flow
 from irtad.cells import get_cell, known_cells
 from irtad.cells.integrator import measure as integrator_measure
 from irtad.kit import load_kit
+from irtad.check import check_row
 from irtad.spec import load_spec, row
 from irtad.unmet import cell_checks, load_met, once_met_missed
 
 # Cells and the kits each is built for.
 BUILT = {"integrator": ["sky130A", "ihp-sg13g2"]}
 BUILD = REPO_DIR / "build"
-VIEWS = ["schematic", "extracted"]   # in this order: measure writes the results file of the last view run
+VIEWS = ["schematic", "extracted"]
+TOPOLOGIES = list(load_spec()["topologies"])
+ROW2_CASE = REPO_DIR / "tests" / "fixtures" / "c-row2-load" / "loads.toml"
+# A case load within this relative difference of the project's is the project's (the case prints 7 digits of the
+# resistor and 5 of the capacitor); the project's results at that load are then the case's bench set.
+CASE_LOAD_REL = 1e-3
 # Cells whose amplifier is held at the stated swing, and the module holding their swing benches.
 SWING = {"integrator": integrator_measure}
 
@@ -43,12 +56,15 @@ def flow_run(request):
     out["drc"] = flow.drc(kit, cell, BUILD, fresh=False)
     out["lvs"] = flow.lvs(kit, cell, BUILD, fresh=False)
     out["pex"] = flow.pex(kit, cell, BUILD, fresh=False)
-    # the schematic view first: the extracted view's results file is the one `irtad unmet` reads afterwards
+    # each view at each topology's load, each into its own results file (the extracted view's are those
+    # `irtad unmet` reads afterwards)
     for view in VIEWS:
-        try:
-            out[f"results_{view}"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]), view=view)
-        except flow.FlowError as e:
-            out[f"measure_error_{view}"] = str(e)
+        for topo in TOPOLOGIES:
+            try:
+                out[f"results_{view}_{topo}"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]),
+                                                             view=view, topology=topo)
+            except flow.FlowError as e:
+                out[f"measure_error_{view}_{topo}"] = str(e)
     return out
 
 
@@ -60,11 +76,14 @@ def test_lvs_matches_with_pins(flow_run):
     assert flow_run["lvs"].passed, flow_run["lvs"].reason
 
 
+@pytest.mark.parametrize("topo", TOPOLOGIES)
 @pytest.mark.parametrize("view", VIEWS)
-def test_benches_ran_and_agree_with_independent_checks(flow_run, view):
-    assert f"measure_error_{view}" not in flow_run, flow_run.get(f"measure_error_{view}")
-    res = flow_run[f"results_{view}"]
-    assert res["view"] == view
+def test_benches_ran_and_agree_with_independent_checks(flow_run, view, topo):
+    assert f"measure_error_{view}_{topo}" not in flow_run, flow_run.get(f"measure_error_{view}_{topo}")
+    res = flow_run[f"results_{view}_{topo}"]
+    assert res["view"] == view and res["topology"] == topo
+    # the load the benches ran with is the topology's, as synth's coefficient file gives it now
+    assert res["load"] == flow.topology_load(flow_run["kit"], flow_run["cell"], topo).as_dict()
     assert list(res["cross_checks"]) == list(load_spec()["corners"])
     for corner, checks in res["cross_checks"].items():
         assert checks
@@ -73,20 +92,24 @@ def test_benches_ran_and_agree_with_independent_checks(flow_run, view):
 
 
 def test_rows_once_met_are_still_met(flow_run):
-    """The CI gate on records/met.toml, through the same functions `irtad unmet` uses (extracted view)."""
-    assert "measure_error_extracted" not in flow_run, flow_run.get("measure_error_extracted")
+    """The CI gate on records/met.toml, through the same functions `irtad unmet` uses (extracted view, each
+    topology's load)."""
+    for topo in TOPOLOGIES:
+        assert f"measure_error_extracted_{topo}" not in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
     kit = flow_run["kit"]["kit"]["name"]
     checks = cell_checks(BUILD, [kit])
     for c in checks:
-        print(f"{c.kit} {c.cell}: {c.text}")
+        print(f"{c.kit} {c.cell}, {c.load}: {c.text}")
     missed = once_met_missed(checks, [m for m in load_met() if m["kit"] == kit])
     assert not missed, missed
 
 
+@pytest.mark.parametrize("topo", TOPOLOGIES)
 @pytest.mark.parametrize("view", VIEWS)
-def test_gain_holds_row_1_at_the_stated_swing(flow_run, view):
-    """Row 1's gain with the outputs held at +-swing/2 per side, at every corner of the specification and both
-    signs, on the netlist of the view the flow measured; every independent check of the swing benches agrees."""
+def test_gain_holds_row_1_at_the_stated_swing(flow_run, view, topo):
+    """Row 1's gain with the outputs held at +-swing/2 per side and the topology's load on them, at every corner of
+    the specification and both signs, on the netlist of the view the flow measured; every independent check of the
+    swing benches agrees."""
     cell, kit = flow_run["cell"], flow_run["kit"]
     if cell.NAME not in SWING:
         assert "1" not in cell.ROWS, f"{cell.NAME} carries row 1 but has no swing benches"
@@ -96,7 +119,8 @@ def test_gain_holds_row_1_at_the_stated_swing(flow_run, view):
     netlist = p["pex"] if view == "extracted" else p["schematic"]
     corners = list(load_spec()["corners"])
     swing = m.stated_swing(kit)
-    raw = m.run_swing(kit, netlist, p["dir"] / "runs" / "swing" / view, corners, swing=swing)
+    load = flow.topology_load(kit, cell, topo)
+    raw = m.run_swing(kit, netlist, p["dir"] / "runs" / "swing" / view / topo, corners, load, swing=swing)
     gains = {}
     for c in corners:
         for name, (ok, msg) in m.swing_checks(raw[c], swing).items():
@@ -105,5 +129,64 @@ def test_gain_holds_row_1_at_the_stated_swing(flow_run, view):
         f = m.swing_figures(raw[c])
         gains[c] = {s: f[f"dc_gain_swing_{s}"] for s in m.SWING_SIGNS}
     verdict = m.swing_verdict(row("1"), gains)
-    print(f"{cell.NAME} on {kit['kit']['name']} ({view} view) at a swing of {swing:g} V: {verdict.summary()}")
+    print(f"{cell.NAME} on {kit['kit']['name']} ({view} view, {load.text()}) at a swing of {swing:g} V: "
+          f"{verdict.summary()}")
     assert verdict.passed, verdict.summary()
+
+
+def _case_entries(kit: str) -> dict:
+    """The case's entries for the kit: one per topology of the specification, each with its load, the verdict
+    expected and the independent probe's figures at tt, ss, ff."""
+    case = tomllib.loads(ROW2_CASE.read_text())
+    assert set(case) <= set(load_spec()["kits"]), sorted(case)
+    entries = case[kit]
+    assert sorted(entries) == sorted(TOPOLOGIES), sorted(entries)
+    for e in entries.values():
+        assert e["expect_row2"] in ("met", "missed"), e
+        assert len(e["checker_ugf_mhz"]) == len(e["checker_pm_deg"]) == len(load_spec()["corners"]), e
+    return entries
+
+
+def _same(a: float, b: float) -> bool:
+    return a == b == 0 or (b != 0 and abs(a / b - 1) <= CASE_LOAD_REL)
+
+
+def test_row_2_load_case(flow_run, tmp_path):
+    """Case c-row2-load: the project measures each topology with the load the case names (the project's own load,
+    from synth's coefficient files) and comes to the case's row-2 verdict; its Middlebrook figures agree with the
+    case's probe within the tolerances of the figures' own independent checks. A case load that is not the
+    project's fails here (the benches would measure another circuit than the one the rows are judged on) and is
+    then run once with the case's load, so that the failure also shows the verdict at that load."""
+    from irtad.cells.integrator.load import Load
+
+    kit, cell = flow_run["kit"], flow_run["cell"]
+    name, corners = kit["kit"]["name"], list(load_spec()["corners"])
+    problems = []
+    for topo, e in sorted(_case_entries(name).items()):
+        ours = flow.topology_load(kit, cell, topo)
+        if _same(e["r_load_ohm"], ours.r_ohm) and _same(e["c_load_f"], ours.c_f):
+            key = f"results_extracted_{topo}"
+            assert key in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
+            figures = flow_run[key]["corners"]
+        else:
+            problems.append(f"{topo}: the case's load {e['r_load_ohm']} ohm || {e['c_load_f']} F is not the "
+                            f"project's {ours.r_ohm} ohm || {ours.c_f} F")
+            load = Load(topo, float(e["r_load_ohm"]), float(e["c_load_f"]), f"case c-row2-load {name}.{topo}")
+            netlist = flow.paths(BUILD, kit, cell)["pex"].resolve()
+            duts = cell.prepare(netlist, tmp_path / topo)
+            raw = flow.run_benches(kit, cell, cell.benches(load), corners, duts, tmp_path / topo)
+            figures = {c: cell.figures(raw[c]) for c in corners}
+        verdict = check_row(row("2"), figures, corners)
+        print(f"{name} {topo}: {verdict.summary()}")
+        if ("met" if verdict.passed else "missed") != e["expect_row2"]:
+            problems.append(f"{topo}: row 2 {'met' if verdict.passed else 'missed'}, the case expects "
+                            f"{e['expect_row2']}: {verdict.summary()}")
+        for c, ugf_mhz, pm in zip(corners, e["checker_ugf_mhz"], e["checker_pm_deg"]):
+            f = figures[c]
+            rel, d = abs(f["ugf"] / (ugf_mhz * 1e6) - 1), abs(f["pm"] - pm)
+            print(f"  {c}: ugf {f['ugf'] / 1e6:.2f} MHz against the case's {ugf_mhz} (rel {rel:.3f}), pm "
+                  f"{f['pm']:.2f} deg against {pm} (|diff| {d:.2f})")
+            if rel > integrator_measure.UGF_REL_TOL or d > integrator_measure.PM_DEG_TOL:
+                problems.append(f"{topo} {c}: ugf {f['ugf'] / 1e6:.2f} MHz, pm {f['pm']:.2f} deg against the "
+                                f"case's {ugf_mhz} MHz, {pm} deg")
+    assert not problems, problems

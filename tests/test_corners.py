@@ -18,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from irtad.cells import Bench, get_cell
+from irtad.cells.integrator.load import topology_load
 from irtad.corners import CornerError, corner_conditions, corner_def, corner_lib
 from irtad.kit import KitError, load_kit, pdk_root
 from irtad.ngspice import run_deck
@@ -156,7 +157,7 @@ def _deck_conditions(deck: str) -> tuple[float, float]:
 def _render_all(kit, spec=None) -> dict[str, dict[str, tuple[float, float]]]:
     """{bench: {corner: (supply, temperature) written in the deck}} for every integrator bench."""
     out: dict[str, dict[str, tuple[float, float]]] = {}
-    for b in get_cell("integrator").benches():
+    for b in get_cell("integrator").benches(topology_load("sky130A", "cifb")):
         for c in CORNERS:
             vdd, temp = corner_conditions(kit, c, spec=spec)
             deck = b.render(kit=kit, corner_lib="* corner library\n", duts={b.variant: "* dut\n"}, vdd=vdd, temp=temp)
@@ -167,7 +168,7 @@ def _render_all(kit, spec=None) -> dict[str, dict[str, tuple[float, float]]]:
 def test_integrator_bench_decks_hold_the_specifications_conditions(kit):
     want = file_conditions(SPEC_FILE, KIT)
     decks = _render_all(kit)
-    assert len(decks) == len(get_cell("integrator").benches()) >= 1
+    assert len(decks) == len(get_cell("integrator").benches(topology_load("sky130A", "cifb"))) >= 1
     for bench, got in decks.items():
         assert condition_mismatches(got, want, rel_tol=DECK_REL) == [], bench
 

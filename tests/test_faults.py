@@ -262,18 +262,25 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
         assert "LVS PASS integrator" in out, out
 
 
+# The topology whose load the quartered-pair copy is measured with: the one at whose load the product meets rows 1
+# and 2 on both kits (records/met.toml).
+QUARTERED_TOPOLOGY = "cifb"
+
+
 @pytest.fixture(scope="module", params=KITS)
 def quartered(request, tmp_path_factory):
     """Fault a: the copy's figures after extraction at the specification's corners (measure must have run and
-    exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss)."""
+    exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss).
+    Measured with the CIFB load (QUARTERED_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a
+    miss there would not tell the fault from the product."""
     kit = request.param
     copy = _copy(tmp_path_factory.mktemp(f"quartered-{kit}"), "input_pair_w_quartered", kit)
-    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff")
+    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--topology", QUARTERED_TOPOLOGY)
     assert p.returncode == 0, out
-    path = _dir(copy, kit) / "results.json"
+    path = _dir(copy, kit) / f"results_{QUARTERED_TOPOLOGY}.json"
     assert path.is_file(), out
     results = json.loads(path.read_text())
-    assert results["view"] == "extracted"
+    assert results["view"] == "extracted" and results["topology"] == QUARTERED_TOPOLOGY
     assert results["cross_checks_passed"] is True, results["cross_checks"]
     # the pair's W on the copy is a quarter of the product's
     product = load_kit(kit)

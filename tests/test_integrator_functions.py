@@ -18,11 +18,13 @@ import numpy as np
 import pytest
 
 from irtad.cells.integrator import generator, measure, probe
+from irtad.cells.integrator.load import topology_load
 from irtad.kit import load_kit
 
 CASES = Path(__file__).parent / "cases" / "integrator"
 REF = json.loads((CASES / "raw_extracted.json").read_text())
 KIT = load_kit("sky130A")
+LOAD = topology_load("sky130A", "cifb")
 
 
 # --- the stored run ----------------------------------------------------------------------------------------
@@ -387,7 +389,7 @@ def _op(outp, outn):
 @pytest.mark.parametrize("rail", ["low", "high"])
 def test_railed_just_past_and_just_inside_each_rail(vdd, bench, fraction, which, rail):
     """The bench's own check; the bound (a fraction of the supply from each rail) is written here."""
-    check = next(b.op_check for b in measure.benches() if b.name == bench)
+    check = next(b.op_check for b in measure.benches(LOAD) if b.name == bench)
     bound = fraction * vdd if rail == "low" else (1 - fraction) * vdd
     step = 1e-3 if rail == "low" else -1e-3          # towards the middle of the supply
     other = vdd / 2
@@ -414,7 +416,7 @@ def test_railed_leaves_a_value_that_is_not_a_number_to_the_run():
 
 
 def test_benches_judge_railed_points_open_loop_only_past_the_rails():
-    checks = {b.name: b.op_check for b in measure.benches()}
+    checks = {b.name: b.op_check for b in measure.benches(LOAD)}
     assert set(checks) == {b for b, _, _ in measure.BENCHES}
     near_rail = _op(0.1, 1.7)     # within 10 % of each rail at 1.8 V, inside the supply
     for name, check in checks.items():

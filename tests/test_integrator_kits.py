@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from irtad.cells.integrator import generator, measure, probe
+from irtad.cells.integrator.load import topology_load
 from irtad.kit import load_kit
 
 CASES = Path(__file__).parent / "cases"
@@ -100,10 +101,13 @@ def test_unknown_kit_has_no_parameters():
 
 
 def test_benches_bias_current_is_each_kits():
-    # The flow builds the benches without the kit (measure.benches()): each kit's ibias must be the default.
-    default = measure.benches()[0].extra
+    # The flow builds the benches without the kit's parameters (measure.benches(load)): each kit's ibias must be
+    # the default.
     for kit in (SKY, SG):
-        assert dict(measure.benches(generator.params_for(kit))[0].extra) == dict(default)
+        load = topology_load(kit["kit"]["name"], "cifb")
+        default = dict(measure.benches(load)[0].extra)
+        assert dict(measure.benches(load, generator.params_for(kit))[0].extra) == default
+        assert default["ibias"] == f"{generator.params_for(kit).ibias:g}"
 
 
 def test_probe_takes_fet_models_from_every_kit():

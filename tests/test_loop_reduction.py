@@ -13,6 +13,7 @@ import re
 import pytest
 
 from irtad.cells.integrator import measure
+from irtad.cells.integrator.load import topology_load
 from irtad.ngspice import run_deck
 
 OUTPUTS = ("lr_t0db", "lr_found", "lr_ncross", "lr_ugf", "lr_pm", "lr_pmmin", "lr_phrise")
@@ -101,7 +102,7 @@ def test_loop_benches_use_the_fragment_and_copy_no_reduction(name):
     assert "${loop_reduction}" in control
     # no crossing search of its own: the fragment's names only
     assert not re.search(r"^\s*let (ncross|pmmin|ugf|found|phrise) ", control, re.M), name
-    bench = next(b for b in measure.benches() if b.name == name)
+    bench = next(b for b in measure.benches(topology_load("sky130A", "cifb")) if b.name == name)
     deck = bench.render(kit={}, corner_lib="* lib", duts={"": "* dut", "lg": "* dut lg"}, vdd=1.8, temp=27)
     assert deck.count("let lr_mag = mag(T)") == (2 if name == "lg_middlebrook" else 1)
     assert "${" not in deck

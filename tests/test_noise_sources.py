@@ -15,6 +15,7 @@ import subprocess
 import pytest
 
 from irtad.cells.integrator import generator, measure
+from irtad.cells.integrator.load import topology_load
 from irtad.corners import corner_conditions, corner_lib
 from irtad.kit import load_kit, pdk_root
 from irtad.ngspice import spiceinit_text
@@ -27,7 +28,7 @@ def listed(tmp_path_factory):
     d = tmp_path_factory.mktemp("noise_sources")
     net = d / "integrator.spice"
     net.write_text(generator.schematic(KIT))
-    bench = next(b for b in measure.benches() if b.name == "noise")
+    bench = next(b for b in measure.benches(topology_load("sky130A", "cifb")) if b.name == "noise")
     vdd, temp = corner_conditions(KIT, "tt")
     deck = bench.render(kit=KIT, corner_lib=corner_lib(KIT, "tt", pdk_root()), duts={"": f'.include "{net}"'},
                         vdd=vdd, temp=temp)

@@ -33,6 +33,7 @@ from copies import FAULTS_DIR, make_copy, run_irtad
 from irtad import flow
 from irtad.cells import get_cell
 from irtad.cells.integrator import measure
+from irtad.cells.integrator.load import topology_load
 from irtad.kit import load_kit
 
 KIT, CELL, CORNER = "sky130A", "integrator", "tt"
@@ -70,7 +71,7 @@ def test_powerup_reaches_one_physical_point_in_every_order(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     extracted = (copy / "build" / KIT / CELL / f"{CELL}_pex.spice").read_text()
     kit, cell = load_kit(KIT), get_cell(CELL)
-    bench = next(b for b in measure.benches() if b.name == "powerup")
+    bench = next(b for b in measure.benches(topology_load(KIT, "cifb")) if b.name == "powerup")
     nets = {"canonical": extracted} | {f"seed {s}": c_lines_shuffled(extracted, s) for s in ORDERS}
     assert len(set(nets.values())) == len(nets)
 

@@ -1,5 +1,5 @@
-"""What `flow.measure` writes (per view, with provenance), the sources hash, what `flow.layout` writes, and the
-provenance line the sign-off steps are given.
+"""What `flow.measure` writes (per view and topology's load, with provenance), the sources hash, what `flow.layout`
+writes, and the provenance line the sign-off steps are given.
 
 No simulator runs here: a small cell written for this test stands in for a real one, and the bench runner
 (`flow._run_bench`) is replaced by one that returns invented outputs.
@@ -15,9 +15,13 @@ from types import SimpleNamespace
 import pytest
 
 from irtad import flow
+from irtad.cells.integrator.load import Load
 from irtad.kit import load_kit
 
 KIT = load_kit("sky130A")
+# Loads written for this test (a fake cell's loads(); the real ones come from synth's coefficient files).
+FAKE_LOADS = {"cifb": Load("cifb", 90e3, 0.0, "written for this test"),
+              "ciff": Load("ciff", 80e3, 5e-12, "written for this test")}
 
 
 def _bench(name):
@@ -35,9 +39,14 @@ def fake_cell(agree=True):
         ok = d <= 1.0 if agree else False
         return {"dc_gain: a vs b": (ok, f"|diff| {d:.2f} dB")}
 
+    def benches(load):
+        assert load in FAKE_LOADS.values()
+        return [_bench("a"), _bench("b")]
+
     return SimpleNamespace(
         NAME="integrator", ROWS=["1"], FIGURES=[("dc_gain", "dB", ">=")],
-        benches=lambda: [_bench("a"), _bench("b")],
+        loads=lambda kit, topologies: {t: FAKE_LOADS[t] for t in topologies},
+        benches=benches,
         prepare=lambda netlist, run_root: {"": f'.include "{netlist}"'},
         figures=figures, cross_checks=cross_checks)
 
@@ -65,22 +74,51 @@ def _sha(p: Path) -> str:
 
 def test_each_view_writes_its_own_results_and_table(build):
     d = build / "sky130A" / "integrator"
-    ext = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted")
-    first = (d / "results.json").read_text()
-    sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic")
-    assert (d / "results.json").read_text() == first
+    ext = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted", topology="cifb")
+    first = (d / "results_cifb.json").read_text()
+    sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic", topology="cifb")
+    assert (d / "results_cifb.json").read_text() == first
     assert json.loads(first)["view"] == "extracted" and ext["view"] == "extracted"
-    stored = json.loads((d / "results_schematic.json").read_text())
+    stored = json.loads((d / "results_schematic_cifb.json").read_text())
     assert stored["view"] == "schematic" and sch["view"] == "schematic"
     assert stored["netlist"].endswith("integrator.spice") and json.loads(first)["netlist"].endswith("_pex.spice")
-    assert "(extracted view)" in (d / "reports" / "figures.txt").read_text()
-    assert "(schematic view)" in (d / "reports" / "figures_schematic.txt").read_text()
+    assert "(extracted view, cifb load)" in (d / "reports" / "figures_cifb.txt").read_text()
+    assert "(schematic view, cifb load)" in (d / "reports" / "figures_schematic_cifb.txt").read_text()
+
+
+def test_each_topology_writes_its_own_results_with_its_load(build):
+    d = build / "sky130A" / "integrator"
+    out = flow.measure_topologies(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    assert sorted(out) == ["cifb", "ciff"]
+    for topo, load in FAKE_LOADS.items():
+        stored = json.loads((d / f"results_{topo}.json").read_text())
+        assert stored["topology"] == topo and stored["load"] == load.as_dict()
+        assert f"--topology {topo} " in stored["command"]
+        table = (d / "reports" / f"figures_{topo}.txt").read_text()
+        assert f"({'extracted'} view, {topo} load)" in table
+        assert f"load per side to an AC ground at vcm: {load.r_ohm / 1e3:.4g} kOhm" in table
+    assert "in parallel with 5 pF" in (d / "reports" / "figures_ciff.txt").read_text()
+    assert "in parallel with" not in (d / "reports" / "figures_cifb.txt").read_text()
+
+
+def test_unknown_topology_or_unreadable_load_is_refused_before_any_bench(build):
+    cell = fake_cell()
+    with pytest.raises(flow.FlowError, match="unknown topology 'notopo'"):
+        flow.measure(KIT, cell, build, ["tt"], topology="notopo")
+
+    def unreadable(kit, topologies):
+        raise ValueError("coefficient file garbled (written for this test)")
+
+    cell.loads = unreadable
+    with pytest.raises(flow.FlowError, match="cifb load of integrator on sky130A cannot be read"):
+        flow.measure(KIT, cell, build, ["tt"], topology="cifb")
+    assert not list((build / "sky130A" / "integrator").glob("results*.json"))
 
 
 def test_results_name_commit_sources_and_the_netlist_measured(build):
     d = build / "sky130A" / "integrator"
-    res = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
-    stored = json.loads((d / "results.json").read_text())
+    res = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+    stored = json.loads((d / "results_cifb.json").read_text())
     assert stored["commit"] == flow.commit_id() and stored["commit"] != "unknown"
     assert stored["sources_sha256"] == flow.sources_hash()
     assert stored["netlist_sha256"] == _sha(d / "integrator_pex.spice")
@@ -89,7 +127,7 @@ def test_results_name_commit_sources_and_the_netlist_measured(build):
     assert stored["cross_checks"]["ss"] == {"dc_gain: a vs b": [True, "|diff| 0.50 dB"]}
     assert stored["cross_checks_passed"] is True
     assert res["netlist_sha256"] == stored["netlist_sha256"] and res["corners"] == stored["corners"]
-    table = (d / "reports" / "figures.txt").read_text()
+    table = (d / "reports" / "figures_cifb.txt").read_text()
     assert stored["sources_sha256"] in table and stored["netlist_sha256"] in table
     assert "independent checks: all 3 agree" in table
 
@@ -97,25 +135,25 @@ def test_results_name_commit_sources_and_the_netlist_measured(build):
 def test_disagreeing_check_is_stored_failed_and_measure_raises(build):
     d = build / "sky130A" / "integrator"
     with pytest.raises(flow.FlowError, match="independent checks disagree"):
-        flow.measure(KIT, fake_cell(agree=False), build, ["tt", "ss", "ff"])
-    stored = json.loads((d / "results.json").read_text())
+        flow.measure(KIT, fake_cell(agree=False), build, ["tt", "ss", "ff"], topology="cifb")
+    stored = json.loads((d / "results_cifb.json").read_text())
     assert stored["cross_checks_passed"] is False
     assert stored["cross_checks"]["tt"]["dc_gain: a vs b"][0] is False
-    assert "independent checks that disagree" in (d / "reports" / "figures.txt").read_text()
+    assert "independent checks that disagree" in (d / "reports" / "figures_cifb.txt").read_text()
 
 
 def test_a_failed_run_leaves_no_results_of_an_earlier_run(build, monkeypatch):
     d = build / "sky130A" / "integrator"
-    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
-    assert (d / "results.json").is_file()
+    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+    assert (d / "results_cifb.json").is_file()
 
     def crash(kit, cell, bench, corner, duts, run_dir):
         raise RuntimeError("bench crashed (written for this test)")
 
     monkeypatch.setattr(flow, "_run_bench", crash)
     with pytest.raises(flow.FlowError, match="benches failed"):
-        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
-    assert not (d / "results.json").exists() and not (d / "reports" / "figures.txt").exists()
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+    assert not (d / "results_cifb.json").exists() and not (d / "reports" / "figures_cifb.txt").exists()
 
 
 def test_a_netlist_changed_while_the_benches_ran_is_refused(build, monkeypatch):
@@ -128,15 +166,15 @@ def test_a_netlist_changed_while_the_benches_ran_is_refused(build, monkeypatch):
 
     monkeypatch.setattr(flow, "_run_bench", changes_netlist)
     with pytest.raises(flow.FlowError, match="changed while the benches ran"):
-        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
-    assert not (d / "results.json").exists()
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+    assert not (d / "results_cifb.json").exists()
 
 
 def test_checks_that_cannot_be_computed_fail_measure_and_leave_no_results(build):
     """A bench output the cell's figures or checks cannot read (here: a missing key) is a FlowError, never a
     traceback past the flow and never a results file."""
     d = build / "sky130A" / "integrator"
-    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"])
+    flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
     cell = fake_cell()
 
     def cross_checks(raw):
@@ -144,13 +182,13 @@ def test_checks_that_cannot_be_computed_fail_measure_and_leave_no_results(build)
 
     cell.cross_checks = cross_checks
     with pytest.raises(flow.FlowError, match="could not be computed: ValueError"):
-        flow.measure(KIT, cell, build, ["tt", "ss", "ff"])
-    assert not (d / "results.json").exists() and not (d / "reports" / "figures.txt").exists()
+        flow.measure(KIT, cell, build, ["tt", "ss", "ff"], topology="cifb")
+    assert not (d / "results_cifb.json").exists() and not (d / "reports" / "figures_cifb.txt").exists()
 
 
 def test_unknown_view_is_refused(build):
     with pytest.raises(flow.FlowError, match="unknown view"):
-        flow.measure(KIT, fake_cell(), build, ["tt"], view="layout")
+        flow.measure(KIT, fake_cell(), build, ["tt"], view="layout", topology="cifb")
 
 
 # --- the sources hash ----------------------------------------------------------------------------------------
@@ -255,6 +293,6 @@ def test_run_returns_unmet_status_when_signoff_passes(tmp_path, monkeypatch, unm
     monkeypatch.setattr(flow, "drc", lambda *a, **k: SimpleNamespace(passed=drc_ok))
     monkeypatch.setattr(flow, "lvs", lambda *a, **k: SimpleNamespace(passed=True))
     monkeypatch.setattr(flow, "pex", lambda *a, **k: None)
-    monkeypatch.setattr(flow, "measure", lambda *a, **k: None)
+    monkeypatch.setattr(flow, "measure_topologies", lambda *a, **k: None)
     monkeypatch.setattr(unmet, "main", lambda build: unmet_status)
     assert flow.run_all(KIT, SimpleNamespace(NAME="integrator"), tmp_path, ["tt"]) == expect

@@ -2,10 +2,10 @@
 
 `irtad synth` scales each integrator's output to a stated differential peak per kit (the kit file's [synth]
 swing_diff_peak). Here the integrator's amplifier is measured with its outputs held at +-swing/2 per side about
-their common mode, at both signs, at every corner of the specification, on each kit's schematic view (the flow
-test, tests/test_cells.py, holds the same on SKY130's extracted view): the gain at the swing must meet row 1's limit, read
-from the specification, at every corner and sign (irtad.cells.integrator.measure: run_swing, swing_figures,
-swing_checks, swing_verdict).
+their common mode, at both signs, at every corner of the specification, on each kit's schematic view with each
+topology's load (the flow test, tests/test_cells.py, holds the same on both views of both kits): the gain at the swing
+must meet row 1's limit, read from the specification, at every corner and sign (irtad.cells.integrator.measure:
+run_swing, swing_figures, swing_checks, swing_verdict).
 
 The other tests here hold those functions on bench results written for this test (values invented): the least of
 the two signs in both orders, each independent check just inside and just past its tolerance on each side, a
@@ -22,12 +22,14 @@ import pytest
 
 from irtad.cells import Bench, get_cell
 from irtad.cells.integrator import measure
+from irtad.cells.integrator.load import topology_load
 from irtad.check import UndecidedError
 from irtad.kit import KITS_DIR, load_kit
-from irtad.spec import corner_names, row
+from irtad.spec import corner_names, load_spec, row
 
 KIT = load_kit("sky130A")
 SWING = measure.stated_swing(KIT)
+LOAD = topology_load("sky130A", "cifb")
 ROW1 = row("1")
 LIMIT = next(t.limit for t in ROW1.terms if t.quantity == "dc_gain")
 CORNERS = corner_names()
@@ -64,7 +66,7 @@ def test_stated_swing_refuses_a_missing_or_garbled_entry(change):
 @pytest.mark.parametrize("bad", [0.0, -0.8, float("nan"), float("inf"), "0.8", None])
 def test_swing_benches_refuse_a_swing_that_is_not_a_positive_number(bad):
     with pytest.raises(measure.MeasureError):
-        measure.swing_benches(bad)
+        measure.swing_benches(bad, LOAD)
 
 
 def _deck(bench: Bench) -> str:
@@ -72,7 +74,7 @@ def _deck(bench: Bench) -> str:
 
 
 def test_benches_hold_the_outputs_at_half_the_swing_per_side_at_both_signs():
-    benches = {b.name: b for b in measure.swing_benches(SWING)}
+    benches = {b.name: b for b in measure.swing_benches(SWING, LOAD)}
     assert sorted(benches) == sorted(f"{n}_{s}" for n in (AC, DC) for s in SIGNS)
     for sign, k in measure.SWING_SIGNS.items():
         ac = _deck(benches[f"{AC}_{sign}"])
@@ -104,16 +106,19 @@ def test_every_file_of_the_swing_folder_is_a_swing_bench_and_names_files_that_ex
 
 # --- the schematic view at every corner --------------------------------------------------------------------------
 
-@pytest.fixture(scope="module", params=["sky130A", "ihp-sg13g2"])
+@pytest.fixture(scope="module", params=[(k, t) for k in ("sky130A", "ihp-sg13g2") for t in load_spec()["topologies"]],
+                ids=lambda p: f"{p[0]}-{p[1]}")
 def schematic_run(request, tmp_path_factory):
-    """The swing benches on each kit's schematic netlist at the specification's corners, at the kit file's swing
-    (12 ngspice runs per kit, about 6 s on SKY130 and 3 s on SG13G2)."""
-    kit = load_kit(request.param)
-    d = tmp_path_factory.mktemp(f"swing_schematic_{request.param}")
+    """The swing benches on each kit's schematic netlist at the specification's corners, at the kit file's swing, with
+    each topology's load (12 ngspice runs per kit and load, about 6 s on SKY130 and 3 s on SG13G2)."""
+    name, topo = request.param
+    kit = load_kit(name)
+    load = topology_load(name, topo)
+    d = tmp_path_factory.mktemp(f"swing_schematic_{name}_{topo}")
     netlist = d / "integrator.spice"
     netlist.write_text(get_cell("integrator").schematic(kit))
-    return {"kit": kit, "swing": measure.stated_swing(kit), "netlist": netlist, "dir": d,
-            "raw": measure.run_swing(kit, netlist, d / "runs", CORNERS)}
+    return {"kit": kit, "swing": measure.stated_swing(kit), "netlist": netlist, "dir": d, "load": load,
+            "raw": measure.run_swing(kit, netlist, d / "runs", CORNERS, load)}
 
 
 def test_gain_holds_row_1_at_the_stated_swing_on_the_schematic(schematic_run):
@@ -139,10 +144,12 @@ def test_swing_bench_at_zero_swing_gives_dc_gain_benchs_figure(schematic_run):
 
     cell = get_cell("integrator")
     duts = measure.prepare(schematic_run["netlist"].resolve(), schematic_run["dir"] / "zero")
-    dc_gain = next(b for b in measure.benches() if b.name == "dc_gain")
+    load = schematic_run["load"]
+    dc_gain = next(b for b in measure.benches(load) if b.name == "dc_gain")
     zero = Bench(name="dc_gain_swing_zero", template=measure.SWING_DIR / f"{AC}.cir",
                  outputs=("op_outcm", "op_outdm", "target_outdm", AC),
-                 extra=(("ibias", f"{measure.IntegratorParams().ibias:g}"), ("half", "0"), ("target", "0")),
+                 extra=(("ibias", f"{measure.IntegratorParams().ibias:g}"), ("half", "0"), ("target", "0"),
+                        *measure.load_values(load)),
                  op_check=measure.railed)
     for c in CORNERS:
         kit = schematic_run["kit"]
@@ -155,11 +162,11 @@ def test_a_netlist_without_the_cell_is_no_figure(tmp_path):
     netlist = tmp_path / "garbled.spice"
     netlist.write_text(get_cell("integrator").schematic(KIT).split(".subckt integrator")[0])
     with pytest.raises(measure.MeasureError, match="swing benches failed"):
-        measure.run_swing(KIT, netlist, tmp_path / "runs", ["tt"])
+        measure.run_swing(KIT, netlist, tmp_path / "runs", ["tt"], LOAD)
     with pytest.raises(measure.MeasureError, match="missing"):
-        measure.run_swing(KIT, tmp_path / "none.spice", tmp_path / "runs", ["tt"])
+        measure.run_swing(KIT, tmp_path / "none.spice", tmp_path / "runs", ["tt"], LOAD)
     with pytest.raises(measure.MeasureError, match="no corners"):
-        measure.run_swing(KIT, netlist, tmp_path / "runs", [])
+        measure.run_swing(KIT, netlist, tmp_path / "runs", [], LOAD)
 
 
 # --- the functions on bench results written for this test (values invented) --------------------------------------

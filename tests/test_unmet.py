@@ -3,7 +3,9 @@
 Results files here are written by `write_results` below from the stored raw bench outputs of an extracted run
 (tests/cases/integrator/raw_extracted.json on SKY130, its tt outputs standing in for ff too;
 raw_extracted_ihp-sg13g2.json on SG13G2, every corner its own), with the figures and the independent checks computed
-by the integrator's own functions and the provenance of the tree as it is now.
+by the integrator's own functions, the provenance of the tree as it is now and the topology's load as synth's
+coefficient files give it now (the stored outputs were measured with another load: only the load entry, which the
+gate compares, is the topology's).
 The netlist beside them is a stand-in written for this test; only its sha256 is compared.
 """
 
@@ -16,12 +18,15 @@ import json
 import pytest
 
 from irtad import REPO_DIR, cli, flow, unmet
+from irtad.cells.integrator import load as load_module
 from irtad.cells.integrator import measure
+from irtad.cells.integrator.load import topology_load
 from irtad.spec import load_spec, rows
 from irtad.unmet import (EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE, CellCheck, RecordError, cell_checks, load_inventory,
                          load_met, load_misses, once_met_missed, unmet_lines)
 
 KIT, CELL = "sky130A", "integrator"
+TOPOLOGIES = ["cifb", "ciff"]      # the requirements' topologies (the specification's, compared in test_kit_spec)
 RAW_CASE = REPO_DIR / "tests" / "cases" / "integrator" / "raw_extracted.json"
 RAW_CASES = {KIT: RAW_CASE, "ihp-sg13g2": REPO_DIR / "tests" / "cases" / "integrator" / "raw_extracted_ihp-sg13g2.json"}
 
@@ -38,13 +43,15 @@ def cell_dir(build, kit: str = KIT):
 
 
 def write_all(build) -> None:
-    """Current results files on every kit whose rows the met record holds."""
+    """Current results files on every kit and topology whose rows the met record holds."""
     for kit in RAW_CASES:
-        write_results(build, kit=kit)
+        for topo in TOPOLOGIES:
+            write_results(build, kit=kit, topology=topo)
 
 
-def write_results(build, raw=None, kit: str = KIT, **over) -> dict:
-    """A results file as `irtad measure` writes it, current in every respect unless `over` replaces an entry."""
+def write_results(build, raw=None, kit: str = KIT, topology: str = "cifb", **over) -> dict:
+    """A results file as `irtad measure` writes it at the topology's load, current in every respect unless `over`
+    replaces an entry."""
     raw = raw if raw is not None else stored_raw(kit)
     d = cell_dir(build, kit)
     d.mkdir(parents=True, exist_ok=True)
@@ -56,35 +63,78 @@ def write_results(build, raw=None, kit: str = KIT, **over) -> dict:
         "netlist": str(netlist), "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
         "commit": flow.commit_id(), "sources_sha256": flow.sources_hash(),
         "command": "written for this test",
+        "topology": topology, "load": topology_load(kit, topology).as_dict(),
         "corners": {c: measure.figures(raw[c]) for c in raw},
         "cross_checks": cross,
         "cross_checks_passed": all(ok for c in cross.values() for ok, _ in c.values()),
         "raw": raw,
     }
     res.update(over)
-    (d / "results.json").write_text(json.dumps(res))
+    (d / f"results_{topology}.json").write_text(json.dumps(res))
     return res
 
 
-def rows_met(build):
-    return [(c.row, c.met) for c in cell_checks(build, [KIT])]
+def checks_of(build, topology: str = "cifb", kit: str = KIT) -> list:
+    return [c for c in cell_checks(build, [kit]) if c.topology == topology]
+
+
+def rows_met(build, topology: str = "cifb"):
+    return [(c.row, c.met) for c in checks_of(build, topology)]
 
 
 def test_current_results_meet_rows_1_and_2(tmp_path):
     write_results(tmp_path)
     checks = cell_checks(tmp_path, [KIT])
-    assert [(c.row, c.met, c.decided) for c in checks] == [("1", True, True), ("2", True, True)]
+    assert [(c.topology, c.row, c.met, c.decided) for c in checks] == [
+        ("cifb", "1", True, True), ("cifb", "2", True, True), ("ciff", "1", False, False), ("ciff", "2", False, False)]
+    # the other topology's rows are not met by this topology's figures: its own results file is missing
+    assert all("results_ciff.json is missing" in c.text for c in checks if c.topology == "ciff")
+    assert {c.load for c in checks} == {topology_load(KIT, t).text() for t in TOPOLOGIES}
+
+
+def _pm_at(raw: dict, corner: str, pm: float) -> dict:
+    """raw with the phase margin at `corner` set to `pm` by both probes (so that the independent check agrees)."""
+    raw = copy.deepcopy(raw)
+    raw[corner]["lg_middlebrook"]["pm_mb"] = pm
+    raw[corner]["lg_tian"]["pm"] = pm
+    return raw
 
 
 def test_met_rows_are_not_listed_and_missed_rows_are(tmp_path):
-    raw = stored_raw()
-    # PM just past 55 deg at ss by both probes, so that the independent check still agrees
-    raw["ss"]["lg_middlebrook"]["pm_mb"] = 54.99
-    raw["ss"]["lg_tian"]["pm"] = 54.99
-    write_results(tmp_path, raw)
-    checks = cell_checks(tmp_path, [KIT])
+    # PM just past 55 deg at ss
+    write_results(tmp_path, _pm_at(stored_raw(), "ss", 54.99))
+    checks = checks_of(tmp_path)
     assert [(c.row, c.met, c.decided) for c in checks] == [("1", True, True), ("2", False, True)]
     assert "pm worst 54.99 deg at ss" in checks[1].text
+
+
+@pytest.mark.parametrize("missed", TOPOLOGIES)
+def test_each_topology_is_judged_on_its_own_loads_results(tmp_path, missed):
+    """One topology's results miss row 2 (PM just past the limit at ss), the other's meet it: each topology's
+    verdict, list line and cell check is its own (run once with each topology missing, so that swapping the two
+    fails)."""
+    met = next(t for t in TOPOLOGIES if t != missed)
+    write_results(tmp_path, _pm_at(stored_raw(), "ss", 54.99), topology=missed)
+    write_results(tmp_path, topology=met)
+    assert rows_met(tmp_path, missed) == [("1", True), ("2", False)]
+    assert rows_met(tmp_path, met) == [("1", True), ("2", True)]
+    lines, _ = unmet_lines(tmp_path)
+    for topo, word in ((missed, "MISSED"), (met, "met")):
+        line = next(ln for ln in lines if ln.startswith("  - row 2 (") and f". {topo} . {KIT}:" in ln)
+        assert line.endswith(f"(limit >= 55.00 deg): {word}"), line
+        assert f"integrator cell (extracted, {topology_load(KIT, topo).text()})" in line
+        assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {topo} load ")
+                   and ": met: row 1: " in ln) == 1
+    assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {missed} load ")
+               and ": NOT MET: row 2: " in ln and "pm worst 54.99 deg at ss" in ln) == 1
+    assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {met} load ")
+               and ": met: row 2: " in ln) == 1
+    entry = [{"kit": KIT, "topology": t, "cell": CELL, "row": "2"} for t in TOPOLOGIES]
+    checks = cell_checks(tmp_path, [KIT])
+    assert once_met_missed(checks, [e for e in entry if e["topology"] == met]) == []
+    assert once_met_missed(checks, [e for e in entry if e["topology"] == missed]) == [
+        f"{KIT} {CELL} at the {missed} load, row 2: recorded as met, now "
+        + next(c.text for c in checks if c.topology == missed and c.row == "2")]
 
 
 def test_schematic_view_does_not_meet_a_row(tmp_path):
@@ -94,8 +144,30 @@ def test_schematic_view_does_not_meet_a_row(tmp_path):
 
 def test_missing_results_leave_rows_unmet(tmp_path):
     checks = cell_checks(tmp_path, [KIT])
-    assert [(c.row, c.met, c.decided) for c in checks] == [("1", False, False), ("2", False, False)]
+    assert [(c.topology, c.row, c.met, c.decided) for c in checks] == [
+        (t, r, False, False) for t in TOPOLOGIES for r in ("1", "2")]
     assert all("undecided" in c.text and "missing" in c.text for c in checks)
+
+
+def test_results_measured_with_a_load_the_topology_no_longer_has_meet_no_row(tmp_path, monkeypatch):
+    """The load is read again from synth's coefficient file: after a synth run that changed r2 (here a copy of the
+    files with r2 of CIFB 0.1 % higher), the results measured before are of another circuit."""
+    write_results(tmp_path)
+    assert rows_met(tmp_path) == [("1", True), ("2", True)]
+    synth = tmp_path / "synth"
+    synth.mkdir()
+    for t in TOPOLOGIES:
+        text = (load_module.SYNTH_DIR / f"{t}.toml").read_text()
+        if t == "cifb":
+            r2 = topology_load(KIT, "cifb").r_ohm
+            head, sep, tail = text.partition('[kit.sky130A.components]')
+            assert sep and f"r2 = {r2!r}" in tail
+            text = head + sep + tail.replace(f"r2 = {r2!r}", f"r2 = {r2 * 1.001!r}", 1)
+        (synth / f"{t}.toml").write_text(text)
+    monkeypatch.setattr(load_module, "SYNTH_DIR", synth)
+    checks = checks_of(tmp_path)
+    assert [(c.row, c.met, c.decided) for c in checks] == [("1", False, False), ("2", False, False)]
+    assert all("was measured with the load" in c.text and "measure again" in c.text for c in checks)
 
 
 def _drop(key):
@@ -159,6 +231,13 @@ def _raw_corner_missing(res, d):
     del res["raw"]["ff"]
 
 
+def _load_changed(key, value):
+    def change(res, d):
+        res["load"][key] = value
+    change.__name__ = f"load_{key}_changed"
+    return change
+
+
 @pytest.mark.parametrize("change,why", [
     (_set("commit", "0000000"), "commit 0000000"),
     (_set("commit", "unknown"), "commit unknown"),
@@ -180,12 +259,18 @@ def _raw_corner_missing(res, d):
     (_raw_corner_missing, "corners of raw, figures and checks differ"),
     (_drop("raw"), "no 'raw'"),
     (_set("kit", "nokit"), "on nokit"),
+    (_drop("topology"), "no 'topology'"),
+    (_set("topology", "ciff"), "is of the 'ciff' load, not the cifb one"),
+    (_drop("load"), "no 'load'"),
+    (_load_changed("r_ohm", 400e3), "was measured with the load"),
+    (_load_changed("c_f", 1e-15), "was measured with the load"),
+    (_load_changed("topology", "ciff"), "was measured with the load"),
 ], ids=lambda v: getattr(v, "__name__", None) if callable(v) else None)
 def test_results_not_current_or_not_agreeing_never_meet_a_row(tmp_path, change, why):
     res = write_results(tmp_path)
     change(res, cell_dir(tmp_path))
-    (cell_dir(tmp_path) / "results.json").write_text(json.dumps(res))
-    checks = cell_checks(tmp_path, [KIT])
+    (cell_dir(tmp_path) / "results_cifb.json").write_text(json.dumps(res))
+    checks = checks_of(tmp_path)
     assert [(c.row, c.met, c.decided) for c in checks] == [("1", False, False), ("2", False, False)]
     assert all("undecided" in c.text and why in c.text for c in checks), [c.text for c in checks]
     lines, _ = unmet_lines(tmp_path)
@@ -195,55 +280,65 @@ def test_results_not_current_or_not_agreeing_never_meet_a_row(tmp_path, change, 
 def test_no_row_met_when_the_current_commit_cannot_be_read(tmp_path, monkeypatch):
     write_results(tmp_path, commit="unknown")
     monkeypatch.setattr(flow, "commit_id", lambda: "unknown")
-    checks = cell_checks(tmp_path, [KIT])
+    checks = checks_of(tmp_path)
     assert not any(c.met for c in checks)
     assert all("cannot be read" in c.text for c in checks)
 
 
 def test_once_met_row_missed_is_named():
-    met = [{"kit": KIT, "cell": CELL, "row": "2"}]
-    ok = [CellCheck(KIT, CELL, "2", True, "row 2: met")]
-    bad = [CellCheck(KIT, CELL, "2", False, "row 2: pm MISSED")]
+    met = [{"kit": KIT, "topology": "cifb", "cell": CELL, "row": "2"}]
+    ok = [CellCheck(KIT, "cifb", CELL, "2", True, "row 2: met")]
+    bad = [CellCheck(KIT, "cifb", CELL, "2", False, "row 2: pm MISSED")]
     assert once_met_missed(ok, met) == []
-    assert once_met_missed(bad, met) == [f"{KIT} {CELL} row 2: recorded as met, now row 2: pm MISSED"]
-    assert once_met_missed([], met) == [f"{KIT} {CELL} row 2: recorded as met, not measured now"]
+    assert once_met_missed(bad, met) == [f"{KIT} {CELL} at the cifb load, row 2: recorded as met, now row 2: pm MISSED"]
+    assert once_met_missed([], met) == [f"{KIT} {CELL} at the cifb load, row 2: recorded as met, not measured now"]
+    # the other topology's check does not stand for this one's, met or not
+    assert once_met_missed([CellCheck(KIT, "ciff", CELL, "2", True, "row 2: met")], met) == [
+        f"{KIT} {CELL} at the cifb load, row 2: recorded as met, not measured now"]
 
 
 # --- the list itself -----------------------------------------------------------------------------------------
 
 # The binding rows, topologies and kits as the requirements name them; the titles come from the specification.
 BINDING = ["1", "2", "3", "4", "5", "6"]
-TOPOLOGIES = ["cifb", "ciff"]
 KITS = ["sky130A", "ihp-sg13g2"]
 
 
 def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
-    res = write_results(tmp_path)
+    """SKY130: CIFB's results meet rows 1 and 2, CIFF's miss row 2 (the PM at ff 20 deg, as at CIFF's load);
+    SG13G2: no results."""
+    res = {"cifb": write_results(tmp_path, topology="cifb"),
+           "ciff": write_results(tmp_path, _pm_at(stored_raw(), "ff", 20.0), topology="ciff")}
     lines, checks = unmet_lines(tmp_path)
     title = {r.id: r.title for r in rows(load_spec())}
-    # the integrator's figures of this results file, written out here from its stored figures
-    ss, tt, ff = (res["corners"][c] for c in ("ss", "tt", "ff"))
-    worst_gain = min(("tt", tt["dc_gain"]), ("ss", ss["dc_gain"]), ("ff", ff["dc_gain"]), key=lambda p: p[1])
-    assert worst_gain[0] == "ss"
-    fig = {
-        "1": f"; last run's worst corner, integrator cell (extracted): row 1: dc_gain worst "
-             f"{worst_gain[1]:.2f} dB at ss (limit >= 50.00 dB): met",
-        "2": "; last run's worst corner, integrator cell (extracted): row 2: ugf worst "
-             f"{min(tt['ugf'], ss['ugf'], ff['ugf']) / 1e6:.3g} MHz at ss (limit >= 50 MHz): met; pm worst "
-             f"{min(tt['pm'], ss['pm'], ff['pm']):.2f} deg at "
-             f"{min(('tt', tt['pm']), ('ss', ss['pm']), ('ff', ff['pm']), key=lambda p: p[1])[0]} "
-             "(limit >= 55.00 deg): met",
-    }
+
+    def fig(topo):
+        """The integrator's figures of a topology's results file, written out here from its stored figures."""
+        ss, tt, ff = (res[topo]["corners"][c] for c in ("ss", "tt", "ff"))
+        worst_gain = min(("tt", tt["dc_gain"]), ("ss", ss["dc_gain"]), ("ff", ff["dc_gain"]), key=lambda p: p[1])
+        assert worst_gain[0] == "ss"
+        worst_pm = min(("tt", tt["pm"]), ("ss", ss["pm"]), ("ff", ff["pm"]), key=lambda p: p[1])
+        where = f"; last run's worst corner, integrator cell (extracted, {topology_load(KIT, topo).text()})"
+        return {
+            "1": f"{where}: row 1: dc_gain worst {worst_gain[1]:.2f} dB at ss (limit >= 50.00 dB): met",
+            "2": f"{where}: row 2: ugf worst {min(tt['ugf'], ss['ugf'], ff['ugf']) / 1e6:.3g} MHz at ss "
+                 f"(limit >= 50 MHz): met; pm worst {worst_pm[1]:.2f} deg at {worst_pm[0]} (limit >= 55.00 deg): "
+                 + ("met" if worst_pm[1] >= 55 else "MISSED"),
+        }
+    assert fig("ciff")["2"].endswith("pm worst 20.00 deg at ff (limit >= 55.00 deg): MISSED")
+    assert fig("cifb")["2"].endswith("(limit >= 55.00 deg): met")
     # SG13G2: the integrator's rows on it are undecided, saying why: its kit file's flow_steps have no measure step
     # (no cell flow), or they have one and its results file is missing
     from irtad.kit import load_kit
 
     sg_steps = load_kit("ihp-sg13g2")["kit"]["flow_steps"]
-    sg_results = tmp_path / "ihp-sg13g2" / "integrator" / "results.json"
-    no_flow = {rid: (f"; integrator cell: row {rid}: undecided (results file {sg_results} is missing)"
-                     if "measure" in sg_steps else
-                     f"; integrator cell: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit "
-                     f"file's flow_steps are {sg_steps})") for rid in ("1", "2")}
+
+    def no_flow(topo, rid):
+        sg_results = tmp_path / "ihp-sg13g2" / "integrator" / f"results_{topo}.json"
+        cell = f"; integrator cell ({topology_load('ihp-sg13g2', topo).text()})"
+        return (f"{cell}: row {rid}: undecided (results file {sg_results} is missing)" if "measure" in sg_steps else
+                f"{cell}: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit file's flow_steps are "
+                f"{sg_steps})")
     # row 4: the provisional estimate of `irtad sim` (its committed summaries), written out here from their entries
     def estimate(topo, kit):
         s = unmet.load_sim_summary(topo)
@@ -257,20 +352,30 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
     for rid in BINDING:
         for topo in TOPOLOGIES:
             for kit in KITS:
+                cell = "" if rid not in ("1", "2") else fig(topo)[rid] if kit == KIT else no_flow(topo, rid)
                 expected.append(f"  - row {rid} ({title[rid]}) . {topo} . {kit}: not met, the {topo} modulator is "
-                                f"not built on {kit}" + (estimate(topo, kit) if rid == "4" else "")
-                                + (fig.get(rid, "") if kit == "sky130A" else no_flow.get(rid, "")))
+                                f"not built on {kit}" + (estimate(topo, kit) if rid == "4" else "") + cell)
     start = lines.index("Binding rows not yet met (row . topology . kit):")
     end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
     assert lines[start + 1:end] == expected
     assert len(expected) == 24
+    # the cell checks: one line per kit, topology and row, each with the topology's load
+    start = next(i for i, ln in enumerate(lines) if ln.startswith("Cell checks of binding rows"))
+    end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
+    cells = lines[start + 1:end]
+    assert len(cells) == 8
+    order = unmet._kits_checked()
+    assert sorted(order) == sorted(KITS)
+    assert [ln.split(": ")[0] for ln in cells] == [f"  - {k} integrator, {topology_load(k, t).text()}"
+                                                   for k in order for t in TOPOLOGIES for _ in ("1", "2")]
+    assert [": met: " in ln for ln in cells if ln.startswith(f"  - {KIT} ")] == [True, True, True, False]
 
 
 def test_list_line_without_results_says_why_there_is_no_figure(tmp_path):
     lines, _ = unmet_lines(tmp_path)
     line = next(ln for ln in lines if ln.startswith("  - row 1 (") and ". cifb . sky130A:" in ln)
-    assert line.endswith(f"; integrator cell: row 1: undecided (results file {cell_dir(tmp_path) / 'results.json'} "
-                         "is missing)")
+    assert line.endswith(f"; integrator cell ({topology_load(KIT, 'cifb').text()}): row 1: undecided (results file "
+                         f"{cell_dir(tmp_path) / 'results_cifb.json'} is missing)")
     assert "worst corner" not in line and "best" not in line
 
 
@@ -316,25 +421,33 @@ def test_inventory_holds_the_requirements_items_not_built():
 def test_count_leaves_out_met_cell_checks_only():
     from irtad.unmet import count_entries
     lines = ["Binding rows:", "  - row 1 . cifb . sky130A: not met", "Cell checks:",
-             "  - sky130A integrator: met: row 1: dc_gain worst 60 dB", "  - sky130A integrator: NOT MET: row 2: ..."]
+             "  - sky130A integrator, cifb load 87.21 kOhm per side: met: row 1: dc_gain worst 60 dB",
+             "  - sky130A integrator, cifb load 87.21 kOhm per side: NOT MET: row 2: ..."]
     assert count_entries(lines) == 2
 
 
 # --- the record of rows once met -----------------------------------------------------------------------------
 
-GOOD_MET = ('[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "1"\n\n'
-            '[[met]]\nkit = "sky130A"\ncell = "integrator"\nrow = "2"\n')
+GOOD_MET = ('[[met]]\nkit = "sky130A"\ntopology = "cifb"\ncell = "integrator"\nrow = "1"\n\n'
+            '[[met]]\nkit = "sky130A"\ntopology = "cifb"\ncell = "integrator"\nrow = "2"\n')
 
 
 def test_the_project_met_record_loads():
+    """Rows 1 and 2 at the CIFB load and row 1 at the CIFF load, on both kits; row 2 at the CIFF load was never met
+    (the CIFF feed-forward capacitor on the outputs: docs/integrator.md)."""
     met = load_met()
-    assert {(m["kit"], m["cell"], m["row"]) for m in met} == {(k, CELL, r) for k in RAW_CASES for r in ("1", "2")}
+    assert {(m["kit"], m["topology"], m["cell"], m["row"]) for m in met} == {
+        (k, t, CELL, r) for k in RAW_CASES for t, r in (("cifb", "1"), ("cifb", "2"), ("ciff", "1"))}
 
 
 def test_a_good_met_record_loads(tmp_path):
     p = tmp_path / "met.toml"
     p.write_text(GOOD_MET)
-    assert load_met(p) == [{"kit": KIT, "cell": CELL, "row": "1"}, {"kit": KIT, "cell": CELL, "row": "2"}]
+    assert load_met(p) == [{"kit": KIT, "topology": "cifb", "cell": CELL, "row": "1"},
+                           {"kit": KIT, "topology": "cifb", "cell": CELL, "row": "2"}]
+    # the same row at the other topology's load is another entry
+    p.write_text(GOOD_MET.replace('topology = "cifb"', 'topology = "ciff"', 1).replace('row = "2"', 'row = "1"'))
+    assert [m["topology"] for m in load_met(p)] == ["ciff", "cifb"]
 
 
 @pytest.mark.parametrize("text,why", [
@@ -347,6 +460,9 @@ def test_a_good_met_record_loads(tmp_path):
     (GOOD_MET + "\n[extra]\nx = 1\n", "unknown table or key extra"),
     (GOOD_MET.replace('kit = "sky130A"\n', "", 1), "entry 1 has keys"),
     (GOOD_MET.replace('cell = "integrator"\n', "", 1), "entry 1 has keys"),
+    (GOOD_MET.replace('topology = "cifb"\n', "", 1), "entry 1 has keys"),
+    (GOOD_MET.replace('topology = "cifb"', 'topology = "notopo"', 1), "topology 'notopo' is not one of"),
+    (GOOD_MET.replace('topology = "cifb"', 'topology = ""', 1), "not a non-empty string"),
     (GOOD_MET.replace('row = "2"\n', ""), "entry 2 has keys"),
     (GOOD_MET.replace('row = "2"', 'rows = "2"'), "entry 2 has keys"),
     (GOOD_MET.replace('row = "2"', 'row = "2"\nnote = "x"'), "entry 2 has keys"),
@@ -396,14 +512,14 @@ def test_unmet_exits_once_met_missed_after_printing_the_whole_list(tmp_path, cap
     assert "Not yet built (requirements items):" in lines
     head = lines.index("Rows once met and now missed (these fail CI):")
     assert head > lines.index("Not yet built (requirements items):")
-    assert lines[head + 1:] == [f"  - {KIT} {CELL} row 1: recorded as met, now row 1: dc_gain worst 49.99 dB at ss "
-                                "(limit >= 50.00 dB): MISSED"]
+    assert lines[head + 1:] == [f"  - {KIT} {CELL} at the cifb load, row 1: recorded as met, now row 1: dc_gain worst "
+                                "49.99 dB at ss (limit >= 50.00 dB): MISSED"]
 
 
 def test_unmet_exits_once_met_missed_without_results(tmp_path, capsys):
     status, out, _ = _unmet(capsys, tmp_path)
     assert status == EXIT_ONCE_MET_MISSED
-    assert f"  - {KIT} {CELL} row 2: recorded as met, now row 2: undecided" in out
+    assert f"  - {KIT} {CELL} at the cifb load, row 2: recorded as met, now row 2: undecided" in out
 
 
 @pytest.mark.parametrize("what", ["MET_PATH", "MISSES_PATH", "INVENTORY_PATH"])
@@ -460,12 +576,12 @@ def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_
 
     _sg13g2_flow_steps(tmp_path, monkeypatch, [])
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
-    assert [(c.kit, c.cell, c.row, c.met, c.decided) for c in checks] == [
-        ("ihp-sg13g2", CELL, "1", False, False), ("ihp-sg13g2", CELL, "2", False, False)]
+    assert [(c.kit, c.topology, c.cell, c.row, c.met, c.decided) for c in checks] == [
+        ("ihp-sg13g2", t, CELL, r, False, False) for t in TOPOLOGIES for r in ("1", "2")]
     assert all("kit ihp-sg13g2 has no cell flow yet" in c.text for c in checks), [c.text for c in checks]
     lines, _ = unmet_lines(tmp_path)
-    assert sum(1 for ln in lines if ln.startswith("  - ihp-sg13g2 integrator: NOT MET: ")
-               and "no cell flow yet" in ln) == 2
+    assert sum(1 for ln in lines if ln.startswith("  - ihp-sg13g2 integrator, ") and ": NOT MET: " in ln
+               and "no cell flow yet" in ln) == 4
     _sg13g2_flow_steps(tmp_path, monkeypatch, FLOW_STEPS)
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
     assert all(not c.decided and "results file" in c.text and "is missing" in c.text for c in checks), \

@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import Bench
-from . import generator, layout, measure
+from . import generator, layout, load, measure
 
 NAME = "integrator"
 PINS = generator.PINS
@@ -21,6 +21,11 @@ def schematic(kit: dict, params: generator.IntegratorParams | None = None) -> st
 def layout_script(kit: dict, out_dir: Path) -> str:
     """The layout script, drawn from the generator's netlist (not from the schematic file written beside it)."""
     return layout.script(kit, generator.schematic(kit), out_dir)
+
+
+def loads(kit: dict, topologies: list[str]) -> dict[str, load.Load]:
+    """The load each topology puts on the cell's outputs on the kit (load.py); the benches run with one of them."""
+    return load.loads(kit["kit"]["name"], topologies)
 
 
 benches = measure.benches

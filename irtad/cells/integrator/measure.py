@@ -1,7 +1,10 @@
 """Benches of the integrator (ngspice control scripts in benches/) and the figures taken from them.
 
-Every bench runs on the netlist under test (schematic or extracted) at one corner, with the 400 kOhm loads of the
-next stage, and prints `IRTAD <name> <value>` lines ending with `IRTAD_END`. The loop-gain benches need the
+Every bench runs on the netlist under test (schematic or extracted) at one corner, with the load of one topology
+on the outputs (load.py: per side, the next integrator's input resistor, and on CIFF the feed-forward capacitor, to
+an AC ground at the common mode; the bench placeholders r_load, c_load and load_text), and prints
+`IRTAD <name> <value>` lines ending with `IRTAD_END`. A run of the benches is of one topology's load: its figures
+hold rows 1 and 2 for that topology only. The loop-gain benches need the
 loop-probe variant (probe.py) made from the same netlist, and share the reductions of a loop gain (unity
 crossings, margins, phase rise) through the control-script fragment benches/loop_reduction.cir.
 
@@ -52,7 +55,8 @@ The gain at the stated swing. `irtad synth` scales each integrator's output to a
 kit (the kit file's [synth] swing_diff_peak, read by stated_swing()), which the amplifier must hold with row 1's
 gain. The benches in benches/swing/ are not in the measure table above (BENCHES, FIGURES): `irtad measure` does
 not run them and results files do not hold them. run_swing() runs them through the flow's bench runner on a
-netlist, at each corner and at both signs of the swing (outp above outn, and below); the tests run it
+netlist with one topology's load, at each corner and at both signs of the swing (outp above outn, and below); the
+tests run it
 (tests/test_synth_swing.py on the schematic, the flow test tests/test_cells.py on both views):
   dc_gain_swing        dc_gain.cir's AC ratio with each DC feedback inductor in series with a DC source of half
                        the swing, so that the outputs sit at +-swing/2 per side about their common mode
@@ -74,6 +78,7 @@ from .. import Bench
 from ...check import RowVerdict, check_row
 from ...spec import Row
 from .generator import IntegratorParams
+from .load import Load
 from .probe import variant
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
@@ -142,13 +147,24 @@ def railed(values: dict[str, float], vdd: float, fraction: float = RAIL_FRACTION
             f"DM {dm:.4g} V")
 
 
-def benches(params: IntegratorParams | None = None) -> list[Bench]:
+def load_values(load: Load) -> tuple[tuple[str, str], ...]:
+    """The bench placeholders of a load: r_load, c_load (12 significant digits, as the flow writes the supply) and
+    load_text (a comment naming the topology, the values and their source)."""
+    if not isinstance(load, Load):
+        raise MeasureError(f"a bench needs a topology's load (irtad.cells.integrator.load.Load), found {load!r}")
+    return (("r_load", f"{load.r_ohm:.12g}"), ("c_load", f"{load.c_f:.12g}"),
+            ("load_text", f"{load.text()} ({load.source})"))
+
+
+def benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
+    """The benches of the measure table with `load` on the outputs."""
     prm = params or IntegratorParams()
+    values = load_values(load)
     out = []
     for name, outputs, netlist in BENCHES:
         check = functools.partial(railed, fraction=0.0 if name in OPEN_LOOP_AT_OP else RAIL_FRACTION)
         out.append(Bench(name=name, template=BENCH_DIR / f"{name}.cir", outputs=("op_outcm", "op_outdm", *outputs),
-                         timeout_s=600, extra=(("ibias", f"{prm.ibias:g}"),), variant=netlist,
+                         timeout_s=600, extra=(("ibias", f"{prm.ibias:g}"), *values), variant=netlist,
                          fragments=(("loop_reduction", LOOP_REDUCTION),), op_check=check))
     return out
 
@@ -375,11 +391,13 @@ def swing_bench_name(template: str, sign: str) -> str:
     return f"{template}_{sign}"
 
 
-def swing_benches(swing: float, params: IntegratorParams | None = None) -> list[Bench]:
-    """The swing benches at both signs of `swing` (V, differential peak): outputs at +-swing/2 per side."""
+def swing_benches(swing: float, load: Load, params: IntegratorParams | None = None) -> list[Bench]:
+    """The swing benches at both signs of `swing` (V, differential peak): outputs at +-swing/2 per side, with
+    `load` on them."""
     if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not math.isfinite(swing) or swing <= 0:
         raise MeasureError(f"the swing must be a positive number of volts, found {swing!r}")
     prm = params or IntegratorParams()
+    values = load_values(load)
     out = []
     for sign, k in SWING_SIGNS.items():
         half = k * swing / 2
@@ -387,14 +405,16 @@ def swing_benches(swing: float, params: IntegratorParams | None = None) -> list[
             out.append(Bench(name=swing_bench_name(name, sign), template=SWING_DIR / f"{name}.cir",
                              outputs=("op_outcm", "op_outdm", *outputs), timeout_s=600,
                              extra=(("ibias", f"{prm.ibias:g}"), ("half", f"{half:.12g}"),
-                                    ("target", f"{2 * half:.12g}")),
+                                    ("target", f"{2 * half:.12g}"), *values),
                              op_check=functools.partial(railed, fraction=fraction)))
     return out
 
 
-def run_swing(kit: dict, netlist: Path, run_root: Path, corners: list[str], swing: float | None = None,
+def run_swing(kit: dict, netlist: Path, run_root: Path, corners: list[str], load: Load,
+              swing: float | None = None,
               params: IntegratorParams | None = None) -> dict[str, dict[str, dict[str, float]]]:
-    """Run the swing benches on `netlist` at each corner through the flow's bench runner; {corner: {bench: results}}.
+    """Run the swing benches on `netlist` at each corner with `load` on the outputs, through the flow's bench runner;
+    {corner: {bench: results}}.
 
     The swing is the kit file's (stated_swing) unless given. Any bench that fails (ngspice error, missing or garbled
     result, railed operating point) makes the whole run a MeasureError naming each failure: no figure is made.
@@ -413,7 +433,7 @@ def run_swing(kit: dict, netlist: Path, run_root: Path, corners: list[str], swin
     if not netlist.is_file():
         raise MeasureError(f"netlist {netlist} is missing")
     duts = {"": f'.include "{netlist}"'}     # the swing benches include the netlist under test only
-    jobs = [(b, c) for c in corners for b in swing_benches(swing, params)]
+    jobs = [(b, c) for c in corners for b in swing_benches(swing, load, params)]
     raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
     errors = []
 

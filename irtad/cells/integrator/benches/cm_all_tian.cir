@@ -1,7 +1,7 @@
 * IRTAD bench cm_all_tian -- needs integrator_lg (the loop-probe variant made by probe.py)
 * Common-mode loop gain with EVERY CM loop broken at one point: Tian's probe between the second-stage drains
 * (y = outpd/outnd: FET terminals only) and everything they drive (x = outp/outn: Miller branch, CM sense
-* resistors, integrating caps, 400k loads). With the loop broken there the circuit is a feed-forward chain,
+* resistors, integrating caps, the topology's load). With the loop broken there the circuit is a feed-forward chain,
 * so the Nyquist criterion applies to this T directly: it catches the CMFB loop, the positive-feedback path
 * through the integrating caps / summing nodes / input-pair tail / first stage, and the local Miller loop
 * (which sets the high crossing frequency). CM excitation (same phase both sides), CM halves (p plus n, over 2):
@@ -31,8 +31,12 @@ Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
 Vinp inp 0 ${vcm}
 Vinn inn 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
 * amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm

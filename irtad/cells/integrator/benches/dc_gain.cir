@@ -1,5 +1,5 @@
 * IRTAD bench dc_gain: the amplifier's open-loop differential gain inside the integrator, by AC ratio.
-* The integrator cell (R, C and amplifier inside) with the 400k loads; a DC feedback inductor across the
+* The integrator cell (R, C and amplifier inside) with the topology's load; a DC feedback inductor across the
 * integrating caps (below) sets the DC operating point and is open at 1 Hz. A differential AC input (inp/inn in
 * antiphase around vcm) drives the summing nodes through R; the gain is measured directly at the cell pins:
 *   dc_gain = 20*log10(|v(outp)-v(outn)| / |v(sump)-v(sumn)|) at 1 Hz  (dB)
@@ -19,8 +19,12 @@ ${dut}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 Vinp inp 0 DC ${vcm} AC 0.5 0
 Vinn inn 0 DC ${vcm} AC 0.5 180

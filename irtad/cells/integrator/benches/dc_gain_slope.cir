@@ -1,7 +1,7 @@
 * IRTAD bench dc_gain_slope: the amplifier's open-loop differential gain by DC transfer slope (second,
 * independent method: DC operating points only, no AC analysis, no feedback element).
 * The summing nodes sump/sumn are driven directly by ideal sources at vcm +- vd/2 (the input resistors then
-* only load those sources); inp/inn sit at vcm; outputs carry the 400k loads. A coarse DC sweep of vd finds
+* only load those sources); inp/inn sit at vcm; outputs carry the topology's load. A coarse DC sweep of vd finds
 * the input that balances the outputs (outp = outn); a fine sweep (+-0.2 mV around it, 5 uV steps) gives
 * the slope d(outp-outn)/d(vd) by a central difference at the balance point.
 *   dc_gain_slope = 20*log10(slope)  (dB);  vos_in = the balancing input (V; the systematic input offset)
@@ -22,8 +22,12 @@ ${dut}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 Vinp inp 0 ${vcm}
 Vinn inn 0 ${vcm}

@@ -1,7 +1,7 @@
 * IRTAD bench lg_middlebrook -- needs integrator_lg (the loop-probe variant made by probe.py)
 * Differential-mode loop gain of the integrator loop (amplifier inside the integrator: R and C per side inside
 * the cell as the kit's generator parameters give them, 100k and 7.5p on SKY130, 66.1k and 34.2p on SG13G2;
-* 400k loads to an AC-grounded node at vcm), by Middlebrook's double injection at the
+* the topology's load to an AC-grounded node at vcm), by Middlebrook's double injection at the
 * amplifier input: the loop is broken between the summing node (y = sump/sumn: R, C and DAC side) and the
 * input-pair gates (x = sumpg/sumng). Both sides are excited in antiphase; quantities are DM (p minus n).
 * Three AC runs:
@@ -37,8 +37,12 @@ Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
 Vinp inp 0 ${vcm}
 Vinn inn 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
 * amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm

@@ -6,7 +6,8 @@
 * with `noise ... 1` on the schematic view at tt, commit c09fb4e):
 *   - every FET of the cell: channel thermal and flicker noise, and the noise of the model's gate, source,
 *     drain and body resistances;
-*   - the 400k loads RLp/RLn (plain resistors: thermal noise), as the next stage's input resistors would be;
+*   - the load resistors RLp/RLn (plain resistors: thermal noise), as the next stage's input resistors would be
+*     (the load capacitors CLp/CLn add none);
 *   - every plain resistor of an extracted netlist (wiring);
 *   - SKY130: of each xhigh_po resistor of the cell (input resistors, CM sense strings, cm1 strings, nulling
 *     resistors) only its two head resistors (a few hundred ohms each);
@@ -42,8 +43,12 @@ ${dut}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 Vd vdn 0 DC 0 AC 1
 Ep inp vcm vdn 0 0.5

@@ -1,4 +1,4 @@
-* IRTAD bench op: operating point of the integrator cell (amplifier inside) with the 400k loads.
+* IRTAD bench op: operating point of the integrator cell (amplifier inside) with the topology's load.
 * A DC feedback inductor across each integrating capacitor (see below) closes the DC loop.
 * Every cell pin has a 0-V ammeter. Results:
 *   idd (A)      current into the cell's vdd pin (does not include the bias current)
@@ -33,8 +33,12 @@ VAop c_outp outp 0
 VAon c_outn outn 0
 VAsp c_sump sump 0
 VAsn c_sumn sumn 0
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 * DC feedback across each integrating cap: a 1e12 H inductor, a short at DC (the operating point is the
 * amplifier in unity feedback) and 6.3e12 ohm at 1 Hz against 2.1e10 ohm for SKY130's 7.5 pF and 4.7e9 ohm

@@ -31,8 +31,12 @@ Ib vdd ibias PWL(0 0 2u ${ibias})
 Ecm vcm 0 vdd 0 0.5
 Vinp inp vcm 0
 Vinn inn vcm 0
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm vcm 0
 Rfb1 outp sumn 10k
 Rfb2 outn sump 10k

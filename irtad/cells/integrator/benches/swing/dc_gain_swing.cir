@@ -31,8 +31,12 @@ ${dut}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}
 Vcmr vcm 0 ${vcm}
-RLp outp lcm 400k
-RLn outn lcm 400k
+* The load of the topology measured (irtad/cells/integrator/load.py), per side to lcm, an AC ground at vcm that
+* stands for the next integrators' virtual grounds: ${load_text}
+RLp outp lcm ${r_load}
+RLn outn lcm ${r_load}
+CLp outp lcm ${c_load}
+CLn outn lcm ${c_load}
 Vl lcm 0 ${vcm}
 Vinp inp 0 DC ${vcm} AC 0.5 0
 Vinn inn 0 DC ${vcm} AC 0.5 180
