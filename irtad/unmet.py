@@ -344,6 +344,13 @@ def load_sim_summary(topo: str, directory: Path | None = None) -> dict:
     return d
 
 
+# The load the amplifier figures of `irtad sim`'s estimator (tests/cases/sim/integrator_<kit>.toml) were measured
+# with: that file's run predates the topologies' loads (its command has no --topology; tests/test_unmet.py holds this
+# note to it).
+AMP_LOAD_NOTE = ("its amplifier figures were measured with the benches' former 400 kOhm per side on the outputs, not "
+                 "the {topology} load")
+
+
 def estimate_text(summary: dict, kit: str, limit: float) -> str:
     """The provisional row-4 estimate of a topology on a kit, as the list shows it (never as row 4)."""
     est = summary["estimate"]
@@ -356,7 +363,7 @@ def estimate_text(summary: dict, kit: str, limit: float) -> str:
     prov = summary["provenance"]
     return (f"; provisional estimate of `irtad sim` (behavioural loop with synth's components and the integrator's "
             f"measured amplifier, not an extracted modulator): peak SNDR {', '.join(parts)} (limit >= {limit:g} dB; "
-            f"commit {prov['commit']}, seed {prov['seed']})")
+            f"commit {prov['commit']}, seed {prov['seed']}; {AMP_LOAD_NOTE.format(topology=summary['topology'])})")
 
 
 def s1_text(summary: dict) -> str:

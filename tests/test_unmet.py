@@ -14,6 +14,7 @@ from __future__ import annotations
 import copy
 import hashlib
 import json
+import tomllib
 
 import pytest
 
@@ -347,7 +348,8 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
         peaks = ", ".join(f"{c} {s['estimate'][c]['peak_sndr_db']:.2f} dB" for c in ("tt", "ss", "ff"))
         return ("; provisional estimate of `irtad sim` (behavioural loop with synth's components and the "
                 f"integrator's measured amplifier, not an extracted modulator): peak SNDR {peaks} (limit >= 80 dB; "
-                f"commit {s['provenance']['commit']}, seed {s['provenance']['seed']})")
+                f"commit {s['provenance']['commit']}, seed {s['provenance']['seed']}; its amplifier figures were "
+                f"measured with the benches' former 400 kOhm per side on the outputs, not the {topo} load)")
     expected = []
     for rid in BINDING:
         for topo in TOPOLOGIES:
@@ -369,6 +371,16 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
     assert [ln.split(": ")[0] for ln in cells] == [f"  - {k} integrator, {topology_load(k, t).text()}"
                                                    for k in order for t in TOPOLOGIES for _ in ("1", "2")]
     assert [": met: " in ln for ln in cells if ln.startswith(f"  - {KIT} ")] == [True, True, True, False]
+
+
+def test_the_estimates_amplifier_file_is_the_one_its_load_note_names():
+    """The row-4 estimate says its amplifier figures were taken with 400 kOhm per side: true of the committed
+    amplifier file only while its run is the one of commit 5ea971c, made before the benches took each topology's
+    load (no --topology in its command). A file written from a later run must change the note."""
+    amp = tomllib.loads((REPO_DIR / "tests" / "cases" / "sim" / "integrator_sky130A.toml").read_text())
+    assert amp["provenance"]["commit"] == "5ea971c"
+    assert "--topology" not in amp["provenance"]["command"]
+    assert "400 kOhm" in unmet.AMP_LOAD_NOTE
 
 
 def test_list_line_without_results_says_why_there_is_no_figure(tmp_path):

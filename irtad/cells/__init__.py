@@ -1,8 +1,9 @@
 """Cells: one folder per cell holding its generator, its layout script and its benches.
 
 A cell package provides NAME, PINS, ROWS (the specification rows it carries), FIGURES (the table it prints),
-schematic(kit) -> SPICE text, layout_script(kit, out_dir) -> layout script text, benches() -> [Bench],
-figures(raw) -> {quantity: value}, cross_checks(raw) -> {name: (ok, message)}.
+schematic(kit) -> SPICE text, layout_script(kit, out_dir) -> layout script text, loads(kit, topologies) ->
+{topology: load} (what each topology hangs on the cell's outputs), benches(load) -> [Bench] (the benches with that
+load), figures(raw) -> {quantity: value}, cross_checks(raw) -> {name: (ok, message)}.
 """
 
 from __future__ import annotations

@@ -1,4 +1,5 @@
-"""The active-RC integrator cell: generator (generator.py), layout script (layout.py), benches (benches/)."""
+"""The active-RC integrator cell: generator (generator.py), layout script (layout.py), benches (benches/, run by
+measure.py) and the load each topology puts on its outputs (load.py)."""
 
 from __future__ import annotations
 

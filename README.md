@@ -21,12 +21,14 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 ```
 
 `make run` runs, for the integrator on sky130A (`make run PDK=ihp-sg13g2` on SG13G2): generator -> layout -> DRC -> LVS -> extraction -> benches at
-tt, ss, ff on the extracted netlist -> the unmet list. Reports land in `build/sky130A/integrator/reports/`
-(`drc.txt`, `lvs/`, `figures.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
-the extracted view's results in `build/sky130A/integrator/results.json`, and the schematic view's
-(`irtad measure --view schematic`) in `results_schematic.json` with `reports/figures_schematic.txt`. Each results
-file names its command, its commit, a sha256 of the package's sources and the sha256 of the netlist measured, and
-holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
+tt, ss, ff on the extracted netlist, once with each topology's load on the outputs (CIFB's, then CIFF's: "The
+integrator" below) -> the unmet list. Reports land in `build/sky130A/integrator/reports/` (`drc.txt`, `lvs/`,
+`figures_cifb.txt`, `figures_ciff.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
+the extracted view's results in `build/sky130A/integrator/results_cifb.json` and `results_ciff.json`, and the
+schematic view's (`irtad measure --view schematic`) in `results_schematic_cifb.json` and `results_schematic_ciff.json`
+with `reports/figures_schematic_<topology>.txt`. Each results file names its command, its commit, a sha256 of the
+package's sources, the sha256 of the netlist measured and the load (topology, R and C per side, and the coefficient
+file they come from), and holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
 (`lvs/lvs_summary.txt`) and the extracted netlist's first line name their command and commit.
 
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH, a Python with KLayout's `klayout`
@@ -41,6 +43,7 @@ module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set)
 | the integrator cell: amplifier and integrator generator (hdl21) | `irtad/cells/integrator/generator.py` |
 | its layout script (Magic Tcl on SKY130; a KLayout Python script placing the kit's PCells on SG13G2) | `irtad/cells/integrator/layout.py`; writers `irtad/layout/magic.py`, `irtad/layout/klayout.py` (devices `klayout_cells.py`), their shared planning `irtad/layout/plan.py` |
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
+| the load each topology puts on its outputs in the benches (from synth's coefficient files) | `irtad/cells/integrator/load.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
 | kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
 | loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
@@ -54,6 +57,7 @@ module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set)
 | the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
 | rows once met (CI fails when one is missed) | `records/met.toml` |
 | planted faults (patches applied to copies) and listed misses | `tests/faults/`, `tests/misses.toml` |
+| cases named in issues, copied from the shared folder (e.g. c-row2-load, each topology's load and row-2 verdict) | `tests/fixtures/` |
 
 ## Commands
 
@@ -61,7 +65,7 @@ module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set)
 irtad gen     --pdk sky130A --cell integrator      # schematic netlist + layout script (Magic Tcl; on ihp-sg13g2 KLayout Python)
 irtad layout  --pdk sky130A --cell integrator      # runs the layout script (Magic; on ihp-sg13g2 `klayout -zz -r`)
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator (or PDK=ihp-sg13g2)
-irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic]
+irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic] [--topology cifb|ciff]
 irtad run     --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff   # the whole flow on SG13G2
 irtad unmet                                         # the one list of unmet figures
 irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]   # also: make synth
@@ -73,9 +77,11 @@ python benchmarks/sim_speed.py                      # samples/s of the behaviour
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
 (after printing the whole list), and 4 when the met record, the specification, the inventory or the misses list
-cannot be read. It prints a row as met only from the extracted view's `results.json` of the current commit and
-sources, whose netlist is in the build unchanged, whose figures recompute from its raw outputs, and whose
-independent checks all agree.
+cannot be read. It prints a cell's row as met for a topology only from the extracted view's results file of that
+topology's load (`results_<topology>.json`) of the current commit and sources, whose load is the one synth's
+coefficient file gives now, whose netlist is in the build unchanged, whose figures recompute from its raw outputs,
+and whose independent checks all agree. `irtad measure` without `--topology` measures each topology in turn; an
+unknown topology is refused with exit status 2.
 
 An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
 and nothing is written; so are, for `irtad synth`, an unknown topology, an fs or bw that is not a positive number,
@@ -184,6 +190,11 @@ measured amplifier. The models, what they leave out, and the full figures are in
 
 The estimate is not row 4 (no modulator is extracted) and is printed as such on the unmet list. It is set by the
 first amplifier's flicker noise: the amplifier needs about half its in-band noise voltage (docs/sim.md, item 5).
+Its amplifier figures (`tests/cases/sim/integrator_sky130A.toml`, the run of commit 5ea971c) were measured with the
+benches' former 400 kOhm per side on the outputs, not with either topology's load ("The integrator"): with CIFF's
+load the amplifier's crossing falls to 10.5 to 14.6 MHz at 18 to 23 deg of phase margin, which the CIFF estimate does
+not contain, and with CIFB's its DC gain is about 5.6 dB lower. The unmet list says so on each estimate; the
+estimate has not been run again with either load.
 The SCR's jitter noise is set by the pulse's position, not its width; synth's noise budget counts both and assumes a
 clock of 0.002 Ts edge jitter.
 
@@ -192,10 +203,49 @@ clock of 0.002 Ts edge jitter.
 Fully differential two-stage amplifier with Miller compensation (MIM caps and xhigh_po nulling resistors) and
 continuous-time CMFB (resistive sensing of the outputs, an nfet error amplifier acting on the second stage's
 current sinks; the first stage's common mode set by resistive sensing onto its pfet loads), inside an active-RC
-integrator: R = 100 kOhm and C = 7.5 pF per side (generator parameters until synthesis sets them), loaded in the
-benches by the next stage's 400 kOhm per side. Bias: a current into pin `ibias` (an ideal source in the benches;
-the bias generator comes with the modulator). Pins: `inp inn sump sumn outp outn vcm ibias vdd vss`.
-The generator's docstring lists every device and its role.
+integrator: R = 100 kOhm and C = 7.5 pF per side (generator parameters until synthesis sets them). Bias: a current
+into pin `ibias` (an ideal source in the benches; the bias generator comes with the modulator). Pins: `inp inn sump
+sumn outp outn vcm ibias vdd vss`. The generator's docstring lists every device and its role.
+
+The load. The cell is the modulator's first integrator, and what its outputs drive depends on the topology: every
+bench puts that topology's load on each output, to an AC ground at the common mode that stands for the next
+integrators' virtual grounds (`irtad/cells/integrator/load.py`, values read from synth's coefficient files,
+`[kit.<kit>.components]`): for CIFB the second integrator's input resistor r2; for CIFF r2 in parallel with the
+feed-forward capacitor c_ff1 into the third integrator's virtual ground. `irtad measure` runs the benches once per
+topology, and rows 1 and 2 are judged per topology from that topology's run only.
+
+| kit | CIFB load per side | CIFF load per side |
+|---|---|---|
+| SKY130 | 87.2 kOhm | 90.1 kOhm and 14.25 pF |
+| SG13G2 | 66.1 kOhm | 68.8 kOhm and 19.85 pF |
+
+The virtual grounds are taken as ideal, the most the load can be. The cell's own R and C stay those above (on
+SG13G2, synth's CIFB values) for both topologies: the CIFF first integrator's own R and C (90.1 kOhm and 9.39 pF on
+SKY130, 68.8 kOhm and 20.9 pF on SG13G2) are not drawn. Until commit dd89b17 every bench loaded the cell with
+400 kOhm per side, a load no topology has, and rows 1 and 2 were printed and recorded as met for both topologies
+from that one run.
+
+What holds with each topology's load (extracted view, tt / ss / ff, Middlebrook's probe; the flow test of the CI run
+of commit ea5d459 on a fresh clone, no seed involved; full tables in `docs/integrator.md`, section "Each topology's
+load"):
+
+| | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
+|---|---|---|---|---|
+| DC gain, dB | 59.55 / 58.28 / 59.74 | 59.72 / 58.45 / 59.92 | 59.39 / 55.73 / 61.74 | 59.55 / 55.89 / 61.89 |
+| UGF, MHz | 71.1 / 53.6 / 80.4 | 12.7 / 10.5 / 14.6 | 85.4 / 62.3 / 104 | 13.8 / 10.5 / 17.2 |
+| PM, deg | 75.53 / 85.31 / 64.83 | 20.63 / 23.12 / 18.16 | 77.12 / 85.82 / 70.21 | 23.02 / 26.52 / 19.99 |
+| rows 1 / 2 | met / met | met / MISSED | met / met | met / MISSED |
+
+Row 2 is missed with the CIFF load on both kits, both terms at every corner, and stands on the unmet list with
+these figures. The cause is c_ff1 on the outputs: it sets the second stage's output pole at about gm2 / c_ff1, far
+below the crossover. Holding 50 MHz with 55 deg into 14.25 pF would need that pole near twice the crossover, a
+second-stage gm of about 2 pi x 100 MHz x 14.4 pF = 9 mS per side, some 0.6 to 0.9 mA per side at this kit's
+gm/Id, over 2 mW at 1.8 V against row 5's 600 uW for the whole modulator (an estimate from these figures, not a
+sized design). c_ff1 = f1 x c3 follows from synth's impedance level of the third integrator (r3 = r2 = r_in, c3
+16.4 pF on SKY130); a third integrator scaled to a higher impedance (r3 up, c3 and with it c_ff1 down), or a
+summing stage, would change CIFF's coefficient files and the loop; neither is done here. The CIFB figures hold
+rows 1 and 2 with less margin than the 400 kOhm runs printed (DC gain 5.6 dB lower on SKY130, 4.3 dB at ss on
+SG13G2).
 
 The corners are the specification's: tt = typical FETs, nominal R and C, the kit's nominal supply (1.8 V on
 SKY130), 27 C; ss = slow FETs, high R and C, supply -10 % (1.62 V), 125 C; ff = fast FETs, low R and C, supply
@@ -204,8 +254,8 @@ the project's choice for that. The kit file says only how SKY130 realises each (
 section and its R and C parameter files, composed by `irtad/corners.py`).
 
 Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extracted netlist):
-- DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the 400 kOhm
-  loads; checked against the DC transfer slope.
+- DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the
+  topology's load; checked against the DC transfer slope.
 - UGF and phase margin: the differential loop gain of the integrator loop by Middlebrook's double injection,
   the loop broken at the input-pair gates; checked against Tian's probe at the same break.
 - Also measured: the CMFB loop and all common-mode loops at once (Tian and Middlebrook), supply current
@@ -220,8 +270,8 @@ Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extract
   rail (or past it) fails as a railed operating point, naming the point.
 - The cell area is taken from Magic's bounding box, held edge by edge against the layout plan's.
 
-`build/sky130A/integrator/reports/figures.txt` is the table of the last run, with its command and commit; the
-design notes (`docs/integrator.md`) copy a table from the run they name.
+`build/sky130A/integrator/reports/figures_<topology>.txt` is the table of the last run at that topology's load,
+with its command, commit and load; the design notes (`docs/integrator.md`) copy a table from the run they name.
 
 ### The integrator on SG13G2
 
@@ -288,8 +338,11 @@ lines: nets or capacitors, fF).
 `make test` runs every test (`tests/`): unit tests of each function against stored cases, the specification file
 against the requirements' own values and the code's corners against the specification, the sign-off parsers on
 clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow of
-every built cell in both views (`tests/test_cells.py`), and the planted faults (`tests/test_faults.py`): input pair
-W quartered (row 2 fails; row 1 does not and is a listed miss), an integrator resistor opened in the layout
+every built cell in both views at each topology's load (`tests/test_cells.py`, which also holds the case
+c-row2-load of `tests/fixtures/`: each topology's load on each kit, the row-2 verdict expected with it and an
+independent probe's figures, against the project's own runs), and the planted faults (`tests/test_faults.py`): input
+pair W quartered (measured with the CIFB load, at which the product meets rows 1 and 2; row 2 fails; row 1 does not
+and is a listed miss), an integrator resistor opened in the layout
 (LVS), MIM spacing cut (DRC), a device's W or L just past netgen's tolerance on each side, for the input FET's W
 and L and the input resistor's L, each with its just-inside twin (LVS alone; the values are computed from the kit
 file's tolerance), two ports swapped on the schematic's `.subckt` line (LVS alone, by the project's pin-order

@@ -1,10 +1,10 @@
 # The integrator on SKY130 and SG13G2: design notes
 
 The active-RC integrator is the central cell of both modulators. This page says how the cell is built, how it is
-measured, and what its figures depend on. The figure table of a run is in
-`build/sky130A/integrator/reports/figures.txt` (extracted view) and `figures_schematic.txt` (schematic view);
-each names its command, commit and the hashes of its sources and netlist. The tables below are copied from the
-run they name.
+measured, and what its figures depend on. The figure tables of a run are in
+`build/sky130A/integrator/reports/figures_<topology>.txt` (extracted view, one per topology's load) and
+`figures_schematic_<topology>.txt` (schematic view); each names its command, commit, load and the hashes of its
+sources and netlist. The tables below are copied from the run they name, and each says which load it was taken with.
 
 ## Circuit
 
@@ -45,8 +45,9 @@ of the shields is not built).
 
 ## Benches and figures
 
-All benches (`irtad/cells/integrator/benches/`) run the cell with the next stage's 400 kOhm per side to an AC
-ground at the common mode, inputs at vcm = vdd/2, an ideal 5 uA into `ibias`, and a 1e12 H inductor across each
+All benches (`irtad/cells/integrator/benches/`) run the cell with one topology's load on each output to an AC
+ground at the common mode (section "Each topology's load"; until commit dd89b17, 400 kOhm per side, a load no
+topology has), inputs at vcm = vdd/2, an ideal 5 uA into `ibias`, and a 1e12 H inductor across each
 integrating cap that closes the DC loop (a short at DC, open for every AC figure). Each sets every loop node it
 has at its top level to the common mode at the start of its operating point, prints the operating point it ran
 at, and the flow requires it to equal the op bench's; a bench whose output sits within 10 % of the supply from a
@@ -72,8 +73,8 @@ margin over all crossings, the phase rise), tested in ngspice on written loop ga
 | vn_int_25k | ngspice's `inoise_total` over 0.995 Hz to 25 kHz at 400 points/decade | a trapezoid in Python of (output noise / separately measured transfer)^2 at 20 points/decade over the same band, within 2 % |
 
 What the noise figures hold, and what they leave out (the noise bench's header lists each element):
-- In: every FET's channel thermal and flicker noise and the noise of its model resistances; the two 400 kOhm
-  loads (as the next stage's input resistors would be); the wiring resistors of an extracted netlist; the two
+- In: every FET's channel thermal and flicker noise and the noise of its model resistances; the two load
+  resistors (as the next stage's input resistors would be); the wiring resistors of an extracted netlist; the two
   head resistors of each xhigh_po resistor.
 - Out: the body of every xhigh_po resistor. The kit models the body as a voltage-dependent resistance, which
   ngspice makes a behavioural element without noise, so the 100 kOhm input resistors add no thermal noise here
@@ -88,7 +89,77 @@ What the noise figures hold, and what they leave out (the noise bench's header l
   points/decade and 0.2 % above at 400 points/decade, which the bench now uses. The earlier figure of 24.9 uV at tt came from 20 points/decade over a sweep that also stopped
   at 22.4 kHz.
 
-## Figures after extraction, and on the schematic
+## Each topology's load
+
+The cell is the modulator's first integrator. What its outputs drive is set by the topology's loop filter, whose
+components synth writes per kit into `tests/cases/synth/<topology>.toml` (`[kit.<kit>.components]`): in CIFB the
+second integrator's input resistor r2; in CIFF r2 and, in parallel, the feed-forward capacitor c_ff1 = f1 x c3 into
+the third integrator's virtual ground (README, "Loop synthesis": CIFF's weighted sum is formed by capacitors into that
+node). Every bench puts one topology's load on each output, to an AC ground at vcm that stands for the next
+integrators' virtual grounds, taken as ideal (the most the load can be; their finite loop gain at the crossover is
+not modelled); `irtad/cells/integrator/load.py` reads the values and `irtad measure` runs the benches once per
+topology into `results_<topology>.json`. Rows 1 and 2 are judged per topology from that topology's run only, and a
+results file whose load is no longer the one synth's file gives is not judged at all.
+
+| kit | CIFB: r2 | CIFF: r2, c_ff1 |
+|---|---|---|
+| SKY130 | 87.21 kOhm | 90.12 kOhm, 14.25 pF |
+| SG13G2 | 66.07 kOhm | 68.75 kOhm, 19.85 pF |
+
+The cell's own R and C are those of section "Circuit" (SKY130) and of section "SG13G2" (synth's CIFB values) for
+both loads; the CIFF first integrator's own R and C are not drawn.
+
+Run: the flow test `tests/test_cells.py` in the CI run of commit ea5d459 on a fresh clone (`HOME=$(mktemp -d)
+CI=true bash .ci/run`, 6 cores; no Monte Carlo, no seed involved), ibias 5 uA, corners as the specification gives
+them; `irtad measure --pdk <kit> --cell integrator --corners tt,ss,ff --view extracted --topology <topology>`. All 78
+independent checks agree in each of the four runs. The gain at the synth swing (flow test, both views, each load)
+holds row 1 at every corner and sign in the same CI run; its figures were not copied here.
+
+| extracted, tt / ss / ff | SKY130, CIFB load | SKY130, CIFF load | SG13G2, CIFB load | SG13G2, CIFF load |
+|---|---|---|---|---|
+| dc_gain (dB) | 59.55 / 58.28 / 59.74 | 59.72 / 58.45 / 59.92 | 59.39 / 55.73 / 61.74 | 59.55 / 55.89 / 61.89 |
+| ugf, Middlebrook (MHz) | 71.1 / 53.6 / 80.4 | 12.7 / 10.5 / 14.6 | 85.4 / 62.3 / 104 | 13.8 / 10.5 / 17.2 |
+| ugf, Tian (MHz) | 70.9 / 53.3 / 80.1 | 12.7 / 10.5 / 14.6 | 85.5 / 62.4 / 105 | 13.8 / 10.5 / 17.2 |
+| pm, Middlebrook (deg) | 75.53 / 85.31 / 64.83 | 20.63 / 23.12 / 18.16 | 77.12 / 85.82 / 70.21 | 23.02 / 26.52 / 19.99 |
+| cmfb_pm (deg) | 67.96 / 73.87 / 60.78 | 79.50 / 80.73 / 78.69 | 66.57 / 60.62 / 63.16 | 80.76 / 82.45 / 76.83 |
+| cm_all_ugf (MHz) | 100 / 87.2 / 109 | 2.1 / 1.65 / 2.37 | 55.5 / 4.41 / 74.5 | 1.55 / 1.06 / 2.07 |
+| cm_all_pm (deg) | 88.39 / 88.82 / 90.92 | 92.33 / 98.38 / 88.68 | 117.29 / 138.20 / 112.78 | 87.50 / 93.54 / 82.73 |
+| power (uW) | 125 / 123 / 122 | 125 / 123 / 122 | 138 / 125 / 151 | 138 / 125 / 151 |
+| vn_int_25k (uV) | 24.2 / 26.8 / 23.3 | 24.2 / 26.8 / 23.3 | 37.6 / 49 / 29.5 | 37.6 / 49 / 29.5 |
+| row 1 / row 2 | met / met | met / MISSED | met / met | met / MISSED |
+
+An independent probe (the case c-row2-load, `tests/fixtures/c-row2-load/loads.toml`: Middlebrook's double injection
+at the input pair's gates of the extracted netlists, run outside the project) gave 70.9 / 53.4 / 80.2 MHz and 75.4 /
+85.2 / 64.6 deg for SKY130 CIFB, 12.7 / 10.5 / 14.6 MHz and 20.6 / 23.1 / 18.2 deg for SKY130 CIFF, 83.8 / 61.2 / 102.4
+MHz and 77.4 / 86.1 / 70.3 deg for SG13G2 CIFB, 13.6 / 10.4 / 17.0 MHz and 23.4 / 26.8 / 20.5 deg for SG13G2 CIFF: within
+2.1 % and 0.6 deg of the table. The flow test holds the case's verdicts and figures against the project's runs
+(within the UGF and PM tolerances of the figures' own independent checks, 10 % and 5 deg).
+
+What the figures say:
+- CIFB: rows 1 and 2 hold on both kits, with less margin than the 400 kOhm runs below printed: the DC gain is 5.6 dB
+  lower on SKY130 (the second stage's output resistance now in parallel with 87 kOhm), 4.3 dB at ss on SG13G2; the
+  UGF at ss 2.7 MHz (SKY130) and 4.1 MHz (SG13G2) lower, the phase margin at ff 1.7 and 2.0 deg higher.
+- CIFF: row 2 is missed on both kits, both terms at every corner; row 1 holds. c_ff1 (14.25 pF on SKY130, 19.85 pF on
+  SG13G2) sits on the second stage's output: the output pole falls to about gm2 / c_ff1, a few MHz, and the loop
+  crosses unity above it with 18 to 27 deg of margin. Holding 50 MHz with 55 deg would need that pole near twice the
+  crossover, a second-stage gm of about 2 pi x 100 MHz x 14.4 pF = 9 mS per side on SKY130: at this kit's gm/Id of
+  10 to 15 /V some 0.6 to 0.9 mA per side, over 2 mW at 1.8 V against row 5's 600 uW for the whole modulator (an
+  estimate from these figures, not a sized design). The load is synth's choice of impedance level: c3 = 16.4 pF
+  with r3 = r_in on SKY130, and c_ff1 = f1 x c3. A third integrator scaled to a higher impedance (r3 up, c3 and with it
+  c_ff1 down by the same factor; its noise is shaped by the first two stages' gain), or a summing stage in place of
+  the capacitive sum, is the way to a CIFF first integrator that holds row 2; either changes CIFF's coefficient files
+  and the loop and is not done here. The CIFF row 2 stands on the unmet list with the figures above.
+- With the CIFF load the common-mode loops also drive c_ff1: cmfb and all-CM crossings fall to 1 to 2.4 MHz, with their
+  margins up (77 to 98 deg). On SG13G2 with the CIFB load the all-CM loop gain's first fall through unity is at 4.41 MHz
+  at ss against 55.5 MHz at tt (the loop gain crosses unity more than once there); this was not looked into further.
+- The planted fault 'input pair W quartered' is measured with the CIFB load (`tests/test_faults.py`): with the CIFF
+  load the product itself misses row 2, so a miss there would not tell the fault from the product.
+
+## Figures after extraction, and on the schematic, with the former 400 kOhm load
+
+The tables of this section and of section SG13G2 were taken with 400 kOhm per side on the outputs, the benches' load
+until commit dd89b17; it is neither topology's, and the rows are no longer judged on it. They stay for the design
+history (sizing, parasitics, margins); the figures that hold rows 1 and 2 are in section "Each topology's load".
 
 Run: the flow test `tests/test_cells.py` (`irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff
 --view schematic`, then `--view extracted`) in the CI run of commit 77bd38d on a fresh clone
@@ -352,6 +423,6 @@ schematic (run_swing, same commit): 62.49 / 58.68 / 64.73 dB at tt / ss / ff at 
 Not done here, and known risks: the noise is high against synth's SG13G2 target for the first amplifier (vn_int_25k
 37.6 uV at tt against 6.35 uV; the short input pair and first-stage loads carry 1/f noise, and the rhigh bodies add
 thermal noise on this kit); the tail cascode is barely saturated at ss (the generator's docstring); mismatch (Monte
-Carlo), the cross corners, the bias current's spread and the planted fault 'input pair W quartered' were not run on
-this sizing; the ugf depends on the output common mode through the nulling nfet (above: a 20 to 30 mV shift moved the
+Carlo), the cross corners and the bias current's spread were not run on this sizing (the planted fault 'input pair
+W quartered' is, in every CI run: section "Each topology's load"); the ugf depends on the output common mode through the nulling nfet (above: a 20 to 30 mV shift moved the
 ss crossover from 67 to 80 MHz), which the CMFB holds within 12 mV of vcm here.
