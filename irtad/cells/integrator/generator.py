@@ -107,6 +107,7 @@ import hdl21 as h
 
 from ...devices import for_kit
 from ...netlist import to_spice
+from .load import SYNTH_DIR, component, synth_components
 
 AMP_PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
 PINS = ["inp", "inn", "sump", "sumn", "outp", "outn", "vcm", "ibias", "vdd", "vss"]
@@ -220,25 +221,15 @@ SG13G2_AMP = AmpSizes(
 )
 
 # The coefficient file `irtad synth cifb` writes; its [kit."ihp-sg13g2".components] give R and C (see _synth_rc).
-SYNTH_FILE = Path(__file__).resolve().parents[3] / "tests" / "cases" / "synth" / "cifb.toml"
+SYNTH_FILE = SYNTH_DIR / "cifb.toml"
 
 
 def _synth_rc(kit_name: str, path: Path = SYNTH_FILE) -> tuple[float, float]:
     """The first integrator's input resistor and integrating capacitor per side (ohm, F) for the kit, from synth's
-    CIFB coefficient file, read through irtad.synth.checks.load_file (which never imports cells or flow)."""
-    from ...synth.checks import load_file
-
-    d = load_file(path)
-    comp = d.get("kit", {}).get(kit_name, {}).get("components")
-    if not isinstance(comp, dict):
-        raise ValueError(f"{path}: no [kit.\"{kit_name}\".components]")
-    out = []
-    for key in ("r_in", "c1"):
-        v = comp.get(key)
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
-            raise ValueError(f"{path} [kit.\"{kit_name}\".components]: {key} = {v!r} is not a positive number")
-        out.append(float(v))
-    return out[0], out[1]
+    CIFB coefficient file (the components table as load.py reads it: load.synth_components, load.component)."""
+    comp = synth_components(path, kit_name)
+    where = f'{path} [kit."{kit_name}".components]'
+    return component(comp, "r_in", where), component(comp, "c1", where)
 
 
 def params_for(kit: dict) -> IntegratorParams:

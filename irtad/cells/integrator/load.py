@@ -48,36 +48,45 @@ class Load:
         return f"{self.topology} load {self.r_ohm / 1e3:.4g} kOhm{c} per side"
 
 
-def topology_load(kit_name: str, topology: str, directory: Path | None = None) -> Load:
-    """The load the topology's loop filter puts on the first integrator's outputs on the kit."""
+def synth_components(path: Path, kit_name: str, topology: str | None = None) -> dict:
+    """The `[kit.<kit_name>.components]` table of the coefficient file at `path`, read through
+    irtad.synth.checks.load_file (which never imports cells or flow); with `topology`, the file must be that
+    topology's. LoadError when the file cannot be read or holds no such table."""
     from ...synth.checks import SynthError, load_file
 
-    if topology not in LOAD_COMPONENTS:
-        raise LoadError(f"no load is known for topology {topology!r}; known: {', '.join(sorted(LOAD_COMPONENTS))}")
-    path = Path(directory or SYNTH_DIR) / f"{topology}.toml"
     try:
         d = load_file(path)
     except SynthError as e:
         raise LoadError(str(e)) from e
-    if d.get("topology") != topology:
+    if topology is not None and d.get("topology") != topology:
         raise LoadError(f"{path} holds topology {d.get('topology')!r}, not {topology!r}")
-    table = f'[kit."{kit_name}".components]'
     comp = d.get("kit", {}).get(kit_name, {}).get("components")
     if not isinstance(comp, dict):
-        raise LoadError(f"{path}: no {table}")
+        raise LoadError(f'{path}: no [kit."{kit_name}".components]')
+    return comp
+
+
+def component(comp: dict, key: str, where: str, positive: bool = True) -> float:
+    """One component value of a components table: a finite number, positive (or, with positive=False,
+    non-negative); LoadError naming `where` otherwise."""
+    v = comp.get(key)
+    ok = not isinstance(v, bool) and isinstance(v, (int, float)) and math.isfinite(v) and (
+        v > 0 if positive else v >= 0)
+    if not ok:
+        raise LoadError(f"{where}: {key} = {v!r} is not a {'positive' if positive else 'non-negative'} finite number")
+    return float(v)
+
+
+def topology_load(kit_name: str, topology: str, directory: Path | None = None) -> Load:
+    """The load the topology's loop filter puts on the first integrator's outputs on the kit."""
+    if topology not in LOAD_COMPONENTS:
+        raise LoadError(f"no load is known for topology {topology!r}; known: {', '.join(sorted(LOAD_COMPONENTS))}")
+    path = Path(directory or SYNTH_DIR) / f"{topology}.toml"
+    comp = synth_components(path, kit_name, topology)
+    table = f'[kit."{kit_name}".components]'
     r_key, c_key = LOAD_COMPONENTS[topology]
-
-    def value(key: str, positive: bool) -> float:
-        v = comp.get(key)
-        ok = not isinstance(v, bool) and isinstance(v, (int, float)) and math.isfinite(v) and (
-            v > 0 if positive else v >= 0)
-        if not ok:
-            raise LoadError(f"{path} {table}: {key} = {v!r} is not a {'positive' if positive else 'non-negative'} "
-                            f"finite number")
-        return float(v)
-
-    r = value(r_key, True)
-    c = value(c_key, False) if c_key else 0.0
+    r = component(comp, r_key, f"{path} {table}")
+    c = component(comp, c_key, f"{path} {table}", positive=False) if c_key else 0.0
     names = r_key + (f" || {c_key}" if c_key else "")
     return Load(topology, r, c, f"tests/cases/synth/{topology}.toml {table} {names}")
 

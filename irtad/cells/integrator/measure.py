@@ -419,38 +419,20 @@ def run_swing(kit: dict, netlist: Path, run_root: Path, corners: list[str], load
     The swing is the kit file's (stated_swing) unless given. Any bench that fails (ngspice error, missing or garbled
     result, railed operating point) makes the whole run a MeasureError naming each failure: no figure is made.
     """
-    import os
-    from concurrent.futures import ThreadPoolExecutor
-
     from .. import get_cell
-    from ...flow import _run_bench
+    from ...flow import FlowError, run_benches
 
     swing = stated_swing(kit) if swing is None else swing
     if not corners:
         raise MeasureError("no corners to run the swing benches at")
-    cell = get_cell("integrator")
     netlist, run_root = Path(netlist).resolve(), Path(run_root).resolve()
     if not netlist.is_file():
         raise MeasureError(f"netlist {netlist} is missing")
     duts = {"": f'.include "{netlist}"'}     # the swing benches include the netlist under test only
-    jobs = [(b, c) for c in corners for b in swing_benches(swing, load, params)]
-    raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
-    errors = []
-
-    def one(job):
-        b, c = job
-        return b, c, _run_bench(kit, cell, b, c, duts, run_root / c / b.name)
-
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
-        for fut in [ex.submit(one, j) for j in jobs]:
-            try:
-                b, c, out = fut.result()
-                raw[c][b.name] = out
-            except Exception as e:  # a failed bench leaves the swing figures undecided
-                errors.append(f"{type(e).__name__}: {e}")
-    if errors:
-        raise MeasureError("swing benches failed:\n  " + "\n  ".join(errors))
-    return raw
+    try:
+        return run_benches(kit, get_cell("integrator"), swing_benches(swing, load, params), corners, duts, run_root)
+    except FlowError as e:  # a failed bench leaves the swing figures undecided
+        raise MeasureError(f"swing benches failed: {e}") from e
 
 
 def _swing_value(raw: dict[str, dict[str, float]], bench: str, name: str) -> float:
