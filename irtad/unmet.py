@@ -2,7 +2,7 @@
 
 It holds: every binding row x topology x kit not yet met (with the last run's worst corner of a cell that
 carries the row, measured with that topology's load, and for row 4 the provisional estimate of `irtad sim`, shown
-as such), every cell-level check of a binding row per kit and topology, every stretch row with its figure where one
+as such, naming every option of its run that is not the reference run's), every cell-level check of a binding row per kit and topology, every stretch row with its figure where one
 is measured (stretch rows gate nothing), the listed misses (tests/misses.toml), and every item of the requirements
 not yet built (irtad/inventory.toml).
 
@@ -339,9 +339,39 @@ def load_sim_summary(topo: str, directory: Path | None = None) -> dict:
         prov = d["provenance"]
         if not isinstance(prov["commit"], str) or not isinstance(prov["command"], str):
             raise RecordError(f"{what}: [provenance] is garbled")
+        if not isinstance(prov["options"], dict):
+            raise RecordError(f"{what}: [provenance.options] is not a table")
+        if prov["options"].get("seed") != prov["seed"]:
+            raise RecordError(f"{what}: [provenance] seed and [provenance.options] seed differ")
+        not_reference(d)
     except (KeyError, TypeError) as e:
         raise RecordError(f"{what}: missing or garbled entry {e}") from e
     return d
+
+
+def not_reference(summary: dict) -> list[str]:
+    """Each option of the run that wrote a summary that is not the reference run's (irtad.sim.reference), empty for
+    the reference run. A summary whose options record lacks an option is refused (RecordError)."""
+    from .sim import SimError
+    from .sim.reference import differences, reference_options
+
+    try:
+        return differences(summary["provenance"]["options"], reference_options(summary["topology"]))
+    except SimError as e:
+        raise RecordError(f"sim summary of {summary['topology']}: {e}") from e
+
+
+def run_text(summary: dict) -> str:
+    """The run a summary's figures come from, as a line of the list names it: commit and seed, and every option
+    that is not the reference run's."""
+    from .sim.reference import REFERENCE_COMMAND
+
+    prov = summary["provenance"]
+    unlike = not_reference(summary)
+    text = f"commit {prov['commit']}, seed {prov['seed']}"
+    if unlike:
+        text += f"; NOT the reference run `{REFERENCE_COMMAND}`: {', '.join(unlike)}"
+    return text
 
 
 # The load the amplifier figures of `irtad sim`'s estimator (tests/cases/sim/integrator_<kit>.toml) were measured
@@ -360,10 +390,9 @@ def estimate_text(summary: dict, kit: str, limit: float) -> str:
     for c in ("tt", "ss", "ff"):
         e = est[c]
         parts.append(f"{c} {e['peak_sndr_db']:.2f} dB" if e["stable"] else f"{c} unstable")
-    prov = summary["provenance"]
     return (f"; provisional estimate of `irtad sim` (behavioural loop with synth's components and the integrator's "
             f"measured amplifier, not an extracted modulator): peak SNDR {', '.join(parts)} (limit >= {limit:g} dB; "
-            f"commit {prov['commit']}, seed {prov['seed']}; {AMP_LOAD_NOTE.format(topology=summary['topology'])})")
+            f"{run_text(summary)}; {AMP_LOAD_NOTE.format(topology=summary['topology'])})")
 
 
 def s1_text(summary: dict) -> str:
@@ -374,7 +403,7 @@ def s1_text(summary: dict) -> str:
         return f"{what}: least SQNR {f['least_sqnr_db']:.2f} dB over {span}"
     rc = summary["rc"]
     return (f"{summary['topology']}: {one(rc['s1_design'], 'the design loop')}; "
-            f"{one(rc['s1_kit'], rc['s1_kit']['kit'] + ' centred')}")
+            f"{one(rc['s1_kit'], rc['s1_kit']['kit'] + ' centred')} ({run_text(summary)})")
 
 
 def _kits_checked() -> list[str]:

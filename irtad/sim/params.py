@@ -25,6 +25,7 @@ class SimSettings:
     estimator_levels_dbfs: tuple[float, ...]
     estimator_phases: int
     seed: int
+    kit: str                                     # kit of the centred loop and the row-4 estimator
     s1_spread: tuple[float, float]               # row S1's RC range
     s1_limit_db: float                           # row S1's limit
     row4_limit_db: float                         # row 4's limit
@@ -75,6 +76,9 @@ def settings(spec: dict | None = None) -> SimSettings:
     seed = t.get("seed")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise SimError(f"{w}: 'seed' must be an integer >= 0 (found {seed!r})")
+    kit = t.get("kit")
+    if not isinstance(kit, str) or kit not in spec.get("kits", []):
+        raise SimError(f"{w}: 'kit' must name a kit of the specification's kits (found {kit!r})")
     try:
         s1 = row("S1", spec).terms[0]
         r4 = row("4", spec).terms[0]
@@ -93,6 +97,7 @@ def settings(spec: dict | None = None) -> SimSettings:
         estimator_levels_dbfs=_nums(t, "estimator_levels_dbfs", w),
         estimator_phases=_posint(t, "estimator_phases", w),
         seed=seed,
+        kit=kit,
         s1_spread=s1_spread,
         s1_limit_db=float(s1.limit),
         row4_limit_db=float(r4.limit),

@@ -124,8 +124,9 @@ def _n(v) -> float:
     return -1.0 if v is None else float(v)
 
 
-def summary(r: dict, command: str, seed: int, commit: str) -> dict:
-    """The short summary committed as tests/cases/sim/<topology>.toml."""
+def summary(r: dict, command: str, seed: int, commit: str, options: dict) -> dict:
+    """The short summary of a run (the reference run's is committed as tests/cases/sim/<topology>.toml); options:
+    the run's options (irtad.sim.reference.options_record)."""
     lv, rc, j, c, e = r["levels"], r["rc"], r["jitter"], r["chen"], r["estimate"]
 
     def s1(s):
@@ -149,7 +150,7 @@ def summary(r: dict, command: str, seed: int, commit: str) -> dict:
         est[cn] = d
     return {
         "topology": r["topology"],
-        "provenance": {"command": command, "seed": seed, "commit": commit},
+        "provenance": {"command": command, "seed": seed, "commit": commit, "options": dict(options)},
         "levels": {"dbfs": [a for a, _ in lv["table"]], "sqnr_db": [s if s is not None else -1.0 for _, s in lv["table"]],
                    "peak_sqnr_db": lv["peak_sqnr_db"], "peak_level_dbfs": lv["peak_level_dbfs"],
                    "largest_stable_dbfs": lv["largest_stable_dbfs"], "jitter_sigma": lv["jitter_sigma"]},
@@ -171,7 +172,8 @@ def summary(r: dict, command: str, seed: int, commit: str) -> dict:
 
 SUMMARY_HEADER = """\
 # Summary of `irtad sim --model behav` for the {topo} loop (irtad.sim.report), read by the unmet list and the tests.
-# Do not edit: `irtad sim` writes it; the run that made it: {command} (seed {seed}, commit {commit}).
+# Do not edit: `irtad sim` writes it; the run that made it: {command} (seed {seed}, commit {commit}); its options
+# are in [provenance.options] (irtad.sim.reference tells them from the reference run's).
 # Units: levels in dBFS (0 dBFS = 1 Vpp differential; [rc.sqnr_db] is keyed by level); eps a relative change of
 # the RC product; sigma in Ts;
 # SQNR, SNDR and SNR in dB (-1.0 marks an unstable point); noise_v2 input-referred differential power in band, V^2.
@@ -179,7 +181,8 @@ SUMMARY_HEADER = """\
 """
 
 
-def write(r: dict, build: Path, out_dir: Path, command: str, seed: int, commit: str) -> tuple[Path, Path]:
+def write(r: dict, build: Path, out_dir: Path, command: str, seed: int, commit: str,
+          options: dict) -> tuple[Path, Path]:
     topo = r["topology"]
     d = Path(build) / "sim" / topo
     d.mkdir(parents=True, exist_ok=True)
@@ -190,7 +193,7 @@ def write(r: dict, build: Path, out_dir: Path, command: str, seed: int, commit: 
     (d / "report.txt").write_text(f"irtad sim --model behav, {topo}\n{head}\n\n{tables(r)}\n")
     from .plots import plot_all
     plot_all(r, d, head)
-    s = summary(r, command, seed, commit)
+    s = summary(r, command, seed, commit, options)
     out = Path(out_dir) / f"{topo}.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(SUMMARY_HEADER.format(topo=topo, command=command, seed=seed, commit=commit) + "\n" + to_toml(s))
