@@ -25,14 +25,18 @@ run: venv
 test: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-# Both loop filters: writes tests/cases/synth/cifb.toml and ciff.toml (the committed ones; a test compares them).
+# The reference run of synth (both loop filters at the specification's fs and bw, every kit): writes the committed
+# tests/cases/synth/cifb.toml and ciff.toml (a test regenerates and compares them). A run with other options writes
+# under build/synth/ instead.
 synth: venv
 	$(IRTAD) synth cifb
 	$(IRTAD) synth ciff
 
-# The behavioural loop of both topologies: tables and plots under $(BUILD)/sim/, summaries to tests/cases/sim/.
+# The reference run of the behavioural loop (both topologies, every option at its default): tables and plots under
+# $(BUILD)/sim/, summaries to the committed tests/cases/sim/. A run with other options writes its summaries under
+# $(BUILD)/sim/ instead.
 sim: venv
-	$(IRTAD) sim --model behav --pdk $(PDK) --build $(BUILD)
+	$(IRTAD) sim --model behav --build $(BUILD)
 
 gen: venv
 	$(IRTAD) gen --pdk $(PDK) --cell $(CELL) --build $(BUILD)

@@ -37,12 +37,17 @@ def parser() -> argparse.ArgumentParser:
         p = sub.add_parser(name, help=helptext)
         _add_common(p)
     p = sub.add_parser("synth", help="the loop filter of a topology, from the DT prototype to component values per "
-                                     "kit; writes tests/cases/synth/<topology>.toml")
+                                     "kit; the reference run writes tests/cases/synth/<topology>.toml, any other "
+                                     "<build>/synth/<topology>.toml")
     p.add_argument("topology", help="cifb or ciff")
     p.add_argument("--fs", default=None, help="sampling frequency in Hz (default: the specification's)")
     p.add_argument("--bw", default=None, help="signal band in Hz (default: the specification's)")
     p.add_argument("--pdk", default=None, help="one kit (default: every kit of the specification)")
-    p.add_argument("--out", default=None, help="folder of the coefficient file (default: tests/cases/synth)")
+    p.add_argument("--build", default="build", help="build folder (git-ignored): a run that is not the reference run "
+                                                 "writes <build>/synth/<topology>.toml")
+    p.add_argument("--out", default=None, help="folder of the coefficient file (default: tests/cases/synth for the "
+                                               "reference run, the specification's fs and bw for every kit; "
+                                               "<build>/synth otherwise)")
     p = sub.add_parser("sim", help="the behavioural loop: SQNR against level, RC spread and jitter, Chen 2011 "
                                    "beside, the provisional row-4 estimate; tables and plots under the build folder")
     from .sim.cli import add_arguments as sim_arguments

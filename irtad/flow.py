@@ -145,9 +145,15 @@ def gen(kit: dict, cell, build: Path) -> dict[str, Path]:
     require_step(kit, "gen")
     p = paths(build, kit, cell)
     p["dir"].mkdir(parents=True, exist_ok=True)
-    spice = cell.schematic(kit)
+    try:
+        spice = cell.schematic(kit)
+        script = cell.layout_script(kit, p["layout_dir"])
+    except (ValueError, KeyError) as e:
+        # the generator refuses inputs it cannot build from (synth's coefficient file missing, garbled or of
+        # another modulator, a value outside the kit's device ranges) with ValueError or KeyError
+        raise FlowError(f"cannot build the {cell.NAME} on {kit['kit']['name']} from its inputs: {e}") from e
     p["schematic"].write_text(spice)
-    p["layout_script"].write_text(cell.layout_script(kit, p["layout_dir"]))
+    p["layout_script"].write_text(script)
     print(f"gen: wrote {p['schematic']} and {p['layout_script']}")
     return p
 

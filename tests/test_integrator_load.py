@@ -93,6 +93,13 @@ def _component(topo, key, value):
     ("ciff", lambda t: t.replace("[kit.sky130A.components]", "[kit.sky130A.parts]"), "no \\[kit.\"sky130A\".components\\]"),
     ("ciff", lambda t: (SYNTH_DIR / "cifb.toml").read_text(), "holds topology 'cifb', not 'ciff'"),
     ("cifb", lambda t: "garbled = [\n", "cannot be read"),
+    # a file synthesised for another modulator (a run at another fs or bw), each entry just off the specification's
+    ("cifb", lambda t: t.replace("fs = 6400000.0", "fs = 6400000.1", 1), "fs = 6400000.1, the specification's"),
+    ("ciff", lambda t: t.replace("bw = 25000.0", "bw = 20000.0", 1), "bw = 20000.0, the specification's"),
+    ("cifb", lambda t: t.replace("scr_tau = 0.05", "scr_tau = 0.051", 1), "scr_tau = 0.051"),
+    ("ciff", lambda t: t.replace("scr_delay = 0.2", "scr_delay = 0.21", 1), "scr_delay = 0.21"),
+    ("cifb", lambda t: t.replace("scr_pulse_width = 0.5", "scr_pulse_width = 0.49", 1), "scr_pulse_width = 0.49"),
+    ("ciff", lambda t: t.replace("[modulator]", "[modulator_x]", 1), "no \\[modulator\\] table"),
 ], ids=lambda v: v if isinstance(v, str) and len(v) < 6 else None)
 def test_a_garbled_coefficient_file_is_no_load(tmp_path, topo, edit, why):
     _synth_copy(tmp_path, topo, edit)
@@ -183,3 +190,40 @@ def test_loads_are_finite_and_positive_on_every_kit():
         for topo in TOPOLOGIES:
             ld = topology_load(kit, topo)
             assert math.isfinite(ld.r_ohm) and ld.r_ohm > 0 and math.isfinite(ld.c_f) and ld.c_f >= 0
+
+
+# --- a cell that cannot be built from its inputs: one line, no traceback ------------------------------------------
+
+def _drop_kit(kit: str):
+    def edit(text: str) -> str:
+        out, skip = [], False
+        for line in text.splitlines(keepends=True):
+            if line.startswith("["):
+                skip = line.startswith((f'[kit."{kit}"', f"[kit.{kit}"))
+            if not skip:
+                out.append(line)
+        return "".join(out)
+    return edit
+
+
+@pytest.mark.parametrize("edit, kit, why", [
+    (_drop_kit("ihp-sg13g2"), "ihp-sg13g2", 'no [kit."ihp-sg13g2".components]'),
+    (lambda t: t.replace("fs = 6400000.0", "fs = 3200000.0", 1), "ihp-sg13g2", "fs = 3200000.0"),
+    (lambda t: "garbled = [\n", "ihp-sg13g2", "cannot be read"),
+], ids=["kit part missing", "another fs", "garbled"])
+def test_gen_on_a_coefficient_file_it_cannot_use_exits_1_with_one_line(tmp_path, edit, kit, why):
+    """The SG13G2 cell takes R and C from synth's CIFB file: a copy of the project with that file damaged (as a
+    one-kit or other-fs synth run written over it would leave it) fails `irtad gen` with one line naming it."""
+    from copies import make_copy, run_irtad
+
+    copy = make_copy(tmp_path / "copy")
+    f = copy / "tests" / "cases" / "synth" / "cifb.toml"
+    text = f.read_text()
+    assert edit(text) != text
+    f.write_text(edit(text))
+    p = run_irtad(copy, "gen", "--pdk", kit, "--cell", "integrator", "--build", str(tmp_path / "b"), timeout=300)
+    assert p.returncode == 1, (p.stdout, p.stderr)
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1 and lines[0].startswith("irtad gen: cannot build the integrator on ihp-sg13g2"), p.stderr
+    assert why in lines[0] and "Traceback" not in p.stderr
+    assert not list((tmp_path / "b").rglob("*.spice"))

@@ -234,3 +234,110 @@ def test_the_speed_benchmark_runs_and_prints_each_loop(tmp_path):
         bad = subprocess.run([sys.executable, str(REPO / "benchmarks" / "sim_speed.py"), "--samples", n],
                              cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
         assert bad.returncode == 2 and why in bad.stderr, bad.stderr
+
+
+# ---- where a run writes: the reference run into tests/cases/sim, any other run under <build>/sim ------------------
+
+COMMITTED = REPO / "tests" / "cases" / "sim"
+
+
+@pytest.fixture
+def writes(monkeypatch):
+    """compute, the tables and the writer replaced by stand-ins (nothing runs or is written): records where each
+    topology's summary would go and the options it would record."""
+    from irtad.sim import report
+
+    seen = []
+    monkeypatch.setattr(sim_main, "compute", lambda cf, figs, mod, meth, sett, opt: {"topology": cf.topology})
+    monkeypatch.setattr(report, "tables", lambda r: "tables")
+
+    def write(r, build, out_dir, command, seed, commit, options):
+        seen.append({"topology": r["topology"], "out": Path(out_dir), "options": options, "build": Path(build)})
+        return Path(build) / "sim" / r["topology"], Path(out_dir) / f"{r['topology']}.toml"
+
+    monkeypatch.setattr(report, "write", write)
+    return seen
+
+
+def _sim(args, capsys, tmp_path, out=None):
+    argv = ["sim", "--model", "behav", *args, "--build", str(tmp_path / "build")] + (["--out", out] if out else [])
+    code = cli.main(argv)
+    o, e = capsys.readouterr()
+    return code, o, e
+
+
+# options given at the reference run's values, or left out
+REFERENCE_ARGS = [
+    [], ["--topology", "cifb"], ["--topology", "ciff"], ["--seed", "7"], ["--samples", "65536"], ["--jitter", "0"],
+    ["--rc-spread", "-0.3:0.5"], ["--rc-spread", "-0.3:0.5:0.05"], ["--levels", "-100:0:2"], ["--pdk", "sky130A"],
+    ["--topology", "cifb", "--coeffs", str(REPO / "tests" / "cases" / "synth" / "cifb.toml")],
+    ["--amp-figures", str(COMMITTED / "integrator_sky130A.toml")],
+]
+
+
+@pytest.mark.parametrize("args", REFERENCE_ARGS, ids=[" ".join(a)[-40:] or "defaults" for a in REFERENCE_ARGS])
+def test_the_reference_run_writes_the_committed_folder(args, writes, capsys, tmp_path):
+    code, out, err = _sim(args, capsys, tmp_path)
+    assert code == 0, err
+    assert writes and all(w["out"] == COMMITTED for w in writes)
+    from irtad.sim.reference import reference_options
+
+    assert all(w["options"] == reference_options(w["topology"]) for w in writes)
+    assert "not the reference run" not in out
+
+
+def _copy(tmp_path: Path, rel: str) -> str:
+    p = tmp_path / Path(rel).name
+    p.write_bytes((REPO / rel).read_bytes())
+    return str(p)
+
+
+# one option just off the reference's, each option: (arguments, what the message names)
+NOT_REFERENCE = [
+    (["--seed", "8"], "--seed 8 (reference: 7)"),
+    (["--samples", "32768"], "--samples 32768 (reference: 65536)"),
+    (["--samples", "131072"], "--samples 131072 (reference: 65536)"),
+    (["--jitter", "1e-9"], "--jitter 1e-09 (reference: 0)"),
+    (["--rc-spread", "-0.3:0.51"], "--rc-spread -0.3:0.51 (reference: -0.3:0.5)"),
+    (["--rc-spread", "-0.29:0.5"], "--rc-spread -0.29:0.5 (reference: -0.3:0.5)"),
+    (["--rc-spread", "-0.3:0.5:0.1"], "--rc-spread step 0.1 (reference: 0.05)"),
+    (["--levels", "-10:0:5"], "--levels -10:0:5 (reference: -100:0:2)"),
+    (["--levels", "-100:0:2.5"], "--levels -100:0:2.5 (reference: -100:0:2)"),
+    (["--topology", "cifb", "--coeffs", "{copy:tests/cases/synth/cifb.toml}"], "--coeffs "),
+    (["--amp-figures", "{copy:tests/cases/sim/integrator_sky130A.toml}"], "--amp-figures "),
+]
+
+
+def _fill_copy(args: list[str], tmp_path: Path) -> list[str]:
+    return [_copy(tmp_path, a[6:-1]) if a.startswith("{copy:") else a for a in args]
+
+
+@pytest.mark.parametrize("args,named", NOT_REFERENCE, ids=[" ".join(a)[-40:] for a, _ in NOT_REFERENCE])
+def test_a_run_that_is_not_the_reference_writes_under_build_and_says_so(args, named, writes, capsys, tmp_path):
+    code, out, err = _sim(_fill_copy(args, tmp_path), capsys, tmp_path)
+    assert code == 0, err
+    assert writes and all(w["out"] == tmp_path / "build" / "sim" for w in writes)
+    lines = [ln for ln in out.splitlines() if "not the reference run" in ln]
+    assert len(lines) == len(writes) and all(named in ln and "unchanged" in ln for ln in lines), out
+    for w, ln in zip(writes, lines):
+        assert str(COMMITTED / f"{w['topology']}.toml") in ln
+
+
+@pytest.mark.parametrize("args,named", NOT_REFERENCE, ids=[" ".join(a)[-40:] for a, _ in NOT_REFERENCE])
+def test_a_run_that_is_not_the_reference_may_not_write_the_committed_folder(args, named, writes, capsys, tmp_path):
+    for out_dir in (str(COMMITTED), str(COMMITTED) + "/", os.path.relpath(COMMITTED)):
+        code, out, err = _sim(_fill_copy(args, tmp_path), capsys, tmp_path, out=out_dir)
+        assert code == 2, (out, err)
+        lines = err.strip().splitlines()
+        assert len(lines) == 1 and "not the reference run" in lines[0] and named in lines[0], err
+        assert out == "" and writes == []
+
+
+def test_the_summary_records_the_options_a_run_was_given(writes, capsys, tmp_path):
+    code, _, err = _sim(["--topology", "ciff", "--samples", "32768", "--seed", "3", "--levels", "-10:0:5",
+                         "--rc-spread", "-0.1:0.1:0.1", "--jitter", "0.001"], capsys, tmp_path)
+    assert code == 0, err
+    o = writes[0]["options"]
+    assert (o["samples"], o["seed"], o["levels_dbfs"], o["rc_spread"], o["rc_step"], o["jitter"], o["pdk"]) == (
+        32768, 3, [-10.0, 0.0, 5.0], [-0.1, 0.1], 0.1, 0.001, "sky130A")
+    assert o["coeffs"] == "tests/cases/synth/ciff.toml" and o["amp_figures"] == "tests/cases/sim/integrator_sky130A.toml"

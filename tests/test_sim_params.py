@@ -47,12 +47,13 @@ def test_settings_the_checks_use_are_the_specification_files():
     assert s.estimator_levels_dbfs == tuple(sim["estimator_levels_dbfs"])
     assert s.estimator_phases == sim["estimator_phases"]
     assert s.seed == sim["seed"] and isinstance(s.seed, int)
+    assert s.kit == sim["kit"] and s.kit in spec["kits"]
     s1, r4 = _row(spec, "S1"), _row(spec, "4")
     assert s.s1_spread == tuple(s1["rc_spread"])
     assert s.s1_limit_db == s1["terms"][0]["limit"] and s1["terms"][0]["quantity"] == "sqnr_rc_spread"
     assert s.row4_limit_db == r4["terms"][0]["limit"] and r4["terms"][0]["quantity"] == "peak_sndr"
     # the values the specification holds today (a change to the file shows here as well as above)
-    assert (s.s1_spread, s.s1_limit_db, s.row4_limit_db, s.seed) == ((-0.30, 0.50), 90.0, 80.0, 7)
+    assert (s.s1_spread, s.s1_limit_db, s.row4_limit_db, s.seed, s.kit) == ((-0.30, 0.50), 90.0, 80.0, 7, "sky130A")
 
 
 def test_synth_settings_the_sim_runs_with_are_the_specification_files():
@@ -115,7 +116,7 @@ def test_estimator_corners_and_temperatures_are_the_specification_files(monkeypa
 # ---- the [sim] table garbled --------------------------------------------------------------------------------------
 
 SIM_KEYS = ["rc_spread", "rc_step", "rc_levels_dbfs", "levels_dbfs", "jitter_sigmas", "jitter_level_dbfs",
-            "estimator_levels_dbfs", "estimator_phases", "seed"]
+            "estimator_levels_dbfs", "estimator_phases", "seed", "kit"]
 LIST_KEYS = {"rc_spread", "rc_levels_dbfs", "levels_dbfs", "jitter_sigmas", "estimator_levels_dbfs"}
 
 
@@ -200,6 +201,7 @@ RANGES = [
     ("estimator_phases", 4.0, 4),                         # an integer, not a float
     ("seed", -1, 0),
     ("seed", 7.0, 7),
+    ("kit", "nokit", "ihp-sg13g2"),                      # a kit of the specification's kits
 ]
 
 

@@ -662,3 +662,53 @@ def test_a_missing_sim_summary_is_refused(tmp_path, monkeypatch, capsys):
     status, _, err = _unmet(capsys, tmp_path / "nobuild")
     assert status == EXIT_UNREADABLE
     assert "ciff.toml is missing" in err
+
+
+# --- a summary of a run that is not the reference run: every line drawn from it names the options that differ ----
+
+def test_the_committed_summaries_are_the_reference_runs():
+    for t in TOPOLOGIES:
+        s = unmet.load_sim_summary(t)
+        assert unmet.not_reference(s) == [], t
+        assert "NOT the reference run" not in unmet.run_text(s)
+
+
+# (edit of the options record, what the lines must name)
+OTHER_RUNS = [
+    (lambda t: t.replace("samples = 65536", "samples = 32768"), "--samples 32768 (reference: 65536)"),
+    (lambda t: t.replace("rc_step = 0.05", "rc_step = 0.1"), "--rc-spread step 0.1 (reference: 0.05)"),
+    (lambda t: t.replace("levels_dbfs = [-100.0, 0.0, 2.0]", "levels_dbfs = [-10.0, 0.0, 5.0]"),
+     "--levels -10:0:5 (reference: -100:0:2)"),
+    (lambda t: t.replace("jitter = 0.0", "jitter = 0.001"), "--jitter 0.001 (reference: 0)"),
+    (lambda t: t.replace('coeffs = "tests/cases/synth/', 'coeffs = "/tmp/mine/'), "--coeffs /tmp/mine/"),
+]
+
+
+@pytest.mark.parametrize("edited", TOPOLOGIES)
+@pytest.mark.parametrize("edit, named", OTHER_RUNS, ids=[n.split(" (")[0] for _, n in OTHER_RUNS])
+def test_a_line_from_another_run_names_its_options_and_the_others_do_not(tmp_path, monkeypatch, edit, named, edited):
+    """One topology's summary from another run, the other's the reference run's, each way round."""
+    monkeypatch.setattr(unmet, "SIM_DIR", _sim_dir(tmp_path, edit, topo=edited))
+    lines, _ = unmet_lines(tmp_path / "nobuild")
+    other = next(t for t in TOPOLOGIES if t != edited)
+    row4 = {t: next(ln for ln in lines if ln.startswith("  - row 4 (") and f". {t} . sky130A:" in ln)
+            for t in TOPOLOGIES}
+    assert "NOT the reference run `irtad sim --model behav`" in row4[edited] and named in row4[edited]
+    assert "NOT the reference run" not in row4[other]
+    s1 = next(ln for ln in lines if ln.startswith("  - row S1 ("))
+    part = {t: s1.split(f"{t}: the design loop", 1)[1].split("; ciff: the design loop")[0] for t in TOPOLOGIES}
+    assert named in part[edited] and "NOT the reference run" not in part[other]
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: t.replace("[provenance.options]", "[provenance.other]"), "options"),
+    (lambda t: t.replace("samples = 65536\n", ""), "no 'samples'"),
+    (lambda t: t.replace('pdk = "sky130A"\n', ""), "no 'pdk'"),
+    (lambda t: t.replace("seed = 7\n", "seed = 8\n", 2).replace("seed = 8\n", "seed = 7\n", 1), "seed"),
+])
+def test_a_garbled_options_record_is_refused(tmp_path, monkeypatch, capsys, edit, why):
+    monkeypatch.setattr(unmet, "SIM_DIR", _sim_dir(tmp_path, edit))
+    with pytest.raises(RecordError, match=why):
+        unmet.load_sim_summary("cifb")
+    status, _, err = _unmet(capsys, tmp_path / "nobuild")
+    assert status == EXIT_UNREADABLE and "sim summary" in err

@@ -1,4 +1,11 @@
-"""`irtad synth cifb|ciff [--fs F] [--bw B] [--pdk K] [--out DIR]`.
+"""`irtad synth cifb|ciff [--fs F] [--bw B] [--pdk K] [--build DIR] [--out DIR]`.
+
+Where the file goes. The reference run is a topology at the specification's fs and bw for every kit of the
+specification (no --pdk; --fs and --bw at the specification's values or left out): it writes
+tests/cases/synth/<topology>.toml, the committed coefficient file from which the cells take their R and C, the
+benches their loads, `irtad sim` its loop and the tests their reference data. Any other run (another fs or bw, one
+kit) writes <build>/synth/<topology>.toml, says so, and leaves the committed file as it is; --out names another
+folder; --out naming tests/cases/synth for a run that is not the reference run is refused (exit 2).
 
 A wrong argument (unknown topology, fs or bw not a positive number, bw >= fs/2, unknown kit) gives one line on
 stderr naming it and exit 2, before anything is computed or written. A synthesis whose own check fails (the
@@ -32,6 +39,21 @@ def _positive(text, name):
     return v
 
 
+def not_reference(mod, spec: dict, pdk: str | None) -> list[str]:
+    """Each option of a run that is not the reference run's (the specification's fs and bw, every kit)."""
+    from .params import modulator
+
+    ref = modulator(spec)
+    out = []
+    if mod.fs != ref.fs:
+        out.append(f"--fs {mod.fs:.10g} (reference: {ref.fs:.10g})")
+    if mod.bw != ref.bw:
+        out.append(f"--bw {mod.bw:.10g} (reference: {ref.bw:.10g})")
+    if pdk is not None:
+        out.append(f"--pdk {pdk} (reference: every kit, {', '.join(spec['kits'])})")
+    return out
+
+
 def main(args) -> int:
     try:
         if args.topology not in TOPOLOGIES:
@@ -47,6 +69,13 @@ def main(args) -> int:
             load_kit(k)
             if k not in spec["kits"]:
                 raise KitError(f"kit '{k}' is not a kit of the specification")
+        unlike = not_reference(mod, spec, args.pdk)
+        build = Path(getattr(args, "build", None) or "build")
+        out_dir = Path(args.out) if args.out else (build / "synth" if unlike else DEFAULT_OUT)
+        if unlike and out_dir.resolve() == DEFAULT_OUT.resolve():
+            raise SynthError(f"--out {args.out}: that folder holds the reference run's coefficient files, which the "
+                             f"cells, the benches, `irtad sim` and the tests read, and this run is not the reference "
+                             f"run ({'; '.join(unlike)}): give another --out, or none (then {build / 'synth'})")
     except (SynthError, KitError, SpecError) as e:
         print(f"irtad synth: {e}", file=sys.stderr)
         return 2
@@ -59,6 +88,10 @@ def main(args) -> int:
         print(f"irtad synth: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     print(report.tables(t, kd))
-    path = report.write(t, kd, Path(args.out) if args.out else DEFAULT_OUT)
+    path = report.write(t, kd, out_dir)
     print(f"irtad synth: wrote {path}")
+    if unlike:
+        print(f"irtad synth: not the reference run ({'; '.join(unlike)}); the committed coefficient file "
+              f"{DEFAULT_OUT / (args.topology + '.toml')}, which the cells, the benches and `irtad sim` read, is "
+              f"unchanged")
     return 0

@@ -13,7 +13,8 @@ The virtual grounds are taken as ideal AC grounds, the most that the load can be
 loop gain at the crossover is not modelled.
 
 A load that cannot be read (a missing or garbled file, table or component, a value that is not a positive finite
-number for r2 or not a finite non-negative one for c_ff1) raises LoadError: there is no default load.
+number for r2 or not a finite non-negative one for c_ff1, a file synthesised for another modulator than the
+specification's) raises LoadError: there is no default load.
 """
 
 from __future__ import annotations
@@ -48,18 +49,33 @@ class Load:
         return f"{self.topology} load {self.r_ohm / 1e3:.4g} kOhm{c} per side"
 
 
+# [modulator] entries of a coefficient file that must equal the specification's (irtad.synth.params.Modulator)
+MODULATOR_KEYS = (("fs", "fs"), ("bw", "bw"), ("scr_tau", "tau"), ("scr_delay", "delay"),
+                  ("scr_pulse_width", "width"))
+
+
 def synth_components(path: Path, kit_name: str, topology: str | None = None) -> dict:
     """The `[kit.<kit_name>.components]` table of the coefficient file at `path`, read through
     irtad.synth.checks.load_file (which never imports cells or flow); with `topology`, the file must be that
-    topology's. LoadError when the file cannot be read or holds no such table."""
+    topology's. The file's [modulator] must be the specification's (a file synthesised at another fs or bw is
+    refused). LoadError when the file cannot be read, is of another modulator or holds no such table."""
     from ...synth.checks import SynthError, load_file
+    from ...synth.params import modulator
 
     try:
         d = load_file(path)
+        want = modulator()
     except SynthError as e:
         raise LoadError(str(e)) from e
     if topology is not None and d.get("topology") != topology:
         raise LoadError(f"{path} holds topology {d.get('topology')!r}, not {topology!r}")
+    mod = d.get("modulator")
+    if not isinstance(mod, dict):
+        raise LoadError(f"{path}: no [modulator] table")
+    for key, attr in MODULATOR_KEYS:
+        if mod.get(key) != getattr(want, attr):
+            raise LoadError(f"{path} [modulator]: {key} = {mod.get(key)!r}, the specification's is "
+                            f"{getattr(want, attr)!r}: the file was synthesised for another modulator")
     comp = d.get("kit", {}).get(kit_name, {}).get("components")
     if not isinstance(comp, dict):
         raise LoadError(f'{path}: no [kit."{kit_name}".components]')

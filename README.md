@@ -68,12 +68,32 @@ irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic] [--topology cifb|ciff]
 irtad run     --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff   # the whole flow on SG13G2
 irtad unmet                                         # the one list of unmet figures
-irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--out DIR]   # also: make synth
+irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--build DIR] [--out DIR]
 python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
 irtad sim --model behav [--topology cifb|ciff] [--rc-spread -0.3:0.5] [--jitter SIGMA] [--levels -100:0:2]
-          [--seed 7] [--samples 65536]              # the behavioural loop (docs/sim.md); also: make sim
+          [--seed 7] [--samples 65536] [--pdk sky130A] [--coeffs FILE] [--amp-figures FILE] [--build DIR] [--out DIR]
 python benchmarks/sim_speed.py                      # samples/s of the behavioural loop, with and without its non-idealities
+make synth                                          # the reference run of synth: both topologies, defaults
+make sim                                            # the reference run of sim: both topologies, defaults
 ```
+
+`irtad synth` and `irtad sim` write into the committed folders `tests/cases/synth/` and `tests/cases/sim/` only on
+their reference run, and `make synth` and `make sim` are those runs:
+- synth's reference run is a topology at the specification's fs and bw for every kit: no `--pdk`, and `--fs` and
+  `--bw` left out or at the specification's values (6.4e6, 25e3). Its file is the one the cells take their R and C
+  from (the SG13G2 integrator), the benches their loads, `irtad sim` its loop, and the tests their reference data.
+- sim's reference run is `irtad sim --model behav` with every other option left out or at its default (the
+  specification's `[sim]` table: seed 7, RC spread -0.3:0.5 in steps of 0.05, levels -100:0:2, kit sky130A; no
+  jitter; synth's record of 65,536 samples; the committed coefficient and amplifier-figure files). Its summaries are
+  what the unmet list prints for row 4's estimate and row S1, and what the tests recompute.
+
+Any other run (another fs or bw, one kit, another seed, record, grid, jitter or input file) writes its file under
+the build folder instead (`build/synth/<topology>.toml`, `build/sim/<topology>.toml`), prints that it is not the
+reference run with each option that differs, and leaves the committed file unchanged; `--out` names another folder,
+and `--out` naming the committed folder for such a run is refused with one line and exit status 2. Each sim summary
+records the options of its run, and the unmet list names every option that is not the reference run's on each line
+drawn from it ("NOT the reference run"). A coefficient file synthesised at another fs or bw, or without the kit's
+part, is refused by the cells and benches with one line (`irtad gen` exits 1), never used.
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
 (after printing the whole list), and 4 when the met record, the specification, the inventory or the misses list
@@ -93,8 +113,9 @@ and bw >= fs/2. A flow step that a kit file does not list among its flow_steps e
 0.05/(z-1)^3 to a third-order CT loop filter for each topology, with the SCR DAC pulse (tau 5 % Ts, window 50 % Ts
 opening 20 % Ts after the comparator samples) and, for `sim`'s comparison, an NRZ pulse; place full scale, scale
 the states, find the RC-spread windows, and per kit centre the RC product, size the components and split the noise
-budget. They print the tables and write `tests/cases/synth/<topology>.toml`, whose header states the normalisation
-of every quantity; a test regenerates both files and compares them with the committed ones.
+budget. They print the tables and write the coefficient file `<topology>.toml` (into `tests/cases/synth/` on the
+reference run, see "Commands"), whose header states the normalisation of every quantity; a test regenerates both
+committed files and compares them with a fresh synthesis.
 
 How each step is done and checked:
 - Mapping (`mapping.py`): the sampled pulse response from the matrix exponential of the loop augmented by the
@@ -176,7 +197,9 @@ What the figures say, and what stays open:
 RC spread (with synth's windows recomputed and row S1 measured), SCR against NRZ under clock jitter, the source's
 figures beside ours, and a provisional row-4 estimate from a circuit-level loop fed with the SKY130 integrator's
 measured amplifier. The models, what they leave out, and the full figures are in `docs/sim.md`; the summaries are
-`tests/cases/sim/cifb.toml` and `ciff.toml`. Key figures (`irtad sim --model behav`, seed 7, commit 699dacf):
+`tests/cases/sim/cifb.toml` and `ciff.toml`, written by the reference run (`make sim`, see "Commands"). Key figures
+(`irtad sim --model behav`, seed 7, commit 699dacf; the reference run on the commit that records its options in
+the summaries gave the same figures):
 
 | | CIFB | CIFF |
 |---|---|---|

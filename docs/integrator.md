@@ -253,7 +253,9 @@ suffix, one finger per unit and `m` for multiplicity, e.g.
 `xamp_xm1 xamp_d1a sump xamp_tail vss sg13_lv_nmos w=5u l=0.5u ng=1 m=6` and `xrip inp sump vss rhigh w=0.5u
 l=20.31u m=1`.
 
-R and C per side are synth's CIFB values for SG13G2 (`tests/cases/synth/cifb.toml`, read by the generator):
+R and C per side are synth's CIFB values for SG13G2 (`tests/cases/synth/cifb.toml`, which only synth's reference
+run writes, README "Commands"; read by the generator, which refuses with one line a file synthesised at another fs
+or bw or without the SG13G2 part):
 66.1 kOhm (one rhigh segment, l = 20.31 um) and 34.2 pF (six MIM units of 61.61 x 61.61 um). The amplifier keeps
 SKY130's two-stage structure (nfet input pair, pfet loads on the first stage's own common mode, pfet common source,
 CMFB into nfet sinks, Miller caps with nulling resistors) and adds, as parameters of the same generator:

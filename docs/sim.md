@@ -6,15 +6,23 @@ docstring states its model; this page says what the items are, which model each 
 
 ```
 irtad sim --model behav [--topology cifb|ciff|cifb,ciff] [--pdk sky130A] [--rc-spread -0.3:0.5[:0.05]]
-          [--jitter SIGMA] [--levels -100:0:2] [--seed 7] [--samples 65536]
+          [--jitter SIGMA] [--levels -100:0:2] [--seed 7] [--samples 65536] [--coeffs FILE]
+          [--amp-figures FILE] [--build DIR] [--out DIR]
+make sim                            # the reference run: both topologies, every option at its default
 python benchmarks/sim_speed.py      # samples/s on one core: ideal loop, with jitter, circuit-level loop
 ```
 
 Defaults come from the specification's `[sim]` table (method settings, not limits). Output: the tables and the
 report printed and written to `build/sim/<topology>/` (`levels.txt`, `rc.txt`, `jitter.txt`, `chen.txt`,
-`estimate.txt`, `report.txt`, and the plots `sqnr_vs_level.png`, `sqnr_vs_rc.png`, `snr_vs_jitter.png`), and the
-summary `tests/cases/sim/<topology>.toml`, which the unmet list and `tests/test_sim_summary.py` read. Every file
-names the command, the seed and the commit of its run. Sweeps run in a pool of worker processes, one per core
+`estimate.txt`, `report.txt`, and the plots `sqnr_vs_level.png`, `sqnr_vs_rc.png`, `snr_vs_jitter.png`), and a
+summary `<topology>.toml`. Every file names the command, the seed and the commit of its run; the summary also
+records every option of the run (`[provenance.options]`).
+
+Only the reference run writes the committed summary `tests/cases/sim/<topology>.toml`, which the unmet list and
+`tests/test_sim_summary.py` read: `irtad sim --model behav` with every other option left out or at its default
+(`irtad.sim.reference`). Any other run writes `build/sim/<topology>.toml`, prints each option that differs from
+the reference run's and that the committed summary is unchanged; `--out tests/cases/sim` for such a run is refused
+(exit 2). The unmet list names each option that is not the reference run's on every line drawn from a summary. Sweeps run in a pool of worker processes, one per core
 the process may use, each run with a seed set by the level or sigma it serves (`irtad.sim.sweeps`).
 
 ## The models
