@@ -1,5 +1,6 @@
 # Summary of `irtad sim --model behav` for the ciff loop (irtad.sim.report), read by the unmet list and the tests.
-# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav (seed 7, commit 699dacf).
+# Do not edit: `irtad sim` writes it; the run that made it: irtad sim --model behav --build build (seed 7, commit e426bbd); its options
+# are in [provenance.options] (irtad.sim.reference tells them from the reference run's).
 # Units: levels in dBFS (0 dBFS = 1 Vpp differential; [rc.sqnr_db] is keyed by level); eps a relative change of
 # the RC product; sigma in Ts;
 # SQNR, SNDR and SNR in dB (-1.0 marks an unstable point); noise_v2 input-referred differential power in band, V^2.
@@ -8,9 +9,20 @@
 topology = "ciff"
 
 [provenance]
-command = "irtad sim --model behav"
+command = "irtad sim --model behav --build build"
 seed = 7
-commit = "699dacf"
+commit = "e426bbd"
+
+[provenance.options]
+pdk = "sky130A"
+rc_spread = [-0.3, 0.5]
+rc_step = 0.05
+levels_dbfs = [-100.0, 0.0, 2.0]
+jitter = 0.0
+seed = 7
+samples = 65536
+coeffs = "tests/cases/synth/ciff.toml"
+amp_figures = "tests/cases/sim/integrator_sky130A.toml"
 
 [levels]
 dbfs = [-100.0, -98.0, -96.0, -94.0, -92.0, -90.0, -88.0, -86.0, -84.0, -82.0, -80.0, -78.0, -76.0, -74.0, -72.0, -70.0, -68.0, -66.0, -64.0, -62.0, -60.0, -58.0, -56.0, -54.0, -52.0, -50.0, -48.0, -46.0, -44.0, -42.0, -40.0, -38.0, -36.0, -34.0, -32.0, -30.0, -28.0, -26.0, -24.0, -22.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0]

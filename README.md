@@ -198,8 +198,8 @@ RC spread (with synth's windows recomputed and row S1 measured), SCR against NRZ
 figures beside ours, and a provisional row-4 estimate from a circuit-level loop fed with the SKY130 integrator's
 measured amplifier. The models, what they leave out, and the full figures are in `docs/sim.md`; the summaries are
 `tests/cases/sim/cifb.toml` and `ciff.toml`, written by the reference run (`make sim`, see "Commands"). Key figures
-(`irtad sim --model behav`, seed 7, commit 699dacf; the reference run on the commit that records its options in
-the summaries gave the same figures):
+(`make sim`, that is `irtad sim --model behav --build build`, seed 7, commit e426bbd; every figure is the same as
+the run of commit 699dacf gave):
 
 | | CIFB | CIFF |
 |---|---|---|
