@@ -43,10 +43,6 @@ def path_text(path: Path) -> str:
         return p.as_posix()
 
 
-def coeffs_path(topology: str) -> Path:
-    return Path(REPO_DIR) / "tests" / "cases" / "synth" / f"{topology}.toml"
-
-
 def amp_figures_path(kit: str) -> Path:
     return SUMMARY_DIR / f"integrator_{kit}.toml"
 
@@ -61,12 +57,13 @@ def options_record(*, kit: str, rc_spread: tuple[float, float], rc_step: float, 
 
 def reference_options(topology: str, spec: dict | None = None) -> dict:
     """The reference run's options for a topology, from the specification."""
+    from .coeffs import default_path
     from .params import settings, synth_settings
 
     sett = settings(spec)
     _, meth = synth_settings(spec)
     return options_record(kit=sett.kit, rc_spread=sett.rc_spread, rc_step=sett.rc_step, levels=sett.levels_dbfs,
-                          jitter=0.0, seed=sett.seed, samples=meth.record, coeffs=coeffs_path(topology),
+                          jitter=0.0, seed=sett.seed, samples=meth.record, coeffs=default_path(topology),
                           amp_figures=amp_figures_path(sett.kit))
 
 
