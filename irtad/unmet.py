@@ -30,12 +30,13 @@ from pathlib import Path
 
 from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, load_results
+from .sim.reference import SUMMARY_DIR
 from .spec import load_spec, rows
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
 MET_PATH = REPO_DIR / "records" / "met.toml"
-SIM_DIR = REPO_DIR / "tests" / "cases" / "sim"     # `irtad sim`'s summaries, <topology>.toml
+SIM_DIR = SUMMARY_DIR     # `irtad sim`'s committed summaries, <topology>.toml (its reference run's)
 
 EXIT_ONCE_MET_MISSED = 3
 EXIT_UNREADABLE = 4

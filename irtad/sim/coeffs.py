@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SimError
-from ..synth.checks import load_file, loop_of
+from ..synth.checks import check_modulator, load_file, loop_of
 from ..synth.loop import Loop
 from ..synth.params import Modulator, SynthError
 
@@ -87,13 +87,10 @@ def load(path: Path, topology: str, mod: Modulator) -> Coeffs:
     where = f"coefficient file {path}"
     if d["topology"] != topology:
         raise SimError(f"{where}: it holds topology {d['topology']!r}, not {topology!r}")
-    m = _table(d, "modulator", where)
-    for key, want in (("fs", mod.fs), ("bw", mod.bw), ("scr_tau", mod.tau), ("scr_delay", mod.delay),
-                      ("scr_pulse_width", mod.width), ("full_scale_vpp_diff", mod.input_range_vpp_diff)):
-        got = _num(m, key, f"{where} [modulator]")
-        if got != want:
-            raise SimError(f"{where} [modulator]: {key} = {got!r}, the specification's is {want!r}: the file was "
-                           f"written under other settings; run `irtad synth {topology}`")
+    try:
+        check_modulator(d, mod, where)
+    except SynthError as e:
+        raise SimError(str(e)) from e
     try:
         loops = {k: loop_of(d, k) for k in ("scr", "nrz")}
     except SynthError as e:

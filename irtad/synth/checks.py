@@ -17,6 +17,27 @@ from .params import SynthError
 MAPPING_KEYS = ("pulse", "delay", "width", "tau", "l")
 
 
+# [modulator] entries of a coefficient file, each with the Modulator field (the specification's) it must equal
+MODULATOR_FIELDS = (("fs", "fs"), ("bw", "bw"), ("scr_tau", "tau"), ("scr_delay", "delay"),
+                    ("scr_pulse_width", "width"), ("full_scale_vpp_diff", "input_range_vpp_diff"))
+
+
+def check_modulator(d: dict, mod, where: str) -> None:
+    """A coefficient file's [modulator] against the modulator `mod` (irtad.synth.params.Modulator): SynthError naming
+    the first entry that is missing, not a number, or not equal, so that a file synthesised for another modulator
+    (another fs or bw, another SCR pulse) is never used."""
+    m = d.get("modulator")
+    if not isinstance(m, dict):
+        raise SynthError(f"{where}: no [modulator] table")
+    for key, attr in MODULATOR_FIELDS:
+        got, want = m.get(key), getattr(mod, attr)
+        if isinstance(got, bool) or not isinstance(got, (int, float)):
+            raise SynthError(f"{where} [modulator]: '{key}' is missing or not a number (found {got!r})")
+        if got != want:
+            raise SynthError(f"{where} [modulator]: {key} = {got!r}, the specification's is {want!r}: the file was "
+                             f"synthesised for another modulator")
+
+
 def _finite(v, where):
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
         raise SynthError(f"{where}: not a finite number ({v!r})")

@@ -49,33 +49,21 @@ class Load:
         return f"{self.topology} load {self.r_ohm / 1e3:.4g} kOhm{c} per side"
 
 
-# [modulator] entries of a coefficient file that must equal the specification's (irtad.synth.params.Modulator)
-MODULATOR_KEYS = (("fs", "fs"), ("bw", "bw"), ("scr_tau", "tau"), ("scr_delay", "delay"),
-                  ("scr_pulse_width", "width"))
-
-
 def synth_components(path: Path, kit_name: str, topology: str | None = None) -> dict:
     """The `[kit.<kit_name>.components]` table of the coefficient file at `path`, read through
     irtad.synth.checks.load_file (which never imports cells or flow); with `topology`, the file must be that
     topology's. The file's [modulator] must be the specification's (a file synthesised at another fs or bw is
     refused). LoadError when the file cannot be read, is of another modulator or holds no such table."""
-    from ...synth.checks import SynthError, load_file
+    from ...synth.checks import SynthError, check_modulator, load_file
     from ...synth.params import modulator
 
     try:
         d = load_file(path)
-        want = modulator()
+        if topology is not None and d.get("topology") != topology:
+            raise LoadError(f"{path} holds topology {d.get('topology')!r}, not {topology!r}")
+        check_modulator(d, modulator(), str(path))
     except SynthError as e:
         raise LoadError(str(e)) from e
-    if topology is not None and d.get("topology") != topology:
-        raise LoadError(f"{path} holds topology {d.get('topology')!r}, not {topology!r}")
-    mod = d.get("modulator")
-    if not isinstance(mod, dict):
-        raise LoadError(f"{path}: no [modulator] table")
-    for key, attr in MODULATOR_KEYS:
-        if mod.get(key) != getattr(want, attr):
-            raise LoadError(f"{path} [modulator]: {key} = {mod.get(key)!r}, the specification's is "
-                            f"{getattr(want, attr)!r}: the file was synthesised for another modulator")
     comp = d.get("kit", {}).get(kit_name, {}).get("components")
     if not isinstance(comp, dict):
         raise LoadError(f'{path}: no [kit."{kit_name}".components]')
