@@ -2,8 +2,10 @@
 
 Exit status of `irtad unmet` (and of `irtad run`, which ends with it): 0 when no row once met is missed;
 3 when a row recorded in records/met.toml as once met is not met now (the whole list is printed first);
-4 when the met record, the specification, the inventory or the misses list cannot be read. Any command exits 2
-on a wrong argument or an unknown kit or cell, and the sign-off and measure steps exit 1 on a miss or an error.
+4 when the met record, the specification, the inventory or the misses list cannot be read. `irtad unmet` judges
+every row of the record; `irtad run` only those of the kit and cell it ran (another kit's missing or stale results
+are printed and leave its status alone). Any command exits 2 on a wrong argument or an unknown kit or cell, and the
+sign-off and measure steps exit 1 on a miss or an error.
 """
 
 from __future__ import annotations
@@ -61,7 +63,8 @@ def parser() -> argparse.ArgumentParser:
                    help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
                         "topology of the specification in turn)")
     p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load), "
-                                   "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet")
+                                   "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet judged on "
+                                   "the rows once met of this kit and cell only")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
     unmet_help = (f"print the one list of unmet figures; exit {EXIT_ONCE_MET_MISSED} when a row once met "

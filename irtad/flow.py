@@ -461,8 +461,11 @@ def figure_table(results: dict, cell) -> str:
 
 
 def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
-    """The main job. Returns 1 when DRC or LVS fails, else the exit status of `irtad unmet` (0, or its codes for
-    a row once met and now missed and for a record it cannot read); a row never met is listed, not gated here."""
+    """The main job. Returns 1 when DRC or LVS fails, else the exit status of `irtad unmet` judged on the rows once
+    met of this run's kit and cell only (0, or its codes for such a row missed now and for a record it cannot read):
+    another kit's rows, whose results this run does not make, are printed and leave the status alone (`irtad unmet`
+    and CI judge them). A row never met is listed, not gated here. A run of fewer corners than the specification's
+    leaves each row undecided, and an undecided row once met counts as missed: the run says so before the list."""
     for step in ("layout", "drc", "lvs", "pex", "measure"):
         require_step(kit, step)
     layout(kit, cell, build)
@@ -472,5 +475,12 @@ def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:
     measure_topologies(kit, cell, build, corners, view="extracted")
     from .unmet import main as unmet_main
 
-    status = unmet_main(Path(build))
+    spec_corners = list(load_spec()["corners"])
+    left_out = [c for c in spec_corners if c not in corners]
+    if left_out:
+        print(f"irtad run: this run measured corners {','.join(corners)}, not {','.join(left_out)}: the rows are held "
+              f"at the specification's corners {','.join(spec_corners)}, so each row of {kit['kit']['name']} "
+              f"{cell.NAME} is undecided by this run, and one once met counts as missed (a run with the default "
+              f"corners decides them)")
+    status = unmet_main(Path(build), kits=[kit["kit"]["name"]], cells=[cell.NAME])
     return status if (d.passed and lv.passed) else 1

@@ -17,7 +17,9 @@ A row once met is recorded in records/met.toml per kit, topology, cell and row; 
 missed. `main` returns
 EXIT_ONCE_MET_MISSED when one is (after printing the whole list), and EXIT_UNREADABLE when the met record or
 another file the list is made from (the specification, the inventory, the misses list, `irtad sim`'s summaries)
-cannot be read.
+cannot be read. `irtad unmet` (and so CI) judges every entry of the met record. `irtad run` judges only the entries
+of the kit and cell it ran (`main(..., kits=[kit], cells=[cell])`): the others are printed as not measured by that
+run, and a missing or stale results file of another kit leaves its exit status alone.
 """
 
 from __future__ import annotations
@@ -469,9 +471,19 @@ def count_entries(lines: list[str]) -> int:
     return sum(1 for ln in lines if ln.startswith("  - ") and ": met: " not in ln)
 
 
-def main(build_dir: Path) -> int:
+def in_scope(entry: dict, kits: list[str] | None, cells: list[str] | None) -> bool:
+    """Whether a met-record entry is of one of `kits` and `cells` (None: every kit, every cell)."""
+    return (kits is None or entry["kit"] in kits) and (cells is None or entry["cell"] in cells)
+
+
+def main(build_dir: Path, kits: list[str] | None = None, cells: list[str] | None = None) -> int:
     """Print the list; 0, or EXIT_ONCE_MET_MISSED when a row once met is missed now, or EXIT_UNREADABLE when the
-    met record or another file the list is made from cannot be read."""
+    met record or another file the list is made from cannot be read.
+
+    kits and cells narrow the once-met entries that set the exit status to those of a run (`irtad run` of one kit and
+    cell); None, as `irtad unmet` and CI call it, judges them all. The list printed is the same either way, and an
+    entry outside the run's kits and cells that is missed now is printed under its own heading, as not measured by
+    this run."""
     try:
         lines, checks = unmet_lines(build_dir)
     except (RecordError, OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as e:
@@ -485,7 +497,15 @@ def main(build_dir: Path) -> int:
     except RecordError as e:
         print(f"irtad unmet: the record of rows once met cannot be read: {e}", file=sys.stderr)
         return EXIT_UNREADABLE
-    missed = once_met_missed(checks, met)
+    missed = once_met_missed(checks, [m for m in met if in_scope(m, kits, cells)])
+    others = [m for m in met if not in_scope(m, kits, cells)]
+    not_run = once_met_missed(checks, others)
+    if not_run:
+        hint = "; ".join(sorted({f"`irtad run --pdk {m['kit']} --cell {m['cell']}`" for m in others}))
+        print(f"Rows once met of a kit or cell this run did not measure (they leave this run's exit status alone; "
+              f"`irtad unmet`, which CI runs, fails on each while it stands; {hint} measures them):")
+        for m in not_run:
+            print(f"  - {m}")
     if missed:
         print("Rows once met and now missed (these fail CI):")
         for m in missed:
@@ -494,5 +514,5 @@ def main(build_dir: Path) -> int:
     return 0
 
 
-__all__ = ["unmet_lines", "once_met_missed", "cell_checks", "current_results", "load_met", "load_misses",
-           "RecordError", "EXIT_ONCE_MET_MISSED", "EXIT_UNREADABLE", "fmt"]
+__all__ = ["unmet_lines", "once_met_missed", "in_scope", "cell_checks", "current_results", "load_met",
+           "load_misses", "RecordError", "EXIT_ONCE_MET_MISSED", "EXIT_UNREADABLE", "fmt"]

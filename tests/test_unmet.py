@@ -559,6 +559,148 @@ def test_unmet_help_names_its_exit_codes(capsys):
     assert f"\n{EXIT_UNREADABLE} when the met record" in cli.__doc__
 
 
+
+# --- exit status of `irtad run`: the rows once met of its own kit and cell -----------------------------------------
+
+OTHER = {KIT: "ihp-sg13g2", "ihp-sg13g2": KIT}
+NOT_RUN_HEAD = "Rows once met of a kit or cell this run did not measure"
+MISSED_HEAD = "Rows once met and now missed (these fail CI):"
+
+
+def _met_keys(kit: str) -> list[tuple[str, str]]:
+    return [(m["topology"], m["row"]) for m in load_met() if m["kit"] == kit and m["cell"] == CELL]
+
+
+def _write_kit(build, kit: str, raw=None) -> None:
+    for topo in TOPOLOGIES:
+        write_results(build, raw if topo == "cifb" else None, kit=kit, topology=topo)
+
+
+def _section(out: str, head: str) -> list[str]:
+    """The entries under a heading of the printed list (none when the heading is not printed)."""
+    lines = out.splitlines()
+    i = next((i for i, ln in enumerate(lines) if ln.startswith(head)), None)
+    if i is None:
+        return []
+    rest = lines[i + 1:]
+    end = next((j for j, ln in enumerate(rest) if not ln.startswith("  - ")), len(rest))
+    return rest[:end]
+
+
+@pytest.mark.parametrize("kit", [KIT, "ihp-sg13g2"])
+def test_a_run_of_one_kit_is_not_failed_by_the_other_kits_missing_results(tmp_path, capsys, kit):
+    """`irtad run` of one kit on a fresh build folder (only that kit's results): 0, the other kit's rows once met
+    printed as not measured by this run; `irtad unmet` on the same folder (CI's gate) still exits 3 on them. Each kit
+    in turn, so that neither kit's rows are always the ones judged."""
+    assert _met_keys(kit) and _met_keys(OTHER[kit])
+    _write_kit(tmp_path, kit)
+    status = unmet.main(tmp_path, kits=[kit], cells=[CELL])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert MISSED_HEAD not in out
+    others = _section(out, NOT_RUN_HEAD)
+    assert [ln.split(" at the ")[0] for ln in others] == [f"  - {OTHER[kit]} {CELL}"] * len(_met_keys(OTHER[kit]))
+    assert all("results_" in ln and "is missing" in ln for ln in others), others
+    assert f"`irtad run --pdk {OTHER[kit]} --cell {CELL}`" in out
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == EXIT_ONCE_MET_MISSED
+    assert NOT_RUN_HEAD not in out
+    assert [ln.split(" at the ")[0] for ln in _section(out, MISSED_HEAD)] == \
+        [f"  - {OTHER[kit]} {CELL}"] * len(_met_keys(OTHER[kit]))
+
+
+@pytest.mark.parametrize("kit", [KIT, "ihp-sg13g2"])
+def test_a_run_of_one_kit_fails_on_its_own_row_missed_and_not_on_the_others(tmp_path, capsys, kit):
+    """Row 1 of the run's kit just past (49.99 dB at ss): exit 3 naming that row only under the failing heading,
+    while the other kit's results, present and meeting nothing (every row missed), stay under their own heading. Its
+    twin: the other kit's row missed while the run's own are met exits 0."""
+    raw = stored_raw(kit)
+    raw["ss"]["dc_gain"]["dc_gain"] = 49.99
+    raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
+    _write_kit(tmp_path, kit, raw)
+    bad = stored_raw(OTHER[kit])
+    bad["ss"]["dc_gain"]["dc_gain"] = 49.99
+    bad["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
+    _write_kit(tmp_path, OTHER[kit], bad)
+    status = unmet.main(tmp_path, kits=[kit], cells=[CELL])
+    out = capsys.readouterr().out
+    assert status == EXIT_ONCE_MET_MISSED
+    assert _section(out, MISSED_HEAD) == [f"  - {kit} {CELL} at the cifb load, row 1: recorded as met, now row 1: "
+                                          "dc_gain worst 49.99 dB at ss (limit >= 50.00 dB): MISSED"]
+    assert _section(out, NOT_RUN_HEAD) == [f"  - {OTHER[kit]} {CELL} at the cifb load, row 1: recorded as met, now "
+                                           "row 1: dc_gain worst 49.99 dB at ss (limit >= 50.00 dB): MISSED"]
+    # the twin: the run of the other kit, whose own row is missed, fails; a run of this kit with its row met passes
+    status = unmet.main(tmp_path, kits=[OTHER[kit]], cells=[CELL])
+    assert status == EXIT_ONCE_MET_MISSED
+    capsys.readouterr()
+    _write_kit(tmp_path, kit)
+    status = unmet.main(tmp_path, kits=[kit], cells=[CELL])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert len(_section(out, NOT_RUN_HEAD)) == 1
+
+
+def test_the_cell_term_of_a_runs_scope(tmp_path, capsys):
+    """A run whose cell carries no entry of the record (cells=[] stands for it) judges none: 0 on an empty folder,
+    every entry printed as not measured by it; the same folder judged for the integrator exits 3."""
+    assert unmet.main(tmp_path, kits=[KIT], cells=[]) == 0
+    out = capsys.readouterr().out
+    assert len(_section(out, NOT_RUN_HEAD)) == len(load_met())
+    assert unmet.main(tmp_path, kits=[KIT], cells=[CELL]) == EXIT_ONCE_MET_MISSED
+
+
+def _stand_in_steps(monkeypatch, corners_written=None):
+    """flow.run_all with its steps replaced by stand-ins that write current results (as `irtad measure` would) for
+    the kit run, at `corners_written` (default: the specification's)."""
+    from types import SimpleNamespace
+
+    calls = []
+
+    def measure_topologies(kit, cell, build, corners, view="extracted", topologies=None):
+        calls.append(list(corners))
+        name = kit["kit"]["name"]
+        raw = stored_raw(name)
+        raw = {c: raw[c] for c in (corners_written or raw)}
+        for topo in TOPOLOGIES:
+            write_results(build, raw, kit=name, topology=topo)
+
+    monkeypatch.setattr(flow, "layout", lambda kit, cell, build: {})
+    monkeypatch.setattr(flow, "drc", lambda kit, cell, build, fresh=True: SimpleNamespace(passed=True))
+    monkeypatch.setattr(flow, "lvs", lambda kit, cell, build, fresh=True: SimpleNamespace(passed=True))
+    monkeypatch.setattr(flow, "pex", lambda kit, cell, build, fresh=True: build)
+    monkeypatch.setattr(flow, "measure_topologies", measure_topologies)
+    return calls
+
+
+@pytest.mark.parametrize("kit", [KIT, "ihp-sg13g2"])
+def test_irtad_run_on_a_fresh_build_folder_exits_0_for_either_kit(tmp_path, capsys, monkeypatch, kit):
+    """The README's `make run` (and `make run PDK=ihp-sg13g2`) on a fresh clone: `irtad run` with its steps standing
+    in, so that only its own kit's results are in the folder, exits 0; `irtad unmet` afterwards exits 3 on the other
+    kit's rows. A run of a kit whose own rows are then missed still exits 3 (the stand-in writes results lacking a
+    corner, so each row is undecided)."""
+    calls = _stand_in_steps(monkeypatch)
+    status = cli.main(["run", "--pdk", kit, "--build", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert calls == [["tt", "ss", "ff"]]
+    assert status == 0, out
+    assert len(_section(out, NOT_RUN_HEAD)) == len(_met_keys(OTHER[kit]))
+    assert "irtad run: this run measured corners" not in out
+    assert _unmet(capsys, tmp_path)[0] == EXIT_ONCE_MET_MISSED
+
+
+@pytest.mark.parametrize("kit", [KIT, "ihp-sg13g2"])
+def test_irtad_run_of_fewer_corners_says_its_rows_are_undecided_and_exits_3(tmp_path, capsys, monkeypatch, kit):
+    _stand_in_steps(monkeypatch, corners_written=["tt"])
+    status = cli.main(["run", "--pdk", kit, "--corners", "tt", "--build", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert status == EXIT_ONCE_MET_MISSED
+    assert f"irtad run: this run measured corners tt, not ss,ff: the rows are held at the specification's corners " \
+           f"tt,ss,ff, so each row of {kit} {CELL} is undecided by this run" in out
+    missed = _section(out, MISSED_HEAD)
+    assert len(missed) == len(_met_keys(kit)) and all(f"  - {kit} {CELL} at the " in ln and "undecided" in ln
+                                                      for ln in missed), missed
+
+
 # --- a kit without a cell flow --------------------------------------------------------------------------------
 
 def _sg13g2_flow_steps(tmp_path, monkeypatch, steps) -> None:

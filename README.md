@@ -31,6 +31,15 @@ package's sources, the sha256 of the netlist measured and the load (topology, R 
 file they come from), and holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
 (`lvs/lvs_summary.txt`) and the extracted netlist's first line name their command and commit.
 
+`make run` exits 1 when DRC or LVS fails, else with the unmet list's status judged on the rows once met of the kit
+and cell it ran only: 0 on a fresh clone when those hold, 3 when one of them is missed now. The other kit's rows
+once met, whose results this run does not make, are printed under "Rows once met of a kit or cell this run did not
+measure" and leave its status alone. `make unmet` (`irtad unmet`, which CI runs) judges every row of the record and
+exits 3 while any kit's results are missing or stale; for the whole list on both kits type
+`make run && make run PDK=ihp-sg13g2 && make unmet`. A run of fewer corners than the specification's
+(`make run CORNERS=tt`) leaves each row undecided, says so before the list, and exits 3 when a row once met is
+among them.
+
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH, a Python with KLayout's `klayout`
 module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set) and the kits under `PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
@@ -97,7 +106,7 @@ part, is refused by the cells and benches with one line (`irtad gen` exits 1), n
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
 (after printing the whole list), and 4 when the met record, the specification, the inventory or the misses list
-cannot be read. It prints a cell's row as met for a topology only from the extracted view's results file of that
+cannot be read; `irtad run` ends with the same codes on the rows of its own kit and cell (above). It prints a cell's row as met for a topology only from the extracted view's results file of that
 topology's load (`results_<topology>.json`) of the current commit and sources, whose load is the one synth's
 coefficient file gives now, whose netlist is in the build unchanged, whose figures recompute from its raw outputs,
 and whose independent checks all agree. `irtad measure` without `--topology` measures each topology in turn; an

@@ -285,7 +285,8 @@ tt,ss,ff --build build` on commit 9c1e6b9 (branch h-amp2): layout by irtad.layou
 items) and LVS (netlists match, no port or parameter mismatch), Magic's extraction (2286 R, 1219 C), then the benches
 on the extracted netlist; ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with
 res_wcs, cap_wcs; ff 1.32 V -40 C with res_bcs, cap_bcs). All 78 independent checks agree. (`irtad run` ended with exit
-status 3 in that build folder only because it held no SKY130 results.)
+status 3 in that build folder only because it held no SKY130 results; a run now judges only the rows once met of its own
+kit and cell, and `irtad unmet` all of them: README, "Set-up: the two commands".)
 
 ```
 integrator on ihp-sg13g2 (extracted view), commit 9c1e6b9
