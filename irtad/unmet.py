@@ -498,7 +498,7 @@ def main(build_dir: Path, kits: list[str] | None = None, cells: list[str] | None
         print(f"irtad unmet: the record of rows once met cannot be read: {e}", file=sys.stderr)
         return EXIT_UNREADABLE
     missed = once_met_missed(checks, [m for m in met if in_scope(m, kits, cells)])
-    others = [m for m in met if not in_scope(m, kits, cells)]
+    others = [m for m in met if not in_scope(m, kits, cells) and once_met_missed(checks, [m])]
     not_run = once_met_missed(checks, others)
     if not_run:
         hint = "; ".join(sorted({f"`irtad run --pdk {m['kit']} --cell {m['cell']}`" for m in others}))

@@ -602,6 +602,7 @@ def test_a_run_of_one_kit_is_not_failed_by_the_other_kits_missing_results(tmp_pa
     assert [ln.split(" at the ")[0] for ln in others] == [f"  - {OTHER[kit]} {CELL}"] * len(_met_keys(OTHER[kit]))
     assert all("results_" in ln and "is missing" in ln for ln in others), others
     assert f"`irtad run --pdk {OTHER[kit]} --cell {CELL}`" in out
+    assert f"`irtad run --pdk {kit} " not in out       # only a kit with a row not measured is named
     status, out, _ = _unmet(capsys, tmp_path)
     assert status == EXIT_ONCE_MET_MISSED
     assert NOT_RUN_HEAD not in out
