@@ -31,14 +31,15 @@ package's sources, the sha256 of the netlist measured and the load (topology, R 
 file they come from), and holds the raw bench outputs and every independent check with its verdict; `drc.txt`, the LVS summary
 (`lvs/lvs_summary.txt`) and the extracted netlist's first line name their command and commit.
 
-`make run` exits 1 when DRC or LVS fails, else with the unmet list's status judged on the rows once met of the kit
-and cell it ran only: 0 on a fresh clone when those hold, 3 when one of them is missed now. The other kit's rows
+`make run` exits 0 when everything it ran passed. Otherwise make prints `Error N` with the status of `irtad run`
+and itself exits 2: N is 1 when DRC or LVS fails, else the unmet list's status judged on the rows once met of the
+kit and cell it ran only (3 when one of them is missed now, 4 when a record cannot be read). The other kit's rows
 once met, whose results this run does not make, are printed under "Rows once met of a kit or cell this run did not
-measure" and leave its status alone. `make unmet` (`irtad unmet`, which CI runs) judges every row of the record and
+measure" and leave its status alone. `irtad unmet` (`make unmet`; CI runs it) judges every row of the record and
 exits 3 while any kit's results are missing or stale; for the whole list on both kits type
 `make run && make run PDK=ihp-sg13g2 && make unmet`. A run of fewer corners than the specification's
-(`make run CORNERS=tt`) leaves each row undecided, says so before the list, and exits 3 when a row once met is
-among them.
+(`make run CORNERS=tt`) leaves each row undecided, says so before the list, and ends with `Error 3` when a row
+once met is among them.
 
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH, a Python with KLayout's `klayout`
 module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set) and the kits under `PDK_ROOT`
