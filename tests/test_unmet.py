@@ -613,7 +613,7 @@ def test_a_run_of_one_kit_is_not_failed_by_the_other_kits_missing_results(tmp_pa
 @pytest.mark.parametrize("kit", [KIT, "ihp-sg13g2"])
 def test_a_run_of_one_kit_fails_on_its_own_row_missed_and_not_on_the_others(tmp_path, capsys, kit):
     """Row 1 of the run's kit just past (49.99 dB at ss): exit 3 naming that row only under the failing heading,
-    while the other kit's results, present and meeting nothing (every row missed), stay under their own heading. Its
+    while the other kit's results, present with the same row just past, stay under their own heading. Its
     twin: the other kit's row missed while the run's own are met exits 0."""
     raw = stored_raw(kit)
     raw["ss"]["dc_gain"]["dc_gain"] = 49.99
