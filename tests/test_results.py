@@ -294,5 +294,12 @@ def test_run_returns_unmet_status_when_signoff_passes(tmp_path, monkeypatch, unm
     monkeypatch.setattr(flow, "lvs", lambda *a, **k: SimpleNamespace(passed=True))
     monkeypatch.setattr(flow, "pex", lambda *a, **k: None)
     monkeypatch.setattr(flow, "measure_topologies", lambda *a, **k: None)
-    monkeypatch.setattr(unmet, "main", lambda build: unmet_status)
+    scopes = []
+
+    def unmet_main(build, kits=None, cells=None):
+        scopes.append((kits, cells))
+        return unmet_status
+
+    monkeypatch.setattr(unmet, "main", unmet_main)
     assert flow.run_all(KIT, SimpleNamespace(NAME="integrator"), tmp_path, ["tt"]) == expect
+    assert scopes == [([KIT["kit"]["name"]], ["integrator"])]     # the run judges its own kit and cell only
