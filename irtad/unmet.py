@@ -498,14 +498,13 @@ def main(build_dir: Path, kits: list[str] | None = None, cells: list[str] | None
         print(f"irtad unmet: the record of rows once met cannot be read: {e}", file=sys.stderr)
         return EXIT_UNREADABLE
     missed = once_met_missed(checks, [m for m in met if in_scope(m, kits, cells)])
-    others = [m for m in met if not in_scope(m, kits, cells) and once_met_missed(checks, [m])]
-    not_run = once_met_missed(checks, others)
+    not_run = [(m, text) for m in met if not in_scope(m, kits, cells) for text in once_met_missed(checks, [m])]
     if not_run:
-        hint = "; ".join(sorted({f"`irtad run --pdk {m['kit']} --cell {m['cell']}`" for m in others}))
+        hint = "; ".join(sorted({f"`irtad run --pdk {m['kit']} --cell {m['cell']}`" for m, _ in not_run}))
         print(f"Rows once met of a kit or cell this run did not measure (they leave this run's exit status alone; "
               f"`irtad unmet`, which CI runs, fails on each while it stands; {hint} measures them):")
-        for m in not_run:
-            print(f"  - {m}")
+        for _, text in not_run:
+            print(f"  - {text}")
     if missed:
         print("Rows once met and now missed (these fail CI):")
         for m in missed:

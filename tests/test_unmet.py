@@ -504,6 +504,14 @@ def _unmet(capsys, build):
     return status, out.out, out.err
 
 
+def _row_1_just_past(kit: str) -> dict:
+    """The kit's stored raw outputs with row 1 just past at ss (49.99 dB; the DC slope agrees within 1 dB)."""
+    raw = stored_raw(kit)
+    raw["ss"]["dc_gain"]["dc_gain"] = 49.99
+    raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
+    return raw
+
+
 def test_unmet_exits_0_when_every_once_met_row_is_met(tmp_path, capsys):
     write_all(tmp_path)
     status, out, err = _unmet(capsys, tmp_path)
@@ -512,11 +520,8 @@ def test_unmet_exits_0_when_every_once_met_row_is_met(tmp_path, capsys):
 
 
 def test_unmet_exits_once_met_missed_after_printing_the_whole_list(tmp_path, capsys):
-    raw = stored_raw()
-    raw["ss"]["dc_gain"]["dc_gain"] = 49.99       # row 1 just past at ss; the DC slope agrees within 1 dB
-    raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
     write_all(tmp_path)
-    write_results(tmp_path, raw)
+    write_results(tmp_path, _row_1_just_past(KIT))
     status, out, err = _unmet(capsys, tmp_path)
     assert status == EXIT_ONCE_MET_MISSED == 3
     lines = out.splitlines()
@@ -557,7 +562,6 @@ def test_unmet_help_names_its_exit_codes(capsys):
     assert f"exit {EXIT_UNREADABLE} when the met record" in text
     assert f"\n{EXIT_ONCE_MET_MISSED} when a row recorded" in cli.__doc__
     assert f"\n{EXIT_UNREADABLE} when the met record" in cli.__doc__
-
 
 
 # --- exit status of `irtad run`: the rows once met of its own kit and cell -----------------------------------------
@@ -615,14 +619,8 @@ def test_a_run_of_one_kit_fails_on_its_own_row_missed_and_not_on_the_others(tmp_
     """Row 1 of the run's kit just past (49.99 dB at ss): exit 3 naming that row only under the failing heading,
     while the other kit's results, present with the same row just past, stay under their own heading. Its
     twin: the other kit's row missed while the run's own are met exits 0."""
-    raw = stored_raw(kit)
-    raw["ss"]["dc_gain"]["dc_gain"] = 49.99
-    raw["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
-    _write_kit(tmp_path, kit, raw)
-    bad = stored_raw(OTHER[kit])
-    bad["ss"]["dc_gain"]["dc_gain"] = 49.99
-    bad["ss"]["dc_gain_slope"]["dc_gain_slope"] = 49.99
-    _write_kit(tmp_path, OTHER[kit], bad)
+    _write_kit(tmp_path, kit, _row_1_just_past(kit))
+    _write_kit(tmp_path, OTHER[kit], _row_1_just_past(OTHER[kit]))
     status = unmet.main(tmp_path, kits=[kit], cells=[CELL])
     out = capsys.readouterr().out
     assert status == EXIT_ONCE_MET_MISSED
