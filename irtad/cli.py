@@ -58,6 +58,9 @@ def parser() -> argparse.ArgumentParser:
                                        "and print the figure table; one results file per view and topology")
     _add_common(p)
     p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--cross-corners", default=None,
+                   help="corners at which only the benches of rows 1 and 2 run, comma-separated, or 'none' (default: "
+                        "the specification's cross corners on the extracted view, none on the schematic view)")
     p.add_argument("--view", default="extracted", choices=["extracted", "schematic"])
     p.add_argument("--topology", default=None,
                    help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
@@ -145,7 +148,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "measure":
             corners = [c for c in args.corners.split(",") if c]
             topologies = None if args.topology is None else [args.topology]
-            flow.measure_topologies(kit, cell, build, corners, view=args.view, topologies=topologies)
+            cross = (None if args.cross_corners is None else
+                     [] if args.cross_corners == "none" else [c for c in args.cross_corners.split(",") if c])
+            flow.measure_topologies(kit, cell, build, corners, view=args.view, topologies=topologies,
+                                    cross_corners=cross)
             return 0
         if args.cmd == "run":
             corners = [c for c in args.corners.split(",") if c]

@@ -35,7 +35,7 @@ import re
 from pathlib import Path
 
 from .kit import KitError, load_kit, pdk_root as _env_pdk_root
-from .spec import SpecError, corner_names, load_spec, nominal_vdd
+from .spec import SpecError, all_corner_names, load_spec, nominal_vdd
 from .spec import corner_conditions as spec_corner_conditions
 
 _LIB_RE = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
@@ -65,11 +65,11 @@ def corner_def(kit: dict | str, name: str, spec: dict | None = None) -> dict:
     kit_name = kit["kit"]["name"]
     spec = spec if spec is not None else load_spec()
     try:
-        names = corner_names(spec)
+        names = all_corner_names(spec)
     except SpecError as e:
         raise CornerError(str(e)) from e
     if name not in names:
-        raise CornerError(f"'{name}' is not a corner of the specification; corners: {', '.join(names)}")
+        raise CornerError(f"'{name}' is not a corner or cross corner of the specification; corners: {', '.join(names)}")
     corners = kit.get("corners", {})
     if not isinstance(corners, dict) or name not in corners:
         raise CornerError(f"kit {kit_name} has no corner '{name}'; corners: {', '.join(corners)}")

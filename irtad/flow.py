@@ -20,7 +20,7 @@ from pathlib import Path
 
 from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, worst
-from .spec import load_spec, rows
+from .spec import cross_corner_names, load_spec, rows
 
 
 class FlowError(RuntimeError):
@@ -319,9 +319,15 @@ def topology_load(kit: dict, cell, topology: str):
         raise FlowError(f"the {topology} load of {cell.NAME} on {kit['kit']['name']} cannot be read: {e}") from e
 
 
-def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted", *, topology: str) -> dict:
+def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted", *, topology: str,
+            cross_corners: list[str] | None = None) -> dict:
     """Run every bench of the cell at each corner on the chosen view, with the topology's load on the cell's
     outputs, and write the results file of that view and topology.
+
+    cross_corners: corners at which only the benches of rows 1 and 2 run (the cell's row_benches, with their
+    independent checks: row_figures, row_cross_checks); None gives the specification's cross corners on the
+    extracted view and none on the schematic view. Their figures and checks are stored under "cross_corners",
+    "cross_corner_checks" and "raw_cross", and a disagreeing check fails the run as at the corners.
 
     The extracted view's results go to results_<topology>.json (the file `irtad unmet` judges for that topology),
     the schematic view's to results_schematic_<topology>.json. A results file of an earlier run of the view and
@@ -341,6 +347,13 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
             raise FlowError(f"unknown corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
     if not corners:
         raise FlowError("no corners to measure")
+    if cross_corners is None:
+        cross_corners = cross_corner_names() if view == "extracted" else []
+    for c in cross_corners:
+        if c not in known:
+            raise FlowError(f"unknown cross corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
+        if c in corners:
+            raise FlowError(f"corner '{c}' is asked for both as a corner and as a cross corner")
     for f in (results_file, table_file):
         f.unlink(missing_ok=True)
     if view == "extracted":
@@ -359,14 +372,20 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     except Exception as e:
         raise FlowError(f"bench netlists could not be prepared from {netlist}: {e}") from e
     raw = run_benches(kit, cell, cell.benches(load), corners, duts, run_root)
+    raw_cross = (run_benches(kit, cell, cell.row_benches(load), cross_corners, duts, run_root / "cross")
+                 if cross_corners else {})
     if not netlist.is_file() or file_sha256(netlist) != netlist_sha:
         raise FlowError(f"the netlist {netlist} changed while the benches ran")
     try:
         figures = {c: cell.figures(raw[c]) for c in corners}
         cross = {c: cell.cross_checks(raw[c]) for c in corners}
+        cross_figures = {c: cell.row_figures(raw_cross[c]) for c in cross_corners}
+        cross_cc = {c: cell.row_cross_checks(raw_cross[c]) for c in cross_corners}
     except Exception as e:  # a missing or garbled bench output: no figure and no results file
         raise FlowError(f"figures or independent checks could not be computed: {type(e).__name__}: {e}") from e
     bad = [f"{c}: {name}: {msg}" for c in corners for name, (ok, msg) in cross[c].items() if ok is not True]
+    bad += [f"cross corner {c}: {name}: {msg}" for c in cross_corners for name, (ok, msg) in cross_cc[c].items()
+            if ok is not True]
     results = {
         "kit": kit["kit"]["name"],
         "cell": cell.NAME,
@@ -378,11 +397,15 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
         "topology": topology,
         "load": load.as_dict(),
         "command": f"irtad measure --pdk {kit['kit']['name']} --cell {cell.NAME} --corners {','.join(corners)}"
+                   f" --cross-corners {','.join(cross_corners) or 'none'}"
                    f" --view {view} --topology {topology} --build {build}",
         "corners": figures,
         "cross_checks": cross,
         "cross_checks_passed": not bad,
         "raw": raw,
+        "cross_corners": cross_figures,
+        "cross_corner_checks": cross_cc,
+        "raw_cross": raw_cross,
         "layout": _layout_info(p),
     }
     results_file.write_text(json.dumps(results, indent=1, sort_keys=True))
@@ -396,13 +419,13 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
 
 
 def measure_topologies(kit: dict, cell, build: Path, corners: list[str], view: str = "extracted",
-                       topologies: list[str] | None = None) -> dict[str, dict]:
+                       topologies: list[str] | None = None, cross_corners: list[str] | None = None) -> dict[str, dict]:
     """measure() at each topology's load (default: every topology of the specification), each into its own results
     file; every topology is run even when one fails, then a FlowError names each failure."""
     out, errors = {}, []
     for topology in (spec_topologies() if topologies is None else topologies):
         try:
-            out[topology] = measure(kit, cell, build, corners, view, topology=topology)
+            out[topology] = measure(kit, cell, build, corners, view, topology=topology, cross_corners=cross_corners)
         except FlowError as e:
             errors.append(f"{topology}: {e}")
     if errors:
@@ -457,7 +480,38 @@ def figure_table(results: dict, cell) -> str:
             lines.append(check_row(r, results["corners"], corners).summary())
         except UndecidedError as e:
             lines.append(f"row {rid}: undecided ({e})")
+    lines += cross_corner_table(results, cell)
     return "\n".join(lines)
+
+
+def cross_corner_table(results: dict, cell) -> list[str]:
+    """The lines of the cross corners' figures (the cell's ROW_FIGURES), their checks and each row's verdict there;
+    none when the run had no cross corners."""
+    cc = list(results.get("cross_corners") or {})
+    if not cc:
+        return []
+    lines = [f"cross corners (benches of rows {', '.join(cell.ROWS)} only): {', '.join(cc)}"]
+    head = f"{'figure':<28}" + "".join(f"{c:>14}" for c in cc) + f"{'worst':>15}"
+    lines += [head, "-" * len(head)]
+    for q, unit, sense in cell.ROW_FIGURES:
+        vals = {c: results["cross_corners"][c].get(q) for c in cc}
+        s = f"{q:<28}" + "".join(f"{fmt(vals[c], unit):>14}" for c in cc)
+        if sense in (">=", "<=") and all(v is not None for v in vals.values()):
+            s += f"{worst(vals, sense)[0]:>15}"
+        lines.append(s)
+    checks = results.get("cross_corner_checks") or {}
+    bad = [f"{c}: {name}" for c, ch in checks.items() for name, (ok, _msg) in ch.items() if ok is not True]
+    if bad:
+        lines.append("independent checks at the cross corners that disagree: " + "; ".join(bad))
+    else:
+        lines.append(f"independent checks at the cross corners: all {sum(len(v) for v in checks.values())} agree")
+    for rid in cell.ROWS:
+        r = next(r for r in rows() if r.id == rid)
+        try:
+            lines.append("cross corners: " + check_row(r, results["cross_corners"], cc).summary())
+        except UndecidedError as e:
+            lines.append(f"cross corners: row {rid}: undecided ({e})")
+    return lines
 
 
 def run_all(kit: dict, cell, build: Path, corners: list[str]) -> int:

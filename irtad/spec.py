@@ -64,7 +64,7 @@ def load_spec(path=SPEC_PATH) -> dict:
 def validate(spec: dict) -> None:
     """Read every entry the code uses; raise SpecError on the first missing or garbled one."""
     rows(spec)
-    for name in corner_names(spec):
+    for name in all_corner_names(spec):
         corner_conditions(name, spec)
     for k in _names(spec, "kits"):
         nominal_vdd(k, spec)
@@ -171,17 +171,36 @@ def row_entry(row_id: str, spec: dict | None = None) -> dict:
 
 
 def corner_names(spec: dict | None = None) -> list[str]:
+    """The specification's corners, at which every bench runs and every row of a cell is judged."""
     spec = spec if spec is not None else load_spec()
     return _names(spec, "corners")
 
 
-def corner_conditions(name: str, spec: dict | None = None) -> CornerConditions:
-    """The specification's conditions of corner `name` (the supply as a factor of a kit's nominal supply)."""
+def cross_corner_names(spec: dict | None = None) -> list[str]:
+    """The specification's cross corners, at which rows 1 and 2 are also judged on the extracted view (from the
+    benches of those rows only); none of them is one of the corners."""
     spec = spec if spec is not None else load_spec()
-    names = corner_names(spec)
+    names = _names(spec, "cross_corners")
+    both = set(names) & set(_names(spec, "corners"))
+    if both:
+        raise SpecError(f"cross_corners repeats the corners {sorted(both)}")
+    return names
+
+
+def all_corner_names(spec: dict | None = None) -> list[str]:
+    """The corners, then the cross corners."""
+    spec = spec if spec is not None else load_spec()
+    return corner_names(spec) + cross_corner_names(spec)
+
+
+def corner_conditions(name: str, spec: dict | None = None) -> CornerConditions:
+    """The specification's conditions of corner or cross corner `name` (the supply as a factor of a kit's nominal
+    supply)."""
+    spec = spec if spec is not None else load_spec()
+    names = all_corner_names(spec)
     table = _table(spec, "corner_conditions")
     if set(table) != set(names):
-        raise SpecError(f"[corner_conditions] defines {sorted(table)}, the corners are {names}")
+        raise SpecError(f"[corner_conditions] defines {sorted(table)}, the corners and cross corners are {names}")
     if name not in names:
         raise SpecError(f"the specification has no corner {name!r}; corners: {', '.join(names)}")
     c = table[name]

@@ -33,7 +33,7 @@ from pathlib import Path
 from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, load_results
 from .sim.reference import SUMMARY_DIR
-from .spec import load_spec, rows
+from .spec import cross_corner_names, load_spec, rows
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
@@ -76,6 +76,11 @@ class CellCheck:
     text: str
     decided: bool = True
     load: str = ""          # the load the figures were taken with, as the list prints it
+    scope: str = "corners"  # where the row is held: CORNERS (the specification's corners) or CROSS (its cross corners)
+
+
+CORNERS = "corners"
+CROSS = "cross corners"
 
 
 def _finite(v) -> bool:
@@ -127,37 +132,62 @@ def current_results(build_dir: Path, kit: str, cell_name: str, topology: str) ->
     if file_sha256(netlist) != res["netlist_sha256"]:
         raise UndecidedError(f"the netlist {netlist} differs from the one measured (sha256): measure again")
     # figures and independent checks, recomputed from the raw bench outputs with the cell's own functions
-    raw, figures, stored = res["raw"], res["corners"], res["cross_checks"]
+    _recomputed(path, res["raw"], res["corners"], res["cross_checks"], cell.figures, cell.cross_checks, "corner")
+    return res
+
+
+def _recomputed(path: Path, raw, figures, stored, figures_fn, checks_fn, what: str) -> None:
+    """Each corner's figures and independent checks recomputed from its raw bench outputs must equal the stored
+    ones, and every check must agree; UndecidedError naming the first corner where not."""
     if not (isinstance(raw, dict) and isinstance(figures, dict) and isinstance(stored, dict)):
-        raise UndecidedError(f"results file {path}: raw, corners or cross_checks is not a table")
+        raise UndecidedError(f"results file {path}: the raw outputs, figures or checks of each {what} are not a table")
     if not (set(raw) == set(figures) == set(stored)):
-        raise UndecidedError(f"results file {path}: the corners of raw, figures and checks differ")
+        raise UndecidedError(f"results file {path}: the {what}s of raw, figures and checks differ")
     for c in sorted(raw):
         if not isinstance(raw[c], dict) or not all(isinstance(b, dict) for b in raw[c].values()):
-            raise UndecidedError(f"corner {c}: the raw outputs are not a table of benches")
+            raise UndecidedError(f"{what} {c}: the raw outputs are not a table of benches")
         bad = [f"{b}.{k}={v!r}" for b, outs in raw[c].items() for k, v in outs.items() if not _finite(v)]
         if bad:
-            raise UndecidedError(f"corner {c}: raw outputs that are not finite numbers: {', '.join(bad)}")
+            raise UndecidedError(f"{what} {c}: raw outputs that are not finite numbers: {', '.join(bad)}")
         try:
-            again = cell.figures(raw[c])
-            checks = cell.cross_checks(raw[c])
+            again = figures_fn(raw[c])
+            checks = checks_fn(raw[c])
         except Exception as e:  # a raw table the cell's functions cannot read leaves the row undecided
-            raise UndecidedError(f"corner {c}: figures cannot be recomputed from the raw outputs: "
+            raise UndecidedError(f"{what} {c}: figures cannot be recomputed from the raw outputs: "
                                  f"{type(e).__name__}: {e}") from e
         if again != figures[c]:
             diff = sorted(k for k in set(again) | set(figures[c]) if again.get(k) != figures[c].get(k))
-            raise UndecidedError(f"corner {c}: stored figures differ from those recomputed from the raw outputs "
+            raise UndecidedError(f"{what} {c}: stored figures differ from those recomputed from the raw outputs "
                                  f"({', '.join(diff)})")
         if not isinstance(stored[c], dict) or set(stored[c]) != set(checks):
-            raise UndecidedError(f"corner {c}: the stored independent checks are not the cell's")
+            raise UndecidedError(f"{what} {c}: the stored independent checks are not the cell's")
         for name, verdict in stored[c].items():
             if not (isinstance(verdict, list) and len(verdict) == 2 and verdict[0] is True):
-                raise UndecidedError(f"corner {c}: independent check '{name}' is stored as failed or unreadable: "
+                raise UndecidedError(f"{what} {c}: independent check '{name}' is stored as failed or unreadable: "
                                      f"{verdict!r}")
         failed = [f"{name}: {msg}" for name, (ok, msg) in checks.items() if ok is not True]
         if failed:
-            raise UndecidedError(f"corner {c}: independent checks disagree: {'; '.join(failed)}")
-    return res
+            raise UndecidedError(f"{what} {c}: independent checks disagree: {'; '.join(failed)}")
+
+
+def current_cross(res: dict, cell_name: str, path: Path, spec: dict | None = None) -> dict:
+    """The cross corners' figures of results that current_results accepted: {cross corner: figures}, when the run
+    measured exactly the specification's cross corners and each one's figures and independent checks recompute from
+    its raw outputs (the cell's row_figures and row_cross_checks); UndecidedError naming why not."""
+    from .cells import get_cell
+
+    names = cross_corner_names(spec)
+    for key in ("raw_cross", "cross_corners", "cross_corner_checks"):
+        if key not in res:
+            raise UndecidedError(f"results file {path} has no '{key}': measure again (the extracted view measures "
+                                 f"the cross corners unless told not to)")
+    got = list(res["cross_corners"]) if isinstance(res["cross_corners"], dict) else res["cross_corners"]
+    if got != names:
+        raise UndecidedError(f"results file {path} holds the cross corners {got!r}, the specification's are {names}")
+    cell = get_cell(cell_name)
+    _recomputed(path, res["raw_cross"], res["cross_corners"], res["cross_corner_checks"], cell.row_figures,
+                cell.row_cross_checks, "cross corner")
+    return res["cross_corners"]
 
 
 def _load_text(kit_data: dict, cell_name: str, topology: str) -> str:
@@ -172,10 +202,11 @@ def _load_text(kit_data: dict, cell_name: str, topology: str) -> str:
 
 
 def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> list[CellCheck]:
-    """Hold each measured cell's rows against the specification at the specification's corners, for each
-    topology from the results measured with that topology's load."""
+    """Hold each measured cell's rows against the specification at the specification's corners, and again at its
+    cross corners (scope CROSS), for each topology from the results measured with that topology's load."""
     spec = spec or load_spec()
     corners = list(spec["corners"])
+    cross_names = cross_corner_names(spec)
     by_id = {r.id: r for r in rows(spec)}
     from .kit import has_step, load_kit
 
@@ -194,18 +225,33 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
                         res, why = current_results(build_dir, kit, cell, topo), None
                     except UndecidedError as e:
                         res, why = None, str(e)
-                for rid in row_ids:
-                    if res is None:
-                        out.append(CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({why})",
-                                             decided=False, load=load))
-                        continue
+                cross, cross_why = None, why
+                if res is not None and cross_names:
                     try:
-                        verdict = check_row(by_id[rid], res["corners"], corners)
-                        out.append(CellCheck(kit, topo, cell, rid, verdict.passed, verdict.summary(), load=load))
+                        cross = current_cross(res, cell, results_path(build_dir, kit, cell, topo), spec)
                     except UndecidedError as e:
-                        out.append(CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({e})",
-                                             decided=False, load=load))
+                        cross_why = str(e)
+                for rid in row_ids:
+                    out.append(_row_check(kit, topo, cell, rid, load, by_id[rid], res and res["corners"], corners,
+                                          why, CORNERS))
+                    if cross_names:
+                        out.append(_row_check(kit, topo, cell, rid, load, by_id[rid], cross, cross_names, cross_why,
+                                              CROSS))
     return out
+
+
+def _row_check(kit, topo, cell, rid, load, row, figures, corners, why, scope) -> CellCheck:
+    """The row held at `corners` of `figures` (None: undecided for `why`)."""
+    head = ""
+    if figures is None:
+        return CellCheck(kit, topo, cell, rid, False, f"{head}row {rid}: undecided ({why})", decided=False,
+                         load=load, scope=scope)
+    try:
+        verdict = check_row(row, figures, corners)
+        return CellCheck(kit, topo, cell, rid, verdict.passed, head + verdict.summary(), load=load, scope=scope)
+    except UndecidedError as e:
+        return CellCheck(kit, topo, cell, rid, False, f"{head}row {rid}: undecided ({e})", decided=False, load=load,
+                         scope=scope)
 
 
 def _read_toml(path: Path, what: str) -> dict:
@@ -218,9 +264,10 @@ def _read_toml(path: Path, what: str) -> dict:
         raise RecordError(f"{what} {path} is not readable TOML: {e}") from e
 
 
-def _entries(data: dict, table: str, keys: tuple[str, ...], path: Path, what: str) -> list[dict]:
-    """The entries of the one table `table`; any other top-level key, or an entry without exactly `keys`
-    (each a non-empty string), is refused."""
+def _entries(data: dict, table: str, keys: tuple[str, ...], path: Path, what: str,
+             optional: tuple[str, ...] = ()) -> list[dict]:
+    """The entries of the one table `table`; any other top-level key, or an entry without exactly `keys` (and
+    any of `optional`), each a non-empty string, is refused."""
     other = sorted(set(data) - {table})
     if other:
         raise RecordError(f"{what} {path}: unknown table or key {', '.join(other)} (only [[{table}]] entries)")
@@ -230,9 +277,10 @@ def _entries(data: dict, table: str, keys: tuple[str, ...], path: Path, what: st
     if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
         raise RecordError(f"{what} {path}: '{table}' is not a list of tables")
     for i, e in enumerate(entries):
-        if set(e) != set(keys):
-            raise RecordError(f"{what} {path}: entry {i + 1} has keys {sorted(e)}, not {sorted(keys)}")
-        for k in keys:
+        if not set(keys) <= set(e) <= set(keys) | set(optional):
+            raise RecordError(f"{what} {path}: entry {i + 1} has keys {sorted(e)}, not {sorted(keys)}"
+                              + (f" (and any of {sorted(optional)})" if optional else ""))
+        for k in set(e):
             if not isinstance(e[k], str) or not e[k].strip():
                 raise RecordError(f"{what} {path}: entry {i + 1}: '{k}' is not a non-empty string")
     return entries
@@ -244,7 +292,7 @@ def load_met(path: Path | None = None, spec: dict | None = None) -> list[dict]:
     in the specification, a cell not in the project, a row that cell does not carry, or an entry listed twice."""
     path = Path(MET_PATH if path is None else path)
     entries = _entries(_read_toml(path, "met record"), "met", ("kit", "topology", "cell", "row"), path,
-                       "met record")
+                       "met record", optional=("corners",))
     if not entries:
         raise RecordError(f"met record {path} holds no entry (an empty record holds no row once met)")
     spec = spec or load_spec()
@@ -263,21 +311,30 @@ def load_met(path: Path | None = None, spec: dict | None = None) -> list[dict]:
             raise RecordError(f"{where}: row '{e['row']}' is not a row of the specification")
         if e["row"] not in carried[e["cell"]]:
             raise RecordError(f"{where}: the {e['cell']} cell carries rows {carried[e['cell']]}, not {e['row']}")
-        key = (e["kit"], e["topology"], e["cell"], e["row"])
+        if e.get("corners", "cross") != "cross":
+            raise RecordError(f"{where}: corners = '{e['corners']}': the only value is 'cross' (the row met at the "
+                              "specification's cross corners); an entry without it is of its corners")
+        key = (e["kit"], e["topology"], e["cell"], e["row"], e.get("corners"))
         if key in seen:
             raise RecordError(f"{where}: listed twice")
         seen.add(key)
     return [dict(e) for e in entries]
 
 
+def met_scope(entry: dict) -> str:
+    """Where a met-record entry holds its row: CROSS for an entry with corners = "cross", else CORNERS."""
+    return CROSS if entry.get("corners") == "cross" else CORNERS
+
+
 def once_met_missed(checks: list[CellCheck], met: list[dict]) -> list[str]:
     """Rows recorded as met once that are not met now (missing or undecided figures count as missed)."""
-    now = {(c.kit, c.topology, c.cell, c.row): c for c in checks}
+    now = {(c.kit, c.topology, c.cell, c.row, c.scope): c for c in checks}
     missed = []
     for m in met:
-        key = (m["kit"], m["topology"], m["cell"], str(m["row"]))
+        key = (m["kit"], m["topology"], m["cell"], str(m["row"]), met_scope(m))
         c = now.get(key)
-        where = f"{key[0]} {key[2]} at the {key[1]} load, row {key[3]}"
+        where = f"{key[0]} {key[2]} at the {key[1]} load, row {key[3]}" + (
+            f" at the {CROSS}" if key[4] == CROSS else "")
         if c is None:
             missed.append(f"{where}: recorded as met, not measured now")
         elif not c.met:
@@ -425,10 +482,12 @@ def binding_line(r, topo: str, kit: str, checks: list[CellCheck], sims: dict | N
     if r.id == "4" and sims is not None:
         figure += estimate_text(sims[topo], kit, r.terms[0].limit)
     for c in (c for c in checks if c.kit == kit and c.topology == topo and c.row == r.id):
+        at = "" if c.scope == CORNERS else f", {c.scope}"
         if c.decided:
-            figure += f"; last run's worst corner, {c.cell} cell (extracted, {c.load}): {c.text}"
+            corner = "corner" if c.scope == CORNERS else "cross corner"
+            figure += f"; last run's worst {corner}, {c.cell} cell (extracted, {c.load}): {c.text}"
         else:
-            figure += f"; {c.cell} cell ({c.load}): {c.text}"
+            figure += f"; {c.cell} cell ({c.load}{at}): {c.text}"
     return (f"  - row {r.id} ({r.title}) . {topo} . {kit}: not met, the {topo} modulator is not built on "
             f"{kit}{figure}")
 
@@ -444,11 +503,13 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
         for topo in spec["topologies"]:
             for kit in spec["kits"]:
                 lines.append(binding_line(r, topo, kit, checks, sims))
-    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + ", each "
-                 "topology's load on the cell's outputs):")
+    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + ", and "
+                 "the rows of the benches run there at the cross corners " + ",".join(cross_corner_names(spec))
+                 + "; each topology's load on the cell's outputs):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
-        lines.append(f"  - {c.kit} {c.cell}, {c.load}: {status}: {c.text}")
+        at = "" if c.scope == CORNERS else f", {c.scope}"
+        lines.append(f"  - {c.kit} {c.cell}, {c.load}{at}: {status}: {c.text}")
     lines.append("Stretch rows (measured and printed, gate nothing):")
     for r in (r for r in all_rows if r.kind == "stretch"):
         if r.id == "S1":

@@ -34,6 +34,11 @@ BUILD = REPO_DIR / "build"
 VIEWS = ["schematic", "extracted"]
 TOPOLOGIES = list(load_spec()["topologies"])
 ROW2_CASE = REPO_DIR / "tests" / "fixtures" / "c-row2-load" / "loads.toml"
+CROSS_CASE = REPO_DIR / "tests" / "fixtures" / "c-cross-corner" / "corners.toml"
+# The topology whose results the cross-corner case is compared with: the case's benches loaded the outputs with
+# 400 kOhm per side, the project's with each topology's load; CIFB's (a resistor, 87.2 kOhm on SKY130, 66.1 kOhm on
+# SG13G2) is the one at which row 2 is met at the corners, as the case's verdicts are about the amplifier's loop.
+CROSS_CASE_TOPOLOGY = "cifb"
 # A case load within this relative difference of the project's is the project's (the case prints 7 digits of the
 # resistor and 5 of the capacitor); the project's results at that load are then the case's bench set.
 CASE_LOAD_REL = 1e-3
@@ -89,6 +94,14 @@ def test_benches_ran_and_agree_with_independent_checks(flow_run, view, topo):
         assert checks
         for name, (ok, msg) in checks.items():
             assert ok, f"{corner}: {name}: {msg}"
+    # the cross corners: the benches of rows 1 and 2 on the extracted view only
+    from irtad.spec import cross_corner_names
+
+    assert list(res["cross_corner_checks"]) == (cross_corner_names() if view == "extracted" else [])
+    for corner, checks in res["cross_corner_checks"].items():
+        assert checks
+        for name, (ok, msg) in checks.items():
+            assert ok, f"cross corner {corner}: {name}: {msg}"
 
 
 def test_rows_once_met_are_still_met(flow_run):
@@ -189,4 +202,54 @@ def test_row_2_load_case(flow_run, tmp_path):
             if rel > integrator_measure.UGF_REL_TOL or d > integrator_measure.PM_DEG_TOL:
                 problems.append(f"{topo} {c}: ugf {f['ugf'] / 1e6:.2f} MHz, pm {f['pm']:.2f} deg against the "
                                 f"case's {ugf_mhz} MHz, {pm} deg")
+    assert not problems, problems
+
+
+def _case_corner(entry: dict, kit: dict) -> str | None:
+    """The specification's cross corner whose conditions, as the kit realises them, are the case entry's (FET, R
+    and C sections or files, supply and temperature); None when there is none."""
+    from irtad.corners import corner_conditions, corner_def
+    from irtad.spec import cross_corner_names
+
+    for name in cross_corner_names():
+        vdd, temp = corner_conditions(kit, name)
+        if (corner_def(kit, name) == {k: entry[k] for k in ("fet", "res", "cap")}
+                and abs(vdd - entry["vdd"]) <= 1e-9 and abs(temp - entry["temp"]) <= 1e-9):
+            return name
+    return None
+
+
+def test_cross_corner_case(flow_run):
+    """Case c-cross-corner: each of the case's corners on this kit is one of the specification's cross corners, which
+    the flow measured on the extracted view (the CIFB load); the row-2 verdict there is the case's, and the UGF and
+    PM agree with the case's probe within the tolerances of the figures' own independent checks. The case's DC gain
+    is not compared: it was taken with 400 kOhm per side, and the gain moves with the load (the row-1 verdict is
+    printed)."""
+    kit = flow_run["kit"]
+    name = kit["kit"]["name"]
+    entries = {k: e for k, e in tomllib.loads(CROSS_CASE.read_text()).items() if e["kit"] == name}
+    assert entries, f"the case has no corner on {name}"
+    key = f"results_extracted_{CROSS_CASE_TOPOLOGY}"
+    assert key in flow_run, flow_run.get(f"measure_error_extracted_{CROSS_CASE_TOPOLOGY}")
+    figures = flow_run[key]["cross_corners"]
+    problems = []
+    for case_name, e in sorted(entries.items()):
+        corner = _case_corner(e, kit)
+        if corner is None:
+            problems.append(f"{case_name}: no cross corner of the specification has the case's conditions")
+            continue
+        f = figures[corner]
+        v1 = check_row(row("1"), {corner: f}, [corner])
+        v2 = check_row(row("2"), {corner: f}, [corner])
+        print(f"{name} {case_name} = cross corner {corner}: {v1.summary()}; {v2.summary()}")
+        b = e["checker_gate_break"]
+        rel, d = abs(f["ugf"] / (b["ugf_mhz"] * 1e6) - 1), abs(f["pm"] - b["pm_deg"])
+        print(f"  ugf {f['ugf'] / 1e6:.2f} MHz against the case's {b['ugf_mhz']} (rel {rel:.3f}), pm {f['pm']:.2f} deg "
+              f"against {b['pm_deg']} (|diff| {d:.2f})")
+        if ("met" if v2.passed else "missed") != e["expect_row2"]:
+            problems.append(f"{case_name}: row 2 {'met' if v2.passed else 'missed'}, the case expects "
+                            f"{e['expect_row2']}: {v2.summary()}")
+        if rel > integrator_measure.UGF_REL_TOL or d > integrator_measure.PM_DEG_TOL:
+            problems.append(f"{case_name}: ugf {f['ugf'] / 1e6:.2f} MHz, pm {f['pm']:.2f} deg against the case's "
+                            f"{b['ugf_mhz']} MHz, {b['pm_deg']} deg")
     assert not problems, problems

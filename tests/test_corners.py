@@ -26,7 +26,8 @@ from irtad.spec import SPEC_PATH, load_spec
 
 CASES = Path(__file__).parent / "cases" / "corners"
 SPEC_FILE = tomllib.loads(SPEC_PATH.read_text())
-CORNERS = tuple(SPEC_FILE["corners"])
+# the specification's corners, then its cross corners (realised and composed alike)
+CORNERS = tuple(SPEC_FILE["corners"]) + tuple(SPEC_FILE["cross_corners"])
 KIT = "sky130A"
 
 # The code rounds a corner's supply to 1 nV; its supply and temperature must equal the file's to 1 uV and 1 uC.
@@ -49,7 +50,7 @@ def file_conditions(spec_file: dict, kit_name: str) -> dict[str, tuple[float, fl
     """{corner: (supply in V, temperature in C)} from the specification file's own entries."""
     nominal = spec_file["nominal_vdd"][kit_name]
     cc = spec_file["corner_conditions"]
-    return {c: (nominal * cc[c]["vdd_factor"], cc[c]["temp"]) for c in spec_file["corners"]}
+    return {c: (nominal * cc[c]["vdd_factor"], cc[c]["temp"]) for c in spec_file["corners"] + spec_file["cross_corners"]}
 
 
 def condition_mismatches(got: dict[str, tuple[float, float]], want: dict[str, tuple[float, float]],
@@ -67,7 +68,7 @@ def condition_mismatches(got: dict[str, tuple[float, float]], want: dict[str, tu
 
 def test_kit_realises_exactly_the_specifications_corners(kit):
     assert set(kit["corners"]) == set(CORNERS)
-    assert tuple(load_spec()["corners"]) == CORNERS
+    assert tuple(load_spec()["corners"]) + tuple(load_spec()["cross_corners"]) == CORNERS
 
 
 def test_corner_conditions_equal_the_specification_file(kit):
@@ -123,8 +124,12 @@ def test_corner_conditions_are_not_swapped(kit):
     lambda s: s["corner_conditions"].pop("tt"),
     lambda s: s.pop("corner_conditions"),
     lambda s: s.update(corners=["tt", "ss"]),
+    lambda s: s.pop("cross_corners"),
+    lambda s: s.update(cross_corners=s["cross_corners"] + ["ss"]),
+    lambda s: s["corner_conditions"].pop(s["cross_corners"][0]),
 ], ids=["no nominal supply", "no supply factor", "temperature a string", "no tt conditions",
-        "no conditions table", "ff not a corner"])
+        "no conditions table", "ff not a corner", "no cross corners", "a cross corner that is a corner",
+        "no conditions of a cross corner"])
 def test_garbled_or_missing_specification_entry_raises(kit, edit):
     spec = copy.deepcopy(SPEC_FILE)
     edit(spec)
@@ -234,7 +239,7 @@ def test_corner_lib_includes_the_corner_files(kit, name):
 
 
 def test_unknown_corner_and_kit_raise(kit):
-    with pytest.raises(CornerError, match="not a corner of the specification"):
+    with pytest.raises(CornerError, match="not a corner or cross corner of the specification"):
         corner_lib(kit, "sf")
     with pytest.raises(KitError):
         corner_lib("nokit", "tt")

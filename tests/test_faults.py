@@ -272,10 +272,13 @@ def quartered(request, tmp_path_factory):
     """Fault a: the copy's figures after extraction at the specification's corners (measure must have run and
     exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss).
     Measured with the CIFB load (QUARTERED_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a
-    miss there would not tell the fault from the product."""
+    miss there would not tell the fault from the product. The cross corners are not run on the copy
+    (`--cross-corners none`): the fault is to fail rows 1 and 2 at the specification's corners, where the product
+    meets both; at the cross corners the product itself misses row 2 (README, section "Corners")."""
     kit = request.param
     copy = _copy(tmp_path_factory.mktemp(f"quartered-{kit}"), "input_pair_w_quartered", kit)
-    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--topology", QUARTERED_TOPOLOGY)
+    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--cross-corners", "none",
+                  "--topology", QUARTERED_TOPOLOGY)
     assert p.returncode == 0, out
     path = _dir(copy, kit) / f"results_{QUARTERED_TOPOLOGY}.json"
     assert path.is_file(), out

@@ -17,6 +17,7 @@ import pytest
 from irtad import flow
 from irtad.cells.integrator.load import Load
 from irtad.kit import load_kit
+from irtad.spec import cross_corner_names
 
 KIT = load_kit("sky130A")
 # Loads written for this test (a fake cell's loads(); the real ones come from synth's coefficient files).
@@ -43,19 +44,26 @@ def fake_cell(agree=True):
         assert load in FAKE_LOADS.values()
         return [_bench("a"), _bench("b")]
 
+    def row_benches(load):
+        assert load in FAKE_LOADS.values()
+        return [_bench("a"), _bench("b")]
+
     return SimpleNamespace(
-        NAME="integrator", ROWS=["1"], FIGURES=[("dc_gain", "dB", ">=")],
+        NAME="integrator", ROWS=["1"], FIGURES=[("dc_gain", "dB", ">=")], ROW_FIGURES=[("dc_gain", "dB", ">=")],
         loads=lambda kit, topologies: {t: FAKE_LOADS[t] for t in topologies},
-        benches=benches,
+        benches=benches, row_benches=row_benches,
         prepare=lambda netlist, run_root: {"": f'.include "{netlist}"'},
-        figures=figures, cross_checks=cross_checks)
+        figures=figures, cross_checks=cross_checks, row_figures=figures, row_cross_checks=cross_checks)
 
 
 GAIN = {"tt": 60.0, "ss": 58.0, "ff": 61.0}
+# at the specification's cross corners: 57.0, 57.1, ... in their order
+CROSS_GAIN = {c: 57.0 + 0.1 * i for i, c in enumerate(cross_corner_names())}
 
 
 def fake_run_bench(kit, cell, bench, corner, duts, run_dir):
-    return {"g": GAIN[corner]} if bench.name == "a" else {"g2": GAIN[corner] + 0.5}
+    g = GAIN[corner] if corner in GAIN else CROSS_GAIN[corner]
+    return {"g": g} if bench.name == "a" else {"g2": g + 0.5}
 
 
 @pytest.fixture
@@ -140,6 +148,55 @@ def test_disagreeing_check_is_stored_failed_and_measure_raises(build):
     assert stored["cross_checks_passed"] is False
     assert stored["cross_checks"]["tt"]["dc_gain: a vs b"][0] is False
     assert "independent checks that disagree" in (d / "reports" / "figures_cifb.txt").read_text()
+
+
+def test_the_extracted_view_measures_the_cross_corners_and_the_schematic_view_does_not(build):
+    d = build / "sky130A" / "integrator"
+    ext = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted", topology="cifb")
+    assert list(ext["cross_corners"]) == cross_corner_names()
+    assert ext["cross_corners"] == {c: {"dc_gain": g} for c, g in CROSS_GAIN.items()}
+    assert list(ext["cross_corner_checks"]) == cross_corner_names() and list(ext["raw_cross"]) == cross_corner_names()
+    assert f"--cross-corners {','.join(cross_corner_names())} " in ext["command"]
+    table = (d / "reports" / "figures_cifb.txt").read_text()
+    first = cross_corner_names()[0]
+    assert f"cross corners (benches of rows 1 only): {', '.join(cross_corner_names())}" in table
+    assert f"cross corners: row 1: dc_gain worst 57.00 dB at {first} (limit >= 50.00 dB): met" in table
+    sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic", topology="cifb")
+    assert sch["cross_corners"] == {} and "--cross-corners none " in sch["command"]
+    assert "cross corners" not in (d / "reports" / "figures_schematic_cifb.txt").read_text()
+    # asked for none on the extracted view
+    none = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted", topology="cifb",
+                        cross_corners=[])
+    assert none["cross_corners"] == {} and none["raw_cross"] == {}
+
+
+def test_a_disagreeing_check_at_one_cross_corner_fails_measure(build, monkeypatch):
+    """The corners agree; one cross corner's two benches differ by 1.5 dB (the fake cell's check allows 1 dB)."""
+    last = cross_corner_names()[-1]
+
+    def run(kit, cell, bench, corner, duts, run_dir):
+        out = fake_run_bench(kit, cell, bench, corner, duts, run_dir)
+        if corner == last and bench.name == "b":
+            out["g2"] += 1.0
+        return out
+
+    monkeypatch.setattr(flow, "_run_bench", run)
+    d = build / "sky130A" / "integrator"
+    with pytest.raises(flow.FlowError, match=f"cross corner {last}: dc_gain: a vs b"):
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+    stored = json.loads((d / "results_cifb.json").read_text())
+    assert stored["cross_checks_passed"] is False
+    assert stored["cross_corner_checks"][last]["dc_gain: a vs b"][0] is False
+    assert all(v[0] for c in cross_corner_names()[:-1] for v in stored["cross_corner_checks"][c].values())
+    assert "independent checks at the cross corners that disagree" in (d / "reports" / "figures_cifb.txt").read_text()
+
+
+@pytest.mark.parametrize("cross, why", [(["nocorner"], "unknown cross corner 'nocorner'"),
+                                        (["ss"], "asked for both as a corner and as a cross corner")])
+def test_an_unknown_or_repeated_cross_corner_is_refused_before_any_bench(build, cross, why):
+    with pytest.raises(flow.FlowError, match=why):
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb", cross_corners=cross)
+    assert not list((build / "sky130A" / "integrator").glob("results*.json"))
 
 
 def test_a_failed_run_leaves_no_results_of_an_earlier_run(build, monkeypatch):

@@ -22,7 +22,7 @@ from irtad import REPO_DIR, cli, flow, unmet
 from irtad.cells.integrator import load as load_module
 from irtad.cells.integrator import measure
 from irtad.cells.integrator.load import topology_load
-from irtad.spec import load_spec, rows
+from irtad.spec import cross_corner_names, load_spec, rows
 from irtad.unmet import (EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE, CellCheck, RecordError, cell_checks, load_inventory,
                          load_met, load_misses, once_met_missed, unmet_lines)
 
@@ -39,6 +39,15 @@ def stored_raw(kit: str = KIT) -> dict:
     return {c: copy.deepcopy(raw[c]) for c in ("tt", "ss", "ff")}
 
 
+def stored_raw_cross(raw: dict | None = None, kit: str = KIT) -> dict:
+    """Raw outputs of the row benches at each cross corner of the specification: the stored corners' outputs (of
+    the benches of rows 1 and 2 only) standing in for them in turn, tt, ss, ff, tt, ..."""
+    raw = raw if raw is not None else stored_raw(kit)
+    main = list(raw)
+    return {c: {b: copy.deepcopy(v) for b, v in raw[main[i % len(main)]].items() if b in measure.ROW_BENCHES}
+            for i, c in enumerate(cross_corner_names())}
+
+
 def cell_dir(build, kit: str = KIT):
     return build / kit / CELL
 
@@ -50,10 +59,12 @@ def write_all(build) -> None:
             write_results(build, kit=kit, topology=topo)
 
 
-def write_results(build, raw=None, kit: str = KIT, topology: str = "cifb", **over) -> dict:
+def write_results(build, raw=None, kit: str = KIT, topology: str = "cifb", raw_cross=None, **over) -> dict:
     """A results file as `irtad measure` writes it at the topology's load, current in every respect unless `over`
-    replaces an entry."""
+    replaces an entry; raw_cross: the row benches' outputs at each cross corner (default: stored_raw_cross of the
+    kit's stored outputs, whatever `raw` is)."""
     raw = raw if raw is not None else stored_raw(kit)
+    raw_cross = raw_cross if raw_cross is not None else stored_raw_cross(kit=kit)
     d = cell_dir(build, kit)
     d.mkdir(parents=True, exist_ok=True)
     netlist = d / f"{CELL}_pex.spice"
@@ -69,14 +80,17 @@ def write_results(build, raw=None, kit: str = KIT, topology: str = "cifb", **ove
         "cross_checks": cross,
         "cross_checks_passed": all(ok for c in cross.values() for ok, _ in c.values()),
         "raw": raw,
+        "cross_corners": {c: measure.row_figures(raw_cross[c]) for c in raw_cross},
+        "cross_corner_checks": {c: measure.row_cross_checks(raw_cross[c]) for c in raw_cross},
+        "raw_cross": raw_cross,
     }
     res.update(over)
     (d / f"results_{topology}.json").write_text(json.dumps(res))
     return res
 
 
-def checks_of(build, topology: str = "cifb", kit: str = KIT) -> list:
-    return [c for c in cell_checks(build, [kit]) if c.topology == topology]
+def checks_of(build, topology: str = "cifb", kit: str = KIT, scope: str = unmet.CORNERS) -> list:
+    return [c for c in cell_checks(build, [kit]) if c.topology == topology and c.scope == scope]
 
 
 def rows_met(build, topology: str = "cifb"):
@@ -85,7 +99,7 @@ def rows_met(build, topology: str = "cifb"):
 
 def test_current_results_meet_rows_1_and_2(tmp_path):
     write_results(tmp_path)
-    checks = cell_checks(tmp_path, [KIT])
+    checks = [c for c in cell_checks(tmp_path, [KIT]) if c.scope == unmet.CORNERS]
     assert [(c.topology, c.row, c.met, c.decided) for c in checks] == [
         ("cifb", "1", True, True), ("cifb", "2", True, True), ("ciff", "1", False, False), ("ciff", "2", False, False)]
     # the other topology's rows are not met by this topology's figures: its own results file is missing
@@ -122,20 +136,23 @@ def test_each_topology_is_judged_on_its_own_loads_results(tmp_path, missed):
     lines, _ = unmet_lines(tmp_path)
     for topo, word in ((missed, "MISSED"), (met, "met")):
         line = next(ln for ln in lines if ln.startswith("  - row 2 (") and f". {topo} . {KIT}:" in ln)
-        assert line.endswith(f"(limit >= 55.00 deg): {word}"), line
+        at_corners, at_cross = line.split("; last run's worst cross corner, ")
+        assert at_corners.endswith(f"(limit >= 55.00 deg): {word}"), line
+        assert at_cross.endswith("(limit >= 55.00 deg): met"), line
         assert f"integrator cell (extracted, {topology_load(KIT, topo).text()})" in line
+        # one line at its corners and one at its cross corners (whose stand-in outputs are the same corners')
         assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {topo} load ")
-                   and ": met: row 1: " in ln) == 1
+                   and ": met: row 1: " in ln) == 2
     assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {missed} load ")
-               and ": NOT MET: row 2: " in ln and "pm worst 54.99 deg at ss" in ln) == 1
+               and ": NOT MET: row 2: " in ln and "pm worst 54.99 deg at ss (limit" in ln) == 1
     assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {met} load ")
-               and ": met: row 2: " in ln) == 1
+               and ": met: row 2: " in ln) == 2
     entry = [{"kit": KIT, "topology": t, "cell": CELL, "row": "2"} for t in TOPOLOGIES]
     checks = cell_checks(tmp_path, [KIT])
     assert once_met_missed(checks, [e for e in entry if e["topology"] == met]) == []
     assert once_met_missed(checks, [e for e in entry if e["topology"] == missed]) == [
         f"{KIT} {CELL} at the {missed} load, row 2: recorded as met, now "
-        + next(c.text for c in checks if c.topology == missed and c.row == "2")]
+        + next(c.text for c in checks if c.topology == missed and c.row == "2" and c.scope == unmet.CORNERS)]
 
 
 def test_schematic_view_does_not_meet_a_row(tmp_path):
@@ -145,8 +162,8 @@ def test_schematic_view_does_not_meet_a_row(tmp_path):
 
 def test_missing_results_leave_rows_unmet(tmp_path):
     checks = cell_checks(tmp_path, [KIT])
-    assert [(c.topology, c.row, c.met, c.decided) for c in checks] == [
-        (t, r, False, False) for t in TOPOLOGIES for r in ("1", "2")]
+    assert [(c.topology, c.row, c.scope, c.met, c.decided) for c in checks] == [
+        (t, r, s, False, False) for t in TOPOLOGIES for r in ("1", "2") for s in (unmet.CORNERS, unmet.CROSS)]
     assert all("undecided" in c.text and "missing" in c.text for c in checks)
 
 
@@ -298,6 +315,119 @@ def test_once_met_row_missed_is_named():
         f"{KIT} {CELL} at the cifb load, row 2: recorded as met, not measured now"]
 
 
+# --- the cross corners -------------------------------------------------------------------------------------------
+
+def _cross_set(raw_cross: dict, corner: str, term: str, value: float) -> dict:
+    """raw_cross with one term of rows 1 and 2 set to `value` at one cross corner, by both of its benches (so that
+    its independent check agrees): dc_gain (dB), ugf (Hz) or pm (deg)."""
+    raw_cross = copy.deepcopy(raw_cross)
+    b = raw_cross[corner]
+    if term == "dc_gain":
+        b["dc_gain"]["dc_gain"] = b["dc_gain_slope"]["dc_gain_slope"] = value
+    elif term == "ugf":
+        b["lg_middlebrook"]["ugf_mb"] = b["lg_tian"]["ugf"] = value
+    else:
+        b["lg_middlebrook"]["pm_mb"] = b["lg_tian"]["pm"] = value
+    return raw_cross
+
+
+def _cross_check(build, row: str, kit: str = KIT):
+    return next(c for c in checks_of(build, kit=kit, scope=unmet.CROSS) if c.row == row)
+
+
+# (row, term, just past, just inside): every term of rows 1 and 2 has a '>=' limit, so one side each
+CROSS_TERMS = [("1", "dc_gain", 49.99, 50.0), ("2", "ugf", 49.99e6, 50e6), ("2", "pm", 54.99, 55.0)]
+
+
+@pytest.mark.parametrize("corner", [cross_corner_names()[0], cross_corner_names()[-1]])
+@pytest.mark.parametrize("row_id,term,past,inside", CROSS_TERMS)
+def test_one_cross_corner_just_past_misses_the_row_there_only(tmp_path, row_id, term, past, inside, corner):
+    """One term just past its limit at one cross corner, every other corner and cross corner met: the row is missed
+    at the cross corners, naming that corner, and still met at the corners; just inside, it is met at both. Run at
+    the first and the last cross corner."""
+    raw_cross = stored_raw_cross()
+    write_results(tmp_path, raw_cross=_cross_set(raw_cross, corner, term, past))
+    c = _cross_check(tmp_path, row_id)
+    assert c.decided and not c.met and f"{term} worst" in c.text and f"at {corner} (limit" in c.text, c.text
+    assert next(c for c in checks_of(tmp_path) if c.row == row_id).met
+    write_results(tmp_path, raw_cross=_cross_set(raw_cross, corner, term, inside))
+    assert _cross_check(tmp_path, row_id).met
+
+
+@pytest.mark.parametrize("row_id,term,past,inside", CROSS_TERMS)
+def test_a_corner_just_past_does_not_miss_the_row_at_the_cross_corners(tmp_path, row_id, term, past, inside):
+    """The twin: the term just past at ss (a corner), the cross corners' outputs unchanged; each scope is judged on
+    its own figures."""
+    raw = stored_raw()
+    cross = stored_raw_cross(raw)
+    write_results(tmp_path, raw=_cross_set(raw, "ss", term, past) if term != "dc_gain" else _row_1_just_past(KIT),
+                  raw_cross=cross)
+    assert not next(c for c in checks_of(tmp_path) if c.row == row_id).met
+    assert _cross_check(tmp_path, row_id).met
+
+
+def _cross_values(raw_cross: dict, term: str, values: list[float]) -> dict:
+    for corner, v in zip(cross_corner_names(), values):
+        raw_cross = _cross_set(raw_cross, corner, term, v)
+    return raw_cross
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_cross_corners_worst_is_the_least_in_either_order(tmp_path, order):
+    """Unequal phase margins over the cross corners, rising and falling: the verdict names the least and its
+    corner (max in place of min would name the greatest)."""
+    names = cross_corner_names()
+    values = [56.0 + 2.0 * i for i in range(len(names))]
+    values = values if order == "rising" else values[::-1]
+    write_results(tmp_path, raw_cross=_cross_values(stored_raw_cross(), "pm", values))
+    least = names[values.index(56.0)]
+    assert f"pm worst 56.00 deg at {least} (limit" in _cross_check(tmp_path, "2").text
+
+
+@pytest.mark.parametrize("change,why", [
+    (lambda r: r.pop("raw_cross"), "has no 'raw_cross'"),
+    (lambda r: r.pop("cross_corners"), "has no 'cross_corners'"),
+    (lambda r: r.pop("cross_corner_checks"), "has no 'cross_corner_checks'"),
+    (lambda r: r["cross_corners"].pop(cross_corner_names()[0]), "holds the cross corners"),
+    (lambda r: r["raw_cross"][cross_corner_names()[1]]["lg_tian"].pop("ugf"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names()[1]].pop("op"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names()[2]]["dc_gain"].update(dc_gain="high"), "not finite numbers"),
+    (lambda r: r["cross_corners"][cross_corner_names()[3]].update(pm=90.0), "differ from those recomputed"),
+    (lambda r: (r["raw_cross"][cross_corner_names()[3]]["lg_tian"].update(pm=30.0),
+                r["cross_corners"][cross_corner_names()[3]].update(pm_tian=30.0)), "independent checks disagree"),
+    (lambda r: r["cross_corner_checks"][cross_corner_names()[4]].update(
+        {"dc_gain: AC ratio vs DC transfer slope": [False, "stored as failed"]}), "stored as failed"),
+])
+def test_cross_corner_results_missing_or_garbled_leave_the_cross_check_undecided(tmp_path, change, why):
+    """A results file whose cross corners are missing, not the specification's, or do not recompute: the rows are
+    undecided (so not met) at the cross corners, saying why; at the corners they are judged as before."""
+    res = write_results(tmp_path)
+    change(res)
+    (cell_dir(tmp_path) / "results_cifb.json").write_text(json.dumps(res))
+    for row_id in ("1", "2"):
+        c = _cross_check(tmp_path, row_id)
+        assert not c.met and not c.decided and why in c.text, c.text
+        assert next(c for c in checks_of(tmp_path) if c.row == row_id).met
+
+
+def test_a_row_once_met_at_the_cross_corners_fails_when_missed_there():
+    """An entry with corners = "cross" is held by the cross corners' check only; an entry without it by the
+    corners' check only."""
+    cross_entry = [{"kit": KIT, "topology": "cifb", "cell": CELL, "row": "1", "corners": "cross"}]
+    main_entry = [{"kit": KIT, "topology": "cifb", "cell": CELL, "row": "1"}]
+    main_ok = CellCheck(KIT, "cifb", CELL, "1", True, "row 1: met")
+    cross_bad = CellCheck(KIT, "cifb", CELL, "1", False, "row 1: dc_gain MISSED", scope=unmet.CROSS)
+    cross_ok = CellCheck(KIT, "cifb", CELL, "1", True, "row 1: met", scope=unmet.CROSS)
+    main_bad = CellCheck(KIT, "cifb", CELL, "1", False, "row 1: dc_gain MISSED")
+    assert once_met_missed([main_ok, cross_bad], cross_entry) == [
+        f"{KIT} {CELL} at the cifb load, row 1 at the cross corners: recorded as met, now row 1: dc_gain MISSED"]
+    assert once_met_missed([main_ok, cross_bad], main_entry) == []
+    assert once_met_missed([main_bad, cross_ok], cross_entry) == []
+    assert once_met_missed([main_bad, cross_ok], main_entry) != []
+    assert once_met_missed([main_ok], cross_entry) == [
+        f"{KIT} {CELL} at the cifb load, row 1 at the cross corners: recorded as met, not measured now"]
+
+
 # --- the list itself -----------------------------------------------------------------------------------------
 
 # The binding rows, topologies and kits as the requirements name them; the titles come from the specification.
@@ -313,21 +443,30 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
     lines, checks = unmet_lines(tmp_path)
     title = {r.id: r.title for r in rows(load_spec())}
 
-    def fig(topo):
-        """The integrator's figures of a topology's results file, written out here from its stored figures."""
-        ss, tt, ff = (res[topo]["corners"][c] for c in ("ss", "tt", "ff"))
-        worst_gain = min(("tt", tt["dc_gain"]), ("ss", ss["dc_gain"]), ("ff", ff["dc_gain"]), key=lambda p: p[1])
-        assert worst_gain[0] == "ss"
-        worst_pm = min(("tt", tt["pm"]), ("ss", ss["pm"]), ("ff", ff["pm"]), key=lambda p: p[1])
-        where = f"; last run's worst corner, integrator cell (extracted, {topology_load(KIT, topo).text()})"
+    def one(figures, what):
+        """Rows 1 and 2 held at the corners of `figures` (in their order), written out here."""
+        worst_gain = min(((c, f["dc_gain"]) for c, f in figures.items()), key=lambda p: p[1])
+        worst_ugf = min(((c, f["ugf"]) for c, f in figures.items()), key=lambda p: p[1])
+        worst_pm = min(((c, f["pm"]) for c, f in figures.items()), key=lambda p: p[1])
+        where = f"; last run's worst {what}, integrator cell (extracted, {topology_load(KIT, topo).text()})"
         return {
-            "1": f"{where}: row 1: dc_gain worst {worst_gain[1]:.2f} dB at ss (limit >= 50.00 dB): met",
-            "2": f"{where}: row 2: ugf worst {min(tt['ugf'], ss['ugf'], ff['ugf']) / 1e6:.3g} MHz at ss "
-                 f"(limit >= 50 MHz): met; pm worst {worst_pm[1]:.2f} deg at {worst_pm[0]} (limit >= 55.00 deg): "
+            "1": f"{where}: row 1: dc_gain worst {worst_gain[1]:.2f} dB at {worst_gain[0]} (limit >= 50.00 dB): met",
+            "2": f"{where}: row 2: ugf worst {worst_ugf[1] / 1e6:.3g} MHz at {worst_ugf[0]} (limit >= 50 MHz): met; "
+                 f"pm worst {worst_pm[1]:.2f} deg at {worst_pm[0]} (limit >= 55.00 deg): "
                  + ("met" if worst_pm[1] >= 55 else "MISSED"),
         }
-    assert fig("ciff")["2"].endswith("pm worst 20.00 deg at ff (limit >= 55.00 deg): MISSED")
-    assert fig("cifb")["2"].endswith("(limit >= 55.00 deg): met")
+
+    def fig(topo):
+        """The integrator's figures of a topology's results file at its corners, then at its cross corners."""
+        main = one(res[topo]["corners"], "corner")
+        cross = one(res[topo]["cross_corners"], "cross corner")
+        return {rid: main[rid] + cross[rid] for rid in main}
+    topo = "ciff"
+    assert one(res["ciff"]["corners"], "corner")["2"].endswith("pm worst 20.00 deg at ff (limit >= 55.00 deg): MISSED")
+    assert "row 1: dc_gain worst" in one(res["cifb"]["corners"], "corner")["1"]
+    topo = "cifb"
+    assert one(res["cifb"]["corners"], "corner")["1"].endswith(" at ss (limit >= 50.00 dB): met")
+    assert one(res["cifb"]["corners"], "corner")["2"].endswith("(limit >= 55.00 deg): met")
     # SG13G2: the integrator's rows on it are undecided, saying why: its kit file's flow_steps have no measure step
     # (no cell flow), or they have one and its results file is missing
     from irtad.kit import load_kit
@@ -336,10 +475,13 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
 
     def no_flow(topo, rid):
         sg_results = tmp_path / "ihp-sg13g2" / "integrator" / f"results_{topo}.json"
-        cell = f"; integrator cell ({topology_load('ihp-sg13g2', topo).text()})"
-        return (f"{cell}: row {rid}: undecided (results file {sg_results} is missing)" if "measure" in sg_steps else
-                f"{cell}: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit file's flow_steps are "
-                f"{sg_steps})")
+        out = ""
+        for at in ("", f", {unmet.CROSS}"):
+            cell = f"; integrator cell ({topology_load('ihp-sg13g2', topo).text()}{at})"
+            out += (f"{cell}: row {rid}: undecided (results file {sg_results} is missing)" if "measure" in sg_steps
+                    else f"{cell}: row {rid}: undecided (kit ihp-sg13g2 has no cell flow yet: its kit file's "
+                         f"flow_steps are {sg_steps})")
+        return out
     # row 4: the provisional estimate of `irtad sim` (its committed summaries), written out here from their entries
     def estimate(topo, kit):
         s = unmet.load_sim_summary(topo)
@@ -365,12 +507,15 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
     start = next(i for i, ln in enumerate(lines) if ln.startswith("Cell checks of binding rows"))
     end = next(i for i, ln in enumerate(lines) if i > start and not ln.startswith("  - "))
     cells = lines[start + 1:end]
-    assert len(cells) == 8
+    assert len(cells) == 16
     order = unmet._kits_checked()
     assert sorted(order) == sorted(KITS)
-    assert [ln.split(": ")[0] for ln in cells] == [f"  - {k} integrator, {topology_load(k, t).text()}"
-                                                   for k in order for t in TOPOLOGIES for _ in ("1", "2")]
-    assert [": met: " in ln for ln in cells if ln.startswith(f"  - {KIT} ")] == [True, True, True, False]
+    assert [ln.split(": ")[0] for ln in cells] == [f"  - {k} integrator, {topology_load(k, t).text()}{at}"
+                                                   for k in order for t in TOPOLOGIES for _ in ("1", "2")
+                                                   for at in ("", f", {unmet.CROSS}")]
+    # SKY130: CIFB meets rows 1 and 2 at its corners and cross corners; CIFF meets row 1 at both and misses row 2 at
+    # its corners (PM 20 deg at ff) while its cross corners' outputs (the stored ones) meet it
+    assert [": met: " in ln for ln in cells if ln.startswith(f"  - {KIT} ")] == [True] * 6 + [False, True]
 
 
 def test_the_estimates_amplifier_file_is_the_one_its_load_note_names():
@@ -386,8 +531,9 @@ def test_the_estimates_amplifier_file_is_the_one_its_load_note_names():
 def test_list_line_without_results_says_why_there_is_no_figure(tmp_path):
     lines, _ = unmet_lines(tmp_path)
     line = next(ln for ln in lines if ln.startswith("  - row 1 (") and ". cifb . sky130A:" in ln)
-    assert line.endswith(f"; integrator cell ({topology_load(KIT, 'cifb').text()}): row 1: undecided (results file "
-                         f"{cell_dir(tmp_path) / 'results_cifb.json'} is missing)")
+    why = f"row 1: undecided (results file {cell_dir(tmp_path) / 'results_cifb.json'} is missing)"
+    assert line.endswith(f"; integrator cell ({topology_load(KIT, 'cifb').text()}): {why}"
+                         f"; integrator cell ({topology_load(KIT, 'cifb').text()}, {unmet.CROSS}): {why}")
     assert "worst corner" not in line and "best" not in line
 
 
@@ -446,10 +592,13 @@ GOOD_MET = ('[[met]]\nkit = "sky130A"\ntopology = "cifb"\ncell = "integrator"\nr
 
 def test_the_project_met_record_loads():
     """Rows 1 and 2 at the CIFB load and row 1 at the CIFF load, on both kits; row 2 at the CIFF load was never met
-    (the CIFF feed-forward capacitor on the outputs: docs/integrator.md)."""
+    (the CIFF feed-forward capacitor on the outputs: docs/integrator.md). At the cross corners row 1 only."""
     met = load_met()
-    assert {(m["kit"], m["topology"], m["cell"], m["row"]) for m in met} == {
+    assert {(m["kit"], m["topology"], m["cell"], m["row"]) for m in met if "corners" not in m} == {
         (k, t, CELL, r) for k in RAW_CASES for t, r in (("cifb", "1"), ("cifb", "2"), ("ciff", "1"))}
+    # at the cross corners: row 1 at both loads, on both kits; row 2 is missed there at both loads
+    assert {(m["kit"], m["topology"], m["cell"], m["row"]) for m in met if m.get("corners") == "cross"} == {
+        (k, t, CELL, "1") for k in RAW_CASES for t in TOPOLOGIES}
 
 
 def test_a_good_met_record_loads(tmp_path):
@@ -460,6 +609,9 @@ def test_a_good_met_record_loads(tmp_path):
     # the same row at the other topology's load is another entry
     p.write_text(GOOD_MET.replace('topology = "cifb"', 'topology = "ciff"', 1).replace('row = "2"', 'row = "1"'))
     assert [m["topology"] for m in load_met(p)] == ["ciff", "cifb"]
+    # and so is the same row at the cross corners
+    p.write_text(GOOD_MET.replace('row = "2"', 'row = "1"\ncorners = "cross"'))
+    assert load_met(p)[1] == {"kit": KIT, "topology": "cifb", "cell": CELL, "row": "1", "corners": "cross"}
 
 
 @pytest.mark.parametrize("text,why", [
@@ -486,6 +638,10 @@ def test_a_good_met_record_loads(tmp_path):
     (GOOD_MET.replace('cell = "integrator"', 'cell = "comparator"', 1), "not a cell of the project"),
     (GOOD_MET.replace('row = "2"', 'row = "1"'), "listed twice"),
     (GOOD_MET.replace('row = "2"', 'row = "2'), "not readable TOML"),
+    (GOOD_MET.replace('row = "2"', 'row = "2"\ncorners = "main"'), "the only value is 'cross'"),
+    (GOOD_MET.replace('row = "2"', 'row = "2"\ncorners = ""'), "not a non-empty string"),
+    (GOOD_MET.replace('row = "2"', 'row = "2"\ncorners = true'), "not a non-empty string"),
+    (GOOD_MET.replace('row = "2"', 'row = "1"\ncorners = "cross"') * 2, "listed twice"),
     ("met = 3\n", "not a list of tables"),
 ])
 def test_missing_empty_or_garbled_met_record_is_refused(tmp_path, text, why):
@@ -571,8 +727,10 @@ NOT_RUN_HEAD = "Rows once met of a kit or cell this run did not measure"
 MISSED_HEAD = "Rows once met and now missed (these fail CI):"
 
 
-def _met_keys(kit: str) -> list[tuple[str, str]]:
-    return [(m["topology"], m["row"]) for m in load_met() if m["kit"] == kit and m["cell"] == CELL]
+def _met_keys(kit: str, scope: str | None = None) -> list[tuple[str, str]]:
+    """The kit's integrator entries of the met record (of one scope, unmet.CORNERS or unmet.CROSS, or of both)."""
+    return [(m["topology"], m["row"]) for m in load_met() if m["kit"] == kit and m["cell"] == CELL
+            and scope in (None, unmet.met_scope(m))]
 
 
 def _write_kit(build, kit: str, raw=None) -> None:
@@ -695,9 +853,10 @@ def test_irtad_run_of_fewer_corners_says_its_rows_are_undecided_and_exits_3(tmp_
     assert status == EXIT_ONCE_MET_MISSED
     assert f"irtad run: this run measured corners tt, not ss,ff: the rows are held at the specification's corners " \
            f"tt,ss,ff, so each row of {kit} {CELL} is undecided by this run" in out
+    # the rows once met at the corners are undecided; the cross corners were measured whole (the run's default)
     missed = _section(out, MISSED_HEAD)
-    assert len(missed) == len(_met_keys(kit)) and all(f"  - {kit} {CELL} at the " in ln and "undecided" in ln
-                                                      for ln in missed), missed
+    assert len(missed) == len(_met_keys(kit, unmet.CORNERS)) and all(
+        f"  - {kit} {CELL} at the " in ln and "undecided" in ln and "cross corners" not in ln for ln in missed), missed
 
 
 # --- a kit without a cell flow --------------------------------------------------------------------------------
@@ -729,12 +888,13 @@ def test_a_kit_without_a_cell_flow_lists_each_cell_row_undecided_saying_why(tmp_
 
     _sg13g2_flow_steps(tmp_path, monkeypatch, [])
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
-    assert [(c.kit, c.topology, c.cell, c.row, c.met, c.decided) for c in checks] == [
-        ("ihp-sg13g2", t, CELL, r, False, False) for t in TOPOLOGIES for r in ("1", "2")]
+    assert [(c.kit, c.topology, c.cell, c.row, c.scope, c.met, c.decided) for c in checks] == [
+        ("ihp-sg13g2", t, CELL, r, s, False, False) for t in TOPOLOGIES for r in ("1", "2")
+        for s in (unmet.CORNERS, unmet.CROSS)]
     assert all("kit ihp-sg13g2 has no cell flow yet" in c.text for c in checks), [c.text for c in checks]
     lines, _ = unmet_lines(tmp_path)
     assert sum(1 for ln in lines if ln.startswith("  - ihp-sg13g2 integrator, ") and ": NOT MET: " in ln
-               and "no cell flow yet" in ln) == 4
+               and "no cell flow yet" in ln) == 8
     _sg13g2_flow_steps(tmp_path, monkeypatch, FLOW_STEPS)
     checks = cell_checks(tmp_path, ["ihp-sg13g2"])
     assert all(not c.decided and "results file" in c.text and "is missing" in c.text for c in checks), \

@@ -12,6 +12,7 @@ NAME = "integrator"
 PINS = generator.PINS
 ROWS = ["1", "2"]
 FIGURES = measure.FIGURES
+ROW_FIGURES = measure.ROW_FIGURES
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
 
 
@@ -33,3 +34,6 @@ benches = measure.benches
 prepare = measure.prepare
 figures = measure.figures
 cross_checks = measure.cross_checks
+row_benches = measure.row_benches
+row_figures = measure.row_figures
+row_cross_checks = measure.row_cross_checks

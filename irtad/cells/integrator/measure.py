@@ -177,6 +177,35 @@ def prepare(netlist: Path, run_root: Path) -> dict[str, str]:
     return {"": f'.include "{netlist}"', "lg": f'.include "{netlist}"\n.include "{lg}"'}
 
 
+# The benches of rows 1 and 2 and their independent checks (with the op bench, whose operating point each is held
+# to): the only ones run at the specification's cross corners (flow.measure, extracted view).
+ROW_BENCHES = ("op", "dc_gain", "dc_gain_slope", "lg_middlebrook", "lg_tian")
+# The figures taken from them (row_figures), printed for the cross corners.
+ROW_FIGURES = [f for f in FIGURES if f[0] in ("dc_gain", "ugf", "pm", "pm_min", "ugf_tian", "pm_tian", "dc_gain_slope")]
+
+
+def row_benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
+    """The benches of ROW_BENCHES with `load` on the outputs (the same benches as benches() gives)."""
+    return [b for b in benches(load, params) if b.name in ROW_BENCHES]
+
+
+def row_figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
+    """The figures of rows 1 and 2 and their independent checks, from the benches of ROW_BENCHES."""
+    missing = [b for b in ROW_BENCHES if b not in raw]
+    if missing:
+        raise MeasureError(f"benches {missing} have no results")
+    r = {k: v for name, bench in raw.items() if name in ROW_BENCHES for k, v in bench.items()}
+    return {
+        "dc_gain": r["dc_gain"],
+        "ugf": r["ugf_mb"],
+        "pm": r["pm_mb"],
+        "pm_min": min(raw["lg_middlebrook"]["pm_min_mb"], raw["lg_tian"]["pm_min"]),
+        "ugf_tian": r["ugf"],
+        "pm_tian": r["pm"],
+        "dc_gain_slope": r["dc_gain_slope"],
+    }
+
+
 def figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
     r = {k: v for bench in raw.values() for k, v in bench.items()}
     return {
@@ -288,34 +317,70 @@ def _rel(a: float, b: float) -> float:
     return abs(a / b - 1) if b else math.inf
 
 
-def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
-    r = {k: v for bench in raw.values() for k, v in bench.items()}
-    op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
-    out = {}
+def _gain_check(r: dict[str, float], out: dict) -> None:
     d = abs(r["dc_gain"] - r["dc_gain_slope"])
     out["dc_gain: AC ratio vs DC transfer slope"] = (
         d <= GAIN_DB_TOL, f"{r['dc_gain']:.2f} dB vs {r['dc_gain_slope']:.2f} dB (|diff| {d:.2f} <= {GAIN_DB_TOL})")
-    # each loop's UGF and PM: Middlebrook's double injection against Tian's probe at the same break
-    for label, ugf_mb, ugf_t, pm_mb, pm_t in (("", "ugf_mb", "ugf", "pm_mb", "pm"),
-                                              ("cmfb_", "cmfb_ugf_mb", "cmfb_ugf", "cmfb_pm_mb", "cmfb_pm"),
-                                              ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm")):
+
+
+def _loop_checks(r: dict[str, float], out: dict, loops) -> None:
+    """Each loop's UGF and PM: Middlebrook's double injection against Tian's probe at the same break."""
+    for label, ugf_mb, ugf_t, pm_mb, pm_t in loops:
         rel = _rel(r[ugf_mb], r[ugf_t])
         out[f"{label}ugf: Middlebrook vs Tian"] = (
             rel <= UGF_REL_TOL, f"{r[ugf_mb]:.4g} Hz vs {r[ugf_t]:.4g} Hz (rel {rel:.3f} <= {UGF_REL_TOL})")
         d = abs(r[pm_mb] - r[pm_t])
         out[f"{label}pm: Middlebrook vs Tian"] = (
             d <= PM_DEG_TOL, f"{r[pm_mb]:.2f} vs {r[pm_t]:.2f} deg (|diff| {d:.2f} <= {PM_DEG_TOL})")
-    # pm_min: the least margin over every crossing of both loop gains, recomputed from the points they wrote
+
+
+def _pm_min_check(raw: dict[str, dict[str, float]], pm_min: float, out: dict) -> None:
+    """pm_min: the least margin over every crossing of both loop gains, recomputed from the points they wrote."""
     recomputed = [pm for b in ("lg_middlebrook", "lg_tian") for _, pm, _ in unity_crossings(loop_points(raw[b]))]
-    pm_min = figures(raw)["pm_min"]
+    name = "pm_min: bench reduction vs recomputed from the written loop gains"
     if recomputed:
         d = abs(pm_min - min(recomputed))
-        out["pm_min: bench reduction vs recomputed from the written loop gains"] = (
-            d <= PM_RECOMPUTE_DEG_TOL, f"{pm_min:.3f} vs {min(recomputed):.3f} deg over {len(recomputed)} crossings "
-            f"(|diff| {d:.3f} <= {PM_RECOMPUTE_DEG_TOL})")
+        out[name] = (d <= PM_RECOMPUTE_DEG_TOL, f"{pm_min:.3f} vs {min(recomputed):.3f} deg over {len(recomputed)} "
+                     f"crossings (|diff| {d:.3f} <= {PM_RECOMPUTE_DEG_TOL})")
     else:
-        out["pm_min: bench reduction vs recomputed from the written loop gains"] = (
-            False, f"{pm_min:.3f} deg, but no unity crossing in the written loop gains")
+        out[name] = (False, f"{pm_min:.3f} deg, but no unity crossing in the written loop gains")
+
+
+def _op_checks(raw: dict[str, dict[str, float]], out: dict) -> None:
+    """The operating point every bench ran at must be the op bench's (a far, non-physical solution is caught here)."""
+    op = raw["op"]
+    for name, figs in sorted(raw.items()):
+        dcm = abs(figs["op_outcm"] - op["outcm"])
+        ok = dcm <= OP_CM_TOL
+        msg = f"output CM {figs['op_outcm']:.4f} V vs op bench {op['outcm']:.4f} V (<= {OP_CM_TOL})"
+        if name not in OPEN_LOOP_AT_OP:
+            ok = ok and abs(figs["op_outdm"]) <= OP_DM_TOL
+            msg += f", output DM {figs['op_outdm']:.4g} V (<= {OP_DM_TOL})"
+        out[f"operating point of bench {name}"] = (ok, msg)
+
+
+def row_cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
+    """The independent checks of row_figures (the benches of ROW_BENCHES): the DC gain against the DC transfer
+    slope, Middlebrook's UGF and PM against Tian's, pm_min recomputed from the written loop gains, and every
+    bench's operating point against the op bench's."""
+    r = {k: v for bench in raw.values() for k, v in bench.items()}
+    out: dict[str, tuple[bool, str]] = {}
+    _gain_check(r, out)
+    _loop_checks(r, out, (("", "ugf_mb", "ugf", "pm_mb", "pm"),))
+    _pm_min_check(raw, row_figures(raw)["pm_min"], out)
+    _op_checks(raw, out)
+    return out
+
+
+def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
+    r = {k: v for bench in raw.values() for k, v in bench.items()}
+    op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
+    out = {}
+    _gain_check(r, out)
+    _loop_checks(r, out, (("", "ugf_mb", "ugf", "pm_mb", "pm"),
+                          ("cmfb_", "cmfb_ugf_mb", "cmfb_ugf", "cmfb_pm_mb", "cmfb_pm"),
+                          ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm")))
+    _pm_min_check(raw, figures(raw)["pm_min"], out)
     # noise: the output noise over the transfer of separate AC analyses, at 1 kHz, 1 MHz and integrated
     for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
         vn_ac = nz[vout] / nz[h] if nz[h] else math.inf
@@ -330,15 +395,7 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
         rel <= NOISE_REL_TOL and top <= NOISE_BAND_REL_TOL,
         f"{nz['vn_int_25k']:.4g} vs {vn_trap:.4g} V (rel {rel:.2e} <= {NOISE_REL_TOL}) over {spectrum[0][0]:g} .. "
         f"{spectrum[-1][0]:g} Hz (top within {NOISE_BAND_REL_TOL} of {NOISE_BAND_HZ:g} Hz)")
-    # The operating point every bench ran at must be the op bench's (a far, non-physical solution is caught here).
-    for name, figs in sorted(raw.items()):
-        dcm = abs(figs["op_outcm"] - op["outcm"])
-        ok = dcm <= OP_CM_TOL
-        msg = f"output CM {figs['op_outcm']:.4f} V vs op bench {op['outcm']:.4f} V (<= {OP_CM_TOL})"
-        if name not in OPEN_LOOP_AT_OP:
-            ok = ok and abs(figs["op_outdm"]) <= OP_DM_TOL
-            msg += f", output DM {figs['op_outdm']:.4g} V (<= {OP_DM_TOL})"
-        out[f"operating point of bench {name}"] = (ok, msg)
+    _op_checks(raw, out)
     d = abs(pu["op_outcm"] - op["outcm"])
     out["outcm: op bench vs settled power-up transient"] = (
         d <= OUTCM_TRAN_TOL, f"{op['outcm']:.5f} V vs {pu['op_outcm']:.5f} V (|diff| {d:.2e} <= {OUTCM_TRAN_TOL})")

@@ -280,13 +280,82 @@ summing stage, would change CIFF's coefficient files and the loop; neither is do
 rows 1 and 2 with less margin than the 400 kOhm runs printed (DC gain 5.6 dB lower on SKY130, 4.3 dB at ss on
 SG13G2).
 
-The corners are the specification's: tt = typical FETs, nominal R and C, the kit's nominal supply (1.8 V on
-SKY130), 27 C; ss = slow FETs, high R and C, supply -10 % (1.62 V), 125 C; ff = fast FETs, low R and C, supply
-+10 % (1.98 V), -40 C. The requirements ask for typical and at least two extreme corners; these conditions are
-the project's choice for that. The kit file says only how SKY130 realises each (the combined library's FET
-section and its R and C parameter files, composed by `irtad/corners.py`).
+#### Corners
 
-Figures (rows 1 and 2 of the specification, held at tt, ss and ff on the extracted netlist):
+The specification's corners, at which every bench runs: tt = typical FETs, nominal R and C, the kit's nominal supply
+(1.8 V on SKY130), 27 C; ss = slow FETs, high R and C, supply -10 % (1.62 V), 125 C; ff = fast FETs, low R and C,
+supply +10 % (1.98 V), -40 C. The requirements ask for typical and at least two extreme corners; these conditions are
+the project's choice for that. They pair slow FETs with high R and C and fast FETs with low R and C, and that pairing
+is not where rows 1 and 2 bind: the kits vary FETs, resistors and capacitors in separate corner sections, and the
+amplifier's crossover moves with its nulling resistor (the R corner, and on SG13G2 rhigh's temperature coefficient of
+-2300 ppm/K) and its Miller cap (the C corner) as much as with its FETs. At ss the high R raises the crossover that
+the slow FETs lower, and at ff the low R lowers it, so tt, ss and ff alone printed row 2 as met on both kits.
+
+The cross corners. Rows 1 and 2 are therefore also judged at the specification's `cross_corners`, on the extracted
+view, from the benches of those rows and their independent checks only (op, DC gain and its DC slope, the loop gain by
+Middlebrook's and by Tian's probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure
+table prints them in a section of their own, and the unmet list holds each row there as a check of its own. Names:
+`<FET>_<R><C>_<supply>_<temperature>`, h/l the kit's high/low R or C, lv/hv 0.9/1.1 x the nominal supply, cold/hot
+-40/125 C. They are the combinations that bound a figure of rows 1 and 2 on a kit in a survey of FET corners tt, ss,
+ff x R corners nominal, high, low x C corners nominal, high, low x supply and temperature (nominal and 27 C; 0.9 x and
+125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C), 75 combinations per kit, plus the two of the case
+c-cross-corner (fast FETs with high R and C at 1.1 x and -40 C, slow FETs with low R and C at 0.9 x and 125 C):
+
+| cross corner | bounds in the survey |
+|---|---|
+| ff_hh_hv_cold, ss_ll_lv_hot | the case's |
+| ss_hl_lv_cold | SG13G2's least phase margin |
+| ss_lh_hv_hot | SG13G2's least UGF among the combinations where both kits' benches converge |
+| ff_ll_lv_hot | both kits' least DC gain |
+| ss_hl_hv_cold | SKY130's least phase margin |
+| ss_lh_lv_hot | SKY130's least UGF |
+
+What they give (extracted view, Middlebrook's probe, CIFB load; `irtad measure --pdk <kit> --cell integrator` with the
+sources that added the cross corners, on the extracted netlists of commit 052d6bc's flow, no seed involved):
+
+| | SKY130 CIFB | SG13G2 CIFB |
+|---|---|---|
+| least DC gain | 56.68 dB at ff_ll_lv_hot | 54.13 dB at ff_ll_lv_hot |
+| least UGF | 43.8 MHz at ss_lh_lv_hot | 40.4 MHz at ss_lh_hv_hot |
+| least PM | 61.58 deg at ss_hl_hv_cold | 32.73 deg at ss_hl_lv_cold |
+| at ff_hh_hv_cold | 102.5 MHz, 71.13 deg | 155.7 MHz, 43.68 deg |
+| rows 1 / 2 at the cross corners | met / MISSED (UGF) | met / MISSED (UGF and PM) |
+
+Row 2 at the CIFB load is therefore not met on either kit: it is met at tt, ss and ff (and stays recorded as met
+there, so a miss at those corners fails CI) and missed at the cross corners, where it stands on the unmet list with
+these figures. Row 1 is met at the cross corners on both kits and loads, and is recorded as met there (records/met.toml,
+`corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed at the cross corners as at the corners.
+The cause is the compensation: the nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2)
+and the nulling zero sits below the crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to
+160 MHz over the survey. Making the nulling resistance follow the second stage's transconductance instead (a triode
+FET alone) was tried on the SG13G2 schematic only (scratch runs, not extracted): with the nfet alone at W/L = 4/0.75
+the UGF spanned 39 to 77 MHz and the PM 55 to 90 deg over ten of the survey's combinations, still under 50 MHz at the
+slow, hot ones; the redesign is not done.
+
+What the cross corners leave out, from the survey (the same benches: op, DC gain and the loop gain by Middlebrook's
+probe, CIFB load, on the same extracted netlists):
+- The FET skew corners (slow nfets with fast pfets, and the reverse) are not among them. In the survey they bound two
+  SKY130 figures: the least PM, 57.24 deg at fs with low R and C at 0.9 x and -40 C, and the least UGF, 42.2 MHz at fs
+  with low R and high C at 0.9 x and 125 C; on SG13G2 the least PM at sf (34.09 deg, high R and low C at 0.9 x and
+  -40 C) lies above ss_hl_lv_cold's.
+- On SKY130, 11 of the 125 combinations (among them tt and ff FETs at 1.1 x and 125 C, and sf FETs at the nominal
+  supply and 27 C) gave no figure: the benches reached a non-physical operating point (both outputs above the
+  supply, 2.4 to 3.1 V, or below ground, -1.1 V; xhigh_po's model out of its range, as `irtad/cells/integrator/
+  measure.py` describes) and the railed check refused it. Those combinations are undecided; ss_lh_hv_hot was taken
+  for SG13G2's least UGF because tt FETs with low R and high C at 1.1 x and 125 C (40.25 MHz on SG13G2) is one of them
+  on SKY130.
+- The survey was a scratch script (not part of the project) that ran the integrator's own benches through the flow's
+  bench runner at each combination, on the extracted netlists of commit 052d6bc (`make run` and `make run
+  PDK=ihp-sg13g2`); its figures at tt, ss, ff and the cross corners equal the ones `irtad measure` prints.
+- ngspice applies no temperature coefficient to SKY130's xhigh_po body (the listed misses in
+  `tests/test_synth_rc_corners.py`), so SKY130's hot and cold combinations do not move the nulling resistor as the
+  silicon would.
+
+The kit file says only how the kit realises each corner and cross corner (on SKY130 the combined library's FET section
+and its R and C parameter files, composed by `irtad/corners.py`; on SG13G2 one section of each corner library).
+
+Figures (rows 1 and 2 of the specification, held at tt, ss and ff, and at the cross corners, on the extracted
+netlist):
 - DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the
   topology's load; checked against the DC transfer slope.
 - UGF and phase margin: the differential loop gain of the integrator loop by Middlebrook's double injection,

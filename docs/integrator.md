@@ -238,9 +238,10 @@ amplifier.
 
 Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on
 the layout before the common-centroid input pair: it moves with the capacitance on its nodes); the UGF moves with
-the bias current (about ibias^1.8), so the bias generator's spread matters; the cross corners (ss FETs with low
-R, ff FETs with high R) are outside the specification's corners and were estimated on the schematic only
-(ss/low R: about 46 MHz, run not recorded); mismatch (Monte Carlo) was not run.
+the bias current (about ibias^1.8), so the bias generator's spread matters; mismatch (Monte Carlo) was not run. The
+cross corners (FET corners with the opposite R and C corners, and supply and temperature apart from the FET
+corner's) were first estimated on the schematic only (ss with low R: about 46 MHz, run not recorded); they are now
+measured on the extracted view at the specification's cross corners: section "The cross corners" below.
 
 ## SG13G2
 
@@ -426,6 +427,38 @@ schematic (run_swing, same commit): 62.49 / 58.68 / 64.73 dB at tt / ss / ff at 
 Not done here, and known risks: the noise is high against synth's SG13G2 target for the first amplifier (vn_int_25k
 37.6 uV at tt against 6.35 uV; the short input pair and first-stage loads carry 1/f noise, and the rhigh bodies add
 thermal noise on this kit); the tail cascode is barely saturated at ss (the generator's docstring); mismatch (Monte
-Carlo), the cross corners and the bias current's spread were not run on this sizing (the planted fault 'input pair
-W quartered' is, in every CI run: section "Each topology's load"); the ugf depends on the output common mode through the nulling nfet (above: a 20 to 30 mV shift moved the
+Carlo) and the bias current's spread were not run on this sizing (the planted fault 'input pair W quartered' is, in
+every CI run: section "Each topology's load"); the cross corners were not run when this sizing was made, and row 2
+is missed at them (section "The cross corners"); the ugf depends on the output common mode through the nulling nfet (above: a 20 to 30 mV shift moved the
 ss crossover from 67 to 80 MHz), which the CMFB holds within 12 mV of vcm here.
+
+## The cross corners
+
+The specification's corners pair slow FETs with high R and C and fast FETs with low R and C; its cross corners hold
+rows 1 and 2 where those pairings do not (README, section "Corners", which gives how they were chosen, the survey
+behind them and what it leaves out). Figures of the extracted views at each cross corner, each topology's load,
+Middlebrook's probe (`irtad measure --pdk <kit> --cell integrator` with the sources that added the cross corners, on
+the extracted netlists of commit 052d6bc's flow; every independent check agrees, 63 per kit and topology):
+
+| cross corner | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
+|---|---|---|---|---|
+| least DC gain, dB (at) | 56.68 (ff_ll_lv_hot) | 56.84 (ff_ll_lv_hot) | 54.13 (ff_ll_lv_hot) | 54.28 (ff_ll_lv_hot) |
+| least UGF, MHz (at) | 43.8 (ss_lh_lv_hot) | 10.4 (ss_lh_lv_hot) | 40.4 (ss_lh_hv_hot) | 10.3 (ss_lh_lv_hot) |
+| least PM, deg (at) | 61.58 (ss_hl_hv_cold) | 19.08 (ss_ll_lv_hot) | 32.73 (ss_hl_lv_cold) | 21.15 (ff_ll_lv_hot) |
+| rows 1 / 2 | met / MISSED | met / MISSED | met / MISSED | met / MISSED |
+
+SG13G2 at the CIFB load, each cross corner (UGF MHz / PM deg): ff_hh_hv_cold 156 / 43.68, ss_ll_lv_hot 50.9 / 79.85,
+ss_hl_lv_cold 158 / 32.73, ss_lh_hv_hot 40.4 / 80.33, ff_ll_lv_hot 48.9 / 74.76, ss_hl_hv_cold 154 / 41.44,
+ss_lh_lv_hot 43.7 / 86.92. The crossover follows the nulling resistance: at high R (and cold, rhigh's -2300 ppm/K)
+the nulling zero falls further below the crossover and the crossover rises to about 155 MHz whatever the FET corner,
+where the poles above it (the second stage's output pole first) take the margin; at low R and hot it falls to about
+40 MHz. The SKY130 amplifier, with xhigh_po alone as its nulling resistor (whose temperature coefficient ngspice does
+not apply), moves less: 43.8 to 102.5 MHz, PM 61.6 deg or more.
+
+An attempt, on the SG13G2 schematic only (scratch runs, not extracted, not committed): the nulling resistance from
+the triode nfet alone (no rhigh), at ten of the survey's combinations. W/L = 2/0.75: UGF 44 to 306 MHz, PM 37 to
+100 deg (the triode nfet's resistance rises steeply at slow, hot, low-supply corners, where its gate overdrive is
+least); W/L = 4/0.75: UGF 39 to 77 MHz, PM 55 to 90 deg, under 50 MHz at the slow, hot combinations; W/L = 2/1:
+UGF 54 to 323 MHz, PM 26 to 108 deg. None holds row 2 at every combination even before extraction, which cost 11 to
+16 % of the UGF and about 28 deg of margin on this sizing.
+

@@ -8,6 +8,12 @@
   taken from the section that uses the same R and C files (tt, hh, ll). The other tests of the file check the
   content independently: the included file names against the kit file, and ngspice runs of each composed corner
   against the library's sections and against the specification's FET, R and C corners.
+- `ff_hh_hv_cold.lib`, `ss_ll_lv_hot.lib`, `ss_hl_lv_cold.lib`, `ss_lh_hv_hot.lib`, `ff_ll_lv_hot.lib`,
+  `ss_hl_hv_cold.lib`, `ss_lh_lv_hot.lib`: the same for the specification's cross corners, written by
+  `irtad.corners.corner_lib` when they were added. Read for this file against `ss.lib` and `ff.lib`: each differs
+  from the file of its FET corner in its first comment line, its R and C parameter includes and its two legacy
+  rescap includes only, which name its own R and C corners (for high R with low C, `res_high__cap_low`, the
+  library's `hl` section's files).
 - `conditions.cir`: written for this test, a bench template in the integrator benches' form (`${vdd}`,
   `${temp}`) that echoes back the supply and the temperature ngspice runs at (`temper` through a B source), so
   the test can hold each corner's conditions, as a bench receives them, against the specification file.
