@@ -327,10 +327,10 @@ these figures. Row 1 is met at the cross corners on both kits and loads, and is 
 `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed at the cross corners as at the corners.
 The cause is the compensation: the nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2)
 and the nulling zero sits below the crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to
-160 MHz over the survey. Making the nulling resistance follow the second stage's transconductance instead (a triode
-FET alone) was tried on the SG13G2 schematic only (scratch runs, not extracted): with the nfet alone at W/L = 4/0.75
-the UGF spanned 39 to 77 MHz and the PM 55 to 90 deg over ten of the survey's combinations, still under 50 MHz at the
-slow, hot ones; the redesign is not done.
+160 MHz over the survey. Making the nulling resistance a triode nfet alone was tried on SG13G2, on the schematic and on
+scratch edits of the extracted netlist (docs/integrator.md, section "The cross corners"): it narrows the UGF's spread
+from 4 to about 1.9 times, but no size tried holds row 2 at every combination (extracted, nfet 4/0.75: UGF 36.8 to
+68.3 MHz, PM 45.1 to 77.8 deg); the redesign is not done.
 
 What the cross corners leave out, from the survey (the same benches: op, DC gain and the loop gain by Middlebrook's
 probe, CIFB load, on the same extracted netlists):

@@ -462,3 +462,17 @@ least); W/L = 4/0.75: UGF 39 to 77 MHz, PM 55 to 90 deg, under 50 MHz at the slo
 UGF 54 to 323 MHz, PM 26 to 108 deg. None holds row 2 at every combination even before extraction, which cost 11 to
 16 % of the UGF and about 28 deg of margin on this sizing.
 
+A second attempt, on the extracted netlist of commit 052d6bc's flow edited in a scratch copy (not committed): the
+rhigh nulling segments replaced by a 1 mOhm short (an ideal element, in the scratch copy only), the nulling nfet's W/L
+and the Miller MIM's side edited in place (their extracted parasitics kept as drawn), run at 16 combinations (tt, ss,
+ff, the seven cross corners, and six more of the survey's worst: tt and ff FETs with low R and high C at 1.1 x and
+125 C; ff and tt with high R and low C, ss with high R and C, and ff with nominal R and C, at 0.9 x and -40 C). As drawn: UGF 40.2 to 160.2 MHz, PM 32.73 to 86.92 deg, 12 of 16 missing
+row 2. nfet alone at W/L = 4/0.75: UGF 36.8 to 68.3 MHz, PM 45.13 to 77.81 deg, 11 missing (the spread falls from
+4 to 1.9 times, and what is left follows the input pair's weak-inversion gm, about 1/T from -40 to 125 C). nfet alone
+at 8/0.5 (less nulling resistance): UGF 35.8 to 68.2 MHz, PM 35.6 to 54.3 deg, and two combinations at 0.9 x and
+-40 C with no DC operating point; the same with a 17 um Miller MIM (0.43 pF): UGF 48.1 to 89.2 MHz, PM 25.2 to
+44.8 deg. A nulling resistance that holds the margin needs the zero the rhigh segment gives, and a FET in triode with
+its gate at vdd has too little overdrive at 0.9 x and -40 C (vdd/2 against a cold threshold) to stand in for it.
+What is left to try: a nulling FET biased from a replica of the second stage (so that it tracks 1 / gm2 at every
+corner), and an input-pair bias whose gm does not fall as 1/T; neither is done here.
+
