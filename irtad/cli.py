@@ -65,7 +65,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--topology", default=None,
                    help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
                         "topology of the specification in turn)")
-    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load), "
+    p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load, at "
+                                   "the corners and the specification's cross corners), "
                                    "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet judged on "
                                    "the rows once met of this kit and cell only")
     _add_common(p)

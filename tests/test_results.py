@@ -360,3 +360,20 @@ def test_run_returns_unmet_status_when_signoff_passes(tmp_path, monkeypatch, unm
     monkeypatch.setattr(unmet, "main", unmet_main)
     assert flow.run_all(KIT, SimpleNamespace(NAME="integrator"), tmp_path, ["tt"]) == expect
     assert scopes == [([KIT["kit"]["name"]], ["integrator"])]     # the run judges its own kit and cell only
+
+
+@pytest.mark.parametrize("arg, want", [(None, None), ("none", []), ("ss_ll_lv_hot,ff_hh_hv_cold",
+                                                                     ["ss_ll_lv_hot", "ff_hh_hv_cold"])])
+def test_measure_cli_passes_the_cross_corners_asked_for(monkeypatch, tmp_path, arg, want):
+    from irtad import cli
+
+    seen = {}
+
+    def stand_in(kit, cell, build, corners, view="extracted", topologies=None, cross_corners=None):
+        seen.update(corners=corners, cross=cross_corners)
+        return {}
+
+    monkeypatch.setattr(flow, "measure_topologies", stand_in)
+    argv = ["measure", "--pdk", "sky130A", "--cell", "integrator", "--build", str(tmp_path)]
+    assert cli.main(argv + ([] if arg is None else ["--cross-corners", arg])) == 0
+    assert seen == {"corners": ["tt", "ss", "ff"], "cross": want}

@@ -21,8 +21,9 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 ```
 
 `make run` runs, for the integrator on sky130A (`make run PDK=ihp-sg13g2` on SG13G2): generator -> layout -> DRC -> LVS -> extraction -> benches at
-tt, ss, ff on the extracted netlist, once with each topology's load on the outputs (CIFB's, then CIFF's: "The
-integrator" below) -> the unmet list. Reports land in `build/sky130A/integrator/reports/` (`drc.txt`, `lvs/`,
+tt, ss, ff on the extracted netlist, and the benches of rows 1 and 2 at the specification's cross corners ("Corners"
+below), once with each topology's load on the outputs (CIFB's, then CIFF's: "The integrator" below) -> the unmet
+list. Reports land in `build/sky130A/integrator/reports/` (`drc.txt`, `lvs/`,
 `figures_cifb.txt`, `figures_ciff.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
 the extracted view's results in `build/sky130A/integrator/results_cifb.json` and `results_ciff.json`, and the
 schematic view's (`irtad measure --view schematic`) in `results_schematic_cifb.json` and `results_schematic_ciff.json`
@@ -76,6 +77,7 @@ irtad gen     --pdk sky130A --cell integrator      # schematic netlist + layout 
 irtad layout  --pdk sky130A --cell integrator      # runs the layout script (Magic; on ihp-sg13g2 `klayout -zz -r`)
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator (or PDK=ihp-sg13g2)
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic] [--topology cifb|ciff]
+              [--cross-corners LIST|none]              # default: the specification's cross corners (extracted view)
 irtad run     --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff   # the whole flow on SG13G2
 irtad unmet                                         # the one list of unmet figures
 irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--build DIR] [--out DIR]
