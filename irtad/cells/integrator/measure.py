@@ -207,15 +207,10 @@ def row_figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
 
 
 def figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
+    """Every figure of FIGURES: row_figures' and those of the other benches."""
     r = {k: v for bench in raw.values() for k, v in bench.items()}
     return {
-        "dc_gain": r["dc_gain"],
-        "ugf": r["ugf_mb"],
-        "pm": r["pm_mb"],
-        "pm_min": min(raw["lg_middlebrook"]["pm_min_mb"], raw["lg_tian"]["pm_min"]),
-        "ugf_tian": r["ugf"],
-        "pm_tian": r["pm"],
-        "dc_gain_slope": r["dc_gain_slope"],
+        **row_figures(raw),
         "cmfb_ugf": r["cmfb_ugf"],
         "cmfb_pm": r["cmfb_pm"],
         "cm_all_ugf": r["cm_ugf"],
