@@ -181,13 +181,15 @@ def current_cross(res: dict, cell_name: str, path: Path, spec: dict | None = Non
         if key not in res:
             raise UndecidedError(f"results file {path} has no '{key}': measure again (the extracted view measures "
                                  f"the cross corners unless told not to)")
-    got = list(res["cross_corners"]) if isinstance(res["cross_corners"], dict) else res["cross_corners"]
-    if got != names:
-        raise UndecidedError(f"results file {path} holds the cross corners {got!r}, the specification's are {names}")
+    got = sorted(res["cross_corners"]) if isinstance(res["cross_corners"], dict) else res["cross_corners"]
+    if got != sorted(names):
+        raise UndecidedError(f"results file {path} holds the cross corners {got!r}, the specification's are "
+                             f"{sorted(names)}")
     cell = get_cell(cell_name)
     _recomputed(path, res["raw_cross"], res["cross_corners"], res["cross_corner_checks"], cell.row_figures,
                 cell.row_cross_checks, "cross corner")
-    return res["cross_corners"]
+    # in the specification's order (the results file is written with its keys sorted)
+    return {c: res["cross_corners"][c] for c in names}
 
 
 def _load_text(kit_data: dict, cell_name: str, topology: str) -> str:

@@ -85,7 +85,8 @@ def write_results(build, raw=None, kit: str = KIT, topology: str = "cifb", raw_c
         "raw_cross": raw_cross,
     }
     res.update(over)
-    (d / f"results_{topology}.json").write_text(json.dumps(res))
+    # written as flow.measure writes it, its keys sorted (so the cross corners are not in the specification's order)
+    (d / f"results_{topology}.json").write_text(json.dumps(res, indent=1, sort_keys=True))
     return res
 
 
@@ -403,7 +404,7 @@ def test_cross_corner_results_missing_or_garbled_leave_the_cross_check_undecided
     undecided (so not met) at the cross corners, saying why; at the corners they are judged as before."""
     res = write_results(tmp_path)
     change(res)
-    (cell_dir(tmp_path) / "results_cifb.json").write_text(json.dumps(res))
+    (cell_dir(tmp_path) / "results_cifb.json").write_text(json.dumps(res, sort_keys=True))
     for row_id in ("1", "2"):
         c = _cross_check(tmp_path, row_id)
         assert not c.met and not c.decided and why in c.text, c.text
