@@ -505,9 +505,9 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
         for topo in spec["topologies"]:
             for kit in spec["kits"]:
                 lines.append(binding_line(r, topo, kit, checks, sims))
-    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + ", and "
-                 "the rows of the benches run there at the cross corners " + ",".join(cross_corner_names(spec))
-                 + "; each topology's load on the cell's outputs):")
+    lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "; and again "
+                 "at the cross corners " + ",".join(cross_corner_names(spec)) + ", from the benches of those rows "
+                 "only; each topology's load on the cell's outputs):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
         at = "" if c.scope == CORNERS else f", {c.scope}"
