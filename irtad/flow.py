@@ -511,6 +511,13 @@ def cross_corner_table(results: dict, cell) -> list[str]:
             lines.append("cross corners: " + check_row(r, results["cross_corners"], cc).summary())
         except UndecidedError as e:
             lines.append(f"cross corners: row {rid}: undecided ({e})")
+        each = []
+        for c in cc:
+            try:
+                each.append(f"{c} {'met' if check_row(r, results['cross_corners'], [c]).passed else 'MISSED'}")
+            except UndecidedError:
+                each.append(f"{c} undecided")
+        lines.append(f"cross corners: row {rid} at each: " + ", ".join(each))
     return lines
 
 

@@ -161,6 +161,7 @@ def test_the_extracted_view_measures_the_cross_corners_and_the_schematic_view_do
     first = cross_corner_names()[0]
     assert f"cross corners (benches of rows 1 only): {', '.join(cross_corner_names())}" in table
     assert f"cross corners: row 1: dc_gain worst 57.00 dB at {first} (limit >= 50.00 dB): met" in table
+    assert "cross corners: row 1 at each: " + ", ".join(f"{c} met" for c in cross_corner_names()) in table
     sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic", topology="cifb")
     assert sch["cross_corners"] == {} and "--cross-corners none " in sch["command"]
     assert "cross corners" not in (d / "reports" / "figures_schematic_cifb.txt").read_text()
@@ -377,3 +378,16 @@ def test_measure_cli_passes_the_cross_corners_asked_for(monkeypatch, tmp_path, a
     argv = ["measure", "--pdk", "sky130A", "--cell", "integrator", "--build", str(tmp_path)]
     assert cli.main(argv + ([] if arg is None else ["--cross-corners", arg])) == 0
     assert seen == {"corners": ["tt", "ss", "ff"], "cross": want}
+
+
+def test_the_cross_corner_table_names_each_corner_that_misses(build, monkeypatch):
+    """One cross corner just past row 1's limit (49.99 dB), the rest met: the row is missed there, and only that corner
+    is named MISSED on the line of each corner; at 50.0 dB it is met."""
+    target = cross_corner_names()[2]
+    for gain, word in ((49.99, "MISSED"), (50.0, "met")):
+        monkeypatch.setitem(CROSS_GAIN, target, gain)
+        flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
+        table = (build / "sky130A" / "integrator" / "reports" / "figures_cifb.txt").read_text()
+        line = next(ln for ln in table.splitlines() if ln.startswith("cross corners: row 1 at each: "))
+        assert line == "cross corners: row 1 at each: " + ", ".join(
+            f"{c} {word if c == target else 'met'}" for c in cross_corner_names())

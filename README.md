@@ -45,7 +45,9 @@ once met is among them.
 Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH, a Python with KLayout's `klayout`
 module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set) and the kits under `PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
-`make test`, prints the unmet list whatever the tests gave, and fails when either fails.
+`make test`, prints the unmet list whatever the tests gave, then the verdict lines of the figure table of each kit and
+topology that the flow test wrote (rows 1 and 2 at the corners, and at each cross corner: "Corners" below), and
+fails when either fails or a table is missing.
 
 ## Where things are
 
