@@ -300,10 +300,11 @@ view, from the benches of those rows and their independent checks only (op, DC g
 Middlebrook's and by Tian's probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure
 table prints them in a section of their own, and the unmet list holds each row there as a check of its own. Names:
 `<FET>_<R><C>_<supply>_<temperature>`, h/l the kit's high/low R or C, lv/hv 0.9/1.1 x the nominal supply, cold/hot
--40/125 C. They are the combinations that bound a figure of rows 1 and 2 on a kit in a survey of FET corners tt, ss,
-ff x R corners nominal, high, low x C corners nominal, high, low x supply and temperature (nominal and 27 C; 0.9 x and
-125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C), 75 combinations per kit, plus the two of the case
-c-cross-corner (fast FETs with high R and C at 1.1 x and -40 C, slow FETs with low R and C at 0.9 x and 125 C):
+-40/125 C. A survey ran FET corners tt, ss, ff, sf, fs x R corners nominal, high, low x C corners nominal, high, low x
+supply and temperature (nominal and 27 C; 0.9 x and 125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C), 125
+combinations per kit. The cross corners are, among its 75 combinations with tt, ss or ff FETs, those that bound a
+figure of rows 1 and 2 on a kit, and the two of the case c-cross-corner (fast FETs with high R and C at 1.1 x and
+-40 C, slow FETs with low R and C at 0.9 x and 125 C):
 
 | cross corner | bounds in the survey |
 |---|---|
@@ -332,7 +333,7 @@ these figures. Row 1 is met at the cross corners on both kits and loads, and is 
 The cause is the compensation: the nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2)
 and the nulling zero sits below the crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to
 160 MHz over the survey. Making the nulling resistance a triode nfet alone was tried on SG13G2, on the schematic and on
-scratch edits of the extracted netlist (docs/integrator.md, section "The cross corners"): it narrows the UGF's spread
+scratch edits of the extracted netlist (the integrator's design notes, section "The cross corners"): it narrows the UGF's spread
 from 4 to about 1.9 times, but no size tried holds row 2 at every combination (extracted, nfet 4/0.75: UGF 36.8 to
 68.3 MHz, PM 45.1 to 77.8 deg); the redesign is not done.
 
