@@ -66,6 +66,11 @@ def netlist_path(build_dir: Path, kit: str, cell: str) -> Path:
     return Path(build_dir) / kit / cell / f"{cell}_pex.spice"
 
 
+# Where a cell check holds its row: at the specification's corners, or at its cross corners.
+CORNERS = "corners"
+CROSS = "cross corners"
+
+
 @dataclass
 class CellCheck:
     kit: str
@@ -76,11 +81,7 @@ class CellCheck:
     text: str
     decided: bool = True
     load: str = ""          # the load the figures were taken with, as the list prints it
-    scope: str = "corners"  # where the row is held: CORNERS (the specification's corners) or CROSS (its cross corners)
-
-
-CORNERS = "corners"
-CROSS = "cross corners"
+    scope: str = CORNERS    # where the row is held: CORNERS (the specification's corners) or CROSS (its cross corners)
 
 
 def _finite(v) -> bool:
@@ -244,15 +245,14 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
 
 def _row_check(kit, topo, cell, rid, load, row, figures, corners, why, scope) -> CellCheck:
     """The row held at `corners` of `figures` (None: undecided for `why`)."""
-    head = ""
     if figures is None:
-        return CellCheck(kit, topo, cell, rid, False, f"{head}row {rid}: undecided ({why})", decided=False,
-                         load=load, scope=scope)
+        return CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({why})", decided=False, load=load,
+                         scope=scope)
     try:
         verdict = check_row(row, figures, corners)
-        return CellCheck(kit, topo, cell, rid, verdict.passed, head + verdict.summary(), load=load, scope=scope)
+        return CellCheck(kit, topo, cell, rid, verdict.passed, verdict.summary(), load=load, scope=scope)
     except UndecidedError as e:
-        return CellCheck(kit, topo, cell, rid, False, f"{head}row {rid}: undecided ({e})", decided=False, load=load,
+        return CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({e})", decided=False, load=load,
                          scope=scope)
 
 
