@@ -10,8 +10,16 @@ from irtad.spec import row
 
 CORNERS = ["tt", "ss", "ff"]
 R1, R2 = row("1"), row("2")
-LIM = {"dc_gain": 50.0, "ugf": 50e6, "pm": 55.0}
-GOOD = {"dc_gain": 60.0, "ugf": 70e6, "pm": 65.0}
+LIM = {"dc_gain": 50.0, "ugf": 50e6, "pm": 55.0, "cmfb_pm": 55.0, "cm_all_pm": 55.0}
+GOOD = {"dc_gain": 60.0, "ugf": 70e6, "pm": 65.0, "cmfb_pm": 65.0, "cm_all_pm": 90.0}
+# Each term of rows 1 and 2: row 2 holds the phase margin of the differential loop, the output CMFB loop and all
+# common-mode loops at once.
+TERMS = [(R1, "dc_gain"), (R2, "ugf"), (R2, "pm"), (R2, "cmfb_pm"), (R2, "cm_all_pm")]
+
+
+def test_terms_are_the_rows_terms():
+    assert [(r.id, q) for r, q in TERMS] == [(r.id, t.quantity) for r in (R1, R2) for t in r.terms]
+    assert {q: t.limit for r in (R1, R2) for t in r.terms for q in [t.quantity]} == LIM
 
 
 def res(**over):
@@ -61,7 +69,7 @@ def test_all_corners_inside_pass():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("rw,q", [(R1, "dc_gain"), (R2, "ugf"), (R2, "pm")])
+@pytest.mark.parametrize("rw,q", TERMS)
 def test_single_corner_just_past_fails_rest_pass(corner, rw, q):
     lim = LIM[q]
     past = lim * (1 - 1e-4)
@@ -74,7 +82,7 @@ def test_single_corner_just_past_fails_rest_pass(corner, rw, q):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("rw,q", [(R1, "dc_gain"), (R2, "ugf"), (R2, "pm")])
+@pytest.mark.parametrize("rw,q", TERMS)
 def test_single_corner_just_inside_passes(corner, rw, q):
     v = check_row(rw, res(**{corner: {q: LIM[q] * (1 + 1e-4)}}), CORNERS)
     assert v.passed
@@ -82,11 +90,12 @@ def test_single_corner_just_inside_passes(corner, rw, q):
     assert v.passed
 
 
-def test_worst_corner_named_on_unequal_figures_both_orders():
-    a = check_row(R2, res(tt={"pm": 60.0}, ss={"pm": 58.0}), CORNERS)
-    b = check_row(R2, res(ss={"pm": 60.0}, tt={"pm": 58.0}), CORNERS)
-    pa = next(t for t in a.terms if t.term.quantity == "pm")
-    pb = next(t for t in b.terms if t.term.quantity == "pm")
+@pytest.mark.parametrize("q", ["pm", "cmfb_pm", "cm_all_pm"])
+def test_worst_corner_named_on_unequal_figures_both_orders(q):
+    a = check_row(R2, res(tt={q: 60.0}, ss={q: 58.0}), CORNERS)
+    b = check_row(R2, res(ss={q: 60.0}, tt={q: 58.0}), CORNERS)
+    pa = next(t for t in a.terms if t.term.quantity == q)
+    pb = next(t for t in b.terms if t.term.quantity == q)
     assert (pa.worst_corner, pa.worst_value) == ("ss", 58.0)
     assert (pb.worst_corner, pb.worst_value) == ("tt", 58.0)
 
@@ -96,10 +105,11 @@ def test_missing_corner_or_figure_is_undecided():
     del r["ff"]
     with pytest.raises(UndecidedError):
         check_row(R1, r, CORNERS)
-    r = res()
-    del r["ss"]["pm"]
-    with pytest.raises(UndecidedError):
-        check_row(R2, r, CORNERS)
+    for q in ("pm", "cmfb_pm", "cm_all_pm"):
+        r = res()
+        del r["ss"][q]
+        with pytest.raises(UndecidedError):
+            check_row(R2, r, CORNERS)
     with pytest.raises(UndecidedError):
         check_row(R2, res(ff={"ugf": math.nan}), CORNERS)
     with pytest.raises(UndecidedError):

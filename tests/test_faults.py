@@ -55,8 +55,8 @@ TOLERANCE = {
     "cap_w_inside_tolerance": ("xcfp", "w", "above", "inside"),
 }
 # The faults of the cell flow, each run on every kit of KITS.
-FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered"} | {
-    n for n, c in TOLERANCE.items() if c[3] == "past"}
+FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
+             "cmfb_pair_m12"} | {n for n, c in TOLERANCE.items() if c[3] == "past"}
 # synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
 # sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability):
 # they change no cell, and have one patch each.
@@ -267,16 +267,11 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
 QUARTERED_TOPOLOGY = "cifb"
 
 
-@pytest.fixture(scope="module", params=KITS)
-def quartered(request, tmp_path_factory):
-    """Fault a: the copy's figures after extraction at the specification's corners (measure must have run and
-    exited 0: a crash or a disagreeing independent check is an error of this fixture, never the listed miss).
-    Measured with the CIFB load (QUARTERED_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a
-    miss there would not tell the fault from the product. The cross corners are not run on the copy
-    (`--cross-corners none`): the fault is to fail rows 1 and 2 at the specification's corners, where the product
-    meets both; at the cross corners the product itself misses row 2 (README, section "Corners")."""
-    kit = request.param
-    copy = _copy(tmp_path_factory.mktemp(f"quartered-{kit}"), "input_pair_w_quartered", kit)
+def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
+    """A copy with fault `name` measured after extraction at the specification's corners with the CIFB load
+    (QUARTERED_TOPOLOGY): the copy and its results. measure must have run and exited 0: a crash or a disagreeing
+    independent check is an error of the fixture, never the listed miss."""
+    copy = _copy(tmp_path_factory.mktemp(f"{name}-{kit}"), name, kit)
     p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--cross-corners", "none",
                   "--topology", QUARTERED_TOPOLOGY)
     assert p.returncode == 0, out
@@ -285,6 +280,18 @@ def quartered(request, tmp_path_factory):
     results = json.loads(path.read_text())
     assert results["view"] == "extracted" and results["topology"] == QUARTERED_TOPOLOGY
     assert results["cross_checks_passed"] is True, results["cross_checks"]
+    return copy, results
+
+
+@pytest.fixture(scope="module", params=KITS)
+def quartered(request, tmp_path_factory):
+    """Fault a: the copy's figures after extraction at the specification's corners. Measured with the CIFB load
+    (QUARTERED_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss there would not tell the
+    fault from the product. The cross corners are not run on the copy (`--cross-corners none`): the fault is to fail
+    rows 1 and 2 at the specification's corners, where the product meets both; at the cross corners the product
+    itself misses row 2 (README, section "Corners")."""
+    kit = request.param
+    copy, results = _measured(tmp_path_factory, "input_pair_w_quartered", kit)
     # the pair's W on the copy is a quarter of the product's
     product = load_kit(kit)
     from irtad.cells.integrator import generator
@@ -313,3 +320,62 @@ def test_input_pair_w_quartered_fails_row_1(quartered):
     v = _row(quartered, "1")
     if v.passed:
         raise FaultNotCaught(f"row 1 met with the input pair W quartered: {v.summary()}")
+
+
+# --- the CMFB loop's phase margin (case c-cmfb-margin) ------------------------------------------------------
+
+CMFB_CASE = Path(__file__).parent / "fixtures" / "c-cmfb-margin" / "README.md"
+
+
+def _cmfb_pair(text: str) -> list[str]:
+    """The CMFB error pair's device lines (xamp_xmc1, xamp_xmc2) of a schematic netlist."""
+    return re.findall(r"^xamp_xmc[12] .*$", text, re.M)
+
+
+@pytest.fixture(scope="module", params=KITS)
+def cmfb_m12(request, tmp_path_factory):
+    """The CMFB error pair drawn with m = 12: the copy's figures after extraction at the specification's corners,
+    with the CIFB load and without the cross corners (as the quartered pair's, above)."""
+    kit = request.param
+    copy, results = _measured(tmp_path_factory, "cmfb_pair_m12", kit)
+    from irtad.cells.integrator import generator
+
+    # the copy's schematic differs from the product's in the error pair's m alone: 1 on the product, 12 on the copy
+    old, new = generator.schematic(load_kit(kit)).splitlines(), _schematic(copy, kit).splitlines()
+    changed = [(a, b) for a, b in zip(old, new) if a != b]
+    assert len(old) == len(new) and len(changed) == 2, changed
+    for a, b in changed:
+        assert a.split()[0] in ("xamp_xmc1", "xamp_xmc2") and a.replace(" m=1", " m=12") == b, (a, b)
+    return kit, results
+
+
+def test_cmfb_pair_m12_fails_row_2_on_the_cmfb_margin(cmfb_m12):
+    """Row 2 fails on its cmfb_pm term at one corner at least; its UGF and differential PM stay met and row 1 too,
+    so the verdict comes from the CMFB loop's margin alone. The copy's cmfb_pm is Tian's, and agreed with
+    Middlebrook's at the same break (the fixture requires every independent check to agree)."""
+    kit, results = cmfb_m12
+    v = _row(results, "2")
+    terms = {t.term.quantity: t for t in v.terms}
+    if v.passed or not terms["cmfb_pm"].failing_corners:
+        raise FaultNotCaught(f"row 2 met on its CMFB margin with the CMFB pair at m = 12 ({kit}): {v.summary()}")
+    assert terms["ugf"].passed and terms["pm"].passed and terms["cm_all_pm"].passed, v.summary()
+    assert _row(results, "1").passed
+    for c in ("tt", "ss", "ff"):
+        checks = results["cross_checks"][c]
+        assert checks["cmfb_pm: Middlebrook vs Tian"][0] is True, checks
+
+
+def test_cmfb_pair_m12_is_the_case():
+    """The SKY130 patch makes the case's change: XMC1/XMC2 of 4 / 0.5 um from m = 1 to m = 12, in the generator's
+    default sizes and in the stored SKY130 schematic; the SG13G2 patch makes the same change to that kit's pair."""
+    case = " ".join(CMFB_CASE.read_text().split())
+    assert "(XMC1/XMC2, 4 / 0.5 um, m = 1 in the generator's default sizes) drawn with m = 12" in case
+    sky = patch_path("cmfb_pair_m12", "sky130A").read_text()
+    assert "-    cmfb_pair: Fet = Fet(4, 0.5, 1, 1)\n+    cmfb_pair: Fet = Fet(4, 0.5, 1, 12)\n" in sky
+    assert "+++ b/tests/cases/integrator/schematic_sky130A.spice" in sky
+    minus = [ln[1:] for ln in sky.splitlines() if ln.startswith("-xamp_xmc")]
+    plus = [ln[1:] for ln in sky.splitlines() if ln.startswith("+xamp_xmc")]
+    assert len(minus) == len(plus) == 2 and [a.replace(" m=1", " m=12") for a in minus] == plus
+    assert all(" w=4 l=0.5 " in a and a.endswith(" m=1") for a in minus)
+    sg = patch_path("cmfb_pair_m12", "ihp-sg13g2").read_text()
+    assert "-    cmfb_pair=Fet(4, 1, 1, 1),\n+    cmfb_pair=Fet(4, 1, 1, 12),\n" in sg

@@ -79,7 +79,10 @@ def test_figures_equal_those_written_from_the_stored_run(corner):
     assert measure.figures(REF["raw"][corner]) == EXPECTED[corner]
 
 
-ROW_FIGURE_NAMES = ["dc_gain", "ugf", "pm", "pm_min", "ugf_tian", "pm_tian", "dc_gain_slope"]
+ROW_FIGURE_NAMES = ["dc_gain", "ugf", "pm", "pm_min", "ugf_tian", "pm_tian", "dc_gain_slope", "cmfb_ugf", "cmfb_pm",
+                    "cm_all_ugf", "cm_all_pm"]
+ROW_BENCH_NAMES = ["cm_all_middlebrook", "cm_all_tian", "cmfb_middlebrook", "cmfb_tian", "dc_gain", "dc_gain_slope",
+                   "lg_middlebrook", "lg_tian", "op"]
 
 
 def _row_raw(corner: str) -> dict:
@@ -89,9 +92,9 @@ def _row_raw(corner: str) -> dict:
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_row_figures_from_the_row_benches_alone_equal_those_written_from_the_stored_run(corner):
-    """The figures of rows 1 and 2 and their checks' figures, from the five benches the cross corners run: the
+    """The figures of rows 1 and 2 and their checks' figures, from the nine benches the cross corners run: the
     values written above for the full set of benches."""
-    assert sorted(measure.ROW_BENCHES) == ["dc_gain", "dc_gain_slope", "lg_middlebrook", "lg_tian", "op"]
+    assert sorted(measure.ROW_BENCHES) == ROW_BENCH_NAMES
     assert measure.row_figures(_row_raw(corner)) == {k: EXPECTED[corner][k] for k in ROW_FIGURE_NAMES}
     assert [f[0] for f in measure.ROW_FIGURES] == ROW_FIGURE_NAMES
 
@@ -99,19 +102,19 @@ def test_row_figures_from_the_row_benches_alone_equal_those_written_from_the_sto
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_row_checks_are_the_full_checks_of_rows_1_and_2(corner):
     """Each check of the row benches is the full set's check of the same name with the same verdict and message: the
-    DC gain against its slope, Middlebrook's UGF and PM against Tian's, pm_min recomputed, and the operating point of
-    each of the five benches."""
+    DC gain against its slope, Middlebrook's UGF and PM against Tian's for each of the three loops, pm_min
+    recomputed, and the operating point of each of the nine benches."""
     rows = measure.row_cross_checks(_row_raw(corner))
     full = measure.cross_checks(REF["raw"][corner])
     assert sorted(rows) == sorted(
-        ["dc_gain: AC ratio vs DC transfer slope", "ugf: Middlebrook vs Tian", "pm: Middlebrook vs Tian",
-         "pm_min: bench reduction vs recomputed from the written loop gains"]
-        + [f"operating point of bench {b}" for b in measure.ROW_BENCHES])
+        ["dc_gain: AC ratio vs DC transfer slope", "pm_min: bench reduction vs recomputed from the written loop gains"]
+        + [f"{loop}{q}: Middlebrook vs Tian" for loop in ("", "cmfb_", "cm_all_") for q in ("ugf", "pm")]
+        + [f"operating point of bench {b}" for b in ROW_BENCH_NAMES])
     assert all(rows[k] == full[k] for k in rows)
     assert all(ok for ok, _ in rows.values())
 
 
-@pytest.mark.parametrize("bench", ["op", "dc_gain", "dc_gain_slope", "lg_middlebrook", "lg_tian"])
+@pytest.mark.parametrize("bench", ROW_BENCH_NAMES)
 def test_row_figures_refuse_a_missing_row_bench(bench):
     raw = _row_raw("tt")
     del raw[bench]
@@ -120,22 +123,27 @@ def test_row_figures_refuse_a_missing_row_bench(bench):
         measure.row_cross_checks(raw)
 
 
-@pytest.mark.parametrize("term,bench,key,other,okey", [
-    ("ugf", "lg_middlebrook", "ugf_mb", "lg_tian", "ugf"), ("pm", "lg_middlebrook", "pm_mb", "lg_tian", "pm"),
-    ("dc_gain", "dc_gain", "dc_gain", "dc_gain_slope", "dc_gain_slope")])
-def test_row_checks_catch_a_factor_of_two_or_a_swapped_probe(term, bench, key, other, okey):
-    """One probe's figure doubled (or, for the PM, the other corner's): its check against the other method fails."""
+@pytest.mark.parametrize("check,bench,key", [
+    ("ugf: Middlebrook vs Tian", "lg_middlebrook", "ugf_mb"), ("pm: Middlebrook vs Tian", "lg_middlebrook", "pm_mb"),
+    ("dc_gain: AC ratio vs DC transfer slope", "dc_gain", "dc_gain"),
+    ("cmfb_ugf: Middlebrook vs Tian", "cmfb_tian", "cmfb_ugf"), ("cmfb_pm: Middlebrook vs Tian", "cmfb_tian", "cmfb_pm"),
+    ("cmfb_ugf: Middlebrook vs Tian", "cmfb_middlebrook", "cmfb_ugf_mb"),
+    ("cmfb_pm: Middlebrook vs Tian", "cmfb_middlebrook", "cmfb_pm_mb"),
+    ("cm_all_ugf: Middlebrook vs Tian", "cm_all_tian", "cm_ugf"), ("cm_all_pm: Middlebrook vs Tian", "cm_all_tian", "cm_pm"),
+    ("cm_all_ugf: Middlebrook vs Tian", "cm_all_middlebrook", "cm_ugf_mb"),
+    ("cm_all_pm: Middlebrook vs Tian", "cm_all_middlebrook", "cm_pm_mb")])
+def test_row_checks_catch_a_factor_of_two_or_a_swapped_probe(check, bench, key):
+    """One probe's figure doubled (a gain: +6.02 dB; a PM: the ff corner's, 10 deg lower): its check against the other
+    method fails, and the row checks pass without the change."""
     raw = _row_raw("tt")
-    if term == "ugf":
+    assert measure.row_cross_checks(raw)[check][0] is True
+    if "ugf" in check:
         raw[bench][key] *= 2
-    elif term == "pm":
+    elif "pm" in check:
         raw[bench][key] = REF["raw"]["ff"][bench][key] - 10.0
     else:
         raw[bench][key] += 6.02
-    checks = measure.row_cross_checks(raw)
-    name = {"ugf": "ugf: Middlebrook vs Tian", "pm": "pm: Middlebrook vs Tian",
-            "dc_gain": "dc_gain: AC ratio vs DC transfer slope"}[term]
-    assert checks[name][0] is False
+    assert measure.row_cross_checks(raw)[check][0] is False
 
 
 def test_reported_ugf_and_pm_are_middlebrooks_and_differ_from_tians():

@@ -25,7 +25,10 @@ from irtad.spec import SPEC_PATH, SpecError, load_spec, row, row_entry, rows, va
 # Irtad requirements, "Binding rows" and "Stretch rows".
 EXPECTED_BINDING = {
     "1": [("dc_gain", ">=", 50.0, "dB")],
-    "2": [("ugf", ">=", 50e6, "Hz"), ("pm", ">=", 55.0, "deg")],
+    # row 2's "phase margin of at least 55 degrees by a loop-gain probe", held for each loop of the fully
+    # differential amplifier: the differential loop, the output CMFB loop and all common-mode loops at once
+    "2": [("ugf", ">=", 50e6, "Hz"), ("pm", ">=", 55.0, "deg"), ("cmfb_pm", ">=", 55.0, "deg"),
+          ("cm_all_pm", ">=", 55.0, "deg")],
     "3": [("resolve_time_1mV", "<=", 30e-9, "s")],
     "4": [("peak_sndr", ">=", 80.0, "dB")],
     "5": [("power", "<=", 600e-6, "W")],

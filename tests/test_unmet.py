@@ -138,8 +138,10 @@ def test_each_topology_is_judged_on_its_own_loads_results(tmp_path, missed):
     for topo, word in ((missed, "MISSED"), (met, "met")):
         line = next(ln for ln in lines if ln.startswith("  - row 2 (") and f". {topo} . {KIT}:" in ln)
         at_corners, at_cross = line.split("; last run's worst cross corner, ")
-        assert at_corners.endswith(f"(limit >= 55.00 deg): {word}"), line
-        assert at_cross.endswith("(limit >= 55.00 deg): met"), line
+        assert f"; pm worst {'54.99' if word == 'MISSED' else ''}" in at_corners, line
+        assert at_corners.split("; pm worst ")[1].split("; cmfb_pm worst ")[0].endswith(
+            f"(limit >= 55.00 deg): {word}"), line
+        assert at_corners.endswith("(limit >= 55.00 deg): met") and at_cross.endswith("(limit >= 55.00 deg): met"), line
         assert f"integrator cell (extracted, {topology_load(KIT, topo).text()})" in line
         # one line at its corners and one at its cross corners (whose stand-in outputs are the same corners')
         assert sum(1 for ln in lines if ln.startswith(f"  - {KIT} integrator, {topo} load ")
@@ -448,13 +450,15 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
         """Rows 1 and 2 held at the corners of `figures` (in their order), written out here."""
         worst_gain = min(((c, f["dc_gain"]) for c, f in figures.items()), key=lambda p: p[1])
         worst_ugf = min(((c, f["ugf"]) for c, f in figures.items()), key=lambda p: p[1])
-        worst_pm = min(((c, f["pm"]) for c, f in figures.items()), key=lambda p: p[1])
         where = f"; last run's worst {what}, integrator cell (extracted, {topology_load(KIT, topo).text()})"
+        margins = []
+        for q in ("pm", "cmfb_pm", "cm_all_pm"):
+            c, v = min(((c, f[q]) for c, f in figures.items()), key=lambda p: p[1])
+            margins.append(f"{q} worst {v:.2f} deg at {c} (limit >= 55.00 deg): " + ("met" if v >= 55 else "MISSED"))
         return {
             "1": f"{where}: row 1: dc_gain worst {worst_gain[1]:.2f} dB at {worst_gain[0]} (limit >= 50.00 dB): met",
             "2": f"{where}: row 2: ugf worst {worst_ugf[1] / 1e6:.3g} MHz at {worst_ugf[0]} (limit >= 50 MHz): met; "
-                 f"pm worst {worst_pm[1]:.2f} deg at {worst_pm[0]} (limit >= 55.00 deg): "
-                 + ("met" if worst_pm[1] >= 55 else "MISSED"),
+                 + "; ".join(margins),
         }
 
     def fig(topo):
@@ -463,7 +467,8 @@ def test_list_has_each_row_topology_kit_line_whole_and_once(tmp_path):
         cross = one(res[topo]["cross_corners"], "cross corner")
         return {rid: main[rid] + cross[rid] for rid in main}
     topo = "ciff"
-    assert one(res["ciff"]["corners"], "corner")["2"].endswith("pm worst 20.00 deg at ff (limit >= 55.00 deg): MISSED")
+    assert "; pm worst 20.00 deg at ff (limit >= 55.00 deg): MISSED; cmfb_pm worst " in one(res["ciff"]["corners"],
+                                                                                           "corner")["2"]
     assert "row 1: dc_gain worst" in one(res["cifb"]["corners"], "corner")["1"]
     topo = "cifb"
     assert one(res["cifb"]["corners"], "corner")["1"].endswith(" at ss (limit >= 50.00 dB): met")

@@ -8,14 +8,22 @@ hold rows 1 and 2 for that topology only. The loop-gain benches need the
 loop-probe variant (probe.py) made from the same netlist, and share the reductions of a loop gain (unity
 crossings, margins, phase rise) through the control-script fragment benches/loop_reduction.cir.
 
-Reported figures (rows 1 and 2 of the specification use dc_gain, ugf, pm):
+Reported figures (rows 1 and 2 of the specification use dc_gain, ugf, pm, cmfb_pm, cm_all_pm):
   dc_gain   amplifier open-loop differential gain at 1 Hz, AC ratio outp-outn over sump-sumn (dc_gain.cir)
   ugf, pm   differential loop gain of the integrator loop by Middlebrook's double injection (lg_middlebrook.cir)
   pm_min    the least phase margin over every unity crossing of both differential loop gains (Middlebrook's
             and Tian's)
+  cmfb_ugf, cmfb_pm      the output CMFB loop, broken between the CM sense node and the error pair's gate, by
+                         Tian's probe (cmfb_tian.cir): the first fall of |T| through 1 and the margin there
+  cm_all_ugf, cm_all_pm  every common-mode loop broken at once at the second-stage drains, Tian (cm_all_tian.cir)
   idd, power, outcm  operating point (op.cir); vn_1k, vn_1M, vn_int_25k  input-referred noise (noise.cir)
+A fully differential amplifier's common-mode loops are loops of the amplifier: row 2's phase margin holds for each
+(the specification's row 2, terms pm, cmfb_pm and cm_all_pm). Each CM margin is the one at the first fall of |T|
+through 1, as pm is; a later crossing of a CM loop gain is reduced by the bench (cmfb_pm_min, cm_pm_min in the raw
+outputs) but not judged.
 Each is compared with an independent second method in cross_checks(): the DC transfer slope (dc_gain_slope.cir),
-Tian's probe (lg_tian.cir), the sum of the other pins' currents and the supply source's power (op.cir), a
+Tian's probe (lg_tian.cir), Middlebrook's at the common-mode loops' breaks (cmfb_middlebrook.cir,
+cm_all_middlebrook.cir), the sum of the other pins' currents and the supply source's power (op.cir), a
 power-up transient (powerup.cir), the output noise over a separately measured transfer (noise.cir), and the
 crossings recomputed here from the loop gains the benches write.
 
@@ -178,10 +186,19 @@ def prepare(netlist: Path, run_root: Path) -> dict[str, str]:
 
 
 # The benches of rows 1 and 2 and their independent checks (with the op bench, whose operating point each is held
-# to): the only ones run at the specification's cross corners (flow.measure, extracted view).
-ROW_BENCHES = ("op", "dc_gain", "dc_gain_slope", "lg_middlebrook", "lg_tian")
+# to): the only ones run at the specification's cross corners (flow.measure, extracted view). Row 2 holds the phase
+# margin of each of the amplifier's loops: the differential loop (lg_*), the output CMFB loop (cmfb_*) and every
+# common-mode loop at once (cm_all_*), each by Tian's probe and Middlebrook's at the same break.
+ROW_BENCHES = ("op", "dc_gain", "dc_gain_slope", "lg_middlebrook", "lg_tian", "cmfb_tian", "cmfb_middlebrook",
+               "cm_all_tian", "cm_all_middlebrook")
 # The figures taken from them (row_figures), printed for the cross corners.
-ROW_FIGURES = [f for f in FIGURES if f[0] in ("dc_gain", "ugf", "pm", "pm_min", "ugf_tian", "pm_tian", "dc_gain_slope")]
+ROW_FIGURES = [f for f in FIGURES if f[0] in ("dc_gain", "ugf", "pm", "pm_min", "ugf_tian", "pm_tian",
+                                             "dc_gain_slope", "cmfb_ugf", "cmfb_pm", "cm_all_ugf", "cm_all_pm")]
+# Each loop's UGF and PM: (label, Middlebrook's UGF, Tian's UGF, Middlebrook's PM, Tian's PM) as the benches name them;
+# the differential loop's figures are Middlebrook's, the common-mode loops' Tian's.
+LOOPS = (("", "ugf_mb", "ugf", "pm_mb", "pm"),
+         ("cmfb_", "cmfb_ugf_mb", "cmfb_ugf", "cmfb_pm_mb", "cmfb_pm"),
+         ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm"))
 
 
 def row_benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
@@ -203,6 +220,10 @@ def row_figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
         "ugf_tian": r["ugf"],
         "pm_tian": r["pm"],
         "dc_gain_slope": r["dc_gain_slope"],
+        "cmfb_ugf": r["cmfb_ugf"],
+        "cmfb_pm": r["cmfb_pm"],
+        "cm_all_ugf": r["cm_ugf"],
+        "cm_all_pm": r["cm_pm"],
     }
 
 
@@ -211,10 +232,6 @@ def figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
     r = {k: v for bench in raw.values() for k, v in bench.items()}
     return {
         **row_figures(raw),
-        "cmfb_ugf": r["cmfb_ugf"],
-        "cmfb_pm": r["cmfb_pm"],
-        "cm_all_ugf": r["cm_ugf"],
-        "cm_all_pm": r["cm_pm"],
         "idd": r["idd"],
         "power": r["power"],
         "outcm": r["outcm"],
@@ -361,7 +378,7 @@ def row_cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, 
     r = {k: v for bench in raw.values() for k, v in bench.items()}
     out: dict[str, tuple[bool, str]] = {}
     _gain_check(r, out)
-    _loop_checks(r, out, (("", "ugf_mb", "ugf", "pm_mb", "pm"),))
+    _loop_checks(r, out, LOOPS)
     _pm_min_check(raw, row_figures(raw)["pm_min"], out)
     _op_checks(raw, out)
     return out
@@ -372,9 +389,7 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
     op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
     out = {}
     _gain_check(r, out)
-    _loop_checks(r, out, (("", "ugf_mb", "ugf", "pm_mb", "pm"),
-                          ("cmfb_", "cmfb_ugf_mb", "cmfb_ugf", "cmfb_pm_mb", "cmfb_pm"),
-                          ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm")))
+    _loop_checks(r, out, LOOPS)
     _pm_min_check(raw, figures(raw)["pm_min"], out)
     # noise: the output noise over the transfer of separate AC analyses, at 1 kHz, 1 MHz and integrated
     for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
