@@ -11,9 +11,9 @@
 *   crossings, t0_db = |T| at the first frequency, ph_rise) are those of the fragment loop_reduction.cir,
 *   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cm_ugf (Hz), cm_pm (deg), cm_t0_db (|T| at 100 Hz), cm_ncross, cm_pm_min, cm_ph_rise (deg).
-* These are the all-CM-loops figures (cm_all_ugf, cm_all_pm in the table), reported and checked against
-* cm_all_middlebrook; no limit of the specification applies to them (its phase-margin limit, row 2, is on
-* the differential loop of lg_middlebrook).
+* These are the all-CM-loops figures (cm_all_ugf, cm_all_pm in the table), checked against cm_all_middlebrook.
+* Row 2's phase-margin limit holds cm_all_pm (a term of the row, as the differential loop's pm and the CMFB loop's
+* cmfb_pm are); cm_all_ugf is printed, not judged.
 ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
@@ -23,8 +23,14 @@ ${dut}
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
-* point"); the flow names a railed point as such.
-.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm} v(outpd)=${vcm} v(outnd)=${vcm} v(scm)=${vcm}
+* point"); the flow names a railed point as such. The second-stage drains outpd/outnd are set through outp/outn,
+* to which the probe's 0 V sources tie them: with a nodeset on both ends of those sources too, ngspice found no
+* operating point on SG13G2's extracted cell at the cross corner ss_hl_lv_cold with the CIFB load (gmin and source
+* stepping failed, commit 14199ca); without it the same point as every other bench there (output CM 0.547684 V).
+* Where both converged (SKY130 with either load, SG13G2 with the CIFF load, every corner and cross corner), the two
+* nodesets gave the same outputs but for 8 to 12 of 8166 printed values per run, apart in their last digits (at
+* most 0.0008 deg and 0.13 %).
+.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm} v(scm)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}

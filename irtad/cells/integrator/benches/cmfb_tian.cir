@@ -11,7 +11,7 @@
 *   substituted at the placeholder loop_reduction; AC sweeps at 20 points per decade.
 * Results: cmfb_ugf (Hz), cmfb_pm (deg), cmfb_t0_db (|T| at 100 Hz), cmfb_ncross, cmfb_pm_min,
 * cmfb_ph_rise (deg). The all-CM-loops figure is cm_all_tian's (cm_pm); this bench gives the CMFB loop's own
-* crossover.
+* crossover. Row 2's phase-margin limit holds cmfb_pm (a term of the row); cmfb_ugf is printed, not judged.
 ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the

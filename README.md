@@ -271,10 +271,12 @@ load"):
 | DC gain, dB | 59.55 / 58.28 / 59.74 | 59.72 / 58.45 / 59.92 | 59.39 / 55.73 / 61.74 | 59.55 / 55.89 / 61.89 |
 | UGF, MHz | 71.1 / 53.6 / 80.4 | 12.7 / 10.5 / 14.6 | 85.4 / 62.3 / 104 | 13.8 / 10.5 / 17.2 |
 | PM, deg | 75.53 / 85.31 / 64.83 | 20.63 / 23.12 / 18.16 | 77.12 / 85.82 / 70.21 | 23.02 / 26.52 / 19.99 |
+| CMFB loop PM, deg | 67.96 / 73.87 / 60.78 | 79.50 / 80.73 / 78.69 | 66.57 / 60.62 / 63.16 | 80.76 / 82.45 / 76.83 |
+| all-CM loops PM, deg | 88.39 / 88.82 / 90.92 | 92.33 / 98.38 / 88.68 | 117.29 / 138.20 / 112.78 | 87.50 / 93.54 / 82.73 |
 | rows 1 / 2 | met / met | met / MISSED | met / met | met / MISSED |
 
-Row 2 is missed with the CIFF load on both kits, both terms at every corner, and stands on the unmet list with
-these figures. The cause is c_ff1 on the outputs: it sets the second stage's output pole at about gm2 / c_ff1, far
+Row 2 is missed with the CIFF load on both kits, on its UGF and differential PM at every corner (its common-mode
+margins are met), and stands on the unmet list with these figures. The cause is c_ff1 on the outputs: it sets the second stage's output pole at about gm2 / c_ff1, far
 below the crossover. Holding 50 MHz with 55 deg into 14.25 pF would need that pole near twice the crossover, a
 second-stage gm of about 2 pi x 100 MHz x 14.4 pF = 9 mS per side, some 0.6 to 0.9 mA per side at this kit's
 gm/Id, over 2 mW at 1.8 V against row 5's 600 uW for the whole modulator (an estimate from these figures, not a
@@ -296,8 +298,8 @@ amplifier's crossover moves with its nulling resistor (the R corner, and on SG13
 the slow FETs lower, and at ff the low R lowers it, so tt, ss and ff alone printed row 2 as met on both kits.
 
 The cross corners. Rows 1 and 2 are therefore also judged at the specification's `cross_corners`, on the extracted
-view, from the benches of those rows and their independent checks only (op, DC gain and its DC slope, the loop gain by
-Middlebrook's and by Tian's probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure
+view, from the benches of those rows and their independent checks only (op, DC gain and its DC slope, the
+differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure
 table prints them in a section of their own, and the unmet list holds each row there as a check of its own. Names:
 `<FET>_<R><C>_<supply>_<temperature>`, h/l the kit's high/low R or C, lv/hv 0.9/1.1 x the nominal supply, cold/hot
 -40/125 C. A survey ran FET corners tt, ss, ff, sf, fs x R corners nominal, high, low x C corners nominal, high, low x
@@ -365,7 +367,14 @@ netlist):
   topology's load; checked against the DC transfer slope.
 - UGF and phase margin: the differential loop gain of the integrator loop by Middlebrook's double injection,
   the loop broken at the input-pair gates; checked against Tian's probe at the same break.
-- Also measured: the CMFB loop and all common-mode loops at once (Tian and Middlebrook), supply current
+- The phase margin of the common-mode loops, held to row 2's 55 deg as the differential loop's is (the amplifier is
+  fully differential: its common-mode loops are loops of the amplifier, and the specification's row 2 lists them as
+  terms `cmfb_pm` and `cm_all_pm`): the output CMFB loop broken between the CM sense node and the error pair's gate,
+  and every common-mode loop broken at once at the second-stage drains, each by Tian's probe and checked against
+  Middlebrook's at the same break. Each margin is taken where the loop gain first falls through 1, as the
+  differential one is; a later crossing is reduced by the bench (`cmfb_pm_min`, `cm_pm_min` in the raw outputs) but
+  not judged. The common-mode loops' crossovers are printed, not judged: row 2's 50 MHz is the signal path's.
+- Also measured: supply current
   (checked against the sum of the other pins' currents), power (checked against the supply source's current and
   a power-up transient), output common mode (checked against the power-up transient's settled value), the least
   phase margin over all unity crossings (recomputed in Python from the loop gains the benches write),
@@ -449,7 +458,9 @@ every built cell in both views at each topology's load (`tests/test_cells.py`, w
 c-row2-load of `tests/fixtures/`: each topology's load on each kit, the row-2 verdict expected with it and an
 independent probe's figures, against the project's own runs), and the planted faults (`tests/test_faults.py`): input
 pair W quartered (measured with the CIFB load, at which the product meets rows 1 and 2; row 2 fails; row 1 does not
-and is a listed miss), an integrator resistor opened in the layout
+and is a listed miss), the CMFB error pair drawn with m = 12 (the case c-cmfb-margin of `tests/fixtures/`; measured
+likewise; row 2 must fail on the CMFB loop's margin alone, its UGF and differential PM met), an integrator resistor
+opened in the layout
 (LVS), MIM spacing cut (DRC), a device's W or L just past netgen's tolerance on each side, for the input FET's W
 and L and the input resistor's L, each with its just-inside twin (LVS alone; the values are computed from the kit
 file's tolerance), two ports swapped on the schematic's `.subckt` line (LVS alone, by the project's pin-order

@@ -59,12 +59,20 @@ balanced point (`irtad/cells/integrator/measure.py` gives the runs). The loop-ga
 a loop gain (`benches/loop_reduction.cir`: UGF as the first fall of |T| through unity, the margin there, the least
 margin over all crossings, the phase rise), tested in ngspice on written loop gains in `tests/test_loop_reduction.py`.
 
+Row 2 of the specification holds pm, cmfb_pm and cm_all_pm each to its 55 deg: the amplifier is fully differential,
+and its common-mode loops are loops of the amplifier as much as the differential one. Each margin is the one at the
+first fall of |T| through 1; a common-mode loop gain's later crossings are reduced by the bench but not judged (on
+SG13G2 with the CIFB load at ss the all-CM loop gain crosses three times, least margin 128.95 deg, Tian). The
+common-mode crossovers (cmfb_ugf, cm_all_ugf) are printed and not judged: row 2's 50 MHz is the signal path's. Before
+commit 14199ca cmfb_pm and cm_all_pm were printed and judged by nothing (the case c-cmfb-margin: the CMFB error pair at
+m = 12 on SKY130 gave 28 deg at ff with every row met); the planted fault cmfb_pair_m12 on each kit now holds the gate.
+
 | figure | bench | independent check (must agree) |
 |---|---|---|
 | dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB |
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
-| cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break |
-| cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break |
+| cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break, within 10 % and 5 deg |
+| cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break, within 10 % and 5 deg |
 | pm_min | the least margin over every unity crossing of both differential loop gains | recomputed in Python from the loop-gain points both benches write, within 0.5 deg |
 | idd | operating point, supply pin | the sum of every other pin's current, within 1 % |
 | power | supply times (vdd pin current + bias current) | the supply source's own current, within 1 %; the settled power-up transient, within 1 % |
@@ -237,7 +245,8 @@ recorded) that also met both rows at nominal bias; this design takes 125 uW at t
 amplifier.
 
 Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on
-the layout before the common-centroid input pair: it moves with the capacitance on its nodes); the UGF moves with
+the layout before the common-centroid input pair: it moves with the capacitance on its nodes; it is held to row 2's
+55 deg, section "Benches and figures" above); the UGF moves with
 the bias current (about ibias^1.8), so the bias generator's spread matters; mismatch (Monte Carlo) was not run. The
 cross corners (FET corners with the opposite R and C corners, and supply and temperature apart from the FET
 corner's) were first estimated on the schematic only (ss with low R: about 46 MHz, run not recorded); they are now
