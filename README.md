@@ -299,8 +299,9 @@ the slow FETs lower, and at ff the low R lowers it, so tt, ss and ff alone print
 
 The cross corners. Rows 1 and 2 are therefore also judged at the specification's `cross_corners`, on the extracted
 view, from the benches of those rows and their independent checks only (op, DC gain and its DC slope, the
-differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure
-table prints them in a section of their own, and the unmet list holds each row there as a check of its own. Names:
+differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's probe): `irtad measure` and
+`irtad run` run them by default (`--cross-corners`), the figure table prints them in a section of their own, and the
+unmet list holds each row there as a check of its own. Names:
 `<FET>_<R><C>_<supply>_<temperature>`, h/l the kit's high/low R or C, lv/hv 0.9/1.1 x the nominal supply, cold/hot
 -40/125 C. A survey ran FET corners tt, ss, ff, sf, fs x R corners nominal, high, low x C corners nominal, high, low x
 supply and temperature (nominal and 27 C; 0.9 x and 125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C), 125
@@ -326,12 +327,23 @@ sources that added the cross corners, on the extracted netlists of commit 052d6b
 | least UGF | 43.8 MHz at ss_lh_lv_hot | 40.4 MHz at ss_lh_hv_hot |
 | least PM | 61.58 deg at ss_hl_hv_cold | 32.73 deg at ss_hl_lv_cold |
 | at ff_hh_hv_cold | 102.5 MHz, 71.13 deg | 155.7 MHz, 43.68 deg |
-| rows 1 / 2 at the cross corners | met / MISSED (UGF) | met / MISSED (UGF and PM) |
+| least CMFB loop PM (Tian) | 42.12 deg at ss_hl_lv_cold | 49.08 deg at ss_hl_lv_cold |
+| least all-CM loops PM (Tian) | 83.99 deg at ff_hh_hv_cold | 108.77 deg at ff_hh_hv_cold |
+| rows 1 / 2 at the cross corners | met / MISSED (UGF, CMFB PM) | met / MISSED (UGF, PM, CMFB PM) |
+
+The common-mode loops' rows are from `irtad measure --pdk <kit> --cell integrator --corners tt,ss,ff --view
+extracted` on a clone of commit 14199ca with the all-CM benches' nodesets of commit a3672e4, on that clone's own
+`irtad run` extraction; every independent check agreed (119 per kit and load at the cross corners); the other rows
+of this table are the same to the digits shown in that run. The CMFB loop's margin also misses 55 deg on SG13G2 at
+ss_ll_lv_hot (54.76 deg); with the CIFF load it holds at every cross corner (least 66.23 deg on SKY130, 64.99 deg
+on SG13G2). It is least at slow FETs with high R and low C at -40 C on both kits: the output sense strings' R (high
+R corner) and the error pair's gm there, not looked into further. SG13G2 carries bypass caps across its output
+sense strings for this loop's margin (XCSA/XCSB); SKY130 has none; neither was resized here.
 
 Row 2 at the CIFB load is therefore not met on either kit: it is met at tt, ss and ff (and stays recorded as met
 there, so a miss at those corners fails CI) and missed at the cross corners, where it stands on the unmet list with
-these figures. Row 1 is met at the cross corners on both kits and loads, and is recorded as met there (records/met.toml,
-`corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed at the cross corners as at the corners.
+these figures (and the CMFB loop's margin, above). Row 1 is met at the cross corners on both kits and loads, and is
+recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed at the cross corners as at the corners.
 The cause is the compensation: the nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2)
 and the nulling zero sits below the crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to
 160 MHz over the survey. Making the nulling resistance a triode nfet alone was tried on SG13G2, on the schematic and on

@@ -447,7 +447,8 @@ The specification's corners pair slow FETs with high R and C and fast FETs with 
 rows 1 and 2 where those pairings do not (README, section "Corners", which gives how they were chosen, the survey
 behind them and what it leaves out). Figures of the extracted views at each cross corner, each topology's load,
 Middlebrook's probe (`irtad measure --pdk <kit> --cell integrator` with the sources that added the cross corners, on
-the extracted netlists of commit 052d6bc's flow; every independent check agrees, 63 per kit and topology):
+the extracted netlists of commit 052d6bc's flow; every independent check agrees, 63 per kit and topology; the
+common-mode loops' benches ran at the cross corners from commit 14199ca on, below):
 
 | cross corner | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
 |---|---|---|---|---|
@@ -463,6 +464,28 @@ the nulling zero falls further below the crossover and the crossover rises to ab
 where the poles above it (the second stage's output pole first) take the margin; at low R and hot it falls to about
 40 MHz. The SKY130 amplifier, with xhigh_po alone as its nulling resistor (whose temperature coefficient ngspice does
 not apply), moves less: 43.8 to 102.5 MHz, PM 61.6 deg or more.
+
+The common-mode loops' margins at each cross corner (Tian's probe; row 2 holds each to 55 deg). Run: `irtad measure
+--pdk <kit> --cell integrator --corners tt,ss,ff --view extracted` on a clone of commit 14199ca with the all-CM
+benches' nodesets of commit a3672e4, on that clone's own `irtad run` extraction, no seed involved; every independent
+check agreed (78 per kit and load at the corners, 119 at the cross corners); the differential figures above are the
+same in that run.
+
+| cmfb_pm / cm_all_pm (deg) | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
+|---|---|---|---|---|
+| ff_hh_hv_cold | 61.55 / 83.99 | 75.09 / 87.48 | 75.26 / 108.77 | 72.40 / 81.42 |
+| ss_ll_lv_hot | 73.92 / 96.32 | 83.59 / 98.19 | 54.76 / 114.61 | 89.84 / 98.93 |
+| ss_hl_lv_cold | 42.12 / 101.13 | 66.23 / 84.92 | 49.08 / 111.39 | 64.99 / 76.35 |
+| ss_lh_hv_hot | 83.05 / 89.76 | 86.15 / 100.62 | 71.52 / 120.45 | 93.01 / 99.49 |
+| ff_ll_lv_hot | 74.19 / 95.38 | 84.42 / 97.72 | 61.29 / 129.10 | 91.46 / 96.98 |
+| ss_hl_hv_cold | 56.72 / 85.31 | 74.69 / 85.77 | 67.92 / 114.26 | 73.02 / 79.95 |
+| ss_lh_lv_hot | 80.87 / 93.32 | 84.42 / 101.57 | 64.59 / 135.00 | 90.07 / 100.71 |
+
+The CMFB loop misses 55 deg with the CIFB load at ss_hl_lv_cold on both kits (42.12 and 49.08 deg) and on SG13G2 at
+ss_ll_lv_hot (54.76 deg); at the specification's corners it holds (least 60.78 deg at ff on SKY130, 60.62 deg at ss
+on SG13G2). At ss_hl_lv_cold its crossover is the highest of the cross corners (7.72 MHz on SKY130, 6.13 MHz on SG13G2); why the margin falls at slow FETs,
+high R, low C and -40 C was not looked into. With the CIFF load c_ff1 slows the loop and it holds everywhere. These
+misses stand on the unmet list with row 2 at the cross corners; the CMFB loop was not resized.
 
 An attempt, on the SG13G2 schematic only (scratch runs, not extracted, not committed): the nulling resistance from
 the triode nfet alone (no rhigh), at ten of the survey's combinations. W/L = 2/0.75: UGF 44 to 306 MHz, PM 37 to
