@@ -320,17 +320,26 @@ def test_once_met_row_missed_is_named():
 
 # --- the cross corners -------------------------------------------------------------------------------------------
 
+# Each term of rows 1 and 2 as its two benches write it: (bench, output) of the figure and of its independent check.
+TERM_OUTPUTS = {
+    "dc_gain": (("dc_gain", "dc_gain"), ("dc_gain_slope", "dc_gain_slope")),
+    "ugf": (("lg_middlebrook", "ugf_mb"), ("lg_tian", "ugf")),
+    "pm": (("lg_middlebrook", "pm_mb"), ("lg_tian", "pm")),
+    "cmfb_pm": (("cmfb_tian", "cmfb_pm"), ("cmfb_middlebrook", "cmfb_pm_mb")),
+    "cm_all_pm": (("cm_all_tian", "cm_pm"), ("cm_all_middlebrook", "cm_pm_mb")),
+}
+
+
+def test_term_outputs_are_every_term_of_rows_1_and_2():
+    assert sorted(TERM_OUTPUTS) == sorted(t.quantity for r in rows(load_spec()) if r.id in ("1", "2") for t in r.terms)
+
+
 def _cross_set(raw_cross: dict, corner: str, term: str, value: float) -> dict:
-    """raw_cross with one term of rows 1 and 2 set to `value` at one cross corner, by both of its benches (so that
-    its independent check agrees): dc_gain (dB), ugf (Hz) or pm (deg)."""
+    """raw_cross (or a raw table of the corners) with one term of rows 1 and 2 set to `value` at one corner, by both
+    of its benches (so that its independent check agrees): dc_gain (dB), ugf (Hz), or a phase margin (deg)."""
     raw_cross = copy.deepcopy(raw_cross)
-    b = raw_cross[corner]
-    if term == "dc_gain":
-        b["dc_gain"]["dc_gain"] = b["dc_gain_slope"]["dc_gain_slope"] = value
-    elif term == "ugf":
-        b["lg_middlebrook"]["ugf_mb"] = b["lg_tian"]["ugf"] = value
-    else:
-        b["lg_middlebrook"]["pm_mb"] = b["lg_tian"]["pm"] = value
+    for bench, output in TERM_OUTPUTS[term]:
+        raw_cross[corner][bench][output] = value
     return raw_cross
 
 
@@ -339,7 +348,8 @@ def _cross_check(build, row: str, kit: str = KIT):
 
 
 # (row, term, just past, just inside): every term of rows 1 and 2 has a '>=' limit, so one side each
-CROSS_TERMS = [("1", "dc_gain", 49.99, 50.0), ("2", "ugf", 49.99e6, 50e6), ("2", "pm", 54.99, 55.0)]
+CROSS_TERMS = [("1", "dc_gain", 49.99, 50.0), ("2", "ugf", 49.99e6, 50e6), ("2", "pm", 54.99, 55.0),
+               ("2", "cmfb_pm", 54.99, 55.0), ("2", "cm_all_pm", 54.99, 55.0)]
 
 
 @pytest.mark.parametrize("corner", [cross_corner_names()[0], cross_corner_names()[-1]])
@@ -375,16 +385,37 @@ def _cross_values(raw_cross: dict, term: str, values: list[float]) -> dict:
     return raw_cross
 
 
+@pytest.mark.parametrize("term", ["pm", "cmfb_pm", "cm_all_pm"])
 @pytest.mark.parametrize("order", ["rising", "falling"])
-def test_the_cross_corners_worst_is_the_least_in_either_order(tmp_path, order):
-    """Unequal phase margins over the cross corners, rising and falling: the verdict names the least and its
-    corner (max in place of min would name the greatest)."""
+def test_the_cross_corners_worst_is_the_least_in_either_order(tmp_path, order, term):
+    """Unequal phase margins over the cross corners, rising and falling, for each loop: the verdict names the least
+    and its corner (max in place of min would name the greatest)."""
     names = cross_corner_names()
     values = [56.0 + 2.0 * i for i in range(len(names))]
     values = values if order == "rising" else values[::-1]
-    write_results(tmp_path, raw_cross=_cross_values(stored_raw_cross(), "pm", values))
+    write_results(tmp_path, raw_cross=_cross_values(stored_raw_cross(), term, values))
     least = names[values.index(56.0)]
-    assert f"pm worst 56.00 deg at {least} (limit" in _cross_check(tmp_path, "2").text
+    assert f"; {term} worst 56.00 deg at {least} (limit" in _cross_check(tmp_path, "2").text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("term", ["cmfb_pm", "cm_all_pm"])
+def test_a_common_mode_margin_just_past_at_one_corner_fails_the_row_once_met(tmp_path, capsys, term, corner):
+    """Row 2 is recorded as met (records/met.toml); one common-mode loop's margin just past 55 deg at one corner, the
+    rest met: `irtad unmet` exits EXIT_ONCE_MET_MISSED naming the term and corner. Just inside (55.0): exit 0."""
+    write_all(tmp_path)
+    write_results(tmp_path, _cross_set(stored_raw(), corner, term, 54.99))
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == EXIT_ONCE_MET_MISSED, out
+    missed = [ln for ln in out.split("Rows once met and now missed (these fail CI):")[1].splitlines() if ln.strip()]
+    assert len(missed) == 1 and missed[0].startswith(f"  - {KIT} {CELL} at the cifb load, row 2: recorded as met")
+    assert f"{term} worst 54.99 deg at {corner} (limit >= 55.00 deg): MISSED" in missed[0]
+    others = [t for t in ("ugf", "pm", "cmfb_pm", "cm_all_pm") if t != term]
+    assert all(f"; {t} worst " in missed[0] or f"row 2: {t} worst " in missed[0] for t in others)
+    assert missed[0].count("MISSED") == 1
+    write_results(tmp_path, _cross_set(stored_raw(), corner, term, 55.0))
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == 0, out
 
 
 @pytest.mark.parametrize("change,why", [
@@ -394,6 +425,10 @@ def test_the_cross_corners_worst_is_the_least_in_either_order(tmp_path, order):
     (lambda r: r["cross_corners"].pop(cross_corner_names()[0]), "holds the cross corners"),
     (lambda r: r["raw_cross"][cross_corner_names()[1]]["lg_tian"].pop("ugf"), "cannot be recomputed"),
     (lambda r: r["raw_cross"][cross_corner_names()[1]].pop("op"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names()[5]].pop("cmfb_tian"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names()[6]]["cm_all_middlebrook"].pop("cm_pm_mb"), "cannot be recomputed"),
+    (lambda r: (r["raw_cross"][cross_corner_names()[2]]["cmfb_tian"].update(cmfb_pm=30.0),
+                r["cross_corners"][cross_corner_names()[2]].update(cmfb_pm=30.0)), "independent checks disagree"),
     (lambda r: r["raw_cross"][cross_corner_names()[2]]["dc_gain"].update(dc_gain="high"), "not finite numbers"),
     (lambda r: r["cross_corners"][cross_corner_names()[3]].update(pm=90.0), "differ from those recomputed"),
     (lambda r: (r["raw_cross"][cross_corner_names()[3]]["lg_tian"].update(pm=30.0),
