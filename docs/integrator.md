@@ -244,13 +244,14 @@ steeply, so that UGF depends less on the nulling zero and on the bias current: a
 recorded) that also met both rows at nominal bias; this design takes 125 uW at tt, 5 uW above the 120 uW aim per
 amplifier.
 
-Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on
-the layout before the common-centroid input pair: it moves with the capacitance on its nodes; it is held to row 2's
-55 deg, section "Benches and figures" above); the UGF moves with
-the bias current (about ibias^1.8), so the bias generator's spread matters; mismatch (Monte Carlo) was not run. The
-cross corners (FET corners with the opposite R and C corners, and supply and temperature apart from the FET
-corner's) were first estimated on the schematic only (ss with low R: about 46 MHz, run not recorded); they are now
-measured on the extracted view at the specification's cross corners: section "The cross corners" below.
+Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on the
+layout before the common-centroid input pair: it moves with the capacitance on its nodes; it is held to row 2's 55
+deg, section "Benches and figures" above, and misses it at the cross corner ss_hl_lv_cold with the CIFB load (42.12
+deg, section "The cross corners"); the UGF moves with the bias current (about ibias^1.8), so the bias generator's
+spread matters; mismatch (Monte Carlo) was not run. The cross corners (FET corners with the opposite R and C
+corners, and supply and temperature apart from the FET corner's) were first estimated on the schematic only (ss with
+low R: about 46 MHz, run not recorded); they are now measured on the extracted view at the specification's cross
+corners: section "The cross corners" below.
 
 ## SG13G2
 
