@@ -262,23 +262,23 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
         assert "LVS PASS integrator" in out, out
 
 
-# The topology whose load the quartered-pair copy is measured with: the one at whose load the product meets rows 1
-# and 2 on both kits (records/met.toml).
-QUARTERED_TOPOLOGY = "cifb"
+# The topology whose load the measured copies (the quartered pair, the CMFB pair at m = 12) are measured with: the one
+# at whose load the product meets rows 1 and 2 on both kits (records/met.toml).
+FAULT_TOPOLOGY = "cifb"
 
 
 def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
     """A copy with fault `name` measured after extraction at the specification's corners with the CIFB load
-    (QUARTERED_TOPOLOGY): the copy and its results. measure must have run and exited 0: a crash or a disagreeing
+    (FAULT_TOPOLOGY): the copy and its results. measure must have run and exited 0: a crash or a disagreeing
     independent check is an error of the fixture, never the listed miss."""
     copy = _copy(tmp_path_factory.mktemp(f"{name}-{kit}"), name, kit)
     p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--cross-corners", "none",
-                  "--topology", QUARTERED_TOPOLOGY)
+                  "--topology", FAULT_TOPOLOGY)
     assert p.returncode == 0, out
-    path = _dir(copy, kit) / f"results_{QUARTERED_TOPOLOGY}.json"
+    path = _dir(copy, kit) / f"results_{FAULT_TOPOLOGY}.json"
     assert path.is_file(), out
     results = json.loads(path.read_text())
-    assert results["view"] == "extracted" and results["topology"] == QUARTERED_TOPOLOGY
+    assert results["view"] == "extracted" and results["topology"] == FAULT_TOPOLOGY
     assert results["cross_checks_passed"] is True, results["cross_checks"]
     return copy, results
 
@@ -286,7 +286,7 @@ def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
 @pytest.fixture(scope="module", params=KITS)
 def quartered(request, tmp_path_factory):
     """Fault a: the copy's figures after extraction at the specification's corners. Measured with the CIFB load
-    (QUARTERED_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss there would not tell the
+    (FAULT_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss there would not tell the
     fault from the product. The cross corners are not run on the copy (`--cross-corners none`): the fault is to fail
     rows 1 and 2 at the specification's corners, where the product meets both; at the cross corners the product
     itself misses row 2 (README, section "Corners")."""
@@ -325,11 +325,6 @@ def test_input_pair_w_quartered_fails_row_1(quartered):
 # --- the CMFB loop's phase margin (case c-cmfb-margin) ------------------------------------------------------
 
 CMFB_CASE = Path(__file__).parent / "fixtures" / "c-cmfb-margin" / "README.md"
-
-
-def _cmfb_pair(text: str) -> list[str]:
-    """The CMFB error pair's device lines (xamp_xmc1, xamp_xmc2) of a schematic netlist."""
-    return re.findall(r"^xamp_xmc[12] .*$", text, re.M)
 
 
 @pytest.fixture(scope="module", params=KITS)
