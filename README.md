@@ -276,15 +276,15 @@ load"):
 | rows 1 / 2 | met / met | met / MISSED | met / met | met / MISSED |
 
 Row 2 is missed with the CIFF load on both kits, on its UGF and differential PM at every corner (its common-mode
-margins are met), and stands on the unmet list with these figures. The cause is c_ff1 on the outputs: it sets the second stage's output pole at about gm2 / c_ff1, far
-below the crossover. Holding 50 MHz with 55 deg into 14.25 pF would need that pole near twice the crossover, a
-second-stage gm of about 2 pi x 100 MHz x 14.4 pF = 9 mS per side, some 0.6 to 0.9 mA per side at this kit's
-gm/Id, over 2 mW at 1.8 V against row 5's 600 uW for the whole modulator (an estimate from these figures, not a
-sized design). c_ff1 = f1 x c3 follows from synth's impedance level of the third integrator (r3 = r2 = r_in, c3
-16.4 pF on SKY130); a third integrator scaled to a higher impedance (r3 up, c3 and with it c_ff1 down), or a
-summing stage, would change CIFF's coefficient files and the loop; neither is done here. The CIFB figures hold
-rows 1 and 2 with less margin than the 400 kOhm runs printed (DC gain 5.6 dB lower on SKY130, 4.3 dB at ss on
-SG13G2).
+margins are met), and stands on the unmet list with these figures. The cause is c_ff1 on the outputs: it sets the
+second stage's output pole at about gm2 / c_ff1, far below the crossover. Holding 50 MHz with 55 deg into 14.25 pF
+would need that pole near twice the crossover, a second-stage gm of about 2 pi x 100 MHz x 14.4 pF = 9 mS per side,
+some 0.6 to 0.9 mA per side at this kit's gm/Id, over 2 mW at 1.8 V against row 5's 600 uW for the whole modulator (an
+estimate from these figures, not a sized design). c_ff1 = f1 x c3 follows from synth's impedance level of the third
+integrator (r3 = r2 = r_in, c3 16.4 pF on SKY130); a third integrator scaled to a higher impedance (r3 up, c3 and with
+it c_ff1 down), or a summing stage, would change CIFF's coefficient files and the loop; neither is done here. The CIFB
+figures hold rows 1 and 2 with less margin than the 400 kOhm runs printed (DC gain 5.6 dB lower on SKY130, 4.3 dB at
+ss on SG13G2).
 
 #### Corners
 
@@ -343,13 +343,14 @@ sense strings for this loop's margin (XCSA/XCSB); SKY130 has none; neither was r
 Row 2 at the CIFB load is therefore not met on either kit: it is met at tt, ss and ff (and stays recorded as met
 there, so a miss at those corners fails CI) and missed at the cross corners, where it stands on the unmet list with
 these figures (and the CMFB loop's margin, above). Row 1 is met at the cross corners on both kits and loads, and is
-recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed at the cross corners as at the corners.
-The cause is the compensation: the nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2)
-and the nulling zero sits below the crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to
-160 MHz over the survey. Making the nulling resistance a triode nfet alone was tried on SG13G2, on the schematic and on
-scratch edits of the extracted netlist (the integrator's design notes, section "The cross corners"): it narrows the UGF's spread
-from 4 to about 1.9 times, but no size tried holds row 2 at every combination (extracted, nfet 4/0.75: UGF 36.8 to
-68.3 MHz, PM 45.1 to 77.8 deg); the redesign is not done.
+recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed
+at the cross corners as at the corners. The cause of the UGF and differential PM misses is the compensation: the
+nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2) and the nulling zero sits below the
+crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to 160 MHz over the survey. Making the nulling
+resistance a triode nfet alone was tried on SG13G2, on the schematic and on scratch edits of the extracted netlist
+(the integrator's design notes, section "The cross corners"): it narrows the UGF's spread from 4 to about 1.9 times,
+but no size tried holds row 2 at every combination (extracted, nfet 4/0.75: UGF 36.8 to 68.3 MHz, PM 45.1 to 77.8
+deg); the redesign is not done.
 
 What the cross corners leave out, from the survey (the same benches: op, DC gain and the loop gain by Middlebrook's
 probe, CIFB load, on the same extracted netlists):
