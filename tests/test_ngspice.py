@@ -276,10 +276,22 @@ def test_kit_options_reach_the_spiceinit():
     from irtad.ngspice import kit_options, spiceinit_text
 
     sg = load_kit("ihp-sg13g2")
-    assert kit_options(sg) == ["itl1=500"]
-    assert spiceinit_text(sg).endswith("option itl1=500\n")
+    assert kit_options(sg) == ["itl1=500", "noopiter=1"]
+    assert spiceinit_text(sg).endswith("option itl1=500\noption noopiter=1\n")
     sky = load_kit("sky130A")
     assert kit_options(sky) == [] and "\noption " not in spiceinit_text(sky)
+
+
+@pytest.mark.parametrize("kit,gmin_first", [("ihp-sg13g2", True), ("sky130A", False)])
+def test_the_kit_options_set_where_the_operating_point_search_starts(tmp_path, kit, gmin_first):
+    """SG13G2's noopiter=1 reaches ngspice as the flag: its operating point starts with gmin stepping (ngspice's note
+    on stderr), SKY130's with the direct Newton (no such note); both reach the same point of a diode and resistor."""
+    deck = ("* noopiter probe\nV1 a 0 1\nD1 a b dnoop\nR1 b 0 1k\n.model dnoop d\n.control\nop\n"
+            "echo \"IRTAD vb $&v(b)\"\necho IRTAD_END\n.endc\n.end\n")
+    res = run_deck(deck, tmp_path / "run", kit, ["vb"], timeout_s=120)
+    text = (tmp_path / "run" / "stdout.txt").read_text() + (tmp_path / "run" / "stderr.txt").read_text()
+    assert ("Starting dynamic gmin stepping" in text) is gmin_first, text
+    assert res["vb"] == pytest.approx(0.3705592, abs=2e-7)
 
 
 @pytest.mark.parametrize("bad", ["itl1=500", ["itl1"], ["itl1=5oo"], ["ITL1=500"], ["itl1=500; shell rm"], [3], [""]])

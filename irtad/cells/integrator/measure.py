@@ -37,10 +37,8 @@ the CM sense strings' segments at 91-93 V and one at 836 V, about 1.9 mA around 
 output devices' forward-biased junctions. The circuit has no such state: power-up transients of the same
 schematic, and transients started with the outputs at the rails (0 V and 1.8 V, both signs, with the DC
 feedback of these benches or 1 MOhm), all settle at the balanced point (output CM 0.8924 V, DM below 1 uV at
-tt). Every bench now sets every loop node it has at its top level to the common mode (the all-CM benches set the
-second-stage drains through the outputs their 0 V probe sources tie them to: benches/cm_all_tian.cir says why); a
-bench whose operating point has an output near or past a rail raises RailedOperatingPoint naming it (railed(),
-through the flow).
+tt). Every bench now sets every loop node it has at its top level to the common mode; a bench whose operating
+point has an output near or past a rail raises RailedOperatingPoint naming it (railed(), through the flow).
 The power-up transient (powerup.cir) can land on such a solution too. On an extraction of the planted-fault copy
 'input pair W quartered' (commit 5ec51a6), with ngspice's default step limit (the 20 ns print step), one 16 ns
 step at 1.90 us, where the first stage turns on and its outputs swing apart, took the node between a Miller cap

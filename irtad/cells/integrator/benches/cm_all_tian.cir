@@ -23,14 +23,8 @@ ${dut}
 .option rshunt=1e12
 * Start the operating point at the common mode on every node of the loops that this bench has at its top
 * level: the point ngspice finds on this cell depends on where its search starts (measure.py, "The operating
-* point"); the flow names a railed point as such. The second-stage drains outpd/outnd are set through outp/outn,
-* to which the probe's 0 V sources tie them: with a nodeset on both ends of those sources too, ngspice found no
-* operating point on SG13G2's extracted cell at the cross corner ss_hl_lv_cold with the CIFB load (gmin and source
-* stepping failed, commit 14199ca); without it the same point as every other bench there (output CM 0.547684 V).
-* Where both converged (SKY130 with either load, SG13G2 with the CIFF load, every corner and cross corner), the two
-* nodesets gave the same outputs but for 8 to 12 of 8166 printed values per run, apart in their last digits (at
-* most 0.0008 deg and 0.13 %).
-.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm} v(scm)=${vcm}
+* point"); the flow names a railed point as such.
+.nodeset v(outp)=${vcm} v(outn)=${vcm} v(sump)=${vcm} v(sumn)=${vcm} v(outpd)=${vcm} v(outnd)=${vcm} v(scm)=${vcm}
 .temp ${temp}
 Vsup vdd 0 ${vdd}
 Ib vdd ibias DC ${ibias}

@@ -364,7 +364,12 @@ failed by every method. That deck converged directly with Newton's iteration lim
 raised to 200, 300 or 500, all to one point (output CM 0.598125 V, dc_gain 60.6406 dB), and with `noopiter` or without
 the nodeset to the same point; with `gminsteps=0` it ended elsewhere (output CM 0.5827 V). Every SG13G2 run now has
 itl1 = 500 (the kit file's [models] ngspice_options, with this reason); the flow test and the quartered-pair fixture
-then passed on commit 574fa50 with the figures above unchanged.
+then passed on commit 574fa50 with the figures above unchanged. When the common-mode loops' benches joined the cross
+corners (commit 14199ca), the all-CM benches found no operating point at ss_hl_lv_cold on two of five extractions of
+the same cell (their terminal names, and so the matrix order, differ from one extraction to the next), and with the
+nodeset changed they stopped on "singular matrix" at tt on two others. Every SG13G2 run now also has `noopiter` (the
+kit file gives the survey: every bench's operating point on the five extractions, at every corner and cross corner
+and both loads, converged with it, each to the same point as without it where that converged).
 
 ### Where the extraction's phase margin went (commit 49413d4)
 
