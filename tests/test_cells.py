@@ -16,6 +16,7 @@ project's, and the project's benches at each load must give its verdict and agre
 
 from __future__ import annotations
 
+import dataclasses
 import tomllib
 
 import pytest
@@ -219,12 +220,18 @@ def _case_corner(entry: dict, kit: dict) -> str | None:
     return None
 
 
+# The terms of row 2 that the case c-cross-corner judged: its probe is the differential loop gain at the input pair's
+# gates (its header), so its row-2 verdicts are of the differential loop's UGF and PM. The row's common-mode margins
+# (cmfb_pm, cm_all_pm) are judged by the flow and the unmet list at the same cross corners, and printed here.
+CROSS_CASE_TERMS = ("ugf", "pm")
+
+
 def test_cross_corner_case(flow_run):
     """Case c-cross-corner: each of the case's corners on this kit is one of the specification's cross corners, which
-    the flow measured on the extracted view (the CIFB load); the row-2 verdict there is the case's, and the UGF and
-    PM agree with the case's probe within the tolerances of the figures' own independent checks. The case's DC gain
-    is not compared: it was taken with 400 kOhm per side, and the gain moves with the load (the row-1 verdict is
-    printed)."""
+    the flow measured on the extracted view (the CIFB load); the verdict of row 2's differential terms there
+    (CROSS_CASE_TERMS) is the case's, and the UGF and PM agree with the case's probe within the tolerances of the
+    figures' own independent checks. The case's DC gain is not compared: it was taken with 400 kOhm per side, and the
+    gain moves with the load (the row-1 verdict is printed, and the whole row 2's)."""
     kit = flow_run["kit"]
     name = kit["kit"]["name"]
     entries = {k: e for k, e in tomllib.loads(CROSS_CASE.read_text()).items() if e["kit"] == name}
@@ -240,8 +247,11 @@ def test_cross_corner_case(flow_run):
             continue
         f = figures[corner]
         v1 = check_row(row("1"), {corner: f}, [corner])
-        v2 = check_row(row("2"), {corner: f}, [corner])
-        print(f"{name} {case_name} = cross corner {corner}: {v1.summary()}; {v2.summary()}")
+        whole = check_row(row("2"), {corner: f}, [corner])
+        diff_terms = tuple(t for t in row("2").terms if t.quantity in CROSS_CASE_TERMS)
+        assert [t.quantity for t in diff_terms] == list(CROSS_CASE_TERMS)
+        v2 = check_row(dataclasses.replace(row("2"), terms=diff_terms), {corner: f}, [corner])
+        print(f"{name} {case_name} = cross corner {corner}: {v1.summary()}; {whole.summary()}")
         b = e["checker_gate_break"]
         rel, d = abs(f["ugf"] / (b["ugf_mhz"] * 1e6) - 1), abs(f["pm"] - b["pm_deg"])
         print(f"  ugf {f['ugf'] / 1e6:.2f} MHz against the case's {b['ugf_mhz']} (rel {rel:.3f}), pm {f['pm']:.2f} deg "
