@@ -1,11 +1,19 @@
 """The committed coefficient files (tests/cases/synth/<topology>.toml) against a fresh synthesis, both kits.
 
-The synthesis is deterministic on one machine; the tolerances below cover what may differ on another host (the
-matrix exponentials' last digits, and through them a bit where the comparator's input is within rounding of zero):
-coefficients and responses 1e-9 relative, SQNR figures 0.2 dB, window edges two halving steps, measured RC corners
-1e-6 relative, component values, areas and noise terms (which follow from simulated peaks and SQNR) 1e-3 relative,
-and the length of the free run over which the simulator and the DT model give the same bits (it ends where the two
-models' rounding first decides a bit differently) half of itself.
+The synthesis is deterministic on one machine. The tolerances below cover what may differ on another host: the
+last digits of the matrix exponentials and of numpy's BLAS kernel, which is chosen by the processor (the committed
+files were written with OpenBLAS's Haswell kernel; on an AVX-512 host its SkylakeX kernel gives other last digits),
+and through them a bit where the comparator's input is within rounding of zero. The tolerances are:
+- the unscaled coefficients and responses: 1e-9 relative;
+- the mapping check's residuals (check_max_rel_*, rounding noise near 1e-14): 1e-12 absolute;
+- SQNR figures: 0.2 dB;
+- window edges: two halving steps;
+- measured RC corners: 1e-6 relative;
+- the simulated peaks and what follows from them: 1e-3 relative. This covers the scaled loop ([state_space]: the
+  unscaled SCR loop scaled by the peaks, which a test below rebuilds from the same file to 1e-9), component values,
+  areas and noise terms;
+- the length of the free run over which the simulator and the DT model give the same bits (it ends where the two
+  models' rounding first decides a bit differently): half of itself.
 """
 
 from __future__ import annotations
@@ -28,6 +36,11 @@ def _tol(path: str) -> tuple[float, float]:
     """(relative, absolute) tolerance of a field by its path."""
     if "sqnr" in path:
         return 0.0, 0.2
+    if path.rsplit(".", 1)[-1].startswith("check_max_rel_"):
+        return 0.0, 1e-12
+    if path.startswith("state_space.") and not path.startswith(
+            ("state_space.C", "state_space.delay", "state_space.width", "state_space.tau")):
+        return 1e-3, 0.0
     if path.endswith("free_run_same_bits"):
         return 0.5, 0.0
     if path.startswith("rc_window") and path.rsplit(".", 1)[-1] in ("lo", "hi", "lo_fail", "hi_fail"):
@@ -81,6 +94,58 @@ def test_regenerated_file_equals_the_committed_one(regenerated, topo):
     want = tomllib.loads((DEFAULT_OUT / f"{topo}.toml").read_text())
     got = tomllib.loads((regenerated / f"{topo}.toml").read_text())
     assert differences(want, got) == []
+
+
+def _scaled_from_mapping(d: dict) -> dict:
+    """[state_space] rebuilt from the same file's unscaled SCR loop, full-scale level and peaks, as synth scales it."""
+    import numpy as np
+
+    from irtad.synth.checks import loop_of
+
+    a_fs = 10 ** (d["input_range"]["scr"]["full_scale_db_re_dac"] / 20)
+    lp = loop_of(d, "scr").scaled(np.ones(3), a_fs).scaled(1.0 / np.array(d["scaling"]["peaks_at_0dbfs_unscaled"]))
+    A, Bu, Bd, C = lp.state_space()
+    return {**{k: float(v) for k, v in lp.coeffs.items()}, "A": [[float(x) for x in r] for r in A],
+            "B_u": [float(x) for x in Bu], "B_dac": [float(x) for x in Bd], "C": [float(x) for x in C]}
+
+
+def _state_space_misses(d: dict) -> list[str]:
+    want = _scaled_from_mapping(d)
+    got = {k: d["state_space"][k] for k in want}
+    return [m for k in want for m in differences(want[k], got[k], f"rebuilt.{k}")]
+
+
+@pytest.mark.parametrize("which", ["committed", "regenerated"])
+@pytest.mark.parametrize("topo", ["cifb", "ciff"])
+def test_state_space_is_the_mapping_scaled_by_the_peaks(regenerated, topo, which):
+    """The 1e-3 tolerance on [state_space] between hosts stands only because it is the 1e-9 mapping scaled by the
+    peaks: each file's [state_space] is rebuilt from its own mapping, full-scale level and peaks to 1e-9."""
+    folder = DEFAULT_OUT if which == "committed" else regenerated
+    assert _state_space_misses(tomllib.loads((folder / f"{topo}.toml").read_text())) == []
+
+
+def test_state_space_rebuild_catches_a_moved_coefficient_and_a_moved_peak():
+    d = tomllib.loads((DEFAULT_OUT / "cifb.toml").read_text())
+    assert _state_space_misses(d) == []
+    moved = tomllib.loads((DEFAULT_OUT / "cifb.toml").read_text())
+    moved["state_space"]["c1"] *= 1 + 2e-9
+    assert _state_space_misses(moved) != []
+    moved = tomllib.loads((DEFAULT_OUT / "cifb.toml").read_text())
+    moved["scaling"]["peaks_at_0dbfs_unscaled"][1] *= 1 + 2e-9
+    assert _state_space_misses(moved) != []
+
+
+def test_residuals_compare_as_rounding_and_a_real_residual_is_caught():
+    base = {"mapping": {"scr": {"check_max_rel_l": 2.9e-15}}}
+    assert differences(base, {"mapping": {"scr": {"check_max_rel_l": 1.8e-15}}}) == []
+    assert differences(base, {"mapping": {"scr": {"check_max_rel_l": 2e-12}}}) != []
+
+
+def test_state_space_between_hosts_is_held_to_the_peaks_tolerance():
+    base = {"state_space": {"c1": 0.3184, "C": [0.0, 0.0, 1.0]}}
+    assert differences(base, {"state_space": {"c1": 0.3184 * (1 + 5e-4), "C": [0.0, 0.0, 1.0]}}) == []
+    assert differences(base, {"state_space": {"c1": 0.3184 * (1 + 2e-3), "C": [0.0, 0.0, 1.0]}}) != []
+    assert differences(base, {"state_space": {"c1": 0.3184, "C": [0.0, 1e-6, 1.0]}}) != []
 
 
 def test_comparison_catches_a_moved_coefficient_and_a_moved_sqnr():

@@ -129,7 +129,11 @@ opening 20 % Ts after the comparator samples) and, for `sim`'s comparison, an NR
 the states, find the RC-spread windows, and per kit centre the RC product, size the components and split the noise
 budget. They print the tables and write the coefficient file `<topology>.toml` (into `tests/cases/synth/` on the
 reference run, see "Commands"), whose header states the normalisation of every quantity; a test regenerates both
-committed files and compares them with a fresh synthesis.
+committed files and compares them with a fresh synthesis (`tests/test_synth_file.py`, whose docstring lists each
+field's tolerance). The last digits depend on numpy's BLAS kernel, which the processor selects: the files were
+written with OpenBLAS's Haswell kernel, and its SkylakeX kernel (an AVX-512 host) moves the simulated peaks, and with
+them the scaled loop ([state_space]), by up to 1e-6 relative. The unscaled mapping agrees to 1e-9 on both kernels;
+the peaks and what follows from them are held to 1e-3.
 
 How each step is done and checked:
 - Mapping (`mapping.py`): the sampled pulse response from the matrix exponential of the loop augmented by the
