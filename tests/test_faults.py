@@ -58,19 +58,21 @@ TOLERANCE = {
 FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
              "cmfb_pair_m12"} | {n for n, c in TOLERANCE.items() if c[3] == "past"}
 # synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
-# sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability):
-# they change no cell, and have one patch each.
-BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped"}
+# sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability),
+# lvs_units_merged by tests/test_lvs_units.py (SKY130's per-unit LVS comparison, against the case
+# c-lvs-chain-segment): they change no cell, and have one patch each.
+BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped", "lvs_units_merged"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
 # The rule each kit's DRC must name on the MIM spacing cut (the kits' decks: SKY130 capm.11, MIM cap spacing to
 # unrelated metal3; SG13G2 MIM.b and MIM.e, spacing between MIM devices and to unrelated metal, extra rules).
 MIM_RULE = {"sky130A": r"capm\.11", "ihp-sg13g2": r"MIM\.[be]"}
-# The terms of the LVS verdict a just-past tolerance case must fail on, per kit: netgen's property errors (and, as
-# netgen resolves the symmetric input pair by property value, its top-level pin matching on xamp_xm1); KLayout's
-# own verdict and the .lvsdb's device cross-reference. No case may fail on the pin-order check ("pins").
+# The terms of the LVS verdict a just-past tolerance case must fail on, per kit: netgen's property errors (and, where
+# netgen then resolves the cell's symmetric halves by property value and pairs them crosswise, its top-level pin
+# matching: seen with the project's per-unit set-up on xrip and xcfp, not on xamp_xm1); KLayout's own verdict and
+# the .lvsdb's device cross-reference. No case may fail on the pin-order check ("pins").
 PAST_TERMS = {
-    "sky130A": lambda dev: ("netgen, property_errors, properties" if dev == "xamp_xm1"
-                            else "property_errors, properties"),
+    "sky130A": lambda dev: ("property_errors, properties" if dev == "xamp_xm1"
+                            else "netgen, property_errors, properties"),
     "ihp-sg13g2": lambda dev: None,     # checked below: klayout and xref among the terms, never pins
 }
 

@@ -573,6 +573,68 @@ def test_demo_drc_and_lvs_clean(tmp_path, hints):
     assert re.search(r"\btail\b", ext) and re.search(r"\bsum\b", ext)
 
 
+
+@pytest.mark.signoff_tools
+def test_demo_lvs_compares_each_finger(tmp_path):
+    """XM3 (w=4 nf=2: two fingers of 2 um) written in the schematic as two nf=1 lines of 2 um, one of them one
+    printed digit past or just inside the LVS tolerance on each side: past fails on netgen's property check, inside
+    passes (so one finger of a multi-finger device is compared on its own, not summed with the others)."""
+    from irtad.signoff.netgen_lvs import run_lvs
+    from irtad.signoff.magic import load_kit
+    from lvs_edge import SIDES, WHERE, check_written, planted
+
+    out = tmp_path / "lay"
+    out.mkdir()
+    tcl = out / "layout_demo.tcl"
+    tcl.write_text(M.layout_tcl(DEMO, "layout_demo", KIT, str(out), None))
+    M.run_layout(str(tcl), str(out))
+    t = load_kit("sky130A").lvs_tolerance
+    line = next(ln for ln in DEMO.splitlines() if ln.startswith("XM3 "))
+    assert line.endswith(" w=4 l=1 nf=2 m=1")
+    prov = "pytest tests/test_layout_magic.py (the demo cell, one finger)"
+    for side in SIDES:
+        for where in WHERE:
+            b = planted(2.0, t, side, where)
+            check_written("2", b, t, side, where)
+            fingers = (line.replace("XM3 ", "XM3a ").replace(" w=4 l=1 nf=2 ", " w=2 l=1 nf=1 ") + "\n"
+                       + line.replace("XM3 ", "XM3b ").replace(" w=4 l=1 nf=2 ", f" w={b} l=1 nf=1 "))
+            sch = tmp_path / f"{side}_{where}.spice"
+            sch.write_text(DEMO.replace(line, fingers))
+            r = run_lvs(out, "layout_demo", sch, tmp_path / f"lvs_{side}_{where}", provenance=prov)
+            if where == "past":
+                assert not r.passed and "property_errors" in r.failed and "pins" not in r.failed, r.reason
+            else:
+                assert r.passed, r.reason
+
+
+@pytest.mark.signoff_tools
+def test_long_resistor_drawn_in_segments_passes_lvs_only_with_its_segments_in_the_schematic(tmp_path):
+    """XR1 at l=40 (past res_max_seg, 25) is drawn as two segments of 20: LVS against the one 40 um line fails
+    (segments are compared one by one, and two segments have two pairs of end heads); against the schematic with
+    XR1 written as two 20 um segments in series it passes."""
+    from irtad.signoff.netgen_lvs import run_lvs
+
+    line = next(ln for ln in DEMO.splitlines() if ln.startswith("XR1 "))
+    assert line == "XR1 outp sum vss sky130_fd_pr__res_xhigh_po_0p35 l=20 m=1"
+    long_one = DEMO.replace(line, line.replace("l=20", "l=40"))
+    assert M.res_segments(40, 25) == (2, 20.0)
+    out = tmp_path / "lay"
+    out.mkdir()
+    tcl = out / "layout_demo.tcl"
+    tcl.write_text(M.layout_tcl(long_one, "layout_demo", KIT, str(out), None))
+    M.run_layout(str(tcl), str(out))
+    prov = "pytest tests/test_layout_magic.py (the demo cell, a long resistor)"
+    sch = tmp_path / "one_line.spice"
+    sch.write_text(long_one)
+    r = run_lvs(out, "layout_demo", sch, tmp_path / "lvs_one", provenance=prov)
+    assert not r.passed and "pins" not in r.failed, r.reason
+    segments = ("XR1a outp xr1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=20 m=1\n"
+                "XR1b xr1_mid sum vss sky130_fd_pr__res_xhigh_po_0p35 l=20 m=1")
+    sch = tmp_path / "segments.spice"
+    sch.write_text(DEMO.replace(line, segments))
+    r = run_lvs(out, "layout_demo", sch, tmp_path / "lvs_segments", provenance=prov)
+    assert r.passed, r.reason
+
 def _drawn_extent(mag_text):
     """Extent (grid units) of the paint of a .mag text (the checkpaint area is not paint)."""
     box, layer = None, None

@@ -154,3 +154,39 @@ def test_no_extraction_output_in_the_cases():
                 assert m is None, f"{f}: {m.group(0)!r}"
         for f in sorted((C / folder).rglob("*.spice")):
             assert "written for this test, values invented" in f.read_text() or f.parent.name == "tiny", f
+
+
+# ---- the reference netlist netgen reads: FET fingers written as units
+FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+
+
+def test_reference_netlist_against_stored_reference():
+    """nf = k > 1 becomes nf=1, w/k, m x k (m added when absent); nf=1, no nf, caps and resistors unchanged."""
+    from irtad.signoff.netgen_lvs import reference_netlist
+
+    got = reference_netlist((L / "reference_in.spice").read_text(), FETS)
+    assert got == (L / "reference_expected.txt").read_text()
+
+
+def test_reference_netlist_keeps_the_total_width():
+    from irtad.signoff.netgen_lvs import reference_netlist
+
+    for line in reference_netlist((L / "reference_in.spice").read_text(), FETS).splitlines():
+        if line.startswith("XM2 "):
+            words = dict(w.split("=") for w in line.split() if "=" in w)
+            assert float(words["w"]) * int(words["m"]) == pytest.approx(5 * 1, rel=1e-11)
+            assert words["nf"] == "1"
+
+
+@pytest.mark.parametrize("line,match", [
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2.5", "whole number"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=0", "positive"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2", "without w"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4u l=0.15 nf=2", "not a plain number"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=x", "not a plain number"),
+], ids=["nf_fraction", "nf_zero", "no_w", "w_suffix", "m_garbled"])
+def test_reference_netlist_refuses_what_it_cannot_split(line, match):
+    from irtad.signoff.netgen_lvs import reference_netlist
+
+    with pytest.raises(SignoffError, match=match):
+        reference_netlist(f".subckt c d g s vss\n{line}\n.ends\n", FETS)

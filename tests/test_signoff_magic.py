@@ -110,8 +110,12 @@ def test_missing_netgen_raises(tmp_path, monkeypatch):
         run_netgen(lay, sch, "tiny", tmp_path / "run")
 
 
-def _netgen_that_writes(tmp_path: Path, log: bool = True, files: bool = True) -> None:
-    body = ""
+# The lines netgen's log holds after both set-up files were read to their end (the kit's, then the project's).
+SETUP_LINES = ("irtad-netgen-setup: kit set-up read", "irtad-netgen-per-unit: done (4 device classes)")
+
+
+def _netgen_that_writes(tmp_path: Path, log: bool = True, files: bool = True, setup=SETUP_LINES) -> None:
+    body = "".join(f'echo "{line}"\n' for line in setup)
     if files:
         body += 'echo "Final result: Circuits match uniquely." > out.txt\necho "[]" > out.json\n'
     if log:
@@ -152,6 +156,57 @@ def test_netgen_stand_in_missing_an_output_raises(tmp_path, monkeypatch, log, fi
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     with pytest.raises(SignoffError, match=match):
         run_netgen(lay, sch, "tiny", tmp_path / "run")
+
+
+# netgen goes on past an error in a set-up file, and runs with its defaults when the file is missing: each of these
+# logs (the rest as in a finished run) must make the run an error, never a verdict.
+SETUP_FAULTS = {
+    "kit_not_read": ((SETUP_LINES[1],), "kit's set-up was not read"),
+    "per_unit_not_read": ((SETUP_LINES[0],), "per-unit set-up was not read"),
+    "order_reversed": ((SETUP_LINES[1], SETUP_LINES[0]), "per-unit set-up ran before the kit's"),
+    "tcl_error": (("Error setup.tcl:2 (ignoring), couldn't read file", *SETUP_LINES), "set-up error"),
+    "errors_warning": (("Warning:  There were errors reading the setup file", *SETUP_LINES),
+                       "could not read its set-up"),
+    "setup_missing": (("Error:  Setup file setup.tcl.tcl does not exist.", *SETUP_LINES),
+                      "could not read its set-up"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(SETUP_FAULTS))
+def test_netgen_stand_in_with_a_bad_setup_log_raises(tmp_path, monkeypatch, name):
+    from irtad.signoff.netgen_lvs import run_netgen
+
+    lines, match = SETUP_FAULTS[name]
+    lay, sch = _netlists(tmp_path)
+    _netgen_that_writes(tmp_path, setup=lines)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(SignoffError, match=match):
+        run_netgen(lay, sch, "tiny", tmp_path / "run")
+
+
+def test_netgen_setup_file_sources_the_kit_then_the_project(tmp_path, monkeypatch):
+    """The set-up file netgen is given: the kit's file (the kit file's netgen_setup), the line saying it was read,
+    then the project's per-unit set-up, in this order."""
+    from irtad.signoff.netgen_lvs import PER_UNIT_TCL, SETUP_KIT_READ, run_netgen
+
+    lay, sch = _netlists(tmp_path)
+    _netgen_that_writes(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    run_netgen(lay, sch, "tiny", tmp_path / "run")
+    lines = [ln for ln in (tmp_path / "run" / "setup.tcl").read_text().splitlines() if not ln.startswith("#")]
+    assert lines == [f"source {{{magic.load_kit('sky130A').netgen_setup.resolve()}}}", f'puts "{SETUP_KIT_READ}"',
+                     f"source {{{PER_UNIT_TCL.resolve()}}}"]
+
+
+def test_missing_per_unit_setup_raises(tmp_path, monkeypatch):
+    from irtad.signoff import netgen_lvs
+
+    lay, sch = _netlists(tmp_path)
+    _netgen_that_writes(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    monkeypatch.setattr(netgen_lvs, "PER_UNIT_TCL", tmp_path / "none.tcl")
+    with pytest.raises(SignoffError, match="the project's netgen set-up .* missing"):
+        netgen_lvs.run_netgen(lay, sch, "tiny", tmp_path / "run")
 
 
 def test_netgen_stand_in_passes_the_guards(tmp_path, monkeypatch):

@@ -11,15 +11,19 @@ Conventions:
 * FET ``w`` on a netlist line is the TOTAL width of one ``m`` unit (all ``nf`` fingers),
   as in BSIM4 / the sky130 models.  The generator takes width per finger, so the script
   asks for ``w/nf`` per finger and ``nf*m`` fingers in one device.  Magic extracts
-  ``nf*m`` devices of width ``w/nf``; netgen adds parallel widths (nf and m are ignored
-  properties in the kit's set-up), which gives ``w*m`` on both sides.
+  ``nf*m`` devices of width ``w/nf``; the LVS step gives netgen the schematic with each such
+  line as ``nf*m`` units of ``w/nf`` and compares finger against finger
+  (irtad.signoff.netgen_lvs).
   Fingers need ``l >= 0.26`` um when ``nf*m > 1`` (shorter gates make the generator
   alternate gate contacts top/bottom, which this router does not handle).
 * MIM cap: pin c0 = top plate (capm/met4), c1 = bottom plate (met3); ``w`` along x,
   ``l`` along y, each at most 30 um; ``m > 1`` draws m separate caps.
 * xhigh_po_0p35 resistor: ``l`` only.  A resistor longer than ``res_max_seg`` um
   (hint, default 25) is drawn as n equal series segments in one generator cell
-  (``nx n``), joined by met1 jumpers; netgen's series merge adds their lengths.
+  (``nx n``), joined by met1 jumpers.  LVS compares segment against segment (no series
+  merging), so such a layout fails LVS against its one schematic line, as it should: n
+  segments have n pairs of end heads, not one.  A long resistor passes LVS only when the
+  schematic writes its segments (as the integrator's generator does).
 
 Floor plan (bottom to top): MIM cap row, routing channel, resistor row, routing channel,
 NMOS row(s) (pins up), channel(s), PMOS row(s) (pins down).  Every device terminal gets a
@@ -348,8 +352,9 @@ def cap_cell(dev: Device) -> Cell:
 
 def merge_series_res(devs: list[Device], pins: list[str]) -> list[Device]:
     """Join chains of xhigh_po resistors whose inner nodes touch nothing else (not a pin,
-    exactly two resistor ends) into one device with params l (sum) and 'nseg' (count).
-    netgen merges series resistors on both sides, so LVS compares the summed length.
+    exactly two resistor ends) into one device with params l (sum) and 'nseg' (count),
+    drawn as one generator cell of nseg segments (each of the schematic's length when it is
+    at most res_max_seg): LVS compares each drawn segment with its schematic segment.
     Only chains of equal segment lengths on one substrate net are joined."""
     pinset = set(pins)
     terms = terminals(devs)
@@ -444,8 +449,8 @@ def _expand_m(devs: list[Device]) -> list[Device]:
 def centroid_halves(dev: Device) -> tuple[Device, Device]:
     """The two halves of a FET of a common-centroid group (names ``<name>_h0``, ``_h1``):
     m/2 units each when m is even, else nf/2 fingers (w/2) of each of the m units.  Both
-    halves keep the device's nets, so netgen merges them (and their fingers) back into one
-    device of the schematic's total width."""
+    halves keep the device's nets and every finger keeps the width w/nf, so netgen counts the
+    equal fingers of both halves against the schematic's m x nf fingers of w/nf."""
     if dev.kind not in ("nmos", "pmos"):
         raise ValueError(f"{dev.name}: common centroid is for FETs only")
     p = dev.params

@@ -1,7 +1,22 @@
 """LVS of a Magic cell against its schematic with netgen, plus the project's pin check.
 
 Steps: Magic `extract all; ext2spice lvs; ext2spice` writes the layout netlist; then
-`netgen -batch lvs "lay.spice cell" "ref.spice cell" <kit setup> out.txt -json`.
+`netgen -batch lvs "lay.spice cell" "ref.spice cell" setup.tcl out.txt -json`, where setup.tcl (written in the run
+folder) sources the kit's set-up and then the project's netgen_per_unit.tcl beside this module. The kit's set-up
+merges series resistors and parallel devices before comparing them, which divides one unit's error by the number
+of units; netgen_per_unit.tcl turns series merging off and lets only equal units merge in parallel, so each
+segment and each unit is compared with its own (README, "Tests and gates").
+
+FET fingers: a schematic FET line with nf = k > 1 stands for k fingers of w/k per unit (the models' w is the width
+of all fingers), and Magic extracts one device per finger. netgen is therefore given a reference netlist written
+from the schematic (reference.spice in the run folder, `reference_netlist`) where each such line has nf=1, w/k and
+m x k; every other line is as the schematic writes it. The pin check reads the schematic itself.
+
+netgen reads a set-up file line by line and goes on past an error in it ("Error ... (ignoring)", then "There were
+errors reading the setup file"), and runs with its defaults when the file is missing. The run is therefore an
+error (never a verdict) unless netgen's log shows both set-up files read to their end (the lines SETUP_KIT_READ
+and PER_UNIT_DONE) and no set-up error.
+
 netgen exits 0 whatever the result, so the verdict is read from its files:
 
 - term `netgen`: out.txt's final result must be `Circuits match uniquely.`;
@@ -47,7 +62,16 @@ PROPERTY_ERROR_LINE = "Property errors were found."
 PROPERTY_ERROR_LINES = (PROPERTY_ERROR_LINE, "Netlists match uniquely with property errors.",
                         "The following cells had property errors:")
 NETGEN_DONE = "LVS Done."
+# The project's netgen set-up, read after the kit's: per-unit comparison (no series merging, parallel merging only
+# of equal units).
+PER_UNIT_TCL = Path(__file__).with_name("netgen_per_unit.tcl")
+SETUP_KIT_READ = "irtad-netgen-setup: kit set-up read"
+PER_UNIT_DONE = "irtad-netgen-per-unit: done"
+# Lines netgen writes in its log when a set-up file could not be read or one of its commands failed.
+SETUP_ERROR_MARKS = ("There were errors reading the setup file", "Error:  Setup file")
 REQUIRED_TOP_KEYS = ("name", "nets", "badnets", "badelements", "pins")
+# The kit file's device roles that are FETs (irtad.devices.DEVICE_ROLES).
+FET_ROLES = ("nmos", "pmos")
 TERMS = ("netgen", "property_errors", "badnets", "badelements", "properties", "pins")
 
 
@@ -257,6 +281,58 @@ def judge_files(cell: str, netgen_txt, netgen_json, layout_spice, schematic_spic
     return res
 
 
+# ---------------------------------------------------------------- the reference netlist netgen reads
+def _plain_number(text: str, what: str) -> float:
+    try:
+        v = float(text)
+    except ValueError as exc:
+        raise SignoffError(f"{what}: {text!r} is not a plain number") from exc
+    if not v > 0:
+        raise SignoffError(f"{what}: {text!r} must be positive")
+    return v
+
+
+def _whole(text: str, what: str) -> int:
+    v = _plain_number(text, what)
+    if v != int(v) or v > 10000:
+        raise SignoffError(f"{what}: {text!r} is not a whole number from 1 to 10000")
+    return int(v)
+
+
+def reference_netlist(spice_text: str, fet_models) -> str:
+    """The schematic as netgen compares it: each FET line (model in fet_models) with nf = k > 1 written as nf=1,
+    w = w/k, m = m x k (the k fingers Magic extracts per unit); every other line as the schematic writes it
+    (continuation lines joined, comments dropped). A FET line's w, nf and m must be plain numbers."""
+    fets = set(fet_models)
+    out = ["* reference netlist for netgen, written by irtad.signoff.netgen_lvs from the schematic"]
+    for line in _logical_lines(spice_text):
+        words = line.split()
+        model = next((w for w in words[1:] if "=" not in w and w in fets), None)
+        if words[0][0] not in "xX" or model is None:
+            out.append(line)
+            continue
+        params = {w.split("=", 1)[0].lower(): i for i, w in enumerate(words) if "=" in w}
+        if "nf" not in params:
+            out.append(line)
+            continue
+        nf = _whole(words[params["nf"]].split("=", 1)[1], f"{words[0]} nf")
+        if nf == 1:
+            out.append(line)
+            continue
+        if "w" not in params:
+            raise SignoffError(f"{words[0]}: nf={nf} without w")
+        w = _plain_number(words[params["w"]].split("=", 1)[1], f"{words[0]} w")
+        m = _whole(words[params["m"]].split("=", 1)[1], f"{words[0]} m") if "m" in params else 1
+        words[params["nf"]] = "nf=1"
+        words[params["w"]] = f"w={w / nf:.12g}"
+        if "m" in params:
+            words[params["m"]] = f"m={m * nf}"
+        else:
+            words.append(f"m={m * nf}")
+        out.append(" ".join(words))
+    return "\n".join(out) + "\n"
+
+
 # ---------------------------------------------------------------- tool runs
 def extract_script(mag_dir: Path, cell: str, ext_dir: Path, out_spice: Path) -> str:
     return load_cell_tcl(mag_dir, cell) + f"""
@@ -283,6 +359,35 @@ def extract_layout_netlist(mag_dir, cell: str, run_dir, *, kit: str = "sky130A",
     return out
 
 
+def setup_script(kit_setup: Path) -> str:
+    """The set-up file netgen is given: the kit's set-up, a line saying it was read, then the project's."""
+    return (f"# netgen set-up written by irtad.signoff.netgen_lvs: the kit's set-up, then the project's\n"
+            f"source {tcl_word(Path(kit_setup).resolve())}\n"
+            f"puts \"{SETUP_KIT_READ}\"\n"
+            f"source {tcl_word(PER_UNIT_TCL.resolve())}\n")
+
+
+def check_setup_log(text: str, log="netgen log") -> None:
+    """netgen's log must show the run finished and both set-up files read to their end, with no set-up error."""
+    lines = text.splitlines()
+    stripped = [ln.strip() for ln in lines]
+    for mark in SETUP_ERROR_MARKS:
+        bad = [ln for ln in stripped if mark in ln]
+        if bad:
+            raise SignoffError(f"netgen could not read its set-up: {bad[0]!r} (see {log})")
+    bad = [ln for ln in stripped if ln.startswith("Error ") and "(ignoring)" in ln]
+    if bad:
+        raise SignoffError(f"netgen set-up error: {bad[0]!r} (see {log})")
+    if SETUP_KIT_READ not in stripped:
+        raise SignoffError(f"netgen log {log} lacks {SETUP_KIT_READ!r}: the kit's set-up was not read to its end")
+    if not any(ln.startswith(PER_UNIT_DONE) for ln in stripped):
+        raise SignoffError(f"netgen log {log} lacks {PER_UNIT_DONE!r}: the per-unit set-up was not read to its end")
+    if stripped.index(SETUP_KIT_READ) > min(i for i, ln in enumerate(stripped) if ln.startswith(PER_UNIT_DONE)):
+        raise SignoffError(f"netgen log {log}: the per-unit set-up ran before the kit's")
+    if NETGEN_DONE not in stripped:
+        raise SignoffError(f"netgen log {log} lacks {NETGEN_DONE!r} (crashed or cut short)")
+
+
 def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = "sky130A",
                timeout: float = DEFAULT_TIMEOUT) -> tuple[Path, Path]:
     k = load_kit(kit)
@@ -291,8 +396,12 @@ def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = 
         raise SignoffError("netgen not found on PATH")
     if not k.netgen_setup.is_file():
         raise SignoffError(f"netgen set-up {k.netgen_setup} missing")
+    if not PER_UNIT_TCL.is_file():
+        raise SignoffError(f"the project's netgen set-up {PER_UNIT_TCL} missing")
     rd = Path(run_dir).resolve()
     rd.mkdir(parents=True, exist_ok=True)
+    setup = rd / "setup.tcl"
+    setup.write_text(setup_script(k.netgen_setup))
     lay = Path(layout_spice).resolve()
     ref = Path(schematic_spice).resolve()
     for p in (lay, ref):
@@ -306,7 +415,7 @@ def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = 
     try:
         with open(log, "w") as fo, open(os.devnull) as fi:
             proc = subprocess.run([exe, "-batch", "lvs", f"{lay} {cell}", f"{ref} {cell}",
-                                   str(k.netgen_setup), txt.name, "-json"],
+                                   setup.name, txt.name, "-json"],
                                   cwd=rd, stdin=fi, stdout=fo, stderr=subprocess.STDOUT, timeout=timeout,
                                   env=dict(os.environ, PDK_ROOT=str(k.pdk_root)))
     except subprocess.TimeoutExpired as exc:
@@ -315,8 +424,7 @@ def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = 
         raise SignoffError(f"netgen could not start: {exc}") from exc
     if proc.returncode != 0:
         raise SignoffError(f"netgen exited {proc.returncode}; see {log}")
-    if NETGEN_DONE not in log.read_text(errors="replace").splitlines():
-        raise SignoffError(f"netgen log {log} lacks {NETGEN_DONE!r} (crashed or cut short)")
+    check_setup_log(log.read_text(errors="replace"), log)
     for p in (txt, js):
         if not p.is_file():
             raise SignoffError(f"netgen wrote no {p}")
@@ -337,8 +445,13 @@ def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, provenance: str,
     sch = Path(schematic_spice)
     if not sch.is_file():
         raise SignoffError(f"schematic netlist {sch} missing")
+    k = load_kit(kit)
+    (rd / "netgen").mkdir(parents=True, exist_ok=True)
+    ref = rd / "netgen" / "reference.spice"
+    ref.write_text(reference_netlist(sch.read_text(errors="replace"),
+                                     [k.device_models[r] for r in FET_ROLES if r in k.device_models]))
     lay = extract_layout_netlist(mag_dir, cell, rd, kit=kit, timeout=timeout)
-    txt, js = run_netgen(lay, sch, cell, rd / "netgen", kit=kit, timeout=timeout)
+    txt, js = run_netgen(lay, ref, cell, rd / "netgen", kit=kit, timeout=timeout)
     res = judge_files(cell, txt, js, lay, sch)
     summary.write_text(
         f"irtad-lvs-summary 2\ncell\t{cell}\nprovenance\t{provenance}\npassed\t{res.passed}\n"

@@ -64,7 +64,7 @@ fails when either fails or a table is missing.
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
 | sim's summaries and the amplifier figures its estimator reads | `tests/cases/sim/cifb.toml`, `ciff.toml`, `integrator_sky130A.toml` |
 | specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
-| sign-off tools, one module per tool; each kit file's `[signoff]` names the tool of each step | `irtad/signoff/magic_drc.py` (Magic DRC), `netgen_lvs.py` (netgen LVS), `magic_pex.py` (Magic extraction), `klayout_drc.py` and `klayout_lvs.py` (the kit's KLayout decks); `magic.py` runs Magic |
+| sign-off tools, one module per tool; each kit file's `[signoff]` names the tool of each step | `irtad/signoff/magic_drc.py` (Magic DRC), `netgen_lvs.py` (netgen LVS, with the project's set-up `netgen_per_unit.tcl`), `magic_pex.py` (Magic extraction), `klayout_drc.py` and `klayout_lvs.py` (the kit's KLayout decks); `magic.py` runs Magic |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
 | the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
 | the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
@@ -378,6 +378,22 @@ probe, CIFB load, on the same extracted netlists):
 The kit file says only how the kit realises each corner and cross corner (on SKY130 the combined library's FET section
 and its R and C parameter files, composed by `irtad/corners.py`; on SG13G2 one section of each corner library).
 
+Sign-off on SKY130: Magic's full DRC (`drc(full)`), and LVS by netgen on Magic's `ext2spice lvs` netlist
+(`irtad/signoff/netgen_lvs.py`), with the project's pin-order check. netgen reads the kit's set-up
+(`sky130A_setup.tcl`, named in the kit file) and then the project's `irtad/signoff/netgen_per_unit.tcl`. The
+kit's set-up merges series resistors (adding their L) and parallel devices (adding their W) before it compares
+them, so one unit of N reaches the 1 % tolerance with its error divided by N: one segment of a ten-segment sense
+chain drawn 1.2 % long, or two segments at +20 % and -20 %, pass LVS with the kit's set-up alone (the case
+c-lvs-chain-segment of `tests/fixtures/`; netgen 1.5.321). The project's set-up turns series merging off and lets parallel devices
+merge only when every compared size agrees within the tolerance, so each segment, each unit and each finger is
+compared with its own. netgen is given the schematic with each FET line of nf = k > 1 written as k x m fingers of
+w/k (what Magic extracts); the pin check reads the schematic itself. What follows from this: a resistor the layout
+draws in segments against one schematic line fails LVS (its heads differ), so a long resistor is written as its
+segments in the schematic, as the integrator's generator does. A set-up file that netgen cannot read to its end is
+an error of the LVS step, never a verdict (netgen itself goes on with what it read). `tests/test_lvs_units.py` runs
+the case's five damages and the same kind of damage on every chain and on a multi-unit nfet, pfet and MIM cap
+through the step itself.
+
 Figures (rows 1 and 2 of the specification, held at tt, ss and ff, and at the cross corners, on the extracted
 netlist):
 - DC gain: AC ratio of the amplifier's outputs over its inputs inside the integrator at 1 Hz, with the
@@ -481,7 +497,13 @@ opened in the layout
 (LVS), MIM spacing cut (DRC), a device's W or L just past netgen's tolerance on each side, for the input FET's W
 and L and the input resistor's L, each with its just-inside twin (LVS alone; the values are computed from the kit
 file's tolerance), two ports swapped on the schematic's `.subckt` line (LVS alone, by the project's pin-order
-check), and a net shorted in the layout (the nulling resistor bridged: LVS). A test case that fails and stays in
+check), and a net shorted in the layout (the nulling resistor bridged: LVS). SKY130's LVS compares each unit on its
+own (`tests/test_lvs_units.py`): the five damages of the case c-lvs-chain-segment of `tests/fixtures/` (one segment
+of a ten-segment chain 1.2 % long or short, two segments at +20 % and -20 %, one at +10.4 %) must fail; one
+segment of every resistor chain and one unit of a multi-unit nfet, pfet and MIM cap just past the tolerance on each
+side must fail and just inside must pass; a garbled, cut or missing set-up is an error; and the planted fault
+`lvs_units_merged` (the project's netgen set-up left without its changes) lets the case's damages pass, which those
+tests catch. A test case that fails and stays in
 is listed in `tests/misses.toml` with the verdict error it must fail by (`raises`, from `tests/verdicts.py`); it
 runs as a strict expected failure, a crash, a plain assert or a set-up error in it fails the run, and it is
 printed on the unmet list.

@@ -33,7 +33,8 @@ amplifier output for the integrating caps, the nulling-resistor node for the Mil
 Drawn by `irtad/layout/magic.py` from the schematic netlist: Magic's device generators for every device; rows
 of MIM caps, resistors, nfets and pfets; the input pair XM1/XM2 in common centroid (hint `common_centroid`:
 each device drawn as two halves of 3 fingers, placed XM1 XM2 | XM2 XM1 at the centre of the NMOS row, so both
-devices have their finger centroid on the cell's axis; netgen merges the halves, the schematic keeps m=6);
+devices have their finger centroid on the cell's axis; netgen counts the six equal units of both halves against the
+schematic's m=6);
 the other matched pairs mirrored about the vertical axis (loads, second stage, sinks, Miller caps, input
 resistors, integrating caps); each terminal on its own metal2 stub into a routing channel where every net has a
 metal3 track, metal4 trunks between channels; every internal net labelled, ports labelled in pin order. The
