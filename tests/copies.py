@@ -55,3 +55,10 @@ def kit_files_copy(tmp_path: Path, monkeypatch, edit, kit_name: str = "sky130A")
         (tmp_path / f"{k}.toml").write_text(text)
     monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
 
+
+
+def run_module(copy: Path, module: str, *args: str, timeout: int = 1800) -> subprocess.CompletedProcess:
+    """Run one of the copy's own modules as `python -m <module> ...` in the copy."""
+    env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env, capture_output=True, text=True,
+                          timeout=timeout)

@@ -16,16 +16,13 @@ its schematic against the drawn layout (`python -m <the kit's LVS module>`).
 from __future__ import annotations
 
 import json
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from copies import FAULTS_DIR, make_copy, run_irtad
+from copies import FAULTS_DIR, make_copy, run_irtad, run_module
 from lvs_edge import check_written
 from verdicts import FaultNotCaught
 
@@ -189,13 +186,6 @@ def test_ports_swapped_fails_lvs_alone(tmp_path, kit):
     assert p.returncode == 0, out
 
 
-def _run_module(copy: Path, module: str, *args: str) -> subprocess.CompletedProcess:
-    """Run one of the copy's own modules as `python -m <module> ...` in the copy."""
-    env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
-    return subprocess.run([sys.executable, "-m", module, *args], cwd=copy, env=env, capture_output=True, text=True,
-                          timeout=1800)
-
-
 @pytest.fixture(scope="module", params=KITS)
 def drawn(request, tmp_path_factory):
     """An unpatched copy with the integrator drawn once on the kit and its DRC run once (exit 0 required)."""
@@ -204,7 +194,7 @@ def drawn(request, tmp_path_factory):
     p, out = _run(copy, kit, "layout")
     assert p.returncode == 0, out
     d = _dir(copy, kit)
-    p = _run_module(copy, _module(kit, "drc_tool"), str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
+    p = run_module(copy, _module(kit, "drc_tool"), str(d / "layout"), CELL, str(d / "reports" / "drc.txt"))
     assert p.returncode == 0, p.stdout + p.stderr
     assert "DRC PASS integrator: 0 DRC errors" in p.stdout
     return kit, copy
@@ -245,7 +235,7 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
     # the patch header's numbers are those of the value written today
     assert f"{par}={diff[0][1].split('=')[1]}" in " ".join(_header(patch_path(name, kit)).split()), (name, b)
 
-    p = _run_module(copy, _module(kit, "lvs_tool"), str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
+    p = run_module(copy, _module(kit, "lvs_tool"), str(d0 / "layout"), CELL, str(d / f"{CELL}.spice"),
                     str(d / "reports" / "lvs"))
     out = p.stdout + p.stderr
     if where == "past":

@@ -24,15 +24,12 @@ changes) lets d1-d4 pass again, which the case's test above catches.
 
 from __future__ import annotations
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from copies import FAULTS_DIR, REPO, make_copy, run_irtad
+from copies import FAULTS_DIR, REPO, make_copy, run_irtad, run_module
 from lvs_edge import SIDES, WHERE, check_written, planted
 from verdicts import FaultNotCaught
 
@@ -121,13 +118,13 @@ def value_of(text: str, dev: str, par: str) -> str:
 def chains(text: str) -> dict[str, list[str]]:
     """Resistor chains of the schematic: resistor lines named <prefix><n>, two or more per prefix, each pair of
     neighbours sharing a node (in series)."""
+    lines = device_lines(text)
     groups: dict[str, list[tuple[int, str]]] = {}
-    for name, line in device_lines(text).items():
+    for name, line in lines.items():
         m = re.fullmatch(r"(\w*?)(\d+)", name)
         if m and "__res_" in line:
             groups.setdefault(m.group(1), []).append((int(m.group(2)), name))
     out = {}
-    lines = device_lines(text)
     for prefix, members in groups.items():
         if len(members) < 2:
             continue
@@ -152,9 +149,7 @@ def lvs(layout: Path, schematic_text: str, where: Path, root: Path = REPO) -> tu
     where.mkdir(parents=True, exist_ok=True)
     sch = where / f"{CELL}.spice"
     sch.write_text(schematic_text)
-    env = dict(os.environ, PYTHONPATH=str(root), OMP_NUM_THREADS="1")
-    p = subprocess.run([sys.executable, "-m", MODULE, str(layout), CELL, str(sch), str(where / "lvs")], cwd=root,
-                       env=env, capture_output=True, text=True, timeout=600)
+    p = run_module(root, MODULE, str(layout), CELL, str(sch), str(where / "lvs"), timeout=600)
     out = p.stdout + p.stderr
     failed = re.search(r"\[failed: ([^\]]*)\]", out)
     return p.returncode, out, [t.strip() for t in failed.group(1).split(",")] if failed else []

@@ -180,11 +180,12 @@ def test_reference_netlist_keeps_the_total_width():
 
 @pytest.mark.parametrize("line,match", [
     ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2.5", "whole number"),
-    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=0", "positive"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=0", "whole number"),
     ("XM1 d g s vss sky130_fd_pr__nfet_01v8 l=0.15 nf=2", "without w"),
     ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4u l=0.15 nf=2", "not a plain number"),
-    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=x", "not a plain number"),
-], ids=["nf_fraction", "nf_zero", "no_w", "w_suffix", "m_garbled"])
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=x", "not a SPICE number"),
+    ("XM1 d g s vss sky130_fd_pr__nfet_01v8 w=0 l=0.15 nf=2", "positive"),
+], ids=["nf_fraction", "nf_zero", "no_w", "w_suffix", "m_garbled", "w_zero"])
 def test_reference_netlist_refuses_what_it_cannot_split(line, match):
     from irtad.signoff.netgen_lvs import reference_netlist
 

@@ -2,9 +2,12 @@
 
 The kit file's [signoff] drc_tool, lvs_tool and pex_tool name the tool of each step (irtad.flow.SIGNOFF_TOOLS):
 
+- spice_text.py:  reading SPICE text (logical lines, numbers with scale suffixes, unit counts), shared by
+                  the modules below.
 - magic.py:       run a Magic Tcl script in batch, requiring a sentinel line at its end.
 - magic_drc.py:   Magic's full-deck DRC of a .mag cell, a strict report and its parser (sky130A).
-- netgen_lvs.py:  Magic extraction + netgen LVS, judged strictly, plus the project's own check of the .subckt
+- netgen_lvs.py:  Magic extraction + netgen LVS (the kit's set-up, then the project's netgen_per_unit.tcl:
+                  each unit compared on its own), judged strictly, plus the project's own check of the .subckt
                   port names and order (sky130A).
 - magic_pex.py:   flattened R+C extraction written as a netlist ngspice loads: a .mag cell (sky130A) or the
                   layout writer's <cell>.gds (ihp-sg13g2); what differs per kit is in magic_pex_kits.py.

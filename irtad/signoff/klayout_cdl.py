@@ -20,37 +20,16 @@ port order is kept as the netlist gives it.
 from __future__ import annotations
 
 import re
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 
 from .errors import SignoffError
+from .spice_text import logical_lines as _logical_lines
+from .spice_text import spice_number  # noqa: F401  (read by tests/test_signoff_klayout.py)
+from .spice_text import unit_count as _count
 
-# SPICE scale suffixes, longest first (meg before m)
-_SUFFIX = (("meg", Decimal("1e6")), ("mil", Decimal("25.4e-6")), ("f", Decimal("1e-15")), ("p", Decimal("1e-12")),
-           ("n", Decimal("1e-9")), ("u", Decimal("1e-6")), ("m", Decimal("1e-3")), ("k", Decimal("1e3")),
-           ("g", Decimal("1e9")), ("t", Decimal("1e12")))
-_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
 # What each device role writes: CDL letter, and the parameters that are sizes (written in um) besides m and ng
 _ROLES = {"nmos": ("M", ("W", "L")), "pmos": ("M", ("W", "L")), "hres": ("R", ("w", "l")),
           "mimcap": ("C", ("w", "l"))}
-MAX_UNITS = 10000
-
-
-def spice_number(text: str) -> Decimal:
-    """A SPICE number with an optional scale suffix, exactly: '5u' -> 5E-6, '5e-06' -> 5E-6."""
-    m = _NUMBER.fullmatch(text.strip())
-    if not m:
-        raise SignoffError(f"not a SPICE number: {text!r}")
-    try:
-        value = Decimal(m.group(1))
-    except InvalidOperation as exc:
-        raise SignoffError(f"not a SPICE number: {text!r}") from exc
-    suffix = m.group(2).lower()
-    if suffix:
-        for s, scale in _SUFFIX:
-            if suffix == s:
-                return value * scale
-        raise SignoffError(f"unknown scale suffix in {text!r}")
-    return value
 
 
 def _um(value: Decimal, what: str) -> str:
@@ -58,18 +37,6 @@ def _um(value: Decimal, what: str) -> str:
         raise SignoffError(f"{what} must be positive, got {value}")
     um = (value * Decimal("1e6")).normalize()
     return f"{um:f}u"
-
-
-def _count(value: Decimal, what: str) -> int:
-    if value != value.to_integral_value() or value < 1 or value > MAX_UNITS:
-        raise SignoffError(f"{what} must be a whole number from 1 to {MAX_UNITS}, got {value}")
-    return int(value)
-
-
-def _logical_lines(text: str) -> list[str]:
-    from .netgen_lvs import _logical_lines as logical   # one reading of SPICE lines for both LVS modules
-
-    return logical(text)
 
 
 def to_cdl(spice_text: str, cell: str, devices: dict, source: str = "") -> str:

@@ -79,7 +79,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance, exit_status
-from .netgen_lvs import _logical_lines, check_pins, subckt_ports
+from .netgen_lvs import check_pins, subckt_ports
+from .spice_text import logical_lines as _logical_lines
 from .magic import (DEFAULT_TIMEOUT, PEX_KEYS, SignoffKit, check_cell_dir, check_gds_dir, load_cell_tcl,
                     load_gds_tcl, load_kit, run_magic, tcl_word)
 from .magic_pex_kits import (PexKit, compare_units, device_units, draw_mim_references, gds_mim_ref_script, order_ports,

@@ -38,6 +38,7 @@ from pathlib import Path
 
 from .errors import SignoffError
 from .magic import read_kit_file, tcl_word
+from .spice_text import logical_lines as _logical_lines
 
 # [kit] layout_tool -> the layout file the extraction reads (see the table above)
 LAYOUT_INPUTS = {"magic": "mag", "klayout": "gds"}
@@ -170,7 +171,6 @@ def device_units(text: str, cell: str, models, length_unit: str, finger_keys=("n
     extracted): each X line calling one of `models` counts m x fingers units of width w / fingers (w None when the
     line has none). Sizes are read in the kit's unit (magic_pex.device_size); a line that does not parse raises."""
     from .magic_pex import device_size        # the parser of the extraction module (no import cycle at load)
-    from .netgen_lvs import _logical_lines
 
     models = set(models)
     out: dict[str, list] = {}

@@ -53,6 +53,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import SignoffError, check_provenance, command_provenance, exit_status
+from .spice_text import logical_lines as _logical_lines
+from .spice_text import spice_number, unit_count
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
 MATCH_LINE = "Circuits match uniquely."
@@ -108,23 +110,6 @@ class LvsResult:
 
 
 # ---------------------------------------------------------------- SPICE .subckt lines
-def _logical_lines(text: str) -> list[str]:
-    """Join '+' continuation lines; drop comment lines and inline '$' / ';' comments."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        line = re.split(r"\s[$;]", " " + line, maxsplit=1)[0][1:]
-        if line.lstrip().startswith("+"):
-            if not out:
-                raise SignoffError(f"continuation line with nothing to continue: {raw!r}")
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return out
-
-
 def subckt_ports(spice_text: str, cell: str) -> list[str]:
     """Port names, in order, of `.subckt <cell>` (exactly one definition, with a `.ends`)."""
     lines = _logical_lines(spice_text)
@@ -282,23 +267,6 @@ def judge_files(cell: str, netgen_txt, netgen_json, layout_spice, schematic_spic
 
 
 # ---------------------------------------------------------------- the reference netlist netgen reads
-def _plain_number(text: str, what: str) -> float:
-    try:
-        v = float(text)
-    except ValueError as exc:
-        raise SignoffError(f"{what}: {text!r} is not a plain number") from exc
-    if not v > 0:
-        raise SignoffError(f"{what}: {text!r} must be positive")
-    return v
-
-
-def _whole(text: str, what: str) -> int:
-    v = _plain_number(text, what)
-    if v != int(v) or v > 10000:
-        raise SignoffError(f"{what}: {text!r} is not a whole number from 1 to 10000")
-    return int(v)
-
-
 def reference_netlist(spice_text: str, fet_models) -> str:
     """The schematic as netgen compares it: each FET line (model in fet_models) with nf = k > 1 written as nf=1,
     w = w/k, m = m x k (the k fingers Magic extracts per unit); every other line as the schematic writes it
@@ -315,14 +283,17 @@ def reference_netlist(spice_text: str, fet_models) -> str:
         if "nf" not in params:
             out.append(line)
             continue
-        nf = _whole(words[params["nf"]].split("=", 1)[1], f"{words[0]} nf")
+        nf = unit_count(spice_number(words[params["nf"]].split("=", 1)[1], False), f"{words[0]} nf")
         if nf == 1:
             out.append(line)
             continue
         if "w" not in params:
             raise SignoffError(f"{words[0]}: nf={nf} without w")
-        w = _plain_number(words[params["w"]].split("=", 1)[1], f"{words[0]} w")
-        m = _whole(words[params["m"]].split("=", 1)[1], f"{words[0]} m") if "m" in params else 1
+        w = spice_number(words[params["w"]].split("=", 1)[1], False)
+        if w <= 0:
+            raise SignoffError(f"{words[0]}: w must be positive, got {w}")
+        m = unit_count(spice_number(words[params["m"]].split("=", 1)[1], False), f"{words[0]} m") \
+            if "m" in params else 1
         words[params["nf"]] = "nf=1"
         words[params["w"]] = f"w={w / nf:.12g}"
         if "m" in params:
@@ -369,8 +340,7 @@ def setup_script(kit_setup: Path) -> str:
 
 def check_setup_log(text: str, log="netgen log") -> None:
     """netgen's log must show the run finished and both set-up files read to their end, with no set-up error."""
-    lines = text.splitlines()
-    stripped = [ln.strip() for ln in lines]
+    stripped = [ln.strip() for ln in text.splitlines()]
     for mark in SETUP_ERROR_MARKS:
         bad = [ln for ln in stripped if mark in ln]
         if bad:
@@ -403,10 +373,13 @@ def run_netgen(layout_spice, schematic_spice, cell: str, run_dir, *, kit: str = 
     setup = rd / "setup.tcl"
     setup.write_text(setup_script(k.netgen_setup))
     lay = Path(layout_spice).resolve()
-    ref = Path(schematic_spice).resolve()
-    for p in (lay, ref):
+    sch = Path(schematic_spice).resolve()
+    for p in (lay, sch):
         if not p.is_file():
             raise SignoffError(f"netlist {p} missing")
+    ref = rd / "reference.spice"
+    ref.write_text(reference_netlist(sch.read_text(errors="replace"),
+                                     [k.device_models[r] for r in FET_ROLES if r in k.device_models]))
     txt, js = rd / "out.txt", rd / "out.json"
     for p in (txt, js):
         if p.exists():
@@ -445,13 +418,8 @@ def run_lvs(mag_dir, cell: str, schematic_spice, report_dir, *, provenance: str,
     sch = Path(schematic_spice)
     if not sch.is_file():
         raise SignoffError(f"schematic netlist {sch} missing")
-    k = load_kit(kit)
-    (rd / "netgen").mkdir(parents=True, exist_ok=True)
-    ref = rd / "netgen" / "reference.spice"
-    ref.write_text(reference_netlist(sch.read_text(errors="replace"),
-                                     [k.device_models[r] for r in FET_ROLES if r in k.device_models]))
     lay = extract_layout_netlist(mag_dir, cell, rd, kit=kit, timeout=timeout)
-    txt, js = run_netgen(lay, ref, cell, rd / "netgen", kit=kit, timeout=timeout)
+    txt, js = run_netgen(lay, sch, cell, rd / "netgen", kit=kit, timeout=timeout)
     res = judge_files(cell, txt, js, lay, sch)
     summary.write_text(
         f"irtad-lvs-summary 2\ncell\t{cell}\nprovenance\t{provenance}\npassed\t{res.passed}\n"
