@@ -203,11 +203,36 @@ def kit_options(kit: dict) -> list[str]:
     return opts
 
 
-def spiceinit_text(kit: dict | str) -> str:
-    """The .spiceinit for a run: the kit's own init file, one simulation thread, and the kit file's simulator
-    options ([models] ngspice_options), if any."""
+# One operating-point search of a kit's [models] op_searches: the six arguments of ngspice's `optran` command
+# (direct Newton from the nodeset 1/0, gmin steps, source steps, then the transient operating point's step, final
+# time and ramp time; a final time of 0 leaves the transient operating point out).
+_OP_SEARCH_RE = re.compile(r"[01] [0-9]+ [0-9]+ 0 0 0")
+# What ngspice prints when an operating-point search found no point.
+OP_FAILED = "The operating point could not be simulated successfully"
+
+
+def kit_op_searches(kit: dict) -> list[str | None]:
+    """The kit file's [models] op_searches, tried in order while a run's operating point is not found ([None]: one
+    run with ngspice's own search, when absent)."""
+    searches = kit["models"].get("op_searches")
+    if searches is None:
+        return [None]
+    if not isinstance(searches, list) or not searches or not all(
+            isinstance(o, str) and _OP_SEARCH_RE.fullmatch(o) for o in searches):
+        raise NgspiceError(f"kit {kit['kit']['name']}: [models] op_searches must be a non-empty list of optran "
+                           f"arguments '<0|1> <gmin steps> <source steps> 0 0 0', found {searches!r}")
+    if any(o.startswith("noopiter") for o in kit_options(kit)):
+        raise NgspiceError(f"kit {kit['kit']['name']}: noopiter in ngspice_options and op_searches both set the "
+                           f"direct Newton step")
+    return list(searches)
+
+
+def spiceinit_text(kit: dict | str, attempt: int = 0) -> str:
+    """The .spiceinit for a run: the kit's own init file, one simulation thread, the kit file's simulator options
+    ([models] ngspice_options), if any, and the kit's operating-point search number `attempt` (kit_op_searches)."""
     kit = load_kit(kit) if isinstance(kit, str) else kit
     opts = kit_options(kit)
+    op_search = kit_op_searches(kit)[attempt]
     rel = kit["models"].get("spiceinit")
     if not rel:
         raise NgspiceError(f"kit {kit['kit']['name']} names no spiceinit file")
@@ -221,6 +246,9 @@ def spiceinit_text(kit: dict | str) -> str:
     if opts:
         text += "* added by irtad.ngspice: the kit file's [models] ngspice_options\n" + "".join(
             f"option {o}\n" for o in opts)
+    if op_search is not None:
+        text += f"* added by irtad.ngspice: search {attempt + 1} of the kit file's [models] op_searches\n" \
+                f"optran {op_search}\n"
     return text
 
 
@@ -254,6 +282,9 @@ def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s
     The folder keeps deck.cir, .spiceinit, stdout.txt, stderr.txt and rc.txt. A time-out is a failure.
     ngspice runs with PDK_ROOT set (the caller's, else irtad.kit.pdk_root()), then the kit's own variables
     (kit_environment), then `env`.
+    On a kit with [models] op_searches, a run whose operating point was not found (ngspice's OP_FAILED line) is run
+    again with the next search; the failed attempt's files are kept in <run_dir>/op_search_<k>/. Only a run that
+    passes every check of parse_output gives results, whichever search found its point.
     """
     run_dir = Path(run_dir)
     exe = shutil.which("ngspice")
@@ -263,9 +294,29 @@ def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s
         raise NgspiceError(f"the deck never prints {SENTINEL}")
     kit = load_kit(kit) if isinstance(kit, str) else kit
     kit_env = kit_environment(kit)
+    searches = kit_op_searches(kit)
     _fresh_run_dir(run_dir)
+    for k, search in enumerate(searches, 1):
+        try:
+            return _run_once(exe, deck, run_dir, kit, k - 1, required, timeout_s, allow, kit_env, env)
+        except NgspiceError as exc:
+            said = "".join((run_dir / f).read_text(errors="replace") for f in ("stdout.txt", "stderr.txt"))
+            if k == len(searches) or OP_FAILED not in said or (run_dir / "rc.txt").read_text() == "timeout\n":
+                if k > 1:
+                    raise NgspiceError(f"{exc} (operating-point search {k} of {len(searches)}: {search})") from None
+                raise
+            keep = run_dir / f"op_search_{k}"
+            keep.mkdir()
+            for name in ("deck.cir", ".spiceinit", "stdout.txt", "stderr.txt", "rc.txt"):
+                (run_dir / name).rename(keep / name)
+    raise AssertionError("unreachable")
+
+
+def _run_once(exe: str, deck: str, run_dir: Path, kit: dict, attempt: int, required, timeout_s: float,
+              allow: tuple[str, ...], kit_env: dict[str, str], env: dict[str, str] | None) -> dict[str, float]:
+    """One ngspice run of run_deck in run_dir, with the kit's operating-point search number `attempt`."""
     (run_dir / "deck.cir").write_text(deck if deck.endswith("\n") else deck + "\n")
-    (run_dir / ".spiceinit").write_text(spiceinit_text(kit))
+    (run_dir / ".spiceinit").write_text(spiceinit_text(kit, attempt))
     run_env = dict(os.environ)
     run_env["OMP_NUM_THREADS"] = "1"
     run_env.setdefault("PDK_ROOT", str(kit_path("")))

@@ -57,8 +57,12 @@ FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped
 # synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
 # sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability),
 # lvs_units_merged by tests/test_lvs_units.py (SKY130's per-unit LVS comparison, against the case
-# c-lvs-chain-segment): they change no cell, and have one patch each.
-BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped", "lvs_units_merged"}
+# c-lvs-chain-segment), antenna_check_without_path and antenna_deck_off by tests/test_antenna.py (the antenna part
+# of each kit's DRC step, on the antenna test cells): they change no cell, and have one patch each.
+# mim_jumper_removed, also applied by tests/test_antenna.py, changes the SG13G2 layout writer alone (the TopMetal2
+# jumper of the MIM top plates, which only that writer draws): one patch.
+BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped", "lvs_units_merged",
+                    "antenna_check_without_path", "antenna_deck_off", "mim_jumper_removed"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
 # The rule each kit's DRC must name on the MIM spacing cut (the kits' decks: SKY130 capm.11, MIM cap spacing to
 # unrelated metal3; SG13G2 MIM.b and MIM.e, spacing between MIM devices and to unrelated metal, extra rules).

@@ -276,16 +276,94 @@ def test_kit_options_reach_the_spiceinit():
     from irtad.ngspice import kit_options, spiceinit_text
 
     sg = load_kit("ihp-sg13g2")
-    assert kit_options(sg) == ["itl1=500", "noopiter=1"]
-    assert spiceinit_text(sg).endswith("option itl1=500\noption noopiter=1\n")
+    assert kit_options(sg) == ["itl1=500"]
+    assert spiceinit_text(sg).endswith("option itl1=500\n* added by irtad.ngspice: search 1 of the kit file's "
+                                       "[models] op_searches\noptran 0 1 1 0 0 0\n")
+    assert spiceinit_text(sg, 1).endswith("op_searches\noptran 1 1 1 0 0 0\n")
     sky = load_kit("sky130A")
     assert kit_options(sky) == [] and "\noption " not in spiceinit_text(sky)
+    assert "optran" not in spiceinit_text(sky)
+
+
+def test_kit_op_searches():
+    from irtad.kit import load_kit
+    from irtad.ngspice import kit_op_searches
+
+    assert kit_op_searches(load_kit("ihp-sg13g2")) == ["0 1 1 0 0 0", "1 1 1 0 0 0"]
+    assert kit_op_searches(load_kit("sky130A")) == [None]
+
+
+@pytest.mark.parametrize("bad", ["0 1 1 0 0 0", [], ["0 1 1"], ["2 1 1 0 0 0"], ["0 1 1 100n 10u 0"],
+                                 ["0 1 1 0 0 0; shell rm"], [3]])
+def test_garbled_op_searches_are_refused(bad):
+    import copy
+
+    from irtad.kit import load_kit
+    from irtad.ngspice import kit_op_searches
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["models"]["op_searches"] = bad
+    with pytest.raises(NgspiceError, match="op_searches"):
+        kit_op_searches(kit)
+
+
+def test_op_searches_and_noopiter_together_are_refused():
+    import copy
+
+    from irtad.kit import load_kit
+    from irtad.ngspice import kit_op_searches
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["models"]["ngspice_options"] = ["itl1=500", "noopiter=1"]
+    with pytest.raises(NgspiceError, match="noopiter"):
+        kit_op_searches(kit)
+
+
+DIODE_DECK = ("* operating-point search probe\nV1 a 0 1\nD1 a b dnoop\nR1 b 0 1k\n.model dnoop d\n.control\nop\n"
+              "echo \"IRTAD vb $&v(b)\"\necho IRTAD_END\n.endc\n.end\n")
+
+
+def test_a_search_that_finds_no_point_is_followed_by_the_next(tmp_path):
+    """A first search with every method off finds no point; the run is made again with the second, which does, and
+    the first attempt's files are kept beside it."""
+    import copy
+
+    from irtad.kit import load_kit
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["models"]["op_searches"] = ["0 0 0 0 0 0", "1 1 1 0 0 0"]
+    res = run_deck(DIODE_DECK, tmp_path / "run", kit, ["vb"], timeout_s=120)
+    assert res["vb"] == pytest.approx(0.3705592, abs=2e-7)
+    first = tmp_path / "run" / "op_search_1"
+    assert "optran 0 0 0 0 0 0" in (first / ".spiceinit").read_text()
+    assert "could not be simulated" in (first / "stdout.txt").read_text() + (first / "stderr.txt").read_text()
+    assert "optran 1 1 1 0 0 0" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_when_no_search_finds_a_point_the_run_fails(tmp_path):
+    import copy
+
+    from irtad.kit import load_kit
+
+    kit = copy.deepcopy(load_kit("ihp-sg13g2"))
+    kit["models"]["op_searches"] = ["0 0 0 0 0 0", "0 0 0 0 0 0"]
+    with pytest.raises(NgspiceError, match="search 2 of 2"):
+        run_deck(DIODE_DECK, tmp_path / "run", kit, ["vb"], timeout_s=120)
+    assert (tmp_path / "run" / "op_search_1").is_dir()
+
+
+def test_a_failure_other_than_the_search_is_not_run_again(tmp_path):
+    """Only ngspice's 'no operating point' line starts the next search: a missing result fails at once."""
+    with pytest.raises(NgspiceError, match="required results missing"):
+        run_deck(DIODE_DECK, tmp_path / "run", "ihp-sg13g2", ["vb", "nothing"], timeout_s=120)
+    assert not (tmp_path / "run" / "op_search_1").exists()
 
 
 @pytest.mark.parametrize("kit,gmin_first", [("ihp-sg13g2", True), ("sky130A", False)])
 def test_the_kit_options_set_where_the_operating_point_search_starts(tmp_path, kit, gmin_first):
-    """SG13G2's noopiter=1 reaches ngspice as the flag: its operating point starts with gmin stepping (ngspice's note
-    on stderr), SKY130's with the direct Newton (no such note); both reach the same point of a diode and resistor."""
+    """SG13G2's first operating-point search ("optran 0 ...") skips the direct Newton: its operating point starts with
+    gmin stepping (ngspice's note on stderr), SKY130's with the direct Newton (no such note); both reach the same
+    point of a diode and resistor."""
     deck = ("* noopiter probe\nV1 a 0 1\nD1 a b dnoop\nR1 b 0 1k\n.model dnoop d\n.control\nop\n"
             "echo \"IRTAD vb $&v(b)\"\necho IRTAD_END\n.endc\n.end\n")
     res = run_deck(deck, tmp_path / "run", kit, ["vb"], timeout_s=120)

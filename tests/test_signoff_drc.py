@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from irtad.signoff import SignoffError
-from irtad.signoff.magic_drc import (format_drc_report, main, parse_drc_report, parse_magic_drc_output, rule_id)
+from irtad.signoff.magic_drc import (format_drc_report, main, parse_antenna_output, parse_drc_report,
+                                     parse_magic_drc_output, rule_id)
 
 CASES = Path(__file__).parent / "cases" / "signoff" / "drc"
 
@@ -37,8 +38,14 @@ def test_capcut_report_counts_boxes_per_rule():
     assert r.by_rule == {"capm.11": 10, "met3.3d": 3} and r.errors == 13
 
 
+def test_antenna_errors_count_in_the_report():
+    r = parse_drc_report(read("antenna_two.rpt"))
+    assert not r.passed and r.errors == 3 and r.by_rule == {"antenna.metal1": 2, "capm.11": 1}
+
+
 @pytest.mark.parametrize("name", ["truncated.rpt", "no_header.rpt", "garbled_rule.rpt",
-                                  "garbled_extra_line.rpt", "total_mismatch.rpt", "empty.rpt"])
+                                  "garbled_extra_line.rpt", "total_mismatch.rpt", "empty.rpt", "no_antenna.rpt",
+                                  "version_2.rpt"])
 def test_damaged_report_raises(name):
     with pytest.raises(SignoffError):
         parse_drc_report(read(name))
@@ -102,3 +109,51 @@ def test_magic_output_parse():
 def test_magic_output_damaged_raises(damage):
     with pytest.raises(SignoffError):
         parse_magic_drc_output(damage(MAGIC_OUT))
+
+
+# ---------------------------------------------------------------- the antenna part of the run (Magic's own lines)
+ANT_OUT = ("Reading extract file.\nBuilding flattened netlist.\nRunning antenna checks.\nantennacheck finished.\n"
+           "IRTAD-ANTENNA-FEEDBACK\t{fb}\n")
+
+
+def _block(plane: str, ratio: str, limit: str = "400", contact: bool = False) -> str:
+    return (f"Cell: sky130_fd_pr__nfet_01v8_ABC\nAntenna violation detected at plane {plane}"
+            f"{' contact' if contact else ''}\nEffective antenna ratio {ratio} > limit {limit}\n"
+            f"Gate rect (0 0) to (30 100)\nAntenna rect (-8 148) to (38 160)\n")
+
+
+def test_antenna_clean():
+    assert parse_antenna_output(ANT_OUT.format(fb=0), "") == ({}, {})
+
+
+def test_antenna_blocks_counted_per_plane():
+    err = _block("metal1", "400.033") + _block("metal2", "512") + _block("metal1", "401") + \
+        _block("via1", "20", "18", contact=True)
+    by_rule, messages = parse_antenna_output(ANT_OUT.format(fb=17), err)
+    assert by_rule == {"antenna.metal1": 2, "antenna.metal2": 1, "antenna.via1.contact": 1}
+    assert "(largest 512 > limit 400)" in messages["antenna.metal2"]
+
+
+@pytest.mark.parametrize("first,second", [("400.033", "812.5"), ("812.5", "400.033")])
+def test_antenna_message_names_the_largest_ratio_in_either_order(first, second):
+    _, messages = parse_antenna_output(ANT_OUT.format(fb=12), _block("metal1", first) + _block("metal1", second))
+    assert "(largest 812.5 > limit 400)" in messages["antenna.metal1"]
+
+
+@pytest.mark.parametrize("stdout,stderr", [
+    (ANT_OUT.format(fb=0).replace("antennacheck finished.\n", ""), ""),          # stopped (no -p: nothing read)
+    (ANT_OUT.format(fb=0).replace("Running antenna checks.\n", ""), ""),         # never started
+    ("Reading extract file.\n", ""),                                             # what Magic prints without -p
+    (ANT_OUT.format(fb=0).replace("IRTAD-ANTENNA-FEEDBACK\t0\n", ""), ""),        # no feedback count
+    (ANT_OUT.format(fb="x"), ""),                                                # garbled feedback count
+    (ANT_OUT.format(fb=6), ""),                                                  # feedback but no block
+    (ANT_OUT.format(fb=0), _block("metal1", "401")),                             # a block but no feedback
+    (ANT_OUT.format(fb=6), _block("metal1", "401").replace("Cell: sky130_fd_pr__nfet_01v8_ABC\n", "")),
+    (ANT_OUT.format(fb=6), "Cell: x\nAntenna violation detected at plane metal1\n"),  # cut after the plane
+    (ANT_OUT.format(fb=6), _block("metal1", "lots")),                           # garbled ratio
+    (ANT_OUT.format(fb=6), _block("metal1", "399")),                            # a ratio under its limit
+    (ANT_OUT.format(fb=6), _block("metal1", "401").replace("detected at plane", "found on plane")),
+])
+def test_antenna_output_damaged_raises(stdout, stderr):
+    with pytest.raises(SignoffError):
+        parse_antenna_output(stdout, stderr)

@@ -39,14 +39,21 @@ def read(name: str) -> str:
 # ---------------------------------------------------------------- DRC report database and report
 def test_lyrdb_clean_one_and_several():
     assert parse_lyrdb(read("drc_clean_lyrdb.xml"), "tiny")[0] == {}
-    by_rule, messages, ncat = parse_lyrdb(read("drc_one_lyrdb.xml"), "tiny")
-    assert by_rule == {"M1.b": 1} and "0.18" in messages["M1.b"] and ncat == 4
-    by_rule, _, _ = parse_lyrdb(read("drc_mim_lyrdb.xml"), "tiny")
+    by_rule, messages, ncat, nant = parse_lyrdb(read("drc_one_lyrdb.xml"), "tiny")
+    assert by_rule == {"M1.b": 1} and "0.18" in messages["M1.b"] and (ncat, nant) == (9, 5)
+    by_rule, _, _, _ = parse_lyrdb(read("drc_mim_lyrdb.xml"), "tiny")
     assert by_rule == {"M1.b": 1, "TM1.b": 1, "MIM.b": 1, "MIM.e": 2}
 
 
+def test_lyrdb_antenna_items_are_drc_errors():
+    """Antenna items count as DRC items of their rule, each metal step on its own."""
+    by_rule, messages, _, nant = parse_lyrdb(read("drc_antenna_lyrdb.xml"), "tiny")
+    assert by_rule == {"Ant.b_TopMetal1": 2, "Ant.b_TopMetal2": 1} and nant == 5
+    assert "without protection diode" in messages["Ant.b_TopMetal1"]
+
+
 @pytest.mark.parametrize("name", ["drc_garbled_lyrdb.xml", "drc_truncated_lyrdb.xml", "drc_missing_category_lyrdb.xml",
-                                  "drc_empty_lyrdb.xml", "drc_no_extra_lyrdb.xml"])
+                                  "drc_empty_lyrdb.xml", "drc_no_extra_lyrdb.xml", "drc_no_antenna_lyrdb.xml"])
 def test_lyrdb_refused(name):
     with pytest.raises(SignoffError):
         parse_lyrdb(read(name), "tiny")
@@ -61,7 +68,7 @@ def test_lyrdb_other_top_cell_or_bad_multiplicity_refused():
 
 
 def test_lyrdb_multiplicity_counts():
-    by_rule, _, _ = parse_lyrdb(read("drc_one_lyrdb.xml").replace("<multiplicity>1<", "<multiplicity>3<"), "tiny")
+    by_rule = parse_lyrdb(read("drc_one_lyrdb.xml").replace("<multiplicity>1<", "<multiplicity>3<"), "tiny")[0]
     assert by_rule == {"M1.b": 3}
 
 
@@ -99,12 +106,13 @@ def test_runner_violations_line():
 
 
 def test_report_round_trip_and_refusals():
-    text = format_drc_report("tiny", {"MIM.b": 1, "M1.b": 2}, {"MIM.b": "Min. MIM space = 0.60"}, 862,
-                             provenance=PROV, deck="run_drc.py --no_density")
+    text = format_drc_report("tiny", {"MIM.b": 1, "M1.b": 2}, {"MIM.b": "Min. MIM space = 0.60"}, 893, 31,
+                             provenance=PROV, deck="run_drc.py --no_density --antenna")
     r = parse_drc_report(text)
     assert not r.passed and r.errors == 3 and r.by_rule == {"MIM.b": 1, "M1.b": 2} and r.provenance == PROV
     assert "\ndensity\tnot run (--no_density): density is checked on a finished tile only\n" in text
-    assert parse_drc_report(format_drc_report("tiny", {}, {}, 862, provenance=PROV, deck="d")).passed
+    assert r.categories == 893 and r.antenna == 31
+    assert parse_drc_report(format_drc_report("tiny", {}, {}, 893, 31, provenance=PROV, deck="d")).passed
     lines = text.splitlines()
     bad = {
         "truncated": "\n".join(lines[:-1]) + "\n",
@@ -112,6 +120,9 @@ def test_report_round_trip_and_refusals():
         "total off": text.replace("total\t3", "total\t2"),
         "garbled rule": text.replace("rule\tM1.b\t2", "rule\tM1.b\ttwo"),
         "no density line": text.replace("density\t", "densitx\t"),
+        "no antenna line": text.replace("antenna\t31\n", ""),
+        "no antenna category": text.replace("antenna\t31\n", "antenna\t0\n"),
+        "garbled antenna line": text.replace("antenna\t31\n", "antenna\tyes\n"),
         "empty": "",
         "rule twice": text.replace("rule\tMIM.b\t1", "rule\tM1.b\t1"),
     }
@@ -122,7 +133,8 @@ def test_report_round_trip_and_refusals():
 
 
 def test_deck_options_are_the_full_set():
-    assert "--no_density" in klayout_drc.DECK_OPTIONS
+    assert "--no_density" in klayout_drc.DECK_OPTIONS and "--antenna" in klayout_drc.DECK_OPTIONS
+    assert "--antenna_only" not in klayout_drc.DECK_OPTIONS
     assert not any("disable_extra_rules" in o or "table" in o for o in klayout_drc.DECK_OPTIONS)
     assert not any("ignore_top_ports_mismatch" in o or "combine" in o for o in klayout_lvs.DECK_OPTIONS)
     assert {"--no_simplify", "--no_series_res", "--no_parallel_res"} <= set(klayout_lvs.DECK_OPTIONS)

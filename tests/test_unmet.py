@@ -600,10 +600,10 @@ def test_inventory_holds_the_requirements_items_not_built():
     items = {i["id"]: i for i in load_inventory()}
     for rid in ("release-rule", "faults-each-modulator", "density-fill",
                 "pin-order-across-kits", "ci-short-benches", "make-s2", "input-pair-w-quartered-row-1",
-                "xhigh-po-temperature", "antenna-ihp-sg13g2"):
+                "xhigh-po-temperature"):
         assert rid in items and items[rid]["built"] is False, rid
-    # the SG13G2 integrator's whole flow and its planted faults (issue 8)
-    for rid in ("sg13g2-layout-writer", "signoff-ihp", "integrator-ihp-sg13g2", "faults-ihp-sg13g2"):
+    # the SG13G2 integrator's whole flow and its planted faults (issue 8); the antenna rules in DRC
+    for rid in ("sg13g2-layout-writer", "signoff-ihp", "integrator-ihp-sg13g2", "faults-ihp-sg13g2", "antenna-rules"):
         assert rid in items and items[rid]["built"] is True, rid
     assert "three recorded attempts" in items["release-rule"]["text"]
     assert "60 minutes" in items["ci-short-benches"]["text"]

@@ -24,8 +24,10 @@ Devices and conventions:
 * ``cap_cmim``: one PCell per m unit (w, l); the units of a device stand in columns (at most
   ``cap_column`` per column; by default the height giving the smallest bounding box), one Metal5
   (bottom plate, MINUS) and one TopMetal1 (top plate, PLUS) over each column.  Above a column's top
-  unit a TopMetal1 tab goes down through TopVia1 and Via4 to a Metal4 riser (PLUS), and a Via4 on the
-  Metal5 margin to another riser (MINUS).
+  unit the plate's TopMetal1 tab reaches PLUS through a TopMetal2 jumper (TopVia2, a TopMetal2 bridge,
+  TopVia2 onto a separate TopMetal1 island, TopVia1, Via4) to a Metal4 riser, so that the kit's antenna
+  deck does not count the plate's area against the gates of its net at the TopMetal1 step; a Via4 on the
+  Metal5 margin goes to another riser (MINUS).
 * Taps: each FET or resistor row has a tap strip drawn from layers (Activ, Cont, Metal1; pSD for the
   p-tap of NMOS and resistor rows, the row's NWell over the n-tap of a PMOS row) on the side away from
   its pins, joined to the row's bulk net by a Metal2 stub at the row's left end.  The kit's ptap1/ntap1
@@ -46,12 +48,16 @@ spacing are written there); the planning both writers share (rows, cells of comm
 and their track packing, the Metal4 column search) is irtad.layout.plan's, with this kit's widths and spacings;
 the floor plan's trunks and taps, the script and its run are here.
 
-What was run on this writer's output (by hand, KLayout 0.30.8, the kit's decks under $PYTHON_EXE): the
-kit's run_drc.py (--no_density, extra rules on) reported 0 items for tests/cases/layout_klayout/tiny.spice
-and integrator_sg13g2.spice; run_lvs.py (--run_mode=deep, a fresh folder each run, a reference with one
-line per m unit and per resistor segment) printed 'Congratulations! Netlists match.' for both, with the
-deck's default options (series and parallel merging, simplification) and with --no_series_res
---no_parallel_res --no_simplify (per-unit comparison), with no Port mismatch in the .lvsdb.
+What was run on this writer's output (by hand, KLayout 0.30.8, the kit's decks under $PYTHON_EXE): the kit's
+run_drc.py (--no_density, extra rules on) reported 0 items for tests/cases/layout_klayout/tiny.spice and
+integrator_sg13g2.spice; with its antenna rules on as well (--antenna, as the DRC step runs it since),
+integrator_sg13g2.spice still gave 0 items and tiny.spice 6 (Ant.b at Metal5, TopMetal1 and TopMetal2 on the
+two units of xm2, whose gate net b reaches xc1's Metal5 bottom plate and no diffusion: the jumper above is
+drawn on top plates only, so such a net is left to the DRC step to fail); run_lvs.py (--run_mode=deep, a fresh
+folder each run, a reference with one line per m unit and per resistor segment) printed 'Congratulations!
+Netlists match.' for both, with the deck's default options (series and parallel merging, simplification) and
+with --no_series_res --no_parallel_res --no_simplify (per-unit comparison), with no Port mismatch in the
+.lvsdb.
 
 Hints (all optional): ``pairs``, ``common_centroid`` (as irtad.layout.magic; the halves of a
 common-centroid device are m/2 units each, so m must be even), ``power_nets``, ``max_row_width`` (um,
@@ -85,7 +91,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
+    "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
 }
 MIM_COLUMN_GAP = 1720  # TopMetal1 to TopMetal1 between neighbouring columns (TM1.b 1.64; MIM to MIM 1.80 um)
 # taps

@@ -2,7 +2,16 @@
 by side, one SG13_dev PCell each), per rhigh chain (one PCell per segment, Metal1 jumpers) and per MIM column
 (one PCell per unit, plates joined, riser tabs), with the contacts, vias and pins the writer routes from.
 Geometry in integer nanometres, local coordinates; the constants were read off the PCells' shapes in
-KLayout 0.30.8 with the kit's SG13_dev library, and the DRC rule each spacing serves is named beside it.
+KLayout 0.30.8 with the kit's SG13_dev library, and the DRC rule each spacing serves is named beside it
+(values of the kit's rule_decks/sg13g2_tech_default.json).
+
+A MIM column's top plate (TopMetal1, PLUS) joins the rest of its net only through TopMetal2, a jumper: the
+plate's TopMetal1 tab, TopVia2, a TopMetal2 bridge, TopVia2 onto a separate TopMetal1 island (TM1.b away
+from the plate), TopVia1 onto a Metal5 pad, Via4 to the Metal4 riser the writer routes from.  The kit's
+antenna deck (rule_decks/antenna.drc) takes each layer's area on the net as connected through that layer
+and the ones below only, so at its TopMetal1 step the plate (thousands of um2) is a net of its own with no
+gate, and at the TopMetal2 step only TopMetal2's area is added: the plate's area never counts against the
+gates it reaches (an integrator's virtual ground reaches only the input pair's gates, no diffusion).
 """
 
 from __future__ import annotations
@@ -40,9 +49,19 @@ RES_Y_MARGIN = 700
 MIM_M5 = 600
 MIM_TM1 = 40
 MIM_VGAP = 1000      # MIM to MIM inside a column (MIM.b 0.60 um)
-CAP_TAB_X = 820      # centre of the TopMetal1 tab, TopVia1, Via4 and PLUS riser (from the MIM's left edge)
-CAP_TAB_H = 1840     # TopMetal1 tab above the top MIM edge
-CAP_TV1_DY = 1210    # TopVia1 centre above the top MIM edge
+# MIM PLUS jumper (antenna, see the module docstring); widths, spacings and enclosures of the kit's rules
+TV2 = 900            # TopVia2 side (TV2.a: min. and max. 0.90 um)
+TV2_ENC = 500        # TopMetal1 and TopMetal2 enclosure of TopVia2 (TV2.c, TV2.d 0.50 um): TopMetal1 around a
+                     # TopVia2 1.90 um wide, more than TM1.a 1.64 um
+TM1_SP = 1640        # TopMetal1 space, plate tab to island (TM1.b 1.64 um; MIM.e TopMetal1 to MIM 0.60 um less)
+TM2_W = 2000         # TopMetal2 bridge width (TM2.a 2.00 um; more than the 1.90 um TV2.d asks)
+CAP_TM2_INSET = 140  # bridge inside the footprint's left and right edges: with the writer's MIM_COLUMN_GAP
+                     # (1.72 um, irtad.layout.klayout) between footprints, bridges of neighbouring columns stand
+                     # 1.72 + 2 x 0.14 = TM2.b 2.00 um apart
+TV1_ENC_TM1 = 420    # TopMetal1 (island) enclosure of TopVia1 (TV1.d 0.42 um)
+TV1_ENC_M5 = 100     # Metal5 (pad) enclosure of TopVia1 (TV1.c 0.10 um): pad 0.62 um square
+CAP_TAB_X = 1100     # centre of the tab, TopVia2s, bridge, island, TopVia1, Via4 and PLUS riser (from the MIM's
+                     # left edge): the bridge's left edge CAP_TM2_INSET right of the footprint's (-MIM_TM1)
 CAP_BOT_DX = 300     # MINUS riser centre right of the MIM's right edge (on the Metal5 margin)
 CAP_BOT_DY = 300     # MINUS Via4 centre above the top MIM edge
 
@@ -213,6 +232,13 @@ def _even(ext: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
 
 
 def cap_cells(dev: Device, max_col: int | None = None) -> list[KCell]:
+    """A MIM device as columns of its units (cap_columns; one cell per column, suffix _c<i> when several): one
+    cmim PCell per unit, one Metal5 bottom plate (MINUS) and one TopMetal1 top plate (PLUS) over each column.
+    Above the top unit, PLUS goes through a TopMetal2 jumper (plate tab -> TopVia2 -> TopMetal2 bridge ->
+    TopVia2 -> TopMetal1 island -> TopVia1 -> Metal5 pad -> Via4) to a Metal4 riser pin, so that the plate
+    reaches its net only through TopMetal2 and the antenna deck's TopMetal1 step does not count its area
+    against the gates of the net (module docstring); MINUS is a Via4 on the Metal5 margin right of the top
+    unit, to another riser pin.  Every device, the Miller caps too, is drawn so."""
     p = dev.params
     W, L = nm(p["w"]), nm(p["l"])
     if W < 2000 or L < 2000:
@@ -231,18 +257,35 @@ def cap_cells(dev: Device, max_col: int | None = None) -> list[KCell]:
         top = (k - 1) * dy + L           # top MIM edge
         c.shapes.append(("metal5", (-MIM_M5, -MIM_M5, W + MIM_M5, top + MIM_M5), minus))
         c.shapes.append(("topmetal1", (-MIM_TM1, -MIM_TM1, W + MIM_TM1, top + MIM_TM1), plus))
-        # PLUS: TopMetal1 tab, TopVia1 onto a Metal5 pad, Via4 to the Metal4 riser
-        tx, ty = CAP_TAB_X, top + CAP_TV1_DY
-        c.shapes.append(("topmetal1", (tx - 820, top, tx + 820, top + CAP_TAB_H), plus))
+        # PLUS, a jumper through TopMetal2 (antenna): the plate's TopMetal1 tab holds a TopVia2 (off the MIM, its
+        # lower edge on the top MIM edge, the plate's TopMetal1 enclosing it below); a TopMetal2 bridge up to a
+        # TopVia2 on a TopMetal1 island TM1_SP above the tab; on the island, above that TopVia2, a TopVia1 onto a
+        # Metal5 pad, Via4 to the Metal4 riser.  All on x = tx.
+        tx = CAP_TAB_X
+        hv2, hm1 = TV2 // 2, TV2 // 2 + TV2_ENC
+        y_tab = top + TV2 + TV2_ENC                          # tab top
+        y_isl = y_tab + TM1_SP                               # island bottom
+        y_v2b = y_isl + TV2_ENC                              # island TopVia2 bottom
+        ty = y_v2b + TV2 + TV1 // 2                          # TopVia1 centre, its lower edge on the TopVia2's upper
+        y_top = ty + TV1 // 2 + TV1_ENC_TM1                  # island top
+        c.shapes.append(("topmetal1", (tx - hm1, top, tx + hm1, y_tab), plus))
+        c.shapes.append(("topvia2", (tx - hv2, top, tx + hv2, top + TV2), plus))
+        c.shapes.append(("topmetal2", (tx - TM2_W // 2, top - TV2_ENC, tx + TM2_W // 2, y_v2b + TV2 + TV2_ENC), plus))
+        c.shapes.append(("topvia2", (tx - hv2, y_v2b, tx + hv2, y_v2b + TV2), plus))
+        c.shapes.append(("topmetal1", (tx - hm1, y_isl, tx + hm1, y_top), plus))
         c.shapes.append(("topvia1", (tx - TV1 // 2, ty - TV1 // 2, tx + TV1 // 2, ty + TV1 // 2), plus))
-        c.shapes.append(("metal5", (tx - 310, ty - 310, tx + 310, ty + 310), plus))
+        hp = TV1 // 2 + TV1_ENC_M5
+        c.shapes.append(("metal5", (tx - hp, ty - hp, tx + hp, ty + hp), plus))
         c.vias.append(("via4", tx, ty, plus))
         c.pins.append(Pin(plus, tx, ty, "up", "metal4"))
         # MINUS: Via4 on the Metal5 margin right of the top MIM
         bx, by = W + CAP_BOT_DX, top + CAP_BOT_DY
         c.vias.append(("via4", bx, by, minus))
         c.pins.append(Pin(minus, bx, by, "up", "metal4"))
-        c.ext = _even((-MIM_TM1, -MIM_M5, W + MIM_TM1, top + CAP_TAB_H))
+        # footprint: the plates' TopMetal1 (x), the Metal5 plate (bottom), the island (top); x widened where a
+        # narrow MIM would leave the bridge less than CAP_TM2_INSET inside it
+        c.ext = _even((min(-MIM_TM1, tx - TM2_W // 2 - CAP_TM2_INSET), -MIM_M5,
+                       max(W + MIM_TM1, tx + TM2_W // 2 + CAP_TM2_INSET), y_top))
         cells.append(c)
     return cells
 

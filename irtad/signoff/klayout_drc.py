@@ -1,23 +1,27 @@
-"""Full-deck DRC of a GDS cell with the kit's KLayout deck, with a strict report and its parser.
+"""Full-deck DRC of a GDS cell with the kit's KLayout deck, antenna rules included, with a strict report and its
+parser.
 
 Run (flow facts; the deck's run_drc.py, read for its options):
     $PYTHON_EXE $PDK_ROOT/<drc_deck> --path=<layout_dir>/<cell>.gds --run_dir=<fresh folder> --topcell=<cell>
-        --mp=1 --no_density
+        --mp=1 --no_density --antenna
 The full rule set with the extra rules on (never --disable_extra_rules: the MIM spacing rules MIM.b and MIM.e
-are only in the extra deck sg13g2_maximal.drc); recommended, off-grid and angle rules on (the runner's defaults).
-Density is not run: it is judged on a finished tile only, and the report says so. With --mp=1 the runner runs the
-main deck and the extra deck one after the other and merges their databases into <stem>_<cell>_full.lyrdb.
+are only in the extra deck sg13g2_maximal.drc); recommended, off-grid and angle rules on (the runner's defaults);
+the antenna rules on (--antenna: the deck's rule_decks/antenna.drc, rules Ant.a to Ant.i, which the runner leaves
+out by default). Density is not run: it is judged on a finished tile only, and the report says so. With --mp=1 the
+runner runs the main deck, the antenna deck and the extra deck one after the other and merges their databases into
+<stem>_<cell>_full.lyrdb.
 
-Verdict: the items of that report database, counted per category (rule); pass only at zero. Its exit status is
-not trusted: a nonzero status with zero items, a database that is missing, empty, garbled or lacks the extra
-rules' categories, an item whose category is not declared, or a runner message naming other violated rules
-than the database's, all raise SignoffError.
+Verdict: the items of that report database, antenna items included, counted per category (rule); pass only at
+zero. Its exit status is not trusted: a nonzero status with zero items, a database that is missing, empty, garbled
+or lacks the extra rules' or the antenna rules' categories, an item whose category is not declared, or a runner
+message naming other violated rules than the database's, all raise SignoffError.
 
 Report format (one item per line, tab-separated, every line required):
-    irtad-klayout-drc-report 1
+    irtad-klayout-drc-report 2
     cell<TAB><cell>
     deck<TAB><runner and options>
     density<TAB><why density was not run>
+    antenna<TAB><number of antenna rule categories (Ant.*) the database declares>
     categories<TAB><number of rule categories the database declares>
     provenance<TAB><the command and commit of the run, given by the caller>
     rule<TAB><rule><TAB><count><TAB><description>      (zero or more)
@@ -37,12 +41,16 @@ from pathlib import Path
 from .errors import SignoffError, check_provenance, drc_main
 from .klayout_run import DEFAULT_TIMEOUT, check_gds, check_tools, fresh_dir, load_kit, run_deck
 
-REPORT_HEADER = "irtad-klayout-drc-report 1"
+REPORT_HEADER = "irtad-klayout-drc-report 2"
 REPORT_END = "end irtad-klayout-drc-report"
-DECK_OPTIONS = ("--mp=1", "--no_density")
+DECK_OPTIONS = ("--mp=1", "--no_density", "--antenna")
 DENSITY_NOTE = "not run (--no_density): density is checked on a finished tile only"
 # Categories only the extra deck (sg13g2_maximal.drc) declares: their presence shows that it ran.
 EXTRA_RULE_CATEGORIES = ("MIM.b", "MIM.e")
+# Categories the antenna deck (antenna.drc) declares: the gate-poly ratio, the cumulative metal ratio without a
+# diode at the first and the last metal, and with a diode at the last. Their presence shows that it ran.
+ANTENNA_RULE_CATEGORIES = ("Ant.a", "Ant.b_Metal1", "Ant.b_TopMetal2", "Ant.e_TopMetal2")
+ANTENNA_PREFIX = "Ant."
 _VIOLATED = "Violated rules are :"
 
 
@@ -57,6 +65,7 @@ class DrcResult:
     messages: dict = field(default_factory=dict)  # rule -> the deck's description
     provenance: str = ""
     categories: int = 0                           # rule categories declared by the report database
+    antenna: int = 0                              # of which antenna rule categories (Ant.*)
 
 
 # ---------------------------------------------------------------- report database (.lyrdb)
@@ -107,8 +116,9 @@ def _declared(categories: ET.Element, prefix: tuple = ()) -> dict:
     return out
 
 
-def parse_lyrdb(text: str, cell: str) -> tuple[dict, dict, int]:
-    """Count a KLayout report database's items per rule -> (by_rule, descriptions, declared category count)."""
+def parse_lyrdb(text: str, cell: str) -> tuple[dict, dict, int, int]:
+    """Count a KLayout report database's items per rule -> (by_rule, descriptions, declared category count,
+    declared antenna category count)."""
     if not text.strip():
         raise SignoffError("DRC database is empty")
     try:
@@ -129,6 +139,9 @@ def parse_lyrdb(text: str, cell: str) -> tuple[dict, dict, int]:
     missing = [c for c in EXTRA_RULE_CATEGORIES if (c,) not in declared]
     if missing:
         raise SignoffError(f"DRC database lacks the extra rules' categories {missing} (did the extra deck run?)")
+    missing = [c for c in ANTENNA_RULE_CATEGORIES if (c,) not in declared]
+    if missing:
+        raise SignoffError(f"DRC database lacks the antenna rules' categories {missing} (did the antenna deck run?)")
     by_rule: dict[str, int] = {}
     for item in items.findall("item"):
         ref = item.findtext("category")
@@ -145,7 +158,8 @@ def parse_lyrdb(text: str, cell: str) -> tuple[dict, dict, int]:
     if len(items) != len(items.findall("item")):
         raise SignoffError("DRC database: unknown elements among its items")
     descriptions = {"/".join(p): declared[p] for p in declared if "/".join(p) in by_rule}
-    return by_rule, descriptions, len(declared)
+    antenna = sum(1 for p in declared if len(p) == 1 and p[0].startswith(ANTENNA_PREFIX))
+    return by_rule, descriptions, len(declared), antenna
 
 
 def runner_violations(log_text: str) -> set[str] | None:
@@ -165,10 +179,11 @@ def runner_violations(log_text: str) -> set[str] | None:
 
 
 # ---------------------------------------------------------------- report
-def format_drc_report(cell: str, by_rule: dict, messages: dict, categories: int, *, provenance: str,
-                      deck: str) -> str:
+def format_drc_report(cell: str, by_rule: dict, messages: dict, categories: int, antenna: int, *,
+                      provenance: str, deck: str) -> str:
     lines = [REPORT_HEADER, f"cell\t{cell}", f"deck\t{deck}", f"density\t{DENSITY_NOTE}",
-             f"categories\t{int(categories)}", f"provenance\t{check_provenance(provenance)}"]
+             f"antenna\t{int(antenna)}", f"categories\t{int(categories)}",
+             f"provenance\t{check_provenance(provenance)}"]
     for rid in sorted(by_rule):
         msg = messages.get(rid, "").replace("\t", " ").replace("\n", " ")
         lines.append(f"rule\t{rid}\t{int(by_rule[rid])}\t{msg}")
@@ -185,17 +200,19 @@ def parse_drc_report(text: str) -> DrcResult:
     if lines[-1] != REPORT_END:
         raise SignoffError("DRC report: missing end line (truncated?)")
     body = lines[1:-1]
-    heads = ("cell", "deck", "density", "categories", "provenance")
+    heads = ("cell", "deck", "density", "antenna", "categories", "provenance")
     if len(body) < len(heads) + 1:
-        raise SignoffError("DRC report: too short (cell, deck, density, categories, provenance, total required)")
+        raise SignoffError("DRC report: too short (cell, deck, density, antenna, categories, provenance, total "
+                           "required)")
     values = {}
     for key, line in zip(heads, body):
         parts = line.split("\t")
         if len(parts) != 2 or parts[0] != key or not parts[1].strip():
             raise SignoffError(f"DRC report: bad or missing {key} line {line!r}")
         values[key] = parts[1]
-    if not re.fullmatch(r"[1-9]\d*", values["categories"]):
-        raise SignoffError(f"DRC report: bad categories count {values['categories']!r}")
+    for key in ("antenna", "categories"):
+        if not re.fullmatch(r"[1-9]\d*", values[key]):
+            raise SignoffError(f"DRC report: bad {key} count {values[key]!r}")
     by_rule: dict[str, int] = {}
     messages: dict[str, str] = {}
     for line in body[len(heads):-1]:
@@ -216,18 +233,20 @@ def parse_drc_report(text: str) -> DrcResult:
     reason = "0 DRC errors" if passed else f"{errors} DRC errors: " + ", ".join(
         f"{k}={v}" for k, v in sorted(by_rule.items()))
     return DrcResult(cell=values["cell"], errors=errors, by_rule=by_rule, passed=passed, reason=reason,
-                     messages=messages, provenance=values["provenance"], categories=int(values["categories"]))
+                     messages=messages, provenance=values["provenance"], categories=int(values["categories"]),
+                     antenna=int(values["antenna"]))
 
 
 # ---------------------------------------------------------------- run
-def judge_run(run_dir: Path, stem: str, cell: str, returncode: int, runner_output: str) -> tuple[dict, dict, int]:
+def judge_run(run_dir: Path, stem: str, cell: str, returncode: int,
+              runner_output: str) -> tuple[dict, dict, int, int]:
     """Read a finished run folder: the merged database, cross-checked against the runner's exit and message."""
     dbs = sorted(Path(run_dir).glob("*.lyrdb"))
     want = Path(run_dir) / f"{stem}_{cell}_full.lyrdb"
     if dbs != [want]:
         raise SignoffError(f"DRC run folder {run_dir}: expected exactly {want.name} (main and extra decks merged), "
                            f"found {[p.name for p in dbs]}")
-    by_rule, messages, ncat = parse_lyrdb(want.read_text(errors="replace"), cell)
+    by_rule, messages, ncat, nant = parse_lyrdb(want.read_text(errors="replace"), cell)
     total = sum(by_rule.values())
     if returncode not in (0, 1):
         raise SignoffError(f"DRC runner exited {returncode}")
@@ -238,7 +257,7 @@ def judge_run(run_dir: Path, stem: str, cell: str, returncode: int, runner_outpu
         raise SignoffError(f"DRC runner names violated rules {sorted(named)}, its database {sorted(by_rule)}")
     if named is None and total:
         raise SignoffError("DRC database holds items but the runner named no violated rule")
-    return by_rule, messages, ncat
+    return by_rule, messages, ncat, nant
 
 
 def run_drc(layout_dir, cell: str, report_path, *, provenance: str, kit: str = "ihp-sg13g2",
@@ -258,9 +277,12 @@ def run_drc(layout_dir, cell: str, report_path, *, provenance: str, kit: str = "
     rd = fresh_dir(run_dir if run_dir else report_path.with_name(report_path.name + ".d"))
     argv = [exe, str(k.drc_deck), f"--path={gds}", f"--run_dir={rd}", f"--topcell={cell}", *DECK_OPTIONS]
     run = run_deck(argv, rd, timeout, "drc")
-    by_rule, messages, ncat = judge_run(rd, gds.stem, cell, run.returncode, run.output.read_text(errors="replace"))
-    deck = f"{k.drc_deck.relative_to(k.pdk_root)} {' '.join(DECK_OPTIONS)} (full rule set, extra rules on)"
-    report_path.write_text(format_drc_report(cell, by_rule, messages, ncat, provenance=provenance, deck=deck))
+    by_rule, messages, ncat, nant = judge_run(rd, gds.stem, cell, run.returncode,
+                                              run.output.read_text(errors="replace"))
+    deck = (f"{k.drc_deck.relative_to(k.pdk_root)} {' '.join(DECK_OPTIONS)} (full rule set, extra rules on, "
+            f"antenna rules on)")
+    report_path.write_text(format_drc_report(cell, by_rule, messages, ncat, nant, provenance=provenance,
+                                             deck=deck))
     result = parse_drc_report(report_path.read_text())
     result.report_path = report_path
     return result

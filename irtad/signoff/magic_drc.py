@@ -1,14 +1,29 @@
-"""Full-deck DRC of a Magic cell, with a strict report and its parser.
+"""Full-deck DRC of a Magic cell, antenna rules included, with a strict report and its parser.
 
 Run: `drc style <kit drc_style>; drc check; drc catchup`, then count the error boxes of
 `drc listall why` per rule (the rule id is the last parenthesised word of each message,
 e.g. `(capm.11)`). `drc list count total` undercounts, so it is not used. The cell is
-loaded with the top cell selected and expanded. Pass only at zero error boxes.
+loaded with the top cell selected and expanded.
+
+Then the antenna rules of the kit's tech file (its `antenna` lines, `model partial`): the cell is extracted into
+the run folder (`extract path`; nothing is written beside the layout) and `antennacheck debug; antennacheck -p
+<that folder>` is run. Magic (8.3.629) prints one block on stderr per gate net past its limit at one plane:
+    Cell: <cell>
+    Antenna violation detected at plane <plane>[ contact]
+    Effective antenna ratio <ratio> > limit <limit>
+and adds feedback areas ("Antenna error at plane <plane>"). Each block is one error of rule
+`antenna.<plane>` (`antenna.<plane>.contact` for a via plane). Without `-p` Magic finds no extraction in another
+folder and prints no "antennacheck finished." line, checking nothing; so the run counts only when stdout holds
+"Running antenna checks." and "antennacheck finished.", and the blocks and the new feedback areas must agree (both
+or neither). The measured behaviour (flip point, blocks, feedback) is in tests/cases/signoff/tiny/antenna_gen.tcl.
+
+Pass only at zero error boxes and zero antenna errors.
 
 Report format (one item per line, tab-separated, every line required):
-    irtad-drc-report 2
+    irtad-drc-report 3
     cell<TAB><cell>
     style<TAB><style>
+    antenna<TAB><how the antenna rules were run>
     provenance<TAB><the command and commit of the run, given by the caller>
     rule<TAB><rule id><TAB><count><TAB><message>      (zero or more)
     total<TAB><sum of counts>
@@ -18,6 +33,7 @@ Report format (one item per line, tab-separated, every line required):
 from __future__ import annotations
 
 import re
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,11 +41,17 @@ from pathlib import Path
 from .errors import SignoffError, check_provenance, drc_main
 from .magic import (DEFAULT_TIMEOUT, check_cell_dir, load_cell_tcl, load_kit, run_magic, tcl_word)
 
-REPORT_HEADER = "irtad-drc-report 2"
+REPORT_HEADER = "irtad-drc-report 3"
 REPORT_END = "end irtad-drc-report"
 _RULE_TAG = "IRTAD-DRC-RULE"
 _TOTAL_TAG = "IRTAD-DRC-TOTAL"
 _STYLE_TAG = "IRTAD-DRC-STYLE"
+_ANT_FEEDBACK_TAG = "IRTAD-ANTENNA-FEEDBACK"
+ANTENNA_NOTE = "antennacheck with the kit tech file's antenna rules (model partial), on the extraction of the cell"
+_ANT_START = "Running antenna checks."
+_ANT_END = "antennacheck finished."
+_ANT_PLANE = re.compile(r"Antenna violation detected at plane (\S+)( contact)?")
+_ANT_RATIO = re.compile(r"Effective antenna ratio (\S+) > limit (\S+)")
 
 
 @dataclass
@@ -53,7 +75,7 @@ def rule_id(message: str) -> str:
     return re.sub(r"\s+", "_", message.strip()) or "unnamed"
 
 
-def drc_script(mag_dir: Path, cell: str, style: str) -> str:
+def drc_script(mag_dir: Path, cell: str, style: str, ext_dir: Path) -> str:
     return load_cell_tcl(mag_dir, cell) + f"""
 drc style {tcl_word(style)}
 if {{[drc list style] ne {tcl_word(style)}}} {{ error "IRTAD: DRC style not set" }}
@@ -67,6 +89,13 @@ foreach {{irtad_why irtad_boxes}} [drc listall why] {{
   puts "{_RULE_TAG}\\t$irtad_n\\t[string map {{"\\n" " " "\\t" " "}} $irtad_why]"
 }}
 puts "{_TOTAL_TAG}\\t$irtad_total"
+file mkdir {tcl_word(ext_dir)}
+extract path {tcl_word(ext_dir)}
+extract all
+set irtad_fb0 [feedback count]
+antennacheck debug
+antennacheck -p {tcl_word(ext_dir)}
+puts "{_ANT_FEEDBACK_TAG}\\t[expr {{[feedback count] - $irtad_fb0}}]"
 """
 
 
@@ -103,10 +132,56 @@ def parse_magic_drc_output(stdout: str) -> tuple[str, dict, dict, int]:
     return style, by_rule, messages, total
 
 
+def parse_antenna_output(stdout: str, stderr: str) -> tuple[dict, dict]:
+    """Read the antenna part of the DRC script's run -> (by_rule, messages), rule antenna.<plane>[.contact].
+
+    The message names the largest ratio over the limit at that plane. Raises SignoffError when the check did not
+    run to its end, a block is cut or garbled, or the blocks and the new feedback areas disagree."""
+    out = stdout.splitlines()
+    if _ANT_START not in out or _ANT_END not in out or out.index(_ANT_END) < out.index(_ANT_START):
+        raise SignoffError(f"magic antennacheck did not run to its end (no {_ANT_START!r} then {_ANT_END!r} line)")
+    fb = [ln.split("\t") for ln in out if ln.startswith(_ANT_FEEDBACK_TAG)]
+    if len(fb) != 1 or len(fb[0]) != 2 or not re.fullmatch(r"\d+", fb[0][1]):
+        raise SignoffError(f"magic antennacheck: unparsed or missing feedback count line {fb!r}")
+    feedback = int(fb[0][1])
+    err = stderr.splitlines()
+    by_rule: dict[str, int] = {}
+    worst: dict[str, tuple[float, float]] = {}
+    for i, line in enumerate(err):
+        m = _ANT_PLANE.fullmatch(line.strip())
+        if not m:
+            if _ANT_RATIO.fullmatch(line.strip()):
+                if i == 0 or not _ANT_PLANE.fullmatch(err[i - 1].strip()):
+                    raise SignoffError(f"magic antennacheck: ratio line {line!r} outside a violation block")
+            elif "antenna" in line.lower() and not re.fullmatch(r"Antenna rect \(.*", line.strip()):
+                raise SignoffError(f"magic antennacheck: unparsed line {line!r}")
+            continue
+        if i == 0 or not err[i - 1].startswith("Cell: ") or i + 1 >= len(err):
+            raise SignoffError(f"magic antennacheck: cut violation block at {line!r}")
+        r = _ANT_RATIO.fullmatch(err[i + 1].strip())
+        try:
+            ratio, limit = (float(r.group(1)), float(r.group(2))) if r else (None, None)
+        except ValueError:
+            ratio = limit = None
+        if ratio is None or not ratio > limit > 0:
+            raise SignoffError(f"magic antennacheck: unparsed ratio line {err[i + 1]!r} after {line!r}")
+        rid = f"antenna.{m.group(1)}" + (".contact" if m.group(2) else "")
+        by_rule[rid] = by_rule.get(rid, 0) + 1
+        if rid not in worst or ratio > worst[rid][0]:
+            worst[rid] = (ratio, limit)
+    if bool(by_rule) != bool(feedback):
+        raise SignoffError(f"magic antennacheck: {sum(by_rule.values())} violations on stderr but {feedback} new "
+                           f"feedback areas")
+    messages = {rid: f"antenna ratio past the limit at plane {rid.split('.', 1)[1]} (largest {worst[rid][0]:g} > "
+                     f"limit {worst[rid][1]:g}) (kit tech file, antennacheck)" for rid in by_rule}
+    return by_rule, messages
+
+
 def format_drc_report(cell: str, style: str, by_rule: dict, messages: dict | None = None, *,
-                      provenance: str) -> str:
+                      provenance: str, antenna: str = ANTENNA_NOTE) -> str:
     messages = messages or {}
-    lines = [REPORT_HEADER, f"cell\t{cell}", f"style\t{style}", f"provenance\t{check_provenance(provenance)}"]
+    lines = [REPORT_HEADER, f"cell\t{cell}", f"style\t{style}", f"antenna\t{antenna}",
+             f"provenance\t{check_provenance(provenance)}"]
     for rid in sorted(by_rule):
         msg = messages.get(rid, "").replace("\t", " ").replace("\n", " ")
         lines.append(f"rule\t{rid}\t{int(by_rule[rid])}\t{msg}")
@@ -123,8 +198,8 @@ def parse_drc_report(text: str) -> DrcResult:
     if lines[-1] != REPORT_END:
         raise SignoffError("DRC report: missing end line (truncated?)")
     body = lines[1:-1]
-    if len(body) < 4:
-        raise SignoffError("DRC report: too short (cell, style, provenance and total lines required)")
+    if len(body) < 5:
+        raise SignoffError("DRC report: too short (cell, style, antenna, provenance and total lines required)")
     cell = style = provenance = None
     by_rule: dict[str, int] = {}
     messages: dict[str, str] = {}
@@ -141,6 +216,9 @@ def parse_drc_report(text: str) -> DrcResult:
                 raise SignoffError(f"DRC report: bad style line {line!r}")
             style = parts[1]
         elif i == 2:
+            if key != "antenna" or len(parts) != 2 or not parts[1].strip():
+                raise SignoffError(f"DRC report: bad or missing antenna line {line!r}")
+        elif i == 3:
             if key != "provenance" or len(parts) != 2 or not parts[1].strip():
                 raise SignoffError(f"DRC report: bad or missing provenance line {line!r}")
             provenance = parts[1]
@@ -179,10 +257,18 @@ def run_drc(mag_dir, cell: str, report_path, *, provenance: str, kit: str = "sky
     k = load_kit(kit)
     d = check_cell_dir(mag_dir, cell)
     rd = Path(run_dir) if run_dir else report_path.with_name(report_path.name + ".d")
-    run = run_magic(drc_script(d, cell, k.drc_style), rd, timeout, kit=k)
+    ext = rd.resolve() / "ext"
+    if ext.exists():
+        shutil.rmtree(ext)        # an extraction from an earlier run never stands for this one
+    run = run_magic(drc_script(d, cell, k.drc_style, ext), rd, timeout, kit=k)
     style, by_rule, messages, _ = parse_magic_drc_output(run.stdout)
     if style != k.drc_style:
         raise SignoffError(f"DRC ran with style {style!r}, kit asks {k.drc_style!r}")
+    ant_rules, ant_messages = parse_antenna_output(run.stdout, run.stderr)
+    if set(ant_rules) & set(by_rule):
+        raise SignoffError(f"DRC rule ids {sorted(set(ant_rules) & set(by_rule))} are also antenna rule ids")
+    by_rule.update(ant_rules)
+    messages.update(ant_messages)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(format_drc_report(cell, style, by_rule, messages, provenance=provenance))
     # Read back what was written, so the result is exactly what the report says.

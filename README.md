@@ -378,7 +378,9 @@ probe, CIFB load, on the same extracted netlists):
 The kit file says only how the kit realises each corner and cross corner (on SKY130 the combined library's FET section
 and its R and C parameter files, composed by `irtad/corners.py`; on SG13G2 one section of each corner library).
 
-Sign-off on SKY130: Magic's full DRC (`drc(full)`), and LVS by netgen on Magic's `ext2spice lvs` netlist
+Sign-off on SKY130: Magic's full DRC (`drc(full)`) with the antenna rules of the kit's tech file (Magic's
+`antennacheck` on the cell's extraction, each gate net past its limit counted as one error of rule
+`antenna.<plane>` in the same DRC report; `irtad/signoff/magic_drc.py` says how the run is checked), and LVS by netgen on Magic's `ext2spice lvs` netlist
 (`irtad/signoff/netgen_lvs.py`), with the project's pin-order check. netgen reads the kit's set-up
 (`sky130A_setup.tcl`, named in the kit file) and then the project's `irtad/signoff/netgen_per_unit.tcl`. The
 kit's set-up merges series resistors (adding their L) and parallel devices (adding their W) before it compares
@@ -430,13 +432,20 @@ stage (cascoded nfet pair and tail) with pfet loads on its own common mode, a pf
 Miller caps in series with an nfet in triode and an rhigh nulling resistor, and the same CMFB. The layout is a
 KLayout Python script (`irtad/layout/klayout.py`) that places one SG13_dev PCell per unit and draws taps, wiring,
 vias and pins itself (pins on Metal3 with their text, the pin order stored in the GDS for the LVS pin-order check);
-the input pair is in common centroid as on SKY130. Sign-off: the kit's `run_drc.py` (full rule set, extra rules
-on, `--no_density`: density only on a finished tile; counted per rule from the report database), the kit's
-`run_lvs.py` in a fresh folder (`--run_mode=deep --no_simplify --no_series_res --no_parallel_res`, so that each
+the input pair is in common centroid as on SKY130. Each MIM column's top plate (TopMetal1) reaches the rest of
+its net only through a TopMetal2 jumper (TopVia2, a TopMetal2 bridge, TopVia2 onto a separate TopMetal1 island):
+the integrating caps' plates sit on the virtual-ground nets, which reach only the input pair's gates, and the
+kit's antenna deck takes each layer's area on the net as joined through that layer and the ones below, so the
+plate joined through TopMetal1 broke Ant.b (200) at TopMetal1 and TopMetal2 on each of the 12 input-pair gates
+(ratio about 1540), and joined through TopMetal2 it is not seen. The jumper is drawn on top plates only: a gate
+net that reaches a MIM bottom plate (Metal5) and no diffusion still breaks Ant.b, as the writer's small test
+netlist `tests/cases/layout_klayout/tiny.spice` does, and the DRC step fails it. Sign-off: the kit's
+`run_drc.py` (full rule set, extra rules on, antenna rules on (`--antenna`), `--no_density`: density only on a
+finished tile; counted per rule from the report database, antenna items included), the kit's `run_lvs.py` in a
+fresh folder (`--run_mode=deep --no_simplify --no_series_res --no_parallel_res`, so that each
 unit is compared as drawn, with the reference CDL written from the generator's netlist, one line per unit),
 Magic's extraction of the GDS (below). Figures after extraction, design notes and the runs behind them:
-`docs/integrator.md`, section SG13G2. Antenna rules are not part of the sign-off run (the kit's `run_drc.py`
-checks them only with `--antenna`); they stand on the unmet list.
+`docs/integrator.md`, section SG13G2.
 
 ### Extraction and its corrections
 
@@ -503,7 +512,15 @@ of a ten-segment chain 1.2 % long or short, two segments at +20 % and -20 %, one
 segment of every resistor chain and one unit of a multi-unit nfet, pfet and MIM cap just past the tolerance on each
 side must fail and just inside must pass; a garbled, cut or missing set-up is an error; and the planted fault
 `lvs_units_merged` (the project's netgen set-up left without its changes) lets the case's damages pass, which those
-tests catch. A test case that fails and stays in
+tests catch. The antenna rules in each kit's DRC step (`tests/test_antenna.py`) run on small test cells drawn at
+test time: two gate nets, one grid step inside the limit on both (pass), one past and the other inside in either
+order (exactly one failing gate), a past net tied to a diode (pass: the rule with a diode), and on SG13G2 a large
+TopMetal1 plate reached through TopMetal1 (fail) and through a TopMetal2 jumper (pass); the planted faults
+`antenna_check_without_path` (Magic's check without `-p`, which then reads nothing and says nothing) and
+`antenna_deck_off` (the kit's deck without `--antenna`) must make the step an error, never a pass, and
+`mim_jumper_removed` (the SG13G2 writer's jumper gone) must make the product's own DRC fail on Ant.b. SKY130's
+product draws no antenna protection and Magic's check reports no antenna error on it, so it has none to remove;
+its antenna check is shown failing on the test cells only. A test case that fails and stays in
 is listed in `tests/misses.toml` with the verdict error it must fail by (`raises`, from `tests/verdicts.py`); it
 runs as a strict expected failure, a crash, a plain assert or a set-up error in it fails the run, and it is
 printed on the unmet list.

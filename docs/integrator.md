@@ -293,8 +293,9 @@ deg above row 2's limit (next section). xamp_xm1's W and L and xrip's L are unch
 ### Figures after extraction
 
 Run: `taskset -c 0,1,2,3 env PYTHONPATH=$PWD python -m irtad.cli run --pdk ihp-sg13g2 --cell integrator --corners
-tt,ss,ff --build build` on commit 9c1e6b9 (branch h-amp2): layout by irtad.layout.klayout, the kit's KLayout DRC (0
-items) and LVS (netlists match, no port or parameter mismatch), Magic's extraction (2286 R, 1219 C), then the benches
+tt,ss,ff --build build` on commit 9c1e6b9 (branch h-amp2): layout by irtad.layout.klayout, the kit's KLayout DRC
+without its antenna rules (0 items; that layout broke 24 antenna items, next section, and the DRC step did not run
+them then) and LVS (netlists match, no port or parameter mismatch), Magic's extraction (2286 R, 1219 C), then the benches
 on the extracted netlist; ibias 5 uA, corners as the specification gives them (tt 1.20 V 27 C; ss 1.08 V 125 C with
 res_wcs, cap_wcs; ff 1.32 V -40 C with res_bcs, cap_bcs). All 78 independent checks agree. (`irtad run` ended with exit
 status 3 in that build folder only because it held no SKY130 results; a run now judges only the rows once met of its own
@@ -370,7 +371,35 @@ corners (commit 14199ca), the all-CM benches found no operating point at ss_hl_l
 the same cell (their terminal names, and so the matrix order, differ from one extraction to the next), and with the
 nodeset changed they stopped on "singular matrix" at tt on two others. Every SG13G2 run now also has `noopiter` (the
 kit file gives the survey: every bench's operating point on the five extractions, at every corner and cross corner
-and both loads, converged with it, each to the same point as without it where that converged).
+and both loads, converged with it, each to the same point as without it where that converged). That held until the
+MIM plates' TopMetal2 jumpers (next section) changed the extraction a little: the loop-gain benches lg_middlebrook and
+lg_tian with the CIFF load at ss_hl_lv_cold then found no point with `noopiter` (gmin and source stepping failed; the
+transient operating point after them ran past the bench's 600 s), and found output CM 0.5477 V with the direct Newton
+from the nodeset, the point the `noopiter` search reached on the layout before the jumpers and on the new extraction
+with every resistor scaled by 0.999 or 1.01 (scratch runs of that bench's operating point). So each SG13G2 run now
+tries two searches in turn (the kit file's [models] op_searches, written as ngspice's `optran` arguments): the
+`noopiter` search first, and, only where ngspice says it found no operating point, the direct Newton; neither runs the
+transient operating point. Every other check of the run is the same whichever search found its point.
+
+### Antenna rules
+
+The layouts of the figures above (commit 9c1e6b9 and before) were checked without the kit's antenna rules: the DRC step
+ran `run_drc.py` without `--antenna`. Run later by hand on the product's layout (`run_drc.py --antenna_only` on the GDS of
+`make run PDK=ihp-sg13g2`), the antenna deck reported 24 items: Ant.b (cumulative metal over connected gate area, 200,
+without a diode) at TopMetal1 and at TopMetal2 on each of the 12 input-pair gates (the two devices of 6 units, drawn as
+common-centroid halves), ratio 1538 at the TopMetal1 step. The integrating caps' top plates (TopMetal1, about 22800 um2
+per side) are on the virtual-ground nets, which reach only those gates (15 um2 per side) and no diffusion. The writer
+now joins every MIM column's top plate to its net through a TopMetal2 jumper (`irtad/layout/klayout_cells.py`,
+`cap_cells`): the deck takes each layer's area on the net as connected through that layer and the ones below, so the
+plate no longer counts against the gates. The DRC step now runs the antenna rules and counts their items with the
+others (README, "The integrator on SG13G2"). On the layout with the jumpers (`irtad run --pdk ihp-sg13g2 --cell
+integrator --corners tt,ss,ff`, working tree of 2026-12-20 on commit 910f79e, the change of this section): DRC 0
+items with the antenna rules, LVS match, extraction 2285 R and 1219 C (2286 and 1219 before; total C 1235.0 fF
+against 1229.4), cell 325.3 x 289.3 um = 0.0941 mm2 (the island above each column, 3.4 um more height). At tt with
+the CIFB load (`irtad measure --corners tt`, both layouts measured one after the other): ugf 85.4 -> 85.2 MHz, pm 77.12
+-> 76.94 deg, cmfb_pm 66.57 -> 66.68 deg, cm_all_pm 117.29 -> 117.17 deg; dc gain, idd, power and noise unchanged to
+the digits printed; at the cross corners no margin moved by more than about 0.2 deg. The figures table above is from
+commit 9c1e6b9 and was not made again.
 
 ### Where the extraction's phase margin went (commit 49413d4)
 
