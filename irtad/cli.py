@@ -65,6 +65,15 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--topology", default=None,
                    help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
                         "topology of the specification in turn)")
+    p = sub.add_parser("survey", help="rows 1 and 2's judged terms at every combination of the specification's "
+                                      "survey grid, on the extracted view with each topology's load; writes "
+                                      "<build>/<kit>/<cell>/survey.toml and prints the combination that bounds "
+                                      "each term; exit 1 when a bound is not a corner or cross corner of the "
+                                      "specification")
+    _add_common(p)
+    p.add_argument("--record", action="store_true",
+                   help="the reference run: also write records/survey/<kit>.toml, which the tests hold the "
+                        "specification's cross corners against")
     p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load, at "
                                    "the corners and the specification's cross corners), "
                                    "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet judged on "
@@ -154,6 +163,17 @@ def main(argv: list[str] | None = None) -> int:
             flow.measure_topologies(kit, cell, build, corners, view=args.view, topologies=topologies,
                                     cross_corners=cross)
             return 0
+        if args.cmd == "survey":
+            from .survey import SurveyError, run as survey_run
+
+            try:
+                out, problems = survey_run(kit, cell, build, record=args.record)
+            except SurveyError as e:
+                raise flow.FlowError(str(e)) from e
+            print(f"survey: wrote {out}")
+            for msg in problems:
+                print(f"irtad survey: bound outside the judged corners: {msg}", file=sys.stderr)
+            return 1 if problems else 0
         if args.cmd == "run":
             corners = [c for c in args.corners.split(",") if c]
             return flow.run_all(kit, cell, build, corners)

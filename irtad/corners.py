@@ -1,9 +1,10 @@
 """Corner conditions from the specification, and corner model libraries composed from the kit file.
 
 The specification's [corner_conditions] give each corner's FET, R and C corner, its supply (a factor of the
-kit's nominal supply, which the specification also holds) and its temperature; corner_conditions returns the
-supply and temperature a bench runs at. The kit file's [corners.*] tables say only how the kit realises each
-corner: the library section of its FET corner and the names of its R and C parameter files.
+kit's nominal supply, which the specification also holds) and its temperature, and its [survey] grid names
+every other combination the survey runs; corner_conditions returns the supply and temperature a bench runs at.
+The kit file's [corner_sections] tables say only how the kit realises each FET, R and C word: the library
+section of a FET corner and the names of its R and C parameter files (or sections).
 
 How the corner's models are included depends on the kit file's [models] style.
 
@@ -36,7 +37,7 @@ from pathlib import Path
 
 from .kit import KitError, load_kit, pdk_root as _env_pdk_root
 from .spec import SpecError, all_corner_names, load_spec, nominal_vdd
-from .spec import corner_conditions as spec_corner_conditions
+from .spec import conditions as spec_conditions
 
 _LIB_RE = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
 _ENDL_RE = re.compile(r"^\.endl\b", re.IGNORECASE)
@@ -58,32 +59,59 @@ def _kit(kit: dict | str) -> dict:
 
 
 def corner_def(kit: dict | str, name: str, spec: dict | None = None) -> dict:
-    """How the kit realises the specification's corner `name`: {"fet": library section, "res": R file name,
-    "cap": C file name}. The corner must be one of the specification's; supply and temperature are not the
-    kit's (see corner_conditions)."""
+    """How the kit realises corner `name`: {"fet": library section, "res": R name, "cap": C name}, the kit file's
+    [corner_sections] entries of the corner's FET, R and C words. The corner is one of the specification's corners
+    or cross corners, or a combination of its survey grid; supply and temperature are not the kit's (see
+    corner_conditions)."""
     kit = _kit(kit)
-    kit_name = kit["kit"]["name"]
+    cond = _conditions(name, spec)
+    return {key: _section(kit, key, getattr(cond, key)) for key in KIT_CORNER_KEYS}
+
+
+def _conditions(name: str, spec: dict | None):
     spec = spec if spec is not None else load_spec()
     try:
-        names = all_corner_names(spec)
+        return spec_conditions(name, spec)
     except SpecError as e:
-        raise CornerError(str(e)) from e
-    if name not in names:
-        raise CornerError(f"'{name}' is not a corner or cross corner of the specification; corners: {', '.join(names)}")
-    corners = kit.get("corners", {})
-    if not isinstance(corners, dict) or name not in corners:
-        raise CornerError(f"kit {kit_name} has no corner '{name}'; corners: {', '.join(corners)}")
-    c = corners[name]
-    if not isinstance(c, dict):
-        raise CornerError(f"corner {name} of kit {kit_name} is not a table")
-    extra = set(c) - set(KIT_CORNER_KEYS)
+        try:
+            names = all_corner_names(spec)
+        except SpecError:
+            raise CornerError(str(e)) from e
+        raise CornerError(f"'{name}' is not a corner or cross corner of the specification, nor a combination of "
+                          f"its survey grid ({e}); corners: {', '.join(names)}") from e
+
+
+def _section(kit: dict, key: str, word: str) -> str:
+    """The kit file's [corner_sections.<key>] entry of a FET, R or C word."""
+    kit_name = kit["kit"]["name"]
+    table = kit.get("corner_sections")
+    if not isinstance(table, dict) or not isinstance(table.get(key), dict):
+        raise CornerError(f"kit {kit_name} has no [corner_sections.{key}] table")
+    extra = set(table) - set(KIT_CORNER_KEYS)
     if extra:
-        raise CornerError(f"corner {name} of kit {kit_name}: entries {sorted(extra)} do not belong in a kit file "
-                          "(supply and temperature are the specification's)")
-    for key in KIT_CORNER_KEYS:
-        if not isinstance(c.get(key), str) or not re.fullmatch(r"\w+", c[key]):
-            raise CornerError(f"corner {name} of kit {kit_name}: '{key}' must be a plain name, found {c.get(key)!r}")
-    return {key: c[key] for key in KIT_CORNER_KEYS}
+        raise CornerError(f"kit {kit_name}: [corner_sections] holds {sorted(extra)}; only {', '.join(KIT_CORNER_KEYS)} "
+                          "belong there (supply and temperature are the specification's)")
+    if word not in table[key]:
+        raise CornerError(f"kit {kit_name} has no corner section for the {key} word '{word}' "
+                          f"([corner_sections.{key}] names {', '.join(table[key])})")
+    v = table[key][word]
+    if not isinstance(v, str) or not re.fullmatch(r"\w+", v):
+        raise CornerError(f"kit {kit_name} [corner_sections.{key}]: '{word}' must be a plain name, found {v!r}")
+    return v
+
+
+def check_corner_sections(kit: dict) -> None:
+    """Every word the specification's FET, R and C corners may use has a section in the kit file, and nothing
+    else is there."""
+    from .spec import FET_CORNERS, RC_CORNERS
+
+    for key, words in (("fet", FET_CORNERS), ("res", RC_CORNERS), ("cap", RC_CORNERS)):
+        for w in words:
+            _section(kit, key, w)
+        extra = set(kit["corner_sections"][key]) - set(words)
+        if extra:
+            raise CornerError(f"kit {kit['kit']['name']} [corner_sections.{key}]: {sorted(extra)} are not words of "
+                              f"the specification ({', '.join(words)})")
 
 
 def corner_conditions(kit: dict | str, name: str, spec: dict | None = None) -> tuple[float, float]:
@@ -92,8 +120,8 @@ def corner_conditions(kit: dict | str, name: str, spec: dict | None = None) -> t
     kit = _kit(kit)
     spec = spec if spec is not None else load_spec()
     corner_def(kit, name, spec)
+    cond = _conditions(name, spec)
     try:
-        cond = spec_corner_conditions(name, spec)
         vdd = nominal_vdd(kit["kit"]["name"], spec) * cond.vdd_factor
     except SpecError as e:
         raise CornerError(f"corner {name}: {e}") from e

@@ -286,25 +286,43 @@ def run_benches(kit: dict, cell, benches, corners: list[str], duts: dict[str, st
                 run_root: Path) -> dict[str, dict[str, dict[str, float]]]:
     """Run `benches` at each corner (one ngspice run per bench and corner, as many at once as there are cores);
     {corner: {bench: results}}. Any bench that fails makes the whole run a FlowError naming each failure."""
+    raw, errors = run_bench_jobs(kit, cell, benches, corners, duts, run_root)
+    if errors:
+        raise FlowError("benches failed:\n  " + "\n  ".join(e for c in corners for e in errors.get(c, [])))
+    return raw
+
+
+def run_bench_jobs(kit: dict, cell, benches, corners: list[str], duts: dict[str, str], run_root: Path
+                   ) -> tuple[dict[str, dict[str, dict[str, float]]], dict[str, list[str]]]:
+    """Run `benches` at each corner, as run_benches does; ({corner: {bench: results}}, {corner: [failures]}),
+    a corner with a failed bench having that bench's results missing and its failures listed."""
     jobs = [(b, c) for c in corners for b in benches]
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     raw: dict[str, dict[str, dict[str, float]]] = {c: {} for c in corners}
 
     def one(job):
         b, c = job
-        return b, c, _run_bench(kit, cell, b, c, duts, Path(run_root) / c / b.name)
+        return _run_bench(kit, cell, b, c, duts, Path(run_root) / c / b.name)
 
-    errors = []
+    errors: dict[str, list[str]] = {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for fut in [ex.submit(one, j) for j in jobs]:
+        for (b, c), fut in [(j, ex.submit(one, j)) for j in jobs]:
             try:
-                b, c, out = fut.result()
-                raw[c][b.name] = out
+                raw[c][b.name] = fut.result()
             except Exception as e:  # a failed bench leaves its figures undecided
-                errors.append(str(e))
-    if errors:
-        raise FlowError("benches failed:\n  " + "\n  ".join(errors))
-    return raw
+                errors.setdefault(c, []).append(str(e))
+    return raw, errors
+
+
+def _known_corner(kit: dict, name: str, what: str) -> None:
+    """FlowError unless the kit realises `name`: a corner or cross corner of the specification, or a combination
+    of its survey grid."""
+    from .corners import CornerError, corner_def
+
+    try:
+        corner_def(kit, name)
+    except CornerError as e:
+        raise FlowError(f"unknown {what} '{name}' for kit {kit['kit']['name']}: {e}") from e
 
 
 def topology_load(kit: dict, cell, topology: str):
@@ -341,17 +359,14 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     p = paths(build, kit, cell)
     results_file, table_file = view_paths(p, view, topology)
     load = topology_load(kit, cell, topology)
-    known = list(kit["corners"])
     for c in corners:
-        if c not in known:
-            raise FlowError(f"unknown corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
+        _known_corner(kit, c, "corner")
     if not corners:
         raise FlowError("no corners to measure")
     if cross_corners is None:
         cross_corners = cross_corner_names() if view == "extracted" else []
     for c in cross_corners:
-        if c not in known:
-            raise FlowError(f"unknown cross corner '{c}' for kit {kit['kit']['name']}; known: {', '.join(known)}")
+        _known_corner(kit, c, "cross corner")
         if c in corners:
             raise FlowError(f"corner '{c}' is asked for both as a corner and as a cross corner")
     for f in (results_file, table_file):

@@ -42,7 +42,7 @@ def load_kit(name: str) -> dict:
         raise KitError(f"unknown kit '{name}'; known kits: {', '.join(known_kits())}")
     with path.open("rb") as f:
         kit = tomllib.load(f)
-    for section in ("kit", "models", "corners", "devices", "signoff"):
+    for section in ("kit", "models", "corner_sections", "devices", "signoff"):
         if section not in kit:
             raise KitError(f"kit file {path.name} has no [{section}] section")
     if kit["kit"].get("name") != name:
@@ -67,20 +67,18 @@ def has_step(kit: dict, step: str) -> bool:
 
 
 def _check_corners(kit: dict, file_name: str) -> None:
-    """Each [corners.*] table of the kit is a corner of the specification, realised by names only."""
-    from .corners import CornerError, corner_def
+    """The kit is one of the specification's, and its [corner_sections] realise every FET, R and C word by names
+    only."""
+    from .corners import CornerError, check_corner_sections
     from .spec import load_spec
 
     spec = load_spec()
     if kit["kit"]["name"] not in spec["kits"]:
         raise KitError(f"kit file {file_name}: kit {kit['kit']['name']} is not a kit of the specification")
-    if not isinstance(kit["corners"], dict) or not kit["corners"]:
-        raise KitError(f"kit file {file_name}: [corners] holds no corner")
-    for corner in kit["corners"]:
-        try:
-            corner_def(kit, corner, spec)
-        except CornerError as e:
-            raise KitError(f"kit file {file_name}: {e}") from e
+    try:
+        check_corner_sections(kit)
+    except CornerError as e:
+        raise KitError(f"kit file {file_name}: {e}") from e
 
 
 def pdk_root() -> Path:

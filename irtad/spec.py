@@ -15,8 +15,12 @@ from . import PACKAGE_DIR
 
 SPEC_PATH = PACKAGE_DIR / "specification.toml"
 
-FET_CORNERS = ("typical", "slow", "fast")
+# FET corner words: typical, slow and fast move both kinds of FET; "slow_fast" is slow nfets with fast pfets,
+# "fast_slow" fast nfets with slow pfets (the kits' skew sections).
+FET_CORNERS = ("typical", "slow", "fast", "slow_fast", "fast_slow")
 RC_CORNERS = ("nominal", "high", "low")
+# The [survey] table's keys of the words each part of a survey name stands for.
+SURVEY_KEYS = ("fet", "rc", "supply", "temp", "pairs")
 
 
 class SpecError(ValueError):
@@ -66,6 +70,7 @@ def validate(spec: dict) -> None:
     rows(spec)
     for name in all_corner_names(spec):
         corner_conditions(name, spec)
+    survey_names(spec)
     for k in _names(spec, "kits"):
         nominal_vdd(k, spec)
     transistor_check(spec)
@@ -210,9 +215,80 @@ def corner_conditions(name: str, spec: dict | None = None) -> CornerConditions:
     extra = set(c) - {"fet", "res", "cap", "vdd_factor", "temp"}
     if extra:
         raise SpecError(f"{where}: unknown entries {sorted(extra)}")
-    return CornerConditions(name, _word(c, "fet", where, FET_CORNERS), _word(c, "res", where, RC_CORNERS),
+    cond = CornerConditions(name, _word(c, "fet", where, FET_CORNERS), _word(c, "res", where, RC_CORNERS),
                             _word(c, "cap", where, RC_CORNERS), _number(c, "vdd_factor", where, positive=True),
                             _number(c, "temp", where))
+    if name in _names(spec, "cross_corners"):
+        # a cross corner is a combination of the survey's grid, and its name says its conditions
+        grid = survey_conditions(name, spec)
+        if grid != cond:
+            raise SpecError(f"{where} differs from what its name stands for in the survey grid: {grid}")
+    return cond
+
+
+def conditions(name: str, spec: dict | None = None) -> CornerConditions:
+    """The conditions of a corner or cross corner of the specification, or of a combination of its survey grid."""
+    spec = spec if spec is not None else load_spec()
+    if name in all_corner_names(spec):
+        return corner_conditions(name, spec)
+    return survey_conditions(name, spec)
+
+
+def _survey(spec: dict) -> dict:
+    """The [survey] table, checked: its letter codes, supply factors and temperatures."""
+    t = _table(spec, "survey")
+    where = "[survey]"
+    if set(t) != set(SURVEY_KEYS):
+        raise SpecError(f"{where} must hold exactly {', '.join(SURVEY_KEYS)}, found {sorted(t)}")
+    for key, allowed in (("fet", FET_CORNERS), ("rc", RC_CORNERS)):
+        words = t[key]
+        if not isinstance(words, dict) or not words:
+            raise SpecError(f"{where}: '{key}' must be a table of codes and words")
+        for code in words:
+            if not code.isalpha() or not code.islower():
+                raise SpecError(f"{where}: '{key}' code {code!r} must be lower-case letters")
+            _word(words, code, f"{where} {key}", allowed)
+        if len(set(words.values())) != len(words):
+            raise SpecError(f"{where}: '{key}' names a word twice")
+    fet_codes = set(t["fet"])
+    if len({len(c) for c in fet_codes}) != 1 or len({len(c) for c in t["rc"]}) != 1:
+        raise SpecError(f"{where}: the codes of 'fet' (and of 'rc') must all have one length")
+    for key, positive in (("supply", True), ("temp", False)):
+        if not isinstance(t[key], dict) or not t[key]:
+            raise SpecError(f"{where}: '{key}' must be a table of codes and numbers")
+        for code in t[key]:
+            if not code.isalpha() or not code.islower():
+                raise SpecError(f"{where}: '{key}' code {code!r} must be lower-case letters")
+            _number(t[key], code, f"{where} {key}", positive=positive)
+    pairs = t["pairs"]
+    if not isinstance(pairs, list) or not pairs or len(set(pairs)) != len(pairs):
+        raise SpecError(f"{where}: 'pairs' must be a list of distinct <supply>_<temp> codes, found {pairs!r}")
+    for p in pairs:
+        parts = p.split("_") if isinstance(p, str) else []
+        if len(parts) != 2 or parts[0] not in t["supply"] or parts[1] not in t["temp"]:
+            raise SpecError(f"{where}: pair {p!r} is not <supply>_<temp> with codes of 'supply' and 'temp'")
+    return t
+
+
+def survey_names(spec: dict | None = None) -> list[str]:
+    """Every combination of the survey's grid, named <fet>_<r><c>_<supply>_<temp>: each FET code, each R code,
+    each C code (R and C from 'rc') and each supply-temperature pair."""
+    spec = spec if spec is not None else load_spec()
+    t = _survey(spec)
+    return [f"{f}_{r}{c}_{p}" for f in t["fet"] for r in t["rc"] for c in t["rc"] for p in t["pairs"]]
+
+
+def survey_conditions(name: str, spec: dict | None = None) -> CornerConditions:
+    """The conditions a survey name stands for; SpecError when the name is not one of the survey's grid."""
+    spec = spec if spec is not None else load_spec()
+    t = _survey(spec)
+    if name not in survey_names(spec):
+        raise SpecError(f"{name!r} is not a combination of the specification's survey grid "
+                        "(<fet>_<r><c>_<supply>_<temp>; [survey])")
+    fet, rc, supply, temp = name.split("_")
+    n = len(next(iter(t["rc"])))
+    return CornerConditions(name, t["fet"][fet], t["rc"][rc[:n]], t["rc"][rc[n:]], float(t["supply"][supply]),
+                            float(t["temp"][temp]))
 
 
 def nominal_vdd(kit_name: str, spec: dict | None = None) -> float:

@@ -37,3 +37,5 @@ cross_checks = measure.cross_checks
 row_benches = measure.row_benches
 row_figures = measure.row_figures
 row_cross_checks = measure.row_cross_checks
+survey_benches = measure.survey_benches
+survey_figures = measure.survey_figures

@@ -201,6 +201,28 @@ LOOPS = (("", "ugf_mb", "ugf", "pm_mb", "pm"),
          ("cm_all_", "cm_ugf_mb", "cm_ugf", "cm_pm_mb", "cm_pm"))
 
 
+# The survey (irtad survey) runs only the benches each judged term of rows 1 and 2 is taken from, as row_figures
+# takes it: {term: (bench, output)}. The benches of the independent checks run at the corners and cross corners
+# the survey chooses, where the flow measures with every bench of ROW_BENCHES.
+SURVEY_TERMS = {"dc_gain": ("dc_gain", "dc_gain"), "ugf": ("lg_middlebrook", "ugf_mb"),
+                "pm": ("lg_middlebrook", "pm_mb"), "cmfb_pm": ("cmfb_tian", "cmfb_pm"),
+                "cm_all_pm": ("cm_all_tian", "cm_pm")}
+SURVEY_BENCHES = tuple(dict.fromkeys(b for b, _ in SURVEY_TERMS.values()))
+
+
+def survey_benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
+    """The benches of SURVEY_BENCHES with `load` on the outputs (the same benches as benches() gives)."""
+    return [b for b in benches(load, params) if b.name in SURVEY_BENCHES]
+
+
+def survey_figures(raw: dict[str, dict[str, float]]) -> dict[str, float]:
+    """The judged terms of rows 1 and 2 from the benches of SURVEY_BENCHES (SURVEY_TERMS)."""
+    missing = [b for b in SURVEY_BENCHES if b not in raw]
+    if missing:
+        raise MeasureError(f"benches {missing} have no results")
+    return {term: raw[bench][out] for term, (bench, out) in SURVEY_TERMS.items()}
+
+
 def row_benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
     """The benches of ROW_BENCHES with `load` on the outputs (the same benches as benches() gives)."""
     return [b for b in benches(load, params) if b.name in ROW_BENCHES]

@@ -1,0 +1,261 @@
+"""The survey that chooses the cross corners: the judged terms of rows 1 and 2 at every combination of the
+specification's survey grid ([survey]: FET, R and C corner, supply and temperature), on the cell's extracted
+view, with each topology's load on its outputs.
+
+`irtad survey --pdk <kit> --cell <cell>` runs the cell's survey benches (survey_benches: only the benches each
+judged term is taken from; the independent checks' benches run where the flow measures) at every combination,
+writes <build>/<kit>/<cell>/survey.toml and prints, for each topology and term, the combination that bounds it.
+`--record` writes the same file to records/survey/<kit>.toml: the reference run, the only way that file changes.
+
+Each combination of the grid is, in the file, one of:
+- decided: every bench gave its outputs; its figures are written, one number per judged term;
+- undecided: a bench failed (no operating point, a railed operating point, a missing output); its first failure is
+  written. No figure is taken from it, and it is listed, never counted as met;
+- not composed: the kit's model libraries do not compose it (irtad.corners refuses it); the reason is written.
+
+check_record() holds a record against the specification (grid, judged terms, topologies, the bounds recomputed
+from the figures) and cover_problems() names each bound that is not one of the specification's corners or cross
+corners: tests/test_survey.py fails on any.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from . import PACKAGE_DIR
+from .spec import SpecError, all_corner_names, conditions, load_spec, rows, survey_names
+
+RECORDS_DIR = PACKAGE_DIR.parent / "records" / "survey"
+FORMAT = "irtad-survey 1"
+
+
+class SurveyError(ValueError):
+    """A survey record that is missing, garbled, or does not hold what the specification asks."""
+
+
+def judged_terms(cell, spec: dict | None = None) -> list[tuple[str, str]]:
+    """(quantity, sense) of every judged term of the cell's binding rows 1 and 2, in the specification's order."""
+    spec = spec if spec is not None else load_spec()
+    out = []
+    for r in rows(spec):
+        if r.id in ("1", "2") and r.id in cell.ROWS and r.kind == "binding":
+            out += [(t.quantity, t.sense) for t in r.terms if t.sense in (">=", "<=")]
+    return out
+
+
+def bound(figures: dict[str, dict[str, float]], quantity: str, sense: str) -> tuple[str, float]:
+    """(combination, value) that bounds `quantity` over `figures` ({combination: {quantity: value}}): the least for
+    a term held ">=", the greatest for "<="; on equal values the first in the order given."""
+    if sense not in (">=", "<="):
+        raise SurveyError(f"a term with sense {sense!r} has no bound")
+    if not figures:
+        raise SurveyError(f"no decided combination gives {quantity}")
+    worst = None
+    for name, f in figures.items():
+        v = f[quantity]
+        if worst is None or (v < worst[1] if sense == ">=" else v > worst[1]):
+            worst = (name, v)
+    return worst
+
+
+def record_path(kit_name: str, records_dir: Path = RECORDS_DIR) -> Path:
+    return Path(records_dir) / f"{kit_name}.toml"
+
+
+def _q(s: str) -> str:
+    return json.dumps(s)       # a TOML basic string: JSON's escapes are TOML's
+
+
+def render(rec: dict) -> str:
+    """The record as TOML text (read back by load_record)."""
+    lines = [f"# {FORMAT}: the survey that chooses the specification's cross corners; written by `{rec['command']}`",
+             "# (irtad/survey.py says what each table holds). Do not edit: the reference run `irtad survey --record`",
+             "# rewrites this file.",
+             f"format = {_q(FORMAT)}"]
+    for key in ("kit", "cell", "command", "commit", "sources_sha256", "netlist_sha256"):
+        lines.append(f"{key} = {_q(rec[key])}")
+    lines.append("terms = [" + ", ".join(_q(t) for t in rec["terms"]) + "]")
+    lines.append("topologies = [" + ", ".join(_q(t) for t in rec["topologies"]) + "]")
+    lines.append("")
+    lines.append("[not_composed]")
+    for name, why in rec["not_composed"].items():
+        lines.append(f"{name} = {_q(why)}")
+    for topo in rec["topologies"]:
+        t = rec[topo]
+        lines += ["", f"[{topo}]", f"load = {_q(t['load'])}", "", f"[{topo}.bounds]"]
+        for term in rec["terms"]:
+            lines.append(f"{term} = {_q(t['bounds'][term])}")
+        lines += ["", f"[{topo}.undecided]"]
+        for name, why in t["undecided"].items():
+            lines.append(f"{name} = {_q(why)}")
+        lines += ["", f"# {topo}: one number per term, in the order of `terms`", f"[{topo}.figures]"]
+        for name, vals in t["figures"].items():
+            lines.append(f"{name} = [" + ", ".join(repr(float(v)) for v in vals) + "]")
+    return "\n".join(lines) + "\n"
+
+
+def load_record(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise SurveyError(f"survey record {path} is missing (the reference run `irtad survey --record` writes it)")
+    try:
+        rec = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise SurveyError(f"survey record {path} cannot be read: {e}") from e
+    if rec.get("format") != FORMAT:
+        raise SurveyError(f"survey record {path}: format {rec.get('format')!r}, want {FORMAT!r}")
+    return rec
+
+
+def check_record(rec: dict, cell, kit_name: str, spec: dict | None = None) -> dict[str, dict[str, tuple[str, float]]]:
+    """Hold a record against the specification and return {topology: {term: (combination, value)}}, the bounds
+    recomputed from its figures. SurveyError on anything missing, garbled or different: another kit or cell, terms
+    other than the judged ones of rows 1 and 2, topologies other than the specification's, combinations other than
+    the grid's (each decided, undecided or not composed, once), a figure that is not a finite number, or a bound
+    written that is not the one its figures give."""
+    spec = spec if spec is not None else load_spec()
+    where = f"survey record of {kit_name}"
+    for key in ("kit", "cell", "command", "commit", "sources_sha256", "netlist_sha256"):
+        if not isinstance(rec.get(key), str) or not rec[key]:
+            raise SurveyError(f"{where}: '{key}' missing")
+    if rec["kit"] != kit_name or rec["cell"] != cell.NAME:
+        raise SurveyError(f"{where}: it is of kit {rec['kit']}, cell {rec['cell']}")
+    terms = judged_terms(cell, spec)
+    if rec.get("terms") != [q for q, _ in terms]:
+        raise SurveyError(f"{where}: terms {rec.get('terms')!r}, the judged terms of rows 1 and 2 are "
+                          f"{[q for q, _ in terms]}")
+    topologies = list(spec["topologies"])
+    if rec.get("topologies") != topologies:
+        raise SurveyError(f"{where}: topologies {rec.get('topologies')!r}, the specification's are {topologies}")
+    try:
+        grid = survey_names(spec)
+    except SpecError as e:
+        raise SurveyError(f"{where}: {e}") from e
+    not_composed = rec.get("not_composed")
+    if not isinstance(not_composed, dict):
+        raise SurveyError(f"{where}: no [not_composed] table")
+    out = {}
+    for topo in topologies:
+        t = rec.get(topo)
+        if not isinstance(t, dict) or not all(isinstance(t.get(k), dict) for k in ("bounds", "undecided", "figures")):
+            raise SurveyError(f"{where}: [{topo}] lacks its bounds, undecided or figures table")
+        parts = (list(t["figures"]), list(t["undecided"]), list(not_composed))
+        seen = [n for part in parts for n in part]
+        if sorted(seen) != sorted(grid):
+            extra = sorted(set(seen) - set(grid))
+            missing = sorted(set(grid) - set(seen))
+            twice = sorted({n for n in seen if seen.count(n) > 1})
+            raise SurveyError(f"{where}: [{topo}] does not hold each combination of the grid once "
+                              f"(missing {missing[:5]}, not of the grid {extra[:5]}, twice {twice[:5]})")
+        figures = {}
+        for name, vals in t["figures"].items():
+            if (not isinstance(vals, list) or len(vals) != len(terms)
+                    or not all(isinstance(v, float) and math.isfinite(v) for v in vals)):
+                raise SurveyError(f"{where}: [{topo}.figures] {name} is not {len(terms)} finite numbers: {vals!r}")
+            figures[name] = dict(zip((q for q, _ in terms), vals))
+        out[topo] = {q: bound(figures, q, sense) for q, sense in terms}
+        written = t["bounds"]
+        for q, _ in terms:
+            if written.get(q) != out[topo][q][0]:
+                raise SurveyError(f"{where}: [{topo}.bounds] {q} = {written.get(q)!r}, its figures give "
+                                  f"{out[topo][q][0]} ({out[topo][q][1]:.6g})")
+    return out
+
+
+def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], spec: dict | None = None) -> list[str]:
+    """Each bound (topology, term) whose combination is not a corner or cross corner of the specification: neither
+    by name nor by conditions (tt is the grid's tt_nn_nv_room, for instance)."""
+    spec = spec if spec is not None else load_spec()
+    judged = {_key(conditions(c, spec)) for c in all_corner_names(spec)}
+    return [f"{topo} {q}: {name} ({v:.6g}) is not a corner or cross corner of the specification"
+            for topo, b in bounds.items() for q, (name, v) in b.items()
+            if _key(conditions(name, spec)) not in judged]
+
+
+def _key(c) -> tuple:
+    return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
+
+
+def run(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, list[str]]:
+    """Run the survey on the cell's extracted view (the flow's extraction, made first when missing) with each
+    topology's load; write the record under the build folder (and to records/survey/<kit>.toml with `record`).
+    Returns (file written, cover problems)."""
+    from . import flow
+    from .corners import CornerError, corner_lib
+    from .kit import pdk_root
+
+    flow.require_step(kit, "measure")
+    spec = load_spec()
+    kit_name = kit["kit"]["name"]
+    p = flow.paths(build, kit, cell)
+    netlist = p["pex"]
+    if not netlist.is_file():
+        flow.pex(kit, cell, build)
+    netlist_sha = flow.file_sha256(netlist)
+    commit, sources = flow.commit_id(), flow.sources_hash()
+    terms = judged_terms(cell, spec)
+    grid = survey_names(spec)
+    not_composed, composed = {}, []
+    for name in grid:
+        try:
+            corner_lib(kit, name, pdk_root())
+            composed.append(name)
+        except CornerError as e:
+            not_composed[name] = str(e)
+    rec = {"kit": kit_name, "cell": cell.NAME, "commit": commit, "sources_sha256": sources,
+           "netlist_sha256": netlist_sha, "terms": [q for q, _ in terms], "topologies": list(spec["topologies"]),
+           "command": f"irtad survey --pdk {kit_name} --cell {cell.NAME}" + (" --record" if record else ""),
+           "not_composed": not_composed}
+    run_root = (p["dir"] / "runs" / "survey").resolve()
+    duts = cell.prepare(netlist.resolve(), run_root)
+    for topo in spec["topologies"]:
+        load = flow.topology_load(kit, cell, topo)
+        raw, errors = flow.run_bench_jobs(kit, cell, cell.survey_benches(load), composed, duts, run_root / topo)
+        figures, undecided = {}, {}
+        for name in composed:
+            if errors.get(name):
+                undecided[name] = errors[name][0]
+                continue
+            try:
+                f = cell.survey_figures(raw[name])
+                vals = [float(f[q]) for q, _ in terms]
+            except Exception as e:  # a missing or garbled output: undecided, never a figure
+                undecided[name] = f"figures could not be taken: {type(e).__name__}: {e}"
+                continue
+            if not all(math.isfinite(v) for v in vals):
+                undecided[name] = f"a figure is not finite: {vals}"
+                continue
+            figures[name] = vals
+        named = {n: dict(zip((q for q, _ in terms), v)) for n, v in figures.items()}
+        rec[topo] = {"load": json.dumps(load.as_dict(), sort_keys=True), "figures": figures, "undecided": undecided,
+                     "bounds": {q: bound(named, q, sense)[0] for q, sense in terms}}
+    if not netlist.is_file() or flow.file_sha256(netlist) != netlist_sha:
+        raise flow.FlowError(f"the netlist {netlist} changed while the survey ran")
+    text = render(rec)
+    out = p["dir"] / "survey.toml"
+    out.write_text(text)
+    bounds = check_record(tomllib.loads(text), cell, kit_name, spec)
+    if record:
+        dst = record_path(kit_name)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.write_text(text)
+        out = dst
+    print(summary(tomllib.loads(text), bounds))
+    return out, cover_problems(bounds, spec)
+
+
+def summary(rec: dict, bounds: dict[str, dict[str, tuple[str, float]]]) -> str:
+    """The bounds of each topology and term, and the counts of decided, undecided and not composed combinations."""
+    lines = [f"survey of {rec['cell']} on {rec['kit']} (extracted view; {rec['command']}, commit {rec['commit']})"]
+    for topo in rec["topologies"]:
+        t = rec[topo]
+        lines.append(f"{topo} load: {len(t['figures'])} decided, {len(t['undecided'])} undecided, "
+                     f"{len(rec['not_composed'])} not composed")
+        for q, (name, v) in bounds[topo].items():
+            lines.append(f"  {q:10s} bound {v:.6g} at {name}")
+        if t["undecided"]:
+            lines.append("  undecided: " + ", ".join(t["undecided"]))
+    return "\n".join(lines)
