@@ -2,9 +2,9 @@
 
 Exit status of `irtad unmet` (and of `irtad run`, which ends with it): 0 when no row once met is missed;
 3 when a row recorded in records/met.toml as once met is not met now (the whole list is printed first);
-4 when the met record, the specification, the inventory or the misses list cannot be read. `irtad unmet` judges
-every row of the record; `irtad run` only those of the kit and cell it ran (another kit's missing or stale results
-are printed and leave its status alone). Any command exits 2 on a wrong argument or an unknown kit or cell, and the
+4 when the met record, the specification, the inventory, the misses list or a survey record cannot be read.
+`irtad unmet` judges every row of the record; `irtad run` only those of the kit and cell it ran (another kit's
+missing or stale results are printed and leave its status alone). Any command exits 2 on a wrong argument or an unknown kit or cell, and the
 sign-off and measure steps exit 1 on a miss or an error.
 """
 
@@ -82,7 +82,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--corners", default="tt,ss,ff")
     unmet_help = (f"print the one list of unmet figures; exit {EXIT_ONCE_MET_MISSED} when a row once met "
                   f"(records/met.toml) is missed now, after printing the whole list; exit {EXIT_UNREADABLE} when "
-                  "the met record, the specification, the inventory or the misses list cannot be read; else 0")
+                  "the met record, the specification, the inventory, the misses list or a survey record cannot be "
+                  "read; else 0")
     p = sub.add_parser("unmet", help=unmet_help, description=unmet_help)
     p.add_argument("--build", default="build")
     return ap
@@ -164,10 +165,10 @@ def main(argv: list[str] | None = None) -> int:
                                     cross_corners=cross)
             return 0
         if args.cmd == "survey":
-            from .survey import SurveyError, run as survey_run
+            from .survey import SurveyError
 
             try:
-                out, problems = survey_run(kit, cell, build, record=args.record)
+                out, problems = flow.survey(kit, cell, build, record=args.record)
             except SurveyError as e:
                 raise flow.FlowError(str(e)) from e
             print(f"survey: wrote {out}")

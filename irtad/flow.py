@@ -13,14 +13,16 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, worst
-from .spec import cross_corner_names, load_spec, rows
+from .spec import cross_corner_names, load_spec, rows, survey_names
 
 
 class FlowError(RuntimeError):
@@ -314,6 +316,74 @@ def run_bench_jobs(kit: dict, cell, benches, corners: list[str], duts: dict[str,
     return raw, errors
 
 
+def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, list[str]]:
+    """irtad survey (irtad/survey.py says what the record holds): run the survey on the cell's extracted view (the
+    flow's extraction, made first when missing) with each topology's load; write the record under the build folder
+    (and to records/survey/<kit>.toml with `record`). Returns (file written, cover problems)."""
+    from .corners import CornerError, corner_lib
+    from .kit import pdk_root
+    from .survey import bound, check_record, cover_problems, judged_terms, record_path, render, summary
+
+    require_step(kit, "measure")
+    spec = load_spec()
+    kit_name = kit["kit"]["name"]
+    p = paths(build, kit, cell)
+    netlist = p["pex"]
+    if not netlist.is_file():
+        pex(kit, cell, build)
+    netlist_sha = file_sha256(netlist)
+    commit, sources = commit_id(), sources_hash()
+    terms = judged_terms(cell, spec)
+    grid = survey_names(spec)
+    not_composed, composed = {}, []
+    for name in grid:
+        try:
+            corner_lib(kit, name, pdk_root())
+            composed.append(name)
+        except CornerError as e:
+            not_composed[name] = str(e)
+    rec = {"kit": kit_name, "cell": cell.NAME, "commit": commit, "sources_sha256": sources,
+           "netlist_sha256": netlist_sha, "terms": [q for q, _ in terms], "topologies": list(spec["topologies"]),
+           "command": f"irtad survey --pdk {kit_name} --cell {cell.NAME}" + (" --record" if record else ""),
+           "not_composed": not_composed}
+    run_root = (p["dir"] / "runs" / "survey").resolve()
+    duts = cell.prepare(netlist.resolve(), run_root)
+    for topo in spec["topologies"]:
+        load = topology_load(kit, cell, topo)
+        raw, errors = run_bench_jobs(kit, cell, cell.survey_benches(load), composed, duts, run_root / topo)
+        figures, undecided = {}, {}
+        for name in composed:
+            if errors.get(name):
+                undecided[name] = errors[name][0]
+                continue
+            try:
+                f = cell.survey_figures(raw[name])
+                vals = [float(f[q]) for q, _ in terms]
+            except Exception as e:  # a missing or garbled output: undecided, never a figure
+                undecided[name] = f"figures could not be taken: {type(e).__name__}: {e}"
+                continue
+            if not all(math.isfinite(v) for v in vals):
+                undecided[name] = f"a figure is not finite: {vals}"
+                continue
+            figures[name] = vals
+        named = {n: dict(zip((q for q, _ in terms), v)) for n, v in figures.items()}
+        rec[topo] = {"load": json.dumps(load.as_dict(), sort_keys=True), "figures": figures, "undecided": undecided,
+                     "bounds": {q: bound(named, q, sense)[0] for q, sense in terms}}
+    if not netlist.is_file() or file_sha256(netlist) != netlist_sha:
+        raise FlowError(f"the netlist {netlist} changed while the survey ran")
+    text = render(rec)
+    out = p["dir"] / "survey.toml"
+    out.write_text(text)
+    bounds = check_record(tomllib.loads(text), cell, kit_name, spec)
+    if record:
+        dst = record_path(kit_name)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.write_text(text)
+        out = dst
+    print(summary(tomllib.loads(text), bounds))
+    return out, cover_problems(bounds, kit_name, spec)
+
+
 def _known_corner(kit: dict, name: str, what: str) -> None:
     """FlowError unless the kit realises `name`: a corner or cross corner of the specification, or a combination
     of its survey grid."""
@@ -364,7 +434,7 @@ def measure(kit: dict, cell, build: Path, corners: list[str], view: str = "extra
     if not corners:
         raise FlowError("no corners to measure")
     if cross_corners is None:
-        cross_corners = cross_corner_names() if view == "extracted" else []
+        cross_corners = cross_corner_names(kit["kit"]["name"]) if view == "extracted" else []
     for c in cross_corners:
         _known_corner(kit, c, "cross corner")
         if c in corners:

@@ -181,33 +181,51 @@ def corner_names(spec: dict | None = None) -> list[str]:
     return _names(spec, "corners")
 
 
-def cross_corner_names(spec: dict | None = None) -> list[str]:
-    """The specification's cross corners, at which rows 1 and 2 are also judged on the extracted view (from the
-    benches of those rows only); none of them is one of the corners."""
+def cross_corner_names(kit: str | None, spec: dict | None = None) -> list[str]:
+    """A kit's cross corners, at which rows 1 and 2 are also judged on the extracted view (from the benches of those
+    rows only); none of them is one of the corners, and each is a combination of the survey grid. kit None: every
+    kit's, each once, in the order of the kits."""
     spec = spec if spec is not None else load_spec()
-    names = _names(spec, "cross_corners")
-    both = set(names) & set(_names(spec, "corners"))
-    if both:
-        raise SpecError(f"cross_corners repeats the corners {sorted(both)}")
-    return names
+    kits = _names(spec, "kits")
+    table = _table(spec, "cross_corners")
+    if set(table) != set(kits):
+        raise SpecError(f"[cross_corners] names kits {sorted(table)}, the specification's kits are {kits}")
+    if kit is not None and kit not in kits:
+        raise SpecError(f"the specification has no kit {kit!r}; kits: {', '.join(kits)}")
+    out: list[str] = []
+    for k in (kits if kit is None else [kit]):
+        names = _names(table, k)
+        both = set(names) & set(_names(spec, "corners"))
+        if both:
+            raise SpecError(f"[cross_corners] {k} repeats the corners {sorted(both)}")
+        off = [n for n in names if n not in survey_names(spec)]
+        if off:
+            raise SpecError(f"[cross_corners] {k}: {off} are not combinations of the survey grid ([survey])")
+        out += [n for n in names if n not in out]
+    return out
 
 
-def all_corner_names(spec: dict | None = None) -> list[str]:
-    """The corners, then the cross corners."""
+def all_corner_names(spec: dict | None = None, kit: str | None = None) -> list[str]:
+    """The corners, then the cross corners (of one kit, or of every kit with kit None)."""
     spec = spec if spec is not None else load_spec()
-    return corner_names(spec) + cross_corner_names(spec)
+    return corner_names(spec) + cross_corner_names(kit, spec)
 
 
 def corner_conditions(name: str, spec: dict | None = None) -> CornerConditions:
     """The specification's conditions of corner or cross corner `name` (the supply as a factor of a kit's nominal
-    supply)."""
+    supply): a corner's from its [corner_conditions] table, a cross corner's from what its name stands for in the
+    survey grid."""
     spec = spec if spec is not None else load_spec()
     names = all_corner_names(spec)
+    corners = corner_names(spec)
     table = _table(spec, "corner_conditions")
-    if set(table) != set(names):
-        raise SpecError(f"[corner_conditions] defines {sorted(table)}, the corners and cross corners are {names}")
+    if set(table) != set(corners):
+        raise SpecError(f"[corner_conditions] defines {sorted(table)}, the corners are {corners} (a cross corner's "
+                        "conditions are its name's in the survey grid)")
     if name not in names:
         raise SpecError(f"the specification has no corner {name!r}; corners: {', '.join(names)}")
+    if name not in corners:
+        return survey_conditions(name, spec)
     c = table[name]
     where = f"[corner_conditions.{name}]"
     if not isinstance(c, dict):
@@ -215,15 +233,9 @@ def corner_conditions(name: str, spec: dict | None = None) -> CornerConditions:
     extra = set(c) - {"fet", "res", "cap", "vdd_factor", "temp"}
     if extra:
         raise SpecError(f"{where}: unknown entries {sorted(extra)}")
-    cond = CornerConditions(name, _word(c, "fet", where, FET_CORNERS), _word(c, "res", where, RC_CORNERS),
+    return CornerConditions(name, _word(c, "fet", where, FET_CORNERS), _word(c, "res", where, RC_CORNERS),
                             _word(c, "cap", where, RC_CORNERS), _number(c, "vdd_factor", where, positive=True),
                             _number(c, "temp", where))
-    if name in _names(spec, "cross_corners"):
-        # a cross corner is a combination of the survey's grid, and its name says its conditions
-        grid = survey_conditions(name, spec)
-        if grid != cond:
-            raise SpecError(f"{where} differs from what its name stands for in the survey grid: {grid}")
-    return cond
 
 
 def conditions(name: str, spec: dict | None = None) -> CornerConditions:

@@ -2,10 +2,11 @@
 specification's survey grid ([survey]: FET, R and C corner, supply and temperature), on the cell's extracted
 view, with each topology's load on its outputs.
 
-`irtad survey --pdk <kit> --cell <cell>` runs the cell's survey benches (survey_benches: only the benches each
-judged term is taken from; the independent checks' benches run where the flow measures) at every combination,
-writes <build>/<kit>/<cell>/survey.toml and prints, for each topology and term, the combination that bounds it.
-`--record` writes the same file to records/survey/<kit>.toml: the reference run, the only way that file changes.
+This module reads, writes and checks survey records; flow.survey runs one. `irtad survey --pdk <kit> --cell <cell>`
+runs the cell's survey benches (survey_benches: only the benches each judged term is taken from; the independent
+checks' benches run where the flow measures) at every combination, writes <build>/<kit>/<cell>/survey.toml and
+prints, for each topology and term, the combination that bounds it. `--record` writes the same file to
+records/survey/<kit>.toml: the reference run, the only way that file changes.
 
 Each combination of the grid is, in the file, one of:
 - decided: every bench gave its outputs; its figures are written, one number per judged term;
@@ -165,12 +166,12 @@ def check_record(rec: dict, cell, kit_name: str, spec: dict | None = None) -> di
     return out
 
 
-def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], spec: dict | None = None) -> list[str]:
-    """Each bound (topology, term) whose combination is not a corner or cross corner of the specification: neither
-    by name nor by conditions (tt is the grid's tt_nn_nv_room, for instance)."""
+def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], kit: str, spec: dict | None = None) -> list[str]:
+    """Each bound (topology, term) whose combination is not a corner or one of the kit's cross corners of the
+    specification: neither by name nor by conditions (tt is the grid's tt_nn_nv_room, for instance)."""
     spec = spec if spec is not None else load_spec()
-    judged = {_key(conditions(c, spec)) for c in all_corner_names(spec)}
-    return [f"{topo} {q}: {name} ({v:.6g}) is not a corner or cross corner of the specification"
+    judged = {_key(conditions(c, spec)) for c in all_corner_names(spec, kit)}
+    return [f"{topo} {q}: {name} ({v:.6g}) is not a corner or cross corner of {kit} in the specification"
             for topo, b in bounds.items() for q, (name, v) in b.items()
             if _key(conditions(name, spec)) not in judged]
 
@@ -179,72 +180,19 @@ def _key(c) -> tuple:
     return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
 
 
-def run(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, list[str]]:
-    """Run the survey on the cell's extracted view (the flow's extraction, made first when missing) with each
-    topology's load; write the record under the build folder (and to records/survey/<kit>.toml with `record`).
-    Returns (file written, cover problems)."""
-    from . import flow
-    from .corners import CornerError, corner_lib
-    from .kit import pdk_root
-
-    flow.require_step(kit, "measure")
-    spec = load_spec()
-    kit_name = kit["kit"]["name"]
-    p = flow.paths(build, kit, cell)
-    netlist = p["pex"]
-    if not netlist.is_file():
-        flow.pex(kit, cell, build)
-    netlist_sha = flow.file_sha256(netlist)
-    commit, sources = flow.commit_id(), flow.sources_hash()
-    terms = judged_terms(cell, spec)
-    grid = survey_names(spec)
-    not_composed, composed = {}, []
-    for name in grid:
-        try:
-            corner_lib(kit, name, pdk_root())
-            composed.append(name)
-        except CornerError as e:
-            not_composed[name] = str(e)
-    rec = {"kit": kit_name, "cell": cell.NAME, "commit": commit, "sources_sha256": sources,
-           "netlist_sha256": netlist_sha, "terms": [q for q, _ in terms], "topologies": list(spec["topologies"]),
-           "command": f"irtad survey --pdk {kit_name} --cell {cell.NAME}" + (" --record" if record else ""),
-           "not_composed": not_composed}
-    run_root = (p["dir"] / "runs" / "survey").resolve()
-    duts = cell.prepare(netlist.resolve(), run_root)
-    for topo in spec["topologies"]:
-        load = flow.topology_load(kit, cell, topo)
-        raw, errors = flow.run_bench_jobs(kit, cell, cell.survey_benches(load), composed, duts, run_root / topo)
-        figures, undecided = {}, {}
-        for name in composed:
-            if errors.get(name):
-                undecided[name] = errors[name][0]
-                continue
-            try:
-                f = cell.survey_figures(raw[name])
-                vals = [float(f[q]) for q, _ in terms]
-            except Exception as e:  # a missing or garbled output: undecided, never a figure
-                undecided[name] = f"figures could not be taken: {type(e).__name__}: {e}"
-                continue
-            if not all(math.isfinite(v) for v in vals):
-                undecided[name] = f"a figure is not finite: {vals}"
-                continue
-            figures[name] = vals
-        named = {n: dict(zip((q for q, _ in terms), v)) for n, v in figures.items()}
-        rec[topo] = {"load": json.dumps(load.as_dict(), sort_keys=True), "figures": figures, "undecided": undecided,
-                     "bounds": {q: bound(named, q, sense)[0] for q, sense in terms}}
-    if not netlist.is_file() or flow.file_sha256(netlist) != netlist_sha:
-        raise flow.FlowError(f"the netlist {netlist} changed while the survey ran")
-    text = render(rec)
-    out = p["dir"] / "survey.toml"
-    out.write_text(text)
-    bounds = check_record(tomllib.loads(text), cell, kit_name, spec)
-    if record:
-        dst = record_path(kit_name)
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        dst.write_text(text)
-        out = dst
-    print(summary(tomllib.loads(text), bounds))
-    return out, cover_problems(bounds, spec)
+def without_figure(rec: dict) -> list[str]:
+    """The unmet list's lines of a record: the combinations not composed, and each topology's undecided ones."""
+    out = []
+    if rec["not_composed"]:
+        names = list(rec["not_composed"])
+        out.append(f"{len(names)} of the grid's combinations not composed by the kit's libraries ("
+                   + ", ".join(names[:6]) + (", ..." if len(names) > 6 else "") + ")")
+    for topo in rec["topologies"]:
+        und = list(rec[topo]["undecided"])
+        if und:
+            out.append(f"{len(und)} undecided at the {topo} load (" + ", ".join(und[:8])
+                       + (", ..." if len(und) > 8 else "") + ")")
+    return out
 
 
 def summary(rec: dict, bounds: dict[str, dict[str, tuple[str, float]]]) -> str:

@@ -4,7 +4,8 @@ It holds: every binding row x topology x kit not yet met (with the last run's wo
 carries the row, measured with that topology's load, and for row 4 the provisional estimate of `irtad sim`, shown
 as such, naming every option of its run that is not the reference run's), every cell-level check of a binding row per kit and topology, every stretch row with its figure where one
 is measured (stretch rows gate nothing), the listed misses (tests/misses.toml), and every item of the requirements
-not yet built (irtad/inventory.toml).
+not yet built (irtad/inventory.toml), and the combinations of each kit's recorded survey that gave no figure
+(records/survey/<kit>.toml: not composed by the kit's libraries, or undecided).
 
 A cell's row is printed as met for a topology only from the extracted view's results file of that topology's load
 (results_<topology>.json) when that file is the current one: its commit and sources hash are the tree's now, the
@@ -34,6 +35,7 @@ from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, load_results
 from .sim.reference import SUMMARY_DIR
 from .spec import cross_corner_names, load_spec, rows
+from .survey import load_record, record_path, without_figure
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
@@ -173,11 +175,13 @@ def _recomputed(path: Path, raw, figures, stored, figures_fn, checks_fn, what: s
 
 def current_cross(res: dict, cell_name: str, path: Path, spec: dict | None = None) -> dict:
     """The cross corners' figures of results that current_results accepted: {cross corner: figures}, when the run
-    measured exactly the specification's cross corners and each one's figures and independent checks recompute from
+    measured exactly the specification's cross corners of the results' kit and each one's figures and independent checks recompute from
     its raw outputs (the cell's row_figures and row_cross_checks); UndecidedError naming why not."""
     from .cells import get_cell
 
-    names = cross_corner_names(spec)
+    names = cross_corner_names(res.get("kit"), spec) if res.get("kit") in (spec or load_spec())["kits"] else None
+    if names is None:
+        raise UndecidedError(f"results file {path} names no kit of the specification: {res.get('kit')!r}")
     for key in ("raw_cross", "cross_corners", "cross_corner_checks"):
         if key not in res:
             raise UndecidedError(f"results file {path} has no '{key}': measure again (the extracted view measures "
@@ -209,13 +213,13 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
     cross corners (scope CROSS), for each topology from the results measured with that topology's load."""
     spec = spec or load_spec()
     corners = list(spec["corners"])
-    cross_names = cross_corner_names(spec)
     by_id = {r.id: r for r in rows(spec)}
     from .kit import has_step, load_kit
 
     out = []
     for kit in kits:
         kit_data = load_kit(kit)
+        cross_names = cross_corner_names(kit, spec)
         for topo in spec["topologies"]:
             for cell, row_ids in cell_rows().items():
                 load = _load_text(kit_data, cell, topo)
@@ -506,12 +510,19 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
             for kit in spec["kits"]:
                 lines.append(binding_line(r, topo, kit, checks, sims))
     lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "; and again "
-                 "at the cross corners " + ",".join(cross_corner_names(spec)) + ", from the benches of those rows "
-                 "only; each topology's load on the cell's outputs):")
+                 "at each kit's cross corners, " + "; ".join(f"{k}: " + ",".join(cross_corner_names(k, spec))
+                                                             for k in spec["kits"])
+                 + ", from the benches of those rows only; each topology's load on the cell's outputs):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
         at = "" if c.scope == CORNERS else f", {c.scope}"
         lines.append(f"  - {c.kit} {c.cell}, {c.load}{at}: {status}: {c.text}")
+    lines.append("Survey combinations without a figure (rows 1 and 2 are not known there; the survey that chooses the "
+                 "cross corners, records/survey/<kit>.toml):")
+    for kit in spec["kits"]:
+        rec = load_record(record_path(kit))
+        for text in without_figure(rec):
+            lines.append(f"  - {kit} {rec['cell']}: {text}")
     lines.append("Stretch rows (measured and printed, gate nothing):")
     for r in (r for r in all_rows if r.kind == "stretch"):
         if r.id == "S1":

@@ -17,6 +17,7 @@ project's, and the project's benches at each load must give its verdict and agre
 from __future__ import annotations
 
 import dataclasses
+import json
 import tomllib
 
 import pytest
@@ -36,6 +37,19 @@ VIEWS = ["schematic", "extracted"]
 TOPOLOGIES = list(load_spec()["topologies"])
 ROW2_CASE = REPO_DIR / "tests" / "fixtures" / "c-row2-load" / "loads.toml"
 CROSS_CASE = REPO_DIR / "tests" / "fixtures" / "c-cross-corner" / "corners.toml"
+CMFB_CASE = REPO_DIR / "tests" / "fixtures" / "c-cmfb-corner" / "corners.toml"
+# The case c-cmfb-corner's figures were taken on the CIFB load (its header).
+CMFB_CASE_TOPOLOGY = "cifb"
+# The project's CMFB margin at a case entry is held to the case's project figure (the same benches on an extraction
+# of the same layout, which the flow writes in canonical order) within this many degrees, and to the case's own
+# Middlebrook probe within the figures' own check tolerance (PM_DEG_TOL). The least CMFB margin the flow prints for
+# row 2 on the kit may exceed the case's least project figure by no more than CMFB_CASE_PM_DEG.
+CMFB_CASE_PM_DEG = 0.3
+# The survey record's figures at the corners and cross corners against the flow's: the same benches on the same
+# layout's extraction, so they agree to the digits written; these bounds allow for the last digit only.
+SURVEY_DB = 0.02
+SURVEY_REL = 2e-3
+SURVEY_DEG = 0.1
 # The topology whose results the cross-corner case is compared with: the case's benches loaded the outputs with
 # 400 kOhm per side, the project's with each topology's load; CIFB's (a resistor, 87.2 kOhm on SKY130, 66.1 kOhm on
 # SG13G2) is the one at which row 2 is met at the corners, as the case's verdicts are about the amplifier's loop.
@@ -98,7 +112,8 @@ def test_benches_ran_and_agree_with_independent_checks(flow_run, view, topo):
     # the cross corners: the benches of rows 1 and 2 on the extracted view only
     from irtad.spec import cross_corner_names
 
-    assert list(res["cross_corner_checks"]) == (cross_corner_names() if view == "extracted" else [])
+    assert list(res["cross_corner_checks"]) == (cross_corner_names(flow_run["kit"]["kit"]["name"])
+                                                if view == "extracted" else [])
     for corner, checks in res["cross_corner_checks"].items():
         assert checks
         for name, (ok, msg) in checks.items():
@@ -212,7 +227,7 @@ def _case_corner(entry: dict, kit: dict) -> str | None:
     from irtad.corners import corner_conditions, corner_def
     from irtad.spec import cross_corner_names
 
-    for name in cross_corner_names():
+    for name in cross_corner_names(kit["kit"]["name"]):
         vdd, temp = corner_conditions(kit, name)
         if (corner_def(kit, name) == {k: entry[k] for k in ("fet", "res", "cap")}
                 and abs(vdd - entry["vdd"]) <= 1e-9 and abs(temp - entry["temp"]) <= 1e-9):
@@ -263,3 +278,156 @@ def test_cross_corner_case(flow_run):
             problems.append(f"{case_name}: ugf {f['ugf'] / 1e6:.2f} MHz, pm {f['pm']:.2f} deg against the case's "
                             f"{b['ugf_mhz']} MHz, {b['pm_deg']} deg")
     assert not problems, problems
+
+
+def _grid_name(entry: dict, kit: dict) -> str | None:
+    """The survey grid's combination whose conditions, as the kit realises them, are the case entry's (FET, R and C
+    sections or files, supply and temperature); None when there is none."""
+    from irtad.corners import CornerError, corner_conditions, corner_def
+    from irtad.spec import survey_names
+
+    for name in survey_names():
+        try:
+            sections = corner_def(kit, name)
+        except CornerError:
+            continue
+        vdd, temp = corner_conditions(kit, name)
+        if (sections == {k: entry[k] for k in ("fet", "res", "cap")}
+                and abs(vdd - entry["vdd"]) <= 1e-9 and abs(temp - entry["temp"]) <= 1e-9):
+            return name
+    return None
+
+
+def _judged_name(grid_name: str, kit_name: str) -> str | None:
+    """The corner or cross corner of the kit in the specification with the grid combination's conditions, if
+    any."""
+    from irtad.spec import all_corner_names, conditions
+
+    def key(n):
+        c = conditions(n)
+        return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
+
+    return next((n for n in all_corner_names(kit=kit_name) if key(n) == key(grid_name)), None)
+
+
+def test_cmfb_corner_case(flow_run, tmp_path):
+    """Case c-cmfb-corner: the CMFB loop's margin at each of the case's combinations on this kit (CIFB load,
+    extracted view) is the case's, and the least CMFB margin the flow prints for row 2 on the kit (over the corners
+    and cross corners, each topology's load) is no greater than the case's least. An entry that is a corner or cross
+    corner is read from the flow's results; any other is run here with the CMFB loop's two benches (Tian's and
+    Middlebrook's probe, which must agree as the flow's independent check asks)."""
+    kit, cell = flow_run["kit"], flow_run["cell"]
+    name = kit["kit"]["name"]
+    entries = {k: e for k, e in tomllib.loads(CMFB_CASE.read_text()).items() if e["kit"] == name}
+    assert entries, f"the case has no entry on {name}"
+    for topo in TOPOLOGIES:
+        assert f"results_extracted_{topo}" in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
+    res = flow_run[f"results_extracted_{CMFB_CASE_TOPOLOGY}"]
+    load = flow.topology_load(kit, cell, CMFB_CASE_TOPOLOGY)
+    problems = []
+    for case_name, e in sorted(entries.items()):
+        grid = _grid_name(e, kit)
+        assert grid is not None, f"{case_name}: no combination of the survey grid has the case's conditions"
+        judged = _judged_name(grid, name)
+        if judged is not None:
+            table = res["corners"] if judged in res["corners"] else res["cross_corners"]
+            pm, pm_mb = table[judged]["cmfb_pm"], res["raw" if judged in res["corners"] else "raw_cross"][judged][
+                "cmfb_middlebrook"]["cmfb_pm_mb"]
+            where = f"the flow's {judged}"
+        else:
+            netlist = flow.paths(BUILD, kit, cell)["pex"].resolve()
+            duts = cell.prepare(netlist, tmp_path / grid)
+            benches = [b for b in cell.row_benches(load) if b.name in ("cmfb_tian", "cmfb_middlebrook")]
+            raw = flow.run_benches(kit, cell, benches, [grid], duts, tmp_path / grid)[grid]
+            pm, pm_mb = raw["cmfb_tian"]["cmfb_pm"], raw["cmfb_middlebrook"]["cmfb_pm_mb"]
+            where = f"run here at {grid}"
+        print(f"{name} {case_name}: cmfb_pm {pm:.2f} deg (Middlebrook {pm_mb:.2f}; {where}) against the case's "
+              f"project {e['project_cmfb_pm_deg']} and probe {e['checker_cmfb_pm_deg']}")
+        if abs(pm - pm_mb) > integrator_measure.PM_DEG_TOL:
+            problems.append(f"{case_name}: the two probes disagree: {pm:.2f} and {pm_mb:.2f} deg")
+        if abs(pm - e["project_cmfb_pm_deg"]) > CMFB_CASE_PM_DEG:
+            problems.append(f"{case_name}: cmfb_pm {pm:.2f} deg, the case's project figure {e['project_cmfb_pm_deg']}")
+        if abs(pm - e["checker_cmfb_pm_deg"]) > integrator_measure.PM_DEG_TOL:
+            problems.append(f"{case_name}: cmfb_pm {pm:.2f} deg, the case's probe {e['checker_cmfb_pm_deg']}")
+    least_case = min(e["project_cmfb_pm_deg"] for e in entries.values())
+    printed = [(r[c]["cmfb_pm"], f"{topo} {c}") for topo in TOPOLOGIES
+               for r in (flow_run[f"results_extracted_{topo}"]["corners"],
+                         flow_run[f"results_extracted_{topo}"]["cross_corners"]) for c in r]
+    worst = min(printed)
+    print(f"{name}: least cmfb_pm the flow prints for row 2: {worst[0]:.2f} deg at {worst[1]}; the case's least "
+          f"{least_case}")
+    if worst[0] > least_case + CMFB_CASE_PM_DEG:
+        problems.append(f"the least cmfb_pm the flow prints, {worst[0]:.2f} deg at {worst[1]}, is above the case's "
+                        f"least {least_case}")
+    assert not problems, problems
+
+
+def test_survey_agrees_with_the_flow(flow_run):
+    """The recorded survey's figures (records/survey/<kit>.toml) at each corner and cross corner equal the flow's
+    at the same conditions, for each topology's load: a record of another design (or another load) fails here, and
+    the reference run `irtad survey --record` is then due. A combination the survey left without a figure that is a
+    corner or cross corner fails too."""
+    from irtad.spec import all_corner_names, survey_names
+    from irtad.survey import load_record, record_path
+
+    kit, cell = flow_run["kit"], flow_run["cell"]
+    name = kit["kit"]["name"]
+    rec = load_record(record_path(name))
+    assert rec["cell"] == cell.NAME
+    by_judged = {}
+    for g in survey_names():
+        j = _judged_name(g, name)
+        if j is not None:
+            by_judged[j] = g
+    assert sorted(by_judged) == sorted(all_corner_names(kit=name))
+    problems = []
+    for topo in TOPOLOGIES:
+        key = f"results_extracted_{topo}"
+        assert key in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
+        res = flow_run[key]
+        assert rec[topo]["load"] == json.dumps(res["load"], sort_keys=True), topo
+        for judged, g in by_judged.items():
+            f = res["corners"].get(judged) or res["cross_corners"].get(judged)
+            if g not in rec[topo]["figures"]:
+                problems.append(f"{topo} {judged} ({g}): no figure in the survey record")
+                continue
+            s = dict(zip(rec["terms"], rec[topo]["figures"][g]))
+            for q, v in s.items():
+                ok = (abs(v - f[q]) <= SURVEY_DB if q == "dc_gain" else
+                      abs(v / f[q] - 1) <= SURVEY_REL if q == "ugf" else abs(v - f[q]) <= SURVEY_DEG)
+                if not ok:
+                    problems.append(f"{topo} {judged} ({g}) {q}: survey {v:.6g}, flow {f[q]:.6g}")
+    assert not problems, problems
+
+
+def test_survey_command_on_a_small_grid(flow_run, monkeypatch):
+    """flow.survey (`irtad survey`) on a grid of three combinations: tt's (decided, its figures the flow's at tt),
+    one the kit's libraries may not compose (nominal R with high C: SKY130's combined library has no legacy rescap
+    set for it), and one whose benches are made to fail (undecided, its failure written)."""
+    import irtad.survey as survey_module
+    from irtad.spec import survey_names
+
+    kit, cell = flow_run["kit"], flow_run["cell"]
+    grid = ["tt_nn_nv_room", "tt_nh_nv_room", "ff_ll_hv_cold"]
+    assert set(grid) <= set(survey_names())
+    monkeypatch.setattr(flow, "survey_names", lambda spec=None: grid)
+    monkeypatch.setattr(survey_module, "survey_names", lambda spec=None: grid)
+    real = flow.run_bench_jobs
+
+    def planted(kit_, cell_, benches, corners, duts, run_root):
+        raw, errors = real(kit_, cell_, benches, corners, duts, run_root)
+        errors.setdefault("ff_ll_hv_cold", []).append("planted: a bench failed")
+        return raw, errors
+
+    monkeypatch.setattr(flow, "run_bench_jobs", planted)
+    out, problems = flow.survey(kit, cell, BUILD)
+    rec = tomllib.loads(out.read_text())
+    assert out == flow.paths(BUILD, kit, cell)["dir"] / "survey.toml"
+    name = kit["kit"]["name"]
+    composed_nh = name != "sky130A"
+    assert list(rec["not_composed"]) == ([] if composed_nh else ["tt_nh_nv_room"])
+    assert "ff_ll_hv_cold" in rec["cifb"]["undecided"] and "planted" in rec["cifb"]["undecided"]["ff_ll_hv_cold"]
+    tt = dict(zip(rec["terms"], rec["cifb"]["figures"]["tt_nn_nv_room"]))
+    f = flow_run["results_extracted_cifb"]["corners"]["tt"]
+    assert tt == pytest.approx({q: f[q] for q in tt}, rel=1e-4)
+    assert ("tt_nh_nv_room" in rec["cifb"]["figures"]) == composed_nh

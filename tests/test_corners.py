@@ -22,13 +22,15 @@ from irtad.cells.integrator.load import topology_load
 from irtad.corners import CornerError, corner_conditions, corner_def, corner_lib
 from irtad.kit import KitError, load_kit, pdk_root
 from irtad.ngspice import run_deck
-from irtad.spec import SPEC_PATH, load_spec
+from irtad.spec import SPEC_PATH, all_corner_names, load_spec
 
 CASES = Path(__file__).parent / "cases" / "corners"
 SPEC_FILE = tomllib.loads(SPEC_PATH.read_text())
 # the specification's corners, then its cross corners (realised and composed alike)
-CORNERS = tuple(SPEC_FILE["corners"]) + tuple(SPEC_FILE["cross_corners"])
 KIT = "sky130A"
+# the specification's corners, then the kit's cross corners (realised and composed alike)
+CROSS = tuple(SPEC_FILE["cross_corners"][KIT])
+CORNERS = tuple(SPEC_FILE["corners"]) + CROSS
 
 # The code rounds a corner's supply to 1 nV; its supply and temperature must equal the file's to 1 uV and 1 uC.
 TOL = 1e-6
@@ -46,11 +48,23 @@ def kit():
     return load_kit(KIT)
 
 
+def file_corner_conditions(spec_file: dict, kit_name: str = KIT) -> dict[str, dict]:
+    """{corner: {fet, res, cap, vdd_factor, temp}} from the specification file's own entries: a corner's
+    [corner_conditions] table, a cross corner's name read through the file's [survey] codes."""
+    out = {c: dict(spec_file["corner_conditions"][c]) for c in spec_file["corners"]}
+    sv = spec_file["survey"]
+    for c in spec_file["cross_corners"][kit_name]:
+        fet, rc, supply, temp = c.split("_")
+        out[c] = {"fet": sv["fet"][fet], "res": sv["rc"][rc[0]], "cap": sv["rc"][rc[1]],
+                  "vdd_factor": sv["supply"][supply], "temp": sv["temp"][temp]}
+    return out
+
+
 def file_conditions(spec_file: dict, kit_name: str) -> dict[str, tuple[float, float]]:
     """{corner: (supply in V, temperature in C)} from the specification file's own entries."""
     nominal = spec_file["nominal_vdd"][kit_name]
-    cc = spec_file["corner_conditions"]
-    return {c: (nominal * cc[c]["vdd_factor"], cc[c]["temp"]) for c in spec_file["corners"] + spec_file["cross_corners"]}
+    cc = file_corner_conditions(spec_file, kit_name)
+    return {c: (nominal * cc[c]["vdd_factor"], cc[c]["temp"]) for c in cc}
 
 
 def condition_mismatches(got: dict[str, tuple[float, float]], want: dict[str, tuple[float, float]],
@@ -66,9 +80,17 @@ def condition_mismatches(got: dict[str, tuple[float, float]], want: dict[str, tu
     return out
 
 
-def test_kit_realises_exactly_the_specifications_corners(kit):
-    assert set(kit["corners"]) == set(CORNERS)
-    assert tuple(load_spec()["corners"]) + tuple(load_spec()["cross_corners"]) == CORNERS
+def test_kit_realises_exactly_the_specifications_corner_words(kit):
+    """The kit file maps each FET, R and C word the specification may use, and no other, to a section."""
+    words = {w for c in file_corner_conditions(SPEC_FILE).values() for w in (c["fet"], c["res"], c["cap"])}
+    words |= set(SPEC_FILE["survey"]["fet"].values()) | set(SPEC_FILE["survey"]["rc"].values())
+    mapped = set(kit["corner_sections"]["fet"]) | set(kit["corner_sections"]["res"]) | set(kit["corner_sections"]["cap"])
+    assert mapped == words
+    assert set(kit["corner_sections"]) == {"fet", "res", "cap"}
+    assert tuple(all_corner_names(load_spec(), KIT)) == CORNERS
+    for c in CORNERS:
+        assert corner_def(kit, c) == {k: kit["corner_sections"][k][file_corner_conditions(SPEC_FILE)[c][k]]
+                                      for k in ("fet", "res", "cap")}
 
 
 def test_corner_conditions_equal_the_specification_file(kit):
@@ -88,7 +110,25 @@ def _shifted(corner: str, quantity: str, delta: float) -> dict:
     return spec
 
 
-CASES_PAST = [(c, q, s) for c in CORNERS for q in ("vdd", "temp") for s in (+1, -1)]
+# the corners; a cross corner's conditions are its name's survey codes (test_a_survey_code_moved_...)
+CASES_PAST = [(c, q, s) for c in SPEC_FILE["corners"] for q in ("vdd", "temp") for s in (+1, -1)]
+SURVEY_CODES = ([("supply", code, "vdd") for code in SPEC_FILE["survey"]["supply"]]
+                + [("temp", code, "temp") for code in SPEC_FILE["survey"]["temp"]])
+
+
+@pytest.mark.parametrize("table, code, quantity", SURVEY_CODES)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_survey_code_moved_just_past_names_the_cross_corners_that_use_it(kit, table, code, quantity, sign):
+    """A survey supply factor (temperature) code moved by 2 uV (2 uC): exactly the cross corners whose name uses
+    the code differ from the file, in that item; moved by 0.5 uV (0.5 uC), none."""
+    want = file_conditions(SPEC_FILE, KIT)
+    users = [c for c in CROSS if c.split("_")[2 if table == "supply" else 3] == code]
+    for factor, named in ((2, [(c, quantity) for c in users]), (0.5, [])):
+        spec = copy.deepcopy(SPEC_FILE)
+        d = sign * factor * TOL
+        spec["survey"][table][code] += d / spec["nominal_vdd"][KIT] if table == "supply" else d
+        got = {c: corner_conditions(kit, c, spec=spec) for c in CORNERS}
+        assert sorted(condition_mismatches(got, want, abs_tol=TOL)) == sorted(named), factor
 
 
 @pytest.mark.parametrize("corner, quantity, sign", CASES_PAST)
@@ -125,11 +165,18 @@ def test_corner_conditions_are_not_swapped(kit):
     lambda s: s.pop("corner_conditions"),
     lambda s: s.update(corners=["tt", "ss"]),
     lambda s: s.pop("cross_corners"),
-    lambda s: s.update(cross_corners=s["cross_corners"] + ["ss"]),
-    lambda s: s["corner_conditions"].pop(s["cross_corners"][0]),
+    lambda s: s["cross_corners"]["sky130A"].append("ss"),
+    lambda s: s["corner_conditions"].update({CROSS[0]: dict(s["corner_conditions"]["ss"])}),
+    lambda s: s["cross_corners"]["ihp-sg13g2"].append("ss_xl_lv_cold"),
+    lambda s: s["cross_corners"].pop("ihp-sg13g2"),
+    lambda s: s["survey"]["supply"].pop("lv"),
+    lambda s: s["survey"]["temp"].update(cold="-40"),
+    lambda s: s["survey"]["fet"].update(xx="slowish"),
+    lambda s: s.pop("survey"),
 ], ids=["no nominal supply", "no supply factor", "temperature a string", "no tt conditions",
         "no conditions table", "ff not a corner", "no cross corners", "a cross corner that is a corner",
-        "no conditions of a cross corner"])
+        "conditions of a cross corner", "a cross corner not of the grid", "a kit without cross corners", "a supply code missing",
+        "a survey temperature a string", "an unknown FET word", "no survey table"])
 def test_garbled_or_missing_specification_entry_raises(kit, edit):
     spec = copy.deepcopy(SPEC_FILE)
     edit(spec)
@@ -139,12 +186,12 @@ def test_garbled_or_missing_specification_entry_raises(kit, edit):
 
 
 def test_supply_or_temperature_in_the_kit_raises(kit):
-    for key, value in (("vdd", 1.62), ("temp", 125.0)):
+    for key, value in (("vdd", {"low": 1.62}), ("temp", {"hot": 125.0})):
         bad = copy.deepcopy(kit)
-        bad["corners"]["ss"][key] = value
-        with pytest.raises(CornerError, match="do not belong"):
+        bad["corner_sections"][key] = value
+        with pytest.raises(CornerError, match="belong there"):
             corner_conditions(bad, "ss")
-        with pytest.raises(CornerError, match="do not belong"):
+        with pytest.raises(CornerError, match="belong there"):
             corner_lib(bad, "ss")
 
 
@@ -219,7 +266,8 @@ def test_corner_lib_matches_stored_reference(kit, name):
 def test_corner_lib_includes_the_corner_files(kit, name):
     """The FET, R, C and legacy rescap files of the kit's realisation of the corner, one of each kind."""
     want = corner_def(kit, name)
-    assert set(want) == {"fet", "res", "cap"} and want == kit["corners"][name]
+    cond = file_corner_conditions(SPEC_FILE)[name]
+    assert set(want) == {"fet", "res", "cap"} and want == {k: kit["corner_sections"][k][cond[k]] for k in want}
     text = corner_lib(kit, name, pdk_root=pdk_root())
     incs = [l.split()[1] for l in text.splitlines() if l.startswith(".include")]
     names = [Path(i).name for i in incs]
@@ -241,20 +289,25 @@ def test_corner_lib_includes_the_corner_files(kit, name):
 def test_unknown_corner_and_kit_raise(kit):
     with pytest.raises(CornerError, match="not a corner or cross corner of the specification"):
         corner_lib(kit, "sf")
+    with pytest.raises(CornerError, match="nor a combination of its survey grid"):
+        corner_lib(kit, "ss_xl_lv_cold")
     with pytest.raises(KitError):
         corner_lib("nokit", "tt")
-    # a corner of the specification that the kit does not realise
-    spec = copy.deepcopy(SPEC_FILE)
-    spec["corners"].append("sf")
-    spec["corner_conditions"]["sf"] = dict(spec["corner_conditions"]["tt"])
-    with pytest.raises(CornerError, match="has no corner"):
-        corner_conditions(kit, "sf", spec=spec)
+    # a word of the specification that the kit does not realise
+    bad = copy.deepcopy(kit)
+    bad["corner_sections"]["fet"].pop("slow")
+    with pytest.raises(CornerError, match="has no corner section for the fet word 'slow'"):
+        corner_conditions(bad, "ss")
+    assert corner_conditions(bad, "tt") == corner_conditions(kit, "tt")
 
 
 def test_corner_without_library_rescap_set_raises(kit):
-    # nominal R with high C: the library has no legacy rescap file pair for it, so it cannot be composed.
+    # nominal R with high C (a combination of the survey grid): the library has no legacy rescap file pair for it,
+    # so it cannot be composed; the survey writes it as not composed.
+    with pytest.raises(CornerError, match="rescap"):
+        corner_lib(kit, "tt_nh_nv_room")
     bad = copy.deepcopy(kit)
-    bad["corners"]["tt"] = {"fet": "tt", "res": "nom", "cap": "high"}
+    bad["corner_sections"]["cap"]["nominal"] = "high"
     with pytest.raises(CornerError, match="rescap"):
         corner_lib(bad, "tt")
 
@@ -295,7 +348,8 @@ PROBE_NAMES = ["r_ohm", "id_n", "c_f"]
 # 5 % less. The three corners of the kit move by 11 to 15 % (runs of this test).
 SAME = 1e-5
 STEP = 0.05
-WORDS = {"typical": 0, "nominal": 0, "fast": +1, "high": +1, "slow": -1, "low": -1}
+# The FET current probed is an nfet's: the skew words move it as their nfet part ("slow_fast": slow nfets).
+WORDS = {"typical": 0, "nominal": 0, "fast": +1, "high": +1, "slow": -1, "low": -1, "slow_fast": -1, "fast_slow": +1}
 MEASURED = (("fet", "id_n"), ("res", "r_ohm"), ("cap", "c_f"))
 
 
@@ -332,20 +386,20 @@ def sections(kit, tmp_path_factory):
 
 
 def test_composed_corners_show_the_specifications_fet_r_and_c_corners(probed, sections):
-    assert realisation_mismatches(probed, sections["tt"], SPEC_FILE["corner_conditions"]) == []
+    assert realisation_mismatches(probed, sections["tt"], file_corner_conditions(SPEC_FILE)) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("key", ["fet", "res", "cap"])
 def test_specification_corner_changed_is_caught(probed, sections, corner, key):
     """A specification whose one corner names another FET (R, C) corner than the kit realises: that item alone."""
-    words = ("typical", "slow", "fast") if key == "fet" else ("nominal", "high", "low")
-    mine = SPEC_FILE["corner_conditions"][corner][key]
+    words = tuple(SPEC_FILE["survey"]["fet" if key == "fet" else "rc"].values())
+    mine = file_corner_conditions(SPEC_FILE)[corner][key]
     assert mine in words
     for other in words:
-        if other == mine:
-            continue
-        conditions = copy.deepcopy(SPEC_FILE["corner_conditions"])
+        if other == mine or WORDS[other] == WORDS[mine]:
+            continue    # a word with the same sense on the probed quantity is not told apart by this probe
+        conditions = copy.deepcopy(file_corner_conditions(SPEC_FILE))
         conditions[corner][key] = other
         assert realisation_mismatches(probed, sections["tt"], conditions) == [(corner, key)], other
 
@@ -359,7 +413,7 @@ def test_realisation_check_just_past_and_just_inside(corner, key, side):
     "nominal" (equal to SAME): just past 1 + side*SAME fails, just inside passes. For a moving word (at least STEP
     away from typical): side +1 puts the item just short of its STEP bound (fails) and just beyond it (passes);
     side -1 puts it on the other side of typical by as much (the opposite word: fails)."""
-    conditions = SPEC_FILE["corner_conditions"]
+    conditions = file_corner_conditions(SPEC_FILE)
     typical = {"id_n": 1e-3, "r_ohm": 3e5, "c_f": 8e-13}
     good = {c: {q: typical[q] * (1 + 1.5 * STEP * WORDS[conditions[c][k]]) for k, q in MEASURED} for c in CORNERS}
     assert realisation_mismatches(good, typical, conditions) == []
@@ -409,16 +463,17 @@ def test_composed_corners_equal_library_sections(kit, probed, sections):
 # the model files' parameters) are in tests/test_synth_rc_corners.py.
 
 SG13G2 = "ihp-sg13g2"
+SG13G2_CORNERS = tuple(SPEC_FILE["corners"]) + tuple(SPEC_FILE["cross_corners"][SG13G2])
 SECTION_KEYS = (("fet", "fet_library"), ("res", "res_library"), ("cap", "cap_library"))
 
 
-@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("name", SG13G2_CORNERS)
 def test_sections_corner_lib_is_one_lib_line_per_library(name):
     kit = load_kit(SG13G2)
     assert kit["models"]["style"] == "sections"
     text = corner_lib(kit, name)
     libs = [l for l in text.splitlines() if not l.startswith("*")]
-    want = [f".lib {pdk_root() / kit['models'][lib_key]} {kit['corners'][name][key]}" for key, lib_key in SECTION_KEYS]
+    want = [f".lib {pdk_root() / kit['models'][lib_key]} {corner_def(kit, name)[key]}" for key, lib_key in SECTION_KEYS]
     assert libs == want
     assert all(l.startswith("*") for l in text.splitlines() if l not in want)
     assert text.endswith("\n")
@@ -439,7 +494,7 @@ def _sections_copy(tmp_path, drop: str | None = None) -> Path:
 
 def test_sections_copy_composes_like_the_kit(tmp_path):
     root = _sections_copy(tmp_path)
-    for name in CORNERS:
+    for name in SG13G2_CORNERS:
         assert corner_lib(SG13G2, name, pdk_root=root) == corner_lib(SG13G2, name).replace(str(pdk_root()), str(root))
 
 
@@ -452,14 +507,14 @@ def test_sections_copy_composes_like_the_kit(tmp_path):
 def test_sections_missing_file_raises(tmp_path, drop, match):
     root = _sections_copy(tmp_path, drop)
     with pytest.raises(CornerError, match=match):
-        for name in CORNERS:
+        for name in SG13G2_CORNERS:
             corner_lib(SG13G2, name, pdk_root=root)
 
 
 @pytest.mark.parametrize("key, section", [("fet", "mos_xx"), ("res", "res_typ_x"), ("cap", "cap")])
 def test_sections_unknown_section_raises(key, section):
     bad = copy.deepcopy(load_kit(SG13G2))
-    bad["corners"]["ss"][key] = section
+    bad["corner_sections"][key][file_corner_conditions(SPEC_FILE)["ss"][key]] = section
     with pytest.raises(CornerError, match=f"no section '{section}'"):
         corner_lib(bad, "ss")
     assert corner_lib(bad, "tt") == corner_lib(SG13G2, "tt")
@@ -477,3 +532,52 @@ def test_unknown_model_style_or_library_key_raises(kit_name):
             del bad["models"][lib_key]
             with pytest.raises(CornerError, match=lib_key):
                 corner_lib(bad, "tt")
+
+
+# ---- the skew FET words: nfets and pfets move apart ----
+SKEW_PROBE = """
+.temp 27
+vd d 0 dc -{vdd}
+vg g 0 dc -{vdd}
+xp d g 0 0 {pmos} {size}
+vn dn 0 dc {vdd}
+vgn gn 0 dc {vdd}
+xn dn gn 0 0 {nmos} {size}
+.control
+op
+echo "IRTAD id_p $&i(vd)"
+echo "IRTAD id_n $&i(vn)"
+echo IRTAD_END
+.endc
+.end
+"""
+# A skew word moves each FET kind by at least this fraction from typical, in its own direction (the kits' skew
+# sections move them by 5 to 16 %: runs of this test).
+SKEW_STEP = 0.02
+
+
+@pytest.mark.parametrize("kit_name", ["sky130A", SG13G2])
+def test_skew_words_move_nfets_and_pfets_apart(kit_name, tmp_path):
+    """"slow_fast" (slow nfets, fast pfets) and "fast_slow" against typical, by the drain current of an nfet and a
+    pfet at full gate and drain bias, with nominal R and C: each FET kind moves the way its word says. This holds the
+    kit file's mapping of the words to library sections against what the sections do (SKY130's are named the
+    other way round)."""
+    kit = load_kit(kit_name)
+    dev = kit["devices"]
+    size = "w=2 l=0.5 nf=1" if kit_name == "sky130A" else "w=2u l=0.5u ng=1"
+    vdd = load_spec()["nominal_vdd"][kit_name]
+    sv = SPEC_FILE["survey"]
+    code = {w: c for c, w in sv["fet"].items()}
+    nominal = next(c for c, w in sv["rc"].items() if w == "nominal")
+    pair = next(p for p in sv["pairs"] if sv["supply"][p.split("_")[0]] == 1.0)
+    cur = {}
+    for word in ("typical", "slow_fast", "fast_slow"):
+        name = f"{code[word]}_{nominal}{nominal}_{pair}"
+        deck = corner_lib(kit, name) + SKEW_PROBE.format(vdd=vdd, pmos=dev["pmos"]["model"], nmos=dev["nmos"]["model"],
+                                                        size=size)
+        r = run_deck(f"* skew probe\n{deck}", tmp_path / name, kit_name, ["id_p", "id_n"], timeout_s=300)
+        cur[word] = (abs(r["id_n"]), abs(r["id_p"]))
+    print(kit_name, cur)
+    (n0, p0) = cur["typical"]
+    assert cur["slow_fast"][0] <= n0 * (1 - SKEW_STEP) and cur["slow_fast"][1] >= p0 * (1 + SKEW_STEP), cur
+    assert cur["fast_slow"][0] >= n0 * (1 + SKEW_STEP) and cur["fast_slow"][1] <= p0 * (1 - SKEW_STEP), cur

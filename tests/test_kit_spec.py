@@ -163,8 +163,9 @@ def test_supply_is_the_specifications_not_the_kits(kit_name):
     """The nominal supply and each corner's supply and temperature live in the specification only."""
     kit = load_kit(kit_name)
     assert "vdd_nominal" not in kit["kit"] and "vdd" not in kit["kit"]
-    for name, c in kit["corners"].items():
-        assert set(c) == {"fet", "res", "cap"}, name
+    assert set(kit["corner_sections"]) == {"fet", "res", "cap"}
+    for key, table in kit["corner_sections"].items():
+        assert all(isinstance(v, str) for v in table.values()), key
 
 
 def test_corners_are_typical_and_two_extremes():
@@ -351,12 +352,12 @@ def test_flow_steps_and_model_style_are_stated(kit_name):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda t: t.replace('cap = "high"\n', 'cap = "high"\nvdd = 1.62\n', 1),
-    lambda t: t.replace('cap = "low"\n', 'cap = "low"\ntemp = -40.0\n', 1),
-    lambda t: t.replace("[corners.ff]", "[corners.sf]"),
-    lambda t: t.replace('fet = "ss"', 'fet = "ss lib"'),
-    lambda t: t.replace('res = "nom"\n', "", 1),
-], ids=["supply in a kit corner", "temperature in a kit corner", "kit corner not in the specification",
+    lambda t: t.replace('[corner_sections.cap]\n', '[corner_sections.vdd]\nlow = 1.62\n\n[corner_sections.cap]\n', 1),
+    lambda t: t.replace('[corner_sections.cap]\n', '[corner_sections.cap]\ncold = -40.0\n', 1),
+    lambda t: t.replace('[corner_sections.fet]\n', '[corner_sections.fet]\nslowish = "ss"\n'),
+    lambda t: t.replace('slow = "ss"', 'slow = "ss lib"'),
+    lambda t: t.replace('[corner_sections.res]\nnominal = "nom"\n', "[corner_sections.res]\n", 1),
+], ids=["supply in a kit corner", "temperature in a kit corner", "kit corner word not in the specification",
         "library section not a name", "R file name missing"])
 def test_kit_file_with_a_corner_it_should_not_hold_raises(tmp_path, monkeypatch, edit):
     kit_files_copy(tmp_path, monkeypatch, edit)
@@ -464,8 +465,8 @@ def test_kit_not_in_the_specification_raises(monkeypatch):
 
 def test_kit_file_copy_unchanged_loads(tmp_path, monkeypatch):
     kit_files_copy(tmp_path, monkeypatch, lambda t: t + "\n")
-    assert load_kit("sky130A")["corners"] == tomllib.loads(
-        (tmp_path / "sky130A.toml").read_text())["corners"]
+    assert load_kit("sky130A")["corner_sections"] == tomllib.loads(
+        (tmp_path / "sky130A.toml").read_text())["corner_sections"]
 
 
 def test_unknown_kit_is_refused_naming_the_known_kits():

@@ -58,7 +58,8 @@ def fake_cell(agree=True):
 
 GAIN = {"tt": 60.0, "ss": 58.0, "ff": 61.0}
 # at the specification's cross corners: 57.0, 57.1, ... in their order
-CROSS_GAIN = {c: 57.0 + 0.1 * i for i, c in enumerate(cross_corner_names())}
+CROSS_NAMES = cross_corner_names("sky130A")   # KIT's
+CROSS_GAIN = {c: 57.0 + 0.1 * i for i, c in enumerate(CROSS_NAMES)}
 
 
 def fake_run_bench(kit, cell, bench, corner, duts, run_dir):
@@ -153,15 +154,15 @@ def test_disagreeing_check_is_stored_failed_and_measure_raises(build):
 def test_the_extracted_view_measures_the_cross_corners_and_the_schematic_view_does_not(build):
     d = build / "sky130A" / "integrator"
     ext = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="extracted", topology="cifb")
-    assert list(ext["cross_corners"]) == cross_corner_names()
+    assert list(ext["cross_corners"]) == CROSS_NAMES
     assert ext["cross_corners"] == {c: {"dc_gain": g} for c, g in CROSS_GAIN.items()}
-    assert list(ext["cross_corner_checks"]) == cross_corner_names() and list(ext["raw_cross"]) == cross_corner_names()
-    assert f"--cross-corners {','.join(cross_corner_names())} " in ext["command"]
+    assert list(ext["cross_corner_checks"]) == CROSS_NAMES and list(ext["raw_cross"]) == CROSS_NAMES
+    assert f"--cross-corners {','.join(CROSS_NAMES)} " in ext["command"]
     table = (d / "reports" / "figures_cifb.txt").read_text()
-    first = cross_corner_names()[0]
-    assert f"cross corners (benches of rows 1 only): {', '.join(cross_corner_names())}" in table
+    first = CROSS_NAMES[0]
+    assert f"cross corners (benches of rows 1 only): {', '.join(CROSS_NAMES)}" in table
     assert f"cross corners: row 1: dc_gain worst 57.00 dB at {first} (limit >= 50.00 dB): met" in table
-    assert "cross corners: row 1 at each: " + ", ".join(f"{c} met" for c in cross_corner_names()) in table
+    assert "cross corners: row 1 at each: " + ", ".join(f"{c} met" for c in CROSS_NAMES) in table
     sch = flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], view="schematic", topology="cifb")
     assert sch["cross_corners"] == {} and "--cross-corners none " in sch["command"]
     assert "cross corners" not in (d / "reports" / "figures_schematic_cifb.txt").read_text()
@@ -173,7 +174,7 @@ def test_the_extracted_view_measures_the_cross_corners_and_the_schematic_view_do
 
 def test_a_disagreeing_check_at_one_cross_corner_fails_measure(build, monkeypatch):
     """The corners agree; one cross corner's two benches differ by 1.5 dB (the fake cell's check allows 1 dB)."""
-    last = cross_corner_names()[-1]
+    last = CROSS_NAMES[-1]
 
     def run(kit, cell, bench, corner, duts, run_dir):
         out = fake_run_bench(kit, cell, bench, corner, duts, run_dir)
@@ -188,7 +189,7 @@ def test_a_disagreeing_check_at_one_cross_corner_fails_measure(build, monkeypatc
     stored = json.loads((d / "results_cifb.json").read_text())
     assert stored["cross_checks_passed"] is False
     assert stored["cross_corner_checks"][last]["dc_gain: a vs b"][0] is False
-    assert all(v[0] for c in cross_corner_names()[:-1] for v in stored["cross_corner_checks"][c].values())
+    assert all(v[0] for c in CROSS_NAMES[:-1] for v in stored["cross_corner_checks"][c].values())
     assert "independent checks at the cross corners that disagree" in (d / "reports" / "figures_cifb.txt").read_text()
 
 
@@ -383,11 +384,11 @@ def test_measure_cli_passes_the_cross_corners_asked_for(monkeypatch, tmp_path, a
 def test_the_cross_corner_table_names_each_corner_that_misses(build, monkeypatch):
     """One cross corner just past row 1's limit (49.99 dB), the rest met: the row is missed there, and only that corner
     is named MISSED on the line of each corner; at 50.0 dB it is met."""
-    target = cross_corner_names()[2]
+    target = CROSS_NAMES[2]
     for gain, word in ((49.99, "MISSED"), (50.0, "met")):
         monkeypatch.setitem(CROSS_GAIN, target, gain)
         flow.measure(KIT, fake_cell(), build, ["tt", "ss", "ff"], topology="cifb")
         table = (build / "sky130A" / "integrator" / "reports" / "figures_cifb.txt").read_text()
         line = next(ln for ln in table.splitlines() if ln.startswith("cross corners: row 1 at each: "))
         assert line == "cross corners: row 1 at each: " + ", ".join(
-            f"{c} {word if c == target else 'met'}" for c in cross_corner_names())
+            f"{c} {word if c == target else 'met'}" for c in CROSS_NAMES)

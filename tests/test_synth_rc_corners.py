@@ -36,7 +36,7 @@ from pathlib import Path
 import pytest
 
 from copies import kit_files_copy
-from irtad.corners import corner_conditions, corner_lib
+from irtad.corners import corner_conditions, corner_def, corner_lib
 from irtad.kit import known_kits, load_kit, pdk_root
 from irtad.ngspice import run_deck
 from irtad.spec import load_spec
@@ -245,7 +245,7 @@ def file_values(kit_name: str, corner: str) -> dict:
     body, "carea": F/um2, "cperim": F/um of perimeter, "ctc": (tc1, tc2, tnom) of the capacitor, and for the
     densities "ohm_per_um", "r_end", "dw_um"} at the kit's probe width."""
     kit = load_kit(kit_name)
-    c = kit["corners"][corner]
+    c = corner_def(kit, corner)
     w = kit["sizing"]["hres"]["w"]
     root = pdk_root()
     if kit["models"]["style"] == "combined":

@@ -45,7 +45,7 @@ def stored_raw_cross(raw: dict | None = None, kit: str = KIT) -> dict:
     raw = raw if raw is not None else stored_raw(kit)
     main = list(raw)
     return {c: {b: copy.deepcopy(v) for b, v in raw[main[i % len(main)]].items() if b in measure.ROW_BENCHES}
-            for i, c in enumerate(cross_corner_names())}
+            for i, c in enumerate(cross_corner_names(kit))}
 
 
 def cell_dir(build, kit: str = KIT):
@@ -352,7 +352,7 @@ CROSS_TERMS = [("1", "dc_gain", 49.99, 50.0), ("2", "ugf", 49.99e6, 50e6), ("2",
                ("2", "cmfb_pm", 54.99, 55.0), ("2", "cm_all_pm", 54.99, 55.0)]
 
 
-@pytest.mark.parametrize("corner", [cross_corner_names()[0], cross_corner_names()[-1]])
+@pytest.mark.parametrize("corner", [cross_corner_names(KIT)[0], cross_corner_names(KIT)[-1]])
 @pytest.mark.parametrize("row_id,term,past,inside", CROSS_TERMS)
 def test_one_cross_corner_just_past_misses_the_row_there_only(tmp_path, row_id, term, past, inside, corner):
     """One term just past its limit at one cross corner, every other corner and cross corner met: the row is missed
@@ -380,7 +380,7 @@ def test_a_corner_just_past_does_not_miss_the_row_at_the_cross_corners(tmp_path,
 
 
 def _cross_values(raw_cross: dict, term: str, values: list[float]) -> dict:
-    for corner, v in zip(cross_corner_names(), values):
+    for corner, v in zip(cross_corner_names(KIT), values):
         raw_cross = _cross_set(raw_cross, corner, term, v)
     return raw_cross
 
@@ -390,7 +390,7 @@ def _cross_values(raw_cross: dict, term: str, values: list[float]) -> dict:
 def test_the_cross_corners_worst_is_the_least_in_either_order(tmp_path, order, term):
     """Unequal phase margins over the cross corners, rising and falling, for each loop: the verdict names the least
     and its corner (max in place of min would name the greatest)."""
-    names = cross_corner_names()
+    names = cross_corner_names(KIT)
     values = [56.0 + 2.0 * i for i in range(len(names))]
     values = values if order == "rising" else values[::-1]
     write_results(tmp_path, raw_cross=_cross_values(stored_raw_cross(), term, values))
@@ -422,18 +422,18 @@ def test_a_common_mode_margin_just_past_at_one_corner_fails_the_row_once_met(tmp
     (lambda r: r.pop("raw_cross"), "has no 'raw_cross'"),
     (lambda r: r.pop("cross_corners"), "has no 'cross_corners'"),
     (lambda r: r.pop("cross_corner_checks"), "has no 'cross_corner_checks'"),
-    (lambda r: r["cross_corners"].pop(cross_corner_names()[0]), "holds the cross corners"),
-    (lambda r: r["raw_cross"][cross_corner_names()[1]]["lg_tian"].pop("ugf"), "cannot be recomputed"),
-    (lambda r: r["raw_cross"][cross_corner_names()[1]].pop("op"), "cannot be recomputed"),
-    (lambda r: r["raw_cross"][cross_corner_names()[5]].pop("cmfb_tian"), "cannot be recomputed"),
-    (lambda r: r["raw_cross"][cross_corner_names()[6]]["cm_all_middlebrook"].pop("cm_pm_mb"), "cannot be recomputed"),
-    (lambda r: (r["raw_cross"][cross_corner_names()[2]]["cmfb_tian"].update(cmfb_pm=30.0),
-                r["cross_corners"][cross_corner_names()[2]].update(cmfb_pm=30.0)), "independent checks disagree"),
-    (lambda r: r["raw_cross"][cross_corner_names()[2]]["dc_gain"].update(dc_gain="high"), "not finite numbers"),
-    (lambda r: r["cross_corners"][cross_corner_names()[3]].update(pm=90.0), "differ from those recomputed"),
-    (lambda r: (r["raw_cross"][cross_corner_names()[3]]["lg_tian"].update(pm=30.0),
-                r["cross_corners"][cross_corner_names()[3]].update(pm_tian=30.0)), "independent checks disagree"),
-    (lambda r: r["cross_corner_checks"][cross_corner_names()[4]].update(
+    (lambda r: r["cross_corners"].pop(cross_corner_names(KIT)[0]), "holds the cross corners"),
+    (lambda r: r["raw_cross"][cross_corner_names(KIT)[1]]["lg_tian"].pop("ugf"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names(KIT)[1]].pop("op"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names(KIT)[5]].pop("cmfb_tian"), "cannot be recomputed"),
+    (lambda r: r["raw_cross"][cross_corner_names(KIT)[6]]["cm_all_middlebrook"].pop("cm_pm_mb"), "cannot be recomputed"),
+    (lambda r: (r["raw_cross"][cross_corner_names(KIT)[2]]["cmfb_tian"].update(cmfb_pm=30.0),
+                r["cross_corners"][cross_corner_names(KIT)[2]].update(cmfb_pm=30.0)), "independent checks disagree"),
+    (lambda r: r["raw_cross"][cross_corner_names(KIT)[2]]["dc_gain"].update(dc_gain="high"), "not finite numbers"),
+    (lambda r: r["cross_corners"][cross_corner_names(KIT)[3]].update(pm=90.0), "differ from those recomputed"),
+    (lambda r: (r["raw_cross"][cross_corner_names(KIT)[3]]["lg_tian"].update(pm=30.0),
+                r["cross_corners"][cross_corner_names(KIT)[3]].update(pm_tian=30.0)), "independent checks disagree"),
+    (lambda r: r["cross_corner_checks"][cross_corner_names(KIT)[4]].update(
         {"dc_gain: AC ratio vs DC transfer slope": [False, "stored as failed"]}), "stored as failed"),
 ])
 def test_cross_corner_results_missing_or_garbled_leave_the_cross_check_undecided(tmp_path, change, why):

@@ -1,0 +1,221 @@
+"""The survey that chooses the cross corners (irtad/survey.py, flow.survey, `irtad survey`).
+
+The gate: for each kit, each topology's load and each judged term of rows 1 and 2, the combination that bounds
+the term in the recorded survey (records/survey/<kit>.toml, written by the reference run `irtad survey --record`)
+is a corner or cross corner of the specification (cover_problems). The record itself is held against the
+specification (its grid, terms and topologies, each bound recomputed from its figures); a missing or garbled record
+fails. Planted records: one combination outside the judged corners moved just past the bound of one term, on one
+topology, must be the only one named; moved just inside, none. The survey's figures at the corners and cross
+corners are compared with the flow's own in tests/test_cells.py (test_survey_agrees_with_the_flow), so that a record
+of another design fails there.
+"""
+
+from __future__ import annotations
+
+import copy
+import math
+import tomllib
+
+import pytest
+
+from irtad.cells import get_cell
+from irtad.kit import known_kits
+from irtad.spec import SPEC_PATH, all_corner_names, conditions, load_spec, survey_names
+from irtad.survey import (SurveyError, bound, check_record, cover_problems, judged_terms, load_record, record_path,
+                          render, without_figure)
+
+CELL = get_cell("integrator")
+SPEC = load_spec()
+TERMS = judged_terms(CELL, SPEC)
+
+
+def _key(name: str) -> tuple:
+    c = conditions(name, SPEC)
+    return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
+
+
+def test_judged_terms_are_rows_1_and_2s():
+    want = [(t["quantity"], t["sense"]) for r in tomllib.loads(SPEC_PATH.read_text())["rows"]
+            if str(r["id"]) in ("1", "2") for t in r["terms"]]
+    assert TERMS == want and len(TERMS) == 5
+
+
+def test_grid_is_the_product_of_its_codes():
+    sv = tomllib.loads(SPEC_PATH.read_text())["survey"]
+    names = survey_names(SPEC)
+    assert len(names) == len(set(names)) == len(sv["fet"]) * len(sv["rc"]) ** 2 * len(sv["pairs"]) == 225
+    for n in names:
+        c = conditions(n, SPEC)
+        fet, rc, pair = n.split("_", 2)
+        supply, temp = pair.split("_")
+        assert (c.fet, c.res, c.cap, c.vdd_factor, c.temp) == (
+            sv["fet"][fet], sv["rc"][rc[0]], sv["rc"][rc[1]], sv["supply"][supply], sv["temp"][temp])
+    # every corner and cross corner is a combination of the grid (by conditions)
+    keys = {_key(n) for n in names}
+    for c in all_corner_names(SPEC):
+        assert _key(c) in keys, c
+
+
+# ---- bound: the least for ">=", the greatest for "<=", in either order ----
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_bound_takes_the_least_or_greatest_in_either_order(order):
+    vals = {"a": {"x": 1.0}, "b": {"x": 2.0}}
+    figures = {k: vals[k] for k in order}
+    assert bound(figures, "x", ">=") == ("a", 1.0)
+    assert bound(figures, "x", "<=") == ("b", 2.0)
+
+
+def test_bound_without_figures_or_sense_raises():
+    with pytest.raises(SurveyError):
+        bound({}, "x", ">=")
+    with pytest.raises(SurveyError):
+        bound({"a": {"x": 1.0}}, "x", "report")
+
+
+# ---- the gate on the recorded surveys ----
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_recorded_survey_bounds_are_judged_corners(kit):
+    rec = load_record(record_path(kit))
+    bounds = check_record(rec, CELL, kit, SPEC)
+    for topo, b in bounds.items():
+        for q, (name, v) in b.items():
+            print(f"{kit} {topo} {q}: bound {v:.6g} at {name}")
+    for line in without_figure(rec):
+        print(f"{kit}: {line}")
+    assert cover_problems(bounds, kit, SPEC) == []
+
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_recorded_survey_was_written_by_the_reference_run(kit):
+    rec = load_record(record_path(kit))
+    assert rec["command"] == f"irtad survey --pdk {kit} --cell {CELL.NAME} --record"
+    assert render(rec) == record_path(kit).read_text()
+
+
+# ---- planted records ----
+
+def _record(kit="sky130A") -> dict:
+    """A record over the whole grid with figures well inside every limit, each combination's figures unequal, and
+    the bound of every term at tt."""
+    names = survey_names(SPEC)
+    rec = {"format": "irtad-survey 1", "kit": kit, "cell": CELL.NAME, "command": "irtad survey", "commit": "c",
+           "sources_sha256": "s", "netlist_sha256": "n", "terms": [q for q, _ in TERMS],
+           "topologies": list(SPEC["topologies"]), "not_composed": {}}
+    for topo in SPEC["topologies"]:
+        figs = {}
+        for i, n in enumerate(names):
+            figs[n] = [(100.0 + i if s == ">=" else -100.0 - i) for _, s in TERMS]
+        tt = next(n for n in names if _key(n) == _key("tt"))
+        figs[tt] = [(50.0 if s == ">=" else -50.0) for _, s in TERMS]
+        named = {n: dict(zip((q for q, _ in TERMS), v)) for n, v in figs.items()}
+        rec[topo] = {"load": "{}", "figures": figs, "undecided": {},
+                     "bounds": {q: bound(named, q, s)[0] for q, s in TERMS}}
+    return tomllib.loads(render(rec))
+
+
+def _rebound(rec: dict) -> dict:
+    for topo in rec["topologies"]:
+        named = {n: dict(zip(rec["terms"], v)) for n, v in rec[topo]["figures"].items()}
+        rec[topo]["bounds"] = {q: bound(named, q, s)[0] for q, s in TERMS}
+    return rec
+
+
+OUTSIDE = next(n for n in survey_names(SPEC) if n.startswith("sf_nh_"))
+PLANTS = [(topo, i) for topo in SPEC["topologies"] for i in range(len(TERMS))]
+
+
+def test_planted_record_with_every_bound_at_a_corner_passes():
+    rec = _record()
+    assert cover_problems(check_record(rec, CELL, "sky130A", SPEC), "sky130A", SPEC) == []
+
+
+@pytest.mark.parametrize("topo, i", PLANTS)
+@pytest.mark.parametrize("past", [True, False])
+def test_one_combination_just_past_the_bound_is_the_one_named(topo, i, past):
+    """One term of one topology at a combination outside the corners and cross corners: just past the bound at tt
+    (below it for ">=") it alone is named; just inside, nothing."""
+    assert OUTSIDE not in all_corner_names(SPEC)
+    rec = _record()
+    sense = TERMS[i][1]
+    worst = 50.0 if sense == ">=" else -50.0
+    d = 1e-9 * (-1 if sense == ">=" else 1)
+    rec[topo]["figures"][OUTSIDE][i] = worst + (d if past else -d)
+    probs = cover_problems(check_record(_rebound(rec), CELL, "sky130A", SPEC), "sky130A", SPEC)
+    if past:
+        assert len(probs) == 1 and probs[0].startswith(f"{topo} {TERMS[i][0]}: {OUTSIDE}"), probs
+    else:
+        assert probs == []
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda r: r["cifb"]["figures"].pop("tt_nn_nv_room"), "each combination of the grid once"),
+    (lambda r: r["not_composed"].update(tt_nn_nv_room="x"), "each combination of the grid once"),
+    (lambda r: r["ciff"]["undecided"].update(tt_xx_nv_room="x"), "each combination of the grid once"),
+    (lambda r: r["cifb"]["figures"]["ss_hl_lv_cold"].__setitem__(3, math.nan), "finite numbers"),
+    (lambda r: r["cifb"]["figures"]["ss_hl_lv_cold"].pop(), "finite numbers"),
+    (lambda r: r["cifb"]["figures"].update(ss_hl_lv_cold=[1, 2, 3, 4, 5]), "finite numbers"),
+    (lambda r: r["cifb"]["bounds"].update(pm="ss_hl_lv_cold"), "its figures give"),
+    (lambda r: r["ciff"]["bounds"].pop("cmfb_pm"), "its figures give"),
+    (lambda r: r.update(terms=r["terms"][:-1]), "judged terms"),
+    (lambda r: r.update(topologies=["cifb"]), "topologies"),
+    (lambda r: r.pop("ciff"), "lacks"),
+    (lambda r: r.update(kit="ihp-sg13g2"), "of kit"),
+    (lambda r: r.pop("commit"), "'commit' missing"),
+    (lambda r: r.pop("not_composed"), "not_composed"),
+])
+def test_garbled_record_raises(edit, match):
+    rec = _record()
+    edit(rec)
+    with pytest.raises(SurveyError, match=match):
+        check_record(rec, CELL, "sky130A", SPEC)
+
+
+def test_missing_or_unreadable_record_raises(tmp_path):
+    with pytest.raises(SurveyError, match="missing"):
+        load_record(tmp_path / "nokit.toml")
+    (tmp_path / "cut.toml").write_text(record_path("sky130A").read_text()[:-400] + "\nx = [")
+    with pytest.raises(SurveyError, match="cannot be read"):
+        load_record(tmp_path / "cut.toml")
+    (tmp_path / "fmt.toml").write_text(record_path("sky130A").read_text().replace("irtad-survey 1", "irtad-survey 0"))
+    with pytest.raises(SurveyError, match="format"):
+        load_record(tmp_path / "fmt.toml")
+
+
+def test_without_figure_lists_undecided_and_not_composed():
+    rec = _record()
+    assert without_figure(rec) == []
+    rec["not_composed"]["tt_nh_nv_room"] = "no rescap"
+    rec["ciff"]["undecided"]["ff_ll_hv_hot"] = "railed"
+    rec["ciff"]["figures"].pop("ff_ll_hv_hot")
+    lines = without_figure(rec)
+    assert len(lines) == 2 and "tt_nh_nv_room" in lines[0] and "ciff" in lines[1] and "ff_ll_hv_hot" in lines[1]
+
+
+def test_survey_figures_are_row_figures_terms():
+    """The survey takes each judged term from the same bench output as row_figures (stored raw outputs of an
+    extracted run, tests/cases/integrator)."""
+    import json
+    from pathlib import Path
+
+    raw = json.loads((Path(__file__).parent / "cases" / "integrator" / "raw_extracted.json").read_text())["raw"]
+    assert raw
+    for corner, r in raw.items():
+        sf = CELL.survey_figures(r)
+        rf = CELL.row_figures(r)
+        assert sf == {q: rf[q] for q, _ in TERMS}, corner
+        assert set(CELL.measure.SURVEY_BENCHES) <= set(r)
+
+
+def test_survey_command_exit_status(monkeypatch, tmp_path, capsys):
+    """`irtad survey` exits 2 on an unknown kit, 1 when a bound is not a judged corner (naming it), 0 otherwise;
+    flow.survey is stood in for here (tests/test_cells.py runs it on the flow's extraction)."""
+    from irtad import cli, flow
+
+    assert cli.main(["survey", "--pdk", "nokit"]) == 2
+    monkeypatch.setattr(flow, "survey", lambda kit, cell, build, record=False: (tmp_path / "s.toml", ["cifb pm: x"]))
+    assert cli.main(["survey", "--pdk", "sky130A", "--build", str(tmp_path)]) == 1
+    assert "cifb pm: x" in capsys.readouterr().err
+    monkeypatch.setattr(flow, "survey", lambda kit, cell, build, record=False: (tmp_path / "s.toml", []))
+    assert cli.main(["survey", "--pdk", "sky130A", "--build", str(tmp_path)]) == 0
