@@ -166,14 +166,20 @@ def check_record(rec: dict, cell, kit_name: str, spec: dict | None = None) -> di
     return out
 
 
+def judged_name(name: str, kit: str, spec: dict | None = None) -> str | None:
+    """The corner or cross corner of the kit in the specification whose conditions are those of `name` (a corner,
+    cross corner or combination of the survey grid; tt is the grid's tt_nn_nv_room, for instance), or None."""
+    spec = spec if spec is not None else load_spec()
+    want = _key(conditions(name, spec))
+    return next((c for c in all_corner_names(spec, kit) if _key(conditions(c, spec)) == want), None)
+
+
 def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], kit: str, spec: dict | None = None) -> list[str]:
     """Each bound (topology, term) whose combination is not a corner or one of the kit's cross corners of the
-    specification: neither by name nor by conditions (tt is the grid's tt_nn_nv_room, for instance)."""
+    specification (judged_name)."""
     spec = spec if spec is not None else load_spec()
-    judged = {_key(conditions(c, spec)) for c in all_corner_names(spec, kit)}
     return [f"{topo} {q}: {name} ({v:.6g}) is not a corner or cross corner of {kit} in the specification"
-            for topo, b in bounds.items() for q, (name, v) in b.items()
-            if _key(conditions(name, spec)) not in judged]
+            for topo, b in bounds.items() for q, (name, v) in b.items() if judged_name(name, kit, spec) is None]
 
 
 def _key(c) -> tuple:

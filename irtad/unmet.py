@@ -175,13 +175,15 @@ def _recomputed(path: Path, raw, figures, stored, figures_fn, checks_fn, what: s
 
 def current_cross(res: dict, cell_name: str, path: Path, spec: dict | None = None) -> dict:
     """The cross corners' figures of results that current_results accepted: {cross corner: figures}, when the run
-    measured exactly the specification's cross corners of the results' kit and each one's figures and independent checks recompute from
-    its raw outputs (the cell's row_figures and row_cross_checks); UndecidedError naming why not."""
+    measured exactly the specification's cross corners of the results' kit and each one's figures and independent
+    checks recompute from its raw outputs (the cell's row_figures and row_cross_checks); UndecidedError naming why
+    not."""
     from .cells import get_cell
 
-    names = cross_corner_names(res.get("kit"), spec) if res.get("kit") in (spec or load_spec())["kits"] else None
-    if names is None:
+    spec = spec or load_spec()
+    if res.get("kit") not in spec["kits"]:
         raise UndecidedError(f"results file {path} names no kit of the specification: {res.get('kit')!r}")
+    names = cross_corner_names(res["kit"], spec)
     for key in ("raw_cross", "cross_corners", "cross_corner_checks"):
         if key not in res:
             raise UndecidedError(f"results file {path} has no '{key}': measure again (the extracted view measures "

@@ -298,24 +298,14 @@ def _grid_name(entry: dict, kit: dict) -> str | None:
     return None
 
 
-def _judged_name(grid_name: str, kit_name: str) -> str | None:
-    """The corner or cross corner of the kit in the specification with the grid combination's conditions, if
-    any."""
-    from irtad.spec import all_corner_names, conditions
-
-    def key(n):
-        c = conditions(n)
-        return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
-
-    return next((n for n in all_corner_names(kit=kit_name) if key(n) == key(grid_name)), None)
-
-
 def test_cmfb_corner_case(flow_run, tmp_path):
     """Case c-cmfb-corner: the CMFB loop's margin at each of the case's combinations on this kit (CIFB load,
     extracted view) is the case's, and the least CMFB margin the flow prints for row 2 on the kit (over the corners
     and cross corners, each topology's load) is no greater than the case's least. An entry that is a corner or cross
     corner is read from the flow's results; any other is run here with the CMFB loop's two benches (Tian's and
     Middlebrook's probe, which must agree as the flow's independent check asks)."""
+    from irtad.survey import judged_name
+
     kit, cell = flow_run["kit"], flow_run["cell"]
     name = kit["kit"]["name"]
     entries = {k: e for k, e in tomllib.loads(CMFB_CASE.read_text()).items() if e["kit"] == name}
@@ -328,7 +318,7 @@ def test_cmfb_corner_case(flow_run, tmp_path):
     for case_name, e in sorted(entries.items()):
         grid = _grid_name(e, kit)
         assert grid is not None, f"{case_name}: no combination of the survey grid has the case's conditions"
-        judged = _judged_name(grid, name)
+        judged = judged_name(grid, name)
         if judged is not None:
             table = res["corners"] if judged in res["corners"] else res["cross_corners"]
             pm, pm_mb = table[judged]["cmfb_pm"], res["raw" if judged in res["corners"] else "raw_cross"][judged][
@@ -368,7 +358,7 @@ def test_survey_agrees_with_the_flow(flow_run):
     the reference run `irtad survey --record` is then due. A combination the survey left without a figure that is a
     corner or cross corner fails too."""
     from irtad.spec import all_corner_names, survey_names
-    from irtad.survey import load_record, record_path
+    from irtad.survey import judged_name, load_record, record_path
 
     kit, cell = flow_run["kit"], flow_run["cell"]
     name = kit["kit"]["name"]
@@ -376,7 +366,7 @@ def test_survey_agrees_with_the_flow(flow_run):
     assert rec["cell"] == cell.NAME
     by_judged = {}
     for g in survey_names():
-        j = _judged_name(g, name)
+        j = judged_name(g, name)
         if j is not None:
             by_judged[j] = g
     assert sorted(by_judged) == sorted(all_corner_names(kit=name))

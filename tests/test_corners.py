@@ -84,7 +84,7 @@ def test_kit_realises_exactly_the_specifications_corner_words(kit):
     """The kit file maps each FET, R and C word the specification may use, and no other, to a section."""
     words = {w for c in file_corner_conditions(SPEC_FILE).values() for w in (c["fet"], c["res"], c["cap"])}
     words |= set(SPEC_FILE["survey"]["fet"].values()) | set(SPEC_FILE["survey"]["rc"].values())
-    mapped = set(kit["corner_sections"]["fet"]) | set(kit["corner_sections"]["res"]) | set(kit["corner_sections"]["cap"])
+    mapped = {w for key in ("fet", "res", "cap") for w in kit["corner_sections"][key]}
     assert mapped == words
     assert set(kit["corner_sections"]) == {"fet", "res", "cap"}
     assert tuple(all_corner_names(load_spec(), KIT)) == CORNERS
@@ -175,7 +175,8 @@ def test_corner_conditions_are_not_swapped(kit):
     lambda s: s.pop("survey"),
 ], ids=["no nominal supply", "no supply factor", "temperature a string", "no tt conditions",
         "no conditions table", "ff not a corner", "no cross corners", "a cross corner that is a corner",
-        "conditions of a cross corner", "a cross corner not of the grid", "a kit without cross corners", "a supply code missing",
+        "conditions of a cross corner", "a cross corner not of the grid", "a kit without cross corners",
+        "a supply code missing",
         "a survey temperature a string", "an unknown FET word", "no survey table"])
 def test_garbled_or_missing_specification_entry_raises(kit, edit):
     spec = copy.deepcopy(SPEC_FILE)

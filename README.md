@@ -21,7 +21,7 @@ make test    # creates .venv if needed, runs the whole test suite as CI does
 ```
 
 `make run` runs, for the integrator on sky130A (`make run PDK=ihp-sg13g2` on SG13G2): generator -> layout -> DRC -> LVS -> extraction -> benches at
-tt, ss, ff on the extracted netlist, and the benches of rows 1 and 2 at the specification's cross corners ("Corners"
+tt, ss, ff on the extracted netlist, and the benches of rows 1 and 2 at the kit's cross corners ("Corners"
 below), once with each topology's load on the outputs (CIFB's, then CIFF's: "The integrator" below) -> the unmet
 list. Reports land in `build/sky130A/integrator/reports/` (`drc.txt`, `lvs/`,
 `figures_cifb.txt`, `figures_ciff.txt`), the extracted netlist in `build/sky130A/integrator/integrator_pex.spice`,
@@ -58,16 +58,17 @@ fails when either fails or a table is missing.
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the load each topology puts on its outputs in the benches (from synth's coefficient files) | `irtad/cells/integrator/load.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
-| kit files (the only place a kit differs: models, how the kit realises each corner, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
+| kit files (the only place a kit differs: models, the library section of each FET, R and C corner word, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
 | loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
 | the coefficient files synth writes, and the kits' measured RC corners | `tests/cases/synth/cifb.toml`, `ciff.toml`, `rc_corners.toml` |
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
 | sim's summaries and the amplifier figures its estimator reads | `tests/cases/sim/cifb.toml`, `ciff.toml`, `integrator_sky130A.toml` |
-| specification (the only place a limit lives; also each kit's nominal supply and the corners' conditions) | `irtad/specification.toml` |
+| specification (the only place a limit lives; also each kit's nominal supply, the corners' conditions and the survey grid) | `irtad/specification.toml` |
 | sign-off tools, one module per tool; each kit file's `[signoff]` names the tool of each step | `irtad/signoff/magic_drc.py` (Magic DRC), `netgen_lvs.py` (netgen LVS, with the project's set-up `netgen_per_unit.tcl`), `magic_pex.py` (Magic extraction), `klayout_drc.py` and `klayout_lvs.py` (the kit's KLayout decks); `magic.py` runs Magic |
 | ngspice runner, corner libraries, kit devices as hdl21 modules, netlister | `irtad/ngspice.py`, `corners.py`, `devices.py`, `netlist.py` |
 | the flow of a cell (gen, layout, drc, lvs, pex, measure) | `irtad/flow.py` |
 | the check, the unmet list, what is built | `irtad/check.py`, `irtad/unmet.py`, `irtad/inventory.toml` |
+| the survey that chooses the cross corners (`irtad survey`): its records, and the code that reads and runs it | `records/survey/sky130A.toml`, `records/survey/ihp-sg13g2.toml`; `irtad/survey.py`, `irtad/flow.py` (`survey`) |
 | rows once met (CI fails when one is missed) | `records/met.toml` |
 | planted faults (patches applied to copies) and listed misses | `tests/faults/`, `tests/misses.toml` |
 | cases named in issues, copied from the shared folder (e.g. c-row2-load, each topology's load and row-2 verdict) | `tests/fixtures/` |
@@ -79,8 +80,9 @@ irtad gen     --pdk sky130A --cell integrator      # schematic netlist + layout 
 irtad layout  --pdk sky130A --cell integrator      # runs the layout script (Magic; on ihp-sg13g2 `klayout -zz -r`)
 irtad drc|lvs|pex --pdk sky130A --cell integrator  # also: make drc lvs pex PDK=sky130A CELL=integrator (or PDK=ihp-sg13g2)
 irtad measure --pdk sky130A --cell integrator --corners tt,ss,ff [--view schematic] [--topology cifb|ciff]
-              [--cross-corners LIST|none]              # default: the specification's cross corners (extracted view)
+              [--cross-corners LIST|none]              # default: the kit's cross corners (extracted view); any survey-grid name
 irtad run     --pdk ihp-sg13g2 --cell integrator --corners tt,ss,ff   # the whole flow on SG13G2
+irtad survey  --pdk sky130A --cell integrator [--record]   # rows 1 and 2 over the survey grid ("Corners"); --record: the reference run
 irtad unmet                                         # the one list of unmet figures
 irtad synth cifb|ciff [--fs 6.4e6] [--bw 25e3] [--pdk sky130A|ihp-sg13g2] [--build DIR] [--out DIR]
 python benchmarks/synth_speed.py                    # samples/s of the CT simulator and of a plain-Python DT loop
@@ -110,8 +112,8 @@ drawn from it ("NOT the reference run"). A coefficient file synthesised at anoth
 part, is refused by the cells and benches with one line (`irtad gen` exits 1), never used.
 
 `irtad unmet` exits 0 when no row once met is missed, 3 when a row recorded in `records/met.toml` is missed now
-(after printing the whole list), and 4 when the met record, the specification, the inventory or the misses list
-cannot be read; `irtad run` ends with the same codes on the rows of its own kit and cell (above). It prints a cell's row as met for a topology only from the extracted view's results file of that
+(after printing the whole list), and 4 when the met record, the specification, the inventory, the misses list or a
+survey record cannot be read; `irtad run` ends with the same codes on the rows of its own kit and cell (above). It prints a cell's row as met for a topology only from the extracted view's results file of that
 topology's load (`results_<topology>.json`) of the current commit and sources, whose load is the one synth's
 coefficient file gives now, whose netlist is in the build unchanged, whose figures recompute from its raw outputs,
 and whose independent checks all agree. `irtad measure` without `--topology` measures each topology in turn; an
@@ -301,82 +303,110 @@ amplifier's crossover moves with its nulling resistor (the R corner, and on SG13
 -2300 ppm/K) and its Miller cap (the C corner) as much as with its FETs. At ss the high R raises the crossover that
 the slow FETs lower, and at ff the low R lowers it, so tt, ss and ff alone printed row 2 as met on both kits.
 
-The cross corners. Rows 1 and 2 are therefore also judged at the specification's `cross_corners`, on the extracted
-view, from the benches of those rows and their independent checks only (op, DC gain and its DC slope, the
-differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's probe): `irtad measure` and
-`irtad run` run them by default (`--cross-corners`), the figure table prints them in a section of their own, and the
-unmet list holds each row there as a check of its own. Names:
-`<FET>_<R><C>_<supply>_<temperature>`, h/l the kit's high/low R or C, lv/hv 0.9/1.1 x the nominal supply, cold/hot
--40/125 C. A survey ran FET corners tt, ss, ff, sf, fs x R corners nominal, high, low x C corners nominal, high, low x
-supply and temperature (nominal and 27 C; 0.9 x and 125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C), 125
-combinations per kit. The cross corners are, among its 75 combinations with tt, ss or ff FETs, those that bound a
-figure of rows 1 and 2 on a kit, and the two of the case c-cross-corner (fast FETs with high R and C at 1.1 x and
--40 C, slow FETs with low R and C at 0.9 x and 125 C):
+The cross corners. Rows 1 and 2 are therefore also judged at each kit's cross corners (the specification's
+`[cross_corners]`), on the extracted view, from the benches of those rows and their independent checks only (op, DC
+gain and its DC slope, the differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's
+probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure table prints them in a
+section of their own, and the unmet list holds each row there as a check of its own. Names:
+`<FET>_<R><C>_<supply>_<temperature>`: FET tt, ss, ff, sf (slow nfets with fast pfets), fs (fast nfets with slow
+pfets); R and C n, h, l (the kit's nominal, high, low); supply nv, lv, hv (1.0, 0.9, 1.1 x the nominal); temperature
+room, cold, hot (27, -40, 125 C).
 
-| cross corner | bounds in the survey |
-|---|---|
-| ff_hh_hv_cold, ss_ll_lv_hot | the case's |
-| ss_hl_lv_cold | SG13G2's least phase margin |
-| ss_lh_hv_hot | SG13G2's least UGF among the combinations where both kits' benches converge |
-| ff_ll_lv_hot | both kits' least DC gain |
-| ss_hl_hv_cold | SKY130's least phase margin |
-| ss_lh_lv_hot | SKY130's least UGF |
+How they are chosen: the survey (`irtad survey --pdk <kit> --cell integrator --record`). The specification's
+`[survey]` grid is every combination of 5 FET corners x 3 R corners x 3 C corners x 5 supply-temperature pairs
+(1.0 x and 27 C; 0.9 x and 125 C; 1.1 x and -40 C; 0.9 x and -40 C; 1.1 x and 125 C): 225 combinations. At each one
+that the kit's libraries compose, with each topology's load, the survey runs the benches each judged term of rows 1
+and 2 is taken from (DC gain; the differential loop gain by Middlebrook's probe, its UGF and PM; the CMFB and the
+all-common-mode loop gains by Tian's probe, their PM) and writes `records/survey/<kit>.toml`: each combination's five
+figures, or why it has none. That run is the reference run and the only way the file changes. The cross corners of a
+kit are then the combinations that bound a term on that kit for either load, where tt, ss or ff does not, and the
+seven earlier ones (below). `tests/test_survey.py` fails when a bound of a record is not one of the kit's corners or
+cross corners, or when a record is missing, cut or does not hold the specification's grid, terms and topologies; the
+flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with the flow's
+own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not run in CI:
+its reference runs here took 17 minutes on SKY130 (8 cores, beside other runs) and 50 minutes on SG13G2 (5 cores).
 
-What they give (extracted view, Middlebrook's probe, CIFB load; `irtad measure --pdk <kit> --cell integrator` with the
-sources that added the cross corners, on the extracted netlists of commit 052d6bc's flow, no seed involved):
+What the records hold (the extractions `irtad gen`, `irtad layout` and `irtad pex` wrote at commit ed65fec for each
+kit, whose layout the survey commits leave unchanged; SKY130 surveyed at commit 88dcf7d, SG13G2 at commit b42b61d, the
+kit's mapping of its FET words being the same at both for SG13G2; no seed involved). The least of each judged term over
+the grid, and where (the unmet list prints the same figures, measured again by the flow at the cross corners with
+every independent check):
 
-| | SKY130 CIFB | SG13G2 CIFB |
-|---|---|---|
-| least DC gain | 56.68 dB at ff_ll_lv_hot | 54.13 dB at ff_ll_lv_hot |
-| least UGF | 43.8 MHz at ss_lh_lv_hot | 40.4 MHz at ss_lh_hv_hot |
-| least PM | 61.58 deg at ss_hl_hv_cold | 32.73 deg at ss_hl_lv_cold |
-| at ff_hh_hv_cold | 102.5 MHz, 71.13 deg | 155.7 MHz, 43.68 deg |
-| least CMFB loop PM (Tian) | 42.12 deg at ss_hl_lv_cold | 49.08 deg at ss_hl_lv_cold |
-| least all-CM loops PM (Tian) | 83.99 deg at ff_hh_hv_cold | 108.77 deg at ff_hh_hv_cold |
-| rows 1 / 2 at the cross corners | met / MISSED (UGF, CMFB PM) | met / MISSED (UGF, PM, CMFB PM) |
+| least | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
+|---|---|---|---|---|
+| DC gain | 56.52 dB at sf_lh_lv_hot | 56.69 dB at sf_lh_lv_hot | 54.08 dB at sf_ln_lv_hot | 54.23 dB at sf_ln_lv_hot |
+| UGF | 42.2 MHz at sf_lh_lv_hot | 10.0 MHz at sf_lh_lv_hot | 40.2 MHz at fs_lh_hv_hot | 10.3 MHz at ss_lh_lv_hot |
+| PM | 57.24 deg at sf_ll_lv_cold | 16.74 deg at sf_ll_lv_cold | 32.80 deg at ss_hl_lv_cold | 19.62 deg at fs_ll_hv_hot |
+| CMFB loop PM | 30.11 deg at sf_hl_lv_cold | 60.16 deg at sf_hl_lv_cold | 47.52 deg at ss_ll_lv_cold | 65.05 deg at ss_hl_lv_cold |
+| all-CM loops PM | 81.81 deg at fs_hh_hv_cold | 83.43 deg at sf_hl_lv_cold | 107.99 deg at ss_ll_lv_cold | 76.41 deg at ss_hl_lv_cold |
 
-The common-mode loops' rows are from `irtad measure --pdk <kit> --cell integrator --corners tt,ss,ff --view
-extracted` on a clone of commit 14199ca with the all-CM benches' nodesets of commit a3672e4, on that clone's own
-`irtad run` extraction; every independent check agreed (119 per kit and load at the cross corners); the other rows
-of this table are the same to the digits shown in that run. The CMFB loop's margin also misses 55 deg on SG13G2 at
-ss_ll_lv_hot (54.76 deg); with the CIFF load it holds at every cross corner (least 66.23 deg on SKY130, 64.99 deg
-on SG13G2). It is least at slow FETs with high R and low C at -40 C on both kits: the output sense strings' R (high
-R corner) and the error pair's gm there, not looked into further. SG13G2 carries bypass caps across its output
+Row 2 is missed at these bounds on both kits and loads; row 1 holds (least 54.08 dB, SG13G2 at sf_ln_lv_hot). The
+CMFB loop's margin is least at slow nfets (SKY130: slow nfets with fast pfets; SG13G2: slow FETs) at 0.9 x and
+-40 C: on SKY130 with high R and low C (30.11 deg at sf_hl_lv_cold; 38.38 deg at sf_ll_lv_cold, the SKY130 entry of
+the case c-cmfb-corner of `tests/fixtures/`), on SG13G2 with low R and low C (47.52 deg at ss_ll_lv_cold, where the
+case also has it; ss_hl_lv_cold gives 49.23 deg). The earlier README printed 42.12 and 49.08 deg at ss_hl_lv_cold as
+the least: the cross corners were then chosen on the differential figures and the DC gain only. Why it falls there was not looked into further; the
+output sense strings' R and the error pair's gm are the likely terms. SG13G2 carries bypass caps across its output
 sense strings for this loop's margin (XCSA/XCSB); SKY130 has none; neither was resized here.
 
 Row 2 at the CIFB load is therefore not met on either kit: it is met at tt, ss and ff (and stays recorded as met
 there, so a miss at those corners fails CI) and missed at the cross corners, where it stands on the unmet list with
-these figures (and the CMFB loop's margin, above). Row 1 is met at the cross corners on both kits and loads, and is
-recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed
+the figures above (the flow's, measured again at each kit's cross corners). Row 1 is met at the cross corners on
+both kits and loads, and is recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed
 at the cross corners as at the corners. The cause of the UGF and differential PM misses is the compensation: the
 nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2) and the nulling zero sits below the
-crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to 160 MHz over the survey. Making the nulling
-resistance a triode nfet alone was tried on SG13G2, on the schematic and on scratch edits of the extracted netlist
+crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to 160 MHz over the survey's earlier grid
+(commit 052d6bc). Making the nulling resistance a triode nfet alone was tried on SG13G2, on the schematic and on scratch edits of the extracted netlist
 (the integrator's design notes, section "The cross corners"): it narrows the UGF's spread from 4 to about 1.9 times,
 but no size tried holds row 2 at every combination (extracted, nfet 4/0.75: UGF 36.8 to 68.3 MHz, PM 45.1 to 77.8
 deg); the redesign is not done.
 
-What the cross corners leave out, from the survey (the same benches: op, DC gain and the loop gain by Middlebrook's
-probe, CIFB load, on the same extracted netlists):
-- The FET skew corners (slow nfets with fast pfets, and the reverse) are not among them. In the survey they bound two
-  SKY130 figures: the least PM, 57.24 deg at fs with low R and C at 0.9 x and -40 C, and the least UGF, 42.2 MHz at fs
-  with low R and high C at 0.9 x and 125 C; on SG13G2 the least PM at sf (34.09 deg, high R and low C at 0.9 x and
-  -40 C) lies above ss_hl_lv_cold's.
-- On SKY130, 11 of the 125 combinations (among them tt and ff FETs at 1.1 x and 125 C, and sf FETs at the nominal
-  supply and 27 C) gave no figure: the benches reached a non-physical operating point (both outputs above the
-  supply, 2.4 to 3.1 V, or below ground, -1.1 V; xhigh_po's model out of its range, as `irtad/cells/integrator/
-  measure.py` describes) and the railed check refused it. Those combinations are undecided; ss_lh_hv_hot was taken
-  for SG13G2's least UGF because tt FETs with low R and high C at 1.1 x and 125 C (40.25 MHz on SG13G2) is one of them
-  on SKY130.
-- The survey was a scratch script (not part of the project) that ran the integrator's own benches through the flow's
-  bench runner at each combination, on the extracted netlists of commit 052d6bc (`make run` and `make run
-  PDK=ihp-sg13g2`); its figures at tt, ss, ff and the cross corners equal the ones `irtad measure` prints.
+The cross corners of each kit:
+
+| cross corner | kit | bounds in the survey |
+|---|---|---|
+| ff_hh_hv_cold, ss_ll_lv_hot | both | the case c-cross-corner's (fast FETs with high R and C at 1.1 x and -40 C, slow FETs with low R and C at 0.9 x and 125 C) |
+| ss_hl_lv_cold, ss_lh_hv_hot, ff_ll_lv_hot, ss_hl_hv_cold, ss_lh_lv_hot | both | bounds of an earlier survey on tt, ss and ff FETs and five R-C pairs (commit 052d6bc), kept; on SG13G2 ss_hl_lv_cold still bounds the CIFB PM and the CIFF CMFB and all-CM PM, ss_lh_lv_hot the CIFF UGF |
+| sf_lh_lv_hot, sf_ll_lv_cold, sf_hl_lv_cold, fs_hh_hv_cold | SKY130 | least DC gain and UGF (both loads); least PM (both loads); least CMFB PM (both loads) and all-CM PM (CIFF); least all-CM PM (CIFB) |
+| sf_ln_lv_hot, fs_lh_hv_hot, ss_ll_lv_cold, fs_ll_hv_hot | SG13G2 | least DC gain (both loads); least UGF (CIFB); least CMFB and all-CM PM (CIFB); least PM (CIFF) |
+
+Each kit has its own list: a combination one kit needs may not be composed or decided on the other (SG13G2's
+sf_ln_lv_hot is not composed on SKY130), and each kit runs only its own bounds.
+
+What the survey leaves out:
+- On SKY130 the combined library composes 125 of the 225 combinations: those whose R and C corners are both nominal,
+  both high, both low, or high with low either way. A nominal R with a high or low C (or the reverse) has no set of
+  the library's legacy R and C files (rescap/res_*__cap_*.spice, which hold the contact and via resistances of the
+  same corner pair), and `irtad.corners` refuses to compose it rather than take another pair's. The other 100 are
+  written as not composed, and the unmet list says so. SG13G2 composes all 225.
+- 15 SKY130 combinations gave no figure (11 at the CIFB load, 15 at the CIFF load): tt and ff FETs at 1.1 x and
+  125 C (some R-C pairs), sf FETs with low R at 1.1 x and 125 C, fs FETs at the nominal supply and 27 C, and, at the
+  CIFF load only, ff FETs with low R at 0.9 x and -40 C. The benches reached a non-physical operating point (outputs above the supply, 2.4 to 3.0 V, or below ground, -1.1 V; or one output at 1.9 V and the
+  other at -0.9 V; xhigh_po's model out of its range, as `irtad/cells/integrator/measure.py` describes) and the
+  railed check refused it. They are undecided: no figure is taken from them, and the unmet list names them. Every
+  SG13G2 combination gave a figure at both loads.
+- Supplies and temperatures other than the grid's five pairs (for instance 0.9 x at 27 C, or 1.0 x at -40 C) are not
+  surveyed.
 - ngspice applies no temperature coefficient to SKY130's xhigh_po body (the listed misses in
   `tests/test_synth_rc_corners.py`), so SKY130's hot and cold combinations do not move the nulling resistor as the
   silicon would.
+- The survey takes the CMFB and all-CM margins from Tian's probe and the differential figures from Middlebrook's,
+  as the flow does; the other probe of each loop (and the DC gain's slope check) runs only at the corners and cross
+  corners, where the flow's independent checks hold them.
+- SKY130's FET skew sections are named the other way round from what they do: the library's header calls `sf`
+  "Slow N/Fast P", but `sf` gives the nfet more current and the pfet less than tt (measured in
+  `tests/test_corners.py`), so the kit file maps the specification's sf (slow nfets, fast pfets) to the section `fs`.
+  The case c-cmfb-corner names its SKY130 entry by the section (`fs`): that is the project's sf_ll_lv_cold.
 
-The kit file says only how the kit realises each corner and cross corner (on SKY130 the combined library's FET section
-and its R and C parameter files, composed by `irtad/corners.py`; on SG13G2 one section of each corner library).
+The survey grid's count and the earlier text: before commit b42b61d the README described a survey of "FET corners
+tt, ss, ff, sf, fs x R corners nominal, high, low x C corners nominal, high, low x supply and temperature" as 125
+combinations per kit; 5 x 3 x 3 x 5 is 225, and that survey had run 5 R-C pairs (nominal, high, low, high-low,
+low-high), not 9, and chose among its tt, ss and ff combinations only. It was a scratch script outside the project;
+the one above replaces it.
+
+The kit file says only how the kit realises each FET, R and C corner word (its `[corner_sections]`: on SKY130 the
+combined library's FET section and its R and C parameter files, composed by `irtad/corners.py`; on SG13G2 one
+section of each corner library).
 
 Sign-off on SKY130: Magic's full DRC (`drc(full)`) with the antenna rules of the kit's tech file (Magic's
 `antennacheck` on the cell's extraction, each gate net past its limit counted as one error of rule
@@ -498,7 +528,12 @@ against the requirements' own values and the code's corners against the specific
 clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow of
 every built cell in both views at each topology's load (`tests/test_cells.py`, which also holds the case
 c-row2-load of `tests/fixtures/`: each topology's load on each kit, the row-2 verdict expected with it and an
-independent probe's figures, against the project's own runs), and the planted faults (`tests/test_faults.py`): input
+independent probe's figures, against the project's own runs; the case c-cmfb-corner: the CMFB loop's margin at each
+of its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than the
+case's least; and each kit's recorded survey against the flow's figures at every corner and cross corner), the
+survey records against the specification (`tests/test_survey.py`: every bound of each kit, load and term of rows 1
+and 2 is one of the kit's corners or cross corners; planted records with one combination just past a bound, on each
+load and term, must be named, just inside must not; a missing, cut or garbled record fails), and the planted faults (`tests/test_faults.py`): input
 pair W quartered (measured with the CIFB load, at which the product meets rows 1 and 2; row 2 fails; row 1 does not
 and is a listed miss), the CMFB error pair drawn with m = 12 (the case c-cmfb-margin of `tests/fixtures/`; measured
 likewise; row 2 must fail on the CMFB loop's margin alone, its UGF and differential PM met), an integrator resistor

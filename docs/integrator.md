@@ -481,7 +481,12 @@ ss crossover from 67 to 80 MHz), which the CMFB holds within 12 mV of vcm here.
 
 The specification's corners pair slow FETs with high R and C and fast FETs with low R and C; its cross corners hold
 rows 1 and 2 where those pairings do not (README, section "Corners", which gives how they were chosen, the survey
-behind them and what it leaves out). Figures of the extracted views at each cross corner, each topology's load,
+behind them and what it leaves out). Since the survey became a command of the project (`irtad survey`, with the FET
+skew corners and all nine R-C pairs in its grid), each kit has its own cross corners: the seven below, and four more
+per kit at which a term of rows 1 and 2 is least in the survey (SKY130: sf_lh_lv_hot, sf_ll_lv_cold, sf_hl_lv_cold,
+fs_hh_hv_cold; SG13G2: sf_ln_lv_hot, fs_lh_hv_hot, ss_ll_lv_cold, fs_ll_hv_hot). The tables in this section are of
+the seven, from the runs they name; the survey's figures at every combination are in `records/survey/<kit>.toml`,
+and the unmet list prints each row at every cross corner of the kit. Figures of the extracted views at each cross corner, each topology's load,
 Middlebrook's probe (`irtad measure --pdk <kit> --cell integrator` with the sources that added the cross corners, on
 the extracted netlists of commit 052d6bc's flow; every independent check agrees, 63 per kit and topology; the
 common-mode loops' benches ran at the cross corners from commit 14199ca on, below):
@@ -518,7 +523,8 @@ same in that run.
 | ss_lh_lv_hot | 80.87 / 93.32 | 84.42 / 101.57 | 64.59 / 135.00 | 90.07 / 100.71 |
 
 The CMFB loop misses 55 deg with the CIFB load at ss_hl_lv_cold on both kits (42.12 and 49.08 deg) and on SG13G2 at
-ss_ll_lv_hot (54.76 deg); at the specification's corners it holds (least 60.78 deg at ff on SKY130, 60.62 deg at ss
+ss_ll_lv_hot (54.76 deg); the survey finds it least elsewhere, at 30.11 deg at sf_hl_lv_cold on SKY130 and 47.52 deg
+at ss_ll_lv_cold on SG13G2 (README, "Corners"), both now cross corners; at the specification's corners it holds (least 60.78 deg at ff on SKY130, 60.62 deg at ss
 on SG13G2). At ss_hl_lv_cold its crossover is the highest of the cross corners (7.72 MHz on SKY130, 6.13 MHz on SG13G2); why the margin falls at slow FETs,
 high R, low C and -40 C was not looked into. With the CIFF load c_ff1 slows the loop and it holds everywhere. These
 misses stand on the unmet list with row 2 at the cross corners; the CMFB loop was not resized.

@@ -14,10 +14,11 @@
   from the file of its FET corner in its first comment line, its R and C parameter includes and its two legacy
   rescap includes only, which name its own R and C corners (for high R with low C, `res_high__cap_low`, the
   library's `hl` section's files).
-- `fs_lh_lv_hot.lib`, `fs_ll_lv_cold.lib`, `fs_hl_lv_cold.lib`, `sf_hh_hv_cold.lib`: the same for the cross corners
+- `sf_lh_lv_hot.lib`, `sf_ll_lv_cold.lib`, `sf_hl_lv_cold.lib`, `fs_hh_hv_cold.lib`: the same for the cross corners
   on FET skew corners that the survey added (`irtad survey`), written by `irtad.corners.corner_lib` when they were
-  added. `fs_ll_lv_cold.lib` was compared with `ff.lib` by `diff` (comment lines left out): they differ in the FET
-  parameter file and the FET corner's legacy files only (`parameters_fet_fs`, `corners/fs`), the R and C files
+  added. The kit maps the specification's sf (slow nfets, fast pfets) to the library's section `fs` (the kit file
+  says why). `sf_ll_lv_cold.lib` was compared with `ff.lib` by `diff` (comment lines left out): they differ in the
+  FET parameter file and the FET corner's legacy files only (`parameters_fet_fs`, `corners/fs`), the R and C files
   being low in both; the other three were not compared line by line.
 - `conditions.cir`: written for this test, a bench template in the integrator benches' form (`${vdd}`,
   `${temp}`) that echoes back the supply and the temperature ngspice runs at (`temper` through a B source), so
