@@ -238,9 +238,10 @@ def pex(kit: dict, cell, build: Path, fresh: bool = True) -> Path:
 def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) -> dict[str, float]:
     """Run one bench at one corner; return its results.
 
-    A bench with an op_check is judged on the operating point it printed: a railed point raises
-    RailedOperatingPoint naming the point and its values, also when the run failed for another reason after
-    printing it (a loop gain on a railed point has no unity crossing: the railed point is the cause, not the
+    A bench with an op_check is judged on the operating point it printed: a railed point is first run again with
+    the kit's next operating-point search (its [models] op_searches), and when the last search's point is railed too
+    it raises RailedOperatingPoint naming the point and its values, also when the run failed for another reason
+    after printing it (a loop gain on a railed point has no unity crossing: the railed point is the cause, not the
     missing figure).
     """
     from .cells import RailedOperatingPoint
@@ -256,8 +257,10 @@ def _run_bench(kit, cell, bench, corner, duts: dict[str, str], run_dir: Path) ->
         return RailedOperatingPoint(f"bench {bench.name} at {corner}: railed operating point: {railed}"
                                     f" [run folder {run_dir}]{extra}")
 
+    refuse = None if bench.op_check is None else (lambda values: bench.op_check(values, vdd))
     try:
-        out = run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s)
+        # a railed point is run again with the kit's next operating-point search, if it has one (run_deck)
+        out = run_deck(deck, run_dir, kit, required=bench.outputs, timeout_s=bench.timeout_s, refuse=refuse)
     except NgspiceError as e:
         if bench.op_check is None:
             raise

@@ -19,6 +19,7 @@ import re
 import shutil
 import signal
 import subprocess
+from collections.abc import Callable
 from pathlib import Path
 
 from .kit import kit_path, load_kit
@@ -205,26 +206,28 @@ def kit_options(kit: dict) -> list[str]:
 
 # One operating-point search of a kit's [models] op_searches: the six arguments of ngspice's `optran` command
 # (direct Newton from the nodeset 1/0, gmin steps, source steps, then the transient operating point's step, final
-# time and ramp time; a final time of 0 leaves the transient operating point out).
-_OP_SEARCH_RE = re.compile(r"[01] [0-9]+ [0-9]+ 0 0 0")
+# time and ramp time; a final time of 0 leaves the transient operating point out), or "default": ngspice's own
+# search, no optran line.
+_OP_SEARCH_RE = re.compile(r"default|[01] [0-9]+ [0-9]+ 0 0 0")
+DEFAULT_SEARCH = "default"
 # What ngspice prints when an operating-point search found no point.
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
 def kit_op_searches(kit: dict) -> list[str | None]:
-    """The kit file's [models] op_searches, tried in order while a run's operating point is not found ([None]: one
-    run with ngspice's own search, when absent)."""
+    """The kit file's [models] op_searches, tried in order while a run's operating point is not found or is refused
+    (None stands for ngspice's own search: "default" in the kit file, or [None] when the entry is absent)."""
     searches = kit["models"].get("op_searches")
     if searches is None:
         return [None]
     if not isinstance(searches, list) or not searches or not all(
             isinstance(o, str) and _OP_SEARCH_RE.fullmatch(o) for o in searches):
         raise NgspiceError(f"kit {kit['kit']['name']}: [models] op_searches must be a non-empty list of optran "
-                           f"arguments '<0|1> <gmin steps> <source steps> 0 0 0', found {searches!r}")
+                           f"arguments '<0|1> <gmin steps> <source steps> 0 0 0' or 'default', found {searches!r}")
     if any(o.startswith("noopiter") for o in kit_options(kit)):
         raise NgspiceError(f"kit {kit['kit']['name']}: noopiter in ngspice_options and op_searches both set the "
                            f"direct Newton step")
-    return list(searches)
+    return [None if o == DEFAULT_SEARCH else o for o in searches]
 
 
 def spiceinit_text(kit: dict | str, attempt: int = 0) -> str:
@@ -276,15 +279,19 @@ def _fresh_run_dir(run_dir: Path) -> None:
 
 
 def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s: float = 600,
-             allow: tuple[str, ...] = (), env: dict[str, str] | None = None) -> dict[str, float]:
+             allow: tuple[str, ...] = (), env: dict[str, str] | None = None,
+             refuse: Callable[[dict[str, float]], str | None] | None = None) -> dict[str, float]:
     """Run `deck` (full deck text) with `ngspice -b` in the fresh folder `run_dir`; return the IRTAD results.
 
     The folder keeps deck.cir, .spiceinit, stdout.txt, stderr.txt and rc.txt. A time-out is a failure.
     ngspice runs with PDK_ROOT set (the caller's, else irtad.kit.pdk_root()), then the kit's own variables
     (kit_environment), then `env`.
     On a kit with [models] op_searches, a run whose operating point was not found (ngspice's OP_FAILED line) is run
-    again with the next search; the failed attempt's files are kept in <run_dir>/op_search_<k>/. Only a run that
-    passes every check of parse_output gives results, whichever search found its point.
+    again with the next search; so is a run whose printed values `refuse` names a reason for (the caller's check of
+    the operating point, e.g. a railed one), whether the run then passed or failed. The earlier attempt's files are
+    kept in <run_dir>/op_search_<k>/. The last search's run stands as it is: its results, refused or not (the caller
+    checks them again), or its error. Only a run that passes every check of parse_output gives results, whichever
+    search found its point.
     """
     run_dir = Path(run_dir)
     exe = shutil.which("ngspice")
@@ -297,19 +304,41 @@ def run_deck(deck: str, run_dir, kit: dict | str, required: list[str], timeout_s
     searches = kit_op_searches(kit)
     _fresh_run_dir(run_dir)
     for k, search in enumerate(searches, 1):
+        last = k == len(searches)
         try:
-            return _run_once(exe, deck, run_dir, kit, k - 1, required, timeout_s, allow, kit_env, env)
+            results = _run_once(exe, deck, run_dir, kit, k - 1, required, timeout_s, allow, kit_env, env)
+            if last or refuse is None or refuse(results) is None:
+                return results
         except NgspiceError as exc:
             said = "".join((run_dir / f).read_text(errors="replace") for f in ("stdout.txt", "stderr.txt"))
-            if k == len(searches) or OP_FAILED not in said or (run_dir / "rc.txt").read_text() == "timeout\n":
+            refused = refuse is not None and _refused(refuse, said)
+            if last or (OP_FAILED not in said and not refused) or (run_dir / "rc.txt").read_text() == "timeout\n":
                 if k > 1:
-                    raise NgspiceError(f"{exc} (operating-point search {k} of {len(searches)}: {search})") from None
+                    raise NgspiceError(f"{exc} (operating-point search {k} of {len(searches)}: "
+                                       f"{search or DEFAULT_SEARCH})") from None
                 raise
-            keep = run_dir / f"op_search_{k}"
-            keep.mkdir()
-            for name in ("deck.cir", ".spiceinit", "stdout.txt", "stderr.txt", "rc.txt"):
-                (run_dir / name).rename(keep / name)
+        keep = run_dir / f"op_search_{k}"
+        keep.mkdir()
+        for name in ("deck.cir", ".spiceinit", "stdout.txt", "stderr.txt", "rc.txt"):
+            (run_dir / name).rename(keep / name)
     raise AssertionError("unreachable")
+
+
+def _refused(refuse: Callable[[dict[str, float]], str | None], said: str) -> bool:
+    """Whether the values a failed run printed (IRTAD lines that read as numbers) are refused; values it did not
+    print leave the run's own error standing."""
+    printed: dict[str, float] = {}
+    for line in said.splitlines():
+        tok = line.split()
+        if len(tok) == 3 and tok[0] == "IRTAD":
+            try:
+                printed[tok[1]] = float(tok[2])
+            except ValueError:
+                continue
+    try:
+        return refuse(printed) is not None
+    except KeyError:
+        return False
 
 
 def _run_once(exe: str, deck: str, run_dir: Path, kit: dict, attempt: int, required, timeout_s: float,

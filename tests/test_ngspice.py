@@ -290,11 +290,11 @@ def test_kit_op_searches():
     from irtad.ngspice import kit_op_searches
 
     assert kit_op_searches(load_kit("ihp-sg13g2")) == ["0 1 1 0 0 0", "1 1 1 0 0 0"]
-    assert kit_op_searches(load_kit("sky130A")) == [None]
+    assert kit_op_searches(load_kit("sky130A")) == [None, "0 1 1 0 0 0"]     # "default": ngspice's own search
 
 
 @pytest.mark.parametrize("bad", ["0 1 1 0 0 0", [], ["0 1 1"], ["2 1 1 0 0 0"], ["0 1 1 100n 10u 0"],
-                                 ["0 1 1 0 0 0; shell rm"], [3]])
+                                 ["0 1 1 0 0 0; shell rm"], [3], ["Default"]])
 def test_garbled_op_searches_are_refused(bad):
     import copy
 
@@ -350,6 +350,57 @@ def test_when_no_search_finds_a_point_the_run_fails(tmp_path):
     with pytest.raises(NgspiceError, match="search 2 of 2"):
         run_deck(DIODE_DECK, tmp_path / "run", kit, ["vb"], timeout_s=120)
     assert (tmp_path / "run" / "op_search_1").is_dir()
+
+
+def _two_searches():
+    import copy
+
+    from irtad.kit import load_kit
+
+    kit = copy.deepcopy(load_kit("sky130A"))
+    kit["models"]["op_searches"] = ["default", "0 1 1 0 0 0"]
+    return kit
+
+
+@pytest.mark.parametrize("order", ["refused first", "accepted first"])
+def test_a_refused_point_is_run_again_with_the_next_search(tmp_path, order):
+    """A run whose printed values the caller refuses (a railed point, in the flow) is made again with the next search,
+    the first attempt kept beside it; a point that is not refused is not run again. The last search's results are
+    returned as they are, refused or not (the caller holds them again)."""
+    calls = []
+
+    def refuse(values):
+        calls.append(values["vb"])
+        return "planted refusal" if (order == "refused first") == (len(calls) == 1) else None
+
+    res = run_deck(DIODE_DECK, tmp_path / "run", _two_searches(), ["vb"], timeout_s=120, refuse=refuse)
+    assert res["vb"] == pytest.approx(0.3705592, abs=2e-7)
+    kept = (tmp_path / "run" / "op_search_1").is_dir()
+    assert kept == (order == "refused first") and len(calls) == 1     # the last search's point is not asked about
+    if kept:
+        assert "optran" not in (tmp_path / "run" / "op_search_1" / ".spiceinit").read_text()
+        assert "optran 0 1 1 0 0 0" in (tmp_path / "run" / ".spiceinit").read_text()
+    always = run_deck(DIODE_DECK, tmp_path / "run2", _two_searches(), ["vb"], timeout_s=120,
+                      refuse=lambda v: "always")
+    assert always["vb"] == pytest.approx(0.3705592, abs=2e-7) and (tmp_path / "run2" / "op_search_1").is_dir()
+
+
+def test_a_failed_run_whose_printed_point_is_refused_is_run_again(tmp_path):
+    """A run that fails (here a result it never prints) after printing a refused point is made again with the next
+    search; when the last fails too, its error names the search. Without a refusal the failure stands at once."""
+    with pytest.raises(NgspiceError, match="required results missing.*search 2 of 2: 0 1 1 0 0 0"):
+        run_deck(DIODE_DECK, tmp_path / "run", _two_searches(), ["vb", "nothing"], timeout_s=120,
+                 refuse=lambda v: "refused" if v["vb"] > 0 else None)
+    assert (tmp_path / "run" / "op_search_1").is_dir()
+    with pytest.raises(NgspiceError, match="required results missing"):
+        run_deck(DIODE_DECK, tmp_path / "run2", _two_searches(), ["vb", "nothing"], timeout_s=120,
+                 refuse=lambda v: None)
+    assert not (tmp_path / "run2" / "op_search_1").exists()
+    # a refusal that cannot be judged (a value it needs was not printed) leaves the run's own error standing
+    with pytest.raises(NgspiceError, match="required results missing"):
+        run_deck(DIODE_DECK, tmp_path / "run3", _two_searches(), ["vb", "nothing"], timeout_s=120,
+                 refuse=lambda v: v["op_outcm"])
+    assert not (tmp_path / "run3" / "op_search_1").exists()
 
 
 def test_a_failure_other_than_the_search_is_not_run_again(tmp_path):
