@@ -324,10 +324,10 @@ seven earlier ones (below). `tests/test_survey.py` fails when a bound of a recor
 cross corners, or when a record is missing, cut or does not hold the specification's grid, terms and topologies; the
 flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with the flow's
 own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not run in CI:
-its reference runs here took 17 minutes on SKY130 (8 cores, beside other runs) and 50 minutes on SG13G2 (5 cores).
+its reference runs here took 27 minutes on SKY130 (6 cores) and 50 minutes on SG13G2 (5 cores).
 
 What the records hold (the extractions `irtad gen`, `irtad layout` and `irtad pex` wrote at commit ed65fec for each
-kit, whose layout the survey commits leave unchanged; SKY130 surveyed at commit 88dcf7d, SG13G2 at commit b42b61d, the
+kit, whose layout the survey commits leave unchanged; SKY130 surveyed at commit d285f5b, SG13G2 at commit b42b61d, the
 kit's mapping of its FET words being the same at both for SG13G2; no seed involved). The least of each judged term over
 the grid, and where (the unmet list prints the same figures, measured again by the flow at the cross corners with
 every independent check):
@@ -383,7 +383,8 @@ What the survey leaves out:
   125 C (some R-C pairs), sf FETs with low R at 1.1 x and 125 C, fs FETs at the nominal supply and 27 C, and, at the
   CIFF load only, ff FETs with low R at 0.9 x and -40 C. The benches reached a non-physical operating point (outputs above the supply, 2.4 to 3.0 V, or below ground, -1.1 V; or one output at 1.9 V and the
   other at -0.9 V; xhigh_po's model out of its range, as `irtad/cells/integrator/measure.py` describes) and the
-  railed check refused it. They are undecided: no figure is taken from them, and the unmet list names them. Every
+  railed check refused it, at both of the kit's operating-point searches (ngspice's own, then gmin and source
+  stepping). They are undecided: no figure is taken from them, and the unmet list names them. Every
   SG13G2 combination gave a figure at both loads.
 - Supplies and temperatures other than the grid's five pairs (for instance 0.9 x at 27 C, or 1.0 x at -40 C) are not
   surveyed.

@@ -378,8 +378,15 @@ transient operating point after them ran past the bench's 600 s), and found outp
 from the nodeset, the point the `noopiter` search reached on the layout before the jumpers and on the new extraction
 with every resistor scaled by 0.999 or 1.01 (scratch runs of that bench's operating point). So each SG13G2 run now
 tries two searches in turn (the kit file's [models] op_searches, written as ngspice's `optran` arguments): the
-`noopiter` search first, and, only where ngspice says it found no operating point, the direct Newton; neither runs the
-transient operating point. Every other check of the run is the same whichever search found its point.
+`noopiter` search first, and, only where ngspice says it found no operating point or the bench's point is railed, the
+direct Newton; neither runs the transient operating point. Every other check of the run is the same whichever search
+found its point. SKY130 has two searches too (its kit file says why): ngspice's own first, then the `noopiter`
+search, run only where the first finds no point or a railed one. On the CI's extraction of commit 26bb461 the direct
+Newton reached railed points at two cross corners the survey added (dc_gain at sf_ll_lv_cold with the CIFB load,
+outputs at -0.90 and 1.18 V; the CMFB benches at sf_hl_lv_cold with the CIFF load, a differential output of
+-1.56 V); on the survey's extraction it had reached the balanced point there, and the second search reaches it on
+both (dc_gain 57.867 dB, cmfb_pm 60.16 deg). A point is refused only for being railed (the check `railed` in
+`measure.py`), never for its figure; where the last search's point is railed too the bench is undecided, as before.
 
 ### Antenna rules
 
