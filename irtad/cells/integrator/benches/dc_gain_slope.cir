@@ -2,8 +2,11 @@
 * independent method: DC operating points only, no AC analysis, no feedback element).
 * The summing nodes sump/sumn are driven directly by ideal sources at vcm +- vd/2 (the input resistors then
 * only load those sources); inp/inn sit at vcm; outputs carry the topology's load. A coarse DC sweep of vd finds
-* the input that balances the outputs (outp = outn); a fine sweep (+-0.2 mV around it, 5 uV steps) gives
-* the slope d(outp-outn)/d(vd) by a central difference at the balance point.
+* the input that balances the outputs (outp = outn); a fine sweep (+-0.2 mV around it, 5 uV steps, which must
+* hold the balance point) gives the slope d(outp-outn)/d(vd) as the least-squares line through its 81 points.
+* Not a difference of two points: on one extraction (the CI's of commit c633078, sf_ll_lv_cold, CIFB load) one
+* point of the fine sweep converged 25 mV off the line, and the two-point difference across it read 69.44 dB
+* where every other step gave 58.36 dB; the least-squares slope moves by well under 0.1 dB for such a point.
 *   dc_gain_slope = 20*log10(slope)  (dB);  vos_in = the balancing input (V; the systematic input offset)
 * The operating point at vd = 0 is open loop: its outputs may sit at a rail (the flow requires them inside the
 * supply only).
@@ -67,19 +70,16 @@ if fz = 1
   dc Vd $$&lo $$&hi 0.000005
   let vo2 = v(outp) - v(outn)
   let vx2 = v(vdn)
-  let k = 0
-  let sl = 0
   let fs = 0
-  while k < length(vo2) - 2
-    if fs = 0
-      if vo2[k]*vo2[k+2] <= 0
-        let sl = (vo2[k+2] - vo2[k])/(vx2[k+2] - vx2[k])
-        let fs = 1
-      end
+  if vecmin(vo2) < 0
+    if vecmax(vo2) > 0
+      let fs = 1
     end
-    let k = k + 1
   end
   if fs = 1
+    let xm = mean(vx2)
+    let ym = mean(vo2)
+    let sl = mean((vx2 - xm)*(vo2 - ym))/mean((vx2 - xm)*(vx2 - xm))
     let gdb = 20*log10(abs(sl))
     echo "IRTAD dc_gain_slope $$&gdb"
   end
