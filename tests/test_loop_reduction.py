@@ -122,4 +122,4 @@ def test_bench_headers_name_files_that_exist(name):
 
 
 def test_every_bench_file_is_a_bench_or_the_fragment():
-    assert set(BENCH_FILES) == {f"{b}.cir" for b, _, _ in measure.BENCHES} | {measure.LOOP_REDUCTION.name}
+    assert set(BENCH_FILES) == {f"{b}.cir" for b, _, _ in measure.BENCHES} | {p.name for _, p in measure.FRAGMENTS}

@@ -91,6 +91,10 @@ from .probe import variant
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
 LOOP_REDUCTION = BENCH_DIR / "loop_reduction.cir"
+# The slope of a DC transfer curve where it crosses a level, from the steps near the crossing that lie on one curve
+# (dc_gain_slope.cir and swing/dc_gain_swing_slope.cir).
+SLOPE_AT_CROSSING = BENCH_DIR / "slope_at_crossing.cir"
+FRAGMENTS = (("loop_reduction", LOOP_REDUCTION), ("slope_at_crossing", SLOPE_AT_CROSSING))
 
 # (bench, required outputs, the netlist it includes: "" the netlist under test, "lg" with its loop-probe variant)
 BENCHES = [
@@ -173,7 +177,7 @@ def benches(load: Load, params: IntegratorParams | None = None) -> list[Bench]:
         check = functools.partial(railed, fraction=0.0 if name in OPEN_LOOP_AT_OP else RAIL_FRACTION)
         out.append(Bench(name=name, template=BENCH_DIR / f"{name}.cir", outputs=("op_outcm", "op_outdm", *outputs),
                          timeout_s=600, extra=(("ibias", f"{prm.ibias:g}"), *values), variant=netlist,
-                         fragments=(("loop_reduction", LOOP_REDUCTION),), op_check=check))
+                         fragments=FRAGMENTS, op_check=check))
     return out
 
 
@@ -458,9 +462,9 @@ SWING_BENCHES = (
     ("dc_gain_swing_slope", ("target_outdm", "dc_gain_swing_slope", "slope_outdm", "vin_swing"), 0.0),
 )
 # How far the output differential mode a bench reached may lie from the swing it was given (V). The AC bench is
-# short of it by the swing over the gain (0.5 mV at 64 dB); the slope bench's difference is centred within one
-# step of its fine sweep (5 uV, about 8 mV of output at 64 dB) of it. A bench at the balanced point (0 V) or at
-# the other sign is 0.8 V or 1.6 V off at the SKY130 swing.
+# short of it by the swing over the gain (0.5 mV at 64 dB); the slope bench's is the middle of the step of its fine
+# sweep that crosses it, within half a step (5 uV steps, about 8 mV of output at 64 dB) of it. A bench at the
+# balanced point (0 V) or at the other sign is 0.8 V or 1.6 V off at the SKY130 swing.
 SWING_REACH_TOL = 0.020
 
 
@@ -495,7 +499,7 @@ def swing_benches(swing: float, load: Load, params: IntegratorParams | None = No
                              outputs=("op_outcm", "op_outdm", *outputs), timeout_s=600,
                              extra=(("ibias", f"{prm.ibias:g}"), ("half", f"{half:.12g}"),
                                     ("target", f"{2 * half:.12g}"), *values),
-                             op_check=functools.partial(railed, fraction=fraction)))
+                             fragments=FRAGMENTS, op_check=functools.partial(railed, fraction=fraction)))
     return out
 
 

@@ -3,10 +3,13 @@
 * The summing nodes sump/sumn are driven directly by ideal sources at vcm +- vd/2 (the input resistors then
 * only load those sources); inp/inn sit at vcm; outputs carry the topology's load. A coarse DC sweep of vd finds
 * the input that balances the outputs (outp = outn); a fine sweep (+-0.2 mV around it, 5 uV steps, which must
-* hold the balance point) gives the slope d(outp-outn)/d(vd) as the least-squares line through its 81 points.
-* Not a difference of two points: on one extraction (the CI's of commit c633078, sf_ll_lv_cold, CIFB load) one
-* point of the fine sweep converged 25 mV off the line, and the two-point difference across it read 69.44 dB
-* where every other step gave 58.36 dB; the least-squares slope moves by well under 0.1 dB for such a point.
+* hold the balance point) gives the slope d(outp-outn)/d(vd) at the balance point as the fragment
+* slope_at_crossing.cir takes it: the mean slope of the steps next to the balance point (the step across it and 5
+* on each side) that lie on one smooth curve, at least 8 of the 11 and the step across it among them; else the
+* bench prints no figure. Not the least-squares line through the whole sweep (commit c3d64bb; on the CI's
+* extraction at ss_hl_lv_cold, CIFF load, five points at one end of the sweep sat on another branch and it read
+* 58.52 dB against the AC gain's 60.14 dB), nor a two-point difference (commit c633078 and before; one point 25 mV
+* off the line read 69.44 dB against 57.87 dB).
 *   dc_gain_slope = 20*log10(slope)  (dB);  vos_in = the balancing input (V; the systematic input offset)
 * The operating point at vd = 0 is open loop: its outputs may sit at a rail (the flow requires them inside the
 * supply only).
@@ -68,19 +71,12 @@ if fz = 1
   let lo = xz - 0.0002
   let hi = xz + 0.0002
   dc Vd $$&lo $$&hi 0.000005
-  let vo2 = v(outp) - v(outn)
-  let vx2 = v(vdn)
-  let fs = 0
-  if vecmin(vo2) < 0
-    if vecmax(vo2) > 0
-      let fs = 1
-    end
-  end
-  if fs = 1
-    let xm = mean(vx2)
-    let ym = mean(vo2)
-    let sl = mean((vx2 - xm)*(vo2 - ym))/mean((vx2 - xm)*(vx2 - xm))
-    let gdb = 20*log10(abs(sl))
+  let sc_y = v(outp) - v(outn)
+  let sc_x = v(vdn)
+${slope_at_crossing}
+  echo "IRTAD slope_online $$&sc_online"
+  if sc_ok = 1
+    let gdb = 20*log10(abs(sc_slope))
     echo "IRTAD dc_gain_slope $$&gdb"
   end
 end

@@ -4,9 +4,13 @@
 * The summing nodes sump/sumn are driven directly by ideal sources at vcm +- vd/2 (the input resistors then only
 * load those sources); inp/inn sit at vcm; outputs carry the topology's load. A coarse DC sweep of vd finds the input
 * at which the output differential mode outp - outn equals the target ${target} V; a fine sweep (+-0.2 mV around
-* it, 5 uV steps) gives the slope d(outp-outn)/d(vd) by a central difference at that point.
+* it, 5 uV steps) gives the slope d(outp-outn)/d(vd) at that point as the fragment slope_at_crossing.cir takes it
+* (as dc_gain_slope.cir does): the mean slope of the steps next to the target (the step across it and 5 on each
+* side) that lie on one smooth curve, at least 8 of the 11 and the step across it among them; else the bench prints
+* no figure. It was a central difference over the two steps around the target up to commit c3d64bb (one point off
+* the line, as dc_gain_slope.cir met, would have made it wrong with nothing to tell).
 *   dc_gain_swing_slope = 20*log10(slope)  (dB)
-*   slope_outdm = the output differential mode at the centre of that difference (V), target_outdm = the one
+*   slope_outdm = the output differential mode at the middle of the step across the target (V), target_outdm = the one
 *                 intended (${target} V); measure.py holds the one against the other and the latter against the
 *                 kit's stated swing;  vin_swing = the input that gives the target (V)
 * The operating point at vd = 0 is open loop: its outputs may sit at a rail (the flow requires them inside the
@@ -69,22 +73,13 @@ if fz = 1
   let dm2 = v(outp) - v(outn)
   let vo2 = dm2 - (${target})
   let vx2 = v(vdn)
-  let k = 0
-  let sl = 0
-  let fs = 0
-  let dmc = 0
-  while k < length(vo2) - 2
-    if fs = 0
-      if vo2[k]*vo2[k+2] <= 0
-        let sl = (vo2[k+2] - vo2[k])/(vx2[k+2] - vx2[k])
-        let dmc = dm2[k+1]
-        let fs = 1
-      end
-    end
-    let k = k + 1
-  end
-  if fs = 1
-    let gdb = 20*log10(abs(sl))
+  let sc_y = vo2
+  let sc_x = vx2
+${slope_at_crossing}
+  echo "IRTAD slope_online $$&sc_online"
+  if sc_ok = 1
+    let gdb = 20*log10(abs(sc_slope))
+    let dmc = (dm2[sc_k] + dm2[sc_k+1])/2
     echo "IRTAD dc_gain_swing_slope $$&gdb"
     echo "IRTAD slope_outdm $$&dmc"
   end

@@ -70,7 +70,7 @@ m = 12 on SKY130 gave 28 deg at ff with every row met); the planted fault cmfb_p
 
 | figure | bench | independent check (must agree) |
 |---|---|---|
-| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB |
+| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB: the mean slope of the fine sweep's steps next to the balance point that lie on one smooth curve (at least 8 of 11, the step across the balance point among them; else no figure, and the flow fails). A sweep point ngspice converges on another branch of the circuit's equations is left out: such points made the whole sweep's least-squares line read 1.6 dB low on the CI's extraction of commit c3d64bb (SKY130, ss_hl_lv_cold, CIFF load). At that corner and several other SKY130 cross corners ngspice's Newton iteration from the previous sweep point fails at nearly every point, more iterations (itl2 up to 5000) do not help, and gmin stepping finds each point afresh; the cause was not found. Which points land elsewhere changes with the last digit of two extracted capacitances (the CI's extraction and this machine's differed in no other line). |
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
 | cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break, within 10 % and 5 deg |
 | cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break, within 10 % and 5 deg |
