@@ -344,7 +344,7 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
             corner_lib(kit, name, pdk_root())
             composed.append(name)
         except CornerError as e:
-            not_composed[name] = str(e)
+            not_composed[name] = _portable(str(e), build)
     rec = {"kit": kit_name, "cell": cell.NAME, "commit": commit, "sources_sha256": sources,
            "netlist_sha256": netlist_sha, "terms": [q for q, _ in terms], "topologies": list(spec["topologies"]),
            "command": f"irtad survey --pdk {kit_name} --cell {cell.NAME}" + (" --record" if record else ""),
@@ -357,7 +357,7 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
         figures, undecided = {}, {}
         for name in composed:
             if errors.get(name):
-                undecided[name] = errors[name][0]
+                undecided[name] = _portable(errors[name][0], build)
                 continue
             try:
                 f = cell.survey_figures(raw[name])
@@ -385,6 +385,17 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
         out = dst
     print(summary(tomllib.loads(text), bounds))
     return out, cover_problems(bounds, kit_name, spec)
+
+
+def _portable(text: str, build: Path) -> str:
+    """A survey record's reason without this machine's folders: the build folder as <build>, the kit root as
+    $PDK_ROOT (the record is committed, and the run folders are not)."""
+    from .kit import pdk_root
+
+    for folder, word in ((Path(build), "<build>"), (Path(pdk_root()), "$PDK_ROOT")):
+        for form in dict.fromkeys((str(folder.resolve()), str(folder.absolute()))):
+            text = text.replace(f"{form}/", f"{word}/")
+    return text
 
 
 def _known_corner(kit: dict, name: str, what: str) -> None:

@@ -25,7 +25,7 @@ import pytest
 from irtad import REPO_DIR, flow
 from irtad.cells import get_cell, known_cells
 from irtad.cells.integrator import measure as integrator_measure
-from irtad.kit import load_kit
+from irtad.kit import load_kit, pdk_root
 from irtad.check import check_row
 from irtad.spec import load_spec, row
 from irtad.unmet import cell_checks, load_met, once_met_missed
@@ -406,7 +406,7 @@ def test_survey_command_on_a_small_grid(flow_run, monkeypatch):
 
     def planted(kit_, cell_, benches, corners, duts, run_root):
         raw, errors = real(kit_, cell_, benches, corners, duts, run_root)
-        errors.setdefault("ff_ll_hv_cold", []).append("planted: a bench failed")
+        errors.setdefault("ff_ll_hv_cold", []).append(f"planted: a bench failed [run folder {run_root / 'lg'}]")
         return raw, errors
 
     monkeypatch.setattr(flow, "run_bench_jobs", planted)
@@ -417,6 +417,11 @@ def test_survey_command_on_a_small_grid(flow_run, monkeypatch):
     composed_nh = name != "sky130A"
     assert list(rec["not_composed"]) == ([] if composed_nh else ["tt_nh_nv_room"])
     assert "ff_ll_hv_cold" in rec["cifb"]["undecided"] and "planted" in rec["cifb"]["undecided"]["ff_ll_hv_cold"]
+    # the record names no folder of this machine: run folders under <build>, the kit's files under $PDK_ROOT
+    reason = rec["cifb"]["undecided"]["ff_ll_hv_cold"]
+    assert "[run folder <build>/" in reason and str(BUILD.resolve()) not in reason, reason
+    for why in rec["not_composed"].values():
+        assert why.startswith("$PDK_ROOT/") and str(pdk_root()) not in why, why
     tt = dict(zip(rec["terms"], rec["cifb"]["figures"]["tt_nn_nv_room"]))
     f = flow_run["results_extracted_cifb"]["corners"]["tt"]
     assert tt == pytest.approx({q: f[q] for q in tt}, rel=1e-4)

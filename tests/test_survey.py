@@ -219,3 +219,19 @@ def test_survey_command_exit_status(monkeypatch, tmp_path, capsys):
     assert "cifb pm: x" in capsys.readouterr().err
     monkeypatch.setattr(flow, "survey", lambda kit, cell, build, record=False: (tmp_path / "s.toml", []))
     assert cli.main(["survey", "--pdk", "sky130A", "--build", str(tmp_path)]) == 0
+
+
+def test_reasons_written_to_a_record_name_no_folder_of_this_machine(tmp_path):
+    """flow._portable, which the survey applies to each undecided and not-composed reason: the build folder (as
+    given and resolved) becomes <build>, the kit root $PDK_ROOT; other text is left as it is."""
+    from irtad.flow import _portable
+    from irtad.kit import pdk_root
+
+    build = tmp_path / "b"
+    build.mkdir()
+    root = pdk_root()
+    text = (f"bench dc_gain at tt: railed [run folder {build.resolve()}/sky130A/integrator/runs/x]; "
+            f"{root}/sky130A/libs.tech/combined/sky130.lib.spice: no single set; /elsewhere/kept")
+    got = _portable(text, build)
+    assert got == ("bench dc_gain at tt: railed [run folder <build>/sky130A/integrator/runs/x]; "
+                   "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice: no single set; /elsewhere/kept")
