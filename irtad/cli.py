@@ -60,7 +60,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--corners", default="tt,ss,ff")
     p.add_argument("--cross-corners", default=None,
                    help="corners at which only the benches of rows 1 and 2 run, comma-separated, or 'none' (default: "
-                        "the specification's cross corners on the extracted view, none on the schematic view)")
+                        "the kit's cross corners in the specification on the extracted view, none on the "
+                        "schematic view)")
     p.add_argument("--view", default="extracted", choices=["extracted", "schematic"])
     p.add_argument("--topology", default=None,
                    help="the topology whose load the benches put on the outputs (cifb or ciff; default: each "
@@ -68,14 +69,14 @@ def parser() -> argparse.ArgumentParser:
     p = sub.add_parser("survey", help="rows 1 and 2's judged terms at every combination of the specification's "
                                       "survey grid, on the extracted view with each topology's load; writes "
                                       "<build>/<kit>/<cell>/survey.toml and prints the combination that bounds "
-                                      "each term; exit 1 when a bound is not a corner or cross corner of the "
-                                      "specification")
+                                      "each term; exit 1 when no corner or cross corner of the kit in the "
+                                      "specification attains a bound")
     _add_common(p)
     p.add_argument("--record", action="store_true",
                    help="the reference run: also write records/survey/<kit>.toml, which the tests hold the "
-                        "specification's cross corners against")
+                        "kit's cross corners in the specification against")
     p = sub.add_parser("run", help="the main job: gen, layout, drc, lvs, pex, measure (each topology's load, at "
-                                   "the corners and the specification's cross corners), "
+                                   "the corners and the kit's cross corners), "
                                    "unmet; exit 1 when DRC or LVS fails, else the exit status of unmet judged on "
                                    "the rows once met of this kit and cell only")
     _add_common(p)

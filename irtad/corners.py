@@ -35,7 +35,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .kit import KitError, load_kit, pdk_root as _env_pdk_root
+from .kit import CORNER_SECTION_KEYS, KitError, corner_section, load_kit, pdk_root as _env_pdk_root
 from .spec import SpecError, all_corner_names, load_spec, nominal_vdd
 from .spec import conditions as spec_conditions
 
@@ -47,7 +47,7 @@ _CAP_RE = re.compile(r"(^|/)parameters_cap_(\w+)\.spice$")
 _RESCAP_RE = re.compile(r"(^|/)res_\w+__cap_\w+?(__lin)?\.spice$")
 
 
-KIT_CORNER_KEYS = ("fet", "res", "cap")
+KIT_CORNER_KEYS = CORNER_SECTION_KEYS
 
 
 class CornerError(ValueError):
@@ -82,36 +82,11 @@ def _conditions(name: str, spec: dict | None):
 
 
 def _section(kit: dict, key: str, word: str) -> str:
-    """The kit file's [corner_sections.<key>] entry of a FET, R or C word."""
-    kit_name = kit["kit"]["name"]
-    table = kit.get("corner_sections")
-    if not isinstance(table, dict) or not isinstance(table.get(key), dict):
-        raise CornerError(f"kit {kit_name} has no [corner_sections.{key}] table")
-    extra = set(table) - set(KIT_CORNER_KEYS)
-    if extra:
-        raise CornerError(f"kit {kit_name}: [corner_sections] holds {sorted(extra)}; only {', '.join(KIT_CORNER_KEYS)} "
-                          "belong there (supply and temperature are the specification's)")
-    if word not in table[key]:
-        raise CornerError(f"kit {kit_name} has no corner section for the {key} word '{word}' "
-                          f"([corner_sections.{key}] names {', '.join(table[key])})")
-    v = table[key][word]
-    if not isinstance(v, str) or not re.fullmatch(r"\w+", v):
-        raise CornerError(f"kit {kit_name} [corner_sections.{key}]: '{word}' must be a plain name, found {v!r}")
-    return v
-
-
-def check_corner_sections(kit: dict) -> None:
-    """Every word the specification's FET, R and C corners may use has a section in the kit file, and nothing
-    else is there."""
-    from .spec import FET_CORNERS, RC_CORNERS
-
-    for key, words in (("fet", FET_CORNERS), ("res", RC_CORNERS), ("cap", RC_CORNERS)):
-        for w in words:
-            _section(kit, key, w)
-        extra = set(kit["corner_sections"][key]) - set(words)
-        if extra:
-            raise CornerError(f"kit {kit['kit']['name']} [corner_sections.{key}]: {sorted(extra)} are not words of "
-                              f"the specification ({', '.join(words)})")
+    """The kit file's [corner_sections.<key>] entry of a FET, R or C word (irtad.kit.corner_section)."""
+    try:
+        return corner_section(kit, key, word)
+    except KitError as e:
+        raise CornerError(str(e)) from e
 
 
 def corner_conditions(kit: dict | str, name: str, spec: dict | None = None) -> tuple[float, float]:

@@ -325,7 +325,8 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
     (and to records/survey/<kit>.toml with `record`). Returns (file written, cover problems)."""
     from .corners import CornerError, corner_lib
     from .kit import pdk_root
-    from .survey import bound, check_record, cover_problems, judged_terms, record_path, render, summary
+    from .survey import (bound, check_record, cover_problems, judged_terms, record_figures, record_path, render,
+                         summary)
 
     require_step(kit, "measure")
     spec = load_spec()
@@ -384,7 +385,7 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
         dst.write_text(text)
         out = dst
     print(summary(tomllib.loads(text), bounds))
-    return out, cover_problems(bounds, kit_name, spec)
+    return out, cover_problems(bounds, record_figures(tomllib.loads(text)), kit_name, spec)
 
 
 def _portable(text: str, build: Path) -> str:

@@ -12,6 +12,7 @@ Two keys say what a kit has, so that no caller assumes every kit has everything:
 from __future__ import annotations
 
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -66,18 +67,48 @@ def has_step(kit: dict, step: str) -> bool:
     return step in kit["kit"]["flow_steps"]
 
 
+# The keys of a kit file's [corner_sections] table: the FET, R and C corner words, each mapped to a section name.
+CORNER_SECTION_KEYS = ("fet", "res", "cap")
+
+
+def corner_section(kit: dict, key: str, word: str) -> str:
+    """The kit file's [corner_sections.<key>] entry of a FET, R or C word (KitError when the table or the entry is
+    missing or is not a plain name, or the table holds other keys)."""
+    kit_name = kit["kit"]["name"]
+    table = kit.get("corner_sections")
+    if not isinstance(table, dict) or not isinstance(table.get(key), dict):
+        raise KitError(f"kit {kit_name} has no [corner_sections.{key}] table")
+    extra = set(table) - set(CORNER_SECTION_KEYS)
+    if extra:
+        raise KitError(f"kit {kit_name}: [corner_sections] holds {sorted(extra)}; only "
+                       f"{', '.join(CORNER_SECTION_KEYS)} belong there (supply and temperature are the "
+                       "specification's)")
+    if word not in table[key]:
+        raise KitError(f"kit {kit_name} has no corner section for the {key} word '{word}' "
+                       f"([corner_sections.{key}] names {', '.join(table[key])})")
+    v = table[key][word]
+    if not isinstance(v, str) or not re.fullmatch(r"\w+", v):
+        raise KitError(f"kit {kit_name} [corner_sections.{key}]: '{word}' must be a plain name, found {v!r}")
+    return v
+
+
 def _check_corners(kit: dict, file_name: str) -> None:
-    """The kit is one of the specification's, and its [corner_sections] realise every FET, R and C word by names
-    only."""
-    from .corners import CornerError, check_corner_sections
-    from .spec import load_spec
+    """The kit is one of the specification's, and its [corner_sections] realise every FET, R and C word of the
+    specification by names only, and no other word."""
+    from .spec import FET_CORNERS, RC_CORNERS, load_spec
 
     spec = load_spec()
     if kit["kit"]["name"] not in spec["kits"]:
         raise KitError(f"kit file {file_name}: kit {kit['kit']['name']} is not a kit of the specification")
     try:
-        check_corner_sections(kit)
-    except CornerError as e:
+        for key, words in (("fet", FET_CORNERS), ("res", RC_CORNERS), ("cap", RC_CORNERS)):
+            for w in words:
+                corner_section(kit, key, w)
+            extra = set(kit["corner_sections"][key]) - set(words)
+            if extra:
+                raise KitError(f"kit {kit['kit']['name']} [corner_sections.{key}]: {sorted(extra)} are not words "
+                               f"of the specification ({', '.join(words)})")
+    except KitError as e:
         raise KitError(f"kit file {file_name}: {e}") from e
 
 

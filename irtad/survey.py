@@ -15,8 +15,10 @@ Each combination of the grid is, in the file, one of:
 - not composed: the kit's model libraries do not compose it (irtad.corners refuses it); the reason is written.
 
 check_record() holds a record against the specification (grid, judged terms, topologies, the bounds recomputed
-from the figures) and cover_problems() names each bound that is not one of the specification's corners or cross
-corners: tests/test_survey.py fails on any.
+from the figures) and cover_problems() names each bound that no corner or cross corner of the kit in the
+specification attains (the combination named, or one whose figure ties with it exactly): tests/test_survey.py
+fails on any. The bounds are over the decided combinations only: the undecided and not-composed ones have no figure
+and are listed as such (without_figure, printed on the unmet list).
 """
 
 from __future__ import annotations
@@ -174,12 +176,30 @@ def judged_name(name: str, kit: str, spec: dict | None = None) -> str | None:
     return next((c for c in all_corner_names(spec, kit) if _key(conditions(c, spec)) == want), None)
 
 
-def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], kit: str, spec: dict | None = None) -> list[str]:
-    """Each bound (topology, term) whose combination is not a corner or one of the kit's cross corners of the
-    specification (judged_name)."""
+def record_figures(rec: dict) -> dict[str, dict[str, dict[str, float]]]:
+    """{topology: {combination: {term: value}}} of a record's decided combinations."""
+    return {topo: {n: dict(zip(rec["terms"], v)) for n, v in rec[topo]["figures"].items()}
+            for topo in rec["topologies"]}
+
+
+def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], figures: dict[str, dict[str, dict[str, float]]],
+                   kit: str, spec: dict | None = None) -> list[str]:
+    """Each bound (topology, term) that no corner or cross corner of the kit in the specification attains
+    (judged_name): the combination the bound names, or any other whose figure equals it (`figures`, as
+    record_figures gives; the DC gain does not depend on C, so that combinations differing in C alone tie exactly,
+    and which of them bound() names is only the grid's order)."""
     spec = spec if spec is not None else load_spec()
-    return [f"{topo} {q}: {name} ({v:.6g}) is not a corner or cross corner of {kit} in the specification"
-            for topo, b in bounds.items() for q, (name, v) in b.items() if judged_name(name, kit, spec) is None]
+    out = []
+    for topo, b in bounds.items():
+        for q, (name, v) in b.items():
+            tied = [n for n, f in figures[topo].items() if f[q] == v]
+            if name not in tied:
+                raise SurveyError(f"{topo} {q}: the bound {name} ({v:.6g}) is not among the figures")
+            if all(judged_name(n, kit, spec) is None for n in tied):
+                also = f" (tied with {', '.join(n for n in tied if n != name)})" if len(tied) > 1 else ""
+                out.append(f"{topo} {q}: {name} ({v:.6g}){also} is not a corner or cross corner of {kit} in the "
+                           f"specification")
+    return out
 
 
 def _key(c) -> tuple:

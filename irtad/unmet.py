@@ -35,7 +35,7 @@ from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, load_results
 from .sim.reference import SUMMARY_DIR
 from .spec import cross_corner_names, load_spec, rows
-from .survey import load_record, record_path, without_figure
+from .survey import SurveyError, check_record, load_record, record_path, without_figure
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
@@ -500,6 +500,20 @@ def binding_line(r, topo: str, kit: str, checks: list[CellCheck], sims: dict | N
             f"{kit}{figure}")
 
 
+def survey_record(kit: str, spec: dict) -> dict:
+    """The kit's recorded survey (records/survey/<kit>.toml), held against the specification by
+    irtad.survey.check_record: RecordError when it is missing, garbled, or of another kit, cell, grid or term list."""
+    from .cells import get_cell
+
+    path = record_path(kit)
+    try:
+        rec = load_record(path)
+        check_record(rec, get_cell(str(rec.get("cell"))), kit, spec)
+    except (SurveyError, ValueError, KeyError, TypeError) as e:
+        raise RecordError(f"survey record {path}: {e}") from e
+    return rec
+
+
 def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], list[CellCheck]]:
     spec = spec or load_spec()
     all_rows = rows(spec)
@@ -522,7 +536,7 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
     lines.append("Survey combinations without a figure (rows 1 and 2 are not known there; the survey that chooses the "
                  "cross corners, records/survey/<kit>.toml):")
     for kit in spec["kits"]:
-        rec = load_record(record_path(kit))
+        rec = survey_record(kit, spec)
         for text in without_figure(rec):
             lines.append(f"  - {kit} {rec['cell']}: {text}")
     lines.append("Stretch rows (measured and printed, gate nothing):")
@@ -590,4 +604,4 @@ def main(build_dir: Path, kits: list[str] | None = None, cells: list[str] | None
 
 
 __all__ = ["unmet_lines", "once_met_missed", "in_scope", "cell_checks", "current_results", "load_met",
-           "load_misses", "RecordError", "EXIT_ONCE_MET_MISSED", "EXIT_UNREADABLE", "fmt"]
+           "load_misses", "survey_record", "RecordError", "EXIT_ONCE_MET_MISSED", "EXIT_UNREADABLE", "fmt"]

@@ -553,7 +553,7 @@ echo IRTAD_END
 .end
 """
 # A skew word moves each FET kind by at least this fraction from typical, in its own direction (the kits' skew
-# sections move them by 5 to 16 %: runs of this test).
+# sections move them by 5.3 to 13.2 %: this test at commit 7db36de, `pytest tests/test_corners.py -k skew -s`).
 SKEW_STEP = 0.02
 
 

@@ -15,13 +15,16 @@ from __future__ import annotations
 import copy
 import math
 import tomllib
+from pathlib import Path
 
 import pytest
 
+from irtad import REPO_DIR
 from irtad.cells import get_cell
-from irtad.kit import known_kits
+from irtad.kit import known_kits, pdk_root
 from irtad.spec import SPEC_PATH, all_corner_names, conditions, load_spec, survey_names
-from irtad.survey import (SurveyError, bound, check_record, cover_problems, judged_terms, load_record, record_path,
+from irtad.survey import (SurveyError, bound, check_record, cover_problems, judged_terms, load_record, record_figures,
+                          record_path,
                           render, without_figure)
 
 CELL = get_cell("integrator")
@@ -84,7 +87,32 @@ def test_recorded_survey_bounds_are_judged_corners(kit):
             print(f"{kit} {topo} {q}: bound {v:.6g} at {name}")
     for line in without_figure(rec):
         print(f"{kit}: {line}")
-    assert cover_problems(bounds, kit, SPEC) == []
+    assert cover_problems(bounds, record_figures(rec), kit, SPEC) == []
+
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_recorded_survey_names_no_folder_of_this_machine(kit):
+    """A committed record names the build folder as <build> and the kit root as $PDK_ROOT (flow._portable)."""
+    text = record_path(kit).read_text()
+    for folder in {str(pdk_root()), str(Path(pdk_root()).resolve()), str(REPO_DIR), "/work/", "/tmp/"}:
+        assert folder not in text, f"records/survey/{kit}.toml names {folder}"
+
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_recorded_not_composed_combinations_are_those_the_kit_refuses_now(kit):
+    """The combinations the record has as not composed are those irtad.corners refuses on the kit file as it is:
+    a kit file change that composes one (or refuses one) makes the record stale."""
+    from irtad.corners import CornerError, corner_lib
+    from irtad.kit import load_kit
+
+    k = load_kit(kit)
+    refused = []
+    for name in survey_names(SPEC):
+        try:
+            corner_lib(k, name, pdk_root())
+        except CornerError:
+            refused.append(name)
+    assert sorted(load_record(record_path(kit))["not_composed"]) == sorted(refused)
 
 
 @pytest.mark.parametrize("kit", known_kits())
@@ -128,7 +156,7 @@ PLANTS = [(topo, i) for topo in SPEC["topologies"] for i in range(len(TERMS))]
 
 def test_planted_record_with_every_bound_at_a_corner_passes():
     rec = _record()
-    assert cover_problems(check_record(rec, CELL, "sky130A", SPEC), "sky130A", SPEC) == []
+    assert cover_problems(check_record(rec, CELL, "sky130A", SPEC), record_figures(rec), "sky130A", SPEC) == []
 
 
 @pytest.mark.parametrize("topo, i", PLANTS)
@@ -142,11 +170,43 @@ def test_one_combination_just_past_the_bound_is_the_one_named(topo, i, past):
     worst = 50.0 if sense == ">=" else -50.0
     d = 1e-9 * (-1 if sense == ">=" else 1)
     rec[topo]["figures"][OUTSIDE][i] = worst + (d if past else -d)
-    probs = cover_problems(check_record(_rebound(rec), CELL, "sky130A", SPEC), "sky130A", SPEC)
+    rec = _rebound(rec)
+    probs = cover_problems(check_record(rec, CELL, "sky130A", SPEC), record_figures(rec), "sky130A", SPEC)
     if past:
         assert len(probs) == 1 and probs[0].startswith(f"{topo} {TERMS[i][0]}: {OUTSIDE}"), probs
     else:
         assert probs == []
+
+
+TIE = next(n for n in survey_names(SPEC) if n.startswith("sf_nl_"))
+
+
+@pytest.mark.parametrize("topo, i", PLANTS)
+@pytest.mark.parametrize("first", ["judged", "outside"])
+@pytest.mark.parametrize("judged", [True, False])
+def test_a_bound_tied_with_a_judged_corner_is_attained_there_in_either_order(topo, i, first, judged):
+    """Two combinations equal at the bound, named in either order in the record: the bound is attained at a judged
+    corner when either is one (tt, or none of them when tt is moved inside the bound), whichever bound() names."""
+    rec = _record()
+    sense = TERMS[i][1]
+    worst = 50.0 if sense == ">=" else -50.0
+    tt = next(n for n in survey_names(SPEC) if _key(n) == _key("tt"))
+    assert TIE not in all_corner_names(SPEC) and OUTSIDE not in all_corner_names(SPEC)
+    pair = [tt, OUTSIDE] if judged else [TIE, OUTSIDE]
+    if not judged:      # tt inside the bound, the two outside combinations tie at it
+        rec[topo]["figures"][tt][i] = worst + (1.0 if sense == ">=" else -1.0)
+    order = pair if first == "judged" else pair[::-1]
+    figs = rec[topo]["figures"]
+    for n in order:
+        figs[n][i] = worst
+    rec[topo]["figures"] = {**{n: figs[n] for n in order}, **{n: v for n, v in figs.items() if n not in order}}
+    rec = _rebound(rec)
+    assert rec[topo]["bounds"][TERMS[i][0]] == order[0]
+    probs = cover_problems(check_record(rec, CELL, "sky130A", SPEC), record_figures(rec), "sky130A", SPEC)
+    if judged:
+        assert probs == []
+    else:
+        assert len(probs) == 1 and f"{order[0]} ({worst:.6g}) (tied with {order[1]})" in probs[0], probs
 
 
 @pytest.mark.parametrize("edit, match", [

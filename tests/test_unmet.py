@@ -23,6 +23,7 @@ from irtad.cells.integrator import load as load_module
 from irtad.cells.integrator import measure
 from irtad.cells.integrator.load import topology_load
 from irtad.spec import cross_corner_names, load_spec, rows
+from irtad.survey import record_path
 from irtad.unmet import (EXIT_ONCE_MET_MISSED, EXIT_UNREADABLE, CellCheck, RecordError, cell_checks, load_inventory,
                          load_met, load_misses, once_met_missed, unmet_lines)
 
@@ -749,6 +750,34 @@ def test_unmet_exits_unreadable_when_a_record_is_missing_or_garbled(tmp_path, ca
     assert str(p) in err
     if what == "MET_PATH":   # the list is made without the met record, and printed first
         assert out.startswith("IRTAD UNMET LIST (")
+
+
+def _other_kits_record(kit: str) -> str:
+    other = next(k for k in load_spec()["kits"] if k != kit)
+    return record_path(other).read_text()
+
+
+@pytest.mark.parametrize("text", [None, "garbled = [\n", 'format = "irtad-survey 0"\n', "other kit", "cut"],
+                         ids=["missing", "garbled", "other format", "other kit", "cut"])
+def test_unmet_exits_unreadable_when_a_survey_record_is_missing_garbled_or_not_the_kits(tmp_path, capsys,
+                                                                                       monkeypatch, text):
+    """The unmet list reads each kit's survey record (its combinations without a figure) through
+    unmet.survey_record, which holds it against the specification: a record that is missing, garbled, of another
+    format or kit, or cut after its first topology, makes the list unreadable (exit 4), naming the file."""
+    write_results(tmp_path)
+    p = tmp_path / "survey.toml"
+    if text == "other kit":
+        p.write_text(_other_kits_record(KIT))
+    elif text == "cut":
+        full = record_path(KIT).read_text()
+        p.write_text(full[:full.index("[ciff]")])
+    elif text is not None:
+        p.write_text(text)
+    real = unmet.record_path
+    monkeypatch.setattr(unmet, "record_path", lambda kit: p if kit == KIT else real(kit))
+    status, out, err = _unmet(capsys, tmp_path)
+    assert status == EXIT_UNREADABLE == 4
+    assert str(p) in err
 
 
 def test_unmet_help_names_its_exit_codes(capsys):

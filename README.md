@@ -58,7 +58,7 @@ fails when either fails or a table is missing.
 | its benches (ngspice control scripts) and the figures taken from them | `irtad/cells/integrator/benches/`, `measure.py` |
 | the load each topology puts on its outputs in the benches (from synth's coefficient files) | `irtad/cells/integrator/load.py` |
 | the loop-probe variant the loop-gain benches use | `irtad/cells/integrator/probe.py` |
-| kit files (the only place a kit differs: models, the library section of each FET, R and C corner word, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
+| kit files (the only place how a kit realises the design differs: models, the library section of each FET, R and C corner word, devices, sizing, sign-off set-up, the flow steps built for it, synth's swing and DAC level; what each kit is judged at, its nominal supply and its cross corners, is the specification's, `irtad/specification.toml`) | `irtad/kits/sky130A.toml`, `irtad/kits/ihp-sg13g2.toml` |
 | loop synthesis (`irtad synth`): mapping, exact CT simulator, searches, components, noise budget | `irtad/synth/` (`design.py` is the driver; each step's method is in its module's docstring) |
 | the coefficient files synth writes, and the kits' measured RC corners | `tests/cases/synth/cifb.toml`, `ciff.toml`, `rc_corners.toml` |
 | the behavioural loop (`irtad sim`): kernel, ideal and circuit-level loops, sweeps, closed forms, row-4 estimator | `irtad/sim/` (`main.py` is the driver; the models in `docs/sim.md`) |
@@ -320,17 +320,22 @@ and 2 is taken from (DC gain; the differential loop gain by Middlebrook's probe,
 all-common-mode loop gains by Tian's probe, their PM) and writes `records/survey/<kit>.toml`: each combination's five
 figures, or why it has none. That run is the reference run and the only way the file changes. The cross corners of a
 kit are then the combinations that bound a term on that kit for either load, where tt, ss or ff does not, and the
-seven earlier ones (below). `tests/test_survey.py` fails when a bound of a record is not one of the kit's corners or
-cross corners, or when a record is missing, cut or does not hold the specification's grid, terms and topologies; the
-flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with the flow's
-own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not run in CI:
-its reference runs here took 27 minutes on SKY130 (6 cores) and 50 minutes on SG13G2 (5 cores).
+seven earlier ones (below). `tests/test_survey.py` fails when no corner or cross corner of the kit attains a bound of
+a record (the combination named, or one whose figure ties with it exactly), when a record names a folder of this
+machine (run folders are written under `<build>`, the kit's files under `$PDK_ROOT`), when its not-composed
+combinations are not those the kit file refuses now, or when a record is missing, cut or does not hold the
+specification's grid, terms and topologies; `irtad unmet` exits 4 on a record that is missing, garbled or not the
+kit's. The flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with
+the flow's own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not
+run in CI: its reference runs here took 31 minutes on SKY130 (4 cores, beside a CI run) and 50 minutes on SG13G2
+(5 cores).
 
-What the records hold (the extractions `irtad gen`, `irtad layout` and `irtad pex` wrote at commit ed65fec for each
-kit, whose layout the survey commits leave unchanged; SKY130 surveyed at commit d285f5b, SG13G2 at commit b42b61d, the
-kit's mapping of its FET words being the same at both for SG13G2; no seed involved). The least of each judged term over
-the grid, and where (the unmet list prints the same figures, measured again by the flow at the cross corners with
-every independent check):
+What the records hold (SKY130: surveyed at commit 7db36de on a fresh clone's own extraction, `irtad gen`, `irtad
+layout`, `irtad pex` at that commit; SG13G2: surveyed at commit b42b61d on the extraction commit ed65fec wrote,
+whose layout the later commits leave unchanged; no seed involved). The least of each judged term over the grid's
+decided combinations (SKY130: 114 of 225 at the CIFB load, 110 at the CIFF load; SG13G2: all 225; the others are
+undecided or not composed, below, and the unmet list names them), and where (the unmet list prints the same figures,
+measured again by the flow at the cross corners with every independent check):
 
 | least | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
 |---|---|---|---|---|
@@ -370,8 +375,12 @@ The cross corners of each kit:
 | sf_lh_lv_hot, sf_ll_lv_cold, sf_hl_lv_cold, fs_hh_hv_cold | SKY130 | least DC gain and UGF (both loads); least PM (both loads); least CMFB PM (both loads) and all-CM PM (CIFF); least all-CM PM (CIFB) |
 | sf_ln_lv_hot, fs_lh_hv_hot, ss_ll_lv_cold, fs_ll_hv_hot | SG13G2 | least DC gain (both loads); least UGF (CIFB); least CMFB and all-CM PM (CIFB); least PM (CIFF) |
 
-Each kit has its own list: a combination one kit needs may not be composed or decided on the other (SG13G2's
-sf_ln_lv_hot is not composed on SKY130), and each kit runs only its own bounds.
+Each kit has its own list, so that each kit runs only the combinations that bound its own figures (every cross
+corner adds its benches to the flow and to CI). The bound of a term is the first combination in the grid's order
+that gives the least figure; where others tie with it exactly (the DC gain does not depend on C: SG13G2's
+sf_ln_lv_hot, sf_lh_lv_hot and sf_ll_lv_hot give the same 54.08 dB), `tests/test_survey.py` accepts the bound when
+any of them is a corner or cross corner of the kit, in either order. SG13G2's sf_ln_lv_hot (nominal R, low C) is
+not composed on SKY130.
 
 What the survey leaves out:
 - On SKY130 the combined library composes 125 of the 225 combinations: those whose R and C corners are both nominal,
@@ -379,11 +388,12 @@ What the survey leaves out:
   the library's legacy R and C files (rescap/res_*__cap_*.spice, which hold the contact and via resistances of the
   same corner pair), and `irtad.corners` refuses to compose it rather than take another pair's. The other 100 are
   written as not composed, and the unmet list says so. SG13G2 composes all 225.
-- 15 SKY130 combinations gave no figure (11 at the CIFB load, 15 at the CIFF load): tt and ff FETs at 1.1 x and
-  125 C (some R-C pairs), sf FETs with low R at 1.1 x and 125 C, fs FETs at the nominal supply and 27 C, and, at the
-  CIFF load only, ff FETs with low R at 0.9 x and -40 C. The benches reached a non-physical operating point (outputs above the supply, 2.4 to 3.0 V, or below ground, -1.1 V; or one output at 1.9 V and the
-  other at -0.9 V; xhigh_po's model out of its range, as `irtad/cells/integrator/measure.py` describes) and the
-  railed check refused it, at both of the kit's operating-point searches (ngspice's own, then gmin and source
+- 15 SKY130 combinations gave no figure (11 at the CIFB load, 15 at the CIFF load): tt FETs with low R at 1.1 x and
+  125 C (at the CIFF load with high R too), ff FETs with high R at 1.1 x and 125 C, sf FETs with low R at 1.1 x and
+  125 C, fs FETs at the nominal supply and 27 C (every R-C pair), and, at the CIFF load only, ff FETs with low R at
+  0.9 x and -40 C. The benches reached a non-physical operating point (both outputs above the supply, 2.4 to 3.0 V,
+  or both below ground, -0.85 to -1.12 V; xhigh_po's model out of its range, as `irtad/cells/integrator/measure.py`
+  describes) and the railed check refused it, at both of the kit's operating-point searches (ngspice's own, then gmin and source
   stepping). They are undecided: no figure is taken from them, and the unmet list names them. Every
   SG13G2 combination gave a figure at both loads.
 - Supplies and temperatures other than the grid's five pairs (for instance 0.9 x at 27 C, or 1.0 x at -40 C) are not

@@ -70,7 +70,7 @@ m = 12 on SKY130 gave 28 deg at ff with every row met); the planted fault cmfb_p
 
 | figure | bench | independent check (must agree) |
 |---|---|---|
-| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB: the mean slope of the fine sweep's steps next to the balance point that lie on one smooth curve (at least 8 of 11, the step across the balance point among them; else no figure, and the flow fails). A sweep point ngspice converges on another branch of the circuit's equations is left out: such points made the whole sweep's least-squares line read 1.6 dB low on the CI's extraction of commit c3d64bb (SKY130, ss_hl_lv_cold, CIFF load). At that corner and several other SKY130 cross corners ngspice's Newton iteration from the previous sweep point fails at nearly every point, more iterations (itl2 up to 5000) do not help, and gmin stepping finds each point afresh; the cause was not found. Which points land elsewhere changes with the last digit of two extracted capacitances (the CI's extraction and this machine's differed in no other line). |
+| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB: the mean slope of the fine sweep's steps next to the balance point that lie on one smooth curve (at least 8 of 11, the step across the balance point among them; else no figure, and the flow fails). A sweep point ngspice converges on another branch of the circuit's equations is left out: such points made the whole sweep's least-squares line read 1.6 dB low on the CI's extraction of commit c3d64bb (SKY130, ss_hl_lv_cold, CIFF load). At that corner and several other SKY130 cross corners ngspice's Newton iteration from the previous sweep point fails at nearly every point, more iterations (itl2 up to 5000) do not help, and gmin stepping finds each point afresh; the cause was not found. Which points land elsewhere changes with the last digit of two extracted capacitances (the CI's extraction at commit c3d64bb and this machine's at 26bb461, of the same layout, differed in no other netlist line). The itl2 runs: that corner's dc_gain_slope deck from the CI's extraction, run in ngspice with its own .spiceinit: 75 of the run's 123 operating points (the op and both sweeps) needed gmin stepping as it is, 75 with itl2 = 500 or 5000 added, 51 with itl1 = itl2 = 500. |
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
 | cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break, within 10 % and 5 deg |
 | cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break, within 10 % and 5 deg |
@@ -247,8 +247,10 @@ amplifier.
 
 Known margins and risks: the CMFB loop's phase margin is the tightest (58 deg at ff in the run above, 53 deg on the
 layout before the common-centroid input pair: it moves with the capacitance on its nodes; it is held to row 2's 55
-deg, section "Benches and figures" above, and misses it at the cross corner ss_hl_lv_cold with the CIFB load (42.12
-deg, section "The cross corners"); the UGF moves with the bias current (about ibias^1.8), so the bias generator's
+deg, section "Benches and figures" above, and misses it at the cross corners with the CIFB load: least 30.11 deg
+at sf_hl_lv_cold on SKY130 and 47.52 deg at ss_ll_lv_cold on SG13G2 (the kits' survey records, `irtad survey
+--record` at commits 7db36de and b42b61d, no seed; the flow gives the same at those cross corners), section "The
+cross corners"); the UGF moves with the bias current (about ibias^1.8), so the bias generator's
 spread matters; mismatch (Monte Carlo) was not run. The cross corners (FET corners with the opposite R and C
 corners, and supply and temperature apart from the FET corner's) were first estimated on the schematic only (ss with
 low R: about 46 MHz, run not recorded); they are now measured on the extracted view at the specification's cross
