@@ -295,3 +295,60 @@ def test_reasons_written_to_a_record_name_no_folder_of_this_machine(tmp_path):
     got = _portable(text, build)
     assert got == ("bench dc_gain at tt: railed [run folder <build>/sky130A/integrator/runs/x]; "
                    "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice: no single set; /elsewhere/kept")
+
+
+# ---- the README's survey figures against the records ----
+
+README = REPO_DIR / "README.md"
+README_TERMS = {"DC gain": ("dc_gain", "dB", 1.0), "UGF": ("ugf", "MHz", 1e6), "PM": ("pm", "deg", 1.0),
+                "CMFB loop PM": ("cmfb_pm", "deg", 1.0), "all-CM loops PM": ("cm_all_pm", "deg", 1.0)}
+README_COLUMNS = [("sky130A", "cifb"), ("sky130A", "ciff"), ("ihp-sg13g2", "cifb"), ("ihp-sg13g2", "ciff")]
+
+
+def _readme_bounds_table() -> dict[str, list[str]]:
+    lines = README.read_text().splitlines()
+    head = lines.index("| least | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |")
+    table = {}
+    for line in lines[head + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        table[cells[0]] = cells[1:]
+    return table
+
+
+def test_readme_bounds_table_is_the_records():
+    """Each cell of the README's table of the survey's least figures ("Corners") is the record's bound of that kit,
+    load and term: the figure as printed there, at the combination named or one tied with it exactly."""
+    table = _readme_bounds_table()
+    assert sorted(table) == sorted(README_TERMS)
+    for label, (term, unit, scale) in README_TERMS.items():
+        for cell, (kit, topo) in zip(table[label], README_COLUMNS):
+            rec = load_record(record_path(kit))
+            bounds = check_record(rec, CELL, kit, SPEC)
+            name, value = bounds[topo][term]
+            figs = record_figures(rec)[topo]
+            tied = {n for n, f in figs.items() if f[term] == value}
+            digits = 1 if unit == "MHz" else 2
+            want_value = f"{value / scale:.{digits}f} {unit}"
+            got_value, _, got_name = cell.partition(" at ")
+            assert got_value == want_value and got_name in tied, (label, kit, topo, cell, want_value, sorted(tied))
+
+
+def test_readme_survey_counts_are_the_records():
+    """The counts the README gives (composed, not composed, decided, undecided) are the records'."""
+    text = " ".join(README.read_text().split())
+    sky = load_record(record_path("sky130A"))
+    sg = load_record(record_path("ihp-sg13g2"))
+    grid = len(survey_names(SPEC))
+    n_sky_not = len(sky["not_composed"])
+    und = {t: len(sky[t]["undecided"]) for t in sky["topologies"]}
+    union = len(set(sky["cifb"]["undecided"]) | set(sky["ciff"]["undecided"]))
+    dec = {t: len(sky[t]["figures"]) for t in sky["topologies"]}
+    assert not sg["not_composed"] and all(not sg[t]["undecided"] for t in sg["topologies"])
+    for phrase in (f"composes {grid - n_sky_not} of the {grid} combinations", f"The other {n_sky_not} are",
+                   f"{union} SKY130 combinations gave no figure ({und['cifb']} at the CIFB load, {und['ciff']} at the "
+                   f"CIFF load)",
+                   f"SKY130: {dec['cifb']} of {grid} at the CIFB load, {dec['ciff']} at the CIFF load; SG13G2: all "
+                   f"{grid}"):
+        assert phrase in text, phrase

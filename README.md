@@ -324,8 +324,8 @@ seven earlier ones (below). `tests/test_survey.py` fails when no corner or cross
 a record (the combination named, or one whose figure ties with it exactly), when a record names a folder of this
 machine (run folders are written under `<build>`, the kit's files under `$PDK_ROOT`), when its not-composed
 combinations are not those the kit file refuses now, or when a record is missing, cut or does not hold the
-specification's grid, terms and topologies; `irtad unmet` exits 4 on a record that is missing, garbled or not the
-kit's. The flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with
+specification's grid, terms and topologies; it also holds the table of bounds and the counts below against the
+records. `irtad unmet` exits 4 on a record that is missing, garbled or not the kit's. The flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with
 the flow's own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not
 run in CI: its reference runs here took 31 minutes on SKY130 (4 cores, beside a CI run) and 50 minutes on SG13G2
 (5 cores).
@@ -379,7 +379,7 @@ Each kit has its own list, so that each kit runs only the combinations that boun
 corner adds its benches to the flow and to CI). The bound of a term is the first combination in the grid's order
 that gives the least figure; where others tie with it exactly (the DC gain does not depend on C: SG13G2's
 sf_ln_lv_hot, sf_lh_lv_hot and sf_ll_lv_hot give the same 54.08 dB), `tests/test_survey.py` accepts the bound when
-any of them is a corner or cross corner of the kit, in either order. SG13G2's sf_ln_lv_hot (nominal R, low C) is
+any of them is a corner or cross corner of the kit, in either order. SG13G2's sf_ln_lv_hot (low R, nominal C) is
 not composed on SKY130.
 
 What the survey leaves out:
