@@ -162,7 +162,7 @@ def test_the_two_topologies_give_different_decks():
 def test_every_bench_file_has_the_load_placeholders_and_no_fixed_load():
     files = sorted(measure.BENCH_DIR.glob("*.cir")) + sorted(measure.SWING_DIR.glob("*.cir"))
     for f in files:
-        if f.name == "loop_reduction.cir":      # a control-script fragment, not a bench
+        if f.name in {p.name for _, p in measure.FRAGMENTS}:      # control-script fragments, not benches
             continue
         text = f.read_text()
         for line in ("RLp outp lcm ${r_load}", "RLn outn lcm ${r_load}", "CLp outp lcm ${c_load}",
