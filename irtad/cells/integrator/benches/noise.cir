@@ -1,7 +1,7 @@
 * IRTAD bench noise: input-referred noise of the integrator, referred to its differential input (inp - inn).
-* One AC source Vd drives inp/inn in antiphase around vcm through ideal VCVS (Ep, En); .noise computes the
-* differential output noise v(outp,outn) and divides it by the gain from Vd, i.e. by the integrator's transfer
-* H(f) = (outp-outn)/(inp-inn) (about 1/(s R C)).
+* One AC source Vd drives inp/inn in antiphase around vcm through ideal VCVS (Ep, En), so that inp - inn = Vd;
+* .noise computes the differential output noise v(outp,outn) and divides it by the gain from Vd, which is the
+* integrator's transfer H(f) = (outp-outn)/(inp-inn) (about 1/(s R C)) only while the drive gives inp - inn = Vd.
 * What adds noise to the figures (ngspice .noise; the contributions ngspice lists for this bench were read
 * with `noise ... 1` on the schematic view at tt, commit c09fb4e):
 *   - every FET of the cell: channel thermal and flicker noise, and the noise of the model's gate, source,
@@ -23,11 +23,16 @@
 *   vn_int_25k (V rms): ngspice's inoise_total over a .noise sweep of 400 points/decade from 0.995 Hz to
 *              25 kHz
 *   vout_1k, vout_1M (V/sqrt(Hz)): differential output noise density at 1 kHz and 1 MHz
-*   h_1k, h_1M: |H| from separate AC analyses at 1 kHz and 1 MHz
-*   nz_n, then nz_f_K, nz_on_K, nz_h_K for K = 0 .. nz_n - 1: frequency, output noise density and |H| from a
-*              separate AC analysis at every point of a sweep of the same band at 20 points/decade
+*   h_1k, h_1M: |H| = |v(outp)-v(outn)| / |v(inp)-v(inn)| from separate AC analyses at 1 kHz and 1 MHz, taken
+*              at the cell's input pins, not from Vd
+*   nz_n, then nz_f_K, nz_on_K, nz_h_K for K = 0 .. nz_n - 1: frequency, output noise density and |H| (at the
+*              pins, as h_1k) from a separate AC analysis at every point of a sweep of the same band at 20
+*              points/decade
 * The flow refers the output noise over the separately measured |H| (measure.py) as its check of vn_1k and
-* vn_1M, and integrates that spectrum by the trapezoidal rule as its check of vn_int_25k.
+* vn_1M, and integrates that spectrum by the trapezoidal rule as its check of vn_int_25k. |H| is taken at the pins
+* so that the check does not share the drive with .noise: up to commit cd89b79 it was |v(outp)-v(outn)| / |Vd|,
+* and a drive error (Ep and En at half their gain, case c-noise-referral of tests/fixtures/) halved that |H| with
+* the gain .noise divides by, so that every noise figure came out doubled and the check still agreed.
 ${corner_lib}
 ${dut}
 * rshunt: 1e12 ohm from every node to ground (1 pA/V, no effect on any figure here). It was added when the
@@ -68,15 +73,15 @@ let op_outcm = (v(outp) + v(outn))/2
 let op_outdm = v(outp) - v(outn)
 echo "IRTAD op_outcm $$&op_outcm"
 echo "IRTAD op_outdm $$&op_outdm"
-* the transfer |v(outp)-v(outn)|/|Vd| from separate AC analyses
+* the transfer |v(outp)-v(outn)|/|v(inp)-v(inn)| at the cell's pins, from separate AC analyses
 ac lin 1 1e3 1e3
-let h1k = mag(v(outp) - v(outn))
+let h1k = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 echo "IRTAD h_1k $$&h1k"
 ac lin 1 1e6 1e6
-let h1m = mag(v(outp) - v(outn))
+let h1m = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 echo "IRTAD h_1M $$&h1m"
 ac dec 20 0.9952679263837423 25e3
-let hs = mag(v(outp) - v(outn))
+let hs = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 let hf = real(frequency)
 set nz_ac = $$curplot
 * the band: from 25e3/10^4.4 = 0.995 Hz, so that 25 kHz is a point of a 20- or 400-per-decade sweep (a sweep
