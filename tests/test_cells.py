@@ -38,6 +38,12 @@ TOPOLOGIES = list(load_spec()["topologies"])
 ROW2_CASE = REPO_DIR / "tests" / "fixtures" / "c-row2-load" / "loads.toml"
 CROSS_CASE = REPO_DIR / "tests" / "fixtures" / "c-cross-corner" / "corners.toml"
 CMFB_CASE = REPO_DIR / "tests" / "fixtures" / "c-cmfb-corner" / "corners.toml"
+NOISE_CASE = REPO_DIR / "tests" / "fixtures" / "c-noise-referral" / "reference.toml"
+# The case c-noise-referral's figures: extracted view, CIFB load (its header), at the specification's corners in
+# order. The flow's figures are held to them within the noise checks' own tolerance (NOISE_REL_TOL, 2 %): the case
+# integrates from 1 Hz at 100 points per decade, the flow from 0.995 Hz at 400, a few tenths of a per cent apart.
+NOISE_CASE_TOPOLOGY = "cifb"
+NOISE_CASE_FIGURES = (("vn_1k", "vn_1k", 1e-9), ("vn_1M", "vn_1M", 1e-9), ("vn_int_25k", "vn_int_1_25k", 1e-6))
 # The case c-cmfb-corner's figures were taken on the CIFB load (its header).
 CMFB_CASE_TOPOLOGY = "cifb"
 # The project's CMFB margin at a case entry is held to the case's project figure (the same benches on an extraction
@@ -178,6 +184,32 @@ def _case_entries(kit: str) -> dict:
 
 def _same(a: float, b: float) -> bool:
     return a == b == 0 or (b != 0 and abs(a / b - 1) <= CASE_LOAD_REL)
+
+
+def test_noise_referral_case(flow_run):
+    """Case c-noise-referral: the flow's input-referred noise figures (extracted view, CIFB load, each corner) are
+    those of the case's independent .noise bench, its drive built two ways, within 2 %: a figure a factor of 2 off
+    (the case's damaged copy reported each doubled, with its own checks agreeing) fails here. The case's load must be
+    the project's."""
+    kit, cell = flow_run["kit"], flow_run["cell"]
+    name = kit["kit"]["name"]
+    case = tomllib.loads(NOISE_CASE.read_text())[name]
+    ours = flow.topology_load(kit, cell, NOISE_CASE_TOPOLOGY)
+    assert _same(case["load_r_ohm"], ours.r_ohm), (case["load_r_ohm"], ours.r_ohm)
+    key = f"results_extracted_{NOISE_CASE_TOPOLOGY}"
+    assert key in flow_run, flow_run.get(f"measure_error_extracted_{NOISE_CASE_TOPOLOGY}")
+    figures = flow_run[key]["corners"]
+    corners = list(load_spec()["corners"])
+    problems = []
+    for ours_name, case_name, unit in NOISE_CASE_FIGURES:
+        assert len(case[case_name]) == len(corners), case
+        for c, ref in zip(corners, case[case_name]):
+            got = figures[c][ours_name] / unit
+            rel = abs(got / ref - 1)
+            print(f"{name} {c} {ours_name}: {got:.4g} against the case's {ref} (rel {rel:.4f})")
+            if rel > integrator_measure.NOISE_REL_TOL:
+                problems.append(f"{c} {ours_name}: {got:.4g} against the case's {ref} (rel {rel:.3f})")
+    assert not problems, problems
 
 
 def test_row_2_load_case(flow_run, tmp_path):

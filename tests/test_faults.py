@@ -53,16 +53,18 @@ TOLERANCE = {
 }
 # The faults of the cell flow, each run on every kit of KITS.
 FLOW_BUGS = {"mim_spacing_cut", "resistor_opened", "net_shorted", "ports_swapped", "input_pair_w_quartered",
-             "cmfb_pair_m12"} | {n for n, c in TOLERANCE.items() if c[3] == "past"}
+             "cmfb_pair_m12", "noise_drive_halved"} | {n for n, c in TOLERANCE.items() if c[3] == "past"}
 # synth_dac_sign_flipped is applied by tests/test_synth_faults.py (the mapping and stability checks of synth),
 # sim_dac_polarity_swapped by tests/test_sim_faults.py (the row-4 estimator's check and the ideal loop's stability),
 # lvs_units_merged by tests/test_lvs_units.py (SKY130's per-unit LVS comparison, against the case
 # c-lvs-chain-segment), antenna_check_without_path and antenna_deck_off by tests/test_antenna.py (the antenna part
 # of each kit's DRC step, on the antenna test cells): they change no cell, and have one patch each.
 # mim_jumper_removed, also applied by tests/test_antenna.py, changes the SG13G2 layout writer alone (the TopMetal2
-# jumper of the MIM top plates, which only that writer draws): one patch.
+# jumper of the MIM top plates, which only that writer draws): one patch. noise_drive_one_side is applied by
+# tests/test_noise_referral.py (the noise bench's checks, on a cell written for that test), as is
+# noise_drive_halved, which also runs here on each kit's cell: one patch each.
 BUGS = FLOW_BUGS | {"synth_dac_sign_flipped", "sim_dac_polarity_swapped", "lvs_units_merged",
-                    "antenna_check_without_path", "antenna_deck_off", "mim_jumper_removed"}
+                    "antenna_check_without_path", "antenna_deck_off", "mim_jumper_removed", "noise_drive_one_side"}
 NOT_BUGS = {n for n, c in TOLERANCE.items() if c[3] == "inside"}
 # The rule each kit's DRC must name on the MIM spacing cut (the kits' decks: SKY130 capm.11, MIM cap spacing to
 # unrelated metal3; SG13G2 MIM.b and MIM.e, spacing between MIM devices and to unrelated metal, extra rules).
@@ -370,3 +372,52 @@ def test_cmfb_pair_m12_is_the_case():
     assert all(" w=4 l=0.5 " in a and a.endswith(" m=1") for a in minus)
     sg = patch_path("cmfb_pair_m12", "ihp-sg13g2").read_text()
     assert "-    cmfb_pair=Fet(4, 1, 1, 1),\n+    cmfb_pair=Fet(4, 1, 1, 12),\n" in sg
+
+
+# --- the noise bench's input referral (case c-noise-referral) -------------------------------------------------
+
+NOISE_CASE = Path(__file__).parent / "fixtures" / "c-noise-referral" / "README.md"
+# The noise bench's independent checks (irtad/cells/integrator/measure.py cross_checks)
+NOISE_CHECKS = ("vn_1k: .noise input referral vs output noise over the AC transfer",
+                "vn_1M: .noise input referral vs output noise over the AC transfer",
+                "vn_int_25k: ngspice inoise_total vs trapezoid of output noise over the AC transfer")
+
+
+@pytest.fixture(scope="module", params=KITS)
+def noise_halved(request, tmp_path_factory):
+    """The noise bench's drive at half its gain: the copy measured on the schematic view at tt with the CIFB load
+    (how the bench refers its noise does not depend on the view or the corner, and the schematic needs no
+    extraction). measure exits 1 when a check disagrees, and writes the results file first."""
+    kit = request.param
+    copy = _copy(tmp_path_factory.mktemp(f"noise_drive_halved-{kit}"), "noise_drive_halved", kit)
+    p, out = _run(copy, kit, "measure", "--view", "schematic", "--corners", "tt", "--topology", FAULT_TOPOLOGY)
+    path = _dir(copy, kit) / f"results_schematic_{FAULT_TOPOLOGY}.json"
+    assert path.is_file(), out
+    return kit, p, out, json.loads(path.read_text())
+
+
+def test_noise_drive_halved_fails_the_noise_checks(noise_halved):
+    """Every noise check disagrees, by the factor of 2 the drive makes, and no other check does; measure exits 1."""
+    kit, p, out, results = noise_halved
+    checks = results["cross_checks"]["tt"]
+    failed = [n for n in NOISE_CHECKS if checks[n][0] is not True]
+    if p.returncode == 0 or sorted(failed) != sorted(NOISE_CHECKS):
+        raise FaultNotCaught(f"the noise drive at half its gain passed the noise checks on {kit} (exit "
+                             f"{p.returncode}): " + "; ".join(f"{n}: {checks[n][1]}" for n in NOISE_CHECKS))
+    assert "independent checks disagree" in out, out
+    assert sorted(n for n, (ok, _) in checks.items() if not ok) == sorted(NOISE_CHECKS), checks
+    nz = results["raw"]["tt"]["noise"]
+    for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
+        assert nz[fig] / (nz[vout] / nz[h]) == pytest.approx(2.0, rel=0.01), (fig, nz)
+
+
+def test_noise_drive_halved_is_the_case():
+    """The patch makes the case's change, Ep and En of the noise bench from gain 0.5 to 0.25, and nothing else."""
+    case = " ".join(NOISE_CASE.read_text().split())
+    assert "(`Ep ... 0.5` and `En ... 0.5` become `0.25`)" in case
+    text = patch_path("noise_drive_halved", "sky130A").read_text()
+    minus = [ln for ln in text.splitlines() if ln.startswith("-") and not ln.startswith("---")]
+    plus = [ln for ln in text.splitlines() if ln.startswith("+") and not ln.startswith("+++")]
+    assert minus == ["-Ep inp vcm vdn 0 0.5", "-En vcm3 inn vdn 0 0.5"]
+    assert plus == ["+Ep inp vcm vdn 0 0.25", "+En vcm3 inn vdn 0 0.25"]
+    assert "+++ b/irtad/cells/integrator/benches/noise.cir" in text

@@ -24,8 +24,8 @@ outputs) but not judged.
 Each is compared with an independent second method in cross_checks(): the DC transfer slope (dc_gain_slope.cir),
 Tian's probe (lg_tian.cir), Middlebrook's at the common-mode loops' breaks (cmfb_middlebrook.cir,
 cm_all_middlebrook.cir), the sum of the other pins' currents and the supply source's power (op.cir), a
-power-up transient (powerup.cir), the output noise over a separately measured transfer (noise.cir), and the
-crossings recomputed here from the loop gains the benches write.
+power-up transient (powerup.cir), the output noise over the transfer measured at the cell's input pins
+(noise.cir, noise_checks), and the crossings recomputed here from the loop gains the benches write.
 
 The operating point. ngspice's operating point of this cell depends on where its search starts. The kit's
 xhigh_po model makes a segment's body resistance rbody*(1.1228 - 0.1228*sqrt(1 + (1.304*Efac*V)^2)) fall to
@@ -410,14 +410,11 @@ def row_cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, 
     return out
 
 
-def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
-    r = {k: v for bench in raw.values() for k, v in bench.items()}
-    op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
+def noise_checks(nz: dict[str, float]) -> dict[str, tuple[bool, str]]:
+    """The noise bench's independent checks, from its results: .noise's input-referred densities at 1 kHz and 1 MHz
+    against the output noise over the transfer a separate AC analysis measures at the cell's input pins, and
+    ngspice's integrated input noise against the trapezoid of that spectrum, each within NOISE_REL_TOL."""
     out = {}
-    _gain_check(r, out)
-    _loop_checks(r, out, LOOPS)
-    _pm_min_check(raw, figures(raw)["pm_min"], out)
-    # noise: the output noise over the transfer of separate AC analyses, at 1 kHz, 1 MHz and integrated
     for fig, vout, h in (("vn_1k", "vout_1k", "h_1k"), ("vn_1M", "vout_1M", "h_1M")):
         vn_ac = nz[vout] / nz[h] if nz[h] else math.inf
         rel = _rel(vn_ac, nz[fig])
@@ -431,6 +428,17 @@ def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]
         rel <= NOISE_REL_TOL and top <= NOISE_BAND_REL_TOL,
         f"{nz['vn_int_25k']:.4g} vs {vn_trap:.4g} V (rel {rel:.2e} <= {NOISE_REL_TOL}) over {spectrum[0][0]:g} .. "
         f"{spectrum[-1][0]:g} Hz (top within {NOISE_BAND_REL_TOL} of {NOISE_BAND_HZ:g} Hz)")
+    return out
+
+
+def cross_checks(raw: dict[str, dict[str, float]]) -> dict[str, tuple[bool, str]]:
+    r = {k: v for bench in raw.values() for k, v in bench.items()}
+    op, nz, pu = raw["op"], raw["noise"], raw["powerup"]
+    out = {}
+    _gain_check(r, out)
+    _loop_checks(r, out, LOOPS)
+    _pm_min_check(raw, figures(raw)["pm_min"], out)
+    out.update(noise_checks(nz))
     _op_checks(raw, out)
     d = abs(pu["op_outcm"] - op["outcm"])
     out["outcm: op bench vs settled power-up transient"] = (

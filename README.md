@@ -455,7 +455,11 @@ netlist):
   a power-up transient), output common mode (checked against the power-up transient's settled value), the least
   phase margin over all unity crossings (recomputed in Python from the loop gains the benches write),
   input-referred noise at 1 kHz and 1 MHz and integrated over 25 kHz (each checked against the output noise over
-  a separately measured transfer; the integral by a trapezoid in Python). Not in these noise figures: the thermal
+  the transfer a separate AC analysis measures at the cell's input pins, inp - inn, so that an error in the bench's
+  drive shows; the integral by a trapezoid in Python; and held in the flow test to the figures of the case
+  c-noise-referral's independent bench, within 2 %, on the extracted view with the CIFB load). Up to commit cd89b79
+  the transfer was taken from the drive source: a drive at half its gain doubled every noise figure and the check
+  still agreed (the planted fault noise_drive_halved now fails it). Not in these noise figures: the thermal
   noise of the xhigh_po resistor bodies, which ngspice leaves out (the kit models the body as a voltage-dependent
   behavioural resistance); this stands on the unmet list.
 - Every bench prints the operating point it ran at; a bench whose outputs sit within 10 % of the supply from a

@@ -78,8 +78,8 @@ m = 12 on SKY130 gave 28 deg at ff with every row met); the planted fault cmfb_p
 | idd | operating point, supply pin | the sum of every other pin's current, within 1 % |
 | power | supply times (vdd pin current + bias current) | the supply source's own current, within 1 %; the settled power-up transient, within 1 % |
 | outcm | operating point | the settled power-up transient (`powerup.cir`), within 1 mV |
-| vn_1k, vn_1M | `.noise` referred to the differential input inp-inn | the output noise over the transfer of a separate AC analysis at the same frequency, within 2 % |
-| vn_int_25k | ngspice's `inoise_total` over 0.995 Hz to 25 kHz at 400 points/decade | a trapezoid in Python of (output noise / separately measured transfer)^2 at 20 points/decade over the same band, within 2 % |
+| vn_1k, vn_1M | `.noise` referred to the drive source Vd, which the bench's drive makes equal to the differential input inp-inn | the output noise over the transfer (outp-outn)/(inp-inn) that a separate AC analysis measures at the cell's pins at the same frequency, within 2 %: a drive that does not give inp-inn = Vd fails it (up to commit cd89b79 the transfer was taken from Vd, so that a drive at half its gain doubled every figure and the check agreed; planted fault noise_drive_halved, case c-noise-referral). The flow test also holds the extracted CIFB figures to that case's independent bench within 2 %. |
+| vn_int_25k | ngspice's `inoise_total` over 0.995 Hz to 25 kHz at 400 points/decade | a trapezoid in Python of (output noise / transfer at the pins)^2 at 20 points/decade over the same band, within 2 % |
 
 What the noise figures hold, and what they leave out (the noise bench's header lists each element):
 - In: every FET's channel thermal and flicker noise and the noise of its model resistances; the two load
