@@ -8,7 +8,7 @@ CELL   ?= integrator
 CORNERS ?= tt,ss,ff
 BUILD  ?= build
 
-.PHONY: run test venv synth sim gen layout drc lvs pex measure unmet clean
+.PHONY: run test test-full venv synth sim gen layout drc lvs pex measure unmet clean
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,8 +22,17 @@ venv: $(VENV)/.done
 run: venv
 	$(IRTAD) run --pdk $(PDK) --cell $(CELL) --corners $(CORNERS) --build $(BUILD)
 
+# The tests run in TEST_WORKERS processes (pytest-xdist; tests/conftest.py says which tests share a process): two,
+# the cores of the smallest machine CI runs on. Each flow test runs its benches on every core the process may use.
+# `make test` is CI's check; `make test-full` is the full check: it also measures the cross corners and runs their
+# tests (marked cross_corners), which CI leaves out (README, "Tests and gates").
+TEST_WORKERS ?= 2
+PYTEST := $(VENV)/bin/python -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup --no-loadscope-reorder
 test: venv
-	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+	$(PYTEST) tests
+
+test-full: venv
+	$(PYTEST) --full tests
 
 # The reference run of synth (both loop filters at the specification's fs and bw, every kit): writes the committed
 # tests/cases/synth/cifb.toml and ciff.toml (a test regenerates and compares them). A run with other options writes

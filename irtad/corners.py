@@ -47,9 +47,6 @@ _CAP_RE = re.compile(r"(^|/)parameters_cap_(\w+)\.spice$")
 _RESCAP_RE = re.compile(r"(^|/)res_\w+__cap_\w+?(__lin)?\.spice$")
 
 
-KIT_CORNER_KEYS = CORNER_SECTION_KEYS
-
-
 class CornerError(ValueError):
     """A corner the specification or the kit file does not define, or one the kit's library cannot compose."""
 
@@ -65,7 +62,10 @@ def corner_def(kit: dict | str, name: str, spec: dict | None = None) -> dict:
     corner_conditions)."""
     kit = _kit(kit)
     cond = _conditions(name, spec)
-    return {key: _section(kit, key, getattr(cond, key)) for key in KIT_CORNER_KEYS}
+    try:
+        return {key: corner_section(kit, key, getattr(cond, key)) for key in CORNER_SECTION_KEYS}
+    except KitError as e:
+        raise CornerError(str(e)) from e
 
 
 def _conditions(name: str, spec: dict | None):
@@ -79,14 +79,6 @@ def _conditions(name: str, spec: dict | None):
             raise CornerError(str(e)) from e
         raise CornerError(f"'{name}' is not a corner or cross corner of the specification, nor a combination of "
                           f"its survey grid ({e}); corners: {', '.join(names)}") from e
-
-
-def _section(kit: dict, key: str, word: str) -> str:
-    """The kit file's [corner_sections.<key>] entry of a FET, R or C word (irtad.kit.corner_section)."""
-    try:
-        return corner_section(kit, key, word)
-    except KitError as e:
-        raise CornerError(str(e)) from e
 
 
 def corner_conditions(kit: dict | str, name: str, spec: dict | None = None) -> tuple[float, float]:

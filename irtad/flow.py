@@ -378,14 +378,15 @@ def survey(kit: dict, cell, build: Path, record: bool = False) -> tuple[Path, li
     text = render(rec)
     out = p["dir"] / "survey.toml"
     out.write_text(text)
-    bounds = check_record(tomllib.loads(text), cell, kit_name, spec)
+    written = tomllib.loads(text)   # the record as it will be read back: checked, summed up and judged in that form
+    bounds = check_record(written, cell, kit_name, spec)
     if record:
         dst = record_path(kit_name)
         dst.parent.mkdir(parents=True, exist_ok=True)
         dst.write_text(text)
         out = dst
-    print(summary(tomllib.loads(text), bounds))
-    return out, cover_problems(bounds, record_figures(tomllib.loads(text)), kit_name, spec)
+    print(summary(written, bounds))
+    return out, cover_problems(bounds, record_figures(written), kit_name, spec)
 
 
 def _portable(text: str, build: Path) -> str:

@@ -35,7 +35,7 @@ from . import PACKAGE_DIR, REPO_DIR
 from .check import UndecidedError, check_row, fmt, load_results
 from .sim.reference import SUMMARY_DIR
 from .spec import cross_corner_names, load_spec, rows
-from .survey import SurveyError, check_record, load_record, record_path, without_figure
+from .survey import check_record, load_record, record_path, without_figure
 
 INVENTORY_PATH = PACKAGE_DIR / "inventory.toml"
 MISSES_PATH = REPO_DIR / "tests" / "misses.toml"
@@ -509,7 +509,7 @@ def survey_record(kit: str, spec: dict) -> dict:
     try:
         rec = load_record(path)
         check_record(rec, get_cell(str(rec.get("cell"))), kit, spec)
-    except (SurveyError, ValueError, KeyError, TypeError) as e:
+    except (ValueError, KeyError, TypeError) as e:   # SurveyError is a ValueError
         raise RecordError(f"survey record {path}: {e}") from e
     return rec
 

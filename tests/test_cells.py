@@ -73,11 +73,20 @@ def test_every_cell_folder_is_listed():
     assert sorted(BUILT) == known_cells()
 
 
+def _cross_measured(config, kit_name: str, view: str) -> list[str]:
+    """The cross corners the flow test measures on a view: the specification's, on the extracted view, in the full
+    check (--full, make test-full); none in CI's check (make test), nor on the schematic view."""
+    from conftest import full_check
+    from irtad.spec import cross_corner_names
+
+    return cross_corner_names(kit_name) if view == "extracted" and full_check(config) else []
+
+
 @pytest.fixture(scope="module", params=[(c, k) for c, ks in BUILT.items() for k in ks], ids=lambda p: f"{p[0]}-{p[1]}")
 def flow_run(request):
     cell_name, kit_name = request.param
     kit, cell = load_kit(kit_name), get_cell(cell_name)
-    out = {"kit": kit, "cell": cell}
+    out = {"kit": kit, "cell": cell, "cross": {v: _cross_measured(request.config, kit_name, v) for v in VIEWS}}
     flow.layout(kit, cell, BUILD)
     out["drc"] = flow.drc(kit, cell, BUILD, fresh=False)
     out["lvs"] = flow.lvs(kit, cell, BUILD, fresh=False)
@@ -88,7 +97,8 @@ def flow_run(request):
         for topo in TOPOLOGIES:
             try:
                 out[f"results_{view}_{topo}"] = flow.measure(kit, cell, BUILD, list(load_spec()["corners"]),
-                                                             view=view, topology=topo)
+                                                             view=view, topology=topo,
+                                                             cross_corners=out["cross"][view])
             except flow.FlowError as e:
                 out[f"measure_error_{view}_{topo}"] = str(e)
     return out
@@ -115,11 +125,8 @@ def test_benches_ran_and_agree_with_independent_checks(flow_run, view, topo):
         assert checks
         for name, (ok, msg) in checks.items():
             assert ok, f"{corner}: {name}: {msg}"
-    # the cross corners: the benches of rows 1 and 2 on the extracted view only
-    from irtad.spec import cross_corner_names
-
-    assert list(res["cross_corner_checks"]) == (cross_corner_names(flow_run["kit"]["kit"]["name"])
-                                                if view == "extracted" else [])
+    # the cross corners: the benches of rows 1 and 2 on the extracted view only, in the full check only
+    assert list(res["cross_corner_checks"]) == flow_run["cross"][view]
     for corner, checks in res["cross_corner_checks"].items():
         assert checks
         for name, (ok, msg) in checks.items():
@@ -273,6 +280,7 @@ def _case_corner(entry: dict, kit: dict) -> str | None:
 CROSS_CASE_TERMS = ("ugf", "pm")
 
 
+@pytest.mark.cross_corners
 def test_cross_corner_case(flow_run):
     """Case c-cross-corner: each of the case's corners on this kit is one of the specification's cross corners, which
     the flow measured on the extracted view (the CIFB load); the verdict of row 2's differential terms there
@@ -330,6 +338,7 @@ def _grid_name(entry: dict, kit: dict) -> str | None:
     return None
 
 
+@pytest.mark.cross_corners
 def test_cmfb_corner_case(flow_run, tmp_path):
     """Case c-cmfb-corner: the CMFB loop's margin at each of the case's combinations on this kit (CIFB load,
     extracted view) is the case's, and the least CMFB margin the flow prints for row 2 on the kit (over the corners
@@ -385,10 +394,12 @@ def test_cmfb_corner_case(flow_run, tmp_path):
 
 
 def test_survey_agrees_with_the_flow(flow_run):
-    """The recorded survey's figures (records/survey/<kit>.toml) at each corner and cross corner equal the flow's
-    at the same conditions, for each topology's load: a record of another design (or another load) fails here, and
-    the reference run `irtad survey --record` is then due. A combination the survey left without a figure that is a
-    corner or cross corner fails too."""
+    """The recorded survey's figures (records/survey/<kit>.toml) at each corner the flow measured (the
+    specification's corners; in the full check its cross corners too) equal the flow's at the same conditions, for
+    each topology's load: a record of another design (or another load) fails here, and the reference run
+    `irtad survey --record` is then due. A combination the survey left without a figure that is a corner or cross
+    corner fails too (CI's check holds the record at the corners; the cross corners' figures CI does not measure
+    are the record's, judged by tests/test_survey.py)."""
     from irtad.spec import all_corner_names, survey_names
     from irtad.survey import judged_name, load_record, record_path
 
@@ -408,10 +419,13 @@ def test_survey_agrees_with_the_flow(flow_run):
         assert key in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
         res = flow_run[key]
         assert rec[topo]["load"] == json.dumps(res["load"], sort_keys=True), topo
+        assert sorted(res["cross_corners"]) == sorted(flow_run["cross"]["extracted"])
         for judged, g in by_judged.items():
-            f = res["corners"].get(judged) or res["cross_corners"].get(judged)
             if g not in rec[topo]["figures"]:
                 problems.append(f"{topo} {judged} ({g}): no figure in the survey record")
+                continue
+            f = res["corners"].get(judged) or res["cross_corners"].get(judged)
+            if f is None:   # a cross corner CI's check does not measure
                 continue
             s = dict(zip(rec["terms"], rec[topo]["figures"][g]))
             for q, v in s.items():

@@ -16,7 +16,10 @@ its schematic against the drawn layout (`python -m <the kit's LVS module>`).
 from __future__ import annotations
 
 import json
+import os
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -265,27 +268,36 @@ def test_lvs_tolerance_edge(drawn, tmp_path, name):
 FAULT_TOPOLOGY = "cifb"
 
 
+# Runs the benches of rows 1 and 2 in a copy, with the copy's own code (its docstring says what it writes).
+ROWS_AT_CORNERS = Path(__file__).parent / "rows_at_corners.py"
+
+
 def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
     """A copy with fault `name` measured after extraction at the specification's corners with the CIFB load
-    (FAULT_TOPOLOGY): the copy and its results. measure must have run and exited 0: a crash or a disagreeing
-    independent check is an error of the fixture, never the listed miss."""
+    (FAULT_TOPOLOGY): the copy and its results. The copy's own code extracts it and runs the benches of rows 1 and 2
+    (the cell's row_benches, as `irtad measure` runs them at the cross corners; tests/rows_at_corners.py), not
+    those of the other rows, which the faults here are not judged on. The run must have exited 0 and every
+    independent check agreed: a crash or a disagreeing check is an error of the fixture, never the listed miss."""
     copy = _copy(tmp_path_factory.mktemp(f"{name}-{kit}"), name, kit)
-    p, out = _run(copy, kit, "measure", "--corners", "tt,ss,ff", "--cross-corners", "none",
-                  "--topology", FAULT_TOPOLOGY)
+    path = _dir(copy, kit) / f"rows_{FAULT_TOPOLOGY}.json"
+    env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
+    p = subprocess.run([sys.executable, str(copy / "tests" / ROWS_AT_CORNERS.name), kit, CELL, "build",
+                        FAULT_TOPOLOGY, "tt,ss,ff", str(path)], cwd=copy, env=env, capture_output=True, text=True)
+    out = p.stdout + p.stderr
     assert p.returncode == 0, out
-    path = _dir(copy, kit) / f"results_{FAULT_TOPOLOGY}.json"
     assert path.is_file(), out
     results = json.loads(path.read_text())
     assert results["view"] == "extracted" and results["topology"] == FAULT_TOPOLOGY
+    assert results["netlist"] == str((_dir(copy, kit) / f"{CELL}_pex.spice").resolve())
     assert results["cross_checks_passed"] is True, results["cross_checks"]
     return copy, results
 
 
 @pytest.fixture(scope="module", params=KITS)
 def quartered(request, tmp_path_factory):
-    """Fault a: the copy's figures after extraction at the specification's corners. Measured with the CIFB load
-    (FAULT_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss there would not tell the
-    fault from the product. The cross corners are not run on the copy (`--cross-corners none`): the fault is to fail
+    """Fault a: the copy's figures of rows 1 and 2 after extraction at the specification's corners (_measured).
+    Measured with the CIFB load (FAULT_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss
+    there would not tell the fault from the product. The cross corners are not run on the copy: the fault is to fail
     rows 1 and 2 at the specification's corners, where the product meets both; at the cross corners the product
     itself misses row 2 (README, section "Corners")."""
     kit = request.param
@@ -327,8 +339,8 @@ CMFB_CASE = Path(__file__).parent / "fixtures" / "c-cmfb-margin" / "README.md"
 
 @pytest.fixture(scope="module", params=KITS)
 def cmfb_m12(request, tmp_path_factory):
-    """The CMFB error pair drawn with m = 12: the copy's figures after extraction at the specification's corners,
-    with the CIFB load and without the cross corners (as the quartered pair's, above)."""
+    """The CMFB error pair drawn with m = 12: the copy's figures of rows 1 and 2 after extraction at the
+    specification's corners, with the CIFB load and without the cross corners (as the quartered pair's, above)."""
     kit = request.param
     copy, results = _measured(tmp_path_factory, "cmfb_pair_m12", kit)
     from irtad.cells.integrator import generator

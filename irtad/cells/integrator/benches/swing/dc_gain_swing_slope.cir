@@ -71,10 +71,8 @@ if fz = 1
   let hi = xz + 0.0002
   dc Vd $$&lo $$&hi 0.000005
   let dm2 = v(outp) - v(outn)
-  let vo2 = dm2 - (${target})
-  let vx2 = v(vdn)
-  let sc_y = vo2
-  let sc_x = vx2
+  let sc_y = dm2 - (${target})
+  let sc_x = v(vdn)
 ${slope_at_crossing}
   echo "IRTAD slope_online $$&sc_online"
   if sc_ok = 1
