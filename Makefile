@@ -27,7 +27,8 @@ run: venv
 # `make test` is CI's check; `make test-full` is the full check: it also measures the cross corners and runs their
 # tests (marked cross_corners), which CI leaves out (README, "Tests and gates").
 TEST_WORKERS ?= 2
-PYTEST := $(VENV)/bin/python -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup --no-loadscope-reorder
+PYTEST := $(VENV)/bin/python -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup --no-loadscope-reorder \
+	--durations=25
 test: venv
 	$(PYTEST) tests
 

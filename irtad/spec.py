@@ -193,12 +193,13 @@ def cross_corner_names(kit: str | None, spec: dict | None = None) -> list[str]:
     if kit is not None and kit not in kits:
         raise SpecError(f"the specification has no kit {kit!r}; kits: {', '.join(kits)}")
     out: list[str] = []
+    grid = set(survey_names(spec))
     for k in (kits if kit is None else [kit]):
         names = _names(table, k)
         both = set(names) & set(_names(spec, "corners"))
         if both:
             raise SpecError(f"[cross_corners] {k} repeats the corners {sorted(both)}")
-        off = [n for n in names if n not in survey_names(spec)]
+        off = [n for n in names if n not in grid]
         if off:
             raise SpecError(f"[cross_corners] {k}: {off} are not combinations of the survey grid ([survey])")
         out += [n for n in names if n not in out]

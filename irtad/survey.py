@@ -23,6 +23,7 @@ and are listed as such (without_figure, printed on the unmet list).
 
 from __future__ import annotations
 
+import functools
 import json
 import math
 import tomllib
@@ -204,6 +205,75 @@ def cover_problems(bounds: dict[str, dict[str, tuple[str, float]]], figures: dic
 
 def _key(c) -> tuple:
     return (c.fet, c.res, c.cap, c.vdd_factor, c.temp)
+
+
+# A record's figures against a measurement of the same design at the same conditions: the same benches on an
+# extraction of the same layout (two extractions differ in the last printed digit of a few capacitances), so they
+# agree to the digits written; these bounds allow for the last digit only. dc_gain in dB, ugf relative, the phase
+# margins in degrees.
+TIE_DB = 0.02
+TIE_REL = 2e-3
+TIE_DEG = 0.1
+
+
+def grid_names(kit: str, spec: dict | None = None) -> dict[str, str]:
+    """{corner or cross corner of the kit: the survey grid's combination with its conditions}."""
+    spec = spec if spec is not None else load_spec()
+    return dict(_grid_names(kit, json.dumps(spec, sort_keys=True)))
+
+
+@functools.lru_cache(maxsize=16)
+def _grid_names(kit: str, spec_text: str) -> tuple[tuple[str, str], ...]:
+    spec = json.loads(spec_text)
+    corners = {}
+    for c in all_corner_names(spec, kit):
+        corners.setdefault(_key(conditions(c, spec)), c)
+    out = {}
+    for g in survey_names(spec):
+        j = corners.get(_key(conditions(g, spec)))
+        if j is not None:
+            out.setdefault(j, g)
+    return tuple(out.items())
+
+
+def tie_problems(rec: dict, topology: str, measured: dict[str, dict[str, float]], kit: str,
+                 spec: dict | None = None) -> list[str]:
+    """Each judged term at each corner or cross corner of `measured` ({corner: figures}, a measurement of the
+    topology's load) whose recorded figure is not the measured one within TIE_DB, TIE_REL or TIE_DEG, and each such
+    corner the record holds no figure at: empty when the record is of the measured design."""
+    spec = spec if spec is not None else load_spec()
+    grid = grid_names(kit, spec)
+    figures = record_figures(rec)[topology]
+    out = []
+    for corner, f in measured.items():
+        g = grid.get(corner)
+        if g is None or g not in figures:
+            out.append(f"{topology} {corner}" + (f" ({g})" if g else "") + ": no figure in the survey record")
+            continue
+        for q, v in figures[g].items():
+            m = f[q]
+            ok = (abs(v - m) <= TIE_DB if q == "dc_gain" else abs(v / m - 1) <= TIE_REL if q == "ugf"
+                  else abs(v - m) <= TIE_DEG)
+            if not ok:
+                out.append(f"{topology} {corner} ({g}) {q}: survey {v:.6g}, measured {m:.6g}")
+    return out
+
+
+def cross_corner_figures(rec: dict, topology: str, kit: str, spec: dict | None = None) -> dict[str, dict[str, float]]:
+    """The record's figures of the topology at each cross corner of the kit, in the specification's order
+    ({cross corner: {term: value}}); SurveyError naming a cross corner the record holds no figure at."""
+    from .spec import cross_corner_names
+
+    spec = spec if spec is not None else load_spec()
+    grid = grid_names(kit, spec)
+    figures = record_figures(rec)[topology]
+    out = {}
+    for c in cross_corner_names(kit, spec):
+        g = grid.get(c)
+        if g is None or g not in figures:
+            raise SurveyError(f"survey record of {kit}: no figure at the cross corner {c} at the {topology} load")
+        out[c] = figures[g]
+    return out
 
 
 def without_figure(rec: dict) -> list[str]:

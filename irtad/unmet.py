@@ -234,10 +234,14 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
                         res, why = current_results(build_dir, kit, cell, topo), None
                     except UndecidedError as e:
                         res, why = None, str(e)
-                cross, cross_why = None, why
+                cross, cross_why, source = None, why, ""
                 if res is not None and cross_names:
                     try:
-                        cross = current_cross(res, cell, results_path(build_dir, kit, cell, topo), spec)
+                        if cross_measured(res):
+                            cross = current_cross(res, cell, results_path(build_dir, kit, cell, topo), spec)
+                        else:
+                            cross = recorded_cross(res, kit, topo, spec)
+                            source = RECORDED
                     except UndecidedError as e:
                         cross_why = str(e)
                 for rid in row_ids:
@@ -245,18 +249,56 @@ def cell_checks(build_dir: Path, kits: list[str], spec: dict | None = None) -> l
                                           why, CORNERS))
                     if cross_names:
                         out.append(_row_check(kit, topo, cell, rid, load, by_id[rid], cross, cross_names, cross_why,
-                                              CROSS))
+                                              CROSS, source))
     return out
 
 
-def _row_check(kit, topo, cell, rid, load, row, figures, corners, why, scope) -> CellCheck:
-    """The row held at `corners` of `figures` (None: undecided for `why`)."""
+# How a check at the cross corners says its figures are the survey record's (recorded_cross).
+RECORDED = ("the survey record's figures (records/survey/<kit>.toml; the cross corners were not measured in this "
+            "build, whose corners agree with the record)")
+
+
+def cross_measured(res: dict) -> bool:
+    """Whether results measured the cross corners: False only for a run told to measure none (`--cross-corners
+    none`, as CI's flow test runs), whose cross-corner tables are all empty."""
+    return any(res.get(k) != {} for k in ("raw_cross", "cross_corners", "cross_corner_checks"))
+
+
+def recorded_cross(res: dict, kit: str, topology: str, spec: dict | None = None) -> dict:
+    """The cross corners' figures from the kit's survey record, for results that did not measure them: only when the
+    record's figures at the corners the results measured are those results' (irtad.survey.tie_problems), so that
+    the record is of the design measured; UndecidedError naming why not."""
+    from .survey import cross_corner_figures, tie_problems
+
+    spec = spec or load_spec()
+    try:
+        rec = survey_record(kit, spec)
+        problems = tie_problems(rec, topology, res["corners"], kit, spec)
+    except (ValueError, KeyError, TypeError) as e:   # RecordError and SurveyError are ValueErrors
+        raise UndecidedError(f"the cross corners were not measured, and the survey record cannot stand for them: "
+                             f"{e}") from e
+    if problems:
+        raise UndecidedError(f"the cross corners were not measured, and the survey record {record_path(kit)} is not "
+                             f"of the design measured: {'; '.join(problems[:3])}"
+                             + (f" (and {len(problems) - 3} more)" if len(problems) > 3 else "")
+                             + "; the reference run `irtad survey --record` is due")
+    try:
+        return cross_corner_figures(rec, topology, kit, spec)
+    except ValueError as e:
+        raise UndecidedError(f"the cross corners were not measured, and the survey record cannot stand for them: "
+                             f"{e}") from e
+
+
+def _row_check(kit, topo, cell, rid, load, row, figures, corners, why, scope, source: str = "") -> CellCheck:
+    """The row held at `corners` of `figures` (None: undecided for `why`); `source` names where figures that the
+    results did not measure come from (RECORDED)."""
     if figures is None:
         return CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({why})", decided=False, load=load,
                          scope=scope)
     try:
         verdict = check_row(row, figures, corners)
-        return CellCheck(kit, topo, cell, rid, verdict.passed, verdict.summary(), load=load, scope=scope)
+        return CellCheck(kit, topo, cell, rid, verdict.passed, verdict.summary() + (f" [{source}]" if source else ""),
+                         load=load, scope=scope)
     except UndecidedError as e:
         return CellCheck(kit, topo, cell, rid, False, f"row {rid}: undecided ({e})", decided=False, load=load,
                          scope=scope)

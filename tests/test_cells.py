@@ -6,8 +6,9 @@ schematic and the extracted view with each topology's load on the cell's outputs
 its independent check. The specification's rows are judged per topology on the extracted view and printed; a row
 recorded in records/met.toml fails here when it is missed, any other unmet row stands on the unmet list. A cell that
 carries row 1 must also hold row 1's gain with its outputs at the swing `irtad synth` scales to (the kit file's
-[synth] swing_diff_peak), on both views and with each topology's load, through its swing benches
-(tests/test_synth_swing.py tests their functions and runs them on the schematic alone).
+[synth] swing_diff_peak), on the extracted view with each topology's load, through its swing benches
+(tests/test_synth_swing.py tests their functions and runs them on the schematic view of both kits with each load,
+which this file then does not repeat).
 
 The case c-row2-load (tests/fixtures/c-row2-load/loads.toml: each topology's load on each kit, the row-2 verdict
 expected with it and an independent probe's figures) is held against the flow's own runs: its loads must be the
@@ -51,11 +52,6 @@ CMFB_CASE_TOPOLOGY = "cifb"
 # Middlebrook probe within the figures' own check tolerance (PM_DEG_TOL). The least CMFB margin the flow prints for
 # row 2 on the kit may exceed the case's least project figure by no more than CMFB_CASE_PM_DEG.
 CMFB_CASE_PM_DEG = 0.3
-# The survey record's figures at the corners and cross corners against the flow's: the same benches on the same
-# layout's extraction, so they agree to the digits written; these bounds allow for the last digit only.
-SURVEY_DB = 0.02
-SURVEY_REL = 2e-3
-SURVEY_DEG = 0.1
 # The topology whose results the cross-corner case is compared with: the case's benches loaded the outputs with
 # 400 kOhm per side, the project's with each topology's load; CIFB's (a resistor, 87.2 kOhm on SKY130, 66.1 kOhm on
 # SG13G2) is the one at which row 2 is met at the corners, as the case's verdicts are about the amplifier's loop.
@@ -147,7 +143,7 @@ def test_rows_once_met_are_still_met(flow_run):
 
 
 @pytest.mark.parametrize("topo", TOPOLOGIES)
-@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("view", ["extracted"])   # the schematic view: tests/test_synth_swing.py
 def test_gain_holds_row_1_at_the_stated_swing(flow_run, view, topo):
     """Row 1's gain with the outputs held at +-swing/2 per side and the topology's load on them, at every corner of
     the specification and both signs, on the netlist of the view the flow measured; every independent check of the
@@ -395,51 +391,39 @@ def test_cmfb_corner_case(flow_run, tmp_path):
 
 def test_survey_agrees_with_the_flow(flow_run):
     """The recorded survey's figures (records/survey/<kit>.toml) at each corner the flow measured (the
-    specification's corners; in the full check its cross corners too) equal the flow's at the same conditions, for
-    each topology's load: a record of another design (or another load) fails here, and the reference run
-    `irtad survey --record` is then due. A combination the survey left without a figure that is a corner or cross
-    corner fails too (CI's check holds the record at the corners; the cross corners' figures CI does not measure
-    are the record's, judged by tests/test_survey.py)."""
-    from irtad.spec import all_corner_names, survey_names
-    from irtad.survey import judged_name, load_record, record_path
+    specification's corners; in the full check its cross corners too) equal the flow's at the same conditions
+    (irtad.survey.tie_problems), for each topology's load: a record of another design (or another load) fails here,
+    and the reference run `irtad survey --record` is then due. A corner or cross corner the survey left without a
+    figure fails too. In CI's check the unmet list takes the cross corners' figures from this record
+    (irtad.unmet.recorded_cross, on the same tie)."""
+    from irtad.spec import all_corner_names
+    from irtad.survey import grid_names, load_record, record_figures, record_path, tie_problems
 
     kit, cell = flow_run["kit"], flow_run["cell"]
     name = kit["kit"]["name"]
     rec = load_record(record_path(name))
     assert rec["cell"] == cell.NAME
-    by_judged = {}
-    for g in survey_names():
-        j = judged_name(g, name)
-        if j is not None:
-            by_judged[j] = g
-    assert sorted(by_judged) == sorted(all_corner_names(kit=name))
+    grid = grid_names(name)
+    assert sorted(grid) == sorted(all_corner_names(kit=name))
     problems = []
     for topo in TOPOLOGIES:
         key = f"results_extracted_{topo}"
         assert key in flow_run, flow_run.get(f"measure_error_extracted_{topo}")
         res = flow_run[key]
         assert rec[topo]["load"] == json.dumps(res["load"], sort_keys=True), topo
+        assert list(res["corners"]) == list(load_spec()["corners"])
         assert sorted(res["cross_corners"]) == sorted(flow_run["cross"]["extracted"])
-        for judged, g in by_judged.items():
-            if g not in rec[topo]["figures"]:
-                problems.append(f"{topo} {judged} ({g}): no figure in the survey record")
-                continue
-            f = res["corners"].get(judged) or res["cross_corners"].get(judged)
-            if f is None:   # a cross corner CI's check does not measure
-                continue
-            s = dict(zip(rec["terms"], rec[topo]["figures"][g]))
-            for q, v in s.items():
-                ok = (abs(v - f[q]) <= SURVEY_DB if q == "dc_gain" else
-                      abs(v / f[q] - 1) <= SURVEY_REL if q == "ugf" else abs(v - f[q]) <= SURVEY_DEG)
-                if not ok:
-                    problems.append(f"{topo} {judged} ({g}) {q}: survey {v:.6g}, flow {f[q]:.6g}")
+        problems += tie_problems(rec, topo, {**res["corners"], **res["cross_corners"]}, name)
+        # every corner and cross corner has its figure in the record, whether measured here or not
+        problems += [f"{topo} {c} ({g}): no figure in the survey record" for c, g in grid.items()
+                     if g not in record_figures(rec)[topo]]
     assert not problems, problems
 
 
 def test_survey_command_on_a_small_grid(flow_run, monkeypatch):
     """flow.survey (`irtad survey`) on a grid of three combinations: tt's (decided, its figures the flow's at tt),
     one the kit's libraries may not compose (nominal R with high C: SKY130's combined library has no legacy rescap
-    set for it), and one whose benches are made to fail (undecided, its failure written)."""
+    set for it), and one whose benches are reported as failed without being run (undecided, its failure written)."""
     import irtad.survey as survey_module
     from irtad.spec import survey_names
 
@@ -451,8 +435,9 @@ def test_survey_command_on_a_small_grid(flow_run, monkeypatch):
     real = flow.run_bench_jobs
 
     def planted(kit_, cell_, benches, corners, duts, run_root):
-        raw, errors = real(kit_, cell_, benches, corners, duts, run_root)
-        errors.setdefault("ff_ll_hv_cold", []).append(f"planted: a bench failed [run folder {run_root / 'lg'}]")
+        # ff_ll_hv_cold is not run: its benches are reported as failed, as a failed run reports them
+        raw, errors = real(kit_, cell_, benches, [c for c in corners if c != "ff_ll_hv_cold"], duts, run_root)
+        errors["ff_ll_hv_cold"] = [f"planted: a bench failed [run folder {run_root / 'lg'}]"]
         return raw, errors
 
     monkeypatch.setattr(flow, "run_bench_jobs", planted)

@@ -270,32 +270,39 @@ FAULT_TOPOLOGY = "cifb"
 
 # Runs the benches of rows 1 and 2 in a copy, with the copy's own code (its docstring says what it writes).
 ROWS_AT_CORNERS = Path(__file__).parent / "rows_at_corners.py"
+# The view the measured copies are judged on. A mis-sized device is in the copy's schematic and its layout alike
+# (LVS passes it; the LVS tolerance cases above hold LVS to the sizes), so the figures the specification's rows are
+# checked on change on either view; the schematic's need no layout or extraction and run about ten times faster
+# (each SG13G2 extracted bench spends most of its time finding the operating point), which keeps CI within its
+# time (README, "Tests and gates"). The product itself is judged on its extracted view by the flow test.
+FAULT_VIEW = "schematic"
 
 
 def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
-    """A copy with fault `name` measured after extraction at the specification's corners with the CIFB load
-    (FAULT_TOPOLOGY): the copy and its results. The copy's own code extracts it and runs the benches of rows 1 and 2
-    (the cell's row_benches, as `irtad measure` runs them at the cross corners; tests/rows_at_corners.py), not
-    those of the other rows, which the faults here are not judged on. The run must have exited 0 and every
+    """A copy with fault `name` measured on FAULT_VIEW at the specification's corners with the CIFB load
+    (FAULT_TOPOLOGY): the copy and its results. The copy's own code writes its netlist and runs the benches of rows
+    1 and 2 (the cell's row_benches, as `irtad measure` runs them at the cross corners; tests/rows_at_corners.py),
+    not those of the other rows, which the faults here are not judged on. The run must have exited 0 and every
     independent check agreed: a crash or a disagreeing check is an error of the fixture, never the listed miss."""
     copy = _copy(tmp_path_factory.mktemp(f"{name}-{kit}"), name, kit)
-    path = _dir(copy, kit) / f"rows_{FAULT_TOPOLOGY}.json"
+    path = _dir(copy, kit) / f"rows_{FAULT_VIEW}_{FAULT_TOPOLOGY}.json"
     env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
-    p = subprocess.run([sys.executable, str(copy / "tests" / ROWS_AT_CORNERS.name), kit, CELL, "build",
+    p = subprocess.run([sys.executable, str(copy / "tests" / ROWS_AT_CORNERS.name), kit, CELL, "build", FAULT_VIEW,
                         FAULT_TOPOLOGY, "tt,ss,ff", str(path)], cwd=copy, env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert path.is_file(), out
     results = json.loads(path.read_text())
-    assert results["view"] == "extracted" and results["topology"] == FAULT_TOPOLOGY
-    assert results["netlist"] == str((_dir(copy, kit) / f"{CELL}_pex.spice").resolve())
+    assert results["view"] == FAULT_VIEW and results["topology"] == FAULT_TOPOLOGY
+    assert results["netlist"] == str((_dir(copy, kit) / f"{CELL}.spice").resolve())
+    assert sorted(results["corners"]) == ["ff", "ss", "tt"]   # written with its keys sorted
     assert results["cross_checks_passed"] is True, results["cross_checks"]
     return copy, results
 
 
 @pytest.fixture(scope="module", params=KITS)
 def quartered(request, tmp_path_factory):
-    """Fault a: the copy's figures of rows 1 and 2 after extraction at the specification's corners (_measured).
+    """Fault a: the copy's figures of rows 1 and 2 on its schematic at the specification's corners (_measured).
     Measured with the CIFB load (FAULT_TOPOLOGY) only: at CIFF's load the product itself misses row 2, so a miss
     there would not tell the fault from the product. The cross corners are not run on the copy: the fault is to fail
     rows 1 and 2 at the specification's corners, where the product meets both; at the cross corners the product
@@ -339,7 +346,7 @@ CMFB_CASE = Path(__file__).parent / "fixtures" / "c-cmfb-margin" / "README.md"
 
 @pytest.fixture(scope="module", params=KITS)
 def cmfb_m12(request, tmp_path_factory):
-    """The CMFB error pair drawn with m = 12: the copy's figures of rows 1 and 2 after extraction at the
+    """The CMFB error pair drawn with m = 12: the copy's figures of rows 1 and 2 on its schematic at the
     specification's corners, with the CIFB load and without the cross corners (as the quartered pair's, above)."""
     kit = request.param
     copy, results = _measured(tmp_path_factory, "cmfb_pair_m12", kit)

@@ -23,9 +23,9 @@ from irtad import REPO_DIR
 from irtad.cells import get_cell
 from irtad.kit import known_kits, pdk_root
 from irtad.spec import SPEC_PATH, all_corner_names, conditions, load_spec, survey_names
-from irtad.survey import (SurveyError, bound, check_record, cover_problems, judged_terms, load_record, record_figures,
-                          record_path,
-                          render, without_figure)
+from irtad.survey import (TIE_DB, TIE_DEG, TIE_REL, SurveyError, bound, check_record, cover_problems,
+                          cross_corner_figures, grid_names, judged_name, judged_terms, load_record, record_figures,
+                          record_path, render, tie_problems, without_figure)
 
 CELL = get_cell("integrator")
 SPEC = load_spec()
@@ -352,3 +352,69 @@ def test_readme_survey_counts_are_the_records():
                    f"SKY130: {dec['cifb']} of {grid} at the CIFB load, {dec['ciff']} at the CIFF load; SG13G2: all "
                    f"{grid}"):
         assert phrase in text, phrase
+
+
+# --- the record against a measurement (the tie), and its figures at the cross corners ------------------------------
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_grid_names_are_judged_name_in_reverse(kit):
+    """Each corner and cross corner of the kit names the grid combination whose conditions are its own (the first
+    in the grid's order), as judged_name maps each combination back."""
+    grid = grid_names(kit)
+    assert sorted(grid) == sorted(all_corner_names(SPEC, kit))
+    for corner, g in grid.items():
+        assert judged_name(g, kit) == corner and _key(g) == _key(corner)
+    assert grid["tt"] == "tt_nn_nv_room"
+
+
+def _measured(rec: dict, topo: str, kit: str, corners) -> dict:
+    grid = grid_names(kit)
+    return {c: dict(record_figures(rec)[topo][grid[c]]) for c in corners}
+
+
+# (term, just past the tie, just inside it), on each side: an absolute step for dB and degrees, a factor for the UGF
+TIES = [("dc_gain", TIE_DB * 1.05, TIE_DB * 0.95), ("dc_gain", -TIE_DB * 1.05, -TIE_DB * 0.95),
+        ("ugf", 1 + TIE_REL * 1.05, 1 + TIE_REL * 0.95), ("ugf", 1 - TIE_REL * 1.05, 1 - TIE_REL * 0.95),
+        ("pm", TIE_DEG * 1.05, TIE_DEG * 0.95), ("cmfb_pm", -TIE_DEG * 1.05, -TIE_DEG * 0.95),
+        ("cm_all_pm", TIE_DEG * 1.05, TIE_DEG * 0.95)]
+
+
+@pytest.mark.parametrize("term,past,inside", TIES)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_tie_names_one_measured_figure_just_past_only(corner, term, past, inside):
+    """A measurement equal to the record at tt, ss, ff but for one term at one corner just past the tie: that one is
+    named, with both values; just inside, none."""
+    kit = "sky130A"
+    rec = load_record(record_path(kit))
+    for change, n in ((past, 1), (inside, 0)):
+        m = _measured(rec, "cifb", kit, ["tt", "ss", "ff"])
+        m[corner][term] = m[corner][term] * change if term == "ugf" else m[corner][term] + change
+        problems = tie_problems(rec, "cifb", m, kit)
+        assert len(problems) == n, problems
+        if n:
+            assert problems[0].startswith(f"cifb {corner} (") and f") {term}: survey " in problems[0], problems
+
+
+def test_tie_names_a_corner_without_a_recorded_figure():
+    kit = "sky130A"
+    rec = copy.deepcopy(load_record(record_path(kit)))
+    m = _measured(rec, "ciff", kit, ["tt", "ff"])
+    del rec["ciff"]["figures"][grid_names(kit)["ff"]]
+    assert tie_problems(rec, "ciff", m, kit) == [f"ciff ff ({grid_names(kit)['ff']}): no figure in the survey record"]
+
+
+@pytest.mark.parametrize("kit", known_kits())
+def test_cross_corner_figures_are_the_records_at_each_cross_corner(kit):
+    from irtad.spec import cross_corner_names
+
+    rec = load_record(record_path(kit))
+    for topo in rec["topologies"]:
+        figs = cross_corner_figures(rec, topo, kit)
+        assert list(figs) == cross_corner_names(kit)
+        for c, f in figs.items():
+            assert f == record_figures(rec)[topo][grid_names(kit)[c]]
+    rec = copy.deepcopy(rec)
+    first = cross_corner_names(kit)[0]
+    del rec["cifb"]["figures"][grid_names(kit)[first]]
+    with pytest.raises(SurveyError, match=f"no figure at the cross corner {first} at the cifb load"):
+        cross_corner_figures(rec, "cifb", kit)

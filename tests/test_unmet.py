@@ -467,6 +467,166 @@ def test_a_row_once_met_at_the_cross_corners_fails_when_missed_there():
         f"{KIT} {CELL} at the cifb load, row 1 at the cross corners: recorded as met, not measured now"]
 
 
+# --- the cross corners from the survey record (results measured without them, as CI's flow test) -----------------
+
+def tied_record(tmp_path, kit: str = KIT, edit=None) -> Path:
+    """The kit's survey record (records/survey/<kit>.toml) with its figures at the specification's corners set to
+    those of the stored raw outputs (so that it ties with the results write_results gives), each topology's figures
+    then changed by edit(figures, grid) (figures: {combination: [values]}; grid: {corner or cross corner:
+    combination}), and its bounds written anew; its path."""
+    from irtad.cells import get_cell
+    from irtad.survey import bound, grid_names, judged_terms, load_record, render
+
+    rec = load_record(record_path(kit))
+    raw, grid, terms = stored_raw(kit), grid_names(kit), rec["terms"]
+    for topo in rec["topologies"]:
+        figs = rec[topo]["figures"]
+        for c in raw:
+            f = measure.figures(raw[c])
+            figs[grid[c]] = [float(f[q]) for q in terms]
+        if edit:
+            edit(figs, grid)
+        named = {n: dict(zip(terms, v)) for n, v in figs.items()}
+        rec[topo]["bounds"] = {q: bound(named, q, sense)[0] for q, sense in judged_terms(get_cell(CELL))}
+    path = tmp_path / "record" / f"{kit}.toml"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(render(rec))
+    return path
+
+
+def _set_term(corner: str, term: str, value):
+    """An edit for tied_record: one term at one corner or cross corner set to value (a number, or a function of the
+    recorded one)."""
+    def edit(figs, grid):
+        i = load_record(record_path(KIT))["terms"].index(term)
+        figs[grid[corner]][i] = float(value(figs[grid[corner]][i]) if callable(value) else value)
+    return edit
+
+
+def _not_measured(tmp_path, monkeypatch, record: Path, kit: str = KIT) -> None:
+    """Results at the cifb load measured without the cross corners, and the unmet list reading `record`."""
+    write_results(tmp_path, kit=kit, raw_cross={})
+    monkeypatch.setattr(unmet, "record_path", lambda k: record if k == kit else record_path(k))
+
+
+from irtad.survey import load_record  # noqa: E402  (the helpers above read the record's terms)
+
+
+def test_cross_corners_not_measured_are_judged_on_the_tied_survey_record(tmp_path, monkeypatch):
+    """Results measured without the cross corners (`--cross-corners none`): rows 1 and 2 at the cross corners are
+    judged on the survey record's figures there, once the record's figures at the corners are the results'; the
+    check says where its figures come from, and names the least over the cross corners as the record has it."""
+    from irtad.survey import cross_corner_figures
+
+    record = tied_record(tmp_path)
+    _not_measured(tmp_path, monkeypatch, record)
+    rec = load_record(record)
+    figs = cross_corner_figures(rec, "cifb", KIT)
+    for row_id in ("1", "2"):
+        c = _cross_check(tmp_path, row_id)
+        assert c.decided and unmet.RECORDED in c.text, c.text
+    least = min(figs, key=lambda n: figs[n]["dc_gain"])
+    assert f"dc_gain worst {figs[least]['dc_gain']:.2f} dB at {least}" in _cross_check(tmp_path, "1").text
+    assert _cross_check(tmp_path, "1").met == all(f["dc_gain"] >= 50.0 for f in figs.values())
+
+
+@pytest.mark.parametrize("corner", [cross_corner_names(KIT)[0], cross_corner_names(KIT)[-1]])
+@pytest.mark.parametrize("row_id,term,past,inside", CROSS_TERMS)
+def test_one_recorded_cross_corner_just_past_misses_the_row_there(tmp_path, monkeypatch, row_id, term, past, inside,
+                                                                  corner):
+    """Every recorded cross-corner figure of the row's terms set inside its limit, then one term at one cross corner
+    just past it: the row is missed at the cross corners, naming that corner; just inside, met."""
+    names = cross_corner_names(KIT)
+    row_terms = [q for r_id, q, _, _ in CROSS_TERMS if r_id == row_id]
+    good = {"dc_gain": 60.0, "ugf": 80e6, "pm": 70.0, "cmfb_pm": 70.0, "cm_all_pm": 70.0}
+
+    def edit(value):
+        def ed(figs, grid):
+            for q in row_terms:
+                for n in names:
+                    _set_term(n, q, good[q])(figs, grid)
+            _set_term(corner, term, value)(figs, grid)
+        return ed
+
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=edit(past)))
+    c = _cross_check(tmp_path, row_id)
+    assert c.decided and not c.met and f"at {corner} (limit" in c.text and "MISSED" in c.text, c.text
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=edit(inside)))
+    assert _cross_check(tmp_path, row_id).met
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_recorded_cross_corners_worst_is_the_least_in_either_order(tmp_path, monkeypatch, order):
+    """Unequal recorded DC gains over the cross corners, rising and falling: the verdict names the least and its
+    corner (max in place of min would name the greatest)."""
+    names = cross_corner_names(KIT)
+    values = [56.0 + 0.5 * i for i in range(len(names))]
+    values = values if order == "rising" else values[::-1]
+
+    def edit(figs, grid):
+        for n, v in zip(names, values):
+            _set_term(n, "dc_gain", v)(figs, grid)
+
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=edit))
+    least = names[values.index(56.0)]
+    assert f"dc_gain worst 56.00 dB at {least} (limit" in _cross_check(tmp_path, "1").text
+
+
+# (term, change of the recorded figure at a corner just past the tie, just inside it): each side of each kind
+TIE_CASES = [("dc_gain", lambda v: v + 0.021, lambda v: v + 0.019), ("dc_gain", lambda v: v - 0.021, lambda v: v - 0.019),
+             ("ugf", lambda v: v * 1.0021, lambda v: v * 1.0019), ("ugf", lambda v: v * 0.9979, lambda v: v * 0.9981),
+             ("pm", lambda v: v + 0.11, lambda v: v + 0.09), ("cmfb_pm", lambda v: v - 0.11, lambda v: v - 0.09),
+             ("cm_all_pm", lambda v: v + 0.11, lambda v: v + 0.09)]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+@pytest.mark.parametrize("term,past,inside", TIE_CASES)
+def test_a_record_not_of_the_design_measured_leaves_the_cross_corners_undecided(tmp_path, monkeypatch, corner, term,
+                                                                                past, inside):
+    """The record's figure at one corner just past the tie with the results (irtad.survey.TIE_DB, TIE_REL,
+    TIE_DEG), every other the results': rows 1 and 2 at the cross corners are undecided, naming that corner and
+    term; just inside, decided."""
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=_set_term(corner, term, past)))
+    for row_id in ("1", "2"):
+        c = _cross_check(tmp_path, row_id)
+        assert not c.decided and not c.met and "not of the design measured" in c.text and f"{corner} (" in c.text \
+            and f") {term}: survey" in c.text, c.text
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=_set_term(corner, term, inside)))
+    assert all(_cross_check(tmp_path, r).decided for r in ("1", "2"))
+
+
+@pytest.mark.parametrize("text,why", [(None, "is missing"), ("garbled = [\n", "cannot be read"),
+                                      ('format = "irtad-survey 0"\n', "format")])
+def test_a_missing_or_garbled_record_leaves_the_unmeasured_cross_corners_undecided(tmp_path, monkeypatch, text, why):
+    record = tmp_path / "record" / f"{KIT}.toml"
+    record.parent.mkdir()
+    if text is not None:
+        record.write_text(text)
+    _not_measured(tmp_path, monkeypatch, record)
+    for row_id in ("1", "2"):
+        c = _cross_check(tmp_path, row_id)
+        assert not c.decided and "survey record cannot stand for them" in c.text and why in c.text, c.text
+        assert next(c for c in checks_of(tmp_path) if c.row == row_id).met
+
+
+def test_row_1_once_met_at_the_cross_corners_fails_on_a_recorded_figure_just_past(tmp_path, capsys, monkeypatch):
+    """Row 1 is recorded as met at the cross corners (records/met.toml); the results do not measure them and the
+    record's DC gain at one cross corner is just past 50 dB: `irtad unmet` exits EXIT_ONCE_MET_MISSED naming it.
+    At 50.0 dB: exit 0."""
+    assert any(m["kit"] == KIT and m["topology"] == "cifb" and m["row"] == "1" and m.get("corners") == "cross"
+               for m in load_met())
+    corner = cross_corner_names(KIT)[2]
+    write_all(tmp_path)
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=_set_term(corner, "dc_gain", 49.99)))
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == EXIT_ONCE_MET_MISSED, out
+    missed = out.split("Rows once met and now missed (these fail CI):")[1]
+    assert f"row 1 at the cross corners: recorded as met, now row 1: dc_gain worst 49.99 dB at {corner}" in missed
+    _not_measured(tmp_path, monkeypatch, tied_record(tmp_path, edit=_set_term(corner, "dc_gain", 50.0)))
+    status, out, _ = _unmet(capsys, tmp_path)
+    assert status == 0, out
+
+
 # --- the list itself -----------------------------------------------------------------------------------------
 
 # The binding rows, topologies and kits as the requirements name them; the titles come from the specification.
