@@ -17,7 +17,7 @@ Carlo, the views) is not built yet and stands on the unmet list.
 
 ```
 make run     # from a fresh clone: creates .venv, then the main job on the built-in default
-make test    # creates .venv if needed, runs the whole test suite as CI does
+make test    # creates .venv if needed, runs the test suite as CI does (all but the cross corners' tests)
 ```
 
 `make run` runs, for the integrator on sky130A (`make run PDK=ihp-sg13g2` on SG13G2): generator -> layout -> DRC -> LVS -> extraction -> benches at
@@ -46,8 +46,11 @@ Both need Python 3.11 (`python3.11`), Magic, netgen, ngspice and KLayout on PATH
 module for the SG13G2 decks (`$PYTHON_EXE`; CI looks for one when it is not set) and the kits under `PDK_ROOT`
 (default `/opt/pdk`). CI (`.ci/run`) checks for these tools, runs the README's test command
 `make test`, prints the unmet list whatever the tests gave, then the verdict lines of the figure table of each kit and
-topology that the flow test wrote (rows 1 and 2 at the corners, and at each cross corner: "Corners" below), and
-fails when either fails or a table is missing.
+topology that the flow test wrote (rows 1 and 2 at the specification's corners), and fails when either fails or a
+table is missing. CI does not measure the cross corners ("Corners" below): `make test` leaves out the tests marked
+`cross_corners`, and the unmet list judges rows 1 and 2 there on each kit's survey record, held to the build at the
+corners; `make test-full` is the full check, which measures them too ("Tests and gates" below says what each runs
+and how long it took).
 
 ## Where things are
 
@@ -325,8 +328,13 @@ a record (the combination named, or one whose figure ties with it exactly), when
 machine (run folders are written under `<build>`, the kit's files under `$PDK_ROOT`), when its not-composed
 combinations are not those the kit file refuses now, or when a record is missing, cut or does not hold the
 specification's grid, terms and topologies; it also holds the table of bounds and the counts below against the
-records. `irtad unmet` exits 4 on a record that is missing, garbled or not the kit's. The flow test (`tests/test_cells.py`) compares each record's figures at every corner and cross corner with
-the flow's own, so a record of an earlier design or load fails CI and the reference run is due. The survey is not
+records. `irtad unmet` exits 4 on a record that is missing, garbled or not the kit's. The flow test (`tests/test_cells.py`) compares each record's figures at every corner it measures with
+the flow's own (in CI the specification's corners, in the full check the cross corners as well; within 0.02 dB,
+0.2 % of the UGF and 0.1 deg, the last digit written: `irtad.survey.tie_problems`), so a record of an earlier design
+or load fails CI and the reference run is due. Where a build did not measure the cross corners (CI's, `irtad measure
+--cross-corners none`), the unmet list judges rows 1 and 2 there on the record's figures, and only while the
+record's figures at the corners are the build's by that same tie; otherwise it lists both rows there as undecided,
+saying why. The survey is not
 run in CI: its reference runs here took 31 minutes on SKY130 (4 cores, beside a CI run) and 50 minutes on SG13G2
 (5 cores).
 
@@ -334,8 +342,9 @@ What the records hold (SKY130: surveyed at commit 7db36de on a fresh clone's own
 layout`, `irtad pex` at that commit; SG13G2: surveyed at commit b42b61d on the extraction commit ed65fec wrote,
 whose layout the later commits leave unchanged; no seed involved). The least of each judged term over the grid's
 decided combinations (SKY130: 114 of 225 at the CIFB load, 110 at the CIFF load; SG13G2: all 225; the others are
-undecided or not composed, below, and the unmet list names them), and where (the unmet list prints the same figures,
-measured again by the flow at the cross corners with every independent check):
+undecided or not composed, below, and the unmet list names them), and where (the unmet list prints the same figures:
+in CI from the record, in the full check and `make run` measured again by the flow at the cross corners with every
+independent check):
 
 | least | SKY130 CIFB | SKY130 CIFF | SG13G2 CIFB | SG13G2 CIFF |
 |---|---|---|---|---|
@@ -356,8 +365,10 @@ sense strings for this loop's margin (XCSA/XCSB); SKY130 has none; neither was r
 
 Row 2 at the CIFB load is therefore not met on either kit: it is met at tt, ss and ff (and stays recorded as met
 there, so a miss at those corners fails CI) and missed at the cross corners, where it stands on the unmet list with
-the figures above (the flow's, measured again at each kit's cross corners). Row 1 is met at the cross corners on
-both kits and loads, and is recorded as met there (records/met.toml, `corners = "cross"`): a miss there fails CI. At the CIFF load row 2 is missed
+the figures above (the record's in CI; the flow's, measured again at each kit's cross corners, in the full check).
+Row 1 is met at the cross corners on both kits and loads, and is recorded as met there (records/met.toml,
+`corners = "cross"`): a miss there fails CI, which judges it on the survey record held to the build at the corners
+(a design that changed the figures fails that tie until the reference run is made again). At the CIFF load row 2 is missed
 at the cross corners as at the corners. The cause of the UGF and differential PM misses is the compensation: the
 nulling resistor is high-resistance poly (in series with a triode nfet on SG13G2) and the nulling zero sits below the
 crossover, so the crossover follows the resistor; on SG13G2 it spans 40 to 160 MHz over the survey's earlier grid
@@ -506,7 +517,8 @@ by their own content and numbered again), so that two extractions of one layout 
 (`tests/test_pex_repeat.py`). The order had mattered: with ngspice's default step limit, the power-up bench on the
 planted-fault copy 'input pair W quartered' landed on a non-physical solution of the xhigh_po model in one of 16
 fresh extractions (5 of 288 power-up runs over shuffled element orders); its time step is now at most 1 ns, with
-which none of the same 288 did (the integrator's `measure.py`, "The operating point").
+which none of the same 288 did (the integrator's `measure.py`, "The operating point"; those runs lasted 10 us, the
+bench now 4 us, and the start-up they were about ends within the first 2.5 us).
 
 On SG13G2 the same module extracts the KLayout writer's GDS with the kit's magicrc (what differs per kit, read
 from the kit file: `irtad/signoff/magic_pex_kits.py`). Small test layouts drawn at test time from the kit's
@@ -538,20 +550,22 @@ lines: nets or capacitors, fF).
 
 ## Tests and gates
 
-`make test` runs every test (`tests/`): unit tests of each function against stored cases, the specification file
+`make test` (CI's check) runs every test (`tests/`) but those marked `cross_corners`: unit tests of each function
+against stored cases, the specification file
 against the requirements' own values and the code's corners against the specification, the sign-off parsers on
 clean, failing, truncated and garbled inputs, one ngspice run per kit device and per corner, the whole flow of
-every built cell in both views at each topology's load (`tests/test_cells.py`, which also holds the case
-c-row2-load of `tests/fixtures/`: each topology's load on each kit, the row-2 verdict expected with it and an
-independent probe's figures, against the project's own runs; the case c-cmfb-corner: the CMFB loop's margin at each
-of its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than the
-case's least; and each kit's recorded survey against the flow's figures at every corner and cross corner), the
+every built cell in both views at each topology's load at the specification's corners (`tests/test_cells.py`, which
+also holds the case c-row2-load of `tests/fixtures/`: each topology's load on each kit, the row-2 verdict expected
+with it and an independent probe's figures, against the project's own runs; and each kit's recorded survey against
+the flow's figures at the corners, by which the unmet list then takes rows 1 and 2 at the cross corners from the
+record), the
 survey records against the specification (`tests/test_survey.py`: every bound of each kit, load and term of rows 1
 and 2 is one of the kit's corners or cross corners; planted records with one combination just past a bound, on each
 load and term, must be named, just inside must not; a missing, cut or garbled record fails), and the planted faults (`tests/test_faults.py`): input
 pair W quartered (measured with the CIFB load, at which the product meets rows 1 and 2; row 2 fails; row 1 does not
 and is a listed miss), the CMFB error pair drawn with m = 12 (the case c-cmfb-margin of `tests/fixtures/`; measured
-likewise; row 2 must fail on the CMFB loop's margin alone, its UGF and differential PM met), an integrator resistor
+likewise; row 2 must fail on the CMFB loop's margin alone, its UGF and differential PM met; these two copies are
+measured on their schematic view with the benches of rows 1 and 2 only, below), an integrator resistor
 opened in the layout
 (LVS), MIM spacing cut (DRC), a device's W or L just past netgen's tolerance on each side, for the input FET's W
 and L and the input resistor's L, each with its just-inside twin (LVS alone; the values are computed from the kit
@@ -570,7 +584,30 @@ TopMetal1 plate reached through TopMetal1 (fail) and through a TopMetal2 jumper 
 `antenna_deck_off` (the kit's deck without `--antenna`) must make the step an error, never a pass, and
 `mim_jumper_removed` (the SG13G2 writer's jumper gone) must make the product's own DRC fail on Ant.b. SKY130's
 product draws no antenna protection and Magic's check reports no antenna error on it, so it has none to remove;
-its antenna check is shown failing on the test cells only. A test case that fails and stays in
+its antenna check is shown failing on the test cells only.
+
+The full check, `make test-full` (pytest with `--full`), runs `make test`'s tests and those marked `cross_corners`:
+the flow test then also measures the extracted view at each kit's cross corners with the benches of rows 1 and 2
+and every independent check, holds the survey records to the flow's figures there as well, and runs the cases
+c-cross-corner (its corners' UGF and PM against the case's probe) and c-cmfb-corner (the CMFB loop's margin at
+each of its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than
+the case's least). `make run` and `irtad measure` measure the cross corners by default too. CI does not run the full
+check: FULLRUN
+
+How long CI takes, and what keeps it within the requirements' 60 minutes on a machine of two cores: CIRUN The tests
+run in two processes (pytest-xdist; `tests/conftest.py` keeps the tests that share a flow run or a copy in one
+process and starts the longest first), and each flow test's benches run on every core its process may use. To fit,
+CI leaves out the cross corners (as reported, CI held to two cores at commit ed65fec had run about half of its
+tests after 65 minutes), and the two measured fault copies (input pair
+W quartered, CMFB pair at m = 12) run the benches of rows 1 and 2 on their schematic view
+(`tests/rows_at_corners.py`, the copy's own code) instead of every bench after extraction: a mis-sized device is in
+the copy's schematic and its layout alike (LVS passes it), and on SG13G2 each extracted bench spends most of its
+time finding the operating point. FAULTFIGS The power-up bench runs 4 us instead of 10 us (its header says why
+that is the settled point). Nothing holds the duration: it is measured here, not timed in a test. The modulators'
+short benches, which the requirements' CI also runs, are not built; whether they fit in the time left is not known,
+and the unmet list keeps the CI item as not built.
+
+A test case that fails and stays in
 is listed in `tests/misses.toml` with the verdict error it must fail by (`raises`, from `tests/verdicts.py`); it
 runs as a strict expected failure, a crash, a plain assert or a set-up error in it fails the run, and it is
 printed on the unmet list.

@@ -70,7 +70,7 @@ m = 12 on SKY130 gave 28 deg at ff with every row met); the planted fault cmfb_p
 
 | figure | bench | independent check (must agree) |
 |---|---|---|
-| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB: the mean slope of the fine sweep's steps next to the balance point that lie on one smooth curve (at least 8 of 11, the step across the balance point among them; else no figure, and the flow fails). A sweep point ngspice converges on another branch of the circuit's equations is left out: such points made the whole sweep's least-squares line read 1.6 dB low on the CI's extraction of commit c3d64bb (SKY130, ss_hl_lv_cold, CIFF load). At that corner and several other SKY130 cross corners ngspice's Newton iteration from the previous sweep point fails at nearly every point, more iterations (itl2 up to 5000) do not help, and gmin stepping finds each point afresh; the cause was not found. Which points land elsewhere changes with the last digit of two extracted capacitances (the CI's extraction at commit c3d64bb and this machine's at 26bb461, of the same layout, differed in no other netlist line). The itl2 runs: that corner's dc_gain_slope deck from the CI's extraction, run in ngspice with its own .spiceinit: 75 of the run's 123 operating points (the op and both sweeps) needed gmin stepping as it is, 75 with itl2 = 500 or 5000 added, 51 with itl1 = itl2 = 500. |
+| dc_gain | AC ratio (outp-outn)/(sump-sumn) at 1 Hz | DC transfer slope with the summing nodes driven open loop, within 1 dB: the mean slope of the fine sweep's steps next to the balance point that lie on one smooth curve (at least 8 of 11, the step across the balance point among them; else no figure, and the flow fails). A sweep point ngspice converges on another branch of the circuit's equations is left out: such points made the whole sweep's least-squares line read 1.6 dB low on the CI's extraction of commit c3d64bb (SKY130, ss_hl_lv_cold, CIFF load). At that corner and several other SKY130 cross corners ngspice's Newton iteration from the previous sweep point fails at nearly every point, more iterations (itl2 up to 5000) do not help, and gmin stepping finds each point afresh; the cause was not found. Which points land elsewhere changes with the last digit of two extracted capacitances (the CI's extraction at commit c3d64bb and this machine's at 26bb461, of the same layout, differed in no other netlist line). The itl2 runs: that corner's dc_gain_slope deck from the CI's extraction, run in ngspice with its own .spiceinit: 75 of the run's 123 operating points (the op and both sweeps) needed gmin stepping as it is, 75 with itl2 = 500 or 5000 added, 51 with itl1 = itl2 = 500. Later scratch runs of the fs_hh_hv_cold deck (this machine's extraction at 26bb461, CIFF load, the bench of that commit): all 123 points needed gmin stepping as it was, and also with abstol = 1e-10, gmin = 1e-15 or without rshunt; with the xhigh_po resistors replaced by linear ones (a diagnostic, not the kit's model) still 123, and with those and the bench's .nodeset left out 45 (37 s against 79 s, the same slope to 4 digits). The nodeset is kept (it chooses the operating point the flow needs, "The operating point" in measure.py); this was not followed further. |
 | ugf, pm | differential loop gain, Middlebrook's double injection at the input-pair gates (loop-probe variant) | Tian's probe at the same break, within 10 % and 5 deg |
 | cmfb_ugf, cmfb_pm | CMFB loop broken between the sense node and the error-amplifier gate, Tian | Middlebrook at the same break, within 10 % and 5 deg |
 | cm_all_ugf, cm_all_pm | every common-mode loop broken at once at the second-stage drains, Tian (catches the positive-feedback path through the integrating caps and the tail) | Middlebrook at the same break, within 10 % and 5 deg |
@@ -162,7 +162,9 @@ What the figures say:
   margins up (77 to 98 deg). On SG13G2 with the CIFB load the all-CM loop gain's first fall through unity is at 4.41 MHz
   at ss against 55.5 MHz at tt (the loop gain crosses unity more than once there); this was not looked into further.
 - The planted fault 'input pair W quartered' is measured with the CIFB load (`tests/test_faults.py`): with the CIFF
-  load the product itself misses row 2, so a miss there would not tell the fault from the product.
+  load the product itself misses row 2, so a miss there would not tell the fault from the product. It is measured on
+  the copy's schematic view with the benches of rows 1 and 2 only (README, "Tests and gates": CI's time); until
+  commit 17482bc it was measured after extraction with every bench.
 
 ## Figures after extraction, and on the schematic, with the former 400 kOhm load
 
