@@ -252,7 +252,7 @@ def tie_problems(rec: dict, topology: str, measured: dict[str, dict[str, float]]
             continue
         for q, v in figures[g].items():
             m = f[q]
-            ok = (abs(v - m) <= TIE_DB if q == "dc_gain" else abs(v / m - 1) <= TIE_REL if q == "ugf"
+            ok = (abs(v - m) <= TIE_DB if q == "dc_gain" else (m != 0 and abs(v / m - 1) <= TIE_REL) if q == "ugf"
                   else abs(v - m) <= TIE_DEG)
             if not ok:
                 out.append(f"{topology} {corner} ({g}) {q}: survey {v:.6g}, measured {m:.6g}")

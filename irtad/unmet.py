@@ -570,7 +570,8 @@ def unmet_lines(build_dir: Path, spec: dict | None = None) -> tuple[list[str], l
     lines.append("Cell checks of binding rows (extracted view, corners " + ",".join(spec["corners"]) + "; and again "
                  "at each kit's cross corners, " + "; ".join(f"{k}: " + ",".join(cross_corner_names(k, spec))
                                                              for k in spec["kits"])
-                 + ", from the benches of those rows only; each topology's load on the cell's outputs):")
+                 + ", from the benches of those rows only, or, where the build did not measure them, from the kit's "
+                 "survey record held to the build at the corners; each topology's load on the cell's outputs):")
     for c in checks:
         status = "met" if c.met else "NOT MET"
         at = "" if c.scope == CORNERS else f", {c.scope}"

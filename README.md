@@ -587,25 +587,33 @@ product draws no antenna protection and Magic's check reports no antenna error o
 its antenna check is shown failing on the test cells only.
 
 The full check, `make test-full` (pytest with `--full`), runs `make test`'s tests and those marked `cross_corners`:
-the flow test then also measures the extracted view at each kit's cross corners with the benches of rows 1 and 2
-and every independent check, holds the survey records to the flow's figures there as well, and runs the cases
-c-cross-corner (its corners' UGF and PM against the case's probe) and c-cmfb-corner (the CMFB loop's margin at
-each of its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than
-the case's least). `make run` and `irtad measure` measure the cross corners by default too. CI does not run the full
-check: FULLRUN
+the flow test then also measures the extracted view at each kit's cross corners with the benches of rows 1 and 2 and
+every independent check, holds the survey records to the flow's figures there as well, and runs the cases
+c-cross-corner (its corners' UGF and PM against the case's probe) and c-cmfb-corner (the CMFB loop's margin at each of
+its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than the case's
+least). `make run` and `irtad measure` measure the cross corners by default too. CI does not run the full check: it
+was run here as the CI run below together with the flow test under `--full` (`pytest -n 2 --full tests/test_cells.py`
+on a fresh clone of commit 76bfe2a, held to 6 cores: 31 passed in 21.9 minutes, 116 core-minutes of CPU; on two cores
+the flow test alone would take about an hour).
 
-How long CI takes, and what keeps it within the requirements' 60 minutes on a machine of two cores: CIRUN The tests
-run in two processes (pytest-xdist; `tests/conftest.py` keeps the tests that share a flow run or a copy in one
-process and starts the longest first), and each flow test's benches run on every core its process may use. To fit,
-CI leaves out the cross corners (as reported, CI held to two cores at commit ed65fec had run about half of its
-tests after 65 minutes), and the two measured fault copies (input pair
-W quartered, CMFB pair at m = 12) run the benches of rows 1 and 2 on their schematic view
-(`tests/rows_at_corners.py`, the copy's own code) instead of every bench after extraction: a mis-sized device is in
-the copy's schematic and its layout alike (LVS passes it), and on SG13G2 each extracted bench spends most of its
-time finding the operating point. FAULTFIGS The power-up bench runs 4 us instead of 10 us (its header says why
-that is the settled point). Nothing holds the duration: it is measured here, not timed in a test. The modulators'
-short benches, which the requirements' CI also runs, are not built; whether they fit in the time left is not known,
-and the unmet list keeps the CI item as not built.
+How long CI takes, and what keeps it within the requirements' 60 minutes on a machine of two cores: CI
+(`HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of commit 1778a6c, held to two cores of this
+8-core machine with nothing else run on them) passed in 49.7 minutes, of which `make test` took 48.3 (3212 passed, 5
+expected failures, the listed misses), using 95 core-minutes of CPU: 10 minutes under the limit on this machine's
+cores. The tests run in two processes (pytest-xdist; `tests/conftest.py` keeps the tests that share a flow run or a
+copy in one process and starts the longest first), and each flow test's benches run on every core its process may use.
+To fit, CI leaves out the cross corners (as reported, CI held to two cores at commit ed65fec had run about half of its
+tests after 65 minutes), and the two measured fault copies (input pair W quartered, CMFB pair at m = 12) run the
+benches of rows 1 and 2 on their schematic view (`tests/rows_at_corners.py`, the copy's own code) instead of every
+bench after extraction: a mis-sized device is in the copy's schematic and its layout alike (LVS passes it), and on
+SG13G2 each extracted bench spends most of its time finding the operating point. On their schematic view
+(`tests/rows_at_corners.py` run on each patched copy at commit 76bfe2a, CIFB load) the quartered pair misses row 2 on
+the UGF at ss (38 MHz on SKY130; 28.9 MHz on SG13G2, where the CMFB margin also falls to 44.00 deg at ss) and meets
+row 1 (55.71 / 53.35 dB at ss), and the pair at m = 12 misses row 2 on the CMFB margin alone, at ff (36.54 / 45.65
+deg), its UGF (59.5 / 62.6 MHz at ss) and differential PM met. The power-up bench runs 4 us instead of 10 us (its
+header says why that is the settled point). Nothing holds the duration: it is measured here, not timed in a test. The
+modulators' short benches, which the requirements' CI also runs, are not built; whether they fit in the time left is
+not known, and the unmet list keeps the CI item as not built.
 
 A test case that fails and stays in
 is listed in `tests/misses.toml` with the verdict error it must fail by (`raises`, from `tests/verdicts.py`); it
