@@ -271,6 +271,10 @@ def recorded_cross(res: dict, kit: str, topology: str, spec: dict | None = None)
     from .survey import cross_corner_figures, tie_problems
 
     spec = spec or load_spec()
+    if sorted(res.get("corners") or {}) != sorted(spec["corners"]):
+        raise UndecidedError(f"the cross corners were not measured, and the results hold the corners "
+                             f"{sorted(res.get('corners') or {})}, not all of the specification's "
+                             f"{sorted(spec['corners'])}, to hold the survey record to")
     try:
         rec = survey_record(kit, spec)
         problems = tie_problems(rec, topology, res["corners"], kit, spec)

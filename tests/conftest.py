@@ -14,6 +14,7 @@ test is a group of its own. The groups of SPLIT go first (`--no-loadscope-reorde
 the flow runs, the longest groups; each worker takes the next group in the queue when it has run out.
 """
 
+import os
 import re
 from pathlib import Path
 
@@ -42,9 +43,13 @@ def listed_misses(path: Path = MISSES_FILE) -> dict[str, tuple[type[VerdictError
 
 
 MISSES_KEY = pytest.StashKey[dict]()
-# The tests of the cross corners left out of this run (without --full).
-CROSS_LEFT_KEY = pytest.StashKey[list]()
 CROSS_MARK = "cross_corners"
+# The tests of the cross corners left out of a run without --full, one node id per line: written by the process
+# that collects (each xdist worker, or pytest itself without workers) and printed at the run's end, since under
+# xdist the process that prints the summary collects nothing itself.
+# (IRTAD_TESTS_LEFT_OUT names another file, for a test that runs pytest inside the run.)
+LEFT_OUT = Path(os.environ.get("IRTAD_TESTS_LEFT_OUT")
+                or Path(__file__).resolve().parent.parent / "build" / "tests_left_out.txt")
 
 
 def pytest_addoption(parser):
@@ -54,9 +59,14 @@ def pytest_addoption(parser):
                           "are left out of the run and named at its end (make test, CI)")
 
 
+def _worker(config) -> bool:
+    return hasattr(config, "workerinput")
+
+
 def pytest_configure(config):
     config.stash[MISSES_KEY] = listed_misses()
-    config.stash[CROSS_LEFT_KEY] = []
+    if not _worker(config):
+        LEFT_OUT.unlink(missing_ok=True)   # this run's list only
 
 
 def full_check(config) -> bool:
@@ -64,30 +74,49 @@ def full_check(config) -> bool:
     return bool(config.getoption("full"))
 
 
-# Files whose tests are grouped by the value of the module fixture they share (each flow run, each planted fault on
-# one kit), not as one group per file.
+# Files whose tests are grouped by the value of the parametrised module fixture they share (each flow run, each
+# planted fault on one kit), not as one group per file.
 SPLIT = ("test_cells.py", "test_faults.py")
 
 
+def _shared(item) -> list[str]:
+    """name=value of each parametrised module-scoped fixture the test uses."""
+    defs = item._fixtureinfo.name2fixturedefs
+    params = getattr(getattr(item, "callspec", None), "params", {})
+    return [f"{name}={params[name]}" for name in item.fixturenames
+            if name in defs and defs[name][-1].scope == "module" and name in params]
+
+
 def worker_group(item) -> str:
-    """The xdist group of a test: its file, or in a file of SPLIT the file and the values of the module-scoped
-    fixtures the test uses (the test's own node id when it uses none)."""
+    """The xdist group of a test: its file, or in a file of SPLIT the file and the values of the parametrised
+    module-scoped fixtures the test uses (the test's own node id when it uses none)."""
     path = item.nodeid.split("::")[0]
     if Path(path).name not in SPLIT:
         return path
-    defs = item._fixtureinfo.name2fixturedefs
-    params = getattr(item, "callspec", None)
-    shared = [f"{name}={params.params[name] if params and name in params.params else ''}"
-              for name in item.fixturenames if name in defs and defs[name][-1].scope == "module"]
+    shared = _shared(item)
     group = f"{path}::{','.join(shared)}" if shared else item.nodeid
-    return re.sub(r"[\[\]@]", "_", group)   # xdist reads a group name after the node id's last '@', past any ']'
+    return re.sub(r"[\[\]@]", "_", group)   # xdist splits a node id and its group at the last '@'
+
+
+def check_groups(items) -> None:
+    """pytest.UsageError when the tests sharing one value of a parametrised module fixture fall in more than one
+    group: that fixture (a flow run writing build/<kit>) would then be made in two processes at once."""
+    seen: dict[tuple[str, str], set[str]] = {}
+    for it in items:
+        path = it.nodeid.split("::")[0]
+        for value in _shared(it):
+            seen.setdefault((path, value), set()).add(worker_group(it))
+    split = {k: sorted(v) for k, v in seen.items() if len(v) > 1}
+    if split:
+        raise pytest.UsageError(f"tests sharing a module fixture's value fall in several worker groups: {split}")
 
 
 def pytest_collection_modifyitems(config, items):
     if not full_check(config):
         left = [it for it in items if it.get_closest_marker(CROSS_MARK)]
         if left:
-            config.stash[CROSS_LEFT_KEY] = [it.nodeid for it in left]
+            LEFT_OUT.parent.mkdir(parents=True, exist_ok=True)
+            LEFT_OUT.write_text("".join(f"{it.nodeid}\n" for it in left))
             config.hook.pytest_deselected(items=left)
             items[:] = [it for it in items if not it.get_closest_marker(CROSS_MARK)]
     misses = config.stash[MISSES_KEY]
@@ -97,6 +126,7 @@ def pytest_collection_modifyitems(config, items):
             err, reason = misses[nodeid]
             item.add_marker(pytest.mark.xfail(strict=True, raises=err, reason="listed miss: " + reason))
         item.add_marker(pytest.mark.xdist_group(worker_group(item)))
+    check_groups(items)
     items.sort(key=_rank)
 
 
@@ -106,7 +136,18 @@ def _rank(item) -> int:
     copy run through DRC or LVS, or a quick check), then every other file in the order collected."""
     if Path(item.nodeid.split("::")[0]).name not in SPLIT:
         return 2
-    return 0 if worker_group(item) != re.sub(r"[\[\]@]", "_", item.nodeid) else 1
+    return 0 if _shared(item) else 1
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    if _worker(config) or not LEFT_OUT.is_file():
+        return
+    left = [ln for ln in LEFT_OUT.read_text().splitlines() if ln.strip()]
+    if left:
+        terminalreporter.write_line(f"not run here: {len(left)} tests of the cross corners (the full check, "
+                                    f"`make test-full`, runs them):")
+        for nodeid in left:
+            terminalreporter.write_line(f"  {nodeid}")
 
 
 @pytest.fixture(scope="session")
@@ -118,11 +159,3 @@ def synth_topologies():
     mod, meth = modulator(), method()
     return {t: design.synth_topology(t, mod, meth) for t in ("cifb", "ciff")}
 
-
-def pytest_terminal_summary(terminalreporter, config):
-    left = config.stash.get(CROSS_LEFT_KEY, [])
-    if left:
-        terminalreporter.write_line(f"not run here: {len(left)} tests of the cross corners (the full check, "
-                                    f"`make test-full`, runs them):")
-        for nodeid in left:
-            terminalreporter.write_line(f"  {nodeid}")

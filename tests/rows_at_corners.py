@@ -45,7 +45,8 @@ def main(argv: list[str]) -> int:
     results = {"kit": kit_name, "cell": cell_name, "view": view, "netlist": str(netlist),
                "topology": topology, "load": load.as_dict(),
                "corners": {c: cell.row_figures(raw[c]) for c in corners}, "cross_checks": checks,
-               "cross_checks_passed": all(ok is True for c in corners for ok, _ in checks[c].values()), "raw": raw}
+               "cross_checks_passed": all(checks[c] and all(ok is True for ok, _ in checks[c].values())
+                                          for c in corners), "raw": raw}
     Path(out).write_text(json.dumps(results, indent=1, sort_keys=True))
     return 0
 

@@ -65,7 +65,7 @@ def test_ci_passes_when_tests_and_unmet_pass(tmp_path):
     p = run_ci(tmp_path, 0, 0)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "make test" in p.stdout and "IRTAD UNMET LIST (stand-in)" in p.stdout
-    # each figure table's verdict lines, at the corners and at each cross corner
+    # each figure table's verdict lines: at the corners, and at each cross corner in a table of the full check
     for kit in KITS:
         for topo in TOPOLOGIES:
             assert f"row 1: stand-in verdict of {kit} {topo}" in p.stdout

@@ -272,9 +272,11 @@ FAULT_TOPOLOGY = "cifb"
 ROWS_AT_CORNERS = Path(__file__).parent / "rows_at_corners.py"
 # The view the measured copies are judged on. A mis-sized device is in the copy's schematic and its layout alike
 # (LVS passes it; the LVS tolerance cases above hold LVS to the sizes), so the figures the specification's rows are
-# checked on change on either view; the schematic's need no layout or extraction and run about ten times faster
-# (each SG13G2 extracted bench spends most of its time finding the operating point), which keeps CI within its
-# time (README, "Tests and gates"). The product itself is judged on its extracted view by the flow test.
+# checked on change on either view; the schematic's need no layout or extraction and run much faster (after
+# extraction each of the four measured copies took 3 to 5 minutes in the 2-core CI run of commit 2175243; on their
+# schematics the four took 57 s together in a run of their tests on 4 cores with the changes of commit 1778a6c; each
+# SG13G2 extracted bench spends most of its time finding the operating point), which keeps CI within its time
+# (README, "Tests and gates"). The product itself is judged on its extracted view by the flow test.
 FAULT_VIEW = "schematic"
 
 
@@ -288,7 +290,8 @@ def _measured(tmp_path_factory, name: str, kit: str) -> tuple[Path, dict]:
     path = _dir(copy, kit) / f"rows_{FAULT_VIEW}_{FAULT_TOPOLOGY}.json"
     env = dict(os.environ, PYTHONPATH=str(copy), OMP_NUM_THREADS="1")
     p = subprocess.run([sys.executable, str(copy / "tests" / ROWS_AT_CORNERS.name), kit, CELL, "build", FAULT_VIEW,
-                        FAULT_TOPOLOGY, "tt,ss,ff", str(path)], cwd=copy, env=env, capture_output=True, text=True)
+                        FAULT_TOPOLOGY, "tt,ss,ff", str(path)], cwd=copy, env=env, capture_output=True, text=True,
+                       timeout=1800)   # as run_irtad's; a time-out is an error of the fixture
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert path.is_file(), out

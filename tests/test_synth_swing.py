@@ -3,7 +3,7 @@
 `irtad synth` scales each integrator's output to a stated differential peak per kit (the kit file's [synth]
 swing_diff_peak). Here the integrator's amplifier is measured with its outputs held at +-swing/2 per side about
 their common mode, at both signs, at every corner of the specification, on each kit's schematic view with each
-topology's load (the flow test, tests/test_cells.py, holds the same on both views of both kits): the gain at the swing
+topology's load (the flow test, tests/test_cells.py, holds the same on the extracted view of both kits): the gain at the swing
 must meet row 1's limit, read from the specification, at every corner and sign (irtad.cells.integrator.measure:
 run_swing, swing_figures, swing_checks, swing_verdict).
 

@@ -3,11 +3,16 @@ tests it leaves to the full check (the cross_corners mark), on test items writte
 
 from __future__ import annotations
 
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import CROSS_MARK, SPLIT, _rank, worker_group
+import os
+import subprocess
+import sys
+
+from conftest import CROSS_MARK, SPLIT, _rank, check_groups, worker_group
 
 
 def _item(nodeid: str, module_fixtures: dict | None = None, function_params: dict | None = None):
@@ -47,6 +52,24 @@ def test_a_split_files_test_without_a_module_fixture_is_a_group_of_its_own():
     assert _rank(a) == 1
 
 
+def test_only_parametrised_module_fixtures_make_the_group():
+    """A test of one flow run that also uses an unparametrised module fixture stays in that flow run's group."""
+    a = _item("tests/test_cells.py::test_a[integrator-sky130A]", {"flow_run": ("integrator", "sky130A")})
+    b = _item("tests/test_cells.py::test_b[integrator-sky130A]", {"flow_run": ("integrator", "sky130A"),
+                                                                  "other": None})
+    assert worker_group(a) == worker_group(b)
+    check_groups([a, b])
+
+
+def test_one_fixture_value_in_two_groups_stops_the_run():
+    """Two tests sharing a flow run's value but differing in another parametrised module fixture would put that flow
+    run in two processes: refused."""
+    a = _item("tests/test_cells.py::test_a[x-sky130A]", {"flow_run": ("integrator", "sky130A"), "other": "x"})
+    b = _item("tests/test_cells.py::test_a[y-sky130A]", {"flow_run": ("integrator", "sky130A"), "other": "y"})
+    with pytest.raises(pytest.UsageError, match="several worker groups"):
+        check_groups([a, b])
+
+
 def test_the_tests_of_any_other_file_are_one_group_queued_after_the_split_files():
     a = _item("tests/test_antenna.py::test_klayout_antenna_inside_passes[inside]", {"klayout_results": None})
     b = _item("tests/test_antenna.py::test_magic_antenna_inside_passes[diode]", {"magic_cells": None})
@@ -60,3 +83,20 @@ def test_the_cross_corner_cases_carry_the_mark_the_check_leaves_out(name):
 
     marks = [m.name for m in getattr(getattr(test_cells, name), "pytestmark", [])]
     assert CROSS_MARK in marks
+
+
+def test_a_run_in_two_workers_names_the_cross_corner_tests_it_leaves_out(tmp_path):
+    """pytest in two worker processes (as `make test` runs it) on this file and the cross-corner cases of the flow
+    test: the cases are not run, and the end of the run names each of them."""
+    env = dict(os.environ, IRTAD_TESTS_LEFT_OUT=str(tmp_path / "left_out.txt"))
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-n", "2", "--dist", "loadgroup",
+                        "tests/test_workers.py::test_split_files_are_the_flow_and_fault_files",
+                        "tests/test_cells.py::test_cross_corner_case", "tests/test_cells.py::test_cmfb_corner_case"],
+                       cwd=Path(__file__).resolve().parent.parent, env=env, capture_output=True, text=True,
+                       timeout=600)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "1 passed" in out, out
+    assert "not run here: 4 tests of the cross corners" in out, out
+    for kit in ("sky130A", "ihp-sg13g2"):
+        for name in ("test_cross_corner_case", "test_cmfb_corner_case"):
+            assert f"  tests/test_cells.py::{name}[integrator-{kit}]" in out, out

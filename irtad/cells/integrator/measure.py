@@ -65,7 +65,7 @@ gain. The benches in benches/swing/ are not in the measure table above (BENCHES,
 not run them and results files do not hold them. run_swing() runs them through the flow's bench runner on a
 netlist with one topology's load, at each corner and at both signs of the swing (outp above outn, and below); the
 tests run it
-(tests/test_synth_swing.py on the schematic, the flow test tests/test_cells.py on both views):
+(tests/test_synth_swing.py on the schematic, the flow test tests/test_cells.py on the extracted view):
   dc_gain_swing        dc_gain.cir's AC ratio with each DC feedback inductor in series with a DC source of half
                        the swing, so that the outputs sit at +-swing/2 per side about their common mode
   dc_gain_swing_slope  its independent check: dc_gain_slope.cir's DC transfer slope, taken where the open-loop

@@ -12,13 +12,15 @@
 * apart by up to 0.9 V for about 170 ns (half-periods from 50 down to 10 ns; the input pair W quartered copy at
 * tt). In steps of up to 20 ns ngspice took one step there onto a non-physical solution of the xhigh_po model on
 * some extractions: a nulling resistor's node at -90 V, past the 26 V where its body resistance falls to zero, which
-* then ran away (measure.py, "The operating point"). The run lasts 4 us, 2 us past the end of the ramps. Its
-* results are the settled point: on the product's extraction of commit 26bb461, with each topology's load at tt, ss
-* and ff on both kits (12 runs of 10 us, values read at 3, 4 and 10 us), the output CM and the supply power at 4 us
-* equal those at 10 us to the 6 digits printed (the output CM within 3 uV) and the output DM within 0.2 uV; the
-* checks hold them to 1 mV and 1 %. (Until commit 17482bc the run lasted 10 us, whose results equalled a 50 us
-* run's to the 6 digits printed on an extraction of that copy at commit 5ec51a6.) Results are taken at its last
-* time point:
+* then ran away (measure.py, "The operating point"). The run lasts 4 us, 2 us past the end of the ramps; its
+* results are the settled point. Scratch runs of this bench's own decks (the flow's, with the run extended to 10 us and
+* the outputs and the supply current read at 3, 4 and 10 us by `meas tran ... find ... at=`): on the product's
+* extraction of commit 26bb461, each kit, each topology's load, tt, ss and ff (12 runs), the output CM at 4 us is
+* within 1 uV of its value at 10 us, the supply power equal to the 6 digits printed and the output DM within 0.1 uV;
+* on each kit's schematic at tt with the CIFB load (read every 0.5 us) both were equal to 6 digits from 3.5 us on.
+* The checks hold the settled point to 1 mV and 1 %. (Until commit 17482bc the run lasted 10 us, whose results
+* equalled a 50 us run's to the 6 digits printed on an extraction of that copy at commit 5ec51a6.) Results are taken
+* at its last time point:
 *   op_outcm, op_outdm (V)  output common and differential mode where the transient settled
 *   pu_vdd (V), pu_isup (A) the supply voltage and the current the supply source delivers (vdd pin and bias
 *                           source): pu_vdd * pu_isup is the flow's second check of the op bench's power

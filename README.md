@@ -310,7 +310,9 @@ The cross corners. Rows 1 and 2 are therefore also judged at each kit's cross co
 `[cross_corners]`), on the extracted view, from the benches of those rows and their independent checks only (op, DC
 gain and its DC slope, the differential, CMFB and all-common-mode loop gains, each by Middlebrook's and by Tian's
 probe): `irtad measure` and `irtad run` run them by default (`--cross-corners`), the figure table prints them in a
-section of their own, and the unmet list holds each row there as a check of its own. Names:
+section of their own, and the unmet list holds each row there as a check of its own. CI does not measure them (its
+flow test runs `--cross-corners none`): there the unmet list takes the figures from the kit's survey record, without
+the independent checks, and only while the record ties with the build at the corners (below). Names:
 `<FET>_<R><C>_<supply>_<temperature>`: FET tt, ss, ff, sf (slow nfets with fast pfets), fs (fast nfets with slow
 pfets); R and C n, h, l (the kit's nominal, high, low); supply nv, lv, hv (1.0, 0.9, 1.1 x the nominal); temperature
 room, cold, hot (27, -40, 125 C).
@@ -518,7 +520,8 @@ by their own content and numbered again), so that two extractions of one layout 
 planted-fault copy 'input pair W quartered' landed on a non-physical solution of the xhigh_po model in one of 16
 fresh extractions (5 of 288 power-up runs over shuffled element orders); its time step is now at most 1 ns, with
 which none of the same 288 did (the integrator's `measure.py`, "The operating point"; those runs lasted 10 us, the
-bench now 4 us, and the start-up they were about ends within the first 2.5 us).
+bench now 4 us: the start-up they were about happens while the supply ramps, in the first 2 us, and the bench's
+header gives the runs that show the point settled by 4 us).
 
 On SG13G2 the same module extracts the KLayout writer's GDS with the kit's magicrc (what differs per kit, read
 from the kit file: `irtad/signoff/magic_pex_kits.py`). Small test layouts drawn at test time from the kit's
@@ -591,10 +594,11 @@ the flow test then also measures the extracted view at each kit's cross corners 
 every independent check, holds the survey records to the flow's figures there as well, and runs the cases
 c-cross-corner (its corners' UGF and PM against the case's probe) and c-cmfb-corner (the CMFB loop's margin at each of
 its combinations against the case's, and the least CMFB margin the flow prints on each kit no greater than the case's
-least). `make run` and `irtad measure` measure the cross corners by default too. CI does not run the full check: it
-was run here as the CI run below together with the flow test under `--full` (`pytest -n 2 --full tests/test_cells.py`
-on a fresh clone of commit 76bfe2a, held to 6 cores: 31 passed in 21.9 minutes, 116 core-minutes of CPU; on two cores
-the flow test alone would take about an hour).
+least). `make run` and `irtad measure` measure the cross corners by default too. CI does not run the full check. It
+was run here in two parts at two commits, not as one run: CI's check (the CI run below, commit 1778a6c) and the flow
+test under `--full` (`pytest -n 2 --full tests/test_cells.py` on a fresh clone of commit 76bfe2a, whose changes to
+1778a6c are to text and tests only, held to 6 cores: 31 passed in 21.9 minutes, using 116 core-minutes of CPU, which
+is about an hour of two cores for the flow test alone; not run on two cores).
 
 How long CI takes, and what keeps it within the requirements' 60 minutes on a machine of two cores: CI
 (`HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on a fresh clone of commit 1778a6c, held to two cores of this
