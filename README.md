@@ -336,7 +336,10 @@ the flow's own (in CI the specification's corners, in the full check the cross c
 or load fails CI and the reference run is due. Where a build did not measure the cross corners (CI's, `irtad measure
 --cross-corners none`), the unmet list judges rows 1 and 2 there on the record's figures, and only while the
 record's figures at the corners are the build's by that same tie; otherwise it lists both rows there as undecided,
-saying why. The survey is not
+saying why. What that tie does not see: a change that moves the cross corners' figures and leaves the corners' alone
+(a kit file's skew FET sections, the grid's supply or temperature values); CI then judges the cross corners on the
+record's figures as they were, and only the full check, which measures them, or the reference run shows the change.
+The survey is not
 run in CI: its reference runs here took 31 minutes on SKY130 (4 cores, beside a CI run) and 50 minutes on SG13G2
 (5 cores).
 
