@@ -24,6 +24,7 @@ import tomllib
 import pytest
 
 from irtad import REPO_DIR, flow
+from readme_swing import swing_table, table_problems
 from irtad.cells import get_cell, known_cells
 from irtad.cells.integrator import measure as integrator_measure
 from irtad.kit import load_kit, pdk_root
@@ -170,6 +171,9 @@ def test_gain_holds_row_1_at_the_stated_swing(flow_run, view, topo):
     print(f"{cell.NAME} on {kit['kit']['name']} ({view} view, {load.text()}) at a swing of {swing:g} V: "
           f"{verdict.summary()}")
     assert verdict.passed, verdict.summary()
+    # the README's table of these figures (tests/readme_swing.py) is today's: the least gain and its corner
+    problems = table_problems(swing_table(), kit["kit"]["name"], topo, swing, gains)
+    assert not problems, problems
 
 
 def _case_entries(kit: str) -> dict:

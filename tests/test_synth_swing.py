@@ -335,3 +335,74 @@ def test_verdict_refuses_a_row_that_is_not_the_gain_alone():
 def test_verdict_of_no_corner_is_undecided():
     with pytest.raises(UndecidedError):
         measure.swing_verdict(ROW1, {})
+
+
+# --- the README's table of the gain at the swing (tests/readme_swing.py; the flow test holds its figures) ----------
+
+def test_readme_swing_table_names_each_kit_and_load_at_its_stated_swing():
+    from readme_swing import TOPOLOGIES, swing_table
+
+    table = swing_table()
+    kits = list(load_spec()["kits"])
+    assert sorted(table) == sorted((k, t) for k in kits for t in TOPOLOGIES)
+    assert list(TOPOLOGIES) == list(load_spec()["topologies"])
+    for (kit, _), (swing, gain, corner) in table.items():
+        assert swing == measure.stated_swing(load_kit(kit)) and corner in CORNERS
+        assert gain >= ROW1.terms[0].limit, (kit, gain)
+
+
+@pytest.mark.parametrize("change,why", [
+    (lambda t: t.replace("| gain at the swing (extracted view", "| gain at swing (extracted view"), "head"),
+    (lambda t: t.replace("|---|---|---|\n  | sky130A", "|---|---|\n  | sky130A"), "rule"),
+    (lambda t: t.replace("57.57 dB at ss", "57.57 at ss"), "is not '<dB> dB at <corner>'"),
+    (lambda t: t.replace("57.57 dB at ss", "57.6 dB at ss"), "is not '<dB> dB at <corner>'"),
+    (lambda t: t.replace("| sky130A, 0.8 V differential peak", "| sky130A 0.8 V"), "is not '| <kit>"),
+    (lambda t: t.replace("| ihp-sg13g2, 0.5 V", "| sky130A, 0.5 V"), "twice"),
+])
+def test_a_garbled_readme_swing_table_is_refused(change, why):
+    from readme_swing import README, swing_table
+
+    text = README.read_text()
+    garbled = change(text)
+    assert garbled != text
+    with pytest.raises(ValueError, match=re.escape(why) if "'" in why else why):
+        swing_table(garbled)
+
+
+def _gains(tt: float, ss: float, ff: float) -> dict:
+    return {"tt": {"pos": tt, "neg": tt + 0.5}, "ss": {"pos": ss + 0.5, "neg": ss}, "ff": {"pos": ff, "neg": ff + 0.5}}
+
+
+@pytest.mark.parametrize("past,inside", [(0.021, 0.019), (-0.021, -0.019)])
+def test_the_readme_swing_entry_just_past_the_measured_least_is_named(past, inside):
+    """An entry of 57.57 dB at ss against a measured least just past and just inside 0.02 dB of it, on each side."""
+    from readme_swing import TABLE_DB, table_problems
+
+    assert TABLE_DB == 0.02
+    table = {("sky130A", "cifb"): (0.8, 57.57, "ss")}
+    assert table_problems(table, "sky130A", "cifb", 0.8, _gains(59.0, 57.57 + inside, 59.5)) == []
+    problems = table_problems(table, "sky130A", "cifb", 0.8, _gains(59.0, 57.57 + past, 59.5))
+    assert len(problems) == 1 and "the table gives 57.57 dB at ss" in problems[0], problems
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_readme_swing_entry_is_held_to_the_least_in_either_order(order):
+    """Unequal gains over the corners: the entry must name the least and its corner (the greatest fails)."""
+    from readme_swing import table_problems
+
+    values = [57.0, 58.0, 59.0] if order == "rising" else [59.0, 58.0, 57.0]
+    gains = {c: {"pos": v, "neg": v} for c, v in zip(("tt", "ss", "ff"), values)}
+    least_at = ("tt", "ss", "ff")[values.index(57.0)]
+    most_at = ("tt", "ss", "ff")[values.index(59.0)]
+    assert table_problems({("k", "cifb"): (0.8, 57.0, least_at)}, "k", "cifb", 0.8, gains) == []
+    assert table_problems({("k", "cifb"): (0.8, 59.0, most_at)}, "k", "cifb", 0.8, gains) != []
+
+
+def test_the_readme_swing_entry_at_another_corner_swing_or_missing_is_named():
+    from readme_swing import table_problems
+
+    table = {("sky130A", "cifb"): (0.8, 57.57, "tt")}
+    assert "measured 57.5700 dB at ss" in table_problems(table, "sky130A", "cifb", 0.8, _gains(59.0, 57.57, 59.5))[0]
+    assert "the table's swing 0.8 V, measured at 0.5 V" in table_problems(
+        {("sky130A", "cifb"): (0.8, 57.57, "ss")}, "sky130A", "cifb", 0.5, _gains(59.0, 57.57, 59.5))[0]
+    assert "no entry for sky130A at the ciff load" in table_problems(table, "sky130A", "ciff", 0.8, _gains(1, 2, 3))[0]

@@ -197,11 +197,21 @@ What the figures say, and what stays open:
   inside the SQNR window; this is printed beside the corners and stands on the unmet list. On SKY130 ngspice
   applies next to no temperature dependence to the xhigh_po body (listed misses in `tests/test_synth_rc_corners.py`);
   from the model files the other pairing would give about +54 % / -40 %, which no factor fits either.
-- The SKY130 swing (0.8 V differential peak) is held with row 1's gain by today's integrator: with its outputs
-  held at +-0.4 V per side (benches `irtad/cells/integrator/benches/swing/`), the least gain over tt, ss, ff and
-  both signs is 62.84 dB extracted (ss) and 62.87 dB on the schematic, against a DC-transfer slope within 0.03 dB
-  (flow test and `tests/test_synth_swing.py`, run on commit d76197e). The SG13G2 swing (0.5 V) waits for an SG13G2
-  amplifier.
+- Each kit's swing is held with row 1's gain by today's integrator, with each topology's load on its outputs: held
+  at +-swing/2 per side (benches `irtad/cells/integrator/benches/swing/`), the least gain over tt, ss, ff and both
+  signs on the extracted view is, against row 1's 50 dB (`irtad.cells.integrator.measure.run_swing` on the flow's
+  extraction in a fresh clone of commit 76bfe2a; each gain agrees with the DC-transfer slope at the same swing
+  within 0.04 dB on SKY130 and 0.08 dB on SG13G2):
+
+  | gain at the swing (extracted view, least over tt, ss, ff and both signs) | CIFB load | CIFF load |
+  |---|---|---|
+  | sky130A, 0.8 V differential peak | 57.57 dB at ss | 57.73 dB at ss |
+  | ihp-sg13g2, 0.5 V differential peak | 54.61 dB at ss | 54.76 dB at ss |
+
+  The flow test holds this table to its own figures (each entry within 0.02 dB, at the same corner), so a change of
+  the benches, the loads or the design that moves a figure fails CI until the table is written again; the schematic
+  view is run by `tests/test_synth_swing.py` and not tabled here. Until the benches carried each topology's load,
+  this line gave 62.84 dB (extracted, ss) with 400 kOhm per side on the outputs (commit d76197e).
 - The noise budget's terms: the input resistors' term is checked against ngspice's `.noise` of the same resistor
   (`tests/test_synth_kit.py`); the quantisation term comes from the simulator's SQNR at tt after centring; the SCR
   DAC and amplifier-noise-gain terms (Chen 2011, section 4.3.2.1, eq. 4.3) and the jitter term (the SCR window's

@@ -122,7 +122,9 @@ Run: the flow test `tests/test_cells.py` in the CI run of commit ea5d459 on a fr
 CI=true bash .ci/run`, 6 cores; no Monte Carlo, no seed involved), ibias 5 uA, corners as the specification gives
 them; `irtad measure --pdk <kit> --cell integrator --corners tt,ss,ff --view extracted --topology <topology>`. All 78
 independent checks agree in each of the four runs. The gain at the synth swing (flow test, both views, each load)
-holds row 1 at every corner and sign in the same CI run; its figures were not copied here.
+holds row 1 at every corner and sign in the same CI run; its figures were not copied here (the README, section
+"Loop synthesis", tables the extracted view's least gain at the swing for each kit and load, from a later run, and
+the flow test holds that table to its own figures).
 
 | extracted, tt / ss / ff | SKY130, CIFB load | SKY130, CIFF load | SG13G2, CIFB load | SG13G2, CIFF load |
 |---|---|---|---|---|
