@@ -20,6 +20,9 @@ BAD = [
     (["ciff", "--bw", "25k"], "--bw must be a number"),
     (["cifb", "--bw", "3.2e6"], "must be below fs/2"),
     (["cifb", "--fs", "40e3", "--bw", "25e3"], "must be below fs/2"),
+    # a band one bin of the record too narrow for the test tones moved with it (122 of the 123 bins synth needs)
+    (["cifb", "--bw", "12011"], "synth supports a band of at least 123 bins of the record, bw from 12011.7 Hz"),
+    (["ciff", "--bw", "1e3"], "synth supports a band of at least 123 bins of the record, bw from 12011.7 Hz"),
     (["cifb", "--pdk", "nokit"], "unknown kit 'nokit'"),
 ]
 
@@ -48,14 +51,14 @@ def stand_ins(monkeypatch):
     from irtad.synth import design, rc_corners, report
 
     seen: dict = {}
-    monkeypatch.setattr(design, "synth_topology", lambda topo, mod, meth: ("topology", topo, mod))
+    monkeypatch.setattr(design, "synth_topology", lambda topo, mod, meth: ("topology", topo, mod, meth))
     monkeypatch.setattr(design, "synth_kit", lambda t, k, *a: ("kit", k))
     for name in ("measure_rc", "densities", "measure_rc_envelope"):
         monkeypatch.setattr(rc_corners, name, lambda k: None)
     monkeypatch.setattr(report, "tables", lambda t, kd: "tables")
 
     def write(t, kd, out_dir):
-        seen.update(out=out_dir, kits=[k for _, k in kd], mod=t[2])
+        seen.update(out=out_dir, kits=[k for _, k in kd], mod=t[2], meth=t[3])
         return out_dir / f"{t[1]}.toml"
 
     monkeypatch.setattr(report, "write", write)
@@ -143,3 +146,22 @@ def test_one_kit_run_leaves_the_committed_file_and_agrees_with_its_kit_part(tmp_
 
     assert differences(ref["kit"]["sky130A"], mine["kit"]["sky130A"], "kit.sky130A") == []
     assert differences(ref["mapping"], mine["mapping"], "mapping") == []
+
+
+# ---- the test tones move with the band --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bw", ["25e3", "24e3", "12012", "1e6"])
+def test_the_test_tones_sit_at_the_specifications_fractions_of_the_band(bw, stand_ins, capsys, tmp_path):
+    """A run at another band synthesises with each test tone at the fraction of the band it has in the
+    specification's (the reference run: the specification's tones); 12012 Hz is the first whole Hz of the 123 bins
+    synth needs at the specification's fs."""
+    from irtad.synth.params import method
+
+    code, out, err = _synth(["cifb", "--bw", bw, "--build", str(tmp_path / "build")], capsys)
+    assert code == 0, err
+    spec_meth, k = method(), float(bw) / 25e3
+    meth = stand_ins["meth"]
+    assert meth.tone_freqs == pytest.approx([f * k for f in spec_meth.tone_freqs], rel=1e-12)
+    assert meth.peak_tone_freq == pytest.approx(spec_meth.peak_tone_freq * k, rel=1e-12)
+    if bw == "25e3":
+        assert meth == spec_meth

@@ -204,3 +204,40 @@ def test_peak_of_skips_unstable_levels_and_refuses_none_stable():
     assert search.peak_of([(-1.0, None), (0.0, 80.0)]) == (0.0, 80.0)
     with pytest.raises(SynthError):
         search.peak_of([(-1.0, None)])
+
+
+# ---- the test tones in the band (search.band_problem, least_band_bins; params.tones_at_band) --------------------
+
+def _at(bins: float):
+    """The specification's modulator and method at a band of `bins` bins of the record, the tones moved with it."""
+    import dataclasses
+
+    from irtad.synth.params import tones_at_band
+
+    bw = bins * MOD.fs / METH.record
+    return dataclasses.replace(MOD, bw=bw), tones_at_band(METH, bw)
+
+
+def test_the_least_band_is_123_bins_and_each_band_from_it_holds_the_tones():
+    """At the specification's tones the least band is 123 bins (12011.7 Hz at its fs): at 122.996 bins the top tone
+    falls on bin 121, past the band's 120; from 123 bins up, every band holds them (checked here at whole bins to
+    1024 and at 1000 points within bin 123)."""
+    assert search.least_band_bins(MOD, METH) == 123
+    why = search.band_problem(*_at(122.996))
+    assert why is not None and "bin 121" in why and "bins 5..120" in why, why
+    for b in range(123, 1025):
+        assert search.band_problem(*_at(b)) is None, b
+    for i in range(1000):
+        assert search.band_problem(*_at(123 + i / 1000)) is None, i
+
+
+def test_tones_on_one_bin_or_outside_the_band_are_named():
+    import dataclasses
+
+    two = dataclasses.replace(METH, tone_freqs=(5.2e3, 5.21e3))
+    assert "fall on one bin" in search.band_problem(MOD, two)
+    low = dataclasses.replace(METH, tone_freqs=(0.3e3,) + METH.tone_freqs[1:])
+    assert "does not lie inside the band (bins 5.." in search.band_problem(MOD, low)
+    peak = dataclasses.replace(METH, peak_tone_freq=24.95e3)
+    assert "test tone 24950 Hz" in search.band_problem(MOD, peak)
+    assert search.band_problem(MOD, METH) is None

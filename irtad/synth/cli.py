@@ -7,8 +7,12 @@ benches their loads, `irtad sim` its loop and the tests their reference data. An
 kit) writes <build>/synth/<topology>.toml, says so, and leaves the committed file as it is; --out names another
 folder; --out naming tests/cases/synth for a run that is not the reference run is refused (exit 2).
 
-A wrong argument (unknown topology, fs or bw not a positive number, bw >= fs/2, unknown kit) gives one line on
-stderr naming it and exit 2, before anything is computed or written. A synthesis whose own check fails (the
+The test tones (the specification's [synth] tone_freqs and peak_tone_freq, written for its band) move with the
+band: at another bw each sits at the same fraction of it (params.tones_at_band), so the reference run's are the
+specification's. A wrong argument (unknown topology, fs or bw not a positive number, bw >= fs/2, a band too narrow
+to hold the test tones each on a bin of its own inside it: fewer than search.least_band_bins bins of the record,
+bw below 12011.7 Hz at the specification's fs, unknown kit) gives one line on stderr naming it (for a band too
+narrow, with the range of bw synth supports) and exit 2, before anything is computed or written. A synthesis whose own check fails (the
 mapping check, an unstable loop at nominal RC, a kit whose RC corners cannot be measured) exits 1, nothing
 written.
 """
@@ -61,9 +65,17 @@ def main(args) -> int:
         fs = _positive(args.fs, "fs")
         bw = _positive(args.bw, "bw")
         spec = load_spec()
-        from .params import method, modulator
+        from . import search
+        from .params import method, modulator, tones_at_band
         mod = modulator(spec, fs=fs, bw=bw)
-        meth = method(spec)
+        # the test tones move with the band; a band too narrow to hold them is refused here, before any work
+        meth = tones_at_band(method(spec), mod.bw, spec)
+        why = search.band_problem(mod, meth)
+        if why:
+            least = search.least_band_bins(mod, method(spec), spec)
+            raise SynthError(f"--bw {mod.bw:g}: {why}, the test tones moved with the band; synth supports a band of "
+                             f"at least {least} bins of the record, bw from {least * mod.fs / meth.record:.6g} Hz to "
+                             f"below fs/2 = {mod.fs / 2:g} Hz at fs {mod.fs:g} Hz")
         kits = [args.pdk] if args.pdk is not None else list(spec["kits"])
         for k in kits:
             load_kit(k)

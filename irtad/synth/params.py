@@ -6,6 +6,7 @@ The SQNR thresholds of the RC windows are the limits of row 4 (peak SNDR) and ro
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -106,6 +107,18 @@ def modulator(spec: dict | None = None, fs: float | None = None, bw: float | Non
     if m.delay < 0 or m.delay + m.width > 1:
         raise SynthError(f"the SCR window (delay {m.delay}, width {m.width} of Ts) must lie inside one period")
     return m
+
+
+def tones_at_band(meth: Method, bw: float, spec: dict | None = None) -> Method:
+    """The method with its test tones moved to the band bw: tone_freqs and peak_tone_freq are written for the
+    specification's band ([modulator] bw), and each is moved in proportion to the band, to the same fraction of it.
+    At the specification's bw the method is returned as it is (the reference run's tones are the specification's)."""
+    spec_bw = modulator(spec).bw
+    if bw == spec_bw:
+        return meth
+    k = bw / spec_bw
+    return dataclasses.replace(meth, tone_freqs=tuple(f * k for f in meth.tone_freqs),
+                               peak_tone_freq=meth.peak_tone_freq * k)
 
 
 def method(spec: dict | None = None) -> Method:

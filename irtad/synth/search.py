@@ -24,16 +24,63 @@ import numpy as np
 from . import ctsim
 from .loop import Loop
 from .params import Method, Modulator, SynthError
-from .spectrum import coherent_bin, inband_sndr
+from .spectrum import DC_BINS, SIGNAL_HALF_WIDTH, coherent_bin, inband_sndr
 
 
 def tone_bins(mod: Modulator, meth: Method) -> list[int]:
-    bins = [coherent_bin(f, mod.fs, meth.record) for f in meth.tone_freqs]
+    """The coherent bins of the test tones (tone_freqs); SynthError when band_problem names one."""
+    why = band_problem(mod, meth)
+    if why:
+        raise SynthError(why)
+    return [coherent_bin(f, mod.fs, meth.record) for f in meth.tone_freqs]
+
+
+def band_problem(mod: Modulator, meth: Method) -> str | None:
+    """Why the test tones (tone_freqs and peak_tone_freq) do not fit the band, or None: each tone's signal bins
+    (its bin +-SIGNAL_HALF_WIDTH, irtad.synth.spectrum) must lie above the DC bins and inside the band (the tone on
+    bins DC_BINS + 2 .. band - 2, that is 5 .. band - 2; band = floor(bw * record / fs)), and the tone_freqs each on a
+    bin of its own."""
     band = band_bin(mod, meth)
-    for b, f in zip(bins, meth.tone_freqs):
-        if not 3 < b - 2 or b + 2 > band:
-            raise SynthError(f"test tone {f:g} Hz (bin {b}) does not lie inside the band (bins 5..{band - 2})")
-    return bins
+    lo, hi = DC_BINS + SIGNAL_HALF_WIDTH, band - SIGNAL_HALF_WIDTH
+    seen: dict[int, float] = {}
+    for f in (*meth.tone_freqs, meth.peak_tone_freq):
+        b = coherent_bin(f, mod.fs, meth.record)
+        if not lo <= b <= hi:
+            return f"test tone {f:g} Hz (bin {b}) does not lie inside the band (bins {lo}..{hi})"
+    for f in meth.tone_freqs:
+        b = coherent_bin(f, mod.fs, meth.record)
+        if b in seen:
+            return f"test tones {seen[b]:g} Hz and {f:g} Hz fall on one bin ({b})"
+        seen[b] = f
+    return None
+
+
+# The widest band, in bins of the record, least_band_bins looks through (16 times the specification's 256).
+BAND_SCAN_BINS = 4096
+
+
+def least_band_bins(mod: Modulator, meth: Method, spec: dict | None = None) -> int:
+    """The least band, in whole bins of the record (floor(bw * record / fs)), from which on every band up to
+    BAND_SCAN_BINS holds the test tones moved with it (params.tones_at_band; band_problem). A tone's bin depends only
+    on the band in bins x = bw * record / fs, whatever fs is: it is the odd bin nearest its fraction of x, which
+    changes only where that fraction of x is even. So each band b is tried at x = b and just past each x in
+    [b, b + 1) where a tone's bin changes, with fs = record (a bin per Hz): every set of bins the band can give."""
+    import dataclasses
+
+    from .params import modulator
+
+    spec_bw = modulator(spec).bw
+    fracs = [f / spec_bw for f in (*meth.tone_freqs, meth.peak_tone_freq)]
+    for b in range(BAND_SCAN_BINS, 0, -1):
+        xs = [float(b)] + sorted(2 * m / q + 1e-9 for q in fracs
+                                 for m in range(math.ceil(b * q / 2), math.floor((b + 1) * q / 2) + 1)
+                                 if b <= 2 * m / q + 1e-9 < b + 1)
+        for x in xs:
+            m = dataclasses.replace(mod, fs=float(meth.record), bw=x)
+            t = dataclasses.replace(meth, tone_freqs=tuple(q * x for q in fracs[:-1]), peak_tone_freq=fracs[-1] * x)
+            if band_problem(m, t) is not None:
+                return b + 1
+    return 1
 
 
 def band_bin(mod: Modulator, meth: Method) -> int:

@@ -124,7 +124,15 @@ unknown topology is refused with exit status 2.
 
 An unknown kit name (`--pdk nokit`) is refused with a one-line error naming the known kits, exit status 2,
 and nothing is written; so are, for `irtad synth`, an unknown topology, an fs or bw that is not a positive number,
-and bw >= fs/2. A flow step that a kit file does not list among its flow_steps exits 1 with one line, writing nothing (both kits list every step today; tests/test_kit_spec.py holds the refusal on a copy of a kit file with fewer). Each sign-off step exits non-zero on a miss and on any output it cannot parse.
+bw >= fs/2, and a band too narrow for the test tones. The test tones (the specification's `[synth]` tone_freqs and
+peak_tone_freq, written for its 25 kHz band) move with the band: at another bw each sits at the fraction of the band
+it has in the specification's, and each must fall on a bin of synth's record of its own, inside the band with two
+bins to spare (bins 5 to band - 2). That needs a band of at least 123 bins of the record: `irtad synth` supports bw
+from 123 x fs / 65536 (12011.7 Hz at the specification's fs of 6.4 MHz) to below fs/2, and names that range when it
+refuses a narrower band (`irtad.synth.search.least_band_bins`; `tests/test_synth_loop.py` holds every whole band
+from 123 to 1024 bins, and 1000 points within bin 123, and the search itself looks to 4096 bins). `irtad synth cifb
+--bw 24e3 --pdk sky130A` (a band the tones did not fit before they moved with it) ran to its end with these sources,
+exit 0, and wrote its file under the build folder. A flow step that a kit file does not list among its flow_steps exits 1 with one line, writing nothing (both kits list every step today; tests/test_kit_spec.py holds the refusal on a copy of a kit file with fewer). Each sign-off step exits non-zero on a miss and on any output it cannot parse.
 
 ## Loop synthesis (`irtad synth`)
 
